@@ -1,0 +1,68 @@
+# friar-clock: build and sign-off entry points. Run from the project's root.
+#   make lock    the main job: the whole transistor loop at tt, its figures and the lock plot
+#   make test    the sign-off run of signoff/friar_clock.toml (every bench, every corner)
+# Both do their own set-up (Python packages, netlists, kit headers) on a fresh machine.
+
+SHELL      := /bin/bash
+CONFIG     := signoff/friar_clock.toml
+CORNERS    := tt_27C_1v80 ss_125C_1v71 ff_m40C_1v89
+CELLS      := ring div4_tspc div678 div4_mon pfd bbpd cp bias ssc cp_mim vcset vcmon outbuf
+NETLISTS   := $(CELLS:%=build/netlists/%.spice)
+KIT        := $(CORNERS:%=build/kit/%.spice)
+XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+PYTHON     ?= python3
+LOOPRUN    := build/signoff/friar_clock.sim.loop/spec/loop/tt_27C_1v80
+OSCRUN     := build/signoff/friar_clock.sim.osc/spec/osc/tt_27C_1v80
+BLOCK_BENCHES := $(filter-out benches/osc.sp benches/loop.sp benches/loop_eq.sp benches/loop_beh.sp,$(wildcard benches/*_tb.sp))
+
+.PHONY: all setup netlists kit lock test plots blocks equations behavioural clean
+
+all: lock
+
+# Tools this project needs on the machine, and the Python packages its scripts import.
+setup:
+	@for t in ngspice xschem signoff; do command -v $$t >/dev/null || { echo "setup: $$t is not installed (see README)"; exit 1; }; done
+	@test -n "$(PDK_ROOT)" -a -d "$(PDK_ROOT)/sky130A" || { echo "setup: PDK_ROOT must name the folder holding sky130A"; exit 1; }
+	@$(PYTHON) -c 'import numpy, scipy, matplotlib' 2>/dev/null || $(PYTHON) -m pip install --quiet numpy scipy matplotlib
+	@mkdir -p "$${HOME:-/tmp}/.xschem"
+
+kit: $(KIT)
+build/kit/%.spice: tools/kit_header.sh
+	tools/kit_header.sh $* build/kit
+
+netlists: setup $(NETLISTS)
+build/netlists/%.spice: xschem/%.sch xschem/%.sym
+	@mkdir -p build/netlists "$${HOME:-/tmp}/.xschem"
+	xschem --rcfile $(XSCHEMRC) -n -s -q -x -o build/netlists --tcl 'set undo_type memory; set top_is_subckt 1' $<
+	@grep -qi '^\.subckt $* ' $@ || { echo "netlist $@ has no .subckt $*"; exit 1; }
+
+# The main job: band search, release and lock of the transistor loop at the typical corner.
+lock: netlists
+	signoff sim $(CONFIG) loop --corner tt_27C_1v80 | tee build/lock.txt
+	$(PYTHON) benches/plot_lock.py $(LOOPRUN)/loop_wave.txt docs/plots/lock_tt.png
+
+# The project's test: the whole sign-off run; its last line is the verdict.
+test: netlists
+	signoff run $(CONFIG)
+
+# Tuning curves at tt (the osc bench) and the lock transient.
+plots: netlists
+	signoff sim $(CONFIG) osc --corner tt_27C_1v80
+	$(PYTHON) benches/plot_tuning.py $(OSCRUN)/run.log docs/plots/tuning_tt.png
+	$(MAKE) lock
+
+# Each block on its own bench at tt (outside sign-off): prints each bench's figures.
+blocks: netlists kit
+	@mkdir -p build/blocks
+	@set -e; for b in $(BLOCK_BENCHES); do echo "== $$b"; ngspice -b $$b > build/blocks/$$(basename $$b .sp).log 2>&1 || { echo "$$b failed"; tail -20 build/blocks/$$(basename $$b .sp).log; exit 1; }; grep -E '^[A-Za-z0-9_]+ = ' build/blocks/$$(basename $$b .sp).log; done
+
+# The loop as architecture.md's equations, and the clocked behavioural loop.
+equations: setup
+	$(PYTHON) benches/loop_eq.py build/run/equations
+
+behavioural: kit
+	@mkdir -p build/run/behavioural
+	ngspice -b benches/loop_beh.sp
+
+clean:
+	rm -rf build

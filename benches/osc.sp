@@ -1,0 +1,120 @@
+* osc: ring band plan - 16 bands x vc 0.45/0.85/1.25 V, frequency at ck (sign-off deck; models, .temp and vdd come from the tool)
+* Each run starts from a kick (.ic on n0 with the bias at its operating point) and measures the mean period
+* of ck over rises 5..13 (8 cycles after start-up), with the run stopped ~1.5 cycles after rise 13.
+* Cost through signoff sim: 36.5 s tt, 46.7 s ss, 44.3 s ff; 47 s as a plain ngspice run with the tt kit header
+* (48 transient runs, max step 20 ps: >= 50 steps a cycle up to 1 GHz).
+.param vcv=0.85 c0=0 c1=0 c2=0 c3=0
+vdd vdd 0 {vdd}
+ven en 0 {vdd}
+vc vc 0 {vcv}
+vb0 b0 0 {c0*vdd}
+vb1 b1 0 {c1*vdd}
+vb2 b2 0 {c2*vdd}
+vb3 b3 0 {c3*vdd}
+x1 vc b0 b1 b2 b3 en ck vdd 0 ring
+.ic v(x1.n0)=0
+.control
+set num_threads=1
+set nfail = 0
+set prevok = 0
+set tpf045 = 4e-9
+set tpf085 = 4e-9
+set tpf125 = 4e-9
+let k = 0
+while k lt 16
+  let c0v = k - 2*floor(k/2)
+  let c1v = floor(k/2) - 2*floor(k/4)
+  let c2v = floor(k/4) - 2*floor(k/8)
+  let c3v = floor(k/8)
+  alterparam c0 = $&c0v
+  alterparam c1 = $&c1v
+  alterparam c2 = $&c2v
+  alterparam c3 = $&c3v
+  if k lt 10
+    set kk = "_b0$&k"
+  else
+    set kk = "_b$&k"
+  end
+  foreach iv 1 2 3
+    if $iv eq 1
+      set vcs = f045
+      let vct = 0.45
+      set tprev = $tpf045
+    end
+    if $iv eq 2
+      set vcs = f085
+      let vct = 0.85
+      set tprev = $tpf085
+    end
+    if $iv eq 3
+      set vcs = f125
+      let vct = 1.25
+      set tprev = $tpf125
+    end
+    alterparam vcv = $&vct
+    reset
+    * band 0 gets 40 ns; band k > 0 runs 15 periods of band k-1 at the same vc (it is slower)
+    if k eq 0
+      let tstop = 40e-9
+    else
+      let tstop = 15*$tprev
+    end
+    tran 20p $&tstop 0 20p
+    let vh = v(vdd)[0]/2
+    let ta = -1
+    let tb = -1
+    meas tran ta when v(ck)=$&vh rise=5
+    meas tran tb when v(ck)=$&vh rise=13
+    * the run is only good if vc really sat at its point (guards the stepping itself)
+    let vcm = v(vc)[0]
+    let good = (ta gt 0) and (tb gt ta) and (abs(vcm - vct) lt 1e-3)
+    if good
+      let per = (tb - ta)/8
+      let fmhz = 1e-6/per
+      set {$vcs} = "$&fmhz"
+      set tp{$vcs} = "$&per"
+      echo "{$vcs}{$kk} = $&fmhz"
+    else
+      echo "osc: ERROR no oscillation measured at band {$kk}, {$vcs}"
+      set nfail = 1
+      set {$vcs} = -1
+      set tp{$vcs} = 4e-9
+    end
+    destroy all
+  end
+  let ok = ($f045 gt 0) and ($f085 gt 0) and ($f125 gt 0)
+  if ok
+    let kvf = ($f125 - $f045)/0.8/$f085
+    echo "kvf{$kk} = $&kvf"
+    if k eq 0
+      echo "fmin_mhz = $f045"
+    end
+    if k eq 15
+      echo "fmax_mhz = $f125"
+    end
+    * pair (k-1, k) qualifies when its range [f(k-1, 0.45 V), f(k, 1.25 V)] meets 750-1000 MHz
+    if k gt 0
+      if $prevok eq 1
+        let reach = ($prev045 le 1000) and ($f125 ge 750)
+        if reach
+          let ov = ($prev125 - $f045)/$f045*100
+          let km = k - 1
+          echo "overlap_pct = $&ov"
+          echo "osc: the line above is bands $&km and $&k"
+        end
+      end
+    end
+    set prevok = 1
+  else
+    set prevok = 0
+  end
+  set prev045 = $f045
+  set prev125 = $f125
+  let k = k + 1
+end
+if $nfail eq 1
+  echo "osc: FAILED: a frequency could not be measured (see the ERROR lines); the figures are incomplete"
+  quit 1
+end
+.endc
+.end
