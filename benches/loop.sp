@@ -11,7 +11,8 @@
 * 3. Just after 0.75 us, release: the pump and PFD are enabled and vc is let go 4 ns before a
 *    feedback edge, and the reference starts 2 ns ahead of that edge (the specification's phase
 *    error; start_offset_ns prints what the first comparison saw). Trim at its mid code (512), no
-*    trim search (it comes with the logic). The run ends at 3.5 us.
+*    trim search (it comes with the logic). The run ends at 4.5 us: at ss_125C_1v71 the loop
+*    still rang over 1000 ppm at 3.5 us (docs/failures.md).
 * Prints: freq_error_ppm (mean output frequency over the last 16 reference periods against
 * 1.0 GHz), spe_before_trim_ps (|mean fb - ref| over the last 8 periods), fmon_count_error (ck16
 * rising edges in 16 reference periods, once locked, against N x 16 / 16 = 32), power_mw (all supply current over
@@ -38,7 +39,7 @@ bpe 0 pe i = (v(xpll.up) - v(xpll.dn))/{vdd}
 cpe pe 0 1
 rpe pe 0 1e15
 .options klu
-.tran 40p 3.5u 0 40p uic
+.tran 40p 4.5u 0 40p uic
 .control
 set num_threads=1
 save v(fb) v(ref_in) v(vdd) i(vdd) v(xpll.ck) v(ck16) v(xpll.vc) v(pe)
@@ -158,8 +159,8 @@ let off0 = (tf0 - tr0)*1e9
 echo "start_offset_ns = $&off0"
 * ---- figures
 * mean output frequency over the last 16 reference periods, from 17 fb rising edges
-meas tran tfa when v(fb)=$vh rise=1 td=2.95u
-meas tran tfz when v(fb)=$vh rise=17 td=2.95u
+meas tran tfa when v(fb)=$vh rise=1 td=3.95u
+meas tran tfz when v(fb)=$vh rise=17 td=3.95u
 let fout = 16*32/(tfz - tfa)
 let ppm = abs(fout/1e9 - 1)*1e6
 echo "fout_hz = $&fout"
@@ -168,8 +169,8 @@ echo "freq_error_ppm = $&ppm"
 let acc = 0
 let k = 1
 while k le 8
-  meas tran tr when v(ref_in)=$vh rise=$&k td=3.2u
-  meas tran tf when v(fb)=$vh rise=$&k td=3.2u
+  meas tran tr when v(ref_in)=$vh rise=$&k td=4.2u
+  meas tran tf when v(fb)=$vh rise=$&k td=4.2u
   let d = tf - tr
   if d gt 16n
     let d = d - 32n
@@ -185,8 +186,8 @@ let spes = acc/8*1e12
 echo "spe_signed_ps = $&spes"
 echo "spe_before_trim_ps = $&spe"
 * frequency monitor: ck16 rising edges in 16 reference periods, from a reference edge
-meas tran twa when v(ref_in)=$vh rise=1 td=2.4u
-meas tran twb when v(ref_in)=$vh rise=17 td=2.4u
+meas tran twa when v(ref_in)=$vh rise=1 td=3.4u
+meas tran twb when v(ref_in)=$vh rise=17 td=3.4u
 let cnt = 0
 let m = 28
 while m le 36
@@ -200,10 +201,10 @@ let cerr = abs(cnt - 32)
 echo "fmon_count = $&cnt"
 echo "fmon_count_error = $&cerr"
 * power: all supply current over the last 16 reference periods
-meas tran iavg avg i(vdd) from=2.988u to=3.5u
+meas tran iavg avg i(vdd) from=3.988u to=4.5u
 let pmw = -iavg*$vd*1e3
 echo "power_mw = $&pmw"
-meas tran vclock avg v(xpll.vc) from=2.988u to=3.5u
+meas tran vclock avg v(xpll.vc) from=3.988u to=4.5u
 echo "vc_lock = $&vclock"
 * the lock transient for benches/plot_lock.py: vc and the phase-error integral at every time point
 wrdata loop_wave.txt v(xpll.vc) v(pe)

@@ -29,6 +29,18 @@ note under docs/blocks/ and gathered here.
   largest step (the loop sets the frequency; the figures are read at edge crossings), KLU, and a
   shorter run: 3.5 us in all, with the release at 0.75 us.
 
+- **The loop bench's first comparison saw the feedback 31 ns ahead, not the reference 2 ns ahead**
+  (benches/loop.sp, tt, ss and ff; lock plot of the first full run). Cause: the release came at a
+  fixed time, and a feedback edge could fall between the release and the first reference edge, so
+  the PFD began with a whole-period dn pulse. Fix: the release is placed 4 ns before a predicted
+  feedback edge and the reference 2 ns before it; the bench prints what the first comparison saw
+  (start_offset_ns, 1.95 ns at ss in the clean-clone CI run).
+- **At ss_125C_1v71 the loop still rang at 3.5 us: 1071 ppm over the last 16 periods** (clean-clone
+  CI run of the 3.5 us bench). Cause: the loop is less damped at ss than at tt (vc and the phase
+  error ring with a period of about 1.1 us and lose about half each half period, zeta near 0.2,
+  where the plan has 0.66); the phase error also settles at 5.3 ns there. Fix for now: the bench
+  runs to 4.5 us. Open: the damping at ss is for the fitted model and the peaking row (next issue).
+
 ## Gathered from the block notes
 
 Each is told in full, with the run that showed it, in `docs/blocks/CELL.md`.

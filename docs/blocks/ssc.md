@@ -14,7 +14,7 @@ of `architecture.md` ("Loop equations"). Mean current into vc: i = f4·Cs·(Vx �
 
 | port | dir | meaning, level |
 |---|---|---|
-| ck4 | in | oscillator ÷4, CMOS 0/VDD. High = charge window (2 oscillator periods). Loads 3 gate inputs. |
+| ck4 | in | oscillator ÷4, CMOS 0/VDD. High = charge window (2 oscillator periods). Loads an inverter and one NOR input. |
 | ck2 | in | oscillator ÷2 phase, CMOS. Within ck4 low: ck2 low = Φ1, ck2 high = Φ2. Loads 1 inverter. |
 | vc | inout | control node (Cp). Touched only through the Φ1 transmission gate. |
 | issc | inout | reference current input: the bias cell sources 2.84 µA **into** this pin (a degenerated diode-connected NMOS). Pin sits at 0.97 V (tt), 0.98 V (ss), 0.94 V (ff): the bias cell needs that compliance. |
@@ -41,9 +41,12 @@ besides Cx, which Φ2 empties every period.
   (cascoded) feeds a 32-unit NMOS diode; sinks of 16, 8, 4, 2, 1 units (bits low) and 1 unit (dsm
   low) remove their share from m, or from vdd when the bit is high. Net fine current =
   (F + dsm)/1024 · Inom. The diode and the sinks are cascoded (gate at issc) so that both see the
-  same Vds.
-- **Cascode** (lvt pfet 16/0.35) between m and s holds m at about vdd − 0.35 V; its bias is an lvt
-  diode with 0.15 V of poly, decoupled by a 200 fF MOS capacitor.
+  same Vds. Feeder B's resistor is 3 % long, so a fine LSB is ≈ 2 % smaller than 1/32 of a coarse
+  step: every coarse carry steps up by ≈ 1.6 LSB instead of 1, which keeps the code monotonic
+  against the few-percent systematic errors of the binary mirror at the corners.
+- **Cascode** (lvt pfet 24/1, nf = 8) between m and s holds m at vdd − 0.31 V (tt), − 0.38 V (ss),
+  − 0.25 V (ff); its gate comes from an lvt diode (0.42/1) under 0.3 V of poly fed by one NMOS
+  unit, decoupled by a 210 fF MOS capacitor.
 - **Steering pair**: charge gate and dump are the same lvt pfet (2/0.35); s rests at the dump's
   Vsg (≈ 0.8 V), which is what the charge gate needs when x = 0, so no charge is lost at the start of
   the window. Issc is never switched off.
@@ -51,14 +54,18 @@ besides Cx, which Φ2 empties every period.
   32.8 fF ff). With the switch and wire capacitance on x and s it gives V_eq = 0.85 V at mid code.
 - **Φ1**: lvt transmission gate x–vc (n 2/0.15, p 4/0.35); **Φ2**: nfet 2/0.15 x–vss.
 - **Phase generator** (standard-Vt minimum inverters; the pfet |Vt| ≈ 1 V makes them slow enough):
-  chg = ck4 delayed by 4 inverters on both edges (so the charge window stays 2/f);
-  Φ1 = NAND(!ck4, !chg one inverter late, !ck2 one inverter late, en·!set);
-  Φ2 = NOR(ck4, chg two inverters late, !ck2 five inverters late). Φ2 ends on the raw ck4 edge,
-  Φ1 ends on ck2 delayed by one inverter, so a ck2/ck4 skew up to one inverter delay cannot open Φ1
-  and Φ2 together.
+  chg = ck4 delayed by 4 inverters on both edges, so the charge window stays 2/f (the charge gate is
+  driven by chgb); Φ1b = NAND(!ck4, !chg one inverter late, !ck2 one and three inverters late,
+  en·!set), Φ1 its inverse; Φ2 = NOR(ck4, chg two inverters late, !ck2 five inverters late); the late chg keeps Φ2
+  shut at the ck4-fall edge, where ck2 falls too.
+  Φ2 ends on the raw ck4 edge, Φ1 ends one inverter after ck2 rises, and the three-inverter copy
+  of !ck2 keeps Φ1 shut at the ck4-rise/ck2-fall edge even if ck2 falls up to about two inverter
+  delays before ck4 rises (a divider skew), so Φ1 and Φ2 cannot overlap there (by construction;
+  the bench drives ideal, aligned clocks and does not sweep the skew). The dump turns on
+  (dmpb = NAND(chgb, !chg one inverter late)) one inverter delay after the charge gate turns off.
 - **Wire loads**: 35 `cw_*` capacitors, 2 fF per gate fan-out on every internal net, 4 fF on x.
 
-Devices carry their reason in the schematic text beside them. 149 devices.
+Devices carry their reason in the schematic text beside them: 151 devices and 35 wire loads.
 
 ## Budget against measurement
 
@@ -67,7 +74,61 @@ All figures from `benches/ssc_tb.sp`; tt is `ngspice -b benches/ssc_tb.sp`
 or `build/kit/ff_m40C_1v89.spice` included (copies in `build/run/ssc/`). Ideal clocks (50 ps edges),
 ideal 2.84 µA into issc, so the bias cell's own spread and noise are not in these numbers.
 
-FIGURES_TABLE
+| figure (name in the bench output) | budget | tt | ss | ff |
+|---|---|---|---|---|
+| Φ gap charge → Φ1, ps (`gap_charge_phi1_ps`, N = 32) | ≥ 80 | 342 | 426 | 280 |
+| Φ gap Φ1 → Φ2, ps (`gap_phi1_phi2_ps`) | ≥ 80 | 174 | 253 | 120 |
+| Φ gap Φ2 → charge, ps (`gap_phi2_charge_ps`) | ≥ 80 | 227 | 306 | 177 |
+| charge window, ps (`t_charge_ps`, 2/f = 2000) | 2/f | 2036 | 2025 | 2040 |
+| Φ1 width, ps (`t_phi1_ps`) | — | 606 | 515 | 678 |
+| Φ2 width, ps (`t_phi2_ps`) | — | 559 | 400 | 663 |
+| Issc at code 512, N = 24, µA (`issc_ua_n24_code512`) | 17.04 (N × 0.71) | 16.81 | 16.90 | 16.74 |
+| Issc at code 512, N = 28, µA (`issc_ua_n28_code512`) | 19.88 (N × 0.71) | 19.60 | 19.70 | 19.51 |
+| Issc at code 512, N = 32, µA (`issc_ua_n32_code512`) | 22.72 (N × 0.71) | 22.38 | 22.50 | 22.26 |
+| V_eq mid code, N = 24, V (`veq_n24_mid`) | 0.85 at tt | 0.854 | 0.753 | 0.972 |
+| V_eq mid code, N = 28, V (`veq_n28_mid`) | 0.85 at tt | 0.854 | 0.754 | 0.973 |
+| V_eq mid code, N = 32, V (`veq_n32_mid`) | 0.85 at tt | 0.855 | 0.757 | 0.973 |
+| V_eq code 0, N = 24, V (`veq_n24_c0`) | ≈ 0.425 | 0.445 | 0.386 | 0.513 |
+| … code 1023 (`veq_n24_c1023`) | ≈ 1.275 | 1.194 | 1.062 | 1.337 |
+| V_eq code 0, N = 28, V (`veq_n28_c0`) | ≈ 0.425 | 0.443 | 0.384 | 0.512 |
+| … code 1023 (`veq_n28_c1023`) | ≈ 1.275 | 1.201 | 1.077 | 1.342 |
+| V_eq code 0, N = 32, V (`veq_n32_c0`) | ≈ 0.425 | 0.441 | 0.382 | 0.510 |
+| … code 1023 (`veq_n32_c1023`) | ≈ 1.275 | 1.209 | 1.096 | 1.345 |
+| V_eq step 512 → 513, mV (`lsb_mv_n32`) | ≈ 0.8 per code | 0.713 | 0.673 | 0.827 |
+| V_eq step of dsm at 512, mV (`lsb_dsm_mv_n32`) | ≤ 0.7 with ΔΣ | 0.715 | 0.683 | 0.824 |
+| monotonic, all 1024 codes, N = 32 (`monotonic`) | 1 | 1 | 1 | 1 |
+| DNL min, LSB (`dnl_min_lsb`) | > −1 | -0.23 | -0.02 | -0.57 |
+| DNL max, LSB (`dnl_max_lsb`) | — | 1.20 | 2.28 | 1.05 |
+| Issc noise floor at 1 MHz, pA/√Hz (`issc_noise_white_pa`) | — | 2.58 | 2.81 | 2.42 |
+| Issc flicker corner, kHz (`issc_flicker_corner_khz`) | ≤ 50 | 33 | 25 | 43 |
+| G, vc forced, N = 24, µS (`g_us_n24`) | f4·Csh | 9.73 | 11.55 | 8.06 |
+| G, vc forced, N = 28, µS (`g_us_n28`) | f4·Csh | 11.39 | 13.03 | 9.43 |
+| G, vc forced, N = 32, µS (`g_us_n32`) | f4·Csh | 13.05 | 13.76 | 10.82 |
+| shared capacitance Csh = G/f4, N = 24, fF (`csh_ff_n24`) | — | 51.9 | 61.6 | 43.0 |
+| shared capacitance Csh = G/f4, N = 28, fF (`csh_ff_n28`) | — | 52.1 | 59.6 | 43.1 |
+| shared capacitance Csh = G/f4, N = 32, fF (`csh_ff_n32`) | — | 52.2 | 55.0 | 43.3 |
+| Cx of the corner, fF (`cx_ff`) | ≈ 54 (arch.) | 38.5 | 44.9 | 32.8 |
+| net current at V_eq − 0.1 V, N = 24, µA | G·0.1 V | 0.975 | 1.067 | 0.823 |
+| net current at V_eq + 0.1 V, N = 24, µA | −G·0.1 V | -0.977 | -1.150 | -0.923 |
+| net current at V_eq − 0.1 V, N = 28, µA | G·0.1 V | 1.142 | 1.237 | 0.968 |
+| net current at V_eq + 0.1 V, N = 28, µA | −G·0.1 V | -1.142 | -1.333 | -1.078 |
+| net current at V_eq − 0.1 V, N = 32, µA | G·0.1 V | 1.309 | 1.390 | 1.121 |
+| net current at V_eq + 0.1 V, N = 32, µA | −G·0.1 V | -1.309 | -1.471 | -1.231 |
+| V_eq on Cp from 0.6 V, N = 32, V (`veq_settle_n32_from0p6`) | = forced V_eq | 0.859 | 0.752 | 0.977 |
+| V_eq on Cp from 1.1 V, N = 32, V (`veq_settle_n32_from1p1`) | = forced V_eq | 0.862 | 0.719 | 0.978 |
+| G from the settling, from 0.6 V, µS (`g_us_settle_n32_from0p6`) | f4·Cs | 11.84 | 13.60 | 10.26 |
+| G from the settling, from 1.1 V, µS (`g_us_settle_n32_from1p1`) | f4·Cs | 13.74 | 11.21 | 12.63 |
+| vc drift in 40 ns, en = 0, mV (`dvc_mv_en0`) | 0 | 0.0021 | 0.0002 | 0.0008 |
+| vc drift in 40 ns, set = 1, mV (`dvc_mv_set1`) | 0 | 0.0021 | 0.0002 | 0.0008 |
+| Φ1 gate max while en = 0, V (`phi1_max_v_en0`) | 0 | 0.0008 | 0.0010 | 0.0006 |
+| supply current, N = 32 mid, µA (`idd_ua_n32_mid`) | — | 140 | 137 | 143 |
+| issc pin voltage, V (`issc_port_v`) | — | 0.969 | 0.983 | 0.942 |
+
+Issc per ratio comes out 1.0–1.8 % under N × 0.71 µA (channel-length modulation between the PMOS
+diode at Vsd ≈ 1 V and the outputs at ≈ 0.2–0.3 V); Cx was sized on the measured V_eq, so this is
+absorbed. The V_eq spread over the three ratios at mid code is ≤ 1 mV at tt, ≤ 4 mV at ss and ff.
+From 1.1 V at ss the 120 ns settling run is too short for the extrapolation (G varies with vc; it
+lands 38 mV off the forced-vc V_eq); from 0.6 V all corners agree within 5 mV.
 
 ## Bench
 
@@ -91,7 +152,9 @@ FIGURES_TABLE
 A failed `meas` leaves its vector undefined (each run has its own plot), so a failed figure prints
 as `name = ` with no number, never as an old value.
 
-COST_LINE
+Cost (one ngspice thread, this machine, shared): tt 519 s, ss 593 s, ff 735 s. About a third is the
+1024 operating points of the monotonicity sweep (at ff each needs gmin stepping); most of the rest
+is 14 forced-vc transients of 8 ck4 periods at 20 ps steps and the two 120 ns settling runs.
 
 ## Failures met in this first cut (cause → fix)
 
@@ -124,18 +187,32 @@ COST_LINE
 9. **Φ2 left 0.15–0.25 V on Cx at ss, 1 GHz** (400 ps Φ2, 0.6 µm switch), making V_eq depend on vc
    (ss V_eq 0.76 V at N = 24 but 0.94 V at N = 32). → Φ2 switch 2 µm; ss V_eq now equal at all
    ratios.
+10. **Not monotonic at ff** (one step of −0.18 LSB at 767 → 768): at ff the sources keep only
+    0.15 V of Vsd and the binary coarse weights drift by ≈ 1 %, more than the fine/coarse margin of
+    one LSB. → Fine LSB made ≈ 2 % small (feeder B resistor +3 %), so each coarse carry has
+    ≈ 0.6 LSB of margin; all three corners monotonic.
 
 ## Open points for the integrator and the model
 
-- **G is below the architecture's value.** With Issc = N × 0.71 µA as specified, V_eq = 0.85 V
-  needs Cx + parasitics ≈ 54 fF, of which ≈ 10 fF (cascode drain, steering pair, wire) sits on s and
-  is not shared in Φ1. Shared capacitance is 52 fF at tt, so f4·Cs ≈ 9.5 / 11.1 / 12.7 µS at
-  N = 24/28/32 against 9.9 / 11.6 / 13.2 µS assumed (×1.21 for the Kv term gives G). About 4 % low:
-  ζ about 4 % low. Raising Issc and Cx together (PMOS diode 16 → 14 units, Cx ≈ 46 fF) would restore it.
+- **Cx is 38.5 fF, not 54 fF, and G is ≈ 4 % below the architecture's value.** With
+  Issc = N × 0.71 µA as specified, V_eq = 0.85 V needs Cx + parasitics ≈ 54 fF in total; the charge
+  gate, dump, cascode drain and wire loads on x and s make up the rest. Φ1 shares Csh = 52 fF
+  (tt, `csh_ff`), so f4·Cs = 9.5 / 11.1 / 12.7 µS at N = 24/28/32 against 9.9 / 11.6 / 13.2 µS in
+  the architecture (its G divided by 1.21, the Kv term), hence ζ ≈ 4 % low. Raising Issc and Cx
+  together (PMOS diode 16 → 15 units, Cx up to match) would close it if the model asks for it.
+- **G with Cp depends a little on vc**: from the settling, 11.8 µS (vc 0.6 → 0.74 V) and 13.7 µS
+  (vc 1.1 → 0.97 V) at N = 32, tt, around the forced-vc f4·Cs of 12.7 µS (the Φ1 gate resistance and
+  the x-node capacitance vary with vc). The model should take G from `g_us_n*` at the lock point.
 - **Corners move V_eq at mid code** with the MIM capacitance (ss +16 %, ff −15 %): 0.75 V at ss,
-  0.97 V at ff (N = 32), inside the ±0.35 V pre-trim budget of R2.
-- **Top of the trim range at ss** is 1.06–1.10 V (compression of the source near the headroom
-  limit at 1.71 V): a lock point up to ≈ 1.05 V is reachable at ss, not 1.2 V.
+  0.97 V at ff, inside the ±0.35 V pre-trim budget of R2.
+- **The trim range is not ±50 % at every corner.** tt: 0.44–1.21 V; ss: 0.38–1.06 V (N = 24) to
+  1.10 V (N = 32), the source compressing near its headroom at 1.71 V; ff: 0.51–1.34 V. A lock point
+  up to ≈ 1.05 V is reachable at ss, not 1.2 V; the band search's ±0.2 V around 0.85 V is covered
+  at every corner and ratio.
+- **LSB**: one code moves V_eq by 0.71 mV at tt, N = 32 (ss 0.67 mV, ff 0.83 mV, scaling with
+  1/Cx); dsm moves it by the same step, so a first-order ΔΣ on dsm interpolates between codes and
+  the time-averaged resolution is a fraction of that. Per code the budget of 0.7 mV is met at ss,
+  missed by 0.01 mV at tt and by 0.13 mV at ff (0.67 mV at ss).
 - **Supply current ≈ 140 µA** at N = 32 (≈ 0.25 mW), most of it the phase generator switching at
   250/500 MHz; the architecture gives 0.5 mW to PFD, CP, SSC, BBPD, bias and comparators together.
 - **Monotonicity is a schematic result.** The coarse MSB must match its lower bits to ≈ 0.1 % for
@@ -145,3 +222,10 @@ COST_LINE
   loop. It is verified later in the noise budget.
 - Off-state leakage of the lvt Φ1 gate at 125 °C adds a small current into vc (not separated from
   the injection terms in these runs; it is inside the measured V_eq).
+
+## Not run
+
+No mismatch (Monte Carlo switches off), no layout or extraction, no transient noise; the clocks and
+the 2.84 µA are ideal (the divider's real edges and skew, the bias cell's spread and noise are not
+in these figures); ck2/ck4 skew tolerance is argued from the gate order, not simulated; the flicker
+corner comes from `.noise` with ck4 held high (charging state), not from a cyclostationary analysis.
