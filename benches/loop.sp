@@ -8,7 +8,7 @@
 *    park voltage is printed at each step: vc_park_error_mv against 0.85 V, and vc_park_pull_mv
 *    against the vcset divider's own tap (0.4723 VDD), the pull of the sensing circuit and pump
 *    while vc_set is high (review case C3).
-* 3. Just after 0.75 us, release: the pump and PFD are enabled and vc is let go 4 ns before a
+* 3. Just after 0.78 us, release: the pump and PFD are enabled and vc is let go 4 ns before a
 *    feedback edge, and the reference starts 2 ns ahead of that edge (the specification's phase
 *    error; start_offset_ns prints what the first comparison saw). Trim at its mid code (512), no
 *    trim search (it comes with the logic). The run ends at 4.5 us: at ss_125C_1v71 the loop
@@ -54,7 +54,7 @@ stop when time = 550n
 stop when time = 600n
 stop when time = 650n
 stop when time = 700n
-stop when time = 750n
+stop when time = 780n
 set code = 0
 set bit = 8
 set cbest = 0
@@ -131,15 +131,15 @@ alter vb1 dc = $&b1
 alter vb2 dc = $&b2
 alter vb3 dc = $&b3
 resume
-* ---- release after 0.75 us: the last two feedback edges give the feedback period; tnext is the
-* first feedback edge after 0.756 us. The PFD, pump and vc are released 4 ns before it and the
+* ---- release after 0.78 us: two feedback edges after the final band is set (0.70 us) give the
+* feedback period; tnext is the first feedback edge after 0.786 us. The PFD, pump and vc are released 4 ns before it and the
 * reference's first edge comes 2 ns before it, so the first comparison sees the reference 2 ns
 * ahead (no feedback edge falls between the release and tnext: the period is about 31 ns)
-meas tran tfa when v(fb)=$vh rise=1 td=680n
-meas tran tfb when v(fb)=$vh rise=2 td=680n
+meas tran tfa when v(fb)=$vh rise=1 td=705n
+meas tran tfb when v(fb)=$vh rise=2 td=705n
 let tfp = tfb - tfa
 let tnext = tfb
-while tnext lt 756n
+while tnext lt 786n
   let tnext = tnext + tfp
 end
 let tdr = tnext - 2n

@@ -1,14 +1,18 @@
 * ssc_tb: sensing-circuit block bench (ideal ck4/ck2, ideal 2.84 uA into issc, vc on 2 pF or forced)
 * Run from /work/main: ngspice -b benches/ssc_tb.sp   (tt; copy with another kit header for ss/ff)
+* Cost, one thread: tt about 550 s, ss about 600 s, ff about 750 s (ff op points need gmin stepping).
 * Prints name = number lines:
 *   DC (ck4 held high, x held at 0.85 V by the bench): issc_ua per ratio at codes 0/512/1023, every one
 *     of the 1024 codes at N = 32 for monotonicity (dnl_min_lsb, dnl_max_lsb, monotonic);
+*     .noise of Issc at N = 32, code 512: floor at 1 MHz and the flicker corner;
 *   vc forced at a guess -+ 0.1 V: the mean current into vc over whole ck4 periods gives V_eq (zero
 *     crossing) and G (slope) per ratio at codes 0/512/1023, the LSB near mid code (513 - 512, dsm);
-*   vc on Cp = 2 pF from 0.6 V and from 1.1 V: V_eq from the settling (Aitken extrapolation of the
-*     vc samples at whole ck4 periods) and G from its rate;
+*     a second run at V_eq -+ 0.1 V prints the net currents there;
 *   Phi gaps (50 % crossings of the switch gate drives) and the charge window at 1 GHz;
-*   en = 0 and set = 1: vc on Cp from 0.6 V must not move.
+*   vc on Cp = 2 pF at N = 32 from 0.6 V and from 1.1 V (120 ns): V_eq from the settling (Aitken
+*     extrapolation of the vc samples at whole ck4 periods) and G from its rate;
+*   en = 0 and set = 1: vc on Cp from 0.6 V must not move, Phi1 must stay shut.
+* A failed meas leaves its vector undefined (each run is a new plot): it prints "name = " with no value.
 .include build/kit/tt_27C_1v80.spice
 .include build/netlists/ssc.spice
 
