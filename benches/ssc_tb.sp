@@ -1,6 +1,6 @@
 * ssc_tb: sensing-circuit block bench (ideal ck4/ck2, ideal 2.84 uA into issc, vc on 2 pF or forced)
 * Run from /work/main: ngspice -b benches/ssc_tb.sp   (tt; copy with another kit header for ss/ff)
-* Cost, one thread: tt about 550 s, ss about 600 s, ff about 750 s (ff op points need gmin stepping).
+* Cost, one thread: tt about 550 s, ss about 620 s, ff about 870 s (ff op points need gmin stepping).
 * Prints name = number lines:
 *   DC (ck4 held high, x held at 0.85 V by the bench): issc_ua per ratio at codes 0/512/1023, every one
 *     of the 1024 codes at N = 32 for monotonicity (dnl_min_lsb, dnl_max_lsb, monotonic);
@@ -88,7 +88,7 @@ echo "issc_port_v = $&vin"
 destroy $curplot
 setplot const
 let nn = 0
-while nn < 3
+while nn lt 3
   let r0x = 0
   let r1x = 0
   set ntag = 24
@@ -108,7 +108,7 @@ while nn < 3
     let c = $cd
     let k = 0
     let rem = c
-    while k < 10
+    while k lt 10
       let bb = rem - 2*floor(rem/2)
       let rem = floor(rem/2)
       let vb = bb*vddv
@@ -126,10 +126,10 @@ end
 * all 1024 codes at N = 32 (ratio switches left at r1 = 1)
 let acc = vector(1024)
 let c = 0
-while c < 1024
+while c lt 1024
   let k = 0
   let rem = c
-  while k < 10
+  while k lt 10
     let bb = rem - 2*floor(rem/2)
     let rem = floor(rem/2)
     let vb = bb*vddv
@@ -148,7 +148,7 @@ let dnl = dd/lsb - 1
 let dnlmin = vecmin(dnl)
 let dnlmax = vecmax(dnl)
 let mono = 0
-if vecmin(dd) > 0
+if vecmin(dd) gt 0
   let mono = 1
 end
 let lsb_na = lsb*1e9
@@ -162,7 +162,7 @@ echo "monotonic = $&mono"
 alter vr0 dc = 0
 alter vr1 dc = $&vddv
 let k = 0
-while k < 9
+while k lt 9
   alter vt$&k dc = 0
   let k = k + 1
 end
@@ -175,9 +175,9 @@ let wf = sp[30]
 let wpa = wf*1e12
 let fc = 0
 let i = 0
-while i < 30
-  if sp[i] > 1.41421*wf
-    if sp[i+1] <= 1.41421*wf
+while i lt 30
+  if sp[i] gt 1.41421*wf
+    if sp[i+1] le 1.41421*wf
       let fc = fr[i]*exp(ln(fr[i+1]/fr[i])*ln(sp[i]/(1.41421*wf))/ln(sp[i]/sp[i+1]))
     end
   end
@@ -197,7 +197,7 @@ alterparam dcmode=0
 alterparam rvc=1e-3
 alterparam vcstep=0.2
 let nn = 0
-while nn < 3
+while nn lt 3
   if nn = 0
     set ntag = 24
     alterparam r0v=0
@@ -307,15 +307,15 @@ while nn < 3
         meas tran tp1 trig v(x1.p1) val=0.9 td=$&tdg rise=1 targ v(x1.p1) val=0.9 td=$&tdg fall=1
         meas tran tp2 trig v(x1.p2) val=0.9 td=$&tdg rise=1 targ v(x1.p2) val=0.9 td=$&tdg fall=1
         let g1 = 1e12*ga1
-        if ga2 < ga1
+        if ga2 lt ga1
           let g1 = 1e12*ga2
         end
         let g2 = 1e12*gb1
-        if gb2 < gb1
+        if gb2 lt gb1
           let g2 = 1e12*gb2
         end
         let g3 = 1e12*gc1
-        if gc2 < gc1
+        if gc2 lt gc1
           let g3 = 1e12*gc2
         end
         meas tran iddavg avg i(vdd) from=$&w1 to=$&w2

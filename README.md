@@ -39,7 +39,45 @@ Every row of the specification's table. "Figure" is the value a bench printed; t
 it is named under the table. Only `signoff run` signs off: a row stands as met only where its bench
 ran and printed its figure at that corner.
 
-RESULTS_TABLE
+Runs: **osc** and **loop** are `make test` (signoff run of `signoff/friar_clock.toml`) in the
+clean-clone CI run of this release (commit under test, fresh clone, empty HOME), schematic netlists
+with the `cw_*` wire loads, no extraction. Corners: tt = tt_27C_1v80, ss = ss_125C_1v71,
+ff = ff_m40C_1v89.
+
+| row | figure | limit | tt | ss | ff | status |
+|---|---|---|---|---|---|---|
+| range_low | osc.fmin_mhz | ≤ 750 MHz | 471.9 | 383.1 | 639.4 | met (osc) |
+| range_high | osc.fmax_mhz | ≥ 1000 MHz | 1361.1 | 1237.2 | 1640.7 | met (osc) |
+| band_overlap | osc.overlap_pct (lowest pair) | ≥ 10 % | 18.0 | 11.7 | 25.0 | met (osc) |
+| lock | loop.freq_error_ppm | ≤ 1000 ppm | LOOP_TT_PPM | LOOP_SS_PPM | LOOP_FF_PPM | LOCK_STATUS |
+| monitor_count | loop.fmon_count_error | ≤ 1 count | LOOP_TT_FMON | LOOP_SS_FMON | LOOP_FF_FMON | FMON_STATUS |
+| power | loop.power_mw | ≤ 20 mW (tt) | LOOP_TT_PWR | (LOOP_SS_PWR) | (LOOP_FF_PWR) | POWER_STATUS |
+| static_phase_error_before_trim | loop.spe_before_trim_ps | stretch ≤ 100 ps | LOOP_TT_SPE | LOOP_SS_SPE | LOOP_FF_SPE | printed, not met: the trim is at its mid code; gates nothing |
+| vc_park (project's own, review C3) | loop.vc_park_pull_mv (largest step) | ≤ 20 mV | LOOP_TT_PARK | LOOP_SS_PARK | LOOP_FF_PARK | PARK_STATUS |
+| static_phase_error | loop.spe_ps | ≤ 100 ps | — | — | — | pending: no trim search yet (logic, next issue) |
+| model_match | loop.step_error_pct | ≤ 20 % | — | — | — | pending: no model yet |
+| ref_spur | spur.ref_spur_dbc | ≤ −32 dBc | — | — | — | pending: no spur bench yet |
+| peaking | model.peaking_db | ≤ 3 dB | — | — | — | pending: no fitted model yet |
+| bandwidth | model.bw_mhz | 0.6–1.6 MHz | — | — | — | pending: no fitted model yet |
+| lock_time | model.lock_us | ≤ 20 µs | — | — | — | pending: no model around the RTL yet |
+| jitter | model.jitter_ps | ≤ 15 ps (ss) | | — | | pending: no noise budget yet |
+| jitter_stretch | model.jitter_ps | stretch ≤ 11 ps (ss) | | — | | not measured (stretch) |
+| logic_failures | logic.failures | 0 | — | | | pending: no logic yet |
+| monitor_error | logic.fmon_error_pct | ≤ 0.1 % | — | | | pending: no logic yet |
+| flow_setup_slack, flow_hold_slack | flow.*_slack_ns | ≥ 0 ns | — | | | pending: no OpenROAD flow yet |
+| flow_violations | flow.violations | 0 | — | | | pending: no OpenROAD flow yet |
+
+Other figures of the same loop runs: band chosen by the bench's band search LOOP_BANDS (tt, ss, ff);
+locked vc LOOP_VCS V; the reference led the feedback by LOOP_OFFS ns at the first comparison.
+The lock transient at tt is `docs/plots/lock_tt.png`; the tuning curves at tt are
+`docs/plots/tuning_tt.png` (osc bench, tt).
+
+Budgets of the architecture that the first cut misses (each in `signoff/pending` under a key with no
+colon, and in its block's note): ring Kv/f 0.30–0.38 /V at tt (budget 0.20–0.35); ring band step
+near 1 GHz 6.1–7.3 % at tt (6 %); vcmon upper threshold 1.095 V (ss) and 1.211 V (ff) against
+1.15 V ± 30 mV; vcset 107 µW while parking (50 µW with vcmon); ring inverters at L = 0.2 µm, not
+twice the minimum; no mismatch run for the detectors' offsets; ring phase noise not simulated.
+Each block's figures against its budget, per corner, are in `docs/blocks/CELL.md`.
 
 ## Commands
 
@@ -58,7 +96,20 @@ the architecture's equations), `make behavioural` (the clocked behavioural loop)
 
 ## Benches and their cost
 
-BENCH_COST
+| bench | what it runs | cost per corner (one ngspice thread) |
+|---|---|---|
+| `osc` (sign-off) | 16 bands × 3 control voltages, 48 short transients, 20 ps step | 37–47 s |
+| `loop` (sign-off) | whole transistor loop, 4.5 µs simulated (band search, release at 0.78 µs, lock), 40 ps largest step, KLU | LOOP_MIN min (LOOP_MIN_PER_US min per simulated µs) |
+| `ring_tb` | ring at a few points | 6 s |
+| `div4_tspc_tb`, `div678_tb`, `div4_mon_tb` | dividers from 250 MHz to 3.5 GHz, each ratio, resets | 14 s, 39 s, 4 s |
+| `pfd_tb`, `bbpd_tb` | offset sweeps, reset pulse, skew | 42 s, 62 s |
+| `cp_tb`, `bias_tb` | DC sweeps per ratio, charge per edge, start-up | 62 s, 4 s |
+| `ssc_tb` | V_eq per ratio and trim end, LSB, all 1024 codes, phase gaps, noise | 8.7 min (tt), 9.9 (ss), 12.3 (ff) |
+| `vcset_tb`, `vcmon_tb`, `vcmon_kick_tb`, `cp_mim_tb`, `outbuf_tb` | park, thresholds, kick, Cp, edges | 2 s, 110 s, 20 s, 0.4 s, 2 s |
+
+Block bench times are of `make blocks` at tt on this machine with other runs beside them. `make
+test` runs the three corners of each sign-off bench side by side; CI (install, netlists, sign-off)
+took CI_MIN minutes on 8 cores in the clean-clone run.
 
 ## Files
 

@@ -71,6 +71,12 @@ Each is told in full, with the run that showed it, in `docs/blocks/CELL.md`.
 | vcmon | false hysteresis and chatter | 1-2 ns steps skipped the latch's regeneration | 0.1 ns largest step in its benches |
 | vcmon | kick 1.02 mV on vc | PMOS input pair's gate charge | PMOS inputs 1/0.3 um: 0.74 mV |
 
-Bench faults met by several blocks: in ngspice's control language `>` and `<` inside `let` and `if`
-are redirections (they wrote stray files and gave wrong values); every bench now uses `gt`, `lt`,
-`ge`, `le`.
+Bench faults met by several blocks: in ngspice's control language `>` and `<` inside `let`, `if`
+and `while` are redirections (they wrote stray files and gave wrong values: an `if a > b` tests
+`a` alone). Nine block benches still had them when they were gathered (div4_tspc, div678, div4_mon,
+outbuf, vcset, vcmon, vcmon_kick, cp_mim, ssc); they now use `gt`, `lt`, `ge`, `le`. Their
+measured figures come from `meas` and were not affected; their pass flags and the ssc bench's
+flicker corner and settling-G choice were. After the fix every block bench was run again at tt
+(all pass flags 1), the eight small ones at ss and ff too (build/run/fixrerun); the ssc bench's ss
+and ff figures in its note are from before the fix for the flicker corner and settling G (the
+monotonic flag is borne out by its DNL minimum above -1 at every corner).

@@ -15,7 +15,7 @@ its status, or the issue that will. "Run" names a bench and corner; a status say
 | R7 | temperature drift after calibration loses lock | logic bench on the model: temperature and supply ramps | `vcmon` comparators built (thresholds per corner in docs/blocks/vcmon.md); the policy and the ramps come with the logic (pending) |
 | R8 | a stopped reference freezes the logic | logic bench (reference stopped, glitching, late); transistor check that pfd_rst, cp_en and vc_set act within 0.3 us | `vcset` pulls vc in within 0.3 us on its bench (docs/blocks/vcset.md); `pfd` rst holds up and dn low (docs/blocks/pfd.md); refmon with the logic (pending) |
 | R9 | jitter split under-counted flicker and the sensing source | noise budget per source; phase-noise-by-source plot | ring at L = 0.2 um (not 2 x min: see docs/blocks/ring.md), sensing source degenerated; noise budget pending |
-| R10 | transistor loop too long for CI | loop bench's minutes per corner in the README; `.ci/run` <= 100 min | loop bench cost measured and stated in the README |
+| R10 | transistor loop too long for CI | loop bench's minutes per corner in the README; `.ci/run` <= 100 min | loop bench (4.5 us simulated, 40 ps largest step, KLU) measured in the clean-clone CI run; minutes per corner and per simulated us in the README |
 | C1 | pre-trim error beyond T_ref/2 gives bb the wrong sign | loop: spe_before_trim_ps at every corner; logic: trim direction from the PFD until the error is under T_ref/4; bb modelled as a flop | not built yet (logic); the rule stands in the pending list |
 | C2 | lock indicated before the trim, which then moves the output | logic: lock after the trim; lock_us to that point | not built yet (logic); the rule stands in the pending list |
-| C3 | the sensing circuit pulls vc away from 0.85 V during band search | transistor `vcset` and `ssc` in the loop bench's band search: vc printed (band_search_vc) | fixed in the interface: `ssc` has a `set` input that keeps its share switch open while vc_set is high; checked in the loop bench |
+| C3 | the sensing circuit pulls vc away from 0.85 V during band search | loop bench: vc_park_pull_mv at each band-search step, every corner; the project's row vc_park (<= 20 mV) | fixed in the interface: `ssc` has a `set` input that keeps its share switch open while vc_set is high; the row's figures are in the README |

@@ -76,59 +76,61 @@ ideal 2.84 µA into issc, so the bias cell's own spread and noise are not in the
 
 | figure (name in the bench output) | budget | tt | ss | ff |
 |---|---|---|---|---|
-| Φ gap charge → Φ1, ps (`gap_charge_phi1_ps`, N = 32) | ≥ 80 | 342 | 426 | 280 |
-| Φ gap Φ1 → Φ2, ps (`gap_phi1_phi2_ps`) | ≥ 80 | 174 | 253 | 120 |
-| Φ gap Φ2 → charge, ps (`gap_phi2_charge_ps`) | ≥ 80 | 227 | 306 | 177 |
-| charge window, ps (`t_charge_ps`, 2/f = 2000) | 2/f | 2036 | 2025 | 2040 |
-| Φ1 width, ps (`t_phi1_ps`) | — | 606 | 515 | 678 |
-| Φ2 width, ps (`t_phi2_ps`) | — | 559 | 400 | 663 |
+| Φ gap charge → Φ1, ps (`gap_charge_phi1_ps`, N = 32) | ≥ 80 | 363 | 456 | 297 |
+| Φ gap Φ1 → Φ2, ps (`gap_phi1_phi2_ps`) | ≥ 80 | 239 | 358 | 168 |
+| Φ gap Φ2 → charge, ps (`gap_phi2_charge_ps`) | ≥ 80 | 229 | 311 | 178 |
+| charge window, ps (`t_charge_ps`, 2/f = 2000) | 2/f | 2035 | 2023 | 2040 |
+| Φ1 width, ps (`t_phi1_ps`) | — | 583 | 471 | 662 |
+| Φ2 width, ps (`t_phi2_ps`) | — | 490 | 300 | 612 |
 | Issc at code 512, N = 24, µA (`issc_ua_n24_code512`) | 17.04 (N × 0.71) | 16.81 | 16.90 | 16.74 |
 | Issc at code 512, N = 28, µA (`issc_ua_n28_code512`) | 19.88 (N × 0.71) | 19.60 | 19.70 | 19.51 |
 | Issc at code 512, N = 32, µA (`issc_ua_n32_code512`) | 22.72 (N × 0.71) | 22.38 | 22.50 | 22.26 |
 | V_eq mid code, N = 24, V (`veq_n24_mid`) | 0.85 at tt | 0.854 | 0.753 | 0.972 |
-| V_eq mid code, N = 28, V (`veq_n28_mid`) | 0.85 at tt | 0.854 | 0.754 | 0.973 |
-| V_eq mid code, N = 32, V (`veq_n32_mid`) | 0.85 at tt | 0.855 | 0.757 | 0.973 |
+| V_eq mid code, N = 28, V (`veq_n28_mid`) | 0.85 at tt | 0.854 | 0.754 | 0.972 |
+| V_eq mid code, N = 32, V (`veq_n32_mid`) | 0.85 at tt | 0.855 | 0.762 | 0.973 |
 | V_eq code 0, N = 24, V (`veq_n24_c0`) | ≈ 0.425 | 0.445 | 0.386 | 0.513 |
-| … code 1023 (`veq_n24_c1023`) | ≈ 1.275 | 1.194 | 1.062 | 1.337 |
-| V_eq code 0, N = 28, V (`veq_n28_c0`) | ≈ 0.425 | 0.443 | 0.384 | 0.512 |
-| … code 1023 (`veq_n28_c1023`) | ≈ 1.275 | 1.201 | 1.077 | 1.342 |
-| V_eq code 0, N = 32, V (`veq_n32_c0`) | ≈ 0.425 | 0.441 | 0.382 | 0.510 |
-| … code 1023 (`veq_n32_c1023`) | ≈ 1.275 | 1.209 | 1.096 | 1.345 |
-| V_eq step 512 → 513, mV (`lsb_mv_n32`) | ≈ 0.8 per code | 0.713 | 0.673 | 0.827 |
-| V_eq step of dsm at 512, mV (`lsb_dsm_mv_n32`) | ≤ 0.7 with ΔΣ | 0.715 | 0.683 | 0.824 |
+| … code 1023 (`veq_n24_c1023`) | ≈ 1.275 | 1.193 | 1.064 | 1.337 |
+| V_eq code 0, N = 28, V (`veq_n28_c0`) | ≈ 0.425 | 0.443 | 0.384 | 0.511 |
+| … code 1023 (`veq_n28_c1023`) | ≈ 1.275 | 1.201 | 1.083 | 1.342 |
+| V_eq code 0, N = 32, V (`veq_n32_c0`) | ≈ 0.425 | 0.441 | 0.383 | 0.510 |
+| … code 1023 (`veq_n32_c1023`) | ≈ 1.275 | 1.209 | 1.110 | 1.345 |
+| V_eq step 512 → 513, mV (`lsb_mv_n32`) | ≈ 0.8 per code | 0.731 | 0.727 | 0.819 |
+| V_eq step of dsm at 512, mV (`lsb_dsm_mv_n32`) | ≤ 0.7 with ΔΣ | 0.724 | 0.729 | 0.831 |
 | monotonic, all 1024 codes, N = 32 (`monotonic`) | 1 | 1 | 1 | 1 |
 | DNL min, LSB (`dnl_min_lsb`) | > −1 | -0.23 | -0.02 | -0.57 |
 | DNL max, LSB (`dnl_max_lsb`) | — | 1.20 | 2.28 | 1.05 |
 | Issc noise floor at 1 MHz, pA/√Hz (`issc_noise_white_pa`) | — | 2.58 | 2.81 | 2.42 |
 | Issc flicker corner, kHz (`issc_flicker_corner_khz`) | ≤ 50 | 33 | 25 | 43 |
-| G, vc forced, N = 24, µS (`g_us_n24`) | f4·Csh | 9.73 | 11.55 | 8.06 |
-| G, vc forced, N = 28, µS (`g_us_n28`) | f4·Csh | 11.39 | 13.03 | 9.43 |
-| G, vc forced, N = 32, µS (`g_us_n32`) | f4·Csh | 13.05 | 13.76 | 10.82 |
-| shared capacitance Csh = G/f4, N = 24, fF (`csh_ff_n24`) | — | 51.9 | 61.6 | 43.0 |
-| shared capacitance Csh = G/f4, N = 28, fF (`csh_ff_n28`) | — | 52.1 | 59.6 | 43.1 |
-| shared capacitance Csh = G/f4, N = 32, fF (`csh_ff_n32`) | — | 52.2 | 55.0 | 43.3 |
+| G, vc forced, N = 24, µS (`g_us_n24`) | f4·Csh | 9.73 | 11.43 | 8.05 |
+| G, vc forced, N = 28, µS (`g_us_n28`) | f4·Csh | 11.37 | 12.64 | 9.42 |
+| G, vc forced, N = 32, µS (`g_us_n32`) | f4·Csh | 13.01 | 12.63 | 10.81 |
+| shared capacitance Csh = G/f4, N = 24, fF (`csh_ff_n24`) | — | 51.9 | 61.0 | 43.0 |
+| shared capacitance Csh = G/f4, N = 28, fF (`csh_ff_n28`) | — | 52.0 | 57.8 | 43.1 |
+| shared capacitance Csh = G/f4, N = 32, fF (`csh_ff_n32`) | — | 52.0 | 50.5 | 43.2 |
 | Cx of the corner, fF (`cx_ff`) | ≈ 54 (arch.) | 38.5 | 44.9 | 32.8 |
-| net current at V_eq − 0.1 V, N = 24, µA | G·0.1 V | 0.975 | 1.067 | 0.823 |
-| net current at V_eq + 0.1 V, N = 24, µA | −G·0.1 V | -0.977 | -1.150 | -0.923 |
-| net current at V_eq − 0.1 V, N = 28, µA | G·0.1 V | 1.142 | 1.237 | 0.968 |
-| net current at V_eq + 0.1 V, N = 28, µA | −G·0.1 V | -1.142 | -1.333 | -1.078 |
-| net current at V_eq − 0.1 V, N = 32, µA | G·0.1 V | 1.309 | 1.390 | 1.121 |
-| net current at V_eq + 0.1 V, N = 32, µA | −G·0.1 V | -1.309 | -1.471 | -1.231 |
-| V_eq on Cp from 0.6 V, N = 32, V (`veq_settle_n32_from0p6`) | = forced V_eq | 0.859 | 0.752 | 0.977 |
-| V_eq on Cp from 1.1 V, N = 32, V (`veq_settle_n32_from1p1`) | = forced V_eq | 0.862 | 0.719 | 0.978 |
-| G from the settling, from 0.6 V, µS (`g_us_settle_n32_from0p6`) | f4·Cs | 11.84 | 13.60 | 10.26 |
-| G from the settling, from 1.1 V, µS (`g_us_settle_n32_from1p1`) | f4·Cs | 13.74 | 11.21 | 12.63 |
-| vc drift in 40 ns, en = 0, mV (`dvc_mv_en0`) | 0 | 0.0021 | 0.0002 | 0.0008 |
-| vc drift in 40 ns, set = 1, mV (`dvc_mv_set1`) | 0 | 0.0021 | 0.0002 | 0.0008 |
-| Φ1 gate max while en = 0, V (`phi1_max_v_en0`) | 0 | 0.0008 | 0.0010 | 0.0006 |
-| supply current, N = 32 mid, µA (`idd_ua_n32_mid`) | — | 140 | 137 | 143 |
+| net current at V_eq − 0.1 V, N = 24, µA | G·0.1 V | 0.975 | 1.065 | 0.822 |
+| net current at V_eq + 0.1 V, N = 24, µA | −G·0.1 V | -0.975 | -1.145 | -0.923 |
+| net current at V_eq − 0.1 V, N = 28, µA | G·0.1 V | 1.140 | 1.230 | 0.967 |
+| net current at V_eq + 0.1 V, N = 28, µA | −G·0.1 V | -1.141 | -1.311 | -1.076 |
+| net current at V_eq − 0.1 V, N = 32, µA | G·0.1 V | 1.305 | 1.351 | 1.119 |
+| net current at V_eq + 0.1 V, N = 32, µA | −G·0.1 V | -1.304 | -1.389 | -1.229 |
+| V_eq on Cp from 0.6 V, N = 32, V (`veq_settle_n32_from0p6`) | = forced V_eq | 0.859 | 0.755 | 0.977 |
+| V_eq on Cp from 1.1 V, N = 32, V (`veq_settle_n32_from1p1`) | = forced V_eq | 0.861 | 0.697 | 0.978 |
+| G from the settling, from 0.6 V, µS (`g_us_settle_n32_from0p6`) | f4·Cs | 11.83 | 13.44 | 10.25 |
+| G from the settling, from 1.1 V, µS (`g_us_settle_n32_from1p1`) | f4·Cs | 13.50 | 9.27 | 12.64 |
+| vc drift in 40 ns, en = 0, mV (`dvc_mv_en0`) | 0 | 0.0021 | 0.0045 | 0.0009 |
+| vc drift in 40 ns, set = 1, mV (`dvc_mv_set1`) | 0 | 0.0021 | 0.0045 | 0.0008 |
+| Φ1 gate max while en = 0, V (`phi1_max_v_en0`) | 0 | 0.0007 | 0.0009 | 0.0005 |
+| supply current, N = 32 mid, µA (`idd_ua_n32_mid`) | — | 146 | 142 | 150 |
 | issc pin voltage, V (`issc_port_v`) | — | 0.969 | 0.983 | 0.942 |
 
-Issc per ratio comes out 1.0–1.8 % under N × 0.71 µA (channel-length modulation between the PMOS
+Issc per ratio comes out 1.0–2.0 % under N × 0.71 µA (channel-length modulation between the PMOS
 diode at Vsd ≈ 1 V and the outputs at ≈ 0.2–0.3 V); Cx was sized on the measured V_eq, so this is
-absorbed. The V_eq spread over the three ratios at mid code is ≤ 1 mV at tt, ≤ 4 mV at ss and ff.
-From 1.1 V at ss the 120 ns settling run is too short for the extrapolation (G varies with vc; it
-lands 38 mV off the forced-vc V_eq); from 0.6 V all corners agree within 5 mV.
+absorbed. The V_eq spread over the three ratios at mid code is ≤ 1 mV at tt and ff and 9 mV at ss,
+where the 471 ps Φ1 at 1 GHz no longer settles the sharing completely (Csh 50.5 fF at N = 32
+against 61.0 fF at N = 24). The settling runs on Cp agree with the forced-vc V_eq within 5 mV from
+0.6 V at every corner and from 1.1 V at tt and ff; from 1.1 V at ss the 120 ns run is too short for
+the extrapolation (G falls with vc there) and lands 65 mV low, so that figure is not a V_eq.
 
 ## Bench
 
@@ -152,7 +154,7 @@ lands 38 mV off the forced-vc V_eq); from 0.6 V all corners agree within 5 mV.
 A failed `meas` leaves its vector undefined (each run has its own plot), so a failed figure prints
 as `name = ` with no number, never as an old value.
 
-Cost (one ngspice thread, this machine, shared): tt 519 s, ss 593 s, ff 735 s. About a third is the
+Cost (one ngspice thread, this machine, shared): tt 545 s, ss 622 s, ff 874 s. About a third is the
 1024 operating points of the monotonicity sweep (at ff each needs gmin stepping); most of the rest
 is 14 forced-vc transients of 8 ck4 periods at 20 ps steps and the two 120 ns settling runs.
 
@@ -160,15 +162,15 @@ is 14 forced-vc transients of 8 ck4 periods at 20 ps steps and the two 120 ns se
 
 1. **Φ1 and Φ2 never opened at 1 GHz.** Delay inverters drawn at L = 0.5 µm with the 01v8 pfet
    (|Vt| ≈ 1 V) gave ≈ 175 ps per stage: ck4 → chg took 700 ps and the Φ windows closed before they
-   opened. → Minimum-length inverters; Φ1 made from a NAND4 (n-stack) instead of a NOR4 with four
+   opened. → Minimum-length inverters; Φ1 made from a NAND (n-stack) instead of a NOR with four
    slow pfets in series.
 2. **Trim not monotonic at every coarse carry** (steps of −1 to −3 LSB). The fine NMOS sinks sat at
    Vds ≈ 1 V, their diode at 0.54 V; channel-length modulation made each fine LSB 7–10 % too large,
    so the fine full scale exceeded one coarse step. → Cascode the diode and the sinks with the same
    gate (issc), so both see the same Vds; fine weight error now < 1 %.
 3. **Coarse compression, negative steps at high codes.** With m at vdd − 0.3 V the PMOS sources had
-   0.15 V of Vsd, near triode, and m rose with Issc. → m moved to ≈ vdd − 0.35 V by the cascode
-   bias, source degeneration cut from 0.15 V to 0.1 V.
+   0.15 V of Vsd, near triode, and m rose with Issc. → Source degeneration cut from 0.15 V to
+   0.1 V and m set by the cascode bias so that the sources keep 0.2–0.3 V (vdd − 0.31 V at tt).
 4. **Flicker corner 60–100 kHz** (budget 50 kHz): the ratio NMOS mirror dominated the `.noise`
    contributions. → NMOS degeneration 0.15 → 0.3 V and unit area 4 → 16 µm²; corner now ≈ 33 kHz.
 5. **Cascode bias sink out of saturation** after step 4: the bias NMOS needs 0.3 V + Vdsat but the
@@ -200,20 +202,24 @@ is 14 forced-vc transients of 8 ck4 periods at 20 ps steps and the two 120 ns se
   (tt, `csh_ff`), so f4·Cs = 9.5 / 11.1 / 12.7 µS at N = 24/28/32 against 9.9 / 11.6 / 13.2 µS in
   the architecture (its G divided by 1.21, the Kv term), hence ζ ≈ 4 % low. Raising Issc and Cx
   together (PMOS diode 16 → 15 units, Cx up to match) would close it if the model asks for it.
-- **G with Cp depends a little on vc**: from the settling, 11.8 µS (vc 0.6 → 0.74 V) and 13.7 µS
+- **G with Cp depends a little on vc**: from the settling, 11.8 µS (vc 0.6 → 0.74 V) and 13.5 µS
   (vc 1.1 → 0.97 V) at N = 32, tt, around the forced-vc f4·Cs of 12.7 µS (the Φ1 gate resistance and
   the x-node capacitance vary with vc). The model should take G from `g_us_n*` at the lock point.
 - **Corners move V_eq at mid code** with the MIM capacitance (ss +16 %, ff −15 %): 0.75 V at ss,
   0.97 V at ff, inside the ±0.35 V pre-trim budget of R2.
 - **The trim range is not ±50 % at every corner.** tt: 0.44–1.21 V; ss: 0.38–1.06 V (N = 24) to
-  1.10 V (N = 32), the source compressing near its headroom at 1.71 V; ff: 0.51–1.34 V. A lock point
+  1.11 V (N = 32), the source compressing near its headroom at 1.71 V; ff: 0.51–1.34 V. A lock point
   up to ≈ 1.05 V is reachable at ss, not 1.2 V; the band search's ±0.2 V around 0.85 V is covered
   at every corner and ratio.
-- **LSB**: one code moves V_eq by 0.71 mV at tt, N = 32 (ss 0.67 mV, ff 0.83 mV, scaling with
-  1/Cx); dsm moves it by the same step, so a first-order ΔΣ on dsm interpolates between codes and
-  the time-averaged resolution is a fraction of that. Per code the budget of 0.7 mV is met at ss,
-  missed by 0.01 mV at tt and by 0.13 mV at ff (0.67 mV at ss).
-- **Supply current ≈ 140 µA** at N = 32 (≈ 0.25 mW), most of it the phase generator switching at
+- **LSB**: one code moves V_eq by 0.73 mV at tt and ss and 0.82 mV at ff (N = 32; it scales with
+  1/Cx); dsm moves it by the same step (0.72 / 0.73 / 0.83 mV), so a first-order ΔΣ on dsm
+  interpolates between codes and the time-averaged resolution is a fraction of one step. Per code
+  the 0.7 mV budget is missed by 0.03 mV at tt and ss and by 0.12 mV at ff; the architecture
+  expected about 0.8 mV per code.
+- **ss, 1 GHz**: Φ1 is 471 ps wide and the sharing is not complete (Csh 50.5 fF against 61 fF at
+  750 MHz), so G at N = 32, ss is 12.6 µS instead of ≈ 15 µS; the lvt Φ1 gate could be widened or
+  the Φ1 start advanced if the model needs it.
+- **Supply current ≈ 146 µA** at N = 32, tt (≈ 0.26 mW), most of it the phase generator switching at
   250/500 MHz; the architecture gives 0.5 mW to PFD, CP, SSC, BBPD, bias and comparators together.
 - **Monotonicity is a schematic result.** The coarse MSB must match its lower bits to ≈ 0.1 % for
   silicon monotonicity; mismatch is not simulated here (MC switches off). The layout needs common
