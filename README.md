@@ -76,7 +76,9 @@ Budgets of the architecture that the first cut misses (each in `signoff/pending`
 colon, and in its block's note): ring Kv/f 0.30–0.38 /V at tt (budget 0.20–0.35); ring band step
 near 1 GHz 6.1–7.3 % at tt (6 %); vcmon upper threshold 1.095 V (ss) and 1.211 V (ff) against
 1.15 V ± 30 mV; vcset 107 µW while parking (50 µW with vcmon); ring inverters at L = 0.2 µm, not
-twice the minimum; no mismatch run for the detectors' offsets; ring phase noise not simulated.
+twice the minimum; sensing-circuit trim step 0.73-0.82 mV per code (0.7 mV) and its range short
+of ±50 % at ss; sensing circuit 0.26 mW of the shared 0.5 mW; no mismatch run for the detectors'
+offsets; ring phase noise not simulated.
 Each block's figures against its budget, per corner, are in `docs/blocks/CELL.md`.
 
 ## Commands

@@ -41,6 +41,16 @@ note under docs/blocks/ and gathered here.
   where the plan has 0.66); the phase error also settles at 5.3 ns there. Fix for now: the bench
   runs to 4.5 us. Open: the damping at ss is for the fitted model and the peaking row (next issue).
 
+- **At ss_125C_1v71 the loop oscillates with a growing amplitude** (clean-clone CI run of the
+  4.5 us bench, commit 1b3cd47). Seen: after the release (reference 1.95 ns ahead) vc and the
+  phase error swing with a period of about 1.1 us around a phase error near zero, growing from
+  2.5 ns to 4 ns; 15,627 ppm over the last 16 periods. The run before it (3.5 us, the ssc's fine-DAC
+  feeder resistor at 19.12 um instead of 19.7 um, the old release) settled, lightly damped, at a
+  5.3 ns phase error. Cause: not found yet. The loop's damping at ss is already low (zeta near 0.2
+  in the run before); at a phase error near zero the pump's up and dn pulses overlap and its gain
+  and the sensing circuit's share differ from the offset point, which may leave the loop with no
+  damping. Open: lock pending (signoff/pending), for the fitted model of the next issue.
+
 ## Gathered from the block notes
 
 Each is told in full, with the run that showed it, in `docs/blocks/CELL.md`.
