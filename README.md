@@ -39,9 +39,12 @@ Every row of the specification's table. "Figure" is the value a bench printed; t
 it is named under the table. Only `signoff run` signs off: a row stands as met only where its bench
 ran and printed its figure at that corner.
 
-Runs: **osc** and **loop** are `make test` (signoff run of `signoff/friar_clock.toml`) in the
-clean-clone CI run of this release (commit under test, fresh clone, empty HOME), schematic netlists
-with the `cw_*` wire loads, no extraction. Corners: tt = tt_27C_1v80, ss = ss_125C_1v71,
+Runs: **loop** is `make test` (signoff run of `signoff/friar_clock.toml`) in the clean-clone CI
+run of commit 1b3cd47 (fresh clone, empty HOME; the later commits change docs, block benches and the
+pending list only); its ff run had not finished when this table was written, so ff shows "not
+finished" (an earlier full run of the 3.0 us bench, with a release that began a period off, locked
+at ff with 53 ppm). **osc** is `signoff sim signoff/friar_clock.toml loop osc` of the same cells
+(the ring has not changed since). Schematic netlists with the `cw_*` wire loads, no extraction. Corners: tt = tt_27C_1v80, ss = ss_125C_1v71,
 ff = ff_m40C_1v89.
 
 | row | figure | limit | tt | ss | ff | status |
@@ -49,11 +52,11 @@ ff = ff_m40C_1v89.
 | range_low | osc.fmin_mhz | ≤ 750 MHz | 471.9 | 383.1 | 639.4 | met (osc) |
 | range_high | osc.fmax_mhz | ≥ 1000 MHz | 1361.1 | 1237.2 | 1640.7 | met (osc) |
 | band_overlap | osc.overlap_pct (lowest pair) | ≥ 10 % | 18.0 | 11.7 | 25.0 | met (osc) |
-| lock | loop.freq_error_ppm | ≤ 1000 ppm | LOOP_TT_PPM | LOOP_SS_PPM | LOOP_FF_PPM | LOCK_STATUS |
-| monitor_count | loop.fmon_count_error | ≤ 1 count | LOOP_TT_FMON | LOOP_SS_FMON | LOOP_FF_FMON | FMON_STATUS |
-| power | loop.power_mw | ≤ 20 mW (tt) | LOOP_TT_PWR | (LOOP_SS_PWR) | (LOOP_FF_PWR) | POWER_STATUS |
-| static_phase_error_before_trim | loop.spe_before_trim_ps | stretch ≤ 100 ps | LOOP_TT_SPE | LOOP_SS_SPE | LOOP_FF_SPE | printed, not met: the trim is at its mid code; gates nothing |
-| vc_park (project's own, review C3) | loop.vc_park_pull_mv (largest step) | ≤ 20 mV | LOOP_TT_PARK | LOOP_SS_PARK | LOOP_FF_PARK | PARK_STATUS |
+| lock | loop.freq_error_ppm | ≤ 1000 ppm | 20 | 15627 | not finished | not met at ss (the loop oscillates there, docs/failures.md): pending; met at tt |
+| monitor_count | loop.fmon_count_error | ≤ 1 count | 0 | 0 | not finished | met at tt and ss (loop) |
+| power | loop.power_mw | ≤ 20 mW (tt) | 5.97 | (5.86) | (not finished) | met (loop, tt) |
+| static_phase_error_before_trim | loop.spe_before_trim_ps | stretch ≤ 100 ps | 4054 | 2141 | not finished | printed, not met: the trim is at its mid code; gates nothing |
+| vc_park (project's own, review C3) | loop.vc_park_pull_mv (largest step) | ≤ 20 mV | 0.06 | 0.07 | 0.10 | met at tt and ss (loop) |
 | static_phase_error | loop.spe_ps | ≤ 100 ps | — | — | — | pending: no trim search yet (logic, next issue) |
 | model_match | loop.step_error_pct | ≤ 20 % | — | — | — | pending: no model yet |
 | ref_spur | spur.ref_spur_dbc | ≤ −32 dBc | — | — | — | pending: no spur bench yet |
@@ -67,8 +70,8 @@ ff = ff_m40C_1v89.
 | flow_setup_slack, flow_hold_slack | flow.*_slack_ns | ≥ 0 ns | — | | | pending: no OpenROAD flow yet |
 | flow_violations | flow.violations | 0 | — | | | pending: no OpenROAD flow yet |
 
-Other figures of the same loop runs: band chosen by the bench's band search LOOP_BANDS (tt, ss, ff);
-locked vc LOOP_VCS V; the reference led the feedback by LOOP_OFFS ns at the first comparison.
+Other figures of the same loop runs: band chosen by the bench's band search 13, 14, 8 (tt, ss, ff);
+locked vc 0.753, 0.856, — V; the reference led the feedback by 1.96, 1.95, — ns at the first comparison.
 The lock transient at tt is `docs/plots/lock_tt.png`; the tuning curves at tt are
 `docs/plots/tuning_tt.png` (osc bench, tt).
 
@@ -101,7 +104,7 @@ the architecture's equations), `make behavioural` (the clocked behavioural loop)
 | bench | what it runs | cost per corner (one ngspice thread) |
 |---|---|---|
 | `osc` (sign-off) | 16 bands × 3 control voltages, 48 short transients, 20 ps step | 37–47 s |
-| `loop` (sign-off) | whole transistor loop, 4.5 µs simulated (band search, release at 0.78 µs, lock), 40 ps largest step, KLU | LOOP_MIN min (LOOP_MIN_PER_US min per simulated µs) |
+| `loop` (sign-off) | whole transistor loop, 4.5 µs simulated (band search, release at 0.78 µs, lock), 40 ps largest step, KLU | 57 (ss) to over 70 (tt, ff) min (about 13 min per simulated µs) |
 | `ring_tb` | ring at a few points | 6 s |
 | `div4_tspc_tb`, `div678_tb`, `div4_mon_tb` | dividers from 250 MHz to 3.5 GHz, each ratio, resets | 14 s, 39 s, 4 s |
 | `pfd_tb`, `bbpd_tb` | offset sweeps, reset pulse, skew | 42 s, 62 s |
@@ -111,7 +114,7 @@ the architecture's equations), `make behavioural` (the clocked behavioural loop)
 
 Block bench times are of `make blocks` at tt on this machine with other runs beside them. `make
 test` runs the three corners of each sign-off bench side by side; CI (install, netlists, sign-off)
-took CI_MIN minutes on 8 cores in the clean-clone run.
+took over 75 (the ff loop run was still going when this was written) minutes on 8 cores in the clean-clone run.
 
 ## Files
 
