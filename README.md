@@ -52,11 +52,11 @@ ff = ff_m40C_1v89.
 | range_low | osc.fmin_mhz | ≤ 750 MHz | 471.9 | 383.1 | 639.4 | met (osc) |
 | range_high | osc.fmax_mhz | ≥ 1000 MHz | 1361.1 | 1237.2 | 1640.7 | met (osc) |
 | band_overlap | osc.overlap_pct (lowest pair) | ≥ 10 % | 18.0 | 11.7 | 25.0 | met (osc) |
-| lock | loop.freq_error_ppm | ≤ 1000 ppm | 20 | 15627 | not finished | not met at ss (the loop oscillates there, docs/failures.md): pending; met at tt |
-| monitor_count | loop.fmon_count_error | ≤ 1 count | 0 | 0 | not finished | met at tt and ss (loop) |
+| lock | loop.freq_error_ppm | ≤ 1000 ppm | 20 | 15627 | 74 | not met at ss (the loop oscillates there, docs/failures.md): pending; met at tt and ff |
+| monitor_count | loop.fmon_count_error | ≤ 1 count | 0 | 0 | 0 | met (loop) |
 | power | loop.power_mw | ≤ 20 mW (tt) | 5.97 | (5.86) | (not finished) | met (loop, tt) |
 | static_phase_error_before_trim | loop.spe_before_trim_ps | stretch ≤ 100 ps | 4054 | 2141 | not finished | printed, not met: the trim is at its mid code; gates nothing |
-| vc_park (project's own, review C3) | loop.vc_park_pull_mv (largest step) | ≤ 20 mV | 0.06 | 0.07 | 0.10 | met at tt and ss (loop) |
+| vc_park (project's own, review C3) | loop.vc_park_pull_mv (largest step) | ≤ 20 mV | 0.06 | 0.07 | 0.10 | met (loop; judged as printed since commit 10f0140: in the CI run signoff read 0.1 mV as a unit slip) |
 | static_phase_error | loop.spe_ps | ≤ 100 ps | — | — | — | pending: no trim search yet (logic, next issue) |
 | model_match | loop.step_error_pct | ≤ 20 % | — | — | — | pending: no model yet |
 | ref_spur | spur.ref_spur_dbc | ≤ −32 dBc | — | — | — | pending: no spur bench yet |
