@@ -13,7 +13,7 @@ XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON     ?= python3
 LOOPRUN    := build/signoff/friar_clock.sim.loop/spec/loop/tt_27C_1v80
 OSCRUN     := build/signoff/friar_clock.sim.osc/spec/osc/tt_27C_1v80
-BLOCK_BENCHES := $(filter-out benches/osc.sp benches/loop.sp benches/loop_eq.sp benches/loop_beh.sp,$(wildcard benches/*_tb.sp))
+BLOCK_BENCHES := $(wildcard benches/blocks/*_tb.sp)
 
 .PHONY: all setup netlists kit lock test plots blocks equations behavioural clean
 
@@ -39,7 +39,7 @@ build/netlists/%.spice: xschem/%.sch xschem/%.sym
 # The main job: band search, release and lock of the transistor loop at the typical corner.
 lock: netlists
 	signoff sim $(CONFIG) loop --corner tt_27C_1v80 | tee build/lock.txt
-	$(PYTHON) benches/plot_lock.py $(LOOPRUN)/loop_wave.txt docs/plots/lock_tt.png
+	$(PYTHON) benches/plot_lock.py $(LOOPRUN)/loop_wave.txt doc/plots/lock_tt.png
 
 # The project's test: the whole sign-off run; its last line is the verdict.
 test: netlists
@@ -48,7 +48,7 @@ test: netlists
 # Tuning curves at tt (the osc bench) and the lock transient.
 plots: netlists
 	signoff sim $(CONFIG) osc --corner tt_27C_1v80
-	$(PYTHON) benches/plot_tuning.py $(OSCRUN)/run.log docs/plots/tuning_tt.png
+	$(PYTHON) benches/plot_tuning.py $(OSCRUN)/run.log doc/plots/tuning_tt.png
 	$(MAKE) lock
 
 # Each block on its own bench at tt (outside sign-off): prints each bench's figures.

@@ -12,7 +12,7 @@
 *    feedback edge, and the reference starts 2 ns ahead of that edge (the specification's phase
 *    error; start_offset_ns prints what the first comparison saw). Trim at its mid code (512), no
 *    trim search (it comes with the logic). The run ends at 4.5 us: at ss_125C_1v71 the loop
-*    still rang over 1000 ppm at 3.5 us (docs/failures.md).
+*    still rang over 1000 ppm at 3.5 us (doc/failures.md).
 * Prints: freq_error_ppm (mean output frequency over the last 16 reference periods against
 * 1.0 GHz), spe_before_trim_ps (|mean fb - ref| over the last 8 periods), fmon_count_error (ck16
 * rising edges in 16 reference periods, once locked, against N x 16 / 16 = 32), power_mw (all supply current over

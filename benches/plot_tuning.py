@@ -3,7 +3,7 @@
 
 Usage: python3 benches/plot_tuning.py RUN_LOG [OUT_PNG]
 RUN_LOG holds the osc deck's lines "f045_bKK = ...", "f085_bKK = ...", "f125_bKK = ...".
-OUT_PNG defaults to docs/plots/tuning_tt.png. Exits non-zero when a band's three points are missing.
+OUT_PNG defaults to doc/plots/tuning_tt.png. Exits non-zero when a band's three points are missing.
 """
 import os
 import re
@@ -31,7 +31,7 @@ def read_figures(path):
 def main():
     if len(sys.argv) < 2:
         sys.exit("usage: plot_tuning.py RUN_LOG [OUT_PNG]")
-    out = sys.argv[2] if len(sys.argv) > 2 else "docs/plots/tuning_tt.png"
+    out = sys.argv[2] if len(sys.argv) > 2 else "doc/plots/tuning_tt.png"
     figs = read_figures(sys.argv[1])
     missing = [(k, b) for b in range(16) for k in KEYS if (k, b) not in figs]
     if missing:

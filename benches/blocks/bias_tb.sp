@@ -1,0 +1,120 @@
+* bias_tb: beta-multiplier bias bench (cell bias). Run from the project root: ngspice -b benches/blocks/bias_tb.sp
+* Each output sources into a diode-connected NMOS to vss, as in its consumer (port near 0.7 V).
+* (1) op at the corner's vdd: output currents (uA), their error against nominal (%), port voltages,
+*     power; (2) the same at vdd 1.71 and 1.89 V (supply sensitivity of icp); (3) en = 0: output and
+*     supply currents; (4) start-up: VDD ramp 0 -> vdd in 100 ns with en tied to VDD, and en rising at
+*     2 us with VDD up; time until all three outputs are within 2 % of their final values.
+* Prints: icp_ua, issc_ua, ibias_ua, icp_err_pct, issc_err_pct, ibias_err_pct, v_icp, v_issc, v_ibias,
+* power_uw, icp_vdd_pct (icp change from 1.71 to 1.89 V), ioff_na (largest output with en = 0),
+* idd_off_na, t_start_vdd_us, t_start_en_us.
+* Cost: about 4 s (tt, ss, ff; one thread).
+.include build/kit/tt_27C_1v80.spice
+.include build/netlists/bias.spice
+
+.param vsup={vdd} ben=1
+vdd vdd 0 {vsup}
+ven en 0 {ben*vsup}
+xb en icp issc ibias vdd 0 bias
+* consumers: diode-connected NMOS, current read through 0 V sources
+vm1 icp c1 0
+xl1 c1 c1 0 0 sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1
+vm2 issc c2 0
+xl2 c2 c2 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1
+vm3 ibias c3 0
+xl3 c3 c3 0 0 sky130_fd_pr__nfet_01v8 W=8 L=2 nf=1
+
+* start-up copies: s1 has VDD ramping 0 -> vdd in 100 ns from 0.1 us, en tied to its VDD;
+* s2 has VDD up and en rising at 2 us (50 ps edge)
+vdds1 vdds1 0 pwl(0 0 100n 0 200n {vsup})
+xs1 vdds1 s1i s1s s1b vdds1 0 bias
+vs1i s1i s1ic 0
+xs1l1 s1ic s1ic 0 0 sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1
+vs1s s1s s1sc 0
+xs1l2 s1sc s1sc 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1
+vs1b s1b s1bc 0
+xs1l3 s1bc s1bc 0 0 sky130_fd_pr__nfet_01v8 W=8 L=2 nf=1
+vdds2 vdds2 0 {vsup}
+vens2 ens2 0 pwl(0 0 2u 0 2.00005u {vsup})
+xs2 ens2 s2i s2s s2b vdds2 0 bias
+vs2i s2i s2ic 0
+xs2l1 s2ic s2ic 0 0 sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1
+vs2s s2s s2sc 0
+xs2l2 s2sc s2sc 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1
+vs2b s2b s2bc 0
+xs2l3 s2bc s2bc 0 0 sky130_fd_pr__nfet_01v8 W=8 L=2 nf=1
+
+.control
+set num_threads=1
+* ---------- (1) operating point at the corner's vdd ----------
+op
+let a_icp = i(vm1)*1e6
+let a_issc = i(vm2)*1e6
+let a_ibias = i(vm3)*1e6
+let eicp = (a_icp/1.17-1)*100
+let eissc = (a_issc/2.84-1)*100
+let eibias = (a_ibias/10-1)*100
+let vicp = v(c1)
+let vissc = v(c2)
+let vibias = v(c3)
+let pw = -i(vdd)*v(vdd)*1e6
+echo "icp_ua = $&a_icp"
+echo "issc_ua = $&a_issc"
+echo "ibias_ua = $&a_ibias"
+echo "icp_err_pct = $&eicp"
+echo "issc_err_pct = $&eissc"
+echo "ibias_err_pct = $&eibias"
+echo "v_icp = $&vicp"
+echo "v_issc = $&vissc"
+echo "v_ibias = $&vibias"
+echo "power_uw = $&pw"
+* ---------- (2) supply sensitivity ----------
+alterparam vsup=1.71
+reset
+op
+let ilo = i(vm1)
+set ilo = "$&ilo"
+alterparam vsup=1.89
+reset
+op
+let dv = (i(vm1)/($ilo) - 1)*100
+echo "icp_vdd_pct = $&dv"
+alterparam vsup={vdd}
+* ---------- (3) en = 0 ----------
+alterparam ben=0
+reset
+op
+let ioff = abs(i(vm1))
+if abs(i(vm2)) gt ioff
+  let ioff = abs(i(vm2))
+end
+if abs(i(vm3)) gt ioff
+  let ioff = abs(i(vm3))
+end
+let ioffn = ioff*1e9
+let iddoff = -i(vdd)*1e9
+echo "ioff_na = $&ioffn"
+echo "idd_off_na = $&iddoff"
+alterparam ben=1
+reset
+* ---------- (4) start-up ----------
+* gear integration: trapezoidal rings in the currents of the 0 V sources at the 5 ns steps
+option method=gear
+tran 1n 4u 0 5n
+meas tran f1i find i(vs1i) at=1.95u
+meas tran f1s find i(vs1s) at=1.95u
+meas tran f1b find i(vs1b) at=1.95u
+meas tran f2i find i(vs2i) at=3.95u
+meas tran f2s find i(vs2s) at=3.95u
+meas tran f2b find i(vs2b) at=3.95u
+* last time each output is outside +-2 % of its final value (the settle time)
+let e1 = (abs(i(vs1i)/f1i-1) gt 0.02) or (abs(i(vs1s)/f1s-1) gt 0.02) or (abs(i(vs1b)/f1b-1) gt 0.02)
+let e2 = (abs(i(vs2i)/f2i-1) gt 0.02) or (abs(i(vs2s)/f2s-1) gt 0.02) or (abs(i(vs2b)/f2b-1) gt 0.02)
+meas tran t1 when e1=0.5 fall=last
+meas tran t2 when e2=0.5 fall=last
+let ts1 = (t1 - 100n)*1e6
+let ts2 = (t2 - 2u)*1e6
+echo "t_start_vdd_us = $&ts1"
+echo "t_start_en_us = $&ts2"
+.endc
+
+.end

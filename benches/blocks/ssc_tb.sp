@@ -1,0 +1,438 @@
+* ssc_tb: sensing-circuit block bench (ideal ck4/ck2, ideal 2.84 uA into issc, vc on 2 pF or forced)
+* Run from /work/main: ngspice -b benches/blocks/ssc_tb.sp   (tt; copy with another kit header for ss/ff)
+* Cost, one thread: tt about 550 s, ss about 620 s, ff about 870 s (ff op points need gmin stepping).
+* Prints name = number lines:
+*   DC (ck4 held high, x held at 0.85 V by the bench): issc_ua per ratio at codes 0/512/1023, every one
+*     of the 1024 codes at N = 32 for monotonicity (dnl_min_lsb, dnl_max_lsb, monotonic);
+*     .noise of Issc at N = 32, code 512: floor at 1 MHz and the flicker corner;
+*   vc forced at a guess -+ 0.1 V: the mean current into vc over whole ck4 periods gives V_eq (zero
+*     crossing) and G (slope) per ratio at codes 0/512/1023, the LSB near mid code (513 - 512, dsm);
+*     a second run at V_eq -+ 0.1 V prints the net currents there;
+*   Phi gaps (50 % crossings of the switch gate drives) and the charge window at 1 GHz;
+*   vc on Cp = 2 pF at N = 32 from 0.6 V and from 1.1 V (120 ns): V_eq from the settling (Aitken
+*     extrapolation of the vc samples at whole ck4 periods) and G from its rate;
+*   en = 0 and set = 1: vc on Cp from 0.6 V must not move, Phi1 must stay shut.
+* A failed meas leaves its vector undefined (each run is a new plot): it prints "name = " with no value.
+.include build/kit/tt_27C_1v80.spice
+.include build/netlists/ssc.spice
+
+.param fosc=1e9 code=512 dsmv=0 r0v=0 r1v=1 env=1 setv=0
+.param dcmode=0 vcf=0.85 vcstep=0 tstep=48n rvc=1e-3 vc0=0.6
+.param rxh={dcmode > 0.5 ? 1e-3 : 1e15}
+* Cx as drawn in xschem/ssc.sch: cap_mim_m3_1 W = L = 4.24 um (keep equal to the schematic)
+.param cxval={sw_cap_mim_ca*(4.24+sw_cap_mim_dw*1e6)**2}
+.func bit(c,k) {floor(c/2**k) - 2*floor(c/2**(k+1))}
+
+vdd vdd 0 {vdd}
+iref vdd issc dc 2.84u ac 1
+* ck4 high for two oscillator periods from t = 0; ck2 high in the 2nd and 4th period; 50 ps edges
+vck4 ck4 0 pulse({vdd*dcmode} {vdd} 0 50p 50p {2/fosc-50p} {4/fosc})
+vck2 ck2 0 pulse(0 {vdd*(1-dcmode)} {1/fosc} 50p 50p {1/fosc-50p} {2/fosc})
+vr0 r0 0 {vdd*r0v}
+vr1 r1 0 {vdd*r1v}
+vt0 t0 0 {vdd*bit(code,0)}
+vt1 t1 0 {vdd*bit(code,1)}
+vt2 t2 0 {vdd*bit(code,2)}
+vt3 t3 0 {vdd*bit(code,3)}
+vt4 t4 0 {vdd*bit(code,4)}
+vt5 t5 0 {vdd*bit(code,5)}
+vt6 t6 0 {vdd*bit(code,6)}
+vt7 t7 0 {vdd*bit(code,7)}
+vt8 t8 0 {vdd*bit(code,8)}
+vt9 t9 0 {vdd*bit(code,9)}
+vdsm dsm 0 {vdd*dsmv}
+ven en 0 {vdd*env}
+vset set 0 {vdd*setv}
+* vc: forced (rvc = 1 mOhm to vvc, a step of vcstep at tstep) or free on Cp (rvc = 1e15)
+cp vc 0 2p
+rvc vc vcf {rvc}
+vvc vcf 0 pwl(0 {vcf} {tstep} {vcf} {tstep+50p} {vcf+vcstep})
+* DC mode only: x held at 0.85 V to read Issc (1e15 Ohm otherwise)
+rxh x1.x xh {rxh}
+vxh xh 0 0.85
+* Cx of this corner (fF), for f4*Cx
+vcx cxm 0 {cxval*1e15}
+* Issc noise as a voltage (1 V per A of the current into the held x), for .noise in DC mode
+hm nout 0 vxh 1
+
+x1 ck4 ck2 vc issc r0 r1 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 dsm en set vdd 0 ssc
+
+.ic v(vc)={vc0}
+.options reltol=1e-4 abstol=1e-13 chgtol=1e-17
+
+.control
+set num_threads=1
+echo "ssc_tb: bench started"
+* results kept in the const plot across runs
+setplot const
+let cx_ff = 0
+let vddv = 0
+let tmp = 0
+let veq_mid = 0
+let veq_c0 = 0
+let veq_c1023 = 0
+let veq_c513 = 0
+let veq_dsm = 0
+let gf_mid = 0
+let vlo2 = 0
+
+* ================= DC: Issc per ratio and code; all 1024 codes at N = 32 =================
+alterparam dcmode=1
+reset
+op
+let const.cx_ff = v(cxm)
+let const.vddv = v(vdd)
+let vin = v(issc)
+echo "cx_ff = $&const.cx_ff"
+echo "issc_port_v = $&vin"
+destroy $curplot
+setplot const
+let nn = 0
+while nn lt 3
+  let r0x = 0
+  let r1x = 0
+  set ntag = 24
+  if nn = 1
+    let r0x = 1
+    set ntag = 28
+  end
+  if nn = 2
+    let r1x = 1
+    set ntag = 32
+  end
+  let vr0v = r0x*vddv
+  let vr1v = r1x*vddv
+  alter vr0 dc = $&vr0v
+  alter vr1 dc = $&vr1v
+  foreach cd 0 512 1023
+    let c = $cd
+    let k = 0
+    let rem = c
+    while k lt 10
+      let bb = rem - 2*floor(rem/2)
+      let rem = floor(rem/2)
+      let vb = bb*vddv
+      alter vt$&k dc = $&vb
+      let k = k + 1
+    end
+    op
+    let const.tmp = i(vxh)*1e6
+    destroy $curplot
+    setplot const
+    echo "issc_ua_n{$ntag}_code{$cd} = $&tmp"
+  end
+  let nn = nn + 1
+end
+* all 1024 codes at N = 32 (ratio switches left at r1 = 1)
+let acc = vector(1024)
+let c = 0
+while c lt 1024
+  let k = 0
+  let rem = c
+  while k lt 10
+    let bb = rem - 2*floor(rem/2)
+    let rem = floor(rem/2)
+    let vb = bb*vddv
+    alter vt$&k dc = $&vb
+    let k = k + 1
+  end
+  op
+  let const.acc[const.c] = i(vxh)
+  destroy $curplot
+  setplot const
+  let c = c + 1
+end
+let lsb = (acc[1023] - acc[0])/1023
+let dd = acc[1,1023] - acc[0,1022]
+let dnl = dd/lsb - 1
+let dnlmin = vecmin(dnl)
+let dnlmax = vecmax(dnl)
+let mono = 0
+if vecmin(dd) gt 0
+  let mono = 1
+end
+let lsb_na = lsb*1e9
+echo "issc_lsb_na_n32 = $&lsb_na"
+echo "dnl_min_lsb = $&dnlmin"
+echo "dnl_max_lsb = $&dnlmax"
+echo "monotonic = $&mono"
+
+* ---- Issc noise at N = 32, mid code (DC mode): white floor at 1 MHz and the flicker corner ----
+* corner: lowest frequency where the density still exceeds sqrt(2) x the 1 MHz floor, interpolated
+alter vr0 dc = 0
+alter vr1 dc = $&vddv
+let k = 0
+while k lt 9
+  alter vt$&k dc = 0
+  let k = k + 1
+end
+alter vt9 dc = $&vddv
+noise v(nout) iref dec 10 1k 10meg
+setplot noise1
+let sp = onoise_spectrum
+let fr = frequency
+let wf = sp[30]
+let wpa = wf*1e12
+let fc = 0
+let i = 0
+while i lt 30
+  if sp[i] gt 1.41421*wf
+    if sp[i+1] le 1.41421*wf
+      let fc = fr[i]*exp(ln(fr[i+1]/fr[i])*ln(sp[i]/(1.41421*wf))/ln(sp[i]/sp[i+1]))
+    end
+  end
+  let i = i + 1
+end
+let fck = fc/1e3
+let n10k = sp[10]*1e12
+echo "issc_noise_white_pa = $&wpa"
+echo "issc_noise_10khz_pa = $&n10k"
+echo "issc_flicker_corner_khz = $&fck"
+setplot const
+
+* ================= forced vc: V_eq and G from the mean current into vc =================
+* vc = vg - 0.1 V for 4 ck4 periods, then vg + 0.1 V for 4; mean current into vc over periods
+* 2..4 and 6..8 gives i_lo, i_hi; V_eq is the zero crossing, G = (i_lo - i_hi)/0.2 V.
+alterparam dcmode=0
+alterparam rvc=1e-3
+alterparam vcstep=0.2
+let nn = 0
+while nn lt 3
+  if nn = 0
+    set ntag = 24
+    alterparam r0v=0
+    alterparam r1v=0
+    set runs = ( 1 2 3 )
+  end
+  if nn = 1
+    set ntag = 28
+    alterparam r0v=1
+    alterparam r1v=0
+    set runs = ( 1 2 3 )
+  end
+  if nn = 2
+    set ntag = 32
+    alterparam r0v=0
+    alterparam r1v=1
+    set runs = ( 1 2 3 4 5 )
+  end
+  let fo = 31.25e6*$ntag
+  let t4 = 4/fo
+  let tst = 4*t4
+  let tstop = 8*t4
+  let tmax = 0.02/fo
+  let w1 = 1*t4
+  let w2 = 4*t4
+  let w3 = 5*t4
+  let w4 = 8*t4
+  let tdg = 3*t4 + 0.1e-9
+  let f4cx = fo/4*cx_ff*1e-15*1e6
+  alterparam fosc=$&fo
+  alterparam tstep=$&tst
+  foreach run $runs
+    alterparam dsmv=0
+    if $run = 1
+      set rname = mid
+      alterparam code=512
+      alterparam vcf=0.75
+    end
+    if $run = 2
+      set rname = c0
+      alterparam code=0
+      alterparam vcf=0.33
+    end
+    if $run = 3
+      set rname = c1023
+      alterparam code=1023
+      alterparam vcf=1.17
+    end
+    if $run = 4
+      set rname = c513
+      alterparam code=513
+      alterparam vcf=0.75
+    end
+    if $run = 5
+      set rname = dsm
+      alterparam code=512
+      alterparam dsmv=1
+      alterparam vcf=0.75
+    end
+    reset
+    tran 10p $&tstop 0 $&tmax
+    meas tran ilo avg i(vvc) from=$&w1 to=$&w2
+    meas tran ihi avg i(vvc) from=$&w3 to=$&w4
+    meas tran vlo avg v(vc) from=$&w1 to=$&w2
+    meas tran vhi avg v(vc) from=$&w3 to=$&w4
+    let gg = (ilo - ihi)/(vhi - vlo)
+    let veq = vlo + ilo/gg
+    let gus = gg*1e6
+    let ilo_ua = ilo*1e6
+    let ihi_ua = ihi*1e6
+    echo "veq_n{$ntag}_{$rname} = $&veq"
+    if $run = 1
+      let const.veq_mid = veq
+      let const.gf_mid = gg
+      echo "g_us_n{$ntag} = $&gus"
+      echo "f4cx_us_n{$ntag} = $&f4cx"
+      let csh = gg/(fo/4)*1e15
+      echo "csh_ff_n{$ntag} = $&csh"
+      let const.vlo2 = veq - 0.1
+      setplot const
+      alterparam vcf=$&vlo2
+      reset
+      tran 10p $&tstop 0 $&tmax
+      meas tran ilo2 avg i(vvc) from=$&w1 to=$&w2
+      meas tran ihi2 avg i(vvc) from=$&w3 to=$&w4
+      let ilo_ua = ilo2*1e6
+      let ihi_ua = ihi2*1e6
+      echo "i_ua_n{$ntag}_at_veq_minus_0p1 = $&ilo_ua"
+      echo "i_ua_n{$ntag}_at_veq_plus_0p1 = $&ihi_ua"
+    end
+    if $run = 4
+      let const.veq_c513 = veq
+    end
+    if $run = 5
+      let const.veq_dsm = veq
+    end
+    if $ntag = 32
+      if $run = 1
+* Phi gaps (50 % crossings of the switch gate drives: chgb for the charge gate, p1/p1b, p2), 4th ck4 period
+        meas tran ga1 trig v(x1.chgb) val=0.9 td=$&tdg rise=1 targ v(x1.p1) val=0.9 td=$&tdg rise=1
+        meas tran ga2 trig v(x1.chgb) val=0.9 td=$&tdg rise=1 targ v(x1.p1b) val=0.9 td=$&tdg fall=1
+        meas tran gb1 trig v(x1.p1) val=0.9 td=$&tdg fall=1 targ v(x1.p2) val=0.9 td=$&tdg rise=1
+        meas tran gb2 trig v(x1.p1b) val=0.9 td=$&tdg rise=1 targ v(x1.p2) val=0.9 td=$&tdg rise=1
+        meas tran gc1 trig v(x1.p2) val=0.9 td=$&tdg fall=1 targ v(x1.chg) val=0.9 td=$&tdg rise=2
+        meas tran gc2 trig v(x1.p2) val=0.9 td=$&tdg fall=1 targ v(x1.chgb) val=0.9 td=$&tdg fall=2
+        meas tran tch trig v(x1.chgb) val=0.9 td=$&tdg fall=1 targ v(x1.chgb) val=0.9 td=$&tdg rise=1
+        meas tran tp1 trig v(x1.p1) val=0.9 td=$&tdg rise=1 targ v(x1.p1) val=0.9 td=$&tdg fall=1
+        meas tran tp2 trig v(x1.p2) val=0.9 td=$&tdg rise=1 targ v(x1.p2) val=0.9 td=$&tdg fall=1
+        let g1 = 1e12*ga1
+        if ga2 lt ga1
+          let g1 = 1e12*ga2
+        end
+        let g2 = 1e12*gb1
+        if gb2 lt gb1
+          let g2 = 1e12*gb2
+        end
+        let g3 = 1e12*gc1
+        if gc2 lt gc1
+          let g3 = 1e12*gc2
+        end
+        meas tran iddavg avg i(vdd) from=$&w1 to=$&w2
+        let idd = -iddavg*1e6
+        echo "idd_ua_n32_mid = $&idd"
+        let tchp = tch*1e12
+        let tp1p = tp1*1e12
+        let tp2p = tp2*1e12
+        echo "gap_charge_phi1_ps = $&g1"
+        echo "gap_phi1_phi2_ps = $&g2"
+        echo "gap_phi2_charge_ps = $&g3"
+        echo "t_charge_ps = $&tchp"
+        echo "t_phi1_ps = $&tp1p"
+        echo "t_phi2_ps = $&tp2p"
+      end
+    end
+    setplot const
+  end
+  if $ntag = 32
+    let lsb = (veq_c513 - veq_mid)*1e3
+    let lsbd = (veq_dsm - veq_mid)*1e3
+    echo "lsb_mv_n32 = $&lsb"
+    echo "lsb_dsm_mv_n32 = $&lsbd"
+  end
+  let nn = nn + 1
+end
+
+* ================= vc on Cp = 2 pF at N = 32: settling from 0.6 V and from 1.1 V =================
+* (the per-ratio V_eq comes from the forced-vc runs above; selectors 1 and 2 run N = 24 and 28 too)
+* vc sampled at whole ck4 periods n1, n1+M, n1+2M; V_eq by Aitken extrapolation; per-period
+* factor a = (d2/d1)^(1/M) gives G = f4 Cp (1 - a).
+alterparam rvc=1e15
+alterparam vcstep=0
+alterparam code=512
+alterparam dsmv=0
+foreach st 3 4
+  if $st = 1
+    set ntag = 24
+    set sname = n24_from0p6
+    alterparam r0v=0
+    alterparam r1v=0
+    alterparam vc0=0.6
+  end
+  if $st = 2
+    set ntag = 28
+    set sname = n28_from0p6
+    alterparam r0v=1
+    alterparam r1v=0
+    alterparam vc0=0.6
+  end
+  if $st = 3
+    set ntag = 32
+    set sname = n32_from0p6
+    alterparam r0v=0
+    alterparam r1v=1
+    alterparam vc0=0.6
+  end
+  if $st = 4
+    set ntag = 32
+    set sname = n32_from1p1
+    alterparam r0v=0
+    alterparam r1v=1
+    alterparam vc0=1.1
+  end
+  let fo = 31.25e6*$ntag
+  let t4 = 4/fo
+  let ncyc = floor(120e-9/t4)
+  let mm = floor((ncyc - 2)/2)
+  let n1 = ncyc - 2*mm
+  let s1 = n1*t4
+  let s2 = (n1 + mm)*t4
+  let s3 = ncyc*t4
+  let tstop = s3 + 0.1e-9
+  let tmax = 0.02/fo
+  alterparam fosc=$&fo
+  reset
+  tran 10p $&tstop 0 $&tmax
+  meas tran v1 find v(vc) at=$&s1
+  meas tran v2 find v(vc) at=$&s2
+  meas tran v3 find v(vc) at=$&s3
+  let d1 = v2 - v1
+  let d2 = v3 - v2
+  let vinf = v3 - d2*d2/(d2 - d1)
+  let aa = (d2/d1)^(1/mm)
+  let gs = fo/4*2e-12*(1 - aa)*1e6
+  let v3r = v3
+  echo "veq_settle_{$sname} = $&vinf"
+  echo "vc_end_{$sname} = $&v3r"
+  echo "g_us_settle_{$sname} = $&gs"
+  setplot const
+end
+
+* ================= en = 0, set = 1: Phi1 stays open, vc on Cp from 0.6 V must not move =================
+alterparam fosc=1e9
+alterparam r0v=0
+alterparam r1v=1
+alterparam vc0=0.6
+foreach cs 1 2
+  if $cs = 1
+    set cname = en0
+    alterparam env=0
+    alterparam setv=0
+  end
+  if $cs = 2
+    set cname = set1
+    alterparam env=1
+    alterparam setv=1
+  end
+  reset
+  tran 10p 40n 0 20p
+  meas tran vend find v(vc) at=39.9n
+  meas tran p1max max v(x1.p1) from=1n to=40n
+  let dv = abs(vend - 0.6)*1e3
+  echo "dvc_mv_{$cname} = $&dv"
+  echo "phi1_max_v_{$cname} = $&p1max"
+  setplot const
+end
+echo "ssc_tb: done"
+.endc
+.end

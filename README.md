@@ -52,7 +52,7 @@ ff = ff_m40C_1v89.
 | range_low | osc.fmin_mhz | ≤ 750 MHz | 471.9 | 383.1 | 639.4 | met (osc) |
 | range_high | osc.fmax_mhz | ≥ 1000 MHz | 1361.1 | 1237.2 | 1640.7 | met (osc) |
 | band_overlap | osc.overlap_pct (lowest pair) | ≥ 10 % | 18.0 | 11.7 | 25.0 | met (osc) |
-| lock | loop.freq_error_ppm | ≤ 1000 ppm | 20 | 15627 | 74 | not met at ss (the loop oscillates there, docs/failures.md): pending; met at tt and ff |
+| lock | loop.freq_error_ppm | ≤ 1000 ppm | 20 | 15627 | 74 | not met at ss (the loop oscillates there, doc/failures.md): pending; met at tt and ff |
 | monitor_count | loop.fmon_count_error | ≤ 1 count | 0 | 0 | 0 | met (loop) |
 | power | loop.power_mw | ≤ 20 mW (tt) | 5.97 | (5.86) | (not finished) | met (loop, tt) |
 | static_phase_error_before_trim | loop.spe_before_trim_ps | stretch ≤ 100 ps | 4054 | 2141 | not finished | printed, not met: the trim is at its mid code; gates nothing |
@@ -72,8 +72,8 @@ ff = ff_m40C_1v89.
 
 Other figures of the same loop runs: band chosen by the bench's band search 13, 14, 8 (tt, ss, ff);
 locked vc 0.753, 0.856, — V; the reference led the feedback by 1.96, 1.95, — ns at the first comparison.
-The lock transient at tt is `docs/plots/lock_tt.png`; the tuning curves at tt are
-`docs/plots/tuning_tt.png` (osc bench, tt).
+The lock transient at tt is `doc/plots/lock_tt.png`; the tuning curves at tt are
+`doc/plots/tuning_tt.png` (osc bench, tt).
 
 Budgets of the architecture that the first cut misses (each in `signoff/pending` under a key with no
 colon, and in its block's note): ring Kv/f 0.30–0.38 /V at tt (budget 0.20–0.35); ring band step
@@ -82,14 +82,14 @@ near 1 GHz 6.1–7.3 % at tt (6 %); vcmon upper threshold 1.095 V (ss) and 1.211
 twice the minimum; sensing-circuit trim step 0.73-0.82 mV per code (0.7 mV) and its range short
 of ±50 % at ss; sensing circuit 0.26 mW of the shared 0.5 mW; no mismatch run for the detectors'
 offsets; ring phase noise not simulated.
-Each block's figures against its budget, per corner, are in `docs/blocks/CELL.md`.
+Each block's figures against its budget, per corner, are in `doc/blocks/CELL.md`.
 
 ## Commands
 
 Two commands do everything on a fresh machine of this kind (they install the Python packages they
 import and build the netlists and kit headers first):
 
-    make lock    # the main job: the transistor loop at tt, its figures, docs/plots/lock_tt.png
+    make lock    # the main job: the transistor loop at tt, its figures, doc/plots/lock_tt.png
     make test    # the tests: signoff run signoff/friar_clock.toml, every bench at every corner
 
 `make test` is the project's sign-off. It needs the machine's `signoff` command (with ngspice,
@@ -123,8 +123,8 @@ took over 75 (the ff loop run was still going when this was written) minutes on 
 - `benches/` the sign-off decks (`osc.sp`, `loop.sp`), each block's own bench (`*_tb.sp`), the
   equation check (`loop_eq.sp`, `loop_eq.py`) and the plot scripts.
 - `signoff/` the configuration, the locked limits and the pending list.
-- `docs/blocks/` one note per block (ports, circuit, figures against its budget, failures);
-  `docs/failures.md` the design failures; `docs/review.md` the review findings and their status;
-  `docs/plots/` tuning curves and the lock transient.
+- `doc/blocks/` one note per block (ports, circuit, figures against its budget, failures);
+  `doc/failures.md` the design failures; `doc/review.md` the review findings and their status;
+  `doc/plots/` tuning curves and the lock transient.
 - `tools/kit_header.sh` writes the model headers for the block benches; `tools/schgen/` the scripts
   that wrote the first version of the schematics.

@@ -1,0 +1,92 @@
+# Design failures
+
+Each failure met while designing friar-clock: what was seen, its cause, and the fix. The run that
+showed it is named. Block-level failures found on a block's own bench are listed in that block's
+note under doc/blocks/ and gathered here.
+
+## Loop benches
+
+- **The behavioural loop never pumped after a band search** (benches/loop.sp on the behavioural
+  pll_core, spice/behav/; tt). Seen: up and dn stayed low for the whole lock run and vc sat at the
+  sensing circuit's V_eq, 6,000 ppm off. Cause: `destroy all` between the band-search runs and the
+  lock run left ngspice's XSPICE event-driven state (the behavioural PFD's flip-flops) dead for the
+  next analysis; a run without it pumped. Fix: the bench keeps its values in `set` variables and
+  no longer destroys plots; it saves only the vectors it measures, which keeps memory small.
+- **The ideal oscillator read about a tenth of its frequency after a two-bit band change**
+  (benches/swap.py, stages 1-3, tt). Seen: band 10 counted at 81-589 MHz right after band 12
+  (its true 0.85 V frequency is 995 MHz), and the search of stages 2 and 3 kept band 8, where the
+  loop still locked but at vc = 1.39 V. The stops fall where they should (checked by printing the
+  time of each stop); the cause is not found yet. The transistor ring counts each band correctly
+  in the same deck (loop bench, every corner). Open: the swap sequence's stages 2 and 3 ran in the
+  wrong band.
+- **The transistor loop had no operating point** (benches/loop.sp, first integration, tt). Seen:
+  gmin and source stepping failed, then the transient's own operating point ran for minutes.
+  Cause: the detectors' latches and the ring have no operating point that ngspice finds reliably
+  when all blocks are joined. Fix: the loop bench starts from a supply ramp (uic) and does its band
+  search, phase alignment and release inside the one transient, stopping and resuming.
+- **The loop bench cost about 15 minutes per simulated microsecond** (first timing runs, tt).
+  Cause: about 740 transistors, each step about 20 ms, at a 20 ps largest step. Fix: a 40 ps
+  largest step (the loop sets the frequency; the figures are read at edge crossings), KLU, and a
+  shorter run: 3.5 us in all, with the release at 0.75 us.
+
+- **The loop bench's first comparison saw the feedback 31 ns ahead, not the reference 2 ns ahead**
+  (benches/loop.sp, tt, ss and ff; lock plot of the first full run). Cause: the release came at a
+  fixed time, and a feedback edge could fall between the release and the first reference edge, so
+  the PFD began with a whole-period dn pulse. Fix: the release is placed 4 ns before a predicted
+  feedback edge and the reference 2 ns before it; the bench prints what the first comparison saw
+  (start_offset_ns, 1.95 ns at ss in the clean-clone CI run).
+- **At ss_125C_1v71 the loop still rang at 3.5 us: 1071 ppm over the last 16 periods** (clean-clone
+  CI run of the 3.5 us bench). Cause: the loop is less damped at ss than at tt (vc and the phase
+  error ring with a period of about 1.1 us and lose about half each half period, zeta near 0.2,
+  where the plan has 0.66); the phase error also settles at 5.3 ns there. Fix for now: the bench
+  runs to 4.5 us. Open: the damping at ss is for the fitted model and the peaking row (next issue).
+
+- **At ss_125C_1v71 the loop oscillates with a growing amplitude** (clean-clone CI run of the
+  4.5 us bench, commit 1b3cd47). Seen: after the release (reference 1.95 ns ahead) vc and the
+  phase error swing with a period of about 1.1 us around a phase error near zero, growing from
+  2.5 ns to 4 ns; 15,627 ppm over the last 16 periods. The run before it (3.5 us, the ssc's fine-DAC
+  feeder resistor at 19.12 um instead of 19.7 um, the old release) settled, lightly damped, at a
+  5.3 ns phase error. Cause: not found yet. The loop's damping at ss is already low (zeta near 0.2
+  in the run before); at a phase error near zero the pump's up and dn pulses overlap and its gain
+  and the sensing circuit's share differ from the offset point, which may leave the loop with no
+  damping. Open: lock pending (signoff/pending), for the fitted model of the next issue.
+
+## Gathered from the block notes
+
+Each is told in full, with the run that showed it, in `doc/blocks/CELL.md`.
+
+| cell | failure | cause | fix |
+|---|---|---|---|
+| ring | f rose 22 % from 0.45 to 0.85 V but 4 % above | starvers in triode beside the inverters | mirror-starved stages fed by a fixed plus a vc current |
+| ring | vp fell to 0.22 V, f saturated | pfet_01v8 diode threshold near 1 V at L 0.5 um | lvt diode and mirrors, degenerated lvt input |
+| ring | native V-to-I out of its bins, then saturating | nfet_03v3_nvt bins stop at L 0.908 um | lvt input with a resistor |
+| ring | band 0 at ff far above 750 MHz | fixed current from an nfet spread 2.75 x over corners | fixed current through a poly resistor (1.5 x) |
+| ring | band 15 span 13 % at ss at L 0.3 um | fast bands left the current-limited regime | inverters at L 0.2 um (under the plan's 2 x min) |
+| ring | overlap 14/15 at ss 8.4 % | MIM high corner widened the range to 2.9:1 | band unit 1.55 um, starver ratio 13 |
+| ring | bench printed plausible figures at one vc for all 48 runs | ngspice string tests and `>` in `let` | numeric loop index, `gt`/`and`, a vc check in every run |
+| div4_tspc | ck4 duty 48.0 % at 1 GHz, 44.9 % at 2.6 GHz | TSPC rises two stages after the clock, falls one | resized stages and buffers: 49.9 % |
+| div678 | release from reset could load a 1 | master gate forced the master's encoding of a 1 | master gate NAND(m1, rstb) |
+| div678 | Johnson counter not self-starting | twisted-ring feedback alone | added term q0b & (q1 \| q2) |
+| pfd | offset and unequal gain for the two signs | NAND4 reset gate with ref on top, fb at ground | two mirrored reset stacks |
+| pfd | slope 1.15-1.2 near zero | reset gate's Miller load on the output path | reset built from inverter taps |
+| pfd | reset 790 ps | an extra delay line not needed | delay line removed: 301-496 ps |
+| pfd | early side fell 16 ps late at ss | late side's nodes only at 0.23 V at reset | NAND3 nMOS 2.52 um: 5 ps |
+| bbpd | first decision after power-up wrong | operating point left one side armed | clearing pulse in the bench; note for the logic |
+| bias | ngspice stopped at ss (Pclm not positive) | L = 20 um PMOS outside the kit's bins | two L = 8 um devices in series |
+| bias | start-up stuck on at ff, core at 40 % | sense NMOS too weak against the pull-up | stronger sense, weaker pull-up |
+| bias | start-up 0.69 us | kick discharged vp into vn | kick discharges vp to vss: 0.30 us |
+| cp | lvt PMOS at L 0.15 um has no model | lvt PMOS bins start at L 0.35 um | L 0.35 um |
+| cp | 23-200 nA leak into vc with en = 0 | lvt enable switch leaking through the cascode | regular-Vt switch between source and cascode: 26 pA |
+| cp | dump buffer lost saturation above vc 1.05 V | load's Vsg too large | lvt load, L 1 um inputs |
+| vcmon | false hysteresis and chatter | 1-2 ns steps skipped the latch's regeneration | 0.1 ns largest step in its benches |
+| vcmon | kick 1.02 mV on vc | PMOS input pair's gate charge | PMOS inputs 1/0.3 um: 0.74 mV |
+
+Bench faults met by several blocks: in ngspice's control language `>` and `<` inside `let`, `if`
+and `while` are redirections (they wrote stray files and gave wrong values: an `if a > b` tests
+`a` alone). Nine block benches still had them when they were gathered (div4_tspc, div678, div4_mon,
+outbuf, vcset, vcmon, vcmon_kick, cp_mim, ssc); they now use `gt`, `lt`, `ge`, `le`. Their
+measured figures come from `meas` and were not affected; their pass flags and the ssc bench's
+flicker corner and settling-G choice were. After the fix every block bench was run again at tt
+(all pass flags 1), the eight small ones at ss and ff too (build/run/fixrerun); the ssc bench's ss
+and ff figures in its note are from before the fix for the flicker corner and settling G (the
+monotonic flag is borne out by its DNL minimum above -1 at every corner).
