@@ -1,0 +1,114 @@
+"""Running the project's ngspice decks from Python, under signoff or on their own.
+
+A block bench (benches/blocks/*_tb.sp) includes its kit header and netlists as
+    .include build/kit/tt_27C_1v80.spice
+    .include build/netlists/CELL.spice
+so that it runs alone at tt. Under a signoff command bench, $SIGNOFF_HEADER (models, .temp and the
+vdd parameter of the corner) and $SIGNOFF_NETLIST (the cells of the bench) take their place; outside
+signoff, SIGNOFF_CORNER (default tt_27C_1v80) picks build/kit/CORNER.spice.
+
+run_deck() copies a deck into a run folder with those includes and any .param overrides swapped in,
+runs ngspice -b there (one thread), and returns the figures it printed as "name = number". A deck
+that ngspice cannot run, or that prints no figure at all, raises SpiceError: a simulation that fails
+is never read as a zero.
+"""
+import os
+import re
+import subprocess
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+def corner():
+    return os.environ.get("SIGNOFF_CORNER", "tt_27C_1v80")
+
+
+def header():
+    """The corner's model header: signoff's, else the project's build/kit copy."""
+    h = os.environ.get("SIGNOFF_HEADER")
+    if h:
+        return h
+    return os.path.join(ROOT, "build", "kit", corner() + ".spice")
+
+
+def netlists(cells):
+    """The netlist include(s): signoff's one file, else build/netlists/CELL.spice per cell."""
+    n = os.environ.get("SIGNOFF_NETLIST")
+    if n:
+        return [n]
+    return [os.path.join(ROOT, "build", "netlists", c + ".spice") for c in cells]
+
+
+def vdd():
+    v = os.environ.get("SIGNOFF_VDD")
+    if v:
+        return float(v)
+    for line in open(header()):
+        m = re.match(r"\.param\s+vdd\s*=\s*([0-9.]+)", line.strip(), re.I)
+        if m:
+            return float(m.group(1))
+    raise SpiceError("no vdd in " + header())
+
+
+def prepare(text, params=None, extra_includes=()):
+    """The deck's text with the kit and netlist includes of this corner, and .param overrides."""
+    out, cells, done = [], [], False
+    for line in text.splitlines():
+        s = line.strip()
+        m = re.match(r"\.include\s+(\S*build/kit/\S+\.spice)", s, re.I)
+        n = re.match(r"\.include\s+(\S*build/netlists/(\w+)\.spice)", s, re.I)
+        if m:
+            out.append(".include " + header())
+            continue
+        if n:
+            cells.append(n.group(2))
+            if not done:
+                out.append("@@NETLISTS@@")
+                done = True
+            continue
+        out.append(line)
+    text = "\n".join(out)
+    text = text.replace("@@NETLISTS@@", "\n".join(".include " + f for f in netlists(cells)))
+    if extra_includes:
+        first, rest = text.split("\n", 1)
+        text = first + "\n" + "\n".join(".include " + f for f in extra_includes) + "\n" + rest
+    for k, v in (params or {}).items():
+        pat = re.compile(r"^(\.param\b.*?\b%s\s*=\s*)(\{[^}]*\}|\S+)" % re.escape(k), re.I | re.M)
+        if not pat.search(text):
+            raise SpiceError("no .param %s in the deck" % k)
+        text = pat.sub(lambda mm: mm.group(1) + str(v), text, count=1)
+    return text
+
+
+def run_deck(deck, rundir, params=None, name=None, timeout=3600, extra_includes=(), need=()):
+    """Run one deck (a path, or its text) in rundir; returns {figure: float}."""
+    text = open(os.path.join(ROOT, deck)).read() if "\n" not in deck else deck
+    name = name or (os.path.splitext(os.path.basename(deck))[0] if "\n" not in deck else "deck")
+    os.makedirs(rundir, exist_ok=True)
+    path = os.path.join(rundir, name + ".sp")
+    with open(path, "w") as f:
+        f.write(prepare(text, params, extra_includes))
+    log = os.path.join(rundir, name + ".out")
+    with open(log, "w") as lf:
+        rc = subprocess.run(["ngspice", "-b", path], cwd=ROOT, stdout=lf, stderr=subprocess.STDOUT,
+                            timeout=timeout).returncode
+    figs = {}
+    errors = []
+    for line in open(log, errors="replace"):
+        m = FIGURE.match(line)
+        if m:
+            figs[m.group(1)] = float(m.group(2))
+        elif re.search(r"\berror\b", line, re.I) and "gmin" not in line.lower():
+            errors.append(line.strip())
+    if rc != 0 or not figs:
+        raise SpiceError("%s: ngspice exited %d with %d figures (%s); see %s"
+                         % (name, rc, len(figs), "; ".join(errors[:3]), log))
+    missing = [k for k in need if k not in figs]
+    if missing:
+        raise SpiceError("%s: no figure %s; see %s" % (name, ", ".join(missing), log))
+    return figs
