@@ -7,7 +7,7 @@ import subprocess, sys, os
 import numpy as np
 from scipy import signal
 
-run = sys.argv[1] if len(sys.argv) > 1 else "build/run/lead"
+run = sys.argv[1] if len(sys.argv) > 1 else "build/run/equations"
 os.makedirs(run, exist_ok=True)
 fref, n = 31.25e6, 32
 f0 = n * fref
@@ -16,7 +16,7 @@ icp, issc, cx, cp = n * 0.29e-6, n * 0.71e-6, 54e-15, 2e-12
 cs = cx * cp / (cx + cp)
 tstep, dstep = 6e-6, 0.015625
 
-deck = open("benches/loop_eq.sp").read().replace("build/run/lead", run)
+deck = open("benches/loop_eq.sp").read().replace("build/run/equations", run)
 path = os.path.join(run, "loop_eq.sp")
 open(path, "w").write(deck)
 r = subprocess.run(["ngspice", "-b", path], capture_output=True, text=True)

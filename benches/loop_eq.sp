@@ -25,6 +25,6 @@ Cp vc 0 {cp}
 .control
 set num_threads=1
 run
-wrdata build/run/lead/loop_eq.txt v(vc) v(dth)
+wrdata build/run/equations/loop_eq.txt v(vc) v(dth)
 .endc
 .end

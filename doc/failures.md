@@ -39,7 +39,7 @@ note under doc/blocks/ and gathered here.
   CI run of the 3.5 us bench). Cause: the loop is less damped at ss than at tt (vc and the phase
   error ring with a period of about 1.1 us and lose about half each half period, zeta near 0.2,
   where the plan has 0.66); the phase error also settles at 5.3 ns there. Fix for now: the bench
-  runs to 4.5 us. Open: the damping at ss is for the fitted model and the peaking row (next issue).
+  runs to 4.5 us. Open: the damping at ss is for the fitted model and the peaking row.
 
 - **At ss_125C_1v71 the loop oscillates with a growing amplitude** (clean-clone CI run of the
   4.5 us bench, commit 1b3cd47). Seen: after the release (reference 1.95 ns ahead) vc and the
@@ -49,7 +49,7 @@ note under doc/blocks/ and gathered here.
   5.3 ns phase error. Cause: not found yet. The loop's damping at ss is already low (zeta near 0.2
   in the run before); at a phase error near zero the pump's up and dn pulses overlap and its gain
   and the sensing circuit's share differ from the offset point, which may leave the loop with no
-  damping. Open: lock pending (signoff/pending), for the fitted model of the next issue.
+  damping. Open: lock pending (signoff/pending), for the fitted model.
 
 ## Gathered from the block notes
 

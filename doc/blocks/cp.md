@@ -11,7 +11,7 @@ only (no layout, no extraction).
 |---|---|---|
 | up, upb | in | UP pulse and its complement, full swing 0 / vdd. up = 1 sources Icp into vc (upb = 0 turns on the vc switch, up = 1 turns off the dump switch). |
 | dn, dnb | in | DN pulse and its complement, full swing. dn = 1 sinks Icp from vc. |
-| vc | inout | control voltage; window 0.45-1.25 V. No wire load inside the cell (cw_vc is on the lead's side). |
+| vc | inout | control voltage; window 0.45-1.25 V. No wire load inside the cell (cw_vc belongs to pll_core, the level above). |
 | icp | inout | reference current input: 1.17 uA sourced into the port by `bias`. The cell provides the diode (a self-cascode NMOS); driven by the `bias` cell the port sits at 0.71 V (tt), 0.69 V (ss), 0.73 V (ff) (op of bias + cp, run folder, see below). |
 | r0, r1 | in | ratio code: Icp = (6 + r0 + 2 r1) x I(icp). r1r0 = 00: 6 units, 7.0 uA (N = 24); 01: 7 units, 8.2 uA (N = 28); 10: 8 units, 9.4 uA (N = 32). 11 gives 9 units (10.5 uA), not a defined ratio. |
 | en | in | 1 pumps; 0 opens every unit's enable switch: no UP or DN current, vc left floating. |

@@ -55,7 +55,7 @@ Leakage effect: 79 pA (ss, vc at 1.25 V) against the 9.4 uA pump is a static pha
 32 ns x 79 pA / 9.4 uA = 0.3 ps.
 
 **Budget missed: power while set = 1.** Holding vc within 20 mV against 2 uA needs a Thevenin
-resistance (with the switch) under 10 kOhm: the brief's 20 kOhm would move vc by 40 mV at 2 uA. A
+resistance (with the switch) under 10 kOhm: a 20 kOhm divider would move vc by 40 mV at 2 uA. A
 passive divider of 7.6 kOhm draws 60 uA, 107 uW at tt, above the 50 uW shared with vcmon. The divider
 is on only while set = 1 (band search, reference lost); with set = 0 it draws 0.9 nA. The two
 requirements cannot both be met by a passive divider; a buffered 0.85 V (a small unity-gain amplifier
