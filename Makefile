@@ -15,13 +15,13 @@ LOOPRUN    := build/signoff/friar_clock.sim.loop/spec/loop/tt_27C_1v80
 OSCRUN     := build/signoff/friar_clock.sim.osc/spec/osc/tt_27C_1v80
 BLOCK_BENCHES := $(wildcard benches/blocks/*_tb.sp)
 
-.PHONY: all setup netlists kit lock test plots blocks equations behavioural clean
+.PHONY: all setup netlists kit lock lock-corners test plots blocks equations behavioural model logic crossings clean
 
 all: lock
 
 # Tools this project needs on the machine, and the Python packages its scripts import.
 setup:
-	@for t in ngspice xschem signoff; do command -v $$t >/dev/null || { echo "setup: $$t is not installed (see README)"; exit 1; }; done
+	@for t in ngspice xschem signoff verilator iverilog yosys; do command -v $$t >/dev/null || { echo "setup: $$t is not installed (see README)"; exit 1; }; done
 	@test -n "$(PDK_ROOT)" -a -d "$(PDK_ROOT)/sky130A" || { echo "setup: PDK_ROOT must name the folder holding sky130A"; exit 1; }
 	@$(PYTHON) -c 'import numpy, scipy, matplotlib' 2>/dev/null || $(PYTHON) -m pip install --quiet numpy scipy matplotlib
 	@mkdir -p "$${HOME:-/tmp}/.xschem"
@@ -55,6 +55,19 @@ plots: netlists
 blocks: netlists kit
 	@mkdir -p build/blocks
 	@set -e; for b in $(BLOCK_BENCHES); do echo "== $$b"; ngspice -b $$b > build/blocks/$$(basename $$b .sp).log 2>&1 || { echo "$$b failed"; tail -20 build/blocks/$$(basename $$b .sp).log; exit 1; }; grep -E '^[A-Za-z0-9_]+ = ' build/blocks/$$(basename $$b .sp).log; done
+
+# The model bench alone at one corner (CORNER=tt_27C_1v80 by default), and the logic bench.
+CORNER ?= tt_27C_1v80
+model: netlists
+	signoff sim $(CONFIG) model --corner $(CORNER)
+
+logic: setup
+	$(PYTHON) benches/logic.py
+
+# Each block's shortest bench at the crossings of process, temperature, supply and passives
+# (outside CI); results in doc/crossings.md.
+crossings: netlists
+	benches/crossings.sh
 
 # The loop as architecture.md's equations, and the clocked behavioural loop.
 equations: setup
