@@ -3,25 +3,51 @@
 * test must each set bb to its sign (bb = 1 when fb rises after ref). Prints the decision per
 * offset, the measured offset (where bb changes), bb's settled level at +-100 ps and +-2 ns,
 * bb's delay from the later edge, and the charge each input draws on its rising edge (equal load).
-* Run from the project root: ngspice -b benches/blocks/bbpd_tb.sp   (tt: about 50-75 s on the shared machine)
+* Run from the project root: ngspice -b benches/blocks/bbpd_tb.sp
+* Cost, one thread, per corner: about 1 min (see doc/blocks/bbpd.md, Benches and their cost).
+* Inputs enter through real drivers (design review F5): ref and fb each from two kit inverters
+* sized as div678's output stage (0.42/0.84 um, then 0.84/1.68 um), fed by the ideal waveforms below,
+* with the same 12 fF on both (wire and the PFD's and vcmon's gates; taken equal so the arbiter's
+* own offset is measured). Offsets are set at the ideal sources; identical drivers carry them
+* unchanged to the pins (ref_fb_pin_skew_ps at zero offset shows it).
 * Figures are printed as "name = number"; meas_failures counts measurements that did not resolve.
 .include build/kit/tt_27C_1v80.spice
 .include build/netlists/bbpd.spice
 
+* kit inverter with the diffusions xschem's kit symbols give (nf = 1)
+.subckt tb_inv a y vdd vss wn=0.42 wp=0.84
+xn y a vss vss sky130_fd_pr__nfet_01v8 L=0.15 W={wn} nf=1 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)} nrd={0.29/wn} nrs={0.29/wn} sa=0 sb=0 sd=0 mult=1 m=1
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W={wp} nf=1 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)} nrd={0.29/wp} nrs={0.29/wp} sa=0 sb=0 sd=0 mult=1 m=1
+.ends
+* two inverters: the real previous stage (div678's fbb and fb inverters)
+.subckt tb_drv a y vdd vss
+x1 a m vdd vss tb_inv wn=0.42 wp=0.84
+x2 m y vdd vss tb_inv wn=0.84 wp=1.68
+.ends
+
 .param tper=32n t0=5n tedge=100p off=10p pre=-2n
 vdd vdd 0 {vdd}
-* ref and fb: ideal 31.25 MHz, 50 % duty, 100 ps edges. A common clearing pulse at 0.2 ns first
+* the drivers' own supply, so that power_uw is the detector's alone
+vddd vddd 0 {vdd}
+* ideal sources, 31.25 MHz, 50 % duty, 100 ps edges. A common clearing pulse at 0.2 ns first
 * (the operating point may leave one side of the edge front end armed).
 * ref: three periods from t0
-vref ref 0 pwl(0 0 0.2n 0 {0.2n+tedge} {vdd} 1.5n {vdd} {1.5n+tedge} 0
+vref refs 0 pwl(0 0 0.2n 0 {0.2n+tedge} {vdd} 1.5n {vdd} {1.5n+tedge} 0
 + {t0} 0 {t0+tedge} {vdd} {t0+tper/2} {vdd} {t0+tper/2+tedge} 0
 + {t0+tper} 0 {t0+tper+tedge} {vdd} {t0+1.5*tper} {vdd} {t0+1.5*tper+tedge} 0
 + {t0+2*tper} 0 {t0+2*tper+tedge} {vdd} {t0+2.5*tper} {vdd} {t0+2.5*tper+tedge} 0)
 * fb: the first period offset by pre, the next two by off (positive: fb late)
-vfb fb 0 pwl(0 0 0.2n 0 {0.2n+tedge} {vdd} 1.5n {vdd} {1.5n+tedge} 0
+vfb fbs 0 pwl(0 0 0.2n 0 {0.2n+tedge} {vdd} 1.5n {vdd} {1.5n+tedge} 0
 + {t0+pre} 0 {t0+pre+tedge} {vdd} {t0+pre+tper/2} {vdd} {t0+pre+tper/2+tedge} 0
 + {t0+tper+off} 0 {t0+tper+off+tedge} {vdd} {t0+tper+off+tper/2} {vdd} {t0+tper+off+tper/2+tedge} 0
 + {t0+2*tper+off} 0 {t0+2*tper+off+tedge} {vdd} {t0+2*tper+off+tper/2} {vdd} {t0+2*tper+off+tper/2+tedge} 0)
+xdref refs refw vddd 0 tb_drv
+xdfb  fbs  fbw  vddd 0 tb_drv
+cw_ref refw 0 12f
+cw_fb  fbw  0 12f
+* 0 V sources at the pins: the charge the detector itself draws from each input
+vmref refw ref 0
+vmfb  fbw  fb  0
 xdut ref fb bb vdd 0 bbpd
 * the logic input bb drives (about one gate, 2 fF) and its wire (2 fF)
 cin_bb bb 0 2f
@@ -121,17 +147,24 @@ while i lt length(offs)
     let qfb = 1e9
     let idd = 1e9
     meas tran idd avg i(vdd) from=36n to=68n
-    meas tran qref integ i(vref) from=36.8n to=38n
-    meas tran qfb integ i(vfb) from=36.8n to=38n
-    if (qref gt 1e8) or (qfb gt 1e8) or (idd gt 1e8)
+    meas tran qref integ i(vmref) from=36.8n to=38n
+    meas tran qfb integ i(vmfb) from=36.8n to=38n
+    let vh = vsup / 2
+    let tre = 1e9
+    let tfe = 1e9
+    meas tran tre when v(ref)=$&vh td=36n rise=1
+    meas tran tfe when v(fb)=$&vh td=36n rise=1
+    if (qref gt 1e8) or (qfb gt 1e8) or (idd gt 1e8) or (tre gt 1e8) or (tfe gt 1e8)
       let nfail = nfail + 1
     end
-    let qref_fc = -qref * 1e15
-    let qfb_fc = -qfb * 1e15
+    let qref_fc = qref * 1e15
+    let qfb_fc = qfb * 1e15
+    let pin_skew_ps = (tfe - tre) * 1e12
     let power_uw = -idd * vsup * 1e6
     echo "power_uw = $&power_uw"
     echo "ref_edge_charge_fc = $&qref_fc"
     echo "fb_edge_charge_fc = $&qfb_fc"
+    echo "ref_fb_pin_skew_ps = $&pin_skew_ps"
   end
   let i = i + 1
 end

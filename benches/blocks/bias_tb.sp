@@ -7,13 +7,28 @@
 * Prints: icp_ua, issc_ua, ibias_ua, icp_err_pct, issc_err_pct, ibias_err_pct, v_icp, v_issc, v_ibias,
 * power_uw, icp_vdd_pct (icp change from 1.71 to 1.89 V), ioff_na (largest output with en = 0),
 * idd_off_na, t_start_vdd_us, t_start_en_us.
-* Cost: about 4 s (tt, ss, ff; one thread).
+* Real driver (design review F5): en comes from a small logic buffer, two kit inverters (0.42/0.84 um,
+* then 0.84/1.68 um) fed by an ideal level or step, on its own supply (power_uw is the cell's alone);
+* in the start-up copy s2 the buffer sits on that copy's supply. Copy s1 ties en to its ramping VDD.
+* Cost, one thread, per corner: about 4 s (see doc/blocks/bias.md, Benches and their cost).
 .include build/kit/tt_27C_1v80.spice
 .include build/netlists/bias.spice
+* kit inverter with the diffusions xschem's kit symbols give (nf = 1)
+.subckt tb_inv a y vdd vss wn=0.42 wp=0.84
+xn y a vss vss sky130_fd_pr__nfet_01v8 L=0.15 W={wn} nf=1 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)} nrd={0.29/wn} nrs={0.29/wn} sa=0 sb=0 sd=0 mult=1 m=1
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W={wp} nf=1 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)} nrd={0.29/wp} nrs={0.29/wp} sa=0 sb=0 sd=0 mult=1 m=1
+.ends
+* a small logic buffer: two inverters, 0.42/0.84 um then 0.84/1.68 um
+.subckt tb_drv a y vdd vss
+x1 a m vdd vss tb_inv wn=0.42 wp=0.84
+x2 m y vdd vss tb_inv wn=0.84 wp=1.68
+.ends
 
 .param vsup={vdd} ben=1
 vdd vdd 0 {vsup}
-ven en 0 {ben*vsup}
+vddd vddd 0 {vsup}
+ven ens 0 {ben*vsup}
+xden ens en vddd 0 tb_drv
 xb en icp issc ibias vdd 0 bias
 * consumers: diode-connected NMOS, current read through 0 V sources
 vm1 icp c1 0
@@ -34,7 +49,8 @@ xs1l2 s1sc s1sc 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1
 vs1b s1b s1bc 0
 xs1l3 s1bc s1bc 0 0 sky130_fd_pr__nfet_01v8 W=8 L=2 nf=1
 vdds2 vdds2 0 {vsup}
-vens2 ens2 0 pwl(0 0 2u 0 2.00005u {vsup})
+vens2 ens2s 0 pwl(0 0 2u 0 2.00005u {vsup})
+xdens2 ens2s ens2 vdds2 0 tb_drv
 xs2 ens2 s2i s2s s2b vdds2 0 bias
 vs2i s2i s2ic 0
 xs2l1 s2ic s2ic 0 0 sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1

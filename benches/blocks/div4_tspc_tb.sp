@@ -1,16 +1,24 @@
-* div4_tspc_tb: TSPC divide-by-4 from 250 MHz to 3.5 GHz, a slow-edge sine case, power, reset.
-* Run from /work/main: ngspice -b benches/blocks/div4_tspc_tb.sp   (about 12 s at tt, 10-12 s at ss and ff, one thread)
-* Other corners: a copy with another build/kit header, in build/run/<group>/.
+* div4_tspc_tb: TSPC divide-by-4 from 250 MHz to 3.5 GHz, a slow-edge case, power, reset.
+* Run from /work/main: ngspice -b benches/blocks/div4_tspc_tb.sp
+* Cost, one thread, per corner: about 20 s (see doc/blocks/div4_tspc.md, Benches and their cost).
+* Other corners: a copy with another build/kit header (benches/blocks/misc_corners.sh, benches/crossings.sh).
+* Real drivers (design review F5): ck comes from the ring's output stage, two kit inverters (1/2 um,
+* standing for the ring stage that drives the buffer, then the ring's own 2/4 um buffer) fed by an
+* ideal pulse, on the ring's clock net (its 15 fF wire and the output buffer's 4 fF gate); rstb from
+* a small logic buffer (0.42/0.84 um, then 0.84/1.68 um). For the slow-edge case a weak final
+* inverter (0.84/1.68 um, L = 1 um) replaces the ring's buffer (10-90 % edges about 1.2 ns at 250 MHz,
+* as a 250 MHz sine from 0 to VDD has).
 * Prints "name = number":
 *   div4_ok_fXXXX         1 if, after reset release, every one of 6 ck4 periods is 4 ck periods (+-2 %),
 *                         12 ck2 periods are 24 ck periods (+-1 %), and each ck4 edge comes after a ck2
-*                         falling edge by less than one ck period; XXXX = input MHz (50 ps edges);
-*                         f0250s: 250 MHz sine from 0 to VDD (edges about 1 ns)
+*                         falling edge by less than one ck period; XXXX = input MHz (ring buffer edges);
+*                         f0250s: 250 MHz through the weak final inverter (edges about 1.2 ns)
 *   div4_duty_pct_fXXXX   ck4 duty (VDD/2 crossings)
 *   div4_ck2_duty_pct_fXXXX
 *   div4_dly_ck4r_ps_fXXXX, div4_dly_ck4f_ps_fXXXX   ck2 falling edge -> ck4 rising / falling edge
 *   p_div4_tspc_uw        supply power at 1 GHz in, over 4 ck4 periods
-*   div4_cin_ck_ff        charge drawn from the ck source on one rising edge at 1 GHz / VDD
+*   div4_cin_ck_ff        charge drawn by the ck pin on one rising edge at 1 GHz / VDD
+*   div4_ck_edge_ps       10-90 % rise time of ck at the pin, 1 GHz and 250 MHz slow-edge case (_s)
 *   div4_rst_ok           ck2 and ck4 stay below VDD/10 while rstb is low with ck running
 *   div4_rst_release_ckperiods   ck periods from rstb rising to the first ck4 rising edge (1 to 3:
 *                         A may rise only while ck is high, ck2 rises on the next ck falling edge and
@@ -19,10 +27,35 @@
 .include build/netlists/div4_tspc.spice
 .csparam vdd_c={vdd}
 
+* kit inverter with the diffusions xschem's kit symbols give (nf = 1)
+.subckt tb_inv a y vdd vss wn=0.42 wp=0.84 l=0.15
+xn y a vss vss sky130_fd_pr__nfet_01v8 L={l} W={wn} nf=1 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)} nrd={0.29/wn} nrs={0.29/wn} sa=0 sb=0 sd=0 mult=1 m=1
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 L={l} W={wp} nf=1 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)} nrd={0.29/wp} nrs={0.29/wp} sa=0 sb=0 sd=0 mult=1 m=1
+.ends
+.subckt tb_drv a y vdd vss
+x1 a m vdd vss tb_inv wn=0.42 wp=0.84
+x2 m y vdd vss tb_inv wn=0.84 wp=1.68
+.ends
+
 vddt vddt 0 {vdd}
-vck ck cks pulse(0 {vdd} 0 50p 50p 450p 1n)
-vsin cks 0 sin(0 0 250meg)
-vrst rstb 0 pwl(0 0 2n 0 2.05n {vdd})
+* the drivers' own supply (p_div4_tspc_uw is the divider's alone)
+vddd vddd 0 {vdd}
+vck cks0 0 pulse(0 {vdd} 0 50p 50p 450p 1n)
+* ring side: an inverter standing for the ring stage, then the ring's buffer (2/4 um); the weak
+* inverter has its own first inverter, so its gates do not load the ring-buffer path
+xdck1 cks0 ckm vddd 0 tb_inv wn=1 wp=2
+xdck2 ckm ckds vddd 0 tb_inv wn=2 wp=4
+xdckw1 cks0 ckmw vddd 0 tb_inv wn=1 wp=2
+xdckw ckmw ckdw vddd 0 tb_inv wn=0.84 wp=1.68 l=1
+rdrs ckds ckw 1
+rdrw ckdw ckw 1e12
+* the ring's clock net: its 15 fF wire (cw_ck in the ring) and the output buffer's input (4 fF)
+cw_ck ckw 0 15f
+cin_outbuf ckw 0 4f
+* 0 V source at the pin: the charge the divider itself draws
+vmck ckw ck 0
+vrst rstbs 0 pwl(0 0 2n 0 2.05n {vdd})
+xdrst rstbs rstb vddd 0 tb_drv
 xt ck rstb ck4 ck2 vddt 0 div4_tspc
 * gate loads of the blocks fed (their wires are cw_* inside div4_tspc): ck4 -> div678 (3.1 fF,
 * div678_cin_ck4_ff), div4_mon (3.1 fF, div4_mon_cin_ck4_ff), ssc (8.4 fF: its ck4 gates in the present
@@ -51,16 +84,11 @@ foreach lbl f0250 f0500 f0750 f1000 f1500 f2000 f2600 f3000 f3500 f0250s
   let f = fl[i] * 1e6
   let t = 1 / f
   let th = t / 2 - 50p
-  let vsa = 0
-  let vso = 0
-  let vpa = vd
   if i = 9
-    let vsa = vd / 2
-    let vso = vd / 2
-    let vpa = 0
+    alter rdrs = 1e12
+    alter rdrw = 1
   end
-  alter @vck[pulse] = [ 0 $&vpa 0 50p 50p $&th $&t ]
-  alter @vsin[sin] = [ $&vso $&vsa $&f ]
+  alter @vck[pulse] = [ 0 $&vd 0 50p 50p $&th $&t ]
   let tstep = t / 50
   let tstop = 2n + 36 * t
   tran $&tstep $&tstop 0 $&tstep
@@ -123,15 +151,33 @@ foreach lbl f0250 f0500 f0750 f1000 f1500 f2000 f2600 f3000 f3500 f0250s
     meas tran ia avg i(vddt) from=$&rr2 to=$&rr6
     let pw = -ia * vd * 1e6
     echo "p_div4_tspc_uw = $&pw"
-    meas tran qck integ i(vck) from=20n to=20.25n
+    meas tran qck integ i(vmck) from=19.95n to=20.45n
     let cin = abs(qck) / vd * 1e15
     echo "div4_cin_ck_ff = $&cin"
+  end
+  if (i = 3) | (i = 9)
+    let e10 = -1
+    let e90 = -1
+    let v10 = 0.1 * vd
+    let v90 = 0.9 * vd
+    meas tran e10 when v(ck)=$&v10 rise=1 td=$&tm
+    meas tran e90 when v(ck)=$&v90 rise=1 td=$&tm
+    let eps = (e90 - e10) * 1e12
+    if (e10 lt 0) | (e90 lt e10)
+      let eps = -1
+    end
+    if i = 3
+      echo "div4_ck_edge_ps = $&eps"
+    else
+      echo "div4_ck_edge_ps_s = $&eps"
+    end
   end
   let i = i + 1
 end
 
 * reset asserted while ck runs (1 GHz), released at 30 ns
-alter @vsin[sin] = [ 0 0 250meg ]
+alter rdrs = 1
+alter rdrw = 1e12
 alter @vck[pulse] = [ 0 $&vd 0 50p 50p 450p 1n ]
 alter @vrst[pwl] = [ 0 0 2n 0 2.05n $&vd 15.3n $&vd 15.35n 0 30.3n 0 30.35n $&vd ]
 tran 20p 45n 0 20p

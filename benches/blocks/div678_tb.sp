@@ -1,7 +1,11 @@
 * div678_tb: divide ck4 by 6 / 7 / 8 at the 1 GHz plan point (ck4 = 250 MHz), power, reset.
-* Run from /work/main: ngspice -b benches/blocks/div678_tb.sp   (about 28 s at tt, 30-36 s at ss and ff, one thread)
-* Other corners: a copy with another build/kit header, in build/run/<group>/.
-* ck4 is an ideal 250 MHz pulse with 50 ps edges; r0, r1, rstb are levels.
+* Run from /work/main: ngspice -b benches/blocks/div678_tb.sp
+* Cost, one thread, per corner: about 30 s (see doc/blocks/div678.md, Benches and their cost).
+* Other corners: a copy with another build/kit header (benches/blocks/misc_corners.sh, benches/crossings.sh).
+* Real drivers (design review F5): ck4 comes from div4_tspc's ck4 output stage (two kit inverters,
+* nfet_01v8_lvt 0.6 / pfet 1.68 um, then 1.0 / 2.0 um) fed by an ideal 250 MHz pulse, on the ck4 net
+* of the loop (div4_tspc's 6 fF wire, div4_mon's 3.1 fF and the ssc's 8.4 fF of gates); r0, r1 and
+* rstb come from small logic buffers (0.42/0.84 um, then 0.84/1.68 um).
 * Prints "name = number":
 *   div678_ratio_rXX     fb period / ck4 period, mean of two fb periods (r1r0 = XX)
 *   div678_ok_rXX        1 if both fb periods are the expected ratio (6, 7, 8, 8) within 0.05 ck4 period
@@ -10,7 +14,7 @@
 *   div678_tckq_ps_rXX   ck4 rising edge -> fb rising edge
 *   div678_fmax_ok       1 if /7 still divides with ck4 = 500 MHz (the block's limit)
 *   p_div678_uw          supply power at ck4 = 250 MHz, /8 (N = 32 at 1 GHz), over two fb periods
-*   div678_cin_ck4_ff    charge drawn from the ck4 source on one rising edge / VDD
+*   div678_cin_ck4_ff    charge drawn by the ck4 pin on one rising edge / VDD
 *   div678_selfstart_ok_rXX  1 if, started without reset in the state q0..q3 = 0 1 0 0 (a parasitic
 *                        cycle of a plain Johnson counter), fb has the right period after 5 ck4 periods
 *   div678_rst_ok        fb below VDD/10 while rstb is low with ck4 running
@@ -20,11 +24,40 @@
 .include build/netlists/div678.spice
 .csparam vdd_c={vdd}
 
+* kit inverter with the diffusions xschem's kit symbols give (nf = 1); nl = 1 takes nfet_01v8_lvt
+.subckt tb_inv a y vdd vss wn=0.42 wp=0.84
+xn y a vss vss sky130_fd_pr__nfet_01v8 L=0.15 W={wn} nf=1 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)} nrd={0.29/wn} nrs={0.29/wn} sa=0 sb=0 sd=0 mult=1 m=1
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W={wp} nf=1 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)} nrd={0.29/wp} nrs={0.29/wp} sa=0 sb=0 sd=0 mult=1 m=1
+.ends
+.subckt tb_invl a y vdd vss wn=0.42 wp=0.84
+xn y a vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W={wn} nf=1 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)} nrd={0.29/wn} nrs={0.29/wn} sa=0 sb=0 sd=0 mult=1 m=1
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W={wp} nf=1 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)} nrd={0.29/wp} nrs={0.29/wp} sa=0 sb=0 sd=0 mult=1 m=1
+.ends
+* a small logic buffer for the levels
+.subckt tb_drv a y vdd vss
+x1 a m vdd vss tb_inv wn=0.42 wp=0.84
+x2 m y vdd vss tb_inv wn=0.84 wp=1.68
+.ends
+* div4_tspc's ck4 output stage: inverter m2 (lvt 0.6 / 1.68 um), then the ck4 driver (lvt 1.0 / 2.0 um)
+.subckt tb_ck4drv a y vdd vss
+x1 a m vdd vss tb_invl wn=0.6 wp=1.68
+x2 m y vdd vss tb_invl wn=1.0 wp=2.0
+.ends
+* the drivers' own supply (the power figures are the divider's alone)
+vddd vddd 0 {vdd}
 vdd6 vdd6 0 {vdd}
-vck ck4 0 pulse(0 {vdd} 0 50p 50p 1.95n 4n)
-vrst rstb 0 pwl(0 0 2n 0 2.05n {vdd})
-vr0 r0 0 0
-vr1 r1 0 0
+vck ck4s 0 pulse(0 {vdd} 0 50p 50p 1.95n 4n)
+xdck ck4s ck4w vddd 0 tb_ck4drv
+* the rest of the ck4 net: div4_tspc's cw_ck4 (6 fF), div4_mon (3.1 fF), ssc (8.4 fF)
+cw_ck4 ck4w 0 17.5f
+* 0 V source at the pin: the charge the divider itself draws
+vmck ck4w ck4 0
+vrst rstbs 0 pwl(0 0 2n 0 2.05n {vdd})
+vr0 r0s 0 0
+vr1 r1s 0 0
+xdrst rstbs rstb vddd 0 tb_drv
+xdr0 r0s r0 vddd 0 tb_drv
+xdr1 r1s r1 vddd 0 tb_drv
 x6 ck4 r0 r1 rstb fb vdd6 0 div678
 * gate load of the PFD and BBPD inputs (their wire is cw_fb inside div678)
 cl_fb fb 0 4f
@@ -95,7 +128,7 @@ foreach rl r00 r01 r10 r11
     meas tran ia avg i(vdd6) from=$&fb1 to=$&fb3
     let pw = -ia * vd * 1e6
     echo "p_div678_uw = $&pw"
-    meas tran qck integ i(vck) from=20n to=20.25n
+    meas tran qck integ i(vmck) from=19.95n to=20.45n
     let cin = abs(qck) / vd * 1e15
     echo "div678_cin_ck4_ff = $&cin"
   end

@@ -1,17 +1,46 @@
 * pfd_tb: tri-state PFD at 31.25 MHz. Transfer (mean up - dn width) against the ref-fb offset,
 * reset pulse, up/dn skew and up/upb crossing at zero offset, rst holding both outputs low.
-* Run from the project root: ngspice -b benches/blocks/pfd_tb.sp   (tt: about 40-60 s on the shared machine)
+* Run from the project root: ngspice -b benches/blocks/pfd_tb.sp
+* Cost, one thread, per corner: about 1 min (62 s tt; see doc/blocks/pfd.md, Benches and their cost).
 * up - dn is the difference of the 50 % pulse widths, mean of two periods.
+* Inputs enter through real drivers (design review F5): ref and fb each from two kit inverters
+* sized as div678's output stage (0.42/0.84 um, then 0.84/1.68 um), fed by an ideal 31.25 MHz pulse;
+* rst from a small logic buffer of the same two sizes. Both detector inputs carry the same 12 fF
+* (about the loop's: ref_in 6 fF of wire plus the BBPD's and vcmon's clock gates, fb 12 fF of wire
+* plus the BBPD's gate), so the detector's own symmetry is what is measured; the loop's unequal
+* ref/fb paths are the path-skew budget's. Offsets are set at the ideal sources; identical drivers
+* carry them unchanged to the pins (ref_fb_pin_skew_ps, measured at zero offset, shows it).
 * Figures are printed as "name = number"; meas_failures counts measurements that did not resolve.
 .include build/kit/tt_27C_1v80.spice
 .include build/netlists/pfd.spice
 
+* kit inverter with the diffusions xschem's kit symbols give (nf = 1)
+.subckt tb_inv a y vdd vss wn=0.42 wp=0.84
+xn y a vss vss sky130_fd_pr__nfet_01v8 L=0.15 W={wn} nf=1 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)} nrd={0.29/wn} nrs={0.29/wn} sa=0 sb=0 sd=0 mult=1 m=1
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W={wp} nf=1 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)} nrd={0.29/wp} nrs={0.29/wp} sa=0 sb=0 sd=0 mult=1 m=1
+.ends
+* two inverters: the real previous stage (div678's fbb and fb inverters)
+.subckt tb_drv a y vdd vss
+x1 a m vdd vss tb_inv wn=0.42 wp=0.84
+x2 m y vdd vss tb_inv wn=0.84 wp=1.68
+.ends
+
 .param tper=32n t0=2n tedge=100p off=0 trst=200n trel=300n
 vdd vdd 0 {vdd}
-* ref and fb: ideal 31.25 MHz, 50 % duty, 100 ps edges; fb lags ref by off (off > 0: ref leads)
-vref ref 0 pulse(0 {vdd} {t0} {tedge} {tedge} {tper/2-tedge} {tper})
-vfb  fb  0 pulse(0 {vdd} {t0+off} {tedge} {tedge} {tper/2-tedge} {tper})
-vrst rst 0 pwl(0 0 {trst} 0 {trst+tedge} {vdd} {trel} {vdd} {trel+tedge} 0)
+* the drivers' own supply, so that power_uw is the detector's alone
+vddd vddd 0 {vdd}
+* ideal sources: 31.25 MHz, 50 % duty, 100 ps edges; fb lags ref by off (off > 0: ref leads)
+vref refs 0 pulse(0 {vdd} {t0} {tedge} {tedge} {tper/2-tedge} {tper})
+vfb  fbs  0 pulse(0 {vdd} {t0+off} {tedge} {tedge} {tper/2-tedge} {tper})
+vrst rsts 0 pwl(0 0 {trst} 0 {trst+tedge} {vdd} {trel} {vdd} {trel+tedge} 0)
+xdref refs refw vddd 0 tb_drv
+xdfb  fbs  fbw  vddd 0 tb_drv
+xdrst rsts rst  vddd 0 tb_drv
+cw_ref refw 0 12f
+cw_fb  fbw  0 12f
+* 0 V sources at the pins: the charge the detector itself draws from each input
+vmref refw ref 0
+vmfb  fbw  fb  0
 xdut ref fb rst up upb dn dnb vdd 0 pfd
 * pump switch gates (5 fF) and their wire (2 fF) on each output
 csw_up  up  0 5f
@@ -97,12 +126,14 @@ while i lt length(offs)
     meas tran rsw trig v(xdut.rs) val=$&vh td=$&c2 fall=1 targ v(xdut.rs) val=$&vh td=$&c2 rise=1
     let e2 = c2 + 1n - 0.2n
     let e2b = c2 + 1n + 0.8n
-    meas tran qref integ i(vref) from=$&e2 to=$&e2b
-    meas tran qfb integ i(vfb) from=$&e2 to=$&e2b
+    meas tran qref integ i(vmref) from=$&e2 to=$&e2b
+    meas tran qfb integ i(vmfb) from=$&e2 to=$&e2b
+    let tfe = 1e9
+    meas tran tfe when v(fb)=$&vh td=$&c2 rise=1
     if (wup gt 1e8) or (wdn gt 1e8) or (tur gt 1e8) or (tdr gt 1e8) or (tuf gt 1e8) or (tdf gt 1e8)
       let nfail = nfail + 1
     end
-    if (tubf gt 1e8) or (tdbf gt 1e8) or (tx1 gt 1e8) or (tx2 gt 1e8) or (rsw gt 1e8) or (qref gt 1e8) or (qfb gt 1e8) or (idd gt 1e8) or (tre gt 1e8)
+    if (tubf gt 1e8) or (tdbf gt 1e8) or (tx1 gt 1e8) or (tx2 gt 1e8) or (rsw gt 1e8) or (qref gt 1e8) or (qfb gt 1e8) or (idd gt 1e8) or (tre gt 1e8) or (tfe gt 1e8)
       let nfail = nfail + 1
     end
     let vx1 = 1e9
@@ -119,8 +150,9 @@ while i lt length(offs)
     let skew_fall_ps = abs(tuf - tdf) * 1e12
     let skew_up_upb_ps = abs(tur - tubf) * 1e12
     let skew_dn_dnb_ps = abs(tdr - tdbf) * 1e12
-    let qref_fc = -qref * 1e15
-    let qfb_fc = -qfb * 1e15
+    let qref_fc = qref * 1e15
+    let qfb_fc = qfb * 1e15
+    let pin_skew_ps = (tfe - tre) * 1e12
     let power_uw = -idd * vsup * 1e6
     let latency_ps = (tur - tre) * 1e12
     echo "power_uw = $&power_uw"
@@ -136,6 +168,7 @@ while i lt length(offs)
     echo "up_upb_cross_fall_v = $&vx2"
     echo "ref_edge_charge_fc = $&qref_fc"
     echo "fb_edge_charge_fc = $&qfb_fc"
+    echo "ref_fb_pin_skew_ps = $&pin_skew_ps"
   end
   let i = i + 1
 end

@@ -1,13 +1,30 @@
 * vcmon bench: thresholds from a ramp of vc from 0.4 V to 1.3 V and back, slow (78 mV/us, 2.5 mV per
 * ck period) through 0.47-0.63 V and 1.04-1.26 V (the thresholds at all three corners), fast elsewhere;
 * outputs checked at both ends; power.
-* ck is the 31.25 MHz reference (200 ps edges). The kick on vc is in vcmon_kick_tb.sp.
+* ck is the 31.25 MHz reference. Real driver (design review F5): ref_in from two kit inverters
+* (0.42/0.84 um, then 0.84/1.68 um) fed by an ideal pulse with 200 ps edges, on the ref_in net's
+* 6 fF of wire and the PFD's and BBPD's input gates (1.6 fF each). The kick on vc is in vcmon_kick_tb.sp.
+* vc is the analog input, forced by an ideal source (the thresholds are read against it).
 * Max step 0.1 ns: with 1-2 ns the StrongARM decisions near threshold come out wrong (Failures).
-* Run from /work/main: ngspice -b benches/blocks/vcmon_tb.sp  (about 90-115 s)
+* Run from /work/main: ngspice -b benches/blocks/vcmon_tb.sp
+* Cost, one thread, per corner: about 1.5-2 min (see doc/blocks/vcmon.md, Benches and their cost).
 .include build/kit/tt_27C_1v80.spice
 .include build/netlists/vcmon.spice
+* kit inverter with the diffusions xschem's kit symbols give (nf = 1)
+.subckt tb_inv a y vdd vss wn=0.42 wp=0.84
+xn y a vss vss sky130_fd_pr__nfet_01v8 L=0.15 W={wn} nf=1 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)} nrd={0.29/wn} nrs={0.29/wn} sa=0 sb=0 sd=0 mult=1 m=1
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W={wp} nf=1 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)} nrd={0.29/wp} nrs={0.29/wp} sa=0 sb=0 sd=0 mult=1 m=1
+.ends
+* two inverters: a small logic buffer (0.42/0.84 um, then 0.84/1.68 um), also the size of div678's
+* output stage, which stands for the reference buffer that drives ref_in
+.subckt tb_drv a y vdd vss
+x1 a m vdd vss tb_inv wn=0.42 wp=0.84
+x2 m y vdd vss tb_inv wn=0.84 wp=1.68
+.ends
 Vdd vdd 0 {vdd}
-Vck ck 0 pulse(0 {vdd} 10n 200p 200p {16n-200p} 32n)
+Vck cks 0 pulse(0 {vdd} 10n 200p 200p {16n-200p} 32n)
+Xdck cks ck vdd 0 tb_drv
+cw_ref ck 0 9.2f
 
 * thresholds: vc forced by a source
 Vvc vc 0 pwl(0 0.4 0.3u 0.4 0.4u 0.47 2.45u 0.63 2.65u 1.04 5.45u 1.26 5.6u 1.3 5.8u 1.3
@@ -18,7 +35,7 @@ X1 vc ck hi lo vdda 0 vcmon
 .control
 set num_threads=1
 tran 1n 11.3u 0 0.1n
-set ms = ( t_hi t_lo th_hi_up th_hi_dn th_lo_up th_lo_dn th_hi_up_l th_lo_up_l vdd_v pavg hi_at_lo lo_at_lo hi_at_hi lo_at_hi hi_end lo_end )
+set ms = ( tck0 t_hi t_lo th_hi_up th_hi_dn th_lo_up th_lo_dn th_hi_up_l th_lo_up_l vdd_v pavg hi_at_lo lo_at_lo hi_at_hi lo_at_hi hi_end lo_end )
 foreach m $ms
   let $m = -1e30
 end
@@ -41,9 +58,11 @@ meas tran lo_at_hi find v(lo) at=5.78u
 meas tran hi_end find v(hi) at=11.28u
 meas tran lo_end find v(lo) at=11.28u
 meas tran pavg avg i(vdda) from=0.3u to=11.2u
-* output delay after the ck edge (ck crosses vdd/2 at 10.1 ns + k 32 ns)
+* output delay after the ck edge (ck crosses vdd/2 at tck0 + k 32 ns)
 meas tran t_hi when v(hi)=vh rise=1 td=0.3u
 meas tran t_lo when v(lo)=vh rise=1 td=5.8u
+* the first ck edge at the pin (the ideal source crosses vdd/2 at 10.1 ns; the driver adds its delay)
+meas tran tck0 when v(ck)=vh rise=1
 let ok = 1
 foreach m $ms
   if $m lt -1e29
@@ -75,8 +94,8 @@ let th_lo = (th_lo_up+th_lo_dn)/2
 let err_hi_mv = 1e3*(th_hi-1.15)
 let err_lo_mv = 1e3*(th_lo-0.55)
 let p_uw = -1e6*pavg*vdd_v
-let d_hi = 1e12*(t_hi-10.1e-9-32e-9*floor((t_hi-10.1e-9)/32e-9))
-let d_lo = 1e12*(t_lo-10.1e-9-32e-9*floor((t_lo-10.1e-9)/32e-9))
+let d_hi = 1e12*(t_hi-tck0-32e-9*floor((t_hi-tck0)/32e-9))
+let d_lo = 1e12*(t_lo-tck0-32e-9*floor((t_lo-tck0)/32e-9))
 let chatter_hi = 1e3*abs(th_hi_up_l-th_hi_up)
 let chatter_lo = 1e3*abs(th_lo_up_l-th_lo_up)
 * budget: each threshold within +-30 mV of 0.55 / 1.15 V, both ramp directions

@@ -1,13 +1,30 @@
 * vcset bench: settling of vc from either rail, hold against +-2 uA, off leakage, power.
-* Run from /work/main: ngspice -b benches/blocks/vcset_tb.sp  (about 2 s)
+* Run from /work/main: ngspice -b benches/blocks/vcset_tb.sp
+* Cost, one thread, per corner: about 3 s (see doc/blocks/vcset.md, Benches and their cost).
 * vc of each copy carries Cp (cp_mim, 2 pF) and the 20 fF wire load of vc.
+* Real driver (design review F5): set (vc_set from the logic) comes from a small logic buffer, two kit
+* inverters (0.42/0.84 um, then 0.84/1.68 um) fed by an ideal step, with 4 fF of wire.
 .include build/kit/tt_27C_1v80.spice
 .include build/netlists/vcset.spice
 .include build/netlists/cp_mim.spice
+* kit inverter with the diffusions xschem's kit symbols give (nf = 1)
+.subckt tb_inv a y vdd vss wn=0.42 wp=0.84
+xn y a vss vss sky130_fd_pr__nfet_01v8 L=0.15 W={wn} nf=1 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)} nrd={0.29/wn} nrs={0.29/wn} sa=0 sb=0 sd=0 mult=1 m=1
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W={wp} nf=1 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)} nrd={0.29/wp} nrs={0.29/wp} sa=0 sb=0 sd=0 mult=1 m=1
+.ends
+* a small logic buffer: two inverters, 0.42/0.84 um then 0.84/1.68 um
+.subckt tb_drv a y vdd vss
+x1 a m vdd vss tb_inv wn=0.42 wp=0.84
+x2 m y vdd vss tb_inv wn=0.84 wp=1.68
+.ends
 
 Vdd vdd 0 {vdd}
-* set rises at 20 ns (100 ps edge)
-Vset set 0 pwl(0 0 20n 0 20.1n {vdd})
+* the driver's own supply
+Vddd vddd 0 {vdd}
+* set rises at 20 ns (100 ps edge at the ideal source)
+Vset sets 0 pwl(0 0 20n 0 20.1n {vdd})
+Xdset sets set vddd 0 tb_drv
+cw_set set 0 4f
 * supply of the copy that is measured for power
 Vdda vdda 0 {vdd}
 
@@ -29,7 +46,8 @@ XCD vcd 0 cp_mim
 cw_vcd vcd 0 20f
 ID 0 vcd 2u
 * copies E, F: set = 0, vc held at the window edges; the current into vc is the leakage
-Vsetoff setoff 0 0
+Vsetoff setoffs 0 0
+Xdsetoff setoffs setoff vddd 0 tb_drv
 Vdde vdde 0 {vdd}
 XE vce setoff vdde 0 vcset
 VE vce 0 0.45
