@@ -1,0 +1,262 @@
+* ssc_phases_tb: the sensing circuit's phases on the divider's own ck4 and ck2 at 1.0 GHz (F1).
+* Run from the project's root: ngspice -b benches/blocks/ssc_phases_tb.sp (tt), or at any corner
+*   SIGNOFF_CORNER=ss_125C_1v71 python3 -c 'from model import spicerun as s; print(s.run_deck(
+*   "benches/blocks/ssc_phases_tb.sp", "build/run/ssc/phases_ss"))'
+* Cost, one thread: about 20-40 s per corner (one 24 ns transient of ssc, div4_tspc, div678, div4_mon, bias).
+* Chain: 1 GHz pulse -> two kit inverters (sky130_fd_sc_hd__inv_2 and inv_4 sizes, kit fets) -> ck
+* (15 fF of the ring's clock wire, 4 fF of the output buffer's gate) -> div4_tspc -> ck4, ck2 -> ssc,
+* with div678 and div4_mon on ck4 as in pll_core. issc from the bias cell itself, settled by the
+* operating point (no ideal current source). N = 32, trim at mid code, vc on 2 pF at 0.85 V.
+* Prints "name = number":
+*   phi1_width_ps, phi2_width_ps   time the Phi1 and Phi2 switch gates (p1, p2) spend above 90 % of VDD,
+*                                  the narrower of two successive ck4 periods
+*   phi1_high_v, phi2_high_v       their highest level in the same two periods
+*   phi_width_ps                   the narrower of phi1_width_ps and phi2_width_ps (row sensing_phases)
+*   gap_charge_phi1_ps             charge gate off (chgb rising) -> Phi1 on (p1 rising, p1b falling)
+*   gap_phi1_phi2_ps               Phi1 off (p1 falling, p1b rising) -> Phi2 on (p2 rising)
+*   gap_phi2_charge_ps             Phi2 off (p2 falling) -> charge gate on (chgb falling)
+*   t_charge_ps                    charge window (chgb low), 2/f = 2000 ps
+*   ck4_delay_ps                   ck2 falling -> ck4 rising at the sensing circuit's pins (the divider's d)
+*   phi1b_width_ps                 time the Phi1 p-gate drive (p1b) spends below 10 % of VDD
+*   idd_ssc_ua                     the sensing circuit's supply current over the two periods (Issc included)
+* Gaps and the charge window are 50 % crossings, the narrower (smaller) of the two periods.
+* A Phi gate that never reaches 90 % of VDD has width 0 (a runt), read from its measured peak; any other
+* measurement that fails stops the deck with exit code 1 and no figure printed under its name.
+.include build/kit/tt_27C_1v80.spice
+.include build/netlists/ssc.spice
+.include build/netlists/div4_tspc.spice
+.include build/netlists/div678.spice
+.include build/netlists/div4_mon.spice
+.include build/netlists/bias.spice
+.csparam vdd_c={vdd}
+.param fosc=1e9
+
+* kit inverter from kit fets, at the sizes of the standard cells named above
+.subckt kinv a y vdd vss wn=1.3 wp=2
+xn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15
+.ends
+
+vdd vdd 0 {vdd}
+vsrc ck0 0 pulse(0 {vdd} 0.5n 60p 60p {0.5/fosc-60p} {1/fosc})
+xi1 ck0 ckm vdd 0 kinv wn=1.3 wp=2
+xi2 ckm ck vdd 0 kinv wn=2.6 wp=4
+cw_ck ck 0 15f
+c_outbuf ck 0 4f
+* divider reset released at 1 ns (op at t = 0 with the divider in reset: bias and mirrors settled)
+vrst rstb 0 pwl(0 0 1n 0 1.05n {vdd})
+xdiv4 ck rstb ck4 ck2 vdd 0 div4_tspc
+xdivn ck4 0 vdd rstb fb vdd 0 div678
+xdivm ck4 rstb ck16 vdd 0 div4_mon
+cw_fb fb 0 8f
+cw_ck16 ck16 0 2f
+* bias cell: issc into the sensing circuit, the other outputs into 0.7 V (a pump and a comparator diode)
+xbias vdd icp issc ibias vdd 0 bias
+vicp icp 0 0.7
+vib ibias 0 0.7
+cw_issc issc 0 2f
+* sensing circuit: N = 32 (r1 = 1), code 512 (t9 = 1), en = 1, set = 0; vc on 2 pF held near 0.85 V
+x1 ck4 ck2 vc issc 0 vdds 0 0 0 0 0 0 0 0 0 vdds 0 vdds 0 vdds 0 ssc
+* the sensing circuit on its own supply source, for its current
+vdds vdds 0 {vdd}
+cp vc 0 2p
+rvc vc vcs 1e6
+vvcs vcs 0 0.85
+
+.options reltol=1e-4 abstol=1e-13 chgtol=1e-17
+
+.control
+set num_threads=1
+tran 5p 24n 0 10p
+let vd = vdd_c
+let v90 = 0.9*vd
+let v10 = 0.1*vd
+let v50 = 0.5*vd
+let bad = 0
+* reference time: the 3rd rising edge of ck4 after the release (every Phi gate is low then)
+let t0 = -1
+meas tran t0 when v(ck4)=$&v50 rise=3
+if t0 lt 0
+  echo "ERROR: ck4 did not rise three times: the divider did not run"
+  quit 1
+end
+let t4 = 4/1e9
+* tw: 0.5 ns into the charge window, where every Phi gate is low
+let tw = t0 + 0.5e-9
+let tend = t0 + 2*t4
+let tcut = tend - 0.05e-9
+meas tran p1hi max v(x1.p1) from=$&t0 to=$&tend
+meas tran p2hi max v(x1.p2) from=$&t0 to=$&tend
+meas tran p1blo min v(x1.p1b) from=$&t0 to=$&tend
+* widths above 90 %: two periods; a gate that never reaches 90 % is a runt of width 0
+let w1 = 0
+let w2 = 0
+if p1hi gt v90
+  let wa = -1
+  let wb = -1
+  meas tran wa trig v(x1.p1) val=$&v90 td=$&tw rise=1 targ v(x1.p1) val=$&v90 td=$&tw fall=1
+  meas tran wb trig v(x1.p1) val=$&v90 td=$&tw rise=2 targ v(x1.p1) val=$&v90 td=$&tw fall=2
+  if wa le 0
+    let bad = 1
+  end
+  if wb le 0
+    let bad = 1
+  end
+  let w1 = wa
+  if wb lt wa
+    let w1 = wb
+  end
+end
+if p2hi gt v90
+  let wc = -1
+  let wd = -1
+  meas tran wc trig v(x1.p2) val=$&v90 td=$&tw rise=1 targ v(x1.p2) val=$&v90 td=$&tw fall=1
+  meas tran wd trig v(x1.p2) val=$&v90 td=$&tw rise=2 targ v(x1.p2) val=$&v90 td=$&tw fall=2
+  if wc le 0
+    let bad = 1
+  end
+  if wd le 0
+    let bad = 1
+  end
+  let w2 = wc
+  if wd lt wc
+    let w2 = wd
+  end
+end
+let w3 = 0
+if p1blo lt v10
+  let we = -1
+  let wf = -1
+  meas tran we trig v(x1.p1b) val=$&v10 td=$&tw fall=1 targ v(x1.p1b) val=$&v10 td=$&tw rise=1
+  meas tran wf trig v(x1.p1b) val=$&v10 td=$&tw fall=2 targ v(x1.p1b) val=$&v10 td=$&tw rise=2
+  if we le 0
+    let bad = 1
+  end
+  if wf le 0
+    let bad = 1
+  end
+  let w3 = we
+  if wf lt we
+    let w3 = wf
+  end
+end
+* 50 % edges, k = 1, 2: charge gate off (chgb rises), Phi1 on (p1 rises, p1b falls) and off, Phi2
+* on and off, next charge on (chgb falls after t0 + 2 ns)
+let ga = vector(2)
+let gb = vector(2)
+let gc = vector(2)
+let tc = vector(2)
+let k = 1
+while k le 2
+  let e0 = -1
+  let e1 = -1
+  let e2 = -1
+  let e3 = -1
+  let e4 = -1
+  let e5 = -1
+  let e6 = -1
+  let e7 = -1
+  let e8 = -1
+  let tk = t0 + (k - 1)*t4 - 0.3e-9
+  meas tran e0 when v(x1.chgb)=$&v50 fall=1 td=$&tk
+  let te0 = e0
+  meas tran e1 when v(x1.chgb)=$&v50 rise=1 td=$&te0
+  meas tran e2 when v(x1.p1)=$&v50 rise=1 td=$&te0
+  meas tran e3 when v(x1.p1b)=$&v50 fall=1 td=$&te0
+  meas tran e4 when v(x1.p1)=$&v50 fall=1 td=$&te0
+  meas tran e5 when v(x1.p1b)=$&v50 rise=1 td=$&te0
+  meas tran e6 when v(x1.p2)=$&v50 rise=1 td=$&te0
+  meas tran e7 when v(x1.p2)=$&v50 fall=1 td=$&te0
+  let te7 = e7
+  meas tran e8 when v(x1.chgb)=$&v50 fall=1 td=$&te7
+  if e0 le 0
+    let bad = 1
+  end
+  if e1 le 0
+    let bad = 1
+  end
+  if e2 le 0
+    let bad = 1
+  end
+  if e3 le 0
+    let bad = 1
+  end
+  if e4 le 0
+    let bad = 1
+  end
+  if e5 le 0
+    let bad = 1
+  end
+  if e6 le 0
+    let bad = 1
+  end
+  if e7 le 0
+    let bad = 1
+  end
+  if e8 le 0
+    let bad = 1
+  end
+  let a1 = e2 - e1
+  if e3 - e1 lt a1
+    let a1 = e3 - e1
+  end
+  let b1 = e6 - e4
+  if e6 - e5 lt b1
+    let b1 = e6 - e5
+  end
+  let ga[k-1] = a1
+  let gb[k-1] = b1
+  let gc[k-1] = e8 - e7
+  let tc[k-1] = e1 - e0
+  let k = k + 1
+end
+* the divider's d at the sensing circuit's pins: a ck2 falling edge -> the ck4 rising edge it causes
+let tk2 = -1
+let tk4 = -1
+let tq = t0 + t4 - 0.5e-9
+meas tran tk2 when v(ck2)=$&v50 fall=1 td=$&tq
+let tk2b = tk2
+meas tran tk4 when v(ck4)=$&v50 rise=1 td=$&tk2b
+if tk2 le 0
+  let bad = 1
+end
+if tk4 le 0
+  let bad = 1
+end
+let dk = tk4 - tk2
+meas tran issa avg i(vdds) from=$&t0 to=$&tend
+if bad gt 0
+  echo "ERROR: a phase measurement failed (edge missing in the window); no figure printed"
+  quit 1
+end
+let ps = 1e12
+let phi1w = w1*ps
+let phi2w = w2*ps
+let phiw = phi1w
+if phi2w lt phiw
+  let phiw = phi2w
+end
+let phi1bw = w3*ps
+let g1 = vecmin(ga)*ps
+let g2 = vecmin(gb)*ps
+let g3 = vecmin(gc)*ps
+let tch = vecmin(tc)*ps
+let tchx = vecmax(tc)*ps
+let dkp = dk*ps
+echo "phi1_width_ps = $&phi1w"
+echo "phi2_width_ps = $&phi2w"
+echo "phi1_high_v = $&p1hi"
+echo "phi2_high_v = $&p2hi"
+echo "phi1b_width_ps = $&phi1bw"
+echo "gap_charge_phi1_ps = $&g1"
+echo "gap_phi1_phi2_ps = $&g2"
+echo "gap_phi2_charge_ps = $&g3"
+echo "t_charge_ps = $&tch"
+echo "t_charge_max_ps = $&tchx"
+echo "ck4_delay_ps = $&dkp"
+let iss = -issa*1e6
+echo "idd_ssc_ua = $&iss"
+echo "phi_width_ps = $&phiw"
+quit 0
+.endc
+.end
