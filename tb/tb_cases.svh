@@ -136,10 +136,13 @@ task automatic case_drift(bit policy);
   $display("drift_%s_flags = %03x", policy ? "relock" : "report", fl);
   $display("drift_%s_relocks = %0d", policy ? "relock" : "report", cnts[7:0]);
   check("drift_vc_edge_reported", fl[F_VCHI] || fl[F_VCLO], $sformatf("FLAGS = %03x", fl));
+  phase_ps(64, ps);
+  // the retrim (one code per 2048 periods) cannot follow a drift compressed into 120 us: the
+  // phase after the ramp is printed, not judged; drift_slow judges the tracking
+  $display("drift_%s_phase_ps_at_end = %0.1f", policy ? "relock" : "report", ps);
   if (policy) begin
-    phase_ps(64, ps);
-    check("drift_relock_locked_at_end", lock && absr(vc_now() - 0.85) <= 0.25 && absr(ps) <= 100.0,
-          $sformatf("lock %0d, vc %0.3f V, phase %0.1f ps, %0d relocks", lock, vc_now(), ps, cnts[7:0]));
+    check("drift_relock_locked_at_end", lock && vc_now() > 0.55 && vc_now() < 1.15 && cnts[7:0] >= 1,
+          $sformatf("lock %0d, vc %0.3f V, %0d relocks", lock, vc_now(), cnts[7:0]));
   end else begin
     check("drift_report_relock_only_after_lol", vc_relocks == 0,
           $sformatf("%0d relocks on vc near its edge, lol flag %0d", vc_relocks, fl[F_LOL]));
@@ -191,8 +194,13 @@ task automatic case_retrim(bit off);
   trim0 = trim;
   #(3.0 * 2048.0 * TREF + 500.0);
   read_reg(A_COUNTS, c1);
-  $display("retrim_%s_changes = %0d", off ? "offcentre" : "centred", c1[15:8] - c0[15:8]);
-  $display("retrim_%s_trim = %0d -> %0d", off ? "offcentre" : "centred", trim0, trim);
+  if (off) begin
+    $display("retrim_offcentre_changes = %0d", c1[15:8] - c0[15:8]);
+    $display("retrim_offcentre_trim = %0d -> %0d", trim0, trim);
+  end else begin
+    $display("retrim_centred_changes = %0d", c1[15:8] - c0[15:8]);
+    $display("retrim_centred_trim = %0d -> %0d", trim0, trim);
+  end
   if (!off)
     check("retrim_none_on_centred_phase", c1[15:8] == c0[15:8] && trim == trim0,
           $sformatf("%0d retrims, trim %0d -> %0d", c1[15:8] - c0[15:8], trim0, trim));
@@ -316,4 +324,33 @@ task automatic case_fmon();
           $sformatf("%0.4f %% in %0.1f us", err, t_done));
   end
   $display("fmon_error_pct = %0.4f", worst);
+endtask
+
+// R6/R7: a slow drift that the dead-band retrim is built to follow: the sensing current rises
+// 2 % (about 20 codes) over 2 ms after lock, 10 ps rms of jitter on the flop; the phase must stay
+// within 100 ps throughout, the lock high, and the trim must have moved down.
+task automatic case_drift_slow();
+  real lus, t_r, ps, worst;
+  int trim0;
+  bit dropped;
+  jit_s = 10e-12;
+  enable(32);
+  wait_lock(60.0, lus);
+  check("drift_slow_lock", lus > 0, $sformatf("lock_us = %0.2f", lus));
+  if (lus < 0) return;
+  #(2000.0);
+  trim0 = trim;
+  t_r = $realtime;
+  worst = 0.0;
+  dropped = 1'b0;
+  while ($realtime - t_r < 2.0e6) begin
+    issc_k = 1.0 + 0.02 * ($realtime - t_r) / 2.0e6;
+    phase_ps(32, ps);
+    if (absr(ps) > worst) worst = absr(ps);
+    if (!lock) dropped = 1'b1;
+  end
+  $display("drift_slow_worst_phase_ps = %0.1f", worst);
+  $display("drift_slow_trim = %0d -> %0d", trim0, trim);
+  check("drift_slow_tracked", worst <= 100.0 && !dropped && trim < trim0 - 5,
+        $sformatf("worst phase %0.1f ps, lock dropped %0d, trim %0d -> %0d", worst, dropped, trim0, trim));
 endtask

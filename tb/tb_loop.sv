@@ -5,7 +5,8 @@
 // `name = value`; the run ends with `CASE <case> END checks=<n> failed=<m>`. A run that ends any
 // other way (a $fatal, a time-out) is a failed case for benches/logic.py.
 // Always-on assertion (every case): while the lock output stays high over a 2.048 us window, the
-// oscillator's mean frequency over that window is within 0.1 % (plus one edge) of N x fref.
+// oscillator's edges in that window are N times the reference's periods in it, within 0.1 %
+// (plus one edge): the output follows the reference it is given (a late edge lengthens it).
 `timescale 1ns/1fs
 module tb_loop;
   import rnm_pkg::*;
@@ -26,6 +27,7 @@ module tb_loop;
   real  late_ns = 0.0;
   int   glitch_left = 0;
   int   n_ref = 0;
+  int   n_ref_main = 0;                         // reference periods, glitch edges not counted
   real  t_ref_last = 0.0;
   initial begin
     #(3.0);
@@ -35,6 +37,7 @@ module tb_loop;
         #(TREF / 2);
       end else begin
         refc = 1'b1;
+        n_ref_main++;
         if (glitch_left > 0) begin
           // a 1 ns low notch 6 ns into the high phase: one extra rising edge
           #(6.0) refc = 1'b0;
@@ -159,19 +162,19 @@ module tb_loop;
   always @(negedge lock) lock_dropped = 1'b1;
   initial begin
     longint c0;
-    real err, f;
+    int r0c;
+    real err, want;
     forever begin
-      c0 = n_ck; lock_dropped = !lock;
+      c0 = n_ck; r0c = n_ref_main; lock_dropped = !lock;
       #(2048.0);
       if (lock && !lock_dropped) begin
         lf_windows++;
-        f = real'(n_ck - c0) / 2048.0e-9;
-        err = (f / (real'(ratio_n()) * 31.25e6)) - 1.0;
-        if (err < 0) err = -err;
-        if (err > 0.001 + 1.0 / (real'(ratio_n()) * 64.0)) begin
+        want = real'(ratio_n()) * real'(n_ref_main - r0c);
+        err = absr(real'(n_ck - c0) - want);
+        if (err > 0.001 * want + real'(ratio_n()) + 1.0) begin
           lf_bad++;
-          $display("ASSERT lock_implies_frequency failed at %0.3f us: %0.1f MHz with N = %0d",
-                   $realtime / 1000.0, f / 1e6, ratio_n());
+          $display("ASSERT lock_implies_frequency failed at %0.3f us: %0d edges for %0d periods, N = %0d",
+                   $realtime / 1000.0, n_ck - c0, n_ref_main - r0c, ratio_n());
         end
       end
     end
@@ -249,6 +252,12 @@ module tb_loop;
     check($sformatf("trim_%0d_inside", n), trim != 0 && trim != 1023, $sformatf("trim %0d", trim));
   endtask
 
+  // ---------------- a run that never ends is a failure, never a pass (limit in simulated time)
+  initial begin
+    #(4.0e6);
+    $fatal(1, "tb_loop: case %s still running at 4 ms of simulated time", cname);
+  end
+
   // ---------------- the cases
   initial begin
     string c;
@@ -275,6 +284,7 @@ module tb_loop;
       "drift_relock":    case_drift(1);
       "drift_report":    case_drift(0);
       "drift_supply":    case_supply();
+      "drift_slow":      case_drift_slow();
       "retrim_centred":  case_retrim(0);
       "retrim_offcentre": case_retrim(1);
       "ratio_write":     case_ratio_write();
