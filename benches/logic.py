@@ -57,7 +57,7 @@ def reset_test(rundir):
 
 
 def main(argv):
-    rundir = Path(argv[1]) if len(argv) > 1 else ROOT / "build" / "run" / "logic" / "bench"
+    rundir = (Path(argv[1]) if len(argv) > 1 else ROOT / "build" / "run" / "logic" / "bench").resolve()
     rundir.mkdir(parents=True, exist_ok=True)
     for tool in ("verilator", "iverilog"):
         if not shutil.which(tool):

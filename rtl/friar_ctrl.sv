@@ -47,20 +47,20 @@ module friar_ctrl (
 
   // ---------------- ck16 domain: count and reference watchdog
   logic [15:0] gray;
-  logic [1:0]  ref_tog;
+  logic        ref_tog_r, ref_tog_f;   // flip on each rising / falling reference edge
   logic        ref_lost_c, ref_lost_evt;
   ck16cnt u_cnt (.ck16(ck16), .rst_n(rst_c), .gray(gray));
-  refmon  u_refmon (.ck16(ck16), .rst_n(rst_c), .ref_tog(ref_tog), .ref_lost(ref_lost_c),
+  refmon  u_refmon (.ck16(ck16), .rst_n(rst_c), .ref_tog({ref_tog_f, ref_tog_r}), .ref_lost(ref_lost_c),
                     .ref_lost_evt(ref_lost_evt));
 
   // ---------------- reference domain: samplers
   logic bb_n, up_n, dn_n, bb_f, up_f, dn_f;
   always_ff @(negedge ref_clk or negedge rst_r)
-    if (!rst_r) {bb_n, up_n, dn_n, ref_tog[1]} <= 4'b0000;
-    else        {bb_n, up_n, dn_n, ref_tog[1]} <= {bb, up, dn, ~ref_tog[1]};
+    if (!rst_r) {bb_n, up_n, dn_n, ref_tog_f} <= 4'b0000;
+    else        {bb_n, up_n, dn_n, ref_tog_f} <= {bb, up, dn, ~ref_tog_f};
   always_ff @(posedge ref_clk or negedge rst_r)
-    if (!rst_r) {bb_f, up_f, dn_f, ref_tog[0]} <= 4'b0000;
-    else        {bb_f, up_f, dn_f, ref_tog[0]} <= {bb_n, up_n, dn_n, ~ref_tog[0]};
+    if (!rst_r) {bb_f, up_f, dn_f, ref_tog_r} <= 4'b0000;
+    else        {bb_f, up_f, dn_f, ref_tog_r} <= {bb_n, up_n, dn_n, ~ref_tog_r};
 
   logic [15:0] gray_r, cnt16;
   friar_sync #(.W(16)) u_sgray (.clk(ref_clk), .rst_n(rst_r), .d(gray), .q(gray_r));

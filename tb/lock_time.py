@@ -35,7 +35,7 @@ def _sources():
 
 def build(rundir):
     """Compile the closed-loop bench into RUNDIR/obj; reuse it while no source changed."""
-    rundir = Path(rundir)
+    rundir = Path(rundir).resolve()
     rundir.mkdir(parents=True, exist_ok=True)
     srcs = _sources()
     if not RTL or not RNM:
@@ -87,7 +87,7 @@ def _figure(text, name):
 
 
 def lock_details(params_path, rundir, ratios=(24, 28, 32)):
-    rundir = Path(rundir)
+    rundir = Path(rundir).resolve()
     exe = build(rundir)
     res = {}
     for n in ratios:
