@@ -1,0 +1,80 @@
+* fit_ring_tb: the ring with its loop loads, for the model's fit (model/fit.py).
+* The ring drives div4_tspc (running, rstb high) and outbuf into 0.5 pF of kit MIM, as in the loop
+* (F4); 16 bands x vc = 0.75 / 0.85 / 0.95 V. Each run starts from a kick (.ic on n0) and measures
+* the mean period of ck over rises 5..13. Prints f_K_075, f_K_085, f_K_095 (Hz) for band K = 0..15;
+* a run that does not oscillate or whose vc is off prints an ERROR line and the deck exits 1.
+* Band bits, en and vc are static levels (no clock enters the deck).
+* Cost: 48 transients at a 20 ps largest step, about 95 s of one core (tt).
+.include build/kit/tt_27C_1v80.spice
+.include build/netlists/ring.spice
+.include build/netlists/div4_tspc.spice
+.include build/netlists/outbuf.spice
+.param vcv=0.85 c0=0 c1=0 c2=0 c3=0
+vdd vdd 0 {vdd}
+ven en 0 {vdd}
+vc vc 0 {vcv}
+vb0 b0 0 {c0*vdd}
+vb1 b1 0 {c1*vdd}
+vb2 b2 0 {c2*vdd}
+vb3 b3 0 {c3*vdd}
+x1 vc b0 b1 b2 b3 en ck vdd 0 ring
+* the loop's loads on ck: the TSPC divider (running) and the output buffer with its clock-tree load
+xd4 ck vdd ck4 ck2 vdd 0 div4_tspc
+xob ck clk_out vdd 0 outbuf
+* 0.5 pF kit MIM: (W + 0.15)^2 x 2 fF/um2 at W = 15.66 um (as outbuf_tb)
+xcl clk_out 0 sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 MF=1 m=1
+.ic v(x1.n0)=0
+.control
+set num_threads=1
+set nfail = 0
+set tprev = 4e-9
+let k = 0
+while k lt 16
+  let c0v = k - 2*floor(k/2)
+  let c1v = floor(k/2) - 2*floor(k/4)
+  let c2v = floor(k/4) - 2*floor(k/8)
+  let c3v = floor(k/8)
+  alterparam c0 = $&c0v
+  alterparam c1 = $&c1v
+  alterparam c2 = $&c2v
+  alterparam c3 = $&c3v
+  set kk = "$&k"
+  foreach iv 075 085 095
+    let vct = $iv/100
+    alterparam vcv = $&vct
+    reset
+    * 15 periods of the slowest band at 0.75 V (band 0 first), else 15 periods of the previous band
+    if k eq 0
+      let tstop = 40e-9
+    else
+      let tstop = 15*$tprev
+    end
+    tran 20p $&tstop 0 20p
+    let vh = v(vdd)[0]/2
+    let ta = -1
+    let tb = -1
+    meas tran ta when v(ck)=$&vh rise=5
+    meas tran tb when v(ck)=$&vh rise=13
+    let vcm = v(vc)[0]
+    let good = (ta gt 0) and (tb gt ta) and (abs(vcm - vct) lt 1e-3)
+    if good
+      let per = (tb - ta)/8
+      let fhz = 1/per
+      echo "f_{$kk}_$iv = $&fhz"
+      if $iv eq 075
+        set tprev = "$&per"
+      end
+    else
+      echo "fit_ring_tb: ERROR no oscillation measured at band $&k, vc 0.$iv V"
+      set nfail = 1
+    end
+    destroy all
+  end
+  let k = k + 1
+end
+if $nfail eq 1
+  echo "fit_ring_tb: FAILED"
+  quit 1
+end
+.endc
+.end

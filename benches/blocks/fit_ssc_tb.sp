@@ -1,0 +1,127 @@
+* fit_ssc_tb: the sensing circuit for the model's fit (model/fit.py), fed by the bias cell (the
+* loop's own Issc reference) and clocked by the divider's own ck4 and ck2: an ideal source at the
+* oscillator frequency N x 31.25 MHz drives a two-stage kit inverter chain (the ring's output
+* impedance, F5), which drives div4_tspc; ck4 also drives two kit inverters, the input stages of
+* div678 and div4_mon.
+* vc forced through 1 mOhm at vlo for 3 ck4 periods, then at vlo + 0.2 V for 3;
+*   the mean current into vc over periods 2-3 and 5-6 (whole periods; the first period lets the
+*   divider start, the one after the step lets Phi2 clear Cx) gives i_lo and i_hi, hence
+*   V_eq (the zero crossing) and G0 = (i_lo - i_hi)/0.2 V, the sharing conductance at a fixed
+*   frequency (f4 Csh). Per ratio 24, 28, 32 at codes 0, 512, 1023.
+* Prints veq_N_C (V) and g0_N_C (S) for N = 24, 28, 32 and C = 0, 512, 1023 (Issc itself per ratio
+* and code comes from fit_misc_tb's operating points).
+* Cost: 9 transients of 6 ck4 periods at a 20 ps largest step, about
+* 70 s of one core (tt, idle machine; twice that when all cores are busy).
+.include build/kit/tt_27C_1v80.spice
+.include build/netlists/bias.spice
+.include build/netlists/ssc.spice
+.include build/netlists/div4_tspc.spice
+.param fosc=1e9 code=512 r0v=0 r1v=1 vcf=0.75 vcstep=0.2 tstep=16n
+.func bit(c,k) {floor(c/2**k) - 2*floor(c/2**(k+1))}
+.subckt srcbuf in out vdd vss
+xp1 m in vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1
+xn1 m in vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1
+xp2 out m vdd vdd sky130_fd_pr__pfet_01v8 W=3.36 L=0.15 nf=1
+xn2 out m vss vss sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 nf=1
+.ends
+.subckt ldinv in vdd vss
+xp out in vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1
+xn out in vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1
+.ends
+vdd vdd 0 {vdd}
+ven en 0 {vdd}
+vr0 r0 0 {vdd*r0v}
+vr1 r1 0 {vdd*r1v}
+vt0 t0 0 {vdd*bit(code,0)}
+vt1 t1 0 {vdd*bit(code,1)}
+vt2 t2 0 {vdd*bit(code,2)}
+vt3 t3 0 {vdd*bit(code,3)}
+vt4 t4 0 {vdd*bit(code,4)}
+vt5 t5 0 {vdd*bit(code,5)}
+vt6 t6 0 {vdd*bit(code,6)}
+vt7 t7 0 {vdd*bit(code,7)}
+vt8 t8 0 {vdd*bit(code,8)}
+vt9 t9 0 {vdd*bit(code,9)}
+* --- copy T: the oscillator's clock (ideal, 30 ps edges) through the chain into the divider
+vos os 0 pulse(0 {vdd} 0 30p 30p {0.5/fosc-30p} {1/fosc})
+xsb os ck vdd 0 srcbuf
+xd4 ck vdd ck4 ck2 vdd 0 div4_tspc
+xl1 ck4 vdd 0 ldinv
+xl2 ck4 vdd 0 ldinv
+xbt en icpt isst ibt vdd 0 bias
+xlt icpt icpt 0 0 sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1
+xst ck4 ck2 vc isst r0 r1 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 0 en 0 vdd 0 ssc
+rvc vc vcf 1e-3
+vvc vcf 0 pwl(0 {vcf} {tstep} {vcf} {tstep+50p} {vcf+vcstep})
+* default tolerances: against reltol 1e-4, abstol 1e-13 the mean currents differ by 0.05 %, at a quarter of the cost
+.options reltol=1e-3
+.control
+set num_threads=1
+set nfail = 0
+foreach nr 24 28 32
+  if $nr eq 24
+    alterparam r0v=0
+    alterparam r1v=0
+  end
+  if $nr eq 28
+    alterparam r0v=1
+    alterparam r1v=0
+  end
+  if $nr eq 32
+    alterparam r0v=0
+    alterparam r1v=1
+  end
+  let fo = 31.25e6*$nr
+  let t4 = 4/fo
+  let tst = 3*t4
+  let tstop = 6*t4
+  let tmax = 0.02/fo
+  let w1 = 1*t4
+  let w2 = 3*t4
+  let w3 = 4*t4
+  let w4 = 6*t4
+  alterparam fosc=$&fo
+  alterparam tstep=$&tst
+  foreach cd 0 512 1023
+    if $cd eq 0
+      alterparam vcf=0.35
+    end
+    if $cd eq 512
+      alterparam vcf=0.75
+    end
+    if $cd eq 1023
+      alterparam vcf=1.05
+    end
+    alterparam code=$cd
+    reset
+    tran 10p $&tstop 0 $&tmax
+    let ilo = 0
+    let ihi = 0
+    let vlo = -1
+    let vhi = -1
+    meas tran ilo avg i(vvc) from=$&w1 to=$&w2
+    meas tran ihi avg i(vvc) from=$&w3 to=$&w4
+    meas tran vlo avg v(vc) from=$&w1 to=$&w2
+    meas tran vhi avg v(vc) from=$&w3 to=$&w4
+    let c4 = -1
+    meas tran c4 pp v(ck4) from=$&w1 to=$&w4
+    let c4min = 0.8*v(vdd)[0]
+    let ok = ((vhi - vlo) gt 0.15) and (ilo gt ihi) and (c4 gt c4min)
+    if ok
+      let gg = (ilo - ihi)/(vhi - vlo)
+      let veq = vlo + ilo/gg
+      echo "veq_{$nr}_$cd = $&veq"
+      echo "g0_{$nr}_$cd = $&gg"
+    else
+      echo "fit_ssc_tb: ERROR N = $nr code $cd: no slope (G) or ck4 not running"
+      set nfail = 1
+    end
+    destroy all
+  end
+end
+if $nfail eq 1
+  echo "fit_ssc_tb: FAILED"
+  quit 1
+end
+.endc
+.end

@@ -1,0 +1,204 @@
+#!/usr/bin/env python3
+"""The `model` and `loop` command benches of signoff/friar_clock.toml (architecture.md, "Benches and CI").
+
+    python3 model/bench.py model     the fit (model/fit.py) at the corner, the loop equations
+                                     (model/loop.py) per ratio, the lock time of the RTL around the
+                                     real-number models (tb/lock_time.py), the noise budget at 1 GHz
+                                     (model/noise.py) and the sensing circuit's phases on the divider's
+                                     own clocks (benches/blocks/ssc_phases_tb.sp)
+    python3 model/bench.py loop      the fit again (benches share no results), then run A
+                                     (benches/run_a.py) and run B (benches/run_b.py) side by side
+
+Runs in $SIGNOFF_DIR under signoff (the corner from $SIGNOFF_CORNER, the cells from $SIGNOFF_NETLIST),
+else in build/run/model/CORNER (SIGNOFF_CORNER, default tt_27C_1v80). Prints `name = number`:
+  model: peaking_db and bw_mhz once per ratio (24, 28, 32, in that order, each on its own line),
+         lock_us per ratio, jitter_ps (1 GHz), phi_width_ps; informative: fn_mhz_N, zeta_N,
+         loop_gain_N, band_N, vc_lock_N, kvf_N, trim_code_N, veq_reset_N, spe_model_before_trim_ps_N,
+         g_us_N, the noise budget's other figures (noise_*), fit_s, and the sensing-phase figures.
+  loop:  run A's and run B's figures under their own names (a name both print gets run_a_/run_b_).
+Any failure prints a plain message and the bench exits 1 after printing what it did measure; a
+figure that could not be measured is never printed.
+Cost per corner (one core): model about 5 min fit + 4 min noise + 0.5 min lock time + 0.5 min phases.
+"""
+import math
+import os
+import sys
+import time
+import traceback
+from concurrent.futures import ThreadPoolExecutor
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+sys.path.insert(0, HERE)
+import spicerun  # noqa: E402
+import fit as fitmod  # noqa: E402
+import loop as loopmod  # noqa: E402
+
+RATIOS = (24, 28, 32)
+
+
+def say(name, value):
+    print("%s = %.6g" % (name, value), flush=True)
+
+
+def note(text):
+    print("model bench: " + text, flush=True)
+
+
+def rundir_of(mode):
+    d = os.environ.get("SIGNOFF_DIR")
+    if not d:
+        d = os.path.join(ROOT, "build", "run", "model", spicerun.corner())
+    d = os.path.join(d, mode)
+    os.makedirs(d, exist_ok=True)
+    return d
+
+
+def do_fit(rd):
+    t0 = time.time()
+    p = fitmod.fit(os.path.join(rd, "fit"), log=note)
+    path = os.path.join(rd, "params.txt")
+    fitmod.write_params(p, path)
+    say("fit_s", time.time() - t0)
+    note("parameters in %s" % path)
+    return p, path
+
+
+def model_bench():
+    rd = rundir_of("model")
+    failures = []
+    p, ppath = do_fit(rd)
+    sol = {}
+    for n in RATIOS:
+        sol[n] = loopmod.solve(p, n)
+    # the rows: one line per ratio under the same name
+    for n in RATIOS:
+        say("peaking_db", sol[n]["peaking_db"])
+    for n in RATIOS:
+        say("bw_mhz", sol[n]["bw_hz"] / 1e6)
+    for n in RATIOS:
+        r = sol[n]
+        say("fn_mhz_%d" % n, r["fn"] / 1e6)
+        say("zeta_%d" % n, r["zeta"])
+        say("loop_gain_%d" % n, r["loop_gain"])
+        say("band_%d" % n, r["band"])
+        say("vc_lock_%d" % n, r["vc_lock"])
+        say("kvf_%d" % n, r["kvf"])
+        say("trim_code_%d" % n, r["trim_code"])
+        say("trim_at_end_%d" % n, 1 if r["trim_end"] else 0)
+        say("veq_reset_%d" % n, r["veq_reset"])
+        say("spe_model_before_trim_ps_%d" % n, r["spe_before_trim_s"] * 1e12)
+        say("g_us_%d" % n, r["g"] * 1e6)
+        if r["zeta"] < 0.5:
+            note("zeta at N = %d is %.3f, under the architecture's 0.5" % (n, r["zeta"]))
+        if not 0.65 <= r["loop_gain"] <= 1.5:
+            note("loop-gain factor at N = %d is %.2f, outside x0.65-1.5 of nominal (R5)" % (n, r["loop_gain"]))
+        if abs(r["vc_lock"] - 0.85) > 0.2:
+            note("vc_lock at N = %d is %.3f V, more than 0.2 V from 0.85 V (R4)" % (n, r["vc_lock"]))
+
+    # lock time: the RTL around the real-number models, with this corner's parameters
+    try:
+        sys.path.insert(0, os.path.join(ROOT, "tb"))
+        from lock_time import lock_times  # noqa: E402
+        lt = lock_times(ppath, os.path.join(rd, "lock"), RATIOS)
+        for n in RATIOS:
+            if n not in lt:
+                raise RuntimeError("no lock time for N = %d" % n)
+            say("lock_us", lt[n])
+    except Exception as e:  # a missing module, tool or figure is a failure, never a value
+        failures.append("lock time: %s" % e)
+
+    # noise budget at 1 GHz with the loop of N = 32
+    try:
+        import noise  # noqa: E402
+        r32 = sol[32]
+        nb = noise.budget(os.path.join(rd, "noise"), r32["fn"], r32["zeta"], icp_a=p["icp_32"],
+                          n=32, f0_hz=32 * fitmod.FREF, t_on_s=p["pfd_on_s"])
+        for k, v in nb.items():
+            if k == "jitter_ps" or isinstance(v, dict) or isinstance(v, (list, tuple)):
+                continue
+            if isinstance(v, (int, float)) and math.isfinite(v):
+                say("noise_" + k, v)
+        if not (isinstance(nb.get("jitter_ps"), float) and math.isfinite(nb["jitter_ps"]) and nb["jitter_ps"] > 0):
+            raise RuntimeError("no jitter figure")
+        say("jitter_ps", nb["jitter_ps"])
+    except Exception as e:
+        failures.append("noise budget: %s" % e)
+
+    # the sensing circuit's phases on the divider's own ck4 and ck2 at 1 GHz (F1)
+    try:
+        figs = spicerun.run_deck("benches/blocks/ssc_phases_tb.sp", os.path.join(rd, "phases"),
+                                 need=("phi_width_ps",))
+        for k in ("phi1_width_ps", "phi2_width_ps", "phi1_high_v", "phi2_high_v"):
+            if k in figs:
+                say("ssc_" + k, figs[k])
+        say("phi_width_ps", figs["phi_width_ps"])
+    except Exception as e:
+        failures.append("sensing phases: %s" % e)
+
+    if failures:
+        for f in failures:
+            note("FAILED: " + f)
+        return 1
+    return 0
+
+
+def loop_bench():
+    rd = rundir_of("loop")
+    p, ppath = do_fit(rd)
+    r32 = loopmod.solve(p, 32)
+    say("band_model", r32["band"])
+    say("trim_code_model", r32["trim_code"])
+    sys.path.insert(0, os.path.join(ROOT, "benches"))
+    missing = [f for f in ("run_a.py", "run_b.py") if not os.path.exists(os.path.join(ROOT, "benches", f))]
+    if missing:
+        note("FAILED: %s not in the project yet; the loop bench cannot run" % ", ".join(missing))
+        return 1
+    try:
+        import run_a  # noqa: E402
+        import run_b  # noqa: E402
+    except Exception as e:
+        note("FAILED: run A or run B cannot be imported: %s" % e)
+        return 1
+
+    def a():
+        return run_a.run(p, os.path.join(rd, "run_a"))
+
+    def b():
+        return run_b.run(p, os.path.join(rd, "run_b"), band=r32["band"], code=r32["trim_code"])
+
+    res, failures = {}, []
+    with ThreadPoolExecutor(max_workers=2) as ex:
+        futs = {"run_a": ex.submit(a), "run_b": ex.submit(b)}
+        for k, fu in futs.items():
+            try:
+                res[k] = fu.result()
+            except Exception as e:
+                failures.append("%s: %s" % (k, e))
+                traceback.print_exc()
+    both = set(res.get("run_a", {})) & set(res.get("run_b", {}))
+    for k, figs in res.items():
+        for name, v in figs.items():
+            if not isinstance(v, (int, float)) or isinstance(v, bool):
+                continue
+            say(("%s_%s" % (k, name)) if name in both else name, v)
+    if failures:
+        for f in failures:
+            note("FAILED: " + f)
+        return 1
+    return 0
+
+
+def main(argv):
+    if not argv or argv[0] not in ("model", "loop"):
+        print(__doc__)
+        return 2
+    try:
+        return model_bench() if argv[0] == "model" else loop_bench()
+    except (fitmod.FitError, loopmod.LoopError, spicerun.SpiceError) as e:
+        note("FAILED: %s" % e)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,208 @@
+#!/usr/bin/env python3
+"""The model's fit: short block benches at the corner, turned into the parameter file (model/README.md).
+
+API (the model and loop benches, run A and run B import these; keep them stable):
+
+    fit(rundir, jobs=None, log=None) -> dict
+        Runs the four fit decks below at the corner (through model/spicerun.py: $SIGNOFF_HEADER and
+        $SIGNOFF_NETLIST under signoff, build/kit/$SIGNOFF_CORNER.spice and build/netlists/ alone),
+        each in its own folder under rundir, and returns the parameters: the keys of model/README.md
+        plus the extra keys listed below. jobs: decks run at once (default $FIT_JOBS, else 1).
+        log: a function taking one line of progress text (default: none).
+        Any deck that fails, or a figure missing or out of range, raises FitError.
+    write_params(p, path)     one `key value` a line, SI units, the corner's name as text
+    read_params(path) -> dict floats (the `corner` key stays text); a malformed line raises FitError
+
+Decks (benches/blocks/, cost of one core at tt on this machine, shared):
+    fit_ring_tb    ring + div4_tspc + outbuf on 0.5 pF, 16 bands x vc 0.75/0.85/0.95 V   40-95 s
+    fit_ssc_tb     ssc (bias-fed) on the divider's own ck4/ck2, vc forced at two levels,
+                   N = 24/28/32 x codes 0/512/1023: V_eq and G0                            85 s
+    fit_detect_tb  pfd on-time, bbpd offset (sliding fb), vcmon thresholds (vc ramps)        45 s
+    fit_misc_tb    pump current per ratio from the bias cell and its mismatch, vcset's park
+                   voltage, Cp, Issc per ratio and code (operating points)                   10 s
+
+What each key is fitted from:
+    f085_k, kv_k, kv2_k   quadratic through f(0.75), f(0.85), f(0.95) of band k:
+                          kv = (f095 - f075) / 0.2, kv2 = (f095 + f075 - 2 f085) / 0.02
+    icp_N, icp_mismatch   up current at vc 0.85 V; (dn - up) / up at N = 32
+    cp                    1 uA for 10 ns into cp_mim: C = 10 fC / dV
+    ssc_i_N               Issc at code 512 (charging state, x held at 0.85 V)
+    ssc_cx, ssc_vx0       least squares over the nine V_eq points: V_eq = Issc(N, code) 2 / f_N / cx + vx0
+    ssc_lsb               (Issc(1023) - Issc(0)) / 1023 / Issc(512), mean over the ratios
+    pfd_on_s              mean width of up and dn at zero offset
+    bb_offset_s           fb delay at which bb turns from 0 (fb early) to 1 (fb late)
+    vset_v                vc parked by vcset (set high), DC
+    vcmon_lo, vcmon_hi    vc where lo falls / hi rises on a slow ramp
+Extra keys (used by model/loop.py, ignored by the real-number models):
+    ssc_veq_N_C, ssc_g0_N_C   V_eq (V) and the sharing conductance at a fixed frequency G0 = f4 Csh (S)
+                              for N = 24, 28, 32 and C = 0, 512, 1023 (V_eq(code) between the three
+                              codes by a quadratic: the linear Vx model misses it by tens of mV)
+    ssc_fit_rms_v             rms residual of the linear V_eq model
+CLI:  SIGNOFF_CORNER=ss_125C_1v71 python3 model/fit.py RUNDIR [PARAMS_OUT]
+"""
+import os
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import spicerun  # noqa: E402
+
+FREF = 31.25e6
+RATIOS = (24, 28, 32)
+CODES = (0, 512, 1023)
+NBANDS = 16
+
+
+class FitError(RuntimeError):
+    pass
+
+
+def _need(figs, deck, keys):
+    miss = [k for k in keys if k not in figs]
+    if miss:
+        raise FitError("%s printed no %s" % (deck, ", ".join(miss)))
+
+
+def _run(deck, rundir):
+    t0 = time.time()
+    try:
+        figs = spicerun.run_deck(os.path.join("benches", "blocks", deck + ".sp"),
+                                 os.path.join(rundir, deck))
+    except spicerun.SpiceError as e:
+        raise FitError(str(e))
+    return deck, figs, time.time() - t0
+
+
+def ring_params(f):
+    p = {}
+    for k in range(NBANDS):
+        keys = ["f_%d_%s" % (k, v) for v in ("075", "085", "095")]
+        _need(f, "fit_ring_tb", keys)
+        f075, f085, f095 = (f[x] for x in keys)
+        if not (f075 < f085 < f095):
+            raise FitError("band %d: frequency not rising with vc (%.4g %.4g %.4g Hz)" % (k, f075, f085, f095))
+        p["f085_%d" % k] = f085
+        p["kv_%d" % k] = (f095 - f075) / 0.2
+        p["kv2_%d" % k] = (f095 + f075 - 2 * f085) / 0.02
+    for k in range(1, NBANDS):
+        if p["f085_%d" % k] <= p["f085_%d" % (k - 1)]:
+            raise FitError("bands %d and %d not in order at 0.85 V" % (k - 1, k))
+    return p
+
+
+def ssc_params(fs, fm):
+    p = {}
+    rows = []
+    for n in RATIOS:
+        for c in CODES:
+            _need(fs, "fit_ssc_tb", ["veq_%d_%d" % (n, c), "g0_%d_%d" % (n, c)])
+            _need(fm, "fit_misc_tb", ["issc_%d_%d" % (n, c)])
+            veq, g0, i = fs["veq_%d_%d" % (n, c)], fs["g0_%d_%d" % (n, c)], fm["issc_%d_%d" % (n, c)]
+            if not (0.0 < veq < 2.0 and g0 > 0 and i > 0):
+                raise FitError("sensing circuit N = %d code %d out of range: V_eq %.3g V, G0 %.3g S, Issc %.3g A"
+                               % (n, c, veq, g0, i))
+            p["ssc_veq_%d_%d" % (n, c)] = veq
+            p["ssc_g0_%d_%d" % (n, c)] = g0
+            rows.append((i * 2.0 / (n * FREF), veq))
+        p["ssc_i_%d" % n] = fm["issc_%d_512" % n]
+    a = np.array([[r[0], 1.0] for r in rows])
+    b = np.array([r[1] for r in rows])
+    (inv_cx, vx0), *_ = np.linalg.lstsq(a, b, rcond=None)
+    if inv_cx <= 0:
+        raise FitError("sensing circuit: V_eq does not rise with Issc (1/Cx = %.3g)" % inv_cx)
+    p["ssc_cx"] = 1.0 / inv_cx
+    p["ssc_vx0"] = vx0
+    p["ssc_fit_rms_v"] = float(np.sqrt(np.mean((a @ np.array([inv_cx, vx0]) - b) ** 2)))
+    p["ssc_lsb"] = float(np.mean([(fm["issc_%d_1023" % n] - fm["issc_%d_0" % n]) / 1023 / fm["issc_%d_512" % n]
+                                  for n in RATIOS]))
+    return p
+
+
+def fit(rundir, jobs=None, log=None):
+    """Run the fit decks at the corner; return the parameter dict (see the module's text)."""
+    os.makedirs(rundir, exist_ok=True)
+    jobs = int(jobs or os.environ.get("FIT_JOBS", "1"))
+    decks = ["fit_ring_tb", "fit_ssc_tb", "fit_detect_tb", "fit_misc_tb"]
+    out = {}
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as ex:
+        for deck, figs, dt in ex.map(lambda d: _run(d, rundir), decks):
+            out[deck] = figs
+            if log:
+                log("fit: %s done in %.0f s (%d figures)" % (deck, dt, len(figs)))
+    fm, fd = out["fit_misc_tb"], out["fit_detect_tb"]
+    p = {"corner": spicerun.corner(), "vdd": spicerun.vdd(), "fref": FREF}
+    _need(fm, "fit_misc_tb", ["cp_f", "icp_24", "icp_28", "icp_32", "icp_mismatch", "vset_v"])
+    _need(fd, "fit_detect_tb", ["pfd_on_s", "bb_offset_s", "vcmon_lo", "vcmon_hi"])
+    p["cp"] = fm["cp_f"]
+    for n in RATIOS:
+        p["icp_%d" % n] = fm["icp_%d" % n]
+    p["icp_mismatch"] = fm["icp_mismatch"]
+    p["pfd_on_s"] = fd["pfd_on_s"]
+    p.update(ring_params(out["fit_ring_tb"]))
+    p.update(ssc_params(out["fit_ssc_tb"], fm))
+    p["bb_offset_s"] = fd["bb_offset_s"]
+    p["vset_v"] = fm["vset_v"]
+    p["vcmon_lo"] = fd["vcmon_lo"]
+    p["vcmon_hi"] = fd["vcmon_hi"]
+    checks = [("cp", 1e-12, 4e-12), ("pfd_on_s", 50e-12, 2e-9), ("vset_v", 0.3, 1.5),
+              ("vcmon_lo", 0.2, 1.0), ("vcmon_hi", 0.8, 1.6), ("ssc_cx", 10e-15, 200e-15)]
+    checks += [("icp_%d" % n, 1e-6, 50e-6) for n in RATIOS]
+    for k, lo, hi in checks:
+        if not (lo <= p[k] <= hi):
+            raise FitError("%s = %.4g out of its plausible range %.3g..%.3g" % (k, p[k], lo, hi))
+    return p
+
+
+def write_params(p, path):
+    d = os.path.dirname(os.path.abspath(path))
+    os.makedirs(d, exist_ok=True)
+    with open(path, "w") as f:
+        f.write("# friar-clock model parameters (model/README.md), fitted by model/fit.py at %s\n"
+                % p.get("corner", "?"))
+        for k, v in p.items():
+            if isinstance(v, str):
+                f.write("%s %s\n" % (k, v))
+            else:
+                f.write("%s %.9g\n" % (k, v))
+
+
+def read_params(path):
+    p = {}
+    for i, line in enumerate(open(path), 1):
+        s = line.split("#", 1)[0].split()
+        if not s:
+            continue
+        if len(s) != 2:
+            raise FitError("%s:%d: not a `key value` line" % (path, i))
+        k, v = s
+        if k == "corner":
+            p[k] = v
+            continue
+        try:
+            p[k] = float(v)
+        except ValueError:
+            raise FitError("%s:%d: %s is not a number" % (path, i, v))
+    return p
+
+
+def main(argv):
+    if not argv:
+        print(__doc__)
+        return 2
+    rundir = argv[0]
+    out = argv[1] if len(argv) > 1 else os.path.join(rundir, "params.txt")
+    try:
+        p = fit(rundir, log=lambda s: print(s, flush=True))
+    except FitError as e:
+        print("fit: FAILED: %s" % e)
+        return 1
+    write_params(p, out)
+    print("fit: parameters written to %s" % out)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
