@@ -126,7 +126,6 @@ module friar_ctrl (
   logic       bs_busy, bs_done, bs_at_end, ld_good, ld_locked, ld_lol, ld_slip;
   logic       pe_busy, pe_done, pe_end_hi, pe_end_lo, pe_retrimmed, pe_retrim_end;
   logic       vc_edge, vc_hi_evt, vc_lo_evt, vc_hi_s, vc_lo_s;
-  logic [31:0] selftest;
   logic [1:0] ratio_use;
   logic [5:0] n;
   logic [15:0] fcount;
@@ -170,10 +169,8 @@ module friar_ctrl (
     .cnt16(cnt16), .count(fcount), .busy(fbusy), .done(fdone));
 
   health u_health (
-    .clk(ref_clk), .rst_n(rst_r), .vc_hi(vc_hi), .vc_lo(vc_lo), .armed(ld_armed),
-    .state(state), .lock(q_lock), .band(band), .trim(trim), .cal_fail(cal_fail),
-    .ref_lost(ref_lost_r), .vc_edge(vc_edge), .vc_hi_evt(vc_hi_evt), .vc_lo_evt(vc_lo_evt),
-    .vc_hi_s(vc_hi_s), .vc_lo_s(vc_lo_s), .selftest(selftest));
+    .clk(ref_clk), .rst_n(rst_r), .vc_hi(vc_hi), .vc_lo(vc_lo), .armed(ld_armed), .vc_edge(vc_edge), .vc_hi_evt(vc_hi_evt), .vc_lo_evt(vc_lo_evt),
+    .vc_hi_s(vc_hi_s), .vc_lo_s(vc_lo_s));
 
   // ---------------- outputs to the analog core: registered in the reference domain; the
   // watchdog (ck16 flop) overrides pfd_rst, cp_en and vc_set while the reference is lost
@@ -211,8 +208,16 @@ module friar_ctrl (
   // lock and reference-lost read straight from their own domains, not through the frozen ref one
   assign status_p = {status_r_p[24:19], ref_lost_pp, status_r_p[17:1], lock_p};
 
-  friar_sync #(.W(16)) u_sfc (.clk(pclk), .rst_n(rst_p), .d(fcount), .q(fcount_p));
-  friar_sync #(.W(32), .RST_VAL(32'hA5000000)) u_sself (.clk(pclk), .rst_n(rst_p), .d(selftest), .q(st_p));
+  // the count holds for at least 16 reference periods after fmon's done; the registers take it on
+  // the synchronised done pulse, three pclk edges later, so it needs no synchroniser of its own
+  assign fcount_p = fcount;
+  // the self-test word, made in the pclk domain from the synchronised status (health.sv's layout)
+  logic st_trim_end, st_band_end;
+  assign st_trim_end = (status_p[17:8] == 10'd0) || (status_p[17:8] == 10'd1023);
+  assign st_band_end = (status_p[7:4] == 4'd0 && status_p[17:8] == 10'd0) ||
+                       (status_p[7:4] == 4'd15 && status_p[17:8] == 10'd1023);
+  assign st_p = {8'hA5, status_p[3:1], status_p[0], status_p[7:4], status_p[17:8], status_p[21],
+                 st_trim_end, st_band_end, status_p[19], status_p[20], status_p[18]};
 
   friar_evsync u_e0 (.src_clk(ref_clk), .src_rst_n(rst_r), .src_pulse(ld_lol), .dst_clk(pclk), .dst_rst_n(rst_p), .dst_pulse(pe_lol));
   friar_evsync u_e1 (.src_clk(ref_clk), .src_rst_n(rst_r), .src_pulse(vc_hi_evt), .dst_clk(pclk), .dst_rst_n(rst_p), .dst_pulse(pe_vchi));

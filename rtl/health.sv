@@ -2,10 +2,10 @@
 // vc_hi (vc > 1.15 V) and vc_lo (vc < 0.55 V) sampled on the reference. EDGE_PERIODS periods in a
 // row raise one vc_edge pulse (and vc_hi_evt or vc_lo_evt) per episode, only while the loop is
 // reported locked; seq relocks on it or not as CTRL.policy says; the registers keep a sticky flag.
-// The self-test word packs the state that a self-test report reads in one access:
-// [31:24] 0xA5 signature, [23:21] seq state, [20] lock, [19:16] band, [15:6] trim,
-// [5] cal_fail, [4] trim at an end (0 or 1023), [3] band at an end with the trim at its end too,
-// [2] vc_hi, [1] vc_lo, [0] reference lost.
+// The self-test word that a self-test report reads in one access (SELFTEST, made by friar_ctrl in
+// the pclk domain from the synchronised status): [31:24] 0xA5 signature, [23:21] seq state,
+// [20] lock, [19:16] band, [15:6] trim, [5] cal_fail, [4] trim at an end (0 or 1023), [3] band
+// at an end with the trim at its end too, [2] vc_hi, [1] vc_lo, [0] reference lost.
 module health #(
   parameter int EDGE_PERIODS = 16
 ) (
@@ -14,23 +14,14 @@ module health #(
   input  logic        vc_hi,          // vcmon, sampled on the reference edge by the comparator
   input  logic        vc_lo,
   input  logic        armed,          // loop reported locked
-  input  logic [2:0]  state,
-  input  logic        lock,
-  input  logic [3:0]  band,
-  input  logic [9:0]  trim,
-  input  logic        cal_fail,
-  input  logic        ref_lost,
   output logic        vc_edge,        // pulse
   output logic        vc_hi_evt,      // pulse
   output logic        vc_lo_evt,      // pulse
   output logic        vc_hi_s,
-  output logic        vc_lo_s,
-  output logic [31:0] selftest
+  output logic        vc_lo_s
 );
   logic [4:0] n_hi, n_lo;
   logic       fired;
-  wire trim_end = (trim == 10'd0) || (trim == 10'd1023);
-  wire band_end = trim_end && ((band == 4'd0 && trim == 10'd0) || (band == 4'd15 && trim == 10'd1023));
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -48,7 +39,4 @@ module health #(
         vc_lo_evt <= (n_lo == 5'(EDGE_PERIODS - 1));
       end
     end
-
-  assign selftest = {8'hA5, state, lock, band, trim, cal_fail, trim_end, band_end,
-                     vc_hi_s, vc_lo_s, ref_lost};
 endmodule
