@@ -56,6 +56,18 @@ def reset_test(rundir):
     return rc, out
 
 
+def missing_key(exe, rundir):
+    """The models must stop on a parameter file that lacks a key (here kv2_7), never default it."""
+    sub = rundir / "params_missing_key"
+    sub.mkdir(exist_ok=True)
+    p = sub / "params_missing_kv2_7.txt"
+    p.write_text("".join(l for l in PARAMS.read_text().splitlines(True) if not l.startswith("kv2_7 ")))
+    rc, out = lock_time.run_case(exe, p, "lock_32", sub, timeout=60)
+    ok = rc != 0 and "key 'kv2_7' missing" in out and "CASE lock_32 END" not in out
+    text = "CHECK params_missing_key stops_on_missing_key %s rc %d\n" % ("PASS" if ok else "FAIL", rc)
+    return 0, text + "CASE params_missing_key END checks=1 failed=%d\n" % (0 if ok else 1)
+
+
 def main(argv):
     rundir = (Path(argv[1]) if len(argv) > 1 else ROOT / "build" / "run" / "logic" / "bench").resolve()
     rundir.mkdir(parents=True, exist_ok=True)
@@ -81,6 +93,7 @@ def main(argv):
     with ThreadPoolExecutor(max_workers=2) as pool:
         results = list(pool.map(one, CASES))
     results.append(("reset", (rc_reset, out_reset)))
+    results.append(("params_missing_key", missing_key(exe, rundir)))
 
     failures = 0
     fmon = None
