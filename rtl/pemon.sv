@@ -18,7 +18,8 @@
 module pemon #(
   parameter int SETTLE_BIG     = 24,   // after a step of 64 codes or more (~2.5 loop time constants at tt)
   parameter int SETTLE_MID     = 16,   // after a step of 8 to 32 codes
-  parameter int SETTLE_SMALL   = 8,    // after a step of 1 to 4 codes, and before the first decision
+  parameter int SETTLE_SMALL   = 8,    // after a step of 1 to 4 codes
+  parameter int SETTLE_FIRST   = 2,    // before the first decision: the loop has just shown a good window
   parameter int VOTE_PERIODS   = 8,    // votes matter only within a code of the balance
   parameter int WALK_MAX       = 6,
   parameter int RETRIM_PERIODS = 2048
@@ -73,7 +74,7 @@ module pemon #(
             code <= load_val; r_cnt <= '0; r_ones <= '0;
           end else if (start) begin
             code <= base; step <= 10'd1 << k; busy <= 1'b1; end_hi <= 1'b0; end_lo <= 1'b0;
-            walking <= 1'b0; nwalk <= '0; settle <= 5'(SETTLE_SMALL);
+            walking <= 1'b0; nwalk <= '0; settle <= 5'(SETTLE_FIRST);
             pcnt <= '0; st <= SETTLE; r_cnt <= '0; r_ones <= '0;
           end else if (retrim) begin
             r_cnt  <= r_cnt + 12'd1;

@@ -6,8 +6,12 @@ Interface for the model bench (model/bench.py):
     from lock_time import lock_times, lock_details     (tb/ on sys.path)
     lock_times(params_path, rundir, ratios=(24, 28, 32)) -> {N: lock_us}
     lock_details(params_path, rundir, ratios=(24, 28, 32))
-        -> {N: {"lock_us", "band", "trim", "vc_lock", "spe_ps"}}
+        -> {N: {"lock_us", "band", "trim", "vc_lock", "spe_ps", "spe_before_trim_ps",
+                "trim_search_us"}}
 
+band and trim are those found; vc_lock the locked vc (V); spe_ps the mean phase error at the
+detector after the trim (fb late positive, ps); spe_before_trim_ps the same at the trim's start
+code (512) once the loop has settled; trim_search_us the trim search's time, up to lock.
 lock_us runs from the APB write that enables the clock generator to the lock output rising (band
 search, acquisition and the full trim search included; lock rises only after the trim: rule C2).
 The bench (tb/tb_loop.sv, case `lock`) is compiled once per source state into RUNDIR/obj (about
@@ -99,7 +103,8 @@ def lock_details(params_path, rundir, ratios=(24, 28, 32)):
         if rc != 0 or "CASE lock END" not in out:
             raise RuntimeError("lock_time: N = %d run failed (rc %d), see %s/lock.log:\n%s"
                                % (n, rc, sub, out[-2000:]))
-        figs = {k: _figure(out, k) for k in ("lock_us", "band", "trim", "vc_lock", "spe_ps")}
+        figs = {k: _figure(out, k) for k in ("lock_us", "band", "trim", "vc_lock", "spe_ps",
+                                             "spe_before_trim_ps", "trim_search_us")}
         if figs["lock_us"] is None or figs["lock_us"] <= 0:
             raise RuntimeError("lock_time: N = %d never locked, see %s/lock.log" % (n, sub))
         if any(v is None for v in figs.values()):
@@ -127,8 +132,9 @@ def main(argv):
     for n, d in res.items():
         print("lock_us_%d = %.3f" % (n, d["lock_us"]))
     for n, d in res.items():
-        print("lock_time: N %d band %d trim %d vc_lock %.4f V spe %.1f ps"
-              % (n, d["band"], d["trim"], d["vc_lock"], d["spe_ps"]))
+        print("lock_time: N %d band %d trim %d vc_lock %.4f V spe %.1f ps, before trim %.1f ps, "
+              "trim search %.2f us" % (n, d["band"], d["trim"], d["vc_lock"], d["spe_ps"],
+                                       d["spe_before_trim_ps"], d["trim_search_us"]))
     return 0
 
 

@@ -191,6 +191,19 @@ module tb_loop;
     lol_prev = dut.u_seq.ld_lol;
   end
 
+  // phase error at the trim's start code (before the trim, R2): the mean over the 8 periods after
+  // the first trim search of a run begins (the loop has settled there: a good frequency window)
+  real spe_pre_ps = 1.0e9, t_trim_start = -1.0;
+  initial begin
+    real s0;
+    int n0;
+    wait (dut.u_seq.state == 3'd4);
+    t_trim_start = $realtime;
+    s0 = e_sum; n0 = e_n;
+    #(8.0 * TREF);
+    if (e_n > n0) spe_pre_ps = 1000.0 * (e_sum - s0) / real'(e_n - n0);
+  end
+
   // ---------------- helpers
   real t_en = 0.0;
   task automatic enable(int n, bit stored = 0, bit around = 0, bit policy = 0);
@@ -243,6 +256,8 @@ module tb_loop;
       $display("trim = %0d", trim);
       $display("vc_lock = %0.4f", vc_now());
       $display("spe_ps = %0.1f", ps);
+      $display("spe_before_trim_ps = %0.1f", spe_pre_ps);
+      $display("trim_search_us = %0.3f", (t_en + lock_us * 1000.0 - t_trim_start) / 1000.0);
     end
     check($sformatf("spe_%0d_after_trim", n), absr(ps) <= 100.0, $sformatf("%0.1f ps", ps));
     check($sformatf("vc_%0d_near_0v85", n), absr(vc_now() - 0.85) <= 0.2,
