@@ -8,7 +8,8 @@
 // that ends at either end of its range steps the band one toward it and searches again; a second
 // end in the same calibration (or a band already at its end) is a calibration failure: FAIL keeps
 // the loop closed, never raises lock and sets cal_fail. Closing the loop without a good window
-// within CLOSE_WINDOWS lock windows also starts again from band search, at most RETRIES times.
+// within CLOSE_PERIODS (or no two good windows in a row within CLOSE_PERIODS after the trim search)
+// also starts again from band search, at most RETRIES times, then FAIL.
 module seq #(
   parameter int BIAS_PERIODS  = 32,
   parameter int CLOSE_PERIODS = 1024,   // 16 lock windows (33 us) to find a good window
@@ -140,7 +141,7 @@ module seq #(
             end
           end
           S_TRIM: begin
-            if (pe_done) pe_wait <= 1'b0;
+            if (pe_done) begin pe_wait <= 1'b0; pcnt <= '0; end
             if (pe_done && (pe_end_hi || pe_end_lo)) begin
               trim_end <= 1'b1;
               if (stepped || (pe_end_hi && band == 4'd15) || (pe_end_lo && band == 4'd0)) begin
@@ -154,6 +155,15 @@ module seq #(
               end
             end else if (!pe_wait && !pe_done && ld_locked) begin
               state <= S_LOCKED; first <= 1'b0; stepped <= 1'b0;
+            end else if (!pe_wait && !pe_done && pcnt == 11'(CLOSE_PERIODS - 1)) begin
+              // the trim has ended but two good windows in a row never came: as a failed close
+              pcnt <= '0;
+              if (tries == 2'(RETRIES - 1)) begin
+                state <= S_FAIL; cal_fail <= 1'b1;
+              end else begin
+                tries <= tries + 2'd1; state <= S_BAND; bs_start <= 1'b1; relocked <= 1'b1;
+                if (!around) begin trim_load <= 1'b1; trim_val <= 10'd512; end
+              end
             end
           end
           S_LOCKED: begin

@@ -283,6 +283,7 @@ module tb_loop;
     if (!$value$plusargs("ratio=%d", n)) n = 32;
     if ($value$plusargs("issc_k=%f", issc_k)) $display("issc_k = %0.3f", issc_k);
     if ($value$plusargs("ring_k=%f", ring_k)) $display("ring_k = %0.3f", ring_k);
+    if ($value$plusargs("jit_ps=%f", jit_s)) begin jit_s = jit_s * 1e-12; $display("jit_ps = %0.1f", jit_s * 1e12); end
     #(100.0);
     rst_n = 1'b1;
     #(200.0);
