@@ -74,7 +74,8 @@ any reserved bit set) returns pslverr, changes nothing and sets FLAGS.illegal.
   at an end of its range steps the band one toward it (trim at 1023: one band faster) and searches
   again; a second end in the same calibration, or a band already at its end, is FAIL: the loop stays
   closed, lock is never raised, calibration-failed is set. No good window within 1024 periods after
-  closing: band search again, at most three times, then FAIL.
+  closing, or no two good windows in a row within 1024 periods after the trim search: band search
+  again, at most three times, then FAIL.
 - `band_search`: four binary steps from band 8, each counting ck16 over 32 periods against 2N;
   then the one band of the final pair not yet counted; keeps the nearer count (R4). 4-5 counts.
 - `lock_det`: windows of 64 periods, the first 32 periods after the loop closes (acquisition);
@@ -84,7 +85,7 @@ any reserved bit set) returns pslverr, changes nothing and sets FLAGS.illegal.
 - `refmon` (ck16): four ck16 periods with no reference edge raise ref_lost; 16 edges in a row
   without a gap clear it (R8).
 - `pemon`: each decision waits for the loop to settle (24 periods after a step of ≥ 64 codes, 16
-  after 8-32, 8 after 1-4), then takes 8 votes. Rule C1: a vote is the PFD's when up or dn is still
+  after 8-32, 8 after 1-4, 2 before the first decision), then takes 8 votes. Rule C1: a vote is the PFD's when up or dn is still
   high at the reference's falling edge (error over half a period), else bb's; any PFD vote in a
   decision's window decides it by the PFD's majority. fb late → trim up. Full search: from 512 in
   steps 256 … 1, then a walk of one code (at most 6) while the decisions keep the last direction,
@@ -106,26 +107,26 @@ would give the rule's threshold.
 ## Figures
 
 Run: `python3 benches/logic.py` (parameter file `tests/cases/params_tt.txt`, the typical corner
-written from the first cut's notes, not fitted), commit 2543c97 with this note's edits. Every case
-passed: `failures = 0`, `fmon_error_pct = 0.0061`. Cost: 35 s wall (41 s of CPU, about 30 s of it
-the Verilator compile, two make jobs), two cases at a time.
+written from the first cut's notes, not fitted), sources of commit 6214deb. Every case passed: `failures = 0`,
+`fmon_error_pct = 0.0061`. Cost: 35 s wall (41 s of CPU, about 30 s of it the Verilator compile,
+two make jobs), two cases at a time.
 
 | case | what it does | result |
 |---|---|---|
-| lock_24, lock_28, lock_32 | lock from the enable write; lock ≤ 20 µs, phase error after trim ≤ 100 ps, vc within 0.2 V of 0.85 V, STATUS agrees, trim not at an end | pass: lock 17.02 / 18.11 / 16.48 µs; band 7 / 10 / 12; trim 556 / 542 / 587; vc 0.891 / 0.880 / 0.918 V; phase −23.8 / +24.2 / −14.6 ps |
-| ref_stop | reference stopped 3 µs while locked (R8) | pass: pfd_rst, cp_en low, vc_set, lock low within 0.3 µs; STATUS not locked; flag set, sticky, cleared by W1C; ring runs with vc at 0.85 V; relock 15.7 µs after the reference returns |
-| ref_late_start | reference arrives 10 µs after enable | pass: no lock before it; lock 16.5 µs after it arrives |
+| lock_24, lock_28, lock_32 | lock from the enable write; lock ≤ 20 µs, phase error after trim ≤ 100 ps, vc within 0.2 V of 0.85 V, STATUS agrees, trim not at an end | pass: lock 16.83 / 17.92 / 16.29 µs (trim search 8.2 / 9.3 / 7.7 µs of it); band 7 / 10 / 12; trim 556 / 542 / 587; vc 0.891 / 0.880 / 0.918 V; phase before trim 1632 / 1154 / 2811 ps, after −23.8 / +24.2 / −14.6 ps |
+| ref_stop | reference stopped 3 µs while locked (R8) | pass: pfd_rst, cp_en low, vc_set, lock low within 0.3 µs; STATUS not locked; flag set, sticky, cleared by W1C; ring runs with vc at 0.85 V; relock 15.5 µs after the reference returns |
+| ref_late_start | reference arrives 10 µs after enable | pass: no lock before it; lock 16.3 µs after it arrives |
 | ref_late_edge | one reference edge 12 ns late while locked | pass: not taken as lost; no loss of lock; locked, 14.6 ps, 20 µs later |
 | ref_glitch | 16 periods with an extra 1 ns notch | pass: loss of lock flagged and relocked; lock never shown at a wrong frequency |
 | cal_fail | Issc 45 % high, trim moving it only ±2 % | pass: the full search ends at code 0 in band 12, the band steps to 11 and the search ends at 0 again; FAIL state, calibration-failed and trim-end flags; lock never raised in 80 µs |
 | drift_relock | −40 → 125 °C over 120 µs after lock, policy relock (R7) | pass: vc-high flagged, 2 relocks, locked at the end with vc inside the window; phase at the end 4.9 ns (printed: see failures, 5) |
-| drift_report | the same, policy report | pass: vc-high flagged, no relock on it; the lock was lost later (flagged) and relocked; band-at-end flagged (the model's ring at ring_k 0.82 is too slow for 1 GHz in band 15) |
-| drift_supply | 1.89 → 1.71 V over 100 µs after lock | pass: stays locked, no loss-of-lock or vc flag (the retrim flag is set: the trim followed); vc 1.000 V at the end |
-| drift_slow | Issc +2 % over 2 ms after lock, 10 ps rms jitter on bb | pass: worst phase 52.4 ps, trim 587 → 566 by retrims, lock held |
+| drift_report | the same, policy report | pass: vc-high flagged, no relock on it; the lock was lost later (flagged) and relocked; phase −21.8 ps at the end |
+| drift_supply | 1.89 → 1.71 V over 100 µs after lock | pass: stays locked, no loss-of-lock or vc flag (the retrim flag is set: the trim followed); vc 1.009 V at the end |
+| drift_slow | Issc +2 % over 2 ms after lock, 10 ps rms jitter on bb | pass: worst phase 60.9 ps, trim 585 → 566 by retrims, lock held |
 | retrim_centred | phase centred on the flop, 10 ps rms jitter, three 2048-period windows (R6) | pass: no retrim |
-| retrim_offcentre | the flop reads the phase 30 ps late | pass: exactly one retrim, upward (587 → 588), then none |
-| ratio_write | RATIO 32 → 24 while locked | pass: lock falls within 1 µs, relocks at N = 24 in 16.0 µs, phase within 100 ps |
-| stored_cal | BAND and TRIM written (the full search's code + 6), CTRL.stored | pass: lock in 7.3 µs, no band search, trim 586 (full search 587) |
+| retrim_offcentre | the flop reads the phase 30 ps late | pass: exactly one retrim, upward (585 → 586), then none |
+| ratio_write | RATIO 32 → 24 while locked | pass: lock falls within 1 µs, relocks at N = 24 in 15.8 µs, phase within 100 ps |
+| stored_cal | BAND and TRIM written (the full search's code + 6), CTRL.stored | pass: lock in 7.1 µs, no band search, trim 586 (full search 587) |
 | illegal_regs | ratio 3, window 8 and 4096, dead band 2000, band 16, write to STATUS, unknown and unaligned address, reserved CTRL bit | pass: each refused with pslverr, nothing changed, flag set and cleared; SELFTEST signature |
 | fmon | output forced to 750, 800, 875, 950, 1000 MHz; W = 2048 | pass: errors 0.0000, 0.0061, 0.0000, 0.0051, 0.0000 %, each result 66.6 µs after its start |
 | params_missing_key | a parameter file without kv2_7 | pass: the run stops with the key named |
@@ -136,10 +137,12 @@ oscillator's edges are N times the reference's periods in it, within 0.1 % plus 
 
 Lock times with rough ss and ff parameter files (the ring's ss and ff columns of
 doc/blocks/ring.md, Cp ±11 %, Cx set for the ssc bench's V_eq, vdd, vset and vcmon of the corner;
-hand-made in `build/run/logic/`, not committed, not fitted): ss 16.5 / 16.5 / 17.0 µs, ff 19.2 /
-17.0 / 17.0 µs (N = 24 / 28 / 32), phase after trim within ±50 ps. The same tt file with Issc
-scaled 0.8-1.2 (plusarg `+issc_k`): lock 16.5-19.2 µs, phase within ±56 ps, all 27 runs. The
-fitted figures are the model bench's.
+hand-made in `build/run/logic/`, not committed, not fitted; run before the first decision's settling
+was cut to two periods): ss 16.5 / 16.5 / 17.0 µs, ff 19.2 / 17.0 / 17.0 µs (N = 24 / 28 / 32),
+phase after trim within ±50 ps. The same tt file with Issc scaled 0.8-1.2 (plusarg `+issc_k`):
+lock 16.3-19.0 µs, phase within ±56 ps, all 27 runs; with 10 and 20 ps rms of jitter on the flop
+(`+jit_ps`, seeds 1-3): lock 16.3-17.9 µs, phase within ±61 ps, all 18 runs. The fitted figures
+are the model bench's.
 
 Synthesis: `yosys -p "read_slang rtl/*.sv --top friar_ctrl; proc; check -assert"` finds 0
 problems (no latches). Mapped on sky130_fd_sc_hd (tt_025C_1v80 liberty, yosys `synth; dfflibmap;
@@ -155,8 +158,8 @@ status bits.
 `tests/faults/logic_retrim_sign.patch`: a deliberate test bug, the dead-band retrim moving the
 code the wrong way. On a copy (`cp -r rtl tb model benches tests build/run/logic/x`, then
 `cd build/run/logic/x && patch -p1 < tests/faults/logic_retrim_sign.patch && python3
-benches/logic.py`): `failures = 2` (drift_slow: worst phase 2009 ps, trim 587 → 617;
-retrim_offcentre: 2 retrims, 587 → 585).
+benches/logic.py`): `failures = 2` (drift_slow: worst phase 402 ps, trim 585 → 555;
+retrim_offcentre: 3 retrims, 585 → 582).
 
 ## Failures met (cause → fix)
 
@@ -185,7 +188,8 @@ retrim_offcentre: 2 retrims, 587 → 585).
    what drift_relock judges.
 6. **First lock 18.2 µs at N = 32.** Cause: the first 64-period lock window began as the loop closed
    and always failed on the acquisition, costing a window. Fix: the first window starts 32 periods
-   after the loop closes; band search settles one period after a band change: 16.5 µs.
+   after the loop closes; band search settles one period after a band change; the first trim
+   decision waits two periods, not eight: 16.3 µs.
 
 ## Not done, open
 
