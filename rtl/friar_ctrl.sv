@@ -133,7 +133,7 @@ module friar_ctrl (
 
   always_ff @(posedge ref_clk or negedge rst_r)
     if (!rst_r) ratio_use <= 2'b10;
-    else if (state == 3'd0 || r_relock) ratio_use <= s_ratio;   // only while the loop is open
+    else if (state == 3'd0 || state == 3'd2) ratio_use <= s_ratio; // off or band search: loop open
   assign n = (ratio_use == 2'b00) ? 6'd24 : (ratio_use == 2'b01) ? 6'd28 : 6'd32;
 
   seq u_seq (

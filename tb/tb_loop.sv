@@ -180,6 +180,28 @@ module tb_loop;
     end
   end
 
+  // invariants of the outputs to the analog core, checked at every change (every case):
+  // the pump is never on while vcset parks vc or the PFD is reset; lock is never shown with the
+  // loop open; the ratio code is never 11 and changes only while the pump is off (the divider
+  // changes ratio with the loop open); the band never changes while lock is shown
+  int inv_bad = 0;
+  task automatic inv_fail(string what);
+    inv_bad++;
+    if (inv_bad <= 5) $display("ASSERT invariant failed at %0.3f us: %s", $realtime / 1000.0, what);
+  endtask
+  always @(cp_en or vc_set or pfd_rst or lock) begin
+    #0.001;
+    if (cp_en && (vc_set || pfd_rst)) inv_fail("pump on while vc parked or PFD reset");
+    if (lock && (!cp_en || vc_set || pfd_rst)) inv_fail("lock shown with the loop open");
+  end
+  real t_cpen_off = -1.0e9;
+  always @(negedge cp_en) t_cpen_off = $realtime;
+  always @(r1 or r0) begin
+    if ({r1, r0} == 2'b11) inv_fail("ratio code 11");
+    if (cp_en || $realtime - t_cpen_off < 1.0) inv_fail("ratio changed less than 1 ns after the pump went off");
+  end
+  always @(band) if (lock) inv_fail("band changed while lock shown");
+
   // relocks from LOCKED with no loss of lock behind them (vc near an edge, or a request):
   // the report policy must show none in the drift case
   int vc_relocks = 0;
@@ -311,6 +333,7 @@ module tb_loop;
     endcase
     check("lock_implies_frequency", lf_bad == 0,
           $sformatf("%0d of %0d locked windows off", lf_bad, lf_windows));
+    check("output_invariants", inv_bad == 0, $sformatf("%0d violations", inv_bad));
     $display("CASE %s END checks=%0d failed=%0d", cname, n_checks, n_failed);
     $finish;
   end

@@ -132,8 +132,11 @@ two make jobs), two cases at a time.
 | params_missing_key | a parameter file without kv2_7 | pass: the run stops with the key named |
 | reset (Icarus) | outputs never x or z in and after reset, with and without the reference and ck16; every register read | pass: 19 checks |
 
-Always-on assertion in every Verilator case: while lock stays high over a 2.048 µs window, the
-oscillator's edges are N times the reference's periods in it, within 0.1 % plus one edge.
+Always-on assertions in every Verilator case, each a check of its own: while lock stays high over a
+2.048 µs window, the oscillator's edges are N times the reference's periods in it, within 0.1 %
+plus one edge; the pump is never on while vc is parked or the PFD reset; lock is never shown with
+the loop open; the ratio code is never 11 and changes only at least 1 ns after the pump went off;
+the band never changes while lock is shown.
 
 Lock times with rough ss and ff parameter files (the ring's ss and ff columns of
 doc/blocks/ring.md, Cp ±11 %, Cx set for the ssc bench's V_eq, vdd, vset and vcmon of the corner;
@@ -190,6 +193,12 @@ retrim_offcentre: 3 retrims, 585 → 582).
    and always failed on the acquisition, costing a window. Fix: the first window starts 32 periods
    after the loop closes; band search settles one period after a band change; the first trim
    decision waits two periods, not eight: 16.3 µs.
+
+7. **The ratio reached the divider on the same reference edge that stopped the pump.** Seen by the
+   bench's output invariant (the ratio must change with the loop already open) once it compared
+   with the time cp_en fell rather than its value in the same time step, which had hidden the race.
+   Cause: the ratio in use was taken on the relock event itself. Fix: it is taken while seq is in
+   band search, a period after the pump is off.
 
 ## Not done, open
 
