@@ -354,3 +354,32 @@ task automatic case_drift_slow();
   check("drift_slow_tracked", worst <= 100.0 && !dropped && trim < trim0 - 5,
         $sformatf("worst phase %0.1f ps, lock dropped %0d, trim %0d -> %0d", worst, dropped, trim0, trim));
 endtask
+
+// R8 during the calibration: the reference stops for 2 us in the middle of the band search, and
+// again for 2 us in the middle of the trim search; each time the loop parks, and it locks in the end.
+task automatic case_ref_stop_cal();
+  real lus, t0s;
+  bit seen_park1, seen_park2;
+  enable(32);
+  #(3000.0);                                    // in band search
+  check("stop_cal_in_band_search", dut.u_seq.state == 3'd2, $sformatf("state %0d", dut.u_seq.state));
+  ref_run = 1'b0;
+  #(500.0);
+  seen_park1 = pfd_rst && vc_set && !cp_en;
+  #(1500.0);
+  ref_run = 1'b1;
+  t0s = $realtime;
+  while (dut.u_seq.state != 3'd4 && $realtime - t0s < 40000.0) #(32.0);
+  #(3000.0);                                    // in the trim search
+  check("stop_cal_in_trim", dut.u_seq.state == 3'd4, $sformatf("state %0d", dut.u_seq.state));
+  ref_run = 1'b0;
+  #(500.0);
+  seen_park2 = pfd_rst && vc_set && !cp_en && !lock;
+  #(1500.0);
+  ref_run = 1'b1;
+  t_en = $realtime;
+  wait_lock(40.0, lus);
+  $display("stop_cal_relock_us = %0.2f", lus);
+  check("stop_cal_parks_and_locks", seen_park1 && seen_park2 && lus > 0 && lus <= 25.0,
+        $sformatf("parked %0d %0d, lock %0.2f us after the second return", seen_park1, seen_park2, lus));
+endtask

@@ -315,6 +315,7 @@ module tb_loop;
       "lock_28":         lock_case(28, 1, lus);
       "lock_32":         lock_case(32, 1, lus);
       "ref_stop":        case_ref_stop();
+      "ref_stop_cal":    case_ref_stop_cal();
       "ref_late_start":  case_ref_late_start();
       "ref_late_edge":   case_ref_late_edge();
       "ref_glitch":      case_ref_glitch();

@@ -115,6 +115,7 @@ two make jobs), two cases at a time.
 |---|---|---|
 | lock_24, lock_28, lock_32 | lock from the enable write; lock ≤ 20 µs, phase error after trim ≤ 100 ps, vc within 0.2 V of 0.85 V, STATUS agrees, trim not at an end | pass: lock 16.83 / 17.92 / 16.29 µs (trim search 8.2 / 9.3 / 7.7 µs of it); band 7 / 10 / 12; trim 556 / 542 / 587; vc 0.891 / 0.880 / 0.918 V; phase before trim 1632 / 1154 / 2811 ps, after −23.8 / +24.2 / −14.6 ps |
 | ref_stop | reference stopped 3 µs while locked (R8) | pass: pfd_rst, cp_en low, vc_set, lock low within 0.3 µs; STATUS not locked; flag set, sticky, cleared by W1C; ring runs with vc at 0.85 V; relock 15.5 µs after the reference returns |
+| ref_stop_cal | reference stopped 2 µs in the band search, and again 2 µs in the trim search | pass: parked both times (pfd_rst, vc_set, pump off, no lock); locks 15.6 µs after the second return |
 | ref_late_start | reference arrives 10 µs after enable | pass: no lock before it; lock 16.3 µs after it arrives |
 | ref_late_edge | one reference edge 12 ns late while locked | pass: not taken as lost; no loss of lock; locked, 14.6 ps, 20 µs later |
 | ref_glitch | 16 periods with an extra 1 ns notch | pass: loss of lock flagged and relocked; lock never shown at a wrong frequency |
@@ -208,7 +209,13 @@ retrim_offcentre: 3 retrims, 585 → 582).
 - The temperature and supply ramps of the drift cases are the bench's assumptions (model/rnm/README.md).
 - Metastability is not modelled (Verilator is two-state and event-exact); the synchronisers are
   the usual two-flop ones; the reset test in Icarus is the only four-state run.
-- Run A's transistor loop (`d_cosim`) has not used this RTL yet.
+- Run A's transistor loop (`d_cosim`) has not used this RTL yet. The RTL files carry no
+  `timescale`; for Icarus put a one-line file with one first (`iverilog -g2012 ts.v rtl/*.sv`).
+  d_cosim needs a wrapper with vector ports (tool-notes) and drives the APB itself.
+- Events between domains are toggles: two events of one kind less than three destination clock
+  periods apart merge into one. pclk at 10 MHz or more keeps every event of this design apart.
+- With the reference absent, the reference domain is frozen: CTRL.en = 0 does not reach it (the
+  ring stays on, parked) until the reference returns.
 
 ## Commands
 
