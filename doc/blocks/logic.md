@@ -204,6 +204,11 @@ retrim_offcentre: 3 retrims, 585 → 582).
 ## Not done, open
 
 - Rule C1's threshold is T_ref/2, not T_ref/4 (above).
+- The trim decisions take 8 votes, not the architecture's 16 periods of majority: in the model the
+  votes decide only within about a code of the balance, where either answer ends within a code,
+  while the extra 8 periods a decision cost 0.7 µs of lock time. Tried with 16 votes and settling
+  16 / 10 / 4 (same total per decision): the Issc sweep at tt gave one run at +240 ps and two at
+  20.5 µs. With a noisier flop than the 10-20 ps tried, 16 votes may be needed back.
 - `spice/pll_core.spice` does not bring out the PFD's up and dn; the logic needs them (C1, slips).
 - Area: six times the target (above). The OpenROAD flow has not run on this RTL.
 - The temperature and supply ramps of the drift cases are the bench's assumptions (model/rnm/README.md).
