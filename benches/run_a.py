@@ -1,0 +1,532 @@
+#!/usr/bin/env python3
+"""Run A of the loop bench, the settling run (architecture.md "Benches and CI"; review F7, F9, F10).
+
+Transistor pfd, cp, ssc, cp_mim, vcset, vcmon, bbpd and bias; the oscillator and the dividers
+behavioural (spice/behav/osc_runa.spice), the ring fitted here from a ring-only transistor run with
+the loop's loads; the phase-error monitor of the RTL through d_cosim (Icarus).
+
+API
+    run(params, rundir) -> {figure: float}
+        params: the fit's parameter dict (model/fit.py, keys of model/README.md), or None. Keys used
+        when present: f085_0..15 (band choice), icp_32, cp, ssc_i_32, ssc_cx, ssc_vx0, ssc_lsb (the
+        predicted trim code and the model's step response, through model/loop.py when it is there).
+        Raises RunAError when the run cannot give its figures (a deck that fails, a waveform
+        missing); a loop that does not lock is a figure (freq_error_ppm), not an exception.
+CLI
+    SIGNOFF_CORNER=tt_27C_1v80 python3 benches/run_a.py build/run/run_a/tt [--params FILE]
+    prints `name = number` lines; exits 1 on any failure.
+
+Steps (each figure is printed under its own name):
+ 1. ring fit: band chosen (nearest 1 GHz at 0.85 V), then f(vc) of that band at points around the
+    lock point with the loop's loads, a cubic in (vc - v_lock); ring_fit_err_pct is the worst error
+    at the fit points and at check points between them; kv_hz_per_v at the lock point. The
+    divider delays (ck fall -> ck2, ck2 fall -> ck4) of the transistor div4_tspc are measured in
+    the same runs and set in the behavioural dividers.
+ 2-5. the loop deck (benches/run_a.sp): park, release with the reference 2 ns ahead, lock at the
+    trim's reset code, the predicted code written, the +-8 LSB search of the RTL's monitor, the
+    ripple on vc after trim, a 500 ps reference step.
+"""
+import math
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+sys.path.insert(0, ROOT)
+from model import spicerun  # noqa: E402
+
+FREF = 31.25e6
+N = 32
+FTARGET = N * FREF
+
+
+class RunAError(RuntimeError):
+    pass
+
+
+# ---------------------------------------------------------------------------------------------
+# waveforms and crossings
+
+def read_wrdata(path):
+    """wrdata with wr_singlescale and wr_vecnames: a header line, then time and one column a vector."""
+    if not os.path.exists(path):
+        raise RunAError("no waveform file " + path)
+    with open(path) as f:
+        names = f.readline().split()
+    data = np.loadtxt(path, skiprows=1)
+    if data.ndim != 2 or data.shape[0] < 10:
+        raise RunAError("waveform %s is empty" % path)
+    return {n: data[:, i] for i, n in enumerate(names)}
+
+
+def crossings(t, v, level, rising=True):
+    """Times where v crosses level (linear interpolation between points)."""
+    a, b = v[:-1] - level, v[1:] - level
+    idx = np.nonzero((a < 0) & (b >= 0))[0] if rising else np.nonzero((a > 0) & (b <= 0))[0]
+    return t[idx] - a[idx] * (t[idx + 1] - t[idx]) / (b[idx] - a[idx])
+
+
+def code_bits(code):
+    return [(code >> k) & 1 for k in range(4)]
+
+
+# ---------------------------------------------------------------------------------------------
+# step 1: the ring with the loop's loads
+
+def ring_runs(points, rundir, name, first=300e-9, hold=60e-9, skip=20e-9):
+    """Transistor ring + div4_tspc + outbuf (0.5 pF) through a staircase of (band, vc) points in
+    one transient: the first held for `first`, the others for `hold`; each measured after `skip`.
+    Returns a dict per point: f (mean over the measured part), settle_pct (its two halves apart)
+    and the divider delays."""
+    text = open(os.path.join(HERE, "run_a_ring.sp")).read()
+    vdd = spicerun.vdd()
+    edges, t = [], 0.0
+    for k, (band, vc) in enumerate(points):
+        d = first if k == 0 else hold
+        edges.append((t, t + d, band, vc))
+        t += d
+    tstop = t
+    def pwl(fn):
+        pts = []
+        for (t0, t1, band, vc) in edges:
+            v = fn(band, vc)
+            pts += ["%.5gn %.6g" % ((t0 + (50e-12 if t0 > 0 else 0)) * 1e9, v), "%.5gn %.6g" % (t1 * 1e9, v)]
+        return "pwl(" + " ".join(pts) + ")"
+    src = ["vc vc 0 " + pwl(lambda b, v: v)]
+    for i in range(4):
+        src.append("vb%d b%d 0 %s" % (i, i, pwl(lambda b, v, i=i: code_bits(b)[i] * vdd)))
+    text = text.replace("* @@SOURCES@@ (vc, b0..b3)", "\n".join(src))
+    wave = os.path.join(rundir, name + "_wave.txt")
+    runs = ["tran 20p %.5gn 0 20p" % (tstop * 1e9),
+            "wrdata %s v(ck) v(ck2) v(ck4) v(vc)" % wave]
+    text = text.replace("* @@RUNS@@", "\n".join(runs))
+    spicerun.run_deck(text, rundir, name=name, need=["ring_runs_done"])
+    return ring_points(wave, edges, first, skip, name, vdd)
+
+
+def ring_points(wave, edges, first, skip, name, vdd):
+    """The figures of each staircase point from the ring run's waveform."""
+    w = read_wrdata(wave)
+    tt = w["time"]
+    ckr = crossings(tt, w["v(ck)"], vdd / 2)
+    ckf = crossings(tt, w["v(ck)"], vdd / 2, rising=False)
+    c2r = crossings(tt, w["v(ck2)"], vdd / 2)
+    c2f = crossings(tt, w["v(ck2)"], vdd / 2, rising=False)
+    c4r = crossings(tt, w["v(ck4)"], vdd / 2)
+    c4f = crossings(tt, w["v(ck4)"], vdd / 2, rising=False)
+    out = []
+    for k, (t0, t1, band, vc) in enumerate(edges):
+        ta = t0 + (first - 40e-9 if k == 0 else skip)
+        sel = (tt > ta) & (tt < t1)
+        if abs(np.mean(w["v(vc)"][sel]) - vc) > 1e-4:
+            raise RunAError("%s point %d: vc not at %.4f V" % (name, k, vc))
+        tr = ckr[(ckr > ta) & (ckr < t1)]
+        if len(tr) < 8:
+            raise RunAError("%s point %d (band %d, vc %.3f): only %d ck edges" % (name, k, band, vc, len(tr)))
+        n = len(tr) - 1
+        f_all = n / (tr[-1] - tr[0])
+        h = n // 2
+        f_a = h / (tr[h] - tr[0])
+        f_b = (n - h) / (tr[-1] - tr[h])
+        rec = {"band": band, "vc": vc, "f": f_all, "settle_pct": abs(f_b - f_a) / f_all * 100}
+
+        def lag(src, dst):
+            src = src[(src > ta - 5e-9) & (src < t1)]
+            d = []
+            for x in dst[(dst > ta) & (dst < t1)]:
+                before = src[src < x]
+                if len(before):
+                    d.append(x - before[-1])
+            return float(np.median(d)) if len(d) >= 3 else float("nan")
+
+        rec["d_ck_ck2r"] = lag(ckf, c2r)
+        rec["d_ck_ck2f"] = lag(ckf, c2f)
+        rec["d_ck2_ck4r"] = lag(c2f, c4r)
+        rec["d_ck2_ck4f"] = lag(c2f, c4f)
+        out.append(rec)
+    return out
+
+
+def choose_band(params, rundir, vpark):
+    """The band whose frequency at the park voltage is nearest 1 GHz: from the fit's f085_k when
+    given, else from a short transistor run of every band at the park voltage."""
+    if params and all(("f085_%d" % k) in params for k in range(16)):
+        f = [params["f085_%d" % k] for k in range(16)]
+        src = "fit"
+    else:
+        recs = ring_runs([(k, vpark) for k in range(16)], rundir, "ring_bands", first=60e-9,
+                         hold=40e-9, skip=15e-9)
+        f = [r["f"] for r in recs]
+        src = "ring"
+    band = int(np.argmin([abs(x - FTARGET) for x in f]))
+    return band, f, src
+
+
+def fit_ring(band, f_park, rundir, vpark, kvf_guess=0.33):
+    """f(vc) of one band around its lock point with the loop's loads: seven points from
+    min(v_lock, vpark) - 0.08 V to max(v_lock, vpark) + 0.08 V (the run's span: park, lock and the
+    step), fitted with a cubic in (vc - v_lock); three check points halfway between fit points and a
+    repeat of the first point (its drift) give the interpolation error, ring_fit_err_pct, the worst
+    relative error of the cubic at every point."""
+    vl0 = vpark + (FTARGET - f_park) / (kvf_guess * f_park)
+    for attempt in range(2):
+        lo, hi = min(vl0, vpark) - 0.08, max(vl0, vpark) + 0.08
+        fitv = list(np.linspace(lo, hi, 7))
+        chkv = [(fitv[i] + fitv[i + 1]) / 2 for i in (0, 3, 5)]
+        pts = [(band, v) for v in fitv + chkv + [fitv[0]]]
+        recs = ring_runs(pts, rundir, "ring_fit%d" % attempt)
+        fr, cr, rep = recs[:7], recs[7:10], recs[10]
+        x = np.array([r["vc"] for r in fr])
+        y = np.array([r["f"] for r in fr])
+        p = np.polyfit(x - vl0, y, 3)
+        rr = [r.real + vl0 for r in np.roots(p - np.array([0, 0, 0, FTARGET])) if abs(r.imag) < 1e-9]
+        rr = [r for r in rr if lo <= r <= hi]
+        if rr:
+            break
+        # the guess missed: centre on the cubic's extrapolation and run again
+        vl0 = vl0 + (FTARGET - np.polyval(p, 0.0)) / np.polyval(np.polyder(p), 0.0)
+    else:
+        raise RunAError("band %d: no lock point near %.3f V" % (band, vl0))
+    vl = min(rr, key=lambda r: abs(r - vl0))
+    p = np.polyfit(x - vl, y, 3)
+    err = [abs(np.polyval(p, r["vc"] - vl) / r["f"] - 1) * 100 for r in fr + cr]
+    # the repeat of the first point: the transistor ring's own drift over the run (not the cubic's)
+    drift = abs(rep["f"] / fr[0]["f"] - 1) * 100
+    mid = min(fr + cr, key=lambda r: abs(r["vc"] - vl))
+    if any(not np.isfinite(mid[k]) for k in ("d_ck_ck2r", "d_ck_ck2f", "d_ck2_ck4r", "d_ck2_ck4f")):
+        raise RunAError("ring fit: the divider delays could not be measured")
+    return {
+        "band": band, "v_lock": vl, "poly": p, "f_lock": float(np.polyval(p, 0.0)),
+        "kv": float(np.polyval(np.polyder(p), 0.0)), "err_pct": max(err), "drift_pct": drift,
+        "settle_pct": max(r["settle_pct"] for r in fr + cr), "vmin": lo, "vmax": hi, "points": fr + cr + [rep],
+        "d_ck_ck2r": mid["d_ck_ck2r"], "d_ck_ck2f": mid["d_ck_ck2f"],
+        "d_ck2_ck4r": mid["d_ck2_ck4r"], "d_ck2_ck4f": mid["d_ck2_ck4f"],
+    }
+
+
+# ---------------------------------------------------------------------------------------------
+# steps 2-5: the loop deck
+
+TREF = 1.0 / FREF
+SETTLE_PERIODS, VOTE_PERIODS, SEARCH_STEPS = 12, 16, 4     # rtl/pemon.sv defaults; k = 3 (8, 4, 2, 1)
+
+
+def timeline(ring, t_park=0.6e-6, t_lock=2.5e-6, t_after=17 * TREF, t_step_run=1.5e-6, search=True):
+    """Event times of the loop deck. Before trel the ring runs at f0 = 1 GHz with its phase known:
+    fb rises (ideal source) at theta = c4r + 32 m cycles; the reference rises 2 ns before."""
+    f0 = FTARGET
+    c4r = 1 + (ring["d_ck_ck2f"] + ring["d_ck2_ck4r"]) * f0
+    m = math.ceil((t_park * f0 - c4r) / N)
+    tfb = (c4r + N * m) / f0
+    trel = tfb - 4e-9
+    tr0 = (c4r / f0 - 2e-9) % TREF
+    ttrim = trel + t_lock
+    tstart = ttrim + 2 * TREF
+    tsearch = (SEARCH_STEPS * (SETTLE_PERIODS + VOTE_PERIODS + 1) + 4) * TREF if search else 0.0
+    tspur = tstart + tsearch
+    k = math.ceil((tspur + t_after - tr0) / TREF)
+    tstep = tr0 + (k + 0.75) * TREF
+    return {"f0": f0, "trel": trel, "tfb_first": tfb, "tr0": tr0, "ttrim": ttrim, "tstart": tstart,
+            "tspur": tspur, "tstep": tstep, "tstop": tstep + t_step_run}
+
+
+def write_deck(ring, tl, code, rundir, vvp):
+    text = open(os.path.join(HERE, "run_a.sp")).read()
+    vdd = spicerun.vdd()
+    p = ring["poly"]          # highest power first: k3 k2 k1 fl
+    vals = {
+        "tr0": tl["tr0"], "tstep": tl["tstep"], "trel": tl["trel"], "trel2": tl["trel"] + 50e-12,
+        "ttrim": tl["ttrim"], "ttrim2": tl["ttrim"] + 50e-12, "tstart": tl["tstart"],
+        "tstart2": tl["tstart"] + 50e-12, "tstop": tl["tstop"], "f0": tl["f0"],
+        "vl": ring["v_lock"], "fl": p[3], "k1": p[2], "k2": p[1], "k3": p[0],
+        "xlo": ring["vmin"] - ring["v_lock"], "xhi": ring["vmax"] - ring["v_lock"], "kv": ring["kv"],
+        "dr2": ring["d_ck_ck2r"], "df2": ring["d_ck_ck2f"], "dr4": ring["d_ck2_ck4r"],
+        "df4": ring["d_ck2_ck4f"],
+    }
+    for k, v in vals.items():
+        text = text.replace("@%s@" % k, "%.10g" % v)
+    lv = ["vlv%d lv%d 0 %s" % (b, b, "pwl(0 0 20n %.4g)" % vdd if (code >> b) & 1 else "0") for b in range(10)]
+    text = text.replace("@lvsources@", "\n".join(lv))
+    text = text.replace("@vvp@", vvp).replace("@wave@", os.path.join(rundir, "run_a_wave.txt"))
+    left = re.findall(r"@\w+@", text)
+    if left:
+        raise RunAError("deck template: unfilled " + ", ".join(sorted(set(left))))
+    return text
+
+
+def compile_ctrl(rundir):
+    vvp = os.path.join(rundir, "run_a_ctrl.vvp")
+    src = [os.path.join(HERE, "run_a_ctrl.sv"), os.path.join(ROOT, "rtl", "pemon.sv")]
+    for f in src:
+        if not os.path.exists(f):
+            raise RunAError("missing " + f)
+    r = subprocess.run(["iverilog", "-g2012", "-o", vvp] + src, capture_output=True, text=True)
+    if r.returncode != 0:
+        raise RunAError("iverilog: " + r.stderr.strip())
+    return vvp
+
+
+# ---------------------------------------------------------------------------------------------
+# figures from the loop deck's waveform
+
+def edge_pairs(t_ref, t_fb, t0, t1):
+    """(ref edge, fb - ref) for each reference edge in [t0, t1), fb taken as the nearest fb edge."""
+    out = []
+    for r in t_ref[(t_ref >= t0) & (t_ref < t1)]:
+        j = np.searchsorted(t_fb, r)
+        cand = [t_fb[i] for i in (j - 1, j) if 0 <= i < len(t_fb)]
+        if not cand:
+            continue
+        f = min(cand, key=lambda x: abs(x - r))
+        if abs(f - r) < TREF / 2:
+            out.append((r, f - r))
+    return np.array(out).reshape(-1, 2)
+
+
+def code_at(w, vdd, t):
+    bits = [np.interp(t, w["time"], w["v(t%d)" % b]) > vdd / 2 for b in range(10)]
+    return sum(int(bit) << b for b, bit in enumerate(bits))
+
+
+def step_model(params, t, step_s, ring, icp, g, cp):
+    """The model's phase error after the reference advances by step_s (s, fb - ref grows):
+    model/loop.py's step_response when the model is given, else architecture.md's H(s) with the
+    given Icp, Kv (this script's ring fit), G and Cp."""
+    try:
+        from model import loop as mloop
+        if params:
+            return np.asarray(mloop.step_response(params, N, t, step_s)), "model/loop.py"
+    except ImportError:
+        pass
+    wn = math.sqrt(icp * ring["kv"] / (N * cp))
+    zeta = g / cp / (2 * wn)
+    return _step_eq(wn, zeta, t, step_s), "H(s)"
+
+
+def _step_eq(wn, zeta, t, step_s):
+    """E(s) = step/s (1 - H/N) = step (s + 2 zeta wn) / (s^2 + 2 zeta wn s + wn^2)."""
+    t = np.asarray(t, dtype=float)
+    s = zeta * wn
+    if zeta < 1:
+        wd = wn * math.sqrt(1 - zeta * zeta)
+        return step_s * np.exp(-s * t) * (np.cos(wd * t) + s / wd * np.sin(wd * t))
+    r = np.roots([1, 2 * zeta * wn, wn * wn]).real
+    a = (r[0] + 2 * zeta * wn) / (r[0] - r[1])
+    b = (r[1] + 2 * zeta * wn) / (r[1] - r[0])
+    return step_s * (a * np.exp(r[0] * t) + b * np.exp(r[1] * t))
+
+
+def analyse(wave, ring, tl, code_written, params, vdd):
+    w = read_wrdata(wave)
+    t = w["time"]
+    if t[-1] < tl["tstop"] * 0.999:
+        raise RunAError("the loop deck stopped at %.3g s of %.3g s" % (t[-1], tl["tstop"]))
+    fig = {}
+    t_ref = crossings(t, w["v(ref_in)"], vdd / 2)
+    t_fb = crossings(t, w["v(fb)"], vdd / 2)
+    # park: vc against the vcset divider's own tap (0.4723 VDD), 32 ns means from 0.35 us on
+    tap = 0.4723 * vdd
+    pulls = []
+    for a in np.arange(0.35e-6, tl["trel"] - 32e-9, 32e-9):
+        sel = (t >= a) & (t < a + 32e-9)
+        pulls.append(abs(np.trapezoid(w["v(vc)"][sel], t[sel]) / (t[sel][-1] - t[sel][0]) - tap))
+    if not pulls:
+        raise RunAError("no park window")
+    fig["vc_park_pull_mv"] = max(pulls) * 1e3
+    fig["vc_park_v"] = float(np.interp(tl["trel"] - 1e-9, t, w["v(vc)"]))
+    # the first comparison after the release
+    r0 = t_ref[t_ref > tl["trel"]][0]
+    f0 = t_fb[t_fb > tl["trel"]][0]
+    fig["start_offset_ns"] = (f0 - r0) * 1e9
+    # lock at the reset code: the last 16 reference periods before the calibration write
+    fb_lock = t_fb[(t_fb < tl["ttrim"])][-17:]
+    if len(fb_lock) < 17:
+        raise RunAError("too few feedback edges before the calibration write")
+    fout = 16 * N / (fb_lock[-1] - fb_lock[0])
+    fig["fout_hz"] = fout
+    fig["freq_error_ppm"] = abs(fout / FTARGET - 1) * 1e6
+    pe = edge_pairs(t_ref, t_fb, tl["ttrim"] - 8.5 * TREF, tl["ttrim"])
+    if len(pe) < 8:
+        raise RunAError("the phase error before trim could not be read (%d pairs)" % len(pe))
+    fig["spe_before_trim_signed_ps"] = float(np.mean(pe[:, 1])) * 1e12
+    fig["spe_before_trim_ps"] = abs(fig["spe_before_trim_signed_ps"])
+    fig["vc_lock_reset_v"] = float(np.mean(w["v(vc)"][(t > tl["ttrim"] - 8 * TREF) & (t < tl["ttrim"])]))
+    # the code before the write, after it, and after the search
+    fig["trim_code_reset"] = code_at(w, vdd, tl["ttrim"] - 1e-9)
+    fig["trim_code_written"] = code_written
+    if code_at(w, vdd, tl["tstart"] + 1.5 * TREF) != code_written:
+        raise RunAError("the monitor did not take the written code %d" % code_written)
+    busy = w["v(busy)"]
+    if np.interp(tl["tspur"], t, busy) > vdd / 2:
+        raise RunAError("the monitor's search had not ended at %.3f us" % (tl["tspur"] * 1e6))
+    fig["trim_code_run_a"] = code_at(w, vdd, tl["tspur"])
+    cs = [code_at(w, vdd, x) for x in np.arange(tl["tspur"], tl["tstep"], TREF / 2)]
+    if len(set(cs)) != 1:
+        raise RunAError("the trim code moved after the search: %s" % sorted(set(cs)))
+    # after trim: the phase error and the reference spur, over 16 whole periods
+    ta = t_ref[t_ref > tl["tspur"]][0]
+    tb = ta + 16 * TREF
+    if tb > tl["tstep"]:
+        raise RunAError("no 16 periods between the search's end and the step")
+    pe = edge_pairs(t_ref, t_fb, ta - 1e-12, tb - 1e-12)
+    fig["spe_run_a_signed_ps"] = float(np.mean(pe[:, 1])) * 1e12
+    fig["spe_run_a_ps"] = abs(fig["spe_run_a_signed_ps"])
+    fig["spe_run_a_drift_ps"] = float(np.ptp(pe[:, 1])) * 1e12
+    npts = 16 * 1024
+    ts = ta + np.arange(npts) * (16 * TREF / npts)
+    v = np.interp(ts, t, w["v(vc)"])
+    v = v - np.polyval(np.polyfit(ts - ta, v, 1), ts - ta)
+    spec = np.fft.rfft(v) / npts
+    kmax = int(round(FTARGET / 4 / FREF))       # up to the /4 clock, 250 MHz: k = 1..8
+    spurs = []
+    for k in range(1, kmax + 1):
+        a = 2 * abs(spec[16 * k])
+        fig["ripple_h%d_uv" % k] = a * 1e6
+        dbc = 20 * math.log10(max(ring["kv"] * a / (2 * k * FREF), 1e-30))
+        fig["ref_spur_h%d_dbc" % k] = dbc
+        spurs.append(dbc)
+    fig["ref_spur_dbc"] = max(spurs)
+    fig["vc_after_trim_v"] = float(np.mean(np.interp(ts, t, w["v(vc)"])))
+    # the 500 ps reference step
+    base = edge_pairs(t_ref, t_fb, tl["tstep"] - 8.5 * TREF, tl["tstep"])
+    after = edge_pairs(t_ref, t_fb, tl["tstep"], tl["tstop"])
+    if len(base) < 8 or len(after) < 20:
+        raise RunAError("the step response could not be read")
+    e0 = float(np.mean(base[:, 1]))
+    tk = after[:, 0] - after[0, 0]
+    resp = after[:, 1] - e0
+    step = 500e-12
+    icp = params.get("icp_32") if params else None
+    cp = params.get("cp") if params else None
+    g = None
+    try:
+        from model import loop as mloop
+        sol = mloop.solve(params, N) if params else None
+        g = sol["g"] if sol else None
+    except Exception:
+        sol = None
+    if not params:
+        raise RunAError("no fitted parameters: the model's step response cannot be computed")
+    model, src = step_model(params, tk, step, ring, icp, g, cp)
+    fig["step_error_pct"] = float(np.max(np.abs(resp - model))) / step * 100
+    fig["step_first_ps"] = resp[0] * 1e12
+    # fn and zeta of the transistor waveform: least squares of the same form
+    from scipy.optimize import least_squares
+
+    def res(x):
+        return _step_eq(x[0], x[1], tk, step) - resp
+    best = None
+    for wn0 in (2e6, 5e6, 1e7):
+        for z0 in (0.3, 0.7):
+            r = least_squares(res, [wn0, z0], bounds=([1e5, 0.02], [1e8, 3.0]))
+            if best is None or r.cost < best.cost:
+                best = r
+    fig["fn_run_a_mhz"] = best.x[0] / (2 * math.pi) / 1e6
+    fig["zeta_run_a"] = best.x[1]
+    fig["step_fit_rms_ps"] = math.sqrt(2 * best.cost / len(tk)) * 1e12
+    if sol:
+        fig["fn_model_mhz"] = sol["fn"] / 1e6
+        fig["zeta_model"] = sol["zeta"]
+    vcr = w["v(vc)"][t > tl["trel"]]
+    fig["vc_min_v"] = float(vcr.min())
+    fig["vc_max_v"] = float(vcr.max())
+    return fig, {"tk": tk, "resp": resp, "model": model, "model_src": src}
+
+
+def run(params, rundir):
+    """Run A at the corner of the environment (SIGNOFF_CORNER, or signoff's header); params is
+    model/fit.py's dict (None: the band from a transistor run of the bands, and no model figures).
+    Returns the figures; raises RunAError when they cannot be had."""
+    import time
+    rundir = os.path.abspath(rundir)
+    os.makedirs(rundir, exist_ok=True)
+    vdd = spicerun.vdd()
+    vpark = 0.4723 * vdd
+    fig = {}
+    t0 = time.time()
+    sol = None
+    if params:
+        from model import loop as mloop
+        sol = mloop.solve(params, N)
+        band, f_park = sol["band"], params["f085_%d" % sol["band"]]
+        # the fit's f085 is at 0.85 V; move it to the park voltage with the fit's Kv
+        f_park += params["kv_%d" % band] * (vpark - 0.85)
+    else:
+        band, fb, _ = choose_band(None, rundir, vpark)
+        f_park = fb[band]
+    ring = fit_ring(band, f_park, rundir, vpark)
+    fig["band_run_a"] = band
+    fig["ring_fit_err_pct"] = ring["err_pct"]
+    fig["ring_drift_pct"] = ring["drift_pct"]
+    fig["kv_hz_per_v"] = ring["kv"]
+    fig["v_lock_ring_v"] = ring["v_lock"]
+    fig["ring_fit_minutes"] = (time.time() - t0) / 60
+    if sol:
+        code = int(sol["trim_code"])          # printed as trim_code_written
+    else:
+        raise RunAError("no fitted parameters: no predicted trim code to write")
+    tl = timeline(ring, t_step_run=1.2e-6)
+    import json
+    with open(os.path.join(rundir, "run_a_state.json"), "w") as f:
+        json.dump({"ring": {k: (list(v) if isinstance(v, np.ndarray) else v) for k, v in ring.items()
+                            if k != "points"}, "timeline": tl, "code": code}, f, indent=1, default=float)
+    vvp = compile_ctrl(rundir)
+    text = write_deck(ring, tl, code, rundir, vvp)
+    t1 = time.time()
+    spicerun.run_deck(text, rundir, name="run_a", need=["run_a_done"], timeout=4 * 3600)
+    fig["loop_deck_minutes"] = (time.time() - t1) / 60
+    fig["loop_deck_min_per_us"] = fig["loop_deck_minutes"] / (tl["tstop"] * 1e6)
+    figs, curves = analyse(os.path.join(rundir, "run_a_wave.txt"), ring, tl, code, params, vdd)
+    fig.update(figs)
+    with open(os.path.join(rundir, "step.txt"), "w") as f:
+        f.write("# t_s response_s model_s (%s)\n" % curves["model_src"])
+        for a, b, c in zip(curves["tk"], curves["resp"], curves["model"]):
+            f.write("%.6e %.6e %.6e\n" % (a, b, c))
+    return fig
+
+
+def main(argv):
+    import argparse
+    ap = argparse.ArgumentParser(description="run A of the loop bench (see the module's text)")
+    ap.add_argument("rundir")
+    ap.add_argument("--params", help="parameter file of model/fit.py (default: run the fit here)")
+    ap.add_argument("--analyse-only", action="store_true",
+                    help="read the figures again from RUNDIR's waveform of an earlier run (no simulation)")
+    a = ap.parse_args(argv)
+    if a.analyse_only:
+        import json
+        from model import fit as mfit
+        st = json.load(open(os.path.join(a.rundir, "run_a_state.json")))
+        ring = st["ring"]
+        ring["poly"] = np.array(ring["poly"])
+        params = mfit.read_params(a.params) if a.params else None
+        figs, _ = analyse(os.path.join(os.path.abspath(a.rundir), "run_a_wave.txt"), ring,
+                          st["timeline"], st["code"], params, spicerun.vdd())
+        for k, v in figs.items():
+            print("%s = %.6g" % (k, v))
+        return 0
+    try:
+        if a.params:
+            from model import fit as mfit
+            params = mfit.read_params(a.params)
+        else:
+            from model import fit as mfit
+            params = mfit.fit(os.path.join(a.rundir, "fit"))
+        figs = run(params, a.rundir)
+    except (RunAError, spicerun.SpiceError, subprocess.TimeoutExpired, ImportError) as e:
+        print("run_a: FAILED: %s" % e)
+        return 1
+    except Exception as e:  # a fit or model error is a failure too, never a figure
+        print("run_a: FAILED: %s: %s" % (type(e).__name__, e))
+        return 1
+    for k, v in figs.items():
+        print("%s = %.6g" % (k, v))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,41 @@
+// Run A's logic: the RTL phase-error monitor (rtl/pemon.sv) as d_cosim runs it in ngspice.
+// The bench writes the stored calibration (load_val, a rising edge on load) and starts the search
+// around it (a rising edge on start: base = load_val, first step 2^k_first, one decision after
+// each SETTLE_PERIODS + VOTE_PERIODS reference periods). bb, up and dn come from the transistor
+// bang-bang flop and PFD through adc_bridges; as in friar_ctrl, they are sampled at the
+// reference's falling edge. code drives the sensing circuit's trim through dac_bridges.
+// Port order is the d_cosim order: inputs, then outputs; vectors MSB first.
+`timescale 1ns / 1ps
+module run_a_ctrl (
+  input  logic       ref_clk,
+  input  logic       bb,
+  input  logic       up,
+  input  logic       dn,
+  input  logic       rst_n,
+  input  logic       load,
+  input  logic       start,
+  input  logic [9:0] load_val,
+  output logic [9:0] code,
+  output logic       busy
+);
+  localparam logic [3:0] K_FIRST = 4'd3;   // +-8 LSB first step: 8, 4, 2, 1 (F9)
+  logic bb_f, up_f, dn_f, load_q, start_q, load_p, start_p;
+  logic done, end_hi, end_lo, retrimmed, retrim_end;
+
+  always_ff @(negedge ref_clk or negedge rst_n)
+    if (!rst_n) begin bb_f <= 1'b0; up_f <= 1'b0; dn_f <= 1'b0; end
+    else begin bb_f <= bb; up_f <= up; dn_f <= dn; end
+
+  always_ff @(posedge ref_clk or negedge rst_n)
+    if (!rst_n) begin load_q <= 1'b0; start_q <= 1'b0; end
+    else begin load_q <= load; start_q <= start; end
+  assign load_p  = load & ~load_q;
+  assign start_p = start & ~start_q;
+
+  pemon u_pemon (
+    .clk(ref_clk), .rst_n(rst_n), .load(load_p), .load_val(load_val), .start(start_p),
+    .base(load_val), .k(K_FIRST), .retrim(1'b0), .deadband(11'd0), .bb_f(bb_f), .up_f(up_f),
+    .dn_f(dn_f), .code(code), .busy(busy), .done(done), .end_hi(end_hi), .end_lo(end_lo),
+    .retrimmed(retrimmed), .retrim_end(retrim_end)
+  );
+endmodule
