@@ -48,10 +48,9 @@ module friar_ctrl (
   // ---------------- ck16 domain: count and reference watchdog
   logic [15:0] gray;
   logic        ref_tog_r, ref_tog_f;   // flip on each rising / falling reference edge
-  logic        ref_lost_c, ref_lost_evt;
+  logic        ref_lost_c;
   ck16cnt u_cnt (.ck16(ck16), .rst_n(rst_c), .gray(gray));
-  refmon  u_refmon (.ck16(ck16), .rst_n(rst_c), .ref_tog({ref_tog_f, ref_tog_r}), .ref_lost(ref_lost_c),
-                    .ref_lost_evt(ref_lost_evt));
+  refmon  u_refmon (.ck16(ck16), .rst_n(rst_c), .ref_tog({ref_tog_f, ref_tog_r}), .ref_lost(ref_lost_c));
 
   // ---------------- reference domain: samplers
   logic bb_n, up_n, dn_n, bb_f, up_f, dn_f;
@@ -123,8 +122,8 @@ module friar_ctrl (
   logic       trim_load, ld_run, ld_armed, q_lock, cal_fail, band_end, trim_end, relocked;
   logic [3:0] seq_band, bs_band, pe_k;
   logic [9:0] pe_base, trim_val, pe_code;
-  logic       bs_busy, bs_done, bs_at_end, ld_good, ld_locked, ld_lol, ld_slip;
-  logic       pe_busy, pe_done, pe_end_hi, pe_end_lo, pe_retrimmed, pe_retrim_end;
+  logic       bs_done, bs_at_end, ld_good, ld_locked, ld_lol;
+  logic       pe_done, pe_end_hi, pe_end_lo, pe_retrimmed, pe_retrim_end;
   logic       vc_edge, vc_hi_evt, vc_lo_evt, vc_hi_s, vc_lo_s;
   logic [1:0] ratio_use;
   logic [5:0] n;
@@ -151,16 +150,16 @@ module friar_ctrl (
 
   band_search u_bs (
     .clk(ref_clk), .rst_n(rst_r), .start(bs_start), .n(n), .cnt16(cnt16), .band(bs_band),
-    .busy(bs_busy), .done(bs_done), .at_end(bs_at_end));
+    .busy(), .done(bs_done), .at_end(bs_at_end));
 
   lock_det u_ld (
     .clk(ref_clk), .rst_n(rst_r), .run(ld_run), .armed(ld_armed), .n(n), .cnt16(cnt16),
-    .up_f(up_f), .dn_f(dn_f), .good(ld_good), .locked(ld_locked), .lol(ld_lol), .slip(ld_slip));
+    .up_f(up_f), .dn_f(dn_f), .good(ld_good), .locked(ld_locked), .lol(ld_lol), .slip());
 
   pemon u_pe (
     .clk(ref_clk), .rst_n(rst_r), .load(trim_load), .load_val(trim_val), .start(pe_start),
     .base(pe_base), .k(pe_k), .retrim(pe_retrim_mode && s_retrim), .deadband(s_db),
-    .bb_f(bb_f), .up_f(up_f), .dn_f(dn_f), .code(pe_code), .busy(pe_busy), .done(pe_done),
+    .bb_f(bb_f), .up_f(up_f), .dn_f(dn_f), .code(pe_code), .busy(), .done(pe_done),
     .end_hi(pe_end_hi), .end_lo(pe_end_lo), .retrimmed(pe_retrimmed),
     .retrim_end(pe_retrim_end));
 

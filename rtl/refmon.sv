@@ -14,8 +14,7 @@ module refmon #(
   input  logic ck16,
   input  logic rst_n,               // synchronised to ck16
   input  logic [1:0] ref_tog,       // [0] toggles on rising, [1] on falling reference edges
-  output logic ref_lost,
-  output logic ref_lost_evt         // one ck16 pulse when ref_lost rises
+  output logic ref_lost
 );
   logic [1:0] s1, s2, s3;
   logic [2:0] idle;                 // ck16 periods since the last reference edge
@@ -28,17 +27,14 @@ module refmon #(
       idle         <= '0;
       back         <= '0;
       ref_lost     <= 1'b0;
-      ref_lost_evt <= 1'b0;
     end else begin
       {s3, s2, s1} <= {s2, s1, ref_tog};
-      ref_lost_evt <= 1'b0;
       if (edge_seen) idle <= '0;
       else if (idle != 3'(LOST_PERIODS)) idle <= idle + 3'd1;
       if (!ref_lost) begin
         back <= '0;
         if (!edge_seen && idle == 3'(LOST_PERIODS - 1)) begin
           ref_lost     <= 1'b1;
-          ref_lost_evt <= 1'b1;
         end
       end else if (!edge_seen && idle == 3'(LOST_PERIODS - 1)) begin
         back <= '0;                 // another gap: start counting again
