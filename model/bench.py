@@ -160,6 +160,10 @@ def loop_bench():
     except Exception as e:
         note("FAILED: run A or run B cannot be imported: %s" % e)
         return 1
+    lacking = [m.__name__ for m in (run_a, run_b) if not callable(getattr(m, "run", None))]
+    if lacking:
+        note("FAILED: %s has no run(params, rundir) yet; the loop bench cannot run" % ", ".join(lacking))
+        return 1
 
     def a():
         return run_a.run(p, os.path.join(rd, "run_a"))

@@ -1,0 +1,132 @@
+# model: the fit, the loop equations and the `model` command bench
+
+Files: `model/fit.py` (the fit), `model/loop.py` (architecture.md's loop equations),
+`model/bench.py` (the `model` and `loop` command benches), the fit decks
+`benches/blocks/fit_ring_tb.sp`, `fit_ssc_tb.sp`, `fit_detect_tb.sp`, `fit_misc_tb.sp`.
+The parameter file's format and its keys are in `model/README.md`; the extra keys the fit writes are
+listed below.
+
+## What is fitted from which deck
+
+Every deck runs through `model/spicerun.py`: under signoff with `$SIGNOFF_HEADER` and
+`$SIGNOFF_NETLIST`, alone with `build/kit/$SIGNOFF_CORNER.spice` and `build/netlists/`. Every clock
+enters through two kit inverters from an ideal source (F5); analog levels (vc, band bits, trim bits)
+are sources. The pump and the sensing circuit are fed by the bias cell itself, so the bias cell's
+corner spread is in their currents.
+
+| deck | circuit | keys |
+|---|---|---|
+| `fit_ring_tb` | ring; ck loaded by div4_tspc (running) and outbuf into 0.5 pF of kit MIM (F4); 16 bands × vc 0.75 / 0.85 / 0.95 V, mean period over rises 5-13 | `f085_k`, `kv_k` = (f095 − f075)/0.2, `kv2_k` = (f095 + f075 − 2 f085)/0.02 |
+| `fit_ssc_tb` | ssc fed by bias, clocked by div4_tspc's own ck4/ck2 (the div4_tspc driven at N·fref through the chain; two kit inverters on ck4 as the inputs of div678 and div4_mon); vc forced at vlo for 3 ck4 periods, then vlo + 0.2 V for 3; mean current into vc over whole periods | `ssc_veq_N_C` (zero crossing), `ssc_g0_N_C` = (i_lo − i_hi)/0.2 V, N = 24/28/32, C = 0/512/1023 |
+| `fit_misc_tb` | operating points: cp fed by bias with up (or dn) held on, vc at 0.85 V; ssc fed by bias in its charging state with x held at 0.85 V; vcset on cp_mim with set high; 1 µA for 10 ns into cp_mim | `icp_N`, `icp_mismatch` (N = 32), `ssc_i_N`, `ssc_lsb`, `vset_v`, `cp` |
+| `fit_detect_tb` | pfd with ref and fb aligned (pulse widths at VDD/2, periods 2-4); bbpd with fb sliding 4 ps a period from 40 ps early to 40 ps late (bb read 12 ns after each edge); two vcmon copies on vc ramps of 6 mV a period through each threshold | `pfd_on_s`, `bb_offset_s` (± 2 ps), `vcmon_lo`, `vcmon_hi` (± 3 mV) |
+
+`ssc_cx` and `ssc_vx0` are the least-squares line V_eq = Issc(N, C)·2/f_N/Cx + vx0 over the nine
+V_eq points (Issc from `fit_misc_tb`); its rms residual is `ssc_fit_rms_v` (16 mV tt, 20 mV ss).
+The line misses the measured V_eq(code) by tens of mV at the codes between, which is more than the
+±8 LSB (≈ 6 mV) window that run A searches, so `model/loop.py` takes V_eq(code) and G0(code) as a
+quadratic through the three measured codes of each ratio (`ssc_veq_N_C`, `ssc_g0_N_C`) and uses the
+line only when those keys are absent. The real-number models read the README keys only.
+
+Cost of each deck (one core, `signoff sim` of the model bench, other workers' runs on all 8 cores
+of the machine beside it): fit_ring_tb 115 s tt / 125 s ss (39 s alone on an idle machine),
+fit_ssc_tb 89 / 74 s, fit_detect_tb 85 / 86 s, fit_misc_tb 34 / 17 s: the whole fit 322 s at tt and
+302 s at ss (`fit_s`). `FIT_JOBS=2` runs two decks at once (not used by the bench).
+
+## The equations (`model/loop.py`)
+
+architecture.md's "Loop equations", per ratio N, after trim:
+
+- band: the band whose 0.85 V frequency `f085_k` is nearest N·fref;
+  vc_lock: the root nearest 0.85 V of f085 + kv·(vc − 0.85) + kv2·(vc − 0.85)² = N·fref;
+  Kv = kv + 2·kv2·(vc_lock − 0.85).
+- trim code: the code whose V_eq is vc_lock (R1, R2), by bisection on the quadratic V_eq(code),
+  rounded; clipped to 0..1023 and flagged (`trim_at_end_N`) when vc_lock is beyond the range.
+- G = f4·Cs·(1 + Kv·(Vx − vx0)/f), Cs = Csh·Cp/(Csh + Cp), Csh = G0/f4, Vx = V_eq at the code
+  (= vc_lock after trim). G0 is measured with vc forced at a fixed clock: it is the sharing alone;
+  the second factor is the frequency sensing (Vx = Issc·2/f/Cx + vx0 falls as f rises).
+- ωn² = Icp·Kv/(N·Cp), 2ζωn = G/Cp; H(s)/N = ωn²/(s² + 2ζωn s + ωn²); its −3 dB bandwidth
+  ωn·√(1 − 2ζ² + √((1 − 2ζ²)² + 1)) and peaking −20 log(2ζ√(1 − ζ²)) for ζ < 1/√2 (0 dB above).
+  `python3 model/loop.py --check` compares both closed forms with H evaluated on a grid (equal to
+  the fourth digit at ζ = 0.3-1.5).
+- loop-gain factor: Icp·Kv/Cp against the nominal (N·0.29 µA)(0.25/V·N·fref)/2 pF (R5, ×0.65-1.5).
+- before-trim phase error at the reset code 512: t_spe = T_ref·G·(vc_lock − V_eq(512))/Icp,
+  printed as `spe_model_before_trim_ps_N` (positive: the reference leads).
+- `step_response(p, N, t, step)`: the phase error at the detector after the reference advances by
+  `step` at t = 0, E(s) = step·(s + 2ζωn)/(s² + 2ζωn s + ωn²), by residues (any ζ). Run A compares
+  it with the transistor loop's response for the model_match row.
+
+At the architecture's nominal numbers (`python3 model/loop.py --check`): fn 0.9678 MHz, ζ 0.6468,
+as `make equations` (0.968 MHz, 0.647).
+
+## Figures
+
+Runs: `signoff sim build/run/model/try.toml model --corner CORNER`, a scratch configuration that
+is signoff/friar_clock.toml's [library] and [spice] with one bench `model` =
+`python3 model/bench.py model` on all 13 cells; commit e7ae3e4 of the model files, the sensing
+circuit of commit f0fc650 (phase generator rebuilt for F1). Schematic netlists, no extraction.
+
+| figure | N | tt_27C_1v80 | ss_125C_1v71 |
+|---|---|---|---|
+| band (nearest at 0.85 V) | 24 / 28 / 32 | 7 / 10 / 12 | 10 / 12 / 14 |
+| vc_lock, V | 24 / 28 / 32 | 0.889 / 0.877 / 0.913 | 0.846 / 0.872 / 0.757 |
+| Kv/f at vc_lock, /V | 24 / 28 / 32 | 0.383 / 0.366 / 0.347 | 0.333 / 0.308 / 0.284 |
+| V_eq at the reset code, V | 24 / 28 / 32 | 0.838 / 0.834 / 0.831 | 0.760 / 0.757 / 0.753 |
+| before-trim phase error (model), ps | 24 / 28 / 32 | 2856 / 2406 / 4526 | 5306 / 6903 / 228 |
+| trim code | 24 / 28 / 32 | 585 / 574 / 631 | 654 / 705 / 518 |
+| G after trim, µS | 24 / 28 / 32 | 12.68 / 14.58 / 16.66 | 14.27 / 16.24 / 17.30 |
+| fn, MHz | 24 / 28 / 32 | 1.032 / 1.090 / 1.135 | 0.920 / 0.955 / 0.982 |
+| ζ (architecture: ≥ 0.5) | 24 / 28 / 32 | **0.489** / 0.532 / 0.584 | 0.550 / 0.603 / 0.625 |
+| loop-gain factor (R5: 0.65-1.5) | 24 / 28 / 32 | **1.546** / 1.478 / 1.402 | 1.230 / 1.136 / 1.051 |
+| bw_mhz (row: 0.6-1.6) | 24 / 28 / 32 | 1.325 / 1.345 / 1.326 | 1.116 / 1.093 / 1.095 |
+| peaking_db (row: ≤ 3) | 24 / 28 / 32 | 1.380 / 0.902 / 0.460 | 0.735 / 0.335 / 0.213 |
+| lock_us (row: ≤ 20; tb/lock_time.py) | 24 / 28 / 32 | 16.83 / 16.29 / 16.29 | 16.48 / 17.02 / 16.48 |
+| jitter_ps (row at ss: ≤ 15; model/noise.py at 1 GHz) | 32 | 82.8 | **72.1** |
+| phi_width_ps (row: ≥ 300; ssc_phases_tb) | 32 | 627 | 518 |
+| fit cost, s (`fit_s`) | | 322 | 302 |
+
+Wall time of the whole model bench: about 14 minutes at each corner with the machine's cores all
+busy (fit 5.0-5.4 min, the noise budget most of the rest, the lock time and the phases under a minute
+each).
+
+Against the architecture: at tt N = 24 ζ is 0.489 (under 0.5) and the loop-gain factor 1.546 (over
+×1.5): the ring's Kv/f is 0.38 /V there against the plan's 0.25 /V (signoff/pending,
+budget_ring_kvf). Peaking and bandwidth rows are met at tt and ss at every ratio; the jitter row is
+far from met (the ring's flicker, F3: L(1 MHz) −77.6 dBc/Hz tt, −80.3 dBc/Hz ss, 1/f³ corner
+12.5 MHz tt, 5.0 MHz ss; ring 62.5 / 52.4 ps, bias 53.6 / 48.9 ps, sensing source 7.6 / 7.3 ps,
+pump 3.0 / 3.1 ps). ff was not run for this note.
+
+### ζ at ss against the transistor loop (F1)
+
+doc/failures.md's ss entries: the loop oscillated at about 0.93 MHz (1.1 µs period) with a growing
+amplitude, centred on zero phase error, with the sensing circuit before commit f0fc650. The same
+short fit deck, N = 32 at mid code only, run at ss_125C_1v71 on that circuit (its schematic taken
+from git and netlisted apart, build/run/model/old_ssc) gives G0 = 6.05 nS: Φ1 never opens enough
+to share, and the model's ζ is 0.0003 with fn 0.98 MHz: an undamped loop ringing at 0.98 MHz,
+5 % from the transistor loop's 0.93 MHz, as seen. On the rebuilt circuit the same deck gives
+G0 = 14.93 µS and ζ = 0.625 at N = 32. The earlier ss run that settled with a ζ near 0.2 (the
+sensing circuit's fine-DAC feeder at 19.12 µm) was not refitted. Whether the transistor loop now
+settles at ss with ζ near 0.6 is for the loop bench (run A's step response against this model).
+
+## Interfaces
+
+- `fit.fit(rundir, jobs=None, log=None) -> dict`, `fit.write_params(p, path)`,
+  `fit.read_params(path) -> dict`; `FitError` on any failure.
+- `loop.solve(p, n) -> dict` (band, vc_lock, kv, veq_reset, spe_before_trim_s, trim_code, trim_end,
+  g, wn, fn, zeta, bw_hz, peaking_db, loop_gain, ...), `loop.veq(p, n, code)`,
+  `loop.trim_code(p, n, vc) -> (code, clipped)`, `loop.equations(icp, kv, cp, n, g)`,
+  `loop.step_response(p, n, t, step_s)`, `loop.nominal_check()`; `LoopError` on a missing key.
+- `python3 model/bench.py model | loop` (signoff command benches; exit 1 with a plain message on
+  any failure, after printing what was measured).
+- `python3 model/fit.py RUNDIR [PARAMS]`, `python3 model/loop.py PARAMS | --check`.
+
+## Not done
+
+- ff_m40C_1v89 not run through the model bench for this note.
+- The loop mode (`python3 model/bench.py loop`: the fit, then run A and run B side by side) was not
+  run end to end for this note.
+- The fit takes about 5 minutes of a busy machine's core per corner, at the CI budget; the ring deck
+  is most of it.
+- V_eq and G0 are measured at three codes; the code between them is a quadratic's (the trim's own
+  nonlinearity between codes 0, 512 and 1023 is not measured here; ssc_tb measures every code).
+- The vcmon thresholds are read on a rising ramp only (no hysteresis figure).
