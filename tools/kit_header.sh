@@ -1,6 +1,8 @@
 #!/usr/bin/env bash
 # Writes build/kit/CORNER.spice: the SKY130 model includes, temperature and supply of one of the
-# three corners of the specification, for the block benches that run outside signoff.
+# three corners of the specification, for the block benches that run outside signoff, or of one of
+# the four crossings that benches/crossings.sh runs (slow and cold, fast and hot at low supply, and
+# the passives against the transistors: ss with resistors and capacitors low, ff with them high).
 # Generated files; this script is their generator. Usage: tools/kit_header.sh CORNER [OUTDIR]
 set -euo pipefail
 corner=${1:?corner name}
@@ -11,7 +13,12 @@ case $corner in
   tt_27C_1v80)  fet=tt; rc=typical; rcp=nom; temp=27;  vdd=1.80; rescap=res_typical__cap_typical ;;
   ss_125C_1v71) fet=ss; rc=high;    rcp=high; temp=125; vdd=1.71; rescap=res_high__cap_high ;;
   ff_m40C_1v89) fet=ff; rc=low;     rcp=low; temp=-40; vdd=1.89; rescap=res_low__cap_low ;;
-  *) echo "kit_header.sh: unknown corner '$corner' (tt_27C_1v80, ss_125C_1v71, ff_m40C_1v89)" >&2; exit 2 ;;
+  # crossings (benches/crossings.sh, doc/crossings.md)
+  ss_m40C_1v71)      fet=ss; rc=high; rcp=high; temp=-40; vdd=1.71; rescap=res_high__cap_high ;;
+  ff_125C_1v71)      fet=ff; rc=low;  rcp=low;  temp=125; vdd=1.71; rescap=res_low__cap_low ;;
+  ss_125C_1v71_rclo) fet=ss; rc=low;  rcp=low;  temp=125; vdd=1.71; rescap=res_low__cap_low ;;
+  ff_m40C_1v89_rchi) fet=ff; rc=high; rcp=high; temp=-40; vdd=1.89; rescap=res_high__cap_high ;;
+  *) echo "kit_header.sh: unknown corner '$corner' (tt_27C_1v80, ss_125C_1v71, ff_m40C_1v89; crossings ss_m40C_1v71, ff_125C_1v71, ss_125C_1v71_rclo, ff_m40C_1v89_rchi)" >&2; exit 2 ;;
 esac
 [ -d "$k" ] || { echo "kit_header.sh: no kit models at $k" >&2; exit 2; }
 mkdir -p "$out"
