@@ -14,7 +14,8 @@ else in build/run/model/CORNER (SIGNOFF_CORNER, default tt_27C_1v80). Prints `na
   model: peaking_db and bw_mhz once per ratio (24, 28, 32, in that order, each on its own line),
          lock_us per ratio, jitter_ps (1 GHz), phi_width_ps; informative: fn_mhz_N, zeta_N,
          loop_gain_N, band_N, vc_lock_N, kvf_N, trim_code_N, veq_reset_N, spe_model_before_trim_ps_N,
-         g_us_N, the noise budget's other figures (noise_*), fit_s, and the sensing-phase figures.
+         g_us_N, the noise budget's other figures (noise_*), the sensing-phase figures (ssc_*), and the
+         cost of each part in seconds (fit_s, lock_time_s, noise_s, phases_s).
   loop:  run A's and run B's figures under their own names (a name both print gets run_a_/run_b_).
 Any failure prints a plain message and the bench exits 1 after printing what it did measure; a
 figure that could not be measured is never printed.
@@ -97,6 +98,7 @@ def model_bench():
             note("vc_lock at N = %d is %.3f V, more than 0.2 V from 0.85 V (R4)" % (n, r["vc_lock"]))
 
     # lock time: the RTL around the real-number models, with this corner's parameters
+    t0 = time.time()
     try:
         sys.path.insert(0, os.path.join(ROOT, "tb"))
         from lock_time import lock_times  # noqa: E402
@@ -107,8 +109,10 @@ def model_bench():
             say("lock_us", lt[n])
     except Exception as e:  # a missing module, tool or figure is a failure, never a value
         failures.append("lock time: %s" % e)
+    say("lock_time_s", time.time() - t0)
 
     # noise budget at 1 GHz with the loop of N = 32
+    t0 = time.time()
     try:
         import noise  # noqa: E402
         r32 = sol[32]
@@ -124,8 +128,10 @@ def model_bench():
         say("jitter_ps", nb["jitter_ps"])
     except Exception as e:
         failures.append("noise budget: %s" % e)
+    say("noise_s", time.time() - t0)
 
     # the sensing circuit's phases on the divider's own ck4 and ck2 at 1 GHz (F1)
+    t0 = time.time()
     try:
         figs = spicerun.run_deck("benches/blocks/ssc_phases_tb.sp", os.path.join(rd, "phases"),
                                  need=("phi_width_ps",))
@@ -135,6 +141,7 @@ def model_bench():
         say("phi_width_ps", figs["phi_width_ps"])
     except Exception as e:
         failures.append("sensing phases: %s" % e)
+    say("phases_s", time.time() - t0)
 
     if failures:
         for f in failures:

@@ -32,7 +32,8 @@ The equations (continuous time, fref / BW ~ 30):
           sensing: Vx = Issc 2 / f / Cx + vx0 falls as f rises)
     wn^2 = Icp Kv / (N Cp),  2 zeta wn = G / Cp,  H(s)/N = wn^2 / (s^2 + 2 zeta wn s + wn^2)
     t_spe = T_ref G (vc_lock - V_eq) / Icp
-CLI:  python3 model/loop.py PARAMS   prints the figures per ratio;  python3 model/loop.py --check
+CLI:  python3 model/loop.py PARAMS [--plot PNG]   prints the figures per ratio (and plots |H/N|);
+      python3 model/loop.py --check
 """
 import math
 import sys
@@ -192,6 +193,31 @@ def nominal_check():
     return wn / (2 * math.pi), zeta
 
 
+def plot_transfer(p, path):
+    """|H(j2pi f)/N| in dB per ratio, with the bandwidth row's window; written to path (PNG)."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    f = np.logspace(4, 7.3, 600)
+    fig, ax = plt.subplots(figsize=(5.5, 3.4), dpi=110)
+    for n in RATIOS:
+        r = solve(p, n)
+        s = 2j * np.pi * f
+        h = r["wn"] ** 2 / (s * s + 2 * r["zeta"] * r["wn"] * s + r["wn"] ** 2)
+        ax.semilogx(f, 20 * np.log10(np.abs(h)), label="N = %d: bw %.2f MHz, peak %.2f dB, zeta %.2f"
+                    % (n, r["bw_hz"] / 1e6, r["peaking_db"], r["zeta"]))
+    ax.axvspan(0.6e6, 1.6e6, color="0.9", label="bandwidth row 0.6-1.6 MHz")
+    ax.axhline(-3, color="0.5", lw=0.6, ls="--")
+    ax.set_ylim(-30, 5)
+    ax.set_xlabel("offset frequency (Hz)")
+    ax.set_ylabel("|H/N| (dB)")
+    ax.set_title("jitter transfer after trim, fitted model, %s" % p.get("corner", "?"), fontsize=9)
+    ax.legend(fontsize=7, loc="lower left")
+    ax.grid(True, which="both", lw=0.3)
+    fig.tight_layout()
+    fig.savefig(path)
+
+
 def main(argv):
     if argv and argv[0] == "--check":
         fn, z = nominal_check()
@@ -214,6 +240,8 @@ def main(argv):
     sys.path.insert(0, __import__("os").path.dirname(__import__("os").path.abspath(__file__)))
     from fit import read_params
     p = read_params(argv[0])
+    if len(argv) >= 3 and argv[1] == "--plot":
+        plot_transfer(p, argv[2])
     for n in RATIOS:
         r = solve(p, n)
         for k in ("band", "vc_lock", "kvf", "veq_reset", "spe_before_trim_s", "trim_code", "g",

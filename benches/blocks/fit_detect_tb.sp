@@ -95,7 +95,8 @@ while k le 20
   let ts = 4n + k*32n + 12n
   let bv = -1
   meas tran bv find v(bb) at=$&ts
-  if bv lt 0
+  * a failed meas keeps the preset -1 (a settled low may read a few nV under 0)
+  if bv lt -0.5
     let bad = 1
   end
   if bv gt vh
