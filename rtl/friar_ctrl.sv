@@ -61,6 +61,21 @@ module friar_ctrl (
     if (!rst_r) {bb_f, up_f, dn_f, ref_tog_r} <= 4'b0000;
     else        {bb_f, up_f, dn_f, ref_tog_r} <= {bb_n, up_n, dn_n, ~ref_tog_r};
 
+  // cycle-slip catcher: a flop set at a falling reference edge while up is high and cleared
+  // asynchronously as soon as up falls. Still set at the next rising edge means fb has not come
+  // for a whole period: the PFD is slipping a cycle (fb slow). A steady error beyond half a period
+  // (up high at every falling edge but falling before the next rising one) is not a slip. dn cannot
+  // show a slip this way (every reference edge ends it); a slip either way moves the lock window's
+  // count by N/16 >= 1.5 and is caught there within a window. Two flops on the rising edge: up
+  // falls asynchronously to the reference.
+  logic up_hold, up_w1, up_w;
+  wire  up_clr_n = up & rst_r;
+  always_ff @(negedge ref_clk or negedge up_clr_n)
+    if (!up_clr_n) up_hold <= 1'b0; else up_hold <= 1'b1;
+  always_ff @(posedge ref_clk or negedge rst_r)
+    if (!rst_r) {up_w, up_w1} <= 2'b00;
+    else        {up_w, up_w1} <= {up_w1, up_hold};
+
   logic [15:0] gray_r, cnt16;
   friar_sync #(.W(16)) u_sgray (.clk(ref_clk), .rst_n(rst_r), .d(gray), .q(gray_r));
   always_comb
@@ -154,7 +169,7 @@ module friar_ctrl (
 
   lock_det u_ld (
     .clk(ref_clk), .rst_n(rst_r), .run(ld_run), .armed(ld_armed), .n(n), .cnt16(cnt16),
-    .up_f(up_f), .dn_f(dn_f), .good(ld_good), .locked(ld_locked), .lol(ld_lol), .slip());
+    .up_w(up_w), .good(ld_good), .locked(ld_locked), .lol(ld_lol), .slip());
 
   pemon u_pe (
     .clk(ref_clk), .rst_n(rst_r), .load(trim_load), .load_val(trim_val), .start(pe_start),

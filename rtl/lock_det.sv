@@ -16,8 +16,7 @@ module lock_det #(
   input  logic        armed,          // loss of lock reported while high
   input  logic [5:0]  n,
   input  logic [15:0] cnt16,
-  input  logic        up_f,           // up sampled at the reference's falling edge
-  input  logic        dn_f,           // dn sampled at the reference's falling edge
+  input  logic        up_w,           // up high for a whole period (friar_ctrl's catcher)
   output logic        good,           // one-cycle pulse: a good window ended
   output logic        locked,         // two good windows in a row, no miss or slip since
   output logic        lol,            // one-cycle pulse: miss or slip while armed
@@ -27,20 +26,18 @@ module lock_det #(
   logic        acq;                   // waiting ACQ_PERIODS before the first window
   logic [15:0] c0;
   logic        slipped;               // a slip in this window
-  logic        up_d, dn_d;
   logic [1:0]  ngood;
   wire  [15:0] target = {6'd0, n, 4'd0} >> 2;          // N * 64 / 16 = 4 N
   wire  [15:0] cwin   = cnt16 - c0;
   wire         in_tol = (cwin + 16'd1 >= target) && (cwin <= target + 16'd1);
-  wire         slip_now = (up_f && up_d) || (dn_f && dn_d);
+  wire         slip_now = up_w;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      pcnt <= '0; c0 <= '0; slipped <= 1'b0; up_d <= 1'b0; dn_d <= 1'b0; ngood <= '0; acq <= 1'b1;
+      pcnt <= '0; c0 <= '0; slipped <= 1'b0; ngood <= '0; acq <= 1'b1;
       good <= 1'b0; locked <= 1'b0; lol <= 1'b0; slip <= 1'b0;
     end else begin
       good <= 1'b0; lol <= 1'b0; slip <= 1'b0;
-      up_d <= up_f; dn_d <= dn_f;
       if (!run) begin
         pcnt <= '0; c0 <= cnt16; slipped <= 1'b0; ngood <= '0; locked <= 1'b0; acq <= 1'b1;
       end else if (acq) begin

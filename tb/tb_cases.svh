@@ -383,3 +383,27 @@ task automatic case_ref_stop_cal();
   check("stop_cal_parks_and_locks", seen_park1 && seen_park2 && lus > 0 && lus <= 25.0,
         $sformatf("parked %0d %0d, lock %0.2f us after the second return", seen_park1, seen_park2, lus));
 endtask
+
+// Rule C1: the sensing current 38 % low and the trim twice as strong (so that its range still
+// reaches): before the trim the loop settles with fb late by more than half a reference period,
+// where the flop reads the wrong sign. The lock detector must not take that steady error for a
+// slip, and the trim search must take its direction from the PFD until the error is small.
+task automatic case_c1_far_error();
+  real lus, ps;
+  bit far;
+  issc_k = 0.62;
+  trim_k = 2.0;
+  enable(32);
+  far = 1'b0;
+  wait (dut.u_seq.state == 3'd4 || $realtime - t_en > 40000.0);
+  repeat (4) begin #(32.0); if (dut.up_f) far = 1'b1; end
+  wait_lock(60.0, lus);
+  $display("c1_lock_us = %0.2f", lus);
+  $display("c1_spe_before_trim_wrapped_ps = %0.1f", spe_pre_ps);
+  check("c1_error_over_half_period_before_trim", far, $sformatf("up high at the falling edge: %0d", far));
+  check("c1_locks_within_20us", lus > 0 && lus <= 20.0, $sformatf("lock_us = %0.2f", lus));
+  if (lus < 0) return;
+  #(1000.0);
+  phase_ps(64, ps);
+  check("c1_spe_after_trim", absr(ps) <= 100.0, $sformatf("%0.1f ps, trim %0d", ps, trim));
+endtask

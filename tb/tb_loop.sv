@@ -320,6 +320,7 @@ module tb_loop;
       "ref_late_edge":   case_ref_late_edge();
       "ref_glitch":      case_ref_glitch();
       "cal_fail":        case_cal_fail();
+      "c1_far_error":    case_c1_far_error();
       "drift_relock":    case_drift(1);
       "drift_report":    case_drift(0);
       "drift_supply":    case_supply();
