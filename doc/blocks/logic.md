@@ -14,6 +14,9 @@ level; not synthesised through the OpenROAD flow yet, no gate-level simulation.
 | ck16 | oscillator / 16 (47-62 MHz locked) | `ck16cnt` (Gray count), `refmon` (alive while the reference is not, R8) |
 | pclk | APB clock | `regs` |
 
+A catcher flop, set at a falling reference edge while up is high and cleared asynchronously when
+up falls, shows a cycle slip at the next rising edge (two flops behind it on the rising edge).
+
 Crossings: the ck16 count goes to ref as Gray code through two flops (a sample is the count or its
 neighbour, never a mix); levels and quasi-static buses (control fields, status) through two-flop
 synchronisers (`friar_sync`); events (ratio write, relock, monitor start; loss of lock, flags) as
@@ -79,8 +82,9 @@ any reserved bit set) returns pslverr, changes nothing and sets FLAGS.illegal.
 - `band_search`: four binary steps from band 8, each counting ck16 over 32 periods against 2N;
   then the one band of the final pair not yet counted; keeps the nearer count (R4). 4-5 counts.
 - `lock_det`: windows of 64 periods, the first 32 periods after the loop closes (acquisition);
-  good when the count is within ±1 of 4N and no slip (up or dn seen high at two falling reference
-  edges in a row); lock after two good windows in a row; once reported locked, a miss or a slip is
+  good when the count is within ±1 of 4N and no slip (up high from a falling reference edge
+  through the next rising one: fb missed a period; a dn slip moves the count by N/16 and fails the
+  window); lock after two good windows in a row; once reported locked, a miss or a slip is
   a loss of lock (sticky flag, relock).
 - `refmon` (ck16): four ck16 periods with no reference edge raise ref_lost; 16 edges in a row
   without a gap clear it (R8).
@@ -107,7 +111,7 @@ would give the rule's threshold.
 ## Figures
 
 Run: `python3 benches/logic.py` (parameter file `tests/cases/params_tt.txt`, the typical corner
-written from the first cut's notes, not fitted), sources of commit 6214deb. Every case passed: `failures = 0`,
+written from the first cut's notes, not fitted), sources of commit a9b098a. Every case passed: `failures = 0`,
 `fmon_error_pct = 0.0061`. Cost: 35 s wall (41 s of CPU, about 30 s of it the Verilator compile,
 two make jobs), two cases at a time.
 
@@ -119,6 +123,7 @@ two make jobs), two cases at a time.
 | ref_late_start | reference arrives 10 µs after enable | pass: no lock before it; lock 16.3 µs after it arrives |
 | ref_late_edge | one reference edge 12 ns late while locked | pass: not taken as lost; no loss of lock; locked, 14.6 ps, 20 µs later |
 | ref_glitch | 16 periods with an extra 1 ns notch | pass: loss of lock flagged and relocked; lock never shown at a wrong frequency |
+| c1_far_error | Issc 38 % low, trim twice as strong: before the trim fb is late by more than half a period, where bb reads the wrong sign (rule C1) | pass: up high at the falling edge at the trim's start; lock 16.3 µs; phase after trim within 100 ps. The RTL before commit a9b098a never locked here (failures, 8) |
 | cal_fail | Issc 45 % high, trim moving it only ±2 % | pass: the full search ends at code 0 in band 12, the band steps to 11 and the search ends at 0 again; FAIL state, calibration-failed and trim-end flags; lock never raised in 80 µs |
 | drift_relock | −40 → 125 °C over 120 µs after lock, policy relock (R7) | pass: vc-high flagged, 2 relocks, locked at the end with vc inside the window; phase at the end 4.9 ns (printed: see failures, 5) |
 | drift_report | the same, policy report | pass: vc-high flagged, no relock on it; the lock was lost later (flagged) and relocked; phase −21.8 ps at the end |
@@ -145,8 +150,14 @@ hand-made in `build/run/logic/`, not committed, not fitted; run before the first
 was cut to two periods): ss 16.5 / 16.5 / 17.0 µs, ff 19.2 / 17.0 / 17.0 µs (N = 24 / 28 / 32),
 phase after trim within ±50 ps. The same tt file with Issc scaled 0.8-1.2 (plusarg `+issc_k`):
 lock 16.3-19.0 µs, phase within ±56 ps, all 27 runs; with 10 and 20 ps rms of jitter on the flop
-(`+jit_ps`, seeds 1-3): lock 16.3-17.9 µs, phase within ±61 ps, all 18 runs. The fitted figures
-are the model bench's.
+(`+jit_ps`, seeds 1-3): lock 16.3-17.9 µs, phase within ±61 ps, all 18 runs. With the files fitted by model/fit.py that another
+run left in build/ (not committed; `python3 tb/lock_time.py FILE`, commit a9b098a): tt
+(`build/run/model/fit_tt/params.txt`) 16.29 / 16.29 / 16.29 µs, trim 621 / 605 / 657, phase after
+trim 12.9 / 11.5 / 22.0 ps; ss (`build/run/run_a/fit_ss/params.txt`) 16.83 / **26.66** / 16.83 µs:
+at N = 28 the full search ends at code 1023 in band 12, the band steps to 13 and the search runs
+again (trim 419, vc 0.61 V). That file's sensing-circuit fit reports `ssc_fit_rms_v 0.216` V
+(Cx 113 fF, vx0 0.239 V), so its V_eq against code is doubtful; the lock_time row is the model
+bench's to judge on the final fit.
 
 Synthesis: `yosys -p "read_slang rtl/*.sv --top friar_ctrl; proc; check -assert"` finds 0
 problems (no latches). Mapped on sky130_fd_sc_hd (tt_025C_1v80 liberty, yosys `synth; dfflibmap;
@@ -200,6 +211,15 @@ retrim_offcentre: 3 retrims, 585 → 582).
    with the time cp_en fell rather than its value in the same time step, which had hidden the race.
    Cause: the ratio in use was taken on the relock event itself. Fix: it is taken while seq is in
    band search, a period after the pump is off.
+
+8. **The loop never left CLOSE with the ss parameter file fitted by model/fit.py**
+   (`build/run/run_a/fit_ss/params.txt`, N = 24). Seen: before the trim the loop sat phase-locked
+   with fb 18.3 ns late (more than half a period), and no lock window was ever good. Cause: the
+   lock detector took up high at two falling edges in a row for a slip, but a steady error over
+   half a period does exactly that; the trim, which must start on the first good window and then
+   take its sign from the PFD (C1), never started. Fix: a slip is up high from a falling edge
+   through the next rising one (a catcher flop cleared by up falling), i.e. fb missing a whole
+   period; dn slips are left to the window count. Bench case c1_far_error added.
 
 ## Not done, open
 
