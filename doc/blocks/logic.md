@@ -242,6 +242,15 @@ retrim_offcentre: 3 retrims, 585 → 582).
 - With the reference absent, the reference domain is frozen: CTRL.en = 0 does not reach it (the
   ring stays on, parked) until the reference returns.
 
+## Timing of a trim search (for benches that run pemon alone)
+
+A decision takes its settling (SETTLE_FIRST 2, SETTLE_BIG 24 after a step of ≥ 64 codes,
+SETTLE_MID 16 after 8-32, SETTLE_SMALL 8 after 1-4) plus 9 periods of votes and decision. A search
+around a stored code with k = 3 (steps 8, 4, 2, 1) takes 11 + 25 + 17 + 17 periods and then 17
+per walk decision, at least one and at most six: 87 to 172 reference periods (2.8-5.5 µs) to
+`done`. A full search (k = 8) takes 11 + 3·33 + 3·25 + 2·17 + 17·(1..6) = 236 to 321 periods
+(7.6-10.3 µs).
+
 ## Commands
 
     python3 benches/logic.py [RUNDIR]            # the logic bench: failures = N, fmon_error_pct = X
