@@ -3,7 +3,8 @@
 // the bang-bang flop bb (1 = fb late) sampled at the reference's falling edge; while the phase
 // error is large the PFD decides instead (rule C1): up still high at the reference's falling edge
 // means fb is late by more than half a period, dn still high means it is early by as much, where
-// the flop's sign can no longer be trusted. Any such PFD vote in a decision's window decides it
+// the flop's sign can no longer be trusted (the rule asks for T_ref/4; the reference's falling
+// edge is the finest threshold the logic has: doc/blocks/logic.md). Any such PFD vote in a decision's window decides it
 // by the PFD's majority; otherwise bb's majority decides. fb late -> vc above V_eq -> raise Issc:
 // the trim code goes up.
 // Search: from `base` in steps of 2^k, halving, one decision each (full search: base 512, k = 8,
@@ -11,9 +12,9 @@
 // (zeta about 0.5), so a decision close to the balance can read the ringing, not the balance, and
 // a halving search cannot undo it: the search then walks one code at a time, up to WALK_MAX
 // codes, while the decisions keep the last step's direction, and stops at the first reversal
-// (the balance then lies within one code). Then the code is held. With `retrim` high (locked) one code is moved only when bb over
-// RETRIM_PERIODS periods is one-sided beyond `deadband` (R6): ones > half + deadband or
-// ones < half - deadband. A search or retrim that ends against either end of the code range
+// (the balance then lies within one code). Then the code is held. With `retrim` high (locked) one
+// code is moved only when bb over RETRIM_PERIODS periods is one-sided beyond `deadband` (R6):
+// ones > half + deadband or ones < half - deadband. A search or retrim that ends against either end of the code range
 // reports end_hi or end_lo (seq steps the band toward it and searches again).
 module pemon #(
   parameter int SETTLE_BIG     = 24,   // after a step of 64 codes or more (~2.5 loop time constants at tt)
