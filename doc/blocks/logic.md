@@ -111,7 +111,7 @@ would give the rule's threshold.
 ## Figures
 
 Run: `python3 benches/logic.py` (parameter file `tests/cases/params_tt.txt`, the typical corner
-written from the first cut's notes, not fitted), sources of commit a9b098a. Every case passed: `failures = 0`,
+written from the first cut's notes, not fitted), sources of commit 18ac27e. Every case passed: `failures = 0`,
 `fmon_error_pct = 0.0061`. Cost: 35 s wall (41 s of CPU, about 30 s of it the Verilator compile,
 two make jobs), two cases at a time.
 
@@ -126,7 +126,7 @@ two make jobs), two cases at a time.
 | c1_far_error | Issc 38 % low, trim twice as strong: before the trim fb is late by more than half a period, where bb reads the wrong sign (rule C1) | pass: up high at the falling edge at the trim's start; lock 16.3 µs; phase after trim within 100 ps. The RTL before commit a9b098a never locked here (failures, 8) |
 | cal_fail | Issc 45 % high, trim moving it only ±2 % | pass: the full search ends at code 0 in band 12, the band steps to 11 and the search ends at 0 again; FAIL state, calibration-failed and trim-end flags; lock never raised in 80 µs |
 | drift_relock | −40 → 125 °C over 120 µs after lock, policy relock (R7) | pass: vc-high flagged, 2 relocks, locked at the end with vc inside the window; phase at the end 4.9 ns (printed: see failures, 5) |
-| drift_report | the same, policy report | pass: vc-high flagged, no relock on it; the lock was lost later (flagged) and relocked; phase −21.8 ps at the end |
+| drift_report | the same, policy report | pass: vc-high flagged, no relock on it; the lock was lost later (flagged) and relocked; band-at-end flagged (the model's ring at 0.82 of its tt speed reaches 991 MHz in band 15 at 0.85 V); phase −21.8 ps at the end |
 | drift_supply | 1.89 → 1.71 V over 100 µs after lock | pass: stays locked, no loss-of-lock or vc flag (the retrim flag is set: the trim followed); vc 1.009 V at the end |
 | drift_slow | Issc +2 % over 2 ms after lock, 10 ps rms jitter on bb | pass: worst phase 60.9 ps, trim 585 → 566 by retrims, lock held |
 | retrim_centred | phase centred on the flop, 10 ps rms jitter, three 2048-period windows (R6) | pass: no retrim |
