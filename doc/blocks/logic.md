@@ -237,6 +237,12 @@ retrim_offcentre: 3 retrims, 585 → 582).
 - Run A's transistor loop (`d_cosim`) has not used this RTL yet. The RTL files carry no
   `timescale`; for Icarus put a one-line file with one first (`iverilog -g2012 ts.v rtl/*.sv`).
   d_cosim needs a wrapper with vector ports (tool-notes) and drives the APB itself.
+- The control fields cross into the reference domain bit by bit (two flops each): in the one
+  reference cycle after a write settles, a field can read a mix of old and new bits. They are
+  meant to be written while what they set is idle (BAND, TRIM and CTRL.stored before enabling;
+  FMON between windows; DEADBAND is read once per 2048 periods); RATIO and CTRL.relock act
+  through an event that arrives a cycle after the data.
+- The trim search does not search the delta-sigma fraction: dsm is 0 unless TRIM[19:16] is written.
 - Events between domains are toggles: two events of one kind less than three destination clock
   periods apart merge into one. pclk at 10 MHz or more keeps every event of this design apart.
 - With the reference absent, the reference domain is frozen: CTRL.en = 0 does not reach it (the
