@@ -234,9 +234,15 @@ retrim_offcentre: 3 retrims, 585 → 582).
 - The temperature and supply ramps of the drift cases are the bench's assumptions (model/rnm/README.md).
 - Metastability is not modelled (Verilator is two-state and event-exact); the synchronisers are
   the usual two-flop ones; the reset test in Icarus is the only four-state run.
-- Run A's transistor loop (`d_cosim`) has not used this RTL yet. The RTL files carry no
-  `timescale`; for Icarus put a one-line file with one first (`iverilog -g2012 ts.v rtl/*.sv`).
-  d_cosim needs a wrapper with vector ports (tool-notes) and drives the APB itself.
+- Run A (benches/run_a_ctrl.sv, benches/run_a.py) runs `rtl/pemon.sv` alone through d_cosim;
+  its timeline counts 12 + 16 + 1 periods a decision and four decisions (the first pemon's
+  defaults), while pemon now takes 87-172 periods for the ±8 search (below). The RTL files carry
+  no `timescale`; for Icarus put a one-line file with one first (`iverilog -g2012 ts.v rtl/*.sv`).
+- With the ss file fitted by model/fit.py (`build/run/run_a/fit_ss/params.txt`, fit rms 0.216 V
+  of V_eq) the model's V_eq at code 1023 for N = 28 is 0.855 V, under the 0.87 V the loop needs in
+  band 12, where the ssc bench gives 1.083 V at ss: the full search ends at its end and steps a
+  band (lock 26.7 µs). On that file the other cases pass except c1_far_error (25.6 µs, the same
+  band step) and drift_relock (the bench's −30 % ring ramp on top of ss leaves no band at 1 GHz).
 - The control fields cross into the reference domain bit by bit (two flops each): in the one
   reference cycle after a write settles, a field can read a mix of old and new bits. They are
   meant to be written while what they set is idle (BAND, TRIM and CTRL.stored before enabling;
