@@ -112,7 +112,7 @@ would give the rule's threshold.
 
 Run: `python3 benches/logic.py` (parameter file `tests/cases/params_tt.txt`, the typical corner
 written from the first cut's notes, not fitted), sources of commit 18ac27e. Every case passed: `failures = 0`,
-`fmon_error_pct = 0.0061`. Cost: 35 s wall (41 s of CPU, about 30 s of it the Verilator compile,
+`fmon_error_pct = 0.0061`. Cost: 35-49 s wall (41 s of CPU, about 30 s of it the Verilator compile,
 two make jobs), two cases at a time.
 
 | case | what it does | result |
