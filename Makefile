@@ -38,8 +38,16 @@ build/netlists/%.spice: xschem/%.sch xschem/%.sym
 
 # The main job: band search, release and lock of the transistor loop at the typical corner.
 lock: netlists
-	signoff sim $(CONFIG) loop --corner tt_27C_1v80 | tee build/lock.txt
-	$(PYTHON) benches/plot_lock.py $(LOOPRUN)/loop_wave.txt doc/plots/lock_tt.png
+	set -o pipefail; signoff sim $(CONFIG) lock --corner tt_27C_1v80 | tee build/lock.txt
+	$(PYTHON) benches/plot_lock.py build/signoff/friar_clock.sim.lock/spec/lock/tt_27C_1v80/lock_wave.txt doc/plots/lock_tt.png
+
+# The same deck at the slow and fast corners (outside CI, about 25 min each, one after the other):
+# figures in build/lock_CORNER.txt, plots in build/lock_CORNER.png; recorded in doc/blocks/run_b.md.
+lock-corners: netlists
+	set -o pipefail; bad=0; for c in ss_125C_1v71 ff_m40C_1v89; do \
+	  signoff sim $(CONFIG) lock --corner $$c | tee build/lock_$$c.txt || { echo "lock-corners: $$c failed"; bad=1; continue; }; \
+	  $(PYTHON) benches/plot_lock.py build/signoff/friar_clock.sim.lock/spec/lock/$$c/lock_wave.txt build/lock_$$c.png $$c || bad=1; \
+	done; exit $$bad
 
 # The project's test: the whole sign-off run; its last line is the verdict.
 test: netlists

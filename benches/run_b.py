@@ -1,0 +1,347 @@
+#!/usr/bin/env python3
+"""Run B: ten reference periods of the whole transistor loop, started in lock (architecture.md,
+"Benches and CI"; design review F6, F8).
+
+Steps, each a plain ngspice deck run through model/spicerun.py (the corner's models and the cells'
+netlists swapped in: $SIGNOFF_HEADER and $SIGNOFF_NETLIST under signoff, build/kit/CORNER.spice and
+build/netlists/ alone):
+  1. benches/run_b_ring.sp: the vc at which the transistor ring, loaded as in the loop (div4_tspc,
+     outbuf with its 0.5 pF), runs at 1.0 GHz in the chosen band, within 100 ppm (plan: 0.02 %).
+     The band is the caller's (run A's); without one, the parameter file's band nearest 1.0 GHz at
+     0.85 V; without either, a binary search on the ring at 0.85 V and the neighbour across 1 GHz.
+  2. benches/run_b_ssc.sp: the trim code at which the sensing circuit alone (fed by the bias cell,
+     clocked at 1.0 GHz by div4_tspc from a real source) puts zero mean current into vc held there.
+  3. benches/run_b_loop.sp: the whole transistor loop (pll_core with a 0 V ammeter between the pump
+     and vc) from a supply ramp, vc held at the preset until the release at 0.80 us (the sensing
+     circuit's mirror settled), released 4 ns before reference edge 1 with the reference at zero
+     offset, advanced 500 ps from edge 7; the RTL frequency monitor (rtl/fmon.sv) through d_cosim.
+Figures (computed here from the loop deck's waveforms, crossings interpolated linearly):
+  spe_ps              |mean(fb - ref)| at the detector inputs over reference edges 1..6
+  drift_ps_per_period slope of (fb - ref) over edges 1..6 (least squares); over 20 ps fails the run
+  correction_fc       pump charge into vc (integral of the pump's current, up minus down) from 1 ns
+                      before the advanced edge 7 over one reference period; positive is right
+  cycle_count_error   |ring rising edges between reference edges 1 and 11 - 10 x 32|
+  fmon_count_error    |RTL monitor count of the transistor ck16 over W = 8 periods - 32 x 8 / 16|
+  power_mw            all of pll_core's supply between reference edges 1 and 11 x VDD (buffer into
+                      its 0.5 pF); the bench's drivers are on their own supply
+and vc_bisect_v, ring_err_ppm, trim_code_run_b, band, the monitor's raw count and the step's own
+figures. Any failed step raises RunBError; the CLI then exits non-zero and prints no figure.
+
+API:  run(params, rundir, band=None, code=None) -> dict of figures
+      params: the fit's parameters (dict, or a parameter file's path), or None
+      band:   the band to use (run A's); code: a first guess for the trim search (run A's code)
+CLI:  SIGNOFF_CORNER=tt_27C_1v80 python3 benches/run_b.py RUNDIR [--band B] [--code C] [--params FILE]
+Cost per corner: see doc/blocks/run_b.md.
+"""
+import argparse
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "model"))
+import spicerun  # noqa: E402
+
+N = 32
+FREF = 31.25e6
+TREF = 1.0 / FREF
+DRIFT_MAX_PS = 20.0
+W_MON = 8
+MON_RTL = ["benches/run_b_mon.sv", "rtl/fmon.sv", "rtl/ck16cnt.sv", "rtl/friar_sync.sv",
+           "rtl/friar_rstsync.sv"]
+CELLS = ["ring", "div4_tspc", "div678", "div4_mon", "pfd", "bbpd", "cp", "bias", "ssc",
+         "cp_mim", "vcset", "vcmon", "outbuf"]
+
+
+class RunBError(RuntimeError):
+    pass
+
+
+def read_params(params):
+    """The fit's parameters as a dict of floats (text values dropped), from a dict or a file."""
+    if params is None:
+        return {}
+    if isinstance(params, dict):
+        return params
+    out = {}
+    for line in open(params):
+        s = line.split("#", 1)[0].split()
+        if len(s) >= 2:
+            try:
+                out[s[0]] = float(s[1])
+            except ValueError:
+                pass
+    return out
+
+
+def _run(deck_text, rundir, name, params=None, need=(), timeout=3600):
+    try:
+        return spicerun.run_deck(deck_text, rundir, params=params, name=name, need=need,
+                                 timeout=timeout)
+    except (spicerun.SpiceError, subprocess.TimeoutExpired) as e:
+        raise RunBError(str(e))
+
+
+def _template(name):
+    return open(os.path.join(ROOT, "benches", name)).read()
+
+
+def _last(log, key):
+    """All values printed under key in a deck's log, in order."""
+    vals = []
+    for line in open(log, errors="replace"):
+        m = spicerun.FIGURE.match(line)
+        if m and m.group(1) == key:
+            vals.append(float(m.group(2)))
+    return vals
+
+
+# ---- step 1: band and vc
+def ring_f085(band, rundir):
+    figs = _run(_template("run_b_ring.sp"), rundir, "ring_scan_b%02d" % band,
+                params={"band": band, "vca": 0.85, "vcb": 0.80, "tol_ppm": 1e9},
+                need=["ring_f_hz"])
+    return figs["ring_f_hz"]
+
+
+def choose_band(p, rundir, out):
+    keys = ["f085_%d" % k for k in range(16)]
+    if all(k in p for k in keys):
+        f = [p[k] for k in keys]
+        band = int(np.argmin([abs(x - 1e9) for x in f]))
+        out["band_source_fit"] = 1
+        return band
+    # binary search at vc = 0.85 V, then the neighbour across 1 GHz; keep the nearer (R4)
+    code, seen = 0, {}
+    for bit in (8, 4, 2, 1):
+        t = code + bit
+        seen[t] = ring_f085(t, rundir)
+        if seen[t] < 1e9:
+            code = t
+    last = code if code in seen else code + 1
+    if last not in seen:
+        seen[last] = ring_f085(last, rundir)
+    nb = last + 1 if seen[last] < 1e9 else last - 1
+    nb = max(0, min(15, nb))
+    if nb not in seen:
+        seen[nb] = ring_f085(nb, rundir)
+    band = min(seen, key=lambda b: abs(seen[b] - 1e9))
+    out["band_source_fit"] = 0
+    return band
+
+
+def ring_vc(band, p, rundir):
+    vca, vcb = 0.80, 0.75
+    f0, kv = p.get("f085_%d" % band), p.get("kv_%d" % band)
+    if f0 and kv:
+        vca = min(1.3, max(0.3, 0.85 + (1e9 - f0) / kv))
+        vcb = vca - 0.02
+    figs = _run(_template("run_b_ring.sp"), rundir, "ring_vc",
+                params={"band": band, "vca": "%.5f" % vca, "vcb": "%.5f" % vcb, "tol_ppm": 100},
+                need=["vc_bisect_v", "ring_err_ppm", "ring_tries"])
+    return figs
+
+
+# ---- step 2: trim
+def ssc_trim(vc, rundir):
+    figs = _run(_template("run_b_ssc.sp"), rundir, "ssc_trim", params={"vcv": "%.6f" % vc},
+                need=["trim_code_run_b", "ssc_i_na", "ssc_lsb_na"])
+    return figs
+
+
+# ---- step 3: operating point and the loop
+def pll_core_text():
+    """spice/pll_core.spice with a 0 V source (vmcp) between the pump's output and vc."""
+    src = open(os.path.join(ROOT, "spice", "pll_core.spice")).read()
+    out, done = [], False
+    for line in src.splitlines():
+        if re.match(r"^xcp\s", line):
+            f = line.split()
+            if f[5] != "vc":
+                raise RunBError("spice/pll_core.spice: the pump's fifth port is not vc: " + line)
+            f[5] = "vc_cp"
+            out.append(" ".join(f))
+            out.append("vmcp vc_cp vc 0")
+            done = True
+        else:
+            out.append(line)
+    if not done:
+        raise RunBError("spice/pll_core.spice: no pump instance xcp")
+    return "\n".join(out)
+
+
+def compile_monitor(rundir):
+    vvp = os.path.join(os.path.abspath(rundir), "run_b_mon.vvp")
+    r = subprocess.run(["iverilog", "-g2012", "-o", vvp] + MON_RTL, cwd=ROOT,
+                       capture_output=True, text=True)
+    if r.returncode != 0 or not os.path.exists(vvp):
+        raise RunBError("iverilog failed on the monitor RTL: " + (r.stderr or r.stdout)[-500:])
+    return vvp
+
+
+def _integral(y, x):
+    """Trapezoidal integral of y over x."""
+    return float(np.sum((y[1:] + y[:-1]) * np.diff(x)) / 2)
+
+
+def crossings(t, v, level, rising=True):
+    """Times at which v crosses level (rising or falling), by linear interpolation."""
+    a, b = v[:-1] - level, v[1:] - level
+    idx = np.nonzero((a < 0) & (b >= 0))[0] if rising else np.nonzero((a > 0) & (b <= 0))[0]
+    return t[idx] - a[idx] * (t[idx + 1] - t[idx]) / (b[idx] - a[idx])
+
+
+def loop_run(band, vc, code, rundir, vdd):
+    vvp = compile_monitor(rundir)
+    wave = os.path.join(os.path.abspath(rundir), "run_b_wave.txt")
+    text = (_template("run_b_loop.sp")
+            .replace("* @@PLL_CORE@@", pll_core_text())
+            .replace("@@MON_VVP@@", vvp)
+            .replace("@@WAVE@@", wave))
+    trel = 0.80e-6
+    tend = trel + TREF + 10 * TREF + 10e-9
+    if os.path.exists(wave):
+        os.remove(wave)
+    figs = _run(text, rundir, "loop",
+                params={"band": band, "vcpre": "%.6f" % vc, "code": int(code),
+                        "tstp": "790n", "trel": "800n", "tend": "%.5gn" % (tend * 1e9)},
+                need=["run_b_loop_done", "ref_edge1_s", "release_s"], timeout=5400)
+    if not os.path.exists(wave):
+        raise RunBError("run_b_loop wrote no waveforms")
+    return figs, analyse(wave, figs, vdd)
+
+
+def analyse(wave, lf, vdd):
+    d = np.loadtxt(wave)
+    names = ["fb", "ref", "ck", "ck16", "icp", "idd", "vc", "go"] + \
+            ["m%d" % k for k in range(15, -1, -1)] + ["mdone"]
+    if d.ndim != 2 or d.shape[1] != 2 * len(names):
+        raise RunBError("run_b_wave.txt: %s columns, expected %d" % (d.shape, 2 * len(names)))
+    t = d[:, 0]
+    col = {n: d[:, 2 * i + 1] for i, n in enumerate(names)}
+    vh = vdd / 2
+    tr = crossings(t, col["ref"], vh)
+    tf = crossings(t, col["fb"], vh)
+    e1 = lf["ref_edge1_s"]
+    tr = tr[tr > e1 - 2e-9]
+    if len(tr) < 11:
+        raise RunBError("only %d reference edges after the release (11 needed)" % len(tr))
+    tr = tr[:11]
+    # the feedback edge paired with each reference edge: the nearest one
+    dfr = []
+    for x in tr:
+        if len(tf) == 0:
+            raise RunBError("no feedback edges")
+        j = int(np.argmin(np.abs(tf - x)))
+        if abs(tf[j] - x) > TREF / 2:
+            raise RunBError("no feedback edge within half a period of a reference edge")
+        dfr.append(tf[j] - x)
+    dfr = np.array(dfr)
+    out = {}
+    k = np.arange(6)
+    first = dfr[:6]
+    out["spe_ps"] = abs(first.mean()) * 1e12
+    out["spe_signed_ps"] = first.mean() * 1e12
+    slope = np.polyfit(k, first, 1)[0]
+    out["drift_ps_per_period"] = abs(slope) * 1e12
+    out["drift_signed_ps_per_period"] = slope * 1e12
+    out["start_offset_ps"] = dfr[0] * 1e12
+    # the step: reference edge 7 (index 6) comes 500 ps early
+    out["ref_step_ps"] = ((tr[6] - tr[5]) - TREF) * 1e12
+    if abs(out["ref_step_ps"] + 500) > 50:
+        raise RunBError("reference edge 7 moved by %.0f ps, not -500 ps" % out["ref_step_ps"])
+    out["fb_minus_ref_after_step_ps"] = dfr[6] * 1e12
+
+    def charge(ta, tb):
+        m = (t >= ta) & (t <= tb)
+        if m.sum() < 10:
+            raise RunBError("too few time points to integrate the pump current")
+        return _integral(col["icp"][m], t[m])
+
+    out["correction_fc"] = charge(tr[6] - 1e-9, tr[6] - 1e-9 + TREF) * 1e15
+    base = [charge(tr[i] - 1e-9, tr[i] - 1e-9 + TREF) for i in range(5)]
+    out["pump_charge_before_fc"] = float(np.mean(base)) * 1e15
+    # ring edges over the ten periods
+    tck = crossings(t, col["ck"], vh)
+    nck = int(((tck >= tr[0]) & (tck < tr[10])).sum())
+    out["ring_edges"] = nck
+    out["cycle_count_error"] = abs(nck - 10 * N)
+    # the RTL monitor's count (one volt per bit at the end of the run)
+    if col["mdone"][-1] < 0.9:
+        raise RunBError("the RTL monitor did not finish its window")
+    bits = [col["m%d" % k][-1] for k in range(16)]
+    if any(0.1 < b < 0.9 for b in bits):
+        raise RunBError("the RTL monitor's count has undefined bits")
+    cnt = sum((1 << k) for k, b in enumerate(bits) if b > 0.5)
+    out["fmon_count"] = cnt
+    out["fmon_count_error"] = abs(cnt - N * W_MON // 16)
+    # ck16 edges over the same eight periods, counted here, for comparison
+    t16 = crossings(t, col["ck16"], vh)
+    out["ck16_edges_8_periods"] = int(((t16 >= tr[1]) & (t16 < tr[9])).sum())
+    m = (t >= tr[0]) & (t <= tr[10])
+    out["power_mw"] = -_integral(col["idd"][m], t[m]) / (t[m][-1] - t[m][0]) * vdd * 1e3
+    out["vc_start_v"] = float(np.interp(tr[0], t, col["vc"]))
+    out["vc_end_v"] = float(np.interp(tr[10], t, col["vc"]))
+    out["release_to_end_ns"] = (t[-1] - lf["release_s"]) * 1e9
+    return out
+
+
+def run(params, rundir, band=None, code=None):
+    """Run B at the corner of the environment; returns its figures. Raises RunBError."""
+    os.environ.setdefault("OMP_NUM_THREADS", "1")
+    os.makedirs(rundir, exist_ok=True)
+    p = read_params(params)
+    vdd = spicerun.vdd()
+    out = {}
+    if band is None:
+        band = choose_band(p, rundir, out)
+    band = int(band)
+    out["band"] = band
+    rf = ring_vc(band, p, rundir)
+    vc = rf["vc_bisect_v"]
+    out["vc_bisect_v"] = vc
+    out["ring_err_ppm"] = rf["ring_err_ppm"]
+    out["ring_tries"] = rf["ring_tries"]
+    if rf["ring_err_ppm"] > 200:
+        raise RunBError("ring search ended %.0f ppm off (0.02 %% allowed)" % rf["ring_err_ppm"])
+    sf = ssc_trim(vc, rundir)
+    out["trim_code_run_b"] = int(sf["trim_code_run_b"])
+    out["ssc_i_na"] = sf["ssc_i_na"]
+    out["ssc_lsb_na"] = sf["ssc_lsb_na"]
+    if code is not None:
+        out["trim_code_given"] = int(code)
+    lf, fig = loop_run(band, vc, out["trim_code_run_b"], rundir, vdd)
+    out["fb_period_preset_ps"] = lf["fb_period_preset_s"] * 1e12
+    out["ref_driver_delay_ps"] = lf["ref_driver_delay_s"] * 1e12
+    out.update(fig)
+    if out["drift_ps_per_period"] > DRIFT_MAX_PS:
+        out["run_b_failed"] = 1
+        raise RunBError("fb drifts %.1f ps a period against the reference (limit %.0f ps): run B "
+                        "did not start in lock" % (out["drift_ps_per_period"], DRIFT_MAX_PS), out)
+    return out
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("rundir")
+    ap.add_argument("--band", type=int)
+    ap.add_argument("--code", type=int)
+    ap.add_argument("--params")
+    a = ap.parse_args()
+    try:
+        figs = run(a.params, a.rundir, band=a.band, code=a.code)
+    except RunBError as e:
+        print("run_b: FAILED: %s" % e.args[0], file=sys.stderr)
+        if len(e.args) > 1:
+            for k, v in e.args[1].items():
+                print("# %s %s" % (k, v), file=sys.stderr)
+        sys.exit(1)
+    for k, v in figs.items():
+        print("%s = %s" % (k, ("%d" % v) if isinstance(v, int) else ("%.6g" % v)))
+
+
+if __name__ == "__main__":
+    main()

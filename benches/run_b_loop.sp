@@ -1,0 +1,178 @@
+* run B, step 3b: ten reference periods of the whole transistor loop (pll_core, every block
+* transistors), N = 32, started in lock: the band, vc (benches/run_b_ring.sp) and trim code
+* (benches/run_b_ssc.sp) of this corner, the reference at zero offset against fb.
+* Template, run by benches/run_b.py, which fills in the parameters, the pump ammeter (PLL_CORE: a
+* copy of spice/pll_core.spice with a 0 V source between the pump's output and vc), the monitor's
+* compiled RTL (MON_VVP) and the waveform file (WAVE).
+* Start: the supply ramps up in 20 ns (the loop has no operating point that ngspice finds); vc is
+* held at the preset by a bench switch (100 Ohm) from the start, the PFD is in reset and the pump is
+* off; the sensing circuit runs and shares. The release waits until 0.80 us: the bias core starts
+* in 0.30 us, but the sensing circuit's large mirror gates settle slowly from the ramp (its current
+* into vc is within 2 % at 0.7 us and within 1 % at 0.8 us). A start from the blocks' DC operating
+* point (uic with .ic) was tried and left a slow transient of -2 to +0.8 uA into vc
+* (doc/failures.md), so the honest start is the ramp.
+* At the stop (tstp) the run measures the feedback period and the delay of the reference driver,
+* then places the reference so that its edges reach ref_in with the feedback edges, from the first
+* feedback edge after trel (reference edge 1). The release (switch open, PFD out of reset, pump on)
+* comes 4 ns before edge 1. Reference edges 1..6 are on time; from edge 7 on the reference is
+* advanced 500 ps (a phase step: source rb takes over from ra while both are low). The run ends
+* 6 ns after reference edge 11.
+* Every clock and control input from the bench comes from an ideal source through 50 Ohm and two
+* kit inverters (bdrv), on their own supply vddb.
+* The frequency monitor is the RTL (rtl/fmon.sv with ck16cnt and the synchroniser, wrapped by
+* benches/run_b_mon.sv) in Icarus through d_cosim: ck16 and ref_in through adc_bridges, its count
+* out through dac_bridges (one volt per bit). Window W = 8 reference periods from the first reference
+* edge after the release: 16 counts expected.
+* Writes run_b_wave.txt (fb, ref_in, ck, ck16, pump current, supply current, vc, monitor bits) for
+* benches/run_b.py, which computes the figures. Prints the release and alignment times.
+.include build/kit/tt_27C_1v80.spice
+.include build/netlists/ring.spice
+.include build/netlists/div4_tspc.spice
+.include build/netlists/div678.spice
+.include build/netlists/div4_mon.spice
+.include build/netlists/pfd.spice
+.include build/netlists/bbpd.spice
+.include build/netlists/cp.spice
+.include build/netlists/bias.spice
+.include build/netlists/ssc.spice
+.include build/netlists/cp_mim.spice
+.include build/netlists/vcset.spice
+.include build/netlists/vcmon.spice
+.include build/netlists/outbuf.spice
+* @@PLL_CORE@@
+.param band=13 vcpre=0.7296 code=366 tstp=0.79u trel=0.80u tend=1.17u
+.func bit(c,k) {floor(c/2**k) - 2*floor(c/2**(k+1))}
+
+.subckt bdrv in out vdd vss
+rs in a 50
+xp1 b a vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+xn1 b a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+xp2 out b vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15
+xn2 out b vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
+.ends bdrv
+
+vdd vdd 0 pwl(0 0 20n {vdd})
+vddb vddb 0 pwl(0 0 20n {vdd})
+* reference: ra on time, rb 500 ps earlier; rb takes over at tsw (both set at the stop). Until
+* then the reference runs at a nominal phase so that the driver's delay can be measured.
+vra ra 0 pulse(0 {vdd} 1n 50p 50p 15.95n 32n)
+vrb rb 0 pulse(0 {vdd} 1n 50p 50p 15.95n 32n)
+vtsw tsw 0 1
+rtsw tsw 0 1meg
+bref refs 0 v = v(ra) + (v(rb) - v(ra))*u(time - v(tsw))
+xdref refs ref_in vddb 0 bdrv
+vcpen cpens 0 pwl(0 0 10 0)
+xdcpen cpens cp_en vddb 0 bdrv
+vrst pfdrsts 0 pwl(0 {vdd} 10 {vdd})
+xdrst pfdrsts pfd_rst vddb 0 bdrv
+vb0 band0 0 {vdd*bit(band,0)}
+vb1 band1 0 {vdd*bit(band,1)}
+vb2 band2 0 {vdd*bit(band,2)}
+vb3 band3 0 {vdd*bit(band,3)}
+vt0 t0 0 {vdd*bit(code,0)}
+vt1 t1 0 {vdd*bit(code,1)}
+vt2 t2 0 {vdd*bit(code,2)}
+vt3 t3 0 {vdd*bit(code,3)}
+vt4 t4 0 {vdd*bit(code,4)}
+vt5 t5 0 {vdd*bit(code,5)}
+vt6 t6 0 {vdd*bit(code,6)}
+vt7 t7 0 {vdd*bit(code,7)}
+vt8 t8 0 {vdd*bit(code,8)}
+vt9 t9 0 {vdd*bit(code,9)}
+* N = 32 (r1 r0 = 10), dsm 0, en 1, vc_set 0
+xpll ref_in clk_out band0 band1 band2 band3 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 0 0 vdd
++ vdd cp_en pfd_rst 0 bb fb ck16 vc_hi vc_lo vdd 0 pll_core
+xload clk_out 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22 mf=1 m=1
+* vc preset: a bench switch to vcpre, closed until the release
+vpre vpre 0 {vcpre}
+vprec prec 0 pwl(0 1 10 1)
+spre xpll.vc vpre prec 0 swpre
+.model swpre sw vt=0.5 vh=0.1 ron=100 roff=1e13
+* the frequency monitor (RTL in Icarus): inputs ref, ck16, rst_n, go; outputs count[15:0], done
+.model adcb adc_bridge(in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=1e-12 fall_delay=1e-12)
+.model dacb dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=1e-12 t_fall=1e-12)
+.model mon d_cosim simulation="ivlng" sim_args=["@@MON_VVP@@"]
+* the monitor's reset: low from 2 ns to 5 ns (an edge the RTL sees)
+vrstn rstns 0 pwl(0 {vdd} 2n {vdd} 2.05n 0 5n 0 5.05n {vdd})
+aadc [ref_in ck16 rstns cp_en] [dref dck16 drstn dgo] adcb
+amon [dref dck16 drstn dgo] [dc15 dc14 dc13 dc12 dc11 dc10 dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 ddone] mon
+adac [dc15 dc14 dc13 dc12 dc11 dc10 dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 ddone]
++ [m15 m14 m13 m12 m11 m10 m9 m8 m7 m6 m5 m4 m3 m2 m1 m0 mdone] dacb
+* the deck's times for the control section
+vptstp ptstp 0 {tstp}
+rptstp ptstp 0 1meg
+vptrel ptrel 0 {trel}
+rptrel ptrel 0 1meg
+.options klu
+.tran 40p {tend} 0 40p uic
+.control
+set num_threads=1
+* the d_cosim monitor would lower trtol to 1 for the whole circuit; keep the default of the other
+* transistor runs (the ring search, the lock bench)
+set xtrtol=7
+save v(fb) v(ref_in) v(refs) v(xpll.ck) v(ck16) i(v.xpll.vmcp) i(vdd) v(xpll.vc) v(cp_en)
++ v(m15) v(m14) v(m13) v(m12) v(m11) v(m10) v(m9) v(m8) v(m7) v(m6) v(m5) v(m4) v(m3) v(m2) v(m1) v(m0) v(mdone)
+let vd0 = @vdd[pwl][3]
+set vd = "$&vd0"
+let vh = vd0/2
+let tstp = @vptstp[dc]
+let trel = @vptrel[dc]
+set tstps = "$&tstp"
+stop when time = $tstps
+run
+* ---- feedback period from the last two feedback edges before the stop
+let tw = tstp - 70n
+let tfa = -1
+let tfb = -1
+meas tran tfa when v(fb)=$&vh rise=1 td=$&tw
+meas tran tfb when v(fb)=$&vh rise=2 td=$&tw
+if tfa lt 0
+  echo "ERROR run_b_loop: no feedback edge before the stop (fb not running)"
+  quit 1
+end
+if tfb le tfa
+  echo "ERROR run_b_loop: no second feedback edge before the stop"
+  quit 1
+end
+let tfp = tfb - tfa
+echo "fb_period_preset_s = $&tfp"
+* ---- reference driver delay: a source edge (ra at 1 ns + k x 32 ns) to ref_in
+let tsa = -1
+let tra = -1
+meas tran tsa when v(refs)=$&vh rise=1 td=0.70u
+meas tran tra when v(ref_in)=$&vh rise=1 td=0.70u
+if tsa lt 0
+  echo "ERROR run_b_loop: no reference source edge before the stop"
+  quit 1
+end
+if tra lt tsa
+  echo "ERROR run_b_loop: no reference edge at ref_in before the stop"
+  quit 1
+end
+let ddrv = tra - tsa
+echo "ref_driver_delay_s = $&ddrv"
+* ---- reference edge 1 with the first feedback edge after trel; release 4 ns before it
+let tnext = tfb
+while tnext lt trel
+  let tnext = tnext + tfp
+end
+let tda = tnext - ddrv
+let tdb = tda - 500p
+let tswv = tnext + 5*32n + 24n
+let trl = tnext - 4n
+let trl2 = trl + 50p
+echo "ref_edge1_s = $&tnext"
+echo "release_s = $&trl"
+echo "phase_step_s = $&tswv"
+alter @vra[pulse] = [ 0 $vd $&tda 50p 50p 15.95n 32n ]
+alter @vrb[pulse] = [ 0 $vd $&tdb 50p 50p 15.95n 32n ]
+alter vtsw dc = $&tswv
+alter @vrst[pwl] = [ 0 $vd $&trl $vd $&trl2 0 ]
+alter @vcpen[pwl] = [ 0 0 $&trl 0 $&trl2 $vd ]
+alter @vprec[pwl] = [ 0 1 $&trl 1 $&trl2 0 ]
+resume
+wrdata @@WAVE@@ v(fb) v(ref_in) v(xpll.ck) v(ck16) i(v.xpll.vmcp) i(vdd) v(xpll.vc) v(cp_en)
++ v(m15) v(m14) v(m13) v(m12) v(m11) v(m10) v(m9) v(m8) v(m7) v(m6) v(m5) v(m4) v(m3) v(m2) v(m1) v(m0) v(mdone)
+echo "run_b_loop_done = 1"
+.endc
+.end
