@@ -19,6 +19,7 @@
 *   ck4_delay_ps                   ck2 falling -> ck4 rising at the sensing circuit's pins (the divider's d)
 *   phi1b_width_ps                 time the Phi1 p-gate drive (p1b) spends below 10 % of VDD
 *   idd_ssc_ua                     the sensing circuit's supply current over the two periods (Issc included)
+*   cin_ck4_ff, cin_ck2_ff         charge the sensing circuit's clock pins draw on a rising edge / VDD
 * Gaps and the charge window are 50 % crossings, the narrower (smaller) of the two periods.
 * A Phi gate that never reaches 90 % of VDD has width 0 (a runt), read from its measured peak; any other
 * measurement that fails stops the deck with exit code 1 and no figure printed under its name.
@@ -56,7 +57,10 @@ vicp icp 0 0.7
 vib ibias 0 0.7
 cw_issc issc 0 2f
 * sensing circuit: N = 32 (r1 = 1), code 512 (t9 = 1), en = 1, set = 0; vc on 2 pF held near 0.85 V
-x1 ck4 ck2 vc issc 0 vdds 0 0 0 0 0 0 0 0 0 vdds 0 vdds 0 vdds 0 ssc
+* 0 V sources in the clock pins read the charge the sensing circuit's gates draw
+vm4 ck4 ck4i 0
+vm2 ck2 ck2i 0
+x1 ck4i ck2i vc issc 0 vdds 0 0 0 0 0 0 0 0 0 vdds 0 vdds 0 vdds 0 ssc
 * the sensing circuit on its own supply source, for its current
 vdds vdds 0 {vdd}
 cp vc 0 2p
@@ -225,6 +229,26 @@ if tk4 le 0
 end
 let dk = tk4 - tk2
 meas tran issa avg i(vdds) from=$&t0 to=$&tend
+* input charge on one rising edge of ck4 (at t0) and of ck2 (the next after t0), over 0.4 ns
+let qa = t0 - 0.1e-9
+let qb = t0 + 0.3e-9
+let q4 = 1
+meas tran q4 integ i(vm4) from=$&qa to=$&qb
+let tr2 = -1
+meas tran tr2 when v(ck2)=$&v50 rise=1 td=$&t0
+if tr2 le 0
+  let bad = 1
+end
+let qc = tr2 - 0.1e-9
+let qd = tr2 + 0.3e-9
+let q2 = 1
+meas tran q2 integ i(vm2) from=$&qc to=$&qd
+if abs(q4) ge 1
+  let bad = 1
+end
+if abs(q2) ge 1
+  let bad = 1
+end
 if bad gt 0
   echo "ERROR: a phase measurement failed (edge missing in the window); no figure printed"
   quit 1
@@ -256,6 +280,10 @@ echo "t_charge_max_ps = $&tchx"
 echo "ck4_delay_ps = $&dkp"
 let iss = -issa*1e6
 echo "idd_ssc_ua = $&iss"
+let c4f = q4/vd*1e15
+let c2f = q2/vd*1e15
+echo "cin_ck4_ff = $&c4f"
+echo "cin_ck2_ff = $&c2f"
 echo "phi_width_ps = $&phiw"
 quit 0
 .endc

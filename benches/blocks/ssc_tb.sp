@@ -1,6 +1,13 @@
-* ssc_tb: sensing-circuit block bench (ideal ck4/ck2, ideal 2.84 uA into issc, vc on 2 pF or forced)
-* Run from /work/main: ngspice -b benches/blocks/ssc_tb.sp   (tt; copy with another kit header for ss/ff)
-* Cost, one thread: tt about 550 s, ss about 620 s, ff about 870 s (ff op points need gmin stepping).
+* ssc_tb: sensing-circuit block bench (ck4 and ck2 from div4_tspc, ideal 2.84 uA into issc, vc on 2 pF or forced)
+* Run from the project's root: ngspice -b benches/blocks/ssc_tb.sp (tt), or at any corner through
+*   model/spicerun.py (SIGNOFF_CORNER=ss_125C_1v71 ...), which swaps the kit header and the netlists.
+* Cost, one thread: see doc/blocks/ssc.md (about 10-20 min per corner; the 1024 operating points of the
+*   monotonicity sweep are about a third, the forced-vc transients most of the rest).
+* Clocks (F5): a pulse at fosc -> two kit inverters (sky130_fd_sc_hd__inv_2, inv_4 sizes) -> ck (15 fF of the
+*   ring's clock wire, 4 fF of the output buffer's gate) -> div4_tspc -> ck4, ck2 -> ssc; div678 and
+*   div4_mon load ck4 with their input gates (3.1 fF each, as their benches measure). The divider is
+*   released at 1.05/fosc; its first ck4 rising edge comes about 3.5 oscillator periods after t = 0.
+*   In the DC cases (dcmode = 1) the ssc's ck4 and ck2 pins are switched to static levels (ck4 high).
 * Prints name = number lines:
 *   DC (ck4 held high, x held at 0.85 V by the bench): issc_ua per ratio at codes 0/512/1023, every one
 *     of the 1024 codes at N = 32 for monotonicity (dnl_min_lsb, dnl_max_lsb, monotonic);
@@ -12,22 +19,45 @@
 *   vc on Cp = 2 pF at N = 32 from 0.6 V and from 1.1 V (120 ns): V_eq from the settling (Aitken
 *     extrapolation of the vc samples at whole ck4 periods) and G from its rate;
 *   en = 0 and set = 1: vc on Cp from 0.6 V must not move, Phi1 must stay shut.
-* A failed meas leaves its vector undefined (each run is a new plot): it prints "name = " with no value.
+* A failed meas leaves its vector undefined (each run is a new plot): it prints "name = " with no value;
+* the forced-vc runs check their ck4 edges and stop the deck (exit 1) when the divider did not run.
 .include build/kit/tt_27C_1v80.spice
 .include build/netlists/ssc.spice
+.include build/netlists/div4_tspc.spice
 
 .param fosc=1e9 code=512 dsmv=0 r0v=0 r1v=1 env=1 setv=0
-.param dcmode=0 vcf=0.85 vcstep=0 tstep=48n rvc=1e-3 vc0=0.6
+.param dcmode=0 vcf=0.85 vcstep=0 tstep={16/fosc} rvc=1e-3 vc0=0.6
 .param rxh={dcmode > 0.5 ? 1e-3 : 1e15}
+.param rdiv={dcmode > 0.5 ? 1e15 : 1e-3} rdc={dcmode > 0.5 ? 1e-3 : 1e15}
 * Cx as drawn in xschem/ssc.sch: cap_mim_m3_1 W = L = 4.24 um (keep equal to the schematic)
 .param cxval={sw_cap_mim_ca*(4.24+sw_cap_mim_dw*1e6)**2}
 .func bit(c,k) {floor(c/2**k) - 2*floor(c/2**(k+1))}
 
 vdd vdd 0 {vdd}
+* the sensing circuit's own supply (its current apart from the divider's)
+vdds vdds 0 {vdd}
 iref vdd issc dc 2.84u ac 1
-* ck4 high for two oscillator periods from t = 0; ck2 high in the 2nd and 4th period; 50 ps edges
-vck4 ck4 0 pulse({vdd*dcmode} {vdd} 0 50p 50p {2/fosc-50p} {4/fosc})
-vck2 ck2 0 pulse(0 {vdd*(1-dcmode)} {1/fosc} 50p 50p {1/fosc-50p} {2/fosc})
+* kit inverter from kit fets
+.subckt kinv a y vdd vss wn=1.3 wp=2
+xn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15
+.ends
+vsrc ck0 0 pulse(0 {vdd} {0.5/fosc} 60p 60p {0.5/fosc-60p} {1/fosc})
+xi1 ck0 ckm vdd 0 kinv wn=1.3 wp=2
+xi2 ckm ck vdd 0 kinv wn=2.6 wp=4
+cw_ck ck 0 15f
+c_outbuf ck 0 4f
+vrst rstb 0 pwl(0 0 {1.05/fosc} 0 {1.05/fosc+50p} {vdd})
+xdiv4 ck rstb ck4d ck2d vdd 0 div4_tspc
+c_divn ck4d 0 3.1f
+c_divm ck4d 0 3.1f
+* the ssc's clock pins: the divider's outputs, or (DC cases) static levels, ck4 high and ck2 low
+rck4 ck4d ck4 {rdiv}
+rck2 ck2d ck2 {rdiv}
+rck4s ck4s ck4 {rdc}
+rck2s ck2s ck2 {rdc}
+vck4s ck4s 0 {vdd}
+vck2s ck2s 0 0
 vr0 r0 0 {vdd*r0v}
 vr1 r1 0 {vdd*r1v}
 vt0 t0 0 {vdd*bit(code,0)}
@@ -55,9 +85,11 @@ vcx cxm 0 {cxval*1e15}
 * Issc noise as a voltage (1 V per A of the current into the held x), for .noise in DC mode
 hm nout 0 vxh 1
 
-x1 ck4 ck2 vc issc r0 r1 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 dsm en set vdd 0 ssc
+x1 ck4 ck2 vc issc r0 r1 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 dsm en set vdds 0 ssc
 
-.ic v(vc)={vc0}
+* vc starts at vc0 on Cp; where vc is forced (rvc small) the start agrees with the source (a conflicting
+* .ic beside a 1 mOhm source upset the operating point at ss: a state with a quarter of Issc)
+.ic v(vc)={rvc < 1 ? vcf : vc0}
 .options reltol=1e-4 abstol=1e-13 chgtol=1e-17
 
 .control
@@ -191,8 +223,9 @@ echo "issc_flicker_corner_khz = $&fck"
 setplot const
 
 * ================= forced vc: V_eq and G from the mean current into vc =================
-* vc = vg - 0.1 V for 4 ck4 periods, then vg + 0.1 V for 4; mean current into vc over periods
-* 2..4 and 6..8 gives i_lo, i_hi; V_eq is the zero crossing, G = (i_lo - i_hi)/0.2 V.
+* vc = vg - 0.1 V until the 4th ck4 rising edge of the divider, then vg + 0.1 V (the step falls in the
+* 4th charge phase, checked); the mean current into vc over ck4 periods 2..3 and 6..7 (between ck4
+* rising edges) gives i_lo, i_hi; V_eq is the zero crossing, G = (i_lo - i_hi)/0.2 V.
 alterparam dcmode=0
 alterparam rvc=1e-3
 alterparam vcstep=0.2
@@ -218,14 +251,9 @@ while nn lt 3
   end
   let fo = 31.25e6*$ntag
   let t4 = 4/fo
-  let tst = 4*t4
-  let tstop = 8*t4
+  let tst = 16/fo
+  let tstop = 32/fo + 0.5e-9
   let tmax = 0.02/fo
-  let w1 = 1*t4
-  let w2 = 4*t4
-  let w3 = 5*t4
-  let w4 = 8*t4
-  let tdg = 3*t4 + 0.1e-9
   let f4cx = fo/4*cx_ff*1e-15*1e6
   alterparam fosc=$&fo
   alterparam tstep=$&tst
@@ -259,6 +287,30 @@ while nn lt 3
     end
     reset
     tran 10p $&tstop 0 $&tmax
+    let vh = const.vddv/2
+    let w1 = -1
+    let w2 = -1
+    let w3 = -1
+    let w4 = -1
+    let w5 = -1
+    meas tran w1 when v(ck4)=$&vh rise=2
+    meas tran w2 when v(ck4)=$&vh rise=4
+    meas tran w5 when v(ck4)=$&vh rise=5
+    meas tran w3 when v(ck4)=$&vh rise=6
+    meas tran w4 when v(ck4)=$&vh rise=8
+    if w4 le 0
+      echo "ERROR: ssc_tb: the divider's ck4 did not rise 8 times"
+      quit 1
+    end
+    if tst le w2
+      echo "ERROR: ssc_tb: the vc step came before the 4th ck4 rising edge"
+      quit 1
+    end
+    if tst ge w2 + 1.5/fo
+      echo "ERROR: ssc_tb: the vc step fell outside the 4th charge phase"
+      quit 1
+    end
+    let tdg = w2 - 0.3/fo
     meas tran ilo avg i(vvc) from=$&w1 to=$&w2
     meas tran ihi avg i(vvc) from=$&w3 to=$&w4
     meas tran vlo avg v(vc) from=$&w1 to=$&w2
@@ -281,6 +333,30 @@ while nn lt 3
       alterparam vcf=$&vlo2
       reset
       tran 10p $&tstop 0 $&tmax
+      let vh = const.vddv/2
+      let w1 = -1
+      let w2 = -1
+      let w3 = -1
+      let w4 = -1
+      let w5 = -1
+      meas tran w1 when v(ck4)=$&vh rise=2
+      meas tran w2 when v(ck4)=$&vh rise=4
+      meas tran w5 when v(ck4)=$&vh rise=5
+      meas tran w3 when v(ck4)=$&vh rise=6
+      meas tran w4 when v(ck4)=$&vh rise=8
+      if w4 le 0
+        echo "ERROR: ssc_tb: the divider's ck4 did not rise 8 times"
+        quit 1
+      end
+      if tst le w2
+        echo "ERROR: ssc_tb: the vc step came before the 4th ck4 rising edge"
+        quit 1
+      end
+      if tst ge w2 + 1.5/fo
+        echo "ERROR: ssc_tb: the vc step fell outside the 4th charge phase"
+        quit 1
+      end
+      let tdg = w2 - 0.3/fo
       meas tran ilo2 avg i(vvc) from=$&w1 to=$&w2
       meas tran ihi2 avg i(vvc) from=$&w3 to=$&w4
       let ilo_ua = ilo2*1e6
@@ -297,28 +373,31 @@ while nn lt 3
     if $ntag = 32
       if $run = 1
 * Phi gaps (50 % crossings of the switch gate drives: chgb for the charge gate, p1/p1b, p2), 4th ck4 period
-        meas tran ga1 trig v(x1.chgb) val=0.9 td=$&tdg rise=1 targ v(x1.p1) val=0.9 td=$&tdg rise=1
-        meas tran ga2 trig v(x1.chgb) val=0.9 td=$&tdg rise=1 targ v(x1.p1b) val=0.9 td=$&tdg fall=1
-        meas tran gb1 trig v(x1.p1) val=0.9 td=$&tdg fall=1 targ v(x1.p2) val=0.9 td=$&tdg rise=1
-        meas tran gb2 trig v(x1.p1b) val=0.9 td=$&tdg rise=1 targ v(x1.p2) val=0.9 td=$&tdg rise=1
-        meas tran gc1 trig v(x1.p2) val=0.9 td=$&tdg fall=1 targ v(x1.chg) val=0.9 td=$&tdg rise=2
-        meas tran gc2 trig v(x1.p2) val=0.9 td=$&tdg fall=1 targ v(x1.chgb) val=0.9 td=$&tdg fall=2
-        meas tran tch trig v(x1.chgb) val=0.9 td=$&tdg fall=1 targ v(x1.chgb) val=0.9 td=$&tdg rise=1
-        meas tran tp1 trig v(x1.p1) val=0.9 td=$&tdg rise=1 targ v(x1.p1) val=0.9 td=$&tdg fall=1
-        meas tran tp2 trig v(x1.p2) val=0.9 td=$&tdg rise=1 targ v(x1.p2) val=0.9 td=$&tdg fall=1
-        let g1 = 1e12*ga1
-        if ga2 lt ga1
-          let g1 = 1e12*ga2
+* (each edge after the charge gate opens, so a failed edge leaves its figure undefined)
+        meas tran e0 when v(x1.chgb)=$&vh fall=1 td=$&tdg
+        let te0 = e0
+        meas tran e1 when v(x1.chgb)=$&vh rise=1 td=$&te0
+        meas tran e2 when v(x1.p1)=$&vh rise=1 td=$&te0
+        meas tran e3 when v(x1.p1b)=$&vh fall=1 td=$&te0
+        meas tran e4 when v(x1.p1)=$&vh fall=1 td=$&te0
+        meas tran e5 when v(x1.p1b)=$&vh rise=1 td=$&te0
+        meas tran e6 when v(x1.p2)=$&vh rise=1 td=$&te0
+        meas tran e7 when v(x1.p2)=$&vh fall=1 td=$&te0
+        let te7 = e7
+        meas tran e8 when v(x1.chgb)=$&vh fall=1 td=$&te7
+        let g1 = 1e12*(e2 - e1)
+        if e3 - e1 lt e2 - e1
+          let g1 = 1e12*(e3 - e1)
         end
-        let g2 = 1e12*gb1
-        if gb2 lt gb1
-          let g2 = 1e12*gb2
+        let g2 = 1e12*(e6 - e4)
+        if e6 - e5 lt e6 - e4
+          let g2 = 1e12*(e6 - e5)
         end
-        let g3 = 1e12*gc1
-        if gc2 lt gc1
-          let g3 = 1e12*gc2
-        end
-        meas tran iddavg avg i(vdd) from=$&w1 to=$&w2
+        let g3 = 1e12*(e8 - e7)
+        let tch = e1 - e0
+        let tp1 = e4 - e2
+        let tp2 = e7 - e6
+        meas tran iddavg avg i(vdds) from=$&w1 to=$&w2
         let idd = -iddavg*1e6
         echo "idd_ua_n32_mid = $&idd"
         let tchp = tch*1e12
