@@ -90,3 +90,39 @@ flicker corner and settling-G choice were. After the fix every block bench was r
 (all pass flags 1), the eight small ones at ss and ff too (build/run/fixrerun); the ssc bench's ss
 and ff figures in its note are from before the fix for the flicker corner and settling G (the
 monotonic flag is borne out by its DNL minimum above -1 at every corner).
+
+## Settling run
+
+Run A of the loop bench (`benches/run_a.py`, doc/blocks/run_a.md): the transistor detectors,
+pump, sensing circuit and filter around a fitted behavioural ring, the RTL monitor through d_cosim.
+
+- **With d_cosim in the deck, ngspice cut every time step** (first timing run, tt, 0.9 us:
+  350 s, about 37,000 steps per simulated us). Cause: any XSPICE device makes ngspice lower
+  `trtol` from 7 to 1 for the whole circuit ("Reducing trtol to 1 for xspice 'A' devices").
+  Tried: `set xtrtol=7` (211 s for the same 0.9 us), but then vc fell between pump pulses
+  2.3 mV more per 24 ns than with `trtol` 1 at 0.86-0.93 V (about 0.17 uA of extra charge from
+  the sensing circuit's sharing; 6-10 mV of vc apart after 100-300 ns). Which of the two is the
+  truer one is not settled: the other loop and sensing-circuit benches have no XSPICE device and
+  run at `trtol` 7. Kept: the default `trtol` 1 (the tighter step control); run A costs about
+  4.9 minutes of one core per simulated us at tt, not the 1.5-2 of the plan. Open: cost.
+- **The transistor ring does not hold still for a 0.05 % fit** (ring-only runs of run A, tt, band
+  12, vc 0.925 V, 1.5 us). Its frequency creeps up 0.10 % from 0.1 to 1.4 us and is still moving
+  at 0.003 % per 100 ns, with vp and vn steady to 0.1 mV; the floating bottom plates of the
+  switched-out band capacitors still move then (0.7 mV). The fit run now holds its first point
+  300 ns, repeats it at the end and prints the drift (`ring_drift_pct`, 0.064 % at tt, 0.14 % at
+  ss) beside the fit's error. Open: for the ring's owner (0.1 % is 3 mV of vc, about 160 ps of
+  static phase error, the size of error F7 is about).
+- **The model's stored code was 17 (tt) and about 31 (ss) codes short** (run A, first runs in
+  build/run/run_a/tt_first and ss_first). The model's ring (fit_ring_tb: rises 5-13 just after a
+  kick) puts 1 GHz at vc 0.913 V (tt) and 0.761 V (ss); run A's fit with the loop's loads after
+  300 ns of settling puts it at 0.926 V and 0.785 V. At tt the search reached the balance (632 →
+  640, 14 ps after trim); at ss it walked to the end of its reach (524 → 545) with fb still
+  192 ps late. Open: for the model's ring fit.
+- **The run's fixed timeline ended before the search** (ss_first): pemon now settles 2-24 periods
+  before each decision and walks on one code at a time up to six codes, 87-172 periods in all,
+  where the timeline had four decisions of 29. Fix: the wrapper (`benches/run_a_ctrl.sv`) raises
+  the step 18 periods after the search ends and the stop 38 periods later; the deck stops there
+  (`stop when`), with the longest search as its end.
+- **fn and zeta of the transistor response came out as the fit's start values** (tt_first:
+  1.59 MHz, 0.70). Cause: the least-squares residual was in seconds (1e-10), under the solver's
+  tolerances from its first step. Fix: residual in ps; the same response gives 1.22 MHz, 0.56.
