@@ -215,9 +215,12 @@ TREF = 1.0 / FREF
 SETTLE_PERIODS, VOTE_PERIODS, SEARCH_STEPS = 12, 16, 4     # rtl/pemon.sv defaults; k = 3 (8, 4, 2, 1)
 
 
-def timeline(ring, t_park=0.6e-6, t_lock=2.5e-6, t_after=17 * TREF, t_step_run=1.5e-6, search=True):
+def timeline(ring, t_park=0.6e-6, t_lock=2.5e-6, search_max=172, after=18, step_periods=38):
     """Event times of the loop deck. Before trel the ring runs at f0 = 1 GHz with its phase known:
-    fb rises (ideal source) at theta = c4r + 32 m cycles; the reference rises 2 ns before."""
+    fb rises (ideal source) at theta = c4r + 32 m cycles; the reference rises 2 ns before.
+    The search's end, the step and the stop come from the logic (run_a_ctrl.sv); tstop is the end
+    of the longest search pemon can make around a stored code (172 periods: steps 8, 4, 2, 1 and
+    six codes of walk, each decision after its settling) plus the periods after it."""
     f0 = FTARGET
     c4r = 1 + (ring["d_ck_ck2f"] + ring["d_ck2_ck4r"]) * f0
     m = math.ceil((t_park * f0 - c4r) / N)
@@ -226,12 +229,9 @@ def timeline(ring, t_park=0.6e-6, t_lock=2.5e-6, t_after=17 * TREF, t_step_run=1
     tr0 = (c4r / f0 - 2e-9) % TREF
     ttrim = trel + t_lock
     tstart = ttrim + 2 * TREF
-    tsearch = (SEARCH_STEPS * (SETTLE_PERIODS + VOTE_PERIODS + 1) + 4) * TREF if search else 0.0
-    tspur = tstart + tsearch
-    k = math.ceil((tspur + t_after - tr0) / TREF)
-    tstep = tr0 + (k + 0.75) * TREF
+    tstop = tstart + (search_max + after + step_periods + 4) * TREF
     return {"f0": f0, "trel": trel, "tfb_first": tfb, "tr0": tr0, "ttrim": ttrim, "tstart": tstart,
-            "tspur": tspur, "tstep": tstep, "tstop": tstep + t_step_run}
+            "tstop": tstop}
 
 
 def write_deck(ring, tl, code, rundir, vvp):
@@ -239,7 +239,7 @@ def write_deck(ring, tl, code, rundir, vvp):
     vdd = spicerun.vdd()
     p = ring["poly"]          # highest power first: k3 k2 k1 fl
     vals = {
-        "tr0": tl["tr0"], "tstep": tl["tstep"], "trel": tl["trel"], "trel2": tl["trel"] + 50e-12,
+        "tr0": tl["tr0"], "trel": tl["trel"], "trel2": tl["trel"] + 50e-12,
         "ttrim": tl["ttrim"], "ttrim2": tl["ttrim"] + 50e-12, "tstart": tl["tstart"],
         "tstart2": tl["tstart"] + 50e-12, "tstop": tl["tstop"], "f0": tl["f0"],
         "vl": ring["v_lock"], "fl": p[3], "k1": p[2], "k2": p[1], "k3": p[0],
@@ -323,9 +323,17 @@ def _step_eq(wn, zeta, t, step_s):
 def analyse(wave, ring, tl, code_written, params, vdd):
     w = read_wrdata(wave)
     t = w["time"]
-    if t[-1] < tl["tstop"] * 0.999:
-        raise RunAError("the loop deck stopped at %.3g s of %.3g s" % (t[-1], tl["tstop"]))
     fig = {}
+    # the logic's events: the search's end (busy falls), the step (step_req), the stop (fin)
+    bf = crossings(t, w["v(busy)"], vdd / 2, rising=False)
+    bf = bf[bf > tl["tstart"]]
+    if not len(bf):
+        raise RunAError("the monitor's search did not end by %.3f us" % (t[-1] * 1e6))
+    sr = crossings(t, w["v(stepd)"], vdd / 2)
+    if not len(sr) or np.max(w["v(find)"]) < vdd / 2:
+        raise RunAError("the run ended at %.3f us before its step and stop" % (t[-1] * 1e6))
+    tl = dict(tl, tspur=bf[0], tstep=sr[0], tstop=t[-1])
+    fig["trim_search_us"] = (tl["tspur"] - tl["tstart"]) * 1e6
     t_ref = crossings(t, w["v(ref_in)"], vdd / 2)
     t_fb = crossings(t, w["v(fb)"], vdd / 2)
     # park: vc against the vcset divider's own tap (0.4723 VDD), 32 ns means from 0.35 us on
@@ -360,11 +368,8 @@ def analyse(wave, ring, tl, code_written, params, vdd):
     fig["trim_code_written"] = code_written
     if code_at(w, vdd, tl["tstart"] + 1.5 * TREF) != code_written:
         raise RunAError("the monitor did not take the written code %d" % code_written)
-    busy = w["v(busy)"]
-    if np.interp(tl["tspur"], t, busy) > vdd / 2:
-        raise RunAError("the monitor's search had not ended at %.3f us" % (tl["tspur"] * 1e6))
-    fig["trim_code_run_a"] = code_at(w, vdd, tl["tspur"])
-    cs = [code_at(w, vdd, x) for x in np.arange(tl["tspur"], tl["tstep"], TREF / 2)]
+    fig["trim_code_run_a"] = code_at(w, vdd, tl["tspur"] + TREF / 2)
+    cs = [code_at(w, vdd, x) for x in np.arange(tl["tspur"] + TREF / 2, tl["tstep"], TREF / 2)]
     if len(set(cs)) != 1:
         raise RunAError("the trim code moved after the search: %s" % sorted(set(cs)))
     # after trim: the phase error and the reference spur, over 16 whole periods
@@ -417,17 +422,17 @@ def analyse(wave, ring, tl, code_written, params, vdd):
     # fn and zeta of the transistor waveform: least squares of the same form
     from scipy.optimize import least_squares
 
-    def res(x):
-        return _step_eq(x[0], x[1], tk, step) - resp
+    def res(x):      # x = (fn in MHz, zeta); residual in ps
+        return (_step_eq(2 * math.pi * 1e6 * x[0], x[1], tk, step) - resp) * 1e12
     best = None
-    for wn0 in (2e6, 5e6, 1e7):
+    for fn0 in (0.5, 1.0, 2.0):
         for z0 in (0.3, 0.7):
-            r = least_squares(res, [wn0, z0], bounds=([1e5, 0.02], [1e8, 3.0]))
+            r = least_squares(res, [fn0, z0], bounds=([0.02, 0.02], [20.0, 3.0]))
             if best is None or r.cost < best.cost:
                 best = r
-    fig["fn_run_a_mhz"] = best.x[0] / (2 * math.pi) / 1e6
+    fig["fn_run_a_mhz"] = best.x[0]
     fig["zeta_run_a"] = best.x[1]
-    fig["step_fit_rms_ps"] = math.sqrt(2 * best.cost / len(tk)) * 1e12
+    fig["step_fit_rms_ps"] = math.sqrt(2 * best.cost / len(tk))
     if sol:
         fig["fn_model_mhz"] = sol["fn"] / 1e6
         fig["zeta_model"] = sol["zeta"]
@@ -435,6 +440,14 @@ def analyse(wave, ring, tl, code_written, params, vdd):
     fig["vc_min_v"] = float(vcr.min())
     fig["vc_max_v"] = float(vcr.max())
     return fig, {"tk": tk, "resp": resp, "model": model, "model_src": src}
+
+
+def _wave_end(path):
+    with open(path, "rb") as f:
+        f.seek(-2, 2)
+        while f.read(1) != b"\n":
+            f.seek(-2, 1)
+        return float(f.readline().split()[0])
 
 
 def run(params, rundir):
@@ -469,7 +482,7 @@ def run(params, rundir):
         code = int(sol["trim_code"])          # printed as trim_code_written
     else:
         raise RunAError("no fitted parameters: no predicted trim code to write")
-    tl = timeline(ring, t_step_run=1.2e-6)
+    tl = timeline(ring)
     import json
     with open(os.path.join(rundir, "run_a_state.json"), "w") as f:
         json.dump({"ring": {k: (list(v) if isinstance(v, np.ndarray) else v) for k, v in ring.items()
@@ -479,7 +492,8 @@ def run(params, rundir):
     t1 = time.time()
     spicerun.run_deck(text, rundir, name="run_a", need=["run_a_done"], timeout=4 * 3600)
     fig["loop_deck_minutes"] = (time.time() - t1) / 60
-    fig["loop_deck_min_per_us"] = fig["loop_deck_minutes"] / (tl["tstop"] * 1e6)
+    fig["loop_deck_us"] = _wave_end(os.path.join(rundir, "run_a_wave.txt")) * 1e6
+    fig["loop_deck_min_per_us"] = fig["loop_deck_minutes"] / fig["loop_deck_us"]
     figs, curves = analyse(os.path.join(rundir, "run_a_wave.txt"), ring, tl, code, params, vdd)
     fig.update(figs)
     with open(os.path.join(rundir, "step.txt"), "w") as f:

@@ -10,8 +10,11 @@
 *                   feedback's at the PFD inputs (both through the same kit inverter pair)
 *   trel - ttrim    lock at the trim's reset code (512)
 *   ttrim           the stored calibration: the predicted code written (load)
-*   tstart          the monitor's search around it: steps 8, 4, 2, 1, each after its settling
-*   tstep           the reference advanced by 500 ps (its phase, between two of its edges)
+*   tstart          the monitor's search around it: steps 8, 4, 2, 1, each after its settling,
+*                   then one code at a time while its decisions keep their direction (pemon)
+*   search end +18  the wrapper's step_req: the reference advanced by 500 ps (its phase, in its
+*                   low half); the run stops at the wrapper's fin, 38 periods later (stop when),
+*                   or at tstop, the longest search's end (then the script fails: no step)
 * Every clock into a transistor block comes through a kit inverter pair (F5): ref_in from an ideal
 * tanh-edged source, ck2, ck4 and fb from the behavioural dividers.
 * Cost: see doc/blocks/run_a.md (minutes of one core per simulated us, per corner).
@@ -27,8 +30,10 @@
 .include spice/behav/osc_runa.spice
 .include spice/behav/pll_core_runa.spice
 vdd vdd 0 pwl(0 0 20n {vdd})
-* the reference: 31.25 MHz, rising at tr0 + k Tref, advanced 500 ps from tstep on
-bref refs 0 v = v(vdd)/2*(1 + tanh(280*sin(2*pi*(31.25e6*(time - @tr0@) + (time >= @tstep@ ? 500e-12*31.25e6 : 0)))))
+* the reference: 31.25 MHz, rising at tr0 + k Tref, advanced 500 ps when the logic's step_req rises
+* (at a falling reference edge: the phase slides by 500 ps within the 50 ps of the dac's edge)
+bref refs 0 v = v(vdd)/2*(1 + tanh(280*sin(2*pi*(31.25e6*(time - @tr0@)
++ + 500e-12*31.25e6*min(1, max(0, v(stepd)/v(vdd)))))))
 xrbuf refs ref_in vdd 0 osc_runa_buf
 * N = 32: r1 r0 = 10; en follows the supply; dsm 0
 * pump enable, PFD reset and park: released at trel
@@ -49,9 +54,9 @@ vstart start 0 pwl(0 0 @tstart@ 0 @tstart2@ {vdd})
 aadc [ref_in bb up dn rstn load start lv9 lv8 lv7 lv6 lv5 lv4 lv3 lv2 lv1 lv0]
 + [d_ref d_bb d_up d_dn d_rstn d_load d_start d_lv9 d_lv8 d_lv7 d_lv6 d_lv5 d_lv4 d_lv3 d_lv2 d_lv1 d_lv0] runa_adc
 actrl [d_ref d_bb d_up d_dn d_rstn d_load d_start d_lv9 d_lv8 d_lv7 d_lv6 d_lv5 d_lv4 d_lv3 d_lv2 d_lv1 d_lv0]
-+ [d_c9 d_c8 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_busy] runa_ctrl
-adac [d_c9 d_c8 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_busy]
-+ [t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 busy] runa_dac
++ [d_c9 d_c8 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_busy d_step d_fin] runa_ctrl
+adac [d_c9 d_c8 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_busy d_step d_fin]
++ [t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 busy stepd find] runa_dac
 .options klu
 .tran 40p @tstop@ 0 40p uic
 .control
@@ -61,9 +66,10 @@ set num_threads=1
 set xtrtol=7
 set wr_singlescale
 set wr_vecnames
-save v(vc) v(th) v(ref_in) v(fb) v(up) v(dn) v(busy) v(t9) v(t8) v(t7) v(t6) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0) v(vdd)
+save v(vc) v(th) v(ref_in) v(fb) v(up) v(dn) v(busy) v(stepd) v(find) v(t9) v(t8) v(t7) v(t6) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0) v(vdd)
+stop when v(find) gt 0.8
 run
-wrdata @wave@ v(vc) v(th) v(ref_in) v(fb) v(up) v(dn) v(busy) v(t9) v(t8) v(t7) v(t6) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)
+wrdata @wave@ v(vc) v(th) v(ref_in) v(fb) v(up) v(dn) v(busy) v(stepd) v(find) v(t9) v(t8) v(t7) v(t6) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)
 echo "run_a_done = 1"
 .endc
 .end
