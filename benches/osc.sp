@@ -1,7 +1,11 @@
 * osc: ring band plan - 16 bands x vc 0.45/0.85/1.25 V, frequency at ck (sign-off deck; models, .temp and vdd come from the tool)
 * Each run starts from a kick (.ic on n0 with the bias at its operating point) and measures the mean period
 * of ck over rises 5..13 (8 cycles after start-up), with the run stopped ~1.5 cycles after rise 13.
-* Cost through signoff sim: 36.5 s tt, 46.7 s ss, 44.3 s ff; 47 s as a plain ngspice run with the tt kit header
+* ck carries the loop's loads (design review F4): div4_tspc (running, its ck4 and ck2 loaded with the
+* 15 fF and 4 fF of gates that div678, div4_mon and ssc present, as in div4_tspc_tb) and outbuf driving
+* its 0.5 pF kit MIM (22 x 22 um, as in the loop deck). Cells: ring, div4_tspc, outbuf.
+* Cost through signoff sim (one thread, machine shared with other runs): 1.8 min tt, 1.9 min ss, 2.0 min ff
+* (about 1.3-1.4 min of CPU each); the loads add little, band 0's 50 ns and the larger ring the rest.
 * (48 transient runs, max step 20 ps: >= 50 steps a cycle up to 1 GHz).
 .param vcv=0.85 c0=0 c1=0 c2=0 c3=0
 vdd vdd 0 {vdd}
@@ -12,6 +16,12 @@ vb1 b1 0 {c1*vdd}
 vb2 b2 0 {c2*vdd}
 vb3 b3 0 {c3*vdd}
 x1 vc b0 b1 b2 b3 en ck vdd 0 ring
+* the loop's loads on ck: the divider (rstb = en, so it divides from the start) and the output buffer
+xdiv ck en ck4 ck2 vdd 0 div4_tspc
+cl4 ck4 0 15f
+cl2 ck2 0 4f
+xout ck clk_out vdd 0 outbuf
+xload clk_out 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22 mf=1 m=1
 .ic v(x1.n0)=0
 .control
 set num_threads=1
@@ -53,9 +63,9 @@ while k lt 16
     end
     alterparam vcv = $&vct
     reset
-    * band 0 gets 40 ns; band k > 0 runs 15 periods of band k-1 at the same vc (it is slower)
+    * band 0 gets 50 ns (ss, 0.45 V: about 350 MHz); band k > 0 runs 15 periods of band k-1 at the same vc (it is slower)
     if k eq 0
-      let tstop = 40e-9
+      let tstop = 50e-9
     else
       let tstop = 15*$tprev
     end

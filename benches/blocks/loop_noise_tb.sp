@@ -1,0 +1,78 @@
+* loop_noise_tb: .noise of the loop's current sources at N = 32, for the noise budget (model/noise.py)
+* - pump: bias + cp with up and dn both on (the state of the reset pulse at lock), vc held at 0.85 V;
+*   output ocp = the noise current into vc (1 V per A). Icp (up alone) is printed first.
+* - sensing source: bias + ssc in DC mode (ck4 high, ck2 low: the charge window), Cx's top plate x
+*   held at 0.85 V, trim at mid code; output oss = the noise current into x (1 V per A).
+* The per-device densities (ptspersum) are written to loop_noise_cp.raw and loop_noise_ssc.raw
+* (ascii); model/noise.py groups them into pump (xcp), sensing circuit (xssc) and bias (xbias).
+* No KLU (it breaks .noise). Cost: about 5 s of one core.
+.include build/kit/tt_27C_1v80.spice
+.include build/netlists/bias.spice
+.include build/netlists/cp.spice
+.include build/netlists/ssc.spice
+vdd vdd 0 {vdd}
+ven en 0 {vdd}
+vr0 r0 0 0
+vr1 r1 0 {vdd}
+vup up 0 {vdd}
+vupb upb 0 0
+vdn dn 0 {vdd}
+vdnb dnb 0 0
+vin nin 0 dc 0 ac 1
+rin nin 0 1k
+xbias en icp issc ibias vdd 0 bias
+* ibias feeds a comparator diode in the loop; here a source at a diode's voltage takes it
+vib ibias 0 0.6
+xcp up upb dn dnb vcp icp r0 r1 en vdd 0 cp
+vvc vcp 0 0.85
+hcp ocp 0 vvc 1
+* sensing circuit: DC mode (charge window), mid code 512, N = 32
+vck4 ck4 0 {vdd}
+vck2 ck2 0 0
+vt0 t0 0 0
+vt1 t1 0 0
+vt2 t2 0 0
+vt3 t3 0 0
+vt4 t4 0 0
+vt5 t5 0 0
+vt6 t6 0 0
+vt7 t7 0 0
+vt8 t8 0 0
+vt9 t9 0 {vdd}
+vdsm dsm 0 0
+vset set 0 0
+vvs vcs 0 0.85
+xssc ck4 ck2 vcs issc r0 r1 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 dsm en set vdd 0 ssc
+vxh xssc.x 0 0.85
+hss oss 0 vxh 1
+.control
+set num_threads=1
+set filetype=ascii
+op
+let vd = v(vdd)
+set vdds = "$&vd"
+* Icp: up alone into vc at 0.85 V; Issc into x at 0.85 V
+alter vdn dc = 0
+alter vdnb dc = $vdds
+op
+let icp = -i(vvc)
+let issc = -i(vxh)
+echo "noise_icp_a = $&icp"
+echo "noise_issc_a = $&issc"
+destroy all
+* both on: the state of the reset pulse
+alter vdn dc = $vdds
+alter vdnb dc = 0
+noise v(ocp) vin dec 4 1k 100meg 1
+setplot noise1
+write loop_noise_cp.raw
+let w = onoise_spectrum[16]
+echo "noise_cp_1meg_a = $&w"
+destroy all
+noise v(oss) vin dec 4 1k 100meg 1
+setplot noise1
+write loop_noise_ssc.raw
+let w = onoise_spectrum[16]
+echo "noise_ssc_1meg_a = $&w"
+.endc
+.end

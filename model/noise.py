@@ -1,0 +1,635 @@
+"""friar-clock noise budget: the ring's phase noise from its impulse sensitivity and its devices'
+.noise, the loop's other sources, and the jitter through this loop's own (type 1) transfer.
+
+An estimate, not a sign-off measurement: linear time-varying theory (Hajimiri-Lee) on a ring
+simulated at one band and vc, with .noise at frozen bias points of its cycle.
+
+API (the `model` bench calls it; keep it stable):
+
+    budget(rundir, fn_hz, zeta, icp_a=None, n=32, f0_hz=1e9, t_on_s=None) -> dict
+        rundir   folder for the decks and their outputs (created)
+        fn_hz    the loop's natural frequency fn, Hz (from the fitted loop equations)
+        zeta     the loop's damping factor
+        icp_a    pump current, A; None: measured by benches/blocks/loop_noise_tb.sp at N = 32
+        n        division ratio (32: 1 GHz)
+        f0_hz    output frequency, Hz; the ring is set to it (band and vc found at the corner)
+        t_on_s   width of the up/dn pulses at lock (the PFD's reset), s; None: the pfd note's
+                 figure at the corner (doc/blocks/pfd.md: 386 ps tt, 496 ps ss, 301 ps ff)
+    returns, among others (all floats unless said):
+        L_100k_dbc, L_1M_dbc, L_10M_dbc   the free-running ring's L(f), dBc/Hz, at f0
+        corner_hz                          the ring's 1/f^3 corner (flicker part = white part)
+        Lout_100k_dbc, Lout_1M_dbc, Lout_10M_dbc   the locked output's L(f), all sources
+        jitter_ring_ps, jitter_pump_ps, jitter_ssc_ps, jitter_bias_ps, jitter_ref_ps
+                                           each source's rms jitter, 10 kHz - 15 MHz, at f0
+        jitter_ps                          their rss
+        band, vc_v, f_ring_hz, kvf_per_v    the ring's setting for f0 and its Kv/f there
+        icp_a, isf_kicks (count), isf_points (count)
+        'curves' (dict of numpy arrays: freq and L of each source, free-running and locked)
+    Every deck runs through model/spicerun.py, so under signoff it uses $SIGNOFF_HEADER and
+    $SIGNOFF_NETLIST (the bench's cell list must hold ring, div4_tspc, outbuf, bias, cp, ssc);
+    alone it uses build/kit/$SIGNOFF_CORNER.spice (default tt_27C_1v80) and build/netlists/.
+    A deck that fails, a figure missing or a measurement out of range raises NoiseError.
+
+CLI:  python3 model/noise.py --fn 1.0e6 --zeta 0.6 [--rundir DIR] [--plot PNG]
+      prints `name = number` lines (L_100k_dbc ... jitter_ps) at SIGNOFF_CORNER (default tt).
+
+Method
+  1. ring_1g_tb: bands 6-15 at vc 0.85 V, the band nearest f0 kept (the loop's band search keeps
+     the nearer), then four vc around the estimate: vc of f0 by a quadratic fit. All with the
+     loop's loads on ck (div4_tspc with its ck4/ck2 gate loads, outbuf on 0.5 pF).
+  2. ring_isf_tb: 48 kicks of 2 fC (20 ps triangles), 16 positions in the cycle on each ring node,
+     one every 3 periods; ck's rising crossings against a kick-free run give h_j(tau) = dphi/dq
+     (rad/C). Then a 0.5 uA step into each bias node gives df and the nodes' dv: k_j = df/dv_j.
+  3. ring_noise_tb: 16 bias points of the cycle (the reference run's node voltages), the ring nodes
+     held; per device, the noise current into each held node (1/f part and the rest) and the
+     frequency noise of the bias devices at fm = sum k_j v_j (bias nodes free).
+  4. Ring phase noise, per device d and node j, one-sided S_phi (rad^2/Hz) at offset f:
+         S_phi = sum_j [ mean_tau(h_j^2 W_dj) + (mean_tau(h_j sqrt(F_dj)))^2 ] / (2 pi f)^2
+     W the white part, F the 1/f part of the device's current density at the held node (the
+     white part folds from every harmonic, the flicker only through the ISF's mean); bias devices:
+     S_phi = S_fm / f^2. L(f) = S_phi / 2. corner_hz where the 1/f part equals the white part.
+  5. Loop sources (loop_noise_tb, N = 32): pump with up and dn both on (on for t_on per reference
+     period: white x d, 1/f x d^2, d = t_on fref); the sensing source Issc into Cx (its current
+     reaches Cp as (Cs/Cx) x (white/2 + 1/f part/4), from the two-period charge window every four
+     periods) plus the kT/C of Cx's reset and share (2 kT Cs per ck4 period); the bias cell's
+     devices through both; the reference crystal's floor -150 dBc/Hz. Each as a phase at the PFD:
+     S_phi,in = S_i (2 pi / Icp)^2, and at the output N^2 |H/N|^2 S_phi,in.
+  6. Closed loop (architecture.md, type 1): H/N = wn^2 / (s^2 + 2 zeta wn s + wn^2); the ring's
+     noise passes as |1 - H/N|^2 (below fn about (2 zeta f/fn)^2: its 1/f^3 comes through as 1/f),
+     never a type-2 transfer. Jitter: sqrt(2 int L df) / (2 pi f0) over 10 kHz - 15 MHz.
+
+Not in the budget: the dividers' and the output buffer's noise (budget 3 ps), supply noise,
+mismatch, extraction; correlation between devices feeding two held nodes, and between the bias
+noise of the pump and of the sensing circuit (summed as power).
+
+Cost (one core): about 4 min per corner at tt (1 GHz search about 30 s, ISF 2 transients about
+2.5 min, 64 .noise runs about 40 s, loop sources 5 s); see doc/blocks/ring.md for each corner.
+"""
+import argparse
+import json
+import math
+import os
+import re
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import spicerun  # noqa: E402
+
+ROOT = spicerun.ROOT
+FREF = 31.25e6
+KT_K = 1.380649e-23
+RING_NODES = ("n0", "n1", "n2")
+BIAS_NODES = ("vn", "vp")          # the ring's bias nodes whose voltage sets the stage currents
+STAGE = re.compile(r"^x(mps|mns|mp|mn|msw)\d", re.I)   # ring stage devices (the rest is bias)
+NKICK = 16                          # kick positions per ring node
+SLOT = 3                            # periods per kick
+QKICK = 2e-15                       # charge per kick, C
+WKICK = 20e-12                      # kick width, s
+ISTEP = 0.5e-6                      # current step into a bias node, A
+STEP_SETTLE, STEP_MEAS = 20, 10     # periods
+T_ON = {"tt": 386e-12, "ss": 496e-12, "ff": 301e-12}   # doc/blocks/pfd.md, reset pulse
+CX, CP = 54e-15, 2.0e-12            # architecture.md: Cx about 54 fF, Cp 2.0 pF
+TEMP = {"tt": 27.0, "ss": 125.0, "ff": -40.0}
+L_XTAL = -150.0                     # reference floor, dBc/Hz at 31.25 MHz
+F_LO, F_HI = 10e3, 15e6             # jitter band
+FGRID = 10 ** (3 + np.arange(21) / 4.0)   # .noise dec 4 1k 100meg
+
+
+class NoiseError(RuntimeError):
+    pass
+
+
+def _corner_key():
+    c = spicerun.corner()
+    if os.environ.get("SIGNOFF_HEADER"):
+        # signoff's header names its corner in the environment too
+        c = os.environ.get("SIGNOFF_CORNER", c)
+    return c[:2]
+
+
+def _deck(name):
+    return open(os.path.join(ROOT, "benches", "blocks", name)).read()
+
+
+def _replace_block(text, tag, new):
+    pat = re.compile(r"(\* @%s-begin[^\n]*\n).*?(\* @%s-end)" % (tag, tag), re.S)
+    if not pat.search(text):
+        raise NoiseError("no @%s block in the deck" % tag)
+    return pat.sub(lambda m: m.group(1) + new.rstrip("\n") + "\n" + m.group(2), text, count=1)
+
+
+def _band_params(b):
+    return {"c0": b & 1, "c1": (b >> 1) & 1, "c2": (b >> 2) & 1, "c3": (b >> 3) & 1}
+
+
+def _ring_subckt():
+    """The ring's .subckt text from the netlist in use (checks the node names this file relies on)."""
+    files = spicerun.netlists(["ring"])
+    for f in files:
+        txt = open(f).read()
+        m = re.search(r"^\.subckt\s+ring\s.*?^\.ends", txt, re.S | re.M | re.I)
+        if m:
+            return m.group(0)
+    raise NoiseError("no .subckt ring in %s" % ", ".join(files))
+
+
+def _check_nodes():
+    sub = _ring_subckt().lower()
+    for n in RING_NODES + BIAS_NODES:
+        if not re.search(r"\s%s\s" % re.escape(n), sub):
+            raise NoiseError("ring netlist has no node %s (model/noise.py RING_NODES/BIAS_NODES)" % n)
+
+
+# ---------------------------------------------------------------- readers
+def read_wrdata(path):
+    """wrdata file: pairs of columns (scale, value); returns time and the values."""
+    if not os.path.exists(path):
+        raise NoiseError("missing " + path)
+    a = np.loadtxt(path)
+    if a.ndim != 2 or a.shape[0] < 100:
+        raise NoiseError("too short: " + path)
+    return a[:, 0], a[:, 1::2]
+
+
+def read_raw_ascii(path):
+    """ngspice ascii raw file of one real plot: {name: array}."""
+    if not os.path.exists(path):
+        raise NoiseError("missing " + path)
+    names, vals, npts, nvar = [], [], 0, 0
+    with open(path) as f:
+        lines = f.read().split("\n")
+    i = 0
+    while i < len(lines):
+        s = lines[i]
+        if s.startswith("No. Variables:"):
+            nvar = int(s.split(":")[1])
+        elif s.startswith("No. Points:"):
+            npts = int(s.split(":")[1])
+        elif s.startswith("Variables:"):
+            for k in range(nvar):
+                names.append(lines[i + 1 + k].split()[1])
+            i += nvar
+        elif s.startswith("Values:"):
+            nums = " ".join(lines[i + 1:]).split()
+            # each point: index, then nvar values
+            arr = []
+            p = 0
+            for _ in range(npts):
+                p += 1
+                arr.append([float(x) for x in nums[p:p + nvar]])
+                p += nvar
+            vals = np.array(arr)
+            break
+        i += 1
+    if not names or len(vals) != npts or npts == 0:
+        raise NoiseError("unreadable raw file " + path)
+    return {n: vals[:, k] for k, n in enumerate(names)}
+
+
+_COMP = re.compile(r"[._](id|igb|igd|igs|rbdb|rbpb|rbpd|rbps|rbsb|rd|rg|rs|thermal)$")
+
+
+def device_densities(raw):
+    """Per device instance: (total, 1/f) noise densities squared (unit^2/Hz), summed over its parts."""
+    tot, flk = {}, {}
+    for name, v in raw.items():
+        if not name.startswith("onoise") or name == "onoise_spectrum":
+            continue
+        s = name[len("onoise") + 1:]
+        is_f = False
+        if s.endswith(".1overf") or s.endswith("_1overf"):
+            s = s[:-7]
+            is_f = True
+        elif _COMP.search(s):
+            continue
+        toks = s.split(".")
+        if len(toks) < 2:
+            continue
+        path = toks[1:]          # drop the element letter (m, r, c)
+        key = ".".join(path[:2]) if path[0].startswith("x") and len(path) > 1 else path[0]
+        d = flk if is_f else tot
+        d[key] = d.get(key, 0.0) + np.asarray(v) ** 2
+    return tot, flk
+
+
+# ---------------------------------------------------------------- crossings
+def rises(t, v, th):
+    i = np.nonzero((v[:-1] < th) & (v[1:] >= th))[0]
+    return t[i] + (th - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
+
+
+# ---------------------------------------------------------------- step 1: band and vc of f0
+def find_f0(rundir, f0):
+    text = _deck("ring_1g_tb.sp")
+    pts = "compose bands values " + " ".join(str(b) for b in range(6, 16)) + "\n" + \
+          "compose vcs values " + " ".join(["0.85"] * 10) + "\n"
+    figs = spicerun.run_deck(_replace_block(text, "points", pts), rundir, name="ring_1g_a",
+                             need=["f_p%02d" % k for k in range(10)])
+    f085 = {6 + k: figs["f_p%02d" % k] * 1e6 for k in range(10)}
+    lo = [b for b in f085 if f085[b] <= f0]
+    hi = [b for b in f085 if f085[b] >= f0]
+    if not lo or not hi:
+        raise NoiseError("f0 %.0f MHz not between two bands at 0.85 V: %s" % (f0 / 1e6, f085))
+    # the nearest band first (the loop's band search keeps the nearer); its neighbour if the
+    # nearest cannot reach f0 within the window 0.45-1.25 V
+    order = sorted(f085, key=lambda b: abs(f085[b] - f0))[:2]
+    tried = []
+    for band in order:
+        est = min(max(0.85 + (f0 - f085[band]) / (0.3 * f0), 0.5), 1.2)
+        vcs = [est - 0.06, est - 0.02, est + 0.02, est + 0.06]
+        pts = "compose bands values " + " ".join([str(band)] * 4) + "\n" + \
+              "compose vcs values " + " ".join("%.4f" % v for v in vcs) + "\n"
+        # these four run 62 ns and read rises 42..50: the ring's frequency settles over about 50 ns
+        # after the start (1.5-2 % at ss), and the noise runs read it settled
+        late = text.replace("tran 10p 32n 0 10p", "tran 10p 62n 0 10p")
+        late = late.replace("rise=8\n", "rise=42\n").replace("rise=14\n", "rise=50\n")
+        late = late.replace("6e-6/(tb - ta)", "8e-6/(tb - ta)")
+        if late.count("rise=42") != 1 or "62n" not in late or "8e-6/(tb" not in late:
+            raise NoiseError("ring_1g_tb.sp changed: cannot set its late window")
+        figs = spicerun.run_deck(_replace_block(late, "points", pts), rundir,
+                                 name="ring_1g_b%d" % band, need=["f_p%02d" % k for k in range(4)])
+        fs = np.array([figs["f_p%02d" % k] * 1e6 for k in range(4)])
+        tried.append((band, list(fs), vcs))
+        c = np.polyfit(vcs, fs, 2)
+        roots = [r.real for r in np.roots(c - np.array([0, 0, f0])) if abs(r.imag) < 1e-9]
+        roots = [r for r in roots if 0.45 <= r <= 1.25 and min(vcs) - 0.1 <= r <= max(vcs) + 0.1]
+        if roots:
+            vc = min(roots, key=lambda r: abs(r - est))
+            break
+    else:
+        raise NoiseError("no vc for f0 in bands %s: %s" % (order, tried))
+    kv = np.polyval(np.polyder(c), vc)
+    return {"band": band, "vc": vc, "kvf": kv / f0, "f085": f085}
+
+
+# ---------------------------------------------------------------- step 2: ISF
+def isf(rundir, band, vc, f0):
+    T = 1.0 / f0
+    t_start = 35e-9
+    kicks = []     # (time, node index)
+    for j in range(len(RING_NODES)):
+        for k in range(NKICK):
+            s = j * NKICK + k
+            # positions by the golden ratio: they cover the cycle evenly even while the ring's
+            # frequency still drifts by a percent (the true position is read back from ck)
+            kicks.append((t_start + s * SLOT * T + ((s + 1) * 0.6180339887 % 1.0) * T, j))
+    t_kend = t_start + len(kicks) * SLOT * T
+    steps = []
+    for j in range(len(BIAS_NODES)):
+        ton = t_kend + 2 * T + j * (STEP_SETTLE + STEP_MEAS + 3) * T
+        steps.append((ton, ton + (STEP_SETTLE + STEP_MEAS) * T, j))
+    tstop = steps[-1][1] + 3 * T
+    lines = ["* kick and step shapes as voltages (1 V = 1 A), into the nodes through B sources"
+             " scaled by qs: the reference run keeps the same breakpoints"]
+    amp = 2 * QKICK / WKICK
+    for j, n in enumerate(RING_NODES):
+        pw = ["0 0"]
+        for t, jj in kicks:
+            if jj == j:
+                pw.append("%.5e 0 %.5e %.5e %.5e 0" % (t, t + WKICK / 2, amp, t + WKICK))
+        lines.append("vk%s k%s 0 pwl(%s)" % (n, n, " ".join(pw)))
+        lines.append("rk%s k%s 0 1g" % (n, n))
+        lines.append("bk%s 0 x1.%s i = {qs}*v(k%s)" % (n, n, n))
+    for ton, toff, j in steps:
+        n = BIAS_NODES[j]
+        lines.append("vs%s s%s 0 pwl(0 0 %.5e 0 %.5e %.5e %.5e %.5e %.5e 0)"
+                     % (n, n, ton, ton + 100e-12, ISTEP, toff, ISTEP, toff + 100e-12))
+        lines.append("rs%s s%s 0 1g" % (n, n))
+        lines.append("bs%s 0 x1.%s i = {qs}*v(s%s)" % (n, n, n))
+    text = _deck("ring_isf_tb.sp")
+    text = _replace_block(text, "kicks", "\n".join(lines))
+    text = _replace_block(text, "tran", "let tstop = %.5e" % tstop)
+    vecs = "v(ck) " + " ".join("v(x1.%s)" % n for n in RING_NODES + BIAS_NODES)
+    ref = os.path.join(os.path.abspath(rundir), "isf_ref.txt")
+    kck = os.path.join(os.path.abspath(rundir), "isf_kick.txt")
+    for p in (ref, kck):
+        if os.path.exists(p):
+            os.remove(p)
+    text = _replace_block(text, "save", "wrdata %s %s" % (ref, vecs))
+    text = _replace_block(text, "save2", "wrdata %s %s" % (kck, vecs))
+    params = dict(_band_params(band), vcv="%.5f" % vc)
+    spicerun.run_deck(text, rundir, params=params, name="ring_isf",
+                      need=["isf_ref_f_mhz", "isf_kick_f_mhz"])
+    tr, vr = read_wrdata(ref)
+    tk, vk = read_wrdata(kck)
+    vh = 0.5 * (vr[:, 0].max() + vr[:, 0].min())
+    cr, ck = rises(tr, vr[:, 0], vh), rises(tk, vk[:, 0], vh)
+    nmin = min(len(cr), len(ck))
+    cr, ck = cr[:nmin], ck[:nmin]
+    d = ck - cr
+    Tm = np.median(np.diff(cr[(cr > t_start - 6 * T) & (cr < t_start)]))
+    h = [[] for _ in RING_NODES]
+    tau = [[] for _ in RING_NODES]
+    tkick = [t for t, _ in kicks] + [t_kend]
+    for s, (t, j) in enumerate(kicks):
+        ib = np.nonzero(cr < t)[0]
+        ia = np.nonzero(cr < tkick[s + 1] - 0.05 * T)[0]
+        if len(ib) == 0 or len(ia) == 0 or ia[-1] - ib[-1] < 2:
+            raise NoiseError("kick %d: too few crossings after it" % s)
+        dt = d[ia[-1]] - d[ib[-1]]
+        h[j].append(-2 * math.pi * dt / Tm / QKICK)
+        tau[j].append(((t + WKICK / 2 - cr[ib[-1]]) / Tm) % 1.0)
+    # frequency sensitivity to each bias node
+    dv = np.zeros((len(steps), len(BIAS_NODES)))
+    df = np.zeros(len(steps))
+    for r, (ton, toff, j) in enumerate(steps):
+        a, b = ton + STEP_SETTLE * T, toff
+        wr = cr[(cr > a) & (cr < b)]
+        wk = ck[(ck > a) & (ck < b)]
+        if len(wr) < 5 or len(wk) < 5:
+            raise NoiseError("bias step %s: too few crossings" % BIAS_NODES[j])
+        fr = (len(wr) - 1) / (wr[-1] - wr[0])
+        fk = (len(wk) - 1) / (wk[-1] - wk[0])
+        df[r] = fk - fr
+        mr = (tr > a) & (tr < b)
+        mk = (tk > a) & (tk < b)
+        for i in range(len(BIAS_NODES)):
+            dv[r, i] = vk[mk, 1 + len(RING_NODES) + i].mean() - vr[mr, 1 + len(RING_NODES) + i].mean()
+    kfv = np.linalg.solve(dv, df)        # Hz/V per bias node
+    # bias points: the reference cycle just before the first kick, from ck's rising crossing
+    i0 = np.nonzero(cr < t_start - T)[0][-1]
+    tg = cr[i0] + (np.arange(NKICK) / NKICK) * Tm
+    pts = np.array([[np.interp(x, tr, vr[:, 1 + j]) for j in range(len(RING_NODES))] for x in tg])
+    grid = np.arange(NKICK) / NKICK
+    hg = []
+    for j in range(len(RING_NODES)):
+        o = np.argsort(tau[j])
+        hg.append(np.interp(grid, np.array(tau[j])[o], np.array(h[j])[o], period=1.0))
+    return {"T": Tm, "h": np.array(hg), "tau": tau, "h_raw": h, "kfv": kfv, "points": pts,
+            "dv": dv, "df": df, "f_ref": 1.0 / Tm}
+
+
+# ---------------------------------------------------------------- step 3: .noise at bias points
+def ring_noise(rundir, band, vc, isfr):
+    rd = os.path.abspath(rundir)
+    holds = []
+    for j, n in enumerate(RING_NODES):
+        holds.append("vh%d x1.%s 0 %.4f" % (j, n, isfr["points"][0][j]))
+        holds.append("ho%d o%d 0 vh%d 1" % (j, j, j))
+    holds.append("bfm fm 0 v = " + " + ".join("(%.6e)*v(x1.%s)" % (k, n)
+                                             for k, n in zip(isfr["kfv"], BIAS_NODES)))
+    ctl = []
+    outs = ["o%d" % j for j in range(len(RING_NODES))] + ["fm"]
+    files = {}
+    for g, p in enumerate(isfr["points"]):
+        for j in range(len(RING_NODES)):
+            ctl.append("alter vh%d dc = %.5f" % (j, p[j]))
+        for o in outs:
+            f = os.path.join(rd, "rn_p%02d_%s.raw" % (g, o))
+            if os.path.exists(f):
+                os.remove(f)
+            files[(g, o)] = f
+            ctl += ["noise v(%s) vin dec 4 1k 100meg 1" % o, "setplot noise1", "write " + f,
+                    "destroy all"]
+    text = _deck("ring_noise_tb.sp")
+    text = _replace_block(text, "holds", "\n".join(holds))
+    text = _replace_block(text, "points", "\n".join(ctl))
+    spicerun.run_deck(text, rundir, params=dict(_band_params(band), vcv="%.5f" % vc),
+                      name="ring_noise", need=["ring_noise_done"])
+    res = {}
+    for (g, o), f in files.items():
+        raw = read_raw_ascii(f)
+        if len(raw["frequency"]) != len(FGRID):
+            raise NoiseError("unexpected frequency grid in " + f)
+        res[(g, o)] = device_densities(raw)
+    return res, outs
+
+
+def ring_phase_noise(isfr, res, outs):
+    """Per device group: S_phi (rad^2/Hz) split in its white and 1/f parts."""
+    h = isfr["h"]
+    npt = h.shape[1]
+    w2 = (2 * math.pi * FGRID) ** 2
+    groups = {}
+
+    def add(group, white, flick):
+        gw, gf = groups.get(group, (0.0, 0.0))
+        groups[group] = (gw + white, gf + flick)
+
+    devs = set()
+    for (g, o), (tot, flk) in res.items():
+        devs.update(tot.keys())
+    for dev in sorted(devs):
+        if not dev.startswith("x1."):
+            continue
+        inst = dev.split(".")[1]
+        stage = bool(STAGE.match(inst))
+        if stage:
+            grp = "ring inverters" if re.match(r"^xm[pn]\d", inst) else \
+                  "ring starvers" if re.match(r"^xm(ps|ns)\d", inst) else "ring band switches"
+            for j in range(len(RING_NODES)):
+                o = outs[j]
+                S = np.array([res[(g, o)][0].get(dev, np.zeros_like(FGRID)) for g in range(npt)])
+                F = np.array([res[(g, o)][1].get(dev, np.zeros_like(FGRID)) for g in range(npt)])
+                W = np.clip(S - F, 0, None)
+                white = (h[j][:, None] ** 2 * W).mean(axis=0) / w2
+                flick = ((h[j][:, None] * np.sqrt(F)).mean(axis=0)) ** 2 / w2
+                add(grp, white, flick)
+        else:
+            S = np.array([res[(g, "fm")][0].get(dev, np.zeros_like(FGRID)) for g in range(npt)])
+            F = np.array([res[(g, "fm")][1].get(dev, np.zeros_like(FGRID)) for g in range(npt)])
+            add("ring bias and V-to-I", np.clip(S - F, 0, None).mean(axis=0) / FGRID ** 2,
+                F.mean(axis=0) / FGRID ** 2)
+    return groups
+
+
+# ---------------------------------------------------------------- step 5: loop sources
+def loop_sources(rundir, icp_a, n, f0, t_on):
+    rd = os.path.abspath(rundir)
+    text = _deck("loop_noise_tb.sp")
+    fcp, fss = os.path.join(rd, "loop_noise_cp.raw"), os.path.join(rd, "loop_noise_ssc.raw")
+    for f in (fcp, fss):
+        if os.path.exists(f):
+            os.remove(f)
+    text = text.replace("write loop_noise_cp.raw", "write " + fcp)
+    text = text.replace("write loop_noise_ssc.raw", "write " + fss)
+    figs = spicerun.run_deck(text, rundir, name="loop_noise",
+                             need=["noise_icp_a", "noise_issc_a", "noise_cp_1meg_a",
+                                   "noise_ssc_1meg_a"])
+    icp = icp_a if icp_a is not None else abs(figs["noise_icp_a"])
+    if not 1e-6 < icp < 1e-4:
+        raise NoiseError("pump current %.3g A out of range" % icp)
+    d = t_on * FREF
+    cs_cx = CP / (CX + CP)
+    out = {"pump": 0.0, "ssc": 0.0, "bias": 0.0}
+    for f, kind in ((fcp, "cp"), (fss, "ssc")):
+        tot, flk = device_densities(read_raw_ascii(f))
+        for dev, S in tot.items():
+            F = flk.get(dev, np.zeros_like(S))
+            W = np.clip(S - F, 0, None)
+            if kind == "cp":
+                si = W * d + F * d * d
+            else:
+                si = cs_cx ** 2 * (W / 2 + F / 4)
+            top = dev.split(".")[0]
+            grp = "bias" if top == "xbias" else ("pump" if kind == "cp" else "ssc")
+            if top not in ("xbias", "xcp", "xssc"):
+                continue
+            out[grp] = out[grp] + si
+    tk = TEMP.get(_corner_key(), 27.0) + 273.15
+    f4 = f0 / 4
+    out["ssc"] = out["ssc"] + 2 * f4 * 2 * KT_K * tk * CX * cs_cx   # kT/C of reset and share
+    conv = (2 * math.pi / icp) ** 2
+    sphi_in = {k: v * conv for k, v in out.items()}
+    sphi_in["reference"] = np.full_like(FGRID, 2 * 10 ** (L_XTAL / 10))
+    return sphi_in, icp, figs
+
+
+# ---------------------------------------------------------------- closed loop and jitter
+def transfers(f, fn, zeta):
+    s = 2j * math.pi * f
+    wn = 2 * math.pi * fn
+    hn = wn ** 2 / (s ** 2 + 2 * zeta * wn * s + wn ** 2)
+    return np.abs(hn) ** 2, np.abs(1 - hn) ** 2
+
+
+def integrate_L(fgrid, sphi, f0, lo=F_LO, hi=F_HI):
+    """rms jitter (s) of a one-sided S_phi given on fgrid, log-log interpolated, lo..hi."""
+    ff = np.logspace(math.log10(lo), math.log10(hi), 2000)
+    sp = np.exp(np.interp(np.log(ff), np.log(fgrid), np.log(np.maximum(sphi, 1e-300))))
+    var = float(np.sum(0.5 * (sp[1:] + sp[:-1]) * np.diff(ff)))
+    return math.sqrt(var) / (2 * math.pi * f0)
+
+
+def _db(sphi):
+    return 10 * np.log10(np.maximum(sphi, 1e-300) / 2)
+
+
+def _at(f, arr, x):
+    return float(np.interp(math.log(x), np.log(f), arr))
+
+
+def budget(rundir, fn_hz, zeta, icp_a=None, n=32, f0_hz=1e9, t_on_s=None):
+    os.makedirs(rundir, exist_ok=True)
+    _check_nodes()
+    t_on = t_on_s if t_on_s is not None else T_ON.get(_corner_key())
+    if t_on is None:
+        raise NoiseError("no PFD on-time for corner %s: pass t_on_s" % spicerun.corner())
+    sel = find_f0(rundir, f0_hz)
+    isfr = isf(rundir, sel["band"], sel["vc"], f0_hz)
+    if abs(isfr["f_ref"] / f0_hz - 1) > 0.02:
+        raise NoiseError("ISF run at %.1f MHz, not %.0f" % (isfr["f_ref"] / 1e6, f0_hz / 1e6))
+    res, outs = ring_noise(rundir, sel["band"], sel["vc"], isfr)
+    groups = ring_phase_noise(isfr, res, outs)
+    ring_w = sum(v[0] for v in groups.values())
+    ring_f = sum(v[1] for v in groups.values())
+    ring = ring_w + ring_f
+    # 1/f^3 corner: where the 1/f part equals the white part (ratio ~ fc / f)
+    r = ring_f / np.maximum(ring_w, 1e-300)
+    lr = np.log(r)
+    corner = float("nan")
+    for i in range(len(FGRID) - 1):
+        if lr[i] >= 0 > lr[i + 1]:
+            x = lr[i] / (lr[i] - lr[i + 1])
+            corner = float(math.exp(math.log(FGRID[i]) + x * math.log(FGRID[i + 1] / FGRID[i])))
+            break
+    if math.isnan(corner):
+        corner = float(FGRID[0] if lr[0] < 0 else FGRID[-1])
+    sphi_in, icp, lfigs = loop_sources(rundir, icp_a, n, f0_hz, t_on)
+    hl, hh = transfers(FGRID, fn_hz, zeta)
+    out = {"ring": ring * hh}
+    for k, v in sphi_in.items():
+        out[k] = v * n * n * hl
+    jit = {k: integrate_L(FGRID, v, f0_hz) * 1e12 for k, v in out.items()}
+    total = sum(out.values())
+    res_d = {
+        "L_100k_dbc": _at(FGRID, _db(ring), 1e5),
+        "L_1M_dbc": _at(FGRID, _db(ring), 1e6),
+        "L_10M_dbc": _at(FGRID, _db(ring), 1e7),
+        "corner_hz": corner,
+        "Lout_100k_dbc": _at(FGRID, _db(total), 1e5),
+        "Lout_1M_dbc": _at(FGRID, _db(total), 1e6),
+        "Lout_10M_dbc": _at(FGRID, _db(total), 1e7),
+        "jitter_ring_ps": jit["ring"],
+        "jitter_pump_ps": jit["pump"],
+        "jitter_ssc_ps": jit["ssc"],
+        "jitter_bias_ps": jit["bias"],
+        "jitter_ref_ps": jit["reference"],
+        "jitter_ps": math.sqrt(sum(v * v for v in jit.values())),
+        "band": sel["band"],
+        "vc_v": sel["vc"],
+        "f_ring_hz": isfr["f_ref"],
+        "kvf_per_v": sel["kvf"],
+        "icp_a": icp,
+        "t_on_s": t_on,
+        "isf_kicks": len(RING_NODES) * NKICK,
+        "isf_points": NKICK,
+        "fn_hz": fn_hz,
+        "zeta": zeta,
+    }
+    for j, n_ in enumerate(BIAS_NODES):
+        res_d["kf_%s_hz_per_v" % n_] = float(isfr["kfv"][j])
+    for j, n_ in enumerate(RING_NODES):
+        res_d["isf_%s_rms" % n_] = float(np.sqrt((isfr["h"][j] ** 2).mean()))
+        res_d["isf_%s_mean" % n_] = float(isfr["h"][j].mean())
+    for g, (w, f) in groups.items():
+        key = re.sub(r"[^a-z0-9]+", "_", g.lower()).strip("_")
+        res_d["L_1M_%s_dbc" % key] = _at(FGRID, _db(w + f), 1e6)
+    curves = {"f": FGRID, "ring_free": ring, "ring_groups": groups, "locked": out,
+              "h": isfr["h"], "tau_raw": isfr["tau"], "h_raw": isfr["h_raw"]}
+    res_d["curves"] = curves
+    with open(os.path.join(rundir, "noise_budget.json"), "w") as f:
+        json.dump({k: v for k, v in res_d.items() if k != "curves"} |
+                  {"f": FGRID.tolist(),
+                   "ring_free_dbc": _db(ring).tolist(),
+                   "ring_groups_dbc": {g: _db(w + fl).tolist() for g, (w, fl) in groups.items()},
+                   "locked_dbc": {k: _db(v).tolist() for k, v in out.items()},
+                   "isf_tau": [list(map(float, t)) for t in isfr["tau"]],
+                   "isf_h_rad_per_c": [list(map(float, h)) for h in isfr["h_raw"]]}, f, indent=1)
+    return res_d
+
+
+def plot(res, path, title):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    c = res["curves"]
+    f = c["f"]
+    fig, ax = plt.subplots(figsize=(6.4, 4.2), dpi=100)
+    ax.semilogx(f, _db(c["ring_free"]), "k--", lw=1.5, label="ring, free-running")
+    for g, (w, fl) in sorted(c["ring_groups"].items()):
+        ax.semilogx(f, _db(w + fl), ":", lw=1, label="  " + g)
+    tot = sum(c["locked"].values())
+    for k, v in c["locked"].items():
+        ax.semilogx(f, _db(v), lw=1.2, label="locked: " + k)
+    ax.semilogx(f, _db(tot), "k", lw=2, label="locked: total")
+    ax.axvspan(F_LO, F_HI, color="0.93", zorder=0)
+    ax.plot([1e6], [-98], "rv", label="ring budget -98 dBc/Hz")
+    ax.set_xlim(1e3, 1e8)
+    ax.set_ylim(-170, -40)
+    ax.set_xlabel("offset (Hz)")
+    ax.set_ylabel("L(f) (dBc/Hz)")
+    ax.set_title(title, fontsize=9)
+    ax.grid(True, which="both", lw=0.3)
+    ax.legend(fontsize=6, loc="lower left", ncol=2)
+    fig.tight_layout()
+    fig.savefig(path)
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("--fn", type=float, required=True, help="loop natural frequency, Hz")
+    ap.add_argument("--zeta", type=float, required=True, help="loop damping factor")
+    ap.add_argument("--icp", type=float, default=None, help="pump current, A (default: measured)")
+    ap.add_argument("--rundir", default=None)
+    ap.add_argument("--plot", default=None, help="write the phase-noise-by-source PNG here")
+    a = ap.parse_args()
+    rundir = a.rundir or os.path.join(ROOT, "build", "run", "noise", spicerun.corner())
+    try:
+        r = budget(rundir, a.fn, a.zeta, icp_a=a.icp)
+    except (NoiseError, spicerun.SpiceError) as e:
+        print("noise: FAILED: %s" % e)
+        return 1
+    for k, v in r.items():
+        if k != "curves":
+            print("%s = %.6g" % (k, v))
+    if a.plot:
+        plot(r, a.plot, "ring at %s, %.0f MHz (band %d, vc %.3f V); loop fn %.2f MHz, zeta %.2f"
+             % (spicerun.corner(), r["f_ring_hz"] / 1e6, r["band"], r["vc_v"], a.fn / 1e6, a.zeta))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
