@@ -126,3 +126,45 @@ pump, sensing circuit and filter around a fitted behavioural ring, the RTL monit
 - **fn and zeta of the transistor response came out as the fit's start values** (tt_first:
   1.59 MHz, 0.70). Cause: the least-squares residual was in seconds (1e-10), under the solver's
   tolerances from its first step. Fix: residual in ps; the same response gives 1.22 MHz, 0.56.
+
+## Ring phase noise
+
+Design review F3: the first cut's ring was far over its phase-noise budget. Every figure below is
+`model/noise.py` (an estimate: ISF from 48 charge kicks, .noise at 16 points of the cycle) at
+ss_125C_1v71 with the ring set to 1 GHz and the loop's loads on ck; jitter with fn 0.96 or 1.1 MHz,
+ζ 0.6, 10 kHz-15 MHz. "osc" is benches/osc.sp with the candidate netlist (plain ngspice, or
+`signoff sim ... osc` for the kept one). Power: ring_tb, band 12 at 0.85 V, tt. Scratch runs in
+build/run.
+
+| attempt | change | L(1 MHz) ss | 1/f³ corner | ring jitter | power tt | osc rows |
+|---|---|---|---|---|---|---|
+| first cut | fixed current (poly resistor) + I_vc in one mirror, 13 × into fully starved stages | −80.3 dBc/Hz | 5.2 MHz | 52.1 ps (fn 0.96) | 1.12 mW | met (README) |
+| 1 | plain inverters (W 24/12, L 0.3) unstarved, plus a starved lvt inverter per stage fed by 4.7 × I_vc; no fixed bias current; I_vc ~3×; NMOS diode and starvers L 2 | −96.7 dBc/Hz | 715 kHz | 6.4 ps (fn 1.1) | 3.16 mW at 1063 MHz | ss met (fmin 340, fmax 1372, overlap ≥ 13.6 %); ff band 0 704 MHz at 0.85 V |
+| 2 | attempt 1 with the ring's widths and capacitors × 1.4, the diodes' W/L halved (more overdrive, less relative thermal noise) | −97.0 dBc/Hz | 693 kHz | 6.1 ps (fn 1.1) | not measured | met at tt, ss, ff (ss overlap ≥ 17.0 %); Kv/f 0.39 /V at 1 GHz, ss: over the 0.35 budget |
+| 3 (kept) | attempt 2 with 8 starvers a stage, not 10 (starved share × 0.8: Kv/f 0.30 /V) | −98.0 dBc/Hz | 963 kHz | 5.6 ps (fn 1.1) | 4.07 mW at 979 MHz | met at tt, ss, ff (ss overlap ≥ 14.7 %) |
+
+- Three recorded attempts reach the L(1 MHz) budget only at its edge (−97.99 dBc/Hz in the scratch
+  run of attempt 3) and miss the 1/f³ corner (963 kHz against 500 kHz); the third is kept because it
+  meets the osc rows at every corner. Its shares at 1 MHz, ss: bias chain and V-to-I −101.2,
+  inverters −101.3, starvers −111.0 dBc/Hz. The corner rose from attempt 2 to 3 because the white
+  floor fell while the flicker of the NMOS diode `MND` (the largest 1/f term) stayed. Not tried:
+  degenerated bias mirrors; a lower Kv/f (the ss overlap row limits it).
+- Not kept: the starved inverter with regular-Vt devices (Kv/f of band 15 at ss 0.12 /V: no headroom
+  at 1.71 V); PMOS-only starving to drop the NMOS diode (Kv/f of band 15 at ss 0.18 /V, overlap 14/15
+  at ss 4.7 %, under the row).
+- **The ISF came out constant over the cycle** (first runs of model/noise.py, ss). Seen: each node's
+  16 kick responses had nearly one value and one sign (mean as large as rms). Cause: the kicks sat at
+  fixed fractions of a 1 ns period while the ring ran at 0.98-1.01 GHz and still drifted, so they all
+  landed in one part of the cycle. Fix: kick positions by the golden ratio, each kick's true position
+  read back from ck's crossings in the kick-free run; ISF mean now a tenth of its rms.
+- **The noise run stopped with "ISF run at 987.1 MHz, not 1000"** (model/noise.py, attempt 1, ss).
+  Cause: the ring's frequency settles over about 50 ns after a start (1.5-2.6 % at ss), and the vc
+  search read rises 8..14. Fix: the vc search reads rises 42..50 of a 62 ns run. The same settling
+  makes the osc bench (rises 5..13) read about 2 % fast at ss (doc/blocks/ring.md).
+- **The loop's own sources are over their budget** (model/noise.py, first-cut ring, ss, fn 0.96 MHz,
+  ζ 0.6; the same with the new ring): the bias cell's noise on the sensing circuit's current gives
+  49 ps, the sensing circuit's own 7.3 ps (budget: sensing source 4 ps, pump and bias 3 ps). The bias
+  cell's issc output brings 68 pA/√Hz at 10 kHz and 16 pA/√Hz at 1 MHz into the 22 µA Issc at N = 32
+  (loop_noise_tb); the sensing circuit passes half of it to Cp, and the loop treats it as pump
+  noise of Icp = 9.6 µA, so it reaches the output as N² |H/N|². Open: the bias and sensing-circuit
+  blocks (filtering of the issc line, degeneration), not the ring.

@@ -63,38 +63,48 @@ as `make equations` (0.968 MHz, 0.647).
 
 Runs: `signoff sim build/run/model/try.toml model --corner CORNER`, a scratch configuration that
 is signoff/friar_clock.toml's [library] and [spice] with one bench `model` =
-`python3 model/bench.py model` on all 13 cells; commit e7ae3e4 of the model files, the sensing
-circuit of commit f0fc650 (phase generator rebuilt for F1). Schematic netlists, no extraction.
+`python3 model/bench.py model` on all 13 cells; tt and ss of commit e7ae3e4 of the model files, ff
+of commit 1165e56 (the bbpd read fixed, below); the sensing circuit of commit f0fc650 (phase generator
+rebuilt for F1). Schematic netlists, no extraction.
 
-| figure | N | tt_27C_1v80 | ss_125C_1v71 |
-|---|---|---|---|
-| band (nearest at 0.85 V) | 24 / 28 / 32 | 7 / 10 / 12 | 10 / 12 / 14 |
-| vc_lock, V | 24 / 28 / 32 | 0.889 / 0.877 / 0.913 | 0.846 / 0.872 / 0.757 |
-| Kv/f at vc_lock, /V | 24 / 28 / 32 | 0.383 / 0.366 / 0.347 | 0.333 / 0.308 / 0.284 |
-| V_eq at the reset code, V | 24 / 28 / 32 | 0.838 / 0.834 / 0.831 | 0.760 / 0.757 / 0.753 |
-| before-trim phase error (model), ps | 24 / 28 / 32 | 2856 / 2406 / 4526 | 5306 / 6903 / 228 |
-| trim code | 24 / 28 / 32 | 585 / 574 / 631 | 654 / 705 / 518 |
-| G after trim, µS | 24 / 28 / 32 | 12.68 / 14.58 / 16.66 | 14.27 / 16.24 / 17.30 |
-| fn, MHz | 24 / 28 / 32 | 1.032 / 1.090 / 1.135 | 0.920 / 0.955 / 0.982 |
-| ζ (architecture: ≥ 0.5) | 24 / 28 / 32 | **0.489** / 0.532 / 0.584 | 0.550 / 0.603 / 0.625 |
-| loop-gain factor (R5: 0.65-1.5) | 24 / 28 / 32 | **1.546** / 1.478 / 1.402 | 1.230 / 1.136 / 1.051 |
-| bw_mhz (row: 0.6-1.6) | 24 / 28 / 32 | 1.325 / 1.345 / 1.326 | 1.116 / 1.093 / 1.095 |
-| peaking_db (row: ≤ 3) | 24 / 28 / 32 | 1.380 / 0.902 / 0.460 | 0.735 / 0.335 / 0.213 |
-| lock_us (row: ≤ 20; tb/lock_time.py) | 24 / 28 / 32 | 16.83 / 16.29 / 16.29 | 16.48 / 17.02 / 16.48 |
-| jitter_ps (row at ss: ≤ 15; model/noise.py at 1 GHz) | 32 | 82.8 | **72.1** |
-| phi_width_ps (row: ≥ 300; ssc_phases_tb) | 32 | 627 | 518 |
-| fit cost, s (`fit_s`) | | 322 | 302 |
+| figure | N | tt_27C_1v80 | ss_125C_1v71 | ff_m40C_1v89 |
+|---|---|---|---|---|
+| band (nearest at 0.85 V) | 24 / 28 / 32 | 7 / 10 / 12 | 10 / 12 / 14 | 0 / 5 / 8 |
+| vc_lock, V | 24 / 28 / 32 | 0.889 / 0.877 / 0.913 | 0.846 / 0.872 / 0.757 | 0.879 / 0.820 / 0.842 |
+| Kv/f at vc_lock, /V | 24 / 28 / 32 | 0.383 / 0.366 / 0.347 | 0.333 / 0.308 / 0.284 | 0.406 / 0.400 / 0.386 |
+| V_eq at the reset code, V | 24 / 28 / 32 | 0.838 / 0.834 / 0.831 | 0.760 / 0.757 / 0.753 | 0.967 / 0.969 / 0.965 |
+| before-trim phase error (model), ps | 24 / 28 / 32 | 2856 / 2406 / 4526 | 5306 / 6903 / 228 | −4189 / −7006 / −5770 |
+| trim code | 24 / 28 / 32 | 585 / 574 / 631 | 654 / 705 / 518 | 402 / 331 / 361 |
+| G after trim, µS | 24 / 28 / 32 | 12.68 / 14.58 / 16.66 | 14.27 / 16.24 / 17.30 | 10.20 / 11.48 / 13.23 |
+| fn, MHz | 24 / 28 / 32 | 1.032 / 1.090 / 1.135 | 0.920 / 0.955 / 0.982 | 1.145 / 1.227 / 1.289 |
+| ζ (architecture: ≥ 0.5) | 24 / 28 / 32 | **0.489** / 0.532 / 0.584 | 0.550 / 0.603 / 0.625 | **0.401 / 0.421 / 0.462** |
+| loop-gain factor (R5: 0.65-1.5) | 24 / 28 / 32 | **1.546** / 1.478 / 1.402 | 1.230 / 1.136 / 1.051 | **1.905 / 1.875 / 1.811** |
+| bw_mhz (row: 0.6-1.6) | 24 / 28 / 32 | 1.325 / 1.345 / 1.326 | 1.116 / 1.093 / 1.095 | 1.574 / **1.663 / 1.695** |
+| peaking_db (row: ≤ 3) | 24 / 28 / 32 | 1.380 / 0.902 / 0.460 | 0.735 / 0.335 / 0.213 | 2.682 / 2.344 / 1.736 |
+| lock_us (row: ≤ 20; tb/lock_time.py) | 24 / 28 / 32 | 16.83 / 16.29 / 16.29 | 16.48 / 17.02 / 16.48 | 17.92 / 16.29 / 17.38 |
+| jitter_ps (row at ss: ≤ 15; model/noise.py at 1 GHz) | 32 | 82.8 | **72.1** | 83.3 |
+| phi_width_ps (row: ≥ 300; ssc_phases_tb) | 32 | 627 | 518 | 696 |
+| fit cost, s (`fit_s`) | | 322 | 302 | 279 |
 
 Wall time of the whole model bench: about 14 minutes at each corner with the machine's cores all
-busy (fit 5.0-5.4 min, the noise budget most of the rest, the lock time and the phases under a minute
-each).
+busy; at ff (the only run with each part timed): fit 279 s, lock time 64 s (the Verilator build
+included), noise budget 472 s, sensing phases 54 s. The bench's `minutes = 25` in
+signoff/friar_clock.toml leaves margin for it.
 
-Against the architecture: at tt N = 24 ζ is 0.489 (under 0.5) and the loop-gain factor 1.546 (over
-×1.5): the ring's Kv/f is 0.38 /V there against the plan's 0.25 /V (signoff/pending,
-budget_ring_kvf). Peaking and bandwidth rows are met at tt and ss at every ratio; the jitter row is
-far from met (the ring's flicker, F3: L(1 MHz) −77.6 dBc/Hz tt, −80.3 dBc/Hz ss, 1/f³ corner
-12.5 MHz tt, 5.0 MHz ss; ring 62.5 / 52.4 ps, bias 53.6 / 48.9 ps, sensing source 7.6 / 7.3 ps,
-pump 3.0 / 3.1 ps). ff was not run for this note.
+Against the rows and the architecture:
+
+- **bandwidth is not met at ff**: 1.663 MHz (N = 28) and 1.695 MHz (N = 32) against 1.6 MHz, the
+  case review R5 foresaw (Cp low, Kv high). The loop-gain factor is 1.81-1.91 at ff and 1.40-1.55 at
+  tt against ×0.65-1.5: the ring's Kv/f is 0.35-0.41 /V against the plan's 0.25 /V
+  (signoff/pending budget_ring_kvf) and Cp is 1.77 pF at ff. ζ falls under 0.5 at ff (0.40-0.46)
+  and at tt, N = 24 (0.489), because G does not grow with the loop gain. The plan's remedy is the
+  2-bit Icp code set from Kv measured during the band search (R5), or a ring with Kv/f near 0.25 /V.
+- Peaking is met everywhere (worst 2.68 dB at ff, N = 24); the lock time everywhere (worst 17.9 µs).
+- The jitter row is far from met (the ring's flicker, F3): L(1 MHz) −77.6 / −80.3 / −76.3 dBc/Hz
+  (tt / ss / ff), 1/f³ corner 12.5 / 5.0 / 23 MHz; ring 62.5 / 52.4 / 58.4 ps, bias 53.6 / 48.9 /
+  58.8 ps, sensing source 7.6 / 7.3 / 8.2 ps, pump 3.0 / 3.1 / 3.0 ps.
+- The before-trim error is 2.4-7.0 ns (up to 0.22 T_ref, inside the plan's 0.6 T_ref); every trim
+  code is inside the range (no `trim_at_end_N`).
 
 ### ζ at ss against the transistor loop (F1)
 
@@ -107,6 +117,22 @@ to share, and the model's ζ is 0.0003 with fn 0.98 MHz: an undamped loop ringin
 G0 = 14.93 µS and ζ = 0.625 at N = 32. The earlier ss run that settled with a ζ near 0.2 (the
 sensing circuit's fine-DAC feeder at 19.12 µm) was not refitted. Whether the transistor loop now
 settles at ss with ζ near 0.6 is for the loop bench (run A's step response against this model).
+
+## Failures met while building the fit
+
+- **Every sensing-circuit point read as failed** (fit_ssc_tb, tt). `if ... and (c4 gt (0.8*v(vdd)[0]))`:
+  ngspice's control language read `c4 gt (` as a call of a function `c4gt`, and `(vhi - vlo gt 0.15)`
+  as a vector `vlogt0.15`, so the test was never true. Fix: the bounds are computed into vectors
+  first (`let c4min = ...`), every comparison has its own parentheses.
+- **The operating-point figures vanished** (first fit_ssc_tb, with the Issc operating points in the
+  same deck). `destroy all` after `op` removed the vector before it was tested. Fix: the operating
+  points moved to fit_misc_tb, where each is printed before the plot is destroyed.
+- **The sensing-circuit transients cost 40 s each** with the block bench's reltol 1e-4, abstol 1e-13,
+  chgtol 1e-17. With the default tolerances the mean currents differ by 0.05 % and a run costs 10 s.
+- **The fit failed at ff on a correct bbpd** (`signoff sim ... model --corner ff_m40C_1v89`, first
+  run). bb settled low read −5e-8 V, and the test for a failed `meas` was `bv lt 0`. Fix: the
+  preset is −1 and the test `bv lt -0.5`. The bench stopped loudly with the deck's message, as it
+  should; tt and ss had read a few nV above 0.
 
 ## Interfaces
 
@@ -122,7 +148,6 @@ settles at ss with ζ near 0.6 is for the loop bench (run A's step response agai
 
 ## Not done
 
-- ff_m40C_1v89 not run through the model bench for this note.
 - The loop mode (`python3 model/bench.py loop`: the fit, then run A and run B side by side) was not
   run end to end for this note.
 - The fit takes about 5 minutes of a busy machine's core per corner, at the CI budget; the ring deck
