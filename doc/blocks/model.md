@@ -91,6 +91,9 @@ busy; at ff (the only run with each part timed): fit 279 s, lock time 64 s (the 
 included), noise budget 472 s, sensing phases 54 s. The bench's `minutes = 25` in
 signoff/friar_clock.toml leaves margin for it.
 
+Plots: `doc/plots/model_transfer_ss.png` and `doc/plots/model_transfer_ff.png`, |H/N| per ratio
+(`python3 model/loop.py PARAMS --plot PNG` on the parameter files of the ss and ff runs above).
+
 Against the rows and the architecture:
 
 - **bandwidth is not met at ff**: 1.663 MHz (N = 28) and 1.695 MHz (N = 32) against 1.6 MHz, the
