@@ -19,7 +19,9 @@ else in build/run/model/CORNER (SIGNOFF_CORNER, default tt_27C_1v80). Prints `na
   loop:  run A's and run B's figures under their own names (a name both print gets run_a_/run_b_).
 Any failure prints a plain message and the bench exits 1 after printing what it did measure; a
 figure that could not be measured is never printed.
-Cost per corner (one core): model about 5 min fit + 4 min noise + 0.5 min lock time + 0.5 min phases.
+Cost per corner (one core, all 8 cores of the machine busy; ff run): model 14.5 min = fit 4.7 min +
+lock time 1.1 min (Verilator build included) + noise budget 7.9 min + sensing phases 0.9 min;
+loop: the fit, then the longer of run A and run B (see their notes).
 """
 import math
 import os
