@@ -199,7 +199,6 @@ def loop_run(band, vc, code, rundir, vdd):
     wave = os.path.join(os.path.abspath(rundir), "run_b_wave.txt")
     text = (_template("run_b_loop.sp")
             .replace("* @@PLL_CORE@@", pll_core_text())
-            .replace("@@MON_VVP@@", vvp)
             .replace("@@WAVE@@", wave))
     trel = 0.80e-6
     tend = trel + TREF + 10 * TREF + 10e-9
@@ -211,13 +210,46 @@ def loop_run(band, vc, code, rundir, vdd):
                 need=["run_b_loop_done", "ref_edge1_s", "release_s"], timeout=5400)
     if not os.path.exists(wave):
         raise RunBError("run_b_loop wrote no waveforms")
-    return figs, analyse(wave, figs, vdd)
+    return figs, analyse(wave, figs, vdd, rundir, vvp)
 
 
-def analyse(wave, lf, vdd):
+def _pwl(t, v, vh, tend):
+    """PWL text replaying v's crossings of vh as 50 ps ramps between 0 and 1.8 V."""
+    lo, hi = 0.0, 1.8
+    up = list(crossings(t, v, vh, True))
+    dn = list(crossings(t, v, vh, False))
+    ev = sorted([(x, hi) for x in up] + [(x, lo) for x in dn])
+    level = hi if v[0] > vh else lo
+    pts = [(0.0, level)]
+    for x, new in ev:
+        if x - 25e-12 <= pts[-1][0]:
+            continue
+        pts.append((x - 25e-12, level))
+        pts.append((x + 25e-12, new))
+        level = new
+    pts.append((tend, level))
+    out = []
+    for i in range(0, len(pts), 6):
+        out.append(" ".join("%.6e %.3g" % p for p in pts[i:i + 6]))
+    return "\n+ ".join(out)
+
+
+def monitor_replay(t, col, vdd, rundir, vvp):
+    """The RTL monitor's count of the loop run's transistor ck16 (benches/run_b_mon.sp)."""
+    vh = vdd / 2
+    tend = t[-1]
+    text = (_template("run_b_mon.sp")
+            .replace("@@REF@@", _pwl(t, col["ref"], vh, tend))
+            .replace("@@CK16@@", _pwl(t, col["ck16"], vh, tend))
+            .replace("@@GO@@", _pwl(t, col["go"], vh, tend))
+            .replace("@@MON_VVP@@", vvp)
+            .replace("@@TEND@@", "%.6e" % tend))
+    return _run(text, rundir, "monitor", need=["fmon_count", "fmon_done_ns"], timeout=600)
+
+
+def analyse(wave, lf, vdd, rundir, vvp):
     d = np.loadtxt(wave)
-    names = ["fb", "ref", "ck", "ck16", "icp", "idd", "vc", "go"] + \
-            ["m%d" % k for k in range(15, -1, -1)] + ["mdone"]
+    names = ["fb", "ref", "ck", "ck16", "icp", "idd", "vc", "go"]
     if d.ndim != 2 or d.shape[1] != 2 * len(names):
         raise RunBError("run_b_wave.txt: %s columns, expected %d" % (d.shape, 2 * len(names)))
     t = d[:, 0]
@@ -269,14 +301,11 @@ def analyse(wave, lf, vdd):
     nck = int(((tck >= tr[0]) & (tck < tr[10])).sum())
     out["ring_edges"] = nck
     out["cycle_count_error"] = abs(nck - 10 * N)
-    # the RTL monitor's count (one volt per bit at the end of the run)
-    if col["mdone"][-1] < 0.9:
-        raise RunBError("the RTL monitor did not finish its window")
-    bits = [col["m%d" % k][-1] for k in range(16)]
-    if any(0.1 < b < 0.9 for b in bits):
-        raise RunBError("the RTL monitor's count has undefined bits")
-    cnt = sum((1 << k) for k, b in enumerate(bits) if b > 0.5)
+    # the RTL monitor's count of this run's ck16 (Icarus through d_cosim, the edges replayed)
+    mf = monitor_replay(t, col, vdd, rundir, vvp)
+    cnt = int(round(mf["fmon_count"]))
     out["fmon_count"] = cnt
+    out["fmon_done_ns"] = mf["fmon_done_ns"]
     out["fmon_count_error"] = abs(cnt - N * W_MON // 16)
     # ck16 edges over the same eight periods, counted here, for comparison
     t16 = crossings(t, col["ck16"], vh)

@@ -1,9 +1,9 @@
-* run B, step 3b: ten reference periods of the whole transistor loop (pll_core, every block
+* run B, step 3: ten reference periods of the whole transistor loop (pll_core, every block
 * transistors), N = 32, started in lock: the band, vc (benches/run_b_ring.sp) and trim code
 * (benches/run_b_ssc.sp) of this corner, the reference at zero offset against fb.
 * Template, run by benches/run_b.py, which fills in the parameters, the pump ammeter (PLL_CORE: a
-* copy of spice/pll_core.spice with a 0 V source between the pump's output and vc), the monitor's
-* compiled RTL (MON_VVP) and the waveform file (WAVE).
+* copy of spice/pll_core.spice with a 0 V source between the pump's output and vc) and the
+* waveform file (WAVE).
 * Start: the supply ramps up in 20 ns (the loop has no operating point that ngspice finds); vc is
 * held at the preset by a bench switch (100 Ohm) from the start, the PFD is in reset and the pump is
 * off; the sensing circuit runs and shares. The release waits until 0.80 us: the bias core starts
@@ -19,11 +19,9 @@
 * 6 ns after reference edge 11.
 * Every clock and control input from the bench comes from an ideal source through 50 Ohm and two
 * kit inverters (bdrv), on their own supply vddb.
-* The frequency monitor is the RTL (rtl/fmon.sv with ck16cnt and the synchroniser, wrapped by
-* benches/run_b_mon.sv) in Icarus through d_cosim: ck16 and ref_in through adc_bridges, its count
-* out through dac_bridges (one volt per bit). Window W = 8 reference periods from the first reference
-* edge after the release: 16 counts expected.
-* Writes run_b_wave.txt (fb, ref_in, ck, ck16, pump current, supply current, vc, monitor bits) for
+* The frequency monitor (the RTL in Icarus through d_cosim) counts this run's ck16 afterwards, in
+* benches/run_b_mon.sp, from the edges written here.
+* Writes run_b_wave.txt (fb, ref_in, ck, ck16, pump current, supply current, vc, cp_en) for
 * benches/run_b.py, which computes the figures. Prints the release and alignment times.
 .include build/kit/tt_27C_1v80.spice
 .include build/netlists/ring.spice
@@ -88,16 +86,6 @@ vpre vpre 0 {vcpre}
 vprec prec 0 pwl(0 1 10 1)
 spre xpll.vc vpre prec 0 swpre
 .model swpre sw vt=0.5 vh=0.1 ron=100 roff=1e13
-* the frequency monitor (RTL in Icarus): inputs ref, ck16, rst_n, go; outputs count[15:0], done
-.model adcb adc_bridge(in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=1e-12 fall_delay=1e-12)
-.model dacb dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=1e-12 t_fall=1e-12)
-.model mon d_cosim simulation="ivlng" sim_args=["@@MON_VVP@@"]
-* the monitor's reset: low from 2 ns to 5 ns (an edge the RTL sees)
-vrstn rstns 0 pwl(0 {vdd} 2n {vdd} 2.05n 0 5n 0 5.05n {vdd})
-aadc [ref_in ck16 rstns cp_en] [dref dck16 drstn dgo] adcb
-amon [dref dck16 drstn dgo] [dc15 dc14 dc13 dc12 dc11 dc10 dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 ddone] mon
-adac [dc15 dc14 dc13 dc12 dc11 dc10 dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 ddone]
-+ [m15 m14 m13 m12 m11 m10 m9 m8 m7 m6 m5 m4 m3 m2 m1 m0 mdone] dacb
 * the deck's times for the control section
 vptstp ptstp 0 {tstp}
 rptstp ptstp 0 1meg
@@ -107,11 +95,7 @@ rptrel ptrel 0 1meg
 .tran 40p {tend} 0 40p uic
 .control
 set num_threads=1
-* the d_cosim monitor would lower trtol to 1 for the whole circuit; keep the default of the other
-* transistor runs (the ring search, the lock bench)
-set xtrtol=7
 save v(fb) v(ref_in) v(refs) v(xpll.ck) v(ck16) i(v.xpll.vmcp) i(vdd) v(xpll.vc) v(cp_en)
-+ v(m15) v(m14) v(m13) v(m12) v(m11) v(m10) v(m9) v(m8) v(m7) v(m6) v(m5) v(m4) v(m3) v(m2) v(m1) v(m0) v(mdone)
 let vd0 = @vdd[pwl][3]
 set vd = "$&vd0"
 let vh = vd0/2
@@ -172,7 +156,6 @@ alter @vcpen[pwl] = [ 0 0 $&trl 0 $&trl2 $vd ]
 alter @vprec[pwl] = [ 0 1 $&trl 1 $&trl2 0 ]
 resume
 wrdata @@WAVE@@ v(fb) v(ref_in) v(xpll.ck) v(ck16) i(v.xpll.vmcp) i(vdd) v(xpll.vc) v(cp_en)
-+ v(m15) v(m14) v(m13) v(m12) v(m11) v(m10) v(m9) v(m8) v(m7) v(m6) v(m5) v(m4) v(m3) v(m2) v(m1) v(m0) v(mdone)
 echo "run_b_loop_done = 1"
 .endc
 .end
