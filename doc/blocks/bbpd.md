@@ -67,10 +67,37 @@ topology; the 0 ps above is the systematic part only. A Monte Carlo run with the
 models is the open check for the 30 ps row. Unequal edge rates on ref and fb (the reference
 buffer against the divider) also shift the decision point and were not run.
 
-## Bench cost
+## Benches and their cost
 
-`benches/blocks/bbpd_tb.sp`: 21 transients of 82 ns (one per offset), one thread: 50-75 s per corner on
-the shared machine (two runs side by side).
+`benches/blocks/bbpd_tb.sp`. ref and fb come each from two kit inverters sized as div678's output
+stage (0.42/0.84 um, then 0.84/1.68 um), with 12 fF on each input (design review F5); the input
+charges are read at the pins. 21 transients of 82 ns.
+
+Cost, one thread, per corner: 46 s at tt_27C_1v80, 73 s at ss_125C_1v71, 92 s at ff_m40C_1v89, 57-82 s at the
+four crossings.
+
+Figures that moved at tt when the ideal sources gave way to the drivers (old: ideal source, new:
+driven):
+
+| figure | ideal source | driven |
+|---|---|---|
+| bb_rise_delay_ps | 622.8 ps | 636.4 ps |
+| bb_fall_delay_ps | 744.2 ps | 758.6 ps |
+| ref_edge_charge_fc / fb_edge_charge_fc | 2.864 / 2.864 fC | 2.894 / 2.887 fC |
+
+Unchanged: offset 0 ps (between -1 and +1 ps), window 2 ps, no wrong decision, no failed preset, bb
+levels, power 26.5 uW. New figure: ref_fb_pin_skew_ps, 0.0 ps at tt (identical drivers carry the
+source offsets to the pins). The unequal-edge case (reference buffer against divider) is still not
+run.
+
+Driven at ss_125C_1v71 / ff_m40C_1v89 (`CORNERS="ss_125C_1v71 ff_m40C_1v89"
+benches/blocks/misc_corners.sh bbpd`): offset 0 ps (between -1 and +1), no wrong decision, no failed
+preset, bb delays 884 / 1043 ps and 467 / 560 ps (rise / fall): every budget row holds.
+
+Runs: `ngspice -b benches/blocks/bbpd_tb.sp` at tt_27C_1v80, the deck of commit 43f51fe (drivers)
+against the same deck at commit d675334 (ideal sources), the same netlists; costs are seconds of one
+core on the shared machine with two runs side by side; the crossings' costs are those of
+`benches/crossings.sh` (doc/crossings.md), the ss and ff costs of `benches/blocks/misc_corners.sh`.
 
 ## Integration notes
 

@@ -65,7 +65,25 @@ final value.
 Not run: Monte Carlo mismatch of the output mirrors, noise, temperature sweep, the other two
 process corners (sf, fs), slow VDD ramps (only the 100 ns ramp).
 
-Bench cost (one thread): about 4 s at each corner (3.9 s tt, 3.8 s ss, 3.6 s ff).
+## Benches and their cost
+
+`benches/blocks/bias_tb.sp`. en comes from a small logic buffer, two kit inverters (0.42/0.84 um,
+then 0.84/1.68 um) on their own supply (design review F5); in the start-up copy s2 the buffer sits
+on that copy's supply; copy s1 keeps en tied to its ramping VDD.
+
+Cost, one thread, per corner: 3 s at tt_27C_1v80, 4 s at ss_125C_1v71, 4 s at ff_m40C_1v89, 3-4 s at
+the four crossings.
+
+No figure moved by 1 % or more: t_start_en_us 0.2988 -> 0.2996 us, every other figure the same to
+four digits.
+
+Driven at ss_125C_1v71 / ff_m40C_1v89 (`CORNERS="ss_125C_1v71 ff_m40C_1v89"
+benches/blocks/misc_corners.sh bias`): t_start_en_us 0.325 / 0.258 us, every other figure as before.
+
+Runs: `ngspice -b benches/blocks/bias_tb.sp` at tt_27C_1v80, the deck of commit 43f51fe (drivers)
+against the same deck at commit d675334 (ideal sources), the same netlists; costs are seconds of one
+core on the shared machine with two runs side by side; the crossings' costs are those of
+`benches/crossings.sh` (doc/crossings.md), the ss and ff costs of `benches/blocks/misc_corners.sh`.
 
 ## For the integrator
 

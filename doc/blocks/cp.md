@@ -68,8 +68,6 @@ Every budget row is met at the three corners, with wide margin. What the figures
 the mismatch is systematic only (no Monte Carlo mismatch run); the pump's noise was not simulated;
 no layout, so no extracted parasitics beyond the cw_* estimates.
 
-Bench cost (one thread): 55 s at tt, 56 s at ss, 73 s at ff (the transient is about 35 s of it).
-
 Further runs made from copies of the bench in `build/run/cp/` (not part of the bench):
 
 - Compliance (DC sweep 0.1-1.7 V, N = 32, where the current is 1 % off its 0.85 V value): UP flat
@@ -81,6 +79,43 @@ Further runs made from copies of the bench in `build/run/cp/` (not part of the b
   ringing; between pulses dump - vc is +0.6 mV.
 - With the real `bias` cell driving icp (op, N = 24, vc 0.85 V): Iup / Idn = 7.030 / 7.039 uA (tt),
   7.208 / 7.206 uA (ss), 7.221 / 7.229 uA (ff).
+
+## Benches and their cost
+
+`benches/blocks/cp_tb.sp`. In the transient the pump's up/upb/dn/dnb come from the real PFD (cell
+`pfd`, one per pump copy, with the 2 fF output wires of pll_core), whose ref and fb come from two
+kit inverters each (div678's output stage) at zero phase error; en falls through a small logic
+buffer (design review F5). So up and dn pulse together for the PFD's own reset width, 383.6 ps at tt
+(new figure pfd_pulse_ps), instead of the ideal 200 ps pulse with 30 ps edges. In the DC parts the
+parameter-driven inputs pass through logic buffers whose outputs at rest are the rails.
+
+Cost, one thread, per corner: 96 s at tt_27C_1v80, 125 s at ss_125C_1v71, 243 s at ff_m40C_1v89,
+129-214 s at the four crossings.
+
+Figures that moved at tt when the ideal sources gave way to the drivers (old: ideal source, new:
+driven):
+
+| figure | ideal source | driven |
+|---|---|---|
+| q_cycle_fc_0v45 / _0v85 / _1v25 | 0.086 / -0.005 / -0.095 fC | -0.008 / 0.331 / 0.258 fC |
+| q_on_fc_0v85 / q_off_fc_0v85 | -0.155 / 0.151 fC | -0.071 / 0.403 fC |
+| q_edge_max_fc (budget 5 fC) | 0.81 fC | 1.05 fC |
+| ripple_pp_mv | 0.49 mV | 0.63 mV |
+
+Unchanged: every DC figure (currents, mismatch, spread, leakage), q_cycle_en0_fc 0.31 fC,
+q_en_off_fc 0.36 fC, idd_ua 35.8 uA. The net charge of 0.33 fC per cycle at 0.85 V with the real
+pulse is 35 fs of static phase error at 9.4 uA: no budget moves. The bench costs more than before
+(three PFDs in every DC point and in the transient).
+
+Driven at ss_125C_1v71 / ff_m40C_1v89 (`CORNERS="ss_125C_1v71 ff_m40C_1v89"
+benches/blocks/misc_corners.sh cp`): PFD pulse 502 / 301 ps, q_edge_max 1.13 / 1.05 fC, net charge
+per cycle at 0.85 V 0.21 / 0.35 fC, ripple 0.74 / 0.60 mV, DC figures as before: every budget row
+holds.
+
+Runs: `ngspice -b benches/blocks/cp_tb.sp` at tt_27C_1v80, the deck of commit 43f51fe (drivers)
+against the same deck at commit d675334 (ideal sources), the same netlists; costs are seconds of one
+core on the shared machine with two runs side by side; the crossings' costs are those of
+`benches/crossings.sh` (doc/crossings.md), the ss and ff costs of `benches/blocks/misc_corners.sh`.
 
 ## For the integrator
 

@@ -43,7 +43,23 @@ The expected +-11 % is missed by 1.2 points at the high corner and by 0.5 points
 kit's ca moves +11.5 % / -11.0 % and dw adds +0.6 % / -0.6 %. Nothing in the cell can change this;
 the loop model should use +12.2 % / -11.5 %.
 
-Cost: under 0.5 s a run.
+## Benches and their cost
+
+`benches/blocks/cp_mim_tb.sp`. The cell has no clock or data input (vc is biased by a source
+carrying the AC test current), so the bench has no driver.
+
+Cost, one thread, per corner: under 1 s at tt_27C_1v80, 0 s at ss_125C_1v71, 0 s at ff_m40C_1v89,
+about 1 s at the four crossings.
+
+Unchanged bench.
+
+Driven at ss_125C_1v71 / ff_m40C_1v89 (`CORNERS="ss_125C_1v71 ff_m40C_1v89"
+benches/blocks/misc_corners.sh cp_mim`): unchanged bench (2.2430 / 1.7690 pF).
+
+Runs: `ngspice -b benches/blocks/cp_mim_tb.sp` at tt_27C_1v80, the deck of commit 43f51fe (drivers)
+against the same deck at commit d675334 (ideal sources), the same netlists; costs are seconds of one
+core on the shared machine with two runs side by side; the crossings' costs are those of
+`benches/crossings.sh` (doc/crossings.md), the ss and ff costs of `benches/blocks/misc_corners.sh`.
 
 ## Failures
 

@@ -39,7 +39,35 @@ ck4 rising edge: 2.04 ck4 periods after rstb rises at 60.3 ns (tt; 2.07 ss, 2.02
 Power is the supply current over two ck16 periods; the input capacitance is the charge drawn
 from the ideal ck4 source on one rising edge divided by VDD.
 
-Cost of the bench: 2.8 s (tt), 2.5 s (ss), 2.4 s (ff) on one thread (2 transients).
+## Benches and their cost
+
+`benches/blocks/div4_mon_tb.sp`. ck4 comes from div4_tspc's ck4 output stage (two kit inverters,
+nfet_01v8_lvt 0.6 / pfet 1.68 um, then 1.0 / 2.0 um) on the loop's ck4 net (17.5 fF: div4_tspc's
+wire, div678's and the ssc's gates); rstb from a small logic buffer (design review F5); the input
+charge is read at the pin. 2 transients.
+
+Cost, one thread, per corner: 3 s at tt_27C_1v80, 4 s at ss_125C_1v71, 5 s at ff_m40C_1v89, 4-6 s at
+the four crossings.
+
+Figures that moved at tt when the ideal sources gave way to the drivers (old: ideal source, new:
+driven):
+
+| figure | ideal source | driven |
+|---|---|---|
+| div4_mon_cin_ck4_ff | 3.10 fF | 3.16 fF |
+| div4_mon_rst_release_ck4periods | 2.04 | 2.08 |
+
+Unchanged: ratio 4.000, ok, fmax_ok, rst_ok 1, duty 49.5 %, power 28.5 uW.
+
+Driven at ss_125C_1v71 / ff_m40C_1v89 (`CORNERS="ss_125C_1v71 ff_m40C_1v89"
+benches/blocks/misc_corners.sh div4_mon`): divides by 4 at 250 and 500 MHz, reset holds, input 3.19
+/ 3.11 fF.
+
+Runs: `ngspice -b benches/blocks/div4_mon_tb.sp` at tt_27C_1v80, the deck of commit 43f51fe
+(drivers) against the same deck at commit d675334 (ideal sources), the same netlists; costs are
+seconds of one core on the shared machine with two runs side by side; the crossings' costs are those
+of `benches/crossings.sh` (doc/crossings.md), the ss and ff costs of
+`benches/blocks/misc_corners.sh`.
 
 ## Not run
 

@@ -85,7 +85,42 @@ Also run, not in the committed bench: the same bench with the input list 20, 50,
 ss_125C_1v71 (scratch copy in build/run/div/): all three divide, duty 50.0 %, so the dynamic
 nodes hold at 125 °C far below the slowest ring setting.
 
-Cost of the bench: 12.3 s (tt), 10.3 s (ss), 11.9 s (ff) on one thread (11 transients).
+## Benches and their cost
+
+`benches/blocks/div4_tspc_tb.sp`. ck comes from the ring's output stage (a 1/2 um kit inverter
+standing for the ring stage, then the ring's own 2/4 um buffer) on the ring's clock net (15 fF of
+wire and the output buffer's 4 fF); rstb from a small logic buffer (design review F5). The slow-edge
+case, once a 250 MHz sine from an ideal source, is now the same pulse through a weak final inverter
+(0.84/1.68 um, L = 1 um, on its own first inverter), whose 10-90 % edge at the pin is 1.19 ns at 250
+MHz, as a 0-VDD sine's is.
+
+Cost, one thread, per corner: 13 s at tt_27C_1v80, 26 s at ss_125C_1v71, 25 s at ff_m40C_1v89, about 23 s at the four crossings.
+
+Figures that moved at tt when the ideal sources gave way to the drivers (old: ideal source, new:
+driven):
+
+| figure | ideal source | driven |
+|---|---|---|
+| div4_cin_ck_ff | 3.56 fF | 3.82 fF |
+| div4_dly_ck4f_ps_f0250 | 171.5 ps | 177.0 ps |
+| div4_dly_ck4r_ps_f0250s / _ck4f_ps_f0250s | 198.0 / 183.1 ps | 201.8 / 188.9 ps |
+| div4_rst_release_ckperiods | 1.65 | 1.75 |
+
+Unchanged: every input from 250 MHz to 3.5 GHz and the slow-edge case divides, ck4 duty 49.87-50.36
+%, power 173.6 uW, reset holds. New figures: div4_ck_edge_ps, the 10-90 % rise of ck at the pin, 88
+ps at 1 GHz (tt), and div4_ck_edge_ps_s, 1191 ps in the slow-edge case (a 250 MHz sine from 0 to VDD
+has 1.18 ns).
+
+Driven at ss_125C_1v71 / ff_m40C_1v89 (`CORNERS="ss_125C_1v71 ff_m40C_1v89"
+benches/blocks/misc_corners.sh div4_tspc`): divides up to 3.0 / 3.5 GHz as with the ideal source
+(3.5 GHz fails at ss), the slow-edge case divides (ck edge 1.40 / 0.96 ns), ck edge at 1 GHz 104 /
+75 ps, ck4 duty at 1 GHz 50.4 / 49.7 %, input 3.79 / 3.70 fF.
+
+Runs: `ngspice -b benches/blocks/div4_tspc_tb.sp` at tt_27C_1v80, the deck of commit 43f51fe
+(drivers) against the same deck at commit d675334 (ideal sources), the same netlists; costs are
+seconds of one core on the shared machine with two runs side by side; the crossings' costs are those
+of `benches/crossings.sh` (doc/crossings.md), the ss and ff costs of
+`benches/blocks/misc_corners.sh`.
 
 ## Loads and wires
 

@@ -58,12 +58,39 @@ input capacitance is the charge drawn from the ideal ck4 source on one rising ed
 The delay from ck4 to fb is 2 clock inverters, the flip-flop and 2 output inverters; it is inside
 the loop and shifts only the output phase, by a corner-dependent 0.43–0.68 ns.
 
-Cost of the bench: 27.8 s (tt), 35.6 s (ss), 30.4 s (ff) on one thread (9 transients; ss and ff
-ran two at a time).
-
 Also run, not committed: a scratch chain (build/run/div/chain.sp: div4_tspc at 1 GHz driving
 div678 at ÷8 and div4_mon, ssc gates as capacitors) divides by 32.00 and 16.00 at tt_27C_1v80 and
 ss_125C_1v71 with the committed netlists.
+
+## Benches and their cost
+
+`benches/blocks/div678_tb.sp`. ck4 comes from div4_tspc's ck4 output stage (two kit inverters,
+nfet_01v8_lvt 0.6 / pfet 1.68 um, then 1.0 / 2.0 um) on the loop's ck4 net (17.5 fF: div4_tspc's
+wire, div4_mon's and the ssc's gates); r0, r1 and rstb from small logic buffers (design review F5);
+the input charge is read at the pin. 9 transients.
+
+Cost, one thread, per corner: 26 s at tt_27C_1v80, 46 s at ss_125C_1v71, 61 s at ff_m40C_1v89, 37-44 s at the
+four crossings.
+
+Figures that moved at tt when the ideal sources gave way to the drivers (old: ideal source, new:
+driven):
+
+| figure | ideal source | driven |
+|---|---|---|
+| div678_tckq_ps_r00 / r01 / r10, r11 | 533 / 539 / 539 ps | 566 / 574 / 574 ps |
+
+Unchanged: every ratio, fb high times, fmax_ok, self-start, reset, power 42.4 uW, div678_cin_ck4_ff
+3.12 fF, release 4.10 ck4 periods. The clock-to-fb delay grows by 33-35 ps because ck4 now arrives
+with the divider stage's own edge (it is measured from the pin's 50 % crossing).
+
+Driven at ss_125C_1v71 / ff_m40C_1v89 (`CORNERS="ss_125C_1v71 ff_m40C_1v89"
+benches/blocks/misc_corners.sh div678`): every ratio, self-start, reset and the 500 MHz case pass;
+ck4 to fb 733 / 459 ps (684 / 431 ps with the ideal source); input 3.19 / 3.19 fF.
+
+Runs: `ngspice -b benches/blocks/div678_tb.sp` at tt_27C_1v80, the deck of commit 43f51fe (drivers)
+against the same deck at commit d675334 (ideal sources), the same netlists; costs are seconds of one
+core on the shared machine with two runs side by side; the crossings' costs are those of
+`benches/crossings.sh` (doc/crossings.md), the ss and ff costs of `benches/blocks/misc_corners.sh`.
 
 ## Not run
 

@@ -50,7 +50,34 @@ exceeds vdd by 80 mV at tt (overshoot and undershoot together; the bench does no
 expected from the last stage's gate-drain capacitance coupling the stage-3 edge onto clk_out before
 the output moves; the cause was not checked by a separate run.
 
-Cost: about 2 s a run.
+## Benches and their cost
+
+`benches/blocks/outbuf_tb.sp`. ck comes from the ring's output stage (a 1/2 um kit inverter standing
+for the ring stage, then the ring's own 2/4 um buffer) on the ring's clock net (15 fF of wire and
+div4_tspc's 3.6 fF), instead of linear 150 ps ramps; the input-capacitance copy has its own driver,
+with the charge read at its pin (design review F5).
+
+Cost, one thread, per corner: 2 s at tt_27C_1v80, 2 s at ss_125C_1v71, 2 s at ff_m40C_1v89, 2-6 s at
+the four crossings.
+
+Figures that moved at tt when the ideal sources gave way to the drivers (old: ideal source, new:
+driven):
+
+| figure | ideal source | driven |
+|---|---|---|
+| outbuf_duty_pct | 51.1 % | 50.3 % |
+| outbuf_delay_ps | 252.7 ps | 247.9 ps |
+
+Unchanged: rise 92.8 ps, fall 74.8 ps, power 2.62 mW, input 4.0 fF, swing 1.88 V, outbuf_pass 1.
+
+Driven at ss_125C_1v71 / ff_m40C_1v89 (`CORNERS="ss_125C_1v71 ff_m40C_1v89"
+benches/blocks/misc_corners.sh outbuf`): rise 119 / 70 ps, fall 107 / 50 ps, duty 50.0 / 51.1 %,
+delay 316 / 189 ps, outbuf_pass 1.
+
+Runs: `ngspice -b benches/blocks/outbuf_tb.sp` at tt_27C_1v80, the deck of commit 43f51fe (drivers)
+against the same deck at commit d675334 (ideal sources), the same netlists; costs are seconds of one
+core on the shared machine with two runs side by side; the crossings' costs are those of
+`benches/crossings.sh` (doc/crossings.md), the ss and ff costs of `benches/blocks/misc_corners.sh`.
 
 ## Failures
 

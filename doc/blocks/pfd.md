@@ -85,10 +85,43 @@ and the zero offset above are those of a symmetric schematic; supply noise; inpu
 edge rates; frequency detection with unequal ref and fb frequencies (the topology is the standard
 tri-state detector; not simulated here).
 
-## Bench cost
+## Benches and their cost
 
-`benches/blocks/pfd_tb.sp`: 15 transients of 98 ns (one per offset) and one of 130 ns (rst), one
-thread: 40-60 s per corner on the shared machine (two runs side by side).
+`benches/blocks/pfd_tb.sp`. ref and fb come each from two kit inverters sized as div678's output
+stage (0.42/0.84 um, then 0.84/1.68 um), with 12 fF on each input; rst from a small logic buffer of
+the same sizes (design review F5). The input charges are read at the pins (0 V sources between
+driver and pin). 15 transients of 98 ns and one of 130 ns.
+
+Cost, one thread, per corner: 38 s at tt_27C_1v80, 60 s at ss_125C_1v71, 73 s at ff_m40C_1v89, 49-63 s at the
+four crossings.
+
+Figures that moved at tt when the ideal sources gave way to the drivers (old: ideal source, new:
+driven):
+
+| figure | ideal source | driven |
+|---|---|---|
+| latency_ps (from the ref pin's edge) | 415.1 ps | 430.0 ps |
+| updn_diff at +-5 / +-10 / +-100 ps | 5.83 / 11.23 / 103.68 ps | 5.66 / 11.91 / 105.02 ps |
+| deadzone_gain_min, _max | 1.081, 1.166 | 1.072, 1.191 |
+| transfer_residual_max_ps | 3.81 ps | 5.02 ps |
+| ref_edge_charge_fc, fb_edge_charge_fc | 2.865 fC | 2.915 fC |
+| rst_to_up_low_ps | 498.9 ps | 488.5 ps |
+| skew_up_upb_ps, skew_dn_dnb_ps | 2.71 ps | 2.60 ps |
+
+Unchanged (within 1 %): reset_ps 385.4 ps, skews 0.0 ps, up/dn at zero offset 0.0 ps, up/upb
+crossings, rst holding, power 27.6 uW, meas_failures 0. New figure: ref_fb_pin_skew_ps, the
+ref-to-fb skew at the pins at zero offset: 0.0 ps at tt. The budget table above is of the
+ideal-source runs.
+
+Driven at ss_125C_1v71 / ff_m40C_1v89 (`CORNERS="ss_125C_1v71 ff_m40C_1v89"
+benches/blocks/misc_corners.sh pfd`): reset 496 / 301 ps, gain 1.08-1.14 / 0.97-1.10, departure from
+slope 1 7.8 / 3.8 ps (5.9 / 4.2 ps with the ideal source), latency 564 / 343 ps, skews and pin skew
+0 ps: every budget row holds.
+
+Runs: `ngspice -b benches/blocks/pfd_tb.sp` at tt_27C_1v80, the deck of commit 43f51fe (drivers)
+against the same deck at commit d675334 (ideal sources), the same netlists; costs are seconds of one
+core on the shared machine with two runs side by side; the crossings' costs are those of
+`benches/crossings.sh` (doc/crossings.md), the ss and ff costs of `benches/blocks/misc_corners.sh`.
 
 ## Integration notes
 

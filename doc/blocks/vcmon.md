@@ -89,7 +89,38 @@ and at 1.71 V the measured 1.093 V still leaves 0.16 V to the 1.25 V window edge
 Random offset of the comparators (input pairs 1/0.3 um) was not run (no Monte Carlo); it adds to the
 errors above.
 
-Cost: vcmon_tb about 90-115 s a run (11.3 us at a 0.1 ns largest step); vcmon_kick_tb about 25 s.
+## Benches and their cost
+
+`benches/blocks/vcmon_tb.sp`. ck (ref_in) comes from two kit inverters (0.42/0.84 um, then 0.84/1.68
+um) on the ref_in net's 6 fF of wire and the PFD's and BBPD's input gates (9.2 fF in all); vc stays
+an ideal source, the analog input the thresholds are read against (design review F5). The output
+delays are now counted from the ck pin's edge. `benches/blocks/vcmon_kick_tb.sp` has one such driver
+per copy.
+
+Cost, one thread, per corner: 75 s at tt_27C_1v80, 130 s at ss_125C_1v71, 137 s at ff_m40C_1v89,
+118-123 s at the four crossings.
+
+Figures that moved at tt when the ideal sources gave way to the drivers (old: ideal source, new:
+driven):
+
+| figure | ideal source | driven |
+|---|---|---|
+| vcmon_hi_delay_ps (from the ck pin's edge) | 498 ps | 443 ps |
+| vcmon_kick_pp_at_0v85_mv / _1v15_mv, _max_mv | 0.599 / 0.736 mV | 0.611 / 0.747 mV |
+
+Unchanged: every threshold (1.1544 / 1.1509 / 0.5521 / 0.5484 V), no chatter, lo delay 1428 ps,
+power 13.3 uW, vcmon_pass 1, vcmon_kick_pass 1. vcmon_kick_tb costs 15 s at tt and 22-26 s at the
+crossings.
+
+Driven at ss_125C_1v71 / ff_m40C_1v89 (`CORNERS="ss_125C_1v71 ff_m40C_1v89"
+benches/blocks/misc_corners.sh vcmon`): thresholds as with the ideal source (hi 1.0967 / 1.2123 V
+rising, out of budget as above; lo 0.5246 / 0.5795 V), hi delay 673 / 307 ps, lo delay 1597 / 1173
+ps, kick at most 0.64 / 0.87 mV.
+
+Runs: `ngspice -b benches/blocks/vcmon_tb.sp` at tt_27C_1v80, the deck of commit 43f51fe (drivers)
+against the same deck at commit d675334 (ideal sources), the same netlists; costs are seconds of one
+core on the shared machine with two runs side by side; the crossings' costs are those of
+`benches/crossings.sh` (doc/crossings.md), the ss and ff costs of `benches/blocks/misc_corners.sh`.
 
 ## Failures
 

@@ -62,7 +62,26 @@ requirements cannot both be met by a passive divider; a buffered 0.85 V (a small
 from a high-resistance divider) would meet both, at the cost of a bias current and a compensation
 capacitor. Not done in this cut.
 
-Cost: about 2 s a run.
+## Benches and their cost
+
+`benches/blocks/vcset_tb.sp`. set comes from a small logic buffer, two kit inverters (0.42/0.84 um,
+then 0.84/1.68 um) with 4 fF of wire (design review F5); the off copies' set is the same buffer held
+low.
+
+Cost, one thread, per corner: 2 s at tt_27C_1v80, 2 s at ss_125C_1v71, 2 s at ff_m40C_1v89, 2-2 s at
+the four crossings.
+
+No figure moved by 1 % or more (vcset_t_from_0_ns 45.6 -> 45.7 ns, times still counted from set at
+the pin).
+
+Driven at ss_125C_1v71 / ff_m40C_1v89 (`CORNERS="ss_125C_1v71 ff_m40C_1v89"
+benches/blocks/misc_corners.sh vcset`): from 0 V into the window 100.7 / 27.4 ns, hold 19.4 / 13.6
+mV, vcset_pass 1.
+
+Runs: `ngspice -b benches/blocks/vcset_tb.sp` at tt_27C_1v80, the deck of commit 43f51fe (drivers)
+against the same deck at commit d675334 (ideal sources), the same netlists; costs are seconds of one
+core on the shared machine with two runs side by side; the crossings' costs are those of
+`benches/crossings.sh` (doc/crossings.md), the ss and ff costs of `benches/blocks/misc_corners.sh`.
 
 ## Failures
 
