@@ -168,3 +168,57 @@ build/run.
   (loop_noise_tb); the sensing circuit passes half of it to Cp, and the loop treats it as pump
   noise of Icp = 9.6 µA, so it reaches the output as N² |H/N|². Open: the bias and sensing-circuit
   blocks (filtering of the issc line, degeneration), not the ring.
+
+## Whole transistor loop
+
+Met while building the lock bench (`benches/lock.sp`) and run B (`benches/run_b.py`); runs in
+build/run/runb/ (tt unless named).
+
+- **Run B started from the blocks' operating point was not in lock** (first run B, tt). The bias,
+  sensing circuit, pump and Cp were started from their DC operating point at run B's vc (uic with
+  `.ic` from an `op` of those blocks with the clocks at rest), to skip the 0.7 us that the sensing
+  circuit's mirror needs from a supply ramp. Seen: after the release vc rose 38 mV in 130 ns with the
+  pump pulling down, fb drifted 214 ps a period ahead of the reference; with vc held and the pump
+  off, the current into vc was -2.1 uA at 60-90 ns and +0.78 uA at 150-400 ns. The sensing circuit
+  alone, started from its operating point without uic and clocked by the ring, put -37 to +13 nA
+  into vc at the same code. Cause: the uic start (ring, dividers and latches from zero beside
+  blocks at their resting operating point) leaves a slow transient in the sensing circuit; not
+  traced to a node. Fix: run B starts from a supply ramp and releases at 0.80 us, where the sensing
+  circuit's current is within 1 % of its final value (drift 14 ps a period at tt).
+- **Starting the ring from its operating point with a kick stopped the loop run at 0.4 ps**
+  ("timestep too small" in div4_tspc) with every other node of the analog blocks at its operating
+  point under uic. Fix: the ring, dividers and buffer start from zero.
+- **The ring's frequency depends on how it started and creeps up for a microsecond** (ring with its
+  loads, band 13, tt, 40 ps step). From its operating point with a kick it ran 0.6 % slower than from
+  zero at the same vc, and it rose about 0.15 % between 0.1 and 1 us (the switch nodes of the band
+  capacitors that are off charge slowly). A search that measured the first 40 periods put run B's
+  ring 1000-1500 ppm off. Fix: the ring search starts as the loop run does (supply ramp, zero state)
+  and measures over the loop run's own window (300 periods from 0.80 us).
+- **The RTL monitor never counted** (d_cosim with Icarus, first try). Icarus saw no reset edge: the
+  bridged inputs start at 0 with no event, so `friar_rstsync` and every register stayed x. Fix: the
+  bench pulses the monitor's reset low from 2 to 5 ns.
+- **The RTL monitor counted each reference edge twice** (run B, tt: count 19 over 16 ck16 periods,
+  the window ending five edges early). Cause: the adc_bridge's band between in_low and in_high gives
+  an unknown, and 0 -> x -> 1 is two posedges in Verilog; the loop run's fine time steps land inside
+  that band on every edge. Fix: one threshold (in_low = in_high = VDD/2). The monitor also runs
+  apart from the loop deck now (benches/run_b_mon.sp replays the loop run's ref_in, ck16 and cp_en
+  edges as PWL), so that the loop deck's stop and resume and its rejected time steps never reach
+  the Icarus side, and ngspice keeps its own trtol for the transistor loop (with an XSPICE device in
+  the circuit it lowers trtol to 1 unless `set xtrtol`).
+- **The monitor's count sits on a count boundary by construction.** In lock ck16 rises within a
+  nanosecond of the reference edges that sample it, so the window's two ends can each fall either
+  side: the count over W = 8 periods reads 15, 16 or 17 (17 at tt, fmon_count_error 1, the row's
+  limit). Not a fault of the transistors; the monitor's own window (W up to 2048) makes it 0.05 %.
+- **The trim search's try at code 448 read -8.5 uA** (run_b_ssc.sp at vc 0.7295 V, tt, twice), off
+  the line that codes 363-512 lie on (9.3 nA a code); the bias had started (issc pin 0.97 V). At vc
+  0.746 V the same code read on the line. Cause not found (an operating point of the sensing circuit
+  with its clocks at rest that recovers slowly). The secant steps past it; the result is accepted
+  only when the zero crossing lies within one code of the best code, measured on both sides.
+- **The lock bench at 1.8 us read 713 ppm** (the 16 periods ending at 1.8 us, from the 2.0 us run's
+  own waveform, tt): the phase error was still swinging back from its -5.4 ns undershoot. The bench
+  runs to 2.0 us (270 ppm, 22 CPU-min).
+- **The lock bench at ss starts 10 % slow and locks half a period off.** Its preset (band 13, vc
+  0.730 V) is the typical corner's; at ss_125C_1v71 the ring runs at 905 MHz there. The loop pulled
+  vc to 1.07 V and locked (55 ppm) with the reference 15.3 ns ahead: the pump's up pulses balance
+  the sensing circuit, whose V_eq at mid code is far below 1.07 V. The lock row is typical only;
+  make lock-corners records it.
