@@ -191,8 +191,8 @@ build/run/runb/ (tt unless named).
 - **The ring's frequency depends on how it started and creeps up for a microsecond** (ring with its
   loads, band 13, tt, 40 ps step). From its operating point with a kick it ran 0.6 % slower than from
   zero at the same vc, and it rose about 0.15 % between 0.1 and 1 us (the switch nodes of the band
-  capacitors that are off charge slowly). A search that measured the first 40 periods put run B's
-  ring 1000-1500 ppm off. Fix: the ring search starts as the loop run does (supply ramp, zero state)
+  capacitors that are off charge slowly; from the operating point: 1.0013 GHz over periods 30-70,
+  1.0029 GHz near 1 us). A search over the first 40 periods would put run B's ring over 1000 ppm off. Fix: the ring search starts as the loop run does (supply ramp, zero state)
   and measures over the loop run's own window (300 periods from 0.80 us).
 - **The RTL monitor never counted** (d_cosim with Icarus, first try). Icarus saw no reset edge: the
   bridged inputs start at 0 with no event, so `friar_rstsync` and every register stayed x. Fix: the
