@@ -559,6 +559,7 @@ def budget(rundir, fn_hz, zeta, icp_a=None, n=32, f0_hz=1e9, t_on_s=None):
         "fn_hz": fn_hz,
         "zeta": zeta,
     }
+    corner_name = spicerun.corner()
     for j, n_ in enumerate(BIAS_NODES):
         res_d["kf_%s_hz_per_v" % n_] = float(isfr["kfv"][j])
     for j, n_ in enumerate(RING_NODES):
@@ -571,7 +572,7 @@ def budget(rundir, fn_hz, zeta, icp_a=None, n=32, f0_hz=1e9, t_on_s=None):
               "h": isfr["h"], "tau_raw": isfr["tau"], "h_raw": isfr["h_raw"]}
     res_d["curves"] = curves
     with open(os.path.join(rundir, "noise_budget.json"), "w") as f:
-        json.dump({k: v for k, v in res_d.items() if k != "curves"} |
+        json.dump({k: v for k, v in res_d.items() if k != "curves"} | {"corner": corner_name} |
                   {"f": FGRID.tolist(),
                    "ring_free_dbc": _db(ring).tolist(),
                    "ring_groups_dbc": {g: _db(w + fl).tolist() for g, (w, fl) in groups.items()},
@@ -581,27 +582,27 @@ def budget(rundir, fn_hz, zeta, icp_a=None, n=32, f0_hz=1e9, t_on_s=None):
     return res_d
 
 
-def plot(res, path, title):
+def plot(js, path, title):
+    """Phase noise by source from a run's noise_budget.json (dBc/Hz curves)."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    c = res["curves"]
-    f = c["f"]
-    fig, ax = plt.subplots(figsize=(6.4, 4.2), dpi=100)
-    ax.semilogx(f, _db(c["ring_free"]), "k--", lw=1.5, label="ring, free-running")
-    for g, (w, fl) in sorted(c["ring_groups"].items()):
-        ax.semilogx(f, _db(w + fl), ":", lw=1, label="  " + g)
-    tot = sum(c["locked"].values())
-    for k, v in c["locked"].items():
-        ax.semilogx(f, _db(v), lw=1.2, label="locked: " + k)
-    ax.semilogx(f, _db(tot), "k", lw=2, label="locked: total")
-    ax.axvspan(F_LO, F_HI, color="0.93", zorder=0)
-    ax.plot([1e6], [-98], "rv", label="ring budget -98 dBc/Hz")
+    f = np.array(js["f"])
+    fig, ax = plt.subplots(figsize=(6.4, 4.2), dpi=90)
+    tot = 10 * np.log10(sum(10 ** (np.array(v) / 10) for v in js["locked_dbc"].values()))
+    ax.semilogx(f, tot, color="0.6", lw=4, label="locked: total", zorder=1)
+    ax.semilogx(f, js["ring_free_dbc"], "k--", lw=1.5, label="ring, free-running", zorder=3)
+    for g, v in sorted(js["ring_groups_dbc"].items()):
+        ax.semilogx(f, v, ":", lw=1, label="  " + g, zorder=2)
+    for k, v in js["locked_dbc"].items():
+        ax.semilogx(f, v, lw=1.2, label="locked: " + k, zorder=3)
+    ax.axvspan(F_LO, F_HI, color="0.94", zorder=0)
+    ax.plot([1e6], [-98], "rv", label="ring budget -98 dBc/Hz", zorder=4)
     ax.set_xlim(1e3, 1e8)
     ax.set_ylim(-170, -40)
-    ax.set_xlabel("offset (Hz)")
+    ax.set_xlabel("offset (Hz); shaded: jitter band 10 kHz - 15 MHz")
     ax.set_ylabel("L(f) (dBc/Hz)")
-    ax.set_title(title, fontsize=9)
+    ax.set_title(title, fontsize=8)
     ax.grid(True, which="both", lw=0.3)
     ax.legend(fontsize=6, loc="lower left", ncol=2)
     fig.tight_layout()
@@ -615,8 +616,18 @@ def main():
     ap.add_argument("--icp", type=float, default=None, help="pump current, A (default: measured)")
     ap.add_argument("--rundir", default=None)
     ap.add_argument("--plot", default=None, help="write the phase-noise-by-source PNG here")
+    ap.add_argument("--replot", action="store_true",
+                    help="only redraw --plot from RUNDIR/noise_budget.json of an earlier run")
     a = ap.parse_args()
     rundir = a.rundir or os.path.join(ROOT, "build", "run", "noise", spicerun.corner())
+    jpath = os.path.join(rundir, "noise_budget.json")
+    if a.replot:
+        if not a.plot or not os.path.exists(jpath):
+            print("noise: FAILED: --replot needs --plot and %s" % jpath)
+            return 1
+        js = json.load(open(jpath))
+        plot(js, a.plot, _title(js))
+        return 0
     try:
         r = budget(rundir, a.fn, a.zeta, icp_a=a.icp)
     except (NoiseError, spicerun.SpiceError) as e:
@@ -626,9 +637,15 @@ def main():
         if k != "curves":
             print("%s = %.6g" % (k, v))
     if a.plot:
-        plot(r, a.plot, "ring at %s, %.0f MHz (band %d, vc %.3f V); loop fn %.2f MHz, zeta %.2f"
-             % (spicerun.corner(), r["f_ring_hz"] / 1e6, r["band"], r["vc_v"], a.fn / 1e6, a.zeta))
+        js = json.load(open(jpath))
+        plot(js, a.plot, _title(js))
     return 0
+
+
+def _title(js):
+    return ("model/noise.py at %s: ring %.0f MHz (band %d, vc %.3f V)\nloop fn %.2f MHz, zeta %.2f; "
+            "jitter %.1f ps" % (js.get("corner", "?"), js["f_ring_hz"] / 1e6, js["band"], js["vc_v"],
+                                js["fn_hz"] / 1e6, js["zeta"], js["jitter_ps"]))
 
 
 if __name__ == "__main__":
