@@ -16,8 +16,8 @@
 #   benches/crossings.sh                 every block at every crossing
 #   benches/crossings.sh pfd cp          some blocks
 #   CROSSINGS="ss_m40C_1v71" benches/crossings.sh vcmon
-# Cost: about 9 minutes of one core per crossing (the sum of the benches' costs, doc/crossings.md);
-# the whole sweep about 20 minutes on two cores.
+# Cost: 11-13 minutes of one core per crossing (the sum of the benches' costs, doc/crossings.md);
+# the whole sweep about 25 minutes on two cores.
 set -euo pipefail
 cd "$(dirname "$0")/.."
 : "${PDK_ROOT:?PDK_ROOT must name the kit folder}"
