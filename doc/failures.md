@@ -146,9 +146,13 @@ build/run.
 - Three recorded attempts reach the L(1 MHz) budget only at its edge (−97.99 dBc/Hz in the scratch
   run of attempt 3) and miss the 1/f³ corner (963 kHz against 500 kHz); the third is kept because it
   meets the osc rows at every corner. Its shares at 1 MHz, ss: bias chain and V-to-I −101.2,
-  inverters −101.3, starvers −111.0 dBc/Hz. The corner rose from attempt 2 to 3 because the white
-  floor fell while the flicker of the NMOS diode `MND` (the largest 1/f term) stayed. Not tried:
-  degenerated bias mirrors; a lower Kv/f (the ss overlap row limits it).
+  inverters −101.3, starvers −111.0 dBc/Hz. Split into white and 1/f parts at 1 MHz (same run): the
+  bias chain −102.4 white, −107.3 1/f; the inverters −108.0 white, −102.3 1/f. So the white floor is
+  the bias chain's and the corner is the main inverters' own flicker, upconverted through the ISF;
+  the corner rose from attempt 2 to 3 because the bias chain's white part fell. Halving the main
+  inverters' flicker needs twice their gate area at the same W/L, about twice their gate capacitance
+  on every node: at 1 GHz that costs roughly the 2 mW left of the ring's 6 mW, so it was not tried.
+  Not tried either: degenerated bias mirrors; a lower Kv/f (the ss overlap row limits it).
 - Not kept: the starved inverter with regular-Vt devices (Kv/f of band 15 at ss 0.12 /V: no headroom
   at 1.71 V); PMOS-only starving to drop the NMOS diode (Kv/f of band 15 at ss 0.18 /V, overlap 14/15
   at ss 4.7 %, under the row).

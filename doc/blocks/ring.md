@@ -107,11 +107,13 @@ tt osc run's log (`build/signoff/friar_clock.sim.osc/spec/osc/tt_27C_1v80/run.lo
 
 - **Phase noise at ss (F3):** L(1 MHz) −97.99 dBc/Hz against −98 (met at its edge), and the 1/f³ corner 963 kHz
   against 500 kHz: the corner is missed. Three recorded attempts (doc/failures.md, "Ring phase
-  noise") took the first cut's −80.3 dBc/Hz and 5.2 MHz to this; the flicker left is the NMOS diode
-  `MND` and the starvers' share of the bias chain. What would go further: degenerate the bias
-  mirrors, a lower Kv/f (the starved fraction, and so the bias chain's share, scales with it; the ss
-  overlap row is the limit), more ring current for the white floor (about 2 mW of the 6 mW budget
-  left at tt).
+  noise") took the first cut's −80.3 dBc/Hz and 5.2 MHz to this. At 1 MHz (ss) the white floor is
+  the bias chain's (−102.4 dBc/Hz; inverters −108.0) and the 1/f part is the main inverters' own
+  flicker through the ISF (−102.3; bias chain −107.3), so the corner is the inverters'. At tt the
+  corner is 1.41 MHz (inverters' 1/f −102.8, bias white −104.0). What would go further: more gate
+  area in the main inverters (about twice, for 3 dB; it costs about the 2 mW left of the 6 mW budget
+  at 1 GHz), degenerated bias mirrors, a lower Kv/f (the bias chain's share scales with the starved
+  fraction; the ss overlap row is the limit).
 - **Steps near 1 GHz are 9-11 % at tt (budget 6 %),** wider than the first cut's 6.1-7.3 %: plain
   inverters spread about 2× from ss to ff, so the band range had to widen to b15/b0 ≈ 2.9 and the
   binary steps at the fast end grew. The overlap row still holds with 14.7 % at ss. A finer fast
