@@ -79,20 +79,23 @@ def code_bits(code):
 
 def ring_runs(points, rundir, name, first=300e-9, hold=60e-9, skip=20e-9):
     """Transistor ring + div4_tspc + outbuf (0.5 pF) through a staircase of (band, vc) points in
-    one transient: the first held for `first`, the others for `hold`; each measured after `skip`.
+    one transient: the first held for `first`, the others for `hold`; each measured after `skip`
+    (hold and skip may be lists, one value a point after the first).
     Returns a dict per point: f (mean over the measured part), settle_pct (its two halves apart)
     and the divider delays."""
     text = open(os.path.join(HERE, "run_a_ring.sp")).read()
     vdd = spicerun.vdd()
+    holds = hold if isinstance(hold, (list, tuple)) else [hold] * (len(points) - 1)
+    skips = skip if isinstance(skip, (list, tuple)) else [skip] * (len(points) - 1)
     edges, t = [], 0.0
     for k, (band, vc) in enumerate(points):
-        d = first if k == 0 else hold
-        edges.append((t, t + d, band, vc))
+        d = first if k == 0 else holds[k - 1]
+        edges.append((t, t + d, band, vc, first - 40e-9 if k == 0 else skips[k - 1]))
         t += d
     tstop = t
     def pwl(fn):
         pts = []
-        for (t0, t1, band, vc) in edges:
+        for (t0, t1, band, vc, _) in edges:
             v = fn(band, vc)
             pts += ["%.5gn %.6g" % ((t0 + (50e-12 if t0 > 0 else 0)) * 1e9, v), "%.5gn %.6g" % (t1 * 1e9, v)]
         return "pwl(" + " ".join(pts) + ")"
@@ -105,10 +108,10 @@ def ring_runs(points, rundir, name, first=300e-9, hold=60e-9, skip=20e-9):
             "wrdata %s v(ck) v(ck2) v(ck4) v(vc)" % wave]
     text = text.replace("* @@RUNS@@", "\n".join(runs))
     spicerun.run_deck(text, rundir, name=name, need=["ring_runs_done"])
-    return ring_points(wave, edges, first, skip, name, vdd)
+    return ring_points(wave, edges, name, vdd)
 
 
-def ring_points(wave, edges, first, skip, name, vdd):
+def ring_points(wave, edges, name, vdd):
     """The figures of each staircase point from the ring run's waveform."""
     w = read_wrdata(wave)
     tt = w["time"]
@@ -119,8 +122,8 @@ def ring_points(wave, edges, first, skip, name, vdd):
     c4r = crossings(tt, w["v(ck4)"], vdd / 2)
     c4f = crossings(tt, w["v(ck4)"], vdd / 2, rising=False)
     out = []
-    for k, (t0, t1, band, vc) in enumerate(edges):
-        ta = t0 + (first - 40e-9 if k == 0 else skip)
+    for k, (t0, t1, band, vc, sk) in enumerate(edges):
+        ta = t0 + sk
         sel = (tt > ta) & (tt < t1)
         if abs(np.mean(w["v(vc)"][sel]) - vc) > 1e-4:
             raise RunAError("%s point %d: vc not at %.4f V" % (name, k, vc))
@@ -159,7 +162,7 @@ def choose_band(params, rundir, vpark):
         src = "fit"
     else:
         recs = ring_runs([(k, vpark) for k in range(16)], rundir, "ring_bands", first=60e-9,
-                         hold=40e-9, skip=15e-9)
+                         hold=50e-9, skip=25e-9)
         f = [r["f"] for r in recs]
         src = "ring"
     band = int(np.argmin([abs(x - FTARGET) for x in f]))
@@ -177,9 +180,15 @@ def fit_ring(band, f_park, rundir, vpark, kvf_guess=0.33):
         lo, hi = min(vl0, vpark) - 0.08, max(vl0, vpark) + 0.08
         fitv = list(np.linspace(lo, hi, 7))
         chkv = [(fitv[i] + fitv[i + 1]) / 2 for i in (0, 3, 5)]
-        pts = [(band, v) for v in fitv + chkv + [fitv[0]]]
-        recs = ring_runs(pts, rundir, "ring_fit%d" % attempt)
-        fr, cr, rep = recs[:7], recs[7:10], recs[10]
+        # in rising order (small vc steps: the ring's control path settles with a time constant
+        # near 10 ns, and slowly after that), each read 50 ns after its step; the first point
+        # again at the end, read 150 ns after the return
+        order = sorted(range(10), key=lambda i: (fitv + chkv)[i])
+        pts = [(band, (fitv + chkv)[i]) for i in order] + [(band, fitv[0])]
+        recs = ring_runs(pts, rundir, "ring_fit%d" % attempt, hold=[90e-9] * 9 + [200e-9],
+                         skip=[50e-9] * 9 + [150e-9])
+        back = {i: recs[j] for j, i in enumerate(order)}
+        fr, cr, rep = [back[i] for i in range(7)], [back[i] for i in range(7, 10)], recs[10]
         x = np.array([r["vc"] for r in fr])
         y = np.array([r["f"] for r in fr])
         p = np.polyfit(x - vl0, y, 3)
@@ -330,7 +339,7 @@ def analyse(wave, ring, tl, code_written, params, vdd):
     if not len(bf):
         raise RunAError("the monitor's search did not end by %.3f us" % (t[-1] * 1e6))
     sr = crossings(t, w["v(stepd)"], vdd / 2)
-    if not len(sr) or np.max(w["v(find)"]) < vdd / 2:
+    if not len(sr) or np.max(w["v(find)"]) < 0.75:        # the deck stops at 0.8 V
         raise RunAError("the run ended at %.3f us before its step and stop" % (t[-1] * 1e6))
     tl = dict(tl, tspur=bf[0], tstep=sr[0], tstop=t[-1])
     fig["trim_search_us"] = (tl["tspur"] - tl["tstart"]) * 1e6
