@@ -4,7 +4,7 @@
 * vc around its estimate (62 ns, rises 42..50: settled), and fits the vc of 1 GHz. Standalone it runs
 * bands 6-15 at 0.85 V at tt. Each point: 32 ns from the kick, mean period over rises 8..14 of ck (after the bias has settled).
 * Prints f_pKK (MHz) for point KK of the list; a failed measure prints an ERROR line and quits 1.
-* Cost: about 3 s of one core per point (10 points about 30 s at tt).
+* Cost: about 4.5 s of one core per point (10 points 47 s at tt, alone); the 62 ns points of the vc search about 9 s each.
 .include build/kit/tt_27C_1v80.spice
 .include build/netlists/ring.spice
 .include build/netlists/div4_tspc.spice
