@@ -63,10 +63,10 @@ with SIGNOFF_CORNER set (an estimate: ISF and .noise at the corner, 1 GHz).
 | slowest setting (band 0, vc = 0) oscillates rail to rail at ck | at ss | 415 MHz, 101 % swing | 311 MHz, 101 % swing | 567 MHz, 101 % swing | ring_tb |
 | ck duty (band 12, vc 0.85 V) | (outbuf: 45-55 %) | 51.6 % | 51.9 % | 51.6 % | ring_tb |
 | en = 0: ck held low, supply current | stops | 0.6 µV, 1.9 µA | 6 µV, 5.2 µA | 0.7 µV, 1.5 µA | ring_tb |
-| L(1 MHz) at 1 GHz, free-running | ≤ −98 dBc/Hz at ss | −99.0 | −97.99 | not run | noise |
-| 1/f³ corner | ≤ 500 kHz at ss | 1.41 MHz | 963 kHz | not run | noise |
-| L(100 kHz), L(10 MHz) | | −72.5, −122.7 | −72.0, −121.5 | not run | noise |
-| ring jitter through the loop (fn 1.0 MHz, ζ 0.6, 10 kHz-15 MHz) | 10 ps (architecture split) | 5.5 ps | 6.0 ps | not run | noise |
+| L(1 MHz) at 1 GHz, free-running | ≤ −98 dBc/Hz at ss | −99.0 | −97.99 | −100.7 | noise |
+| 1/f³ corner | ≤ 500 kHz at ss | 1.41 MHz | 963 kHz | 1.81 MHz | noise |
+| L(100 kHz), L(10 MHz) | | −72.5, −122.7 | −72.0, −121.5 | −73.8, −124.7 | noise |
+| ring jitter through the loop (fn 1.0 MHz, ζ 0.6, 10 kHz-15 MHz) | 10 ps (architecture split) | 5.5 ps | 6.0 ps | 4.6 ps | noise |
 
 The whole budget of the same ss run (jitter 10 kHz-15 MHz at fn 1.0 MHz, ζ 0.6; the loop's fn and
 ζ come from the model bench): ring 6.0 ps, pump 3.2, sensing circuit 7.5, bias cell 49.9,
@@ -75,7 +75,7 @@ sets it (doc/failures.md, "Ring phase noise"), not the ring. Dividers and output
 the budget.
 
 The ss noise run set the ring to 1 GHz in band 14 at vc 0.956 V (Kv/f 0.30 /V there);
-the tt run in band 12 at 0.930 V. Shares at 1 MHz, ss: bias chain and V-to-I −101.2, main
+the tt run in band 12 at 0.930 V, the ff run in band 9 at 0.834 V. Shares at 1 MHz, ss: bias chain and V-to-I −101.2, main
 and starved inverters −101.3, starvers −111.0 dBc/Hz. The phase noise by source at ss is
 `doc/plots/phase_noise_ss.png` (written by `model/noise.py --plot`).
 
@@ -130,7 +130,7 @@ tt osc run's log (`build/signoff/friar_clock.sim.osc/spec/osc/tt_27C_1v80/run.lo
 - Thin margins: ff band 0 at 0.85 V is 640 MHz (15 % under 750); ss band 15 at 0.85 V is 1097 MHz
   (9.7 % over 1000): an extracted ring that runs more than 9 % slower at ss loses 1 GHz at 0.85 V
   (it still reaches it at higher vc: 1212 MHz at 1.25 V).
-- Not run: phase noise at ff, extraction, mismatch, supply sensitivity, the loop bench on this ring.
+- Not run: extraction, mismatch, supply sensitivity, the loop bench on this ring.
   Leakage with en = 0 rose to 1.5-5.2 µA (the larger devices).
 
 ## Benches and their cost
@@ -139,7 +139,7 @@ tt osc run's log (`build/signoff/friar_clock.sim.osc/spec/osc/tt_27C_1v80/run.lo
 |---|---|---|
 | `benches/osc.sp` | sign-off deck: 16 bands × vc 0.45 / 0.85 / 1.25 V, 48 transient runs (max step 20 ps), ck loaded by div4_tspc (ck4 15 fF, ck2 4 fF of gates) and outbuf on a 22 × 22 µm MIM (F4); bias at its operating point with a kick on n0 (.ic, no uic); mean period over rises 5..13 of ck; band 0 runs 50 ns, band k runs 15 periods of band k−1. Prints fmin_mhz, fmax_mhz, overlap_pct (one line per pair whose range meets 750-1000 MHz, followed by an `osc:` line naming the pair), and per band f045_bKK, f085_bKK, f125_bKK, kvf_bKK. A failed measure or a vc off its point prints `osc: ERROR` and the deck ends with `quit 1`. | through signoff sim, on a machine shared with other runs: 1.8 min tt, 1.9 min ss, 2.0 min ff (1.3-1.4 min of CPU) |
 | `benches/blocks/ring_tb.sp` | tt quick look: band 12 at 0.85 V (f, power, duty, ck levels), band 0 at vc = 0 (f, ck swing), power-down (ck level, supply current) | about 10 s |
-| `model/noise.py` | the noise budget (see model/README.md): 1 GHz search (ring_1g_tb), ISF by 48 kicks and two bias steps (ring_isf_tb), 64 .noise runs at 16 points of the cycle (ring_noise_tb), the loop's sources (loop_noise_tb) | 4.8 min (3.9 min CPU) at ss, 4.4 min (4.2 min CPU) at tt (wall, machine shared) |
+| `model/noise.py` | the noise budget (see model/README.md): 1 GHz search (ring_1g_tb), ISF by 48 kicks and two bias steps (ring_isf_tb), 64 .noise runs at 16 points of the cycle (ring_noise_tb), the loop's sources (loop_noise_tb) | 4.8 min (3.9 min CPU) at ss, 4.4 min (4.2 min CPU) at tt, 6.0 min (5.6 min CPU) at ff (wall, machine shared) |
 | `benches/plot_tuning.py` | reads a run.log of osc and writes the tuning plot | < 2 s |
 
 ## Failures
