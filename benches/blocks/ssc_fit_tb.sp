@@ -2,7 +2,8 @@
 * Run from the project's root: ngspice -b benches/blocks/ssc_fit_tb.sp (tt), or at any corner
 *   SIGNOFF_CORNER=ss_125C_1v71 python3 -c 'from model import spicerun as s; print(s.run_deck(
 *   "benches/blocks/ssc_fit_tb.sp", "build/run/ssc/fit_ss"))'
-* Cost, one thread: about 2 min per corner (ten to sixteen 20 ns transients at a 20 ps largest step,
+* Cost, one thread: 76 s (tt) and 104 s (ss) measured on a shared machine (load about 10 on 8 cores);
+* ten to sixteen 20 ns transients at a 20 ps largest step,
 * reltol 1e-3, KLU).
 * Clocked as benches/blocks/ssc_phases_tb.sp: a pulse at fosc (1.0 GHz) -> two kit inverters -> ck
 * -> div4_tspc -> ck4, ck2 -> ssc; div678 and div4_mon load ck4 with their input gates (3.1 fF each, as

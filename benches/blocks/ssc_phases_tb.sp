@@ -2,7 +2,9 @@
 * Run from the project's root: ngspice -b benches/blocks/ssc_phases_tb.sp (tt), or at any corner
 *   SIGNOFF_CORNER=ss_125C_1v71 python3 -c 'from model import spicerun as s; print(s.run_deck(
 *   "benches/blocks/ssc_phases_tb.sp", "build/run/ssc/phases_ss"))'
-* Cost, one thread: about 20-40 s per corner (one 24 ns transient of ssc, div4_tspc, div678, div4_mon, bias).
+* Cost, one thread: 56-64 s per corner measured on a shared machine (load about 10 on 8 cores; one 21 ns
+* transient of ssc, div4_tspc, div678,
+* div4_mon and bias, and about 12 s reading the kit models).
 * Chain: 1 GHz pulse -> two kit inverters (sky130_fd_sc_hd__inv_2 and inv_4 sizes, kit fets) -> ck
 * (15 fF of the ring's clock wire, 4 fF of the output buffer's gate) -> div4_tspc -> ck4, ck2 -> ssc,
 * with div678 and div4_mon on ck4 as in pll_core. issc from the bias cell itself, settled by the
@@ -71,7 +73,7 @@ vvcs vcs 0 0.85
 
 .control
 set num_threads=1
-tran 5p 24n 0 10p
+tran 5p 21n 0 10p
 let vd = vdd_c
 let v90 = 0.9*vd
 let v10 = 0.1*vd

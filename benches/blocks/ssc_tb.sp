@@ -73,10 +73,16 @@ vt9 t9 0 {vdd*bit(code,9)}
 vdsm dsm 0 {vdd*dsmv}
 ven en 0 {vdd*env}
 vset set 0 {vdd*setv}
-* vc: forced (rvc = 1 mOhm to vvc, a step of vcstep at tstep) or free on Cp (rvc = 1e15)
+* vc: forced (rvc = 1 mOhm: a switch that stays closed to vvc, a step of vcstep at tstep) or free on
+* Cp (rvc = 1e15: the switch holds vc at vc0 through the operating point and opens at 1/fosc). No
+* .ic: an .ic on vc beside the forcing source upset the transient's first operating point at ss (a
+* state where the source gave a quarter of Issc, held for the whole run), while a plain operating
+* point of the same circuit is right.
 cp vc 0 2p
-rvc vc vcf {rvc}
-vvc vcf 0 pwl(0 {vcf} {tstep} {vcf} {tstep+50p} {vcf+vcstep})
+srel vc vcf rel 0 swrel
+.model swrel sw vt=0.5 vh=0.1 ron=1e-3 roff=1e15
+vrel rel 0 pwl(0 1 {1/fosc} 1 {1/fosc+10p} {rvc < 1 ? 1 : 0})
+vvc vcf 0 pwl(0 {rvc < 1 ? vcf : vc0} {tstep} {rvc < 1 ? vcf : vc0} {tstep+50p} {rvc < 1 ? vcf+vcstep : vc0})
 * DC mode only: x held at 0.85 V to read Issc (1e15 Ohm otherwise)
 rxh x1.x xh {rxh}
 vxh xh 0 0.85
@@ -87,9 +93,6 @@ hm nout 0 vxh 1
 
 x1 ck4 ck2 vc issc r0 r1 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 dsm en set vdds 0 ssc
 
-* vc starts at vc0 on Cp; where vc is forced (rvc small) the start agrees with the source (a conflicting
-* .ic beside a 1 mOhm source upset the operating point at ss: a state with a quarter of Issc)
-.ic v(vc)={rvc < 1 ? vcf : vc0}
 .options reltol=1e-4 abstol=1e-13 chgtol=1e-17
 
 .control
