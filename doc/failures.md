@@ -226,3 +226,27 @@ build/run/runb/ (tt unless named).
   vc to 1.07 V and locked (55 ppm) with the reference 15.3 ns ahead: the pump's up pulses balance
   the sensing circuit, whose V_eq at mid code is far below 1.07 V. The lock row is typical only;
   make lock-corners records it.
+
+## Sensing circuit
+
+- **Φ1 a runt at the slow corner, so the loop oscillated there (review F1)** (clean-clone CI run of
+  the loop bench at ss_125C_1v71, 15,627 ppm; `benches/blocks/ssc_phases_tb.sp` on the first-cut
+  generator at ss: Φ1 peak 0.889 V, no time above 90 % of VDD). Cause: Φ1's slot is the quarter
+  where ck4 and ck2 are both low, less the divider's d: 766 ps at ss and 1 GHz. The first-cut phase
+  generator opened Φ1 only after five minimum standard-Vt inverters and a five-high NAND from the
+  ck4 edge; at 1.71 V and 125 °C that took nearly the whole slot, so Cx never shared with vc and the
+  loop was a bare capacitor with no damping. The ssc bench hid it by driving ideal, aligned clocks
+  (d = 0, 50 ps edges). Fix: the generator rebuilt (doc/blocks/ssc.md, Circuit): the charge gate
+  one inverter from ck4; Φ1 four stages after the charge gate closes; Φ2 opened by Φ1's own
+  falling gate and closed by ck2 (the divider's d before ck4 rises sets the Φ2 → charge gap); the
+  ck2-low slot after Φ2 excluded by a latch rather than a delay race. On the divider's own clocks:
+  Φ1 556 ps and Φ2 518 ps above 90 % at ss, full swing; gaps ≥ 93 ps at ff; charge window
+  1992–2008 ps. The sensing circuit's benches are now clocked by div4_tspc (F5). Not yet shown: the
+  whole loop at ss with the new cell (the loop and model benches are other parts' runs).
+- **Bench: an operating point with a quarter of Issc** (`benches/blocks/ssc_tb.sp` on divider
+  clocks, ss: V_eq read 0.25 V at N = 24, mid code, and 0.001 V at code 0). Cause: the deck's
+  `.ic v(vc)` beside the 1 mOhm source forcing vc made the transient's first operating point land in
+  a state where the current source gave about 4 uA instead of 17 uA, held for the whole run. A
+  plain operating point of the same circuit is right, even when started near that state, so it is
+  not a second DC state of the cell. Fix: no `.ic`; a switch holds vc at its start value through
+  the operating point and opens for the runs on Cp.
