@@ -246,7 +246,8 @@ build/run/runb/ (tt unless named).
 - **Bench: an operating point with a quarter of Issc** (`benches/blocks/ssc_tb.sp` on divider
   clocks, ss: V_eq read 0.25 V at N = 24, mid code, and 0.001 V at code 0). Cause: the deck's
   `.ic v(vc)` beside the 1 mOhm source forcing vc made the transient's first operating point land in
-  a state where the current source gave about 4 uA instead of 17 uA, held for the whole run. A
-  plain operating point of the same circuit is right, even when started near that state, so it is
-  not a second DC state of the cell. Fix: no `.ic`; a switch holds vc at its start value through
+  a state where the current source gave about 4 uA instead of 17 uA, held for the whole run: the
+  initial solution had put the internal node of the fixed half's degeneration resistor (the kit's
+  res_xhigh_po subcircuit, node sph) at -6.5 kV. A plain operating point of the same circuit is
+  right, even when started near that state, so it is not a second DC state of the cell. Fix: no `.ic`; a switch holds vc at its start value through
   the operating point and opens for the runs on Cp.
