@@ -151,8 +151,13 @@ settles at ss with ζ near 0.6 is for the loop bench (run A's step response agai
 
 ## Not done
 
-- The loop mode (`python3 model/bench.py loop`: the fit, then run A and run B side by side) was not
-  run end to end for this note.
+- The loop mode (`python3 model/bench.py loop`) ran once at tt (`signoff sim build/run/model/try.toml
+  loop --corner tt_27C_1v80`, 23:10-00:00 on a busy machine): the fit (198 s), then run A and run B
+  side by side with the model's band 12 and trim code 631. Both stopped with their own errors and
+  the bench exited 1 with them: run A "the monitor did not take the written code 631" after its 44
+  minute loop deck; run B's ring search ("fewer than 420 ring edges at vc = 0.89354": its 440 ns run
+  leaves under 5 % of margin for 420 edges at a vc 20 mV under the lock point). No loop figure
+  comes from this bench yet.
 - The fit takes about 5 minutes of a busy machine's core per corner, at the CI budget; the ring deck
   is most of it.
 - V_eq and G0 are measured at three codes; the code between them is a quadratic's (the trim's own
