@@ -10,7 +10,8 @@
 *         vc when hi rises or lo falls, less half a step.
 * Prints pfd_on_s, pfd_up_s, pfd_dn_s, bb_offset_s, vcmon_hi, vcmon_lo (s, V).
 * Max step 0.1 ns (the comparators' latches need it, doc/blocks/vcmon.md).
-* Cost: 0.72 us simulated, about 40 s of one core (tt). Resolution: bb offset +-2 ps, thresholds +-3 mV.
+* Cost: 0.72 us simulated: 42 s of one core alone (tt), 85-91 s with the machine's other cores busy
+* (signoff sim of the model bench, tt / ss / ff). Resolution: bb offset +-2 ps, thresholds +-3 mV.
 .include build/kit/tt_27C_1v80.spice
 .include build/netlists/pfd.spice
 .include build/netlists/bbpd.spice

@@ -5,7 +5,8 @@
 * Prints: icp_24, icp_28, icp_32 (A, up at vc 0.85 V), idn_32 (A), icp_mismatch ((dn - up)/up at
 * N = 32), vset_v (V), cp_f (F), issc_N_C (A) for N = 24, 28, 32 and codes C = 0, 512, 1023.
 * Every input is a static level (no clock enters this deck).
-* Cost: nine operating points and one 20 ns transient, about 6 s of one core.
+* Cost: nine operating points and one 20 ns transient: 13-34 s of one core with the machine's other
+* cores busy (signoff sim of the model bench).
 .include build/kit/tt_27C_1v80.spice
 .include build/netlists/bias.spice
 .include build/netlists/cp.spice

@@ -4,7 +4,8 @@
 * the mean period of ck over rises 5..13. Prints f_K_075, f_K_085, f_K_095 (Hz) for band K = 0..15;
 * a run that does not oscillate or whose vc is off prints an ERROR line and the deck exits 1.
 * Band bits, en and vc are static levels (no clock enters the deck).
-* Cost: 48 transients at a 20 ps largest step, about 95 s of one core (tt).
+* Cost: 48 transients at a 20 ps largest step: 39 s of one core alone (tt), 73-125 s with the
+* machine's other cores busy (signoff sim of the model bench: 115 s tt, 125 s ss, 81 s ff).
 .include build/kit/tt_27C_1v80.spice
 .include build/netlists/ring.spice
 .include build/netlists/div4_tspc.spice
