@@ -10,9 +10,9 @@
 *   frequency (f4 Csh). Per ratio 24, 28, 32 at codes 0, 512, 1023.
 * Prints veq_N_C (V) and g0_N_C (S) for N = 24, 28, 32 and C = 0, 512, 1023 (Issc itself per ratio
 * and code comes from fit_misc_tb's operating points).
-* Cost: 9 transients of 6 ck4 periods at a 20 ps largest step, about
-* 60 s of one core alone (tt); 66-89 s with the machine's other cores busy (signoff sim of the model
-* bench, tt / ss / ff).
+* Cost: 9 transients of 6 ck4 periods at a 20 ps largest step: 66-89 s of one core with the machine's
+* other cores busy (signoff sim of the model bench, tt / ss / ff); not timed alone (the first version,
+* 8 periods a run, took 79 s at tt beside one other run).
 .include build/kit/tt_27C_1v80.spice
 .include build/netlists/bias.spice
 .include build/netlists/ssc.spice
