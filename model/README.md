@@ -34,3 +34,9 @@ needs and does not find is an error, never a default.
 | `bb_offset_s` | s | bang-bang flop offset (fb late by this much reads as balanced) |
 | `vset_v` | V | vc while vcset parks it |
 | `vcmon_lo`, `vcmon_hi` | V | comparator thresholds |
+| `ssc_veq_N_C` | V | the sensing circuit's V_eq measured at ratio N and trim code C (C = 0, 512, 1023), 1 GHz |
+| `ssc_g0_N_C` | S | its conductance f4 Cs (1 + Kv Vx / f) without the ring's gain term, at the same points |
+| `ssc_fit_rms_v` | V | rms error of the straight-line Vx model above against the measured V_eq |
+
+`loop.py` takes the trim code from the measured V_eq points (a straight line through them is off
+by 16-25 mV rms, more than the +-8 LSB window of run A's search).
