@@ -92,6 +92,13 @@ vcx cxm 0 {cxval*1e15}
 hm nout 0 vxh 1
 
 x1 ck4 ck2 vc issc r0 r1 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 dsm en set vdds 0 ssc
+* Starting guesses for the degeneration nodes of the PMOS mirror: the kit's poly resistors have a
+* quadratic voltage coefficient, and from a poor guess the transient's first solution at ss landed
+* once with the fixed half's source node (sph) at -6.5 kV, a spurious solution with a quarter of
+* Issc; each forced run checks sph.
+.nodeset v(x1.spd)={vdd-0.1} v(x1.sph)={vdd-0.1} v(x1.spc0)={vdd-0.1} v(x1.spc1)={vdd-0.1}
++ v(x1.spc2)={vdd-0.1} v(x1.spc3)={vdd-0.1} v(x1.spc4)={vdd-0.1} v(x1.spfa)={vdd-0.1}
++ v(x1.spfb)={vdd-0.1} v(x1.spcb)={vdd-0.35}
 
 .options reltol=1e-4 abstol=1e-13 chgtol=1e-17
 
@@ -314,6 +321,12 @@ while nn lt 3
       quit 1
     end
     let tdg = w2 - 0.3/fo
+    let sphv = -1e9
+    meas tran sphv find v(x1.sph) at=$&w1
+    if sphv lt 0.5
+      echo "ERROR: ssc_tb: the mirror's source node sph at $&sphv V: a spurious solution"
+      quit 1
+    end
     meas tran ilo avg i(vvc) from=$&w1 to=$&w2
     meas tran ihi avg i(vvc) from=$&w3 to=$&w4
     meas tran vlo avg v(vc) from=$&w1 to=$&w2
@@ -360,6 +373,12 @@ while nn lt 3
         quit 1
       end
       let tdg = w2 - 0.3/fo
+      let sphv = -1e9
+      meas tran sphv find v(x1.sph) at=$&w1
+      if sphv lt 0.5
+        echo "ERROR: ssc_tb: the mirror's source node sph at $&sphv V: a spurious solution"
+        quit 1
+      end
       meas tran ilo2 avg i(vvc) from=$&w1 to=$&w2
       meas tran ihi2 avg i(vvc) from=$&w3 to=$&w4
       let ilo_ua = ilo2*1e6
