@@ -243,11 +243,14 @@ build/run/runb/ (tt unless named).
   Φ1 556 ps and Φ2 518 ps above 90 % at ss, full swing; gaps ≥ 93 ps at ff; charge window
   1992–2008 ps. The sensing circuit's benches are now clocked by div4_tspc (F5). Not yet shown: the
   whole loop at ss with the new cell (the loop and model benches are other parts' runs).
-- **Bench: an operating point with a quarter of Issc** (`benches/blocks/ssc_tb.sp` on divider
-  clocks, ss: V_eq read 0.25 V at N = 24, mid code, and 0.001 V at code 0). Cause: the deck's
-  `.ic v(vc)` beside the 1 mOhm source forcing vc made the transient's first operating point land in
-  a state where the current source gave about 4 uA instead of 17 uA, held for the whole run: the
-  initial solution had put the internal node of the fixed half's degeneration resistor (the kit's
-  res_xhigh_po subcircuit, node sph) at -6.5 kV. A plain operating point of the same circuit is
-  right, even when started near that state, so it is not a second DC state of the cell. Fix: no `.ic`; a switch holds vc at its start value through
-  the operating point and opens for the runs on Cp.
+- **Bench: a first solution with a quarter of Issc** (`benches/blocks/ssc_tb.sp` on divider
+  clocks, ss: V_eq read 0.25 V at N = 24, mid code, in one run, and 0.0004 V at code 0 in another).
+  Cause: the transient's first solution put the source node of the fixed half's degeneration
+  resistor (sph, the kit's res_xhigh_po) at -6.5 kV; the kit's poly resistors have a quadratic
+  voltage coefficient, and far from the answer the equations have a spurious solution with little
+  current (the source gave about 4 uA instead of 17 uA), which the run then kept. A plain operating
+  point of the same circuit is right, even when started near the bad state. It was first taken for
+  the deck's `.ic` on vc beside the forcing source; removing the `.ic` did not cure it. Fix:
+  `.nodeset` of the PMOS mirror's degeneration nodes near VDD - 0.1 V, and every forced run checks
+  sph and stops the deck when it is below 0.5 V. Other decks that start the sensing circuit from an
+  operating point can meet the same solution (a reading far off its code's line is the sign).
