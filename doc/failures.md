@@ -246,8 +246,8 @@ build/run/runb/ (tt unless named).
 - **Bench: a first solution with a quarter of Issc** (`benches/blocks/ssc_tb.sp` on divider
   clocks, ss: V_eq read 0.25 V at N = 24, mid code, in one run, and 0.0004 V at code 0 in another).
   Cause: the transient's first solution put the source node of the fixed half's degeneration
-  resistor (sph, the kit's res_xhigh_po) at -6.5 kV; the kit's poly resistors have a quadratic
-  voltage coefficient, and far from the answer the equations have a spurious solution with little
+  resistor (sph, the kit's res_xhigh_po) at -6.5 kV; the kit's poly resistor model has voltage
+  coefficients (its voltco terms), and far from the answer the equations have a spurious solution with little
   current (the source gave about 4 uA instead of 17 uA), which the run then kept. A plain operating
   point of the same circuit is right, even when started near the bad state. It was first taken for
   the deck's `.ic` on vc beside the forcing source; removing the `.ic` did not cure it. Fix:
