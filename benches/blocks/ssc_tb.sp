@@ -92,7 +92,7 @@ vcx cxm 0 {cxval*1e15}
 hm nout 0 vxh 1
 
 x1 ck4 ck2 vc issc r0 r1 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 dsm en set vdds 0 ssc
-* Starting guesses for the degeneration nodes of the PMOS mirror: the kit's poly resistors have a
+* Starting guesses for the degeneration nodes of the PMOS mirror: the kit's poly resistor model has
 * voltage coefficients, and from a poor guess the transient's first solution at ss landed
 * once with the fixed half's source node (sph) at -6.5 kV, a spurious solution with a quarter of
 * Issc; each forced run checks sph.
