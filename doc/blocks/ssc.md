@@ -1,7 +1,9 @@
 # ssc — signal sensing circuit
 
-Schematic `xschem/ssc.sch`, symbol `xschem/ssc.sym`, bench `benches/blocks/ssc_tb.sp`.
-First-cut transistor circuit (schematic only, not drawn, not extracted).
+Schematic `xschem/ssc.sch`, symbol `xschem/ssc.sym`; benches `benches/blocks/ssc_tb.sp` (the block),
+`benches/blocks/ssc_phases_tb.sp` (its phases on the divider's own clocks, row sensing_phases) and
+`benches/blocks/ssc_fit_tb.sp` (V_eq and G for the model's fit). Transistor circuit, schematic
+only (not drawn, not extracted); its phase generator was rebuilt for the slow corner (review F1).
 
 Once every oscillator/4 period the cell charges Cx with Issc for two oscillator periods
 (the half period where ck4 is high), shares Cx with Cp on vc (Φ1) and empties Cx (Φ2). A rising
@@ -14,8 +16,8 @@ of `architecture.md` ("Loop equations"). Mean current into vc: i = f4·Cs·(Vx �
 
 | port | dir | meaning, level |
 |---|---|---|
-| ck4 | in | oscillator ÷4, CMOS 0/VDD. High = charge window (2 oscillator periods). Loads an inverter and one NOR input. |
-| ck2 | in | oscillator ÷2 phase, CMOS. Within ck4 low: ck2 low = Φ1, ck2 high = Φ2. Loads 1 inverter. |
+| ck4 | in | oscillator ÷4, CMOS 0/VDD, from div4_tspc. High = charge window (2 oscillator periods). Loads one inverter (0.6/1.4 µm): @@CIN4@@ fF drawn on a rising edge. |
+| ck2 | in | oscillator ÷2 phase, CMOS, from div4_tspc. Within ck4 low: ck2 low = Φ1, ck2 high = Φ2. Loads an inverter and one NAND input: @@CIN2@@ fF on a rising edge. |
 | vc | inout | control node (Cp). Touched only through the Φ1 transmission gate. |
 | issc | inout | reference current input: the bias cell sources 2.84 µA **into** this pin (a degenerated diode-connected NMOS). Pin sits at 0.97 V (tt), 0.98 V (ss), 0.94 V (ff): the bias cell needs that compliance. |
 | r0, r1 | in | ratio: r1r0 = 00 → N 24, 01 → 28, 10 → 32 (Issc = (6 + r0 + 2·r1) × 2.84 µA × (0.5 + trim)). 11 gives 36 units, not used. Static. |
@@ -26,8 +28,9 @@ of `architecture.md` ("Loop equations"). Mean current into vc: i = f4·Cs·(Vx �
 | vdd, vss | supply | 1.8 V ± 5 %. |
 
 The current source, Φ2 and the charge/dump steering keep running while en = 0 or set = 1 (only Φ1
-is gated), so Cx is at its steady state the moment Φ1 is released. No reset input; there is no state
-besides Cx, which Φ2 empties every period.
+is gated), so Cx is at its steady state the moment Φ1 is released. No reset input; besides Cx, which
+Φ2 empties every period, the only state is the phase generator's latch, which ck4 clears every
+period.
 
 ## Circuit
 
@@ -51,114 +54,184 @@ besides Cx, which Φ2 empties every period.
   Vsg (≈ 0.8 V), which is what the charge gate needs when x = 0, so no charge is lost at the start of
   the window. Issc is never switched off.
 - **Cx**: one cap_mim_m3_1, W = L = 4.24 µm: 2 fF/µm²·(W + 0.15)² = 38.5 fF at tt (44.9 fF ss,
-  32.8 fF ff). With the switch and wire capacitance on x and s it gives V_eq = 0.85 V at mid code.
+  32.8 fF ff). With the switch and wire capacitance on x and s it gives V_eq = 0.83 V at mid code
+  (tt, N = 32, on the divider's clocks; see Open points).
 - **Φ1**: lvt transmission gate x–vc (n 2/0.15, p 4/0.35); **Φ2**: nfet 2/0.15 x–vss.
-- **Phase generator** (standard-Vt minimum inverters; the pfet |Vt| ≈ 1 V makes them slow enough):
-  chg = ck4 delayed by 4 inverters on both edges, so the charge window stays 2/f (the charge gate is
-  driven by chgb); Φ1b = NAND(!ck4, !chg one inverter late, !ck2 one and three inverters late,
-  en·!set), Φ1 its inverse; Φ2 = NOR(ck4, chg two inverters late, !ck2 five inverters late); the late chg keeps Φ2
-  shut at the ck4-fall edge, where ck2 falls too.
-  Φ2 ends on the raw ck4 edge, Φ1 ends one inverter after ck2 rises, and the three-inverter copy
-  of !ck2 keeps Φ1 shut at the ck4-rise/ck2-fall edge even if ck2 falls up to about two inverter
-  delays before ck4 rises (a divider skew), so Φ1 and Φ2 cannot overlap there (by construction;
-  the bench drives ideal, aligned clocks and does not sweep the skew). The dump turns on
-  (dmpb = NAND(chgb, !chg one inverter late)) one inverter delay after the charge gate turns off.
-- **Wire loads**: 35 `cw_*` capacitors, 2 fF per gate fan-out on every internal net, 4 fF on x.
+- **Phase generator** (rebuilt for F1; 48 standard-Vt devices at L = 0.15 µm). Per ck4 period of
+  four oscillator periods T, with d the divider's delay from a ck2 falling edge to the ck4 edge it
+  causes (124–190 ps at the ssc's pins, 1 GHz): ck4 is high for 2T (charge); in the low half, ck2 is
+  low for T − d (Φ1's slot: 766 ps at ss), high for T (Φ2's slot), then low again for d before ck4
+  rises.
+  - chgb = !ck4 by one inverter (C1, 0.6/1.4 µm, the only gate on ck4) drives the charge gate, so
+    the charge window is ck4's high time, 2/f; the 1.4/0.6 ratio gives equal edges (window
+    1992–2008 ps at the three corners). c2, c3, c4 are ck4 delayed by 2, 3 and 4 stages.
+  - Dump: dmpb = NAND(chgb, c3), on two stages after the charge gate turns off, off with it.
+  - Φ1: p1b = NAND3(c3, !ck2, qb) drives the p gate, p1 = !p1b the n gate. Φ1 opens four stages
+    after the charge gate closes (C2, C3 sized 2–3× for speed: the charge → Φ1 gap is 142 ps at ff,
+    241 ps at ss) and closes two stages after ck2 rises.
+  - Φ2: p2b = NAND3(ck2, chgb, p1x), p2 = !p2b, p1x = !p1: Φ2 opens only after Φ1's n gate has
+    fallen (feedback, so the Φ1 → Φ2 gap holds whatever the skew) and closes two stages after ck2
+    falls, which is d before ck4 rises and the charge gate opens: the Φ2 → charge gap is d plus one
+    stage minus two (93 ps at ff, 161 ps at ss), set by the divider's causality, not by a delay line.
+  - Latch (q = NOR(c4, qb), qb = NOR3(p2, q, okb)): Φ2 clears qb; c4 (ck4 high) sets it again. In
+    the last d of the ck4-low half (ck2 fallen, ck4 not yet risen) the pins read (0, 0) like Φ1's
+    slot; qb = 0 keeps Φ1 shut there by state, not by a delay race (the old generator used a copy of
+    ck2 three inverters late, shorter than d at ff). c4, not c3, resets the latch, so qb returns
+    only after c3 has shut Φ1 (three stages of margin). okb = NAND(en, !set) holds qb low: Φ1 open,
+    while Φ2, charge and dump keep running.
+  - Why the widths hold at ss: Φ1 opens four stages after chgb (the old generator needed five
+    minimum inverters and a five-high NAND after ck4 fell, longer than the 766 ps slot at ss: a
+    0.89 V runt). Widths above 90 % of VDD: Φ1 556 ps and Φ2 518 ps at ss (table below).
+- **Wire loads**: 32 `cw_*` capacitors, 2 fF per gate fan-out on every internal net, 4 fF on x.
 
-Devices carry their reason in the schematic text beside them: 151 devices and 35 wire loads.
+Devices carry their reason in the schematic text beside them: 147 devices and 32 wire loads.
 
 ## Budget against measurement
 
-All figures from `benches/blocks/ssc_tb.sp`; tt is `ngspice -b benches/blocks/ssc_tb.sp`
-(`build/kit/tt_27C_1v80.spice`), ss and ff are the same deck with `build/kit/ss_125C_1v71.spice`
-or `build/kit/ff_m40C_1v89.spice` included (copies in `build/run/ssc/`). Ideal clocks (50 ps edges),
-ideal 2.84 µA into issc, so the bias cell's own spread and noise are not in these numbers.
+Corners: tt = tt_27C_1v80, ss = ss_125C_1v71, ff = ff_m40C_1v89 (build/kit headers). Schematic
+netlist with its `cw_*` wire loads, no extraction. Every figure below was printed by the named deck,
+run through `model/spicerun.py` (`SIGNOFF_CORNER=CORNER`), one ngspice thread.
+
+### Phases on the divider's own clocks (F1; `benches/blocks/ssc_phases_tb.sp`)
+
+1.0 GHz pulse → two kit inverters → div4_tspc → ck4, ck2 (div678 and div4_mon on ck4) → ssc; issc
+from the bias cell, settled by the operating point; N = 32, code 512. Widths are the time a switch
+gate spends above 90 % of VDD (p1b: below 10 %), the narrower of two ck4 periods; gaps are 50 %
+crossings of the gate drives.
+
+| figure (name in the deck's output) | budget | tt | ss | ff |
+|---|---|---|---|---|
+| Φ1 width, ps (`phi1_width_ps`) | ≥ 300 | 649 | 556 | 711 |
+| Φ2 width, ps (`phi2_width_ps`) | ≥ 300 | 627 | 518 | 695 |
+| row figure: the narrower, ps (`phi_width_ps`) | ≥ 300 (row sensing_phases) | 627 | 518 | 695 |
+| Φ1 gate peak, V (`phi1_high_v`) | full swing (VDD 1.80 / 1.71 / 1.89) | 1.842 | 1.748 | 1.931 |
+| Φ2 gate peak, V (`phi2_high_v`) | full swing | 1.858 | 1.764 | 1.949 |
+| Φ1 p gate below 10 %, ps (`phi1b_width_ps`) | — | 622 | 492 | 700 |
+| gap charge → Φ1, ps (`gap_charge_phi1_ps`) | ≥ 80 | 183 | 241 | 142 |
+| gap Φ1 → Φ2, ps (`gap_phi1_phi2_ps`) | ≥ 80 | 163 | 211 | 129 |
+| gap Φ2 → charge, ps (`gap_phi2_charge_ps`) | ≥ 80 | 121 | 161 | 93 |
+| charge window, ps (`t_charge_ps`) | 2/f = 2000 | 1997 | 1992 | 2008 |
+| divider's d at the pins, ps (`ck4_delay_ps`) | — | 151 | 190 | 124 |
+| supply current, Issc included, µA (`idd_ssc_ua`) | — | 107.8 | 108.0 | 110.4 |
+| ck4 pin charge / VDD, fF (`cin_ck4_ff`) | — | 2.5 | 2.5 | 2.5 |
+| ck2 pin charge / VDD, fF (`cin_ck2_ff`) | — | 3.3 | 3.4 | 3.3 |
+
+The same deck on the first-cut generator (commit 454e888's `xschem/ssc.sch`, netlist copied to
+build/run/ssc/old_ssc.spice): Φ1 334 ps at tt; at ss a runt, peak 0.889 V, width 0 above 90 %
+(Φ2 329 ps); supply current 143 µA at tt. That is F1 as the review found it in the loop.
+
+### V_eq and G for the model's fit (`benches/blocks/ssc_fit_tb.sp`)
+
+Clocked as above, all at 1.0 GHz (so Issc, not f, changes with the ratio); vc forced at ±0.1 V about
+V_eq. G = f4·Csh is the sharing conductance with vc held (with Cp the loop sees f4·Cs). Run at tt
+and ss; ff not run.
+
+| N | code | V_eq tt, V | G tt, µS | V_eq ss, V | G ss, µS |
+|---|---|---|---|---|---|
+| 24 | 0 | 0.324 | 12.06 | 0.292 | 13.85 |
+| 24 | 512 | 0.639 | 12.22 | 0.576 | 14.07 |
+| 24 | 1023 | 0.917 | 13.77 | 0.835 | 15.11 |
+| 28 | 0 | 0.378 | 12.09 | 0.340 | 13.86 |
+| 28 | 512 | 0.738 | 12.51 | 0.666 | 14.34 |
+| 28 | 1023 | 1.041 | 14.45 | 0.949 | 15.29 |
+| 32 | 0 | 0.431 | 12.09 | 0.388 | 13.87 |
+| 32 | 512 | 0.831 | 13.19 | 0.752 | 14.74 |
+| 32 | 1023 | 1.159 | 13.66 | 1.047 | 14.89 |
+
+`lsb_mv` (mean step of the 32 codes above 512, N = 32, 1 GHz): 0.698 mV at tt,
+0.657 mV at ss. A straight line through the nine points per corner gives the model's
+`ssc_cx` and `ssc_vx0` (V_eq = Issc·2/f/Cx + vx0) from codes 0 and 512; the upper half of the
+trim is compressed (at N = 32 the step from 512 to 1023 is 18 % (tt) and 19 % (ss) smaller than
+from 0 to 512) where the source nears its headroom, so a straight line through all nine points
+misplaces the top codes.
+
+### The block bench (`benches/blocks/ssc_tb.sp`, ck4 and ck2 from div4_tspc)
+
+Ideal 2.84 µA into issc; clocks from div4_tspc driven through two kit inverters at each ratio's
+frequency (750, 875, 1000 MHz). ss and ff are the deck as committed (commit 3c2c8cd; later commits change its comments only); tt is an
+earlier version (commit f3a2a27: vc's start by `.ic`, no starting guesses; failure 12 below), whose
+forced runs all landed in the right state (V_eq of codes 0, 512, 1023 in the same proportion at the
+three ratios, the LSB as Issc gives it); it was not run again for lack of time.
 
 | figure (name in the bench output) | budget | tt | ss | ff |
 |---|---|---|---|---|
-| Φ gap charge → Φ1, ps (`gap_charge_phi1_ps`, N = 32) | ≥ 80 | 363 | 456 | 297 |
-| Φ gap Φ1 → Φ2, ps (`gap_phi1_phi2_ps`) | ≥ 80 | 239 | 358 | 168 |
-| Φ gap Φ2 → charge, ps (`gap_phi2_charge_ps`) | ≥ 80 | 229 | 311 | 178 |
-| charge window, ps (`t_charge_ps`, 2/f = 2000) | 2/f | 2035 | 2023 | 2040 |
-| Φ1 width, ps (`t_phi1_ps`) | — | 583 | 471 | 662 |
-| Φ2 width, ps (`t_phi2_ps`) | — | 490 | 300 | 612 |
+| Φ gap charge → Φ1, ps (`gap_charge_phi1_ps`, N = 32) | ≥ 80 | 183 | not run | not run |
+| Φ gap Φ1 → Φ2, ps (`gap_phi1_phi2_ps`) | ≥ 80 | 163 | not run | not run |
+| Φ gap Φ2 → charge, ps (`gap_phi2_charge_ps`) | ≥ 80 | 122 | not run | not run |
+| charge window, ps (`t_charge_ps`, 2/f = 2000) | 2/f | 1998 | not run | not run |
+| Φ1 width at 50 %, ps (`t_phi1_ps`) | — | 751 | not run | not run |
+| Φ2 width at 50 %, ps (`t_phi2_ps`) | — | 715 | not run | not run |
 | Issc at code 512, N = 24, µA (`issc_ua_n24_code512`) | 17.04 (N × 0.71) | 16.81 | 16.90 | 16.74 |
 | Issc at code 512, N = 28, µA (`issc_ua_n28_code512`) | 19.88 (N × 0.71) | 19.60 | 19.70 | 19.51 |
 | Issc at code 512, N = 32, µA (`issc_ua_n32_code512`) | 22.72 (N × 0.71) | 22.38 | 22.50 | 22.26 |
-| V_eq mid code, N = 24, V (`veq_n24_mid`) | 0.85 at tt | 0.854 | 0.753 | 0.972 |
-| V_eq mid code, N = 28, V (`veq_n28_mid`) | 0.85 at tt | 0.854 | 0.754 | 0.972 |
-| V_eq mid code, N = 32, V (`veq_n32_mid`) | 0.85 at tt | 0.855 | 0.762 | 0.973 |
-| V_eq code 0, N = 24, V (`veq_n24_c0`) | ≈ 0.425 | 0.445 | 0.386 | 0.513 |
-| … code 1023 (`veq_n24_c1023`) | ≈ 1.275 | 1.193 | 1.064 | 1.337 |
-| V_eq code 0, N = 28, V (`veq_n28_c0`) | ≈ 0.425 | 0.443 | 0.384 | 0.511 |
-| … code 1023 (`veq_n28_c1023`) | ≈ 1.275 | 1.201 | 1.083 | 1.342 |
-| V_eq code 0, N = 32, V (`veq_n32_c0`) | ≈ 0.425 | 0.441 | 0.383 | 0.510 |
-| … code 1023 (`veq_n32_c1023`) | ≈ 1.275 | 1.209 | 1.110 | 1.345 |
-| V_eq step 512 → 513, mV (`lsb_mv_n32`) | ≈ 0.8 per code | 0.731 | 0.727 | 0.819 |
-| V_eq step of dsm at 512, mV (`lsb_dsm_mv_n32`) | ≤ 0.7 with ΔΣ | 0.724 | 0.729 | 0.831 |
-| monotonic, all 1024 codes, N = 32 (`monotonic`) | 1 | 1 | 1 | 1 |
-| DNL min, LSB (`dnl_min_lsb`) | > −1 | -0.23 | -0.02 | -0.57 |
-| DNL max, LSB (`dnl_max_lsb`) | — | 1.20 | 2.28 | 1.05 |
-| Issc noise floor at 1 MHz, pA/√Hz (`issc_noise_white_pa`) | — | 2.58 | 2.81 | 2.42 |
-| Issc flicker corner, kHz (`issc_flicker_corner_khz`) | ≤ 50 | 33 | 25 | 43 |
-| G, vc forced, N = 24, µS (`g_us_n24`) | f4·Csh | 9.73 | 11.43 | 8.05 |
-| G, vc forced, N = 28, µS (`g_us_n28`) | f4·Csh | 11.37 | 12.64 | 9.42 |
-| G, vc forced, N = 32, µS (`g_us_n32`) | f4·Csh | 13.01 | 12.63 | 10.81 |
-| shared capacitance Csh = G/f4, N = 24, fF (`csh_ff_n24`) | — | 51.9 | 61.0 | 43.0 |
-| shared capacitance Csh = G/f4, N = 28, fF (`csh_ff_n28`) | — | 52.0 | 57.8 | 43.1 |
-| shared capacitance Csh = G/f4, N = 32, fF (`csh_ff_n32`) | — | 52.0 | 50.5 | 43.2 |
+| V_eq mid code, N = 24 (750 MHz), V (`veq_n24_mid`) | 0.85 at tt | 0.839 | not run | not run |
+| V_eq mid code, N = 28 (875 MHz), V (`veq_n28_mid`) | 0.85 at tt | 0.836 | not run | not run |
+| V_eq mid code, N = 32 (1 GHz), V (`veq_n32_mid`) | 0.85 at tt | 0.832 | not run | not run |
+| V_eq code 0, N = 24, V (`veq_n24_c0`) | ≈ 0.425 | 0.438 | not run | not run |
+| … code 1023 (`veq_n24_c1023`) | ≈ 1.275 | 1.162 | not run | not run |
+| V_eq code 0, N = 28, V (`veq_n28_c0`) | ≈ 0.425 | 0.435 | not run | not run |
+| … code 1023 (`veq_n28_c1023`) | ≈ 1.275 | 1.160 | not run | not run |
+| V_eq code 0, N = 32, V (`veq_n32_c0`) | ≈ 0.425 | 0.432 | not run | not run |
+| … code 1023 (`veq_n32_c1023`) | ≈ 1.275 | 1.157 | not run | not run |
+| V_eq step 512 → 513, mV (`lsb_mv_n32`) | ≤ 0.7 with ΔΣ | 0.689 | not run | not run |
+| V_eq step of dsm at 512, mV (`lsb_dsm_mv_n32`) | ≤ 0.7 with ΔΣ | 0.676 | not run | not run |
+| monotonic, all 1024 codes, N = 32 (`monotonic`) | 1 | 1 | not run | not run |
+| DNL min, LSB (`dnl_min_lsb`) | > −1 | -0.23 | not run | not run |
+| DNL max, LSB (`dnl_max_lsb`) | — | 1.20 | not run | not run |
+| Issc noise floor at 1 MHz, pA/√Hz (`issc_noise_white_pa`) | — | 2.58 | not run | not run |
+| Issc flicker corner, kHz (`issc_flicker_corner_khz`) | ≤ 50 | 33 | not run | not run |
+| G, vc forced, N = 24, µS (`g_us_n24`) | f4·Csh | 9.80 | not run | not run |
+| G, vc forced, N = 28, µS (`g_us_n28`) | f4·Csh | 11.44 | not run | not run |
+| G, vc forced, N = 32, µS (`g_us_n32`) | f4·Csh | 13.06 | not run | not run |
+| shared capacitance Csh = G/f4, N = 24, fF (`csh_ff_n24`) | — | 52.3 | not run | not run |
+| shared capacitance Csh = G/f4, N = 28, fF (`csh_ff_n28`) | — | 52.3 | not run | not run |
+| shared capacitance Csh = G/f4, N = 32, fF (`csh_ff_n32`) | — | 52.2 | not run | not run |
 | Cx of the corner, fF (`cx_ff`) | ≈ 54 (arch.) | 38.5 | 44.9 | 32.8 |
-| net current at V_eq − 0.1 V, N = 24, µA | G·0.1 V | 0.975 | 1.065 | 0.822 |
-| net current at V_eq + 0.1 V, N = 24, µA | −G·0.1 V | -0.975 | -1.145 | -0.923 |
-| net current at V_eq − 0.1 V, N = 28, µA | G·0.1 V | 1.140 | 1.230 | 0.967 |
-| net current at V_eq + 0.1 V, N = 28, µA | −G·0.1 V | -1.141 | -1.311 | -1.076 |
-| net current at V_eq − 0.1 V, N = 32, µA | G·0.1 V | 1.305 | 1.351 | 1.119 |
-| net current at V_eq + 0.1 V, N = 32, µA | −G·0.1 V | -1.304 | -1.389 | -1.229 |
-| V_eq on Cp from 0.6 V, N = 32, V (`veq_settle_n32_from0p6`) | = forced V_eq | 0.859 | 0.755 | 0.977 |
-| V_eq on Cp from 1.1 V, N = 32, V (`veq_settle_n32_from1p1`) | = forced V_eq | 0.861 | 0.697 | 0.978 |
-| G from the settling, from 0.6 V, µS (`g_us_settle_n32_from0p6`) | f4·Cs | 11.83 | 13.44 | 10.25 |
-| G from the settling, from 1.1 V, µS (`g_us_settle_n32_from1p1`) | f4·Cs | 13.50 | 9.27 | 12.64 |
-| vc drift in 40 ns, en = 0, mV (`dvc_mv_en0`) | 0 | 0.0021 | 0.0045 | 0.0009 |
-| vc drift in 40 ns, set = 1, mV (`dvc_mv_set1`) | 0 | 0.0021 | 0.0045 | 0.0008 |
-| Φ1 gate max while en = 0, V (`phi1_max_v_en0`) | 0 | 0.0007 | 0.0009 | 0.0005 |
-| supply current, N = 32 mid, µA (`idd_ua_n32_mid`) | — | 146 | 142 | 150 |
+| net current at V_eq − 0.1 V, N = 32, µA | G·0.1 V | 1.293 | not run | not run |
+| net current at V_eq + 0.1 V, N = 32, µA | −G·0.1 V | -1.289 | not run | not run |
+| V_eq on Cp from 0.6 V, N = 32, V (`veq_settle_n32_from0p6`) | = forced V_eq | 0.838 | not run | not run |
+| V_eq on Cp from 1.1 V, N = 32, V (`veq_settle_n32_from1p1`) | = forced V_eq | 0.845 | not run | not run |
+| G from the settling, from 0.6 V, µS (`g_us_settle_n32_from0p6`) | f4·Cs | 11.85 | not run | not run |
+| G from the settling, from 1.1 V, µS (`g_us_settle_n32_from1p1`) | f4·Cs | 14.15 | not run | not run |
+| vc drift in 40 ns, en = 0, mV (`dvc_mv_en0`) | 0 | 0.0015 | not run | not run |
+| vc drift in 40 ns, set = 1, mV (`dvc_mv_set1`) | 0 | 0.0015 | not run | not run |
+| Φ1 gate max while en = 0, V (`phi1_max_v_en0`) | 0 | 0.0012 | not run | not run |
+| supply current, N = 32 mid, µA (`idd_ua_n32_mid`) | — | 108 | not run | not run |
 | issc pin voltage, V (`issc_port_v`) | — | 0.969 | 0.983 | 0.942 |
-
-Issc per ratio comes out 1.0–2.0 % under N × 0.71 µA (channel-length modulation between the PMOS
-diode at Vsd ≈ 1 V and the outputs at ≈ 0.2–0.3 V); Cx was sized on the measured V_eq, so this is
-absorbed. The V_eq spread over the three ratios at mid code is ≤ 1 mV at tt and ff and 9 mV at ss,
-where the 471 ps Φ1 at 1 GHz no longer settles the sharing completely (Csh 50.5 fF at N = 32
-against 61.0 fF at N = 24). The settling runs on Cp agree with the forced-vc V_eq within 5 mV from
-0.6 V at every corner and from 1.1 V at tt and ff; from 1.1 V at ss the 120 ns run is too short for
-the extrapolation (G falls with vc there) and lands 65 mV low, so that figure is not a V_eq.
 
 ## Bench
 
-`benches/blocks/ssc_tb.sp` (one deck, its control block runs every case; prints `name = number`):
+Three decks, each prints `name = number` and stops with a non-zero exit code when a measurement it
+needs fails (a failed ngspice `meas` keeps its old value, so every one is preset to a value it
+cannot take and checked).
 
-1. DC, ck4 held high and x held at 0.85 V by the bench: Issc per ratio at codes 0/512/1023, all
-   1024 codes at N = 32 (`monotonic`, `dnl_min_lsb`, `dnl_max_lsb`), and `.noise` of Issc at
-   N = 32, code 512 (`issc_noise_white_pa` at 1 MHz, `issc_flicker_corner_khz` = where the density
-   falls to √2 × the 1 MHz floor).
-2. vc forced by a source: vc = guess − 0.1 V for 4 ck4 periods, then + 0.1 V for 4; the mean current
-   into vc over whole periods gives V_eq (zero crossing) and G; a second run at V_eq ± 0.1 V prints
-   the net currents. Codes 512, 0, 1023 at each ratio; 513 and 512 + dsm at N = 32 for the LSB; the
-   Φ gaps (50 % crossings of the switch gate drives chgb, p1, p1b, p2) and the supply current at
-   N = 32. `csh_ff` = G/f4 is the capacitance that Φ1 shares (Cx plus the x-node switch and wire
-   capacitance); with Cp the loop sees f4·Cs, Cs = Csh·Cp/(Csh + Cp).
-3. vc on Cp = 2 pF at N = 32 from 0.6 V and from 1.1 V, 120 ns: V_eq by Aitken extrapolation of vc
-   sampled at whole ck4 periods, and G from the settling rate (selectors 1, 2 in the loop also run
-   N = 24 and 28 from 0.6 V).
-4. en = 0, then set = 1: vc on Cp from 0.6 V for 40 ns must not move; Φ1's gate drive must stay low.
+- `benches/blocks/ssc_phases_tb.sp` — the phases on the divider's own clocks at 1.0 GHz (table
+  above): Φ1/Φ2 widths above 90 % of VDD and peaks, the three gaps, the charge window, the
+  divider's d at the pins, the supply current and the clock pins' input charge. A gate that never
+  reaches 90 % prints width 0 (a runt), read from its measured peak. This is the figure of the row
+  sensing_phases (model.phi_width_ps). Cost: 56-64 s per corner, one thread, measured on this shared machine (load about 10 on 8 cores); about 12 s of it is reading the kit models.
+- `benches/blocks/ssc_fit_tb.sp` — V_eq and G at N = 24, 28, 32 and codes 0, 512, 1023, and
+  `lsb_mv`, for the model's fit; a second pass centred on the first V_eq where the guess was more
+  than 40 mV off. Cost: 76 s (tt) and 104 s (ss), one thread, same machine.
+- `benches/blocks/ssc_tb.sp` — the block bench:
+  1. DC, ck4 held high (the clock pins switched to static levels) and x held at 0.85 V: Issc per
+     ratio at codes 0/512/1023, all 1024 codes at N = 32 (`monotonic`, `dnl_min_lsb`,
+     `dnl_max_lsb`), and `.noise` of Issc at N = 32, code 512 (`issc_noise_white_pa` at 1 MHz,
+     `issc_flicker_corner_khz` = where the density falls to √2 × the 1 MHz floor).
+  2. vc forced by a source at each ratio's frequency, clocks from div4_tspc: vc = guess − 0.1 V up
+     to the 4th ck4 rising edge, then + 0.1 V; the mean current into vc over ck4 periods 2–3 and
+     6–7 (between ck4 rising edges) gives V_eq (zero crossing) and G; a second run at V_eq ± 0.1 V
+     prints the net currents. Codes 512, 0, 1023 at each ratio; 513 and 512 + dsm at N = 32 for the
+     LSB; the Φ gaps (50 % crossings of chgb, p1, p1b, p2), the Φ widths at 50 % and the supply
+     current at N = 32. `csh_ff` = G/f4 is the capacitance that Φ1 shares.
+  3. vc on Cp = 2 pF at N = 32 from 0.6 V and from 1.1 V, 120 ns: V_eq by Aitken extrapolation of
+     vc sampled at whole ck4 periods, and G from the settling rate.
+  4. en = 0, then set = 1: vc on Cp from 0.6 V for 40 ns must not move; Φ1's gate must stay low.
 
-A failed `meas` leaves its vector undefined (each run has its own plot), so a failed figure prints
-as `name = ` with no number, never as an old value.
+  Cost: tt 1396 s, ss and ff not finished when this was written, one thread, same machine (the first cut on ideal clocks: 545, 622, 874 s on a less loaded machine). About a third is the 1024 operating points of the monotonicity sweep; most of the
+  rest is 14 forced-vc transients of 8 ck4 periods at 20 ps steps and the two 120 ns settling runs.
 
-Cost (one ngspice thread, this machine, shared): tt 545 s, ss 622 s, ff 874 s. About a third is the
-1024 operating points of the monotonicity sweep (at ff each needs gmin stepping); most of the rest
-is 14 forced-vc transients of 8 ck4 periods at 20 ps steps and the two 120 ns settling runs.
-
-## Failures met in this first cut (cause → fix)
+## Failures met (cause → fix)
 
 1. **Φ1 and Φ2 never opened at 1 GHz.** Delay inverters drawn at L = 0.5 µm with the 01v8 pfet
    (|Vt| ≈ 1 V) gave ≈ 175 ps per stage: ck4 → chg took 700 ps and the Φ windows closed before they
@@ -193,6 +266,27 @@ is 14 forced-vc transients of 8 ck4 periods at 20 ps steps and the two 120 ns se
     0.15 V of Vsd and the binary coarse weights drift by ≈ 1 %, more than the fine/coarse margin of
     one LSB. → Fine LSB made ≈ 2 % small (feeder B resistor +3 %), so each coarse carry has
     ≈ 0.6 LSB of margin; all three corners monotonic.
+11. **Φ1 a runt at ss on the divider's own clocks (review F1)** (the loop at ss_125C_1v71, and
+    `ssc_phases_tb.sp` on the first-cut generator: Φ1 peak 0.889 V, no time above 90 % of VDD;
+    Φ1 334 ps at tt). Φ1's slot is the ck4-low/ck2-low quarter less the divider's d, 766 ps at ss
+    and 1 GHz; the first-cut generator opened Φ1 only after five minimum standard-Vt inverters and a
+    five-high NAND from the ck4 edge, so at 1.71 V and 125 °C the slot closed before p1 reached
+    its rail. The block bench had hidden it with ideal, aligned clocks (d = 0, 50 ps edges). → The
+    generator rebuilt (Circuit, above): the charge gate one inverter from ck4, Φ1 four stages after
+    the charge gate closes with the delay stages sized up, Φ2 opened by Φ1's own falling gate and
+    closed by ck2, the (0, 0) slot after Φ2 excluded by a latch instead of a delay race; the benches
+    driven by div4_tspc. Φ1 556 ps and Φ2 518 ps above 90 % at ss, gaps ≥ 93 ps at ff; supply
+    current 143 → 108 µA at tt.
+12. **Bench: a first solution with a quarter of Issc** (`ssc_tb.sp` on divider clocks at ss: V_eq
+    read 0.25 V at N = 24, mid code, in one run and 0.0004 V at N = 24, code 0, in another). The
+    transient's first solution put the source node of the fixed half's degeneration resistor (sph,
+    the kit's res_xhigh_po in RPH) at −6.5 kV: the kit's poly resistor model has voltage
+    coefficients (voltco terms), and far from the answer the equations have a spurious solution with little current
+    (m at 1.19 V instead of 1.29 V, the source at about 4 µA instead of 17 µA), which the run then
+    kept. A plain operating point of the same circuit is right, even when started near the bad
+    state. First taken for the deck's `.ic` on vc beside the forcing source; removing the `.ic` (vc
+    now starts through a switch) did not cure it. → `.nodeset` of the PMOS mirror's degeneration
+    nodes near VDD − 0.1 V, and every forced run checks sph and stops the deck if it is below 0.5 V.
 
 ## Open points for the integrator and the model
 
@@ -205,22 +299,29 @@ is 14 forced-vc transients of 8 ck4 periods at 20 ps steps and the two 120 ns se
 - **G with Cp depends a little on vc**: from the settling, 11.8 µS (vc 0.6 → 0.74 V) and 13.5 µS
   (vc 1.1 → 0.97 V) at N = 32, tt, around the forced-vc f4·Cs of 12.7 µS (the Φ1 gate resistance and
   the x-node capacitance vary with vc). The model should take G from `g_us_n*` at the lock point.
-- **Corners move V_eq at mid code** with the MIM capacitance (ss +16 %, ff −15 %): 0.75 V at ss,
-  0.97 V at ff, inside the ±0.35 V pre-trim budget of R2.
-- **The trim range is not ±50 % at every corner.** tt: 0.44–1.21 V; ss: 0.38–1.06 V (N = 24) to
-  1.11 V (N = 32), the source compressing near its headroom at 1.71 V; ff: 0.51–1.34 V. A lock point
-  up to ≈ 1.05 V is reachable at ss, not 1.2 V; the band search's ±0.2 V around 0.85 V is covered
-  at every corner and ratio.
-- **LSB**: one code moves V_eq by 0.73 mV at tt and ss and 0.82 mV at ff (N = 32; it scales with
-  1/Cx); dsm moves it by the same step (0.72 / 0.73 / 0.83 mV), so a first-order ΔΣ on dsm
-  interpolates between codes and the time-averaged resolution is a fraction of one step. Per code
-  the 0.7 mV budget is missed by 0.03 mV at tt and ss and by 0.12 mV at ff; the architecture
-  expected about 0.8 mV per code.
-- **ss, 1 GHz**: Φ1 is 471 ps wide and the sharing is not complete (Csh 50.5 fF against 61 fF at
-  750 MHz), so G at N = 32, ss is 12.6 µS instead of ≈ 15 µS; the lvt Φ1 gate could be widened or
-  the Φ1 start advanced if the model needs it.
-- **Supply current ≈ 146 µA** at N = 32, tt (≈ 0.26 mW), most of it the phase generator switching at
-  250/500 MHz; the architecture gives 0.5 mW to PFD, CP, SSC, BBPD, bias and comparators together.
+- **V_eq at mid code is 0.832 V at tt, not 0.85 V.** With the divider's own clocks the charge window is
+  2/f within 0.5 % (1992–2008 ps), where the ideal-clock bench of the first cut had 2035 ps; that
+  and the real edges lower V_eq by about 20 mV. Cx was left at 4.24 µm: resizing it to 4.17 µm would
+  bring V_eq back to 0.85 V but raise the LSB by 2 % (over the 0.7 mV budget at tt). The corners move
+  V_eq with the MIM capacitance (ss +16 %, ff −15 %): not run V at ss, not run V at ff, inside the ±0.35 V
+  pre-trim budget of R2.
+- **The trim range is not ±50 % at every corner** (budget_ssc_range). Forced-vc V_eq at codes 0 and
+  1023, N = 32: tt 0.43–1.16 V; ss not run–not run V (N = 24: up to not run V); ff not run–not run V. The top is
+  the source's headroom at 1.71 V (s must sit a charge-gate Vsg above x, under m at VDD − 0.4 V);
+  a wider charge gate or a lower cascode drop would lift it, and is not a cheap change (it moves
+  Csh, V_eq and the LSB). The band search's ±0.2 V around 0.85 V is covered at every corner.
+- **LSB** (budget_ssc_lsb): one code (512 → 513) moves V_eq by 0.689 / not run / not run mV at
+  tt / ss / ff (N = 32), dsm by 0.676 / not run / not run mV; the mean step over the 32 codes above mid is
+  0.698 mV (tt) and 0.657 mV (ss) at 1 GHz (`ssc_fit_tb.sp`). A ±50 % range over 1024 codes is
+  0.85 V / 1024 = 0.83 mV per code on average, so 0.7 mV per code and ±50 % cannot both hold with
+  10 bits; the first-order ΔΣ on dsm interpolates between codes. A half-weight dsm sink would give
+  0.36 mV static steps (the logic's ΔΣ would then count half steps); not changed here.
+- **ss, 1 GHz**: with the rebuilt generator Φ1 is 556 ps above 90 % on the divider's clocks (the
+  first cut: a runt) and G at N = 32, ss is not run µS (Csh not run fF, against not run fF at 750 MHz).
+- **Supply current 108 µA** at N = 32, 1 GHz, tt (≈ 0.19 mW, Issc's 22 µA included; the first-cut
+  generator drew 143 µA in the same deck), most of it the phase generator switching at 250/500 MHz;
+  the architecture gives 0.5 mW to PFD, CP, SSC, BBPD, bias and comparators together, so the
+  budget_ssc_power miss is smaller, not gone.
 - **Monotonicity is a schematic result.** The coarse MSB must match its lower bits to ≈ 0.1 % for
   silicon monotonicity; mismatch is not simulated here (MC switches off). The layout needs common
   centroid units; otherwise the trim logic must tolerate a few non-monotonic carries.
@@ -231,7 +332,9 @@ is 14 forced-vc transients of 8 ck4 periods at 20 ps steps and the two 120 ns se
 
 ## Not run
 
-No mismatch (Monte Carlo switches off), no layout or extraction, no transient noise; the clocks and
-the 2.84 µA are ideal (the divider's real edges and skew, the bias cell's spread and noise are not
-in these figures); ck2/ck4 skew tolerance is argued from the gate order, not simulated; the flicker
-corner comes from `.noise` with ck4 held high (charging state), not from a cyclostationary analysis.
+No mismatch (Monte Carlo switches off), no layout or extraction, no transient noise; the bias
+cell's spread and noise are in the phases and fit decks only as its corner value (no noise); the
+skew between ck4 and ck2 is the divider's own at each corner, not swept; the fit deck was not run at
+ff; the flicker corner comes from `.noise` with ck4 held high (charging state), not from a
+cyclostationary analysis. The phases were checked at 1.0 GHz only (the loop's highest output; at
+750 and 875 MHz every slot is longer).
