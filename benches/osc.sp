@@ -4,8 +4,8 @@
 * ck carries the loop's loads (design review F4): div4_tspc (running, its ck4 and ck2 loaded with the
 * 15 fF and 4 fF of gates that div678, div4_mon and ssc present, as in div4_tspc_tb) and outbuf driving
 * its 0.5 pF kit MIM (22 x 22 um, as in the loop deck). Cells: ring, div4_tspc, outbuf.
-* Cost through signoff sim (one thread, machine shared with other runs): 1.8 min tt, 1.9 min ss, 2.0 min ff
-* (about 1.3-1.4 min of CPU each); the loads add little, band 0's 50 ns and the larger ring the rest.
+* Cost through signoff sim (one thread, machine shared with other runs): 1.4 min tt, 1.5 min ss, 1.5 min ff;
+* the loads add little, band 0's 50 ns and the larger ring the rest (first cut: 37-47 s).
 * (48 transient runs, max step 20 ps: >= 50 steps a cycle up to 1 GHz).
 .param vcv=0.85 c0=0 c1=0 c2=0 c3=0
 vdd vdd 0 {vdd}

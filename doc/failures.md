@@ -131,7 +131,7 @@ pump, sensing circuit and filter around a fitted behavioural ring, the RTL monit
 
 Design review F3: the first cut's ring was far over its phase-noise budget. Every figure below is
 `model/noise.py` (an estimate: ISF from 48 charge kicks, .noise at 16 points of the cycle) at
-ss_125C_1v71 with the ring set to 1 GHz and the loop's loads on ck; jitter with fn 0.96 or 1.1 MHz,
+ss_125C_1v71 with the ring set to 1 GHz and the loop's loads on ck; jitter with fn 0.96, 1.0 or 1.1 MHz,
 ζ 0.6, 10 kHz-15 MHz. "osc" is benches/osc.sp with the candidate netlist (plain ngspice, or
 `signoff sim ... osc` for the kept one). Power: ring_tb, band 12 at 0.85 V, tt. Scratch runs in
 build/run.
@@ -141,18 +141,19 @@ build/run.
 | first cut | fixed current (poly resistor) + I_vc in one mirror, 13 × into fully starved stages | −80.3 dBc/Hz | 5.2 MHz | 52.1 ps (fn 0.96) | 1.12 mW | met (README) |
 | 1 | plain inverters (W 24/12, L 0.3) unstarved, plus a starved lvt inverter per stage fed by 4.7 × I_vc; no fixed bias current; I_vc ~3×; NMOS diode and starvers L 2 | −96.7 dBc/Hz | 715 kHz | 6.4 ps (fn 1.1) | 3.16 mW at 1063 MHz | ss met (fmin 340, fmax 1372, overlap ≥ 13.6 %); ff band 0 704 MHz at 0.85 V |
 | 2 | attempt 1 with the ring's widths and capacitors × 1.4, the diodes' W/L halved (more overdrive, less relative thermal noise) | −97.0 dBc/Hz | 693 kHz | 6.1 ps (fn 1.1) | not measured | met at tt, ss, ff (ss overlap ≥ 17.0 %); Kv/f 0.39 /V at 1 GHz, ss: over the 0.35 budget |
-| 3 (kept) | attempt 2 with 8 starvers a stage, not 10 (starved share × 0.8: Kv/f 0.30 /V) | −98.0 dBc/Hz | 963 kHz | 5.6 ps (fn 1.1) | 4.07 mW at 979 MHz | met at tt, ss, ff (ss overlap ≥ 14.7 %) |
+| 3 | attempt 2 with 8 starvers a stage, not 10 (starved share × 0.8: Kv/f 0.30 /V) | −98.0 dBc/Hz | 963 kHz | 5.6 ps (fn 1.1) | 4.07 mW at 979 MHz | met at tt, ss, ff (ss overlap ≥ 14.7 %) |
+| 4 (kept) | attempt 3 with the main inverters' NMOS at L 0.45, W 25.5 (2.25 × the gate area at the same drive), the fixed node capacitor removed to keep the band plan | −99.6 dBc/Hz | 693 kHz | 4.9 ps (fn 1.0) | 4.21 mW at 984 MHz | met at tt, ss, ff (ss overlap ≥ 13.6 %) |
 
-- Three recorded attempts reach the L(1 MHz) budget only at its edge (−97.99 dBc/Hz in the scratch
-  run of attempt 3) and miss the 1/f³ corner (963 kHz against 500 kHz); the third is kept because it
-  meets the osc rows at every corner. Its shares at 1 MHz, ss: bias chain and V-to-I −101.2,
-  inverters −101.3, starvers −111.0 dBc/Hz. Split into white and 1/f parts at 1 MHz (same run): the
-  bias chain −102.4 white, −107.3 1/f; the inverters −108.0 white, −102.3 1/f. So the white floor is
-  the bias chain's and the corner is the main inverters' own flicker, upconverted through the ISF;
-  the corner rose from attempt 2 to 3 because the bias chain's white part fell. Halving the main
-  inverters' flicker needs twice their gate area at the same W/L, about twice their gate capacitance
-  on every node: at 1 GHz that costs roughly the 2 mW left of the ring's 6 mW, so it was not tried.
-  Not tried either: degenerated bias mirrors; a lower Kv/f (the ss overlap row limits it).
+- Attempt 3 reached the L(1 MHz) budget only at its edge (−97.99 dBc/Hz) and missed the corner
+  (963 kHz). Split into white and 1/f parts at 1 MHz (same run): the bias chain −102.4 white, −107.3
+  1/f; the inverters −108.0 white, −102.3 1/f, of which the main NMOS devices −107.3 each and the
+  main PMOS −121. So the white floor was the bias chain's and the corner the main NMOS's own flicker
+  through the ISF; attempt 4 gave those NMOS 2.25 × the gate area. Attempt 4 (kept: it meets the osc
+  rows at every corner) meets L(1 MHz) with −99.6 dBc/Hz and misses the corner, 693 kHz against
+  500 kHz: at 1 MHz the inverters' 1/f part is −104.6 and the bias chain's white part −103.9 dBc/Hz.
+  Not tried: still more NMOS gate area (about 1.8 × again for the last 2.5 dB; it slows the ring and
+  costs power, about 1.8 mW of the 6 mW budget is left at tt); degenerated bias mirrors (they lower
+  the white floor, which raises the corner); a lower Kv/f (the ss overlap row limits it).
 - Not kept: the starved inverter with regular-Vt devices (Kv/f of band 15 at ss 0.12 /V: no headroom
   at 1.71 V); PMOS-only starving to drop the NMOS diode (Kv/f of band 15 at ss 0.18 /V, overlap 14/15
   at ss 4.7 %, under the row).
