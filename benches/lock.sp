@@ -23,11 +23,13 @@
 * last 16 periods, the buffer driving its 0.5 pF); vc_lock (mean vc over the last 16 periods).
 * Writes lock_wave.txt in the run folder (vc and the pump-on integral, for benches/plot_lock.py).
 * Each measure is checked: a failed one prints an error and no figure, and the run stops.
-* Cost at tt: see doc/blocks/run_b.md (whole transistor loop, 40 ps largest step, KLU).
+* Cost at tt: about 22 CPU-min (2.0 us simulated, 40 ps largest step, KLU; 31 min wall on a loaded
+* machine); ss and ff alike (doc/blocks/run_b.md).
 .include spice/pll_core.spice
-* band 13 is the band nearest 1.0 GHz at tt (loop bench band search: 1015 MHz at vc 0.85 V); vcpre is
-* near that band's lock point in this bench at tt (vc_lock 0.728 V in a 1.8 us run from 0.753 V)
-.param band=13 vcpre=0.730 trel=0.50u tstop=2.0u
+* band 12 is the band nearest 1.0 GHz at tt at vc 0.85 V (979 MHz; band 13 1075 MHz: the ring's second
+* schematic, osc bench); vcpre is that band's 1.0 GHz point with the loop's loads (ring search of
+* benches/run_b_ring.sp at tt: 0.913 V), near the lock point
+.param band=12 vcpre=0.913 trel=0.50u tstop=2.0u
 .func bit(c,k) {floor(c/2**k) - 2*floor(c/2**(k+1))}
 
 * ---- bench driver: ideal source through 50 Ohm into two kit inverters (real impedance, real edges)

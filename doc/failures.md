@@ -189,7 +189,7 @@ build/run/runb/ (tt unless named).
   into vc at the same code. Cause: the uic start (ring, dividers and latches from zero beside
   blocks at their resting operating point) leaves a slow transient in the sensing circuit; not
   traced to a node. Fix: run B starts from a supply ramp and releases at 0.80 us, where the sensing
-  circuit's current is within 1 % of its final value (drift 14 ps a period at tt).
+  circuit's current is within 1 % of its final value (drift 7.6 ps a period at tt, 1.3 at ss).
 - **Starting the ring from its operating point with a kick stopped the loop run at 0.4 ps**
   ("timestep too small" in div4_tspc) with every other node of the analog blocks at its operating
   point under uic. Fix: the ring, dividers and buffer start from zero.

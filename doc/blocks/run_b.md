@@ -1,0 +1,175 @@
+# run B and the lock bench: the whole transistor loop
+
+Two benches run the whole transistor loop (`spice/pll_core.spice`, every block transistors, schematic
+netlists with their `cw_*` wire loads, no extraction), N = 32:
+
+- `benches/lock.sp`, the `lock` bench (sign-off deck, tt only, row lock_typical): the loop alone from
+  a preset band with a 2 ns reference phase error, trim at its mid code, until it locks.
+- `benches/run_b.py`, run B of the `loop` bench (architecture.md, "Benches and CI"; review F6, F8):
+  ten reference periods of the loop started in lock, at every corner.
+
+Both drive every clock and control input (ref_in, cp_en, pfd_rst) from an ideal source through 50 Ω
+and two kit inverters (`bdrv` in each deck: 0.5/1 µm then 1/2 µm, L 0.15 µm) on their own supply,
+so that the reference reaches the detector with real edges (review F5) and power_mw is the loop's
+alone. Static straps (band, trim, ratio, dsm, en, vc_set) are tied to a rail. Both use KLU and a
+40 ps largest step, one ngspice thread.
+
+## lock bench (`benches/lock.sp`)
+
+One transient from a supply ramp (0-20 ns); the loop has no operating point that ngspice finds.
+
+1. Preset: band 13 (`.param band`, the band nearest 1.0 GHz at tt) and vc held at `vcpre` = 0.730 V,
+   near the lock point, by a bench switch (100 Ω) from t = 0: no band search. The PFD is in reset and
+   the pump is off; the sensing circuit runs and shares with the held vc. vc_set stays low.
+2. Release at about 0.50 µs: the bias core has started (0.30 µs, `bias_tb` t_start_vdd_us); the
+   sensing circuit's output current is then within about 15 % of its final value (its large mirror
+   gates settle to 2 % by 0.7 µs from a supply ramp: a bias, sensing circuit and pump run from the
+   ramp with vc held, build/run/runb/biasset.sp). The rest of that settling happens during the lock
+   and is inside the figures. The release (switch open, PFD out of reset, pump on) comes 4 ns before
+   a feedback edge predicted from the preset's feedback period, and the reference's first edge 2 ns
+   before it (as `benches/loop.sp` does): the first comparison sees the reference 1.85 ns ahead at
+   ref_in (the 2 ns less the driver's delay).
+3. The run ends at 2.0 µs. Figures: freq_error_ppm (mean output frequency over the last 16 reference
+   periods, 17 feedback edges, against 1.0 GHz), spe_before_trim_ps (|mean fb − ref| at the
+   detector inputs over the last 8 periods), power_mw (pll_core's supply over the last 16 periods,
+   the buffer into its 0.5 pF of kit MIM), vc_lock, start_offset_ns. Each `meas` is checked against a
+   sentinel; a failed one prints an error and the deck exits 1 with no figure.
+4. The deck writes `lock_wave.txt` (vc and the pump-on integral) in its run folder;
+   `benches/plot_lock.py` turns it into `doc/plots/lock_tt.png`.
+
+`make lock` runs `signoff sim signoff/friar_clock.toml lock --corner tt_27C_1v80` and the plot.
+
+| figure | tt_27C_1v80 | limit |
+|---|---|---|
+| freq_error_ppm | 270 | ≤ 1000 (lock_typical) |
+| spe_before_trim_ps (fb − ref = −4396 ps) | 4396 | printed (trim at mid code) |
+| power_mw | 5.90 | ≤ 20 |
+| vc_lock (V) | 0.730 | |
+| start_offset_ns | 1.85 | 2 ns less the driver |
+| cost | 22.0 CPU-min (30.9 min wall on a loaded machine) | ≤ 30 min |
+
+Run: `make lock` (commit 7331446 with the cells of that time), build/signoff/friar_clock.sim.lock.
+The run is 2.0 µs: over the 16 periods ending at 1.8 µs the same waveform gives about 710 ppm (the
+phase error still swings back from its −5.4 ns undershoot), at 2.0 µs 256 ppm by the same estimate
+(the deck's own figure: 270 ppm). An earlier 1.8 µs run from vcpre = 0.753 V with the sensing
+circuit before its F1 rebuild gave 441 ppm and vc_lock 0.728 V (18.5 min wall, 16.2 CPU-min).
+
+`make lock-corners` runs the same deck (the typical corner's preset: band 13, vc 0.730 V) at ss and ff,
+2.0 µs each, one after the other (outside CI):
+
+| figure | ss_125C_1v71 | ff_m40C_1v89 |
+|---|---|---|
+| fb period at the preset (ns) | 35.34 (905 MHz: 10 % slow) | @@FF_FBP@@ |
+| freq_error_ppm | 54.7 | @@FF_PPM@@ |
+| spe_before_trim_ps (fb − ref) | 15343 (+15343) | @@FF_SPE@@ |
+| power_mw | 5.81 | @@FF_PWR@@ |
+| vc_lock (V) | 1.071 | @@FF_VC@@ |
+| start_offset_ns | 1.84 | @@FF_OFF@@ |
+| wall time (loaded machine) | 23.4 min | @@FF_MIN@@ |
+
+At ss the preset band is a band too slow (the nearest band at ss is 14): the loop pulled vc from
+0.73 to 1.07 V and locked in frequency, but with the reference half a period (15.3 ns) ahead, the
+pump's up pulses holding vc against the sensing circuit's pull toward its V_eq (doc/failures.md).
+Run: `make lock-corners`, build/lock_ss_125C_1v71.txt and build/lock_ss_125C_1v71.png (not committed).
+
+## run B (`benches/run_b.py`)
+
+Steps, each an ngspice deck run through `model/spicerun.py` (the corner's models and the cells'
+netlists swapped in: `$SIGNOFF_HEADER` / `$SIGNOFF_NETLIST` under signoff, `build/kit/CORNER.spice`
+and `build/netlists/` alone):
+
+1. `benches/run_b_ring.sp`: the ring with the loop's loads on ck (div4_tspc, outbuf with 0.5 pF),
+   from the same supply ramp and zero state as the loop run, the same simulator settings; a secant
+   search on vc (bracketed) for 1.0 GHz within 100 ppm (plan: 0.02 %), the mean frequency taken over
+   320 periods from 0.80 µs, where the loop run's ten periods fall. The ring's frequency creeps up
+   about 0.15 % over its first microsecond (the band capacitors' switch nodes charge slowly), and a
+   start from the ring's operating point runs 0.6 % slower than a start from zero at the same vc, so
+   the search copies the loop run's start exactly. Prints vc_bisect_v, ring_err_ppm.
+2. `benches/run_b_ssc.sp`: the sensing circuit alone at that vc (held by a source), fed by the bias
+   cell (its real current source), clocked at 1.0 GHz by div4_tspc whose clock comes through `bdrv`;
+   each try starts from the operating point (a `.nodeset` guides the beta multiplier to its started
+   state; each try checks the issc pin) and averages the current into vc over 20 ck4 periods. Codes
+   512 and 448, secant steps, then the neighbours of the best code. Prints trim_code_run_b (the code
+   with the smallest |current|; the crossing lies within one code of it), ssc_i_na, ssc_lsb_na.
+3. `benches/run_b_loop.sp` (a template; run_b.py fills in pll_core with a 0 V ammeter `vmcp` between
+   the pump's output and vc, the monitor's compiled RTL and the waveform file): the whole loop from a
+   supply ramp, vc held at the searched value until the release at 0.80 µs (the sensing circuit's
+   mirror within 1 %); at a stop at 0.79 µs the deck measures the feedback period and the reference
+   driver's delay and places the reference so that its edges reach ref_in with the predicted
+   feedback edges (reference edge 1 = the first feedback edge after 0.80 µs; the release 4 ns
+   before it). Edges 1-6 are on time; from edge 7 the reference is advanced 500 ps (source rb takes
+   over from ra while both are low). The run ends 6 ns after edge 11.
+   The frequency monitor is the RTL (`rtl/fmon.sv`, fed by `rtl/ck16cnt.sv` through the Gray-code
+   synchroniser, as in `friar_ctrl`), wrapped by `benches/run_b_mon.sv` and compiled by Icarus
+   (`iverilog -g2012`) into the run folder; `d_cosim` runs it with an adc_bridge on ref_in, ck16, its
+   reset and go (cp_en), delays 1 ps, and dac_bridges on its count (1 V a bit). One window of
+   W = 8 reference periods from the first reference edge after the release: N·W/16 = 16 counts.
+   `set xtrtol=7` keeps ngspice from lowering trtol to 1 for the whole circuit because of the
+   XSPICE devices.
+
+Figures (run_b.py, from the loop deck's waveforms, crossings interpolated linearly):
+
+| figure | meaning |
+|---|---|
+| spe_ps | \|mean(fb − ref)\| at the detector inputs over reference edges 1-6 |
+| drift_ps_per_period | \|slope\| of (fb − ref) over edges 1-6 (least squares); over 20 ps the run fails (exit 1) |
+| correction_fc | pump charge into vc (the ammeter's current integrated) from 1 ns before the advanced edge 7 over one reference period; positive (up) is the right sign |
+| cycle_count_error | \|ring rising edges between reference edges 1 and 11 − 320\| |
+| fmon_count_error | \|RTL monitor count − 16\| (fmon_count is the raw count; ck16_edges_8_periods the same count by the script) |
+| power_mw | pll_core's supply, mean over edges 1-11, × VDD |
+| vc_bisect_v, ring_err_ppm, trim_code_run_b, band | the start |
+
+API (for `model/bench.py`):
+
+    import run_b
+    figs = run_b.run(params, rundir, band=None, code=None)   # raises run_b.RunBError
+
+`params`: the fit's parameters (a dict, or the parameter file's path), or None: with `f085_k` and
+`kv_k` it picks the band nearest 1.0 GHz (when `band` is None) and starts the vc search at the fitted
+point. `band`: run A's band. `code`: run A's final trim code, printed as trim_code_given beside
+trim_code_run_b (run B always searches its own). CLI:
+
+    SIGNOFF_CORNER=tt_27C_1v80 python3 benches/run_b.py RUNDIR [--band B] [--code C] [--params FILE]
+
+prints `name = number` lines and exits 1 with no figure on any failure (a deck that ngspice cannot
+run, a failed measure, a monitor that did not finish, drift over 20 ps a period).
+
+### Figures
+
+Runs: `SIGNOFF_CORNER=CORNER python3 benches/run_b.py build/run/runb/RUN --band B` with the cells of
+commit ef715cc (the ring's second schematic) and the sensing circuit of f0fc650, schematic netlists;
+the band given is the nearest to 1.0 GHz at 0.85 V at ss (14); at tt it is band 13 (1.0 GHz at
+0.661 V; band 12, at 0.913 V, is nearer at 0.85 V). Run folders tt4, ss2, ff1.
+
+| figure | tt_27C_1v80 (band 13) | ss_125C_1v71 (band 14) | ff_m40C_1v89 (band 9) | row |
+|---|---|---|---|---|
+| vc_bisect_v | 0.6613 | 0.9524 | @@FF_VCB@@ | |
+| ring_err_ppm (search) | 73 | 96 | @@FF_RE@@ | ≤ 200 (0.02 %) |
+| trim_code_run_b | 279 | 832 | @@FF_TC@@ | |
+| ssc_i_na at that code (LSB) | 0.25 (9.46) | −2.59 (8.20) | @@FF_SI@@ | |
+| fb period at the preset (ps) | 31993 | 31980 | @@FF_FBP@@ | 32000 |
+| spe_ps (fb − ref) | 23.6 (−23.6) | 35.2 (−35.2) | @@FF_SPE@@ | static_phase_error ≤ 100 |
+| drift_ps_per_period (signed) | 7.6 (+7.6) | 1.3 (−1.3) | @@FF_DR@@ | ≤ 20, else the run fails |
+| correction_fc | +5.31 | +5.32 | @@FF_CF@@ | lock_correction ≥ 1 |
+| pump charge per period before the step (fC) | +0.47 | +0.72 | @@FF_PB@@ | |
+| fb − ref at the advanced edge (ps) | +548 | +495 | @@FF_AS@@ | |
+| ring edges in ten periods | 319 | 320 | @@FF_RG@@ | |
+| cycle_count_error | 1 | 0 | @@FF_CC@@ | lock_cycles_count ≤ 1 |
+| fmon_count (RTL, W = 8) | 16 | 16 | @@FF_FM@@ | |
+| fmon_count_error | 0 | 0 | @@FF_FE@@ | monitor_count ≤ 1 |
+| power_mw | 8.58 | 8.12 | @@FF_PW@@ | power ≤ 20 (tt) |
+| vc over the ten periods (V) | 0.6614 → 0.6628 | 0.9527 → 0.9529 | @@FF_VV@@ | |
+| cost, wall (CPU) min | 18.7 (16.0) | 18.5 (16.0) | @@FF_T@@ | about 15 |
+
+Cost split at tt (wall, loaded machine): ring search 4.7 min (4 tries), trim search 3.1 min (5
+tries), loop 10.6 min (1.17 µs simulated), monitor 5 s. The loop's 0.80 µs before the release is
+two thirds of it: the price of the honest start (doc/failures.md). ring_edges is 319 at tt because
+the ten-period window holds the 500 ps step (319.5 periods of the ring).
+
+An earlier tt run (tt3, the ring's first schematic, band 13, vc 0.7295 V, code 366) gave spe 4.9 ps,
+drift 14.3 ps a period, correction +5.75 fC, 319 edges, power 5.90 mW, and an RTL count of 19 from
+a monitor inside the loop deck that counted each edge twice (doc/failures.md); replayed through the
+fixed monitor its ck16 counts 17.
+
+Not run: run B at ff is @@FF_STATUS@@. Run B is not yet called by `model/bench.py` in these runs
+(run A's band and code are not passed); trim_code_given appears when they are.
