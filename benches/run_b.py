@@ -14,7 +14,10 @@ build/netlists/ alone):
   3. benches/run_b_loop.sp: the whole transistor loop (pll_core with a 0 V ammeter between the pump
      and vc) from a supply ramp, vc held at the preset until the release at 0.80 us (the sensing
      circuit's mirror settled), released 4 ns before reference edge 1 with the reference at zero
-     offset, advanced 500 ps from edge 7; the RTL frequency monitor (rtl/fmon.sv) through d_cosim.
+     offset, advanced 500 ps from edge 7.
+  4. benches/run_b_mon.sp: the RTL frequency monitor (rtl/fmon.sv, wrapped by benches/run_b_mon.sv,
+     compiled by Icarus into the run folder) counts that run's transistor ck16 through d_cosim, its
+     ref_in, ck16 and cp_en edges replayed as PWL.
 Figures (computed here from the loop deck's waveforms, crossings interpolated linearly):
   spe_ps              |mean(fb - ref)| at the detector inputs over reference edges 1..6
   drift_ps_per_period slope of (fb - ref) over edges 1..6 (least squares); over 20 ps fails the run
