@@ -99,13 +99,14 @@ and `build/netlists/` alone):
    feedback edges (reference edge 1 = the first feedback edge after 0.80 µs; the release 4 ns
    before it). Edges 1-6 are on time; from edge 7 the reference is advanced 500 ps (source rb takes
    over from ra while both are low). The run ends 6 ns after edge 11.
-   The frequency monitor is the RTL (`rtl/fmon.sv`, fed by `rtl/ck16cnt.sv` through the Gray-code
-   synchroniser, as in `friar_ctrl`), wrapped by `benches/run_b_mon.sv` and compiled by Icarus
-   (`iverilog -g2012`) into the run folder; `d_cosim` runs it with an adc_bridge on ref_in, ck16, its
-   reset and go (cp_en), delays 1 ps, and dac_bridges on its count (1 V a bit). One window of
-   W = 8 reference periods from the first reference edge after the release: N·W/16 = 16 counts.
-   `set xtrtol=7` keeps ngspice from lowering trtol to 1 for the whole circuit because of the
-   XSPICE devices.
+4. `benches/run_b_mon.sp` (a template): the frequency monitor is the RTL (`rtl/fmon.sv`, fed by
+   `rtl/ck16cnt.sv` through the Gray-code synchroniser, as in `friar_ctrl`), wrapped by
+   `benches/run_b_mon.sv` and compiled by Icarus (`iverilog -g2012`) into the run folder; `d_cosim`
+   runs it on the loop run's own ref_in, ck16 and cp_en (go), their VDD/2 crossings replayed as PWL
+   with 50 ps ramps, through adc_bridges with one threshold and 1 ps delays, its count out through
+   dac_bridges. One window of W = 8 reference periods from the first reference edge after the
+   release: N·W/16 = 16 counts. (Inside the loop deck the monitor counted each edge twice and its
+   window came early: doc/failures.md.)
 
 Figures (run_b.py, from the loop deck's waveforms, crossings interpolated linearly):
 
