@@ -12,7 +12,7 @@ Status: second schematic, redesigned for phase noise (design review F3); not lai
 
 | port | dir | meaning and levels |
 |---|---|---|
-| vc | in | control voltage, window 0.45-1.25 V; f rises with vc. Gate of one lvt nfet (W 24, L 1 µm): no DC current, about 0.1 pF of gate. The 20 fF wire load on vc belongs to the loop, not to this cell. |
+| vc | in | control voltage, window 0.45-1.25 V; f rises with vc. Gate of one lvt nfet (W 24, L 1 µm): no DC current, about 0.15 pF of gate. The 20 fF wire load on vc belongs to the loop, not to this cell. |
 | band0..band3 | in | band code band3..band0, CMOS levels (0 / vdd). Code 15 is the fastest, code 0 the slowest: a band capacitor is in when its bit is 0. The bit inverters are inside the cell. |
 | en | in | 1 runs the ring; 0 stops it: stage 0's main NMOS opened (footer MEN), n0 pulled high, starvers off, so n2 is high and ck = 0. |
 | ck | out | the ring output (node n2) through one inverter (W 4 / 2 µm, L 0.15 µm), rail to rail; carries cw_ck = 15 fF inside the cell. Inverted copy of n2. |
@@ -20,9 +20,9 @@ Status: second schematic, redesigned for phase noise (design review F3); not lai
 
 ## Circuit
 
-- **Stages, lightly starved.** Each stage is a plain inverter `MP`/`MN` (W 34 / 17 µm, L 0.3 µm,
-  twice the minimum) straight to the rails, in parallel with a starved inverter `MPT`/`MNT` (lvt,
-  W 25 / 12.6 µm, L 0.35 / 0.3 µm) between a PMOS starver `MPS` (8 × 16/1 µm lvt) and an NMOS starver
+- **Stages, lightly starved.** Each stage is a plain inverter `MP`/`MN` (PMOS W 34, L 0.3 µm, twice
+  the minimum; NMOS W 25.5, L 0.45 µm, for its flicker) straight to the rails, in parallel with a
+  starved inverter `MPT`/`MNT` (lvt, W 25 / 12.6 µm, L 0.35 / 0.3 µm) between a PMOS starver `MPS` (8 × 16/1 µm lvt) and an NMOS starver
   `MNS` (8 × 8/2 µm). Most of the stage current is the plain inverter's, at full overdrive and with no
   bias in its path; vc adds current only through the starved inverter (5.3 × I_vc per stage), and the
   bands set the range. The starved inverter is lvt so that it keeps headroom at ss.
@@ -32,8 +32,7 @@ Status: second schematic, redesigned for phase noise (design review F3); not lai
   any more: the first cut's fixed current (a poly resistor through the same mirror, × 13 into every
   stage) was the ring's largest noise source.
 - **Band.** On each ring node, bit k switches 2^k unit MIM capacitors (cap_mim_m3_1, 4.06 × 4.06 µm,
-  about 36 fF each at tt) to vss through 2^k unit nfet switches (W 3.15, L 0.15 µm); one fixed MIM
-  `CF` (4.34 µm) on each node. Plain inverters spread about 2× between ss and ff, so the band range
+  about 36 fF each at tt) to vss through 2^k unit nfet switches (W 3.15, L 0.15 µm). Plain inverters spread about 2× between ss and ff, so the band range
   is wider than the first cut's (b15/b0 about 2.8-3.0 at 0.85 V).
 - Loads inside the cell: cw_n0, cw_n1, cw_n2 = 5 fF, cw_ck = 15 fF. Decoupling MIM (11 × 11 µm) on
   the two bias nodes vp and vn.
@@ -50,76 +49,74 @@ with SIGNOFF_CORNER set (an estimate: ISF and .noise at the corner, 1 GHz).
 
 | item (source of the budget) | budget | tt_27C_1v80 | ss_125C_1v71 | ff_m40C_1v89 | source |
 |---|---|---|---|---|---|
-| osc.fmin_mhz (signoff range_low) | ≤ 750 | 423.9 | 322.9 | 576.1 | osc |
-| osc.fmax_mhz (signoff range_high) | ≥ 1000 | 1497.9 | 1211.9 | 1886.8 | osc |
-| osc.overlap_pct, lowest (signoff band_overlap) | ≥ 10 | 18.1 (8 pairs) | 14.7 (5 pairs) | 19.9 (10 pairs) | osc |
-| overlap at tt (architecture, band plan) | ≥ 12 | 18.1 | | | osc |
-| each band's span over 0.45-1.25 V | ≥ 20 % | 23-26 % | 23-25 % | 22-27 % | osc |
-| Kv/f at 0.85 V (all bands) | 0.20-0.35, ~0.25 | 0.28-0.33 | 0.29-0.32 | 0.28-0.34 | osc |
-| 750 MHz between two bands at 0.85 V | every corner | b8 721 / b9 772 | b11 721 / b12 791 | b3 728 / b4 763 | osc |
-| 1000 MHz between two bands at 0.85 V | every corner | b12 979 / b13 1075 | b14 975 / b15 1097 | b8 948 / b9 1009 | osc |
-| adjacent step at 0.85 V near 1 GHz | ≤ 6 % at tt | 9.0-10.7 % (b11→b14) | 11.5-12.5 % | 6.1-7.5 % | osc |
-| power at ~1 GHz (band 12, vc 0.85 V) | ≤ 6 mW at tt | 4.07 mW at 979 MHz | 3.22 mW at 790 MHz | 5.37 mW at 1255 MHz | ring_tb |
-| slowest setting (band 0, vc = 0) oscillates rail to rail at ck | at ss | 415 MHz, 101 % swing | 311 MHz, 101 % swing | 567 MHz, 101 % swing | ring_tb |
-| ck duty (band 12, vc 0.85 V) | (outbuf: 45-55 %) | 51.6 % | 51.9 % | 51.6 % | ring_tb |
-| en = 0: ck held low, supply current | stops | 0.6 µV, 1.9 µA | 6 µV, 5.2 µA | 0.7 µV, 1.5 µA | ring_tb |
-| L(1 MHz) at 1 GHz, free-running | ≤ −98 dBc/Hz at ss | −99.0 | −97.99 | −100.7 | noise |
-| 1/f³ corner | ≤ 500 kHz at ss | 1.41 MHz | 963 kHz | 1.81 MHz | noise |
-| L(100 kHz), L(10 MHz) | | −72.5, −122.7 | −72.0, −121.5 | −73.8, −124.7 | noise |
-| ring jitter through the loop (fn 1.0 MHz, ζ 0.6, 10 kHz-15 MHz) | 10 ps (architecture split) | 5.5 ps | 6.0 ps | 4.6 ps | noise |
+| osc.fmin_mhz (signoff range_low) | ≤ 750 | 438.1 | 332.1 | 598.5 | osc |
+| osc.fmax_mhz (signoff range_high) | ≥ 1000 | 1471.2 | 1200.4 | 1841.1 | osc |
+| osc.overlap_pct, lowest (signoff band_overlap) | ≥ 10 | 16.6 (8 pairs) | 13.6 (5 pairs) | 18.4 (11 pairs) | osc |
+| overlap at tt (architecture, band plan) | ≥ 12 | 16.6 | | | osc |
+| each band's span over 0.45-1.25 V | ≥ 20 % | 22-25 % | 22-24 % | 21-25 % | osc |
+| Kv/f at 0.85 V (all bands) | 0.20-0.35, ~0.25 | 0.27-0.31 | 0.28-0.30 | 0.27-0.31 | osc |
+| 750 MHz between two bands at 0.85 V | every corner | b8 733 / b9 783 | b11 728 / b12 796 | b3 749 / b4 784 | osc |
+| 1000 MHz between two bands at 0.85 V | every corner | b12 984 / b13 1075 | b14 973 / b15 1090 | b8 966 / b9 1025 | osc |
+| adjacent step at 0.85 V near 1 GHz | ≤ 6 % at tt | 8.5-10.1 % (b11→b14) | 11.0-12.0 % | 5.5-7.1 % | osc |
+| power at ~1 GHz (band 12, vc 0.85 V) | ≤ 6 mW at tt | 4.21 mW at 984 MHz | 3.30 mW at 795 MHz | 5.61 mW at 1260 MHz | ring_tb |
+| slowest setting (band 0, vc = 0) oscillates rail to rail at ck | at ss | 429 MHz, 101 % swing | 321 MHz, 101 % swing | 590 MHz, 101 % swing | ring_tb |
+| ck duty (band 12, vc 0.85 V) | (outbuf: 45-55 %) | 51.8 % | 52.0 % | 52.0 % | ring_tb |
+| en = 0: ck held low, supply current | stops | 0.2 µV, 1.9 µA | 6 µV, 5.3 µA | 0.4 µV, 1.5 µA | ring_tb |
+| L(1 MHz) at 1 GHz, free-running | ≤ −98 dBc/Hz at ss | −100.2 | −99.6 | −102.1 | noise |
+| 1/f³ corner | ≤ 500 kHz at ss | 1.00 MHz | 693 kHz | 1.34 MHz | noise |
+| L(100 kHz), L(10 MHz) | | −74.1, −123.5 | −74.0, −122.5 | −75.6, −125.7 | noise |
+| ring jitter through the loop (fn 1.0 MHz, ζ 0.6, 10 kHz-15 MHz) | 10 ps (architecture split) | 4.7 ps | 4.9 ps | 3.9 ps | noise |
 
 The whole budget of the same ss run (jitter 10 kHz-15 MHz at fn 1.0 MHz, ζ 0.6; the loop's fn and
-ζ come from the model bench): ring 6.0 ps, pump 3.2, sensing circuit 7.5, bias cell 49.9,
-reference 0.25; rss 50.9 ps against the 15 ps row. The bias cell's noise on the sensing current
+ζ come from the model bench): ring 4.9 ps, pump 3.2, sensing circuit 7.5, bias cell 49.9,
+reference 0.25; rss 50.8 ps against the 15 ps row. The bias cell's noise on the sensing current
 sets it (doc/failures.md, "Ring phase noise"), not the ring. Dividers and output buffer are not in
 the budget.
 
-The ss noise run set the ring to 1 GHz in band 14 at vc 0.956 V (Kv/f 0.30 /V there);
-the tt run in band 12 at 0.930 V, the ff run in band 9 at 0.834 V. Shares at 1 MHz, ss: bias chain and V-to-I −101.2, main
-and starved inverters −101.3, starvers −111.0 dBc/Hz. The phase noise by source at ss is
+The ss noise run set the ring to 1 GHz in band 14 at vc 0.963 V (Kv/f 0.28 /V there);
+the tt run in band 12 at 0.917 V, the ff run in band 9 at 0.782 V. Shares at 1 MHz, ss: bias chain and V-to-I −102.8, main
+and starved inverters −103.0, starvers −111.5 dBc/Hz. The phase noise by source at ss is
 `doc/plots/phase_noise_ss.png` (written by `model/noise.py --plot`).
 
 Per band, f at 0.45 / 0.85 / 1.25 V (MHz) and Kv/f at 0.85 V (1/V), from the three osc runs above:
 
 | band | tt | ss | ff |
 |---|---|---|---|
-| 0 | 424 / 474 / 531, 0.28 | 323 / 363 / 406, 0.29 | 576 / 640 / 719, 0.28 |
-| 1 | 442 / 495 / 555, 0.29 | 338 / 380 / 426, 0.29 | 600 / 667 / 749, 0.28 |
-| 2 | 462 / 518 / 581, 0.29 | 354 / 399 / 447, 0.29 | 625 / 696 / 783, 0.28 |
-| 3 | 484 / 543 / 610, 0.29 | 372 / 420 / 470, 0.29 | 653 / 728 / 820, 0.29 |
-| 4 | 508 / 571 / 642, 0.29 | 391 / 443 / 496, 0.30 | 684 / 763 / 860, 0.29 |
-| 5 | 535 / 602 / 678, 0.30 | 413 / 469 / 526, 0.30 | 717 / 802 / 905, 0.29 |
-| 6 | 565 / 637 / 718, 0.30 | 438 / 498 / 558, 0.30 | 755 / 845 / 955, 0.30 |
-| 7 | 599 / 676 / 763, 0.30 | 466 / 531 / 595, 0.31 | 796 / 894 / 1011, 0.30 |
-| 8 | 636 / 721 / 814, 0.31 | 497 / 568 / 638, 0.31 | 842 / 948 / 1074, 0.31 |
-| 9 | 679 / 772 / 872, 0.31 | 534 / 612 / 686, 0.31 | 895 / 1009 / 1145, 0.31 |
-| 10 | 729 / 830 / 939, 0.32 | 576 / 662 / 742, 0.31 | 954 / 1080 / 1227, 0.32 |
-| 11 | 786 / 898 / 1017, 0.32 | 625 / 721 / 808, 0.32 | 1022 / 1160 / 1321, 0.32 |
-| 12 | 853 / 979 / 1108, 0.33 | 683 / 791 / 884, 0.32 | 1101 / 1254 / 1430, 0.33 |
-| 13 | 933 / 1075 / 1215, 0.33 | 754 / 874 / 975, 0.32 | 1192 / 1366 / 1557, 0.33 |
-| 14 | 1029 / 1190 / 1344, 0.33 | 839 / 975 / 1083, 0.31 | 1301 / 1498 / 1707, 0.34 |
-| 15 | 1146 / 1330 / 1498, 0.33 | 944 / 1097 / 1212, 0.30 | 1433 / 1656 / 1887, 0.34 |
+| 0 | 438 / 487 / 544, 0.27 | 332 / 372 / 415, 0.28 | 599 / 661 / 739, 0.27 |
+| 1 | 457 / 508 / 568, 0.27 | 347 / 389 / 434, 0.28 | 622 / 688 / 769, 0.27 |
+| 2 | 477 / 532 / 594, 0.28 | 364 / 408 / 455, 0.28 | 648 / 717 / 803, 0.27 |
+| 3 | 499 / 557 / 623, 0.28 | 382 / 429 / 479, 0.28 | 676 / 749 / 839, 0.27 |
+| 4 | 524 / 585 / 655, 0.28 | 402 / 452 / 505, 0.29 | 707 / 784 / 879, 0.27 |
+| 5 | 551 / 616 / 690, 0.28 | 424 / 478 / 534, 0.29 | 741 / 823 / 923, 0.28 |
+| 6 | 581 / 651 / 730, 0.29 | 449 / 507 / 567, 0.29 | 778 / 865 / 972, 0.28 |
+| 7 | 614 / 689 / 774, 0.29 | 477 / 540 / 603, 0.29 | 819 / 913 / 1026, 0.28 |
+| 8 | 652 / 733 / 823, 0.29 | 508 / 577 / 645, 0.30 | 865 / 966 / 1087, 0.29 |
+| 9 | 695 / 783 / 880, 0.30 | 545 / 620 / 693, 0.30 | 917 / 1025 / 1155, 0.29 |
+| 10 | 744 / 840 / 945, 0.30 | 587 / 670 / 748, 0.30 | 975 / 1093 / 1233, 0.29 |
+| 11 | 800 / 906 / 1019, 0.30 | 636 / 728 / 812, 0.30 | 1042 / 1170 / 1321, 0.30 |
+| 12 | 866 / 984 / 1106, 0.31 | 694 / 796 / 886, 0.30 | 1118 / 1259 / 1423, 0.30 |
+| 13 | 943 / 1075 / 1208, 0.31 | 763 / 877 / 974, 0.30 | 1206 / 1363 / 1541, 0.31 |
+| 14 | 1036 / 1184 / 1328, 0.31 | 846 / 973 / 1078, 0.30 | 1310 / 1485 / 1678, 0.31 |
+| 15 | 1148 / 1314 / 1471, 0.31 | 948 / 1090 / 1200, 0.29 | 1433 / 1630 / 1841, 0.31 |
 
 Plot: `doc/plots/tuning_tt.png`, written by `python3 benches/plot_tuning.py RUN_LOG` from the
 tt osc run's log (`build/signoff/friar_clock.sim.osc/spec/osc/tt_27C_1v80/run.log`).
 
 ### Where it misses, and what was not run
 
-- **Phase noise at ss (F3):** L(1 MHz) −97.99 dBc/Hz against −98 (met at its edge), and the 1/f³ corner 963 kHz
-  against 500 kHz: the corner is missed. Three recorded attempts (doc/failures.md, "Ring phase
-  noise") took the first cut's −80.3 dBc/Hz and 5.2 MHz to this. At 1 MHz (ss) the white floor is
-  the bias chain's (−102.4 dBc/Hz; inverters −108.0) and the 1/f part is the main inverters' own
-  flicker through the ISF (−102.3; bias chain −107.3), so the corner is the inverters'. At tt the
-  corner is 1.41 MHz (inverters' 1/f −102.8, bias white −104.0). What would go further: more gate
-  area in the main inverters (about twice, for 3 dB; it costs about the 2 mW left of the 6 mW budget
-  at 1 GHz), degenerated bias mirrors, a lower Kv/f (the bias chain's share scales with the starved
-  fraction; the ss overlap row is the limit).
-- **Steps near 1 GHz are 9-11 % at tt (budget 6 %),** wider than the first cut's 6.1-7.3 %: plain
+- **Phase noise at ss (F3):** L(1 MHz) −99.6 dBc/Hz meets −98; the 1/f³ corner, 693 kHz, misses
+  500 kHz. Four recorded attempts (doc/failures.md, "Ring phase noise") took the first cut's
+  −80.3 dBc/Hz and 5.2 MHz to this. At 1 MHz (ss) the 1/f part is the main inverters' NMOS flicker
+  through the ISF (inverters −104.6 dBc/Hz; bias chain −109.6) and the white floor is the bias
+  chain's (−103.9; inverters −108.1), so the corner is the main NMOS's. What would go further: about
+  1.8 × more gate area in those NMOS for the last 2.5 dB (it slows the ring and costs power: about
+  1.8 mW of the 6 mW budget is left at tt), a lower Kv/f (the ss overlap row is the limit).
+- **Steps near 1 GHz are 8.5-10 % at tt (budget 6 %),** wider than the first cut's 6.1-7.3 %: plain
   inverters spread about 2× from ss to ff, so the band range had to widen to b15/b0 ≈ 2.9 and the
-  binary steps at the fast end grew. The overlap row still holds with 14.7 % at ss. A finer fast
+  binary steps at the fast end grew. The overlap row still holds with 13.6 % at ss. A finer fast
   end (not plain binary) or MOS band capacitors with a smaller corner spread would narrow them.
-- **Kv/f is 0.28-0.34 /V**, inside the 0.20-0.35 budget but above its ~0.25 centre; the loop's fn
-  rises by about √(0.31/0.25) = 1.11 against the architecture's table.
+- **Kv/f is 0.27-0.31 /V**, inside the 0.20-0.35 budget but above its ~0.25 centre; the loop's fn
+  rises by about √(0.29/0.25) = 1.08 against the architecture's table.
 - **The ring's frequency settles over about 50 ns after a start** (1.5-2.6 % at ss, band 13-15,
   scratch runs of 80 ns: rises 5-13 against 60-68). The osc bench reads rises 5..13, so its figures
   are the early ones, about 2 % above the settled ring at ss; this, not the loads (they move f by
@@ -127,9 +124,9 @@ tt osc run's log (`build/signoff/friar_clock.sim.osc/spec/osc/tt_27C_1v80/run.lo
   471.9 MHz for fmin, 1361.1 and 1362.3 MHz for fmax), is the most likely cause of the loop's ring
   running 1.5-2.7 % slower than the osc table (F4). Not checked against a locked loop: the loop
   bench has not been rerun on this ring. The noise runs read the settled frequency (rises 42..50).
-- Thin margins: ff band 0 at 0.85 V is 640 MHz (15 % under 750); ss band 15 at 0.85 V is 1097 MHz
-  (9.7 % over 1000): an extracted ring that runs more than 9 % slower at ss loses 1 GHz at 0.85 V
-  (it still reaches it at higher vc: 1212 MHz at 1.25 V).
+- Thin margins: ff band 0 at 0.85 V is 661 MHz (12 % under 750); ss band 15 at 0.85 V is 1090 MHz
+  (9 % over 1000): an extracted ring that runs more than 8 % slower at ss loses 1 GHz at 0.85 V
+  (it still reaches it at higher vc: 1200 MHz at 1.25 V).
 - Not run: extraction, mismatch, supply sensitivity, the loop bench on this ring.
   Leakage with en = 0 rose to 1.5-5.2 µA (the larger devices).
 
@@ -137,9 +134,9 @@ tt osc run's log (`build/signoff/friar_clock.sim.osc/spec/osc/tt_27C_1v80/run.lo
 
 | bench | what it does | cost |
 |---|---|---|
-| `benches/osc.sp` | sign-off deck: 16 bands × vc 0.45 / 0.85 / 1.25 V, 48 transient runs (max step 20 ps), ck loaded by div4_tspc (ck4 15 fF, ck2 4 fF of gates) and outbuf on a 22 × 22 µm MIM (F4); bias at its operating point with a kick on n0 (.ic, no uic); mean period over rises 5..13 of ck; band 0 runs 50 ns, band k runs 15 periods of band k−1. Prints fmin_mhz, fmax_mhz, overlap_pct (one line per pair whose range meets 750-1000 MHz, followed by an `osc:` line naming the pair), and per band f045_bKK, f085_bKK, f125_bKK, kvf_bKK. A failed measure or a vc off its point prints `osc: ERROR` and the deck ends with `quit 1`. | through signoff sim, on a machine shared with other runs: 1.8 min tt, 1.9 min ss, 2.0 min ff (1.3-1.4 min of CPU) |
+| `benches/osc.sp` | sign-off deck: 16 bands × vc 0.45 / 0.85 / 1.25 V, 48 transient runs (max step 20 ps), ck loaded by div4_tspc (ck4 15 fF, ck2 4 fF of gates) and outbuf on a 22 × 22 µm MIM (F4); bias at its operating point with a kick on n0 (.ic, no uic); mean period over rises 5..13 of ck; band 0 runs 50 ns, band k runs 15 periods of band k−1. Prints fmin_mhz, fmax_mhz, overlap_pct (one line per pair whose range meets 750-1000 MHz, followed by an `osc:` line naming the pair), and per band f045_bKK, f085_bKK, f125_bKK, kvf_bKK. A failed measure or a vc off its point prints `osc: ERROR` and the deck ends with `quit 1`. | through signoff sim, on a machine shared with other runs: 1.4 min tt, 1.5 min ss, 1.5 min ff |
 | `benches/blocks/ring_tb.sp` | tt quick look: band 12 at 0.85 V (f, power, duty, ck levels), band 0 at vc = 0 (f, ck swing), power-down (ck level, supply current) | about 10 s |
-| `model/noise.py` | the noise budget (see model/README.md): 1 GHz search (ring_1g_tb), ISF by 48 kicks and two bias steps (ring_isf_tb), 64 .noise runs at 16 points of the cycle (ring_noise_tb), the loop's sources (loop_noise_tb) | 4.8 min (3.9 min CPU) at ss, 4.4 min (4.2 min CPU) at tt, 6.0 min (5.6 min CPU) at ff (wall, machine shared) |
+| `model/noise.py` | the noise budget (see model/README.md): 1 GHz search (ring_1g_tb), ISF by 48 kicks and two bias steps (ring_isf_tb), 64 .noise runs at 16 points of the cycle (ring_noise_tb), the loop's sources (loop_noise_tb) | CPU of one core, two runs side by side on a loaded machine: 4.9 min ss, 5.5 min tt, 6.3 min ff (wall 5.1, 5.8, 6.6 min); alone earlier: 3.9-4.2 min |
 | `benches/plot_tuning.py` | reads a run.log of osc and writes the tuning plot | < 2 s |
 
 ## Failures
