@@ -62,8 +62,9 @@ Not in the budget: the dividers' and the output buffer's noise (budget 3 ps), su
 mismatch, extraction; correlation between devices feeding two held nodes, and between the bias
 noise of the pump and of the sensing circuit (summed as power).
 
-Cost (one core, CPU, on a loaded machine): 4.9 min at ss, 5.5 min at tt, 6.3 min at ff (1 GHz search about 1 min, ISF's two transients
-about 2 min, 64 .noise runs about 1 min, loop sources 5 s); doc/blocks/ring.md has each corner's.
+Cost (one core, CPU, on a loaded machine): 4.9 min at ss, 5.5 min at tt, 6.3 min at ff (the
+1 GHz search about 1 min, the ISF's two transients about 2-3 min, 64 .noise runs about 1 min, the
+loop's sources 5 s); doc/blocks/ring.md has each corner's.
 """
 import argparse
 import json
