@@ -154,7 +154,7 @@ tt osc run's log (`build/signoff/friar_clock.sim.osc/spec/osc/tt_27C_1v80/run.lo
    band 0 at ff ran far above 750 MHz. Fix: the fixed current through a poly resistor (1.5 ×).
 5. Inverters at L = 0.3 µm: the fast bands left the current-limited regime, Kv/f of band 15 at ss
    fell to 0.15 /V and its span to 13 %, under the overlap row. Fix (first cut): L = 0.2 µm. The
-   second schematic's plain inverters are current-limited by themselves and use L = 0.3 µm.
+   second schematic's plain inverters set the current themselves: PMOS L = 0.3, NMOS L = 0.45 µm.
 6. Band unit 1.75 µm with starver ratio 14: overlap of bands 14/15 at ss was 8.4 % (< 10). Cause: the
    MIM high corner widens the band range to 2.9:1 at ss, so the fast-end steps grew to 11.5 %. Fix:
    unit 1.55 µm and ratio 13 (range 2.5:1 ss, 2.2:1 tt, 1.95:1 ff).
