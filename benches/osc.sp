@@ -3,7 +3,7 @@
 * of ck over rises 5..13 (8 cycles after start-up), with the run stopped ~1.5 cycles after rise 13.
 * ck carries the loop's loads (design review F4): div4_tspc (running, its ck4 and ck2 loaded with the
 * 15 fF and 4 fF of gates that div678, div4_mon and ssc present, as in div4_tspc_tb) and outbuf driving
-* its 0.5 pF kit MIM (22 x 22 um, as in the loop deck). Cells: ring, div4_tspc, outbuf.
+* its 0.5 pF kit MIM (15.66 x 15.66 um: 2 fF per um2 with its edge, as in outbuf_tb). Cells: ring, div4_tspc, outbuf.
 * Cost through signoff sim (one thread, machine shared with other runs): 1.4 min tt, 1.5 min ss, 1.5 min ff;
 * the loads add little, band 0's 50 ns and the larger ring the rest (first cut: 37-47 s).
 * (48 transient runs, max step 20 ps: >= 50 steps a cycle up to 1 GHz).
@@ -21,7 +21,7 @@ xdiv ck en ck4 ck2 vdd 0 div4_tspc
 cl4 ck4 0 15f
 cl2 ck2 0 4f
 xout ck clk_out vdd 0 outbuf
-xload clk_out 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22 mf=1 m=1
+xload clk_out 0 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mf=1 m=1
 .ic v(x1.n0)=0
 .control
 set num_threads=1
