@@ -41,7 +41,7 @@ lock: netlists
 	set -o pipefail; signoff sim $(CONFIG) lock --corner tt_27C_1v80 | tee build/lock.txt
 	$(PYTHON) benches/plot_lock.py build/signoff/friar_clock.sim.lock/spec/lock/tt_27C_1v80/lock_wave.txt doc/plots/lock_tt.png
 
-# The same deck at the slow and fast corners (outside CI, about 25 min each, one after the other):
+# The same deck at the slow and fast corners (outside CI, 25-35 min each, one after the other):
 # figures in build/lock_CORNER.txt, plots in build/lock_CORNER.png; recorded in doc/blocks/run_b.md.
 lock-corners: netlists
 	set -o pipefail; bad=0; for c in ss_125C_1v71 ff_m40C_1v89; do \

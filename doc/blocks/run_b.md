@@ -59,18 +59,26 @@ circuit before its F1 rebuild gave 441 ppm and vc_lock 0.728 V (18.5 min wall, 1
 
 | figure | ss_125C_1v71 | ff_m40C_1v89 |
 |---|---|---|
-| fb period at the preset (ns) | 35.34 (905 MHz: 10 % slow) | @@FF_FBP@@ |
-| freq_error_ppm | 54.7 | @@FF_PPM@@ |
-| spe_before_trim_ps (fb − ref) | 15343 (+15343) | @@FF_SPE@@ |
-| power_mw | 5.81 | @@FF_PWR@@ |
-| vc_lock (V) | 1.071 | @@FF_VC@@ |
-| start_offset_ns | 1.84 | @@FF_OFF@@ |
-| wall time (loaded machine) | 23.4 min | @@FF_MIN@@ |
+| fb period at the preset (ns) | 35.34 (905 MHz: 10 % slow) | 24.59 (1.30 GHz: 30 % fast) |
+| freq_error_ppm | 54.7 | 182451 (not locked) |
+| spe_before_trim_ps (fb − ref) | 15343 (+15343) | (not locked) |
+| power_mw | 5.81 | 10.31 |
+| vc_lock (V) | 1.071 | 0.384 (below the window) |
+| start_offset_ns | 1.84 | 1.89 |
+| wall time (loaded machine) | 23.4 min | 34.5 min |
 
 At ss the preset band is a band too slow (the nearest band at ss is 14): the loop pulled vc from
 0.73 to 1.07 V and locked in frequency, but with the reference half a period (15.3 ns) ahead, the
 pump's up pulses holding vc against the sensing circuit's pull toward its V_eq (doc/failures.md).
-Run: `make lock-corners`, build/lock_ss_125C_1v71.txt and build/lock_ss_125C_1v71.png (not committed).
+At ff the preset band runs 30 % fast: the loop pulled vc down to 0.38 V, under the control window,
+where band 13 still runs at 1.18 GHz, and could not lock (the nearest band at ff is 9). The deck's
+preset is the typical corner's by design (the row is typical only); a per-corner preset is a
+parameter away (`band`, `vcpre`) but `make lock-corners` does not pass one yet.
+
+Run: `make lock-corners` (58 min wall for both, 47 CPU-min), build/lock_CORNER.txt and
+build/lock_CORNER.png (not committed). The cells changed between the two: ss ran with the ring's
+first schematic (its netlists copied at 23:24), ff with its second (ef715cc, copied at 23:47). The
+deck then had band 13 and vcpre 0.730 V; it now presets band 12 at 0.913 V for the second ring.
 
 ## run B (`benches/run_b.py`)
 
@@ -148,8 +156,8 @@ the band given is the nearest to 1.0 GHz at 0.85 V at ss (14); at tt it is band 
 | ring_err_ppm (search) | 73 | 96 | @@FF_RE@@ | ≤ 200 (0.02 %) |
 | trim_code_run_b | 279 | 832 | @@FF_TC@@ | |
 | ssc_i_na at that code (LSB) | 0.25 (9.46) | −2.59 (8.20) | @@FF_SI@@ | |
-| fb period at the preset (ps) | 31993 | 31980 | @@FF_FBP@@ | 32000 |
-| spe_ps (fb − ref) | 23.6 (−23.6) | 35.2 (−35.2) | @@FF_SPE@@ | static_phase_error ≤ 100 |
+| fb period at the preset (ps) | 31993 | 31980 | 24.59 (1.30 GHz: 30 % fast) | 32000 |
+| spe_ps (fb − ref) | 23.6 (−23.6) | 35.2 (−35.2) | (not locked) | static_phase_error ≤ 100 |
 | drift_ps_per_period (signed) | 7.6 (+7.6) | 1.3 (−1.3) | @@FF_DR@@ | ≤ 20, else the run fails |
 | correction_fc | +5.31 | +5.32 | @@FF_CF@@ | lock_correction ≥ 1 |
 | pump charge per period before the step (fC) | +0.47 | +0.72 | @@FF_PB@@ | |
