@@ -24,7 +24,7 @@ Figures (computed here from the loop deck's waveforms, crossings interpolated li
   correction_fc       pump charge into vc (integral of the pump's current, up minus down) from 1 ns
                       before the advanced edge 7 over one reference period; positive is right
   cycle_count_error   |ring rising edges between reference edges 1 and 11 - 10 x 32|
-  fmon_count_error    |RTL monitor count of the transistor ck16 over W = 8 periods - 32 x 8 / 16|
+  fmon_count_error    |RTL monitor count of the transistor ck16 over W = 6 periods - 32 x 6 / 16|
   power_mw            all of pll_core's supply between reference edges 1 and 11 x VDD (buffer into
                       its 0.5 pF); the bench's drivers are on their own supply
 and vc_bisect_v, ring_err_ppm, trim_code_run_b, band, the monitor's raw count and the step's own
@@ -52,7 +52,7 @@ N = 32
 FREF = 31.25e6
 TREF = 1.0 / FREF
 DRIFT_MAX_PS = 20.0
-W_MON = 8
+W_MON = 6
 MON_RTL = ["benches/run_b_mon.sv", "rtl/fmon.sv", "rtl/ck16cnt.sv", "rtl/friar_sync.sv",
            "rtl/friar_rstsync.sv"]
 CELLS = ["ring", "div4_tspc", "div678", "div4_mon", "pfd", "bbpd", "cp", "bias", "ssc",
@@ -310,9 +310,9 @@ def analyse(wave, lf, vdd, rundir, vvp):
     out["fmon_count"] = cnt
     out["fmon_done_ns"] = mf["fmon_done_ns"]
     out["fmon_count_error"] = abs(cnt - N * W_MON // 16)
-    # ck16 edges over the same eight periods, counted here, for comparison
+    # ck16 edges over the monitor's six periods (edges 2-8), counted here, for comparison
     t16 = crossings(t, col["ck16"], vh)
-    out["ck16_edges_8_periods"] = int(((t16 >= tr[1]) & (t16 < tr[9])).sum())
+    out["ck16_edges_6_periods"] = int(((t16 >= tr[1]) & (t16 < tr[7])).sum())
     m = (t >= tr[0]) & (t <= tr[10])
     out["power_mw"] = -_integral(col["idd"][m], t[m]) / (t[m][-1] - t[m][0]) * vdd * 1e3
     out["vc_start_v"] = float(np.interp(tr[0], t, col["vc"]))

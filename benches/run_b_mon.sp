@@ -2,12 +2,11 @@
 * transistor ck16 of the loop run, in Icarus through d_cosim. Template: benches/run_b.py fills in
 * the edges of ref_in, ck16 and cp_en (go) as the loop run's transistor waveforms crossed VDD/2, each
 * replayed as a 50 ps ramp (PWL), and the compiled RTL (MON_VVP).
-* Why a replay: with d_cosim inside the loop deck the count came out 19 for 16 ck16 periods and the
-* window ended two reference edges early (doc/failures.md): the loop deck's stop and resume and its
-* many rejected time steps, which the Icarus side cannot take back. Here the inputs are plain PWL
-* sources and the only analysis is this one.
-* Prints fmon_count (the RTL's count over W = 8 reference periods from the first reference edge
-* after go) and fmon_done_ns (when the window ended); exits 1 when the window did not end.
+* Why a replay: inside the loop deck the monitor's XSPICE devices make ngspice lower trtol for the
+* whole transistor loop, and a count can only be checked again by rerunning the loop; here the
+* inputs are plain PWL sources of the loop run's own edges (doc/failures.md).
+* Prints fmon_count (the RTL's count over W = 6 reference periods, edges 2 to 8 after go) and
+* fmon_done_ns (when the window ended); exits 1 when the window did not end.
 * Cost: a few seconds.
 vref ref 0 pwl(@@REF@@)
 vck16 ck16 0 pwl(@@CK16@@)

@@ -207,13 +207,18 @@ build/run/runb/ (tt unless named).
   an unknown, and 0 -> x -> 1 is two posedges in Verilog; the loop run's fine time steps land inside
   that band on every edge. Fix: one threshold (in_low = in_high = VDD/2). The monitor also runs
   apart from the loop deck now (benches/run_b_mon.sp replays the loop run's ref_in, ck16 and cp_en
-  edges as PWL), so that the loop deck's stop and resume and its rejected time steps never reach
-  the Icarus side, and ngspice keeps its own trtol for the transistor loop (with an XSPICE device in
-  the circuit it lowers trtol to 1 unless `set xtrtol`).
+  edges as PWL), so that ngspice keeps its own trtol for the transistor loop (with an XSPICE device
+  in the circuit it lowers trtol to 1 unless `set xtrtol`) and a count can be checked again.
+- **The RTL monitor counted 18 for 16 at ff** (run B, ff1, W = 8 from the first edge after the
+  release). Cause: the count taken at the start comes through the two-flop synchroniser, two
+  reference edges late, and so from before the release, where the bench moves the reference's phase
+  (58 ns between those two edges instead of 32): the window reached back over the jump. At tt and ss
+  the jump happened to fall where it cost nothing. Fix: the start comes on the third reference edge
+  after the release and the window is W = 6 (edges 2 to 8): 12 counts at tt, ss and ff.
 - **The monitor's count sits on a count boundary by construction.** In lock ck16 rises within a
   nanosecond of the reference edges that sample it, so the window's two ends can each fall either
-  side: the count over W = 8 periods reads 15, 16 or 17 (17 at tt, fmon_count_error 1, the row's
-  limit). Not a fault of the transistors; the monitor's own window (W up to 2048) makes it 0.05 %.
+  side, a count either way (an early tt run read 17 for 16 over W = 8). Not a fault of the
+  transistors; the monitor's own window (W up to 2048) makes it 0.05 %.
 - **The trim search's try at code 448 read -8.5 uA** (run_b_ssc.sp at vc 0.7295 V, tt, twice), off
   the line that codes 363-512 lie on (9.3 nA a code); the bias had started (issc pin 0.97 V). At vc
   0.746 V the same code read on the line. Cause not found (an operating point of the sensing circuit
