@@ -112,8 +112,7 @@ and `build/netlists/` alone):
    `benches/run_b_mon.sv` and compiled by Icarus (`iverilog -g2012`) into the run folder; `d_cosim`
    runs it on the loop run's own ref_in, ck16 and cp_en (go), their VDD/2 crossings replayed as PWL
    with 50 ps ramps, through adc_bridges with one threshold and 1 ps delays, its count out through
-   dac_bridges. One window of W = 8 reference periods from the first reference edge after the
-   release, started on the third reference edge after it so that the synchroniser's first count
+   dac_bridges. One window, started on the third reference edge after it so that the synchroniser's first count
    is already of the reference's new phase: W = 6 periods (edges 2 to 8), N·W/16 = 12 counts.
    (Inside the loop deck the monitor counted each edge twice; a window from the first edge reached
    back over the reference's phase jump at the release: doc/failures.md.)
@@ -185,8 +184,7 @@ the ten-period window holds the 500 ps step (319.5 periods of the ring).
 
 An earlier tt run (tt3, the ring's first schematic, band 13, vc 0.7295 V, code 366) gave spe 4.9 ps,
 drift 14.3 ps a period, correction +5.75 fC, 319 edges, power 5.90 mW, and an RTL count of 19 from
-a monitor inside the loop deck that counted each edge twice (doc/failures.md); replayed through the
-fixed monitor its ck16 counts 17.
+a monitor inside the loop deck that counted each edge twice (doc/failures.md).
 
-Run B is not yet called by `model/bench.py` in these runs
-(run A's band and code are not passed); trim_code_given appears when they are.
+Run B was run alone here, not from `model/bench.py` (run A's band and code were not passed);
+trim_code_given appears when they are.
