@@ -371,6 +371,9 @@ def main():
             for k, v in e.args[1].items():
                 print("# %s %s" % (k, v), file=sys.stderr)
         sys.exit(1)
+    except (OSError, ValueError, spicerun.SpiceError) as e:
+        print("run_b: FAILED: %s: %s" % (type(e).__name__, e), file=sys.stderr)
+        sys.exit(1)
     for k, v in figs.items():
         print("%s = %s" % (k, ("%d" % v) if isinstance(v, int) else ("%.6g" % v)))
 
