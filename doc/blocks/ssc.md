@@ -155,48 +155,48 @@ three ratios, the LSB as Issc gives it); it was not run again for lack of time.
 
 | figure (name in the bench output) | budget | tt | ss | ff |
 |---|---|---|---|---|
-| Φ gap charge → Φ1, ps (`gap_charge_phi1_ps`, N = 32) | ≥ 80 | 183 | not run | not run |
-| Φ gap Φ1 → Φ2, ps (`gap_phi1_phi2_ps`) | ≥ 80 | 163 | not run | not run |
-| Φ gap Φ2 → charge, ps (`gap_phi2_charge_ps`) | ≥ 80 | 122 | not run | not run |
-| charge window, ps (`t_charge_ps`, 2/f = 2000) | 2/f | 1998 | not run | not run |
-| Φ1 width at 50 %, ps (`t_phi1_ps`) | — | 751 | not run | not run |
-| Φ2 width at 50 %, ps (`t_phi2_ps`) | — | 715 | not run | not run |
+| Φ gap charge → Φ1, ps (`gap_charge_phi1_ps`, N = 32) | ≥ 80 | 183 | 241 | 141 |
+| Φ gap Φ1 → Φ2, ps (`gap_phi1_phi2_ps`) | ≥ 80 | 163 | 211 | 129 |
+| Φ gap Φ2 → charge, ps (`gap_phi2_charge_ps`) | ≥ 80 | 122 | 162 | 94 |
+| charge window, ps (`t_charge_ps`, 2/f = 2000) | 2/f | 1998 | 1993 | 2008 |
+| Φ1 width at 50 %, ps (`t_phi1_ps`) | — | 751 | 678 | 804 |
+| Φ2 width at 50 %, ps (`t_phi2_ps`) | — | 715 | 632 | 766 |
 | Issc at code 512, N = 24, µA (`issc_ua_n24_code512`) | 17.04 (N × 0.71) | 16.81 | 16.90 | 16.74 |
 | Issc at code 512, N = 28, µA (`issc_ua_n28_code512`) | 19.88 (N × 0.71) | 19.60 | 19.70 | 19.51 |
 | Issc at code 512, N = 32, µA (`issc_ua_n32_code512`) | 22.72 (N × 0.71) | 22.38 | 22.50 | 22.26 |
-| V_eq mid code, N = 24 (750 MHz), V (`veq_n24_mid`) | 0.85 at tt | 0.839 | not run | not run |
-| V_eq mid code, N = 28 (875 MHz), V (`veq_n28_mid`) | 0.85 at tt | 0.836 | not run | not run |
-| V_eq mid code, N = 32 (1 GHz), V (`veq_n32_mid`) | 0.85 at tt | 0.832 | not run | not run |
-| V_eq code 0, N = 24, V (`veq_n24_c0`) | ≈ 0.425 | 0.438 | not run | not run |
-| … code 1023 (`veq_n24_c1023`) | ≈ 1.275 | 1.162 | not run | not run |
-| V_eq code 0, N = 28, V (`veq_n28_c0`) | ≈ 0.425 | 0.435 | not run | not run |
-| … code 1023 (`veq_n28_c1023`) | ≈ 1.275 | 1.160 | not run | not run |
-| V_eq code 0, N = 32, V (`veq_n32_c0`) | ≈ 0.425 | 0.432 | not run | not run |
-| … code 1023 (`veq_n32_c1023`) | ≈ 1.275 | 1.157 | not run | not run |
-| V_eq step 512 → 513, mV (`lsb_mv_n32`) | ≤ 0.7 with ΔΣ | 0.689 | not run | not run |
-| V_eq step of dsm at 512, mV (`lsb_dsm_mv_n32`) | ≤ 0.7 with ΔΣ | 0.676 | not run | not run |
-| monotonic, all 1024 codes, N = 32 (`monotonic`) | 1 | 1 | not run | not run |
-| DNL min, LSB (`dnl_min_lsb`) | > −1 | -0.23 | not run | not run |
-| DNL max, LSB (`dnl_max_lsb`) | — | 1.20 | not run | not run |
-| Issc noise floor at 1 MHz, pA/√Hz (`issc_noise_white_pa`) | — | 2.58 | not run | not run |
-| Issc flicker corner, kHz (`issc_flicker_corner_khz`) | ≤ 50 | 33 | not run | not run |
-| G, vc forced, N = 24, µS (`g_us_n24`) | f4·Csh | 9.80 | not run | not run |
-| G, vc forced, N = 28, µS (`g_us_n28`) | f4·Csh | 11.44 | not run | not run |
-| G, vc forced, N = 32, µS (`g_us_n32`) | f4·Csh | 13.06 | not run | not run |
-| shared capacitance Csh = G/f4, N = 24, fF (`csh_ff_n24`) | — | 52.3 | not run | not run |
-| shared capacitance Csh = G/f4, N = 28, fF (`csh_ff_n28`) | — | 52.3 | not run | not run |
-| shared capacitance Csh = G/f4, N = 32, fF (`csh_ff_n32`) | — | 52.2 | not run | not run |
+| V_eq mid code, N = 24 (750 MHz), V (`veq_n24_mid`) | 0.85 at tt | 0.839 | 0.740 | 0.957 |
+| V_eq mid code, N = 28 (875 MHz), V (`veq_n28_mid`) | 0.85 at tt | 0.836 | 0.736 | 0.955 |
+| V_eq mid code, N = 32 (1 GHz), V (`veq_n32_mid`) | 0.85 at tt | 0.832 | 0.733 | 0.951 |
+| V_eq code 0, N = 24, V (`veq_n24_c0`) | ≈ 0.425 | 0.438 | 0.382 | 0.506 |
+| … code 1023 (`veq_n24_c1023`) | ≈ 1.275 | 1.162 | 1.025 | 1.310 |
+| V_eq code 0, N = 28, V (`veq_n28_c0`) | ≈ 0.425 | 0.435 | 0.379 | 0.504 |
+| … code 1023 (`veq_n28_c1023`) | ≈ 1.275 | 1.160 | 1.023 | 1.308 |
+| V_eq code 0, N = 32, V (`veq_n32_c0`) | ≈ 0.425 | 0.432 | 0.376 | 0.501 |
+| … code 1023 (`veq_n32_c1023`) | ≈ 1.275 | 1.157 | 1.023 | 1.304 |
+| V_eq step 512 → 513, mV (`lsb_mv_n32`) | ≤ 0.7 with ΔΣ | 0.689 | 0.630 | 0.807 |
+| V_eq step of dsm at 512, mV (`lsb_dsm_mv_n32`) | ≤ 0.7 with ΔΣ | 0.676 | 0.630 | 0.806 |
+| monotonic, all 1024 codes, N = 32 (`monotonic`) | 1 | 1 | 1 | 1 |
+| DNL min, LSB (`dnl_min_lsb`) | > −1 | -0.23 | -0.02 | -0.57 |
+| DNL max, LSB (`dnl_max_lsb`) | — | 1.20 | 2.28 | 1.05 |
+| Issc noise floor at 1 MHz, pA/√Hz (`issc_noise_white_pa`) | — | 2.58 | 2.81 | 2.42 |
+| Issc flicker corner, kHz (`issc_flicker_corner_khz`) | ≤ 50 | 33 | 25 | 43 |
+| G, vc forced, N = 24, µS (`g_us_n24`) | f4·Csh | 9.80 | 11.60 | 8.11 |
+| G, vc forced, N = 28, µS (`g_us_n28`) | f4·Csh | 11.44 | 13.35 | 9.46 |
+| G, vc forced, N = 32, µS (`g_us_n32`) | f4·Csh | 13.06 | 14.88 | 10.81 |
+| shared capacitance Csh = G/f4, N = 24, fF (`csh_ff_n24`) | — | 52.3 | 61.9 | 43.3 |
+| shared capacitance Csh = G/f4, N = 28, fF (`csh_ff_n28`) | — | 52.3 | 61.1 | 43.3 |
+| shared capacitance Csh = G/f4, N = 32, fF (`csh_ff_n32`) | — | 52.2 | 59.5 | 43.2 |
 | Cx of the corner, fF (`cx_ff`) | ≈ 54 (arch.) | 38.5 | 44.9 | 32.8 |
-| net current at V_eq − 0.1 V, N = 32, µA | G·0.1 V | 1.293 | not run | not run |
-| net current at V_eq + 0.1 V, N = 32, µA | −G·0.1 V | -1.289 | not run | not run |
-| V_eq on Cp from 0.6 V, N = 32, V (`veq_settle_n32_from0p6`) | = forced V_eq | 0.838 | not run | not run |
-| V_eq on Cp from 1.1 V, N = 32, V (`veq_settle_n32_from1p1`) | = forced V_eq | 0.845 | not run | not run |
-| G from the settling, from 0.6 V, µS (`g_us_settle_n32_from0p6`) | f4·Cs | 11.85 | not run | not run |
-| G from the settling, from 1.1 V, µS (`g_us_settle_n32_from1p1`) | f4·Cs | 14.15 | not run | not run |
-| vc drift in 40 ns, en = 0, mV (`dvc_mv_en0`) | 0 | 0.0015 | not run | not run |
-| vc drift in 40 ns, set = 1, mV (`dvc_mv_set1`) | 0 | 0.0015 | not run | not run |
-| Φ1 gate max while en = 0, V (`phi1_max_v_en0`) | 0 | 0.0012 | not run | not run |
-| supply current, N = 32 mid, µA (`idd_ua_n32_mid`) | — | 108 | not run | not run |
+| net current at V_eq − 0.1 V, N = 32, µA | G·0.1 V | 1.293 | 1.430 | 1.099 |
+| net current at V_eq + 0.1 V, N = 32, µA | −G·0.1 V | -1.289 | -1.482 | -1.208 |
+| V_eq on Cp from 0.6 V, N = 32, V (`veq_settle_n32_from0p6`) | = forced V_eq | 0.838 | 0.734 | 0.958 |
+| V_eq on Cp from 1.1 V, N = 32, V (`veq_settle_n32_from1p1`) | = forced V_eq | 0.845 | 0.729 | 0.959 |
+| G from the settling, from 0.6 V, µS (`g_us_settle_n32_from0p6`) | f4·Cs | 11.85 | 13.69 | 10.24 |
+| G from the settling, from 1.1 V, µS (`g_us_settle_n32_from1p1`) | f4·Cs | 14.15 | 14.14 | 12.67 |
+| vc drift in 40 ns, en = 0, mV (`dvc_mv_en0`) | 0 | 0.0015 | 0.0020 | 0.0003 |
+| vc drift in 40 ns, set = 1, mV (`dvc_mv_set1`) | 0 | 0.0015 | 0.0020 | 0.0003 |
+| Φ1 gate max while en = 0, V (`phi1_max_v_en0`) | 0 | 0.0012 | 0.0013 | 0.0011 |
+| supply current, N = 32 mid, µA (`idd_ua_n32_mid`) | — | 108 | 106 | 110 |
 | issc pin voltage, V (`issc_port_v`) | — | 0.969 | 0.983 | 0.942 |
 
 ## Bench
@@ -228,7 +228,7 @@ cannot take and checked).
      vc sampled at whole ck4 periods, and G from the settling rate.
   4. en = 0, then set = 1: vc on Cp from 0.6 V for 40 ns must not move; Φ1's gate must stay low.
 
-  Cost: tt 1396 s, ss and ff not finished when this was written, one thread, same machine (the first cut on ideal clocks: 545, 622, 874 s on a less loaded machine). About a third is the 1024 operating points of the monotonicity sweep; most of the
+  Cost: tt 1396 s, ss 1109 s, ff 1480 s, one thread, same machine (the first cut on ideal clocks: 545, 622, 874 s on a less loaded machine). About a third is the 1024 operating points of the monotonicity sweep; most of the
   rest is 14 forced-vc transients of 8 ck4 periods at 20 ps steps and the two 120 ns settling runs.
 
 ## Failures met (cause → fix)
@@ -296,28 +296,31 @@ cannot take and checked).
   (tt, `csh_ff`), so f4·Cs = 9.5 / 11.1 / 12.7 µS at N = 24/28/32 against 9.9 / 11.6 / 13.2 µS in
   the architecture (its G divided by 1.21, the Kv term), hence ζ ≈ 4 % low. Raising Issc and Cx
   together (PMOS diode 16 → 15 units, Cx up to match) would close it if the model asks for it.
-- **G with Cp depends a little on vc**: from the settling, 11.8 µS (vc 0.6 → 0.74 V) and 13.5 µS
-  (vc 1.1 → 0.97 V) at N = 32, tt, around the forced-vc f4·Cs of 12.7 µS (the Φ1 gate resistance and
-  the x-node capacitance vary with vc). The model should take G from `g_us_n*` at the lock point.
+- **G with Cp depends a little on vc**: from the settling, 11.85 µS (vc 0.6 → 0.72 V) and 14.15 µS
+  (vc 1.1 → 0.96 V) at N = 32, tt, around the forced-vc f4·Csh of 13.06 µS (f4·Cs ≈ 12.7 µS with Cp;
+  the Φ1 gate resistance and the x-node capacitance vary with vc). The model should take G from
+  `g_us_n*` (or the fit deck's `g_s_*`) at the lock point.
 - **V_eq at mid code is 0.832 V at tt, not 0.85 V.** With the divider's own clocks the charge window is
   2/f within 0.5 % (1992–2008 ps), where the ideal-clock bench of the first cut had 2035 ps; that
   and the real edges lower V_eq by about 20 mV. Cx was left at 4.24 µm: resizing it to 4.17 µm would
   bring V_eq back to 0.85 V but raise the LSB by 2 % (over the 0.7 mV budget at tt). The corners move
-  V_eq with the MIM capacitance (ss +16 %, ff −15 %): not run V at ss, not run V at ff, inside the ±0.35 V
+  V_eq with the MIM capacitance (ss +16 %, ff −15 %): 0.733 V at ss, 0.951 V at ff, inside the ±0.35 V
   pre-trim budget of R2.
 - **The trim range is not ±50 % at every corner** (budget_ssc_range). Forced-vc V_eq at codes 0 and
-  1023, N = 32: tt 0.43–1.16 V; ss not run–not run V (N = 24: up to not run V); ff not run–not run V. The top is
-  the source's headroom at 1.71 V (s must sit a charge-gate Vsg above x, under m at VDD − 0.4 V);
+  1023, N = 32: tt 0.43–1.16 V; ss 0.38–1.02 V (N = 24: up to 1.02 V); ff 0.50–1.30 V. The top is
+  the source's headroom at 1.71 V (s must sit a charge-gate Vsg above x, under m at VDD − 0.4 V).
+  At ss the top is lower than the first cut's 1.06–1.11 V (ideal clocks); not traced: that bench's
+  Φ2 at ss was 300 ps wide (now 632 ps at 50 %), which may have left charge on Cx at the top codes;
   a wider charge gate or a lower cascode drop would lift it, and is not a cheap change (it moves
   Csh, V_eq and the LSB). The band search's ±0.2 V around 0.85 V is covered at every corner.
-- **LSB** (budget_ssc_lsb): one code (512 → 513) moves V_eq by 0.689 / not run / not run mV at
-  tt / ss / ff (N = 32), dsm by 0.676 / not run / not run mV; the mean step over the 32 codes above mid is
+- **LSB** (budget_ssc_lsb): one code (512 → 513) moves V_eq by 0.689 / 0.630 / 0.807 mV at
+  tt / ss / ff (N = 32), dsm by 0.676 / 0.630 / 0.806 mV; the mean step over the 32 codes above mid is
   0.698 mV (tt) and 0.657 mV (ss) at 1 GHz (`ssc_fit_tb.sp`). A ±50 % range over 1024 codes is
   0.85 V / 1024 = 0.83 mV per code on average, so 0.7 mV per code and ±50 % cannot both hold with
   10 bits; the first-order ΔΣ on dsm interpolates between codes. A half-weight dsm sink would give
   0.36 mV static steps (the logic's ΔΣ would then count half steps); not changed here.
 - **ss, 1 GHz**: with the rebuilt generator Φ1 is 556 ps above 90 % on the divider's clocks (the
-  first cut: a runt) and G at N = 32, ss is not run µS (Csh not run fF, against not run fF at 750 MHz).
+  first cut: a runt) and G at N = 32, ss is 14.88 µS (Csh 59.5 fF, against 61.9 fF at 750 MHz).
 - **Supply current 108 µA** at N = 32, 1 GHz, tt (≈ 0.19 mW, Issc's 22 µA included; the first-cut
   generator drew 143 µA in the same deck), most of it the phase generator switching at 250/500 MHz;
   the architecture gives 0.5 mW to PFD, CP, SSC, BBPD, bias and comparators together, so the
