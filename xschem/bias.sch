@@ -96,43 +96,184 @@ C {lab_pin.sym} 180 880 0 0 {name=l53 lab=enb}
 C {lab_pin.sym} 220 910 0 1 {name=l54 lab=vss}
 C {lab_pin.sym} 220 880 0 1 {name=l55 lab=vss}
 T {MNSD: en = 0: vn to vss, NMOS pair off} 140 930 0 0 0.2 0.2 {}
-T {Outputs: long-L PMOS sources on vp (unit 2/4 um = 1.25 uA); widths set at tt for the nominal currents} 140 1050 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 1140 0 0 {name=MOI W=1.82 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 1110 0 1 {name=l56 lab=vdd}
-C {lab_pin.sym} 180 1140 0 0 {name=l57 lab=vp}
-C {lab_pin.sym} 220 1170 0 1 {name=l58 lab=icp}
-C {lab_pin.sym} 220 1140 0 1 {name=l59 lab=vdd}
-T {MOI: icp 1.17 uA: W 1.82 um (0.91 unit; width set by the tt run of bias_tb)} 140 1190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 620 1140 0 0 {name=MOS W=2.36 L=4 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 640 1110 0 1 {name=l60 lab=vdd}
-C {lab_pin.sym} 600 1140 0 0 {name=l61 lab=vp}
-C {lab_pin.sym} 640 1170 0 1 {name=l62 lab=issc}
-C {lab_pin.sym} 640 1140 0 1 {name=l63 lab=vdd}
-T {MOS: issc 2.84 uA: 2 x 2.36 um (width set by the tt run of bias_tb)} 560 1190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 1140 0 0 {name=MOB W=2 L=4 nf=1 mult=8 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1060 1110 0 1 {name=l64 lab=vdd}
-C {lab_pin.sym} 1020 1140 0 0 {name=l65 lab=vp}
-C {lab_pin.sym} 1060 1170 0 1 {name=l66 lab=ibias}
-C {lab_pin.sym} 1060 1140 0 1 {name=l67 lab=vdd}
-T {MOB: ibias 10 uA: 8 units} 980 1190 0 0 0.2 0.2 {}
-T {Estimated wire loads of the internal nets (2 fF per fan-out)} 140 1310 0 0 0.3 0.3 {}
-C {capa.sym} 200 1400 0 0 {name=cw_vp m=1 value=14f}
-C {lab_pin.sym} 200 1370 0 1 {name=l68 lab=vp}
-C {lab_pin.sym} 200 1430 0 1 {name=l69 lab=vss}
-T {cw_vp: estimated wire load} 140 1450 0 0 0.2 0.2 {}
-C {capa.sym} 620 1400 0 0 {name=cw_vn m=1 value=8f}
-C {lab_pin.sym} 620 1370 0 1 {name=l70 lab=vn}
-C {lab_pin.sym} 620 1430 0 1 {name=l71 lab=vss}
-T {cw_vn: estimated wire load} 560 1450 0 0 0.2 0.2 {}
-C {capa.sym} 1040 1400 0 0 {name=cw_st m=1 value=4f}
-C {lab_pin.sym} 1040 1370 0 1 {name=l72 lab=st}
-C {lab_pin.sym} 1040 1430 0 1 {name=l73 lab=vss}
-T {cw_st: estimated wire load} 980 1450 0 0 0.2 0.2 {}
-C {capa.sym} 1460 1400 0 0 {name=cw_enb m=1 value=8f}
-C {lab_pin.sym} 1460 1370 0 1 {name=l74 lab=enb}
-C {lab_pin.sym} 1460 1430 0 1 {name=l75 lab=vss}
-T {cw_enb: estimated wire load} 1400 1450 0 0 0.2 0.2 {}
-T {bias: beta-multiplier reference (NMOS pair K = 4, poly resistor) with start-up and enable.} -400 -360 0 0 0.3 0.3 {}
-T {Core branches ~5 uA each; PMOS unit 2/4 um carries 1.25 uA. Outputs are long-L PMOS sources from vp:} -400 -330 0 0 0.3 0.3 {}
-T {icp 1.17 uA, issc 2.84 uA, ibias 10 uA, into a diode-connected NMOS of the consumer (0.5-0.8 V).} -400 -300 0 0 0.3 0.3 {}
-T {en = 0: vp to vdd, vn to vss, start-up off: no output current. About 25 uA from vdd in all.} -400 -270 0 0 0.3 0.3 {}
+T {bias: beta-multiplier reference (NMOS pair K = 4, poly resistor) with start-up and enable, and a low-noise output stage.} -400 -420 0 0 0.3 0.3 {}
+T {Core branches ~5 uA each. MN3 copies 10 uA into a degenerated lvt diode (vpd); a pseudo-resistor and CF filter its gate (vpf, corner 0.4-1.5 kHz),} -400 -390 0 0 0.3 0.3 {}
+T {so the core noise does not reach the outputs; a timer bypasses the filter for the first ~0.5 us. Outputs: degenerated lvt PMOS on vpf:} -400 -360 0 0 0.3 0.3 {}
+T {icp 1.17 uA, issc 2.84 uA, ibias 10 uA, into a diode-connected NMOS of the consumer (0.5-0.8 V). en = 0: vp, vpd, vpf to vdd, vn to vss: no output current.} -400 -330 0 0 0.3 0.3 {}
+T {About 35 uA from vdd in all (62 uW at tt).} -400 -300 0 0 0.3 0.3 {}
+T {Filtered gate line: a degenerated lvt PMOS diode copies the core current; an MOS pseudo-resistor and CF low-pass its gate (vpd -> vpf)} 140 1050 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1140 0 0 {name=MN3 W=2 L=2 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 1110 0 1 {name=l69 lab=vpd}
+C {lab_pin.sym} 180 1140 0 0 {name=l70 lab=vn}
+C {lab_pin.sym} 220 1170 0 1 {name=l71 lab=vss}
+C {lab_pin.sym} 220 1140 0 1 {name=l72 lab=vss}
+T {MN3: 2 copies of MN1 (2/2 um): 10 uA into the diode; its noise and the core noise are filtered at vpf} 140 1190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 1140 0 0 {name=MPD W=2 L=4 nf=1 mult=8 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 640 1170 0 1 {name=l73 lab=vpd}
+C {lab_pin.sym} 600 1140 0 0 {name=l74 lab=vpd}
+C {lab_pin.sym} 640 1110 0 1 {name=l75 lab=spd}
+C {lab_pin.sym} 640 1140 0 1 {name=l76 lab=spd}
+T {MPD: lvt diode, 8 x 2/4 um in its own well (Vsg ~0.78 V at 10 uA: leaves vpd >= 0.43 V at ss 1.71 V)} 560 1190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1040 1140 0 0 {name=RD L=45.7 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1040 1110 0 1 {name=l77 lab=vdd}
+C {lab_pin.sym} 1040 1170 0 1 {name=l78 lab=spd}
+C {lab_pin.sym} 1020 1140 0 0 {name=l79 lab=vss}
+T {RD: high-po 0.35 x 45.7 um (~47 kOhm): 0.45 V of degeneration at 10 uA, the outputs copy that drop} 980 1190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 1140 0 0 {name=MNX W=16 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1480 1110 0 1 {name=l80 lab=x}
+C {lab_pin.sym} 1440 1140 0 0 {name=l81 lab=x}
+C {lab_pin.sym} 1480 1170 0 1 {name=l82 lab=vpd}
+C {lab_pin.sym} 1480 1140 0 1 {name=l83 lab=vss}
+T {MNX: W/L 32 diode on vpd at Ix ~0.1 uA: sets x so MR0/MR1 (W/L 1/19, 600x narrower) sit deep in weak inversion, 30-70 MOhm each} 1400 1190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1880 1140 0 0 {name=MPX1 W=0.42 L=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1900 1170 0 1 {name=l84 lab=x}
+C {lab_pin.sym} 1860 1140 0 0 {name=l85 lab=vp}
+C {lab_pin.sym} 1900 1110 0 1 {name=l86 lab=xa1}
+C {lab_pin.sym} 1900 1140 0 1 {name=l87 lab=vdd}
+T {MPX1: upper of two 0.42/8 um from vp: Ix ~0.1 uA (1 % of the diode current, trimmed out by the output widths)} 1820 1190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 1140 0 0 {name=MPX0 W=0.42 L=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2320 1170 0 1 {name=l88 lab=xa1}
+C {lab_pin.sym} 2280 1140 0 0 {name=l89 lab=vp}
+C {lab_pin.sym} 2320 1110 0 1 {name=l90 lab=vdd}
+C {lab_pin.sym} 2320 1140 0 1 {name=l91 lab=vdd}
+T {MPX0: lower of the Ix pair (L 8 um is the longest bin at ss)} 2240 1190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1400 0 0 {name=MR0 W=0.42 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 1370 0 1 {name=l92 lab=ra1}
+C {lab_pin.sym} 180 1400 0 0 {name=l93 lab=x}
+C {lab_pin.sym} 220 1430 0 1 {name=l94 lab=vpd}
+C {lab_pin.sym} 220 1400 0 1 {name=l95 lab=vss}
+T {MR0: pseudo-resistor, first of two 0.42/8 um in series; with CF the corner is 0.4-1.5 kHz over the corners} 140 1450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 620 1400 0 0 {name=MR1 W=0.42 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 640 1370 0 1 {name=l96 lab=vpf}
+C {lab_pin.sym} 600 1400 0 0 {name=l97 lab=x}
+C {lab_pin.sym} 640 1430 0 1 {name=l98 lab=ra1}
+C {lab_pin.sym} 640 1400 0 1 {name=l99 lab=vss}
+T {MR1: second of the pair; two, not more: junction leakage on their nodes sets the vpf offset (2 mV at ss)} 560 1450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 1400 0 0 {name=CF W=8 L=8 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 1430 0 1 {name=l100 lab=vdd}
+C {lab_pin.sym} 1020 1400 0 0 {name=l101 lab=vpf}
+C {lab_pin.sym} 1060 1370 0 1 {name=l102 lab=vdd}
+C {lab_pin.sym} 1060 1400 0 1 {name=l103 lab=vdd}
+T {CF: PMOS gate capacitor 4 x 8/8 um (~2.1 pF, inverted) to vdd: vpf follows vdd like the sources} 980 1450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 1400 0 0 {name=MBY W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1480 1370 0 1 {name=l104 lab=vpf}
+C {lab_pin.sym} 1440 1400 0 0 {name=l105 lab=tb}
+C {lab_pin.sym} 1480 1430 0 1 {name=l106 lab=vpd}
+C {lab_pin.sym} 1480 1400 0 1 {name=l107 lab=vss}
+T {MBY: start-up bypass of MR0/MR1 while tb is high (minimum: ~0.1 mV of charge injection on CF)} 1400 1450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1880 1400 0 0 {name=MBYP W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1900 1430 0 1 {name=l108 lab=vpf}
+C {lab_pin.sym} 1860 1400 0 0 {name=l109 lab=t}
+C {lab_pin.sym} 1900 1370 0 1 {name=l110 lab=vpd}
+C {lab_pin.sym} 1900 1400 0 1 {name=l111 lab=vdd}
+T {MBYP: passes vdd to vpf with en = 0 (the NMOS stops at vdd - Vt); gate t high in operation: deep off, no leakage} 1820 1450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 1400 0 0 {name=MPDSD W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2320 1430 0 1 {name=l112 lab=vpd}
+C {lab_pin.sym} 2280 1400 0 0 {name=l113 lab=en}
+C {lab_pin.sym} 2320 1370 0 1 {name=l114 lab=vdd}
+C {lab_pin.sym} 2320 1400 0 1 {name=l115 lab=vdd}
+T {MPDSD: en = 0: vpd (and through MBYP vpf) to vdd, every output off} 2240 1450 0 0 0.2 0.2 {}
+T {Bypass timer: t charges from the core current once it runs; tb = not t holds the bypass on for the first ~0.5 us} 140 1660 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1750 0 0 {name=MPT0 W=0.42 L=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 1780 0 1 {name=l116 lab=ta1}
+C {lab_pin.sym} 180 1750 0 0 {name=l117 lab=vp}
+C {lab_pin.sym} 220 1720 0 1 {name=l118 lab=vdd}
+C {lab_pin.sym} 220 1750 0 1 {name=l119 lab=vdd}
+T {MPT0: lower of two 0.42/8 um on vp: ~0.1 uA into CT} 140 1800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 620 1750 0 0 {name=MPT1 W=0.42 L=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 640 1780 0 1 {name=l120 lab=t}
+C {lab_pin.sym} 600 1750 0 0 {name=l121 lab=vp}
+C {lab_pin.sym} 640 1720 0 1 {name=l122 lab=ta1}
+C {lab_pin.sym} 640 1750 0 1 {name=l123 lab=vdd}
+T {MPT1: upper of the pair; t reaches the inverter threshold ~0.5 us after the core starts} 560 1800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 1750 0 0 {name=CT W=4 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 1720 0 1 {name=l124 lab=vss}
+C {lab_pin.sym} 1020 1750 0 0 {name=l125 lab=t}
+C {lab_pin.sym} 1060 1780 0 1 {name=l126 lab=vss}
+C {lab_pin.sym} 1060 1750 0 1 {name=l127 lab=vss}
+T {CT: NMOS gate capacitor 4/4 um (~0.13 pF): the delay} 980 1800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 1750 0 0 {name=MTR W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1480 1720 0 1 {name=l128 lab=t}
+C {lab_pin.sym} 1440 1750 0 0 {name=l129 lab=enb}
+C {lab_pin.sym} 1480 1780 0 1 {name=l130 lab=vss}
+C {lab_pin.sym} 1480 1750 0 1 {name=l131 lab=vss}
+T {MTR: en = 0 discharges t (the bypass is on again for the next start)} 1400 1800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1880 1750 0 0 {name=MTN W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1900 1720 0 1 {name=l132 lab=tb}
+C {lab_pin.sym} 1860 1750 0 0 {name=l133 lab=t}
+C {lab_pin.sym} 1900 1780 0 1 {name=l134 lab=vss}
+C {lab_pin.sym} 1900 1750 0 1 {name=l135 lab=vss}
+T {MTN: inverter t -> tb, minimum} 1820 1800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 1750 0 0 {name=MTP W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2320 1780 0 1 {name=l136 lab=tb}
+C {lab_pin.sym} 2280 1750 0 0 {name=l137 lab=t}
+C {lab_pin.sym} 2320 1720 0 1 {name=l138 lab=vdd}
+C {lab_pin.sym} 2320 1750 0 1 {name=l139 lab=vdd}
+T {MTP: inverter, 2x N} 2240 1800 0 0 0.2 0.2 {}
+T {Outputs: lvt PMOS on vpf with source resistors at the diode drop (0.45 V at tt), each in its own well; W and R set by the tt run of bias_tb} 140 2010 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 2100 0 0 {name=MOI W=1.893 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 220 2130 0 1 {name=l140 lab=icp}
+C {lab_pin.sym} 180 2100 0 0 {name=l141 lab=vpf}
+C {lab_pin.sym} 220 2070 0 1 {name=l142 lab=si}
+C {lab_pin.sym} 220 2100 0 1 {name=l143 lab=si}
+T {MOI: icp 1.17 uA: W 1.893 um (MPD unit x 0.118)} 140 2150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 620 2100 0 0 {name=RSI L=388.3 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 620 2070 0 1 {name=l144 lab=vdd}
+C {lab_pin.sym} 620 2130 0 1 {name=l145 lab=si}
+C {lab_pin.sym} 600 2100 0 0 {name=l146 lab=vss}
+T {RSI: 0.35 x 388.3 um (~0.38 MOhm): same drop as RD} 560 2150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 2100 0 0 {name=MOS W=4.674 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1060 2130 0 1 {name=l147 lab=issc}
+C {lab_pin.sym} 1020 2100 0 0 {name=l148 lab=vpf}
+C {lab_pin.sym} 1060 2070 0 1 {name=l149 lab=ss}
+C {lab_pin.sym} 1060 2100 0 1 {name=l150 lab=ss}
+T {MOS: issc 2.84 uA: W 4.674 um; its noise, 4kT/RSS, is the cell figure in the jitter budget} 980 2150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1460 2100 0 0 {name=RSS L=156.5 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1460 2070 0 1 {name=l151 lab=vdd}
+C {lab_pin.sym} 1460 2130 0 1 {name=l152 lab=ss}
+C {lab_pin.sym} 1440 2100 0 0 {name=l153 lab=vss}
+T {RSS: 0.35 x 156.5 um (~0.16 MOhm): 0.45 V, the most the 0.8 V port allows at 1.71 V} 1400 2150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1880 2100 0 0 {name=MOB W=2.052 L=4 nf=1 mult=8 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1900 2130 0 1 {name=l154 lab=ibias}
+C {lab_pin.sym} 1860 2100 0 0 {name=l155 lab=vpf}
+C {lab_pin.sym} 1900 2070 0 1 {name=l156 lab=sb}
+C {lab_pin.sym} 1900 2100 0 1 {name=l157 lab=sb}
+T {MOB: ibias 10 uA: 8 x 2.052/4 um} 1820 2150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2300 2100 0 0 {name=RSB L=44.7 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 2300 2070 0 1 {name=l158 lab=vdd}
+C {lab_pin.sym} 2300 2130 0 1 {name=l159 lab=sb}
+C {lab_pin.sym} 2280 2100 0 0 {name=l160 lab=vss}
+T {RSB: 0.35 x 44.7 um (~47 kOhm)} 2240 2150 0 0 0.2 0.2 {}
+T {Estimated wire loads of the internal nets (2 fF per fan-out)} 140 2360 0 0 0.3 0.3 {}
+C {capa.sym} 200 2450 0 0 {name=cw_vp m=1 value=14f}
+C {lab_pin.sym} 200 2420 0 1 {name=l161 lab=vp}
+C {lab_pin.sym} 200 2480 0 1 {name=l162 lab=vss}
+T {cw_vp: estimated wire load} 140 2500 0 0 0.2 0.2 {}
+C {capa.sym} 620 2450 0 0 {name=cw_vn m=1 value=8f}
+C {lab_pin.sym} 620 2420 0 1 {name=l163 lab=vn}
+C {lab_pin.sym} 620 2480 0 1 {name=l164 lab=vss}
+T {cw_vn: estimated wire load} 560 2500 0 0 0.2 0.2 {}
+C {capa.sym} 1040 2450 0 0 {name=cw_st m=1 value=4f}
+C {lab_pin.sym} 1040 2420 0 1 {name=l165 lab=st}
+C {lab_pin.sym} 1040 2480 0 1 {name=l166 lab=vss}
+T {cw_st: estimated wire load} 980 2500 0 0 0.2 0.2 {}
+C {capa.sym} 1460 2450 0 0 {name=cw_enb m=1 value=8f}
+C {lab_pin.sym} 1460 2420 0 1 {name=l167 lab=enb}
+C {lab_pin.sym} 1460 2480 0 1 {name=l168 lab=vss}
+T {cw_enb: estimated wire load} 1400 2500 0 0 0.2 0.2 {}
+C {capa.sym} 1880 2450 0 0 {name=cw_vpd m=1 value=8f}
+C {lab_pin.sym} 1880 2420 0 1 {name=l169 lab=vpd}
+C {lab_pin.sym} 1880 2480 0 1 {name=l170 lab=vss}
+T {cw_vpd: estimated wire load} 1820 2500 0 0 0.2 0.2 {}
+C {capa.sym} 2300 2450 0 0 {name=cw_vpf m=1 value=10f}
+C {lab_pin.sym} 2300 2420 0 1 {name=l171 lab=vpf}
+C {lab_pin.sym} 2300 2480 0 1 {name=l172 lab=vss}
+T {cw_vpf: estimated wire load} 2240 2500 0 0 0.2 0.2 {}
+C {capa.sym} 200 2620 0 0 {name=cw_t m=1 value=4f}
+C {lab_pin.sym} 200 2590 0 1 {name=l173 lab=t}
+C {lab_pin.sym} 200 2650 0 1 {name=l174 lab=vss}
+T {cw_t: estimated wire load} 140 2670 0 0 0.2 0.2 {}
+C {capa.sym} 620 2620 0 0 {name=cw_tb m=1 value=4f}
+C {lab_pin.sym} 620 2590 0 1 {name=l175 lab=tb}
+C {lab_pin.sym} 620 2650 0 1 {name=l176 lab=vss}
+T {cw_tb: estimated wire load} 560 2670 0 0 0.2 0.2 {}

@@ -3,10 +3,12 @@
 * (1) op at the corner's vdd: output currents (uA), their error against nominal (%), port voltages,
 *     power; (2) the same at vdd 1.71 and 1.89 V (supply sensitivity of icp); (3) en = 0: output and
 *     supply currents; (4) start-up: VDD ramp 0 -> vdd in 100 ns with en tied to VDD, and en rising at
-*     2 us with VDD up; time until all three outputs are within 2 % of their final values.
+*     2 us with VDD up; time until all three outputs are within 2 % of their final values;
+* (5) compliance: a copy with its three ports forced to 0.5 V, then 0.8 V (the consumer range).
 * Prints: icp_ua, issc_ua, ibias_ua, icp_err_pct, issc_err_pct, ibias_err_pct, v_icp, v_issc, v_ibias,
 * power_uw, icp_vdd_pct (icp change from 1.71 to 1.89 V), ioff_na (largest output with en = 0),
-* idd_off_na, t_start_vdd_us, t_start_en_us.
+* idd_off_na, t_start_vdd_us, t_start_en_us, comp_pct (largest output change, port 0.5 -> 0.8 V).
+* A measurement that fails leaves its preset: start-up 1e6 us, compliance 100 %, never a pass.
 * Real driver (design review F5): en comes from a small logic buffer, two kit inverters (0.42/0.84 um,
 * then 0.84/1.68 um) fed by an ideal level or step, on its own supply (power_uw is the cell's alone);
 * in the start-up copy s2 the buffer sits on that copy's supply. Copy s1 ties en to its ramping VDD.
@@ -58,6 +60,13 @@ vs2s s2s s2sc 0
 xs2l2 s2sc s2sc 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1
 vs2b s2b s2bc 0
 xs2l3 s2bc s2bc 0 0 sky130_fd_pr__nfet_01v8 W=8 L=2 nf=1
+* compliance copy, on its own supply: ports forced by sources (0.5 V, then 0.8 V)
+.param vport=0.5
+vddc vddc 0 {vsup}
+xc en ci cs cb vddc 0 bias
+vci ci 0 {vport}
+vcs cs 0 {vport}
+vcb cb 0 {vport}
 
 .control
 set num_threads=1
@@ -112,6 +121,31 @@ echo "ioff_na = $&ioffn"
 echo "idd_off_na = $&iddoff"
 alterparam ben=1
 reset
+* ---------- (5) compliance ----------
+let cpct = 100
+op
+let c1 = i(vci)
+let c2 = i(vcs)
+let c3 = i(vcb)
+set c1s = "$&c1"
+set c2s = "$&c2"
+set c3s = "$&c3"
+alterparam vport=0.8
+reset
+op
+let d1 = abs(i(vci)/($c1s) - 1)*100
+let d2 = abs(i(vcs)/($c2s) - 1)*100
+let d3 = abs(i(vcb)/($c3s) - 1)*100
+let cpct = d1
+if d2 gt cpct
+  let cpct = d2
+end
+if d3 gt cpct
+  let cpct = d3
+end
+echo "comp_pct = $&cpct"
+alterparam vport=0.5
+reset
 * ---------- (4) start-up ----------
 * gear integration: trapezoidal rings in the currents of the 0 V sources at the 5 ns steps
 option method=gear
@@ -125,6 +159,8 @@ meas tran f2b find i(vs2b) at=3.95u
 * last time each output is outside +-2 % of its final value (the settle time)
 let e1 = (abs(i(vs1i)/f1i-1) gt 0.02) or (abs(i(vs1s)/f1s-1) gt 0.02) or (abs(i(vs1b)/f1b-1) gt 0.02)
 let e2 = (abs(i(vs2i)/f2i-1) gt 0.02) or (abs(i(vs2s)/f2s-1) gt 0.02) or (abs(i(vs2b)/f2b-1) gt 0.02)
+let t1 = 1
+let t2 = 1
 meas tran t1 when e1=0.5 fall=last
 meas tran t2 when e2=0.5 fall=last
 let ts1 = (t1 - 100n)*1e6
