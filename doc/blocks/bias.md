@@ -1,7 +1,7 @@
 # bias: beta-multiplier reference with start-up
 
-Schematic `xschem/bias.sch` (symbol `xschem/bias.sym`), bench `benches/blocks/bias_tb.sp`. First cut,
-schematic only (no layout, no extraction).
+Schematic `xschem/bias.sch` (symbol `xschem/bias.sym`), bench `benches/blocks/bias_tb.sp`. Schematic only
+(no layout, no extraction).
 
 ## Ports (subcircuit order)
 
@@ -9,93 +9,155 @@ schematic only (no layout, no extraction).
 
 | port | dir | meaning and levels |
 |---|---|---|
-| en | in | 1 runs the reference; 0 shuts it down (every output carries no current, about 15 pA at tt, 0.17 nA at ss). Full-swing logic. |
+| en | in | 1 runs the reference; 0 shuts it down (every output carries no current: 0.03 nA at tt, 0.9 nA at ss). Full-swing logic. |
 | icp | out | 1.17 uA sourced into the charge pump's diode (one pump unit; the pump makes 6 + ratio units). |
 | issc | out | 2.84 uA sourced into the sensing circuit's diode (one unit at mid trim). |
 | ibias | out | 10 uA sourced into a comparator diode. |
 | vdd, vss | inout | supply, 1.8 V +-5 %. |
 
-The outputs are long-L PMOS sources (L = 4 um, no cascode) for a consumer port at 0.5-0.8 V; at a
-port above about 1.0 V the current would fall off (not characterised).
+The outputs are degenerated lvt PMOS sources (L = 4 um, 0.45 V on the source resistor at tt, no
+cascode) for a consumer port at 0.5-0.8 V; from 0.5 to 0.8 V the current moves 1.1 % at most
+(comp_pct, ss). Above about 0.85 V at vdd 1.71 V the output device leaves saturation (not
+characterised).
 
 ## Circuit
 
-- Core: NMOS MN1 (diode, 2/2 um) and MN2 (4 copies, source on R1), PMOS mirror MP1/MP2 (4 units of
-  2/4 um each). R1 is a `res_high_po_0p69`, 36.5 um long (about 17 kOhm at tt), which sets about
-  5 uA per branch (5.02 uA at tt); vn = 0.76 V, IR1 = 0.089 V. The PMOS gate line vp feeds all outputs; a 2/4 um
-  unit carries 1.25 uA.
-- Outputs: ibias 8 units; icp one device 1.82/4 um; issc 2 x 2.36/4 um. The two widths were set
-  from the tt run so the currents land on their nominal values (narrow-width effect).
-- Start-up: a weak pull-up (two 0.42/8 um PMOS in series, on while en = 1) holds node st high while
-  vn is low; st turns on MS, which pulls vp down; MP1 then lifts vn and MSN (2/0.5 um) pulls st to
-  about 6 mV, turning MS off. The pull-up draws 0.69 uA in operation (tt; 0.51 uA ss, 0.97 uA ff).
-- Enable: en = 0 pulls vp to vdd and vn to vss and holds st low.
-- (Branch current, pull-up current and st above: operating point of bias_tb.sp with the device
-  currents printed, a copy in `build/run/cp/`, at each corner's header.)
-- Estimated wire loads (cw_*) on vp, vn, st, enb.
+- Core (unchanged): NMOS MN1 (diode, 2/2 um) and MN2 (4 copies, source on R1), PMOS mirror MP1/MP2
+  (4 units of 2/4 um each). R1 is a `res_high_po_0p69`, 36.5 um long (about 17 kOhm at tt), which
+  sets about 5 uA per branch; vn = 0.76 V. The core's gate line vp no longer feeds the outputs: it
+  drives only the start-up pull-down MS, the shut-down switch MPSD and two small current legs
+  (Ix and the timer).
+- Diode branch: MN3 (2 copies of MN1) draws 10 uA from an lvt PMOS diode MPD (8 x 2/4 um, own well)
+  with a source resistor RD (`res_high_po_0p35`, 45.7 um, about 47 kOhm: 0.45 V at tt). Its gate
+  node is vpd (0.57 V tt, 0.44 V ss, 0.70 V ff). The kit's regular pfet needs about 1.27 V of Vsg
+  at this density, which leaves no room for degeneration at 1.71 V; the lvt device needs 0.78 V.
+- Filter vpd -> vpf: two NMOS 0.42/8 um in series (MR0, MR1) in weak inversion form a
+  pseudo-resistor; their gate x sits one MNX Vgs above vpd, MNX (16/0.5 um, W/L 32) carrying
+  Ix of about 0.1 uA from two 0.42/8 um PMOS on vp. Each MR device has the current density of MNX
+  divided by about 600, so its channel is 33 MOhm at tt, 71 MOhm at ss, 16 MOhm at ff (gds from the
+  operating point). CF, a PMOS gate capacitor of 4 x 8/8 um (about 2.1 pF, inverted, to vdd),
+  with the output gates (about 0.8 pF) sets the corner at about 0.8 kHz (tt), 0.4 kHz (ss),
+  1.7 kHz (ff). vpf - vpd at the operating point: -0.03 mV tt, -1.9 mV ss (junction leakage of
+  the pseudo-resistor's diffusions at 125 C), -0.03 mV ff.
+- Start-up bypass: MBY (NMOS 0.42/0.15) shorts vpd to vpf while tb is high. The timer: two
+  0.42/8 um PMOS on vp charge CT (NMOS gate, 4/4 um, about 0.13 pF) at about 0.1 uA once the core
+  runs; an inverter (MTN/MTP) makes tb = not t, so the bypass opens 0.5-1 us after the core
+  starts (t crosses the inverter threshold), when vpd has settled. en = 0 discharges t (MTR), so
+  the bypass is on for the next start. MBYP (PMOS, gate t) passes vdd to vpf while en = 0; in
+  operation its gate is high and it is deep off.
+- Outputs: lvt PMOS on vpf, each with its own source resistor at the diode's 0.45 V drop (same
+  current density as MPD, each in its own well): icp MOI 1.893/4 um with RSI 388.3 um (0.38 MOhm);
+  issc MOS 4.674/4 um with RSS 156.5 um (0.16 MOhm); ibias MOB 8 x 2.052/4 um with RSB 44.7 um.
+  Widths and lengths were set from the tt run so the currents land on their nominal values (the
+  ratio is also trimmed for Ix, which MNX returns into vpd: 1 % of the diode current).
+- Start-up and shut-down of the core as before (weak pull-up MSP1/MSP2, sense MSN, kick MS,
+  MPSD/MNSD with en = 0). en = 0 also pulls vpd to vdd (MPDSD) and, through MBYP, vpf.
+- Estimated wire loads (cw_*) on vp, vn, st, enb, vpd, vpf, t, tb.
 
-Total supply current about 25 uA (cores, start-up and the 14 uA of outputs). Sum of W x L of the
-devices plus the resistor about 210 um2.
+Total supply current about 35 uA at tt (the core 10 uA, the diode branch 10 uA, the 14 uA of
+outputs, start-up pull-up and Ix). Area: sum of W x L of the devices 805 um2 (MOS 285 um2, poly
+resistors 248 um2, the gate capacitors CF and CT 272 um2; the first cut was about 210 um2); drawn,
+with the resistors' serpentines and wells, expect about twice that. No layout yet.
+
+Why this shape: the sensing circuit copies issc into its 22 uA source at N = 32 (times about 8),
+and half of that source's noise reaches Cp all the time, so issc's noise current acts like pump
+noise (phase 2 pi i / Icp in band). The first cut's issc came straight from the beta multiplier's
+gate line: its small devices and the positive-feedback loop gave about 68 pA/rtHz at 10 kHz and
+16 pA/rtHz at 1 MHz (as seen at the sensing circuit's Cx node), 50 ps rms in the budget. Now the
+core's noise and the diode branch's are low-passed at vpf (under 2 kHz); what remains in band is
+the output device's own noise, which the source resistor divides by (1 + gm RS)^2, about 16
+(MOS: gm 18 uS at tt, RSS 0.16 MOhm), and RS's own thermal noise, about 4kT/RS: with 0.45 V on
+RSS that is near the floor for 2.84 uA with 0.9 V of headroom at 1.71 V.
 
 ## Budgets against measured figures
 
-Runs: `ngspice -b benches/blocks/bias_tb.sp` at tt_27C_1v80; the same deck with the header of
-ss_125C_1v71 or ff_m40C_1v89 (copies in `build/run/cp/`). Each output sources into a
-diode-connected nfet (icp 1/2 um, issc 2/2 um, ibias 8/2 um).
+Runs: `benches/blocks/bias_tb.sp` through `model/spicerun.py` with `SIGNOFF_CORNER` set to each
+corner and `SIGNOFF_NETLIST` on the xschem netlist of `xschem/bias.sch` (commit 1eaf647; the same
+as `make netlists`). Each output sources into a diode-connected nfet (icp 1/2 um, issc 2/2 um,
+ibias 8/2 um); comp_pct from a copy whose ports are forced to 0.5 V, then 0.8 V.
 
 | quantity | budget | tt_27C_1v80 | ss_125C_1v71 | ff_m40C_1v89 | figure |
 |---|---|---|---|---|---|
-| icp | 1.17 uA nominal | 1.172 uA (+0.2 %) | 1.201 uA (+2.6 %) | 1.204 uA (+2.9 %) | icp_ua, icp_err_pct |
-| issc | 2.84 uA nominal | 2.839 uA (-0.03 %) | 2.941 uA (+3.6 %) | 2.885 uA (+1.6 %) | issc_ua, issc_err_pct |
-| ibias | 10 uA nominal | 10.04 uA (+0.4 %) | 10.33 uA (+3.3 %) | 10.27 uA (+2.7 %) | ibias_ua, ibias_err_pct |
+| icp | 1.17 uA nominal | 1.170 uA (+0.02 %) | 1.194 uA (+2.0 %) | 1.207 uA (+3.1 %) | icp_ua, icp_err_pct |
+| issc | 2.84 uA nominal | 2.841 uA (+0.02 %) | 2.917 uA (+2.7 %) | 2.910 uA (+2.4 %) | issc_ua, issc_err_pct |
+| ibias | 10 uA nominal | 10.01 uA (+0.05 %) | 10.22 uA (+2.2 %) | 10.30 uA (+3.0 %) | ibias_ua, ibias_err_pct |
 | consumer port voltage icp / issc / ibias | 0.5-0.8 V | 0.70 / 0.71 / 0.69 V | 0.68 / 0.69 / 0.66 V | 0.72 / 0.73 / 0.71 V | v_icp, v_issc, v_ibias |
-| start-up from VDD ramp (0 -> vdd in 100 ns, en tied to VDD), to within 2 % of final | <= 1 us | 0.37 us | 0.40 us | 0.34 us | t_start_vdd_us |
-| start-up from en rising, VDD up | <= 1 us | 0.30 us | 0.32 us | 0.26 us | t_start_en_us |
-| power, whole cell including outputs | < 100 uW | 44.6 uW | 43.3 uW | 48.4 uW | power_uw |
-| icp change from vdd 1.71 to 1.89 V | (printed) | 2.1 % | 1.7 % | 2.5 % | icp_vdd_pct |
-| largest output current with en = 0 | none | 0.015 nA | 0.17 nA | 0.014 nA | ioff_na |
-| supply current with en = 0 | (printed) | 0.04 nA | 0.51 nA | 0.04 nA | idd_off_na |
+| output change, port 0.5 -> 0.8 V (largest of three) | (printed) | 0.28 % | 1.08 % | 0.21 % | comp_pct |
+| start-up from VDD ramp (0 -> vdd in 100 ns, en tied to VDD), to within 2 % of final | <= 1 us | 0.51 us | 0.69 us | 0.36 us | t_start_vdd_us |
+| start-up from en rising, VDD up | <= 1 us | 0.45 us | 0.61 us | 0.31 us | t_start_en_us |
+| power, whole cell including outputs | < 100 uW | 62.4 uW | 60.3 uW | 67.8 uW | power_uw |
+| icp change from vdd 1.71 to 1.89 V | (printed) | 3.5 % | 3.4 % | 3.9 % | icp_vdd_pct |
+| largest output current with en = 0 | none | 0.031 nA | 0.88 nA | 0.014 nA | ioff_na |
+| supply current with en = 0 | (printed) | 0.08 nA | 1.9 nA | 0.06 nA | idd_off_na |
 
-Every row is met at the three corners. Spread of the outputs over the three corners: within
-+3.6 % of nominal (this beta multiplier lands close to its tt current at ss 125 C and ff -40 C;
-temperatures in between and the sf/fs corners were not run). The start-up time counts from the
-start of the VDD ramp (or of the en edge) to the last moment any output is more than 2 % from its
-final value.
+Every row is met at the three corners. The start-up time counts from the start of the VDD ramp
+(or of the en edge) to the last moment any output is more than 2 % from its value at 1.95 us after
+it. The bypass opens after that (t crosses the inverter threshold at about 0.7 us tt, 1.0 us ss);
+what vpd still lacks then (0.1-0.4 % of the current in a 32 us run at tt and ss, 20 ns steps)
+decays with the filter's time constant, about 0.2 ms at tt. `doc/plots/bias_startup.png`: issc,
+vpd and vpf after en rises at the three corners (an ideal en step, 50 ps edge, no driver; the
+same cell netlist).
 
-Not run: Monte Carlo mismatch of the output mirrors, noise, temperature sweep, the other two
-process corners (sf, fs), slow VDD ramps (only the 100 ns ramp).
+icp's supply sensitivity rose from about 2 % to 3.5 %: the source resistors make the outputs
+follow vdd - vpf, where the first cut's long-L devices followed only their Vsd.
+
+### Noise (the jitter row)
+
+`SIGNOFF_CORNER=C SIGNOFF_NETLIST=<ring, div4_tspc, outbuf, cp, ssc from build/netlists and this
+bias> python3 model/noise.py --fn 1.0e6 --zeta 0.6 --rundir build/run/bias/noise_C`, N = 32,
+10 kHz-15 MHz at 1 GHz, ps rms:
+
+| source | ss_125C_1v71, first cut | ss_125C_1v71 | tt_27C_1v80, first cut | tt_27C_1v80 |
+|---|---|---|---|---|
+| bias cell (jitter_bias_ps) | 49.9 | 4.45 | 51.7 | 5.52 |
+| sensing circuit (jitter_ssc_ps) | 7.5 | 7.22 | 7.05 | 7.03 |
+| pump (jitter_pump_ps) | 3.2 | 3.19 | 2.78 | 2.78 |
+| ring (jitter_ring_ps) | 4.9 | 4.89 | (not run) | 4.70 |
+| total (jitter_ps) | 50.8 | 10.30 | (not run) | 10.48 |
+
+(The first cut's ss row is the budget's own figure; its tt bias, ssc and pump figures come from
+the loop sources alone, `loop_noise_tb.sp` through `model/noise.py`'s loop_sources, with the first
+cut's netlist.) What is left of the bias cell's share at tt, by device (loop sources alone): RSS
+4.4 ps, MOS 2.5 ps, the core's MN1 2.2 ps (its 1/f, under the filter's skirt at 10 kHz), MR0/MR1
+0.9 ps each; at ss RSS 3.8 ps, MOS 2.0 ps, MN1 1.1 ps. icp's share (pump path) is 0.2 ps or less.
+
+The kit's `res_xhigh_po` resistors are noiseless in ngspice's .noise (their body is a
+voltage-dependent behavioural resistor; only the heads make noise), so the source resistors are
+`res_high_po`, whose body is a plain model resistor: the 4kT/R above is in the figures.
+
+Not run: ff noise, Monte Carlo mismatch of the output devices and resistors, a temperature sweep,
+the sf/fs corners, slow VDD ramps (only the 100 ns ramp), the whole loop with this cell.
 
 ## Benches and their cost
 
 `benches/blocks/bias_tb.sp`. en comes from a small logic buffer, two kit inverters (0.42/0.84 um,
 then 0.84/1.68 um) on their own supply (design review F5); in the start-up copy s2 the buffer sits
-on that copy's supply; copy s1 keeps en tied to its ramping VDD.
+on that copy's supply; copy s1 keeps en tied to its ramping VDD; the compliance copy has its own
+supply. A failed start-up measurement leaves 1e6 us.
 
-Cost, one thread, per corner: 3 s at tt_27C_1v80, 4 s at ss_125C_1v71, 4 s at ff_m40C_1v89, 3-4 s at
-the four crossings.
-
-No figure moved by 1 % or more: t_start_en_us 0.2988 -> 0.2996 us, every other figure the same to
-four digits.
-
-Driven at ss_125C_1v71 / ff_m40C_1v89 (`CORNERS="ss_125C_1v71 ff_m40C_1v89"
-benches/blocks/misc_corners.sh bias`): t_start_en_us 0.325 / 0.258 us, every other figure as before.
-
-Runs: `ngspice -b benches/blocks/bias_tb.sp` at tt_27C_1v80, the deck of commit 43f51fe (drivers)
-against the same deck at commit d675334 (ideal sources), the same netlists; costs are seconds of one
-core on the shared machine with two runs side by side; the crossings' costs are those of
-`benches/crossings.sh` (doc/crossings.md), the ss and ff costs of `benches/blocks/misc_corners.sh`.
+Cost, one thread, per corner: 7 s at tt_27C_1v80, 4.5 s at ss_125C_1v71, 5.5 s at ff_m40C_1v89
+(user time, two runs of other parts beside it). The noise budget's loop sources
+(`loop_noise_tb.sp`) cost about 5 s as before; the whole `model/noise.py` run 5-6 min per corner,
+set by the ring.
 
 ## For the integrator
 
 - Each consumer must present a diode-connected NMOS (or equivalent) at 0.5-0.8 V; an open output
   pulls its node to vdd and carries no current.
 - en: active high; with en = 0 all outputs are off, so the pump (and its dump buffer) and the
-  sensing circuit carry no current either. Allow 0.4 us after en rises (or VDD is up) before
-  relying on the currents (the sequencer's bias wait of 32 reference periods is 1.02 us).
-- The currents track each other (one vp line); their absolute value moves +3.6 % at most over the
-  three corners in these runs.
+  sensing circuit carry no current either. Allow 0.7 us after en rises (or VDD is up) before
+  relying on the currents (the sequencer's bias wait of 32 reference periods is 1.02 us). The
+  filter is bypassed for about the first 1 us (its noise is then the first cut's); the loop locks
+  later than that.
+- The currents track each other (one vpf line); their absolute value moves +3.1 % at most over
+  the three corners in these runs.
+- Do not load vpd, vpf or x (internal): the pseudo-resistor is tens of MOhm.
 
-## Failures met in this first cut
+## Failures met in the low-noise redesign
+
+See doc/failures.md, section "Bias noise".
+
+## Failures met in the first cut (core and start-up)
 
 1. A 0.42/20 um PMOS (start-up pull-up) stopped ngspice at ss_125C_1v71 with the fatal BSIM4
    parameter check "Pclm = -0.001 is not positive". Cause: L = 20 um lies outside the kit's bins at
