@@ -114,20 +114,49 @@ the search are not there: "—".
 The tt fn and ζ are the same response fitted again in ps after the run (the run itself printed the
 solver's start values, 1.59 MHz and 0.70: doc/failures.md).
 
-With the ring of commit 5ae8c53 (lightly starved): not run to its end yet. That ring's frequency
-follows a vc step with a time constant near 10 ns (tt, band 12, 0.85 → 0.95 V: 973.3 MHz, then
-983.9, 997.5, 1003.4, 1005.7 MHz in the first four 10 ns windows, 1006.8 MHz after 100 ns) and then
-creeps 0.03 % per µs; the fit now steps vc in rising order and reads each point 50 ns after its
-step (ring-only run build/run/run_a/vcstep.sp).
+With the ring of commit 5ae8c53 (lightly starved), the timeline that follows the logic (the step
+18 periods after the search's end, the stop 38 later) and pemon of commit 18ac27e:
+
+- **tt** (`build/run/run_a/tt`, the command above): the parameter file of the first-cut ring
+  (band 12, stored code 632, as above), and the ring fit read 20 ns after each step. That ring
+  follows a vc step with a time constant near 10 ns (tt, band 12, 0.85 → 0.95 V: 973.3 MHz, then
+  983.9, 997.5, 1003.4, 1005.7 MHz in the first four 10 ns windows, 1006.8 MHz after 100 ns, then
+  0.03 % per µs; scratch ring-only run build/run/run_a/vcstep.sp), so this fit is off by 0.41 %:
+  this run's behavioural ring is not the transistor one to F7's 0.05 %. The fit now steps vc in
+  rising order and reads each point 50 ns after its step.
+- **ss** (`build/run/run_a/ss2`): the parameter file fitted again on this ring
+  (`model/fit.py build/run/run_a/fit2_ss`) and the new fit order.
+
+| figure | tt (first-cut ring's parameters) | ss (parameters of this ring) | limit / note |
+|---|---|---|---|
+| band_run_a; v_lock_ring_v / the model's vc_lock | 12; 0.9307 / 0.9134 | 14; 0.9536 / 0.9330 | |
+| kv_hz_per_v | 338 MHz/V | 303 MHz/V | |
+| ring_fit_err_pct; ring_drift_pct | 0.41; 0.39 | 0.0055; 0.105 | 0.05 (F7) |
+| vc_park_pull_mv | 0.09 | 0.12 | ≤ 20 |
+| start_offset_ns | 2.11 | 2.18 | |
+| freq_error_ppm | 68 | 1.8 | ≤ 1000 |
+| spe_before_trim_ps | 4262 | 9484 (code 512's V_eq far below 0.95 V at ss) | printed |
+| trim codes: written → after the search (search time) | 632 → 648 (3.36 µs) | 815 → 835 (5.54 µs: steps, then the walk) | |
+| spe_run_a_ps (spread over 16 periods) | 6.8 (11.2) | 15.0, fb early (19.4) | run A's own |
+| ref_spur_dbc | −60.6 | −58.8 | ≤ −32 |
+| ripple at k = 1..8, µV | 172, 23, 69, 15, 44, 6, 36, 158 | 236, 29, 90, 18, 54, 11, 40, 115 | |
+| step_error_pct | 7.1 | 9.3 | ≤ 20 |
+| fn, ζ: transistor / model | 1.19 MHz, 0.54 / 1.13 MHz, 0.59 | 1.12 MHz, 0.61 / 1.00 MHz, 0.61 | fit residual 7 (tt), 23 (ss) ps rms |
+| cost: ring fit / loop deck | 2.2 min / 30.5 min (8.34 µs, 3.7 min per µs) | 1.6 min / 34.8 min (10.51 µs, 3.3 min per µs) | |
+
+At ss vc rose to 1.052 V during the acquisition (park at 0.808 V, lock at 0.954 V), above the
+fit's span (up to 1.010 V), where the behavioural ring goes on with the lock point's slope; the
+figures after trim and the step stay inside the span (vc 0.93-0.98 V). At ss the search walked
+20 codes above the stored 815 (the model's ring puts 1 GHz 20 mV lower than this fit again) and
+ended at a reversal, inside its reach; at tt (first-cut ring's parameters) it walked to 648.
 
 ## Cost
 
-The loop deck costs about 4.9 minutes of one core per simulated µs at tt and ss (about 480
-transistors, ngspice's `trtol` at 1 because of the XSPICE devices; with 7 it was 40 % faster and
-moved the sensing circuit's charge: doc/failures.md), so run A takes 45-55 minutes a corner: over
-the plan's 1.5-2 minutes per µs and the loop bench's 25 minutes a corner. The ring fit is 1-3
-minutes. Not run: ff; a run whose stored code comes from a model fitted on the same ring (see
-above); any mismatch.
+The loop deck costs 3.7-4.9 minutes of one core per simulated µs (tt and ss, on a machine shared
+with other jobs; about 480 transistors, ngspice's `trtol` at 1 because of the XSPICE devices; with
+7 it was 40 % faster and moved the sensing circuit's charge: doc/failures.md). A run is 8-10.6 µs
+(the search takes 87-172 periods), so run A takes 30-55 minutes a corner: over the plan's
+1.5-2 minutes per µs and the loop bench's 25 minutes a corner. The ring fit is 1-3 minutes. Not run: ff; tt with parameters fitted on the present ring; any mismatch.
 
 ## Open
 
