@@ -265,3 +265,45 @@ build/run/runb/ (tt unless named).
   to 0.38 V, under the control window, where band 13 still runs at 1.18 GHz: 182,451 ppm. Cause:
   the typical corner's preset band is four bands too fast at ff (the nearest there is 9). Open:
   make lock-corners passes no per-corner band; the lock row is typical only.
+
+## Bias noise
+
+The noise budget (`model/noise.py --fn 1.0e6 --zeta 0.6`, N = 32, 10 kHz-15 MHz at 1 GHz) gave
+the first-cut bias cell 49.9 ps rms at ss_125C_1v71 (51.7 ps at tt from the loop sources alone),
+50.8 ps in all, against the 15 ps row. Cause: issc came straight from the beta multiplier's gate
+line; the sensing circuit copies issc about eight times into its source, half of which reaches Cp
+continuously. By device (loop sources at ss): MN1 32.6 ps, MP2 21.4, MN2 19.7, R1 16.5, MP1 13.2,
+the issc device itself 11.5. The redesign (doc/blocks/bias.md) and what failed on the way, all at
+the operating point or with the loop sources unless said:
+
+- **A regular PMOS diode with source degeneration had no headroom.** The kit's pfet_01v8 needs
+  1.27 V of Vsg at 1.25 uA per 2/4 um (tt, body at vdd); with 0.4 V on its resistor the diode
+  node fell to 0.09 V, MN3 went into triode and the outputs gave 1 % of nominal. Fix: lvt PMOS
+  (0.78 V) in their own wells for the diode and the outputs.
+- **A PMOS pseudo-resistor (gate at its own node, or an lvt one with its gate at vss) was
+  hundreds of GOhm.** vpf then sat where junction leakage put it (0.42 V against vpd 0.30 V at
+  tt, 0.075 V against 0.20 V at ss). Fix: NMOS devices in weak inversion whose gate x is one Vgs
+  of a wide diode (MNX) above vpd, MNX carrying about 0.1 uA: 16-71 MOhm a device over the corners.
+- **A sixteen-device pseudo-resistor left vpf 13-40 mV off vpd at ss.** The diffusions leak
+  about 7.5 pA each at 125 C, and the error grows as the square of the chain length; an off
+  pull-up PMOS (0.42/0.15 um, Vgs = 0) on vpf leaked into it too. Fix: two devices with more
+  resistance each (1.9 mV at ss), and en = 0 reaches vpf through a PMOS (MBYP) whose gate is high
+  in operation.
+- **The first noise figure was too good: the kit's res_xhigh_po makes no noise in .noise.** With
+  xhigh-po source resistors the loop sources gave 2.6 ps at ss; their body is a behavioural
+  resistor (r = {...v(t1,t2)...}), which ngspice's noise analysis treats as noiseless, so 4kT/R
+  was missing. Fix: res_high_po (a plain model resistor) for every source resistor: 4.45 ps at ss
+  in the full budget, RSS's thermal noise the largest part. The sensing circuit's degeneration
+  resistors are res_xhigh_po: their thermal noise is absent from jitter_ssc_ps in the same way.
+- **The timer released the bypass too soon, then too late.** One 0.42/8 um PMOS into 34 fF
+  opened it 0.1-0.2 us after en, before vpd had settled: vpf froze 0.1 V off and issc stayed 3.7 %
+  high, recovering with the filter's time constant. Eight such devices in series left t at 0.2 V
+  after 1.3 us, and the Ix leg built the same way left x, the pseudo-resistor's gate, at 0.2 V
+  (resistor off). Fix: two devices into CT 4/4 um (release 0.6-1 us after en), and Ix from two
+  devices into a wide MNX.
+- **Ix shifted every output by -2 % at tt.** MNX returns Ix into vpd, so the diode carries 1 %
+  less than MN3 (2 % in the first sizing). Fix: output widths and resistor lengths trimmed at tt.
+
+Result (commit 1eaf647, the same netlists otherwise): jitter_bias_ps 4.45 at ss and 5.52 at tt,
+jitter_ps 10.30 at ss and 10.48 at tt (noise.py runs above, with `SIGNOFF_NETLIST` on the
+project's netlists and this bias cell). Not run: ff noise, mismatch, the whole loop with this cell.
