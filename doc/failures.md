@@ -123,6 +123,11 @@ pump, sensing circuit and filter around a fitted behavioural ring, the RTL monit
   where the timeline had four decisions of 29. Fix: the wrapper (`benches/run_a_ctrl.sv`) raises
   the step 18 periods after the search ends and the stop 38 periods later; the deck stops there
   (`stop when`), with the longest search as its end.
+- **The ring fit was 0.41 % off with the lightly starved ring** (run A at tt, build/run/run_a/tt,
+  ring of commit 5ae8c53). Cause: that ring follows a vc step with a time constant near 10 ns
+  (0.85 → 0.95 V: 70 % of the step in the first 10 ns window, the rest within about 50 ns), and
+  the fit read each point 20 ns after its step, some after 0.2 V steps. Fix: the points in rising
+  order (steps of about 20 mV), each read 50 ns after its step: 0.0055 % at ss (ss2).
 - **fn and zeta of the transistor response came out as the fit's start values** (tt_first:
   1.59 MHz, 0.70). Cause: the least-squares residual was in seconds (1e-10), under the solver's
   tolerances from its first step. Fix: residual in ps; the same response gives 1.22 MHz, 0.56.

@@ -97,7 +97,7 @@ the search are not there: "—".
 | band_run_a (the model's) | 12 | 14 | |
 | v_lock_ring_v (this fit) / the model's vc_lock | 0.9255 / 0.9134 | 0.7848 / 0.7609 | F7: the two rings 0.44 % (tt), 0.7 % (ss) apart |
 | kv_hz_per_v | 349 MHz/V | 291 MHz/V | |
-| ring_fit_err_pct (fit and check points) | 0.047 | not printed (0.14 with the drift) | 0.05 (F7); the fit points alone 0.003 |
+| ring_fit_err_pct (fit and check points) | 0.047 (read again from the run's waveform; the run printed 0.064, the drift then counted in) | not printed; the drift 0.14 | 0.05 (F7); the tt fit points alone 0.003 |
 | ring_drift_pct | 0.064 | 0.14 | the transistor ring's own creep during the fit run |
 | vc_park_pull_mv | 0.09 | 0.12 | ≤ 20 (row vc_park) |
 | start_offset_ns | 2.10 | 1.95 | 2 ns planned |
@@ -148,7 +148,7 @@ At ss vc rose to 1.052 V during the acquisition (park at 0.808 V, lock at 0.954 
 fit's span (up to 1.010 V), where the behavioural ring goes on with the lock point's slope; the
 figures after trim and the step stay inside the span (vc 0.93-0.98 V). At ss the search walked
 20 codes above the stored 815 (the model's ring puts 1 GHz 20 mV lower than this fit again) and
-ended at a reversal, inside its reach; at tt (first-cut ring's parameters) it walked to 648.
+ended at a reversal, inside its reach; at tt (first-cut ring's parameters) it ended at 648, 16 above the stored code.
 
 ## Cost
 
@@ -156,14 +156,15 @@ The loop deck costs 3.7-4.9 minutes of one core per simulated µs (tt and ss, on
 with other jobs; about 480 transistors, ngspice's `trtol` at 1 because of the XSPICE devices; with
 7 it was 40 % faster and moved the sensing circuit's charge: doc/failures.md). A run is 8-10.6 µs
 (the search takes 87-172 periods), so run A takes 30-55 minutes a corner: over the plan's
-1.5-2 minutes per µs and the loop bench's 25 minutes a corner. The ring fit is 1-3 minutes. Not run: ff; tt with parameters fitted on the present ring; any mismatch.
+1.5-2 minutes per µs and the loop bench's 25 minutes a corner. The ring fit is 1-3 minutes.
+Not run: ff; tt with parameters fitted on the present ring; any mismatch.
 
 ## Open
 
 - Cost (above): the whole bench at a corner is not inside CI's budget.
 - The model's ring (model/fit.py's fit_ring_tb) and this fit disagree by 0.4-0.7 % in f at the
-  same vc; the stored code it predicts is 17-31 codes short, beyond the ±15 codes the search
-  reaches in steps (the walk adds 6).
+  same vc; the stored code it predicts was 16-31 codes short in these runs, against the ±15 codes
+  the search reaches in steps and 6 more in its walk.
 - The transistor ring creeps 0.06-0.14 % during the fit run (and 0.1 % over 1.4 µs); the fit's
   0.05 % holds for the cubic at its points, not against that creep.
 - The behavioural dividers take the divider's delays at the lock point only, and have no reset;
