@@ -98,6 +98,14 @@ decays with the filter's time constant, about 0.2 ms at tt. `doc/plots/bias_star
 vpd and vpf after en rises at the three corners (an ideal en step, 50 ps edge, no driver; the
 same cell netlist).
 
+At the four crossings (the same deck and netlist, `SIGNOFF_CORNER` = ss_m40C_1v71 /
+ff_125C_1v71 / ss_125C_1v71_rclo / ff_m40C_1v89_rchi): issc -32.0 / +48.4 / +55.3 / -34.2 %,
+icp and ibias within 2 points of it, as in the first cut (doc/crossings.md, entry 1: the currents
+follow R1's corner); t_start_vdd_us 0.55 / 0.50 / 0.50 / 0.34, t_start_en_us 0.51 / 0.42 / 0.43 /
+0.30; comp_pct 0.27 / 4.58 / 3.54 / 0.22 % (at +50 % current the 0.8 V port leaves the output
+device little Vsd); ioff_na 0.01 / 21.0 / 0.88 / 0.01 nA (the lvt outputs leak at ff 125 C with
+en = 0); power 40 / 89 / 94 / 44 uW.
+
 icp's supply sensitivity rose from about 2 % to 3.5 %: the source resistors make the outputs
 follow vdd - vpf, where the first cut's long-L devices followed only their Vsd.
 
