@@ -78,6 +78,22 @@ while k lt 16
     * the run is only good if vc really sat at its point (guards the stepping itself)
     let vcm = v(vc)[0]
     let good = (ta gt 0) and (tb gt ta) and (abs(vcm - vct) lt 1e-3)
+    * a band slower than the one before it (a band code that is not monotonic) needs a longer run:
+    * once more over 50 ns, as band 0 has, before the run counts as failed
+    let retry = (not good) and (tstop lt 50e-9)
+    if retry
+      echo "osc: band {$kk}, {$vcs} is slower than the band before it: run again over 50 ns"
+      destroy all
+      reset
+      tran 20p 50n 0 20p
+      let vh = v(vdd)[0]/2
+      let ta = -1
+      let tb = -1
+      meas tran ta when v(ck)=$&vh rise=5
+      meas tran tb when v(ck)=$&vh rise=13
+      let vcm = v(vc)[0]
+      let good = (ta gt 0) and (tb gt ta) and (abs(vcm - vct) lt 1e-3)
+    end
     if good
       let per = (tb - ta)/8
       let fmhz = 1e-6/per

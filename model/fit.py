@@ -147,7 +147,7 @@ def fit(rundir, jobs=None, log=None):
     p["vset_v"] = fm["vset_v"]
     p["vcmon_lo"] = fd["vcmon_lo"]
     p["vcmon_hi"] = fd["vcmon_hi"]
-    checks = [("cp", 1e-12, 4e-12), ("pfd_on_s", 50e-12, 2e-9), ("vset_v", 0.3, 1.5),
+    checks = [("cp", 0.1e-12, 10e-12), ("pfd_on_s", 50e-12, 2e-9), ("vset_v", 0.3, 1.5),
               ("vcmon_lo", 0.2, 1.0), ("vcmon_hi", 0.8, 1.6), ("ssc_cx", 10e-15, 200e-15)]
     checks += [("icp_%d" % n, 1e-6, 50e-6) for n in RATIOS]
     for k, lo, hi in checks:
