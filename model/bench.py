@@ -19,8 +19,9 @@ else in build/run/model/CORNER (SIGNOFF_CORNER, default tt_27C_1v80). Prints `na
   loop:  run A's and run B's figures under their own names (a name both print gets run_a_/run_b_).
 Any failure prints a plain message and the bench exits 1 after printing what it did measure; a
 figure that could not be measured is never printed.
-Cost per corner (one core, all 8 cores of the machine busy; ff run): model 14.5 min = fit 4.7 min +
-lock time 1.1 min (Verilator build included) + noise budget 7.9 min + sensing phases 0.9 min;
+Cost per corner (one core each, all 8 cores of the machine busy; ff run): fit 4.7 min, then side by
+side lock time 1.1 min (Verilator build included), noise budget 7.9 min (tt and ss only) and sensing
+phases 0.9 min;
 loop: the fit, then the longer of run A and run B (see their notes).
 """
 import math
@@ -59,7 +60,8 @@ def rundir_of(mode):
 
 def do_fit(rd):
     t0 = time.time()
-    p = fitmod.fit(os.path.join(rd, "fit"), log=note)
+    # two fit decks at a time: the bench is often alone on the machine (a fault's rerun)
+    p = fitmod.fit(os.path.join(rd, "fit"), jobs=int(os.environ.get("FIT_JOBS", "2")), log=note)
     path = os.path.join(rd, "params.txt")
     fitmod.write_params(p, path)
     say("fit_s", time.time() - t0)
@@ -99,51 +101,71 @@ def model_bench():
         if abs(r["vc_lock"] - 0.85) > 0.2:
             note("vc_lock at N = %d is %.3f V, more than 0.2 V from 0.85 V (R4)" % (n, r["vc_lock"]))
 
-    # lock time: the RTL around the real-number models, with this corner's parameters
-    t0 = time.time()
-    try:
+    # The three parts below are independent: they run side by side (one ngspice or Verilator
+    # process each) and print in a fixed order once all have ended.
+    def part_lock():
+        # lock time: the RTL around the real-number models, with this corner's parameters
         sys.path.insert(0, os.path.join(ROOT, "tb"))
         from lock_time import lock_times  # noqa: E402
         lt = lock_times(ppath, os.path.join(rd, "lock"), RATIOS)
+        out = []
         for n in RATIOS:
             if n not in lt:
                 raise RuntimeError("no lock time for N = %d" % n)
-            say("lock_us", lt[n])
-    except Exception as e:  # a missing module, tool or figure is a failure, never a value
-        failures.append("lock time: %s" % e)
-    say("lock_time_s", time.time() - t0)
+            out.append(("lock_us", lt[n]))
+        return out
 
-    # noise budget at 1 GHz with the loop of N = 32
-    t0 = time.time()
-    try:
+    def part_noise():
+        # noise budget at 1 GHz with the loop of N = 32. The row jitter is judged at the slow corner,
+        # and the budget's figures are wanted at ss and tt; at ff the budget is not run.
+        if spicerun.corner().startswith("ff"):
+            note("noise budget not run at %s: the row jitter is judged at ss_125C_1v71, and the "
+                 "budget's figures are printed at ss and tt" % spicerun.corner())
+            return []
         import noise  # noqa: E402
         r32 = sol[32]
         nb = noise.budget(os.path.join(rd, "noise"), r32["fn"], r32["zeta"], icp_a=p["icp_32"],
                           n=32, f0_hz=32 * fitmod.FREF, t_on_s=p["pfd_on_s"])
+        out = []
         for k, v in nb.items():
             if k == "jitter_ps" or isinstance(v, dict) or isinstance(v, (list, tuple)):
                 continue
             if isinstance(v, (int, float)) and math.isfinite(v):
-                say("noise_" + k, v)
+                out.append(("noise_" + k, v))
         if not (isinstance(nb.get("jitter_ps"), float) and math.isfinite(nb["jitter_ps"]) and nb["jitter_ps"] > 0):
             raise RuntimeError("no jitter figure")
-        say("jitter_ps", nb["jitter_ps"])
-    except Exception as e:
-        failures.append("noise budget: %s" % e)
-    say("noise_s", time.time() - t0)
+        out.append(("jitter_ps", nb["jitter_ps"]))
+        return out
 
-    # the sensing circuit's phases on the divider's own ck4 and ck2 at 1 GHz (F1)
-    t0 = time.time()
-    try:
+    def part_phases():
+        # the sensing circuit's phases on the divider's own ck4 and ck2 at 1 GHz (F1)
         figs = spicerun.run_deck("benches/blocks/ssc_phases_tb.sp", os.path.join(rd, "phases"),
                                  need=("phi_width_ps",))
-        for k in ("phi1_width_ps", "phi2_width_ps", "phi1_high_v", "phi2_high_v"):
-            if k in figs:
-                say("ssc_" + k, figs[k])
-        say("phi_width_ps", figs["phi_width_ps"])
-    except Exception as e:
-        failures.append("sensing phases: %s" % e)
-    say("phases_s", time.time() - t0)
+        out = [("ssc_" + k, figs[k]) for k in ("phi1_width_ps", "phi2_width_ps", "phi1_high_v",
+                                              "phi2_high_v") if k in figs]
+        out.append(("phi_width_ps", figs["phi_width_ps"]))
+        return out
+
+    parts = (("lock time", "lock_time_s", part_lock), ("noise budget", "noise_s", part_noise),
+             ("sensing phases", "phases_s", part_phases))
+
+    def timed(fn):
+        t0 = time.time()
+        try:
+            return fn(), None, time.time() - t0
+        except Exception as e:  # a missing module, tool or figure is a failure, never a value
+            return None, e, time.time() - t0
+
+    with ThreadPoolExecutor(max_workers=len(parts)) as ex:
+        futs = [(name, cost, ex.submit(timed, fn)) for name, cost, fn in parts]
+        for name, cost, fu in futs:
+            out, err, dt = fu.result()
+            if err is not None:
+                failures.append("%s: %s" % (name, err))
+            else:
+                for k, v in out:
+                    say(k, v)
+            say(cost, dt)
 
     if failures:
         for f in failures:
