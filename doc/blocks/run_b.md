@@ -18,16 +18,18 @@ alone. Static straps (band, trim, ratio, dsm, en, vc_set) are tied to a rail. Bo
 
 One transient from a supply ramp (0-20 ns); the loop has no operating point that ngspice finds.
 
-1. Preset: band 13 (`.param band`, the band nearest 1.0 GHz at tt) and vc held at `vcpre` = 0.730 V,
-   near the lock point, by a bench switch (100 Ω) from t = 0: no band search. The PFD is in reset and
-   the pump is off; the sensing circuit runs and shares with the held vc. vc_set stays low.
+1. Preset: band 12 (`.param band`, the band nearest 1.0 GHz at 0.85 V at tt with the ring's
+   second schematic: 979 MHz) and vc held at `vcpre` = 0.913 V (that band's 1.0 GHz point with the
+   loop's loads, from the run B ring search at tt), near the lock point, by a bench switch (100 Ω)
+   from t = 0: no band search. The PFD is in reset and the pump is off; the sensing circuit runs
+   and shares with the held vc. vc_set stays low.
 2. Release at about 0.50 µs: the bias core has started (0.30 µs, `bias_tb` t_start_vdd_us); the
    sensing circuit's output current is then within about 15 % of its final value (its large mirror
    gates settle to 2 % by 0.7 µs from a supply ramp: a bias, sensing circuit and pump run from the
    ramp with vc held, build/run/runb/biasset.sp). The rest of that settling happens during the lock
    and is inside the figures. The release (switch open, PFD out of reset, pump on) comes 4 ns before
    a feedback edge predicted from the preset's feedback period, and the reference's first edge 2 ns
-   before it (as `benches/loop.sp` does): the first comparison sees the reference 1.85 ns ahead at
+   before it (as `benches/loop.sp` does): the first comparison sees the reference 1.88 ns ahead at
    ref_in (the 2 ns less the driver's delay).
 3. The run ends at 2.0 µs. Figures: freq_error_ppm (mean output frequency over the last 16 reference
    periods, 17 feedback edges, against 1.0 GHz), spe_before_trim_ps (|mean fb − ref| at the
@@ -41,18 +43,24 @@ One transient from a supply ramp (0-20 ns); the loop has no operating point that
 
 | figure | tt_27C_1v80 | limit |
 |---|---|---|
-| freq_error_ppm | 270 | ≤ 1000 (lock_typical) |
-| spe_before_trim_ps (fb − ref = −4396 ps) | 4396 | printed (trim at mid code) |
-| power_mw | 5.90 | ≤ 20 |
-| vc_lock (V) | 0.730 | |
-| start_offset_ns | 1.85 | 2 ns less the driver |
-| cost | 22.0 CPU-min (30.9 min wall on a loaded machine) | ≤ 30 min |
+| freq_error_ppm | 41 | ≤ 1000 (lock_typical) |
+| spe_before_trim_ps (fb − ref = +3510 ps) | 3510 | printed (trim at mid code) |
+| power_mw | 9.13 | ≤ 20 |
+| vc_lock (V) | 0.912 | |
+| start_offset_ns | 1.88 | 2 ns less the driver |
+| cost | 20.3 CPU-min (20.4 min wall) | ≤ 30 min |
 
-Run: `make lock` (commit 7331446 with the cells of that time), build/signoff/friar_clock.sim.lock.
-The run is 2.0 µs: over the 16 periods ending at 1.8 µs the same waveform gives about 710 ppm (the
-phase error still swings back from its −5.4 ns undershoot), at 2.0 µs 256 ppm by the same estimate
-(the deck's own figure: 270 ppm). An earlier 1.8 µs run from vcpre = 0.753 V with the sensing
-circuit before its F1 rebuild gave 441 ppm and vc_lock 0.728 V (18.5 min wall, 16.2 CPU-min).
+Run: `signoff sim build/run/runb/lock.toml lock --corner tt_27C_1v80` (a scratch configuration
+holding the project configuration's include, [library], [spice] and the lock bench; the same deck
+and cells as `make lock`, which the lock-corners run held at the time) with the cells of commit
+ef715cc, then `python3 benches/plot_lock.py .../lock_wave.txt doc/plots/lock_tt.png`. The phase
+error settles by about 1.5 µs; the last 16 periods end at 2.0 µs.
+
+Earlier runs, with the ring's first schematic (preset band 13): `make lock` at 22:51 from vc 0.730 V
+gave 270 ppm, spe_before_trim 4396 ps, 5.90 mW, vc_lock 0.730 V (22.0 CPU-min, 30.9 min wall on a
+loaded machine); the same waveform put the 16 periods ending at 1.8 µs at about 710 ppm, which is
+why the run is 2.0 µs. A 1.8 µs run from 0.753 V with the sensing circuit before its F1 rebuild
+gave 441 ppm (16.2 CPU-min).
 
 `make lock-corners` runs the same deck (the typical corner's preset: band 13, vc 0.730 V) at ss and ff,
 2.0 µs each, one after the other (outside CI):
