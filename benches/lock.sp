@@ -23,8 +23,8 @@
 * last 16 periods, the buffer driving its 0.5 pF); vc_lock (mean vc over the last 16 periods).
 * Writes lock_wave.txt in the run folder (vc and the pump-on integral, for benches/plot_lock.py).
 * Each measure is checked: a failed one prints an error and no figure, and the run stops.
-* Cost at tt: about 22 CPU-min (2.0 us simulated, 40 ps largest step, KLU; 31 min wall on a loaded
-* machine); ss and ff alike (doc/blocks/run_b.md).
+* Cost at tt: about 20 CPU-min (2.0 us simulated, 40 ps largest step, KLU; 20-31 min wall, by the
+* machine's load); ss and ff 23-35 min wall (doc/blocks/run_b.md).
 .include spice/pll_core.spice
 * band 12 is the band nearest 1.0 GHz at tt at vc 0.85 V (979 MHz; band 13 1075 MHz: the ring's second
 * schematic, osc bench); vcpre is that band's 1.0 GHz point with the loop's loads (ring search of
