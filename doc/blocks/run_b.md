@@ -51,8 +51,8 @@ One transient from a supply ramp (0-20 ns); the loop has no operating point that
 | cost | 20.3 CPU-min (20.4 min wall) | ≤ 30 min |
 
 Run: `signoff sim build/run/runb/lock.toml lock --corner tt_27C_1v80` (a scratch configuration
-holding the project configuration's include, [library], [spice] and the lock bench; the same deck
-and cells as `make lock`, which the lock-corners run held at the time) with the cells of commit
+holding the project configuration's include, [library], [spice] and the lock bench: the same deck
+and cells as `make lock`, whose run folder `make lock-corners` was using at the time) with the cells of commit
 ef715cc, then `python3 benches/plot_lock.py .../lock_wave.txt doc/plots/lock_tt.png`. The phase
 error settles by about 1.5 µs; the last 16 periods end at 2.0 µs.
 
