@@ -26,8 +26,8 @@
 * Cost at tt: about 20 CPU-min (2.0 us simulated, 40 ps largest step, KLU; 20-31 min wall, by the
 * machine's load); ss and ff 23-35 min wall (doc/blocks/run_b.md).
 .include spice/pll_core.spice
-* band 12 is the band nearest 1.0 GHz at tt at vc 0.85 V (979 MHz; band 13 1075 MHz: the ring's second
-* schematic, osc bench); vcpre is that band's 1.0 GHz point with the loop's loads (ring search of
+* band 12 is the band nearest 1.0 GHz at tt at vc 0.85 V (979 MHz; band 13 1075 MHz: the ring of
+* 5ae8c53, osc bench); vcpre is that band's 1.0 GHz point with the loop's loads (ring search of
 * benches/run_b_ring.sp at tt: 0.913 V), near the lock point
 .param band=12 vcpre=0.913 trel=0.50u tstop=2.0u
 .func bit(c,k) {floor(c/2**k) - 2*floor(c/2**(k+1))}

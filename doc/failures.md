@@ -265,8 +265,8 @@ build/run/runb/ (tt unless named).
   `.nodeset` of the PMOS mirror's degeneration nodes near VDD - 0.1 V, and every forced run checks
   sph and stops the deck when it is below 0.5 V. Other decks that start the sensing circuit from an
   operating point can meet the same solution (a reading far off its code's line is the sign).
-- **The lock bench at ff did not lock** (make lock-corners, ff_m40C_1v89, the ring's second
-  schematic, preset band 13 at 0.730 V). The preset ran the ring at 1.30 GHz; the loop pulled vc
+- **The lock bench at ff did not lock** (make lock-corners, ff_m40C_1v89, the ring of 5ae8c53,
+  preset band 13 at 0.730 V). The preset ran the ring at 1.30 GHz; the loop pulled vc
   to 0.38 V, under the control window, where band 13 still runs at 1.18 GHz: 182,451 ppm. Cause:
   the typical corner's preset band is four bands too fast at ff (the nearest there is 9). Open:
   make lock-corners passes no per-corner band; the lock row is typical only.

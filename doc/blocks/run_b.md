@@ -19,7 +19,7 @@ alone. Static straps (band, trim, ratio, dsm, en, vc_set) are tied to a rail. Bo
 One transient from a supply ramp (0-20 ns); the loop has no operating point that ngspice finds.
 
 1. Preset: band 12 (`.param band`, the band nearest 1.0 GHz at 0.85 V at tt with the ring's
-   second schematic: 979 MHz) and vc held at `vcpre` = 0.913 V (that band's 1.0 GHz point with the
+   lightly starved schematic, 5ae8c53: 979 MHz) and vc held at `vcpre` = 0.913 V (that band's 1.0 GHz point with the
    loop's loads, from the run B ring search at tt), near the lock point, by a bench switch (100 Ω)
    from t = 0: no band search. The PFD is in reset and the pump is off; the sensing circuit runs
    and shares with the held vc. vc_set stays low.
@@ -52,11 +52,11 @@ One transient from a supply ramp (0-20 ns); the loop has no operating point that
 
 Run: `signoff sim build/run/runb/lock.toml lock --corner tt_27C_1v80` (a scratch configuration
 holding the project configuration's include, [library], [spice] and the lock bench: the same deck
-and cells as `make lock`, whose run folder `make lock-corners` was using at the time) with the cells of commit
-ef715cc, then `python3 benches/plot_lock.py .../lock_wave.txt doc/plots/lock_tt.png`. The phase
+and cells as `make lock`, whose run folder `make lock-corners` was using at the time) with the ring
+of commit 1e521eb (NMOS at L 0.45 µm), the sensing circuit of f0fc650 and the bias before 1eaf647, then `python3 benches/plot_lock.py .../lock_wave.txt doc/plots/lock_tt.png`. The phase
 error settles by about 1.5 µs; the last 16 periods end at 2.0 µs.
 
-Earlier runs, with the ring's first schematic (preset band 13): `make lock` at 22:51 from vc 0.730 V
+Earlier runs, with the ring before 5ae8c53 (preset band 13): `make lock` at 22:51 from vc 0.730 V
 gave 270 ppm, spe_before_trim 4396 ps, 5.90 mW, vc_lock 0.730 V (22.0 CPU-min, 30.9 min wall on a
 loaded machine); the same waveform put the 16 periods ending at 1.8 µs at about 710 ppm, which is
 why the run is 2.0 µs. A 1.8 µs run from 0.753 V with the sensing circuit before its F1 rebuild
@@ -85,8 +85,8 @@ parameter away (`band`, `vcpre`) but `make lock-corners` does not pass one yet.
 
 Run: `make lock-corners` (58 min wall for both, 47 CPU-min), build/lock_CORNER.txt and
 build/lock_CORNER.png (not committed). The cells changed between the two: ss ran with the ring's
-first schematic (its netlists copied at 23:24), ff with its second (ef715cc, copied at 23:47). The
-deck then had band 13 and vcpre 0.730 V; it now presets band 12 at 0.913 V for the second ring.
+ring before 5ae8c53 (its netlists copied at 23:24), ff with the ring of 5ae8c53 (copied at 23:47).
+The deck then had band 13 and vcpre 0.730 V; it now presets band 12 at 0.913 V.
 
 ## run B (`benches/run_b.py`)
 
@@ -155,7 +155,8 @@ run, a failed measure, a monitor that did not finish, drift over 20 ps a period)
 ### Figures
 
 Runs: `SIGNOFF_CORNER=CORNER python3 benches/run_b.py build/run/runb/RUN --band B` with the cells of
-commit ef715cc (the ring's second schematic) and the sensing circuit of f0fc650, schematic netlists;
+the sensing circuit of f0fc650, the bias before 1eaf647 and the ring of 5ae8c53 (tt, ss) or of
+1e521eb (ff: NMOS at L 0.45 µm), schematic netlists;
 the band given is the nearest to 1.0 GHz at 0.85 V at ss (14) and ff (9); at tt it is band 13
 (1.0 GHz at 0.661 V; band 12, at 0.913 V, is nearer at 0.85 V). Run folders tt4, ss2, ff1. The
 monitor's figures are of the final W = 6 window, replayed on the same runs' saved waveforms
@@ -190,7 +191,7 @@ tries), loop 10.6 min (1.17 µs simulated), monitor 5 s. The loop's 0.80 µs bef
 two thirds of it: the price of the honest start (doc/failures.md). ring_edges is 319 at tt because
 the ten-period window holds the 500 ps step (319.5 periods of the ring).
 
-An earlier tt run (tt3, the ring's first schematic, band 13, vc 0.7295 V, code 366) gave spe 4.9 ps,
+An earlier tt run (tt3, the ring before 5ae8c53, band 13, vc 0.7295 V, code 366) gave spe 4.9 ps,
 drift 14.3 ps a period, correction +5.75 fC, 319 edges, power 5.90 mW, and an RTL count of 19 from
 a monitor inside the loop deck that counted each edge twice (doc/failures.md).
 
