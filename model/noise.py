@@ -452,6 +452,10 @@ def loop_sources(rundir, icp_a, n, f0, t_on):
     icp = icp_a if icp_a is not None else abs(figs["noise_icp_a"])
     if not 1e-6 < icp < 1e-4:
         raise NoiseError("pump current %.3g A out of range" % icp)
+    # Issc at N = 32, mid code, is about 22 uA; a spurious operating point gives a fraction of it
+    if not 10e-6 < abs(figs["noise_issc_a"]) < 45e-6:
+        raise NoiseError("sensing current %.3g A out of range (a spurious operating point?)"
+                         % figs["noise_issc_a"])
     d = t_on * FREF
     cs_cx = CP / (CX + CP)
     out = {"pump": 0.0, "ssc": 0.0, "bias": 0.0}

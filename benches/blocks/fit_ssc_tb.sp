@@ -52,6 +52,11 @@ xl2 ck4 vdd 0 ldinv
 xbt en icpt isst ibt vdd 0 bias
 xlt icpt icpt 0 0 sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1
 xst ck4 ck2 vc isst r0 r1 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 0 en 0 vdd 0 ssc
+* Operating-point values (.ic, held during the operating point, free from t = 0) for the degeneration nodes of the sensing circuit's PMOS mirror (as in ssc_tb):
+* from a poor guess the kit poly resistor's voltage coefficients can give a spurious first solution
+* (a source node kV away, a fraction of Issc); each run checks the fixed half's source node sph.
+.ic v(xst.spd)={vdd-0.1} v(xst.sph)={vdd-0.1} v(xst.spc0)={vdd-0.1} v(xst.spc1)={vdd-0.1}
++ v(xst.spc2)={vdd-0.1} v(xst.spc3)={vdd-0.1} v(xst.spc4)={vdd-0.1} v(xst.spfa)={vdd-0.1}
 rvc vc vcf 1e-3
 vvc vcf 0 pwl(0 {vcf} {tstep} {vcf} {tstep+50p} {vcf+vcstep})
 * default tolerances: against reltol 1e-4, abstol 1e-13 the mean currents differ by 0.05 %, at a quarter of the cost
@@ -94,8 +99,25 @@ foreach nr 24 28 32
       alterparam vcf=1.05
     end
     alterparam code=$cd
+    * a spurious first solution (sph far from vdd) is run again with vc's forced levels 10 mV up,
+    * at most three times; the figures come from a run whose sph is right
+    let tries = 0
+    while tries lt 3
     reset
     tran 10p $&tstop 0 $&tmax
+    let sphv = -1e9
+    meas tran sphv find v(xst.sph) at=$&w1
+    let sphmin = v(vdd)[0] - 0.5
+    let tries = tries + 1
+    if sphv ge sphmin
+      let tries = 9
+    else
+      echo "fit_ssc_tb: N = $nr code $cd: the mirror's source node sph at $&sphv V, a spurious solution: run again"
+      let vcfx = $cd/1023*0.7 + 0.35 + 0.01*tries
+      alterparam vcf=$&vcfx
+      destroy all
+    end
+    end
     let ilo = 0
     let ihi = 0
     let vlo = -1
@@ -107,7 +129,10 @@ foreach nr 24 28 32
     let c4 = -1
     meas tran c4 pp v(ck4) from=$&w1 to=$&w4
     let c4min = 0.8*v(vdd)[0]
-    let ok = ((vhi - vlo) gt 0.15) and (ilo gt ihi) and (c4 gt c4min)
+    if sphv lt sphmin
+      echo "fit_ssc_tb: ERROR N = $nr code $cd: the mirror's source node sph at $&sphv V: a spurious solution"
+    end
+    let ok = ((vhi - vlo) gt 0.15) and (ilo gt ihi) and (c4 gt c4min) and (sphv ge sphmin)
     if ok
       let gg = (ilo - ihi)/(vhi - vlo)
       let veq = vlo + ilo/gg

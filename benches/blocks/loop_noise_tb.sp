@@ -43,6 +43,11 @@ vdsm dsm 0 0
 vset set 0 0
 vvs vcs 0 0.85
 xssc ck4 ck2 vcs issc r0 r1 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 dsm en set vdd 0 ssc
+* Starting guesses for the sensing circuit's PMOS mirror degeneration nodes (as in ssc_tb): from a
+* poor guess the kit poly resistor's voltage coefficients can give a spurious solution with a
+* fraction of Issc; model/noise.py checks the Issc that this deck prints.
+.nodeset v(xssc.spd)={vdd-0.1} v(xssc.sph)={vdd-0.1} v(xssc.spc0)={vdd-0.1} v(xssc.spc1)={vdd-0.1}
++ v(xssc.spc2)={vdd-0.1} v(xssc.spc3)={vdd-0.1} v(xssc.spc4)={vdd-0.1} v(xssc.spfa)={vdd-0.1}
 vxh xssc.x 0 0.85
 hss oss 0 vxh 1
 .control
