@@ -22,9 +22,14 @@ Steps (each figure is printed under its own name):
     at the fit points and at check points between them; kv_hz_per_v at the lock point. The
     divider delays (ck fall -> ck2, ck2 fall -> ck4) of the transistor div4_tspc are measured in
     the same runs and set in the behavioural dividers.
- 2-5. the loop deck (benches/run_a.sp): park, release with the reference 2 ns ahead, lock at the
-    trim's reset code, the predicted code written, the +-8 LSB search of the RTL's monitor, the
-    ripple on vc after trim, a 500 ps reference step.
+ 2-5. the loop, as two decks from one template (benches/run_a.sp) run side by side, one ngspice
+    thread each:
+    A1, the acquisition: park, release with the reference 2 ns ahead, lock at the trim's reset code
+        (512, from sources: no XSPICE device); the lock and the before-trim error over its last
+        periods, which must have settled (the 8 periods before them within 20 ps + 1 %).
+    A2, the stored calibration: the model's predicted code written, vc held at the fitted ring's
+        1 GHz point, released with the reference at zero offset; the RTL monitor's +-8 LSB search
+        (d_cosim), the ripple on vc after trim, a 500 ps reference step.
 """
 import math
 import os
@@ -222,45 +227,84 @@ def fit_ring(band, f_park, rundir, vpark, kvf_guess=0.33):
 
 TREF = 1.0 / FREF
 SETTLE_PERIODS, VOTE_PERIODS, SEARCH_STEPS = 12, 16, 4     # rtl/pemon.sv defaults; k = 3 (8, 4, 2, 1)
+TMAX = 40e-12          # largest time step of both decks (doc/blocks/run_a.md, Cost: 100 ps under-resolves the 40 ps edges)
 
 
-def timeline(ring, t_park=0.6e-6, t_lock=2.5e-6, search_max=172, after=18, step_periods=38):
-    """Event times of the loop deck. Before trel the ring runs at f0 = 1 GHz with its phase known:
-    fb rises (ideal source) at theta = c4r + 32 m cycles; the reference rises 2 ns before.
-    The search's end, the step and the stop come from the logic (run_a_ctrl.sv); tstop is the end
-    of the longest search pemon can make around a stored code (172 periods: steps 8, 4, 2, 1 and
-    six codes of walk, each decision after its settling) plus the periods after it."""
-    f0 = FTARGET
+def _release(ring, t_park, f0=FTARGET):
+    """The release 4 ns before a feedback edge after t_park: before it the ring runs at f0 with its
+    phase known, fb rising (ideal source) at theta = c4r + 32 m cycles."""
     c4r = 1 + (ring["d_ck_ck2f"] + ring["d_ck2_ck4r"]) * f0
     m = math.ceil((t_park * f0 - c4r) / N)
     tfb = (c4r + N * m) / f0
-    trel = tfb - 4e-9
+    return c4r, tfb, tfb - 4e-9
+
+
+def timeline_a1(ring, t_park=0.6e-6, t_lock=2.0e-6):
+    """A1: park until t_park, release with the reference's edge 2 ns before the feedback's, lock for
+    t_lock (the before-trim error is read over its last 8 periods and checked against the 8
+    before them: analyse_a1)."""
+    f0 = FTARGET
+    c4r, tfb, trel = _release(ring, t_park, f0)
     tr0 = (c4r / f0 - 2e-9) % TREF
-    ttrim = trel + t_lock
-    tstart = ttrim + 2 * TREF
+    return {"f0": f0, "trel": trel, "tfb_first": tfb, "tr0": tr0, "tstop": trel + t_lock}
+
+
+def timeline_a2(ring, t_park=0.6e-6, t_load=0.2e-6, start_periods=2, search_max=172, after=18,
+                step_periods=26):
+    """A2: the code written at t_load, vc held at the ring's 1 GHz point until the release at
+    t_park (4 ns before a feedback edge, the reference's edge at the feedback's: zero offset), the
+    search started start_periods later. The search's end, the step and the stop come from the
+    logic (run_a_ctrl.sv); tstop is the end of the longest search pemon can make around a stored
+    code (172 periods: steps 8, 4, 2, 1 and six codes of walk, each decision after its settling)
+    plus the periods after it."""
+    f0 = FTARGET
+    c4r, tfb, trel = _release(ring, t_park, f0)
+    tr0 = (c4r / f0) % TREF
+    tstart = trel + start_periods * TREF
     tstop = tstart + (search_max + after + step_periods + 4) * TREF
-    return {"f0": f0, "trel": trel, "tfb_first": tfb, "tr0": tr0, "ttrim": ttrim, "tstart": tstart,
-            "tstop": tstop}
+    return {"f0": f0, "trel": trel, "tfb_first": tfb, "tr0": tr0, "tload": t_load,
+            "tstart": tstart, "tstop": tstop}
 
 
-def write_deck(ring, tl, code, rundir, vvp):
-    text = open(os.path.join(HERE, "run_a.sp")).read()
+def _select(text, part):
+    """Keep the template's lines of one deck: '*A1* ' or '*A2* ' prefixes removed, the other's dropped."""
+    out = []
+    for line in text.splitlines():
+        m = re.match(r"\*(A[12])\* ?(.*)$", line)
+        if m:
+            if m.group(1) == part:
+                out.append(m.group(2))
+            continue
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
+def write_deck(part, ring, tl, code, rundir, vvp=None, tmax=TMAX):
+    """The deck of A1 (code: the reset code, as sources) or A2 (code: the stored code, written)."""
+    text = _select(open(os.path.join(HERE, "run_a.sp")).read(), part)
     vdd = spicerun.vdd()
     p = ring["poly"]          # highest power first: k3 k2 k1 fl
     vals = {
-        "tr0": tl["tr0"], "trel": tl["trel"], "trel2": tl["trel"] + 50e-12,
-        "ttrim": tl["ttrim"], "ttrim2": tl["ttrim"] + 50e-12, "tstart": tl["tstart"],
-        "tstart2": tl["tstart"] + 50e-12, "tstop": tl["tstop"], "f0": tl["f0"],
+        "tr0": tl["tr0"], "trel": tl["trel"], "trel2": tl["trel"] + 50e-12, "tstop": tl["tstop"],
+        "f0": tl["f0"], "tmax": tmax,
         "vl": ring["v_lock"], "fl": p[3], "k1": p[2], "k2": p[1], "k3": p[0],
         "xlo": ring["vmin"] - ring["v_lock"], "xhi": ring["vmax"] - ring["v_lock"], "kv": ring["kv"],
         "dr2": ring["d_ck_ck2r"], "df2": ring["d_ck_ck2f"], "dr4": ring["d_ck2_ck4r"],
         "df4": ring["d_ck2_ck4f"],
     }
+    if part == "A2":
+        vals.update({"tload": tl["tload"], "tload2": tl["tload"] + 50e-12, "tstart": tl["tstart"],
+                     "tstart2": tl["tstart"] + 50e-12, "vcpre": ring["v_lock"]})
+        lv = ["vlv%d lv%d 0 %s" % (b, b, "pwl(0 0 20n %.4g)" % vdd if (code >> b) & 1 else "0")
+              for b in range(10)]
+        text = text.replace("@lvsources@", "\n".join(lv)).replace("@vvp@", vvp)
+    else:
+        bits = ["vt%d t%d 0 %s" % (b, b, "pwl(0 0 20n %.4g)" % vdd if (code >> b) & 1 else "0")
+                for b in range(10)]
+        text = text.replace("@bitsources@", "\n".join(bits))
     for k, v in vals.items():
         text = text.replace("@%s@" % k, "%.10g" % v)
-    lv = ["vlv%d lv%d 0 %s" % (b, b, "pwl(0 0 20n %.4g)" % vdd if (code >> b) & 1 else "0") for b in range(10)]
-    text = text.replace("@lvsources@", "\n".join(lv))
-    text = text.replace("@vvp@", vvp).replace("@wave@", os.path.join(rundir, "run_a_wave.txt"))
+    text = text.replace("@wave@", os.path.join(rundir, "run_%s_wave.txt" % part.lower()))
     left = re.findall(r"@\w+@", text)
     if left:
         raise RunAError("deck template: unfilled " + ", ".join(sorted(set(left))))
@@ -329,7 +373,61 @@ def _step_eq(wn, zeta, t, step_s):
     return step_s * (a * np.exp(r[0] * t) + b * np.exp(r[1] * t))
 
 
-def analyse(wave, ring, tl, code_written, params, vdd):
+def analyse_a1(wave, tl, vdd):
+    """A1's figures: the park, the start offset, the lock at the reset code and the before-trim
+    error. That error is the mean fb - ref over the last 8 periods; it counts as settled when the
+    mean of the 8 periods before them is within 20 ps + 1 % of it (else RunAError: the deck's lock
+    time is too short for this corner)."""
+    w = read_wrdata(wave)
+    t = w["time"]
+    fig = {}
+    t_ref = crossings(t, w["v(ref_in)"], vdd / 2)
+    t_fb = crossings(t, w["v(fb)"], vdd / 2)
+    tend = t[-1]
+    if tend < tl["tstop"] - 1e-9:
+        raise RunAError("A1 ended at %.3f us, before its stop" % (tend * 1e6))
+    # park: vc against the vcset divider's own tap (0.4723 VDD), 32 ns means from 0.35 us on
+    tap = 0.4723 * vdd
+    pulls = []
+    for a in np.arange(0.35e-6, tl["trel"] - 32e-9, 32e-9):
+        sel = (t >= a) & (t < a + 32e-9)
+        pulls.append(abs(np.trapezoid(w["v(vc)"][sel], t[sel]) / (t[sel][-1] - t[sel][0]) - tap))
+    if not pulls:
+        raise RunAError("no park window")
+    fig["vc_park_pull_mv"] = max(pulls) * 1e3
+    fig["vc_park_v"] = float(np.interp(tl["trel"] - 1e-9, t, w["v(vc)"]))
+    # the first comparison after the release
+    r0 = t_ref[t_ref > tl["trel"]][0]
+    f0 = t_fb[t_fb > tl["trel"]][0]
+    fig["start_offset_ns"] = (f0 - r0) * 1e9
+    # lock at the reset code: the last 16 reference periods
+    tb = t_ref[t_ref < tend - 1e-9][-1]
+    fb_lock = t_fb[(t_fb < tb)][-17:]
+    if len(fb_lock) < 17:
+        raise RunAError("too few feedback edges in A1")
+    fout = 16 * N / (fb_lock[-1] - fb_lock[0])
+    fig["fout_hz"] = fout
+    fig["freq_error_ppm"] = abs(fout / FTARGET - 1) * 1e6
+    pe = edge_pairs(t_ref, t_fb, tb - 16.5 * TREF, tb + 1e-12)
+    if len(pe) < 16:
+        raise RunAError("the phase error before trim could not be read (%d pairs)" % len(pe))
+    last, before = float(np.mean(pe[-8:, 1])), float(np.mean(pe[-16:-8, 1]))
+    fig["spe_before_trim_signed_ps"] = last * 1e12
+    fig["spe_before_trim_ps"] = abs(last) * 1e12
+    fig["spe_before_trim_settle_ps"] = abs(last - before) * 1e12
+    if abs(last - before) > 20e-12 + 0.01 * abs(last):
+        raise RunAError("the before-trim error has not settled by the end of A1: %.1f ps, the 8 "
+                        "periods before %.1f ps" % (last * 1e12, before * 1e12))
+    fig["vc_lock_reset_v"] = float(np.mean(w["v(vc)"][(t > tb - 8 * TREF) & (t < tb)]))
+    fig["trim_code_reset"] = code_at(w, vdd, tb)
+    vcr = w["v(vc)"][t > tl["trel"]]
+    fig["a1_vc_min_v"] = float(vcr.min())
+    fig["a1_vc_max_v"] = float(vcr.max())
+    return fig
+
+
+def analyse_a2(wave, ring, tl, code_written, params, vdd):
+    """A2's figures: the stored code taken, the search, the after-trim error and spur, the step."""
     w = read_wrdata(wave)
     t = w["time"]
     fig = {}
@@ -345,37 +443,12 @@ def analyse(wave, ring, tl, code_written, params, vdd):
     fig["trim_search_us"] = (tl["tspur"] - tl["tstart"]) * 1e6
     t_ref = crossings(t, w["v(ref_in)"], vdd / 2)
     t_fb = crossings(t, w["v(fb)"], vdd / 2)
-    # park: vc against the vcset divider's own tap (0.4723 VDD), 32 ns means from 0.35 us on
-    tap = 0.4723 * vdd
-    pulls = []
-    for a in np.arange(0.35e-6, tl["trel"] - 32e-9, 32e-9):
-        sel = (t >= a) & (t < a + 32e-9)
-        pulls.append(abs(np.trapezoid(w["v(vc)"][sel], t[sel]) / (t[sel][-1] - t[sel][0]) - tap))
-    if not pulls:
-        raise RunAError("no park window")
-    fig["vc_park_pull_mv"] = max(pulls) * 1e3
-    fig["vc_park_v"] = float(np.interp(tl["trel"] - 1e-9, t, w["v(vc)"]))
-    # the first comparison after the release
+    fig["vc_preset_v"] = float(np.interp(tl["trel"] - 1e-9, t, w["v(vc)"]))
     r0 = t_ref[t_ref > tl["trel"]][0]
     f0 = t_fb[t_fb > tl["trel"]][0]
-    fig["start_offset_ns"] = (f0 - r0) * 1e9
-    # lock at the reset code: the last 16 reference periods before the calibration write
-    fb_lock = t_fb[(t_fb < tl["ttrim"])][-17:]
-    if len(fb_lock) < 17:
-        raise RunAError("too few feedback edges before the calibration write")
-    fout = 16 * N / (fb_lock[-1] - fb_lock[0])
-    fig["fout_hz"] = fout
-    fig["freq_error_ppm"] = abs(fout / FTARGET - 1) * 1e6
-    pe = edge_pairs(t_ref, t_fb, tl["ttrim"] - 8.5 * TREF, tl["ttrim"])
-    if len(pe) < 8:
-        raise RunAError("the phase error before trim could not be read (%d pairs)" % len(pe))
-    fig["spe_before_trim_signed_ps"] = float(np.mean(pe[:, 1])) * 1e12
-    fig["spe_before_trim_ps"] = abs(fig["spe_before_trim_signed_ps"])
-    fig["vc_lock_reset_v"] = float(np.mean(w["v(vc)"][(t > tl["ttrim"] - 8 * TREF) & (t < tl["ttrim"])]))
-    # the code before the write, after it, and after the search
-    fig["trim_code_reset"] = code_at(w, vdd, tl["ttrim"] - 1e-9)
+    fig["start_offset_a2_ns"] = (f0 - r0) * 1e9
     fig["trim_code_written"] = code_written
-    if code_at(w, vdd, tl["tstart"] + 1.5 * TREF) != code_written:
+    if code_at(w, vdd, tl["trel"]) != code_written:
         raise RunAError("the monitor did not take the written code %d" % code_written)
     fig["trim_code_run_a"] = code_at(w, vdd, tl["tspur"] + TREF / 2)
     cs = [code_at(w, vdd, x) for x in np.arange(tl["tspur"] + TREF / 2, tl["tstep"], TREF / 2)]
@@ -446,8 +519,8 @@ def analyse(wave, ring, tl, code_written, params, vdd):
         fig["fn_model_mhz"] = sol["fn"] / 1e6
         fig["zeta_model"] = sol["zeta"]
     vcr = w["v(vc)"][t > tl["trel"]]
-    fig["vc_min_v"] = float(vcr.min())
-    fig["vc_max_v"] = float(vcr.max())
+    fig["a2_vc_min_v"] = float(vcr.min())
+    fig["a2_vc_max_v"] = float(vcr.max())
     return fig, {"tk": tk, "resp": resp, "model": model, "model_src": src}
 
 
@@ -491,20 +564,40 @@ def run(params, rundir):
         code = int(sol["trim_code"])          # printed as trim_code_written
     else:
         raise RunAError("no fitted parameters: no predicted trim code to write")
-    tl = timeline(ring)
+    tl1, tl2 = timeline_a1(ring), timeline_a2(ring)
     import json
     with open(os.path.join(rundir, "run_a_state.json"), "w") as f:
         json.dump({"ring": {k: (list(v) if isinstance(v, np.ndarray) else v) for k, v in ring.items()
-                            if k != "points"}, "timeline": tl, "code": code}, f, indent=1, default=float)
+                            if k != "points"}, "timeline_a1": tl1, "timeline_a2": tl2, "code": code},
+                  f, indent=1, default=float)
     vvp = compile_ctrl(rundir)
-    text = write_deck(ring, tl, code, rundir, vvp)
+    decks = {"A1": write_deck("A1", ring, tl1, 512, rundir),
+             "A2": write_deck("A2", ring, tl2, code, rundir, vvp)}
+    # A1 and A2 side by side, one ngspice thread each
+    from concurrent.futures import ThreadPoolExecutor
+
+    def one(part):
+        ta = time.time()
+        name = "run_" + part.lower()
+        spicerun.run_deck(decks[part], rundir, name=name, need=["run_a_done"], timeout=4 * 3600)
+        return part, (time.time() - ta) / 60
     t1 = time.time()
-    spicerun.run_deck(text, rundir, name="run_a", need=["run_a_done"], timeout=4 * 3600)
-    fig["loop_deck_minutes"] = (time.time() - t1) / 60
-    fig["loop_deck_us"] = _wave_end(os.path.join(rundir, "run_a_wave.txt")) * 1e6
-    fig["loop_deck_min_per_us"] = fig["loop_deck_minutes"] / fig["loop_deck_us"]
-    figs, curves = analyse(os.path.join(rundir, "run_a_wave.txt"), ring, tl, code, params, vdd)
+    with ThreadPoolExecutor(max_workers=2) as ex:
+        mins = dict(ex.map(one, ["A1", "A2"]))
+    fig["loop_deck_minutes"] = (time.time() - t1) / 60          # wall time, the two side by side
+    for part in ("A1", "A2"):
+        x = part.lower()
+        fig[x + "_deck_minutes"] = mins[part]
+        fig[x + "_deck_us"] = _wave_end(os.path.join(rundir, "run_%s_wave.txt" % x)) * 1e6
+        fig[x + "_min_per_us"] = mins[part] / fig[x + "_deck_us"]
+    fig["loop_deck_us"] = fig["a1_deck_us"] + fig["a2_deck_us"]
+    fig["loop_deck_min_per_us"] = (mins["A1"] + mins["A2"]) / fig["loop_deck_us"]
+    fig.update(analyse_a1(os.path.join(rundir, "run_a1_wave.txt"), tl1, vdd))
+    figs, curves = analyse_a2(os.path.join(rundir, "run_a2_wave.txt"), ring, tl2, code, params, vdd)
     fig.update(figs)
+    fig["vc_min_v"] = min(fig["a1_vc_min_v"], fig["a2_vc_min_v"])
+    fig["vc_max_v"] = max(fig["a1_vc_max_v"], fig["a2_vc_max_v"])
+    fig["run_a_minutes"] = (time.time() - t0) / 60
     with open(os.path.join(rundir, "step.txt"), "w") as f:
         f.write("# t_s response_s model_s (%s)\n" % curves["model_src"])
         for a, b, c in zip(curves["tk"], curves["resp"], curves["model"]):
@@ -527,8 +620,11 @@ def main(argv):
         ring = st["ring"]
         ring["poly"] = np.array(ring["poly"])
         params = mfit.read_params(a.params) if a.params else None
-        figs, _ = analyse(os.path.join(os.path.abspath(a.rundir), "run_a_wave.txt"), ring,
-                          st["timeline"], st["code"], params, spicerun.vdd())
+        rd = os.path.abspath(a.rundir)
+        figs = analyse_a1(os.path.join(rd, "run_a1_wave.txt"), st["timeline_a1"], spicerun.vdd())
+        f2, _ = analyse_a2(os.path.join(rd, "run_a2_wave.txt"), ring, st["timeline_a2"], st["code"],
+                           params, spicerun.vdd())
+        figs.update(f2)
         for k, v in figs.items():
             print("%s = %.6g" % (k, v))
         return 0

@@ -1,22 +1,29 @@
 * run A, the settling run of the loop bench (architecture.md "Benches and CI"; review F7, F9, F10).
 * Transistor bias, pfd, bbpd, cp, ssc, cp_mim, vcset and vcmon (spice/behav/pll_core_runa.spice)
 * around the behavioural ring and dividers fitted by benches/run_a.py (spice/behav/osc_runa.spice),
-* N = 32; the RTL phase-error monitor (rtl/pemon.sv in benches/run_a_ctrl.sv) through d_cosim.
-* benches/run_a.py fills in every at-sign token and reads the waveform back (wrdata run_a_wave.txt).
-* One transient from a supply ramp (uic), with every event timed in advance:
+* N = 32; in A2 the RTL phase-error monitor (rtl/pemon.sv in benches/run_a_ctrl.sv) through d_cosim.
+* One template, two decks that run side by side: benches/run_a.py keeps the lines marked *A1* or
+* *A2* of the deck it writes, fills in every at-sign token and reads the waveform back (wrdata).
+* Each is one transient from a supply ramp (uic), with every event timed in advance:
+* A1, the acquisition (no XSPICE device; the code's bits are sources at the reset code 512):
 *   0 - trel        bias start-up; vc parked by vcset with the sensing circuit's set input high,
 *                   PFD in reset, pump off; the ring runs at f0 (its phase is known)
 *   trel            release 4 ns before a feedback edge; the reference's edges come 2 ns before the
 *                   feedback's at the PFD inputs (both through the same kit inverter pair)
-*   trel - ttrim    lock at the trim's reset code (512)
-*   ttrim           the stored calibration: the predicted code written (load)
-*   tstart          the monitor's search around it: steps 8, 4, 2, 1, each after its settling,
-*                   then one code at a time while its decisions keep their direction (pemon)
+*   trel - tstop    lock at code 512 (the script checks that the before-trim error has settled)
+* A2, the stored calibration:
+*   0 - trel        bias start-up; the predicted code written at tload (load); vc held at the
+*                   fitted ring's 1 GHz point by a bench switch (100 Ohm, as run B), the sensing
+*                   circuit running (set low), PFD in reset, pump off
+*   trel            release 4 ns before a feedback edge, the reference at zero offset
+*   tstart          the monitor's search around the written code: steps 8, 4, 2, 1, each after
+*                   its settling, then one code at a time while its decisions keep their direction
 *   search end +18  the wrapper's step_req: the reference advanced by 500 ps (its phase, in its
-*                   low half); the run stops at the wrapper's fin, 38 periods later (stop when),
+*                   low half); the run stops at the wrapper's fin, 26 periods later (stop when),
 *                   or at tstop, the longest search's end (then the script fails: no step)
 * Every clock into a transistor block comes through a kit inverter pair (F5): ref_in from an ideal
 * tanh-edged source, ck2, ck4 and fb from the behavioural dividers.
+* Step control: KLU, largest step @tmax@ s; trtol 7 in both decks (A2: xtrtol, see below).
 * Cost: see doc/blocks/run_a.md (minutes of one core per simulated us, per corner).
 .include build/kit/tt_27C_1v80.spice
 .include build/netlists/bias.spice
@@ -30,46 +37,58 @@
 .include spice/behav/osc_runa.spice
 .include spice/behav/pll_core_runa.spice
 vdd vdd 0 pwl(0 0 20n {vdd})
-* the reference: 31.25 MHz, rising at tr0 + k Tref, advanced 500 ps when the logic's step_req rises
-* (at a falling reference edge: the phase slides by 500 ps within the 50 ps of the dac's edge)
-bref refs 0 v = v(vdd)/2*(1 + tanh(280*sin(2*pi*(31.25e6*(time - @tr0@)
-+ + 500e-12*31.25e6*min(1, max(0, v(stepd)/v(vdd)))))))
+* the reference: 31.25 MHz, rising at tr0 + k Tref; in A2 advanced 500 ps when the logic's step_req
+* rises (at a falling reference edge: the phase slides by 500 ps within the 50 ps of the dac's edge)
+*A1* bref refs 0 v = v(vdd)/2*(1 + tanh(280*sin(2*pi*31.25e6*(time - @tr0@))))
+*A2* bref refs 0 v = v(vdd)/2*(1 + tanh(280*sin(2*pi*(31.25e6*(time - @tr0@)
+*A2* + + 500e-12*31.25e6*min(1, max(0, v(stepd)/v(vdd)))))))
 xrbuf refs ref_in vdd 0 osc_runa_buf
 * N = 32: r1 r0 = 10; en follows the supply; dsm 0
-* pump enable, PFD reset and park: released at trel
+* pump enable and PFD reset: released at trel
 vcpen cp_en 0 pwl(0 0 @trel@ 0 @trel2@ {vdd})
 vrst pfd_rst 0 pwl(0 0 20n {vdd} @trel@ {vdd} @trel2@ 0)
-vset vc_set 0 pwl(0 0 20n {vdd} @trel@ {vdd} @trel2@ 0)
+* A1: vc parked by vcset (set high) until trel
+*A1* vset vc_set 0 pwl(0 0 20n {vdd} @trel@ {vdd} @trel2@ 0)
+* A2: set low (the sensing circuit runs); vc held at vcpre by a bench switch until trel
+*A2* vset vc_set 0 0
+*A2* vpre vpre 0 @vcpre@
+*A2* vprec prec 0 pwl(0 1 @trel@ 1 @trel2@ 0)
+*A2* spre vc vpre prec 0 runa_swpre
+*A2* .model runa_swpre sw vt=0.5 vh=0.1 ron=100 roff=1e13
 xcore ref_in t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 0 0 vdd vdd cp_en pfd_rst vc_set bb fb ck16 vc_hi vc_lo
 + up dn th vc vdd 0 pll_core_runa f0=@f0@ vl=@vl@ fl=@fl@ k1=@k1@ k2=@k2@ k3=@k3@ xlo=@xlo@ xhi=@xhi@
 + kv=@kv@ trel=@trel@ dr2=@dr2@ df2=@df2@ dr4=@dr4@ df4=@df4@
-* ---- the logic (d_cosim, Icarus): reset, the stored calibration and the search start
-vrstn rstn 0 pwl(0 0 100n 0 101n {vdd})
-vload load 0 pwl(0 0 @ttrim@ 0 @ttrim2@ {vdd})
-vstart start 0 pwl(0 0 @tstart@ 0 @tstart2@ {vdd})
-@lvsources@
-.model runa_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
-.model runa_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=50p t_fall=50p)
-.model runa_ctrl d_cosim simulation="ivlng" sim_args=["@vvp@"]
-aadc [ref_in bb up dn rstn load start lv9 lv8 lv7 lv6 lv5 lv4 lv3 lv2 lv1 lv0]
-+ [d_ref d_bb d_up d_dn d_rstn d_load d_start d_lv9 d_lv8 d_lv7 d_lv6 d_lv5 d_lv4 d_lv3 d_lv2 d_lv1 d_lv0] runa_adc
-actrl [d_ref d_bb d_up d_dn d_rstn d_load d_start d_lv9 d_lv8 d_lv7 d_lv6 d_lv5 d_lv4 d_lv3 d_lv2 d_lv1 d_lv0]
-+ [d_c9 d_c8 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_busy d_step d_fin] runa_ctrl
-adac [d_c9 d_c8 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_busy d_step d_fin]
-+ [t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 busy stepd find] runa_dac
+* ---- A1: the trim code's bits held at the reset code 512 (sources, no XSPICE device)
+*A1* @bitsources@
+* ---- A2, the logic (d_cosim, Icarus): reset, the stored calibration and the search start
+*A2* vrstn rstn 0 pwl(0 0 100n 0 101n {vdd})
+*A2* vload load 0 pwl(0 0 @tload@ 0 @tload2@ {vdd})
+*A2* vstart start 0 pwl(0 0 @tstart@ 0 @tstart2@ {vdd})
+*A2* @lvsources@
+*A2* .model runa_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
+*A2* .model runa_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=50p t_fall=50p)
+*A2* .model runa_ctrl d_cosim simulation="ivlng" sim_args=["@vvp@"]
+*A2* aadc [ref_in bb up dn rstn load start lv9 lv8 lv7 lv6 lv5 lv4 lv3 lv2 lv1 lv0]
+*A2* + [d_ref d_bb d_up d_dn d_rstn d_load d_start d_lv9 d_lv8 d_lv7 d_lv6 d_lv5 d_lv4 d_lv3 d_lv2 d_lv1 d_lv0] runa_adc
+*A2* actrl [d_ref d_bb d_up d_dn d_rstn d_load d_start d_lv9 d_lv8 d_lv7 d_lv6 d_lv5 d_lv4 d_lv3 d_lv2 d_lv1 d_lv0]
+*A2* + [d_c9 d_c8 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_busy d_step d_fin] runa_ctrl
+*A2* adac [d_c9 d_c8 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_busy d_step d_fin]
+*A2* + [t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 busy stepd find] runa_dac
 .options klu
-.tran 40p @tstop@ 0 40p uic
+.tran @tmax@ @tstop@ 0 @tmax@ uic
 .control
 set num_threads=1
-* with XSPICE devices present ngspice lowers trtol from 7 to 1 for the whole circuit, which took
-* about 37,000 steps per us here; xtrtol keeps the default of the transistor benches
-set xtrtol=7
+* with XSPICE devices present ngspice lowers trtol from 7 to 1 for the whole circuit (A2); xtrtol
+* keeps the 7 of A1 and of the other transistor benches (doc/failures.md, Settling run)
+*A2* set xtrtol=7
 set wr_singlescale
 set wr_vecnames
-save v(vc) v(th) v(ref_in) v(fb) v(up) v(dn) v(busy) v(stepd) v(find) v(t9) v(t8) v(t7) v(t6) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0) v(vdd)
-stop when v(find) gt 0.8
+*A1* save v(vc) v(ref_in) v(fb) v(t9) v(t8) v(t7) v(t6) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0) v(vdd)
+*A2* save v(vc) v(th) v(ref_in) v(fb) v(up) v(dn) v(busy) v(stepd) v(find) v(t9) v(t8) v(t7) v(t6) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0) v(vdd)
+*A2* stop when v(find) gt 0.8
 run
-wrdata @wave@ v(vc) v(th) v(ref_in) v(fb) v(up) v(dn) v(busy) v(stepd) v(find) v(t9) v(t8) v(t7) v(t6) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)
+*A1* wrdata @wave@ v(vc) v(ref_in) v(fb) v(t9) v(t8) v(t7) v(t6) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)
+*A2* wrdata @wave@ v(vc) v(th) v(ref_in) v(fb) v(up) v(dn) v(busy) v(stepd) v(find) v(t9) v(t8) v(t7) v(t6) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)
 echo "run_a_done = 1"
 .endc
 .end

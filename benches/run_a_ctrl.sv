@@ -26,7 +26,7 @@ module run_a_ctrl (
 );
   localparam logic [3:0] K_FIRST  = 4'd3;   // +-8 LSB first step: 8, 4, 2, 1 (F9)
   localparam int AFTER_PERIODS    = 18;
-  localparam int STEP_PERIODS     = 38;
+  localparam int STEP_PERIODS     = 26;   // 0.83 us: the response is in its tail by 0.8 us (fn near 1.1 MHz, zeta near 0.6)
   logic bb_f, up_f, dn_f, load_q, start_q, load_p, start_p, started, ended;
   logic done, end_hi, end_lo, retrimmed, retrim_end;
   logic [7:0] cnt;

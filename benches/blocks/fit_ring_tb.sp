@@ -1,11 +1,15 @@
 * fit_ring_tb: the ring with its loop loads, for the model's fit (model/fit.py).
 * The ring drives div4_tspc (running, rstb high) and outbuf into 0.5 pF of kit MIM, as in the loop
 * (F4); 16 bands x vc = 0.75 / 0.85 / 0.95 V. Each run starts from a kick (.ic on n0) and measures
-* the mean period of ck over rises 5..13. Prints f_K_075, f_K_085, f_K_095 (Hz) for band K = 0..15;
+* the mean period of ck over the first 8 periods that start 30 ns after the kick: the ring's control
+* path settles in about 25 ns after a kick (tt, band 12, vc 0.95 V: rises 5-13 read 0.48 % above the
+* frequency at 200 ns, the periods from 25 ns on within 0.05 % of it), so rises 5-13, read before,
+* put 1 GHz 12-24 mV low in vc. Prints f_K_075, f_K_085, f_K_095 (Hz) for band K = 0..15;
 * a run that does not oscillate or whose vc is off prints an ERROR line and the deck exits 1.
 * Band bits, en and vc are static levels (no clock enters the deck).
-* Cost: 48 transients at a 20 ps largest step: 39 s of one core alone (tt), 73-125 s with the
-* machine's other cores busy (signoff sim of the model bench: 115 s tt, 125 s ss, 81 s ff).
+* Cost: 48 transients at a 20 ps largest step, each 30 ns plus 11 periods: 150 s of one core (tt,
+* run beside the former deck, which took 80 s; rises 5-13 were read then); 142-163 s inside
+* model/fit.py (ss, tt), whose whole fit took 276-283 s (build/run/run_a2/fit_CORNER).
 .include build/kit/tt_27C_1v80.spice
 .include build/netlists/ring.spice
 .include build/netlists/div4_tspc.spice
@@ -44,18 +48,19 @@ while k lt 16
     let vct = $iv/100
     alterparam vcv = $&vct
     reset
-    * 15 periods of the slowest band at 0.75 V (band 0 first), else 15 periods of the previous band
+    * 30 ns of settling after the kick, then 11 periods of the previous band at 0.75 V (the
+    * slowest point of this band is faster); band 0 first: 40 ns more
     if k eq 0
-      let tstop = 40e-9
+      let tstop = 70e-9
     else
-      let tstop = 15*$tprev
+      let tstop = 30e-9 + 11*$tprev
     end
     tran 20p $&tstop 0 20p
     let vh = v(vdd)[0]/2
     let ta = -1
     let tb = -1
-    meas tran ta when v(ck)=$&vh rise=5
-    meas tran tb when v(ck)=$&vh rise=13
+    meas tran ta when v(ck)=$&vh rise=1 td=30e-9
+    meas tran tb when v(ck)=$&vh rise=9 td=30e-9
     let vcm = v(vc)[0]
     let good = (ta gt 0) and (tb gt ta) and (abs(vcm - vct) lt 1e-3)
     if good
