@@ -41,6 +41,13 @@ One transient from a supply ramp (0-20 ns); the loop has no operating point that
 
 `make lock` runs `signoff sim signoff/friar_clock.toml lock --corner tt_27C_1v80` and the plot.
 
+`make lock` at 00:39 with the bias of 1eaf647 (filtered, degenerated output stage) and the ring of
+1e521eb, the latest cells, wrote `doc/plots/lock_tt.png`: freq_error_ppm 966 (limit 1000: met by
+3 %), spe_before_trim_ps 4204 (fb − ref = +4204 ps), power_mw 9.14, vc_lock 0.910 V,
+start_offset_ns 1.85; 24.1 CPU-min. The margin is gone with the new bias: the phase error settles
+more slowly; the run (2.0 µs) or the preset needs looking at. The table below is the run before,
+with the bias before 1eaf647.
+
 | figure | tt_27C_1v80 | limit |
 |---|---|---|
 | freq_error_ppm | 41 | ≤ 1000 (lock_typical) |
