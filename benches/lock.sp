@@ -6,10 +6,11 @@
 *    from the start and vc is held at the preset vcpre, near the band's lock point, by a bench switch
 *    (100 Ohm) on vc: no band search. The PFD is held in reset and the pump is off; the sensing
 *    circuit runs and shares with the held vc, so Cx is at its steady state at the release.
-* 2. Release at about trel (0.50 us): the bias core has started (0.30 us, bias_tb t_start_vdd_us) and
-*    the sensing circuit's output current is within 15 % of its final value (its large mirror gates
-*    settle to 2 % by 0.7 us from a supply ramp; the rest of that settling happens during the lock and
-*    is in the figures). The release comes 4 ns before a feedback edge: the preset switch opens, the
+* 2. Release at about trel (0.80 us, as run B): the bias cell has started and its output filter's
+*    start-up bypass has opened (0.51 us at tt from a supply ramp, bias_tb t_start_vdd_us), and the
+*    sensing circuit's large mirror gates have settled to within about 1 % (they settle to 2 % by 0.7 us
+*    from a supply ramp). With the release at 0.50 us the sensing current was still settling during
+*    the lock and the phase still drifted in the last 16 periods (966 ppm, doc/failures.md). The release comes 4 ns before a feedback edge: the preset switch opens, the
 *    PFD leaves reset and the pump is enabled; the reference's first edge comes 2 ns before that
 *    feedback edge, so the first comparison sees the reference 2 ns ahead (start_offset_ns prints what
 *    it saw), as benches/loop.sp does.
@@ -23,13 +24,13 @@
 * last 16 periods, the buffer driving its 0.5 pF); vc_lock (mean vc over the last 16 periods).
 * Writes lock_wave.txt in the run folder (vc and the pump-on integral, for benches/plot_lock.py).
 * Each measure is checked: a failed one prints an error and no figure, and the run stops.
-* Cost at tt: about 20 CPU-min (2.0 us simulated, 40 ps largest step, KLU; 20-31 min wall, by the
+* Cost at tt: about 23 CPU-min (2.3 us simulated, 40 ps largest step, KLU; 20-31 min wall, by the
 * machine's load); ss and ff 23-35 min wall (doc/blocks/run_b.md).
 .include spice/pll_core.spice
 * band 12 is the band nearest 1.0 GHz at tt at vc 0.85 V (979 MHz; band 13 1075 MHz: the ring of
 * 5ae8c53, osc bench); vcpre is that band's 1.0 GHz point with the loop's loads (ring search of
 * benches/run_b_ring.sp at tt: 0.913 V), near the lock point
-.param band=12 vcpre=0.913 trel=0.50u tstop=2.0u
+.param band=12 vcpre=0.913 trel=0.80u tstop=2.3u
 .func bit(c,k) {floor(c/2**k) - 2*floor(c/2**(k+1))}
 
 * ---- bench driver: ideal source through 50 Ohm into two kit inverters (real impedance, real edges)
@@ -58,8 +59,8 @@ vb2 band2 0 {vdd*bit(band,2)}
 vb3 band3 0 {vdd*bit(band,3)}
 xpll ref_in clk_out band0 band1 band2 band3 0 0 0 0 0 0 0 0 0 vdd 0 0 vdd
 + vdd cp_en pfd_rst 0 bb fb ck16 vc_hi vc_lo vdd 0 pll_core
-* the clock-tree load: 0.5 pF of kit MIM (22 x 22 um)
-xload clk_out 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22 mf=1 m=1
+* the clock-tree load: 0.5 pF of kit MIM (15.66 x 15.66 um, 2 fF per um2 with its edge, as outbuf_tb)
+xload clk_out 0 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mf=1 m=1
 * vc preset: a bench switch to vcpre, closed until the release
 vpre vpre 0 {vcpre}
 vprec prec 0 pwl(0 1 10 1)

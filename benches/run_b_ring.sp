@@ -27,7 +27,7 @@ vb3 b3 0 {vdd*bit(band,3)}
 xr vc b0 b1 b2 b3 vdd ck vdd 0 ring
 xd ck vdd ck4 ck2 vdd 0 div4_tspc
 xo ck clk_out vdd 0 outbuf
-xl clk_out 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22 mf=1 m=1
+xl clk_out 0 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mf=1 m=1
 * the search's settings, for the control section
 vpa pa 0 {vca}
 vpb pb 0 {vcb}
