@@ -1,5 +1,5 @@
 # friar-clock: build and sign-off entry points. Run from the project's root.
-#   make lock    the main job: the whole transistor loop at tt, its figures and the lock plot
+#   make lock    the main job: the whole transistor loop at tt (lock bench), its figures and plot
 #   make test    the sign-off run of signoff/friar_clock.toml (every bench, every corner)
 # Both do their own set-up (Python packages, netlists, kit headers) on a fresh machine.
 
@@ -11,7 +11,6 @@ NETLISTS   := $(CELLS:%=build/netlists/%.spice)
 KIT        := $(CORNERS:%=build/kit/%.spice)
 XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON     ?= python3
-LOOPRUN    := build/signoff/friar_clock.sim.loop/spec/loop/tt_27C_1v80
 OSCRUN     := build/signoff/friar_clock.sim.osc/spec/osc/tt_27C_1v80
 BLOCK_BENCHES := $(wildcard benches/blocks/*_tb.sp)
 
@@ -36,7 +35,8 @@ build/netlists/%.spice: xschem/%.sch xschem/%.sym
 	xschem --rcfile $(XSCHEMRC) -n -s -q -x -o build/netlists --tcl 'set undo_type memory; set top_is_subckt 1' $<
 	@grep -qi '^\.subckt $* ' $@ || { echo "netlist $@ has no .subckt $*"; exit 1; }
 
-# The main job: band search, release and lock of the transistor loop at the typical corner.
+# The main job: the whole transistor loop alone at the typical corner, from a preset band with a
+# 2 ns phase error, until it locks (the lock bench); its figures and the lock plot.
 lock: netlists
 	set -o pipefail; signoff sim $(CONFIG) lock --corner tt_27C_1v80 | tee build/lock.txt
 	$(PYTHON) benches/plot_lock.py build/signoff/friar_clock.sim.lock/spec/lock/tt_27C_1v80/lock_wave.txt doc/plots/lock_tt.png
