@@ -58,7 +58,7 @@ vb1 band1 0 {vdd*bit(band,1)}
 vb2 band2 0 {vdd*bit(band,2)}
 vb3 band3 0 {vdd*bit(band,3)}
 xpll ref_in clk_out band0 band1 band2 band3 0 0 0 0 0 0 0 0 0 vdd 0 0 vdd
-+ vdd cp_en pfd_rst 0 bb fb ck16 vc_hi vc_lo vdd 0 pll_core
++ vdd cp_en pfd_rst 0 bb fb ck16 vc_hi vc_lo up dn vdd 0 pll_core
 * the clock-tree load: 0.5 pF of kit MIM (15.66 x 15.66 um, 2 fF per um2 with its edge, as outbuf_tb)
 xload clk_out 0 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mf=1 m=1
 * vc preset: a bench switch to vcpre, closed until the release
@@ -73,7 +73,7 @@ vptstop ptstop 0 {tstop}
 rptstop ptstop 0 1meg
 * phase-error probe (ideal, bench side): integral of (up - dn)/VDD; its rise over one reference
 * period is the mean pump-on difference, the phase error in seconds
-bpe 0 pe i = (v(xpll.up) - v(xpll.dn))/{vdd}
+bpe 0 pe i = (v(up) - v(dn))/{vdd}
 cpe pe 0 1
 rpe pe 0 1e15
 .options klu

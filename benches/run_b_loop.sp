@@ -79,7 +79,7 @@ vt8 t8 0 {vdd*bit(code,8)}
 vt9 t9 0 {vdd*bit(code,9)}
 * N = 32 (r1 r0 = 10), dsm 0, en 1, vc_set 0
 xpll ref_in clk_out band0 band1 band2 band3 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 0 0 vdd
-+ vdd cp_en pfd_rst 0 bb fb ck16 vc_hi vc_lo vdd 0 pll_core
++ vdd cp_en pfd_rst 0 bb fb ck16 vc_hi vc_lo up dn vdd 0 pll_core
 xload clk_out 0 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mf=1 m=1
 * vc preset: a bench switch to vcpre, closed until the release
 vpre vpre 0 {vcpre}

@@ -13,11 +13,13 @@
 *   fb                feedback clock at the PFD (f / N), for the logic
 *   ck16              oscillator / 16, for the frequency monitor
 *   vc_hi, vc_lo      vc above 1.15 V, below 0.55 V (sampled on ref_in)
+*   up, dn            the PFD's pump commands, for the logic (rule C1: the trim direction from the
+*                     PFD while the phase error is large; cycle-slip detection)
 *   vdd, vss          1.8 V supply and ground
 * Wire loads (architecture.md): 20 fF on vc, 2 fF per fan-out on ref_in, fb and the pump and
 * sensing nets between cells; the ring's nodes and its 15 fF clock load are inside the ring cell.
 .subckt pll_core ref_in clk_out band0 band1 band2 band3 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 dsm r0 r1
-+ en cp_en pfd_rst vc_set bb fb ck16 vc_hi vc_lo vdd vss
++ en cp_en pfd_rst vc_set bb fb ck16 vc_hi vc_lo up dn vdd vss
 xbias  en icp issc ibias vdd vss bias
 xpfd   ref_in fb pfd_rst up upb dn dnb vdd vss pfd
 xbbpd  ref_in fb bb vdd vss bbpd

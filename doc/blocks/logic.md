@@ -35,7 +35,7 @@ on the reference's falling edge (mid-period) and again on its rising edge.
 | ref_clk | in | ref | reference (ref_in) |
 | ck16 | in | ck16 | oscillator / 16 (pll_core `ck16`) |
 | bb | in | ref | bang-bang flop at the detector inputs, 1 when fb is late (pll_core `bb`) |
-| up, dn | in | ref | the PFD's up and dn (for rule C1 and the slip detection); **pll_core does not export them yet** |
+| up, dn | in | ref | the PFD's up and dn (for rule C1 and the slip detection; pll_core ports up, dn) |
 | vc_hi, vc_lo | in | ref | vcmon comparators, clocked by the reference (vc > 1.15 V, vc < 0.55 V) |
 | pclk, psel, penable, pwrite, paddr[7:0], pwdata[31:0] | in | pclk | APB (AMBA 3) slave |
 | prdata[31:0], pready, pslverr | out | pclk | APB; pready is always 1 |
