@@ -1,0 +1,159 @@
+Design review table
+===================
+
+The findings of the plan's review (R1-R10), the project's own cases (C1-C3) and the review of the
+first transistor loop (F1-F10): each with its failing case, its severity, the fix (or the reason for
+none) and the test or run that covers it. Severity: *high* stops a row of the specification,
+*medium* eats its margin or hides a failure from the benches, *low* costs time or clarity.
+"Status" says what was run; a run is named by its bench and corner (``loop``, ``model``, ``osc``,
+``lock``, ``logic``: the benches of ``signoff/friar_clock.toml``; block benches under
+``benches/blocks/``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 7 25 22 13
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - status
+   * - R1
+     - N = 24 with Issc at its N = 32 value: Vx 1.24 V, above the window; 0.6 ns left after trim
+     - high
+     - ``ssc`` takes r0, r1; Issc = N x 0.71 uA x (1 + trim)
+     - ``benches/blocks/ssc_fit_tb.sp``: V_eq per ratio at mid code and both trim ends (model bench, every corner)
+     - built: Issc scales with r0, r1; V_eq per ratio and trim end at 1 GHz in doc/blocks/ssc.md (ssc_fit_tb, tt and ss); the model bench fits them at every corner
+   * - R2
+     - trim range +-30 % too narrow: vc_lock - V_eq reaches +-0.4 V; 77 mV short is 2.6 ns
+     - high
+     - trim +-50 % about 0.85 V, 10 bits plus a delta-sigma bit; trim at an end steps a band
+     - model: trim code per ratio; loop: spe_before_trim_ps (run A), spe_ps (run B)
+     - built: trim 0.5-1.5 x Issc, 10 bits and a delta-sigma bit; the LSB misses 0.7 mV at ff and the top code reaches 1.02 V at ss (signoff/pending budget_ssc_lsb, budget_ssc_range)
+   * - R3
+     - band plan contradicted its Kv: 16 % spans cover 2.11:1 where corners need 2.5:1
+     - high
+     - window 0.45-1.25 V, span >= 20 %, Kv/f ~0.25 /V
+     - ``osc``: per band f at 0.45 / 0.85 / 1.25 V and Kv/f; rows range_low, range_high, band_overlap
+     - built and run: osc rows met at every corner; the band step near 1 GHz misses its 6 % budget (signoff/pending budget_ring_step)
+   * - R4
+     - binary band search ends a band off: 0.33-0.58 V of vc
+     - medium
+     - the search counts the neighbour across the target and keeps the nearer
+     - ``logic``: lock at each ratio; model: band and vc_lock per corner and ratio
+     - built: band_search counts the neighbour across the target; the logic bench locks at each ratio; the model prints band and vc_lock per corner and ratio
+   * - R5
+     - spread gate admitted bandwidths over 1.6 MHz
+     - high
+     - budget the bandwidth; Icp ~ N with Kv ~ f; loop gain x0.65-1.5 of nominal
+     - ``model``: bw_mhz, peaking_db, fn, zeta, loop-gain factor per corner and ratio
+     - model prints bw, peaking, fn, zeta and the loop-gain factor per corner and ratio (README); the 2-bit Icp code is not built
+   * - R6
+     - +-1 LSB trim tracking puts a 17-20 ps rms square wave on the clock
+     - high
+     - trim held after its search; one-LSB retrim only past a dead band over 2048 periods
+     - ``logic``: no retrim on a centred phase
+     - built: pemon holds the code, retrims one LSB only past a dead band over 2048 periods; logic cases retrim_centred and retrim_offcentre
+   * - R7
+     - -40 -> 125 C after calibration: vc leaves the window, lock is lost
+     - medium
+     - ``vcmon`` at 0.55 / 1.15 V with a policy and a health bit; dead-band retrim
+     - ``logic``: temperature and supply ramps after lock
+     - built: vcmon policy bit (report or relock) and health bits; logic cases drift_relock, drift_report, drift_supply, drift_slow
+   * - R8
+     - a stopped reference freezes the reference-domain logic, which still reads "locked"
+     - high
+     - ``refmon`` in the ck16 domain parks vc, stops the pump, holds the PFD; sticky flag
+     - ``logic``: reference stopped, late, glitching
+     - built: refmon in the ck16 domain; logic cases ref_stop, ref_stop_cal, ref_late_start, ref_late_edge, ref_glitch; the transistor check of pfd_rst, cp_en and vc_set within 0.3 us is not run
+   * - R9
+     - jitter split under-counted flicker and the sensing source
+     - high
+     - ring L(1 MHz) and 1/f3 corner budgets; Issc degenerated
+     - ``model``: model/noise.py per source; ``doc/plots/phase_noise_ss.png``
+     - model bench at tt and ss: each source's jitter (noise_jitter_*); doc/plots/phase_noise_ss.png; xhigh_po resistors make no noise in the kit's .noise model (signoff/pending noise_xhigh_po)
+   * - R10
+     - the transistor loop would run about 20 us a corner in CI
+     - low
+     - the model's band and stored trim, +-8 LSB search; cost measured
+     - README: minutes per corner of each bench; ``.ci/run`` time
+     - run A takes the model's band and stored code and searches +-8 LSB; the full search runs on the model; costs in the README
+   * - C1
+     - a pre-trim error beyond T_ref/2 gives bb the wrong sign
+     - high
+     - trim direction from the PFD until the error is under T_ref/4; bb modelled as a flop
+     - ``logic``: lock at each ratio from enable (the trim search from a large error)
+     - built with the PFD deciding while the error is over T_ref/2 (not T_ref/4: the reference's falling edge is the finest point the logic sees); logic case c1_far_error; signoff/pending review_C1
+   * - C2
+     - lock raised before the trim, which then moves the output
+     - medium
+     - lock only after the trim ends; lock_us measured to that point
+     - ``model``: lock_us per ratio (to the lock indication after trim)
+     - built: lock is raised after the trim; lock_us is measured to it (model bench)
+   * - C3
+     - the sensing circuit pulls vc off 0.85 V while it is parked (about 220 mV)
+     - medium
+     - ``ssc`` input ``set`` holds its share switch open while vc_set is high
+     - ``loop``: vc_park_pull_mv (the project's row vc_park, <= 20 mV), every corner
+     - fixed: ssc input set; loop (run A): vc_park_pull_mv at every corner
+   * - F1
+     - ss: Phi1 a runt (1.1 V, 150 ps) on the divider's own clocks; the loop oscillates
+     - high
+     - phase generator with gaps set at ff and widths held at ss
+     - ``model``: phi_width_ps (row sensing_phases); ``loop``: freq_error_ppm at ss
+     - fixed: the phase generator rebuilt; phi_width_ps 627 / 518 / 695 ps at tt / ss / ff (ssc_phases_tb, doc/blocks/ssc.md); the loop at ss: run A
+   * - F2
+     - the whole transistor loop costs 13-20 min per simulated us; CI over 80 min
+     - high
+     - the specification's two runs at every corner; the whole loop alone at tt (<= 30 min)
+     - README: minutes per corner; ``.ci/run`` time
+     - fixed: two runs at every corner, the lock bench alone at tt; CI time in the README
+   * - F3
+     - ring L(1 MHz) near -78 dBc/Hz at ss, 1/f3 corner near 5 MHz: about 70 ps rms
+     - high
+     - ring budget -98 dBc/Hz, corner <= 500 kHz; light starving, filtered large bias devices
+     - ``model``: L(100 kHz, 1 MHz, 10 MHz), corner and jitter_ps at ss (row jitter)
+     - ring rebuilt (four recorded attempts, doc/failures.md): L(1 MHz) -99.6 dBc/Hz at ss, met; its 1/f3 corner 693 kHz, over 500 kHz (signoff/pending budget_ring_noise); jitter from the model bench at ss
+   * - F4
+     - the osc bench did not load the ring with its next stages: 1.5-2.7 % fast
+     - medium
+     - ``osc`` loads ck with ``div4_tspc`` and ``outbuf`` with its 0.5 pF
+     - ``osc`` against the loop's locked vc (run B's bisection) at each corner
+     - osc loads ck with div4_tspc and outbuf into 0.5 pF; the loads move f by under 0.3 %; the 0.5 % comparison with the loop's locked vc is not run (signoff/pending review_F4)
+   * - F5
+     - the reference entered the benches from an ideal source
+     - medium
+     - every clock and data input through a kit inverter chain
+     - read in each bench (benches/, benches/blocks/)
+     - every block bench and the loop decks drive clocks and data through kit inverters (doc/blocks/*.md, Benches and their cost)
+   * - F6
+     - the monitor count was the bench's, not the logic's
+     - medium
+     - run B counts the transistor ck16 with the RTL monitor through d_cosim
+     - ``loop``: fmon_count_error (run B)
+     - built: run B counts the transistor ck16 with rtl/fmon.sv through d_cosim (Icarus)
+   * - F7
+     - run A's static phase error is set by its fitted ring, not the transistor one
+     - medium
+     - spe_ps from run B; run A's ring fitted to 0.05 % around the band
+     - ``loop``: spe_ps (run B) beside run A's own figure and both trim codes
+     - built: spe_ps from run B; run A prints spe_run_a_ps and its ring fit error (ring_fit_err_pct)
+   * - F8
+     - run B not started in lock: a 0.5 % fast ring gives 1.6 extra edges
+     - medium
+     - vc from a ring-only bisection (0.02 %), trim from the sensing circuit alone; drift limit
+     - ``loop``: drift per period (fails over 20 ps), cycle_count_error
+     - built: run B's vc from a ring search with the loop's loads, its trim from the sensing circuit alone; drift per period checked (fails over 20 ps)
+   * - F9
+     - a full trim search does not fit run A; trim_changes zero by construction
+     - medium
+     - run A writes the model's code and searches +-8 LSB; full search and retrim on the model
+     - ``loop``: run A's trim code; ``logic``: retrim cases
+     - built: run A writes the model's code and searches +-8 LSB; the full search and retrim on the model (logic bench)
+   * - F10
+     - a separate spur bench would repeat the trim search
+     - low
+     - the spur from run A's periods after trim, with the transistor ring's Kv
+     - ``loop``: ref_spur_dbc and the ripple per harmonic
+     - built: ref_spur_dbc from run A's ripple after trim and the transistor ring's Kv
