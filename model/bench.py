@@ -39,6 +39,11 @@ import fit as fitmod  # noqa: E402
 import loop as loopmod  # noqa: E402
 
 RATIOS = (24, 28, 32)
+# the loop bench's row figures and the run that makes each (the settling run A, the ten periods B)
+ROW_RUN = {"freq_error_ppm": "run_a", "spe_before_trim_ps": "run_a", "ref_spur_dbc": "run_a",
+           "step_error_pct": "run_a", "vc_park_pull_mv": "run_a", "spe_ps": "run_b",
+           "cycle_count_error": "run_b", "correction_fc": "run_b", "fmon_count_error": "run_b",
+           "power_mw": "run_b"}
 
 
 def say(name, value):
@@ -211,12 +216,19 @@ def loop_bench():
             except Exception as e:
                 failures.append("%s: %s" % (k, e))
                 traceback.print_exc()
+    # Each row's figure comes from one run (architecture.md, "Benches and CI"); the same name from
+    # the other run, and any other name both runs print, is printed with its run's prefix.
     both = set(res.get("run_a", {})) & set(res.get("run_b", {}))
     for k, figs in res.items():
         for name, v in figs.items():
             if not isinstance(v, (int, float)) or isinstance(v, bool):
                 continue
-            say(("%s_%s" % (k, name)) if name in both else name, v)
+            owner = ROW_RUN.get(name)
+            plain = (owner == k) if owner else (name not in both)
+            say(name if plain else "%s_%s" % (k, name), v)
+    for name, owner in ROW_RUN.items():
+        if owner in res and name not in res[owner]:
+            failures.append("%s printed no %s" % (owner, name))
     if failures:
         for f in failures:
             note("FAILED: " + f)
