@@ -239,7 +239,11 @@ def _release(ring, t_park, f0=FTARGET):
     return c4r, tfb, tfb - 4e-9
 
 
-def timeline_a1(ring, t_park=0.6e-6, t_lock=2.0e-6):
+T_PARK = 0.8e-6        # the release: the bias cell's currents settled and its filter's start-up
+                       # bypass open (0.7 us tt, doc/blocks/bias.md), as the lock bench and run B
+
+
+def timeline_a1(ring, t_park=T_PARK, t_lock=2.0e-6):
     """A1: park until t_park, release with the reference's edge 2 ns before the feedback's, lock for
     t_lock (the before-trim error is read over its last 8 periods and checked against the 8
     before them: analyse_a1)."""
@@ -249,7 +253,7 @@ def timeline_a1(ring, t_park=0.6e-6, t_lock=2.0e-6):
     return {"f0": f0, "trel": trel, "tfb_first": tfb, "tr0": tr0, "tstop": trel + t_lock}
 
 
-def timeline_a2(ring, t_park=0.6e-6, t_load=0.2e-6, start_periods=2, search_max=172, after=18,
+def timeline_a2(ring, t_park=T_PARK, t_load=0.2e-6, start_periods=2, search_max=172, after=18,
                 step_periods=26):
     """A2: the code written at t_load, vc held at the ring's 1 GHz point until the release at
     t_park (4 ns before a feedback edge, the reference's edge at the feedback's: zero offset), the

@@ -102,9 +102,11 @@ pump, sensing circuit and filter around a fitted behavioural ring, the RTL monit
   Tried: `set xtrtol=7` (211 s for the same 0.9 us), but then vc fell between pump pulses
   2.3 mV more per 24 ns than with `trtol` 1 at 0.86-0.93 V (about 0.17 uA of extra charge from
   the sensing circuit's sharing; 6-10 mV of vc apart after 100-300 ns). Which of the two is the
-  truer one is not settled: the other loop and sensing-circuit benches have no XSPICE device and
-  run at `trtol` 7. Kept: the default `trtol` 1 (the tighter step control); run A costs about
-  4.9 minutes of one core per simulated us at tt, not the 1.5-2 of the plan. Open: cost.
+  truer one is not settled. The runs of the one-deck run A (tt, ss2) already ran with
+  `xtrtol=7` (their decks say "Override trtol to 7"), the note said 1. Kept: `trtol` 7 in both
+  decks of the split run (A1 has no XSPICE device at all; A2 sets `xtrtol=7`), the step control
+  of the lock bench and of run B's loop deck, so that the three transistor loops are read alike.
+  Open: a `trtol` 1 run of A1 against its `trtol` 7 figures.
 - **The transistor ring does not hold still for a 0.05 % fit** (ring-only runs of run A, tt, band
   12, vc 0.925 V, 1.5 us). Its frequency creeps up 0.10 % from 0.1 to 1.4 us and is still moving
   at 0.003 % per 100 ns, with vp and vn steady to 0.1 mV; the floating bottom plates of the
@@ -117,7 +119,12 @@ pump, sensing circuit and filter around a fitted behavioural ring, the RTL monit
   kick) puts 1 GHz at vc 0.913 V (tt) and 0.761 V (ss); run A's fit with the loop's loads after
   300 ns of settling puts it at 0.926 V and 0.785 V. At tt the search reached the balance (632 →
   640, 14 ps after trim); at ss it walked to the end of its reach (524 → 545) with fb still
-  192 ps late. Open: for the model's ring fit.
+  192 ps late. Cause: the ring's control path settles in about 25 ns after a kick (scratch run,
+  tt, band 12, vc 0.95 V, 200 ns: rises 5-13 read 0.48 % above the frequency at 200 ns, the
+  periods after 25 ns within 0.05 % of it). Fix: fit_ring_tb reads the 8 periods that start
+  30 ns after the kick (f 0.19 % lower in band 0 at 0.75 V, 0.5-0.7 % lower in bands 11-15);
+  its cost went from 80 s to 150 s of one core (tt, the two run side by side), model/fit.py's
+  whole fit from about 4 to 4.6-4.7 min (276 s ss, 283 s tt: build/run/run_a2/fit_CORNER).
 - **The run's fixed timeline ended before the search** (ss_first): pemon now settles 2-24 periods
   before each decision and walks on one code at a time up to six codes, 87-172 periods in all,
   where the timeline had four decisions of 29. Fix: the wrapper (`benches/run_a_ctrl.sv`) raises
@@ -131,6 +138,20 @@ pump, sensing circuit and filter around a fitted behavioural ring, the RTL monit
 - **fn and zeta of the transistor response came out as the fit's start values** (tt_first:
   1.59 MHz, 0.70). Cause: the least-squares residual was in seconds (1e-10), under the solver's
   tolerances from its first step. Fix: residual in ps; the same response gives 1.22 MHz, 0.56.
+- **A 100 ps largest step did not resolve the dividers' 40 ps edges** (split run A, ss, 0.9 µs
+  of A2 and the whole A1: build/run/run_a2/smoke and ss against ss40). It cost 0.57 of the 40 ps
+  run, but the feedback period read ±40 ps period to period (±2 ps at 40 ps), and A1's end read
+  11958 ps and 284 ppm against 12029 ps and 178 ppm. Kept: 40 ps, nearly always the step taken.
+- **The stored calibration's search started inside the release transient** (split run A, ss,
+  build/run/run_a2/ss40; released at 0.6 µs). Seen: fb 3.9 ns late 0.26 µs after the release,
+  settled near −580 ps only by about 2.2 µs; the monitor's first decision (from 0.67 µs) stepped
+  up 8 codes, against the settled error, so the walk ended at 947 (written 952) with fb 452 ps
+  early and the balance some 18 codes below, out of reach; at tt the same first step came back
+  (649 → 657 → 649). Causes: the release came before the bias cell's start-up bypass opens (0.7 µs
+  tt, 1.0 µs ss) and the model's 1 GHz point is still 4.9 mV high at ss. Changed: the release at
+  0.8 µs, as the lock bench and run B (not yet run at tt and ss). Open: the search's start after
+  the release (the product's sequencer waits for the bias; at ss that is after 1.0 µs), and the
+  ring's slow creep in the model's ring reading at ss.
 
 ## Ring phase noise
 

@@ -1,9 +1,10 @@
 # run A: the settling run of the loop bench
 
 Script `benches/run_a.py`; decks `benches/run_a_ring.sp` (the ring fit) and `benches/run_a.sp`
-(the loop), both templates that the script fills in; behavioural ring and dividers
-`spice/behav/osc_runa.spice`, the level above the leaves `spice/behav/pll_core_runa.spice`; the
-logic's wrapper for `d_cosim` `benches/run_a_ctrl.sv` (around `rtl/pemon.sv`).
+(the loop: one template, two decks A1 and A2 that run side by side), both templates that the
+script fills in; behavioural ring and dividers `spice/behav/osc_runa.spice`, the level above the
+leaves `spice/behav/pll_core_runa.spice`; the logic's wrapper for `d_cosim`
+`benches/run_a_ctrl.sv` (around `rtl/pemon.sv`).
 Architecture: "Benches and CI", run A; design review F7, F9, F10 (and F5 for the clock inputs).
 
 ## What it runs
@@ -35,16 +36,27 @@ the RTL through `d_cosim` (Icarus, `simulation="ivlng"`).
    inverters (`osc_runa_buf`: real edges and a real source impedance into the sensing circuit,
    the PFD, the bang-bang flop and the logic; F5). The reference comes from an ideal tanh-edged
    source through the same inverter pair. The ring's vc gate (35 fF) is a capacitor on vc.
-3. **Loop deck** (`run_a.sp`, one transient from a supply ramp, every event timed by the script):
-   park (vc held by `vcset`, the sensing circuit's `set` high, PFD in reset, pump off) until
-   0.6 µs; release 4 ns before a feedback edge with the reference's edge 2 ns before it at the PFD
-   inputs (`start_offset_ns`); lock at the trim's reset code (512) for 2.5 µs; the model's
-   predicted code written as a stored calibration (`trim_code_written`, `model/loop.py`
-   `solve(p, 32)["trim_code"]`); two reference periods later the monitor's search around it:
-   steps of 8, 4, 2 and 1 codes, each decision after 12 periods of settling and 16 votes of the
-   transistor bang-bang flop (pemon's defaults; F9), 3.84 µs; then 17 periods after trim; then the
-   reference advanced by 500 ps (its phase jumps between two of its edges); 1.2 µs of response.
-   About 8.8 µs simulated in all.
+3. **Loop decks** (`run_a.sp`, the lines marked `*A1*` or `*A2*` kept; each one transient from a
+   supply ramp, every event timed by the script; A1 and A2 run at once, one ngspice thread each):
+   - **A1, the acquisition** (no XSPICE device: the trim's bits are sources at the reset code
+     512). Park (vc held by `vcset`, the sensing circuit's `set` high, PFD in reset, pump off)
+     until 0.8 µs (the bias cell's start-up bypass open: doc/blocks/bias.md); release 4 ns before a feedback edge with the reference's edge 2 ns before it at
+     the PFD inputs (`start_offset_ns`); lock at code 512 for 2.0 µs; stop. The before-trim error
+     is the mean over the last 8 periods; it must be settled: the mean of the 8 periods before
+     them within 20 ps + 1 % of it (`spe_before_trim_settle_ps`), else the run fails. The one-deck
+     runs settled to about 20 ps by 1.6-1.8 µs after the release (tt and ss, the phase error per
+     period read again from build/run/run_a/tt and ss2), hence 2.0 µs. About 2.8 µs simulated.
+   - **A2, the stored calibration.** The model's predicted code (`trim_code_written`,
+     `model/loop.py` `solve(p, 32)["trim_code"]`) written into the monitor at 0.2 µs; vc held at
+     the fitted ring's 1 GHz point (`v_lock_ring_v`) by a 100 Ω bench switch (as run B), the
+     sensing circuit running (`set` low), PFD in reset, pump off, until the release at 0.8 µs, 4 ns
+     before a feedback edge with the reference at zero offset. Two periods later the monitor's
+     search around the written code: steps of 8, 4, 2 and 1 codes, each decision after its
+     settling and 16 votes of the transistor bang-bang flop, then one code at a time while its
+     decisions keep their direction (pemon, 87-172 periods: doc/blocks/logic.md); 18 periods
+     after the search's end the reference advances by 500 ps (its phase jumps between two of its
+     edges); 26 periods of response, and the deck stops (`stop when` the wrapper's fin). 5.1-7.8 µs
+     simulated, as the search goes.
 
 ## Figures (names printed by `run()` and the CLI)
 
@@ -54,20 +66,23 @@ the RTL through `d_cosim` (Icarus, `simulation="ivlng"`).
 | `ring_fit_err_pct`, `ring_drift_pct` | the fit's worst error (F7: 0.05 %); the ring's drift during the fit run |
 | `vc_park_pull_mv` | largest distance of vc from the vcset tap (0.4723 VDD), 32 ns means from 0.35 µs to the release (row vc_park, ≤ 20 mV) |
 | `start_offset_ns` | first feedback edge minus first reference edge after the release, at the PFD inputs |
-| `freq_error_ppm`, `fout_hz` | mean output frequency over the last 16 reference periods before the write, against 1.0 GHz |
-| `spe_before_trim_ps` (`_signed_ps`: fb − ref) | mean phase error at the detector inputs over the last 8 periods at code 512 |
-| `trim_code_written`, `trim_code_run_a`, `trim_code_reset` | the model's predicted code as written, the code after the search, the code before the write (512) |
+| `freq_error_ppm`, `fout_hz` | A1: mean output frequency over its last 16 reference periods, against 1.0 GHz |
+| `spe_before_trim_ps` (`_signed_ps`: fb − ref), `spe_before_trim_settle_ps` | A1: mean phase error at the detector inputs over the last 8 periods at code 512; its distance from the mean of the 8 before (≤ 20 ps + 1 % or the run fails) |
+| `trim_code_written`, `trim_code_run_a`, `trim_code_reset`, `trim_search_us` | A2: the model's predicted code as written, the code after the search, the search's length; A1: its code (512) |
+| `vc_preset_v`, `start_offset_a2_ns` | A2: vc at the release (the fitted ring's 1 GHz point), its first feedback edge minus reference edge (0 planned) |
 | `spe_run_a_ps` (`_signed_ps`), `spe_run_a_drift_ps` | run A's own after-trim error over 16 periods (the row static_phase_error reads run B) and its spread |
 | `ripple_hK_uv`, `ref_spur_hK_dbc`, `ref_spur_dbc` | vc ripple at K × 31.25 MHz, K = 1..8 (up to the /4 clock), from the FFT of vc over the 16 whole periods after trim (linear trend removed); spur_K = 20 log10(Kv A_K / (2 f_K)); the largest |
 | `step_error_pct` | largest difference between the transistor and the model's phase-error responses to the 500 ps step, in % of the step (row model_match, ≤ 20 %) |
 | `fn_run_a_mhz`, `zeta_run_a`, `step_fit_rms_ps` | fn and ζ of the transistor response (least squares of the same second-order form), and the fit's residual |
 | `fn_model_mhz`, `zeta_model` | the model's, for comparison |
-| `vc_min_v`, `vc_max_v`, `vc_after_trim_v`, `vc_lock_reset_v` | where vc went (the fitted ring is a cubic only inside its span) |
-| `ring_fit_minutes`, `loop_deck_minutes`, `loop_deck_min_per_us` | cost |
+| `vc_min_v`, `vc_max_v` (`a1_`, `a2_` apart), `vc_after_trim_v`, `vc_lock_reset_v` | where vc went after the releases (the fitted ring is a cubic only inside its span) |
+| `ring_fit_minutes`, `a1_deck_minutes`, `a2_deck_minutes`, `a1_deck_us`, `a2_deck_us`, `a1_min_per_us`, `a2_min_per_us` | cost of each part: wall minutes (one core each), simulated µs |
+| `loop_deck_minutes`, `loop_deck_us`, `loop_deck_min_per_us`, `run_a_minutes` | the two decks side by side: wall minutes; their simulated µs together; core minutes per µs; the whole run A (ring fit, then the decks) |
 
 A missing waveform, a deck that fails, a written code the monitor did not take, a search that has
-not ended by its time, a code that moves after it, or a response that cannot be read stops the run
-(`RunAError`, exit 1). A loop that does not lock is a figure (`freq_error_ppm`), not an exception.
+not ended by its time, a code that moves after it, a before-trim error that has not settled by the
+end of A1, or a response that cannot be read stops the run (`RunAError`, exit 1). A loop that does
+not lock is a figure (`freq_error_ppm`), not an exception.
 
 ## Interface
 
@@ -75,12 +90,63 @@ not ended by its time, a code that moves after it, or a response that cannot be 
     figs = run_a.run(params, rundir)    # params: model/fit.py's dict; returns {name: float}
 
     SIGNOFF_CORNER=tt_27C_1v80 python3 benches/run_a.py build/run/run_a/tt [--params FILE]
-    python3 benches/run_a.py RUNDIR --analyse-only --params FILE   # the figures again from RUNDIR's waveform
+    python3 benches/run_a.py RUNDIR --analyse-only --params FILE   # the figures again from RUNDIR's waveforms
 
 Without `--params` the CLI runs `model/fit.py`'s `fit()` in RUNDIR/fit first. Under signoff the
-decks get `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` through `model/spicerun.py`.
+decks get `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` through `model/spicerun.py`. `run()` uses two
+cores while A1 and A2 run (one ngspice thread each), one during the ring fit.
 
 ## Results
+
+### The split run (A1 and A2)
+
+Netlists of commit 9243a8f (`make netlists`: the low-noise bias cell, the lightly starved ring);
+parameter files `python3 model/fit.py build/run/run_a2/fit_CORNER` with the fit_ring_tb that reads
+the ring 30 ns after its kick (tt's fit_ssc_tb ran again in the same folder). Run as
+`SIGNOFF_CORNER=CORNER python3 benches/run_a.py build/run/run_a2/CORNER --params
+build/run/run_a2/fit_CORNER/params.txt`, first with a 100 ps largest step (stopped, below); the
+figures are of the same decks with the 40 ps step of the script as committed, run side by side
+with plain `ngspice -b` from the script's own decks (build/run/run_a2/CORNER40, the `.tran` line
+and the waveform's path changed) and read with `--analyse-only`. These runs released at 0.6 µs;
+the script now releases at 0.8 µs (the bias cell's start-up bypass opens at about 0.7 µs at tt,
+1.0 µs at ss: doc/blocks/bias.md), which is not yet run at tt or ss. One ngspice thread each,
+the machine shared with other jobs (load average 3-6 on 8 cores).
+
+| figure | tt_27C_1v80 | ss_125C_1v71 | limit / note |
+|---|---|---|---|
+| band_run_a; v_lock_ring_v / the model's vc_lock | 12; 0.9163 / 0.9188 | 14; 0.9605 / 0.9654 | the model's 1 GHz now 2.5 mV (tt) and 4.9 mV (ss) above run A's, where it was 12-24 mV below |
+| kv_hz_per_v | 317 MHz/V | 287 MHz/V | |
+| ring_fit_err_pct; ring_drift_pct | 0.0035; 0.050 | 0.0061; 0.103 | 0.05 (F7) |
+| **A1** vc_park_pull_mv | 0.05 | 0.15 | ≤ 20 (row vc_park) |
+| start_offset_ns | 2.08 | 2.18 | 2 ns planned |
+| freq_error_ppm (last 16 periods of A1) | 72 | 178 | ≤ 1000 (row lock) |
+| spe_before_trim_ps (fb late); spe_before_trim_settle_ps | 4312; 33 | 12029; 10 | printed; settled: ≤ 20 ps + 1 % |
+| vc_lock_reset_v | 0.9167 | 0.9609 | |
+| **A2** vc_preset_v; start_offset_a2_ns | 0.9159; −0.014 | 0.9575; −0.010 | |
+| trim codes: written → after the search (trim_search_us) | 649 → 649 (3.33 µs: 649, 657, 653, 651, 650, 649) | 952 → 947 (5.51 µs, the longest: 952, 960, 956, 954, 953, then the walk down to 947) | |
+| spe_run_a_ps (spread over 16 periods) | 5.4, fb late (9.7) | 452, fb early (12.3) | run A's own; the row reads run B |
+| ref_spur_dbc (at 31.25 MHz) | −61.6 | −48.6 | ≤ −32 (row ref_spur) |
+| ripple at k = 1..8, µV | 164, 24, 70, 12, 40, 6, 37, 146 | 806, 299, 269, 150, 157, 98, 112, 203 | ss: 452 ps of static error, the pump's pulses wide |
+| step_error_pct | 7.3 | 14.8 | ≤ 20 (row model_match) |
+| fn, ζ: transistor / model | 1.16 MHz, 0.58 / 1.08 MHz, 0.59 | 1.17 MHz, 1.03 / 0.97 MHz, 0.65 | fit residual 7.8 (tt), 12.7 (ss) ps rms |
+| vc span after the releases (A1; A2) | 0.835-0.949; 0.897-0.927 V | 0.744-1.029; 0.880-1.009 V | the fit's span: v_lock ± about 0.19 V |
+
+At tt the model's stored code was the balance: the search went up 8 and came back to 649, 5 ps
+after trim. Both corners show a transient after the release that the preset alone does not
+explain: at tt fb went 0.73 ns late by 0.87 µs and the error settled only by about 2.3 µs (the
+bias cell's bypass opens at about 0.7 µs at tt, after this release), and the first decision
+stepped up 8 on it. At ss the transient was larger: fb went 3.9 ns late within 0.26 µs of the release
+and the loop settled near −580 ps (fb early) only by about 2.2 µs (the bias cell's start-up
+bypass opens at about 1.0 µs at ss, inside it). The monitor's first decision (12 periods of
+settling and 16 votes from 0.67 µs) fell in that transient, stepped up to 960 against the
+settled error, and the steps and the walk (six codes) ended at 947 with fb still 452 ps early:
+about 25 ps a code there, so the balance is some 18 codes lower, below the search's reach from
+952. The model's 1 GHz point at ss is 4.9 mV above run A's fit (0.14 % in f: the transistor
+ring's slow creep, 0.10 % over the fit run at ss, is not in the model's 30-45 ns reading).
+ff: @FF_NOTE@
+
+
+### Earlier runs (one deck of 8-10.6 µs)
 
 Runs (one ngspice thread each, this machine shared with other jobs, load average about 12 on 8
 cores): `SIGNOFF_CORNER=CORNER python3 benches/run_a.py build/run/run_a/tt_first --params
@@ -152,22 +218,54 @@ ended at a reversal, inside its reach; at tt (first-cut ring's parameters) it en
 
 ## Cost
 
-The loop deck costs 3.7-4.9 minutes of one core per simulated µs (tt and ss, on a machine shared
-with other jobs; about 480 transistors, ngspice's `trtol` at 1 because of the XSPICE devices; with
-7 it was 40 % faster and moved the sensing circuit's charge: doc/failures.md). A run is 8-10.6 µs
-(the search takes 87-172 periods), so run A takes 30-55 minutes a corner: over the plan's
-1.5-2 minutes per µs and the loop bench's 25 minutes a corner. The ring fit is 1-3 minutes.
-Not run: ff; tt with parameters fitted on the present ring; any mismatch.
+Run A is the ring fit (one core, 1-2 minutes), then A1 and A2 side by side (two cores); its wall
+time is the ring fit plus A2.
+
+- **The split.** A1 (the acquisition, 2.6-2.8 µs) and A2 (the stored calibration, search, spur
+  window and step, 5.1-7.8 µs) replace one deck of 8.3-10.6 µs. A1 has no XSPICE device. A2 no
+  longer carries the acquisition: it starts from the preset, so its length is the park, the search
+  (87-172 periods, set by rtl/pemon.sv) and 44 periods after it.
+- **The step after trim.** 26 periods of response instead of 38: the transistor and model
+  responses are in their tails by 0.8 µs (fn near 1.1 MHz, ζ near 0.6; the ss2 response of the
+  one-deck run moved less than 10 ps after 0.8 µs).
+- **The largest step: kept at 40 ps.** At 40 ps nearly every step is the largest (the median
+  step of the one-deck run between edges was 40.0 ps), so the cost is set by it. With 100 ps
+  (A2 at ss, 0.9 µs from the supply ramp: 2.0 minutes against 3.5) the 40 ps edges of the
+  behavioural dividers were crossed in one or two steps: the feedback period read ±40 ps period to
+  period against ±2 ps at 40 ps, the phase error 0.3 µs after the release 116 ps (2 %) apart, and
+  A1 at ss ended with 11958 ps and 284 ppm against 12029 ps and 178 ppm at 40 ps (build/run/run_a2/ss
+  against ss40). Not honest for a 20 ps question; 60-80 ps is not tried.
+- **KLU** (`.options klu`) in both decks, as before.
+- **trtol.** 7 in both decks: A1 has no XSPICE device, A2 sets `xtrtol=7` (ngspice lowers
+  `trtol` to 1 for the whole circuit when an XSPICE device is present). The one-deck runs already
+  ran at 7; 7 is the lock bench's and run B's loop deck's step control, so the three transistor
+  loops are read alike. With 1 the sensing circuit's charge moved about 0.17 µA's worth
+  (doc/failures.md); which is truer is not settled.
+
+| cost (minutes of wall time, one core each; load average 3-6 on 8 cores) | tt_27C_1v80 | ss_125C_1v71 |
+|---|---|---|
+| model/fit.py (before run A) | 4.7 (283 s; fit_ring_tb 163 s) | 4.6 (276 s; fit_ring_tb 142 s) |
+| ring fit (run_a_ring.sp) | 1.5 | 1.1 |
+| A1: 2.61 µs | 8.9 (3.4 min/µs) | 8.6 (3.3 min/µs) |
+| A2 | 20.1 (5.43 µs, 3.7 min/µs) | 26.2 (7.60 µs, the longest search; 3.4 min/µs) |
+| run A (ring fit + A2) | 21.6 | 27.3 |
+
+The target was 20 minutes of wall time a corner for run A: not met. At tt (a search of 104
+periods) run A took 21.6 minutes, at ss (the longest search, 172 periods) 27.3, against 30.5-44
+for the one deck. With the release at 0.8 µs add about 0.7 minutes. A2 is 3.4-3.7 minutes of one
+core per simulated µs, the same as the one deck; the saving is the simulated time only.
+The whole `loop` bench at a corner is the fit (about 5 minutes), then run A beside run B: about
+27-33 minutes at these speeds, against the budget of about 25. Run A takes two cores for
+most of it and run B one: three corners at once take nine cores.
 
 ## Open
 
-- Cost (above): the whole bench at a corner is not inside CI's budget.
-- The model's ring (model/fit.py's fit_ring_tb) and this fit disagree by 0.4-0.7 % in f at the
-  same vc; the stored code it predicts was 16-31 codes short in these runs, against the ±15 codes
-  the search reaches in steps and 6 more in its walk.
-- The transistor ring creeps 0.06-0.14 % during the fit run (and 0.1 % over 1.4 µs); the fit's
+- Cost: see Cost; the longest search (172 periods) makes A2 7.8 µs, about 29 minutes at these
+  speeds.
+- The release at 0.8 µs (the committed timeline) is run at ff only; tt and ss ran 0.6 µs.
+- The largest step between 40 and 100 ps, and `trtol` 1 against 7, are not settled by a run.
+- The transistor ring creeps 0.05-0.10 % during the fit run (`ring_drift_pct`); the fit's
   0.05 % holds for the cubic at its points, not against that creep.
 - The behavioural dividers take the divider's delays at the lock point only, and have no reset;
   ck4 into the sensing circuit carries 10 fF for div678 and div4_mon instead of their inputs.
-- pemon's parameters are its defaults as compiled at the run's start (`rtl/pemon.sv` changed
-  during the first runs: tt_first and ss_first ran the version of commit 4d31c8d).
+- pemon's parameters are its defaults as compiled at the run's start.
