@@ -17,8 +17,9 @@ the RTL through `d_cosim` (Icarus, `simulation="ivlng"`).
    (`div4_tspc` on ck with 15 fF on ck4 and 4 fF on ck2, `outbuf` driving 0.5 pF of
    `cap_mim_m3_1`), its band fixed, vc stepped through a staircase: seven fit points from
    min(v_lock, v_park) − 0.08 V to max(v_lock, v_park) + 0.08 V, three check points halfway
-   between fit points, and the first point again. The first point is held 300 ns, the others
-   60 ns, each read after 20 ns (ck rising edges at VDD/2). A cubic in (vc − v_lock) is fitted
+   between fit points, and the first point again, in rising order of vc. The first point is held
+   300 ns, the others 90 ns, each read after 50 ns (the ring's control path settles with a time
+   constant near 10 ns), the repeat 200 ns, read after 150 ns (ck rising edges at VDD/2). A cubic in (vc − v_lock) is fitted
    to the seven points. Printed: `ring_fit_err_pct` (the cubic's worst error at the fit and check
    points), `ring_drift_pct` (the repeat of the first point against its first reading: the
    transistor ring's own drift over the run), `kv_hz_per_v` (the cubic's slope at the lock point,
@@ -40,8 +41,8 @@ the RTL through `d_cosim` (Icarus, `simulation="ivlng"`).
    supply ramp, every event timed by the script; A1 and A2 run at once, one ngspice thread each):
    - **A1, the acquisition** (no XSPICE device: the trim's bits are sources at the reset code
      512). Park (vc held by `vcset`, the sensing circuit's `set` high, PFD in reset, pump off)
-     until 0.8 µs (the bias cell's start-up bypass open: doc/blocks/bias.md); release 4 ns before a feedback edge with the reference's edge 2 ns before it at
-     the PFD inputs (`start_offset_ns`); lock at code 512 for 2.0 µs; stop. The before-trim error
+     until 0.8 µs (the bias cell's start-up bypass open at tt: doc/blocks/bias.md); release 4 ns
+     before a feedback edge with the reference's edge 2 ns before it at the PFD inputs (`start_offset_ns`); lock at code 512 for 2.0 µs; stop. The before-trim error
      is the mean over the last 8 periods; it must be settled: the mean of the 8 periods before
      them within 20 ps + 1 % of it (`spe_before_trim_settle_ps`), else the run fails. The one-deck
      runs settled to about 20 ps by 1.6-1.8 µs after the release (tt and ss, the phase error per
