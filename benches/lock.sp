@@ -24,13 +24,13 @@
 * last 16 periods, the buffer driving its 0.5 pF); vc_lock (mean vc over the last 16 periods).
 * Writes lock_wave.txt in the run folder (vc and the pump-on integral, for benches/plot_lock.py).
 * Each measure is checked: a failed one prints an error and no figure, and the run stops.
-* Cost at tt: about 23 CPU-min (2.3 us simulated, 40 ps largest step, KLU; 20-31 min wall, by the
+* Cost at tt: about 28 CPU-min (2.1 us simulated; 2.3 us took 31 min on a lightly loaded machine; 40 ps largest step, KLU; 20-31 min wall, by the
 * machine's load); ss and ff 23-35 min wall (doc/blocks/run_b.md).
 .include spice/pll_core.spice
 * band 12 is the band nearest 1.0 GHz at tt at vc 0.85 V (979 MHz; band 13 1075 MHz: the ring of
 * 5ae8c53, osc bench); vcpre is that band's 1.0 GHz point with the loop's loads (ring search of
 * benches/run_b_ring.sp at tt: 0.913 V), near the lock point
-.param band=12 vcpre=0.913 trel=0.80u tstop=2.3u
+.param band=12 vcpre=0.913 trel=0.80u tstop=2.1u
 .func bit(c,k) {floor(c/2**k) - 2*floor(c/2**(k+1))}
 
 * ---- bench driver: ideal source through 50 Ohm into two kit inverters (real impedance, real edges)
