@@ -144,7 +144,14 @@ settled error, and the steps and the walk (six codes) ended at 947 with fb still
 about 25 ps a code there, so the balance is some 18 codes lower, below the search's reach from
 952. The model's 1 GHz point at ss is 4.9 mV above run A's fit (0.14 % in f: the transistor
 ring's slow creep, 0.10 % over the fit run at ss, is not in the model's 30-45 ns reading).
-ff: @FF_NOTE@
+ff: `SIGNOFF_CORNER=ff_m40C_1v89 python3 benches/run_a.py build/run/run_a2/ff` (the script as
+committed: the fit in build/run/run_a2/ff/fit, 40 ps, the release at 0.8 µs). Band 9; the fitted
+ring's 1 GHz at vc 0.7835 V, the model's 0.7839 V; Kv 311 MHz/V; ring_fit_err_pct 0.0014,
+ring_drift_pct 0.028. A1: vc_park_pull_mv 0.12, start_offset_ns 1.85, freq_error_ppm 179,
+spe_before_trim_ps 6733 (fb early; settle 53 ps), vc_lock_reset_v 0.7834. A1 cost 13.8 minutes
+for 2.80 µs (4.9 minutes a µs), ring fit 1.3 minutes. A2 (stored code 277) had reached 2.3 µs of
+at least 5.1 after 12 minutes and did not end in the time given to it (about 5 minutes a µs: 25-39
+minutes for A2 at ff); no A2 figure at ff.
 
 
 ### Earlier runs (one deck of 8-10.6 µs)
@@ -251,6 +258,9 @@ time is the ring fit plus A2.
 | A2 | 20.1 (5.43 µs, 3.7 min/µs) | 26.2 (7.60 µs, the longest search; 3.4 min/µs) |
 | run A (ring fit + A2) | 21.6 | 27.3 |
 
+At ff (the committed script, release at 0.8 µs) the ring fit took 1.3 minutes and A1 13.8 (2.80 µs,
+4.9 minutes a µs); A2 ran at about the same speed and did not end in the time given (see Results).
+
 The target was 20 minutes of wall time a corner for run A: not met. At tt (a search of 104
 periods) run A took 21.6 minutes, at ss (the longest search, 172 periods) 27.3, against 30.5-44
 for the one deck. With the release at 0.8 µs add about 0.7 minutes. A2 is 3.4-3.7 minutes of one
@@ -263,7 +273,9 @@ most of it and run B one: three corners at once take nine cores.
 
 - Cost: see Cost; the longest search (172 periods) makes A2 7.8 µs, about 29 minutes at these
   speeds.
-- The release at 0.8 µs (the committed timeline) is run at ff only; tt and ss ran 0.6 µs.
+- The release at 0.8 µs (the committed timeline) is run at ff only (A1; A2 not ended); tt and ss
+  ran 0.6 µs. A2 at ff has no figures.
+- At ss the search ended 18 codes above the balance, out of reach (Results; doc/failures.md).
 - The largest step between 40 and 100 ps, and `trtol` 1 against 7, are not settled by a run.
 - The transistor ring creeps 0.05-0.10 % during the fit run (`ring_drift_pct`); the fit's
   0.05 % holds for the cubic at its points, not against that creep.
