@@ -82,7 +82,26 @@ loop as the architecture's equations), `make behavioural` (the clocked behaviour
 
 ## Benches and their cost
 
-@BENCH_COSTS@
+Minutes of one ngspice thread per corner, measured on this machine (8 cores) with other runs
+beside them; the runs are named in each bench's note. `make test` runs the three corners of each
+sign-off bench side by side, and the planted faults after them. The whole transistor loop costs
+13-14 minutes of one core per simulated µs (lock bench), the settling run 3.3-4.9 minutes per µs
+(behavioural ring and dividers, run A).
+
+| bench | what it runs | cost per corner |
+|---|---|---|
+| `osc` (sign-off) | 16 bands × 3 control voltages with the ring's loads, 48 short transients, 20 ps step | 1.4-1.5 min |
+| `model` (sign-off) | fit (4 decks, two at a time: 4.6-4.7 min of one core), then side by side: lock time of the RTL around the models in Verilator (1.1 min), noise budget (5-6 min, tt and ss only), sensing phases (1 min) | about 8-10 min wall |
+| `loop` (sign-off) | the fit, then side by side run A (ring fit 1.3 min; A1 2.6 µs, 9-14 min; A2 5.4-7.6 µs, 20-26 min at tt and ss, 25-39 min estimated at ff) and run B (ring search, trim search, ten periods: 18.5-21 min) | 27-45 min wall |
+| `lock` (sign-off, tt) | the whole transistor loop alone, 2.1 µs, 40 ps largest step, KLU | about 28 min |
+| `logic` (sign-off, no corner) | 21 Verilator cases on the model and the Icarus reset test | 35-49 s |
+| `ring_tb`, `bias_tb`, `div4_mon_tb`, `vcset_tb`, `outbuf_tb`, `cp_mim_tb` | quick looks, start-up, park, edges | under 10 s each |
+| `div4_tspc_tb`, `div678_tb`, `pfd_tb`, `bbpd_tb` | dividers over the ring's range, offset sweeps, reset pulse | 13-25 s, 26-61 s, 38-73 s, 46-92 s |
+| `cp_tb`, `vcmon_tb`, `vcmon_kick_tb` | pump on the real PFD, thresholds, kick | 96-243 s, 75-137 s, 15-35 s |
+| `ssc_tb`, `ssc_phases_tb`, `ssc_fit_tb` | sensing circuit on div4_tspc's clocks: all codes, gaps, noise; phases; V_eq and G at 1 GHz | 18-25 min, 1 min, 1.3-1.7 min |
+| `make crossings` | each block's shortest bench at four crossings | about 46 min of one core |
+
+@CI_TIME@
 
 ## Files
 

@@ -333,3 +333,34 @@ the operating point or with the loop sources unless said:
 Result (commit 1eaf647, the same netlists otherwise): jitter_bias_ps 4.45 at ss and 5.52 at tt,
 jitter_ps 10.30 at ss and 10.48 at tt (noise.py runs above, with `SIGNOFF_NETLIST` on the
 project's netlists and this bias cell). Not run: ff noise, mismatch, the whole loop with this cell.
+
+## Integration of the sign-off benches
+
+- **The clock-tree load was about 0.98 pF, not 0.5 pF** (benches/osc.sp, loop.sp, lock.sp,
+  run_b_*.sp, read in the decks). Cause: a 22 x 22 um cap_mim_m3_1 at 2 fF/um2 is about 0.97 pF;
+  outbuf_tb and run A's ring fit used 15.66 x 15.66 um (0.5 pF). The lock bench's power_mw (9.13 mW
+  at tt) and the ring's loaded frequencies were read with twice the load. Fix: every deck's load is
+  15.66 x 15.66 um; the lock bench then gave 7.57 mW at tt (2.3 us run, signoff sim).
+- **The model's fit read V_eq 0 V at N = 24, codes 0 and 1023** (model bench at tt on the rebuilt
+  sensing circuit and bias, signoff sim). Seen: veq_24_0 = -0.0002 V, veq_24_1023 = 0.23 V, the other
+  seven points sane. Cause: the operating point put the sensing circuit's mirror source node sph at
+  -7351 V, a spurious solution of the kit poly resistor's voltage-dependent model, stable through
+  the transient; a `.nodeset` (as ssc_tb has) did not move it, nor did other forced vc levels.
+  Fix: benches/blocks/fit_ssc_tb.sp holds the mirror's degeneration nodes at vdd - 0.1 V during the
+  operating point (`.ic`, free from t = 0) and checks sph in every run; the noise budget's deck gets
+  the `.nodeset` and model/noise.py checks the Issc it reads (10-45 uA).
+- **The lock bench's margin fell to 966 ppm at tt** (`make lock`, the bias with its filtered outputs).
+  Cause: the release at 0.50 us came before the bias cell's start-up bypass opened (0.51 us at tt)
+  and while the sensing circuit's mirrors were still settling, so V_eq and the phase still drifted in
+  the last 16 periods. Fix: release at 0.80 us, as run B; the 2.3 us run gave 15.6 ppm, and its phase
+  settled by 1.75 us, so the bench ends at 2.1 us.
+- **A planted fault of the osc bench left no figure** (ring_band3_label, signoff sim osc at tt on a
+  copy). Cause: band k runs for 15 periods of band k - 1, and with the fault band 8 was slower than
+  band 7, so the run ended before rise 13 and the deck stopped. Fix: a band slower than the one before
+  it is run again over 50 ns (a non-monotonic band code is then measured and judged by the overlap
+  row); the deck's measures that may fail on the first try are listed in the bench's may_fail.
+- **A planted fault of Cp at half its size did not move the bandwidth row** (cp_mim 22.21 um, model
+  bench at tt on a copy: bandwidth 1.04-1.37 MHz, met). Cause: this loop's bandwidth is set mostly by
+  Icp Kv / (N G), the sensing conductance, not by Cp (zeta rose to 0.76-0.85). The fault kept is the
+  pump's reference diode at half width (Icp about x2: bandwidth 1.68-1.97 MHz at tt from the fit and
+  model/loop.py, against 1.02-1.25 MHz clean).
