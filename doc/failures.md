@@ -274,7 +274,7 @@ build/run/runb/ (tt unless named).
   ck2-low slot after Φ2 excluded by a latch rather than a delay race. On the divider's own clocks:
   Φ1 556 ps and Φ2 518 ps above 90 % at ss, full swing; gaps ≥ 93 ps at ff; charge window
   1992–2008 ps. The sensing circuit's benches are now clocked by div4_tspc (F5). Not yet shown: the
-  whole loop at ss with the new cell (the loop and model benches are other parts' runs).
+  whole loop at ss with the new cell on this bench (the loop bench's run A and run B run it).
 - **Bench: a first solution with a quarter of Issc** (`benches/blocks/ssc_tb.sp` on divider
   clocks, ss: V_eq read 0.25 V at N = 24, mid code, in one run, and 0.0004 V at code 0 in another).
   Cause: the transient's first solution put the source node of the fixed half's degeneration

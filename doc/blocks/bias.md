@@ -144,7 +144,7 @@ on that copy's supply; copy s1 keeps en tied to its ramping VDD; the compliance 
 supply. A failed start-up measurement leaves 1e6 us.
 
 Cost, one thread, per corner: 7 s at tt_27C_1v80, 4.5 s at ss_125C_1v71, 5.5 s at ff_m40C_1v89
-(user time, two runs of other parts beside it). The noise budget's loop sources
+(user time, two other runs beside it). The noise budget's loop sources
 (`loop_noise_tb.sp`) cost about 5 s as before; the whole `model/noise.py` run 5-6 min per corner,
 set by the ring.
 
