@@ -324,7 +324,7 @@ def compile_ctrl(rundir):
     r = subprocess.run(["iverilog", "-g2012", "-o", vvp] + src, capture_output=True, text=True)
     if r.returncode != 0:
         raise RunAError("iverilog: " + r.stderr.strip())
-    return vvp
+    return spicerun.cosim_path(vvp)
 
 
 # ---------------------------------------------------------------------------------------------

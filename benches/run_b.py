@@ -182,7 +182,7 @@ def compile_monitor(rundir):
                        capture_output=True, text=True)
     if r.returncode != 0 or not os.path.exists(vvp):
         raise RunBError("iverilog failed on the monitor RTL: " + (r.stderr or r.stdout)[-500:])
-    return vvp
+    return spicerun.cosim_path(vvp)
 
 
 def _integral(y, x):

@@ -12,8 +12,10 @@ runs ngspice -b there (one thread), and returns the figures it printed as "name 
 that ngspice cannot run, or that prints no figure at all, raises SpiceError: a simulation that fails
 is never read as a zero.
 """
+import hashlib
 import os
 import re
+import shutil
 import subprocess
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -22,6 +24,26 @@ FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s
 
 class SpiceError(RuntimeError):
     pass
+
+
+# ngspice lowercases a deck's .model lines, strings too: a d_cosim sim_args path with a capital
+# letter (signoff's run folders are named after corners such as tt_27C_1v80) names a file that is
+# not there, and the co-simulator then runs with no ports.
+COSIM_FAILED = re.compile(r"Unable to open input file|mismatched XSPICE/co-simulator", re.I)
+
+
+def cosim_path(path):
+    """A path to the compiled co-simulation file that survives ngspice's lowercasing: the file
+    itself where its path has no capital letter, else a copy under /tmp/friar_cosim/."""
+    path = os.path.abspath(path)
+    if path == path.lower():
+        return path
+    d = "/tmp/friar_cosim"
+    os.makedirs(d, exist_ok=True)
+    dst = os.path.join(d, hashlib.sha1(path.encode()).hexdigest()[:16] + "_"
+                       + os.path.basename(path).lower())
+    shutil.copyfile(path, dst)
+    return dst
 
 
 def corner():
@@ -103,6 +125,9 @@ def run_deck(deck, rundir, params=None, name=None, timeout=3600, extra_includes=
         m = FIGURE.match(line)
         if m:
             figs[m.group(1)] = float(m.group(2))
+        elif COSIM_FAILED.search(line):
+            errors.insert(0, line.strip())
+            rc = rc or 1
         elif re.search(r"\berror\b", line, re.I) and "gmin" not in line.lower():
             errors.append(line.strip())
     if rc != 0 or not figs:
