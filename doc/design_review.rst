@@ -96,19 +96,19 @@ none) and the test or run that covers it. Severity: *high* stops a row of the sp
      - medium
      - ``ssc`` input ``set`` holds its share switch open while vc_set is high
      - ``loop``: vc_park_pull_mv (the project's row vc_park, <= 20 mV), every corner
-     - fixed: ssc input set; loop (run A): vc_park_pull_mv at every corner
+     - fixed: ssc input set; loop (run A): vc_park_pull_mv 0.066 mV at tt, 0.146 mV at ss (clean-clone CI run; the row is pending while run B stops the loop bench)
    * - F1
      - ss: Phi1 a runt (1.1 V, 150 ps) on the divider's own clocks; the loop oscillates
      - high
      - phase generator with gaps set at ff and widths held at ss
      - ``model``: phi_width_ps (row sensing_phases); ``loop``: freq_error_ppm at ss
-     - fixed: the phase generator rebuilt; phi_width_ps 627 / 518 / 695 ps at tt / ss / ff (ssc_phases_tb, doc/blocks/ssc.md); the loop at ss: run A
+     - fixed: the phase generator rebuilt; phi_width_ps 627 / 518 / 695 ps at tt / ss / ff (model bench, row sensing_phases met); zeta 0.52-0.63 at every corner and ratio; run A locks at ss (86 ppm, fn 1.09 MHz, zeta 0.84 from the waveform)
    * - F2
      - the whole transistor loop costs 13-20 min per simulated us; CI over 80 min
      - high
      - the specification's two runs at every corner; the whole loop alone at tt (<= 30 min)
      - README: minutes per corner; ``.ci/run`` time
-     - fixed: two runs at every corner, the lock bench alone at tt; CI time in the README
+     - two runs at every corner, the lock bench alone at tt (377 ppm, 2.1 us); the clean-clone CI run is over its 45-minute aim (README)
    * - F3
      - ring L(1 MHz) near -78 dBc/Hz at ss, 1/f3 corner near 5 MHz: about 70 ps rms
      - high
@@ -132,7 +132,7 @@ none) and the test or run that covers it. Severity: *high* stops a row of the sp
      - medium
      - run B counts the transistor ck16 with the RTL monitor through d_cosim
      - ``loop``: fmon_count_error (run B)
-     - built: run B counts the transistor ck16 with rtl/fmon.sv through d_cosim (Icarus)
+     - built: run B counts the transistor ck16 with rtl/fmon.sv through d_cosim (Icarus): 12 of 12 at tt and ss in the clean-clone CI run, before run B stopped on its drift check (F8)
    * - F7
      - run A's static phase error is set by its fitted ring, not the transistor one
      - medium
@@ -144,7 +144,7 @@ none) and the test or run that covers it. Severity: *high* stops a row of the sp
      - medium
      - vc from a ring-only bisection (0.02 %), trim from the sensing circuit alone; drift limit
      - ``loop``: drift per period (fails over 20 ps), cycle_count_error
-     - built: run B's vc from a ring search with the loop's loads, its trim from the sensing circuit alone; drift per period checked (fails over 20 ps)
+     - built: run B's vc from a ring search with the loop's loads, its trim from the sensing circuit alone; drift per period checked: the clean-clone CI run stopped on it at tt and ss (93.5 and 58.3 ps a period), so the loop bench's rows are pending (signoff/pending)
    * - F9
      - a full trim search does not fit run A; trim_changes zero by construction
      - medium

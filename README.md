@@ -60,7 +60,43 @@ bench ran and printed its figure at that corner. Which run makes each figure:
 <!-- results table: written by tools/results_table.py; do not edit by hand -->
 <!-- end of results table -->
 
-@RESULTS_NOTES@
+Other figures of the same run (each bench's log in the run folder, build/signoff/friar_clock/spec/):
+
+- **model**, per ratio 24 / 28 / 32: fn 0.92 / 1.03 / 1.08 MHz at tt, 0.86 / 0.96 / 0.97 at ss,
+  0.97 / 1.06 / 1.16 at ff; zeta 0.63 / 0.56 / 0.59 at tt, 0.63 / 0.60 / 0.60 at ss, 0.58 / 0.57 /
+  0.52 at ff; loop-gain factor x1.22-1.31 at tt, x1.03-1.14 at ss, x1.37-1.46 at ff (R5 allows
+  x0.65-1.5); the model's band and trim code for N = 32: 12 and 647 at tt, 14 and 1023 (the trim's
+  end) at ss, 9 and 276 at ff. fn at ss, N = 24, is 0.86 MHz, under the architecture's 0.9 MHz.
+- **model, noise budget** (an estimate, 1 GHz, N = 32): the free-running ring's L(100 kHz),
+  L(1 MHz), L(10 MHz) = −74.0, −100.1, −123.4 dBc/Hz at tt and −73.9, −99.4, −122.4 at ss, its 1/f3
+  corner 971 kHz at tt and 673 kHz at ss; jitter by source at ss: ring 5.1 ps, sensing circuit
+  7.1, bias 4.4, pump 3.1, reference 0.25; in all 10.3 ps at ss and 10.7 ps at tt
+  (`doc/plots/phase_noise_ss.png`). The kit's res_xhigh_po resistors make no noise in ngspice's
+  `.noise`, so the sensing circuit's degeneration resistors are not in it (signoff/pending).
+- **loop, run A** (tt / ss): ring fit to the transistor ring with its loads 0.0037 / 0.0058 %,
+  its own drift over the fit 0.049 / ~0.1 %; vc_park_pull_mv 0.066 / 0.146; start offset 2.07 ns;
+  freq_error_ppm 36.9 / 86.2; spe_before_trim_ps 4259 / 11936 (trim at its reset code 512); the
+  model's code written 647 / 1023, after the +-8 LSB search 647 / 1002; run A's own after-trim error
+  9.4 / 1673 ps (at ss the written code is the trim's end and the search cannot reach the balance);
+  ref_spur_dbc −61.9 / −39.5 (Kv 317 MHz/V at tt); step_error_pct 7.5 / 11.4; fn and zeta from the
+  transistor waveform 1.15 MHz, 0.59 / 1.09 MHz, 0.84 against the model's 1.08 MHz, 0.59 / 0.97 MHz,
+  0.60. Run A took 31.5 / 38.1 minutes of wall time. These figures are printed, but the loop bench
+  exits 1 at these corners because run B stopped (below), so signoff takes none of them.
+- **loop, run B** stopped at tt and ss: fb drifted 93.5 and 58.3 ps a period against the reference
+  (limit 20 ps), so the loop did not start in lock; before it stopped it read spe 152 / 81 ps, one
+  extra ring edge, a correction of +10.0 / +8.1 fC, the RTL monitor's count 12 of 12, and 7.55 /
+  6.64 mW. The rows it makes are pending (signoff/pending).
+- **lock** (tt): freq_error_ppm 377 over the last 16 periods of the 2.1 µs run, spe_before_trim_ps
+  4258, power_mw 7.57 (the buffer into 0.5 pF), vc_lock 0.916 V; `doc/plots/lock_tt.png`.
+- **lock-corners** (`make lock-corners`, outside CI; the lock deck with the typical corner's preset,
+  on the ring of commit 5ae8c53 and the earlier bias, before its 0.80 µs release): ss locked at 55 ppm
+  with the reference 15.3 ns ahead (the preset band one too slow), ff did not lock (the preset band
+  30 % fast, vc pulled to 0.38 V). Not run again on the present cells.
+
+Budget misses of the architecture that no row judges are listed in `signoff/pending` under keys with
+no colon, each with its figure; each block's figures against its budget, per corner, are in
+`doc/blocks/CELL.md`, and the crossings of process, temperature, supply and passives in
+`doc/crossings.md`.
 
 ## Commands
 
