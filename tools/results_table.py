@@ -91,7 +91,7 @@ def main(argv):
             if v is None and c == "tt_27C_1v80":
                 v = next((vv for (rn, w), vv in vals.items() if rn == r["name"] and w not in CORNERS), None)
             if v is None:
-                cells.append("—" if c in corners or (c == "tt_27C_1v80") else "")
+                cells.append("—" if c in corners else "")
                 continue
             measured += 1
             lo, hi = min(v), max(v)
@@ -105,7 +105,7 @@ def main(argv):
             if fail:
                 bad.append(c.split("_")[0])
         if measured == 0:
-            status = "not measured" + (": " + why[r["name"]] if r["name"] in why else "")
+            status = "not measured" + (": pending (signoff/pending)" if r["name"] in why else "")
         elif bad and r.get("stretch"):
             status = "stretch, not met at %s (gates nothing)" % ", ".join(bad)
         elif bad:

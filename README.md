@@ -58,6 +58,37 @@ bench ran and printed its figure at that corner. Which run makes each figure:
 - **logic**: the self-checking bench on the model and the reset test (no corner).
 
 <!-- results table: written by tools/results_table.py; do not edit by hand -->
+
+Figures of the clean-clone CI run of commit 3c51ac1 (fresh clone, empty HOME, `.ci/run`) (tools/results_table.py from its spec/values.csv). Each cell is the worst value the row's bench printed at that corner (lo..hi where the row has a range); a blank cell is a corner where the row is not judged; `—` a corner where it ran but printed no figure.
+
+| row | figure | limit | tt | ss | ff | status |
+|---|---|---|---|---|---|---|
+| range_low | osc.fmin_mhz | ≤ 750 MHz | 438.1 | 332.1 | 598.5 | met |
+| range_high | osc.fmax_mhz | ≥ 1000 MHz | 1471 | 1200 | 1841 | met |
+| band_overlap | osc.overlap_pct | ≥ 10 % | 16.6 | 13.6 | 18.4 | met |
+| ref_spur | loop.ref_spur_dbc | ≤ -32 dBc | — | — | — | not measured: pending (signoff/pending) |
+| sensing_phases | model.phi_width_ps | ≥ 300 ps | 627.2 | 518.3 | 695.5 | met |
+| peaking | model.peaking_db | ≤ 3 dB | 0.68 | 0.35 | 1.05 | met |
+| bandwidth | model.bw_mhz | 0.6 to 1.6 MHz | 1.02..1.25 | 0.96..1.11 | 1.14..1.45 | met |
+| lock_time | model.lock_us | ≤ 20 us | 17.4 | 17.9 | 16.8 | met |
+| jitter | model.jitter_ps | ≤ 15 ps |  | 10.3 |  | met |
+| jitter_stretch | model.jitter_ps | ≤ 11 ps (stretch) |  | 10.3 |  | met |
+| lock | loop.freq_error_ppm | ≤ 1000 ppm | — | — | — | not measured: pending (signoff/pending) |
+| lock_typical | lock.freq_error_ppm | ≤ 1000 ppm | 377.1 |  |  | met |
+| lock_cycles_count | loop.cycle_count_error | ≤ 1 counts | — | — | — | not measured: pending (signoff/pending) |
+| lock_correction | loop.correction_fc | ≥ 1 fC | — | — | — | not measured: pending (signoff/pending) |
+| static_phase_error | loop.spe_ps | ≤ 100 ps | — | — | — | not measured: pending (signoff/pending) |
+| static_phase_error_before_trim | loop.spe_before_trim_ps | ≤ 100 ps (stretch) | — | — | — | not measured |
+| model_match | loop.step_error_pct | ≤ 20 % | — | — | — | not measured: pending (signoff/pending) |
+| monitor_count | loop.fmon_count_error | ≤ 1 counts | — | — | — | not measured: pending (signoff/pending) |
+| power | loop.power_mw | ≤ 20 mW | — |  |  | not measured: pending (signoff/pending) |
+| logic_failures | logic.failures | ≤ 0 failures | 0 |  |  | met |
+| monitor_error | logic.fmon_error_pct | ≤ 0.1 % | 0.0061 |  |  | met |
+| flow_setup_slack | flow.setup_slack_ns | ≥ 0 ns | — |  |  | not measured: pending (signoff/pending) |
+| flow_hold_slack | flow.hold_slack_ns | ≥ 0 ns | — |  |  | not measured: pending (signoff/pending) |
+| flow_violations | flow.violations | ≤ 0 violations | — |  |  | not measured: pending (signoff/pending) |
+| vc_park | loop.vc_park_pull_mv | ≤ 20 mV | — | — | — | not measured: pending (signoff/pending) |
+
 <!-- end of results table -->
 
 Other figures of the same run (each bench's log in the run folder, build/signoff/friar_clock/spec/):
@@ -73,7 +104,7 @@ Other figures of the same run (each bench's log in the run folder, build/signoff
   7.1, bias 4.4, pump 3.1, reference 0.25; in all 10.3 ps at ss and 10.7 ps at tt
   (`doc/plots/phase_noise_ss.png`). The kit's res_xhigh_po resistors make no noise in ngspice's
   `.noise`, so the sensing circuit's degeneration resistors are not in it (signoff/pending).
-- **loop, run A** (tt / ss): ring fit to the transistor ring with its loads 0.0037 / 0.0058 %,
+- **loop, run A** (tt / ss; ff: freq_error_ppm 304, spe_before_trim_ps 6666, code 276 → 293, ref_spur_dbc −66.4, step_error_pct 19.4, vc_park_pull_mv 0.127, 43 minutes): ring fit to the transistor ring with its loads 0.0037 / 0.0058 %,
   its own drift over the fit 0.049 / ~0.1 %; vc_park_pull_mv 0.066 / 0.146; start offset 2.07 ns;
   freq_error_ppm 36.9 / 86.2; spe_before_trim_ps 4259 / 11936 (trim at its reset code 512); the
   model's code written 647 / 1023, after the +-8 LSB search 647 / 1002; run A's own after-trim error
@@ -82,7 +113,7 @@ Other figures of the same run (each bench's log in the run folder, build/signoff
   transistor waveform 1.15 MHz, 0.59 / 1.09 MHz, 0.84 against the model's 1.08 MHz, 0.59 / 0.97 MHz,
   0.60. Run A took 31.5 / 38.1 minutes of wall time. These figures are printed, but the loop bench
   exits 1 at these corners because run B stopped (below), so signoff takes none of them.
-- **loop, run B** stopped at tt and ss: fb drifted 93.5 and 58.3 ps a period against the reference
+- **loop, run B** stopped at tt, ss and ff: fb drifted 93.5, 58.3 and 52.9 ps a period against the reference
   (limit 20 ps), so the loop did not start in lock; before it stopped it read spe 152 / 81 ps, one
   extra ring edge, a correction of +10.0 / +8.1 fC, the RTL monitor's count 12 of 12, and 7.55 /
   6.64 mW. The rows it makes are pending (signoff/pending).
@@ -137,7 +168,11 @@ sign-off bench side by side, and the planted faults after them. The whole transi
 | `ssc_tb`, `ssc_phases_tb`, `ssc_fit_tb` | sensing circuit on div4_tspc's clocks: all codes, gaps, noise; phases; V_eq and G at 1 GHz | 18-25 min, 1 min, 1.3-1.7 min |
 | `make crossings` | each block's shortest bench at four crossings | about 46 min of one core |
 
-@CI_TIME@
+The clean-clone CI run of commit 3c51ac1 (`.ci/run` in a fresh clone with an empty HOME and a copy of
+the shared folder beside it, 8 cores) took 48 minutes for the benches (signoff's spec check: 2869 s)
+and then ran the three planted faults: CI is over its 45-minute aim. The loop bench is the long
+one: with every bench at once each run gets about 0.8 of a core, and run A took 31.5 / 38.1 / 43.0
+minutes at tt / ss / ff, run A's A2 deck 5.1 minutes per simulated µs.
 
 ## Files
 
