@@ -170,7 +170,7 @@ sign-off bench side by side, and the planted faults after them. The whole transi
 
 The clean-clone CI run of commit 3c51ac1 (`.ci/run` in a fresh clone with an empty HOME and a copy of
 the shared folder beside it, 8 cores) took 48 minutes for the benches (signoff's spec check: 2869 s)
-and then ran the three planted faults: CI is over its 45-minute aim. The loop bench is the long
+and then the three planted faults, all three caught (signoff's faults check: 659 s); 58 minutes in all, over CI's 45-minute aim. Its verdict was FAIL only because the loop bench's rows were not yet in signoff/pending; they are listed there now (the loop bench's exit voids its figures, see above). The loop bench is the long
 one: with every bench at once each run gets about 0.8 of a core, and run A took 31.5 / 38.1 / 43.0
 minutes at tt / ss / ff, run A's A2 deck 5.1 minutes per simulated µs.
 
