@@ -114,7 +114,7 @@ none) and the test or run that covers it. Severity: *high* stops a row of the sp
      - high
      - ring budget -98 dBc/Hz, corner <= 500 kHz; light starving, filtered large bias devices
      - ``model``: L(100 kHz, 1 MHz, 10 MHz), corner and jitter_ps at ss (row jitter)
-     - ring rebuilt (four recorded attempts, doc/failures.md): L(1 MHz) -99.6 dBc/Hz at ss, met; its 1/f3 corner 693 kHz, over 500 kHz (signoff/pending budget_ring_noise); jitter from the model bench at ss
+     - ring rebuilt (four recorded attempts, doc/failures.md): L(1 MHz) -99.4 dBc/Hz at ss, met; its 1/f3 corner 673 kHz, over 500 kHz (model bench at ss, clean-clone CI run; -99.6 and 693 kHz in the attempts of doc/failures.md) (signoff/pending budget_ring_noise); jitter from the model bench at ss
    * - F4
      - the osc bench did not load the ring with its next stages: 1.5-2.7 % fast
      - medium
