@@ -138,7 +138,7 @@ none) and the test or run that covers it. Severity: *high* stops a row of the sp
      - medium
      - spe_ps from run B; run A's ring fitted to 0.05 % around the band
      - ``loop``: spe_ps (run B) beside run A's own figure and both trim codes
-     - built: spe_ps from run B; run A prints spe_run_a_ps and its ring fit error (ring_fit_err_pct)
+     - built: spe_ps from run B (which stopped on its drift check in the clean-clone CI run: pending); run A prints spe_run_a_ps and its ring fit error (ring_fit_err_pct 0.004-0.006 %)
    * - F8
      - run B not started in lock: a 0.5 % fast ring gives 1.6 extra edges
      - medium
