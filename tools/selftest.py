@@ -33,6 +33,8 @@ import os
 import re
 import subprocess
 import sys
+import time
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -56,12 +58,18 @@ DETECT_MAX_US = 0.3           # the logic bench's ref_stop case: the watchdog ac
 RELOCK_MAX_US = 20.5          # lock time plus the watchdog's 16 returning edges (late_start case)
 # transistor figures of the loop and lock benches that read the same checks
 TRANSISTOR_ROWS = [
-    ("monitor_count", "loop.fmon_count_error", "run B: the RTL monitor's count of the transistor ÷16", "≤ 1 count"),
-    ("lock_cycles_count", "loop.cycle_count_error", "run B: oscillator edges over ten periods against 10 × N", "≤ 1 count"),
-    ("static_phase_error", "loop.spe_ps", "run B: phase error at the detector inputs after trim", "≤ 100 ps"),
-    ("lock", "loop.freq_error_ppm", "run A: frequency error over the last 16 periods", "≤ 1000 ppm"),
-    ("lock_typical", "lock.freq_error_ppm", "lock bench: the whole transistor loop alone", "≤ 1000 ppm"),
+    ("monitor_count", "run B: the RTL monitor's count of the transistor ÷16"),
+    ("lock_cycles_count", "run B: oscillator edges over ten periods against 10 × N"),
+    ("static_phase_error", "run B: phase error at the detector inputs after trim"),
+    ("lock", "run A: frequency error over the last 16 periods"),
+    ("lock_typical", "lock bench: the whole transistor loop alone"),
 ]
+
+
+def spec_limits():
+    """The specification's rows by name (signoff/friar_clock.limits.toml)."""
+    with open(ROOT / "signoff" / "friar_clock.limits.toml", "rb") as f:
+        return {r["name"]: r for r in tomllib.load(f).get("spec", [])}
 
 
 def params_file(short):
@@ -69,8 +77,16 @@ def params_file(short):
 
 
 def first_line(path):
+    """The parameter file's header comment, to its first sentence's end."""
+    text = []
     with open(path) as f:
-        return f.readline().lstrip("# ").strip()
+        for line in f:
+            if not line.startswith("#"):
+                break
+            text.append(line.lstrip("# ").strip())
+    t = " ".join(text)
+    m = re.search(r"^(.{20,300}?[.])(\s|$)", t)
+    return (m.group(1) if m else t[:300]).rstrip(".:")
 
 
 def build(rundir):
@@ -172,7 +188,7 @@ def judge(corner, short, figs_by_n, p):
     fm = item("fmon", "frequency monitor reading", "count within ±1 of N·W/16, ≤ 0.1 %%, valid within 100 µs (W = %d)" % W,
               "FMON (start), FMON_CNT polled")
     pe = item("pemon", "phase-error monitor: phase after trim, and over four retrim windows",
-              "|error| ≤ %g ps throughout (row static_phase_error)" % SPE_MAX_PS,
+              "magnitude ≤ %g ps throughout (row static_phase_error)" % SPE_MAX_PS,
               "model run: mean fb − ref at the detector over 256 periods, after the trim search and at the end "
               "of each 2048-period retrim window")
     votes = item("pemon_votes", "phase-error monitor: bang-bang votes and retrims",
@@ -247,9 +263,11 @@ def judge(corner, short, figs_by_n, p):
             trace = [code, bits(st2, 17, 8)] + [int(need("model_trim_w%d" % k)) for k in (2, 3, 4)]
             spes = [need("model_spe_w%d_ps" % k) for k in (2, 3, 4)]
             retr4 = bits(need("reg_counts_w4"), 15, 8) - bits(cnt, 15, 8)
-            votes.put(n, "%.0f, then %.0f of 2048 (dead band %d..%d); trim over four windows %s (%d retrims), "
+            toggles = len(set(trace[1:])) == 2 and all(trace[i] != trace[i + 1] for i in range(1, len(trace) - 1))
+            votes.put(n, "%.0f, then %.0f of 2048 (dead band %d..%d); trim over four windows %s (%d retrims%s), "
                       "phase %s ps" % (sc[0], sc[1], 1024 - db, 1024 + db, " → ".join(str(x) for x in trace),
-                                       retr4, " / ".join("%+.0f" % x for x in [spe, spe2] + spes)), None)
+                                       retr4, ": toggles between two codes" if toggles else "",
+                                       " / ".join("%+.0f" % x for x in [spe, spe2] + spes)), None)
             pe.put(n, "%+.1f ps, then %+.1f ps; worst of four windows %.1f ps"
                    % (spe, spe2, max(abs(x) for x in [spe2] + spes)),
                    max(abs(x) for x in [spe, spe2] + spes) <= SPE_MAX_PS)
@@ -316,7 +334,9 @@ def main(argv):
         return 1
     RUNDIR.mkdir(parents=True, exist_ok=True)
     problems = []
+    t_start = time.time()
     try:
+        built = not (RUNDIR / "obj" / "tb_selftest").exists()
         exe = build(RUNDIR)
     except (RuntimeError, subprocess.TimeoutExpired, FileNotFoundError) as e:
         print("selftest: FAILED: %s" % e, file=sys.stderr)
@@ -406,20 +426,32 @@ def main(argv):
         lines += ["The transistor readings were not available: `%s` does not exist (no sign-off run in this "
                   "build folder; `make test` writes it)." % tpath_txt, ""]
     else:
-        lines += ["From the sign-off run's `%s` (the loop bench's run A and run B, the lock bench); a blank cell is a "
-                  "corner where the row printed no figure in that run." % tpath_txt, "",
+        lines += ["From the sign-off run's `%s` (the loop bench's run A and run B, the lock bench): the transistor "
+                  "figures of the same checks. A blank cell is a corner where the row is not judged, \"no figure\" "
+                  "one where the run printed none. Signoff judges these rows; a FAILED here does not change this "
+                  "report's exit status." % tpath_txt, "",
                   "| row | figure | what | limit | tt | ss | ff |", "|---|---|---|---|---|---|---|"]
-        for row, fig, what, lim in TRANSISTOR_ROWS:
+        lim = spec_limits()
+        for row, what in TRANSISTOR_ROWS:
+            r = lim[row]
             cells = []
             for s in ("tt", "ss", "ff"):
                 v = tvals.get((row, CORNERS[s]))
-                cells.append("" if v is None else ", ".join("%.4g" % x for x in v))
-            lines.append("| %s | %s | %s | %s | %s |" % (row, fig, what, lim, " | ".join(cells)))
+                if v is None:
+                    cells.append("no figure" if CORNERS[s] in r.get("corners", CORNERS.values()) else "")
+                    continue
+                bad = any((r.get("max") is not None and x > r["max"]) or (r.get("min") is not None and x < r["min"])
+                          for x in v)
+                cells.append(", ".join("%.4g" % x for x in v) + (" FAILED" if bad else ""))
+            ltxt = ("≤ %g %s" % (r["max"], r["unit"])) if r.get("max") is not None else ("≥ %g %s" % (r["min"], r["unit"]))
+            lines.append("| %s | %s | %s | %s | %s |" % (row, r["figure"], what, ltxt, " | ".join(cells)))
         lines.append("")
     if problems:
         lines += ["## Runs that could not run", ""] + ["- FAILED: %s" % x for x in problems] + [""]
-    lines.append("In all: %d failed item(s) over %d corner(s) × %d ratios; %d run(s) that could not run."
-                 % (failed_items, len(shorts), len(RATIOS), len(problems)))
+    lines.append("In all: %d failed item(s) over %d corner(s) × %d ratios; %d run(s) that could not run. "
+                 "Run: `python3 tools/selftest.py --corners %s`, %.0f s of wall time (two runs at a time%s)."
+                 % (failed_items, len(shorts), len(RATIOS), len(problems), ",".join(shorts), time.time() - t_start,
+                    ", the Verilator build included" if built else ", the Verilator build reused"))
     text = "\n".join(lines) + "\n"
     out = Path(a.out)
     out.parent.mkdir(parents=True, exist_ok=True)
