@@ -1,0 +1,466 @@
+#!/usr/bin/env python3
+"""Writes doc/datasheet.md, friar-clock's datasheet, from a sign-off run and the project's sources:
+
+- the specification's rows (signoff/friar_clock.limits.toml and the project's own rows in
+  signoff/friar_clock.toml) with their limits, the figure at each corner from the run's
+  spec/values.csv (the worst value the row's bench printed there), signoff's status from the run's
+  spec/table.md, and each figure's source (osc / model / run A / run B / lock / logic / flow, and
+  the netlist it ran on: schematic; no layout is extracted yet). A row with no figure at a corner
+  where it is judged is printed "not measured" with its reason from signoff/pending, never as a
+  number;
+- the ports (spice/pll_core.spice and rtl/friar_ctrl.sv), the registers (rtl/regs.sv);
+- the area: drawn (none yet), the figure each cell's note (doc/blocks/CELL.md) gives, and the sum of
+  device areas from the schematic netlists (build/netlists/, an estimate); the logic's from
+  doc/blocks/logic.md;
+- the power figures of the run; the open items (signoff/pending, each reason shortened).
+
+Usage: python3 tools/datasheet.py [--from RUN_FOLDER] [--out FILE] [--name TEXT]
+    --from   a sign-off run's folder (default build/signoff/friar_clock: spec/table.md and
+             spec/values.csv in it)
+    --out    default doc/datasheet.md
+    --name   the words that name the run in the datasheet (default: the folder and its date)
+Exits 1, writing nothing, when the run's table or values are missing or cannot be parsed, or a row
+of the specification is not in its table.
+"""
+import argparse
+import csv
+import datetime
+import os
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+from bench import ROW_RUN  # noqa: E402  (which run of the loop bench makes each loop figure)
+
+CORNERS = ("tt_27C_1v80", "ss_125C_1v71", "ff_m40C_1v89")
+SHORT = {"tt_27C_1v80": "tt", "ss_125C_1v71": "ss", "ff_m40C_1v89": "ff"}
+TABLE_HEAD = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
+MODEL_SOURCE = {
+    "phi_width_ps": "model bench: transistor sensing circuit on the divider's own clocks",
+    "peaking_db": "model: loop equations with the fit of the block benches",
+    "bw_mhz": "model: loop equations with the fit of the block benches",
+    "lock_us": "model: RTL around the real-number models (Verilator)",
+    "jitter_ps": "model: noise budget (ISF and .noise), an estimate",
+}
+RUN_TEXT = {"run_a": "run A (settling run: behavioural ring and dividers, the rest transistors)",
+            "run_b": "run B (whole transistor loop started in lock, ten periods)"}
+NETLIST_TEXT = {"schematic": "schematic netlist", "configured": "no netlist"}
+
+
+class DataError(RuntimeError):
+    pass
+
+
+def spec_rows():
+    out = []
+    for path in ("signoff/friar_clock.limits.toml", "signoff/friar_clock.toml"):
+        with open(ROOT / path, "rb") as f:
+            out += tomllib.load(f).get("spec", [])
+    return out
+
+
+def read_table(path):
+    """signoff's spec/table.md: a list of dicts with TABLE_HEAD's keys."""
+    if not path.is_file():
+        raise DataError("%s is missing" % path)
+    rows, head = [], None
+    for line in open(path, encoding="utf-8"):
+        s = line.strip()
+        if not s.startswith("|"):
+            continue
+        cells = [c.strip() for c in s.strip("|").split("|")]
+        if head is None:
+            head = cells
+            if head != TABLE_HEAD:
+                raise DataError("%s: header %r is not signoff's spec table" % (path, head))
+            continue
+        if all(re.fullmatch(r":?-+:?", c) for c in cells):
+            continue
+        if len(cells) != len(TABLE_HEAD):
+            raise DataError("%s: a row with %d cells: %s" % (path, len(cells), s[:80]))
+        rows.append(dict(zip(TABLE_HEAD, cells)))
+    if head is None or not rows:
+        raise DataError("%s holds no table" % path)
+    return rows
+
+
+def read_values(path):
+    if not path.is_file():
+        raise DataError("%s is missing" % path)
+    vals = {}
+    with open(path, newline="") as f:
+        r = csv.DictReader(f)
+        if not r.fieldnames or not {"row", "where", "value", "unit", "netlist"} <= set(r.fieldnames):
+            raise DataError("%s: columns %r are not signoff's values" % (path, r.fieldnames))
+        for rec in r:
+            try:
+                v = float(rec["value"])
+            except (TypeError, ValueError):
+                raise DataError("%s: value %r of row %s is not a number" % (path, rec["value"], rec["row"]))
+            vals.setdefault((rec["row"], rec["where"]), []).append((v, rec["netlist"]))
+    return vals
+
+
+def pending():
+    reasons = {}
+    for line in open(ROOT / "signoff" / "pending"):
+        s = line.strip()
+        if not s or s.startswith("#"):
+            continue
+        key, _, why = s.partition(" ")
+        reasons[key] = why.strip()
+    return reasons
+
+
+def shorten(text, n=170):
+    text = " ".join(text.split())
+    if len(text) <= n:
+        return text
+    cut = text[:n].rsplit(" ", 1)[0].rstrip(",;:(")
+    return cut + " …"
+
+
+def limit_text(r):
+    u = {"us": "µs"}.get(r.get("unit", ""), r.get("unit", ""))
+    lo, hi = r.get("min"), r.get("max")
+    if lo is not None and hi is not None and not (r["name"].endswith("spur") or lo < -100):
+        s = "%g to %g %s" % (lo, hi, u)
+    elif hi is not None:
+        s = "≤ %g %s" % (hi, u)
+    else:
+        s = "≥ %g %s" % (lo, u)
+    return s + (" (stretch)" if r.get("stretch") else "")
+
+
+def fmt(v):
+    a = abs(v)
+    if a >= 1000:
+        return "%.0f" % v
+    if a >= 100:
+        return "%.1f" % v
+    if a >= 1:
+        return "%.3g" % v
+    if a == 0:
+        return "0"
+    return "%.2g" % v
+
+
+def source_of(figure):
+    bench, name = figure.split(".", 1)
+    if bench == "osc":
+        return "osc: transistor ring with its loads"
+    if bench == "model":
+        return MODEL_SOURCE.get(name, "model")
+    if bench == "loop":
+        run = ROW_RUN.get(name)
+        if run is None:
+            raise DataError("figure %s: model/bench.py names no run for it" % figure)
+        return RUN_TEXT[run]
+    if bench == "lock":
+        return "lock: whole transistor loop alone"
+    if bench == "logic":
+        return "logic: bench on the model (no corner)"
+    if bench == "flow":
+        return "flow: the logic's OpenROAD flow"
+    return bench
+
+
+def cell_value(r, vs):
+    lo, hi = min(vs), max(vs)
+    if r.get("min") is not None and r.get("max") is not None and lo != hi:
+        return "%s..%s" % (fmt(lo), fmt(hi))
+    if r.get("max") is not None and r.get("min") is None:
+        return fmt(hi)
+    return fmt(lo) if r.get("min") is not None else fmt(hi)
+
+
+def spec_section(rows, table, vals, why):
+    by_key = {}
+    for t in table:
+        by_key.setdefault(t["Row"], []).append(t)
+    out = ["| row | limit | tt | ss | ff | source | signoff's status |", "|---|---|---|---|---|---|---|"]
+    notes = []
+    for r in rows:
+        key = r.get("about") or r["name"]
+        trs = by_key.get(key) or by_key.get(r["name"])
+        if not trs:
+            raise DataError("row %s is not in the run's table" % r["name"])
+        tr = trs.pop(0)
+        corners = r.get("corners") or list(CORNERS)
+        cells, nets, missing = [], set(), []
+        for c in CORNERS:
+            v = vals.get((r["name"], c))
+            if v is None and c == "tt_27C_1v80" and r.get("corners") and len(r["corners"]) == 1:
+                v = next((vv for (rn, w), vv in vals.items() if rn == r["name"] and w not in CORNERS), None)
+            if c not in corners and v is None:
+                cells.append("")
+                continue
+            if v is None:
+                cells.append("not measured")
+                missing.append(SHORT[c])
+                continue
+            cells.append(cell_value(r, [x for x, _ in v]))
+            nets |= {n for _, n in v}
+        src = source_of(r["figure"])
+        if nets - {"configured"}:
+            src += "; " + ", ".join(sorted(NETLIST_TEXT.get(n, n) for n in nets - {"configured"}))
+        status = tr["Status"] or "—"
+        out.append("| %s (`%s`) | %s | %s | %s | %s |" % (r["name"], r["figure"], limit_text(r),
+                                                        " | ".join(cells), src, status))
+        if missing:
+            reason = why.get("friar_clock:spec:%s" % r["name"])
+            notes.append("- **%s**, not measured at %s: %s" % (r["name"], ", ".join(missing),
+                         shorten(reason) if reason else "a stretch row (gates nothing); signoff/pending records "
+                         "no reason for it" if r.get("stretch") else "signoff/pending records no reason for it"))
+    return out, notes
+
+
+def ports_section():
+    core = []
+    for line in open(ROOT / "spice" / "pll_core.spice"):
+        m = re.match(r"\*\s{3}(\S+(?:, \S+)?)\s{2,}(.+)$", line.rstrip())
+        if m and not line.startswith("* Wire"):
+            core.append((m.group(1), m.group(2).strip()))
+        if line.startswith(".subckt"):
+            break
+    logic = []
+    text = open(ROOT / "rtl" / "friar_ctrl.sv").read()
+    body = text[text.index("module friar_ctrl"):text.index(");")]
+    for m in re.finditer(r"^[ \t]*(input|output)[ \t]+logic[ \t]*(\[[^\]]+\])?[ \t]*(\w+),?[ \t]*(?://[ \t]*(.*))?$",
+                         body, re.M):
+        logic.append((m.group(1), m.group(2) or "", m.group(3), (m.group(4) or "").strip()))
+    # the logic's own port table (doc/blocks/logic.md) has a meaning for every port
+    told = {}
+    lp = ROOT / "doc" / "blocks" / "logic.md"
+    if lp.is_file():
+        sec = open(lp).read().split("## Ports", 1)
+        if len(sec) == 2:
+            for line in sec[1].split("\n## ", 1)[0].splitlines():
+                c = [x.strip() for x in line.strip().strip("|").split("|")]
+                if len(c) == 4 and c[0] not in ("port", "---"):
+                    for nm in c[0].split(","):
+                        told[re.sub(r"\[.*\]", "", nm.strip())] = c[3]
+    if not core or not logic:
+        raise DataError("ports: spice/pll_core.spice or rtl/friar_ctrl.sv not parsed")
+    pins_core = {"ref_in": "in", "clk_out": "out", "vdd, vss": "supply"}
+    pins_logic = ("rst_n", "pclk", "psel", "penable", "pwrite", "paddr", "pwdata", "prdata", "pready",
+                  "pslverr", "lock")
+    out = ["| pin | direction | meaning | from |", "|---|---|---|---|"]
+    for name, meaning in core:
+        if name in pins_core:
+            out.append("| %s | %s | %s | analog core (`spice/pll_core.spice`) |" % (name, pins_core[name], meaning))
+    for d, w, name, meaning in logic:
+        if name in pins_logic:
+            meaning = told.get(name) or meaning
+            out.append("| %s%s | %s | %s | logic (`rtl/friar_ctrl.sv`) |" % (name, w, d, meaning))
+    inner = [n for n, _ in core if n not in pins_core]
+    out += ["", "Between the analog core and the logic, inside the IP: %s (the logic's `ref_clk` is "
+            "`ref_in`)." % ", ".join(inner)]
+    return out
+
+
+def registers_section():
+    regs, cur = [], None
+    for line in open(ROOT / "rtl" / "regs.sv"):
+        if not line.startswith("//"):
+            if regs:
+                break
+            continue
+        m = re.match(r"//\s+0x([0-9A-Fa-f]{2})\s+(\w+)\s+(RO|RW|W1C|WO)\s+(.*)$", line.rstrip())
+        if m:
+            cur = [m.group(1).upper(), m.group(2), m.group(3), m.group(4).strip()]
+            regs.append(cur)
+        elif cur is not None and re.match(r"//\s{6,}\S", line):
+            cur[3] += " " + line[2:].strip()
+    if not regs:
+        raise DataError("rtl/regs.sv: no register comments parsed")
+    out = ["| address | name | access | fields (reset) |", "|---|---|---|---|"]
+    out += ["| 0x%s | %s | %s | %s |" % (a, n, acc, " ".join(t.split()).replace("|", "/")) for a, n, acc, t in regs]
+    return out
+
+
+def device_area(netlist):
+    """Sum of device areas in a schematic netlist, um2: (mos, resistors, mim)."""
+    mos = res = mim = 0.0
+    lines = []
+    for line in open(netlist):
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line.strip())
+    for line in lines:
+        if not line[:1] in "Xx":
+            continue
+        kv = {k.lower(): v for k, v in re.findall(r"\b(\w+)=([0-9.eE+-]+)(?=\s|$)", line)}
+        m = float(kv.get("m", 1))
+        try:
+            if "fet_" in line:
+                mos += float(kv["w"]) * float(kv["l"]) * m
+            elif "__res_" in line:
+                w = re.search(r"_(\d)p(\d+)\b", line)
+                res += (float("%s.%s" % w.groups()) if w else 0.35) * float(kv["l"]) * m
+            elif "cap_mim" in line:
+                mim += float(kv["w"]) * float(kv["l"]) * m      # MF repeats m in the kit's symbols
+        except KeyError as e:
+            raise DataError("%s: a device with no %s: %s" % (netlist, e, line[:60]))
+    return mos, res, mim
+
+
+def note_area(cell):
+    """The sentence of doc/blocks/CELL.md that gives the cell's area, or None."""
+    p = ROOT / "doc" / "blocks" / ("%s.md" % cell)
+    if not p.is_file():
+        return None
+    for para in re.split(r"\n\s*\n|\n(?=#)", open(p).read()):
+        text = " ".join(para.split())
+        for sent in re.split(r"(?<=[.;])\s+(?=[A-Z0-9-])", text):
+            if re.search(r"(sum of W x L|W × L|\bArea:).{0,60}?\d\s*(um2|µm²)", sent, re.I):
+                return shorten(sent.strip().lstrip("-* ").strip(), 150)
+    return None
+
+
+def area_section(run):
+    with open(ROOT / "signoff" / "friar_clock.toml", "rb") as f:
+        conf = tomllib.load(f)
+    cells = conf["library"]["cells"]
+    lay = sorted(f.name for f in (ROOT / "layout").glob("*") if f.is_file()) if (ROOT / "layout").is_dir() else []
+    drawn = {Path(f).stem for f in lay}
+    out = ["| cell | drawn | its note says (doc/blocks/CELL.md) | device area from the schematic: MOS + resistors + MIM (estimate) |",
+           "|---|---|---|---|"]
+    tot_cp = tot_rest = 0.0
+    nl_missing, used = [], set()
+    for c in cells:
+        # the run's own copy of the cell's netlist, else the project's build/netlists
+        nl = run / "netlists" / ("%s.schematic.spice" % c)
+        if not nl.is_file():
+            nl = ROOT / "build" / "netlists" / ("%s.spice" % c)
+        if nl.is_file():
+            used.add("the run's `netlists/`" if nl.parent == run / "netlists" else "`build/netlists/`")
+            mos, res, mim = device_area(nl)
+            s = mos + res + mim
+            est = "%.0f µm² (%.0f + %.0f + %.0f)" % (s, mos, res, mim)
+            if c == "cp_mim":
+                tot_cp += s
+            else:
+                tot_rest += s
+        else:
+            est = "no netlist in build/netlists (run `make netlists`)"
+            nl_missing.append(c)
+        note = note_area(c)
+        out.append("| %s | %s | %s | %s |" % (c, "source in layout/" if c in drawn else "none yet",
+                                             (note + " (estimate)") if note else "no area figure", est))
+    logic = None
+    lp = ROOT / "doc" / "blocks" / "logic.md"
+    if lp.is_file():
+        m = re.search(r"about ([\d,]+) µm², (\d+) flops", open(lp).read())
+        if m:
+            logic = (m.group(1), m.group(2))
+    out += ["", "| part | estimate | target (the architecture's, not a row) |", "|---|---|---|"]
+    if nl_missing:
+        out.append("| Cp (cp_mim) and the rest of the analog | not summed: netlists missing for %s | 1,000 and 1,500 µm² |"
+                   % ", ".join(nl_missing))
+    else:
+        out.append("| Cp (cp_mim) | %.0f µm² of MIM plate | 1,000 µm² |" % tot_cp)
+        out.append("| the rest of the analog (the other cells above) | %.0f µm² of device area | 1,500 µm² |" % tot_rest)
+    out.append("| logic (friar_ctrl) | %s | ≤ 5,000 µm² |" % (
+        "about %s µm², %s flops: yosys on sky130_fd_sc_hd, no placement (doc/blocks/logic.md)" % logic
+        if logic else "no figure in doc/blocks/logic.md"))
+    out += ["", "No cell's layout is extracted yet, so every area here is an estimate: the device areas are the sums of "
+            "W × L (MOS, resistor bodies) and of the MIM plates in the schematic netlists (%s), with no spacing, "
+            % " and ".join(sorted(used)) +
+            "wells, guard rings or wiring; the laid-out cells will be larger. The sensing circuit's Cx and "
+            "the ring's band capacitors are MIM plates and may sit above devices. `layout/` holds %s; no figure "
+            "here comes from a layout or an extraction." % (", ".join("`%s`" % f for f in lay) if lay else "nothing")]
+    return out
+
+
+def power_section(run, vals, why):
+    out = []
+    pv = {c: vals.get(("power", c)) for c in CORNERS}
+    if pv["tt_27C_1v80"]:
+        out.append("- Row power (run B, tt, 1.0 GHz, buffer into 0.5 pF): %s mW (limit 20 mW)."
+                   % fmt(max(v for v, _ in pv["tt_27C_1v80"])))
+    else:
+        r = why.get("friar_clock:spec:power")
+        out.append("- Row power (run B at tt, 1.0 GHz, buffer into its 0.5 pF load; limit 20 mW): not measured. %s"
+                   % (shorten(r) if r else ""))
+    log = run / "spec" / "lock" / "tt_27C_1v80" / "run.log"
+    if log.is_file():
+        m = re.findall(r"^power_mw\s*=\s*([-+0-9.eE]+)", open(log, errors="replace").read(), re.M)
+        if m:
+            out.append("- The lock bench (whole transistor loop alone at tt, 1.0 GHz, locked, buffer into 0.5 pF) "
+                       "printed power_mw = %s in the same run (`%s`); no row judges it." % (fmt(float(m[-1])), log.relative_to(run)))
+    else:
+        out.append("- The lock bench's log is not in this run (`spec/lock/tt_27C_1v80/run.log`).")
+    return out
+
+
+def main(argv):
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("--from", dest="run", default=str(ROOT / "build" / "signoff" / "friar_clock"))
+    ap.add_argument("--out", default=str(ROOT / "doc" / "datasheet.md"))
+    ap.add_argument("--name", default=None)
+    a = ap.parse_args(argv)
+    run = Path(a.run).resolve()
+    try:
+        table = read_table(run / "spec" / "table.md")
+        vals = read_values(run / "spec" / "values.csv")
+        why = pending()
+        rows = spec_rows()
+        spec_lines, notes = spec_section(rows, table, vals, why)
+        ports = ports_section()
+        regs = registers_section()
+        area = area_section(run)
+        power = power_section(run, vals, why)
+    except (DataError, OSError, KeyError, ValueError, tomllib.TOMLDecodeError) as e:
+        print("datasheet: FAILED: %s" % e, file=sys.stderr)
+        return 1
+    when = datetime.datetime.utcfromtimestamp((run / "spec" / "values.csv").stat().st_mtime)
+    name = a.name or "the sign-off run in `%s` (its table of %s UTC)" % (
+        os.path.relpath(run, ROOT) if str(run).startswith(str(ROOT)) else run, when.strftime("%Y-%m-%d %H:%M"))
+    open_items = ["| key | why it is open (shortened; signoff/pending has it in full) |", "|---|---|"]
+    open_items += ["| %s | %s |" % (k, shorten(v, 220).replace("|", "/")) for k, v in why.items()]
+
+    L = ["# friar-clock datasheet", "",
+         "Generated by `tools/datasheet.py` (`make datasheet`) from %s, `signoff/friar_clock.limits.toml`, "
+         "`signoff/pending`, `rtl/regs.sv`, `rtl/friar_ctrl.sv`, `spice/pll_core.spice`, `doc/blocks/` and "
+         "the schematic netlists (the run's copy, else `build/netlists/`); do not edit by hand." % name, "",
+         "## The IP", "",
+         "friar-clock is an integer-N clock generator for a system-on-chip in SKY130: a 31.25 MHz reference in, "
+         "750, 875 or 1000 MHz out (N = 24, 28, 32), on 1.8 V ± 5 % from −40 to 125 °C. Its loop filter is one "
+         "2 pF MIM capacitor with no resistor; a signal sensing circuit (an inner switched-capacitor loop clocked "
+         "by the oscillator divided by four) damps the loop. A tri-state PFD, a cascoded pump, a three-stage "
+         "starved ring with a 4-bit band, TSPC and static dividers, a beta-multiplier bias, a bang-bang flop and "
+         "two comparators on the control voltage make the analog core; the SystemVerilog logic starts the loop, "
+         "searches the band, detects lock and its loss, trims the sensing current from the bang-bang flop, "
+         "watches the reference and the frequency, and reports its health over APB. The analog cells are "
+         "schematics (no layout extracted yet): every figure below is from schematic netlists or from models.", "",
+         "## Ports", ""] + ports + ["", "## Registers (APB, byte addresses)", "", "From `rtl/regs.sv`.", ""] + regs + [
+         "", "## The specification's rows", "",
+         "Each figure is the worst value the row's bench printed at that corner in the run (lo..hi where the row "
+         "has a range); a blank cell is a corner where the row is not judged; \"not measured\" is a corner where "
+         "it is judged and the run has no figure (reasons below). Only signoff's verdict signs off. Corners: "
+         "tt = tt_27C_1v80, ss = ss_125C_1v71, ff = ff_m40C_1v89.", ""] + spec_lines + [""]
+    if notes:
+        L += ["Rows not measured, with their reasons from `signoff/pending` (shortened):", ""] + notes + [""]
+    L += ["## Health self-test", "",
+          "`tools/selftest.py` (`make selftest`) reads the health registers over APB (band, lock, trim and its "
+          "margin, vc window, frequency monitor, phase-error monitor, reference watchdog, self-test word) on the "
+          "RTL around the real-number models at each corner and ratio, beside the transistor figures of the same "
+          "checks; its report is `doc/selftest.md`.", ""]
+    L += ["## Area", ""] + area + ["", "## Power", ""] + power + [
+          "", "## Open items", "", "Every key of `signoff/pending`: rows (friar_clock:spec:ROW) not met yet, parts "
+          "of the specification not built, and budget misses.", ""] + open_items + [""]
+    out = Path(a.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("\n".join(L))
+    print("datasheet: %d rows, %d not measured somewhere, %d open items; written to %s"
+          % (len(rows), len(notes), len(why), out))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
