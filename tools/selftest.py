@@ -19,9 +19,9 @@ Usage: python3 tools/selftest.py [--corners tt,ss,ff] [--signoff DIR] [--out FIL
     --signoff DIR  a sign-off run's folder (default build/signoff/friar_clock; spec/values.csv)
     --out FILE     the report (default build/selftest/report.md); doc/selftest.md gets the same
                    text unless --no-doc
-Prints one line per item (FAILED where its reading misses its limit) and exits 1 when an item
-failed or a run could not run (a missing parameter file, a failed compile, a crash, the 2 ms
-limit, a missing reading); 0 otherwise.
+Prints one line per item (FAILED where its reading misses its limit). Exit status: 2 when a run
+could not run (a missing parameter file, a failed compile, a crash, the 2 ms limit, a missing
+reading: the report says which), else 1 when an item failed, else 0.
 Cost: one Verilator compile (about 30 s, two make jobs), then nine runs of about 0.3 s, two at a
 time: under 1 minute of wall time on 2 cores.
 """
@@ -331,7 +331,7 @@ def main(argv):
     bad = [s for s in shorts if s not in CORNERS]
     if bad:
         print("selftest: unknown corner %s (tt, ss, ff)" % ", ".join(bad), file=sys.stderr)
-        return 1
+        return 2
     RUNDIR.mkdir(parents=True, exist_ok=True)
     problems = []
     t_start = time.time()
@@ -340,7 +340,7 @@ def main(argv):
         exe = build(RUNDIR)
     except (RuntimeError, subprocess.TimeoutExpired, FileNotFoundError) as e:
         print("selftest: FAILED: %s" % e, file=sys.stderr)
-        return 1
+        return 2
 
     params, runs = {}, []
     for s in shorts:
@@ -462,7 +462,7 @@ def main(argv):
         print("selftest: FAILED: %s" % x)
     print("selftest: %d failed item(s), %d run(s) that could not run; report %s"
           % (failed_items, len(problems), out))
-    return 1 if failed_items or problems else 0
+    return 2 if problems else 1 if failed_items else 0
 
 
 if __name__ == "__main__":
