@@ -148,6 +148,27 @@ def duty_field(regs):
     return None
 
 
+def ctrl_inputs_not_driven():
+    """Inputs of friar_ctrl (rtl/friar_ctrl.sv) that tb/tb_selftest.sv does not connect."""
+    text = (ROOT / "rtl" / "friar_ctrl.sv").read_text()
+    body = text[text.index("module friar_ctrl"):text.index(");")]
+    ins = re.findall(r"^[ \t]*input[ \t]+logic[ \t]*(?:\[[^\]]+\])?[ \t]*(\w+)", body, re.M)
+    tb = TB.read_text()
+    inst = tb[tb.index("friar_ctrl dut"):]
+    inst = inst[:inst.index(");")]
+    conn = set(re.findall(r"\.(\w+)\(", inst))
+    return [x for x in ins if x not in conn]
+
+
+def decode_fields(value, text):
+    """`name value` pairs of a register word from its rtl/regs.sv comment ("[hi:lo] name ...")."""
+    out = []
+    for hi, lo, name in re.findall(r"\[(\d+)(?::(\d+))?\]\s+([A-Za-z][\w ]*?)(?=\s*(?:\[|\(|$))", text):
+        lo = lo or hi
+        out.append("%s %d" % (name.strip(), bits(value, int(hi), int(lo))))
+    return ", ".join(out) if out else "0x%08X" % int(value)
+
+
 def bits(v, hi, lo):
     return (int(v) >> lo) & ((1 << (hi - lo + 1)) - 1)
 
@@ -202,6 +223,7 @@ def judge(corner, short, figs_by_n, p):
               "SELFTEST")
     regs = regs_map()
     dfield = duty_field(regs)
+    undriven = ctrl_inputs_not_driven()
     if dfield:
         dc = item("duty", "duty-cycle monitor", "field read (decoded from rtl/regs.sv)",
                   "%s at 0x%02X" % (dfield[1], dfield[0]))
@@ -283,8 +305,11 @@ def judge(corner, short, figs_by_n, p):
             sw.put(n, "0x%08X" % int(sf), sok)
             if dfield:
                 k = "reg_%02x" % dfield[0]
-                if k in f:
-                    dc.put(n, "0x%08X" % int(f[k]), None)
+                if undriven:
+                    dc.put(n, "not modelled: the self-test bench leaves friar_ctrl's %s undriven"
+                           % ", ".join(undriven), False)
+                elif k in f:
+                    dc.put(n, decode_fields(f[k], dfield[2]), None)
                 else:
                     dc.put(n, "refused or not read", False)
             else:
@@ -375,6 +400,10 @@ def main(argv):
                 continue
             figs[s][n] = parse_run(out)
 
+    undriven = ctrl_inputs_not_driven()
+    if undriven:
+        print("selftest: friar_ctrl input(s) %s not driven by %s: readings that depend on them are FAILED"
+              % (", ".join(undriven), TB.relative_to(ROOT)))
     tpath, tvals = transistor_readings(a.signoff)
     try:
         tpath_txt = str(Path(tpath).resolve().relative_to(ROOT))
