@@ -45,7 +45,10 @@ proc v1 {x y} {
     P via1   [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
 }
 # via2 and via3 with the kit's own enclosures.
-proc v2 {x y} { B [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}]; sky130::via2_draw }
+proc v2 {x y} {
+    P metal3 [expr {$x-0.25}] [expr {$y-0.25}] [expr {$x+0.25}] [expr {$y+0.25}]
+    B [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}]; sky130::via2_draw
+}
 proc v3 {x y} { B [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]; sky130::via3_draw }
 # mcon from local interconnect to metal 1, centred at (x, y).
 proc mc {x y} {
@@ -580,14 +583,13 @@ foreach row $ROWS {
                     lappend terms [list $net $ex [expr {$ey + 0.47}]]
                 }
             } else {
+                # a straight leg: the generator already puts mcons and metal 1 on both ends
                 set ex [expr {$ox + ($tx0 + $tx1) / 2.0}]
                 set ey [expr {$oy + $ty0 + 0.2}]
-                mc $ex $ey
                 P metal1 [expr {$ex - 0.88}] [expr {$ey - 0.145}] [expr {$ex + 0.13}] [expr {$ey + 0.145}]
                 v1 [expr {$ex - 0.75}] $ey
                 lappend terms [list $e1 [expr {$ex - 0.75}] $ey]
                 set ey [expr {$oy + $ty1 - 0.2}]
-                mc $ex $ey
                 P metal1 [expr {$ex - 0.13}] [expr {$ey - 0.145}] [expr {$ex + 0.13}] [expr {$ey + 0.65}]
                 v1 $ex [expr {$ey + 0.47}]
                 lappend terms [list $e2 $ex [expr {$ey + 0.47}]]
