@@ -385,8 +385,8 @@ def power_section(run, vals, why):
                    % fmt(max(v for v, _ in pv["tt_27C_1v80"])))
     else:
         r = why.get("friar_clock:spec:power")
-        out.append("- Row power (run B at tt, 1.0 GHz, buffer into its 0.5 pF load; limit 20 mW): not measured. %s"
-                   % (shorten(r) if r else ""))
+        out.append("- Row power (run B at tt, 1.0 GHz, buffer into its 0.5 pF load; limit 20 mW): not measured "
+                   "(signoff/pending: %s)" % (shorten(r) if r else "no reason recorded"))
     log = run / "spec" / "lock" / "tt_27C_1v80" / "run.log"
     if log.is_file():
         m = re.findall(r"^power_mw\s*=\s*([-+0-9.eE]+)", open(log, errors="replace").read(), re.M)

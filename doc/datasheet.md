@@ -125,7 +125,7 @@ No cell's layout is extracted yet, so every area here is an estimate: the device
 
 ## Power
 
-- Row power (run B at tt, 1.0 GHz, buffer into its 0.5 pF load; limit 20 mW): not measured. run B read 7.55 mW at tt before it stopped (the lock bench: 7.57 mW); run B (ten reference periods of the whole transistor loop started in lock) stops the loop bench: fb …
+- Row power (run B at tt, 1.0 GHz, buffer into its 0.5 pF load; limit 20 mW): not measured (signoff/pending: run B read 7.55 mW at tt before it stopped (the lock bench: 7.57 mW); run B (ten reference periods of the whole transistor loop started in lock) stops the loop bench: fb …)
 - The lock bench (whole transistor loop alone at tt, 1.0 GHz, locked, buffer into 0.5 pF) printed power_mw = 7.57 in the same run (`spec/lock/tt_27C_1v80/run.log`); no row judges it.
 
 ## Open items
