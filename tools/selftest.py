@@ -338,9 +338,11 @@ def transistor_readings(signoff_dir):
 def git_head():
     try:
         r = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-        d = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                           capture_output=True, text=True)
-        return r.stdout.strip() + (" with uncommitted changes" if d.stdout.strip() else "")
+        # the sources the runs read: the logic, the models, the bench and the parameter files
+        d = subprocess.run(["git", "status", "--porcelain", "--", "rtl", "model/rnm", "tb", "tests/cases",
+                            "tools/selftest.py"], cwd=ROOT, capture_output=True, text=True)
+        changed = [x[3:] for x in d.stdout.splitlines() if x.strip()]
+        return r.stdout.strip() + (" with uncommitted changes in %s" % ", ".join(changed) if changed else "")
     except OSError:
         return "unknown"
 
