@@ -129,6 +129,7 @@ proc mkres {l} {
 proc mkmim {w} {
     global CELL
     set name [string map {. p} "mim_w${w}"]
+    if {[info exists CELL($name)]} { return $name }
     load $name
     box values 0 0 0 0
     set p [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [list w $w l $w bconnect 0]]
@@ -150,40 +151,164 @@ proc mkmim {w} {
 # (a resistor: NAME res L END1 END2). Multi-finger devices share their diffusion; a row that is
 # full goes on in a new row of the same group. Dummies (DUM*) have every terminal on the rail.
 set GROUPS {
-  {n "pump logic" {
-    cp_MNI0 nfet_01v8 0.42 0.15 1 c_enb cp_en vss
-    cp_MNJ0 nfet_01v8 0.42 0.15 1 c_e0 c_e0b vss
-    cp_MNB0 nfet_01v8 0.84 0.15 1 c_x0 r0 vss
-    cp_MNA0 nfet_01v8 0.84 0.15 1 c_e0b cp_en c_x0
-    cp_MNA1 nfet_01v8 0.84 0.15 1 c_e1b cp_en c_x1
-    cp_MNB1 nfet_01v8 0.84 0.15 1 c_x1 r1 vss
-    cp_MNJ1 nfet_01v8 0.42 0.15 1 c_e1 c_e1b vss
+  {n "sensing: fine DAC diode and sinks (cascoded)" {
+    ssc_MNFD  nfet_01v8 0.42 4 32 s_nfdd s_nfd vss
+    ssc_MNF4  nfet_01v8 0.42 4 16 s_dg4 s_nfd vss
+    ssc_MNF3  nfet_01v8 0.42 4 8 s_dg3 s_nfd vss
+    ssc_MNF2  nfet_01v8 0.42 4 4 s_dg2 s_nfd vss
+    ssc_MNF1  nfet_01v8 0.42 4 2 s_dg1 s_nfd vss
+    ssc_MNF0  nfet_01v8 0.42 4 1 s_dg0 s_nfd vss
+    ssc_MNFS  nfet_01v8 0.42 4 1 s_dgs s_nfd vss
+    ssc_MNFDC nfet_01v8 0.42 1 32 s_nfd issc s_nfdd
+    ssc_MNF4C nfet_01v8 0.42 1 16 s_df4 issc s_dg4
+    ssc_MNF3C nfet_01v8 0.42 1 8 s_df3 issc s_dg3
+    ssc_MNF2C nfet_01v8 0.42 1 4 s_df2 issc s_dg2
+    ssc_MNF1C nfet_01v8 0.42 1 2 s_df1 issc s_dg1
+    ssc_MNF0C nfet_01v8 0.42 1 1 s_df0 issc s_dg0
+    ssc_MNFSC nfet_01v8 0.42 1 1 s_dfs issc s_dgs
   }}
-  {p "pump logic" {
-    cp_MPI0 pfet_01v8 0.84 0.15 1 c_enb cp_en vdd
-    cp_MPJ0 pfet_01v8 0.84 0.15 1 c_e0 c_e0b vdd
-    cp_MPA0 pfet_01v8 0.84 0.15 1 c_e0b cp_en vdd
-    cp_MPB0 pfet_01v8 0.84 0.15 1 c_e0b r0 vdd
-    cp_MPA1 pfet_01v8 0.84 0.15 1 c_e1b cp_en vdd
-    cp_MPB1 pfet_01v8 0.84 0.15 1 c_e1b r1 vdd
-    cp_MPJ1 pfet_01v8 0.84 0.15 1 c_e1 c_e1b vdd
+  {n "sensing: fine DAC steering switches" {
+    ssc_MSF0A nfet_01v8 0.42 0.15 1 s_m s_t0b s_df0
+    ssc_MSF0B nfet_01v8 0.42 0.15 1 vdd t0 s_df0
+    ssc_MSF1A nfet_01v8 0.42 0.15 1 s_m s_t1b s_df1
+    ssc_MSF1B nfet_01v8 0.42 0.15 1 vdd t1 s_df1
+    ssc_MSF2A nfet_01v8 0.42 0.15 1 s_m s_t2b s_df2
+    ssc_MSF2B nfet_01v8 0.42 0.15 1 vdd t2 s_df2
+    ssc_MSF3A nfet_01v8 0.42 0.15 1 s_m s_t3b s_df3
+    ssc_MSF3B nfet_01v8 0.42 0.15 1 vdd t3 s_df3
+    ssc_MSF4A nfet_01v8 0.42 0.15 1 s_m s_t4b s_df4
+    ssc_MSF4B nfet_01v8 0.42 0.15 1 vdd t4 s_df4
+    ssc_MSFSA nfet_01v8 0.42 0.15 1 s_m s_dsmb s_dfs
+    ssc_MSFSB nfet_01v8 0.42 0.15 1 vdd dsm s_dfs
   }}
-  {n "pump bias, NMOS references" {
-    cp_MNRB nfet_01v8 1 2 1 c_nrb icp vss
-    cp_MNRE nfet_01v8 1 0.15 1 c_nre vdd c_nrb
-    cp_MNRT nfet_01v8_lvt 2 0.5 1 icp icp c_nre
-    cp_MNPB nfet_01v8 1 2 1 c_npb icp vss
-    cp_MNPE nfet_01v8 1 0.15 1 c_npe vdd c_npb
-    cp_MNPT nfet_01v8_lvt 2 0.5 1 c_vbp icp c_npe
-    cp_MNCB nfet_01v8 1 2 1 c_ncb icp vss
-    cp_MNCE nfet_01v8 1 0.15 1 c_nce vdd c_ncb
-    cp_MNCT nfet_01v8_lvt 2 0.5 1 c_vcp icp c_nce
+  {n "sensing: degeneration resistors" {
+    ssc_RNIN res 14.35 vss s_nsin
+    ssc_RNR6 res 9.58 vss s_nsr6
+    ssc_RNR0 res 57.31 vss s_nsr0
+    ssc_RNR1 res 28.67 vss s_nsr1
+    ssc_RNCB res 57.31 vss s_nscb
+    ssc_RPCB res 57.31 s_spcb vdd
+    ssc_RPD  res 2.42 s_spd vdd
+    ssc_RPH  res 1.22 s_sph vdd
+    ssc_RPC0 res 19.12 s_spc0 vdd
+    ssc_RPC1 res 9.58 s_spc1 vdd
+    ssc_RPC2 res 4.8 s_spc2 vdd
+    ssc_RPC3 res 2.42 s_spc3 vdd
+    ssc_RPC4 res 1.22 s_spc4 vdd
+    ssc_RPFA res 19.12 s_spfa vdd
+    ssc_RPFB res 19.7 s_spfb vdd
   }}
-  {p "pump bias, PMOS reference" {
-    cp_MPRS pfet_01v8 4 2 1 c_prm c_vbp vdd
-    cp_MPRE pfet_01v8 1 0.5 1 c_pre vss c_prm
-    cp_MPRC pfet_01v8 4 0.5 1 c_vbp c_vcp c_pre
-    cp_MPCG pfet_01v8 0.42 4 1 c_vcp c_vcp vdd
+  {n "sensing: reference and ratio mirror" {
+    ssc_MNIN nfet_01v8 4 4 4 issc issc s_nsin
+    ssc_MNR6 nfet_01v8 4 4 6 s_vpg issc s_nsr6
+    ssc_MNR0 nfet_01v8 4 4 1 s_nr0 issc s_nsr0
+    ssc_MSR0 nfet_01v8 0.42 0.15 1 s_vpg r0 s_nr0
+    ssc_MNR1 nfet_01v8 4 4 2 s_nr1 issc s_nsr1
+    ssc_MSR1 nfet_01v8 0.42 0.15 1 s_vpg r1 s_nr1
+    ssc_MNCB nfet_01v8 4 4 1 s_vcas issc s_nscb
+    ssc_MCVC nfet_01v8 5 5 1 vss s_vcas vss
+  }}
+  {p "sensing: binary PMOS mirror array, dummies at both ends" {
+    DUMI     pfet_01v8 1.5 1 2 vdd vdd vdd
+    ssc_MPC0 pfet_01v8 1.5 1 2 s_dc0 s_vpg s_spc0
+    ssc_MPC1 pfet_01v8 1.5 1 4 s_dc1 s_vpg s_spc1
+    ssc_MPC2 pfet_01v8 1.5 1 8 s_dc2 s_vpg s_spc2
+    ssc_MPFA pfet_01v8 1.5 1 2 s_m s_vpg s_spfa
+    ssc_MPFB pfet_01v8 1.5 1 2 s_fbc s_vpg s_spfb
+    ssc_MPC3 pfet_01v8 1.5 1 16 s_dc3 s_vpg s_spc3
+    ssc_MPD  pfet_01v8 1.5 1 16 s_vpg s_vpg s_spd
+    ssc_MPC4 pfet_01v8 1.5 1 32 s_dc4 s_vpg s_spc4
+    ssc_MPH  pfet_01v8 1.5 1 32 s_m s_vpg s_sph
+    DUMJ     pfet_01v8 1.5 1 2 vdd vdd vdd
+  }}
+  {p "sensing: coarse steering switches, cascode and its bias" {
+    ssc_MSC0A pfet_01v8 0.42 0.15 1 s_m s_t5b s_dc0
+    ssc_MSC0B pfet_01v8 0.42 0.15 1 vss t5 s_dc0
+    ssc_MSC1A pfet_01v8 0.42 0.15 1 s_m s_t6b s_dc1
+    ssc_MSC1B pfet_01v8 0.42 0.15 1 vss t6 s_dc1
+    ssc_MSC2A pfet_01v8 0.42 0.15 1 s_m s_t7b s_dc2
+    ssc_MSC2B pfet_01v8 0.42 0.15 1 vss t7 s_dc2
+    ssc_MSC3A pfet_01v8 0.84 0.15 1 s_m s_t8b s_dc3
+    ssc_MSC3B pfet_01v8 0.84 0.15 1 vss t8 s_dc3
+    ssc_MSC4A pfet_01v8 1.68 0.15 1 s_m s_t9b s_dc4
+    ssc_MSC4B pfet_01v8 1.68 0.15 1 vss t9 s_dc4
+    ssc_MPFBC pfet_01v8_lvt 0.5 0.5 1 s_nfd s_vcas s_fbc
+    ssc_MPCAS pfet_01v8_lvt 3 1 8 s_s s_vcas s_m
+    ssc_MPCB  pfet_01v8_lvt 0.42 1 1 s_vcas s_vcas s_spcb
+  }}
+  {p "sensing: phase generator and trim inverters, PMOS" {
+    ssc_MPGC1 pfet_01v8 1.4 0.15 1 s_chgb ck4 vdd
+    ssc_MPGC2 pfet_01v8 1.68 0.15 1 s_c2 s_chgb vdd
+    ssc_MPGC3 pfet_01v8 2.52 0.15 1 s_c3 s_c2 vdd
+    ssc_MPGC4 pfet_01v8 0.84 0.15 1 s_c4 s_c3 vdd
+    ssc_MPNDMP_0 pfet_01v8 0.84 0.15 1 s_dmpb s_chgb vdd
+    ssc_MPNDMP_1 pfet_01v8 0.84 0.15 1 s_dmpb s_c3 vdd
+    ssc_MPGK2 pfet_01v8 0.84 0.15 1 s_ck2b ck2 vdd
+    ssc_MPGSET pfet_01v8 0.84 0.15 1 s_setb set vdd
+    ssc_MPNOK_0 pfet_01v8 0.42 0.15 1 s_okb en vdd
+    ssc_MPNOK_1 pfet_01v8 0.42 0.15 1 s_okb s_setb vdd
+    ssc_MPRQ_0 pfet_01v8 0.84 0.15 1 s_rq_s0 s_c4 vdd
+    ssc_MPRQ_1 pfet_01v8 0.84 0.15 1 s_q s_qb s_rq_s0
+    ssc_MPRQB_0 pfet_01v8 1.26 0.15 1 s_rqb_s0 s_p2 vdd
+    ssc_MPRQB_1 pfet_01v8 1.26 0.15 1 s_rqb_s1 s_q s_rqb_s0
+    ssc_MPRQB_2 pfet_01v8 1.26 0.15 1 s_qb s_okb s_rqb_s1
+    ssc_MPNP1_0 pfet_01v8 1.26 0.15 1 s_p1b s_c3 vdd
+    ssc_MPNP1_1 pfet_01v8 1.26 0.15 1 s_p1b s_ck2b vdd
+    ssc_MPNP1_2 pfet_01v8 1.26 0.15 1 s_p1b s_qb vdd
+    ssc_MPGB1 pfet_01v8 1.68 0.15 1 s_p1 s_p1b vdd
+    ssc_MPGX1 pfet_01v8 1.68 0.15 1 s_p1x s_p1 vdd
+    ssc_MPNP2_0 pfet_01v8 0.84 0.15 1 s_p2b ck2 vdd
+    ssc_MPNP2_1 pfet_01v8 0.84 0.15 1 s_p2b s_chgb vdd
+    ssc_MPNP2_2 pfet_01v8 0.84 0.15 1 s_p2b s_p1x vdd
+    ssc_MPGB2 pfet_01v8 1.68 0.15 1 s_p2 s_p2b vdd
+    ssc_MPIT0 pfet_01v8 0.84 0.15 1 s_t0b t0 vdd
+    ssc_MPIT1 pfet_01v8 0.84 0.15 1 s_t1b t1 vdd
+    ssc_MPIT2 pfet_01v8 0.84 0.15 1 s_t2b t2 vdd
+    ssc_MPIT3 pfet_01v8 0.84 0.15 1 s_t3b t3 vdd
+    ssc_MPIT4 pfet_01v8 0.84 0.15 1 s_t4b t4 vdd
+    ssc_MPIT5 pfet_01v8 0.84 0.15 1 s_t5b t5 vdd
+    ssc_MPIT6 pfet_01v8 0.84 0.15 1 s_t6b t6 vdd
+    ssc_MPIT7 pfet_01v8 0.84 0.15 1 s_t7b t7 vdd
+    ssc_MPIT8 pfet_01v8 0.84 0.15 1 s_t8b t8 vdd
+    ssc_MPIT9 pfet_01v8 0.84 0.15 1 s_t9b t9 vdd
+    ssc_MPIDSM pfet_01v8 0.84 0.15 1 s_dsmb dsm vdd
+  }}
+  {n "sensing: phase generator and trim inverters, NMOS" {
+    ssc_MNGC1 nfet_01v8 0.6 0.15 1 s_chgb ck4 vss
+    ssc_MNGC2 nfet_01v8 0.84 0.15 1 s_c2 s_chgb vss
+    ssc_MNGC3 nfet_01v8 1.26 0.15 1 s_c3 s_c2 vss
+    ssc_MNGC4 nfet_01v8 0.42 0.15 1 s_c4 s_c3 vss
+    ssc_MNNDMP_0 nfet_01v8 0.84 0.15 1 s_dmpb s_chgb s_ndmp_s
+    ssc_MNNDMP_1 nfet_01v8 0.84 0.15 1 s_ndmp_s s_c3 vss
+    ssc_MNGK2 nfet_01v8 0.42 0.15 1 s_ck2b ck2 vss
+    ssc_MNGSET nfet_01v8 0.42 0.15 1 s_setb set vss
+    ssc_MNNOK_0 nfet_01v8 0.42 0.15 1 s_okb en s_nok_s
+    ssc_MNNOK_1 nfet_01v8 0.42 0.15 1 s_nok_s s_setb vss
+    ssc_MNRQ_0 nfet_01v8 0.42 0.15 1 s_q s_c4 vss
+    ssc_MNRQ_1 nfet_01v8 0.42 0.15 1 s_q s_qb vss
+    ssc_MNRQB_0 nfet_01v8 0.42 0.15 1 s_qb s_p2 vss
+    ssc_MNRQB_1 nfet_01v8 0.42 0.15 1 s_qb s_q vss
+    ssc_MNRQB_2 nfet_01v8 0.42 0.15 1 s_qb s_okb vss
+    ssc_MNNP1_0 nfet_01v8 1.68 0.15 1 s_p1b s_c3 s_np1_s0
+    ssc_MNNP1_1 nfet_01v8 1.68 0.15 1 s_np1_s0 s_ck2b s_np1_s1
+    ssc_MNNP1_2 nfet_01v8 1.68 0.15 1 s_np1_s1 s_qb vss
+    ssc_MNGB1 nfet_01v8 0.84 0.15 1 s_p1 s_p1b vss
+    ssc_MNGX1 nfet_01v8 0.84 0.15 1 s_p1x s_p1 vss
+    ssc_MNNP2_0 nfet_01v8 1.26 0.15 1 s_p2b ck2 s_np2_s0
+    ssc_MNNP2_1 nfet_01v8 1.26 0.15 1 s_np2_s0 s_chgb s_np2_s1
+    ssc_MNNP2_2 nfet_01v8 1.26 0.15 1 s_np2_s1 s_p1x vss
+    ssc_MNGB2 nfet_01v8 0.84 0.15 1 s_p2 s_p2b vss
+    ssc_MNIT0 nfet_01v8 0.42 0.15 1 s_t0b t0 vss
+    ssc_MNIT1 nfet_01v8 0.42 0.15 1 s_t1b t1 vss
+    ssc_MNIT2 nfet_01v8 0.42 0.15 1 s_t2b t2 vss
+    ssc_MNIT3 nfet_01v8 0.42 0.15 1 s_t3b t3 vss
+    ssc_MNIT4 nfet_01v8 0.42 0.15 1 s_t4b t4 vss
+    ssc_MNIT5 nfet_01v8 0.42 0.15 1 s_t5b t5 vss
+    ssc_MNIT6 nfet_01v8 0.42 0.15 1 s_t6b t6 vss
+    ssc_MNIT7 nfet_01v8 0.42 0.15 1 s_t7b t7 vss
+    ssc_MNIT8 nfet_01v8 0.42 0.15 1 s_t8b t8 vss
+    ssc_MNIT9 nfet_01v8 0.42 0.15 1 s_t9b t9 vss
+    ssc_MNIDSM nfet_01v8 0.42 0.15 1 s_dsmb dsm vss
   }}
   {p "UP sources, common centroid 6 2 6 6 1 6 6 2 6" {
     DUMA    pfet_01v8 4 2 1 vdd vdd vdd
@@ -198,7 +323,7 @@ set GROUPS {
     cp_MPS6f pfet_01v8 4 2 1 c_pa6 c_vbp vdd
     DUMB    pfet_01v8 4 2 1 vdd vdd vdd
   }}
-  {p "UP enable switches and cascodes, same order" {
+  {p "UP enable switches, same order" {
     DUMC    pfet_01v8 1 0.5 1 vdd vdd vdd
     cp_MPE6a pfet_01v8 1 0.5 1 c_pe6 c_enb c_pa6
     cp_MPE2a pfet_01v8 1 0.5 1 c_pe2 c_e1b c_pa2
@@ -211,7 +336,7 @@ set GROUPS {
     cp_MPE6f pfet_01v8 1 0.5 1 c_pe6 c_enb c_pa6
     DUMD    pfet_01v8 1 0.5 1 vdd vdd vdd
   }}
-  {p "UP cascodes and the UP steering pair" {
+  {p "UP cascodes, same order" {
     cp_MPC6a pfet_01v8 4 0.5 1 c_ps c_vcp c_pe6
     cp_MPC2a pfet_01v8 4 0.5 1 c_ps c_vcp c_pe2
     cp_MPC6b pfet_01v8 4 0.5 1 c_ps c_vcp c_pe6
@@ -221,10 +346,21 @@ set GROUPS {
     cp_MPC6e pfet_01v8 4 0.5 1 c_ps c_vcp c_pe6
     cp_MPC2b pfet_01v8 4 0.5 1 c_ps c_vcp c_pe2
     cp_MPC6f pfet_01v8 4 0.5 1 c_ps c_vcp c_pe6
+  }}
+  {p "steering switches, PMOS: the UP pair, and Cx's charge gate, dump and share PMOS (Cx above)" {
     cp_MPU   pfet_01v8_lvt 1 0.35 1 vc upb c_ps
     cp_MPUD  pfet_01v8_lvt 1 0.35 1 c_dump up c_ps
+    ssc_MTCP pfet_01v8_lvt 2 0.35 1 s_x s_chgb s_s
+    ssc_MDMP pfet_01v8_lvt 2 0.35 1 vss s_dmpb s_s
+    ssc_MT1P pfet_01v8_lvt 4 0.35 1 vc s_p1b s_x
   }}
-  {n "DN cascodes and the DN steering pair" {
+  {n "steering switches, NMOS: the DN pair, and Cx's share (phi1) and empty (phi2) NMOS" {
+    cp_MND    nfet_01v8 0.5 0.15 1 vc dn c_ns
+    cp_MNDD   nfet_01v8 0.5 0.15 1 c_dump dnb c_ns
+    ssc_MT1N nfet_01v8_lvt 2 0.15 1 vc s_p1 s_x
+    ssc_MT2N nfet_01v8 2 0.15 1 vss s_p2 s_x
+  }}
+  {n "DN cascodes, same order" {
     cp_MNS6Ta nfet_01v8_lvt 2 0.5 1 c_ns icp c_ne6
     cp_MNS2Ta nfet_01v8_lvt 2 0.5 1 c_ns icp c_ne2
     cp_MNS6Tb nfet_01v8_lvt 2 0.5 1 c_ns icp c_ne6
@@ -234,8 +370,6 @@ set GROUPS {
     cp_MNS6Te nfet_01v8_lvt 2 0.5 1 c_ns icp c_ne6
     cp_MNS2Tb nfet_01v8_lvt 2 0.5 1 c_ns icp c_ne2
     cp_MNS6Tf nfet_01v8_lvt 2 0.5 1 c_ns icp c_ne6
-    cp_MND    nfet_01v8 0.5 0.15 1 vc dn c_ns
-    cp_MNDD   nfet_01v8 0.5 0.15 1 c_dump dnb c_ns
   }}
   {n "DN enable switches" {
     DUME    nfet_01v8 1 0.15 1 vss vss vss
@@ -277,180 +411,48 @@ set GROUPS {
     cp_MOLN1 pfet_01v8_lvt 2 1 1 c_oan c_oan vdd
     cp_MOLN2 pfet_01v8_lvt 2 1 1 c_dump c_oan vdd
   }}
-  {n "sensing: reference and ratio mirror" {
-    ssc_MNIN nfet_01v8 4 4 4 issc issc s_nsin
-    ssc_MNR6 nfet_01v8 4 4 6 s_vpg issc s_nsr6
-    ssc_MNR0 nfet_01v8 4 4 1 s_nr0 issc s_nsr0
-    ssc_MSR0 nfet_01v8 0.42 0.15 1 s_vpg r0 s_nr0
-    ssc_MNR1 nfet_01v8 4 4 2 s_nr1 issc s_nsr1
-    ssc_MSR1 nfet_01v8 0.42 0.15 1 s_vpg r1 s_nr1
-    ssc_MNCB nfet_01v8 4 4 1 s_vcas issc s_nscb
-    ssc_MCVC nfet_01v8 5 5 1 vss s_vcas vss
+  {n "pump bias, NMOS references" {
+    cp_MNRB nfet_01v8 1 2 1 c_nrb icp vss
+    cp_MNRE nfet_01v8 1 0.15 1 c_nre vdd c_nrb
+    cp_MNRT nfet_01v8_lvt 2 0.5 1 icp icp c_nre
+    cp_MNPB nfet_01v8 1 2 1 c_npb icp vss
+    cp_MNPE nfet_01v8 1 0.15 1 c_npe vdd c_npb
+    cp_MNPT nfet_01v8_lvt 2 0.5 1 c_vbp icp c_npe
+    cp_MNCB nfet_01v8 1 2 1 c_ncb icp vss
+    cp_MNCE nfet_01v8 1 0.15 1 c_nce vdd c_ncb
+    cp_MNCT nfet_01v8_lvt 2 0.5 1 c_vcp icp c_nce
   }}
-  {n "sensing: degeneration resistors" {
-    ssc_RNIN res 14.35 vss s_nsin
-    ssc_RNR6 res 9.58 vss s_nsr6
-    ssc_RNR0 res 57.31 vss s_nsr0
-    ssc_RNR1 res 28.67 vss s_nsr1
-    ssc_RNCB res 57.31 vss s_nscb
-    ssc_RPCB res 57.31 s_spcb vdd
-    ssc_RPD  res 2.42 s_spd vdd
-    ssc_RPH  res 1.22 s_sph vdd
-    ssc_RPC0 res 19.12 s_spc0 vdd
-    ssc_RPC1 res 9.58 s_spc1 vdd
-    ssc_RPC2 res 4.8 s_spc2 vdd
-    ssc_RPC3 res 2.42 s_spc3 vdd
-    ssc_RPC4 res 1.22 s_spc4 vdd
-    ssc_RPFA res 19.12 s_spfa vdd
-    ssc_RPFB res 19.7 s_spfb vdd
+  {p "pump bias, PMOS reference" {
+    cp_MPRS pfet_01v8 4 2 1 c_prm c_vbp vdd
+    cp_MPRE pfet_01v8 1 0.5 1 c_pre vss c_prm
+    cp_MPRC pfet_01v8 4 0.5 1 c_vbp c_vcp c_pre
+    cp_MPCG pfet_01v8 0.42 4 1 c_vcp c_vcp vdd
   }}
-  {p "sensing: binary PMOS mirror array, dummies at both ends" {
-    DUMI     pfet_01v8 1.5 1 2 vdd vdd vdd
-    ssc_MPC0 pfet_01v8 1.5 1 2 s_dc0 s_vpg s_spc0
-    ssc_MPC1 pfet_01v8 1.5 1 4 s_dc1 s_vpg s_spc1
-    ssc_MPC2 pfet_01v8 1.5 1 8 s_dc2 s_vpg s_spc2
-    ssc_MPFA pfet_01v8 1.5 1 2 s_m s_vpg s_spfa
-    ssc_MPFB pfet_01v8 1.5 1 2 s_fbc s_vpg s_spfb
-    ssc_MPC3 pfet_01v8 1.5 1 16 s_dc3 s_vpg s_spc3
-    ssc_MPD  pfet_01v8 1.5 1 16 s_vpg s_vpg s_spd
-    ssc_MPC4 pfet_01v8 1.5 1 32 s_dc4 s_vpg s_spc4
-    ssc_MPH  pfet_01v8 1.5 1 32 s_m s_vpg s_sph
-    DUMJ     pfet_01v8 1.5 1 2 vdd vdd vdd
+  {n "pump logic" {
+    cp_MNI0 nfet_01v8 0.42 0.15 1 c_enb cp_en vss
+    cp_MNJ0 nfet_01v8 0.42 0.15 1 c_e0 c_e0b vss
+    cp_MNB0 nfet_01v8 0.84 0.15 1 c_x0 r0 vss
+    cp_MNA0 nfet_01v8 0.84 0.15 1 c_e0b cp_en c_x0
+    cp_MNA1 nfet_01v8 0.84 0.15 1 c_e1b cp_en c_x1
+    cp_MNB1 nfet_01v8 0.84 0.15 1 c_x1 r1 vss
+    cp_MNJ1 nfet_01v8 0.42 0.15 1 c_e1 c_e1b vss
   }}
-  {p "sensing: coarse steering switches, cascode and its bias" {
-    ssc_MSC0A pfet_01v8 0.42 0.15 1 s_m s_t5b s_dc0
-    ssc_MSC0B pfet_01v8 0.42 0.15 1 vss t5 s_dc0
-    ssc_MSC1A pfet_01v8 0.42 0.15 1 s_m s_t6b s_dc1
-    ssc_MSC1B pfet_01v8 0.42 0.15 1 vss t6 s_dc1
-    ssc_MSC2A pfet_01v8 0.42 0.15 1 s_m s_t7b s_dc2
-    ssc_MSC2B pfet_01v8 0.42 0.15 1 vss t7 s_dc2
-    ssc_MSC3A pfet_01v8 0.84 0.15 1 s_m s_t8b s_dc3
-    ssc_MSC3B pfet_01v8 0.84 0.15 1 vss t8 s_dc3
-    ssc_MSC4A pfet_01v8 1.68 0.15 1 s_m s_t9b s_dc4
-    ssc_MSC4B pfet_01v8 1.68 0.15 1 vss t9 s_dc4
-    ssc_MPFBC pfet_01v8_lvt 0.5 0.5 1 s_nfd s_vcas s_fbc
-    ssc_MPCAS pfet_01v8_lvt 3 1 8 s_s s_vcas s_m
-    ssc_MPCB  pfet_01v8_lvt 0.42 1 1 s_vcas s_vcas s_spcb
-  }}
-  {n "sensing: fine DAC diode and sinks (cascoded)" {
-    ssc_MNFD  nfet_01v8 0.42 4 32 s_nfdd s_nfd vss
-    ssc_MNF4  nfet_01v8 0.42 4 16 s_dg4 s_nfd vss
-    ssc_MNF3  nfet_01v8 0.42 4 8 s_dg3 s_nfd vss
-    ssc_MNF2  nfet_01v8 0.42 4 4 s_dg2 s_nfd vss
-    ssc_MNF1  nfet_01v8 0.42 4 2 s_dg1 s_nfd vss
-    ssc_MNF0  nfet_01v8 0.42 4 1 s_dg0 s_nfd vss
-    ssc_MNFS  nfet_01v8 0.42 4 1 s_dgs s_nfd vss
-    ssc_MNFDC nfet_01v8 0.42 1 32 s_nfd issc s_nfdd
-    ssc_MNF4C nfet_01v8 0.42 1 16 s_df4 issc s_dg4
-    ssc_MNF3C nfet_01v8 0.42 1 8 s_df3 issc s_dg3
-    ssc_MNF2C nfet_01v8 0.42 1 4 s_df2 issc s_dg2
-    ssc_MNF1C nfet_01v8 0.42 1 2 s_df1 issc s_dg1
-    ssc_MNF0C nfet_01v8 0.42 1 1 s_df0 issc s_dg0
-    ssc_MNFSC nfet_01v8 0.42 1 1 s_dfs issc s_dgs
-  }}
-  {n "sensing: fine DAC steering switches" {
-    ssc_MSF0A nfet_01v8 0.42 0.15 1 s_m s_t0b s_df0
-    ssc_MSF0B nfet_01v8 0.42 0.15 1 vdd t0 s_df0
-    ssc_MSF1A nfet_01v8 0.42 0.15 1 s_m s_t1b s_df1
-    ssc_MSF1B nfet_01v8 0.42 0.15 1 vdd t1 s_df1
-    ssc_MSF2A nfet_01v8 0.42 0.15 1 s_m s_t2b s_df2
-    ssc_MSF2B nfet_01v8 0.42 0.15 1 vdd t2 s_df2
-    ssc_MSF3A nfet_01v8 0.42 0.15 1 s_m s_t3b s_df3
-    ssc_MSF3B nfet_01v8 0.42 0.15 1 vdd t3 s_df3
-    ssc_MSF4A nfet_01v8 0.42 0.15 1 s_m s_t4b s_df4
-    ssc_MSF4B nfet_01v8 0.42 0.15 1 vdd t4 s_df4
-    ssc_MSFSA nfet_01v8 0.42 0.15 1 s_m s_dsmb s_dfs
-    ssc_MSFSB nfet_01v8 0.42 0.15 1 vdd dsm s_dfs
-  }}
-  {p "sensing: charge gate, dump and the share switch's PMOS, beside Cx" {
-    ssc_MTCP pfet_01v8_lvt 2 0.35 1 s_x s_chgb s_s
-    ssc_MDMP pfet_01v8_lvt 2 0.35 1 vss s_dmpb s_s
-    ssc_MT1P pfet_01v8_lvt 4 0.35 1 vc s_p1b s_x
-  }}
-  {n "sensing: share (phi1) and empty (phi2) NMOS switches, beside Cx" {
-    ssc_MT1N nfet_01v8_lvt 2 0.15 1 vc s_p1 s_x
-    ssc_MT2N nfet_01v8 2 0.15 1 vss s_p2 s_x
-  }}
-  {n "sensing: phase generator and trim inverters, NMOS" {
-    ssc_MNGC1 nfet_01v8 0.6 0.15 1 s_chgb ck4 vss
-    ssc_MNGC2 nfet_01v8 0.84 0.15 1 s_c2 s_chgb vss
-    ssc_MNGC3 nfet_01v8 1.26 0.15 1 s_c3 s_c2 vss
-    ssc_MNGC4 nfet_01v8 0.42 0.15 1 s_c4 s_c3 vss
-    ssc_MNNDMP_0 nfet_01v8 0.84 0.15 1 s_dmpb s_chgb s_ndmp_s
-    ssc_MNNDMP_1 nfet_01v8 0.84 0.15 1 s_ndmp_s s_c3 vss
-    ssc_MNGK2 nfet_01v8 0.42 0.15 1 s_ck2b ck2 vss
-    ssc_MNGSET nfet_01v8 0.42 0.15 1 s_setb set vss
-    ssc_MNNOK_0 nfet_01v8 0.42 0.15 1 s_okb en s_nok_s
-    ssc_MNNOK_1 nfet_01v8 0.42 0.15 1 s_nok_s s_setb vss
-    ssc_MNRQ_0 nfet_01v8 0.42 0.15 1 s_q s_c4 vss
-    ssc_MNRQ_1 nfet_01v8 0.42 0.15 1 s_q s_qb vss
-    ssc_MNRQB_0 nfet_01v8 0.42 0.15 1 s_qb s_p2 vss
-    ssc_MNRQB_1 nfet_01v8 0.42 0.15 1 s_qb s_q vss
-    ssc_MNRQB_2 nfet_01v8 0.42 0.15 1 s_qb s_okb vss
-    ssc_MNNP1_0 nfet_01v8 1.68 0.15 1 s_p1b s_c3 s_np1_s0
-    ssc_MNNP1_1 nfet_01v8 1.68 0.15 1 s_np1_s0 s_ck2b s_np1_s1
-    ssc_MNNP1_2 nfet_01v8 1.68 0.15 1 s_np1_s1 s_qb vss
-    ssc_MNGB1 nfet_01v8 0.84 0.15 1 s_p1 s_p1b vss
-    ssc_MNGX1 nfet_01v8 0.84 0.15 1 s_p1x s_p1 vss
-    ssc_MNNP2_0 nfet_01v8 1.26 0.15 1 s_p2b ck2 s_np2_s0
-    ssc_MNNP2_1 nfet_01v8 1.26 0.15 1 s_np2_s0 s_chgb s_np2_s1
-    ssc_MNNP2_2 nfet_01v8 1.26 0.15 1 s_np2_s1 s_p1x vss
-    ssc_MNGB2 nfet_01v8 0.84 0.15 1 s_p2 s_p2b vss
-    ssc_MNIT0 nfet_01v8 0.42 0.15 1 s_t0b t0 vss
-    ssc_MNIT1 nfet_01v8 0.42 0.15 1 s_t1b t1 vss
-    ssc_MNIT2 nfet_01v8 0.42 0.15 1 s_t2b t2 vss
-    ssc_MNIT3 nfet_01v8 0.42 0.15 1 s_t3b t3 vss
-    ssc_MNIT4 nfet_01v8 0.42 0.15 1 s_t4b t4 vss
-    ssc_MNIT5 nfet_01v8 0.42 0.15 1 s_t5b t5 vss
-    ssc_MNIT6 nfet_01v8 0.42 0.15 1 s_t6b t6 vss
-    ssc_MNIT7 nfet_01v8 0.42 0.15 1 s_t7b t7 vss
-    ssc_MNIT8 nfet_01v8 0.42 0.15 1 s_t8b t8 vss
-    ssc_MNIT9 nfet_01v8 0.42 0.15 1 s_t9b t9 vss
-    ssc_MNIDSM nfet_01v8 0.42 0.15 1 s_dsmb dsm vss
-  }}
-  {p "sensing: phase generator and trim inverters, PMOS" {
-    ssc_MPGC1 pfet_01v8 1.4 0.15 1 s_chgb ck4 vdd
-    ssc_MPGC2 pfet_01v8 1.68 0.15 1 s_c2 s_chgb vdd
-    ssc_MPGC3 pfet_01v8 2.52 0.15 1 s_c3 s_c2 vdd
-    ssc_MPGC4 pfet_01v8 0.84 0.15 1 s_c4 s_c3 vdd
-    ssc_MPNDMP_0 pfet_01v8 0.84 0.15 1 s_dmpb s_chgb vdd
-    ssc_MPNDMP_1 pfet_01v8 0.84 0.15 1 s_dmpb s_c3 vdd
-    ssc_MPGK2 pfet_01v8 0.84 0.15 1 s_ck2b ck2 vdd
-    ssc_MPGSET pfet_01v8 0.84 0.15 1 s_setb set vdd
-    ssc_MPNOK_0 pfet_01v8 0.42 0.15 1 s_okb en vdd
-    ssc_MPNOK_1 pfet_01v8 0.42 0.15 1 s_okb s_setb vdd
-    ssc_MPRQ_0 pfet_01v8 0.84 0.15 1 s_rq_s0 s_c4 vdd
-    ssc_MPRQ_1 pfet_01v8 0.84 0.15 1 s_q s_qb s_rq_s0
-    ssc_MPRQB_0 pfet_01v8 1.26 0.15 1 s_rqb_s0 s_p2 vdd
-    ssc_MPRQB_1 pfet_01v8 1.26 0.15 1 s_rqb_s1 s_q s_rqb_s0
-    ssc_MPRQB_2 pfet_01v8 1.26 0.15 1 s_qb s_okb s_rqb_s1
-    ssc_MPNP1_0 pfet_01v8 1.26 0.15 1 s_p1b s_c3 vdd
-    ssc_MPNP1_1 pfet_01v8 1.26 0.15 1 s_p1b s_ck2b vdd
-    ssc_MPNP1_2 pfet_01v8 1.26 0.15 1 s_p1b s_qb vdd
-    ssc_MPGB1 pfet_01v8 1.68 0.15 1 s_p1 s_p1b vdd
-    ssc_MPGX1 pfet_01v8 1.68 0.15 1 s_p1x s_p1 vdd
-    ssc_MPNP2_0 pfet_01v8 0.84 0.15 1 s_p2b ck2 vdd
-    ssc_MPNP2_1 pfet_01v8 0.84 0.15 1 s_p2b s_chgb vdd
-    ssc_MPNP2_2 pfet_01v8 0.84 0.15 1 s_p2b s_p1x vdd
-    ssc_MPGB2 pfet_01v8 1.68 0.15 1 s_p2 s_p2b vdd
-    ssc_MPIT0 pfet_01v8 0.84 0.15 1 s_t0b t0 vdd
-    ssc_MPIT1 pfet_01v8 0.84 0.15 1 s_t1b t1 vdd
-    ssc_MPIT2 pfet_01v8 0.84 0.15 1 s_t2b t2 vdd
-    ssc_MPIT3 pfet_01v8 0.84 0.15 1 s_t3b t3 vdd
-    ssc_MPIT4 pfet_01v8 0.84 0.15 1 s_t4b t4 vdd
-    ssc_MPIT5 pfet_01v8 0.84 0.15 1 s_t5b t5 vdd
-    ssc_MPIT6 pfet_01v8 0.84 0.15 1 s_t6b t6 vdd
-    ssc_MPIT7 pfet_01v8 0.84 0.15 1 s_t7b t7 vdd
-    ssc_MPIT8 pfet_01v8 0.84 0.15 1 s_t8b t8 vdd
-    ssc_MPIT9 pfet_01v8 0.84 0.15 1 s_t9b t9 vdd
-    ssc_MPIDSM pfet_01v8 0.84 0.15 1 s_dsmb dsm vdd
+  {p "pump logic" {
+    cp_MPI0 pfet_01v8 0.84 0.15 1 c_enb cp_en vdd
+    cp_MPJ0 pfet_01v8 0.84 0.15 1 c_e0 c_e0b vdd
+    cp_MPA0 pfet_01v8 0.84 0.15 1 c_e0b cp_en vdd
+    cp_MPB0 pfet_01v8 0.84 0.15 1 c_e0b r0 vdd
+    cp_MPA1 pfet_01v8 0.84 0.15 1 c_e1b cp_en vdd
+    cp_MPB1 pfet_01v8 0.84 0.15 1 c_e1b r1 vdd
+    cp_MPJ1 pfet_01v8 0.84 0.15 1 c_e1 c_e1b vdd
   }}
 }
-# The MIM capacitors: NAME W TOP BOTTOM (the kit model: C = 2 fF/um2 (W + 0.15)^2 at tt).
+# The MIM capacitors: NAME W TOP BOTTOM ROW (the kit model: C = 2 fF/um2 (W + 0.15)^2 at tt), each
+# over the rows from the first row of the group named (by the start of its title) upwards.
 set MIMS {
-  cp_mim_CP 31.47 vc  vss
-  cp_CD     8     c_dump vss
-  ssc_CX    4.24  s_x vss
+  cp_mim_CP 31.47 vc     vss {sensing: fine DAC diode}
+  ssc_CX    4.24  s_x    vss {steering switches, PMOS}
+  cp_CD     8     c_dump vss {dump buffer, NMOS}
 }
 set PORTS {up upb dn dnb cp_en ck4 ck2 r0 r1 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 dsm en set vc icp issc vdd vss}
 
@@ -496,118 +498,74 @@ foreach g $GROUPS {
             lassign $part cell nets
             set li [lindex $CELL($cell) 3]
             set cw [expr {[lindex $li 2] - [lindex $li 0]}]
-            if {$width > 0 && $width + $cw > $ROWW} { lappend ROWS [list $well $row]; set row {}; set width 0.0 }
+            if {$width > 0 && $width + $cw > $ROWW} { lappend ROWS [list $well $what $row]; set row {}; set width 0.0 }
             lappend row [list $name $cell $nets]
             set width [expr {$width + $cw + $GAP}]
         }
     }
-    if {[llength $row]} { lappend ROWS [list $well $row] }
+    if {[llength $row]} { lappend ROWS [list $well $what $row] }
 }
+foreach {name w top bot at} $MIMS { set cell [mkmim $w] }
 
 load cp_ssc
 box values 0 0 0 0
 
-# Terminals: per row a list of {net x y kind}; a track is drawn per net in the row's channel.
-set NROW [llength $ROWS]
-# Which nets need the spine: ports, the MIM nets, and nets in more than one row.
-array set ROWSOF {}
-set r 0
-foreach row $ROWS {
-    lassign $row well insts
-    set nets [list [expr {$well eq "p" ? "vdd" : "vss"}]]
-    foreach inst $insts { lappend nets {*}[lindex $inst 2] }
-    foreach net [lsort -unique $nets] { lappend ROWSOF($net) $r }
-    incr r
-}
-set SPINE {vss_sh0 vc vss_sh1 vss vdd}
-foreach {name w top bot} $MIMS { foreach net [list $top $bot] { if {$net ni $SPINE} { lappend SPINE $net } } }
-foreach net $PORTS { if {$net ni $SPINE} { lappend SPINE $net } }
-foreach net [lsort [array names ROWSOF]] {
-    if {[llength $ROWSOF($net)] > 1 && $net ni $SPINE} { lappend SPINE $net }
-}
-array set SPX {}
-set i 0
-foreach net $SPINE { set SPX($net) [expr {0.5 + $SP * $i}]; incr i }
-set X0 [expr {0.5 + $SP * [llength $SPINE] + 2.0}]   ;# left end of the rows (the body taps)
-
-# Draw row by row, bottom to top.
+# ---- pass 1: where everything goes. Per row: the devices' origins, their terminals {net x y}
+# (x from the rows' left end X0, which the spine fixes later), the channel's track of each net.
 set NINST 0
 set y 1.0
-array set SPY {}
-proc spy {net yy} { global SPY; lappend SPY($net) $yy }
+set PLAN {}
+array set SPAN {}
+proc span {net yy} {
+    global SPAN
+    if {![info exists SPAN($net)]} { set SPAN($net) [list $yy $yy] }
+    lassign $SPAN($net) y0 y1
+    set SPAN($net) [list [expr {min($y0, $yy)}] [expr {max($y1, $yy)}]]
+}
+array set ROWBASE {}
 foreach row $ROWS {
-    lassign $row well insts
+    lassign $row well what insts
     set rail [expr {$well eq "p" ? "vdd" : "vss"}]
     set base $y
-    set x [expr {$X0 + 0.8}]
+    if {![info exists ROWBASE($what)]} { set ROWBASE($what) $base }
+    set x 0.8
     set terms {}
+    set placed {}
     set top $base
-    set cb0 {}
     foreach inst $insts {
         lassign $inst name cell nets
         lassign $CELL($cell) kind cb a li nf
         set ox [expr {$x - [lindex $li 0]}]
         set oy [expr {$base - [lindex $li 1]}]
-        place $cell $ox $oy
-        identify ${name}_[incr ::NINST]
+        lappend placed [list $name $cell $ox $oy]
         set top [expr {max($top, $oy + [lindex $li 3])}]
-        if {$cb0 eq ""} { set cb0 [list [expr {$ox + [lindex $cb 0]}] [expr {$oy + [lindex $cb 1]}] 0 0] }
-        set cb1 [list [expr {$ox + [lindex $cb 2]}] [expr {$oy + [lindex $cb 3]}]]
-        set cbtop [expr {$oy + [lindex $cb 3]}]
         if {$kind eq "mos"} {
             lassign $a mx0 my0 mx1 my1
             lassign $nets d gate s
             set pitch [expr {($mx1 - $mx0 - 0.23) / $nf}]
             for {set k 0} {$k <= $nf} {incr k} {
-                set cx [expr {$ox + $mx0 + 0.115 + $k * $pitch}]
-                set cy [expr {$oy + $my0 + 0.18}]
-                v1 $cx $cy
-                lappend terms [list [expr {$k % 2 ? $d : $s}] $cx $cy]
+                lappend terms [list [expr {$k % 2 ? $d : $s}] [expr {$ox + $mx0 + 0.115 + $k * $pitch}] [expr {$oy + $my0 + 0.18}] col]
             }
-            # gates: one metal-1 strap over the finger pads, out to the left of the first column
-            set gx [expr {$ox + $mx0 + 0.115 - 0.5}]
-            set gy [expr {$oy + $my1 - 0.115}]
-            P metal1 [expr {$gx - 0.13}] [expr {$oy + $my1 - 0.23}] [expr {$ox + $mx1 - 0.115}] [expr {$oy + $my1}]
-            v1 $gx $gy
-            lappend terms [list $gate $gx $gy]
+            lappend terms [list $gate [expr {$ox + $mx0 + 0.115 - 0.5}] [expr {$oy + $my1 - 0.115}] gate [expr {$ox + $mx1 - 0.115}] [expr {$oy + $my1}]]
         } else {
-            # resistor ends: mcon, then via1 on a short metal-1 strap
             lassign $a tx0 ty0 tx1 ty1 nx
             lassign $nets e1 e2
             if {$nx > 1} {
-                foreach ex [list [expr {$ox + $tx0 + 0.175}] [expr {$ox + $tx1 - 0.175}]] net $nets {
-                    set ey [expr {$oy + $ty0 + 0.2}]
-                    mc $ex $ey
-                    P metal1 [expr {$ex - 0.13}] [expr {$ey - 0.145}] [expr {$ex + 0.13}] [expr {$ey + 0.65}]
-                    v1 $ex [expr {$ey + 0.47}]
-                    lappend terms [list $net $ex [expr {$ey + 0.47}]]
-                }
-            } else {
-                # a straight leg: the generator already puts mcons and metal 1 on both ends
-                set ex [expr {$ox + ($tx0 + $tx1) / 2.0}]
                 set ey [expr {$oy + $ty0 + 0.2}]
-                P metal1 [expr {$ex - 0.88}] [expr {$ey - 0.145}] [expr {$ex + 0.13}] [expr {$ey + 0.145}]
-                v1 [expr {$ex - 0.75}] $ey
-                lappend terms [list $e1 [expr {$ex - 0.75}] $ey]
+                lappend terms [list $e1 [expr {$ox + $tx0 + 0.175}] [expr {$ey + 0.47}] resup $ey]
+                lappend terms [list $e2 [expr {$ox + $tx1 - 0.175}] [expr {$ey + 0.47}] resup $ey]
+            } else {
+                set ex [expr {$ox + ($tx0 + $tx1) / 2.0}]
+                lappend terms [list $e1 [expr {$ex - 0.75}] [expr {$oy + $ty0 + 0.2}] resleft $ex]
                 set ey [expr {$oy + $ty1 - 0.2}]
-                P metal1 [expr {$ex - 0.13}] [expr {$ey - 0.145}] [expr {$ex + 0.13}] [expr {$ey + 0.65}]
-                v1 $ex [expr {$ey + 0.47}]
-                lappend terms [list $e2 $ex [expr {$ey + 0.47}]]
+                lappend terms [list $e2 $ex [expr {$ey + 0.47}] resup2 $ey]
             }
         }
-        set x [expr {$x + [lindex $li 2] - [lindex $li 0] + $::GAP}]
+        set x [expr {$x + [lindex $li 2] - [lindex $li 0] + $GAP}]
     }
-    # body: a local-interconnect bar along the ring bottoms, tapped at the left end
-    P locali [expr {$X0 - 0.2}] $base [expr {$x - $GAP}] [expr {$base + 0.17}]
-    mc $X0 [expr {$base + 0.085}]
-    P metal1 [expr {$X0 - 0.13}] [expr {$base - 0.06}] [expr {$X0 + 0.13}] [expr {$base + 0.85}]
-    v1 $X0 [expr {$base + 0.67}]
-    lappend terms [list $rail $X0 [expr {$base + 0.67}]]
-    # one n-well over a PMOS row
-    if {$well eq "p"} {
-        P nwell [expr {[lindex $cb0 0]}] [expr {[lindex $cb0 1]}] [lindex $cb1 0] [expr {$top + 0.4}]
-    }
-    # the channel: tracks in order, vc first (next to the devices), vss beside it
+    set xend [expr {$x - $GAP}]
+    lappend terms [list $rail 0.0 [expr {$base + 0.67}] tap]
+    # the channel: one track per net, vc first (next to the devices), then the rails
     set nets {}
     foreach t $terms { lappend nets [lindex $t 0] }
     set nets [lsort -unique $nets]
@@ -615,75 +573,165 @@ foreach row $ROWS {
     foreach first {vc vss vdd} { if {$first in $nets} { lappend order $first } }
     foreach net $nets { if {$net ni $order} { lappend order $net } }
     set ty [expr {$top + 0.9}]
-    foreach net $order {
-        set xs {}
-        foreach t $terms {
-            lassign $t tn tx tyy
-            if {$tn ne $net} continue
-            P metal2 [expr {$tx - 0.07}] $tyy [expr {$tx + 0.07}] $ty
-            v1 $tx $ty
-            lappend xs $tx
-        }
-        if {[info exists SPX($net)]} { lappend xs $SPX($net); v1 $SPX($net) $ty; spy $net $ty }
-        set xs [lsort -real $xs]
-        P metal1 [expr {[lindex $xs 0] - 0.13}] [expr {$ty - $TW / 2}] [expr {[lindex $xs end] + 0.13}] [expr {$ty + $TW / 2}]
-        set ty [expr {$ty + $TP}]
-    }
+    set tracks {}
+    foreach net $order { lappend tracks $net $ty; span $net $ty; set ty [expr {$ty + $TP}] }
+    lappend PLAN [list $well $base $top $xend $placed $terms $tracks]
     set y [expr {$ty + 1.2}]
 }
 set YTOP $y
 
-# ---------------------------------------------------------------- the MIM capacitors over the rows
-# Cp at the bottom left of the rows, CD and Cx stacked above it; each bottom plate (metal 3) goes to
-# the vss line of the spine on a metal-3 bar, each top plate to its own spine line on metal 4.
-set cx [expr {$X0 + 3.0}]
-set cy 3.0
-set tops {}
-foreach {name w top bot} $MIMS {
+# MIM places (y) and the spans of their nets' spine lines
+set MIMAT {}
+set ynext 0
+foreach {name w top bot at} $MIMS {
     set cell [mkmim $w]
-    load cp_ssc
     lassign $CELL($cell) kind cb m4 m3
-    set ox [expr {$cx - [lindex $m3 0]}]
-    set oy [expr {$cy - [lindex $m3 1]}]
-    place $cell $ox $oy
-    identify $name
-    set p3 [list [expr {$ox + [lindex $m3 0]}] [expr {$oy + [lindex $m3 1]}] [expr {$ox + [lindex $m3 2]}] [expr {$oy + [lindex $m3 3]}]]
-    set p4 [list [expr {$ox + [lindex $m4 0]}] [expr {$oy + [lindex $m4 1]}] [expr {$ox + [lindex $m4 2]}] [expr {$oy + [lindex $m4 3]}]]
-    # bottom plate to vss: metal 3 bar to the spine along the plate's bottom edge
-    set by [expr {[lindex $p3 1] + 0.5}]
-    P metal3 [expr {$SPX(vss) - 0.2}] [expr {$by - 0.3}] [lindex $p3 0] [expr {$by + 0.3}]
-    v2 $SPX(vss) $by; spy vss $by
-    # top plate: metal 4 bar from the plate's left edge to the spine, down to metal 2
-    set ty [expr {([lindex $p4 1] + [lindex $p4 3]) / 2.0}]
-    P metal4 [expr {$SPX($top) - 0.3}] [expr {$ty - 0.5}] [expr {[lindex $p4 0] + 1.0}] [expr {$ty + 0.5}]
-    v3 $SPX($top) $ty
-    v2 $SPX($top) $ty
-    spy $top $ty
-    lappend tops [list $name $p3]
-    set cy [expr {[lindex $p3 3] + 1.6}]
+    set yb 3.0
+    foreach k [array names ROWBASE] { if {[string match "${at}*" $k]} { set yb $ROWBASE($k) } }
+    set yb [expr {max($yb, $ynext)}]
+    set oy [expr {$yb - [lindex $m3 1]}]
+    set by [expr {$yb + 0.5}]
+    set ty [expr {$oy + ([lindex $m4 1] + [lindex $m4 3]) / 2.0}]
+    span $bot $by; span $top $ty
+    lappend MIMAT [list $name $cell $oy $by $ty $top $bot]
+    set ynext [expr {$oy + [lindex $m3 3] + 1.6}]
 }
 
-# ---------------------------------------------------------------- the spine
-# vc's line lies between two vss lines (vss_sh0, vss_sh1), tied to vss at the bottom and top.
+# ---- the spine: vc between two vss lines, then vss and vdd (full height); every other net that
+# needs a line (a port, a MIM plate, a net of more than one row) gets a column, lines whose spans
+# are apart by 1.5 um sharing one.
+set need {}
+foreach net $PORTS { lappend need $net }
+foreach {name w top bot at} $MIMS { lappend need $top $bot }
+array set NROWS {}
+foreach plan $PLAN {
+    set seen {}
+    foreach {net ty} [lindex $plan 6] { if {$net ni $seen} { lappend seen $net; incr NROWS($net) } }
+}
+foreach net [array names NROWS] { if {$NROWS($net) > 1} { lappend need $net } }
+set need [lsort -unique $need]
+array set COL {vss_sh0 0 vc 1 vss_sh1 2 vss 3 vdd 4}
+set colend {}
+set rest {}
+foreach net $need { if {![info exists COL($net)]} { lappend rest [list $net {*}$SPAN($net)] } }
+foreach item [lsort -real -index 1 $rest] {
+    lassign $item net y0 y1
+    set c 0
+    while {$c < [llength $colend] && [lindex $colend $c] > $y0 - 1.5} { incr c }
+    if {$c == [llength $colend]} { lappend colend $y1 } else { lset colend $c $y1 }
+    set COL($net) [expr {5 + $c}]
+}
+set NCOL [expr {5 + [llength $colend]}]
+array set SPX {}
+foreach net [array names COL] { set SPX($net) [expr {0.5 + $SP * $COL($net)}] }
+set X0 [expr {0.5 + $SP * $NCOL + 1.5}]   ;# the rows' left end (the body taps)
+
+# ---- pass 2: draw
+foreach plan $PLAN {
+    lassign $plan well base top xend placed terms tracks
+    foreach pl $placed {
+        lassign $pl name cell ox oy
+        place $cell [expr {$X0 + $ox}] $oy
+        identify ${name}_[incr NINST]
+    }
+    array set TY $tracks
+    foreach t $terms {
+        lassign $t net tx tyy kind e1 e2
+        set tx [expr {$X0 + $tx}]
+        switch $kind {
+            col { v1 $tx $tyy }
+            gate {
+                # one metal-1 strap over the finger pads, out to the left of the first column
+                P metal1 [expr {$tx - 0.13}] [expr {$e2 - 0.23}] [expr {$X0 + $e1}] $e2
+                v1 $tx $tyy
+            }
+            resup {
+                mc $tx $e1
+                P metal1 [expr {$tx - 0.13}] [expr {$e1 - 0.145}] [expr {$tx + 0.13}] [expr {$e1 + 0.65}]
+                v1 $tx $tyy
+            }
+            resleft {
+                # a straight leg: the generator already puts mcons and metal 1 on both ends
+                P metal1 [expr {$tx - 0.13}] [expr {$tyy - 0.145}] [expr {$X0 + $e1 + 0.13}] [expr {$tyy + 0.145}]
+                v1 $tx $tyy
+            }
+            resup2 {
+                P metal1 [expr {$tx - 0.13}] [expr {$e1 - 0.145}] [expr {$tx + 0.13}] [expr {$e1 + 0.65}]
+                v1 $tx $tyy
+            }
+            tap {
+                P locali [expr {$tx - 0.2}] $base [expr {$X0 + $xend}] [expr {$base + 0.17}]
+                mc $tx [expr {$base + 0.085}]
+                P metal1 [expr {$tx - 0.13}] [expr {$base - 0.06}] [expr {$tx + 0.13}] [expr {$base + 0.85}]
+                v1 $tx $tyy
+            }
+        }
+        # the terminal's stub up to its track
+        P metal2 [expr {$tx - 0.07}] $tyy [expr {$tx + 0.07}] $TY($net)
+        v1 $tx $TY($net)
+    }
+    # one n-well over a PMOS row
+    if {$well eq "p"} {
+        set nx0 1e9; set ny0 1e9; set nx1 -1e9
+        foreach pl $placed {
+            lassign $pl name cell ox oy
+            set cb [lindex $CELL($cell) 1]
+            set nx0 [expr {min($nx0, $X0 + $ox + [lindex $cb 0])}]
+            set ny0 [expr {min($ny0, $oy + [lindex $cb 1])}]
+            set nx1 [expr {max($nx1, $X0 + $ox + [lindex $cb 2])}]
+        }
+        P nwell $nx0 $ny0 $nx1 [expr {$top + 0.4}]
+    }
+    # the tracks, from their leftmost terminal (or their spine line) to the rightmost
+    foreach {net ty} $tracks {
+        set xs {}
+        foreach t $terms { if {[lindex $t 0] eq $net} { lappend xs [expr {$X0 + [lindex $t 1]}] } }
+        if {[info exists SPX($net)]} { lappend xs $SPX($net); v1 $SPX($net) $ty }
+        set xs [lsort -real $xs]
+        P metal1 [expr {[lindex $xs 0] - 0.13}] [expr {$ty - $TW / 2}] [expr {[lindex $xs end] + 0.13}] [expr {$ty + $TW / 2}]
+    }
+    array unset TY
+}
+
+# ---- the MIM capacitors over the rows: each bottom plate (metal 3) to the vss line on a metal-3
+# bar, each top plate (metal 4) to its net's line on a metal-4 bar.
+foreach mim $MIMAT {
+    lassign $mim name cell oy by ty top bot
+    lassign $CELL($cell) kind cb m4 m3
+    set ox [expr {$X0 + 3.0 - [lindex $m3 0]}]
+    place $cell $ox $oy
+    identify $name
+    P metal3 [expr {$SPX($bot) - 0.25}] [expr {$by - 0.3}] [expr {$ox + [lindex $m3 0] + 0.5}] [expr {$by + 0.3}]
+    v2 $SPX($bot) $by
+    P metal4 [expr {$SPX($top) - 0.3}] [expr {$ty - 0.5}] [expr {$ox + [lindex $m4 0] + 1.0}] [expr {$ty + 0.5}]
+    v3 $SPX($top) $ty
+    v2 $SPX($top) $ty
+}
+
+# ---- the spine lines; the two vss lines beside vc tied to vss at the bottom and the top
 set ybot 0.3
-foreach net $SPINE {
-    if {![info exists SPY($net)]} { set SPY($net) {} }
-    set ys [lsort -real [concat $SPY($net) $ybot $YTOP]]
-    P metal2 [expr {$SPX($net) - 0.07}] [lindex $ys 0] [expr {$SPX($net) + 0.07}] [lindex $ys end]
+foreach net [array names SPX] {
+    if {$net in {vss_sh0 vss_sh1 vss vdd}} {
+        set ys [list $ybot $YTOP]
+    } else {
+        set ys $SPAN($net)
+    }
+    P metal2 [expr {$SPX($net) - 0.07}] [expr {[lindex $ys 0] - 0.18}] [expr {$SPX($net) + 0.07}] [expr {[lindex $ys end] + 0.18}]
 }
 foreach yy [list $ybot $YTOP] {
     P metal1 [expr {$SPX(vss_sh0) - 0.13}] [expr {$yy - 0.1}] [expr {$SPX(vss) + 0.13}] [expr {$yy + 0.1}]
     foreach net {vss_sh0 vss_sh1 vss} { v1 $SPX($net) $yy }
 }
-# ports: labels on metal 2 at the top end of each port's line
+# ports: labels on metal 2, on each port's line at its lowest point
 foreach net $PORTS {
-    B [expr {$SPX($net) - 0.07}] [expr {$YTOP - 0.14}] [expr {$SPX($net) + 0.07}] $YTOP
+    set y0 [expr {$net in {vss vdd} ? $ybot + 0.4 : [lindex $SPAN($net) 0] - 0.18}]
+    B [expr {$SPX($net) - 0.07}] $y0 [expr {$SPX($net) + 0.07}] [expr {$y0 + 0.14}]
     label $net n metal2
 }
 
 # ---------------------------------------------------------------- write
 select top cell
-puts "cp_ssc: [llength $ROWS] rows, box [bb [box values]] um"
+puts "cp_ssc: [llength $ROWS] rows, $NCOL spine columns, box [bb [box values]] um"
 save cp_ssc
 gds write $ROOT/build/layout/cp_ssc.gds
 quit -noprompt
