@@ -11,8 +11,10 @@
 //      then three more retrim windows: the trim code and phase at the end of each
 //   4. reference watchdog: the reference stops for 2 us (STATUS must show it lost and no lock),
 //      returns; poll STATUS until lock again; the sticky flag, then its clear (W1C)
-//   5. every register address 0x00..0x3C read once (fields added later, such as a duty-cycle
-//      monitor's, are decoded by tools/selftest.py from rtl/regs.sv)
+//   5. every register address 0x00..0x3C read once (the duty-cycle monitor's field among them,
+//      decoded by tools/selftest.py from rtl/regs.sv)
+// With +define+SELFTEST_DCMON (tools/selftest.py sets it when friar_ctrl has the duty-cycle
+// monitor's ports dc_cmp and dc_sel) the bench models the monitor's cell on the model's clock.
 // Output: `name = value` lines, register words in decimal (`reg_status = ...`, `reg_XX = ...` for
 // address 0xXX); a register access refused prints `reg_XX_err = 1`. The run ends with `SELFTEST END`; any other end (a $fatal, the
 // 2 ms limit) is a failed run for tools/selftest.py. Nothing is judged here: the report judges.
@@ -59,11 +61,18 @@ module tb_selftest;
   logic ck, ck4, ck2, ck16, fb, up, dn, bb, vc_hi, vc_lo, share;
   real  vc, slope, t0, i_pump, i_set, vx, cx, f_now;
 
+`ifdef SELFTEST_DCMON
+  logic dc_cmp = 1'b0;
+  logic [4:0] dc_sel;
+`endif
   friar_ctrl dut (
     .rst_n(rst_n), .ref_clk(refc), .ck16(ck16), .bb(bb), .up(up), .dn(dn), .vc_hi(vc_hi),
     .vc_lo(vc_lo), .pclk(pclk), .psel(psel), .penable(penable), .pwrite(pwrite), .paddr(paddr),
     .pwdata(pwdata), .prdata(prdata), .pready(pready), .pslverr(pslverr), .en(en), .band(band),
     .trim(trim), .dsm(dsm), .r1(r1), .r0(r0), .cp_en(cp_en), .pfd_rst(pfd_rst), .vc_set(vc_set),
+`ifdef SELFTEST_DCMON
+    .dc_cmp(dc_cmp), .dc_sel(dc_sel),
+`endif
     .lock(lock));
   rnm_ring    m_ring  (.en(en), .band(band), .vc(vc), .slope(slope), .t0(t0), .ring_k(k_one),
                        .f_force(f_zero), .ck(ck), .f_now(f_now));
@@ -81,6 +90,25 @@ module tb_selftest;
   rnm_vcset   m_vcset (.set(vc_set), .vc(vc), .slope(slope), .t0(t0), .i_set(i_set));
   rnm_vcmon   m_vcmon (.refc(refc), .vc(vc), .slope(slope), .t0(t0), .hi(vc_hi), .lo(vc_lo));
   rnm_bbpd    m_bbpd  (.refc(refc), .fb(fb), .jit_s(jit_s), .off_adj(adj_zero), .bb(bb));
+
+`ifdef SELFTEST_DCMON
+  // the duty-cycle monitor's cell (xschem/dcmon.sch) as its equation: it averages clk_out into
+  // vd = D vdd and, at each falling reference edge, cmp = (D > (34 + sel) %), held until the next
+  // decision. D is the model's own: the ring's ck (the buffer is not modelled), each period's high
+  // time over its period, averaged over about 16 periods as the cell's filter does (8 + 8 ns).
+  real ck_rise = -1.0, ck_fall = -1.0, duty_m = 0.5;
+  always @(negedge ck) ck_fall = $realtime;
+  always @(posedge ck) begin
+    if (ck_rise > 0.0 && ck_fall > ck_rise)
+      duty_m += ((ck_fall - ck_rise) / ($realtime - ck_rise) - duty_m) / 16.0;
+    ck_rise = $realtime;
+  end
+  always @(negedge refc) begin
+    bit d;
+    d = (en ? duty_m : 0.0) > real'(34 + int'(dc_sel)) / 100.0;
+    #(1.0) dc_cmp = d;
+  end
+`endif
 
   // what the model shows beside the registers: vc now, the phase error at the detector (fb rise
   // minus ref rise, wrapped to +-T/2), the flop's votes at the reference's falling edge
@@ -177,6 +205,10 @@ module tb_selftest;
     rd(A_SELF, q);   $display("reg_selftest = %0d", q);
     rd(A_COUNTS, q); $display("reg_counts = %0d", q);
     rd(A_DB, q);     $display("reg_deadband = %0d", q);
+`ifdef SELFTEST_DCMON
+    $display("model_duty = %0.5f", duty_m);
+    rd(8'h2C, q);    $display("reg_duty = %0d", q);
+`endif
 
     // 3. frequency monitor over 2048 reference periods
     wr(A_FMON, 32'd2048 | (32'd1 << 13));

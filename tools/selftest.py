@@ -89,12 +89,26 @@ def first_line(path):
     return (m.group(1) if m else t[:300]).rstrip(".:")
 
 
+def ctrl_ports():
+    """(inputs, outputs) of friar_ctrl in rtl/friar_ctrl.sv."""
+    text = (ROOT / "rtl" / "friar_ctrl.sv").read_text()
+    body = text[text.index("module friar_ctrl"):text.index(");")]
+    ports = re.findall(r"^[ \t]*(input|output)[ \t]+logic[ \t]*(?:\[[^\]]+\])?[ \t]*(\w+)", body, re.M)
+    return [n for d, n in ports if d == "input"], [n for d, n in ports if d == "output"]
+
+
+def has_dcmon():
+    ins, outs = ctrl_ports()
+    return "dc_cmp" in ins and "dc_sel" in outs
+
+
 def build(rundir):
     """Compile the self-test bench (RNM models, RTL, tb_selftest.sv); reuse it while no source changed."""
     srcs = list(lock_time.RNM) + list(lock_time.RTL) + [TB]
     if not lock_time.RTL or not lock_time.RNM or not TB.is_file():
         raise RuntimeError("selftest: RTL, model or %s missing" % TB)
-    h = hashlib.sha256()
+    defines = ["+define+SELFTEST_DCMON"] if has_dcmon() else []
+    h = hashlib.sha256(" ".join(defines).encode())
     for f in srcs:
         h.update(f.name.encode())
         h.update(f.read_bytes())
@@ -103,7 +117,7 @@ def build(rundir):
     if exe.exists() and stamp.exists() and stamp.read_text() == h.hexdigest():
         return exe
     cmd = ["verilator", "--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style",
-           "--top-module", "tb_selftest", "-Mdir", str(obj), "-o", "tb_selftest", "-j", "2"]
+           "--top-module", "tb_selftest", "-Mdir", str(obj), "-o", "tb_selftest", "-j", "2"] + defines
     cmd += [str(f) for f in srcs]
     r = subprocess.run(cmd, cwd=rundir, capture_output=True, text=True, timeout=900,
                        env=dict(os.environ, MAKEFLAGS="-j2"))
@@ -143,16 +157,17 @@ def regs_map():
 def duty_field(regs):
     """(addr, name, text) of a duty-cycle monitor register in rtl/regs.sv, or None."""
     for a, (name, acc, text) in sorted(regs.items()):
-        if "duty" in (name + " " + text).lower():
+        if "duty" in name.lower():
+            return a, name, text
+    for a, (name, acc, text) in sorted(regs.items()):
+        if re.match(r"\[\d+(:\d+)?\]\s+duty", text, re.I):
             return a, name, text
     return None
 
 
 def ctrl_inputs_not_driven():
     """Inputs of friar_ctrl (rtl/friar_ctrl.sv) that tb/tb_selftest.sv does not connect."""
-    text = (ROOT / "rtl" / "friar_ctrl.sv").read_text()
-    body = text[text.index("module friar_ctrl"):text.index(");")]
-    ins = re.findall(r"^[ \t]*input[ \t]+logic[ \t]*(?:\[[^\]]+\])?[ \t]*(\w+)", body, re.M)
+    ins = ctrl_ports()[0]
     tb = TB.read_text()
     inst = tb[tb.index("friar_ctrl dut"):]
     inst = inst[:inst.index(");")]
@@ -224,7 +239,12 @@ def judge(corner, short, figs_by_n, p):
     regs = regs_map()
     dfield = duty_field(regs)
     undriven = ctrl_inputs_not_driven()
-    if dfield:
+    if dfield and has_dcmon():
+        dc = item("duty", "duty-cycle monitor", "valid, within 45-55 % (DUTY[6] 0, FLAGS[9] 0), within one "
+                  "code (1 %) of the model's duty", "%s (0x%02X) 1 µs after lock, FLAGS after the monitor window; "
+                  "model run: the cell as its equation on the model's clock (duty of the ring's ck: the buffer "
+                  "is not modelled)" % (dfield[1], dfield[0]))
+    elif dfield:
         dc = item("duty", "duty-cycle monitor", "field read (decoded from rtl/regs.sv)",
                   "%s at 0x%02X" % (dfield[1], dfield[0]))
     else:
@@ -308,6 +328,13 @@ def judge(corner, short, figs_by_n, p):
                 if undriven:
                     dc.put(n, "not modelled: the self-test bench leaves friar_ctrl's %s undriven"
                            % ", ".join(undriven), False)
+                elif "reg_duty" in f and "model_duty" in f and dfield[0] == 0x2C and re.search(
+                        r"\[4:0\] duty code.*\[5\] valid.*\[6\] outside 45-55", dfield[2]):
+                    dv, dm = f["reg_duty"], 100.0 * f["model_duty"]
+                    c, ok_v, out_ = bits(dv, 4, 0), bits(dv, 5, 5), bits(dv, 6, 6)
+                    dc.put(n, "code %d: %.1f %% (model %.1f %%), valid %d, outside %d, flag %d"
+                           % (c, 34.5 + c, dm, ok_v, out_, bits(fl2, 9, 9)),
+                           ok_v == 1 and out_ == 0 and bits(fl2, 9, 9) == 0 and abs(34.5 + c - dm) <= 1.0)
                 elif k in f:
                     dc.put(n, decode_fields(f[k], dfield[2]), None)
                 else:
