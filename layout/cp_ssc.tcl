@@ -22,7 +22,9 @@
 # - vc runs on the lowest track of its channels (next to the devices) and its spine line lies
 #   between two vss lines; ck4, ck2 and the phase lines stay in the sensing circuit's logic rows,
 #   away from the pump's channels.
-# - Cx's switches (charge gate, dump, share and empty) stand together in two short rows.
+# - Cx's switches (charge gate, dump, share and empty), the sensing cascode and the pump's steering
+#   pairs stand in two rows between the UP and DN cascodes, with the phase generator on either side
+#   and Cx over them, so x, s, ps, ns and the phase lines stay short.
 
 set ROOT [pwd]
 # every cell is drawn afresh: no cell of an earlier run may be read back
@@ -181,6 +183,19 @@ set GROUPS {
     ssc_MSFSA nfet_01v8 0.42 0.15 1 s_m s_dsmb s_dfs
     ssc_MSFSB nfet_01v8 0.42 0.15 1 vdd dsm s_dfs
   }}
+  {n "sensing: trim-bit inverters, NMOS" {
+    ssc_MNIT0 nfet_01v8 0.42 0.15 1 s_t0b t0 vss
+    ssc_MNIT1 nfet_01v8 0.42 0.15 1 s_t1b t1 vss
+    ssc_MNIT2 nfet_01v8 0.42 0.15 1 s_t2b t2 vss
+    ssc_MNIT3 nfet_01v8 0.42 0.15 1 s_t3b t3 vss
+    ssc_MNIT4 nfet_01v8 0.42 0.15 1 s_t4b t4 vss
+    ssc_MNIT5 nfet_01v8 0.42 0.15 1 s_t5b t5 vss
+    ssc_MNIT6 nfet_01v8 0.42 0.15 1 s_t6b t6 vss
+    ssc_MNIT7 nfet_01v8 0.42 0.15 1 s_t7b t7 vss
+    ssc_MNIT8 nfet_01v8 0.42 0.15 1 s_t8b t8 vss
+    ssc_MNIT9 nfet_01v8 0.42 0.15 1 s_t9b t9 vss
+    ssc_MNIDSM nfet_01v8 0.42 0.15 1 s_dsmb dsm vss
+  }}
   {n "sensing: degeneration resistors" {
     ssc_RNIN res 14.35 vss s_nsin
     ssc_RNR6 res 9.58 vss s_nsr6
@@ -221,7 +236,7 @@ set GROUPS {
     ssc_MPH  pfet_01v8 1.5 1 32 s_m s_vpg s_sph
     DUMJ     pfet_01v8 1.5 1 2 vdd vdd vdd
   }}
-  {p "sensing: coarse steering switches, cascode and its bias" {
+  {p "sensing: coarse steering switches and the cascode bias" {
     ssc_MSC0A pfet_01v8 0.42 0.15 1 s_m s_t5b s_dc0
     ssc_MSC0B pfet_01v8 0.42 0.15 1 vss t5 s_dc0
     ssc_MSC1A pfet_01v8 0.42 0.15 1 s_m s_t6b s_dc1
@@ -233,34 +248,9 @@ set GROUPS {
     ssc_MSC4A pfet_01v8 1.68 0.15 1 s_m s_t9b s_dc4
     ssc_MSC4B pfet_01v8 1.68 0.15 1 vss t9 s_dc4
     ssc_MPFBC pfet_01v8_lvt 0.5 0.5 1 s_nfd s_vcas s_fbc
-    ssc_MPCAS pfet_01v8_lvt 3 1 8 s_s s_vcas s_m
     ssc_MPCB  pfet_01v8_lvt 0.42 1 1 s_vcas s_vcas s_spcb
   }}
-  {p "sensing: phase generator and trim inverters, PMOS" {
-    ssc_MPGC1 pfet_01v8 1.4 0.15 1 s_chgb ck4 vdd
-    ssc_MPGC2 pfet_01v8 1.68 0.15 1 s_c2 s_chgb vdd
-    ssc_MPGC3 pfet_01v8 2.52 0.15 1 s_c3 s_c2 vdd
-    ssc_MPGC4 pfet_01v8 0.84 0.15 1 s_c4 s_c3 vdd
-    ssc_MPNDMP_0 pfet_01v8 0.84 0.15 1 s_dmpb s_chgb vdd
-    ssc_MPNDMP_1 pfet_01v8 0.84 0.15 1 s_dmpb s_c3 vdd
-    ssc_MPGK2 pfet_01v8 0.84 0.15 1 s_ck2b ck2 vdd
-    ssc_MPGSET pfet_01v8 0.84 0.15 1 s_setb set vdd
-    ssc_MPNOK_0 pfet_01v8 0.42 0.15 1 s_okb en vdd
-    ssc_MPNOK_1 pfet_01v8 0.42 0.15 1 s_okb s_setb vdd
-    ssc_MPRQ_0 pfet_01v8 0.84 0.15 1 s_rq_s0 s_c4 vdd
-    ssc_MPRQ_1 pfet_01v8 0.84 0.15 1 s_q s_qb s_rq_s0
-    ssc_MPRQB_0 pfet_01v8 1.26 0.15 1 s_rqb_s0 s_p2 vdd
-    ssc_MPRQB_1 pfet_01v8 1.26 0.15 1 s_rqb_s1 s_q s_rqb_s0
-    ssc_MPRQB_2 pfet_01v8 1.26 0.15 1 s_qb s_okb s_rqb_s1
-    ssc_MPNP1_0 pfet_01v8 1.26 0.15 1 s_p1b s_c3 vdd
-    ssc_MPNP1_1 pfet_01v8 1.26 0.15 1 s_p1b s_ck2b vdd
-    ssc_MPNP1_2 pfet_01v8 1.26 0.15 1 s_p1b s_qb vdd
-    ssc_MPGB1 pfet_01v8 1.68 0.15 1 s_p1 s_p1b vdd
-    ssc_MPGX1 pfet_01v8 1.68 0.15 1 s_p1x s_p1 vdd
-    ssc_MPNP2_0 pfet_01v8 0.84 0.15 1 s_p2b ck2 vdd
-    ssc_MPNP2_1 pfet_01v8 0.84 0.15 1 s_p2b s_chgb vdd
-    ssc_MPNP2_2 pfet_01v8 0.84 0.15 1 s_p2b s_p1x vdd
-    ssc_MPGB2 pfet_01v8 1.68 0.15 1 s_p2 s_p2b vdd
+  {p "sensing: trim-bit inverters, PMOS" {
     ssc_MPIT0 pfet_01v8 0.84 0.15 1 s_t0b t0 vdd
     ssc_MPIT1 pfet_01v8 0.84 0.15 1 s_t1b t1 vdd
     ssc_MPIT2 pfet_01v8 0.84 0.15 1 s_t2b t2 vdd
@@ -272,43 +262,6 @@ set GROUPS {
     ssc_MPIT8 pfet_01v8 0.84 0.15 1 s_t8b t8 vdd
     ssc_MPIT9 pfet_01v8 0.84 0.15 1 s_t9b t9 vdd
     ssc_MPIDSM pfet_01v8 0.84 0.15 1 s_dsmb dsm vdd
-  }}
-  {n "sensing: phase generator and trim inverters, NMOS" {
-    ssc_MNGC1 nfet_01v8 0.6 0.15 1 s_chgb ck4 vss
-    ssc_MNGC2 nfet_01v8 0.84 0.15 1 s_c2 s_chgb vss
-    ssc_MNGC3 nfet_01v8 1.26 0.15 1 s_c3 s_c2 vss
-    ssc_MNGC4 nfet_01v8 0.42 0.15 1 s_c4 s_c3 vss
-    ssc_MNNDMP_0 nfet_01v8 0.84 0.15 1 s_dmpb s_chgb s_ndmp_s
-    ssc_MNNDMP_1 nfet_01v8 0.84 0.15 1 s_ndmp_s s_c3 vss
-    ssc_MNGK2 nfet_01v8 0.42 0.15 1 s_ck2b ck2 vss
-    ssc_MNGSET nfet_01v8 0.42 0.15 1 s_setb set vss
-    ssc_MNNOK_0 nfet_01v8 0.42 0.15 1 s_okb en s_nok_s
-    ssc_MNNOK_1 nfet_01v8 0.42 0.15 1 s_nok_s s_setb vss
-    ssc_MNRQ_0 nfet_01v8 0.42 0.15 1 s_q s_c4 vss
-    ssc_MNRQ_1 nfet_01v8 0.42 0.15 1 s_q s_qb vss
-    ssc_MNRQB_0 nfet_01v8 0.42 0.15 1 s_qb s_p2 vss
-    ssc_MNRQB_1 nfet_01v8 0.42 0.15 1 s_qb s_q vss
-    ssc_MNRQB_2 nfet_01v8 0.42 0.15 1 s_qb s_okb vss
-    ssc_MNNP1_0 nfet_01v8 1.68 0.15 1 s_p1b s_c3 s_np1_s0
-    ssc_MNNP1_1 nfet_01v8 1.68 0.15 1 s_np1_s0 s_ck2b s_np1_s1
-    ssc_MNNP1_2 nfet_01v8 1.68 0.15 1 s_np1_s1 s_qb vss
-    ssc_MNGB1 nfet_01v8 0.84 0.15 1 s_p1 s_p1b vss
-    ssc_MNGX1 nfet_01v8 0.84 0.15 1 s_p1x s_p1 vss
-    ssc_MNNP2_0 nfet_01v8 1.26 0.15 1 s_p2b ck2 s_np2_s0
-    ssc_MNNP2_1 nfet_01v8 1.26 0.15 1 s_np2_s0 s_chgb s_np2_s1
-    ssc_MNNP2_2 nfet_01v8 1.26 0.15 1 s_np2_s1 s_p1x vss
-    ssc_MNGB2 nfet_01v8 0.84 0.15 1 s_p2 s_p2b vss
-    ssc_MNIT0 nfet_01v8 0.42 0.15 1 s_t0b t0 vss
-    ssc_MNIT1 nfet_01v8 0.42 0.15 1 s_t1b t1 vss
-    ssc_MNIT2 nfet_01v8 0.42 0.15 1 s_t2b t2 vss
-    ssc_MNIT3 nfet_01v8 0.42 0.15 1 s_t3b t3 vss
-    ssc_MNIT4 nfet_01v8 0.42 0.15 1 s_t4b t4 vss
-    ssc_MNIT5 nfet_01v8 0.42 0.15 1 s_t5b t5 vss
-    ssc_MNIT6 nfet_01v8 0.42 0.15 1 s_t6b t6 vss
-    ssc_MNIT7 nfet_01v8 0.42 0.15 1 s_t7b t7 vss
-    ssc_MNIT8 nfet_01v8 0.42 0.15 1 s_t8b t8 vss
-    ssc_MNIT9 nfet_01v8 0.42 0.15 1 s_t9b t9 vss
-    ssc_MNIDSM nfet_01v8 0.42 0.15 1 s_dsmb dsm vss
   }}
   {p "UP sources, common centroid 6 2 6 6 1 6 6 2 6" {
     DUMA    pfet_01v8 4 2 1 vdd vdd vdd
@@ -347,18 +300,71 @@ set GROUPS {
     cp_MPC2b pfet_01v8 4 0.5 1 c_ps c_vcp c_pe2
     cp_MPC6f pfet_01v8 4 0.5 1 c_ps c_vcp c_pe6
   }}
-  {p "steering switches, PMOS: the UP pair, and Cx's charge gate, dump and share PMOS (Cx above)" {
-    cp_MPU   pfet_01v8_lvt 1 0.35 1 vc upb c_ps
-    cp_MPUD  pfet_01v8_lvt 1 0.35 1 c_dump up c_ps
+  {p "sensing: phase generator, PMOS" {
+    ssc_MPGC1 pfet_01v8 1.4 0.15 1 s_chgb ck4 vdd
+    ssc_MPGC2 pfet_01v8 1.68 0.15 1 s_c2 s_chgb vdd
+    ssc_MPGC3 pfet_01v8 2.52 0.15 1 s_c3 s_c2 vdd
+    ssc_MPGC4 pfet_01v8 0.84 0.15 1 s_c4 s_c3 vdd
+    ssc_MPNDMP_0 pfet_01v8 0.84 0.15 1 s_dmpb s_chgb vdd
+    ssc_MPNDMP_1 pfet_01v8 0.84 0.15 1 s_dmpb s_c3 vdd
+    ssc_MPGK2 pfet_01v8 0.84 0.15 1 s_ck2b ck2 vdd
+    ssc_MPGSET pfet_01v8 0.84 0.15 1 s_setb set vdd
+    ssc_MPNOK_0 pfet_01v8 0.42 0.15 1 s_okb en vdd
+    ssc_MPNOK_1 pfet_01v8 0.42 0.15 1 s_okb s_setb vdd
+    ssc_MPRQ_0 pfet_01v8 0.84 0.15 1 s_rq_s0 s_c4 vdd
+    ssc_MPRQ_1 pfet_01v8 0.84 0.15 1 s_q s_qb s_rq_s0
+    ssc_MPRQB_0 pfet_01v8 1.26 0.15 1 s_rqb_s0 s_p2 vdd
+    ssc_MPRQB_1 pfet_01v8 1.26 0.15 1 s_rqb_s1 s_q s_rqb_s0
+    ssc_MPRQB_2 pfet_01v8 1.26 0.15 1 s_qb s_okb s_rqb_s1
+    ssc_MPNP1_0 pfet_01v8 1.26 0.15 1 s_p1b s_c3 vdd
+    ssc_MPNP1_1 pfet_01v8 1.26 0.15 1 s_p1b s_ck2b vdd
+    ssc_MPNP1_2 pfet_01v8 1.26 0.15 1 s_p1b s_qb vdd
+    ssc_MPGB1 pfet_01v8 1.68 0.15 1 s_p1 s_p1b vdd
+    ssc_MPGX1 pfet_01v8 1.68 0.15 1 s_p1x s_p1 vdd
+    ssc_MPNP2_0 pfet_01v8 0.84 0.15 1 s_p2b ck2 vdd
+    ssc_MPNP2_1 pfet_01v8 0.84 0.15 1 s_p2b s_chgb vdd
+    ssc_MPNP2_2 pfet_01v8 0.84 0.15 1 s_p2b s_p1x vdd
+    ssc_MPGB2 pfet_01v8 1.68 0.15 1 s_p2 s_p2b vdd
+  }}
+  {p "steering switches, PMOS: Cx's share, charge and dump PMOS, the cascode, the UP pair (Cx above)" {
+    ssc_MT1P pfet_01v8_lvt 4 0.35 1 vc s_p1b s_x
     ssc_MTCP pfet_01v8_lvt 2 0.35 1 s_x s_chgb s_s
     ssc_MDMP pfet_01v8_lvt 2 0.35 1 vss s_dmpb s_s
-    ssc_MT1P pfet_01v8_lvt 4 0.35 1 vc s_p1b s_x
+    ssc_MPCAS pfet_01v8_lvt 3 1 8 s_s s_vcas s_m
+    cp_MPU   pfet_01v8_lvt 1 0.35 1 vc upb c_ps
+    cp_MPUD  pfet_01v8_lvt 1 0.35 1 c_dump up c_ps
   }}
-  {n "steering switches, NMOS: the DN pair, and Cx's share (phi1) and empty (phi2) NMOS" {
-    cp_MND    nfet_01v8 0.5 0.15 1 vc dn c_ns
-    cp_MNDD   nfet_01v8 0.5 0.15 1 c_dump dnb c_ns
+  {n "steering switches, NMOS: Cx's share (phi1) and empty (phi2) NMOS, the DN pair" {
     ssc_MT1N nfet_01v8_lvt 2 0.15 1 vc s_p1 s_x
     ssc_MT2N nfet_01v8 2 0.15 1 vss s_p2 s_x
+    cp_MND    nfet_01v8 0.5 0.15 1 vc dn c_ns
+    cp_MNDD   nfet_01v8 0.5 0.15 1 c_dump dnb c_ns
+  }}
+  {n "sensing: phase generator, NMOS" {
+    ssc_MNGC1 nfet_01v8 0.6 0.15 1 s_chgb ck4 vss
+    ssc_MNGC2 nfet_01v8 0.84 0.15 1 s_c2 s_chgb vss
+    ssc_MNGC3 nfet_01v8 1.26 0.15 1 s_c3 s_c2 vss
+    ssc_MNGC4 nfet_01v8 0.42 0.15 1 s_c4 s_c3 vss
+    ssc_MNNDMP_0 nfet_01v8 0.84 0.15 1 s_dmpb s_chgb s_ndmp_s
+    ssc_MNNDMP_1 nfet_01v8 0.84 0.15 1 s_ndmp_s s_c3 vss
+    ssc_MNGK2 nfet_01v8 0.42 0.15 1 s_ck2b ck2 vss
+    ssc_MNGSET nfet_01v8 0.42 0.15 1 s_setb set vss
+    ssc_MNNOK_0 nfet_01v8 0.42 0.15 1 s_okb en s_nok_s
+    ssc_MNNOK_1 nfet_01v8 0.42 0.15 1 s_nok_s s_setb vss
+    ssc_MNRQ_0 nfet_01v8 0.42 0.15 1 s_q s_c4 vss
+    ssc_MNRQ_1 nfet_01v8 0.42 0.15 1 s_q s_qb vss
+    ssc_MNRQB_0 nfet_01v8 0.42 0.15 1 s_qb s_p2 vss
+    ssc_MNRQB_1 nfet_01v8 0.42 0.15 1 s_qb s_q vss
+    ssc_MNRQB_2 nfet_01v8 0.42 0.15 1 s_qb s_okb vss
+    ssc_MNNP1_0 nfet_01v8 1.68 0.15 1 s_p1b s_c3 s_np1_s0
+    ssc_MNNP1_1 nfet_01v8 1.68 0.15 1 s_np1_s0 s_ck2b s_np1_s1
+    ssc_MNNP1_2 nfet_01v8 1.68 0.15 1 s_np1_s1 s_qb vss
+    ssc_MNGB1 nfet_01v8 0.84 0.15 1 s_p1 s_p1b vss
+    ssc_MNGX1 nfet_01v8 0.84 0.15 1 s_p1x s_p1 vss
+    ssc_MNNP2_0 nfet_01v8 1.26 0.15 1 s_p2b ck2 s_np2_s0
+    ssc_MNNP2_1 nfet_01v8 1.26 0.15 1 s_np2_s0 s_chgb s_np2_s1
+    ssc_MNNP2_2 nfet_01v8 1.26 0.15 1 s_np2_s1 s_p1x vss
+    ssc_MNGB2 nfet_01v8 0.84 0.15 1 s_p2 s_p2b vss
   }}
   {n "DN cascodes, same order" {
     cp_MNS6Ta nfet_01v8_lvt 2 0.5 1 c_ns icp c_ne6
@@ -597,34 +603,98 @@ foreach {name w top bot at} $MIMS {
     set ynext [expr {$oy + [lindex $m3 3] + 1.6}]
 }
 
-# ---- the spine: vc between two vss lines, then vss and vdd (full height); every other net that
-# needs a line (a port, a MIM plate, a net of more than one row) gets a column, lines whose spans
-# are apart by 1.5 um sharing one.
-set need {}
-foreach net $PORTS { lappend need $net }
-foreach {name w top bot at} $MIMS { lappend need $top $bot }
+# ---- the spine, at the left: vc between two vss lines, vss and vdd (full height), and the MIM
+# nets x and dump (their plates' bars end there).
+set SPINE {vss_sh0 vc vss_sh1 vss vdd}
+foreach {name w top bot at} $MIMS { foreach net [list $top $bot] { if {$net ni $SPINE} { lappend SPINE $net } } }
+array set SPX {}
+set i 0
+foreach net $SPINE { set SPX($net) [expr {0.5 + $SP * $i}]; incr i }
+set X0 [expr {0.5 + $SP * [llength $SPINE] + 1.5}]   ;# the rows' left end (the body taps)
+
+# ---- every other net that spans rows, and every port, gets a metal-3 line over the rows, near the
+# middle of its terminals, dropping to its track in each channel by via2 and via1. A line keeps
+# 0.45 um from every stub of the channels it drops into, 0.8 um from other lines, and off the MIM
+# plates and their bars.
 array set NROWS {}
+array set TX {}
+set r 0
 foreach plan $PLAN {
     set seen {}
-    foreach {net ty} [lindex $plan 6] { if {$net ni $seen} { lappend seen $net; incr NROWS($net) } }
+    foreach t [lindex $plan 5] {
+        set net [lindex $t 0]
+        lappend TX($net) [lindex $t 1]
+        if {$net ni $seen} { lappend seen $net; incr NROWS($net) }
+    }
+    incr r
 }
-foreach net [array names NROWS] { if {$NROWS($net) > 1} { lappend need $net } }
+set need {}
+foreach net $PORTS { if {$net ni $SPINE} { lappend need $net } }
+foreach net [array names NROWS] { if {$NROWS($net) > 1 && $net ni $SPINE} { lappend need $net } }
 set need [lsort -unique $need]
-array set COL {vss_sh0 0 vc 1 vss_sh1 2 vss 3 vdd 4}
-set colend {}
-set rest {}
-foreach net $need { if {![info exists COL($net)]} { lappend rest [list $net {*}$SPAN($net)] } }
-foreach item [lsort -real -index 1 $rest] {
-    lassign $item net y0 y1
-    set c 0
-    while {$c < [llength $colend] && [lindex $colend $c] > $y0 - 1.5} { incr c }
-    if {$c == [llength $colend]} { lappend colend $y1 } else { lset colend $c $y1 }
-    set COL($net) [expr {5 + $c}]
+# keep-outs for metal 3 (x relative to X0): the MIM plates and their bars, with 0.6 um of margin
+set KEEP {}
+foreach mim $MIMAT {
+    lassign $mim name cell oy by ty top bot
+    lassign $CELL($cell) kind cb m4 m3
+    set h [expr {[lindex $m3 3] - [lindex $m3 1]}]
+    set w3 [expr {[lindex $m3 2] - [lindex $m3 0]}]
+    set yb [expr {$oy + [lindex $m3 1]}]
+    lappend KEEP [list -100 [expr {$yb - 0.6}] [expr {3.0 + $w3 + 0.6}] [expr {$yb + $h + 0.6}]]
 }
-set NCOL [expr {5 + [llength $colend]}]
-array set SPX {}
-foreach net [array names COL] { set SPX($net) [expr {0.5 + $SP * $COL($net)}] }
-set X0 [expr {0.5 + $SP * $NCOL + 1.5}]   ;# the rows' left end (the body taps)
+# stubs per channel: for each track y, the x of every terminal of that row
+array set STUBS {}
+foreach plan $PLAN {
+    set xs {}
+    foreach t [lindex $plan 5] { lappend xs [lindex $t 1] }
+    foreach {net ty} [lindex $plan 6] { set STUBS($ty) $xs }
+}
+proc freex {net want y0 y1 tys} {
+    global LINES KEEP STUBS ROWW
+    set best {}
+    for {set k 0} {$k < 200} {incr k} {
+        foreach sgn {1 -1} {
+            set x [expr {round(($want + $sgn * $k * 0.4) / 0.4) * 0.4}]
+            if {$x < 0.4 || $x > $ROWW + 30.0} continue
+            set ok 1
+            foreach ln $LINES {
+                lassign $ln lx ly0 ly1
+                if {abs($lx - $x) < 0.8 && $ly0 < $y1 + 0.8 && $ly1 > $y0 - 0.8} { set ok 0; break }
+            }
+            if {!$ok} continue
+            foreach kp $KEEP {
+                lassign $kp kx0 ky0 kx1 ky1
+                if {$x > $kx0 - 0.4 && $x < $kx1 + 0.4 && $y1 > $ky0 && $y0 < $ky1} { set ok 0; break }
+            }
+            if {!$ok} continue
+            foreach ty $tys {
+                foreach sx $STUBS($ty) { if {abs($sx - $x) < 0.45} { set ok 0; break } }
+                if {!$ok} break
+            }
+            if {$ok} { return $x }
+        }
+    }
+    error "no room for the metal-3 line of $net"
+}
+set LINES {}
+array set LX {}
+# the longest lines first
+set order {}
+foreach net $need {
+    set tys {}
+    foreach plan $PLAN { foreach {n ty} [lindex $plan 6] { if {$n eq $net} { lappend tys $ty } } }
+    lassign $SPAN($net) y0 y1
+    lappend order [list $net [expr {$y1 - $y0}] $tys]
+}
+foreach item [lsort -real -decreasing -index 1 $order] {
+    lassign $item net len tys
+    lassign $SPAN($net) y0 y1
+    set xs [lsort -real $TX($net)]
+    set want [lindex $xs [expr {[llength $xs] / 2}]]
+    set x [freex $net $want $y0 $y1 $tys]
+    lappend LINES [list $x $y0 $y1]
+    set LX($net) $x
+}
 
 # ---- pass 2: draw
 foreach plan $PLAN {
@@ -687,6 +757,12 @@ foreach plan $PLAN {
         set xs {}
         foreach t $terms { if {[lindex $t 0] eq $net} { lappend xs [expr {$X0 + [lindex $t 1]}] } }
         if {[info exists SPX($net)]} { lappend xs $SPX($net); v1 $SPX($net) $ty }
+        if {[info exists LX($net)]} {
+            set lx [expr {$X0 + $LX($net)}]
+            lappend xs $lx
+            v2 $lx $ty
+            v1 $lx $ty
+        }
         set xs [lsort -real $xs]
         P metal1 [expr {[lindex $xs 0] - 0.13}] [expr {$ty - $TW / 2}] [expr {[lindex $xs end] + 0.13}] [expr {$ty + $TW / 2}]
     }
@@ -710,7 +786,7 @@ foreach mim $MIMAT {
 
 # ---- the spine lines; the two vss lines beside vc tied to vss at the bottom and the top
 set ybot 0.3
-foreach net [array names SPX] {
+foreach net $SPINE {
     if {$net in {vss_sh0 vss_sh1 vss vdd}} {
         set ys [list $ybot $YTOP]
     } else {
@@ -722,16 +798,29 @@ foreach yy [list $ybot $YTOP] {
     P metal1 [expr {$SPX(vss_sh0) - 0.13}] [expr {$yy - 0.1}] [expr {$SPX(vss) + 0.13}] [expr {$yy + 0.1}]
     foreach net {vss_sh0 vss_sh1 vss} { v1 $SPX($net) $yy }
 }
-# ports: labels on metal 2, on each port's line at its lowest point
+# ---- the metal-3 lines
+foreach net [array names LX] {
+    lassign $SPAN($net) y0 y1
+    set x [expr {$X0 + $LX($net)}]
+    P metal3 [expr {$x - 0.15}] [expr {$y0 - 0.25}] [expr {$x + 0.15}] [expr {$y1 + 0.25}]
+}
+# ports: labels on metal, at each port's lowest point (metal 2 in the spine, metal 3 on a line)
 foreach net $PORTS {
-    set y0 [expr {$net in {vss vdd} ? $ybot + 0.4 : [lindex $SPAN($net) 0] - 0.18}]
-    B [expr {$SPX($net) - 0.07}] $y0 [expr {$SPX($net) + 0.07}] [expr {$y0 + 0.14}]
-    label $net n metal2
+    if {[info exists SPX($net)]} {
+        set y0 [expr {$net in {vss vdd} ? $ybot + 0.4 : [lindex $SPAN($net) 0] - 0.18}]
+        B [expr {$SPX($net) - 0.07}] $y0 [expr {$SPX($net) + 0.07}] [expr {$y0 + 0.14}]
+        label $net n metal2
+    } else {
+        set x [expr {$X0 + $LX($net)}]
+        set y0 [expr {[lindex $SPAN($net) 0] - 0.25}]
+        B [expr {$x - 0.15}] $y0 [expr {$x + 0.15}] [expr {$y0 + 0.3}]
+        label $net n metal3
+    }
 }
 
 # ---------------------------------------------------------------- write
 select top cell
-puts "cp_ssc: [llength $ROWS] rows, $NCOL spine columns, box [bb [box values]] um"
+puts "cp_ssc: [llength $ROWS] rows, [llength $SPINE] spine lines, [llength $LINES] metal-3 lines, box [bb [box values]] um"
 save cp_ssc
 gds write $ROOT/build/layout/cp_ssc.gds
 quit -noprompt
