@@ -23,8 +23,8 @@
 #   between two vss lines; ck4, ck2 and the phase lines stay in the sensing circuit's logic rows,
 #   away from the pump's channels.
 # - Cx's switches (charge gate, dump, share and empty), the sensing cascode and the pump's steering
-#   pairs stand in two rows between the UP and DN cascodes, with the phase generator on either side
-#   and Cx over them, so x, s, ps, ns and the phase lines stay short.
+#   pairs stand in two rows between the UP and DN cascodes, the phase generator's two rows between
+#   them and Cx over those, so x, s, ps, ns and the phase lines stay short.
 
 set ROOT [pwd]
 # every cell is drawn afresh: no cell of an earlier run may be read back
@@ -300,6 +300,14 @@ set GROUPS {
     cp_MPC2b pfet_01v8 4 0.5 1 c_ps c_vcp c_pe2
     cp_MPC6f pfet_01v8 4 0.5 1 c_ps c_vcp c_pe6
   }}
+  {p "steering switches, PMOS: Cx's share, charge and dump PMOS, the cascode, the UP pair (Cx above)" {
+    ssc_MT1P pfet_01v8_lvt 4 0.35 1 vc s_p1b s_x
+    ssc_MTCP pfet_01v8_lvt 2 0.35 1 s_x s_chgb s_s
+    ssc_MDMP pfet_01v8_lvt 2 0.35 1 vss s_dmpb s_s
+    ssc_MPCAS pfet_01v8_lvt 3 1 8 s_s s_vcas s_m
+    cp_MPU   pfet_01v8_lvt 1 0.35 1 vc upb c_ps
+    cp_MPUD  pfet_01v8_lvt 1 0.35 1 c_dump up c_ps
+  }}
   {p "sensing: phase generator, PMOS" {
     ssc_MPGC1 pfet_01v8 1.4 0.15 1 s_chgb ck4 vdd
     ssc_MPGC2 pfet_01v8 1.68 0.15 1 s_c2 s_chgb vdd
@@ -326,20 +334,6 @@ set GROUPS {
     ssc_MPNP2_2 pfet_01v8 0.84 0.15 1 s_p2b s_p1x vdd
     ssc_MPGB2 pfet_01v8 1.68 0.15 1 s_p2 s_p2b vdd
   }}
-  {p "steering switches, PMOS: Cx's share, charge and dump PMOS, the cascode, the UP pair (Cx above)" {
-    ssc_MT1P pfet_01v8_lvt 4 0.35 1 vc s_p1b s_x
-    ssc_MTCP pfet_01v8_lvt 2 0.35 1 s_x s_chgb s_s
-    ssc_MDMP pfet_01v8_lvt 2 0.35 1 vss s_dmpb s_s
-    ssc_MPCAS pfet_01v8_lvt 3 1 8 s_s s_vcas s_m
-    cp_MPU   pfet_01v8_lvt 1 0.35 1 vc upb c_ps
-    cp_MPUD  pfet_01v8_lvt 1 0.35 1 c_dump up c_ps
-  }}
-  {n "steering switches, NMOS: Cx's share (phi1) and empty (phi2) NMOS, the DN pair" {
-    ssc_MT1N nfet_01v8_lvt 2 0.15 1 vc s_p1 s_x
-    ssc_MT2N nfet_01v8 2 0.15 1 vss s_p2 s_x
-    cp_MND    nfet_01v8 0.5 0.15 1 vc dn c_ns
-    cp_MNDD   nfet_01v8 0.5 0.15 1 c_dump dnb c_ns
-  }}
   {n "sensing: phase generator, NMOS" {
     ssc_MNGC1 nfet_01v8 0.6 0.15 1 s_chgb ck4 vss
     ssc_MNGC2 nfet_01v8 0.84 0.15 1 s_c2 s_chgb vss
@@ -365,6 +359,12 @@ set GROUPS {
     ssc_MNNP2_1 nfet_01v8 1.26 0.15 1 s_np2_s0 s_chgb s_np2_s1
     ssc_MNNP2_2 nfet_01v8 1.26 0.15 1 s_np2_s1 s_p1x vss
     ssc_MNGB2 nfet_01v8 0.84 0.15 1 s_p2 s_p2b vss
+  }}
+  {n "steering switches, NMOS: Cx's share (phi1) and empty (phi2) NMOS, the DN pair" {
+    ssc_MT1N nfet_01v8_lvt 2 0.15 1 vc s_p1 s_x
+    ssc_MT2N nfet_01v8 2 0.15 1 vss s_p2 s_x
+    cp_MND    nfet_01v8 0.5 0.15 1 vc dn c_ns
+    cp_MNDD   nfet_01v8 0.5 0.15 1 c_dump dnb c_ns
   }}
   {n "DN cascodes, same order" {
     cp_MNS6Ta nfet_01v8_lvt 2 0.5 1 c_ns icp c_ne6
@@ -457,7 +457,7 @@ set GROUPS {
 # over the rows from the first row of the group named (by the start of its title) upwards.
 set MIMS {
   cp_mim_CP 31.47 vc     vss {sensing: fine DAC diode}
-  ssc_CX    4.24  s_x    vss {steering switches, PMOS}
+  ssc_CX    4.24  s_x    vss {sensing: phase generator, PMOS}
   cp_CD     8     c_dump vss {dump buffer, NMOS}
 }
 set PORTS {up upb dn dnb cp_en ck4 ck2 r0 r1 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 dsm en set vc icp issc vdd vss}
@@ -614,8 +614,8 @@ set X0 [expr {0.5 + $SP * [llength $SPINE] + 1.5}]   ;# the rows' left end (the 
 
 # ---- every other net that spans rows, and every port, gets a metal-3 line over the rows, near the
 # middle of its terminals, dropping to its track in each channel by via2 and via1. A line keeps
-# 0.45 um from every stub of the channels it drops into, 0.8 um from other lines, and off the MIM
-# plates and their bars.
+# 0.45 um from every stub of the channels it drops into, 0.8 um from other lines, and 1.4 um off
+# the MIM plates and their bars.
 array set NROWS {}
 array set TX {}
 set r 0
@@ -632,7 +632,8 @@ set need {}
 foreach net $PORTS { if {$net ni $SPINE} { lappend need $net } }
 foreach net [array names NROWS] { if {$NROWS($net) > 1 && $net ni $SPINE} { lappend need $net } }
 set need [lsort -unique $need]
-# keep-outs for metal 3 (x relative to X0): the MIM plates and their bars, with 0.6 um of margin
+# keep-outs for metal 3 (x relative to X0): the MIM plates and their bars, with 1.4 um of margin
+# (capm.2b: 1.2 um from a bottom plate to other metal 3)
 set KEEP {}
 foreach mim $MIMAT {
     lassign $mim name cell oy by ty top bot
@@ -640,7 +641,7 @@ foreach mim $MIMAT {
     set h [expr {[lindex $m3 3] - [lindex $m3 1]}]
     set w3 [expr {[lindex $m3 2] - [lindex $m3 0]}]
     set yb [expr {$oy + [lindex $m3 1]}]
-    lappend KEEP [list -100 [expr {$yb - 0.6}] [expr {3.0 + $w3 + 0.6}] [expr {$yb + $h + 0.6}]]
+    lappend KEEP [list -100 [expr {$yb - 1.4}] [expr {3.0 + $w3 + 1.4}] [expr {$yb + $h + 1.4}]]
 }
 # stubs per channel: for each track y, the x of every terminal of that row
 array set STUBS {}
