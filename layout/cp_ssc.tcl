@@ -37,7 +37,7 @@ drc off
 # ---------------------------------------------------------------- geometry helpers (um)
 proc um {x} { return [expr {int(round($x * 200.0))}] }
 proc B {x0 y0 x1 y1} { box values [um $x0] [um $y0] [um $x1] [um $y1] }
-proc P {layer x0 y0 x1 y1} { B $x0 $y0 $x1 $y1; paint $layer }
+proc P {layer x0 y0 x1 y1} { B [expr {min($x0,$x1)}] [expr {min($y0,$y1)}] [expr {max($x0,$x1)}] [expr {max($y0,$y1)}]; paint $layer }
 proc bb {l} { return [lmap v $l {expr {$v / 200.0}}] }
 
 # via1 centred at (x, y): 0.26 cut box, metal 1 and metal 2 lengthened north and south.
@@ -79,14 +79,14 @@ proc fixed {cell} {
 # Each distinct device is one cell; what the routing needs is measured on it: the cell's box, the
 # metal-1 box (source/drain columns and gate pads) and the ring's local-interconnect box.
 array set CELL {}
-proc mkmos {model w l nf} {
+proc mkmos {model w l nf {down 0}} {
     global CELL
-    set name [string map {. p} "${model}_w${w}_l${l}_f${nf}"]
+    set name [string map {. p} "${model}_w${w}_l${l}_f${nf}[expr {$down ? {_d} : {}}]"]
     if {[info exists CELL($name)]} { return $name }
     load $name
     box values 0 0 0 0
     set p [dict merge [sky130::sky130_fd_pr__${model}_defaults] \
-               [list w $w l $l nf $nf m 1 guard 1 topc 1 botc 0 full_metal 1]]
+               [list w $w l $l nf $nf m 1 guard 1 topc [expr {!$down}] botc $down full_metal 1]]
     sky130::sky130_fd_pr__${model}_draw $p
     select top cell
     set cb [box values]
@@ -149,7 +149,8 @@ proc mkmim {w} {
 }
 
 # ---------------------------------------------------------------- the circuit, row by row
-# Each row group: well (n or p), then devices: NAME MODEL W L FINGERS DRAIN GATE SOURCE
+# Each row group: well (n, p, or pd: a PMOS row standing over the NMOS row before it, the two
+# sharing one channel, as CMOS gates are drawn), then devices: NAME MODEL W L FINGERS DRAIN GATE SOURCE
 # (a resistor: NAME res L END1 END2). Multi-finger devices share their diffusion; a row that is
 # full goes on in a new row of the same group. Dummies (DUM*) have every terminal on the rail.
 set GROUPS {
@@ -195,6 +196,19 @@ set GROUPS {
     ssc_MNIT8 nfet_01v8 0.42 0.15 1 s_t8b t8 vss
     ssc_MNIT9 nfet_01v8 0.42 0.15 1 s_t9b t9 vss
     ssc_MNIDSM nfet_01v8 0.42 0.15 1 s_dsmb dsm vss
+  }}
+  {pd "sensing: trim-bit inverters, PMOS" {
+    ssc_MPIT0 pfet_01v8 0.84 0.15 1 s_t0b t0 vdd
+    ssc_MPIT1 pfet_01v8 0.84 0.15 1 s_t1b t1 vdd
+    ssc_MPIT2 pfet_01v8 0.84 0.15 1 s_t2b t2 vdd
+    ssc_MPIT3 pfet_01v8 0.84 0.15 1 s_t3b t3 vdd
+    ssc_MPIT4 pfet_01v8 0.84 0.15 1 s_t4b t4 vdd
+    ssc_MPIT5 pfet_01v8 0.84 0.15 1 s_t5b t5 vdd
+    ssc_MPIT6 pfet_01v8 0.84 0.15 1 s_t6b t6 vdd
+    ssc_MPIT7 pfet_01v8 0.84 0.15 1 s_t7b t7 vdd
+    ssc_MPIT8 pfet_01v8 0.84 0.15 1 s_t8b t8 vdd
+    ssc_MPIT9 pfet_01v8 0.84 0.15 1 s_t9b t9 vdd
+    ssc_MPIDSM pfet_01v8 0.84 0.15 1 s_dsmb dsm vdd
   }}
   {n "sensing: degeneration resistors" {
     ssc_RNIN res 14.35 vss s_nsin
@@ -250,19 +264,6 @@ set GROUPS {
     ssc_MPFBC pfet_01v8_lvt 0.5 0.5 1 s_nfd s_vcas s_fbc
     ssc_MPCB  pfet_01v8_lvt 0.42 1 1 s_vcas s_vcas s_spcb
   }}
-  {p "sensing: trim-bit inverters, PMOS" {
-    ssc_MPIT0 pfet_01v8 0.84 0.15 1 s_t0b t0 vdd
-    ssc_MPIT1 pfet_01v8 0.84 0.15 1 s_t1b t1 vdd
-    ssc_MPIT2 pfet_01v8 0.84 0.15 1 s_t2b t2 vdd
-    ssc_MPIT3 pfet_01v8 0.84 0.15 1 s_t3b t3 vdd
-    ssc_MPIT4 pfet_01v8 0.84 0.15 1 s_t4b t4 vdd
-    ssc_MPIT5 pfet_01v8 0.84 0.15 1 s_t5b t5 vdd
-    ssc_MPIT6 pfet_01v8 0.84 0.15 1 s_t6b t6 vdd
-    ssc_MPIT7 pfet_01v8 0.84 0.15 1 s_t7b t7 vdd
-    ssc_MPIT8 pfet_01v8 0.84 0.15 1 s_t8b t8 vdd
-    ssc_MPIT9 pfet_01v8 0.84 0.15 1 s_t9b t9 vdd
-    ssc_MPIDSM pfet_01v8 0.84 0.15 1 s_dsmb dsm vdd
-  }}
   {p "UP sources, common centroid 6 2 6 6 1 6 6 2 6" {
     DUMA    pfet_01v8 4 2 1 vdd vdd vdd
     cp_MPS6a pfet_01v8 4 2 1 c_pa6 c_vbp vdd
@@ -308,32 +309,6 @@ set GROUPS {
     cp_MPU   pfet_01v8_lvt 1 0.35 1 vc upb c_ps
     cp_MPUD  pfet_01v8_lvt 1 0.35 1 c_dump up c_ps
   }}
-  {p "sensing: phase generator, PMOS" {
-    ssc_MPGC1 pfet_01v8 1.4 0.15 1 s_chgb ck4 vdd
-    ssc_MPGC2 pfet_01v8 1.68 0.15 1 s_c2 s_chgb vdd
-    ssc_MPGC3 pfet_01v8 2.52 0.15 1 s_c3 s_c2 vdd
-    ssc_MPGC4 pfet_01v8 0.84 0.15 1 s_c4 s_c3 vdd
-    ssc_MPNDMP_0 pfet_01v8 0.84 0.15 1 s_dmpb s_chgb vdd
-    ssc_MPNDMP_1 pfet_01v8 0.84 0.15 1 s_dmpb s_c3 vdd
-    ssc_MPGK2 pfet_01v8 0.84 0.15 1 s_ck2b ck2 vdd
-    ssc_MPGSET pfet_01v8 0.84 0.15 1 s_setb set vdd
-    ssc_MPNOK_0 pfet_01v8 0.42 0.15 1 s_okb en vdd
-    ssc_MPNOK_1 pfet_01v8 0.42 0.15 1 s_okb s_setb vdd
-    ssc_MPRQ_0 pfet_01v8 0.84 0.15 1 s_rq_s0 s_c4 vdd
-    ssc_MPRQ_1 pfet_01v8 0.84 0.15 1 s_q s_qb s_rq_s0
-    ssc_MPRQB_0 pfet_01v8 1.26 0.15 1 s_rqb_s0 s_p2 vdd
-    ssc_MPRQB_1 pfet_01v8 1.26 0.15 1 s_rqb_s1 s_q s_rqb_s0
-    ssc_MPRQB_2 pfet_01v8 1.26 0.15 1 s_qb s_okb s_rqb_s1
-    ssc_MPNP1_0 pfet_01v8 1.26 0.15 1 s_p1b s_c3 vdd
-    ssc_MPNP1_1 pfet_01v8 1.26 0.15 1 s_p1b s_ck2b vdd
-    ssc_MPNP1_2 pfet_01v8 1.26 0.15 1 s_p1b s_qb vdd
-    ssc_MPGB1 pfet_01v8 1.68 0.15 1 s_p1 s_p1b vdd
-    ssc_MPGX1 pfet_01v8 1.68 0.15 1 s_p1x s_p1 vdd
-    ssc_MPNP2_0 pfet_01v8 0.84 0.15 1 s_p2b ck2 vdd
-    ssc_MPNP2_1 pfet_01v8 0.84 0.15 1 s_p2b s_chgb vdd
-    ssc_MPNP2_2 pfet_01v8 0.84 0.15 1 s_p2b s_p1x vdd
-    ssc_MPGB2 pfet_01v8 1.68 0.15 1 s_p2 s_p2b vdd
-  }}
   {n "sensing: phase generator, NMOS" {
     ssc_MNGC1 nfet_01v8 0.6 0.15 1 s_chgb ck4 vss
     ssc_MNGC2 nfet_01v8 0.84 0.15 1 s_c2 s_chgb vss
@@ -359,6 +334,32 @@ set GROUPS {
     ssc_MNNP2_1 nfet_01v8 1.26 0.15 1 s_np2_s0 s_chgb s_np2_s1
     ssc_MNNP2_2 nfet_01v8 1.26 0.15 1 s_np2_s1 s_p1x vss
     ssc_MNGB2 nfet_01v8 0.84 0.15 1 s_p2 s_p2b vss
+  }}
+  {pd "sensing: phase generator, PMOS" {
+    ssc_MPGC1 pfet_01v8 1.4 0.15 1 s_chgb ck4 vdd
+    ssc_MPGC2 pfet_01v8 1.68 0.15 1 s_c2 s_chgb vdd
+    ssc_MPGC3 pfet_01v8 2.52 0.15 1 s_c3 s_c2 vdd
+    ssc_MPGC4 pfet_01v8 0.84 0.15 1 s_c4 s_c3 vdd
+    ssc_MPNDMP_0 pfet_01v8 0.84 0.15 1 s_dmpb s_chgb vdd
+    ssc_MPNDMP_1 pfet_01v8 0.84 0.15 1 s_dmpb s_c3 vdd
+    ssc_MPGK2 pfet_01v8 0.84 0.15 1 s_ck2b ck2 vdd
+    ssc_MPGSET pfet_01v8 0.84 0.15 1 s_setb set vdd
+    ssc_MPNOK_0 pfet_01v8 0.42 0.15 1 s_okb en vdd
+    ssc_MPNOK_1 pfet_01v8 0.42 0.15 1 s_okb s_setb vdd
+    ssc_MPRQ_0 pfet_01v8 0.84 0.15 1 s_rq_s0 s_c4 vdd
+    ssc_MPRQ_1 pfet_01v8 0.84 0.15 1 s_q s_qb s_rq_s0
+    ssc_MPRQB_0 pfet_01v8 1.26 0.15 1 s_rqb_s0 s_p2 vdd
+    ssc_MPRQB_1 pfet_01v8 1.26 0.15 1 s_rqb_s1 s_q s_rqb_s0
+    ssc_MPRQB_2 pfet_01v8 1.26 0.15 1 s_qb s_okb s_rqb_s1
+    ssc_MPNP1_0 pfet_01v8 1.26 0.15 1 s_p1b s_c3 vdd
+    ssc_MPNP1_1 pfet_01v8 1.26 0.15 1 s_p1b s_ck2b vdd
+    ssc_MPNP1_2 pfet_01v8 1.26 0.15 1 s_p1b s_qb vdd
+    ssc_MPGB1 pfet_01v8 1.68 0.15 1 s_p1 s_p1b vdd
+    ssc_MPGX1 pfet_01v8 1.68 0.15 1 s_p1x s_p1 vdd
+    ssc_MPNP2_0 pfet_01v8 0.84 0.15 1 s_p2b ck2 vdd
+    ssc_MPNP2_1 pfet_01v8 0.84 0.15 1 s_p2b s_chgb vdd
+    ssc_MPNP2_2 pfet_01v8 0.84 0.15 1 s_p2b s_p1x vdd
+    ssc_MPGB2 pfet_01v8 1.68 0.15 1 s_p2 s_p2b vdd
   }}
   {n "steering switches, NMOS: Cx's share (phi1) and empty (phi2) NMOS, the DN pair" {
     ssc_MT1N nfet_01v8_lvt 2 0.15 1 vc s_p1 s_x
@@ -443,11 +444,11 @@ set GROUPS {
     cp_MNB1 nfet_01v8 0.84 0.15 1 c_x1 r1 vss
     cp_MNJ1 nfet_01v8 0.42 0.15 1 c_e1 c_e1b vss
   }}
-  {p "pump logic" {
+  {pd "pump logic" {
     cp_MPI0 pfet_01v8 0.84 0.15 1 c_enb cp_en vdd
     cp_MPJ0 pfet_01v8 0.84 0.15 1 c_e0 c_e0b vdd
-    cp_MPA0 pfet_01v8 0.84 0.15 1 c_e0b cp_en vdd
     cp_MPB0 pfet_01v8 0.84 0.15 1 c_e0b r0 vdd
+    cp_MPA0 pfet_01v8 0.84 0.15 1 c_e0b cp_en vdd
     cp_MPA1 pfet_01v8 0.84 0.15 1 c_e1b cp_en vdd
     cp_MPB1 pfet_01v8 0.84 0.15 1 c_e1b r1 vdd
     cp_MPJ1 pfet_01v8 0.84 0.15 1 c_e1 c_e1b vdd
@@ -464,7 +465,7 @@ set PORTS {up upb dn dnb cp_en ck4 ck2 r0 r1 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 dsm e
 
 # ---------------------------------------------------------------- layout constants (um)
 set ROWW  62.0   ;# the longest row, ring to ring
-set GAP   0.6    ;# between guard rings
+set GAP   0.27   ;# between guard rings (tap to tap)
 set TP    0.52   ;# track pitch in a channel (via pads 0.36 tall, 0.14 apart)
 set SP    0.52   ;# line pitch in the spine
 set TW    0.2    ;# track width
@@ -497,7 +498,7 @@ foreach g $GROUPS {
         } else {
             lassign [lrange $devs [expr {$n+1}] [expr {$n+7}]] model w l nf d gate s
             set parts {}
-            foreach k [pieces $model $l $nf] { lappend parts [list [mkmos $model $w $l $k] [list $d $gate $s]] }
+            foreach k [pieces $model $l $nf] { lappend parts [list [mkmos $model $w $l $k [expr {$well eq "pd"}]] [list $d $gate $s]] }
             incr n 8
         }
         foreach part $parts {
@@ -529,12 +530,10 @@ proc span {net yy} {
     set SPAN($net) [list [expr {min($y0, $yy)}] [expr {max($y1, $yy)}]]
 }
 array set ROWBASE {}
-foreach row $ROWS {
-    lassign $row well what insts
-    set rail [expr {$well eq "p" ? "vdd" : "vss"}]
-    set base $y
-    if {![info exists ROWBASE($what)]} { set ROWBASE($what) $base }
-    set x 0.8
+# A row's devices: origins and terminals. dir 1: stubs go up (gate pads on top); -1: down.
+proc rowdevs {insts x0 base dir} {
+    global CELL GAP
+    set x $x0
     set terms {}
     set placed {}
     set top $base
@@ -549,10 +548,15 @@ foreach row $ROWS {
             lassign $a mx0 my0 mx1 my1
             lassign $nets d gate s
             set pitch [expr {($mx1 - $mx0 - 0.23) / $nf}]
+            set cy [expr {$dir > 0 ? $oy + $my0 + 0.18 : $oy + $my1 - 0.18}]
             for {set k 0} {$k <= $nf} {incr k} {
-                lappend terms [list [expr {$k % 2 ? $d : $s}] [expr {$ox + $mx0 + 0.115 + $k * $pitch}] [expr {$oy + $my0 + 0.18}] col]
+                lappend terms [list [expr {$k % 2 ? $d : $s}] [expr {$ox + $mx0 + 0.115 + $k * $pitch}] $cy col]
             }
-            lappend terms [list $gate [expr {$ox + $mx0 + 0.115 - 0.5}] [expr {$oy + $my1 - 0.115}] gate [expr {$ox + $mx1 - 0.115}] [expr {$oy + $my1}]]
+            if {$dir > 0} {
+                lappend terms [list $gate [expr {$ox + $mx0 + 0.115 - 0.5}] [expr {$oy + $my1 - 0.115}] gate [expr {$ox + $mx1 - 0.115}] [expr {$oy + $my1}]]
+            } else {
+                lappend terms [list $gate [expr {$ox + $mx0 + 0.115 - 0.5}] [expr {$oy + $my0 + 0.115}] gate [expr {$ox + $mx1 - 0.115}] [expr {$oy + $my0 + 0.23}]]
+            }
         } else {
             lassign $a tx0 ty0 tx1 ty1 nx
             lassign $nets e1 e2
@@ -569,20 +573,86 @@ foreach row $ROWS {
         }
         set x [expr {$x + [lindex $li 2] - [lindex $li 0] + $GAP}]
     }
-    set xend [expr {$x - $GAP}]
-    lappend terms [list $rail 0.0 [expr {$base + 0.67}] tap]
-    # the channel: one track per net, vc first (next to the devices), then the rails
+    set out {}
+    foreach t $terms { lappend out [list {*}[lrange [concat $t {{} {}}] 0 5] [expr {$dir > 0 ? "up" : "down"}]] }
+    return [list $placed $out $top [expr {$x - $GAP}]]
+}
+# Track order of a channel: vc first (next to the devices), vss, the rest, vdd last; where an
+# upward stub and a downward stub share an x, the upward one's track must lie lower.
+proc trackorder {terms} {
     set nets {}
     foreach t $terms { lappend nets [lindex $t 0] }
     set nets [lsort -unique $nets]
+    array set before {}
+    foreach n $nets { set before($n) {} }
+    foreach u $terms {
+        if {[lindex $u 6] eq "down"} continue
+        foreach d $terms {
+            if {[lindex $d 6] ne "down"} continue
+            if {[lindex $u 0] ne [lindex $d 0] && abs([lindex $u 1] - [lindex $d 1]) < 0.45} {
+                lappend before([lindex $d 0]) [lindex $u 0]
+            }
+        }
+    }
+    set pref {}
+    foreach first {vc vss} { if {$first in $nets} { lappend pref $first } }
+    foreach n $nets { if {$n ni $pref && $n ne "vdd"} { lappend pref $n } }
+    if {"vdd" in $nets} { lappend pref vdd }
     set order {}
-    foreach first {vc vss vdd} { if {$first in $nets} { lappend order $first } }
-    foreach net $nets { if {$net ni $order} { lappend order $net } }
+    while {[llength $order] < [llength $nets]} {
+        set took 0
+        foreach n $pref {
+            if {$n in $order} continue
+            set ok 1
+            foreach m [lsort -unique $before($n)] { if {$m ni $order} { set ok 0; break } }
+            if {$ok} { lappend order $n; set took 1; break }
+        }
+        if {!$took} { error "channel with crossing stubs that no track order separates: $pref" }
+    }
+    return $order
+}
+set i 0
+while {$i < [llength $ROWS]} {
+    lassign [lindex $ROWS $i] well what insts
+    set rail [expr {$well eq "p" ? "vdd" : "vss"}]
+    set base $y
+    if {![info exists ROWBASE($what)]} { set ROWBASE($what) $base }
+    lassign [rowdevs $insts 0.8 $base 1] placed terms top xend
+    lappend terms [list $rail 0.0 [expr {$base + 0.67}] tap $base $xend up]
+    set pplaced {}
+    if {$well eq "p"} { set pplaced $placed }
+    set pair [expr {$i + 1 < [llength $ROWS] && [lindex $ROWS [expr {$i + 1}] 0] eq "pd"}]
+    if {$pair} {
+        # the PMOS row of the same gates stands over this channel, its stubs going down into it
+        lassign [lindex $ROWS [expr {$i + 1}]] pwell pwhat pinsts
+        if {![info exists ROWBASE($pwhat)]} { set ROWBASE($pwhat) $base }
+        lassign [rowdevs $pinsts 0.8 0.0 -1] pp pt ptop pxend
+        # channel height first: tracks for every net of both rows
+        set allnets {}
+        foreach t [concat $terms $pt] { lappend allnets [lindex $t 0] }
+        lappend allnets vdd
+        set ntr [llength [lsort -unique $allnets]]
+        set pbase [expr {$top + 0.9 + $TP * $ntr + 0.7}]
+        lassign [rowdevs $pinsts 0.8 $pbase -1] pp pt ptop pxend
+        set terms [concat $terms $pt]
+        lappend terms [list vdd 0.0 [expr {$pbase - 0.6}] tapd $pbase $pxend down]
+        set placed [concat $placed $pp]
+        set pplaced $pp
+        incr i 2
+    } else {
+        incr i
+    }
+    set order [trackorder $terms]
     set ty [expr {$top + 0.9}]
     set tracks {}
     foreach net $order { lappend tracks $net $ty; span $net $ty; set ty [expr {$ty + $TP}] }
-    lappend PLAN [list $well $base $top $xend $placed $terms $tracks]
-    set y [expr {$ty + 1.2}]
+    if {$pair} {
+        lappend PLAN [list pair $base $ptop $xend $placed $terms $tracks $pplaced]
+        set y [expr {$ptop + 1.6}]
+    } else {
+        lappend PLAN [list $well $base $top $xend $placed $terms $tracks $pplaced]
+        set y [expr {$ty + 1.2}]
+    }
 }
 set YTOP $y
 
@@ -699,7 +769,7 @@ foreach item [lsort -real -decreasing -index 1 $order] {
 
 # ---- pass 2: draw
 foreach plan $PLAN {
-    lassign $plan well base top xend placed terms tracks
+    lassign $plan well base top xend placed terms tracks pplaced
     foreach pl $placed {
         lassign $pl name cell ox oy
         place $cell [expr {$X0 + $ox}] $oy
@@ -731,9 +801,16 @@ foreach plan $PLAN {
                 v1 $tx $tyy
             }
             tap {
-                P locali [expr {$tx - 0.2}] $base [expr {$X0 + $xend}] [expr {$base + 0.17}]
-                mc $tx [expr {$base + 0.085}]
-                P metal1 [expr {$tx - 0.13}] [expr {$base - 0.06}] [expr {$tx + 0.13}] [expr {$base + 0.85}]
+                # the body: a local-interconnect bar along the ring bottoms, tapped at the left end
+                P locali [expr {$tx - 0.2}] $e1 [expr {$X0 + $e2}] [expr {$e1 + 0.17}]
+                mc $tx [expr {$e1 + 0.085}]
+                P metal1 [expr {$tx - 0.13}] [expr {$e1 - 0.06}] [expr {$tx + 0.13}] [expr {$e1 + 0.85}]
+                v1 $tx $tyy
+            }
+            tapd {
+                P locali [expr {$tx - 0.2}] $e1 [expr {$X0 + $e2}] [expr {$e1 + 0.17}]
+                mc $tx [expr {$e1 + 0.085}]
+                P metal1 [expr {$tx - 0.13}] [expr {$e1 - 0.78}] [expr {$tx + 0.13}] [expr {$e1 + 0.23}]
                 v1 $tx $tyy
             }
         }
@@ -742,9 +819,9 @@ foreach plan $PLAN {
         v1 $tx $TY($net)
     }
     # one n-well over a PMOS row
-    if {$well eq "p"} {
+    if {[llength $pplaced]} {
         set nx0 1e9; set ny0 1e9; set nx1 -1e9
-        foreach pl $placed {
+        foreach pl $pplaced {
             lassign $pl name cell ox oy
             set cb [lindex $CELL($cell) 1]
             set nx0 [expr {min($nx0, $X0 + $ox + [lindex $cb 0])}]
