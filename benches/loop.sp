@@ -32,7 +32,8 @@ vset vc_set 0 pwl(0 {vdd} 10 {vdd})
 xpll ref_in clk_out band0 band1 band2 band3 0 0 0 0 0 0 0 0 0 vdd 0 0 vdd
 + vdd cp_en pfd_rst vc_set bb fb ck16 vc_hi vc_lo up dn vdd 0 pll_core
 * the clock-tree load: 0.5 pF of kit MIM (22 x 22 um)
-xload clk_out 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22 mf=1 m=1
+* the 0.5 pF clock-tree load: 15.66 um square of kit MIM (2.00 fF/um2 with its 0.15 um dw)
+xload clk_out 0 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mf=1 m=1
 * phase-error probe (ideal, bench side): integral of (up - dn)/VDD; its rise over one reference
 * period is the mean pump-on difference, the phase error in seconds
 bpe 0 pe i = (v(up) - v(dn))/{vdd}

@@ -12,9 +12,10 @@ build/netlists/ alone):
   2. benches/run_b_ssc.sp: the trim code at which the sensing circuit alone (fed by the bias cell,
      clocked at 1.0 GHz by div4_tspc from a real source) puts zero mean current into vc held there.
   3. benches/run_b_loop.sp: the whole transistor loop (pll_core with a 0 V ammeter between the pump
-     and vc) from a supply ramp, vc held at the preset until the release at 0.80 us (the sensing
-     circuit's mirror settled), released 4 ns before reference edge 1 with the reference at zero
-     offset, advanced 500 ps from edge 7.
+     and vc) from a supply ramp, vc held at the preset while the trim is taken on the held loop
+     (step 2's code moved by the hold current over the LSB, twice; the bias cell's filter keeps
+     its start-up state, about 15 codes off the operating point's), released 4 ns before reference
+     edge 1 with the reference at zero offset, advanced 500 ps from edge 7.
   4. benches/run_b_mon.sp: the RTL frequency monitor (rtl/fmon.sv, wrapped by benches/run_b_mon.sv,
      compiled by Icarus into the run folder) counts that run's transistor ck16 through d_cosim, its
      ref_in, ck16 and cp_en edges replayed as PWL.
@@ -52,6 +53,9 @@ N = 32
 FREF = 31.25e6
 TREF = 1.0 / FREF
 DRIFT_MAX_PS = 20.0
+T_TRIM = 1.10e-6       # the loop deck's trim on the held loop ends here; the release follows it (see
+                       # benches/run_b_loop.sp: the bias cell's filter opens near 0.55 us at tt and the
+                       # sensing circuit's current settles to about 1 LSB by 1.0 us)
 W_MON = 6
 MON_RTL = ["benches/run_b_mon.sv", "rtl/fmon.sv", "rtl/ck16cnt.sv", "rtl/friar_sync.sv",
            "rtl/friar_rstsync.sv"]
@@ -80,10 +84,13 @@ def read_params(params):
     return out
 
 
+NICE = 5    # run B is not the loop bench's longest path (run A's A2 is): its decks yield the core
+
+
 def _run(deck_text, rundir, name, params=None, need=(), timeout=3600):
     try:
         return spicerun.run_deck(deck_text, rundir, params=params, name=name, need=need,
-                                 timeout=timeout)
+                                 timeout=timeout, nice=NICE)
     except (spicerun.SpiceError, subprocess.TimeoutExpired) as e:
         raise RunBError(str(e))
 
@@ -197,20 +204,21 @@ def crossings(t, v, level, rising=True):
     return t[idx] - a[idx] * (t[idx + 1] - t[idx]) / (b[idx] - a[idx])
 
 
-def loop_run(band, vc, code, rundir, vdd):
+def loop_run(band, vc, code, lsb_na, rundir, vdd):
     vvp = compile_monitor(rundir)
     wave = os.path.join(os.path.abspath(rundir), "run_b_wave.txt")
     text = (_template("run_b_loop.sp")
             .replace("* @@PLL_CORE@@", pll_core_text())
             .replace("@@WAVE@@", wave))
-    trel = 0.80e-6
-    tend = trel + TREF + 10 * TREF + 10e-9
+    tend = T_TRIM + 0.44e-6
     if os.path.exists(wave):
         os.remove(wave)
     figs = _run(text, rundir, "loop",
                 params={"band": band, "vcpre": "%.6f" % vc, "code": int(code),
-                        "tstp": "790n", "trel": "800n", "tend": "%.5gn" % (tend * 1e9)},
-                need=["run_b_loop_done", "ref_edge1_s", "release_s"], timeout=5400)
+                        "lsb": "%.4gn" % lsb_na, "tstp": "%.5gn" % (T_TRIM * 1e9),
+                        "tend": "%.5gn" % (tend * 1e9)},
+                need=["run_b_loop_done", "ref_edge1_s", "release_s", "trim_code_loop",
+                      "hold_i_na_0", "hold_i_na_1", "hold_i_na_final"], timeout=5400)
     if not os.path.exists(wave):
         raise RunBError("run_b_loop wrote no waveforms")
     return figs, analyse(wave, figs, vdd, rundir, vvp)
@@ -345,7 +353,10 @@ def run(params, rundir, band=None, code=None):
     out["ssc_lsb_na"] = sf["ssc_lsb_na"]
     if code is not None:
         out["trim_code_given"] = int(code)
-    lf, fig = loop_run(band, vc, out["trim_code_run_b"], rundir, vdd)
+    lf, fig = loop_run(band, vc, out["trim_code_run_b"], sf["ssc_lsb_na"], rundir, vdd)
+    out["trim_code_loop"] = int(lf["trim_code_loop"])
+    for k in ("hold_i_na_0", "hold_i_na_1", "hold_i_na_final"):
+        out[k] = lf[k]
     out["fb_period_preset_ps"] = lf["fb_period_preset_s"] * 1e12
     out["ref_driver_delay_ps"] = lf["ref_driver_delay_s"] * 1e12
     out.update(fig)

@@ -1,28 +1,32 @@
 * run B, step 3: ten reference periods of the whole transistor loop (pll_core, every block
-* transistors), N = 32, started in lock: the band, vc (benches/run_b_ring.sp) and trim code
-* (benches/run_b_ssc.sp) of this corner, the reference at zero offset against fb.
+* transistors), N = 32, started in lock: the band and vc of this corner (benches/run_b_ring.sp), the
+* trim found on the held loop itself, the reference at zero offset against fb.
 * Template, run by benches/run_b.py, which fills in the parameters, the pump ammeter (PLL_CORE: a
 * copy of spice/pll_core.spice with a 0 V source between the pump's output and vc) and the
 * waveform file (WAVE).
 * Start: the supply ramps up in 20 ns (the loop has no operating point that ngspice finds); vc is
 * held at the preset by a bench switch (100 Ohm) from the start, the PFD is in reset and the pump is
-* off; the sensing circuit runs and shares. The release waits until 0.80 us: the bias core starts
-* in 0.30 us, but the sensing circuit's large mirror gates settle slowly from the ramp (its current
-* into vc is within 2 % at 0.7 us and within 1 % at 0.8 us). A start from the blocks' DC operating
-* point (uic with .ic) was tried and left a slow transient of -2 to +0.8 uA into vc
-* (doc/failures.md), so the honest start is the ramp.
-* At the stop (tstp) the run measures the feedback period and the delay of the reference driver,
-* then places the reference so that its edges reach ref_in with the feedback edges, from the first
-* feedback edge after trel (reference edge 1). The release (switch open, PFD out of reset, pump on)
-* comes 4 ns before edge 1. Reference edges 1..6 are on time; from edge 7 on the reference is
-* advanced 500 ps (a phase step: source rb takes over from ra while both are low). The run ends
-* 6 ns after reference edge 11.
+* off; the sensing circuit runs and shares. The bias cell's filter bypass opens near 0.55 us (tt)
+* and keeps the output gates where they were then: from a ramp, the sensing circuit's current at a
+* code sits about 130 nA (15 codes) off its value from the operating point (benches/run_b_ssc.sp)
+* and settles to about 1 code by 1.0 us. So the trim is taken on this loop, while vc is held and the
+* pump is off, when the only current into the held vc is the sensing circuit's: the hold switch's
+* current is averaged over 64 ns, the code moved by that current over the LSB (code and LSB from
+* benches/run_b_ssc.sp), twice (windows ending 80 ns before tstp and at tstp), and the residual read
+* over the 64 ns after tstp. The release follows.
+* At that stop the run measures the feedback period and the delay of the reference driver, then
+* places the reference so that its edges reach ref_in with the feedback edges, from the first
+* feedback edge at least 8 ns after the stop (reference edge 1). The release (switch open, PFD out
+* of reset, pump on) comes 4 ns before edge 1. Reference edges 1..6 are on time; from edge 7 on the
+* reference is advanced 500 ps (a phase step: source rb takes over from ra while both are low).
+* The run ends at tend (benches/run_b.py: tstp + 0.44 us, after reference edge 11).
 * Every clock and control input from the bench comes from an ideal source through 50 Ohm and two
 * kit inverters (bdrv), on their own supply vddb.
 * The frequency monitor (the RTL in Icarus through d_cosim) counts this run's ck16 afterwards, in
 * benches/run_b_mon.sp, from the edges written here.
 * Writes run_b_wave.txt (fb, ref_in, ck, ck16, pump current, supply current, vc, cp_en) for
-* benches/run_b.py, which computes the figures. Prints the release and alignment times.
+* benches/run_b.py, which computes the figures. Prints hold_i_na_0, hold_i_na_1, hold_i_na_final
+* (nA into vc), hold_code_0, hold_code_1, trim_code_loop and the release and alignment times.
 .include build/kit/tt_27C_1v80.spice
 .include build/netlists/ring.spice
 .include build/netlists/div4_tspc.spice
@@ -38,7 +42,7 @@
 .include build/netlists/vcmon.spice
 .include build/netlists/outbuf.spice
 * @@PLL_CORE@@
-.param band=13 vcpre=0.7296 code=366 tstp=0.79u trel=0.80u tend=1.17u
+.param band=13 vcpre=0.7296 code=366 lsb=9n tstp=1.10u tend=1.54u
 .func bit(c,k) {floor(c/2**k) - 2*floor(c/2**(k+1))}
 
 .subckt bdrv in out vdd vss
@@ -89,21 +93,85 @@ spre xpll.vc vpre prec 0 swpre
 * the deck's times for the control section
 vptstp ptstp 0 {tstp}
 rptstp ptstp 0 1meg
-vptrel ptrel 0 {trel}
-rptrel ptrel 0 1meg
+vplsb plsb 0 {lsb}
+rplsb plsb 0 1meg
+vpcode pcode 0 {code}
+rpcode pcode 0 1meg
 .options klu
 .tran 40p {tend} 0 40p uic
 .control
 set num_threads=1
-save v(fb) v(ref_in) v(refs) v(xpll.ck) v(ck16) i(v.xpll.vmcp) i(vdd) v(xpll.vc) v(cp_en)
+save v(fb) v(ref_in) v(refs) v(xpll.ck) v(xpll.ck4) v(ck16) i(v.xpll.vmcp) i(vdd) v(xpll.vc) v(cp_en)
++ i(vpre)
 let vd0 = @vdd[pwl][3]
 set vd = "$&vd0"
 let vh = vd0/2
 let tstp = @vptstp[dc]
-let trel = @vptrel[dc]
-set tstps = "$&tstp"
-stop when time = $tstps
-run
+let lsb = @vplsb[dc]
+let code = @vpcode[dc]
+let tm = 64n
+* ---- the trim on the loop itself: with vc held and the pump off, the hold switch carries all the
+* ---- current into vc (the sensing circuit's); two corrections of the code by that current / LSB
+let k = 0
+while k lt 2
+  let tk = tstp - (1 - k)*(tm + 16n)
+  set tks = "$&tk"
+  stop when time = $tks
+  if k eq 0
+    run
+  else
+    resume
+  end
+  let ta = tk - tm
+  let ih = 1
+  meas tran ih avg i(vpre) from=$&ta to=$&tk
+  if ih eq 1
+    echo "ERROR run_b_loop: no hold current measured"
+    quit 1
+  end
+  let ihna = ih*1e9
+  echo "hold_i_na_$&k = $&ihna"
+  echo "hold_code_$&k = $&code"
+  let dcode = floor(-ih/lsb + 0.5)
+  let code = max(0, min(1023, code + dcode))
+  let vb = vd0*(floor(code/1) - 2*floor(code/2))
+  alter @vt0[dc] = $&vb
+  let vb = vd0*(floor(code/2) - 2*floor(code/4))
+  alter @vt1[dc] = $&vb
+  let vb = vd0*(floor(code/4) - 2*floor(code/8))
+  alter @vt2[dc] = $&vb
+  let vb = vd0*(floor(code/8) - 2*floor(code/16))
+  alter @vt3[dc] = $&vb
+  let vb = vd0*(floor(code/16) - 2*floor(code/32))
+  alter @vt4[dc] = $&vb
+  let vb = vd0*(floor(code/32) - 2*floor(code/64))
+  alter @vt5[dc] = $&vb
+  let vb = vd0*(floor(code/64) - 2*floor(code/128))
+  alter @vt6[dc] = $&vb
+  let vb = vd0*(floor(code/128) - 2*floor(code/256))
+  alter @vt7[dc] = $&vb
+  let vb = vd0*(floor(code/256) - 2*floor(code/512))
+  alter @vt8[dc] = $&vb
+  let vb = vd0*(floor(code/512) - 2*floor(code/1024))
+  alter @vt9[dc] = $&vb
+  let k = k + 1
+end
+echo "trim_code_loop = $&code"
+* ---- the residual current at that code, just before the release
+let tk = tstp + tm
+set tks = "$&tk"
+stop when time = $tks
+resume
+let ta = tstp
+let ih = 1
+meas tran ih avg i(vpre) from=$&ta to=$&tk
+if ih eq 1
+  echo "ERROR run_b_loop: no hold current measured"
+  quit 1
+end
+let ihna = ih*1e9
+echo "hold_i_na_final = $&ihna"
+let tstp = tk
 * ---- feedback period from the last two feedback edges before the stop
 let tw = tstp - 70n
 let tfa = -1
@@ -121,10 +189,11 @@ end
 let tfp = tfb - tfa
 echo "fb_period_preset_s = $&tfp"
 * ---- reference driver delay: a source edge (ra at 1 ns + k x 32 ns) to ref_in
+let ts0 = tstp - 300n
 let tsa = -1
 let tra = -1
-meas tran tsa when v(refs)=$&vh rise=1 td=0.70u
-meas tran tra when v(ref_in)=$&vh rise=1 td=0.70u
+meas tran tsa when v(refs)=$&vh rise=1 td=$&ts0
+meas tran tra when v(ref_in)=$&vh rise=1 td=$&ts0
 if tsa lt 0
   echo "ERROR run_b_loop: no reference source edge before the stop"
   quit 1
@@ -135,9 +204,10 @@ if tra lt tsa
 end
 let ddrv = tra - tsa
 echo "ref_driver_delay_s = $&ddrv"
-* ---- reference edge 1 with the first feedback edge after trel; release 4 ns before it
+* ---- reference edge 1 with the first feedback edge at least 8 ns after the stop; release 4 ns
+* ---- before it
 let tnext = tfb
-while tnext lt trel
+while tnext lt tstp + 8n
   let tnext = tnext + tfp
 end
 let tda = tnext - ddrv

@@ -5,12 +5,13 @@
 * does: the supply ramps up in 20 ns and the ring, divider and buffer start from zero (uic); the
 * ring's frequency creeps up by about 0.15 % over its first microsecond (its band capacitors'
 * switch nodes charge slowly), so the mean frequency is measured where the loop run's ten reference
-* periods fall: 300 periods from 0.80 us (0.80-1.10 us at 1 GHz; 1.15 us holds them down to 0.9 GHz).
+* periods fall: 300 periods from 1.17 us (1.17-1.47 us at 1 GHz; 1.52 us holds them down to 0.9 GHz);
+* the loop run takes its trim on the held loop until about 1.16 us and ends at 1.54 us.
 * Stops when the ring is within tol_ppm (default 100 ppm, half the 0.02 % of the plan) of ftarget.
 * Prints: band, per run ring_try_vc / ring_try_hz, then vc_bisect_v, ring_f_hz, ring_err_ppm,
 * ring_tries. A failed search prints an error line and exits non-zero.
 * Run alone at tt: ngspice -b benches/run_b_ring.sp (benches/run_b.py runs it at any corner).
-* Cost: about 30 s of one core per try, 2-5 tries.
+* Cost: about 40 s of one core per try, 2-5 tries.
 .include build/kit/tt_27C_1v80.spice
 .include build/netlists/ring.spice
 .include build/netlists/div4_tspc.spice
@@ -61,17 +62,17 @@ let vnext = xa
 while ntry lt 10
   alterparam vcv = $&vnext
   reset
-  tran 40p 1.15u 0 40p uic
+  tran 40p 1.52u 0 40p uic
   let t1 = -1
   let t2 = -1
-  meas tran t1 when v(ck)=$&vh rise=1 td=0.80u
-  meas tran t2 when v(ck)=$&vh rise=301 td=0.80u
+  meas tran t1 when v(ck)=$&vh rise=1 td=1.17u
+  meas tran t2 when v(ck)=$&vh rise=301 td=1.17u
   if t1 lt 0
     echo "ERROR run_b_ring: the ring did not run at vc = $&vnext"
     quit 1
   end
   if t2 le t1
-    echo "ERROR run_b_ring: fewer than 300 ring periods after 0.80 us at vc = $&vnext"
+    echo "ERROR run_b_ring: fewer than 300 ring periods after 1.17 us at vc = $&vnext"
     quit 1
   end
   let fk = 300/(t2 - t1)

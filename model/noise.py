@@ -72,6 +72,7 @@ import math
 import os
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -308,11 +309,17 @@ def isf(rundir, band, vc, f0):
     for p in (ref, kck):
         if os.path.exists(p):
             os.remove(p)
-    text = _replace_block(text, "save", "wrdata %s %s" % (ref, vecs))
-    text = _replace_block(text, "save2", "wrdata %s %s" % (kck, vecs))
     params = dict(_band_params(band), vcv="%.5f" % vc)
-    spicerun.run_deck(text, rundir, params=params, name="ring_isf",
-                      need=["isf_ref_f_mhz", "isf_kick_f_mhz"])
+
+    def one(qs, path, name):
+        return spicerun.run_deck(_replace_block(text, "save", "wrdata %s %s" % (path, vecs)), rundir,
+                                 params=dict(params, qs=qs), name=name, need=["isf_f_mhz"])
+
+    # the reference and the kicked run side by side, one ngspice process each
+    with ThreadPoolExecutor(max_workers=2) as ex:
+        runs = [ex.submit(one, 0, ref, "ring_isf_ref"), ex.submit(one, 1, kck, "ring_isf_kick")]
+        for fu in runs:
+            fu.result()
     tr, vr = read_wrdata(ref)
     tk, vk = read_wrdata(kck)
     vh = 0.5 * (vr[:, 0].max() + vr[:, 0].min())

@@ -107,8 +107,9 @@ def prepare(text, params=None, extra_includes=()):
     return text
 
 
-def run_deck(deck, rundir, params=None, name=None, timeout=3600, extra_includes=(), need=()):
-    """Run one deck (a path, or its text) in rundir; returns {figure: float}."""
+def run_deck(deck, rundir, params=None, name=None, timeout=3600, extra_includes=(), need=(), nice=0):
+    """Run one deck (a path, or its text) in rundir; returns {figure: float}. nice > 0 lowers the
+    ngspice process's scheduling priority (a run off a bench's longest path yields the core to it)."""
     text = open(os.path.join(ROOT, deck)).read() if "\n" not in deck else deck
     name = name or (os.path.splitext(os.path.basename(deck))[0] if "\n" not in deck else "deck")
     os.makedirs(rundir, exist_ok=True)
@@ -118,7 +119,8 @@ def run_deck(deck, rundir, params=None, name=None, timeout=3600, extra_includes=
     log = os.path.join(rundir, name + ".out")
     with open(log, "w") as lf:
         rc = subprocess.run(["ngspice", "-b", path], cwd=ROOT, stdout=lf, stderr=subprocess.STDOUT,
-                            timeout=timeout).returncode
+                            timeout=timeout,
+                            preexec_fn=(lambda: os.nice(nice)) if nice > 0 else None).returncode
     figs = {}
     errors = []
     for line in open(log, errors="replace"):

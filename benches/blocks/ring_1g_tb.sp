@@ -22,7 +22,8 @@ xdiv ck en ck4 ck2 vdd 0 div4_tspc
 cl4 ck4 0 15f
 cl2 ck2 0 4f
 xout ck clk_out vdd 0 outbuf
-xload clk_out 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22 mf=1 m=1
+* the 0.5 pF clock-tree load: 15.66 um square of kit MIM (2.00 fF/um2 with its 0.15 um dw)
+xload clk_out 0 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mf=1 m=1
 .ic v(x1.n0)=0
 .control
 set num_threads=1

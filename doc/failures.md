@@ -216,6 +216,21 @@ build/run/runb/ (tt unless named).
   blocks at their resting operating point) leaves a slow transient in the sensing circuit; not
   traced to a node. Fix: run B starts from a supply ramp and releases at 0.80 us, where the sensing
   circuit's current is within 1 % of its final value (drift 7.6 ps a period at tt, 1.3 at ss).
+- **Run B stopped on its own drift check at every corner** (clean-clone CI run of 3c51ac1: fb drifted
+  93.5 / 58.3 / 52.9 ps a period at tt / ss / ff against the 20 ps limit, so the loop bench exited 1
+  and gave no figure). After the release vc fell 13 mV in about 100 ns at tt: about -395 nA went into
+  vc besides the pump. Cause: since the bias cell's outputs are filtered, its start-up bypass opens
+  near 0.55 us (tt) and the filter then keeps the output gates where they were; from a supply ramp
+  the sensing circuit's current at a code sits about 130 nA (15 codes) below its value from the
+  operating point, and it is still settling at 0.8 us (-301 nA at 0.80-0.86 us, -148 nA at
+  1.0 us, -133 nA from 1.2 us on: bias, sensing circuit and divider alone from the ramp at code 624,
+  3 us, build/run/runb2/ramp.sp). Run B took its trim from the operating point (code 624) and
+  released at 0.80 us, into that transient. Fix: the trim is taken on the held loop itself
+  (benches/run_b_loop.sp): with vc held and the pump off the hold switch carries only the sensing
+  circuit's current; the code is moved twice by that current over the LSB (windows ending at 1.02 and
+  1.10 us) and the release follows at about 1.17 us. At tt the code went 625 -> 658 -> 655
+  (-300, +25.6, then +1.8 nA), drift 11.3 ps a period; at ss 919 -> 947 -> 943 (-228, +35, +30 nA),
+  drift 16.1 ps (build/run/runb2, tt and ss). The run is 0.37 us longer (1.54 us).
 - **Starting the ring from its operating point with a kick stopped the loop run at 0.4 ps**
   ("timestep too small" in div4_tspc) with every other node of the analog blocks at its operating
   point under uic. Fix: the ring, dividers and buffer start from zero.

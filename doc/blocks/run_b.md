@@ -104,7 +104,7 @@ and `build/netlists/` alone):
 1. `benches/run_b_ring.sp`: the ring with the loop's loads on ck (div4_tspc, outbuf with 0.5 pF),
    from the same supply ramp and zero state as the loop run, the same simulator settings; a secant
    search on vc (bracketed) for 1.0 GHz within 100 ppm (plan: 0.02 %), the mean frequency taken over
-   320 periods from 0.80 µs, where the loop run's ten periods fall. The ring's frequency creeps up
+   300 periods from 1.17 µs, where the loop run's ten periods fall. The ring's frequency creeps up
    about 0.15 % over its first microsecond (the band capacitors' switch nodes charge slowly), and a
    start from the ring's operating point runs 0.6 % slower than a start from zero at the same vc, so
    the search copies the loop run's start exactly. Prints vc_bisect_v, ring_err_ppm.
@@ -116,12 +116,17 @@ and `build/netlists/` alone):
    with the smallest |current|; the crossing lies within one code of it), ssc_i_na, ssc_lsb_na.
 3. `benches/run_b_loop.sp` (a template; run_b.py fills in pll_core with a 0 V ammeter `vmcp` between
    the pump's output and vc, the monitor's compiled RTL and the waveform file): the whole loop from a
-   supply ramp, vc held at the searched value until the release at 0.80 µs (the sensing circuit's
-   mirror within 1 %); at a stop at 0.79 µs the deck measures the feedback period and the reference
-   driver's delay and places the reference so that its edges reach ref_in with the predicted
-   feedback edges (reference edge 1 = the first feedback edge after 0.80 µs; the release 4 ns
+   supply ramp, vc held at the searched value, the pump off and the PFD in reset. The trim is taken
+   on this held loop: the hold switch then carries only the sensing circuit's current into vc, which
+   is averaged over 64 ns; the code (step 2's, first) is moved by that current over step 2's LSB,
+   at 1.02 µs and again at 1.10 µs, and the residual is read over 1.10-1.164 µs (hold_i_na_0,
+   hold_i_na_1, hold_i_na_final; trim_code_loop). Step 2's code from the operating point is about
+   15-30 codes off here: the bias cell's filter keeps its start-up state from the bypass's opening
+   (doc/failures.md). Then the deck measures the feedback period and the reference driver's delay
+   and places the reference so that its edges reach ref_in with the predicted feedback edges
+   (reference edge 1 = the first feedback edge at least 8 ns after 1.164 µs; the release 4 ns
    before it). Edges 1-6 are on time; from edge 7 the reference is advanced 500 ps (source rb takes
-   over from ra while both are low). The run ends 6 ns after edge 11.
+   over from ra while both are low). The run ends at 1.54 µs, after edge 11.
 4. `benches/run_b_mon.sp` (a template): the frequency monitor is the RTL (`rtl/fmon.sv`, fed by
    `rtl/ck16cnt.sv` through the Gray-code synchroniser, as in `friar_ctrl`), wrapped by
    `benches/run_b_mon.sv` and compiled by Icarus (`iverilog -g2012`) into the run folder; `d_cosim`
