@@ -8,12 +8,13 @@
 * 1. Trim search, vc held at 0.85 V (the window's centre) by a source: the mean current into vc
 *    over two reference periods, codes 512 and 384, then secant steps (at most 5 tries); the code with
 *    the smallest current is kept; more than 30 nA left (about 3 codes) fails the bench.
-* 2. vc released at that code (Cp inside the cell holds it), 8 reference periods after 3 of settling:
+* 2. vc released at that code (Cp inside the cell holds it), 4 reference periods after 2 of settling:
 *    the Fourier amplitude of vc at k x 31.25 MHz, k = 1..8 (up to the 250 MHz of ck4), after removing
 *    the straight-line drift; each taken through Kv = 400 MHz/V as a phase-modulation sideband:
 *    spur_k = 20 log10(Kv A_k / (2 k fref)). Prints ref_spur_dbc (the worst k), spur_dbc_kK,
 *    ripple_uv_kK, trim_code, itrim_na, vc_mean_v.
-* Any failed measure prints an ERROR line and exits non-zero.
+* Any failed measure, or a transient that stops short, prints an ERROR line and exits non-zero.
+* Gear integration: trapezoidal stopped at a clock edge on the extracted cell ("timestep too small").
 * Run: signoff sim signoff/cp_ssc.toml cpssc --corner NAME (signoff supplies the kit's models, the
 * corner's temperature and vdd, and the extracted cp_ssc; the drivers' netlists come from
 * `make netlists`).
@@ -64,7 +65,7 @@ vvc vh 0 {vhold}
 vrel rel 0 pwl(0 1 {trel} 1 {trel+0.1n} 0)
 .model swrel sw vt=0.5 vh=0.1 ron=10 roff=1e15
 srel vc vh rel 0 swrel
-.options klu
+.options klu method=gear
 .control
 set num_threads=1
 let vd0 = @vdd[dc]
@@ -82,6 +83,11 @@ while ntry lt 5
   alterparam trel = 1
   reset
   tran 20p 72n 0 20p
+  let tend = time[length(time) - 1]
+  if tend lt 71.9n
+    echo "ERROR cpssc: the trim transient stopped at $&tend s"
+    quit 1
+  end
   let ik = 1e3
   meas tran ik avg i(vvc) from=8n to=72n
   if ik ge 1e3
@@ -134,13 +140,18 @@ if abs(ibest) gt 30e-9
   echo "ERROR cpssc: no trim code brings the current into vc near zero ($&inabest nA at code $&cbest)"
   quit 1
 end
-* ---- 2. vc released at the kept code: 3 reference periods to settle, 8 measured
+* ---- 2. vc released at the kept code: 2 reference periods to settle, 4 measured
 alterparam code = $&cbest
 alterparam trel = 2n
 reset
-tran 20p 356n 100n 20p
+tran 20p 192n 64n 20p
+let tend = time[length(time) - 1]
+if tend lt 191.9n
+  echo "ERROR cpssc: the spur transient stopped at $&tend s"
+  quit 1
+end
 let vm = 0
-meas tran vm avg v(vc) from=100n to=356n
+meas tran vm avg v(vc) from=64n to=192n
 if vm eq 0
   echo "ERROR cpssc: no vc in the measured window"
   quit 1

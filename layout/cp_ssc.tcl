@@ -23,8 +23,9 @@
 #   between two vss lines; ck4, ck2 and the phase lines stay in the sensing circuit's logic rows,
 #   away from the pump's channels.
 # - Cx's switches (charge gate, dump, share and empty), the sensing cascode and the pump's steering
-#   pairs stand in two rows between the UP and DN cascodes, the phase generator's two rows between
-#   them and Cx over those, so x, s, ps, ns and the phase lines stay short.
+#   pairs stand in one NMOS row and the PMOS row over it, sharing one channel (x, vc, s on one track
+#   each), with Cx over them; the phase generator's two rows just below, the UP cascodes below
+#   those and the DN cascodes above.
 
 set ROOT [pwd]
 # every cell is drawn afresh: no cell of an earlier run may be read back
@@ -301,14 +302,6 @@ set GROUPS {
     cp_MPC2b pfet_01v8 4 0.5 1 c_ps c_vcp c_pe2
     cp_MPC6f pfet_01v8 4 0.5 1 c_ps c_vcp c_pe6
   }}
-  {p "steering switches, PMOS: Cx's share, charge and dump PMOS, the cascode, the UP pair (Cx above)" {
-    ssc_MT1P pfet_01v8_lvt 4 0.35 1 vc s_p1b s_x
-    ssc_MTCP pfet_01v8_lvt 2 0.35 1 s_x s_chgb s_s
-    ssc_MDMP pfet_01v8_lvt 2 0.35 1 vss s_dmpb s_s
-    ssc_MPCAS pfet_01v8_lvt 3 1 8 s_s s_vcas s_m
-    cp_MPU   pfet_01v8_lvt 1 0.35 1 vc upb c_ps
-    cp_MPUD  pfet_01v8_lvt 1 0.35 1 c_dump up c_ps
-  }}
   {n "sensing: phase generator, NMOS" {
     ssc_MNGC1 nfet_01v8 0.6 0.15 1 s_chgb ck4 vss
     ssc_MNGC2 nfet_01v8 0.84 0.15 1 s_c2 s_chgb vss
@@ -366,6 +359,14 @@ set GROUPS {
     ssc_MT2N nfet_01v8 2 0.15 1 vss s_p2 s_x
     cp_MND    nfet_01v8 0.5 0.15 1 vc dn c_ns
     cp_MNDD   nfet_01v8 0.5 0.15 1 c_dump dnb c_ns
+  }}
+  {pd "steering switches, PMOS: Cx's share, charge and dump PMOS, the cascode, the UP pair (Cx above)" {
+    ssc_MT1P pfet_01v8_lvt 4 0.35 1 vc s_p1b s_x
+    ssc_MTCP pfet_01v8_lvt 2 0.35 1 s_x s_chgb s_s
+    ssc_MDMP pfet_01v8_lvt 2 0.35 1 vss s_dmpb s_s
+    ssc_MPCAS pfet_01v8_lvt 3 1 8 s_s s_vcas s_m
+    cp_MPU   pfet_01v8_lvt 1 0.35 1 vc upb c_ps
+    cp_MPUD  pfet_01v8_lvt 1 0.35 1 c_dump up c_ps
   }}
   {n "DN cascodes, same order" {
     cp_MNS6Ta nfet_01v8_lvt 2 0.5 1 c_ns icp c_ne6
@@ -458,7 +459,7 @@ set GROUPS {
 # over the rows from the first row of the group named (by the start of its title) upwards.
 set MIMS {
   cp_mim_CP 31.47 vc     vss {sensing: fine DAC diode}
-  ssc_CX    4.24  s_x    vss {sensing: phase generator, PMOS}
+  ssc_CX    4.24  s_x    vss {steering switches, NMOS}
   cp_CD     8     c_dump vss {dump buffer, NMOS}
 }
 set PORTS {up upb dn dnb cp_en ck4 ck2 r0 r1 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 dsm en set vc icp issc vdd vss}
