@@ -436,8 +436,9 @@ def main(argv):
          "starved ring with a 4-bit band, TSPC and static dividers, a beta-multiplier bias, a bang-bang flop and "
          "two comparators on the control voltage make the analog core; the SystemVerilog logic starts the loop, "
          "searches the band, detects lock and its loss, trims the sensing current from the bang-bang flop, "
-         "watches the reference and the frequency, and reports its health over APB. The analog cells are "
-         "schematics (no layout extracted yet): every figure below is from schematic netlists or from models.", "",
+         "watches the reference@DUTY@ and the frequency, and reports its health over APB. The analog cells are "
+         "schematics (no layout extracted yet): every figure below is from schematic netlists or from models."
+         .replace("@DUTY@", ", the output's duty cycle (rtl/dcmon.sv)" if (ROOT / "rtl" / "dcmon.sv").is_file() else ""), "",
          "## Ports", ""] + ports + ["", "## Registers (APB, byte addresses)", "", "From `rtl/regs.sv`.", ""] + regs + [
          "", "## The specification's rows", "",
          "Each figure is the worst value the row's bench printed at that corner in the run (lo..hi where the row "
