@@ -143,11 +143,19 @@ def main(argv):
         ant = int(number(lay, "antenna_violating_nets", rep / "layout.rpt"))
         unr = int(number(lay, "unrouted_nets", rep / "layout.rpt"))
         area = number(lay, "area_um2", rep / "layout.rpt")
+        gaps = {c: (int(number(sta[c], "check_setup_warnings", rep)), int(number(sta[c], "unbounded_crossings", rep)))
+                for c in sta}
         sizes = {k: number(lay, k, rep / "layout.rpt")
                  for k in ("die_width_um", "die_height_um", "core_width_um", "core_height_um")}
     except (Missing, OSError, ValueError) as e:
         print("flow: %s" % e, file=sys.stderr)
         return 1
+    for c, (warn, unb) in gaps.items():
+        if warn or unb:
+            print("flow: at %s the timing does not cover every path: %d check_setup warnings, %d crossings "
+                  "without a bound (listed in %s); no slack is printed" % (c, warn, unb, rep / ("paths_%s.rpt" % c)),
+                  file=sys.stderr)
+            return 1
 
     try:
         minutes = read_keys(rep / "time.txt").get("flow_minutes")

@@ -30,6 +30,10 @@ export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 4
 export PLACE_DENSITY     = 0.60
 
+# Clock trees of mid-size buffers: the clocks are slow (32, 8.7 and 20 ns) and clkbuf_16, which
+# the tree builder takes by itself, costs area for nothing.
+export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_4 sky130_fd_sc_hd__clkbuf_8
+
 # Repair hold with 50 ps to spare at the fast corner, setup with none beyond the SDC's uncertainty.
 export HOLD_SLACK_MARGIN  = 0.05
 export SETUP_SLACK_MARGIN = 0.0

@@ -49,58 +49,74 @@ set_input_delay  -clock pclk -min 0.0 $apb_in
 set_output_delay -clock pclk -max [expr {$io_pct * $pclk_period}] $apb_out
 set_output_delay -clock pclk -min 0.0 $apb_out
 
-# vc_hi, vc_lo: vcmon's comparators decide on the reference's rising edge and hold their outputs a
-# whole period (0.3-1.6 ns after the edge, doc/blocks/vcmon.md); bb settles 0.46-1.02 ns after the
-# later rising edge in lock (doc/blocks/bbpd.md) and is sampled at the falling edge. Budget 30 % of
-# the reference period after the rising edge.
-set ref_in [get_ports {vc_hi vc_lo bb}]
+# The ports named here are the bus, the clocks and the asynchronous inputs; every other port is a
+# reference-domain signal to or from the analog core (so a port added to the RTL is timed on the
+# reference until it is named here).
+proc friar_ports_except {ports names} {
+  set out {}
+  foreach p $ports {
+    if {[get_full_name $p] ni $names} { lappend out $p }
+  }
+  return $out
+}
+set named_in [list ref_clk ck16 pclk rst_n up dn]
+foreach p $apb_in { lappend named_in [get_full_name $p] }
+set named_out {}
+foreach p $apb_out { lappend named_out [get_full_name $p] }
+
+# From the analog core: vc_hi, vc_lo (vcmon decides on the reference's rising edge and holds a whole
+# period, 0.3-1.6 ns after the edge, doc/blocks/vcmon.md), bb (settles 0.46-1.02 ns after the later
+# rising edge in lock, doc/blocks/bbpd.md; sampled at the falling edge) and any other core input.
+# Budget 30 % of the reference period after the rising edge.
+set ref_in [friar_ports_except [all_inputs] $named_in]
 set_input_delay -clock ref -max [expr {$io_pct * $ref_period}] $ref_in
 set_input_delay -clock ref -min 0.0 $ref_in
 
 # To the analog core: every output is a reference-domain flop (through one gate for cp_en, pfd_rst,
 # vc_set and lock); the core takes them as levels. 30 % of the reference period outside.
-set core_out [get_ports {en band[*] trim[*] dsm r1 r0 cp_en pfd_rst vc_set lock}]
+set core_out [friar_ports_except [all_outputs] $named_out]
 set_output_delay -clock ref -max [expr {$io_pct * $ref_period}] $core_out
 set_output_delay -clock ref -min 0.0 $core_out
 
 # ---------------------------------------------------------------- crossings and asynchronous inputs
-# Each crossing lands on the first flop of a synchroniser (rtl/friar_sync.sv, friar_evsync.sv,
-# refmon.sv) and keeps a bound: set_max_delay -ignore_clock_latency on the data path, and no hold
-# check (the clocks have no phase relation, so a hold figure there means nothing). The bound is one
-# period of the faster clock of the pair, so each bit arrives within one source or destination cycle;
-# no clock groups and no full false paths, which would leave the paths unbounded.
-
-# ck16 -> ref: the Gray count. The count is read correctly (the value or its neighbour) only if the
-# 16 bits reach the first stage within one ck16 period of each other; the bound of one ck16 period
-# on each bit's path keeps that.
-set gray_sync [get_pins {u_sgray.meta*/D}]
-set_max_delay -ignore_clock_latency $ck16_period -from [get_clocks ck16] -to $gray_sync
-set_false_path -hold -from [get_clocks ck16] -to $gray_sync
-
-# ck16 -> ref: the watchdog's ref_lost, one level through two flops (u_slost).
-set lost_sync [get_pins {u_slost.meta*/D}]
-set_max_delay -ignore_clock_latency $ck16_period -from [get_clocks ck16] -to $lost_sync
-set_false_path -hold -from [get_clocks ck16] -to $lost_sync
-
-# ref -> ck16: the two reference toggles into refmon's three-flop edge detector (u_refmon.s1).
-# Within one ck16 period, so that the four-period watchdog sees every edge in time.
-set tog_sync [get_pins {u_refmon.s1*/D}]
-set_max_delay -ignore_clock_latency $ck16_period -from [get_clocks ref] -to $tog_sync
-set_false_path -hold -from [get_clocks ref] -to $tog_sync
-
-# pclk -> ref: the control fields through two flops each (u_sctl; quasi-static, written while what
-# they set is idle) and the two event toggles (u_erl: ratio write or relock; u_efs: monitor start).
-# The event's toggle flips a pclk cycle after the data it announces, so data bounded to one pclk
-# period is settled before the event is seen.
-set ctl_sync [get_pins {u_sctl.meta*/D u_erl.s1*/D u_efs.s1*/D}]
-set_max_delay -ignore_clock_latency $pclk_period -from [get_clocks pclk] -to $ctl_sync
-set_false_path -hold -from [get_clocks pclk] -to $ctl_sync
-
-# ref -> pclk: the status bus (u_sst), lock and reference lost (u_slk, also from ck16: lock is
-# gated by the watchdog) and the nine event toggles (u_e0..u_e8).
-set st_sync [get_pins {u_sst.meta*/D u_slk.meta*/D u_e?.s1*/D}]
-set_max_delay -ignore_clock_latency $pclk_period -from [get_clocks {ref ck16}] -to $st_sync
-set_false_path -hold -from [get_clocks {ref ck16}] -to $st_sync
+# Each crossing lands on the first flop of a synchroniser and keeps a bound: set_max_delay
+# -ignore_clock_latency on the data path, and no hold check (the clocks have no phase relation, so a
+# hold figure there means nothing). No clock groups and no full false paths, which would leave the
+# paths unbounded. The bound is one period of the faster clock of the pair, so each bit arrives
+# within one source or destination cycle:
+#   ck16 -> ref   u_sgray (the Gray count: its 16 bits must land within one ck16 period of each
+#                 other for a sample to read the count or its neighbour), u_slost (ref_lost)
+#   ref  -> ck16  u_refmon.s1 (the two reference toggles: every edge seen within a ck16 period,
+#                 inside the four-period watchdog)
+#   pclk -> ref   u_sctl (control fields), u_erl, u_efs (their events: an event flips a pclk cycle
+#                 after its data, so the data is settled first)
+#   ref, ck16 -> pclk   u_sst (status), u_slk (lock, reference lost), u_e0.. (event toggles) and
+#                 any other synchroniser of the RTL
+# The first stages are found by name, as the RTL builds them: `meta` in friar_sync, `s1` in
+# friar_evsync and refmon, clocked by the destination clock. flow/sta.tcl fails a run in which a
+# crossing is left without a bound.
+proc friar_sync_first_stages {clk} {
+  set out {}
+  foreach pin [all_registers -clock $clk -data_pins] {
+    if {[regexp {^[A-Za-z0-9_]+\.(meta|s1)(\[[0-9]+\])?\$[A-Za-z0-9_]+/D$} [get_full_name $pin]]} {
+      lappend out $pin
+    }
+  }
+  return $out
+}
+set periods [dict create ref $ref_period ck16 $ck16_period pclk $pclk_period]
+dict for {to_clk to_period} $periods {
+  set first [friar_sync_first_stages $to_clk]
+  dict for {from_clk from_period} $periods {
+    if {$from_clk eq $to_clk || [llength $first] == 0} continue
+    # only where the RTL has such a crossing (an exception that matches no path is not set)
+    if {[llength [find_timing_paths -from [get_clocks $from_clk] -to $first -group_path_count 1]] == 0} continue
+    # one period of the faster clock of the pair, data path only; no hold check across
+    set_max_delay -ignore_clock_latency [expr {min($from_period, $to_period)}] \
+      -from [get_clocks $from_clk] -to $first
+    set_false_path -hold -from [get_clocks $from_clk] -to $first
+  }
+}
 
 # ref -> pclk without a synchroniser: the frequency monitor's count (fmon -> u_regs.fcount). It is
 # held for at least 16 reference periods after fmon's done, and the registers load it on the done

@@ -7,8 +7,8 @@
 #   flow/run.sh [WORK]        WORK defaults to build/flow/run (emptied first)
 #
 # Leaves WORK/report/{sta_slow,sta_fast,layout}.rpt for benches/flow.py. Two threads.
-# Cost: about 6-8 minutes wall on this machine (see doc/blocks/flow.md). Exits non-zero if any
-# step fails.
+# Cost: about 15 minutes wall with two threads on this machine, most of it detailed routing (see
+# doc/blocks/flow.md). Exits non-zero if any step fails.
 set -euo pipefail
 ROOT=$(cd "$(dirname "$0")/.." && pwd)
 WORK=$(realpath -m "${1:-$ROOT/build/flow/run}")
@@ -53,5 +53,5 @@ LIB_TT="$FLOW_HOME/platforms/sky130hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
    hierarchy -top friar_ctrl; synth -top friar_ctrl; dfflibmap -liberty $LIB_TT; abc -liberty $LIB_TT; \
    opt_clean; tee -q -o report/area_by_module.txt stat -liberty $LIB_TT") > "$WORK/report/area_by_module.log" 2>&1 \
   || { echo "run.sh: the hierarchical area map failed" >&2; exit 1; }
-echo "flow_minutes = $(( ($(date +%s) - start + 30) / 60 ))" > "$WORK/report/time.txt"
+awk -v s="$start" -v e="$(date +%s)" 'BEGIN { printf "flow_minutes = %.1f\n", (e - s) / 60 }' > "$WORK/report/time.txt"
 echo "run.sh: done in $WORK"

@@ -59,17 +59,41 @@ foreach group {ref ck16 pclk asynchronous} {
     }
   }
 }
+# completeness: check_setup's warnings (ports without a delay, unconstrained endpoints, loops,
+# clockless registers), and crossings timed by the two clocks' edges instead of a max-delay bound.
+# benches/flow.py fails a run with any: its slack would not cover every path.
+sta::redirect_string_begin
+check_setup -verbose
+set setup_text [sta::redirect_string_end]
+set nwarn [regexp -all -line {^Warning} $setup_text]
+puts $rpt "check_setup_warnings = $nwarn"
+set unbounded {}
+foreach a [all_clocks] {
+  foreach b [all_clocks] {
+    if {$a eq $b} continue
+    foreach pe [find_timing_paths -from $a -to $b -path_delay max -group_path_count 10000 -endpoint_path_count 1] {
+      if {![$pe is_path_delay]} {
+        lappend unbounded "[get_name $a] -> [get_name $b]: [get_full_name [get_property $pe endpoint]]"
+      }
+    }
+  }
+}
+puts $rpt "unbounded_crossings = [llength $unbounded]"
 # electrical: slew and capacitance limits broken (Liberty and SDC; the kit's Liberty sets no
 # fanout limit, and this build's fanout count crashes without one)
 puts $rpt "max_slew_violations = [sta::max_slew_violation_count]"
 puts $rpt "max_cap_violations = [sta::max_capacitance_violation_count]"
 close $rpt
 
-# the worst paths, for reading
+# the worst paths, for reading, and what the completeness checks found
 set prpt $out/paths_$corner.rpt
 report_checks -path_delay max -group_path_count 5 -format full_clock_expanded -digits 3 > $prpt
 report_checks -path_delay min -group_path_count 5 -format full_clock_expanded -digits 3 >> $prpt
-check_setup -verbose >> $prpt
+set f [open $prpt a]
+puts $f "check_setup -verbose:\n$setup_text"
+puts $f "crossings without a max-delay bound:"
+foreach u $unbounded { puts $f "  $u" }
+close $f
 
 # ---------------------------------------------------------------- layout (once)
 if {$corner eq "fast"} {
@@ -107,7 +131,7 @@ if {$corner eq "fast"} {
     set m [$inst getMaster]
     if {[regexp {__(tapvpwrvgnd|decap|fill)} [$m getName]]} continue
     set a [expr {[ord::dbu_to_microns [$m getWidth]] * [ord::dbu_to_microns [$m getHeight]]}]
-    dict incr bymaster [$m getName] 0
+    if {![dict exists $bymaster [$m getName]]} { dict set bymaster [$m getName] {0 0.0} }
     set cur [dict get $bymaster [$m getName]]
     dict set bymaster [$m getName] [list [expr {[lindex $cur 0] + 1}] [expr {[lindex $cur 1] + $a}]]
   }
