@@ -28,7 +28,7 @@ module tb_selftest;
 
   // model handles at the parameter file's corner: no drift, no forced frequency, no offsets
   real k_one = 1.0, f_zero = 0.0, adj_zero = 0.0;
-  real jit_s = 10e-12;              // flop jitter, the order of the loop's own (noise budget)
+  real jit_s = 10e-12;              // flop jitter, s rms: as the logic bench's retrim cases
 
   // reference: 31.25 MHz; stops low while ref_on is 0
   logic refc = 1'b0;

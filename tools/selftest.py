@@ -445,7 +445,8 @@ def main(argv):
              "The IP's own health checks, read over APB by `tb/tb_selftest.sv` from the RTL (`rtl/`) closed around "
              "the real-number models (`model/rnm/`) in Verilator, one run per corner and ratio: enable, poll STATUS "
              "until lock, read the health registers, one frequency-monitor window of %d periods, three more "
-             "retrim windows, then the reference stopped for 2 µs. These are model readings, not transistor ones; bang-bang flop jitter 10 ps rms, "
+             "retrim windows, then the reference stopped for 2 µs. These are model readings, not transistor ones; bang-bang flop jitter 10 ps rms (as in the logic "
+             "bench's retrim cases), "
              "seed 1. A reading that misses its limit is marked FAILED." % W, ""]
     failed_items = 0
     for s in shorts:
