@@ -34,9 +34,11 @@ export PLACE_DENSITY     = 0.60
 # the tree builder takes by itself, costs area for nothing.
 export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_4 sky130_fd_sc_hd__clkbuf_8
 
-# Repair hold with 50 ps to spare at the fast corner, setup with none beyond the SDC's uncertainty.
+# Repair hold with 50 ps to spare at the fast corner and setup with 200 ps at the slow one (the
+# APB read path, paddr to prdata through the read multiplexer, was left at 0.21 ns with none), on
+# top of the SDC's clock uncertainty.
 export HOLD_SLACK_MARGIN  = 0.05
-export SETUP_SLACK_MARGIN = 0.0
+export SETUP_SLACK_MARGIN = 0.2
 
 # Two threads (the machine is shared); fixed router seed.
 export NUM_CORES = 2
