@@ -20,6 +20,7 @@ Usage: python3 benches/flow.py [WORK]
     build/flow/run).
 """
 import json
+import math
 import os
 import re
 import subprocess
@@ -46,9 +47,12 @@ def read_keys(path):
 
 def number(keys, key, path):
     try:
-        return float(keys[key])
+        v = float(keys[key])
     except (KeyError, ValueError):
         raise Missing("%s: no number for %s" % (path, key))
+    if not math.isfinite(v):
+        raise Missing("%s: %s is %s" % (path, key, keys[key]))
+    return v
 
 
 def router_drc(work):
