@@ -28,7 +28,7 @@ import lock_time  # noqa: E402
 PARAMS = ROOT / "tests" / "cases" / "params_tt.txt"
 CASES = ["lock_24", "lock_28", "lock_32", "ref_stop", "ref_stop_cal", "ref_late_start", "ref_late_edge",
          "ref_glitch", "cal_fail", "c1_far_error", "drift_relock", "drift_report", "drift_supply", "drift_slow",
-         "retrim_centred", "retrim_offcentre", "ratio_write", "stored_cal", "illegal_regs", "fmon"]
+         "retrim_centred", "retrim_offcentre", "ratio_write", "stored_cal", "illegal_regs", "fmon", "duty"]
 
 
 def parse(case, out):

@@ -17,6 +17,7 @@ module friar_ctrl (
   input  logic        dn,             // PFD dn (fb leads)
   input  logic        vc_hi,          // vc > 1.15 V (vcmon, clocked by the reference)
   input  logic        vc_lo,          // vc < 0.55 V
+  input  logic        dc_cmp,         // duty-cycle monitor's comparator (dcmon, clocked by the reference)
   // APB
   input  logic        pclk,
   input  logic        psel,
@@ -37,7 +38,8 @@ module friar_ctrl (
   output logic        cp_en,
   output logic        pfd_rst,
   output logic        vc_set,
-  output logic        lock            // lock indication (also STATUS[0])
+  output logic        lock,           // lock indication (also STATUS[0])
+  output logic [4:0]  dc_sel          // duty-cycle monitor's tap code
 );
   // ---------------- resets
   logic rst_r, rst_c, rst_p;
@@ -97,6 +99,8 @@ module friar_ctrl (
   logic [31:0] st_p;
   logic        pe_lol, pe_vchi, pe_vclo, pe_tend, pe_bend, pe_cfail, pe_retrim, pe_relock, pe_fdone;
   logic        ref_lost_p;
+  logic [6:0]  duty_p;
+  logic        pe_duty;
 
   regs u_regs (
     .pclk(pclk), .presetn(rst_p), .psel(psel), .penable(penable), .pwrite(pwrite), .paddr(paddr),
@@ -107,7 +111,7 @@ module friar_ctrl (
     .fmon_start(p_fstart), .status(status_p), .fmon_count(fcount_p), .fmon_done(pe_fdone),
     .selftest(st_p), .ev_lol(pe_lol), .ev_ref_lost(ref_lost_p), .ev_vc_hi(pe_vchi),
     .ev_vc_lo(pe_vclo), .ev_trim_end(pe_tend), .ev_band_end(pe_bend), .ev_cal_fail(pe_cfail),
-    .ev_retrim(pe_retrim), .ev_relock(pe_relock));
+    .ev_retrim(pe_retrim), .ev_relock(pe_relock), .duty_st(duty_p), .ev_duty(pe_duty));
 
   localparam int CW = 1 + 1 + 1 + 4 + 1 + 1 + 2 + 4 + 10 + 4 + 12 + 1 + 11;
   logic [CW-1:0] ctl_p, ctl_r;
@@ -186,6 +190,16 @@ module friar_ctrl (
     .clk(ref_clk), .rst_n(rst_r), .vc_hi(vc_hi), .vc_lo(vc_lo), .armed(ld_armed), .vc_edge(vc_edge), .vc_hi_evt(vc_hi_evt), .vc_lo_evt(vc_lo_evt),
     .vc_hi_s(vc_hi_s), .vc_lo_s(vc_lo_s));
 
+  // duty-cycle monitor (dcmon.sv): converts while the oscillator runs; an event when a result
+  // leaves 45-55 % while the loop is reported locked
+  logic [4:0] dc_duty;
+  logic       dc_valid, dc_fault, dc_fault_d;
+  dcmon u_dc (
+    .clk(ref_clk), .rst_n(rst_r), .en(en), .cmp(dc_cmp), .sel(dc_sel), .duty(dc_duty),
+    .valid(dc_valid), .fault(dc_fault), .done());
+  always_ff @(posedge ref_clk or negedge rst_r)
+    if (!rst_r) dc_fault_d <= 1'b0; else dc_fault_d <= dc_fault && ld_armed;
+
   // ---------------- outputs to the analog core: registered in the reference domain; the
   // watchdog (ck16 flop) overrides pfd_rst, cp_en and vc_set while the reference is lost
   logic [3:0] acc;
@@ -241,5 +255,7 @@ module friar_ctrl (
   friar_evsync u_e5 (.src_clk(ref_clk), .src_rst_n(rst_r), .src_pulse(cal_fail_rise), .dst_clk(pclk), .dst_rst_n(rst_p), .dst_pulse(pe_cfail));
   friar_evsync u_e6 (.src_clk(ref_clk), .src_rst_n(rst_r), .src_pulse(pe_retrimmed), .dst_clk(pclk), .dst_rst_n(rst_p), .dst_pulse(pe_retrim));
   friar_evsync u_e7 (.src_clk(ref_clk), .src_rst_n(rst_r), .src_pulse(relocked), .dst_clk(pclk), .dst_rst_n(rst_p), .dst_pulse(pe_relock));
+  friar_sync #(.W(7)) u_sdc (.clk(pclk), .rst_n(rst_p), .d({dc_fault, dc_valid, dc_duty}), .q(duty_p));
+  friar_evsync u_e9 (.src_clk(ref_clk), .src_rst_n(rst_r), .src_pulse(dc_fault && ld_armed && !dc_fault_d), .dst_clk(pclk), .dst_rst_n(rst_p), .dst_pulse(pe_duty));
   friar_evsync u_e8 (.src_clk(ref_clk), .src_rst_n(rst_r), .src_pulse(fdone), .dst_clk(pclk), .dst_rst_n(rst_p), .dst_pulse(pe_fdone));
 endmodule

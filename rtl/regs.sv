@@ -11,11 +11,15 @@
 //                     [20] vc_lo [21] cal_fail [23:22] ratio in use [24] fmon busy
 //   0x14 FLAGS    W1C [0] loss of lock [1] reference lost [2] vc high [3] vc low [4] trim end
 //                     [5] band end [6] calibration failed [7] illegal access [8] retrim made
+//                     [9] duty of clk_out outside 45-55 % while locked
 //   0x18 FMON     RW  [11:0] window W (reset 2048) [12] continuous [13] start (write 1, reads 0)
 //   0x1C FMON_CNT RO  [15:0] count [16] valid (a window ended since the last start)
 //   0x20 SELFTEST RO  health self-test word (health.sv)
 //   0x24 DEADBAND RW  [10:0] retrim dead band in bb counts over 2048 periods (reset 768)
 //   0x28 COUNTS   RO  [7:0] relocks [15:8] retrims (both saturate at 255)
+//   0x2C DUTY     RO  [4:0] duty code c of clk_out (dcmon.sv: 34 + c to 35 + c %, read 34.5 + c %)
+//                     [5] valid (a conversion has ended since the oscillator started)
+//                     [6] outside 45-55 % (c <= 10 or c >= 21), live
 module regs (
   input  logic        pclk,
   input  logic        presetn,        // synchronised to pclk
@@ -48,10 +52,12 @@ module regs (
   input  logic [15:0] fmon_count,
   input  logic        fmon_done,      // pclk pulse
   input  logic [31:0] selftest,
+  input  logic [6:0]  duty_st,        // {outside, valid, code}, synchronised into pclk
   input  logic        ev_lol, ev_ref_lost, ev_vc_hi, ev_vc_lo, ev_trim_end, ev_band_end,
-  input  logic        ev_cal_fail, ev_retrim, ev_relock   // pclk pulses (ev_ref_lost: level)
+  input  logic        ev_cal_fail, ev_retrim, ev_relock,  // pclk pulses (ev_ref_lost: level)
+  input  logic        ev_duty         // pclk pulse
 );
-  logic [8:0]  flags;
+  logic [9:0]  flags;
   logic        fvalid;
   logic [7:0]  n_relock, n_retrim;
   wire         wr   = psel && penable && pwrite;
@@ -69,8 +75,8 @@ module regs (
       6'h01: bad = pwrite && (pwdata[31:2] != '0 || pwdata[1:0] == 2'b11);
       6'h02: bad = pwrite && (pwdata[31:4] != '0);
       6'h03: bad = pwrite && (pwdata[31:20] != '0 || pwdata[15:10] != '0);
-      6'h04, 6'h07, 6'h08, 6'h0A: bad = pwrite;
-      6'h05: bad = pwrite && (pwdata[31:9] != '0);
+      6'h04, 6'h07, 6'h08, 6'h0A, 6'h0B: bad = pwrite;
+      6'h05: bad = pwrite && (pwdata[31:10] != '0);
       6'h06: bad = pwrite && (pwdata[31:14] != '0 || pwdata[11:0] < 12'd16 || pwdata[11:0] > 12'd2048);
       6'h09: bad = pwrite && (pwdata[31:11] != '0 || pwdata[10:0] > 11'd1023);
       default: bad = 1'b1;
@@ -94,7 +100,7 @@ module regs (
         6'h01: begin ratio <= pwdata[1:0]; relock_pulse <= 1'b1; end
         6'h02: band_reg <= pwdata[3:0];
         6'h03: begin trim_reg <= pwdata[9:0]; frac <= pwdata[19:16]; end
-        6'h05: flags <= flags & ~pwdata[8:0];
+        6'h05: flags <= flags & ~pwdata[9:0];
         6'h06: begin
           fmon_w <= pwdata[11:0]; fmon_cont <= pwdata[12]; fmon_start <= pwdata[13];
           if (pwdata[13]) fvalid <= 1'b0;
@@ -112,6 +118,7 @@ module regs (
       if (ev_band_end)  flags[5] <= 1'b1;
       if (ev_cal_fail)  flags[6] <= 1'b1;
       if (ev_retrim)    flags[8] <= 1'b1;
+      if (ev_duty)      flags[9] <= 1'b1;
       if (fmon_done)    fvalid   <= 1'b1;
       if (ev_relock && n_relock != 8'hFF) n_relock <= n_relock + 8'd1;
       if (ev_retrim && n_retrim != 8'hFF) n_retrim <= n_retrim + 8'd1;
@@ -130,12 +137,13 @@ module regs (
       6'h02: prdata = {28'd0, band_reg};
       6'h03: prdata = {12'd0, frac, 6'd0, trim_reg};
       6'h04: prdata = {7'd0, status};
-      6'h05: prdata = {23'd0, flags};
+      6'h05: prdata = {22'd0, flags};
       6'h06: prdata = {18'd0, 1'b0, fmon_cont, fmon_w};
       6'h07: prdata = {15'd0, fvalid, fcount};
       6'h08: prdata = selftest;
       6'h09: prdata = {21'd0, deadband};
       6'h0A: prdata = {16'd0, n_retrim, n_relock};
+      6'h0B: prdata = {25'd0, duty_st};
       default: prdata = '0;
     endcase
   end

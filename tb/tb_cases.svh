@@ -407,3 +407,51 @@ task automatic case_c1_far_error();
   phase_ps(64, ps);
   check("c1_spe_after_trim", absr(ps) <= 100.0, $sformatf("%0.1f ps, trim %0d", ps, trim));
 endtask
+
+// Duty-cycle monitor (rtl/dcmon.sv, the cell as its equation in tb_loop.sv): the DUTY register
+// follows clk_out's duty within two conversions (1.2 us), its health bit marks 45-55 % at the code
+// boundaries (44.9 / 45.1 / 54.9 / 55.1 %), the sticky flag is raised while locked and clears
+// by W1C, and the loop stays locked throughout.
+task automatic case_duty();
+  real lus, t_s, t_conv;
+  logic [31:0] d;
+  bit err;
+  real ds[6] = '{0.503, 0.449, 0.451, 0.549, 0.551, 0.405};
+  int  want[6] = '{16, 10, 11, 20, 21, 6};
+  bit  out[6] = '{0, 1, 0, 0, 1, 1};
+  duty_d = 0.503;
+  lock_case(32, 0, lus);
+  if (lus < 0) return;
+  read_reg(A_DUTY, d);
+  check("duty_valid_at_lock", d[5] && d[4:0] == 5'd16 && !d[6], $sformatf("DUTY = %02x", d));
+  read_reg(A_FLAGS, d);
+  check("duty_no_flag_at_50", !d[F_DUTY], $sformatf("FLAGS = %03x", d));
+  foreach (ds[i]) begin
+    duty_d = ds[i];
+    #(1500.0);
+    read_reg(A_DUTY, d);
+    check($sformatf("duty_code_%0d", i), d[5] && int'(d[4:0]) == want[i] && d[6] == out[i],
+          $sformatf("D = %0.3f: DUTY = %02x, code %0d (want %0d), outside %0d (want %0d)",
+                    ds[i], d, d[4:0], want[i], d[6], out[i]));
+  end
+  read_reg(A_FLAGS, d);
+  check("duty_flag_sticky", d[F_DUTY], $sformatf("FLAGS = %03x", d));
+  duty_d = 0.425;
+  t_s = $realtime;
+  t_conv = -1.0;
+  while ($realtime - t_s < 3000.0 && t_conv < 0) begin
+    read_reg(A_DUTY, d);
+    if (d[4:0] == 5'd8) t_conv = ($realtime - t_s) / 1000.0;
+  end
+  $display("duty_conversion_us = %0.3f", t_conv);
+  check("duty_result_within_1u2s", t_conv > 0 && t_conv <= 1.2, $sformatf("%0.3f us", t_conv));
+  duty_d = 0.503;
+  #(1500.0);
+  apb_write(A_FLAGS, 32'h200, err);
+  read_reg(A_FLAGS, d);
+  check("duty_flag_clears", !err && !d[F_DUTY], $sformatf("pslverr %0d, FLAGS = %03x", err, d));
+  read_reg(A_DUTY, d);
+  check("duty_back_at_50", d[4:0] == 5'd16 && !d[6], $sformatf("DUTY = %02x", d));
+  read_reg(A_FLAGS, d);
+  check("duty_lock_kept", lock && !d[F_LOL], $sformatf("lock %0d, FLAGS = %03x", lock, d));
+endtask

@@ -69,13 +69,15 @@ module tb_loop;
   logic [9:0] trim;
   logic ck, ck4, ck2, ck16, fb, up, dn, bb, vc_hi, vc_lo, share;
   real  vc, slope, t0, i_pump, i_set, vx, cx, f_now;
+  logic dc_cmp = 1'b0;
+  logic [4:0] dc_sel;
 
   friar_ctrl dut (
     .rst_n(rst_n), .ref_clk(refc), .ck16(ck16), .bb(bb), .up(up), .dn(dn), .vc_hi(vc_hi),
     .vc_lo(vc_lo), .pclk(pclk), .psel(psel), .penable(penable), .pwrite(pwrite), .paddr(paddr),
     .pwdata(pwdata), .prdata(prdata), .pready(pready), .pslverr(pslverr), .en(en), .band(band),
     .trim(trim), .dsm(dsm), .r1(r1), .r0(r0), .cp_en(cp_en), .pfd_rst(pfd_rst), .vc_set(vc_set),
-    .lock(lock));
+    .lock(lock), .dc_cmp(dc_cmp), .dc_sel(dc_sel));
 
   rnm_ring    u_ring  (.en(en), .band(band), .vc(vc), .slope(slope), .t0(t0), .ring_k(ring_k),
                        .f_force(f_force), .ck(ck), .f_now(f_now));
@@ -94,6 +96,16 @@ module tb_loop;
   rnm_vcmon   u_vcmon (.refc(refc), .vc(vc), .slope(slope), .t0(t0), .hi(vc_hi), .lo(vc_lo));
   rnm_bbpd    u_bbpd  (.refc(refc), .fb(fb), .jit_s(jit_s), .off_adj(bb_adj), .bb(bb));
 
+  // the duty-cycle monitor's cell (xschem/dcmon.sch) as its equation: at each falling reference
+  // edge cmp = (D > tap), tap = (34 + sel) % of vdd, held until the next decision; clk_out's duty D
+  // is the bench's duty_d while the oscillator runs, 0 while it is off
+  real duty_d = 0.503;
+  always @(negedge refc) begin
+    bit d;
+    d = (en ? duty_d : 0.0) > real'(34 + int'(dc_sel)) / 100.0;
+    #(1.0) dc_cmp = d;
+  end
+
   function automatic real vc_now();
     return vc + slope * (($realtime / 1.0e9) - t0);
   endfunction
@@ -101,9 +113,9 @@ module tb_loop;
   // ---------------- register map (rtl/regs.sv)
   localparam logic [7:0] A_CTRL = 8'h00, A_RATIO = 8'h04, A_BAND = 8'h08, A_TRIM = 8'h0C,
                          A_STATUS = 8'h10, A_FLAGS = 8'h14, A_FMON = 8'h18, A_FCNT = 8'h1C,
-                         A_SELF = 8'h20, A_DB = 8'h24, A_COUNTS = 8'h28;
+                         A_SELF = 8'h20, A_DB = 8'h24, A_COUNTS = 8'h28, A_DUTY = 8'h2C;
   localparam int F_LOL = 0, F_REFLOST = 1, F_VCHI = 2, F_VCLO = 3, F_TRIMEND = 4, F_BANDEND = 5,
-                 F_CALFAIL = 6, F_ILLEGAL = 7, F_RETRIM = 8;
+                 F_CALFAIL = 6, F_ILLEGAL = 7, F_RETRIM = 8, F_DUTY = 9;
 
   // APB master: signals change on the falling pclk edge, the slave samples on the rising one
   task automatic apb_write(input logic [7:0] a, input logic [31:0] d, output bit err);
@@ -331,6 +343,7 @@ module tb_loop;
       "stored_cal":      case_stored_cal();
       "illegal_regs":    case_illegal();
       "fmon":            case_fmon();
+      "duty":            case_duty();
       default: $fatal(1, "tb_loop: unknown case %s", c);
     endcase
     check("lock_implies_frequency", lf_bad == 0,

@@ -13,6 +13,7 @@ module tb_reset;
   wire  pready, pslverr, en, dsm, r1, r0, cp_en, pfd_rst, vc_set, lock;
   wire  [3:0] band;
   wire  [9:0] trim;
+  wire  [4:0] dc_sel;
   bit   ref_on = 1'b0, ck16_on = 1'b0;
   int   n_checks = 0, n_failed = 0;
 
@@ -20,14 +21,14 @@ module tb_reset;
     .vc_hi(vc_hi), .vc_lo(vc_lo), .pclk(pclk), .psel(psel), .penable(penable), .pwrite(pwrite),
     .paddr(paddr), .pwdata(pwdata), .prdata(prdata), .pready(pready), .pslverr(pslverr), .en(en),
     .band(band), .trim(trim), .dsm(dsm), .r1(r1), .r0(r0), .cp_en(cp_en), .pfd_rst(pfd_rst),
-    .vc_set(vc_set), .lock(lock));
+    .vc_set(vc_set), .lock(lock), .dc_cmp(1'b0), .dc_sel(dc_sel));
 
   always #16 if (ref_on) refc = ~refc;
   always #8  if (ck16_on) ck16 = ~ck16;
   always #10 pclk = ~pclk;
 
   wire [63:0] outs = {prdata, pready, pslverr, en, band, trim, dsm, r1, r0, cp_en, pfd_rst,
-                      vc_set, lock, 6'd0};
+                      vc_set, lock, dc_sel, 1'd0};
 
   task automatic check_known(string name);
     bit ok;
