@@ -583,7 +583,9 @@ def run(params, rundir):
     def one(part):
         ta = time.time()
         name = "run_" + part.lower()
-        spicerun.run_deck(decks[part], rundir, name=name, need=["run_a_done"], timeout=4 * 3600)
+        # A2 is the loop bench's longest path; A1 (and run B beside them) yield the core to it
+        spicerun.run_deck(decks[part], rundir, name=name, need=["run_a_done"], timeout=4 * 3600,
+                          nice=5 if part == "A1" else 0)
         return part, (time.time() - ta) / 60
     t1 = time.time()
     with ThreadPoolExecutor(max_workers=2) as ex:

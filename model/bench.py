@@ -75,6 +75,9 @@ def do_fit(rd):
 
 
 def model_bench():
+    # off the longest path of a sign-off run (the loop bench's run A): its simulations yield the
+    # cores to the loop bench's (every child process inherits this)
+    os.nice(5)
     rd = rundir_of("model")
     failures = []
     p, ppath = do_fit(rd)

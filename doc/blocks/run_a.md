@@ -235,14 +235,27 @@ time is the ring fit plus A2.
   (87-172 periods, set by rtl/pemon.sv) and 44 periods after it.
 - **The step after trim.** 26 periods of response instead of 38: the transistor and model
   responses are in their tails by 0.8 µs (fn near 1.1 MHz, ζ near 0.6; the ss2 response of the
-  one-deck run moved less than 10 ps after 0.8 µs).
+  one-deck run moved less than 10 ps after 0.8 µs). A2 is the loop bench's longest path (A2 at ff
+  took 40.5 minutes in the clean-clone CI run of 3c51ac1, with every bench at once), so the step was
+  tried in A1 instead, after its lock at the reset code: the model's code written at 2.80 µs and the
+  reference advanced 20 periods later (build/run/runa3/tt). The code's change moves the phase error
+  from +4315 ps to near zero, and that transient takes the loop's own settling: −210 ps at 0.66 µs,
+  within 30 ps only after about 1.2 µs. The step met it half-way: step_error_pct 29.4 % at tt, the
+  fit at its bound (ζ = 3). A step there would need about 1.3 µs more of A1 at every corner, about
+  the 26 periods it would save in A2; the step stays at A2's end.
+- **Priorities.** A1 and run B run at a lower scheduling priority (nice 5), and the model bench
+  too: A2, on the bench's longest path, keeps its core when the machine is oversubscribed.
 - **The largest step: kept at 40 ps.** At 40 ps nearly every step is the largest (the median
   step of the one-deck run between edges was 40.0 ps), so the cost is set by it. With 100 ps
   (A2 at ss, 0.9 µs from the supply ramp: 2.0 minutes against 3.5) the 40 ps edges of the
   behavioural dividers were crossed in one or two steps: the feedback period read ±40 ps period to
   period against ±2 ps at 40 ps, the phase error 0.3 µs after the release 116 ps (2 %) apart, and
   A1 at ss ended with 11958 ps and 284 ppm against 12029 ps and 178 ppm at 40 ps (build/run/run_a2/ss
-  against ss40). Not honest for a 20 ps question; 60-80 ps is not tried.
+  against ss40). Not honest for a 20 ps question. 60 and 80 ps were tried on A1 at tt (the deck of
+  the clean-clone CI run of 3c51ac1 with only the largest step changed; build/run/tmax): 31 % and
+  46 % fewer time points, but the feedback period's spread over the last 16 periods grew from
+  3.1 ps (40 ps) to 11.3 and 19.0 ps, fb − ref's from 8.9 to 15.3 and 42.3 ps, and the before-trim
+  error moved from 4259 to 4322 and 4046 ps. Kept at 40 ps.
 - **KLU** (`.options klu`) in both decks, as before.
 - **trtol.** 7 in both decks: A1 has no XSPICE device, A2 sets `xtrtol=7` (ngspice lowers
   `trtol` to 1 for the whole circuit when an XSPICE device is present). The one-deck runs already
