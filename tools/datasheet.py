@@ -19,6 +19,7 @@ Usage: python3 tools/datasheet.py [--from RUN_FOLDER] [--out FILE] [--name TEXT]
              spec/values.csv in it)
     --out    default doc/datasheet.md
     --name   the words that name the run in the datasheet (default: the folder and its date)
+    --pending  the open items' file (default signoff/pending)
 Exits 1, writing nothing, when the run's table or values are missing or cannot be parsed, or a row
 of the specification is not in its table.
 """
@@ -104,9 +105,12 @@ def read_values(path):
     return vals
 
 
+PENDING = ROOT / "signoff" / "pending"
+
+
 def pending():
     reasons = {}
-    for line in open(ROOT / "signoff" / "pending"):
+    for line in open(PENDING):
         s = line.strip()
         if not s or s.startswith("#"):
             continue
@@ -257,8 +261,17 @@ def ports_section():
             meaning = told.get(name) or meaning
             out.append("| %s%s | %s | %s | logic (`rtl/friar_ctrl.sv`) |" % (name, w, d, meaning))
     inner = [n for n, _ in core if n not in pins_core]
+    core_names = set()
+    for n in inner:
+        core_names |= {x.strip() for x in re.split(r"[,\s]+", n)}
+    # logic ports that no port of spice/pll_core.spice carries yet (a block not in the core's netlist)
+    loose = ["%s%s (%s)" % (name, w, meaning or d) for d, w, name, meaning in logic
+             if name not in pins_logic and name != "ref_clk" and name not in core_names
+             and not any(x.startswith(name) for x in core_names) and name not in ("band", "trim")]
     out += ["", "Between the analog core and the logic, inside the IP: %s (the logic's `ref_clk` is "
             "`ref_in`)." % ", ".join(inner)]
+    if loose:
+        out.append("Logic ports that `spice/pll_core.spice` does not carry yet: %s." % "; ".join(loose))
     return out
 
 
@@ -403,7 +416,11 @@ def main(argv):
     ap.add_argument("--from", dest="run", default=str(ROOT / "build" / "signoff" / "friar_clock"))
     ap.add_argument("--out", default=str(ROOT / "doc" / "datasheet.md"))
     ap.add_argument("--name", default=None)
+    ap.add_argument("--pending", default=None, help="the open items' file (default signoff/pending)")
     a = ap.parse_args(argv)
+    global PENDING
+    if a.pending:
+        PENDING = Path(a.pending).resolve()
     run = Path(a.run).resolve()
     try:
         table = read_table(run / "spec" / "table.md")
