@@ -1,0 +1,234 @@
+# flow: the logic through OpenROAD on sky130hd
+
+The logic (`rtl/*.sv`, top `friar_ctrl`, doc/blocks/logic.md) goes through the stock
+OpenROAD-flow-scripts of the machine (`$FLOW_HOME`, platform sky130hd) from RTL to a routed, filled
+GDS, is timed at a slow and a fast corner with 5 % derates, and is checked for DRC, antenna and
+unrouted nets. Rows: `flow_setup_slack` (≥ 0 ns), `flow_hold_slack` (≥ 0 ns), `flow_violations`
+(0), judged on the `flow` bench.
+
+| file | what |
+|---|---|
+| `flow/run.sh` | the one script: snapshot of `rtl/*.sv`, ORFS `make finish` and `make drc`, `flow/sta.tcl` at each corner, the area-by-module map |
+| `flow/config.mk` | the ORFS design configuration (read through `DESIGN_CONFIG`) |
+| `flow/constraint.sdc` | clocks, IO budgets, derates, crossings (each exception with its reason beside it) |
+| `flow/sta.tcl` | timing of the routed block at one corner in a session of its own; at the fast corner also the antenna check, unrouted nets, area and die size |
+| `benches/flow.py` | the `flow` command bench: runs `flow/run.sh`, or reads the reports of a run given as its argument |
+
+    flow/run.sh [WORK]                   # WORK defaults to build/flow/run (emptied first)
+    python3 benches/flow.py [WORK]       # runs the flow into WORK, or only reads WORK/report if it exists
+    signoff sim CONFIG flow --corner tt_27C_1v80   # as the sign-off runs it (in $SIGNOFF_DIR/flow)
+
+Nothing of ORFS is copied into the repository: the work folder (build/flow/..., or `$SIGNOFF_DIR/flow`
+under sign-off) holds ORFS's objects, results, logs and reports, and `report/` holds this flow's
+own: `sta_slow.rpt`, `sta_fast.rpt`, `paths_*.rpt`, `layout.rpt`, `antenna.rpt`,
+`area_by_module.txt`, `commit.txt` (the commit the RTL came from) and `dirty.txt` (uncommitted
+changes under rtl/ at the start).
+
+## The flow
+
+1. Synthesis: ORFS's own yosys script with the slang front end (`SYNTH_HDL_FRONTEND = slang`; the
+   SystemVerilog needs no conversion), flattened, mapped for area (`ABC_AREA = 1`) on the
+   platform's typical Liberty (tt, 25 °C, 1.80 V).
+2. Floorplan: square core at 45 % utilisation, 4 µm to the die edge; tap cells, the platform's
+   power grid; pins placed by the IO placer.
+3. Placement (density 0.60), buffering of ports and long nets, timing repair.
+4. Clock trees for ref, ck16 and pclk, then setup and hold repair at both corners
+   (`HOLD_SLACK_MARGIN = 0.05` ns).
+5. Global routing with antenna repair, detailed routing (router seed 1, up to 64 iterations) with
+   antenna repair after it, fill cells, metal fill, GDS (KLayout).
+6. `make drc`: the platform's KLayout DRC deck (145 rules) on the final GDS.
+7. `flow/sta.tcl`, once per corner: reads `6_final.odb`, that corner's Liberty only and the
+   committed SDC; extracts the routed wires with OpenRCX (the platform's rules, which are nominal)
+   and scales the extracted R and C by 1.11 (slow) or 0.89 (fast), the kit's interconnect corners
+   lying about 11 % from nominal; propagated clocks. Worst setup (with recovery and the max-delay
+   bounds) and hold (with removal) slack, slew and capacitance violations.
+8. A second yosys run maps the same RTL with its hierarchy kept (default abc script, typical
+   Liberty) for the area by module, which the flat flow cannot give (only its flops keep their
+   module in their names).
+
+### Corners and derates
+
+| corner | Liberty (kit `sky130_fd_sc_hd`) | RC | used for |
+|---|---|---|---|
+| slow | `ss_100C_1v60` | × 1.11 | setup; the flow repairs it (`CORNERS = slow fast`) |
+| fast | `ff_n40C_1v95` | × 0.89 | hold; repaired too |
+
+The specification's range is 1.71-1.89 V and −40-125 °C. The kit has no Liberty at 125 °C; the slow
+view at 1.60 V (below the 1.71 V minimum) is the slower of what it has at ss with the supply at or
+under the range, and the fast view at 1.95 V lies over the 1.89 V maximum: both err towards
+pessimism. On every cell and net delay: −5 % early, +5 % late (`set_timing_derate` in the SDC, so
+the flow repairs with them too). Clock uncertainty 0.20 ns for setup, 0.05 ns for hold.
+
+## Clocks and crossings (`flow/constraint.sdc`)
+
+| clock | port | period | why |
+|---|---|---|---|
+| ref | ref_clk | 32 ns | the 31.25 MHz reference; both edges clock flops (bb, up, dn and a reference toggle are sampled on the falling edge) |
+| ck16 | ck16 | 8.7 ns | oscillator / 16: 62.5 MHz in lock, but the band search runs every band; the ring's fastest point (ff, band 15, top of the vc window, 1841 MHz in doc/blocks/ring.md) gives 115 MHz. Timed also against the slow Liberty, which is pessimistic (the ring at ss tops out at 1200 MHz) |
+| pclk | pclk | 20 ns | the APB clock at 50 MHz, as the logic bench runs it (the toggle synchronisers need ≥ 10 MHz) |
+
+IO budgets: 30 % of the port's clock period lies outside the block, at most, and nothing at least.
+APB inputs and prdata/pready/pslverr on pclk (6 ns each side); vc_hi, vc_lo (vcmon decides on the
+reference's rising edge, 0.3-1.6 ns) and bb (0.46-1.02 ns after the later edge in lock) on ref, 9.6
+ns; every output to the analog core on ref, 9.6 ns. Inputs driven by `buf_2`, outputs load 20 fF,
+max transition 1.0 ns.
+
+No clock groups and no full false paths between the clocks: each crossing ends on the first flop of
+a synchroniser and gets `set_max_delay -ignore_clock_latency` with `set_false_path -hold`, so that it
+stays bounded (the sign-off's rule for crossings). The SDC finds the synchronisers' first stages by
+the names the RTL gives them (`meta` in friar_sync, `s1` in friar_evsync and refmon) among the
+registers of the destination clock, and bounds each crossing by one period of the faster clock of
+the pair:
+
+| from → to | endpoints | bound | why that bound |
+|---|---|---|---|
+| ck16 → ref | `u_sgray.meta*` (the Gray count) | 8.7 ns | the 16 bits must land within one ck16 period of each other for a sample to read the count or its neighbour |
+| ck16 → ref | `u_slost.meta` (ref_lost) | 8.7 ns | a level through two flops |
+| ref → ck16 | `u_refmon.s1*` (the two reference toggles) | 8.7 ns | every edge seen within a ck16 period, inside the four-period watchdog |
+| pclk → ref | `u_sctl.meta*`, `u_erl.s1`, `u_efs.s1` | 20 ns | control fields and their events; the event flips a pclk cycle after its data, so the data is settled first |
+| ref → pclk | `u_sst.meta*`, `u_slk.meta*`, `u_e*.s1`, any other synchroniser into pclk | 20 ns | status bus, lock/reference lost, the event toggles |
+| ck16 → pclk | `u_slk.meta*` (lock is gated by the watchdog) | 8.7 ns | as above |
+| ref → pclk | `u_regs.fcount*` (no synchroniser) | 20 ns | the monitor count is held ≥ 16 reference periods after done and loaded three pclk edges after the done event |
+| ck16 → ports | cp_en, pfd_rst, vc_set, lock | 8.7 ns + the port's 9.6 ns | the watchdog's override through one gate while the reference is lost (R8 asks for 0.3 µs) |
+| rst_n → | the three reset synchronisers (u_rr, u_rc, u_rp) | 5 ns | release resynchronised in each domain |
+| up, dn → | the half-period samplers bb_n/up_n/dn_n, the slip catcher's clear | 5 ns | asynchronous: they fall at the feedback edge, anywhere in the period |
+
+Every port that the SDC does not name (the APB, the clocks, rst_n, up, dn) is taken as a
+reference-domain port to or from the analog core, so a port added to the RTL is timed on the
+reference until it is named. The endpoints above were first listed from the synthesised netlist
+with every cross-clock path reported and no exception (none runs from pclk to ck16).
+`flow/sta.tcl` checks each run for what would leave paths out: `check_setup` warnings (a port
+without a delay, an unconstrained endpoint, a loop, a register with no clock) and cross-clock paths
+that no max-delay bound covers. `benches/flow.py` fails the run, printing no slack, if either
+count is not zero.
+
+## Figures
+
+**Run C** (the figures of record): `python3 benches/flow.py build/flow/run` in a clean export of
+commit 5505625 (`git archive HEAD rtl flow benches/flow.py`, under build/run/flow/clean2/), on
+2026-12-21, 05:09-05:22 UTC; it ran `flow/run.sh` as the sign-off bench does. Printed:
+`setup_slack_ns = 0.5208`, `hold_slack_ns = 0.0495`, `violations = 0`, `area_um2 = 38026.5`,
+`die_width_um = 281.15`, `die_height_um = 281.15`, `core_width_um = 272.78`,
+`core_height_um = 269.28`, `flow_minutes = 12.1`.
+
+| figure | slow (ss 100 °C 1.60 V, RC × 1.11) | fast (ff −40 °C 1.95 V, RC × 0.89) | printed (worst) | row |
+|---|---|---|---|---|
+| setup slack (with recovery and the max-delay bounds) | 0.521 ns (pclk: paddr → prdata[5]) | 4.833 ns | `setup_slack_ns = 0.5208` | ≥ 0: met |
+| hold slack (with removal) | 0.192 ns | 0.050 ns (removal at `u_sctl.meta[12]`, the reference reset's release) | `hold_slack_ns = 0.0495` | ≥ 0: met |
+| worst setup per clock: ref / ck16 / pclk | 5.265 / 0.768 / 0.521 ns | 5.026 / 4.833 / 4.982 ns | | |
+| worst hold per clock: ref / ck16 / pclk | 0.467 / 0.592 / 0.595 ns | 0.100 / 0.144 / 0.146 ns | | |
+| recovery / removal | 6.666 / 0.192 ns | 7.835 / 0.050 ns | | |
+| slew, capacitance violations | 0, 0 | 0, 0 | | |
+| check_setup warnings, crossings without a bound | 0, 0 | 0, 0 | | |
+| router DRC markers (last iteration) | | | 0 | |
+| KLayout DRC markers (145 rules, final GDS) | | | 0 | |
+| nets breaking the antenna rule (final layout) | | | 0 | |
+| unrouted nets | | | 0 | |
+| | | | `violations = 0` | ≤ 0: met |
+
+The tightest paths: the APB read (paddr through the read multiplexer of `regs.sv` to prdata, 6 ns
+outside on each side of the 20 ns period) at the slow corner; the 16-bit count of ck16cnt at
+8.7 ns (0.77 ns); the reference reset's removal at the fast corner. The reference domain's worst
+setup is the half-period sample of up (input → `up_n` at the falling edge, 5.3 ns to spare).
+
+**Run W** (the working tree, for comparison): `signoff sim build/run/flow/x.toml flow --corner
+tt_27C_1v80` (a copy of `signoff/friar_clock.toml` with the `flow` bench below added; the bench ran
+`flow/run.sh` into `$SIGNOFF_DIR/flow`), 2026-12-21 04:38-04:51 UTC, flow sources of commit 1ae16bd
+(setup repaired with no margin), RTL of commit 172af41 plus the duty-cycle monitor then not yet
+committed in `rtl/` (dcmon.sv, its ports dc_cmp and dc_sel, the synchroniser u_sdc and the event
+u_e9): `setup_slack_ns = 0.7866` (slow, ck16 count), `hold_slack_ns = 0.0900` (fast),
+`violations = 0`, `area_um2 = 39286.4`, die 286.39 × 286.39 µm, 12.9 minutes. Every row met.
+The same flow with no setup margin on the committed RTL (commit 1ae16bd, build/run/flow/clean/)
+gave 0.2087 ns on the APB read path; the margin of 0.2 ns brought it to 0.52 ns.
+
+## Area
+
+Placed standard cells with logic (`area_um2`: everything but taps, decaps and fillers; run C):
+**38,027 µm²**, 3,894 cells, on a die of 281.15 × 281.15 µm (core 272.78 × 269.28 µm at 45 %
+utilisation; taps, decaps and fillers take the other 35,428 µm² of the core). The flow's own yosys
+mapping was about 33,600 µm²; the flow adds the clock trees (107 clkbuf_8, 1,473 µm²), hold delay
+cells (99 clkdlybuf4s15_1, 991 µm², on the fast corner's input and reset-removal paths), port
+buffers (buf_2) and repair. **The architecture's target for the logic, ≤ 5,000 µm², is missed
+7.6 times** (area is not a row). The duty-cycle monitor of run W adds about 1,260 µm² placed.
+
+What dominates, by module (the hierarchical map of run C, `report/area_by_module.txt`: 31,614 µm²
+in all, typical Liberty, before the flow's buffers). Flops are 57 % of it; the placed block holds
+714 flops (663 dfrtp_1, 43 dfstp_1, 5 dfrtn_1, 3 dfrtp_4).
+
+| module (instance) | µm² | share | flops' share of it | what holds it |
+|---|---|---|---|---|
+| pemon (u_pe) | 5,470 | 17.3 % | 38 % | the trim search, the 2048-period retrim counters (12-bit), the vote counters |
+| regs (u_regs) | 4,708 | 14.9 % | 52 % | the registers, a 16-bit copy of the monitor count, the read multiplexer |
+| band_search (u_bs) | 3,949 | 12.5 % | 43 % | a 16-bit count snapshot, two 8-bit counts, the comparisons against 2N |
+| seq (u_seq) | 3,149 | 10.0 % | 43 % | the sequencer, its 11-bit period counter, the band and trim values it hands on |
+| friar_sync u_sctl | 2,675 | 8.5 % | 100 % | the 53-bit control bus through two flops each |
+| fmon (u_fmon) | 2,349 | 7.4 % | 49 % | two 16-bit counts and a 12-bit window counter |
+| lock_det (u_ld) | 1,878 | 5.9 % | 41 % | a 16-bit snapshot and the window arithmetic |
+| friar_ctrl's own cells | 1,574 | 5.0 % | 62 % | samplers, output flops, delta-sigma, Gray decode |
+| friar_sync u_sst | 1,251 | 4.0 % | 100 % | the 25-bit status bus through two flops |
+| ck16cnt (u_cnt) | 1,116 | 3.5 % | 70 % | the 16-bit count and its Gray copy |
+| friar_sync u_sgray | 801 | 2.5 % | 100 % | the Gray count through two flops |
+| the rest | 2,694 | 8.5 % | | health, refmon, u_slk, u_slost, eleven event and three reset synchronisers |
+
+The synchronisers together (u_sctl, u_sst, u_sgray, u_slk, u_slost, the eleven event toggles, the
+three reset synchronisers) are 6,321 µm², a fifth; the 16-bit counts and their snapshots (ck16cnt,
+fmon, band_search, lock_det, the copy in regs) hold most of the other flops. The ways down that
+doc/blocks/logic.md names (capture the control fields once on a synchronised update event instead
+of synchronising 53 bits continuously; 8-bit snapshots where the window fits; fewer status bits)
+act on exactly these. Placement could also run denser than 45 % (the router ended clean with room
+to spare; not tried), which shrinks the die but not the cells.
+
+## Time
+
+Run C: 12.1 minutes wall (`flow_minutes`, from the start of ORFS to the end of the area map),
+19.1 minutes of CPU, two threads, on a machine whose eight cores other simulations shared. ORFS's steps took 591 s: detailed routing 403 s (81 s of it pin access, then the router's
+iterations and a second round after antenna repair), global routing 99 s (about 80 s of pin access),
+placement 39 s, clock trees 15 s, synthesis 10 s, floorplan 8 s, fill, GDS and final report 17 s.
+Then KLayout DRC 75 s, the two timing sessions about 10 s, the area map about 10 s. Runs of the same
+flow took 11.5 to 15.0 minutes wall under that load: the bench's time-out is 30 minutes.
+
+## Failures met (cause → fix)
+
+1. **The watchdog's bound to the ports read −2.4 ns.** Cause: a `set_max_delay` to an output port
+   counts the port's output delay, so 8.7 ns less the 9.6 ns outside left nothing. Fix: the bound is
+   one ck16 period on top of the outside's 30 % of the reference period.
+2. **up, dn and rst_n left unconstrained endpoints** (`check_setup`: inputs missing a delay, and
+   `up_n`, `dn_n` unconstrained). Cause: a max-delay bound alone does not count as a constraint
+   there. Fix: an input delay of 0 on the reference, with the bounds replacing its timing.
+3. **The RTL grew ports and a synchroniser during the work (the duty-cycle monitor: dc_cmp, dc_sel,
+   u_sdc, u_e9), and the first SDC, which named every port and synchroniser, left them out**: dc_cmp
+   had no input delay, dc_sel no output delay, and u_sdc was timed on the edges of ref and pclk, 4 ns
+   apart. The flow still printed slack for what it timed; once the SDC covered them, that layout
+   showed −0.61 ns of hold at dc_cmp, which the flow had never repaired. Fix: ports the SDC does not
+   name are reference-domain core ports; synchronisers are found by their first-stage names and
+   their clock; `flow/sta.tcl` counts `check_setup` warnings and cross-clock paths without a bound,
+   and the bench fails on either.
+4. **The per-clock worst slacks named the wrong path.** Cause: `find_timing_paths -to [get_clocks
+   C]` returns a path of the first group it meets, not the worst. Fix: `-path_group C
+   -sort_by_slack`. (A group name with a space, OpenSTA's "path delay", is not taken by
+   `-path_group`, so the max-delay bounds are reported inside their capturing clock's group.)
+5. **OpenSTA's fanout-violation count crashed the timing session** (signal 11 in CheckFanouts): the
+   kit's Liberty sets no fanout limit. Fix: slew and capacitance are counted, fanout not.
+6. **A run of `flow/run.sh` died with a syntax error when the script was edited while it ran**:
+   bash reads a script as it executes it. The flow's scripts are not changed under a running flow.
+
+## Not run, open
+
+- LVS: the flow's `make lvs` fails as installed; LVS of the logic goes through Magic and netgen and
+  is not done. No gate-level simulation of the routed netlist; no IR-drop figure beyond ORFS's own
+  report.
+- The sign-off's own timing (configuration kind `block`) does not run on this block: the
+  configuration is of kind `models`, and its rows take the flow's figures. The IO budgets here count
+  from the ideal clock at the port, not from the mean clock arrival at the registers that the
+  sign-off's block timing uses, and the SDC is not read again between the clock trees and the
+  timing repair.
+- No 125 °C Liberty: the slow corner is ss at 100 °C and 1.60 V (above).
+- The extraction is the platform's nominal OpenRCX rules scaled by ±11 %, not the kit's corner rule
+  decks.
+- ORFS's pin access finds no access point for 6 standard-cell pins (`#stdCellPinNoAp = 6` in the
+  routing logs); the router still ends with 0 violations and no unrouted net, and KLayout's deck
+  finds nothing.
+- Hold at the fast corner ends at 0.0495 ns (run C), the removal of the reference reset at the
+  control synchroniser: met, though the routed result sits a few ps under the flow's repair margin
+  of 0.05 ns, which is what keeps it positive; `HOLD_SLACK_MARGIN` is the knob if a change of the
+  RTL brings it near zero.
