@@ -365,27 +365,42 @@ def area_section(run):
         note = note_area(c)
         out.append("| %s | %s | %s | %s |" % (c, "source in layout/" if c in drawn else "none yet",
                                              (note + " (estimate)") if note else "no area figure", est))
+    # the logic: the run's own flow bench, else the flow's note, else the synthesis estimate
     logic = None
+    for log in sorted((run / "spec" / "flow").glob("*/command.log")) if (run / "spec" / "flow").is_dir() else []:
+        t = open(log, errors="replace").read()
+        f = {k: float(v) for k, v in re.findall(r"^(area_um2|die_width_um|die_height_um)\s*=\s*([-+0-9.eE]+)", t, re.M)}
+        if "area_um2" in f:
+            die = (" on a die of %.2f × %.2f µm" % (f["die_width_um"], f["die_height_um"])
+                   if "die_width_um" in f and "die_height_um" in f else "")
+            logic = "%.0f µm² of placed standard cells%s: the flow bench of this run (`%s`), placed and routed" % (
+                f["area_um2"], die, log.relative_to(run))
+    fp = ROOT / "doc" / "blocks" / "flow.md"
+    if logic is None and fp.is_file():
+        m = re.search(r"Placed standard cells.*?\*\*([\d,]+) µm²\*\*, ([\d,]+) cells, on a die of ([\d.]+) × ([\d.]+) µm",
+                      open(fp).read(), re.S)
+        if m:
+            logic = ("%s µm² of placed standard cells (%s cells) on a die of %s × %s µm: the OpenROAD flow, placed "
+                     "and routed (doc/blocks/flow.md; not from this run)" % m.groups())
     lp = ROOT / "doc" / "blocks" / "logic.md"
-    if lp.is_file():
+    if logic is None and lp.is_file():
         m = re.search(r"about ([\d,]+) µm², (\d+) flops", open(lp).read())
         if m:
-            logic = (m.group(1), m.group(2))
-    out += ["", "| part | estimate | target (the architecture's, not a row) |", "|---|---|---|"]
+            logic = ("about %s µm², %s flops: yosys on sky130_fd_sc_hd, no placement (doc/blocks/logic.md), an "
+                     "estimate" % m.groups())
+    out += ["", "| part | area | target (the architecture's, not a row) |", "|---|---|---|"]
     if nl_missing:
         out.append("| Cp (cp_mim) and the rest of the analog | not summed: netlists missing for %s | 1,000 and 1,500 µm² |"
                    % ", ".join(nl_missing))
     else:
         out.append("| Cp (cp_mim) | %.0f µm² of MIM plate | 1,000 µm² |" % tot_cp)
         out.append("| the rest of the analog (the other cells above) | %.0f µm² of device area | 1,500 µm² |" % tot_rest)
-    out.append("| logic (friar_ctrl) | %s | ≤ 5,000 µm² |" % (
-        "about %s µm², %s flops: yosys on sky130_fd_sc_hd, no placement (doc/blocks/logic.md)" % logic
-        if logic else "no figure in doc/blocks/logic.md"))
-    out += ["", "No cell's layout is extracted yet, so every area here is an estimate: the device areas are the sums of "
+    out.append("| logic (friar_ctrl) | %s | ≤ 5,000 µm² |" % (logic or "no figure in this run or doc/blocks/"))
+    out += ["", "No analog cell's layout is extracted yet, so every analog area here is an estimate: the device areas are the sums of "
             "W × L (MOS, resistor bodies) and of the MIM plates in the schematic netlists (%s), with no spacing, "
             % " and ".join(sorted(used)) +
             "wells, guard rings or wiring; the laid-out cells will be larger. The sensing circuit's Cx and "
-            "the ring's band capacitors are MIM plates and may sit above devices. `layout/` holds %s; no figure "
+            "the ring's band capacitors are MIM plates and may sit above devices. `layout/` holds %s; no analog figure "
             "here comes from a layout or an extraction." % (", ".join("`%s`" % f for f in lay) if lay else "nothing")]
     return out
 

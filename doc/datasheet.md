@@ -117,13 +117,13 @@ Rows not measured, with their reasons from `signoff/pending` (shortened):
 | vcmon | none yet | Device count 58 MOS, 3 resistors (60 um of 0.35 um poly); sum of W x L 136 um2, 128 um2 of it the two decoupling capacitors. (estimate) | 157 µm² (136 + 21 + 0) |
 | outbuf | none yet | Sum of W x L 24 um2. (estimate) | 24 µm² (24 + 0 + 0) |
 
-| part | estimate | target (the architecture's, not a row) |
+| part | area | target (the architecture's, not a row) |
 |---|---|---|
 | Cp (cp_mim) | 990 µm² of MIM plate | 1,000 µm² |
 | the rest of the analog (the other cells above) | 4089 µm² of device area | 1,500 µm² |
-| logic (friar_ctrl) | about 30,300 µm², 712 flops: yosys on sky130_fd_sc_hd, no placement (doc/blocks/logic.md) | ≤ 5,000 µm² |
+| logic (friar_ctrl) | 38,027 µm² of placed standard cells (3,894 cells) on a die of 281.15 × 281.15 µm: the OpenROAD flow, placed and routed (doc/blocks/flow.md; not from this run) | ≤ 5,000 µm² |
 
-No cell's layout is extracted yet, so every area here is an estimate: the device areas are the sums of W × L (MOS, resistor bodies) and of the MIM plates in the schematic netlists (the run's `netlists/`), with no spacing, wells, guard rings or wiring; the laid-out cells will be larger. The sensing circuit's Cx and the ring's band capacitors are MIM plates and may sit above devices. `layout/` holds `cp_ssc.tcl`; no figure here comes from a layout or an extraction.
+No analog cell's layout is extracted yet, so every analog area here is an estimate: the device areas are the sums of W × L (MOS, resistor bodies) and of the MIM plates in the schematic netlists (the run's `netlists/`), with no spacing, wells, guard rings or wiring; the laid-out cells will be larger. The sensing circuit's Cx and the ring's band capacitors are MIM plates and may sit above devices. `layout/` holds `cp_ssc.tcl`; no analog figure here comes from a layout or an extraction.
 
 ## Power
 
