@@ -6,8 +6,9 @@
 * and dnb drive the pump: both pulse for the PFD's reset width, as at lock. The bias cell feeds icp
 * and issc. r1 r0 = 10 (N = 32), cp_en = en = 1, set = 0, dsm = 0.
 * 1. Trim search, vc held at 0.85 V (the window's centre) by a source: the mean current into vc
-*    over two reference periods, codes 512 and 384, then secant steps (at most 5 tries); the code with
-*    the smallest current is kept; more than 30 nA left (about 3 codes) fails the bench.
+*    over two reference periods, codes 512 and 384, then secant steps until zero current is
+*    bracketed, then steps inside the bracket (at most 7 tries). The end of the bracket with the
+*    smaller current is kept; no bracket, or one wider than 8 codes, fails the bench.
 * 2. vc released at that code (Cp inside the cell holds it), 4 reference periods after 2 of settling:
 *    the Fourier amplitude of vc at k x 31.25 MHz, k = 1..8 (up to the 250 MHz of ck4), after removing
 *    the straight-line drift; each taken through Kv = 400 MHz/V as a phase-modulation sideband:
@@ -71,14 +72,18 @@ set num_threads=1
 let vd0 = @vdd[dc]
 let vh = vd0/2
 let tref = 32n
-* ---- 1. trim search with vc held
+* ---- 1. trim search with vc held. The current rises with the code. Secant steps until codes on
+* both sides of zero are known, then steps inside that bracket (secant, or halving where the secant
+* repeats a code) until it is one code wide; at most 7 tries.
 let ntry = 0
-let cbest = -1
-let ibest = 1
+let lo = -1
+let ilo = 0
+let hi = 2000
+let ihi = 0
 let ca = 512
 let ia = 0
 let cnext = 512
-while ntry lt 5
+while ntry lt 7
   alterparam code = $&cnext
   alterparam trel = 1
   reset
@@ -104,42 +109,83 @@ while ntry lt 5
   echo "cpssc_try_code = $&cnext"
   echo "cpssc_try_na = $&ina"
   let ntry = ntry + 1
-  if abs(ik) lt abs(ibest)
-    let ibest = ik
-    let cbest = cnext
+  if ik lt 0
+    if cnext gt lo
+      let lo = cnext
+      let ilo = ik
+    end
+  else
+    if cnext lt hi
+      let hi = cnext
+      let ihi = ik
+    end
   end
   if ntry eq 1
     let ca = cnext
     let ia = ik
     let cnext = 384
   else
-    if ik eq ia
-      break
+    if lo ge 0
+      if hi le 1023
+        * a bracket: done when one code wide, else a step inside it
+        if hi - lo le 1
+          break
+        end
+        let cs = lo - ilo*(hi - lo)/(ihi - ilo)
+        let cs = floor(cs + 0.5)
+        if cs le lo
+          let cs = floor((lo + hi)/2)
+        end
+        if cs ge hi
+          let cs = floor((lo + hi)/2)
+        end
+        let cnext = cs
+      end
     end
-    let cs = cnext - ik*(cnext - ca)/(ik - ia)
-    let cs = floor(cs + 0.5)
-    let cs = max(0, min(1023, cs))
-    let ca = cnext
-    let ia = ik
-    if cs eq cnext
-      break
+    if lo lt 0 or hi gt 1023
+      * one side only: a secant step from the last two codes, kept inside 0..1023
+      if ik eq ia
+        break
+      end
+      let cs = cnext - ik*(cnext - ca)/(ik - ia)
+      let cs = floor(cs + 0.5)
+      let cs = max(0, min(1023, cs))
+      let ca = cnext
+      let ia = ik
+      if cs eq cnext
+        * the secant lands on the same code: one code towards zero
+        if ik lt 0
+          let cs = min(1023, cnext + 1)
+        else
+          let cs = max(0, cnext - 1)
+        end
+      end
+      let cnext = cs
     end
-    let cnext = cs
   end
 end
-if cbest lt 0
-  echo "ERROR cpssc: no trim code measured"
+* the kept code: of the bracket's two ends, the one with the smaller current; no bracket of at
+* most 8 codes means the trim range does not reach vc = vhold (a broken sensing path, or Cx never
+* emptied), and the bench fails
+if lo lt 0 or hi gt 1023
+  echo "ERROR cpssc: the trim search found no code on one side of zero current (lo $&lo, hi $&hi)"
   quit 1
+end
+if hi - lo gt 8
+  echo "ERROR cpssc: the trim search ended with zero current between codes $&lo and $&hi"
+  quit 1
+end
+let cbest = lo
+let ibest = ilo
+if abs(ihi) lt abs(ilo)
+  let cbest = hi
+  let ibest = ihi
 end
 let inabest = ibest*1e9
+let lsbna = (ihi - ilo)/(hi - lo)*1e9
 echo "trim_code = $&cbest"
 echo "itrim_na = $&inabest"
-* one code moves the current by about 9 nA at N = 32: more than 30 nA left means the trim range
-* does not reach vc = vhold (a broken sensing path, or Cx never emptied)
-if abs(ibest) gt 30e-9
-  echo "ERROR cpssc: no trim code brings the current into vc near zero ($&inabest nA at code $&cbest)"
-  quit 1
-end
+echo "trim_lsb_na = $&lsbna"
 * ---- 2. vc released at the kept code: 2 reference periods to settle, 4 measured
 alterparam code = $&cbest
 alterparam trel = 2n

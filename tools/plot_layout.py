@@ -37,7 +37,7 @@ def main():
     else:
         view.zoom_fit()
         box = view.active_cellview().cell.dbbox()
-        size = (500, int(500 * box.height() / box.width()))
+        size = (400, int(400 * box.height() / box.width()))
     view.save_image(png, *size)
 
 
