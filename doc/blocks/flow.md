@@ -102,22 +102,41 @@ without a delay, an unconstrained endpoint, a loop, a register with no clock) an
 that no max-delay bound covers. `benches/flow.py` fails the run, printing no slack, if either
 count is not zero.
 
+## The sign-off bench
+
+The rows `flow_setup_slack`, `flow_hold_slack` and `flow_violations` read the `flow` bench, a command
+bench with no corners:
+
+    [[bench]]
+    name = "flow"
+    command = "python3 benches/flow.py"
+    no_corners = "the flow times the logic at its own slow and fast Liberty corners (flow/config.mk) and prints the worst; no transistor corner bears on it"
+    minutes = 30
+
+It prints `setup_slack_ns`, `hold_slack_ns`, `violations`, `area_um2`, `die_width_um`,
+`die_height_um`, `core_width_um`, `core_height_um` and `flow_minutes` as plain `name = number`
+lines (the sign-off names them `flow.NAME`), and informative lines starting `flow:` (each corner,
+each count, the masters and modules that hold the area). It exits non-zero, printing no figure, when
+the flow fails, a report is missing or unreadable, a figure is not a finite number, or the timing
+does not cover every path (above).
+
 ## Figures
 
-**Run C** (the figures of record): `python3 benches/flow.py build/flow/run` in a clean export of
-commit 5505625 (`git archive HEAD rtl flow benches/flow.py`, under build/run/flow/clean2/), on
-2026-12-21, 05:09-05:22 UTC; it ran `flow/run.sh` as the sign-off bench does. Printed:
-`setup_slack_ns = 0.5208`, `hold_slack_ns = 0.0495`, `violations = 0`, `area_um2 = 38026.5`,
-`die_width_um = 281.15`, `die_height_um = 281.15`, `core_width_um = 272.78`,
-`core_height_um = 269.28`, `flow_minutes = 12.1`.
+**Run D** (the figures of record): `python3 benches/flow.py build/flow/run` in a clean export of
+commit 0124c25 (`git archive HEAD rtl flow benches/flow.py` under build/run/flow/clean3/; its RTL
+is that of commit 1630924, with the duty-cycle monitor), 2026-12-21, 05:23-05:37 UTC; the bench
+ran `flow/run.sh` as it does under the sign-off. Printed: `setup_slack_ns = 0.7866`,
+`hold_slack_ns = 0.0900`, `violations = 0`, `area_um2 = 39286.4`, `die_width_um = 286.39`,
+`die_height_um = 286.39`, `core_width_um = 277.84`, `core_height_um = 274.72`,
+`flow_minutes = 13.3`.
 
 | figure | slow (ss 100 °C 1.60 V, RC × 1.11) | fast (ff −40 °C 1.95 V, RC × 0.89) | printed (worst) | row |
 |---|---|---|---|---|
-| setup slack (with recovery and the max-delay bounds) | 0.521 ns (pclk: paddr → prdata[5]) | 4.833 ns | `setup_slack_ns = 0.5208` | ≥ 0: met |
-| hold slack (with removal) | 0.192 ns | 0.050 ns (removal at `u_sctl.meta[12]`, the reference reset's release) | `hold_slack_ns = 0.0495` | ≥ 0: met |
-| worst setup per clock: ref / ck16 / pclk | 5.265 / 0.768 / 0.521 ns | 5.026 / 4.833 / 4.982 ns | | |
-| worst hold per clock: ref / ck16 / pclk | 0.467 / 0.592 / 0.595 ns | 0.100 / 0.144 / 0.146 ns | | |
-| recovery / removal | 6.666 / 0.192 ns | 7.835 / 0.050 ns | | |
+| setup slack (with recovery and the max-delay bounds) | 0.787 ns (ck16: `u_cnt.bin[15]`, the 16-bit count at 8.7 ns) | 4.864 ns | `setup_slack_ns = 0.7866` | ≥ 0: met |
+| hold slack (with removal) | 0.270 ns | 0.090 ns (removal at `u_cnt.gray[3]`, the ck16 reset's release) | `hold_slack_ns = 0.0900` | ≥ 0: met |
+| worst setup per clock: ref / ck16 / pclk | 5.289 / 0.787 / 1.356 ns | 5.034 / 4.864 / 5.011 ns | | |
+| worst hold per clock: ref / ck16 / pclk | 0.514 / 0.642 / 0.384 ns | 0.119 / 0.162 / 0.102 ns | | |
+| recovery / removal | 6.685 / 0.270 ns | 7.836 / 0.090 ns | | |
 | slew, capacitance violations | 0, 0 | 0, 0 | | |
 | check_setup warnings, crossings without a bound | 0, 0 | 0, 0 | | |
 | router DRC markers (last iteration) | | | 0 | |
@@ -126,66 +145,72 @@ commit 5505625 (`git archive HEAD rtl flow benches/flow.py`, under build/run/flo
 | unrouted nets | | | 0 | |
 | | | | `violations = 0` | ≤ 0: met |
 
-The tightest paths: the APB read (paddr through the read multiplexer of `regs.sv` to prdata, 6 ns
-outside on each side of the 20 ns period) at the slow corner; the 16-bit count of ck16cnt at
-8.7 ns (0.77 ns); the reference reset's removal at the fast corner. The reference domain's worst
-setup is the half-period sample of up (input → `up_n` at the falling edge, 5.3 ns to spare).
+The tightest paths: the 16-bit count of ck16cnt at 8.7 ns and the slow Liberty; the APB read
+(paddr through the read multiplexer of `regs.sv` to prdata, 6 ns outside on each side of the 20 ns
+period), 1.36 ns; the ck16 reset's removal at the fast corner. The reference domain's worst setup
+is the half-period sample of dn (input → `dn_n` at the falling edge, 5.3 ns to spare).
 
-**Run W** (the working tree, for comparison): `signoff sim build/run/flow/x.toml flow --corner
-tt_27C_1v80` (a copy of `signoff/friar_clock.toml` with the `flow` bench below added; the bench ran
-`flow/run.sh` into `$SIGNOFF_DIR/flow`), 2026-12-21 04:38-04:51 UTC, flow sources of commit 1ae16bd
-(setup repaired with no margin), RTL of commit 172af41 plus the duty-cycle monitor then not yet
-committed in `rtl/` (dcmon.sv, its ports dc_cmp and dc_sel, the synchroniser u_sdc and the event
-u_e9): `setup_slack_ns = 0.7866` (slow, ck16 count), `hold_slack_ns = 0.0900` (fast),
-`violations = 0`, `area_um2 = 39286.4`, die 286.39 × 286.39 µm, 12.9 minutes. Every row met.
-The same flow with no setup margin on the committed RTL (commit 1ae16bd, build/run/flow/clean/)
-gave 0.2087 ns on the APB read path; the margin of 0.2 ns brought it to 0.52 ns.
+Other runs of the same flow, for comparison:
+
+| run | command, sources | setup / hold slack (ns) | violations | area_um2 | die (µm) | minutes |
+|---|---|---|---|---|---|---|
+| W | `signoff sim build/run/flow/x.toml flow --corner tt_27C_1v80` (a copy of `signoff/friar_clock.toml` with the `flow` bench below added; the bench ran in `$SIGNOFF_DIR/flow`), 04:38 UTC; flow of 1ae16bd (setup repaired with no margin), the RTL of run D not yet committed | 0.7866 / 0.0900 | 0 | 39,286.4 | 286.39 | 12.9 |
+| C | clean export of 5505625, 05:09 UTC: the RTL before the duty-cycle monitor | 0.5208 / 0.0495 | 0 | 38,026.5 | 281.15 | 12.1 |
+| C0 | clean export of 1ae16bd, 04:53 UTC: C's RTL, setup repaired with no margin | 0.2087 / 0.0527 | 0 | 38,057.8 | 281.15 | 11.5 |
+
+Run W routed to the same database as run D (same routed-stage checksum in ORFS's log), so the
+flow is repeatable and gives under the sign-off what it gives alone. Without the duty-cycle
+monitor the APB read path was the tightest (C0: 0.21 ns); the 0.2 ns setup margin of
+`flow/config.mk` took it to 0.52 ns (C). The hold figure of C, 0.0495 ns, is the removal of the
+reference reset at `u_sctl.meta[12]`, a few ps under the flow's repair margin of 0.05 ns.
 
 ## Area
 
-Placed standard cells with logic (`area_um2`: everything but taps, decaps and fillers; run C):
-**38,027 µm²**, 3,894 cells, on a die of 281.15 × 281.15 µm (core 272.78 × 269.28 µm at 45 %
-utilisation; taps, decaps and fillers take the other 35,428 µm² of the core). The flow's own yosys
-mapping was about 33,600 µm²; the flow adds the clock trees (107 clkbuf_8, 1,473 µm²), hold delay
-cells (99 clkdlybuf4s15_1, 991 µm², on the fast corner's input and reset-removal paths), port
+Placed standard cells with logic (`area_um2`: everything but taps, decaps and fillers; run D):
+**39,286 µm²**, 3,972 cells, on a die of 286.39 × 286.39 µm (core 277.84 × 274.72 µm at 45 %
+utilisation; taps, decaps and fillers take the other 37,042 µm² of the core). The flow's own yosys
+mapping was about 34,900 µm²; the flow adds the clock trees (109 clkbuf_8, 1,500 µm²), hold delay
+cells (106 clkdlybuf4s15_1, 1,061 µm², on the fast corner's input and reset-removal paths), port
 buffers (buf_2) and repair. **The architecture's target for the logic, ≤ 5,000 µm², is missed
-7.6 times** (area is not a row). The duty-cycle monitor of run W adds about 1,260 µm² placed.
+7.9 times** (area is not a row). The duty-cycle monitor adds 1,260 µm² placed (run D against C).
 
-What dominates, by module (the hierarchical map of run C, `report/area_by_module.txt`: 31,614 µm²
-in all, typical Liberty, before the flow's buffers). Flops are 57 % of it; the placed block holds
-714 flops (663 dfrtp_1, 43 dfstp_1, 5 dfrtn_1, 3 dfrtp_4).
+What dominates, by module (the hierarchical map of run D, `report/area_by_module.txt`: 32,977 µm²
+in all, typical Liberty, before the flow's buffers). Flops are 58 % of it; the placed block holds
+750 flops (696 dfrtp_1, 46 dfstp_1, 5 dfrtn_1, 3 dfrtp_4).
 
 | module (instance) | µm² | share | flops' share of it | what holds it |
 |---|---|---|---|---|
-| pemon (u_pe) | 5,470 | 17.3 % | 38 % | the trim search, the 2048-period retrim counters (12-bit), the vote counters |
-| regs (u_regs) | 4,708 | 14.9 % | 52 % | the registers, a 16-bit copy of the monitor count, the read multiplexer |
-| band_search (u_bs) | 3,949 | 12.5 % | 43 % | a 16-bit count snapshot, two 8-bit counts, the comparisons against 2N |
-| seq (u_seq) | 3,149 | 10.0 % | 43 % | the sequencer, its 11-bit period counter, the band and trim values it hands on |
-| friar_sync u_sctl | 2,675 | 8.5 % | 100 % | the 53-bit control bus through two flops each |
-| fmon (u_fmon) | 2,349 | 7.4 % | 49 % | two 16-bit counts and a 12-bit window counter |
-| lock_det (u_ld) | 1,878 | 5.9 % | 41 % | a 16-bit snapshot and the window arithmetic |
-| friar_ctrl's own cells | 1,574 | 5.0 % | 62 % | samplers, output flops, delta-sigma, Gray decode |
-| friar_sync u_sst | 1,251 | 4.0 % | 100 % | the 25-bit status bus through two flops |
-| ck16cnt (u_cnt) | 1,116 | 3.5 % | 70 % | the 16-bit count and its Gray copy |
-| friar_sync u_sgray | 801 | 2.5 % | 100 % | the Gray count through two flops |
-| the rest | 2,694 | 8.5 % | | health, refmon, u_slk, u_slost, eleven event and three reset synchronisers |
+| pemon (u_pe) | 5,475 | 16.6 % | 38 % | the trim search, the 2048-period retrim counters (12-bit), the vote counters |
+| regs (u_regs) | 4,771 | 14.5 % | 52 % | the registers, a 16-bit copy of the monitor count, the read multiplexer |
+| band_search (u_bs) | 3,949 | 12.0 % | 43 % | a 16-bit count snapshot, two 8-bit counts, the comparisons against 2N |
+| seq (u_seq) | 3,149 | 9.6 % | 43 % | the sequencer, its 11-bit period counter, the band and trim values it hands on |
+| friar_sync u_sctl | 2,675 | 8.1 % | 100 % | the 53-bit control bus through two flops each |
+| fmon (u_fmon) | 2,349 | 7.1 % | 49 % | two 16-bit counts and a 12-bit window counter |
+| lock_det (u_ld) | 1,878 | 5.7 % | 41 % | a 16-bit snapshot and the window arithmetic |
+| friar_ctrl's own cells | 1,612 | 4.9 % | 63 % | samplers, output flops, delta-sigma, Gray decode |
+| friar_sync u_sst | 1,251 | 3.8 % | 100 % | the 25-bit status bus through two flops |
+| ck16cnt (u_cnt) | 1,117 | 3.4 % | 69 % | the 16-bit count and its Gray copy |
+| friar_sync u_sgray | 801 | 2.4 % | 100 % | the Gray count through two flops |
+| dcmon (u_dc) | 788 | 2.4 % | 54 % | the duty-cycle monitor's successive approximation |
+| the rest | 3,162 | 9.6 % | | health, refmon, u_sdc, u_slk, u_slost, twelve event and three reset synchronisers |
 
-The synchronisers together (u_sctl, u_sst, u_sgray, u_slk, u_slost, the eleven event toggles, the
-three reset synchronisers) are 6,321 µm², a fifth; the 16-bit counts and their snapshots (ck16cnt,
-fmon, band_search, lock_det, the copy in regs) hold most of the other flops. The ways down that
-doc/blocks/logic.md names (capture the control fields once on a synchronised update event instead
-of synchronising 53 bits continuously; 8-bit snapshots where the window fits; fewer status bits)
-act on exactly these. Placement could also run denser than 45 % (the router ended clean with room
-to spare; not tried), which shrinks the die but not the cells.
+The synchronisers together (u_sctl, u_sst, u_sgray, u_sdc, u_slk, u_slost, the twelve event
+toggles, the three reset synchronisers) are about 6,800 µm², a fifth; the 16-bit counts and their
+snapshots (ck16cnt, fmon, band_search, lock_det, the copy in regs) hold most of the other flops.
+The ways down that doc/blocks/logic.md names (capture the control fields once on a synchronised
+update event instead of synchronising 53 bits continuously; 8-bit snapshots where the window fits;
+fewer status bits) act on exactly these. Placement could also run denser than 45 % (the router
+ended clean with room to spare; not tried), which shrinks the die but not the cells.
 
 ## Time
 
-Run C: 12.1 minutes wall (`flow_minutes`, from the start of ORFS to the end of the area map),
-19.1 minutes of CPU, two threads, on a machine whose eight cores other simulations shared. ORFS's steps took 591 s: detailed routing 403 s (81 s of it pin access, then the router's
-iterations and a second round after antenna repair), global routing 99 s (about 80 s of pin access),
-placement 39 s, clock trees 15 s, synthesis 10 s, floorplan 8 s, fill, GDS and final report 17 s.
-Then KLayout DRC 75 s, the two timing sessions about 10 s, the area map about 10 s. Runs of the same
-flow took 11.5 to 15.0 minutes wall under that load: the bench's time-out is 30 minutes.
+Run D: 13.3 minutes wall (`flow_minutes`, from the start of ORFS to the end of the area map),
+20.7 minutes of CPU, two threads, on a machine whose eight cores other simulations shared. ORFS's
+steps took 666 s: detailed routing 434 s (about 100 s of it pin access, then the router's
+iterations and a second round after antenna repair), global routing 127 s (102 s of pin access),
+placement 44 s, clock trees 19 s, synthesis 11 s, floorplan 7 s, fill, GDS and final report 24 s.
+Then KLayout DRC 75 s, the two timing sessions about 10 s, the area map about 10 s. Runs of the
+same flow took 11.5 to 15.0 minutes wall under that load: the bench's time-out is 30 minutes.
 
 ## Failures met (cause → fix)
 
@@ -228,7 +253,6 @@ flow took 11.5 to 15.0 minutes wall under that load: the bench's time-out is 30 
 - ORFS's pin access finds no access point for 6 standard-cell pins (`#stdCellPinNoAp = 6` in the
   routing logs); the router still ends with 0 violations and no unrouted net, and KLayout's deck
   finds nothing.
-- Hold at the fast corner ends at 0.0495 ns (run C), the removal of the reference reset at the
-  control synchroniser: met, though the routed result sits a few ps under the flow's repair margin
-  of 0.05 ns, which is what keeps it positive; `HOLD_SLACK_MARGIN` is the knob if a change of the
-  RTL brings it near zero.
+- Hold ends near the flow's repair margin of 0.05 ns (run D 0.090 ns, run C 0.0495 ns: reset
+  removal at the fast corner): met, and the margin is what keeps it positive; `HOLD_SLACK_MARGIN`
+  is the knob if a change of the RTL brings it near zero.
