@@ -32,8 +32,8 @@ changes under rtl/ at the start).
 2. Floorplan: square core at 45 % utilisation, 4 µm to the die edge; tap cells, the platform's
    power grid; pins placed by the IO placer.
 3. Placement (density 0.60), buffering of ports and long nets, timing repair.
-4. Clock trees for ref, ck16 and pclk, then setup and hold repair at both corners
-   (`HOLD_SLACK_MARGIN = 0.05` ns).
+4. Clock trees for ref, ck16 and pclk (clkbuf_4 and clkbuf_8), then setup and hold repair at both
+   corners (`SETUP_SLACK_MARGIN = 0.2` ns, `HOLD_SLACK_MARGIN = 0.05` ns).
 5. Global routing with antenna repair, detailed routing (router seed 1, up to 64 iterations) with
    antenna repair after it, fill cells, metal fill, GDS (KLayout).
 6. `make drc`: the platform's KLayout DRC deck (145 rules) on the final GDS.
@@ -53,10 +53,11 @@ changes under rtl/ at the start).
 | slow | `ss_100C_1v60` | × 1.11 | setup; the flow repairs it (`CORNERS = slow fast`) |
 | fast | `ff_n40C_1v95` | × 0.89 | hold; repaired too |
 
-The specification's range is 1.71-1.89 V and −40-125 °C. The kit has no Liberty at 125 °C; the slow
-view at 1.60 V (below the 1.71 V minimum) is the slower of what it has at ss with the supply at or
-under the range, and the fast view at 1.95 V lies over the 1.89 V maximum: both err towards
-pessimism. On every cell and net delay: −5 % early, +5 % late (`set_timing_derate` in the SDC, so
+The specification's range is 1.71-1.89 V and −40-125 °C. The kit has no Liberty at 125 °C. The
+slow view, ss at 100 °C and 1.60 V, trades 25 °C for a supply 0.11 V under the minimum; the
+supply usually costs a logic gate more speed than that temperature does, so it is taken as the
+pessimistic side, but no 125 °C view was there to compare it with. The fast view at 1.95 V lies over
+the 1.89 V maximum (pessimistic for hold). On every cell and net delay: −5 % early, +5 % late (`set_timing_derate` in the SDC, so
 the flow repairs with them too). Clock uncertainty 0.20 ns for setup, 0.05 ns for hold.
 
 ## Clocks and crossings (`flow/constraint.sdc`)
