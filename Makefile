@@ -14,7 +14,7 @@ PYTHON     ?= python3
 OSCRUN     := build/signoff/friar_clock.sim.osc/spec/osc/tt_27C_1v80
 BLOCK_BENCHES := $(wildcard benches/blocks/*_tb.sp)
 
-.PHONY: all setup netlists kit lock lock-corners test plots blocks equations behavioural model logic crossings clean
+.PHONY: all setup netlists kit lock lock-corners test plots blocks equations behavioural model logic crossings flow clean
 
 all: lock
 
@@ -52,6 +52,11 @@ lock-corners: netlists
 # The project's test: the whole sign-off run; its last line is the verdict.
 test: netlists
 	signoff run $(CONFIG)
+
+# The logic through the OpenROAD flow on sky130hd (12-15 min wall, two threads) and its figures.
+flow:
+	flow/run.sh build/flow/run
+	$(PYTHON) benches/flow.py build/flow/run
 
 # Tuning curves at tt (the osc bench) and the lock transient.
 plots: netlists

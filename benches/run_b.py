@@ -18,7 +18,7 @@ build/netlists/ alone):
      edge 1 with the reference at zero offset, advanced 500 ps from edge 7.
   4. benches/run_b_mon.sp: the RTL frequency monitor (rtl/fmon.sv, wrapped by benches/run_b_mon.sv,
      compiled by Icarus into the run folder) counts that run's transistor ck16 through d_cosim, its
-     ref_in, ck16 and cp_en edges replayed as PWL.
+     ref_in and ck16 edges and the release (pfd_rst falling) replayed as PWL.
 Figures (computed here from the loop deck's waveforms, crossings interpolated linearly):
   spe_ps              |mean(fb - ref)| at the detector inputs over reference edges 1..6
   drift_ps_per_period slope of (fb - ref) over edges 1..6 (least squares); over 20 ps fails the run
@@ -252,7 +252,7 @@ def monitor_replay(t, col, vdd, rundir, vvp):
     text = (_template("run_b_mon.sp")
             .replace("@@REF@@", _pwl(t, col["ref"], vh, tend))
             .replace("@@CK16@@", _pwl(t, col["ck16"], vh, tend))
-            .replace("@@GO@@", _pwl(t, col["go"], vh, tend))
+            .replace("@@GO@@", _pwl(t, vdd - col["rst"], vh, tend))
             .replace("@@MON_VVP@@", vvp)
             .replace("@@TEND@@", "%.6e" % tend))
     return _run(text, rundir, "monitor", need=["fmon_count", "fmon_done_ns"], timeout=600)
@@ -260,7 +260,7 @@ def monitor_replay(t, col, vdd, rundir, vvp):
 
 def analyse(wave, lf, vdd, rundir, vvp):
     d = np.loadtxt(wave)
-    names = ["fb", "ref", "ck", "ck16", "icp", "idd", "vc", "go"]
+    names = ["fb", "ref", "ck", "ck16", "icp", "idd", "vc", "rst"]
     if d.ndim != 2 or d.shape[1] != 2 * len(names):
         raise RunBError("run_b_wave.txt: %s columns, expected %d" % (d.shape, 2 * len(names)))
     t = d[:, 0]

@@ -5,26 +5,30 @@
 * copy of spice/pll_core.spice with a 0 V source between the pump's output and vc) and the
 * waveform file (WAVE).
 * Start: the supply ramps up in 20 ns (the loop has no operating point that ngspice finds); vc is
-* held at the preset by a bench switch (100 Ohm) from the start, the PFD is in reset and the pump is
-* off; the sensing circuit runs and shares. The bias cell's filter bypass opens near 0.55 us (tt)
+* held at the preset by a bench switch (100 Ohm) from the start and the PFD is in reset (no up or dn
+* pulse); the pump is enabled from the start, so that its sources have settled before the release
+* (enabled at the release, they put about 4 fC into vc over the first three periods and fb drifted
+* 17 ps a period at ss); the sensing circuit runs and shares. The bias cell's filter bypass opens
+* near 0.55 us (tt)
 * and keeps the output gates where they were then: from a ramp, the sensing circuit's current at a
 * code sits about 130 nA (15 codes) off its value from the operating point (benches/run_b_ssc.sp)
 * and settles to about 1 code by 1.0 us. So the trim is taken on this loop, while vc is held and the
-* pump is off, when the only current into the held vc is the sensing circuit's: the hold switch's
+* PFD is in reset, when the current into the held vc is the sensing circuit's and the idle pump's
+* leakage: the hold switch's
 * current is averaged over 64 ns, the code moved by that current over the LSB (code and LSB from
 * benches/run_b_ssc.sp), twice (windows ending 80 ns before tstp and at tstp), and the residual read
 * over the 64 ns after tstp. The release follows.
 * At that stop the run measures the feedback period and the delay of the reference driver, then
 * places the reference so that its edges reach ref_in with the feedback edges, from the first
 * feedback edge at least 8 ns after the stop (reference edge 1). The release (switch open, PFD out
-* of reset, pump on) comes 4 ns before edge 1. Reference edges 1..6 are on time; from edge 7 on the
+* of reset) comes 4 ns before edge 1. Reference edges 1..6 are on time; from edge 7 on the
 * reference is advanced 500 ps (a phase step: source rb takes over from ra while both are low).
 * The run ends at tend (benches/run_b.py: tstp + 0.44 us, after reference edge 11).
 * Every clock and control input from the bench comes from an ideal source through 50 Ohm and two
 * kit inverters (bdrv), on their own supply vddb.
 * The frequency monitor (the RTL in Icarus through d_cosim) counts this run's ck16 afterwards, in
 * benches/run_b_mon.sp, from the edges written here.
-* Writes run_b_wave.txt (fb, ref_in, ck, ck16, pump current, supply current, vc, cp_en) for
+* Writes run_b_wave.txt (fb, ref_in, ck, ck16, pump current, supply current, vc, pfd_rst) for
 * benches/run_b.py, which computes the figures. Prints hold_i_na_0, hold_i_na_1, hold_i_na_final
 * (nA into vc), hold_code_0, hold_code_1, trim_code_loop and the release and alignment times.
 .include build/kit/tt_27C_1v80.spice
@@ -63,7 +67,7 @@ vtsw tsw 0 1
 rtsw tsw 0 1meg
 bref refs 0 v = v(ra) + (v(rb) - v(ra))*u(time - v(tsw))
 xdref refs ref_in vddb 0 bdrv
-vcpen cpens 0 pwl(0 0 10 0)
+vcpen cpens 0 pwl(0 0 20n {vdd})
 xdcpen cpens cp_en vddb 0 bdrv
 vrst pfdrsts 0 pwl(0 {vdd} 10 {vdd})
 xdrst pfdrsts pfd_rst vddb 0 bdrv
@@ -101,7 +105,7 @@ rpcode pcode 0 1meg
 .tran 40p {tend} 0 40p uic
 .control
 set num_threads=1
-save v(fb) v(ref_in) v(refs) v(xpll.ck) v(xpll.ck4) v(ck16) i(v.xpll.vmcp) i(vdd) v(xpll.vc) v(cp_en)
+save v(fb) v(ref_in) v(refs) v(xpll.ck) v(xpll.ck4) v(ck16) i(v.xpll.vmcp) i(vdd) v(xpll.vc) v(pfd_rst)
 + i(vpre)
 let vd0 = @vdd[pwl][3]
 set vd = "$&vd0"
@@ -110,8 +114,9 @@ let tstp = @vptstp[dc]
 let lsb = @vplsb[dc]
 let code = @vpcode[dc]
 let tm = 64n
-* ---- the trim on the loop itself: with vc held and the pump off, the hold switch carries all the
-* ---- current into vc (the sensing circuit's); two corrections of the code by that current / LSB
+* ---- the trim on the loop itself: with vc held and the PFD in reset, the hold switch carries all
+* ---- the current into vc (the sensing circuit's, the idle pump's leakage); two corrections of the
+* ---- code by that current / LSB
 let k = 0
 while k lt 2
   let tk = tstp - (1 - k)*(tm + 16n)
@@ -222,10 +227,9 @@ alter @vra[pulse] = [ 0 $vd $&tda 50p 50p 15.95n 32n ]
 alter @vrb[pulse] = [ 0 $vd $&tdb 50p 50p 15.95n 32n ]
 alter vtsw dc = $&tswv
 alter @vrst[pwl] = [ 0 $vd $&trl $vd $&trl2 0 ]
-alter @vcpen[pwl] = [ 0 0 $&trl 0 $&trl2 $vd ]
 alter @vprec[pwl] = [ 0 1 $&trl 1 $&trl2 0 ]
 resume
-wrdata @@WAVE@@ v(fb) v(ref_in) v(xpll.ck) v(ck16) i(v.xpll.vmcp) i(vdd) v(xpll.vc) v(cp_en)
+wrdata @@WAVE@@ v(fb) v(ref_in) v(xpll.ck) v(ck16) i(v.xpll.vmcp) i(vdd) v(xpll.vc) v(pfd_rst)
 echo "run_b_loop_done = 1"
 .endc
 .end

@@ -1,6 +1,6 @@
 * run B, step 4: the RTL frequency monitor (benches/run_b_mon.sv around rtl/fmon.sv) counts the
 * transistor ck16 of the loop run, in Icarus through d_cosim. Template: benches/run_b.py fills in
-* the edges of ref_in, ck16 and cp_en (go) as the loop run's transistor waveforms crossed VDD/2, each
+* the edges of ref_in, ck16 and the release (go: pfd_rst inverted) as the loop run's transistor waveforms crossed VDD/2, each
 * replayed as a 50 ps ramp (PWL), and the compiled RTL (MON_VVP).
 * Why a replay: inside the loop deck the monitor's XSPICE devices make ngspice lower trtol for the
 * whole transistor loop, and a count can only be checked again by rerunning the loop; here the

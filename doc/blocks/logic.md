@@ -4,7 +4,8 @@ Sources: `rtl/*.sv` (synthesisable SystemVerilog, one module a file, top `friar_
 Bench: `benches/logic.py` (the `logic` command bench: `tb/tb_loop.sv` + `tb/tb_cases.svh` in
 Verilator around the real-number models of `model/rnm/`, and `tb/tb_reset.sv` in Icarus).
 Lock time for the model bench: `tb/lock_time.py`. Status: RTL and bench complete at the model
-level; not synthesised through the OpenROAD flow yet, no gate-level simulation.
+level; placed and routed by the OpenROAD flow on sky130hd (doc/blocks/flow.md); no gate-level
+simulation.
 
 ## Clock domains and crossings
 
@@ -230,7 +231,10 @@ retrim_offcentre: 3 retrims, 585 → 582).
   16 / 10 / 4 (same total per decision): the Issc sweep at tt gave one run at +240 ps and two at
   20.5 µs. With a noisier flop than the 10-20 ps tried, 16 votes may be needed back.
 - `spice/pll_core.spice` does not bring out the PFD's up and dn; the logic needs them (C1, slips).
-- Area: six times the target (above). The OpenROAD flow has not run on this RTL.
+- Area: the OpenROAD flow (doc/blocks/flow.md, run D: a clean export of commit 0124c25, with the
+  duty-cycle monitor) places 39,286 µm² of logic cells, 7.9 times the 5,000 µm² target; flops are
+  58 % of it, the synchronisers about a fifth; by module pemon 17 %, regs 15 %, band_search 12 %,
+  seq 10 %, the 53-bit control synchroniser 8 %.
 - The temperature and supply ramps of the drift cases are the bench's assumptions (model/rnm/README.md).
 - Metastability is not modelled (Verilator is two-state and event-exact); the synchronisers are
   the usual two-flop ones; the reset test in Icarus is the only four-state run.

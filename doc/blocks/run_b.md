@@ -116,9 +116,11 @@ and `build/netlists/` alone):
    with the smallest |current|; the crossing lies within one code of it), ssc_i_na, ssc_lsb_na.
 3. `benches/run_b_loop.sp` (a template; run_b.py fills in pll_core with a 0 V ammeter `vmcp` between
    the pump's output and vc, the monitor's compiled RTL and the waveform file): the whole loop from a
-   supply ramp, vc held at the searched value, the pump off and the PFD in reset. The trim is taken
-   on this held loop: the hold switch then carries only the sensing circuit's current into vc, which
-   is averaged over 64 ns; the code (step 2's, first) is moved by that current over step 2's LSB,
+   supply ramp, vc held at the searched value, the PFD in reset (no up or dn pulse) and the pump
+   enabled from the start, so that its sources have settled by the release (enabled at the release
+   they put about 4 fC into vc over the first three periods: fb drifted 17 ps a period at ss,
+   build/run/runb3). The trim is taken on this held loop: the hold switch then carries the sensing
+   circuit's current into vc and the idle pump's leakage, averaged over 64 ns; the code (step 2's, first) is moved by that current over step 2's LSB,
    at 1.02 µs and again at 1.10 µs, and the residual is read over 1.10-1.164 µs (hold_i_na_0,
    hold_i_na_1, hold_i_na_final; trim_code_loop). Step 2's code from the operating point is about
    15-30 codes off here: the bias cell's filter keeps its start-up state from the bypass's opening
