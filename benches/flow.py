@@ -125,6 +125,9 @@ def main(argv):
         work = Path(os.environ["SIGNOFF_DIR"]).resolve() / "flow"
     else:
         work = ROOT / "build" / "flow" / "run"
+    if len(argv) <= 1:
+        # the flow is off the sign-off run's longest path (the loop bench): it yields the cores
+        os.nice(5)
     rep = work / "report"
     if len(argv) > 1 and rep.is_dir():
         print("flow: reading the reports of %s (no run)" % work)
