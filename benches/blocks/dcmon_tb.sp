@@ -21,7 +21,8 @@
 * clk_out by the filter),
 * dcmon_meas_ok. A failed measure sets dcmon_meas_ok = 0 and dcmon_error_pct = 1000.
 * Run from /work/main: ngspice -b benches/blocks/dcmon_tb.sp
-* Cost, one thread, per corner: see doc/blocks/dcmon.md (Benches and their cost).
+* Cost, one thread, per corner: 12.7 min at tt_27C_1v80, 13.4 min at ss_125C_1v71, 14.5 min at
+* ff_m40C_1v89 (two runs side by side; doc/blocks/dcmon.md, Benches and their cost).
 .include build/kit/tt_27C_1v80.spice
 .include build/netlists/outbuf.spice
 .include build/netlists/dcmon.spice

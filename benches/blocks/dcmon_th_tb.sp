@@ -11,7 +11,8 @@
 * dcmon_th_offset_max_mv (largest magnitude) and dcmon_th_meas_ok (0 when a measure failed; the
 * largest offset then reads 1000).
 * Run from /work/main: ngspice -b benches/blocks/dcmon_th_tb.sp
-* Cost, one thread, per corner: see doc/blocks/dcmon.md (Benches and their cost).
+* Cost, one thread, per corner: 4.8 min at tt_27C_1v80, 4.4 min at ss_125C_1v71, 4.9 min at
+* ff_m40C_1v89 (two runs side by side; doc/blocks/dcmon.md, Benches and their cost).
 .include build/kit/tt_27C_1v80.spice
 .include build/netlists/dcmon.spice
 * kit inverter with the diffusions xschem's kit symbols give (nf = 1)
