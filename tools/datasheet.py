@@ -327,12 +327,22 @@ def note_area(cell):
     p = ROOT / "doc" / "blocks" / ("%s.md" % cell)
     if not p.is_file():
         return None
+    found = []
     for para in re.split(r"\n\s*\n|\n(?=#)", open(p).read()):
         text = " ".join(para.split())
-        for sent in re.split(r"(?<=[.;])\s+(?=[A-Z0-9-])", text):
-            if re.search(r"(sum of W x L|W × L|\bArea:).{0,60}?\d\s*(um2|µm²)", sent, re.I):
-                return shorten(sent.strip().lstrip("-* ").strip(), 150)
-    return None
+        sents = re.split(r"(?<=[.;])\s+(?=[A-Z0-9-])", text)
+        total = [x for x in sents if re.search(r"\d\s*(um2|µm²) in all", x)]
+        if total and re.search(r"\barea\b", text, re.I):
+            found.append((0, total[0]))
+            continue
+        for sent in sents:
+            if re.search(r"(sum of W x L|W × L|\bArea:|\bArea estimate\b).{0,60}?\d\s*(um2|µm²)", sent, re.I):
+                found.append((1, sent))
+                break
+    if not found:
+        return None
+    # a whole-cell total ("... um2 in all") before a first device sum
+    return shorten(sorted(found, key=lambda x: x[0])[0][1].strip().lstrip("-* ").strip(), 150)
 
 
 def area_section(run):
@@ -366,6 +376,17 @@ def area_section(run):
         out.append("| %s | %s | %s | %s |" % (c, "source in layout/" if c in drawn else "none yet",
                                              (note + " (estimate)") if note else "no area figure", est))
     # the logic: the run's own flow bench, else the flow's note, else the synthesis estimate
+    extra = sorted(f.stem for f in (ROOT / "xschem").glob("*.sch") if f.stem not in cells)
+    for c in extra:
+        nl = ROOT / "build" / "netlists" / ("%s.spice" % c)
+        est = "no netlist in build/netlists"
+        if nl.is_file():
+            mos, res, mim = device_area(nl)
+            est = "%.0f µm² (%.0f + %.0f + %.0f)" % (mos + res + mim, mos, res, mim)
+        note = note_area(c)
+        out.append("| %s (not among the sign-off configuration's cells; not in the sums below) | %s | %s | %s |"
+                   % (c, "source in layout/" if c in drawn else "none yet",
+                      (note + " (estimate)") if note else "no area figure", est))
     logic = None
     for log in sorted((run / "spec" / "flow").glob("*/command.log")) if (run / "spec" / "flow").is_dir() else []:
         t = open(log, errors="replace").read()

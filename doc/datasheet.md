@@ -90,9 +90,9 @@ Rows not measured, with their reasons from `signoff/pending` (shortened):
 - **model_match**, not measured at tt, ss, ff: run A's 500 ps step against the model gives 7.5 % at tt, 11.4 % at ss and 19.4 % at ff (clean-clone CI run), but run B (ten reference periods of the whole transistor …
 - **monitor_count**, not measured at tt, ss, ff: the RTL monitor counted 12 of 12 at tt and ss (error 0) before run B stopped; run B (ten reference periods of the whole transistor loop started in lock) stops the loop …
 - **power**, not measured at tt: run B read 7.55 mW at tt before it stopped (the lock bench: 7.57 mW); run B (ten reference periods of the whole transistor loop started in lock) stops the loop bench: fb …
-- **flow_setup_slack**, not measured at tt: no OpenROAD flow of the logic yet
-- **flow_hold_slack**, not measured at tt: no OpenROAD flow of the logic yet
-- **flow_violations**, not measured at tt: no OpenROAD flow of the logic yet
+- **flow_setup_slack**, not measured at tt: signoff/pending records no reason for it
+- **flow_hold_slack**, not measured at tt: signoff/pending records no reason for it
+- **flow_violations**, not measured at tt: signoff/pending records no reason for it
 - **vc_park**, not measured at tt, ss, ff: run A's park gives 0.066 mV at tt, 0.146 mV at ss and 0.127 mV at ff (clean-clone CI run), but run B (ten reference periods of the whole transistor loop started in lock) …
 
 ## Health self-test
@@ -116,12 +116,14 @@ Rows not measured, with their reasons from `signoff/pending` (shortened):
 | vcset | none yet | Device count 5 MOS, 2 resistors (28.1 um of 0.35 um poly); sum of W x L of the MOS 5 um2. (estimate) | 15 µm² (5 + 10 + 0) |
 | vcmon | none yet | Device count 58 MOS, 3 resistors (60 um of 0.35 um poly); sum of W x L 136 um2, 128 um2 of it the two decoupling capacitors. (estimate) | 157 µm² (136 + 21 + 0) |
 | outbuf | none yet | Sum of W x L 24 um2. (estimate) | 24 µm² (24 + 0 + 0) |
+| cp_ssc (not among the sign-off configuration's cells; not in the sums below) | source in layout/ | no area figure | 2051 µm² (873 + 106 + 1072) |
+| dcmon (not among the sign-off configuration's cells; not in the sums below) | none yet | About 800 um2 in all (for instance 35 x 23 um). (estimate) | 146 µm² (19 + 51 + 75) |
 
 | part | area | target (the architecture's, not a row) |
 |---|---|---|
 | Cp (cp_mim) | 990 µm² of MIM plate | 1,000 µm² |
 | the rest of the analog (the other cells above) | 4089 µm² of device area | 1,500 µm² |
-| logic (friar_ctrl) | 38,027 µm² of placed standard cells (3,894 cells) on a die of 281.15 × 281.15 µm: the OpenROAD flow, placed and routed (doc/blocks/flow.md; not from this run) | ≤ 5,000 µm² |
+| logic (friar_ctrl) | 39,286 µm² of placed standard cells (3,972 cells) on a die of 286.39 × 286.39 µm: the OpenROAD flow, placed and routed (doc/blocks/flow.md; not from this run) | ≤ 5,000 µm² |
 
 No analog cell's layout is extracted yet, so every analog area here is an estimate: the device areas are the sums of W × L (MOS, resistor bodies) and of the MIM plates in the schematic netlists (the run's `netlists/`), with no spacing, wells, guard rings or wiring; the laid-out cells will be larger. The sensing circuit's Cx and the ring's band capacitors are MIM plates and may sit above devices. `layout/` holds `cp_ssc.tcl`; no analog figure here comes from a layout or an extraction.
 
@@ -145,13 +147,9 @@ Every key of `signoff/pending`: rows (friar_clock:spec:ROW) not met yet, parts o
 | friar_clock:spec:monitor_count | the RTL monitor counted 12 of 12 at tt and ss (error 0) before run B stopped; run B (ten reference periods of the whole transistor loop started in lock) stops the loop bench: fb drifted against the reference 93.5 ps a … |
 | friar_clock:spec:power | run B read 7.55 mW at tt before it stopped (the lock bench: 7.57 mW); run B (ten reference periods of the whole transistor loop started in lock) stops the loop bench: fb drifted against the reference 93.5 ps a period at … |
 | friar_clock:spec:vc_park | run A's park gives 0.066 mV at tt, 0.146 mV at ss and 0.127 mV at ff (clean-clone CI run), but run B (ten reference periods of the whole transistor loop started in lock) stops the loop bench: fb drifted against the … |
-| friar_clock:spec:flow_setup_slack | no OpenROAD flow of the logic yet |
-| friar_clock:spec:flow_hold_slack | no OpenROAD flow of the logic yet |
-| friar_clock:spec:flow_violations | no OpenROAD flow of the logic yet |
 | cp_ssc_cell | not built: pump, sensing circuit, Cx and Cp drawn as one cell in Magic Tcl, extracted, back in the loop (its own configuration of kind analog) |
 | selftest_report | not built: the self-test report flow |
 | datasheet | not built: the datasheet with every row, each figure's source, and area |
-| logic_flow | not built: the logic's OpenROAD flow on sky130hd (rows flow_*) |
 | duty_cycle_monitor | not built: the duty-cycle monitor on the output (the specification's "follows later") |
 | review_C1 | the logic takes the trim direction from the PFD while the phase error is over T_ref/2, not T_ref/4 as the rule says: the reference's falling edge is the finest point it samples (doc/blocks/logic.md) |
 | review_F4 | the osc bench's frequency against the loop's locked vc within 0.5 % is not compared by a bench; the loads move f by under 0.3 % (doc/blocks/ring.md) |
@@ -165,7 +163,7 @@ Every key of `signoff/pending`: rows (friar_clock:spec:ROW) not met yet, parts o
 | budget_ssc_power | sensing circuit 0.19 mW, over a third of the 0.5 mW that PFD, pump, SSC, BBPD, bias and comparators share (doc/blocks/ssc.md) |
 | budget_cp_mim_spread | Cp moves +12.2 / -11.5 % at the cap corners and crossings (budget +-11 %) (doc/crossings.md) |
 | budget_bias_spread | the bias currents follow the poly resistor: -34 to +55 % at the crossings ss_m40C_1v71, ff_125C_1v71, ss_125C_1v71_rclo, ff_m40C_1v89_rchi; by arithmetic the pump alone moves Icp Kv / Cp by x0.69-1.69 against x0.65-1.5 … |
-| budget_logic_area | the logic synthesises to about 30,300 um2 (712 flops, yosys with sky130_fd_sc_hd, no placement) against the 5,000 um2 target (doc/blocks/logic.md) |
+| budget_logic_area | the OpenROAD flow places 39,286 um2 of logic cells (flow run D of doc/blocks/flow.md: a clean export of commit 0124c25; yosys alone gave about 30,300 um2, 712 flops), 7.9 times the 5,000 um2 target; flops are 58 % of it … |
 | noise_xhigh_po | the kit's res_xhigh_po makes no noise in ngspice's .noise, so the budget leaves out the thermal noise of the sensing circuit's xhigh_po degeneration resistors (doc/blocks/bias.md): the jitter figure is low by that share |
 | budget_fn | fn at ss, N = 24, is 0.86 MHz, under the 0.9-1.5 MHz that the architecture holds at every corner and ratio for the jitter (model bench at ss) |
 | budget_bias_startup | the bias cell's start-up bypass opens near 0.55 us at tt, before its core has settled: the filter keeps a 3.2 mV offset on the output gate line (vpf 0.5719 V against vpd 0.5687 V), which puts the sensing circuit's … |
