@@ -231,6 +231,13 @@ build/run/runb/ (tt unless named).
   1.10 us) and the release follows at about 1.17 us. At tt the code went 625 -> 658 -> 655
   (-300, +25.6, then +1.8 nA), drift 11.3 ps a period; at ss 919 -> 947 -> 943 (-228, +35, +30 nA),
   drift 16.1 ps (build/run/runb2, tt and ss). The run is 0.37 us longer (1.54 us).
+- **Run B drifted 16.9 ps a period at ss after the release** (runb3: the trim on the held loop, the
+  pump enabled at the release). The pump put +1.2, +2.0 and +0.9 fC into vc over the first three
+  periods at near-zero phase error, while the sensing circuit's current was balanced (about 2 nA):
+  the pump's sources starting from enable. Fix: the pump is enabled from the start of the hold, the
+  PFD held in reset until the release, so the hold switch takes that start and the trim sees the
+  idle pump's leakage too (and the monitor's window now starts at the PFD's release). Drift 10.6 /
+  7.6 / 7.3 ps a period, spe 40 / 40 / 51 ps at tt / ss / ff (runb4).
 - **Starting the ring from its operating point with a kick stopped the loop run at 0.4 ps**
   ("timestep too small" in div4_tspc) with every other node of the analog blocks at its operating
   point under uic. Fix: the ring, dividers and buffer start from zero.

@@ -168,37 +168,44 @@ run, a failed measure, a monitor that did not finish, drift over 20 ps a period)
 
 ### Figures
 
-Runs: `SIGNOFF_CORNER=CORNER python3 benches/run_b.py build/run/runb/RUN --band B` with the cells of
-the sensing circuit of f0fc650, the bias before 1eaf647 and the ring of 5ae8c53 (tt, ss) or of
-1e521eb (ff: NMOS at L 0.45 µm), schematic netlists;
-the band given is the nearest to 1.0 GHz at 0.85 V at ss (14) and ff (9); at tt it is band 13
-(1.0 GHz at 0.661 V; band 12, at 0.913 V, is nearer at 0.85 V). Run folders tt4, ss2, ff1. The
-monitor's figures are of the final W = 6 window, replayed on the same runs' saved waveforms
-(`run_b.analyse`); the runs themselves printed W = 8 counts of 16, 16 and 18 (doc/failures.md).
+Runs: `SIGNOFF_CORNER=CORNER python3 benches/run_b.py build/run/runb4/CORNER --band B --params P`,
+with the fit's parameters P and bands of the clean-clone CI run of 3c51ac1 (12, 14, 9: the model's
+band at each corner) and the cells of commit 4fbf5d5, schematic netlists, the machine loaded by
+other work (load 7-9 on 8 cores; run B at nice 5).
 
-| figure | tt_27C_1v80 (band 13) | ss_125C_1v71 (band 14) | ff_m40C_1v89 (band 9) | row |
+| figure | tt_27C_1v80 (band 12) | ss_125C_1v71 (band 14) | ff_m40C_1v89 (band 9) | row |
 |---|---|---|---|---|
-| vc_bisect_v | 0.6613 | 0.9524 | 0.7816 | |
-| ring_err_ppm (search) | 73 | 96 | 59 | ≤ 200 (0.02 %) |
-| trim_code_run_b | 279 | 832 | 288 | |
-| ssc_i_na at that code (LSB) | 0.25 (9.46) | −2.59 (8.20) | 3.99 (13.2) | |
-| fb period at the preset (ps) | 31993 | 31980 | 24.59 (1.30 GHz: 30 % fast) | 32000 |
-| spe_ps (fb − ref) | 23.6 (−23.6) | 35.2 (−35.2) | (not locked) | static_phase_error ≤ 100 |
-| drift_ps_per_period (signed) | 7.6 (+7.6) | 1.3 (−1.3) | 0.4 (−0.4) | ≤ 20, else the run fails |
-| correction_fc | +5.31 | +5.32 | +4.92 | lock_correction ≥ 1 |
-| pump charge per period before the step (fC) | +0.47 | +0.72 | +0.46 | |
-| fb − ref at the advanced edge (ps) | +548 | +495 | +486 | |
-| ring edges in ten periods | 319 | 320 | 319 | |
-| cycle_count_error | 1 | 0 | 1 | lock_cycles_count ≤ 1 |
+| vc_bisect_v | 0.9145 | 0.9584 | 0.7834 | |
+| ring_err_ppm (search) | 20 | 3 | 37 | ≤ 200 (0.02 %) |
+| trim code: step 2 (operating point) → held loop | 625 → 657 | 919 → 942 | 283 → 305 | |
+| hold current at the three windows (nA) | −293, +6.4, +20.2 | −231, +45.6, +20.1 | −210, +7.4, −3.1 | |
+| fb period at the preset (ps) | 31993 | 31995 | 32001 | 32000 |
+| spe_ps (fb − ref) | 40.2 (−40.2) | 40.1 (−40.1) | 51.3 (−51.3) | static_phase_error ≤ 100 |
+| drift_ps_per_period (signed) | 10.6 (−10.6) | 7.6 (−7.6) | 7.3 (−7.3) | ≤ 20, else the run fails |
+| correction_fc | +4.34 | +4.45 | +4.32 | lock_correction ≥ 1 |
+| pump charge per period before the step (fC) | +0.24 | −0.02 | −0.10 | |
+| fb − ref at the advanced edge (ps) | +404 | +428 | +428 | |
+| ring edges in ten periods | 320 | 320 | 320 | |
+| cycle_count_error | 0 | 0 | 0 | lock_cycles_count ≤ 1 |
 | fmon_count (RTL, W = 6) | 12 | 12 | 12 | |
 | fmon_count_error | 0 | 0 | 0 | monitor_count ≤ 1 |
-| power_mw | 8.58 | 8.12 | 10.27 | power ≤ 20 (tt) |
-| vc over the ten periods (V) | 0.6614 → 0.6628 | 0.9527 → 0.9529 | 0.7817 → 0.7839 | |
-| cost, wall (CPU) min | 18.7 (16.0) | 18.5 (16.0) | 21.0 (20.4) | about 15 |
+| power_mw | 7.57 | 6.65 | 8.75 | power ≤ 20 (tt) |
+| vc over the ten periods (V) | 0.9145 → 0.9209 | 0.9584 → 0.9637 | 0.7833 → 0.7887 | |
+| wall time | about 30 min (loaded, nice 5) | about 30 min | about 38 min | |
 
-All of run B's rows hold at the three corners on these runs: spe_ps ≤ 100, correction_fc ≥ 1 fC
-and positive, cycle_count_error ≤ 1, fmon_count_error ≤ 1, power 8.6 mW at tt; the drift stays
-under 20 ps a period. Run B costs 16-20 CPU-min a corner, over the plan's 15.
+All of run B's rows hold at the three corners: spe_ps ≤ 100, correction_fc ≥ 1 fC and positive,
+cycle_count_error ≤ 1, fmon_count_error ≤ 1, power 7.6 mW at tt; the drift stays under 20 ps a
+period. Before the pump was enabled from the start of the hold (runb3 at ss, the pump enabled at the
+release) the drift was 16.9 ps a period and spe 63.5 ps at ss; before the trim on the held loop (the
+clean-clone CI run of 3c51ac1) run B stopped at every corner (doc/failures.md).
+
+The loop deck simulates 1.54 µs; the hold to 1.16 µs is three quarters of it, the price of a start
+from the supply ramp with the bias cell's filtered outputs (doc/failures.md; signoff/pending,
+budget_bias_startup).
+
+Earlier figures (run folders tt4, ss2, ff1; the sensing circuit of f0fc650, the bias before its
+filtered outputs of 1eaf647, release at 0.80 µs): spe 23.6 / 35.2 ps at tt / ss, drift 7.6 / 1.3
+ps a period, correction +5.31 / +5.32 / +4.92 fC, power 8.58 mW at tt.
 
 Cost split at tt (wall, loaded machine): ring search 4.7 min (4 tries), trim search 3.1 min (5
 tries), loop 10.6 min (1.17 µs simulated), monitor 5 s. The loop's 0.80 µs before the release is
