@@ -96,7 +96,7 @@ none) and the test or run that covers it. Severity: *high* stops a row of the sp
      - medium
      - ``ssc`` input ``set`` holds its share switch open while vc_set is high
      - ``loop``: vc_park_pull_mv (the project's row vc_park, <= 20 mV), every corner
-     - fixed: ssc input set; loop (run A): vc_park_pull_mv 0.066 mV at tt, 0.146 mV at ss (clean-clone CI run; the row is pending while run B stops the loop bench)
+     - fixed: ssc input set; loop (run A): vc_park_pull_mv 0.066 mV at tt, 0.146 mV at ss, 0.127 mV at ff (clean-clone CI run of 3c51ac1; run A is unchanged since)
    * - F1
      - ss: Phi1 a runt (1.1 V, 150 ps) on the divider's own clocks; the loop oscillates
      - high
@@ -132,19 +132,19 @@ none) and the test or run that covers it. Severity: *high* stops a row of the sp
      - medium
      - run B counts the transistor ck16 with the RTL monitor through d_cosim
      - ``loop``: fmon_count_error (run B)
-     - built: run B counts the transistor ck16 with rtl/fmon.sv through d_cosim (Icarus): 12 of 12 at tt and ss in the clean-clone CI run, before run B stopped on its drift check (F8)
+     - built: run B counts the transistor ck16 with rtl/fmon.sv through d_cosim (Icarus): 12 of 12 at tt, ss and ff (runb4, doc/blocks/run_b.md)
    * - F7
      - run A's static phase error is set by its fitted ring, not the transistor one
      - medium
      - spe_ps from run B; run A's ring fitted to 0.05 % around the band
      - ``loop``: spe_ps (run B) beside run A's own figure and both trim codes
-     - built: spe_ps from run B (which stopped on its drift check in the clean-clone CI run: pending); run A prints spe_run_a_ps and its ring fit error (ring_fit_err_pct 0.004-0.006 %)
+     - built: spe_ps from run B, 40 / 40 / 51 ps at tt / ss / ff (runb4, doc/blocks/run_b.md); run A prints spe_run_a_ps and its ring fit error (ring_fit_err_pct 0.004-0.006 %)
    * - F8
      - run B not started in lock: a 0.5 % fast ring gives 1.6 extra edges
      - medium
      - vc from a ring-only bisection (0.02 %), trim from the sensing circuit alone; drift limit
      - ``loop``: drift per period (fails over 20 ps), cycle_count_error
-     - built: run B's vc from a ring search with the loop's loads, its trim from the sensing circuit alone; drift per period checked: the clean-clone CI run stopped on it at tt and ss (93.5 and 58.3 ps a period), so the loop bench's rows are pending (signoff/pending)
+     - built: run B's vc from a ring search with the loop's loads, its trim taken on the held loop (the sensing circuit and the idle pump, PFD in reset; the bias filter keeps its start-up state, doc/failures.md); drift per period checked: 10.6 / 7.6 / 7.3 ps at tt / ss / ff (runb4), after the clean-clone CI run of 3c51ac1 stopped on it (93.5 / 58.3 / 52.9 ps)
    * - F9
      - a full trim search does not fit run A; trim_changes zero by construction
      - medium
