@@ -51,16 +51,18 @@ about 5 s.
 
 ## Checks and figures
 
+Run 1: `signoff run signoff/cp_ssc.toml -j 2` (layout of commit d869ec1, bench of ce807ff), 05:37-06:45 UTC.
+
 | item | result | run |
 |---|---|---|
-| drc (KLayout deck sky130A_mr.drc and Magic's full rules) | @@DRC@@ | @@RUN@@ |
-| lvs (Magic extraction, netgen) | @@LVS@@ | @@RUN@@ |
-| pex (capacitance only) | @@PEX@@ | @@RUN@@ |
-| cell_area (stretch, max 1500 um2) | @@AREA@@ | @@RUN@@ |
-| cell_ref_spur, tt_27C_1v80 (max -32 dBc) | @@SPUR_TT@@ | @@RUN@@ |
-| cell_ref_spur, ss_125C_1v71 | @@SPUR_SS@@ | @@RUN@@ |
-| cell_ref_spur, ff_m40C_1v89 | @@SPUR_FF@@ | @@RUN@@ |
-| fault cp_ssc_phi2_open caught | @@FAULT@@ | @@RUN@@ |
+| drc (KLayout deck sky130A_mr.drc and Magic's full rules) | pass (no marker in either) | run 1 |
+| lvs (Magic extraction, netgen) | pass, on a schematic netlist without the wire-load estimates (see below) | run 1 |
+| pex (capacitance only) | pass (capacitance only) | run 1 |
+| cell_area (stretch, max 1500 um2) | 22,420 um2 (63.5 x 353 um): missed | run 1 |
+| cell_ref_spur, tt_27C_1v80 (max -32 dBc) | -67.5 dBc (k = 1), trim code 755: met | run 1 |
+| cell_ref_spur, ss_125C_1v71 | no value: the trim search finds no code with current out of vc (+6.5 uA at code 512, +3.0 uA at code 0): not met | run 1 |
+| cell_ref_spur, ff_m40C_1v89 | -67.0 dBc (k = 1), trim code 548, with the caveat below: met | run 1 |
+| fault cp_ssc_phi2_open caught | @@FAULTRES@@ | run 1 |
 
 Wiring capacitance from the extraction of this layout (`signoff extract signoff/cp_ssc.toml`,
 capacitance only, typical corner's rules; 509 devices, 1,882 wiring capacitors, 2.37 pF of wiring
@@ -94,7 +96,25 @@ of vc at k x 31.25 MHz, k = 1..8, after the straight-line drift is removed, each
 Kv = 400 MHz/V as a phase-modulation sideband, 20 log10(Kv A / (2 k fref)); `ref_spur_dbc` is the
 worst.
 
-@@BENCH@@
+Figures of run 1 (vc held at 0.85 V for the search; the released run's mean vc; the spur at each
+harmonic k of 31.25 MHz; cost in minutes of one core, two runs side by side):
+
+| corner | trim code | current left | vc mean | k = 1 | k = 2 | k = 4 | k = 8 (250 MHz) | worst | cost |
+|---|---|---|---|---|---|---|---|---|---|
+| tt_27C_1v80 | 755 | -1.6 nA (9.2 nA a code) | 0.849 V | -67.5 | -80.3 | -92.7 | -70.4 | -67.5 dBc | 12.6 min |
+| ss_125C_1v71 | none | +3.0 uA at code 0 | - | - | - | - | - | no value | 6.0 min |
+| ff_m40C_1v89 | 548 | +94.6 nA | 0.854 V | -67.0 | -78.7 | -91.4 | -70.3 | -67.0 dBc | 15.7 min |
+
+At tt the k = 1 line is 66 uV of vc ripple and the k = 8 line (the sensing circuit's own 250 MHz)
+375 uV; at ff 70 uV and 382 uV.
+
+**ss: the sensing circuit does not work on the extracted cell.** The current into vc is positive at
+every code (6.5 uA at 512, 5.8 uA at 384, 3.0 uA at 0): Cx is charged but not emptied, as with the
+planted fault. At tt the same layout's phi2 opens (doc: the phase generator, below); at ss it does
+not. **ff: the trim current is not monotonic near zero**: -200.6 nA at code 544, +94.6 nA at 548,
+550, 557 and 565 alike (the fine bits change nothing there), -90.4 nA at 556 in an earlier run of
+the same layout; the search keeps 548 and the released vc drifts by about 47 mV/us, which the
+straight-line fit takes out. Not traced; the same phase-generator margin is the first suspect.
 
 ## What does not work yet, and what the other cells need
 
@@ -115,7 +135,7 @@ worst.
   of that wiring lumped on its nets works, with all of it phi2 is a runt. The drawn cell now has
   10 to 27 fF on those nets and phi2 opens at tt; the generator would gain margin from wider
   drivers in the phase chain (chgb, c3, p1, p2).
-- **Area**: the cell is @@AREA@@ against the stretch goal of 1500 um2 (Cp alone is 1,000 um2):
+- **Area**: the cell is 22,420 um2 (63.5 x 353 um): missed against the stretch goal of 1500 um2 (Cp alone is 1,000 um2):
   per-device guard rings and one channel per row pair cost most of it.
 - Not done: interleaving of the binary mirror's bits finger by finger; a guard ring around Cx of
   its own; metal-1 fill and density (density rules are not run for this cell); resistance
