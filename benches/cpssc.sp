@@ -19,7 +19,8 @@
 * Run: signoff sim signoff/cp_ssc.toml cpssc --corner NAME (signoff supplies the kit's models, the
 * corner's temperature and vdd, and the extracted cp_ssc; the drivers' netlists come from
 * `make netlists`).
-* Cost per corner (one core): see doc/blocks/cp_ssc.md (the run's figures and time).
+* Cost per corner, one core (two runs side by side): tt 12.6 min (5 tries and the released run),
+* ff 15.7 min (7 tries and the released run), ss 6.0 min (4 tries, then the search fails).
 .include build/netlists/bias.spice
 .include build/netlists/div4_tspc.spice
 .include build/netlists/pfd.spice
