@@ -166,11 +166,13 @@ This is over the few minutes a block bench should take: the ten windows of 16 re
 the true duty then moves by about 0.1 point), or fewer points at 750 MHz.
 
 Under signoff: the deck runs as a deck bench (`signoff sim build/run/dcmon/x.toml dcmon --corner
-tt_27C_1v80`, a copy of signoff/friar_clock.toml with dcmon in `[library] cells` and the `[[bench]]` of the report,
-on the netlist of commit f166875, before the divider's shift): it ran to its end with every measure
-found, the same ten codes as the plain run, dcmon_error_pct = 0.50 (0.45 in the plain run of the
-same netlist; the true duty's crossings fall on other time points, about +-0.05 point), 14 min of
-one core beside another run. ss and ff were not run under signoff.
+tt_27C_1v80`, a copy of signoff/friar_clock.toml with dcmon in `[library] cells` and the
+`[[bench]]` given with this note's commit). On the netlist of commit e51eb72 it ran to its end
+(60 stops) with every measure found, the same ten codes as the plain run, dcmon_error_pct = 0.50
+(0.45 in the plain run: the true duty's crossings fall on other time points, about +-0.05 point),
+dcmon_idd_ua = 11.65; 14.7 min of one core beside another run. The same on the netlist of commit
+f166875 (before the divider's shift) gave 0.50 and the same codes. ss and ff were not run under
+signoff.
 
 ## Power and area
 
