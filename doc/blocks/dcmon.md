@@ -167,7 +167,7 @@ the true duty then moves by about 0.1 point), or fewer points at 750 MHz.
 
 Under signoff: the deck runs as a deck bench (`signoff sim build/run/dcmon/x.toml dcmon --corner
 tt_27C_1v80`, a copy of signoff/friar_clock.toml with dcmon in `[library] cells` and the
-`[[bench]]` given with this note's commit). On the netlist of commit e51eb72 it ran to its end
+bench `name = "dcmon"`, `deck = "benches/blocks/dcmon_tb.sp"`, `minutes = 40`). On the netlist of commit e51eb72 it ran to its end
 (60 stops) with every measure found, the same ten codes as the plain run, dcmon_error_pct = 0.50
 (0.45 in the plain run: the true duty's crossings fall on other time points, about +-0.05 point),
 dcmon_idd_ua = 11.65; 14.7 min of one core beside another run. The same on the netlist of commit
