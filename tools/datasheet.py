@@ -106,6 +106,7 @@ def read_values(path):
 
 
 PENDING = ROOT / "signoff" / "pending"
+PENDING_NAME = "`signoff/pending`"
 
 
 def pending():
@@ -217,8 +218,8 @@ def spec_section(rows, table, vals, why):
         if missing:
             reason = why.get("friar_clock:spec:%s" % r["name"])
             notes.append("- **%s**, not measured at %s: %s" % (r["name"], ", ".join(missing),
-                         shorten(reason) if reason else "a stretch row (gates nothing); signoff/pending records "
-                         "no reason for it" if r.get("stretch") else "signoff/pending records no reason for it"))
+                         shorten(reason) if reason else "a stretch row (gates nothing); %s records no reason for it"
+                         % PENDING_NAME if r.get("stretch") else "%s records no reason for it" % PENDING_NAME))
     return out, notes
 
 
@@ -336,13 +337,13 @@ def note_area(cell):
             found.append((0, total[0]))
             continue
         for sent in sents:
-            if re.search(r"(sum of W x L|W × L|\bArea:|\bArea estimate\b).{0,60}?\d\s*(um2|µm²)", sent, re.I):
+            if re.search(r"(sum of W x L|W × L|\bArea\W{0,3}:|\bArea estimate\b).{0,60}?\d\s*(um2|µm²)", sent, re.I):
                 found.append((1, sent))
                 break
     if not found:
         return None
     # a whole-cell total ("... um2 in all") before a first device sum
-    return shorten(sorted(found, key=lambda x: x[0])[0][1].strip().lstrip("-* ").strip(), 150)
+    return shorten(sorted(found, key=lambda x: x[0])[0][1].replace("**", "").strip().lstrip("-* ").strip(), 150)
 
 
 def area_section(run):
@@ -377,6 +378,7 @@ def area_section(run):
                                              (note + " (estimate)") if note else "no area figure", est))
     # the logic: the run's own flow bench, else the flow's note, else the synthesis estimate
     extra = sorted(f.stem for f in (ROOT / "xschem").glob("*.sch") if f.stem not in cells)
+    drawn_rows = []
     for c in extra:
         nl = ROOT / "build" / "netlists" / ("%s.spice" % c)
         est = "no netlist in build/netlists"
@@ -384,9 +386,13 @@ def area_section(run):
             mos, res, mim = device_area(nl)
             est = "%.0f µm² (%.0f + %.0f + %.0f)" % (mos + res + mim, mos, res, mim)
         note = note_area(c)
+        m = re.search(r"cell is ([\d,]+) (?:um2|µm²) \(([\d.]+) x ([\d.]+) um\)", note or "")
+        if c in drawn and m:
+            drawn_rows.append("| %s, drawn (`layout/`; its note, doc/blocks/%s.md) | %s µm² (%s × %s µm) | — |"
+                              % (c, c, m.group(1), m.group(2), m.group(3)))
         out.append("| %s (not among the sign-off configuration's cells; not in the sums below) | %s | %s | %s |"
                    % (c, "source in layout/" if c in drawn else "none yet",
-                      (note + " (estimate)") if note else "no area figure", est))
+                      (note + (" (drawn)" if c in drawn and m else " (estimate)")) if note else "no area figure", est))
     logic = None
     for log in sorted((run / "spec" / "flow").glob("*/command.log")) if (run / "spec" / "flow").is_dir() else []:
         t = open(log, errors="replace").read()
@@ -417,12 +423,14 @@ def area_section(run):
         out.append("| Cp (cp_mim) | %.0f µm² of MIM plate | 1,000 µm² |" % tot_cp)
         out.append("| the rest of the analog (the other cells above) | %.0f µm² of device area | 1,500 µm² |" % tot_rest)
     out.append("| logic (friar_ctrl) | %s | ≤ 5,000 µm² |" % (logic or "no figure in this run or doc/blocks/"))
-    out += ["", "No analog cell's layout is extracted yet, so every analog area here is an estimate: the device areas are the sums of "
+    out += drawn_rows
+    out += ["", "The sign-off configuration's cells are schematics, so their areas here are estimates: the device areas are the sums of "
             "W × L (MOS, resistor bodies) and of the MIM plates in the schematic netlists (%s), with no spacing, "
             % " and ".join(sorted(used)) +
             "wells, guard rings or wiring; the laid-out cells will be larger. The sensing circuit's Cx and "
-            "the ring's band capacitors are MIM plates and may sit above devices. `layout/` holds %s; no analog figure "
-            "here comes from a layout or an extraction." % (", ".join("`%s`" % f for f in lay) if lay else "nothing")]
+            "the ring's band capacitors are MIM plates and may sit above devices. `layout/` holds %s; a drawn "
+            "cell's area above is its note's figure, from its own sign-off configuration." % (
+                ", ".join("`%s`" % f for f in lay) if lay else "nothing")]
     return out
 
 
@@ -435,7 +443,7 @@ def power_section(run, vals, why):
     else:
         r = why.get("friar_clock:spec:power")
         out.append("- Row power (run B at tt, 1.0 GHz, buffer into its 0.5 pF load; limit 20 mW): not measured "
-                   "(signoff/pending: %s)" % (shorten(r) if r else "no reason recorded"))
+                   "(%s: %s)" % (PENDING_NAME, shorten(r) if r else "no reason recorded"))
     log = run / "spec" / "lock" / "tt_27C_1v80" / "run.log"
     if log.is_file():
         m = re.findall(r"^power_mw\s*=\s*([-+0-9.eE]+)", open(log, errors="replace").read(), re.M)
@@ -453,10 +461,14 @@ def main(argv):
     ap.add_argument("--out", default=str(ROOT / "doc" / "datasheet.md"))
     ap.add_argument("--name", default=None)
     ap.add_argument("--pending", default=None, help="the open items' file (default signoff/pending)")
+    ap.add_argument("--pending-name", default=None, help="the words that name that file in the datasheet")
     a = ap.parse_args(argv)
-    global PENDING
+    global PENDING, PENDING_NAME
     if a.pending:
         PENDING = Path(a.pending).resolve()
+        PENDING_NAME = a.pending_name or a.pending
+    elif a.pending_name:
+        PENDING_NAME = a.pending_name
     run = Path(a.run).resolve()
     try:
         table = read_table(run / "spec" / "table.md")
@@ -474,13 +486,13 @@ def main(argv):
     when = datetime.datetime.utcfromtimestamp((run / "spec" / "values.csv").stat().st_mtime)
     name = a.name or "the sign-off run in `%s` (its table of %s UTC)" % (
         os.path.relpath(run, ROOT) if str(run).startswith(str(ROOT)) else run, when.strftime("%Y-%m-%d %H:%M"))
-    open_items = ["| key | why it is open (shortened; signoff/pending has it in full) |", "|---|---|"]
+    open_items = ["| key | why it is open (shortened; %s has it in full) |" % PENDING_NAME, "|---|---|"]
     open_items += ["| %s | %s |" % (k, shorten(v, 220).replace("|", "/")) for k, v in why.items()]
 
     L = ["# friar-clock datasheet", "",
-         "Generated by `tools/datasheet.py` (`make datasheet`) from %s, `signoff/friar_clock.limits.toml`, "
-         "`signoff/pending`, `rtl/regs.sv`, `rtl/friar_ctrl.sv`, `spice/pll_core.spice`, `doc/blocks/` and "
-         "the schematic netlists (the run's copy, else `build/netlists/`); do not edit by hand." % name, "",
+         ("Generated by `tools/datasheet.py` (`make datasheet`) from %s, `signoff/friar_clock.limits.toml`, "
+          "%s, `rtl/regs.sv`, `rtl/friar_ctrl.sv`, `spice/pll_core.spice`, `doc/blocks/` and the schematic "
+          "netlists (the run's copy, else `build/netlists/`); do not edit by hand." % (name, PENDING_NAME)), "",
          "## The IP", "",
          "friar-clock is an integer-N clock generator for a system-on-chip in SKY130: a 31.25 MHz reference in, "
          "750, 875 or 1000 MHz out (N = 24, 28, 32), on 1.8 V ± 5 % from −40 to 125 °C. Its loop filter is one "
@@ -499,14 +511,14 @@ def main(argv):
          "it is judged and the run has no figure (reasons below). Only signoff's verdict signs off. Corners: "
          "tt = tt_27C_1v80, ss = ss_125C_1v71, ff = ff_m40C_1v89.", ""] + spec_lines + [""]
     if notes:
-        L += ["Rows not measured, with their reasons from `signoff/pending` (shortened):", ""] + notes + [""]
+        L += ["Rows not measured, with their reasons from %s (shortened):" % PENDING_NAME, ""] + notes + [""]
     L += ["## Health self-test", "",
           "`tools/selftest.py` (`make selftest`) reads the health registers over APB (band, lock, trim and its "
           "margin, vc window, frequency monitor, phase-error monitor, reference watchdog, self-test word) on the "
           "RTL around the real-number models at each corner and ratio, beside the transistor figures of the same "
           "checks; its report is `doc/selftest.md`.", ""]
     L += ["## Area", ""] + area + ["", "## Power", ""] + power + [
-          "", "## Open items", "", "Every key of `signoff/pending`: rows (friar_clock:spec:ROW) not met yet, parts "
+          "", "## Open items", "", "Every key of " + PENDING_NAME + ": rows (friar_clock:spec:ROW) not met yet, parts "
           "of the specification not built, and budget misses.", ""] + open_items + [""]
     out = Path(a.out)
     out.parent.mkdir(parents=True, exist_ok=True)
