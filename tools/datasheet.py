@@ -9,17 +9,19 @@
   where it is judged is printed "not measured" with its reason from signoff/pending, never as a
   number;
 - the ports (spice/pll_core.spice and rtl/friar_ctrl.sv), the registers (rtl/regs.sv);
-- the area: drawn (none yet), the figure each cell's note (doc/blocks/CELL.md) gives, and the sum of
-  device areas from the schematic netlists (build/netlists/, an estimate); the logic's from
-  doc/blocks/logic.md;
+- the area: drawn cells (layout/, their notes' figures), the figure each cell's note
+  (doc/blocks/CELL.md) gives, and the sum of device areas from the schematic netlists (the run's
+  netlists/, else build/netlists/: an estimate); the logic's from the run's flow bench, else
+  doc/blocks/flow.md, else doc/blocks/logic.md's synthesis;
 - the power figures of the run; the open items (signoff/pending, each reason shortened).
 
-Usage: python3 tools/datasheet.py [--from RUN_FOLDER] [--out FILE] [--name TEXT]
+Usage: python3 tools/datasheet.py [--from RUN_FOLDER] [--out FILE] [--name TEXT] [--pending FILE]
+                                  [--pending-name TEXT]
     --from   a sign-off run's folder (default build/signoff/friar_clock: spec/table.md and
              spec/values.csv in it)
     --out    default doc/datasheet.md
     --name   the words that name the run in the datasheet (default: the folder and its date)
-    --pending  the open items' file (default signoff/pending)
+    --pending  the open items' file (default signoff/pending); --pending-name names it
 Exits 1, writing nothing, when the run's table or values are missing or cannot be parsed, or a row
 of the specification is not in its table.
 """
