@@ -6,7 +6,7 @@
 SHELL      := /bin/bash
 CONFIG     := signoff/friar_clock.toml
 CORNERS    := tt_27C_1v80 ss_125C_1v71 ff_m40C_1v89
-CELLS      := ring div4_tspc div678 div4_mon pfd bbpd cp bias ssc cp_mim vcset vcmon outbuf
+CELLS      := ring div4_tspc div678 div4_mon pfd bbpd cp bias ssc cp_mim vcset vcmon outbuf dcmon
 NETLISTS   := $(CELLS:%=build/netlists/%.spice)
 KIT        := $(CORNERS:%=build/kit/%.spice)
 XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc

@@ -62,12 +62,13 @@ any reserved bit set) returns pslverr, changes nothing and sets FLAGS.illegal.
 | 0x08 | BAND | RW | [3:0] stored band (8), used with CTRL.stored |
 | 0x0C | TRIM | RW | [9:0] stored trim (512); [19:16] delta-sigma fraction on dsm (0) |
 | 0x10 | STATUS | RO | [0] lock; [3:1] state (0 off, 1 bias, 2 band search, 3 closing, 4 trim, 5 locked, 6 failed, 7 parked); [7:4] band; [17:8] trim; [18] reference lost; [19] vc_hi; [20] vc_lo; [21] calibration failed; [23:22] ratio in use; [24] monitor busy |
-| 0x14 | FLAGS | W1C | sticky: [0] loss of lock; [1] reference lost; [2] vc high; [3] vc low; [4] trim at an end; [5] band at an end; [6] calibration failed; [7] illegal access; [8] a retrim was made |
+| 0x14 | FLAGS | W1C | sticky: [0] loss of lock; [1] reference lost; [2] vc high; [3] vc low; [4] trim at an end; [5] band at an end; [6] calibration failed; [7] illegal access; [8] a retrim was made; [9] the duty cycle left 45-55 % while locked |
 | 0x18 | FMON | RW | [11:0] window W in reference periods, 16-2048 (2048); [12] continuous (0); [13] start (write 1, reads 0) |
 | 0x1C | FMON_CNT | RO | [15:0] ck16 count over W; [16] valid: a window ended since the last start. f = count · 16 · fref / W |
 | 0x20 | SELFTEST | RO | [31:24] 0xA5; [23:21] state; [20] lock; [19:16] band; [15:6] trim; [5] calibration failed; [4] trim at an end; [3] band and trim both at an end; [2] vc_hi; [1] vc_lo; [0] reference lost |
 | 0x24 | DEADBAND | RW | [10:0] retrim dead band in bb counts over 2048 periods (768: retrim when ≥ 1793 or ≤ 255 of 2048 read one way); > 1023 refused |
 | 0x28 | COUNTS | RO | [7:0] relocks; [15:8] retrims (both saturate at 255) |
+| 0x2C | DUTY | RO | [4:0] the duty-cycle monitor's code c (clk_out's duty between 34 + c and 35 + c %, read as 34.5 + c %); [5] valid; [6] outside 45-55 % (c ≤ 10 or c ≥ 21), live (rtl/dcmon.sv, doc/blocks/dcmon.md) |
 
 ## Blocks
 
