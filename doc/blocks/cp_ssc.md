@@ -51,7 +51,10 @@ about 5 s.
 
 ## Checks and figures
 
-Run 1: `signoff run signoff/cp_ssc.toml -j 2` (layout of commit d869ec1, bench of ce807ff), 05:37-06:45 UTC.
+Run 1: `signoff run signoff/cp_ssc.toml -j 2` (layout of commit d869ec1, bench of ce807ff): 48 minutes on two cores; verdict SIGNOFF FAIL (spec: no value at ss; faults: see below).
+
+The run's netlist of cp_ssc was made without the wire-load estimates, as described under "What does
+not work yet".
 
 | item | result | run |
 |---|---|---|
@@ -62,7 +65,7 @@ Run 1: `signoff run signoff/cp_ssc.toml -j 2` (layout of commit d869ec1, bench o
 | cell_ref_spur, tt_27C_1v80 (max -32 dBc) | -67.5 dBc (k = 1), trim code 755: met | run 1 |
 | cell_ref_spur, ss_125C_1v71 | no value: the trim search finds no code with current out of vc (+6.5 uA at code 512, +3.0 uA at code 0): not met | run 1 |
 | cell_ref_spur, ff_m40C_1v89 | -67.0 dBc (k = 1), trim code 548, with the caveat below: met | run 1 |
-| fault cp_ssc_phi2_open caught | @@FAULTRES@@ | run 1 |
+| fault cp_ssc_phi2_open caught | the faulty copy fails at all three corners (current into vc positive at every code, no bracket), where the clean copy gives -67.5 dBc at tt and -67.0 dBc at ff; not counted while the row fails at ss without the fault too | run 1 |
 
 Wiring capacitance from the extraction of this layout (`signoff extract signoff/cp_ssc.toml`,
 capacitance only, typical corner's rules; 509 devices, 1,882 wiring capacitors, 2.37 pF of wiring
@@ -127,16 +130,19 @@ straight-line fit takes out. Not traced; the same phase-generator margin is the 
   the committed cp.sch and ssc.sch do not have it yet.
 - **The sensing circuit's trim sits high.** The drawn x node carries 14 fF of wiring where
   ssc.sch estimates 4 fF (cw_x), so V_eq at mid code falls from 0.83 V to about 0.6 V at tt and the
-  search ends near code 900 of 1023. At ss, where the schematic's range already tops out at
-  1.02 V, the margin is smaller still. Cx (38.5 fF) resized for the drawn x node (about 10 fF less)
-  would bring the trim back to mid range; that is a change of ssc.sch.
-- **The phase generator has little timing margin against wiring.** With the first layout (phase
-  lines of 25 to 60 fF) phi2 never opened on the extracted cell at tt. The same schematic with half
-  of that wiring lumped on its nets works, with all of it phi2 is a runt. The drawn cell now has
-  10 to 27 fF on those nets and phi2 opens at tt; the generator would gain margin from wider
-  drivers in the phase chain (chgb, c3, p1, p2).
-- **Area**: the cell is 22,420 um2 (63.5 x 353 um): missed against the stretch goal of 1500 um2 (Cp alone is 1,000 um2):
-  per-device guard rings and one channel per row pair cost most of it.
+  search ends at code 755 of 1023 (run 1; 901 with an earlier layout whose x carried 19 fF). Cx
+  (38.5 fF) made about 10 fF smaller for the drawn x node would bring the trim back to mid range;
+  that is a change of ssc.sch.
+- **The phase generator has too little timing margin against wiring: the row fails at ss.** With
+  the first layout (phase lines of 25 to 60 fF) phi2 never opened on the extracted cell at tt. The
+  schematic with half of that wiring lumped on its nets works at tt; with all of it phi2 is a runt
+  and a second phi1 follows (runs of `build/run/layout/diag_half.sp` and `diag_full.sp`, tt only).
+  The drawn cell now has 10 to 27 fF on those nets (chgb 27, p1b 23, p2 21, c3 17 fF): phi2 opens at
+  tt, not at ss (Cx never emptied, +3 to +6.5 uA into vc at every code), and at ff the trim current
+  steps irregularly. Wider drivers in the phase chain (chgb, c2, c3, p1b/p1, p2b/p2) in ssc.sch, or
+  a tighter hand placement of those 48 devices, would give the margin back; neither was done.
+- **Area**: 22,420 um2 (63.5 x 353 um) against the stretch goal of 1500 um2 (Cp alone is
+  1,000 um2): per-device guard rings and a channel per row (or row pair) cost most of it.
 - Not done: interleaving of the binary mirror's bits finger by finger; a guard ring around Cx of
   its own; metal-1 fill and density (density rules are not run for this cell); resistance
   extraction (capacitance only).
