@@ -136,7 +136,8 @@ straight-line fit takes out. Not traced; the same phase-generator margin is the 
 - **The phase generator has too little timing margin against wiring: the row fails at ss.** With
   the first layout (phase lines of 25 to 60 fF) phi2 never opened on the extracted cell at tt. The
   schematic with half of that wiring lumped on its nets works at tt; with all of it phi2 is a runt
-  and a second phi1 follows (runs of `build/run/layout/diag_half.sp` and `diag_full.sp`, tt only).
+  and a second phi1 follows (the cp_ssc schematic netlist with the extracted wiring of each of
+  its nets, halved or whole, as its cw_* values; 30 ns transients at tt only; not kept as benches).
   The drawn cell now has 10 to 27 fF on those nets (chgb 27, p1b 23, p2 21, c3 17 fF): phi2 opens at
   tt, not at ss (Cx never emptied, +3 to +6.5 uA into vc at every code), and at ff the trim current
   steps irregularly. Wider drivers in the phase chain (chgb, c2, c3, p1b/p1, p2b/p2) in ssc.sch, or
