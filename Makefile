@@ -14,7 +14,7 @@ PYTHON     ?= python3
 OSCRUN     := build/signoff/friar_clock.sim.osc/spec/osc/tt_27C_1v80
 BLOCK_BENCHES := $(wildcard benches/blocks/*_tb.sp)
 
-.PHONY: all setup netlists kit lock lock-corners test plots blocks equations behavioural model logic crossings flow clean
+.PHONY: all setup netlists kit lock lock-corners test plots blocks equations behavioural model logic crossings flow layout clean
 
 all: lock
 
@@ -52,6 +52,17 @@ lock-corners: netlists
 # The project's test: the whole sign-off run; its last line is the verdict.
 test: netlists
 	signoff run $(CONFIG)
+
+# The drawn pump-and-sensing cell: its schematic netlist for LVS (the cells' wire-load estimates
+# left out: lvs_ignore), its GDS from the Magic script (about 5 s), then
+# `signoff run signoff/cp_ssc.toml` (DRC, LVS, extraction and the cpssc bench: about 48 min on two
+# cores; not in the sign-off run of make test, see signoff/pending).
+build/netlists/cp_ssc.spice: xschem/cp_ssc.sch xschem/cp_ssc.sym xschem/cp.sch xschem/ssc.sch xschem/cp_mim.sch
+	@mkdir -p build/netlists "$${HOME:-/tmp}/.xschem"
+	xschem --rcfile $(XSCHEMRC) -n -s -q -x -o build/netlists --tcl 'set undo_type memory; set top_is_subckt 1; set lvs_ignore 1' $<
+build/layout/cp_ssc.gds: layout/cp_ssc.tcl
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/cp_ssc.tcl
+layout: netlists build/netlists/cp_ssc.spice build/layout/cp_ssc.gds
 
 # The logic through the OpenROAD flow on sky130hd (12-15 min wall, two threads) and its figures.
 flow:

@@ -379,51 +379,51 @@ C {lab_pin.sym} 1880 2930 0 1 {name=l237 lab=dump}
 C {lab_pin.sym} 1880 2990 0 1 {name=l238 lab=vss}
 T {CD: dump compensation, 8 x 8 um MIM (~0.15 pF): a 9 uA step settles in ~3 ns without ringing} 1820 3010 0 0 0.2 0.2 {}
 T {Estimated wire loads of the internal nets (2 fF per fan-out)} 140 3130 0 0 0.3 0.3 {}
-C {capa.sym} 200 3220 0 0 {name=cw_icp m=1 value=16f}
+C {capa.sym} 200 3220 0 0 {name=cw_icp m=1 value=16f lvs_ignore=open}
 C {lab_pin.sym} 200 3190 0 1 {name=l239 lab=icp}
 C {lab_pin.sym} 200 3250 0 1 {name=l240 lab=vss}
 T {cw_icp: estimated wire load} 140 3270 0 0 0.2 0.2 {}
-C {capa.sym} 620 3220 0 0 {name=cw_vbp m=1 value=10f}
+C {capa.sym} 620 3220 0 0 {name=cw_vbp m=1 value=10f lvs_ignore=open}
 C {lab_pin.sym} 620 3190 0 1 {name=l241 lab=vbp}
 C {lab_pin.sym} 620 3250 0 1 {name=l242 lab=vss}
 T {cw_vbp: estimated wire load} 560 3270 0 0 0.2 0.2 {}
-C {capa.sym} 1040 3220 0 0 {name=cw_vcp m=1 value=8f}
+C {capa.sym} 1040 3220 0 0 {name=cw_vcp m=1 value=8f lvs_ignore=open}
 C {lab_pin.sym} 1040 3190 0 1 {name=l243 lab=vcp}
 C {lab_pin.sym} 1040 3250 0 1 {name=l244 lab=vss}
 T {cw_vcp: estimated wire load} 980 3270 0 0 0.2 0.2 {}
-C {capa.sym} 1460 3220 0 0 {name=cw_ps m=1 value=10f}
+C {capa.sym} 1460 3220 0 0 {name=cw_ps m=1 value=10f lvs_ignore=open}
 C {lab_pin.sym} 1460 3190 0 1 {name=l245 lab=ps}
 C {lab_pin.sym} 1460 3250 0 1 {name=l246 lab=vss}
 T {cw_ps: estimated wire load} 1400 3270 0 0 0.2 0.2 {}
-C {capa.sym} 1880 3220 0 0 {name=cw_ns m=1 value=10f}
+C {capa.sym} 1880 3220 0 0 {name=cw_ns m=1 value=10f lvs_ignore=open}
 C {lab_pin.sym} 1880 3190 0 1 {name=l247 lab=ns}
 C {lab_pin.sym} 1880 3250 0 1 {name=l248 lab=vss}
 T {cw_ns: estimated wire load} 1820 3270 0 0 0.2 0.2 {}
-C {capa.sym} 2300 3220 0 0 {name=cw_dump m=1 value=12f}
+C {capa.sym} 2300 3220 0 0 {name=cw_dump m=1 value=12f lvs_ignore=open}
 C {lab_pin.sym} 2300 3190 0 1 {name=l249 lab=dump}
 C {lab_pin.sym} 2300 3250 0 1 {name=l250 lab=vss}
 T {cw_dump: estimated wire load} 2240 3270 0 0 0.2 0.2 {}
-C {capa.sym} 200 3480 0 0 {name=cw_enb m=1 value=6f}
+C {capa.sym} 200 3480 0 0 {name=cw_enb m=1 value=6f lvs_ignore=open}
 C {lab_pin.sym} 200 3450 0 1 {name=l251 lab=enb}
 C {lab_pin.sym} 200 3510 0 1 {name=l252 lab=vss}
 T {cw_enb: estimated wire load} 140 3530 0 0 0.2 0.2 {}
-C {capa.sym} 620 3480 0 0 {name=cw_en m=1 value=8f}
+C {capa.sym} 620 3480 0 0 {name=cw_en m=1 value=8f lvs_ignore=open}
 C {lab_pin.sym} 620 3450 0 1 {name=l253 lab=en}
 C {lab_pin.sym} 620 3510 0 1 {name=l254 lab=vss}
 T {cw_en: estimated wire load} 560 3530 0 0 0.2 0.2 {}
-C {capa.sym} 1040 3480 0 0 {name=cw_e0 m=1 value=2f}
+C {capa.sym} 1040 3480 0 0 {name=cw_e0 m=1 value=2f lvs_ignore=open}
 C {lab_pin.sym} 1040 3450 0 1 {name=l255 lab=e0}
 C {lab_pin.sym} 1040 3510 0 1 {name=l256 lab=vss}
 T {cw_e0: estimated wire load} 980 3530 0 0 0.2 0.2 {}
-C {capa.sym} 1460 3480 0 0 {name=cw_e0b m=1 value=4f}
+C {capa.sym} 1460 3480 0 0 {name=cw_e0b m=1 value=4f lvs_ignore=open}
 C {lab_pin.sym} 1460 3450 0 1 {name=l257 lab=e0b}
 C {lab_pin.sym} 1460 3510 0 1 {name=l258 lab=vss}
 T {cw_e0b: estimated wire load} 1400 3530 0 0 0.2 0.2 {}
-C {capa.sym} 1880 3480 0 0 {name=cw_e1 m=1 value=2f}
+C {capa.sym} 1880 3480 0 0 {name=cw_e1 m=1 value=2f lvs_ignore=open}
 C {lab_pin.sym} 1880 3450 0 1 {name=l259 lab=e1}
 C {lab_pin.sym} 1880 3510 0 1 {name=l260 lab=vss}
 T {cw_e1: estimated wire load} 1820 3530 0 0 0.2 0.2 {}
-C {capa.sym} 2300 3480 0 0 {name=cw_e1b m=1 value=4f}
+C {capa.sym} 2300 3480 0 0 {name=cw_e1b m=1 value=4f lvs_ignore=open}
 C {lab_pin.sym} 2300 3450 0 1 {name=l261 lab=e1b}
 C {lab_pin.sym} 2300 3510 0 1 {name=l262 lab=vss}
 T {cw_e1b: estimated wire load} 2240 3530 0 0 0.2 0.2 {}
