@@ -14,7 +14,7 @@ PYTHON     ?= python3
 OSCRUN     := build/signoff/friar_clock.sim.osc/spec/osc/tt_27C_1v80
 BLOCK_BENCHES := $(wildcard benches/blocks/*_tb.sp)
 
-.PHONY: all setup netlists kit lock lock-corners test plots blocks equations behavioural model logic crossings flow layout clean
+.PHONY: all setup netlists kit lock lock-corners test plots blocks equations behavioural model logic crossings flow layout selftest datasheet clean
 
 all: lock
 
@@ -52,6 +52,16 @@ lock-corners: netlists
 # The project's test: the whole sign-off run; its last line is the verdict.
 test: netlists
 	signoff run $(CONFIG)
+
+# The self-test report: the health registers on the RTL around the real-number models, each corner
+# and ratio (build/selftest/report.md, doc/selftest.md). Exit 2: a run could not run; 1: an item failed.
+selftest: setup
+	$(PYTHON) tools/selftest.py
+
+# The datasheet (doc/datasheet.md) from a sign-off run's table; fails if that table is missing.
+RUN ?= build/signoff/friar_clock
+datasheet: setup
+	$(PYTHON) tools/datasheet.py --from $(RUN)
 
 # The drawn pump-and-sensing cell: its schematic netlist for LVS (the cells' wire-load estimates
 # left out: lvs_ignore), its GDS from the Magic script (about 5 s), then
