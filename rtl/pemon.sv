@@ -17,7 +17,7 @@
 // ones > half + deadband or ones < half - deadband. A search or retrim that ends against either end of the code range
 // reports end_hi or end_lo (seq steps the band toward it and searches again).
 module pemon #(
-  parameter int SETTLE_BIG     = 24,   // after a step of 64 codes or more (~2.5 loop time constants at tt)
+  parameter int SETTLE_BIG     = 31,   // after a step of 64 codes or more (~3 loop time constants at ss; 24 left the loop ringing after a 256-code step at ss, N = 28)
   parameter int SETTLE_MID     = 16,   // after a step of 8 to 32 codes
   parameter int SETTLE_SMALL   = 8,    // after a step of 1 to 4 codes
   parameter int SETTLE_FIRST   = 2,    // before the first decision: the loop has just shown a good window

@@ -386,3 +386,15 @@ project's netlists and this bias cell). Not run: ff noise, mismatch, the whole l
   Icp Kv / (N G), the sensing conductance, not by Cp (zeta rose to 0.76-0.85). The fault kept is the
   pump's reference diode at half width (Icp about x2: bandwidth 1.68-1.97 MHz at tt from the fit and
   model/loop.py, against 1.02-1.25 MHz clean).
+
+## Logic
+
+- **The trim search ended 221 ps off at ss, N = 28** (the self-test report, tools/selftest.py, on the
+  model around the RTL with tests/cases/params_ss.txt; tb/lock_time.py shows the same). The decision
+  after the 256-code step (at code 768) came after SETTLE_BIG = 24 periods, while the loop (fn
+  0.96 MHz there) still rang from the step; it turned down, the search halved back up from below
+  (640 -> 767) and the walk of six codes ended at 773, +221.5 ps, +186 ps still after four retrim
+  windows. Fix: SETTLE_BIG 31 periods (the 5-bit counter's top): code 779, +10.9 ps; lock times
+  16.96-18.59 us over the three parameter files (the row's limit is 20 us); the logic bench's cases
+  pass and the self-test has no failed item (tools/selftest.py, 0 failed).
+

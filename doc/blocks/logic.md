@@ -90,7 +90,7 @@ any reserved bit set) returns pslverr, changes nothing and sets FLAGS.illegal.
   a loss of lock (sticky flag, relock).
 - `refmon` (ck16): four ck16 periods with no reference edge raise ref_lost; 16 edges in a row
   without a gap clear it (R8).
-- `pemon`: each decision waits for the loop to settle (24 periods after a step of ≥ 64 codes, 16
+- `pemon`: each decision waits for the loop to settle (31 periods after a step of ≥ 64 codes, 16
   after 8-32, 8 after 1-4, 2 before the first decision), then takes 8 votes. Rule C1: a vote is the PFD's when up or dn is still
   high at the reference's falling edge (error over half a period), else bb's; any PFD vote in a
   decision's window decides it by the PFD's majority. fb late → trim up. Full search: from 512 in
@@ -261,7 +261,7 @@ retrim_offcentre: 3 retrims, 585 → 582).
 
 ## Timing of a trim search (for benches that run pemon alone)
 
-A decision takes its settling (SETTLE_FIRST 2, SETTLE_BIG 24 after a step of ≥ 64 codes,
+A decision takes its settling (SETTLE_FIRST 2, SETTLE_BIG 31 after a step of ≥ 64 codes,
 SETTLE_MID 16 after 8-32, SETTLE_SMALL 8 after 1-4) plus 9 periods of votes and decision. A search
 around a stored code with k = 3 (steps 8, 4, 2, 1) takes 11 + 25 + 17 + 17 periods and then 17
 per walk decision, at least one and at most six: 87 to 172 reference periods (2.8-5.5 µs) to
