@@ -145,7 +145,13 @@ Other targets: `make netlists`, `make model CORNER=...` (the model bench at one 
 (the logic bench), `make blocks` (each block on its own bench at tt), `make crossings` (each block's
 shortest bench at the crossings of process, temperature, supply and passives; doc/crossings.md),
 `make lock-corners` (the lock bench at ss and ff, outside CI), `make plots`, `make equations` (the
-loop as the architecture's equations), `make behavioural` (the clocked behavioural loop).
+loop as the architecture's equations), `make behavioural` (the clocked behavioural loop),
+`make flow` (the logic through the OpenROAD flow on sky130hd, doc/blocks/flow.md), `make selftest`
+(the IP's health checks over APB on the RTL around the models at each corner and ratio:
+doc/selftest.md), `make datasheet` (doc/datasheet.md from a sign-off run's table), `make layout`
+(the drawn pump-and-sensing cell's GDS and LVS netlist; then `signoff run signoff/cp_ssc.toml`,
+doc/blocks/cp_ssc.md). CI (`.ci/run`) runs `make test`, then the self-test report and the
+datasheet from that run.
 
 ## Benches and their cost
 
@@ -159,9 +165,13 @@ sign-off bench side by side, and the planted faults after them. The whole transi
 |---|---|---|
 | `osc` (sign-off) | 16 bands × 3 control voltages with the ring's loads, 48 short transients, 20 ps step | 1.4-1.5 min |
 | `model` (sign-off) | fit (4 decks, two at a time: 4.6-4.7 min of one core), then side by side: lock time of the RTL around the models in Verilator (1.1 min), noise budget (5-6 min, tt and ss only), sensing phases (1 min) | about 8-10 min wall |
-| `loop` (sign-off) | the fit, then side by side run A (ring fit 1.3 min; A1 2.6 µs, 9-14 min; A2 5.4-7.6 µs, 20-26 min at tt and ss, 25-39 min estimated at ff) and run B (ring search, trim search, ten periods: 18.5-21 min) | 27-45 min wall |
+| `loop` (sign-off) | the fit, then side by side run A (ring fit 1.3 min; A1 2.8 µs, 9-24 min at a lower priority; A2 5.4-7.8 µs, 20-40 min) and run B (ring search, trim search, 1.54 µs of the whole loop: 30-38 min at a lower priority on a loaded machine) | 27-46 min wall |
 | `lock` (sign-off, tt) | the whole transistor loop alone, 2.1 µs, 40 ps largest step, KLU | about 28 min |
-| `logic` (sign-off, no corner) | 21 Verilator cases on the model and the Icarus reset test | 35-49 s |
+| `logic` (sign-off, no corner) | 22 Verilator cases on the model (the duty case included) and the Icarus reset test | 35-60 s |
+| `flow` (sign-off, no corner) | the logic through OpenROAD-flow-scripts on sky130hd, timed at its slow and fast corners | 11.5-15 min wall, two threads |
+| `dcmon_tb` (block bench, not in the sign-off run) | the duty-cycle monitor on clk_out from outbuf, 40-60 % at 1.0 GHz and 750 MHz | 12.7-14.5 min |
+| `cpssc` (`signoff/cp_ssc.toml`, not in make test) | the drawn cell alone, extracted, after its own trim search | 6-16 min; the whole configuration about 48 min on two cores |
+| self-test report (`tools/selftest.py`) | one Verilator build, nine runs (3 corners x 3 ratios) | under 1 min |
 | `ring_tb`, `bias_tb`, `div4_mon_tb`, `vcset_tb`, `outbuf_tb`, `cp_mim_tb` | quick looks, start-up, park, edges | under 10 s each |
 | `div4_tspc_tb`, `div678_tb`, `pfd_tb`, `bbpd_tb` | dividers over the ring's range, offset sweeps, reset pulse | 13-25 s, 26-61 s, 38-73 s, 46-92 s |
 | `cp_tb`, `vcmon_tb`, `vcmon_kick_tb` | pump on the real PFD, thresholds, kick | 96-243 s, 75-137 s, 15-35 s |
@@ -192,4 +202,9 @@ minutes at tt / ss / ff, run A's A2 deck 5.1 minutes per simulated µs.
   `doc/design_review.rst` the review findings with the test or run of each; `doc/crossings.md`;
   `doc/plots/` tuning curves, lock transient, phase noise by source, model transfers.
 - `tools/kit_header.sh` writes the model headers for the block benches; `tools/results_table.py`
-  writes the table above from a sign-off run.
+  writes the table above from a sign-off run; `tools/selftest.py` the self-test report
+  (`doc/selftest.md`, with `tb/tb_selftest.sv`); `tools/datasheet.py` the datasheet
+  (`doc/datasheet.md`); `tools/plot_layout.py` the layout plot.
+- `flow/` the logic's OpenROAD flow (`run.sh`, `config.mk`, `constraint.sdc`, `sta.tcl`) and
+  `benches/flow.py` its sign-off bench; `layout/cp_ssc.tcl` the drawn pump-and-sensing cell (Magic),
+  `signoff/cp_ssc.toml` its configuration, `benches/cpssc.sp` its bench.
