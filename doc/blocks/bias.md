@@ -148,7 +148,7 @@ Cost, one thread, per corner: 7 s at tt_27C_1v80, 4.5 s at ss_125C_1v71, 5.5 s a
 (`loop_noise_tb.sp`) cost about 5 s as before; the whole `model/noise.py` run 5-6 min per corner,
 set by the ring.
 
-## For the integrator
+## For the level above (pll_core and the loop benches)
 
 - Each consumer must present a diode-connected NMOS (or equivalent) at 0.5-0.8 V; an open output
   pulls its node to vdd and carries no current.

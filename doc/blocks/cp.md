@@ -117,7 +117,7 @@ against the same deck at commit d675334 (ideal sources), the same netlists; cost
 core on the shared machine with two runs side by side; the crossings' costs are those of
 `benches/crossings.sh` (doc/crossings.md), the ss and ff costs of `benches/blocks/misc_corners.sh`.
 
-## For the integrator
+## For the level above (pll_core and the loop benches)
 
 - up/upb and dn/dnb must be complementary full-swing pairs, edges aligned; at lock the PFD's reset
   pulse drives both together.

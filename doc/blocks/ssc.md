@@ -288,7 +288,7 @@ cannot take and checked).
     now starts through a switch) did not cure it. → `.nodeset` of the PMOS mirror's degeneration
     nodes near VDD − 0.1 V, and every forced run checks sph and stops the deck if it is below 0.5 V.
 
-## Open points for the integrator and the model
+## Open points for the level above and the model
 
 - **Cx is 38.5 fF, not 54 fF, and G is ≈ 4 % below the architecture's value.** With
   Issc = N × 0.71 µA as specified, V_eq = 0.85 V needs Cx + parasitics ≈ 54 fF in total; the charge
