@@ -37,6 +37,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 from bench import ROW_RUN  # noqa: E402  (which run of the loop bench makes each loop figure)
+sys.path.insert(0, str(ROOT / "tools"))
+from results_table import fmt, limit_text  # noqa: E402  (the README table's limit and number forms)
 
 CORNERS = ("tt_27C_1v80", "ss_125C_1v71", "ff_m40C_1v89")
 SHORT = {"tt_27C_1v80": "tt", "ss_125C_1v71": "ss", "ff_m40C_1v89": "ff"}
@@ -128,31 +130,6 @@ def shorten(text, n=170):
         return text
     cut = text[:n].rsplit(" ", 1)[0].rstrip(",;:(")
     return cut + " …"
-
-
-def limit_text(r):
-    u = {"us": "µs"}.get(r.get("unit", ""), r.get("unit", ""))
-    lo, hi = r.get("min"), r.get("max")
-    if lo is not None and hi is not None and not (r["name"].endswith("spur") or lo < -100):
-        s = "%g to %g %s" % (lo, hi, u)
-    elif hi is not None:
-        s = "≤ %g %s" % (hi, u)
-    else:
-        s = "≥ %g %s" % (lo, u)
-    return s + (" (stretch)" if r.get("stretch") else "")
-
-
-def fmt(v):
-    a = abs(v)
-    if a >= 1000:
-        return "%.0f" % v
-    if a >= 100:
-        return "%.1f" % v
-    if a >= 1:
-        return "%.3g" % v
-    if a == 0:
-        return "0"
-    return "%.2g" % v
 
 
 def source_of(figure):

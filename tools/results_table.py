@@ -30,7 +30,7 @@ def rows():
 
 
 def limit_text(r):
-    u = r.get("unit", "")
+    u = {"us": "µs"}.get(r.get("unit", ""), r.get("unit", ""))
     lo, hi = r.get("min"), r.get("max")
     if lo is not None and hi is not None and not (r["name"].endswith("spur") or lo < -100):
         s = "%g to %g %s" % (lo, hi, u)
@@ -49,6 +49,8 @@ def fmt(v):
         return "%.1f" % v
     if a >= 1:
         return "%.3g" % v
+    if a == 0:
+        return "0"
     return "%.2g" % v
 
 
