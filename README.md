@@ -56,38 +56,40 @@ bench ran and printed its figure at that corner. Which run makes each figure:
   cycle_count_error, correction_fc, fmon_count_error by the RTL monitor, power_mw).
 - **lock**: the whole transistor loop alone at tt from a preset band with a 2 ns phase error.
 - **logic**: the self-checking bench on the model and the reset test (no corner).
+- **flow**: the logic through the OpenROAD flow on sky130hd, timed at its slow and fast corners
+  (no transistor corner).
 
 <!-- results table: written by tools/results_table.py; do not edit by hand -->
 
-Figures of the clean-clone CI run of commit 3c51ac1 (fresh clone, empty HOME, `.ci/run`) (tools/results_table.py from its spec/values.csv). Each cell is the worst value the row's bench printed at that corner (lo..hi where the row has a range); a blank cell is a corner where the row is not judged; `—` a corner where it ran but printed no figure.
+Figures of the clean-clone CI run of commit f5e2ce6 (fresh clone, empty HOME, `.ci/run`) (tools/results_table.py from its spec/values.csv). Each cell is the worst value the row's bench printed at that corner (lo..hi where the row has a range); a blank cell is a corner where the row is not judged; `—` a corner where it ran but printed no figure.
 
 | row | figure | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|---|
 | range_low | osc.fmin_mhz | ≤ 750 MHz | 438.1 | 332.1 | 598.5 | met |
 | range_high | osc.fmax_mhz | ≥ 1000 MHz | 1471 | 1200 | 1841 | met |
 | band_overlap | osc.overlap_pct | ≥ 10 % | 16.6 | 13.6 | 18.4 | met |
-| ref_spur | loop.ref_spur_dbc | ≤ -32 dBc | — | — | — | not measured: pending (signoff/pending) |
+| ref_spur | loop.ref_spur_dbc | ≤ -32 dBc | -61.9 | -39.5 | -66.4 | met |
 | sensing_phases | model.phi_width_ps | ≥ 300 ps | 627.2 | 518.3 | 695.5 | met |
 | peaking | model.peaking_db | ≤ 3 dB | 0.68 | 0.35 | 1.05 | met |
 | bandwidth | model.bw_mhz | 0.6 to 1.6 MHz | 1.02..1.25 | 0.96..1.11 | 1.14..1.45 | met |
-| lock_time | model.lock_us | ≤ 20 us | 17.4 | 17.9 | 16.8 | met |
-| jitter | model.jitter_ps | ≤ 15 ps |  | 10.3 |  | met |
-| jitter_stretch | model.jitter_ps | ≤ 11 ps (stretch) |  | 10.3 |  | met |
-| lock | loop.freq_error_ppm | ≤ 1000 ppm | — | — | — | not measured: pending (signoff/pending) |
+| lock_time | model.lock_us | ≤ 20 µs | 18 | 18.6 | 17.5 | met |
+| jitter | model.jitter_ps | ≤ 15 ps |  | 10.2 |  | met |
+| jitter_stretch | model.jitter_ps | ≤ 11 ps (stretch) |  | 10.2 |  | met |
+| lock | loop.freq_error_ppm | ≤ 1000 ppm | 36.9 | 86.2 | 304.0 | met |
 | lock_typical | lock.freq_error_ppm | ≤ 1000 ppm | 377.1 |  |  | met |
-| lock_cycles_count | loop.cycle_count_error | ≤ 1 counts | — | — | — | not measured: pending (signoff/pending) |
-| lock_correction | loop.correction_fc | ≥ 1 fC | — | — | — | not measured: pending (signoff/pending) |
-| static_phase_error | loop.spe_ps | ≤ 100 ps | — | — | — | not measured: pending (signoff/pending) |
-| static_phase_error_before_trim | loop.spe_before_trim_ps | ≤ 100 ps (stretch) | — | — | — | not measured |
-| model_match | loop.step_error_pct | ≤ 20 % | — | — | — | not measured: pending (signoff/pending) |
-| monitor_count | loop.fmon_count_error | ≤ 1 counts | — | — | — | not measured: pending (signoff/pending) |
-| power | loop.power_mw | ≤ 20 mW | — |  |  | not measured: pending (signoff/pending) |
+| lock_cycles_count | loop.cycle_count_error | ≤ 1 counts | 0 | 0 | 0 | met |
+| lock_correction | loop.correction_fc | ≥ 1 fC | 4.54 | 4.67 | 4.47 | met |
+| static_phase_error | loop.spe_ps | ≤ 100 ps | 42.4 | 27.9 | 28.1 | met |
+| static_phase_error_before_trim | loop.spe_before_trim_ps | ≤ 100 ps (stretch) | 4259 | 11936 | 6666 | stretch, not met at tt, ss, ff (gates nothing) |
+| model_match | loop.step_error_pct | ≤ 20 % | 7.52 | 11.4 | 19.4 | met |
+| monitor_count | loop.fmon_count_error | ≤ 1 counts | 0 | 0 | 0 | met |
+| power | loop.power_mw | ≤ 20 mW | 7.57 |  |  | met |
 | logic_failures | logic.failures | ≤ 0 failures | 0 |  |  | met |
 | monitor_error | logic.fmon_error_pct | ≤ 0.1 % | 0.0061 |  |  | met |
-| flow_setup_slack | flow.setup_slack_ns | ≥ 0 ns | — |  |  | not measured: pending (signoff/pending) |
-| flow_hold_slack | flow.hold_slack_ns | ≥ 0 ns | — |  |  | not measured: pending (signoff/pending) |
-| flow_violations | flow.violations | ≤ 0 violations | — |  |  | not measured: pending (signoff/pending) |
-| vc_park | loop.vc_park_pull_mv | ≤ 20 mV | — | — | — | not measured: pending (signoff/pending) |
+| flow_setup_slack | flow.setup_slack_ns | ≥ 0 ns | 0.4 |  |  | met |
+| flow_hold_slack | flow.hold_slack_ns | ≥ 0 ns | 0.06 |  |  | met |
+| flow_violations | flow.violations | ≤ 0 violations | 0 |  |  | met |
+| vc_park | loop.vc_park_pull_mv | ≤ 20 mV | 0.066 | 0.15 | 0.13 | met |
 
 <!-- end of results table -->
 
@@ -98,25 +100,29 @@ Other figures of the same run (each bench's log in the run folder, build/signoff
   0.52 at ff; loop-gain factor x1.22-1.31 at tt, x1.03-1.14 at ss, x1.37-1.46 at ff (R5 allows
   x0.65-1.5); the model's band and trim code for N = 32: 12 and 647 at tt, 14 and 1023 (the trim's
   end) at ss, 9 and 276 at ff. fn at ss, N = 24, is 0.86 MHz, under the architecture's 0.9 MHz.
-- **model, noise budget** (an estimate, 1 GHz, N = 32): the free-running ring's L(100 kHz),
-  L(1 MHz), L(10 MHz) = −74.0, −100.1, −123.4 dBc/Hz at tt and −73.9, −99.4, −122.4 at ss, its 1/f3
-  corner 971 kHz at tt and 673 kHz at ss; jitter by source at ss: ring 5.1 ps, sensing circuit
-  7.1, bias 4.4, pump 3.1, reference 0.25; in all 10.3 ps at ss and 10.7 ps at tt
-  (`doc/plots/phase_noise_ss.png`). The kit's res_xhigh_po resistors make no noise in ngspice's
-  `.noise`, so the sensing circuit's degeneration resistors are not in it (signoff/pending).
-- **loop, run A** (tt / ss; ff: freq_error_ppm 304, spe_before_trim_ps 6666, code 276 → 293, ref_spur_dbc −66.4, step_error_pct 19.4, vc_park_pull_mv 0.127, 43 minutes): ring fit to the transistor ring with its loads 0.0037 / 0.0058 %,
-  its own drift over the fit 0.049 / ~0.1 %; vc_park_pull_mv 0.066 / 0.146; start offset 2.07 ns;
-  freq_error_ppm 36.9 / 86.2; spe_before_trim_ps 4259 / 11936 (trim at its reset code 512); the
-  model's code written 647 / 1023, after the +-8 LSB search 647 / 1002; run A's own after-trim error
-  9.4 / 1673 ps (at ss the written code is the trim's end and the search cannot reach the balance);
-  ref_spur_dbc −61.9 / −39.5 (Kv 317 MHz/V at tt); step_error_pct 7.5 / 11.4; fn and zeta from the
-  transistor waveform 1.15 MHz, 0.59 / 1.09 MHz, 0.84 against the model's 1.08 MHz, 0.59 / 0.97 MHz,
-  0.60. Run A took 31.5 / 38.1 minutes of wall time. These figures are printed, but the loop bench
-  exits 1 at these corners because run B stopped (below), so signoff takes none of them.
-- **loop, run B** stopped at tt, ss and ff: fb drifted 93.5, 58.3 and 52.9 ps a period against the reference
-  (limit 20 ps), so the loop did not start in lock; before it stopped it read spe 152 / 81 ps, one
-  extra ring edge, a correction of +10.0 / +8.1 fC, the RTL monitor's count 12 of 12, and 7.55 /
-  6.64 mW. The rows it makes are pending (signoff/pending).
+- **model, noise budget** (an estimate, 1 GHz, N = 32): the free-running ring's L(1 MHz) −100.3
+  dBc/Hz at tt and −99.6 at ss, its 1/f3 corner 1.00 MHz at tt and 696 kHz at ss; jitter 10.2 ps at
+  ss and 10.7 ps at tt (`doc/plots/phase_noise_ss.png` is of an earlier run: ring 5.1 ps, sensing
+  circuit 7.1, bias 4.4, pump 3.1, reference 0.25 at ss). The kit's res_xhigh_po resistors make no
+  noise in ngspice's `.noise`, so the sensing circuit's degeneration resistors are not in it
+  (signoff/pending).
+- **loop, run A** (tt / ss / ff): freq_error_ppm 36.9 / 86.2 / 304; spe_before_trim_ps 4259 / 11936
+  / 6666 (trim at its reset code 512; a stretch row); the model's code written 647 / 1023 / 276,
+  after the +-8 LSB search 647 / 1002 / 293 (at ss and ff the search walked to its limit: the
+  model's code lies past its reach, signoff/pending model_ssc_veq); run A's own after-trim error
+  9.4 / 1673 / 1.7 ps; ref_spur_dbc −61.9 / −39.5 / −66.4 (Kv 317 / 287 / 311 MHz/V);
+  step_error_pct 7.5 / 11.4 / 19.4, fn and zeta from the transistor waveform 1.15 MHz, 0.59 / 1.09,
+  0.84 / 1.17, 0.36; vc_park_pull_mv 0.066 / 0.146 / 0.127. A2 simulated 5.6 / 7.8 / 6.2 µs in
+  33.8 / 43.9 / 50.8 minutes; run A took 35.2 / 45.2 / 52.2 minutes of wall time.
+- **loop, run B** (tt / ss / ff): vc from the ring search 0.9145 / 0.9579 / 0.7839 V; trim code from
+  the sensing circuit alone 624 / 926 / 283, on the held loop 653 / 947 / 304 (the bias cell's
+  filter keeps its start-up state: signoff/pending budget_bias_startup); spe_ps 42.4 / 27.9 / 28.1;
+  drift 5.8 / 3.1 / 6.6 ps a period (the run fails over 20); correction_fc +4.54 / +4.67 / +4.47;
+  ring edges 320 in ten periods at each; the RTL monitor's count 12 of 12; power 7.57 / 6.65 / 8.76
+  mW.
+- **flow**: setup slack 0.397 ns, hold slack 0.060 ns (worst of the slow and fast corners), 0 DRC,
+  antenna or unrouted; 39,599 µm² of placed logic cells; 31.4 minutes beside the other benches
+  (doc/blocks/flow.md).
 - **lock** (tt): freq_error_ppm 377 over the last 16 periods of the 2.1 µs run, spe_before_trim_ps
   4258, power_mw 7.57 (the buffer into 0.5 pF), vc_lock 0.916 V; `doc/plots/lock_tt.png`.
 - **lock-corners** (`make lock-corners`, outside CI; the lock deck with the typical corner's preset,
@@ -178,11 +184,16 @@ sign-off bench side by side, and the planted faults after them. The whole transi
 | `ssc_tb`, `ssc_phases_tb`, `ssc_fit_tb` | sensing circuit on div4_tspc's clocks: all codes, gaps, noise; phases; V_eq and G at 1 GHz | 18-25 min, 1 min, 1.3-1.7 min |
 | `make crossings` | each block's shortest bench at four crossings | about 46 min of one core |
 
-The clean-clone CI run of commit 3c51ac1 (`.ci/run` in a fresh clone with an empty HOME and a copy of
-the shared folder beside it, 8 cores) took 48 minutes for the benches (signoff's spec check: 2869 s)
-and then the three planted faults, all three caught (signoff's faults check: 659 s); 58 minutes in all, over CI's 45-minute aim. Its verdict was FAIL only because the loop bench's rows were not yet in signoff/pending; they are listed there now (the loop bench's exit voids its figures, see above). The loop bench is the long
-one: with every bench at once each run gets about 0.8 of a core, and run A took 31.5 / 38.1 / 43.0
-minutes at tt / ss / ff, run A's A2 deck 5.1 minutes per simulated µs.
+The clean-clone CI run of commit f5e2ce6 (`.ci/run` in a fresh clone with an empty HOME and a copy of
+the shared folder beside it, 8 cores, nothing else running) took 67 minutes: signoff's spec check
+3403 s (every row met), then the three planted faults, all three caught (its faults check: 603 s),
+then the self-test report (0 failed items) and the datasheet; 410 minutes of CPU in all. Its
+verdict: SIGNOFF PASS. That is over CI's 45-minute limit (signoff/pending, budget_ci_time). The loop
+bench at ff is the longest path: run A's A2 deck (6.2 µs, its search walking to its limit) took
+50.8 minutes and run B's loop deck (1.54 µs of the whole transistor loop) about 30 minutes beside
+it. A1, run B, the model bench and the flow run at a lower priority so that A2 keeps its core. An
+earlier clean-clone run (commit d03786a, other work on the machine) met every row but the flow's,
+whose bench a 30-minute time-out stopped in its final DRC; its time-out is now 60 minutes.
 
 ## Files
 
