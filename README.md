@@ -171,10 +171,10 @@ sign-off bench side by side, and the planted faults after them. The whole transi
 |---|---|---|
 | `osc` (sign-off) | 16 bands × 3 control voltages with the ring's loads, 48 short transients, 20 ps step | 1.4-1.5 min |
 | `model` (sign-off) | fit (4 decks, two at a time: 4.6-4.7 min of one core), then side by side: lock time of the RTL around the models in Verilator (1.1 min), noise budget (5-6 min, tt and ss only), sensing phases (1 min) | about 8-10 min wall |
-| `loop` (sign-off) | the fit, then side by side run A (ring fit 1.3 min; A1 2.8 µs, 9-24 min at a lower priority; A2 5.4-7.8 µs, 20-40 min) and run B (ring search, trim search, 1.54 µs of the whole loop: 30-38 min at a lower priority on a loaded machine) | 27-46 min wall |
+| `loop` (sign-off) | the fit, then side by side run A (ring fit 1.3 min; A1 2.8 µs at a lower priority; A2 5.6 / 7.8 / 6.2 µs) and run B (ring search, trim search, 1.54 µs of the whole loop, at a lower priority) | clean-clone CI run of f5e2ce6: A1 33.4-37.9 min, A2 33.8 / 43.9 / 50.8 min, run A 35.2 / 45.2 / 52.2 min at tt / ss / ff; run B's loop deck about 30 min beside them |
 | `lock` (sign-off, tt) | the whole transistor loop alone, 2.1 µs, 40 ps largest step, KLU | about 28 min |
 | `logic` (sign-off, no corner) | 22 Verilator cases on the model (the duty case included) and the Icarus reset test | 35-60 s |
-| `flow` (sign-off, no corner) | the logic through OpenROAD-flow-scripts on sky130hd, timed at its slow and fast corners | 11.5-15 min wall, two threads |
+| `flow` (sign-off, no corner) | the logic through OpenROAD-flow-scripts on sky130hd, timed at its slow and fast corners | 11.5-15 min wall alone, two threads (doc/blocks/flow.md); 31.4 min at a lower priority in the clean-clone CI run of f5e2ce6 |
 | `dcmon_tb` (block bench, not in the sign-off run) | the duty-cycle monitor on clk_out from outbuf, 40-60 % at 1.0 GHz and 750 MHz | 12.7-14.5 min |
 | `cpssc` (`signoff/cp_ssc.toml`, not in make test) | the drawn cell alone, extracted, after its own trim search | 6-16 min; the whole configuration about 48 min on two cores |
 | self-test report (`tools/selftest.py`) | one Verilator build, nine runs (3 corners x 3 ratios) | under 1 min |

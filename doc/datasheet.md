@@ -132,14 +132,15 @@ Every key of `signoff/pending`: rows (friar_clock:spec:ROW) not met yet, parts o
 | budget_vcset_power | vcset draws 90-110 uW while set is high (budget 50 uW with vcmon); its hold error is 22.0 mV at 2 uA at the crossing ss_m40C_1v71 (20 mV) (doc/blocks/vcset.md, doc/crossings.md) |
 | budget_bbpd_mismatch | bbpd offset and pfd skew shown only on the symmetric schematic: no mismatch (Monte Carlo) run yet (budget 30 ps, 20 ps) |
 | budget_ssc_lsb | sensing-circuit trim step 0.69 / 0.63 / 0.81 mV of V_eq per code at tt / ss / ff (budget 0.7 mV): 10 bits over +-50 % average 0.83 mV; only the delta-sigma bit gets under it (doc/blocks/ssc.md) |
-| budget_ssc_range | sensing-circuit top code reaches V_eq 1.02 V at ss, 1 GHz (budget +-50 % about 0.85 V, 1.275 V); the model puts N = 32 at ss on code 1023, the trim's end, at vc_lock 0.965 V (model bench at ss; the logic then steps a … |
+| budget_ssc_range | sensing-circuit top code reaches V_eq 1.02 V at ss, 1 GHz (budget +-50 % about 0.85 V, 1.275 V); the model's equations put N = 32 at ss on code 1023, the trim's end, at vc_lock 0.965 V (model bench at ss in the … |
 | budget_ssc_power | sensing circuit 0.19 mW, over a third of the 0.5 mW that PFD, pump, SSC, BBPD, bias and comparators share (doc/blocks/ssc.md) |
 | budget_cp_mim_spread | Cp moves +12.2 / -11.5 % at the cap corners and crossings (budget +-11 %) (doc/crossings.md) |
 | budget_bias_spread | the bias currents follow the poly resistor: -34 to +55 % at the crossings ss_m40C_1v71, ff_125C_1v71, ss_125C_1v71_rclo, ff_m40C_1v89_rchi; by arithmetic the pump alone moves Icp Kv / Cp by x0.69-1.69 against x0.65-1.5 … |
-| budget_logic_area | the OpenROAD flow places 39,286 um2 of logic cells (flow run D of doc/blocks/flow.md: a clean export of commit 0124c25; yosys alone gave about 30,300 um2, 712 flops), 7.9 times the 5,000 um2 target; flops are 58 % of it … |
+| budget_logic_area | the OpenROAD flow places 39,599 um2 of logic cells (the flow bench in the clean-clone CI run of f5e2ce6; 39,286 um2 in flow run D of doc/blocks/flow.md before pemon's longer settling), 7.9 times the 5,000 um2 target … |
 | noise_xhigh_po | the kit's res_xhigh_po makes no noise in ngspice's .noise, so the budget leaves out the thermal noise of the sensing circuit's xhigh_po degeneration resistors (doc/blocks/bias.md): the jitter figure is low by that share |
 | budget_fn | fn at ss, N = 24, is 0.86 MHz, under the 0.9-1.5 MHz that the architecture holds at every corner and ratio for the jitter (model bench at ss) |
 | budget_bias_startup | the bias cell's start-up bypass opens near 0.55 us at tt, before its core has settled: the filter keeps a 3.2 mV offset on the output gate line (vpf 0.5719 V against vpd 0.5687 V), which puts the sensing circuit's … |
-| model_ssc_veq | the model's trim code at ss (N = 32) is 1023, the trim's end; the sensing circuit's own search at run B's vc from its operating point gives 919 (and the held loop 943): the fit's V_eq at the top codes is about 45 mV low … |
-| retrim_toggle | the retrim moves one code every 2048-period window at tt (every ratio), at ss N = 32 and at ff N = 24 and 28, the phase going +-14 to 24 ps (self-test report): with about 10 ps rms of the flop's jitter a residual over … |
+| model_ssc_veq | the model's trim code at ss (N = 32) is 1023, the trim's end; the sensing circuit's own search at run B's vc from its operating point gives 926 and the held loop 947 (run B in the clean-clone CI run of f5e2ce6): the … |
+| retrim_toggle | the retrim moves one code every 2048-period window (four retrims in four windows, toggling between two codes) at tt for every ratio, at ss for N = 28 and 32 and at ff for N = 24 and 28, the phase going +-14 to 24 ps … |
 | budget_ci_time | the clean-clone CI run of commit f5e2ce6 took 67 minutes (signoff's spec check 3403 s, its faults check 603 s; 410 CPU-min on 8 cores) against architecture.md's 30-minute aim and 45-minute limit: the loop bench at ff is … |
+| stretch_spe_before_trim | the stretch row static_phase_error_before_trim (at most 100 ps with the trim at its reset code) is missed: 4259 / 11936 / 6666 ps at tt / ss / ff (run A's A1 in the clean-clone CI run of f5e2ce6); a stretch row gates … |

@@ -329,7 +329,7 @@ cannot take and checked).
   silicon monotonicity; mismatch is not simulated here (MC switches off). The layout needs common
   centroid units; otherwise the trim logic must tolerate a few non-monotonic carries.
 - **Flicker corner** is of Issc alone (ideal reference current); the bias cell's noise adds in the
-  loop. It is verified later in the noise budget.
+  loop; the noise budget (model/noise.py) takes it with the bias cell's.
 - Off-state leakage of the lvt Φ1 gate at 125 °C adds a small current into vc (not separated from
   the injection terms in these runs; it is inside the measured V_eq).
 
