@@ -2,17 +2,23 @@
 * Each output sources into a diode-connected NMOS to vss, as in its consumer (port near 0.7 V).
 * (1) op at the corner's vdd: output currents (uA), their error against nominal (%), port voltages,
 *     power; (2) the same at vdd 1.71 and 1.89 V (supply sensitivity of icp); (3) en = 0: output and
-*     supply currents; (4) start-up: VDD ramp 0 -> vdd in 100 ns with en tied to VDD, and en rising at
-*     2 us with VDD up; time until all three outputs are within 2 % of their final values;
+*     supply currents; (4) start-up: VDD ramp 0 -> vdd in 20 ns with en tied to VDD, and en rising at
+*     2 us with VDD up; time until all three outputs are within 2 % of their final values; the
+*     filter bypass's opening (tb falls through vdd/2) and vpf's distance from its operating-point
+*     value at the opening and at worst from the opening to 3 us after the start;
 * (5) compliance: a copy with its three ports forced to 0.5 V, then 0.8 V (the consumer range).
 * Prints: icp_ua, issc_ua, ibias_ua, icp_err_pct, issc_err_pct, ibias_err_pct, v_icp, v_issc, v_ibias,
 * power_uw, icp_vdd_pct (icp change from 1.71 to 1.89 V), ioff_na (largest output with en = 0),
-* idd_off_na, t_start_vdd_us, t_start_en_us, comp_pct (largest output change, port 0.5 -> 0.8 V).
+* idd_off_na, t_start_vdd_us, t_start_en_us, comp_pct (largest output change, port 0.5 -> 0.8 V),
+* t_bypass_vdd_us, t_bypass_en_us (bypass opening after the ramp's or the en edge's start),
+* vpf_err_open_vdd_mv, vpf_err_open_en_mv (|vpf - op| at the opening), vpf_err_max_vdd_mv,
+* vpf_err_max_en_mv (largest |vpf - op| from the opening to 3 us), issc_err_max_vdd_pct,
+* issc_err_max_en_pct (largest |issc/op - 1| over the same window), vpf_err_3us_vdd_mv, vpf_err_3us_en_mv.
 * A measurement that fails leaves its preset: start-up 1e6 us, compliance 100 %, never a pass.
 * Real driver (design review F5): en comes from a small logic buffer, two kit inverters (0.42/0.84 um,
 * then 0.84/1.68 um) fed by an ideal level or step, on its own supply (power_uw is the cell's alone);
 * in the start-up copy s2 the buffer sits on that copy's supply. Copy s1 ties en to its ramping VDD.
-* Cost, one thread, per corner: about 4 s (see doc/blocks/bias.md, Benches and their cost).
+* Cost, one thread, per corner: 5-8 s (see doc/blocks/bias.md, Benches and their cost).
 .include build/kit/tt_27C_1v80.spice
 .include build/netlists/bias.spice
 * kit inverter with the diffusions xschem's kit symbols give (nf = 1)
@@ -40,9 +46,9 @@ xl2 c2 c2 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1
 vm3 ibias c3 0
 xl3 c3 c3 0 0 sky130_fd_pr__nfet_01v8 W=8 L=2 nf=1
 
-* start-up copies: s1 has VDD ramping 0 -> vdd in 100 ns from 0.1 us, en tied to its VDD;
+* start-up copies: s1 has VDD ramping 0 -> vdd in 20 ns from 0.1 us, en tied to its VDD;
 * s2 has VDD up and en rising at 2 us (50 ps edge)
-vdds1 vdds1 0 pwl(0 0 100n 0 200n {vsup})
+vdds1 vdds1 0 pwl(0 0 100n 0 120n {vsup})
 xs1 vdds1 s1i s1s s1b vdds1 0 bias
 vs1i s1i s1ic 0
 xs1l1 s1ic s1ic 0 0 sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1
@@ -82,6 +88,13 @@ let vicp = v(c1)
 let vissc = v(c2)
 let vibias = v(c3)
 let pw = -i(vdd)*v(vdd)*1e6
+* operating-point references for the start-up figures (same vdd, same loads)
+let vpfop = v(xb.vpf)
+let issop = i(vm2)
+set vpfo = "$&vpfop"
+set isso = "$&issop"
+let vh = v(vdd)/2
+set vhs = "$&vh"
 echo "icp_ua = $&a_icp"
 echo "issc_ua = $&a_issc"
 echo "ibias_ua = $&a_ibias"
@@ -148,8 +161,9 @@ alterparam vport=0.5
 reset
 * ---------- (4) start-up ----------
 * gear integration: trapezoidal rings in the currents of the 0 V sources at the 5 ns steps
-option method=gear
-tran 1n 4u 0 5n
+* reltol 1e-4: the vpf figures are read to 0.01 mV (1e-3 moves them by 0.2 mV)
+option method=gear reltol=1e-4
+tran 1n 5u 0 5n
 meas tran f1i find i(vs1i) at=1.95u
 meas tran f1s find i(vs1s) at=1.95u
 meas tran f1b find i(vs1b) at=1.95u
@@ -167,6 +181,47 @@ let ts1 = (t1 - 100n)*1e6
 let ts2 = (t2 - 2u)*1e6
 echo "t_start_vdd_us = $&ts1"
 echo "t_start_en_us = $&ts2"
+* bypass opening and vpf after it (vpf - op in mV, issc error in %)
+let tb1 = 1
+let tb2 = 1
+meas tran tb1 when v(xs1.tb)=$vhs fall=last
+meas tran tb2 when v(xs2.tb)=$vhs fall=last
+let tbp1 = (tb1 - 100n)*1e6
+let tbp2 = (tb2 - 2u)*1e6
+echo "t_bypass_vdd_us = $&tbp1"
+echo "t_bypass_en_us = $&tbp2"
+let ev1 = abs(v(xs1.vpf) - $vpfo)*1e3
+let ev2 = abs(v(xs2.vpf) - $vpfo)*1e3
+let es1 = abs(i(vs1s)/$isso - 1)*100
+let es2 = abs(i(vs2s)/$isso - 1)*100
+let vo1 = 1e6
+let vo2 = 1e6
+let vm1 = 1e6
+let vm2 = 1e6
+let im1 = 100
+let im2 = 100
+let v31 = 1e6
+let v32 = 1e6
+if tb1 lt 3.1u
+  meas tran vo1 find ev1 at=$&tb1
+  meas tran vm1 max ev1 from=$&tb1 to=3.1u
+  meas tran im1 max es1 from=$&tb1 to=3.1u
+end
+if tb2 lt 5u
+  meas tran vo2 find ev2 at=$&tb2
+  meas tran vm2 max ev2 from=$&tb2 to=5u
+  meas tran im2 max es2 from=$&tb2 to=5u
+end
+meas tran v31 find ev1 at=3.1u
+meas tran v32 find ev2 at=5u
+echo "vpf_err_open_vdd_mv = $&vo1"
+echo "vpf_err_open_en_mv = $&vo2"
+echo "vpf_err_max_vdd_mv = $&vm1"
+echo "vpf_err_max_en_mv = $&vm2"
+echo "issc_err_max_vdd_pct = $&im1"
+echo "issc_err_max_en_pct = $&im2"
+echo "vpf_err_3us_vdd_mv = $&v31"
+echo "vpf_err_3us_en_mv = $&v32"
 .endc
 
 .end
