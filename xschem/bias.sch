@@ -98,7 +98,7 @@ C {lab_pin.sym} 220 880 0 1 {name=l55 lab=vss}
 T {MNSD: en = 0: vn to vss, NMOS pair off} 140 930 0 0 0.2 0.2 {}
 T {bias: beta-multiplier reference (NMOS pair K = 4, poly resistor) with start-up and enable, and a low-noise output stage.} -400 -420 0 0 0.3 0.3 {}
 T {Core branches ~5 uA each. MN3 copies 10 uA into a degenerated lvt diode (vpd); a pseudo-resistor and CF filter its gate (vpf, corner 0.4-1.5 kHz),} -400 -390 0 0 0.3 0.3 {}
-T {so the core noise does not reach the outputs; a timer bypasses the filter for the first ~0.5 us. Outputs: degenerated lvt PMOS on vpf:} -400 -360 0 0 0.3 0.3 {}
+T {so the core noise does not reach the outputs; a timer bypasses the filter for the first 0.5-1 us, a start-up replica (k = 2) settles vpd and CF. Outputs: degenerated lvt PMOS on vpf:} -400 -360 0 0 0.3 0.3 {}
 T {icp 1.17 uA, issc 2.84 uA, ibias 10 uA, into a diode-connected NMOS of the consumer (0.5-0.8 V). en = 0: vp, vpd, vpf to vdd, vn to vss: no output current.} -400 -330 0 0 0.3 0.3 {}
 T {About 35 uA from vdd in all (62 uW at tt).} -400 -300 0 0 0.3 0.3 {}
 T {Filtered gate line: a degenerated lvt PMOS diode copies the core current; an MOS pseudo-resistor and CF low-pass its gate (vpd -> vpf)} 140 1050 0 0 0.3 0.3 {}
@@ -173,7 +173,7 @@ C {lab_pin.sym} 2280 1400 0 0 {name=l113 lab=en}
 C {lab_pin.sym} 2320 1370 0 1 {name=l114 lab=vdd}
 C {lab_pin.sym} 2320 1400 0 1 {name=l115 lab=vdd}
 T {MPDSD: en = 0: vpd (and through MBYP vpf) to vdd, every output off} 2240 1450 0 0 0.2 0.2 {}
-T {Bypass timer: t charges from the core current once it runs; tb = not t holds the bypass on for the first ~0.5 us} 140 1660 0 0 0.3 0.3 {}
+T {Bypass timer: t charges from the core current once it runs; tb = not t (three inverters, a sharp edge) holds the bypass on for the first 0.5-1 us} 140 1660 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 1750 0 0 {name=MPT0 W=0.42 L=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 1780 0 1 {name=l116 lab=ta1}
 C {lab_pin.sym} 180 1750 0 0 {name=l117 lab=vp}
@@ -199,17 +199,17 @@ C {lab_pin.sym} 1480 1780 0 1 {name=l130 lab=vss}
 C {lab_pin.sym} 1480 1750 0 1 {name=l131 lab=vss}
 T {MTR: en = 0 discharges t (the bypass is on again for the next start)} 1400 1800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1880 1750 0 0 {name=MTN W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1900 1720 0 1 {name=l132 lab=tb}
+C {lab_pin.sym} 1900 1720 0 1 {name=l132 lab=tb0}
 C {lab_pin.sym} 1860 1750 0 0 {name=l133 lab=t}
 C {lab_pin.sym} 1900 1780 0 1 {name=l134 lab=vss}
 C {lab_pin.sym} 1900 1750 0 1 {name=l135 lab=vss}
-T {MTN: inverter t -> tb, minimum} 1820 1800 0 0 0.2 0.2 {}
+T {MTN: inverter t -> tb0, minimum (threshold ~0.8 V: sets the bypass time)} 1820 1800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2300 1750 0 0 {name=MTP W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2320 1780 0 1 {name=l136 lab=tb}
+C {lab_pin.sym} 2320 1780 0 1 {name=l136 lab=tb0}
 C {lab_pin.sym} 2280 1750 0 0 {name=l137 lab=t}
 C {lab_pin.sym} 2320 1720 0 1 {name=l138 lab=vdd}
 C {lab_pin.sym} 2320 1750 0 1 {name=l139 lab=vdd}
-T {MTP: inverter, 2x N} 2240 1800 0 0 0.2 0.2 {}
+T {MTP: inverter t -> tb0, 2x N} 2240 1800 0 0 0.2 0.2 {}
 T {Outputs: lvt PMOS on vpf with source resistors at the diode drop (0.45 V at tt), each in its own well; W and R set by the tt run of bias_tb} 140 2010 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 2100 0 0 {name=MOI W=1.893 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 2130 0 1 {name=l140 lab=icp}
@@ -277,3 +277,131 @@ C {capa.sym} 620 2620 0 0 {name=cw_tb m=1 value=4f}
 C {lab_pin.sym} 620 2590 0 1 {name=l175 lab=tb}
 C {lab_pin.sym} 620 2650 0 1 {name=l176 lab=vss}
 T {cw_tb: estimated wire load} 560 2670 0 0 0.2 0.2 {}
+T {Sharp bypass edge: tb0 -> t2 -> tb; MBY2 holds the pseudo-resistor's middle node with vpd during the bypass} 140 2770 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 2860 0 0 {name=MT2N W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 2830 0 1 {name=l178 lab=t2}
+C {lab_pin.sym} 180 2860 0 0 {name=l179 lab=tb0}
+C {lab_pin.sym} 220 2890 0 1 {name=l180 lab=vss}
+C {lab_pin.sym} 220 2860 0 1 {name=l181 lab=vss}
+T {MT2N: inverter tb0 -> t2, minimum} 140 2910 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 620 2860 0 0 {name=MT2P W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 640 2890 0 1 {name=l182 lab=t2}
+C {lab_pin.sym} 600 2860 0 0 {name=l183 lab=tb0}
+C {lab_pin.sym} 640 2830 0 1 {name=l184 lab=vdd}
+C {lab_pin.sym} 640 2860 0 1 {name=l185 lab=vdd}
+T {MT2P: inverter tb0 -> t2, 2x N} 560 2910 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 2860 0 0 {name=MT3N W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 2830 0 1 {name=l186 lab=tb}
+C {lab_pin.sym} 1020 2860 0 0 {name=l187 lab=t2}
+C {lab_pin.sym} 1060 2890 0 1 {name=l188 lab=vss}
+C {lab_pin.sym} 1060 2860 0 1 {name=l189 lab=vss}
+T {MT3N: inverter t2 -> tb: three stages make tb fall in ns (MBY lets go at once, vpf does not trail a moving vpd)} 980 2910 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1460 2860 0 0 {name=MT3P W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1480 2890 0 1 {name=l190 lab=tb}
+C {lab_pin.sym} 1440 2860 0 0 {name=l191 lab=t2}
+C {lab_pin.sym} 1480 2830 0 1 {name=l192 lab=vdd}
+C {lab_pin.sym} 1480 2860 0 1 {name=l193 lab=vdd}
+T {MT3P: inverter t2 -> tb, 2x N} 1400 2910 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1880 2860 0 0 {name=MBY2 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1900 2830 0 1 {name=l194 lab=ra1}
+C {lab_pin.sym} 1860 2860 0 0 {name=l195 lab=tb}
+C {lab_pin.sym} 1900 2890 0 1 {name=l196 lab=vpd}
+C {lab_pin.sym} 1900 2860 0 1 {name=l197 lab=vss}
+T {MBY2: ra1 to vpd during the bypass: as x rises MR0/MR1 draw their channel charge from vpd, not from the floating ra1 (it rose to vdd and bled into vpf for microseconds)} 1820 2910 0 0 0.2 0.2 {}
+T {Start-up replica (k = 2): MPDR/RDR/MN3R copy the diode branch at twice its current and drive vpd (and CF through MBY) with a third of its impedance until tbh falls} 140 3130 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 3220 0 0 {name=MPDR W=2 L=4 nf=1 mult=16 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 220 3250 0 1 {name=l198 lab=dra}
+C {lab_pin.sym} 180 3220 0 0 {name=l199 lab=dra}
+C {lab_pin.sym} 220 3190 0 1 {name=l200 lab=spr}
+C {lab_pin.sym} 220 3220 0 1 {name=l201 lab=spr}
+T {MPDR: 2 x MPD (16 x 2/4 um lvt, own well), a diode on its own node dra: same density and geometry, so dra = vpd with no offset; MSA opening leaves vpd without a Cgd kick} 140 3270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 620 3220 0 0 {name=RDR0 L=45.7 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 620 3190 0 1 {name=l202 lab=vdd}
+C {lab_pin.sym} 620 3250 0 1 {name=l203 lab=spr}
+C {lab_pin.sym} 600 3220 0 0 {name=l204 lab=vss}
+T {RDR0: = RD (0.35 x 45.7 um); two in parallel give RD/2 (the kit subcircuit ignores mult)} 560 3270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1040 3220 0 0 {name=RDR1 L=45.7 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1040 3190 0 1 {name=l205 lab=vdd}
+C {lab_pin.sym} 1040 3250 0 1 {name=l206 lab=spr}
+C {lab_pin.sym} 1020 3220 0 0 {name=l207 lab=vss}
+T {RDR1: second copy of RD} 980 3270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 3220 0 0 {name=MN3R W=2 L=2 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1480 3190 0 1 {name=l208 lab=dra}
+C {lab_pin.sym} 1440 3220 0 0 {name=l209 lab=gr}
+C {lab_pin.sym} 1480 3250 0 1 {name=l210 lab=vss}
+C {lab_pin.sym} 1480 3220 0 1 {name=l211 lab=vss}
+T {MN3R: 2 x MN3 (4 copies of 2/2 um): 20 uA into the replica; gate gr = vn through MSB; drain at dra = vpd, so its Vds matches MN3's} 1400 3270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1880 3220 0 0 {name=MSA W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1900 3190 0 1 {name=l212 lab=dra}
+C {lab_pin.sym} 1860 3220 0 0 {name=l213 lab=tbh}
+C {lab_pin.sym} 1900 3250 0 1 {name=l214 lab=vpd}
+C {lab_pin.sym} 1900 3220 0 1 {name=l215 lab=vss}
+T {MSA: joins dra to vpd while tbh is high; carries ~0 A once settled (matched pair), so opening it does not move vpd; minimum for charge injection} 1820 3270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 3220 0 0 {name=MSB W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2320 3190 0 1 {name=l216 lab=vn}
+C {lab_pin.sym} 2280 3220 0 0 {name=l217 lab=tbh}
+C {lab_pin.sym} 2320 3250 0 1 {name=l218 lab=gr}
+C {lab_pin.sym} 2320 3220 0 1 {name=l219 lab=vss}
+T {MSB: vn to MN3R's gate while tbh is high} 2240 3270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 3580 0 0 {name=MSBD W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 3550 0 1 {name=l220 lab=gr}
+C {lab_pin.sym} 180 3580 0 0 {name=l221 lab=th}
+C {lab_pin.sym} 220 3610 0 1 {name=l222 lab=vss}
+C {lab_pin.sym} 220 3580 0 1 {name=l223 lab=vss}
+T {MSBD: th high (after MSB has opened) pulls gr down: the replica then carries no current} 140 3630 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 620 3580 0 0 {name=MPXC0 W=0.42 L=8 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 640 3610 0 1 {name=l224 lab=xc1}
+C {lab_pin.sym} 600 3580 0 0 {name=l225 lab=vp}
+C {lab_pin.sym} 640 3550 0 1 {name=l226 lab=vdd}
+C {lab_pin.sym} 640 3580 0 1 {name=l227 lab=vdd}
+T {MPXC0: 2 x the Ix pair into dra: the replica's share of Ix, so MPD and MPDR run at one density (without it vpd sat 3 mV low)} 560 3630 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 3580 0 0 {name=MPXC1 W=0.42 L=8 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 3610 0 1 {name=l228 lab=dra}
+C {lab_pin.sym} 1020 3580 0 0 {name=l229 lab=vp}
+C {lab_pin.sym} 1060 3550 0 1 {name=l230 lab=xc1}
+C {lab_pin.sym} 1060 3580 0 1 {name=l231 lab=vdd}
+T {MPXC1: upper of the pair; in operation dra floats near vdd and these carry nothing} 980 3630 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 3580 0 0 {name=MTHN W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1480 3550 0 1 {name=l232 lab=tbh}
+C {lab_pin.sym} 1440 3580 0 0 {name=l233 lab=t}
+C {lab_pin.sym} 1480 3610 0 1 {name=l234 lab=vss}
+C {lab_pin.sym} 1480 3580 0 1 {name=l235 lab=vss}
+T {MTHN: weak N (L 1 um) of the high-threshold inverter t -> tbh (~1.1 V): the replica leaves 0.1-0.2 us after the bypass opens} 1400 3630 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1880 3580 0 0 {name=MTHP W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1900 3610 0 1 {name=l236 lab=tbh}
+C {lab_pin.sym} 1860 3580 0 0 {name=l237 lab=t}
+C {lab_pin.sym} 1900 3550 0 1 {name=l238 lab=vdd}
+C {lab_pin.sym} 1900 3580 0 1 {name=l239 lab=vdd}
+T {MTHP: strong P of the high-threshold inverter} 1820 3630 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 3580 0 0 {name=MTH2N W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2320 3550 0 1 {name=l240 lab=th}
+C {lab_pin.sym} 2280 3580 0 0 {name=l241 lab=tbh}
+C {lab_pin.sym} 2320 3610 0 1 {name=l242 lab=vss}
+C {lab_pin.sym} 2320 3580 0 1 {name=l243 lab=vss}
+T {MTH2N: inverter tbh -> th} 2240 3630 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 3940 0 0 {name=MTH2P W=0.42 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 3970 0 1 {name=l244 lab=th}
+C {lab_pin.sym} 180 3940 0 0 {name=l245 lab=tbh}
+C {lab_pin.sym} 220 3910 0 1 {name=l246 lab=vdd}
+C {lab_pin.sym} 220 3940 0 1 {name=l247 lab=vdd}
+T {MTH2P: weak P (L 4 um): th rises late and slowly, MSB is open before MSBD closes (no short of vn)} 140 3990 0 0 0.2 0.2 {}
+C {capa.sym} 620 3940 0 0 {name=cw_dra m=1 value=6f}
+C {lab_pin.sym} 620 3910 0 1 {name=l248 lab=dra}
+C {lab_pin.sym} 620 3970 0 1 {name=l249 lab=vss}
+T {cw_dra: estimated wire load} 560 3990 0 0 0.2 0.2 {}
+C {capa.sym} 1040 3940 0 0 {name=cw_tbh m=1 value=4f}
+C {lab_pin.sym} 1040 3910 0 1 {name=l250 lab=tbh}
+C {lab_pin.sym} 1040 3970 0 1 {name=l251 lab=vss}
+T {cw_tbh: estimated wire load} 980 3990 0 0 0.2 0.2 {}
+C {capa.sym} 1460 3940 0 0 {name=cw_tb0 m=1 value=2f}
+C {lab_pin.sym} 1460 3910 0 1 {name=l252 lab=tb0}
+C {lab_pin.sym} 1460 3970 0 1 {name=l253 lab=vss}
+T {cw_tb0: estimated wire load} 1400 3990 0 0 0.2 0.2 {}
+C {capa.sym} 1880 3940 0 0 {name=cw_t2 m=1 value=2f}
+C {lab_pin.sym} 1880 3910 0 1 {name=l254 lab=t2}
+C {lab_pin.sym} 1880 3970 0 1 {name=l255 lab=vss}
+T {cw_t2: estimated wire load} 1820 3990 0 0 0.2 0.2 {}
+C {capa.sym} 2300 3940 0 0 {name=cw_gr m=1 value=4f}
+C {lab_pin.sym} 2300 3910 0 1 {name=l256 lab=gr}
+C {lab_pin.sym} 2300 3970 0 1 {name=l257 lab=vss}
+T {cw_gr: estimated wire load} 2240 3990 0 0 0.2 0.2 {}
