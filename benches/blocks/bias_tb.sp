@@ -18,7 +18,7 @@
 * Real driver (design review F5): en comes from a small logic buffer, two kit inverters (0.42/0.84 um,
 * then 0.84/1.68 um) fed by an ideal level or step, on its own supply (power_uw is the cell's alone);
 * in the start-up copy s2 the buffer sits on that copy's supply. Copy s1 ties en to its ramping VDD.
-* Cost, one thread, per corner: 5-8 s (see doc/blocks/bias.md, Benches and their cost).
+* Cost, one thread, per corner: about 12 s (see doc/blocks/bias.md, Benches and their cost).
 .include build/kit/tt_27C_1v80.spice
 .include build/netlists/bias.spice
 * kit inverter with the diffusions xschem's kit symbols give (nf = 1)

@@ -308,6 +308,19 @@ build/run/runb/ (tt unless named).
   `.nodeset` of the PMOS mirror's degeneration nodes near VDD - 0.1 V, and every forced run checks
   sph and stops the deck when it is below 0.5 V. Other decks that start the sensing circuit from an
   operating point can meet the same solution (a reading far off its code's line is the sign).
+- **The model's trim code at ss on the trim's end** (model bench and loop bench at ss_125C_1v71 in
+  the clean-clone CI run of f5e2ce6: code 1023 at N = 32 where the transistor loops lock near 947;
+  run A's search from 1023 walked to its limit, 1002, and read its spur 1.7 ns off lock). Cause, in
+  `benches/blocks/fit_ssc_tb.sp`: the mirror's source nodes were held at vdd - 0.1 V (`.ic`)
+  through the operating point, which left the mirror's gate line about 10 mV off its switching
+  level, and the current into vc crept for about 100 ns with a 25 ns time constant while the deck
+  read periods 2-3 (ss, code 1023, vc 0.96 V: 0.20 uA in period 2 against 0.72 uA settled;
+  build/run/sscdrift); and the top code's V_eq was extrapolated from 1.05-1.25 V. Together V_eq read
+  about 20 mV low at codes 768 and 1023 at ss. Fix: `.nodeset` starting guesses (the hold only as
+  the fallback of a spurious first solution, now caught above and below: one at tt, N = 24, code
+  1023, sph -7351 V), levels 0.1 V either side of a guess of V_eq, and five codes a ratio (G0 also
+  has a hump of about 10 % near code 800). The model's code at N = 32: 647 / 944 / 291 at tt / ss /
+  ff (build/run/fitssc5 with the parameters of that CI run; doc/blocks/model.md).
 - **The lock bench at ff did not lock** (make lock-corners, ff_m40C_1v89, the ring of 5ae8c53,
   preset band 13 at 0.730 V). The preset ran the ring at 1.30 GHz; the loop pulled vc
   to 0.38 V, under the control window, where band 13 still runs at 1.18 GHz: 182,451 ppm. Cause:
@@ -398,3 +411,52 @@ project's netlists and this bias cell). Not run: ff noise, mismatch, the whole l
   16.96-18.59 us over the three parameter files (the row's limit is 20 us); the logic bench's cases
   pass and the self-test has no failed item (tools/selftest.py, 0 failed).
 
+
+## Bias start-up
+
+The bias cell's filter bypass opened with vpf 2.8-3.6 mV off its operating point (tt, ss), and
+the filter brings it back only in 0.1-0.4 ms, so the loop benches held their loops until the
+sensing circuit's trim had taken the offset away. Figures from `benches/blocks/bias_tb.sp`
+(20 ns VDD ramp and en edge, gear, reltol 1e-4) or, for the attempts, from a copy of its start-up
+transient with the netlist changed by hand, at tt_27C_1v80 unless said; the fix is in
+doc/blocks/bias.md.
+
+- **The offset had three causes, not one.** The bypass opened at 0.69 us (tt) with vpd settled
+  to 0.01 mV, yet vpf froze 2.8 mV high: (1) tb fell over about 0.2 us as t crept through one
+  inverter, and MBY grew resistive while vpd was still falling 5-8 mV, so vpf trailed; (2) the
+  pseudo-resistor's middle node ra1 rose to 1.8 V while x came up: MR0/MR1 drew their inversion
+  charge from that floating node, which then bled into vpf for microseconds (vpf drifted a
+  further 0.45 mV after the opening); (3) vpd and CF settle with about 105 ns (tt) through the
+  degenerated diode. Fix: a three-inverter tb (edge of a few ns), MBY2 holding ra1 to vpd during
+  the bypass, and the replica below. A slow tb edge with the replica was worse (-0.39 mV at ff:
+  vpd still moved during the slow opening).
+- **The kit's poly resistor subcircuit ignores mult.** A replica resistor written as RD with
+  mult = 4 drew a quarter of the current; vpd fell to 0.13 V with the replica on. Fix: k separate
+  resistor instances (RDR0, RDR1).
+- **Without Ix in the replica, vpd sat 4.6 mV low** (k = 2; vpf froze there). MNX returns Ix
+  (1 % of the diode current) into vpd; with a k-times replica on the node, the diodes' density
+  rises by k/(1 + k) of that. Fix: k copies of the Ix pair (MPXC0/MPXC1) into the replica.
+- **A switch in MN3R's drain left vpd 0.5 mV high.** The 16 mV across it (W = 4 um, 40 uA) cut
+  MN3R's Vds and its current by 0.09 %. Fix: MN3R shares the replica's own node dra with MPDR;
+  MSA joins dra to vpd and carries almost nothing once settled.
+- **Switching the replica off threw vpd by 47-310 mV and vpf by 0.3-3.3 mV.** With MPDR's gate
+  on vpd, dra rising to vdd kicked vpd through MPDR's gate-drain capacitance; x followed vpd
+  through MNX, ra1 followed x, and ra1 reached vpf. A gate switch pair MSB/MSBD that overlapped
+  shorted vn to ground (vn -26 mV). Fix: MPDR a diode on dra (its gate not on vpd), MSA opens
+  first (tbh from a high-threshold inverter, 0.14-0.19 us after tb), th closes MSBD later through
+  a slow inverter (MTH2P 0.42/4 um). The core still moves by up to 1.2 mV on vn between 1 and 2 us
+  (from t's last rise, as before), which vpd shows and the filter keeps from vpf.
+- **A larger replica was slower.** k = 4 and 6 put 32-48 um2 more gate on vn and slowed the
+  core's own settling (vn 1.3 mV off at 0.4 us against 0.1 mV); vpd reached 0.2 mV no earlier
+  than with k = 2, and later at ss. A current boost of x (eight Ix pairs until an early
+  threshold) loaded vp the same way and made it worse.
+- **A dummy switch on vpf moved the operating point.** The MBY/MBY2 charge leaves vpf about
+  0.15 mV (tt) and 0.2 mV (ff) low. An NMOS dummy (0.42/0.15, gate t2) overshot to +0.24 mV and
+  its gate current shifted vpf's operating point by 0.08 mV; a PMOS dummy shifted it by 0.16 mV
+  (gate-induced drain leakage with its gate at vdd). Not kept.
+- **Open: the bypass still opens 0.98 us after the ramp at ss** (0.68 tt, 0.52 ff; 0.45 us was
+  the aim), and at ss vpf keeps 2.3 mV of the operating point's own leakage offset (vpf 2.45 mV
+  below vpd at 125 C), which a bypass to vpd cannot give. Result, with the replica (commit
+  780af72): vpf within 0.17 / 2.32 / 0.24 mV of its operating point from the opening to 3 us after
+  a VDD ramp (tt / ss / ff), 0.14 / 2.32 / 0.18 mV after en; before it 3.26 / 3.96 / 1.68 and
+  3.36 / 3.57 / 2.43 mV.

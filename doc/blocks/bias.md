@@ -39,12 +39,27 @@ characterised).
   with the output gates (about 0.8 pF) sets the corner at about 0.8 kHz (tt), 0.4 kHz (ss),
   1.7 kHz (ff). vpf - vpd at the operating point: -0.03 mV tt, -1.9 mV ss (junction leakage of
   the pseudo-resistor's diffusions at 125 C), -0.03 mV ff.
-- Start-up bypass: MBY (NMOS 0.42/0.15) shorts vpd to vpf while tb is high. The timer: two
-  0.42/8 um PMOS on vp charge CT (NMOS gate, 4/4 um, about 0.13 pF) at about 0.1 uA once the core
-  runs; an inverter (MTN/MTP) makes tb = not t, so the bypass opens 0.5-1 us after the core
-  starts (t crosses the inverter threshold), when vpd has settled. en = 0 discharges t (MTR), so
-  the bypass is on for the next start. MBYP (PMOS, gate t) passes vdd to vpf while en = 0; in
-  operation its gate is high and it is deep off.
+- Start-up bypass: MBY (NMOS 0.42/0.15) shorts vpd to vpf while tb is high, and MBY2 (the same)
+  shorts the pseudo-resistor's middle node ra1 to vpd. The timer: two 0.42/8 um PMOS on vp charge
+  CT (NMOS gate, 4/4 um, about 0.13 pF) at about 0.1 uA once the core runs; three inverters (MTN/MTP
+  to tb0, MT2N/MT2P to t2, MT3N/MT3P to tb) make tb = not t with an edge of a few ns, so the bypass
+  opens 0.52-0.98 us after the supply ramp starts (t crosses MTN/MTP's threshold, about 0.8 V).
+  en = 0 discharges t (MTR), so the bypass is on for the next start. MBYP (PMOS, gate t) passes vdd
+  to vpf while en = 0; in operation its gate is high and it is deep off.
+- Start-up replica (k = 2): while tbh is high, a copy of the diode branch at twice its current
+  drives vpd and, through MBY, CF and the output gates, so that they settle with about a third of
+  the diode's impedance (1/gm + RD, about 55 kOhm at tt, with about 3.4 pF). MPDR (16 x 2/4 um
+  lvt, own well) is a diode on its own node dra with RDR0 || RDR1 (two copies of RD: the kit's
+  resistor subcircuit ignores mult); MN3R (4 copies of 2/2 um) sinks twice MN3's current, its gate
+  gr taken from vn through MSB; MPXC0/MPXC1 (two copies of the Ix pair) return the replica's share
+  of Ix into dra, so MPD and MPDR run at one current density; MSA joins dra to vpd. Same geometry
+  and density give dra = vpd without an offset, so MSA carries almost nothing once settled and its
+  opening does not move vpd. tbh comes from a high-threshold inverter on t (MTHN 0.42/1 um,
+  MTHP 2/0.15 um, about 1.1 V): the replica leaves 0.14-0.19 us after the bypass has opened.
+  Then th (MTH2N, and MTH2P 0.42/4 um, slow) closes MSBD after MSB has opened, gr falls, and the
+  replica carries no current; dra floats near vdd. In operation the replica's devices are off
+  (no current) and none touches vpf; its only trace at the operating point is the junction
+  leakage of MBY2 on ra1 (see the budget table).
 - Outputs: lvt PMOS on vpf, each with its own source resistor at the diode's 0.45 V drop (same
   current density as MPD, each in its own well): icp MOI 1.893/4 um with RSI 388.3 um (0.38 MOhm);
   issc MOS 4.674/4 um with RSS 156.5 um (0.16 MOhm); ibias MOB 8 x 2.052/4 um with RSB 44.7 um.
@@ -52,12 +67,16 @@ characterised).
   ratio is also trimmed for Ix, which MNX returns into vpd: 1 % of the diode current).
 - Start-up and shut-down of the core as before (weak pull-up MSP1/MSP2, sense MSN, kick MS,
   MPSD/MNSD with en = 0). en = 0 also pulls vpd to vdd (MPDSD) and, through MBYP, vpf.
-- Estimated wire loads (cw_*) on vp, vn, st, enb, vpd, vpf, t, tb.
+- Estimated wire loads (cw_*) on vp, vn, st, enb, vpd, vpf, t, tb, and on the start-up nets dra,
+  tbh, tb0, t2, gr.
 
 Total supply current about 35 uA at tt (the core 10 uA, the diode branch 10 uA, the 14 uA of
-outputs, start-up pull-up and Ix). Area: sum of W x L of the devices 805 um2 (MOS 285 um2, poly
-resistors 248 um2, the gate capacitors CF and CT 272 um2; the first cut was about 210 um2); drawn,
-with the resistors' serpentines and wells, expect about twice that. No layout yet.
+outputs, start-up pull-up and Ix; the start-up replica carries current only until tbh falls).
+Area: sum of W x L of the devices 997 um2 (MOS 445 um2, poly resistors 280 um2, the gate
+capacitors CF and CT 272 um2); the start-up replica and its switches add 192 um2 of it (MPDR
+128 um2, RDR0/RDR1 32 um2, MN3R 16 um2, MPXC0/MPXC1 13.4 um2, the rest under 3 um2); before it the
+cell was 805 um2, the first cut about 210 um2. Drawn, with the resistors' serpentines and the
+replica's own well, expect about twice that. No layout yet.
 
 Why this shape: the sensing circuit copies issc into its 22 uA source at N = 32 (times about 8),
 and half of that source's noise reaches Cp all the time, so issc's noise current acts like pump
@@ -72,31 +91,61 @@ RSS that is near the floor for 2.84 uA with 0.9 V of headroom at 1.71 V.
 ## Budgets against measured figures
 
 Runs: `benches/blocks/bias_tb.sp` through `model/spicerun.py` with `SIGNOFF_CORNER` set to each
-corner and `SIGNOFF_NETLIST` on the xschem netlist of `xschem/bias.sch` (commit 1eaf647; the same
-as `make netlists`). Each output sources into a diode-connected nfet (icp 1/2 um, issc 2/2 um,
-ibias 8/2 um); comp_pct from a copy whose ports are forced to 0.5 V, then 0.8 V.
+corner, on `make netlists` of `xschem/bias.sch` at commit 780af72 (the start-up replica):
+`SIGNOFF_CORNER=C python3 -c "import sys; sys.path.insert(0,'model'); import spicerun;
+print(spicerun.run_deck('benches/blocks/bias_tb.sp','build/run/bias_s3/C'))"`. Each output
+sources into a diode-connected nfet (icp 1/2 um, issc 2/2 um, ibias 8/2 um); comp_pct from a copy
+whose ports are forced to 0.5 V, then 0.8 V.
 
 | quantity | budget | tt_27C_1v80 | ss_125C_1v71 | ff_m40C_1v89 | figure |
 |---|---|---|---|---|---|
-| icp | 1.17 uA nominal | 1.170 uA (+0.02 %) | 1.194 uA (+2.0 %) | 1.207 uA (+3.1 %) | icp_ua, icp_err_pct |
-| issc | 2.84 uA nominal | 2.841 uA (+0.02 %) | 2.917 uA (+2.7 %) | 2.910 uA (+2.4 %) | issc_ua, issc_err_pct |
-| ibias | 10 uA nominal | 10.01 uA (+0.05 %) | 10.22 uA (+2.2 %) | 10.30 uA (+3.0 %) | ibias_ua, ibias_err_pct |
+| icp | 1.17 uA nominal | 1.170 uA (+0.02 %) | 1.194 uA (+2.1 %) | 1.207 uA (+3.1 %) | icp_ua, icp_err_pct |
+| issc | 2.84 uA nominal | 2.841 uA (+0.02 %) | 2.919 uA (+2.8 %) | 2.910 uA (+2.4 %) | issc_ua, issc_err_pct |
+| ibias | 10 uA nominal | 10.01 uA (+0.05 %) | 10.23 uA (+2.3 %) | 10.30 uA (+3.0 %) | ibias_ua, ibias_err_pct |
 | consumer port voltage icp / issc / ibias | 0.5-0.8 V | 0.70 / 0.71 / 0.69 V | 0.68 / 0.69 / 0.66 V | 0.72 / 0.73 / 0.71 V | v_icp, v_issc, v_ibias |
 | output change, port 0.5 -> 0.8 V (largest of three) | (printed) | 0.28 % | 1.08 % | 0.21 % | comp_pct |
-| start-up from VDD ramp (0 -> vdd in 100 ns, en tied to VDD), to within 2 % of final | <= 1 us | 0.51 us | 0.69 us | 0.36 us | t_start_vdd_us |
-| start-up from en rising, VDD up | <= 1 us | 0.45 us | 0.61 us | 0.31 us | t_start_en_us |
-| power, whole cell including outputs | < 100 uW | 62.4 uW | 60.3 uW | 67.8 uW | power_uw |
+| start-up from VDD ramp (0 -> vdd in 20 ns, en tied to VDD), to within 2 % of final | <= 1 us | 0.33 us | 0.25 us | 0.30 us | t_start_vdd_us |
+| start-up from en rising, VDD up | <= 1 us | 0.31 us | 0.22 us | 0.27 us | t_start_en_us |
+| bypass opens, from the VDD ramp's start / from the en edge | (printed) | 0.68 / 0.72 us | 0.98 / 1.05 us | 0.52 / 0.56 us | t_bypass_vdd_us, t_bypass_en_us |
+| vpf - operating point at the opening, from VDD / from en | (printed) | 0.10 / 0.07 mV | 2.33 / 2.34 mV | 0.15 / 0.09 mV | vpf_err_open_vdd_mv, vpf_err_open_en_mv |
+| largest vpf - operating point, opening to 3 us, from VDD / from en | (printed) | 0.17 / 0.14 mV | 2.32 / 2.32 mV | 0.24 / 0.18 mV | vpf_err_max_vdd_mv, vpf_err_max_en_mv |
+| largest issc error over the same time, from VDD / from en | (printed) | 0.027 / 0.029 % | 0.35 / 0.35 % | 0.045 / 0.033 % | issc_err_max_vdd_pct, issc_err_max_en_pct |
+| power, whole cell including outputs | < 100 uW | 62.4 uW | 60.4 uW | 67.8 uW | power_uw |
 | icp change from vdd 1.71 to 1.89 V | (printed) | 3.5 % | 3.4 % | 3.9 % | icp_vdd_pct |
 | largest output current with en = 0 | none | 0.031 nA | 0.88 nA | 0.014 nA | ioff_na |
-| supply current with en = 0 | (printed) | 0.08 nA | 1.9 nA | 0.06 nA | idd_off_na |
+| supply current with en = 0 | (printed) | 0.35 nA | 6.9 nA | 0.12 nA | idd_off_na |
 
-Every row is met at the three corners. The start-up time counts from the start of the VDD ramp
-(or of the en edge) to the last moment any output is more than 2 % from its value at 1.95 us after
-it. The bypass opens after that (t crosses the inverter threshold at about 0.7 us tt, 1.0 us ss);
-what vpd still lacks then (0.1-0.4 % of the current in a 32 us run at tt and ss, 20 ns steps)
-decays with the filter's time constant, about 0.2 ms at tt. `doc/plots/bias_startup.png`: issc,
-vpd and vpf after en rises at the three corners (an ideal en step, 50 ps edge, no driver; the
-same cell netlist).
+Every row with a budget is met at the three corners. The start-up time counts from the start of
+the VDD ramp (or of the en edge) to the last moment any output is more than 2 % from its value at
+1.95 us after it. The bypass opens after that.
+
+### Start-up: vpf when the bypass opens
+
+The start-up rows above are the bench's (section 4, gear, reltol 1e-4: the default 1e-3 moves vpf
+by 0.2 mV). vpf's error is against the operating point of the same cell at the same vdd. Before
+the replica (netlist of commit 520a7d8, the same bench and corners) the bypass opened at the same
+times (0.68 / 0.72, 1.00 / 1.02, 0.53 / 0.54 us) but vpf froze 2.80 / 2.97 mV (tt), 3.60 / 3.20 mV
+(ss) and 1.15 / 2.11 mV (ff) off, 3.26 / 3.36, 3.96 / 3.57 and 1.68 / 2.43 mV at worst by 3 us
+(issc 0.53-0.55 % off at tt, 0.48-0.54 % at ss, 0.31-0.45 % at ff), and it comes back only with the
+filter's time constant (0.1-0.4 ms). Now vpf is within 0.24 mV at tt and ff, and issc within
+0.05 %. `doc/plots/bias_bypass.png`: vpf minus its operating point over the first 3 us at the three
+corners, both cases, before (dotted) and after (solid) (the same bench deck with its transient
+written out, `build/run/bias_s3/plot_*`; the plot is not a bench figure).
+
+What is left:
+- ss_125C_1v71: 2.3 mV (issc 0.35 %) is the operating point's own offset, not a start-up error.
+  At 125 C junction leakage of the pseudo-resistor's diffusions sets vpf 2.45 mV below vpd at the
+  operating point (the leakage times the 140 MOhm of MR0/MR1); the bypass can only copy vpd, and
+  the offset then builds up with the filter's time constant (0.4 ms at ss). Within the bypass,
+  vpf sits 0.15 mV under vpd's operating point, as at tt. Closing it needs a different operating
+  point (less leakage on vpf and ra1), which moves the ss currents by about 0.4 %.
+- About -0.15 mV (tt, ss) and -0.2 mV (ff) is MBY's and MBY2's charge as tb falls; a dummy
+  on vpf did not help (see doc/failures.md, "Bias start-up").
+- The bypass opens no earlier than before: 0.98 us after the ramp at ss (0.45 us was the aim).
+  The replica settles vpd and CF in about 0.5 us after the ramp (tt, ff) and 0.75 us (ss), but
+  the timer's corner spread runs the other way (ff needs its 0.52 us as it is), and the core's own
+  settling, slowed by MN3R's gates on vn, sets the floor: vn must be within about 0.02 mV (vpd
+  moves about 6 mV per mV of vn). A shorter timer needs a faster core start.
 
 At the four crossings (the same deck and netlist, `SIGNOFF_CORNER` = ss_m40C_1v71 /
 ff_125C_1v71 / ss_125C_1v71_rclo / ff_m40C_1v89_rchi): issc -32.0 / +48.4 / +55.3 / -34.2 %,
@@ -143,8 +192,9 @@ then 0.84/1.68 um) on their own supply (design review F5); in the start-up copy 
 on that copy's supply; copy s1 keeps en tied to its ramping VDD; the compliance copy has its own
 supply. A failed start-up measurement leaves 1e6 us.
 
-Cost, one thread, per corner: 7 s at tt_27C_1v80, 4.5 s at ss_125C_1v71, 5.5 s at ff_m40C_1v89
-(user time, two other runs beside it). The noise budget's loop sources
+Cost, one thread, per corner: 11 s at tt_27C_1v80, 12 s at ss_125C_1v71, 12 s at ff_m40C_1v89
+(user time of ngspice alone, the noise budget run beside it; the start-up transient now runs 5 us
+at reltol 1e-4). The noise budget's loop sources
 (`loop_noise_tb.sp`) cost about 5 s as before; the whole `model/noise.py` run 5-6 min per corner,
 set by the ring.
 
@@ -155,8 +205,12 @@ set by the ring.
 - en: active high; with en = 0 all outputs are off, so the pump (and its dump buffer) and the
   sensing circuit carry no current either. Allow 0.7 us after en rises (or VDD is up) before
   relying on the currents (the sequencer's bias wait of 32 reference periods is 1.02 us). The
-  filter is bypassed for about the first 1 us (its noise is then the first cut's); the loop locks
-  later than that.
+  filter is bypassed for the first 0.52-0.98 us after the supply ramp (0.56-1.05 us after en; its
+  noise is then the first cut's); the loop locks later than that. When it opens, vpf is within
+  0.24 mV of its operating point at tt and ff (issc within 0.05 %): a bench need not wait for a
+  start-up offset to trim away. At ss vpf keeps the operating point's own leakage offset, 2.3 mV
+  (issc 0.35 % under its operating-point value for about 0.4 ms; see "Start-up: vpf when the
+  bypass opens").
 - The currents track each other (one vpf line); their absolute value moves +3.1 % at most over
   the three corners in these runs.
 - Do not load vpd, vpf or x (internal): the pseudo-resistor is tens of MOhm.
