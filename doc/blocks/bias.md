@@ -124,13 +124,19 @@ the VDD ramp (or of the en edge) to the last moment any output is more than 2 % 
 The start-up rows above are the bench's (section 4, gear, reltol 1e-4: the default 1e-3 moves vpf
 by 0.2 mV). vpf's error is against the operating point of the same cell at the same vdd. Before
 the replica (netlist of commit 520a7d8, the same bench and corners) the bypass opened at the same
-times (0.68 / 0.72, 1.00 / 1.02, 0.53 / 0.54 us) but vpf froze 2.80 / 2.97 mV (tt), 3.60 / 3.20 mV
+times (0.68 / 0.70, 1.00 / 1.02, 0.53 / 0.54 us) but vpf froze 2.80 / 2.97 mV (tt), 3.60 / 3.20 mV
 (ss) and 1.15 / 2.11 mV (ff) off, 3.26 / 3.36, 3.96 / 3.57 and 1.68 / 2.43 mV at worst by 3 us
 (issc 0.53-0.55 % off at tt, 0.48-0.54 % at ss, 0.31-0.45 % at ff), and it comes back only with the
 filter's time constant (0.1-0.4 ms). Now vpf is within 0.24 mV at tt and ff, and issc within
 0.05 %. `doc/plots/bias_bypass.png`: vpf minus its operating point over the first 3 us at the three
 corners, both cases, before (dotted) and after (solid) (the same bench deck with its transient
 written out, `build/run/bias_s3/plot_*`; the plot is not a bench figure).
+
+In operation the replica is off: the three output currents moved +0.003 % at tt and ff and
++0.07 % at ss against the netlist without it (the same runs; at ss the junction leakage of MBY2's
+diffusion on ra1 lowers vpf by 0.5 mV), power by under 0.01 uW; the supply current with
+en = 0 rose from 0.08 / 1.9 / 0.06 nA to 0.35 / 6.9 / 0.12 nA (MN3R's leakage). CF, the
+pseudo-resistor and the output devices are unchanged.
 
 What is left:
 - ss_125C_1v71: 2.3 mV (issc 0.35 %) is the operating point's own offset, not a start-up error.
@@ -142,7 +148,8 @@ What is left:
 - About -0.15 mV (tt, ss) and -0.2 mV (ff) is MBY's and MBY2's charge as tb falls; a dummy
   on vpf did not help (see doc/failures.md, "Bias start-up").
 - The bypass opens no earlier than before: 0.98 us after the ramp at ss (0.45 us was the aim).
-  The replica settles vpd and CF in about 0.5 us after the ramp (tt, ff) and 0.75 us (ss), but
+  The replica settles vpd and CF to 0.02 mV about 0.6 us after the ramp's start at tt, 0.5 us at
+  ff and 0.75 us at ss (the transients above), but
   the timer's corner spread runs the other way (ff needs its 0.52 us as it is), and the core's own
   settling, slowed by MN3R's gates on vn, sets the floor: vn must be within about 0.02 mV (vpd
   moves about 6 mV per mV of vn). A shorter timer needs a faster core start.
@@ -217,7 +224,7 @@ set by the ring.
 
 ## Failures met in the low-noise redesign
 
-See doc/failures.md, section "Bias noise".
+See doc/failures.md, section "Bias noise"; for the start-up replica, section "Bias start-up".
 
 ## Failures met in the first cut (core and start-up)
 
