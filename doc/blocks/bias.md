@@ -189,6 +189,12 @@ The kit's `res_xhigh_po` resistors are noiseless in ngspice's .noise (their body
 voltage-dependent behavioural resistor; only the heads make noise), so the source resistors are
 `res_high_po`, whose body is a plain model resistor: the 4kT/R above is in the figures.
 
+With the start-up replica (commit 780af72, `make netlists`; `SIGNOFF_CORNER=ss_125C_1v71 python3
+model/noise.py --fn 1.0e6 --zeta 0.6 --rundir build/run/bias_s3/noise_ss`, the other cells from
+build/netlists): jitter_bias_ps 4.45 (4.449), jitter_ssc_ps 7.21, jitter_pump_ps 3.19,
+jitter_ring_ps 4.88, jitter_ps 10.29 at ss: the replica, off in operation, leaves the noise as it
+was. tt was not rerun.
+
 Not run: ff noise, Monte Carlo mismatch of the output devices and resistors, a temperature sweep,
 the sf/fs corners, slow VDD ramps (only the 100 ns ramp), the whole loop with this cell.
 
