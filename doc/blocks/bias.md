@@ -153,6 +153,10 @@ What is left:
   the timer's corner spread runs the other way (ff needs its 0.52 us as it is), and the core's own
   settling, slowed by MN3R's gates on vn, sets the floor: vn must be within about 0.02 mV (vpd
   moves about 6 mV per mV of vn). A shorter timer needs a faster core start.
+- Not run: mismatch. The replica's match to MPD/MN3 is systematic only here; a random current
+  mismatch of 0.1 % between them moves vpd under the bypass, and so vpf, by about 0.4 mV
+  (k/(1 + k) of 0.55 V per 100 %). Nor the four crossings, slow VDD ramps, or the loop benches
+  with an earlier release.
 
 At the four crossings (the same deck and netlist, `SIGNOFF_CORNER` = ss_m40C_1v71 /
 ff_125C_1v71 / ss_125C_1v71_rclo / ff_m40C_1v89_rchi): issc -32.0 / +48.4 / +55.3 / -34.2 %,
