@@ -13,8 +13,9 @@ decaps and fillers), die_width_um, die_height_um, core_width_um, core_height_um,
 informative lines start `flow:`.
 Exits non-zero when the flow fails or any report is missing or unreadable: a figure that was not
 measured is never printed as a number.
-Cost: one flow run, 11.5-15 minutes wall (about 20 minutes of CPU) with two threads on this
-machine (doc/blocks/flow.md); the sign-off time-out is 30 minutes.
+Cost: one flow run, about 8 minutes wall and 11 minutes of CPU with two threads on this machine at
+normal priority (run F in doc/blocks/flow.md, "Time"; 21 minutes of CPU before the routing
+settings of flow/config.mk); under the sign-off it runs at a lower priority.
 Usage: python3 benches/flow.py [WORK]
     WORK holding report/ from an earlier flow/run.sh: read its reports, run nothing.
     Otherwise run flow/run.sh into WORK (default $SIGNOFF_DIR/flow under signoff, else

@@ -7,8 +7,9 @@
 #   flow/run.sh [WORK]        WORK defaults to build/flow/run (emptied first)
 #
 # Leaves WORK/report/{sta_slow,sta_fast,layout}.rpt for benches/flow.py. Two threads.
-# Cost: about 15 minutes wall with two threads on this machine, most of it detailed routing (see
-# doc/blocks/flow.md). Exits non-zero if any step fails.
+# Cost: about 8 minutes wall and 11 minutes of CPU with two threads on this machine (run F in
+# doc/blocks/flow.md, "Time"), most of it detailed routing and KLayout DRC. Exits non-zero if any
+# step fails.
 set -euo pipefail
 ROOT=$(cd "$(dirname "$0")/.." && pwd)
 WORK=$(realpath -m "${1:-$ROOT/build/flow/run}")
@@ -27,6 +28,23 @@ mkdir -p "$WORK/rtl" "$WORK/report"
 cp "$ROOT"/rtl/*.sv "$WORK/rtl/"
 (cd "$ROOT" && git rev-parse --short HEAD 2>/dev/null || echo unknown) > "$WORK/report/commit.txt"
 (cd "$ROOT" && git status --porcelain -- rtl 2>/dev/null) > "$WORK/report/dirty.txt" || true
+
+# The two Tcl hooks that flow/config.mk names (the reasons are there): the global router's layer
+# capacities, and one access point per pin plus a 20 % antenna margin in the global-route step.
+mkdir -p "$WORK/tcl"
+cat > "$WORK/tcl/fastroute.tcl" <<'TCL'
+set_global_routing_layer_adjustment met1 0.8
+set_global_routing_layer_adjustment met2 0.3
+set_global_routing_layer_adjustment met3-met5 0.2
+set_routing_layers -clock  met3-met5
+set_routing_layers -signal met1-met5
+TCL
+cat > "$WORK/tcl/pre_global_route.tcl" <<'TCL'
+rename pin_access friar_stock_pin_access
+proc pin_access {args} { friar_stock_pin_access {*}$args -min_access_points 1 }
+rename repair_antennas friar_stock_repair_antennas
+proc repair_antennas {args} { friar_stock_repair_antennas {*}$args -ratio_margin 20 }
+TCL
 
 export FRIAR_ROOT="$ROOT" FRIAR_WORK="$WORK"
 ORFS=(make -C "$FLOW_HOME" DESIGN_CONFIG="$ROOT/flow/config.mk" WORK_HOME="$WORK")

@@ -31,11 +31,15 @@ changes under rtl/ at the start).
    platform's typical Liberty (tt, 25 °C, 1.80 V).
 2. Floorplan: square core at 45 % utilisation, 4 µm to the die edge; tap cells, the platform's
    power grid; pins placed by the IO placer.
-3. Placement (density 0.60), buffering of ports and long nets, timing repair.
+3. Placement (density 0.70 with one empty site kept on each side of every cell), buffering of
+   ports and long nets, timing repair.
 4. Clock trees for ref, ck16 and pclk (clkbuf_4 and clkbuf_8), then setup and hold repair at both
    corners (`SETUP_SLACK_MARGIN = 0.2` ns, `HOLD_SLACK_MARGIN = 0.05` ns).
-5. Global routing with antenna repair, detailed routing (router seed 1, up to 64 iterations) with
-   antenna repair after it, fill cells, metal fill, GDS (KLayout).
+5. Global routing with antenna repair (diodes, 20 % margin on the ratio; met1 at 20 % and met2 at
+   70 % of their tracks for the global router), detailed routing (router seed 1, up to 64
+   iterations, one access point a pin) with antenna repair after it, fill cells, metal fill, GDS
+   (KLayout). The reasons are under "Routing cost"; `flow/run.sh` writes the two Tcl hooks that
+   `flow/config.mk` names into the run's folder (`tcl/`).
 6. `make drc`: the platform's KLayout DRC deck (145 rules) on the final GDS.
 7. `flow/sta.tcl`, once per corner: reads `6_final.odb`, that corner's Liberty only and the
    committed SDC; extracts the routed wires with OpenRCX (the platform's rules, which are nominal)
@@ -123,7 +127,31 @@ does not cover every path (above).
 
 ## Figures
 
-**Run D** (the figures of record): `python3 benches/flow.py build/flow/run` in a clean export of
+**Run F** (the figures of record, with the routing settings of "Routing cost"): `python3
+benches/flow.py build/run/flow_s3/final` in the working tree of commit b32482c (its RTL unchanged
+since fd88d72, the RTL of the CI run; `flow/config.mk` and `flow/run.sh` as committed with this
+note), 2026-12-21, 10:41-10:50 UTC, two threads, normal priority. Printed: `setup_slack_ns =
+0.5732`, `hold_slack_ns = 0.0538`, `violations = 0`, `area_um2 = 39833.2`, `die_width_um =
+287.69`, `die_height_um = 287.69`, `core_width_um = 279.22`, `core_height_um = 277.44`,
+`flow_minutes = 8.1`.
+
+| figure | slow (ss 100 °C 1.60 V, RC × 1.11) | fast (ff −40 °C 1.95 V, RC × 0.89) | printed (worst) | row |
+|---|---|---|---|---|
+| setup slack (with recovery and the max-delay bounds) | 0.573 ns (ck16: `u_cnt.bin[15]`) | 4.896 ns | `setup_slack_ns = 0.5732` | ≥ 0: met |
+| hold slack (with removal) | 0.196 ns | 0.054 ns (removal at `u_dc.sel[3]`) | `hold_slack_ns = 0.0538` | ≥ 0: met |
+| worst setup per clock: ref / ck16 / pclk | 5.249 / 0.573 / 0.676 ns (pclk: `prdata[1]`, the APB read) | 5.024 / 4.896 / 5.050 ns | | |
+| worst hold per clock: ref / ck16 / pclk | 0.553 / 0.618 / 0.585 ns | 0.128 / 0.154 / 0.143 ns | | |
+| slew, capacitance violations; check_setup warnings, crossings without a bound | 0, 0; 0, 0 | 0, 0; 0, 0 | | |
+| router DRC, KLayout DRC (145 rules), antenna nets, unrouted nets | | | 0, 0, 0, 0 | `violations = 0`, ≤ 0: met |
+
+Against the CI run of f5e2ce6 (the same RTL, the previous routing settings; README): setup 0.397 →
+0.573 ns, hold 0.060 → 0.054 ns, violations 0 → 0, `area_um2` 39,599 → 39,833 µm² (+234 µm²,
++0.6 %: 113 clkbuf_8 in the clock trees, 109 in run D, and 10 antenna diodes; the padded
+placement spreads the cells: 103 mm of routed wire instead of 88 mm), die 287.69 µm square in
+both (the same `CORE_UTILIZATION` 45). The hold figure, the removal of the duty-cycle monitor's
+reset at the fast corner, lies 4 ps over the flow's repair margin of 0.05 ns, as before.
+
+**Run D** (the figures of record before the routing settings): `python3 benches/flow.py build/flow/run` in a clean export of
 commit 0124c25 (`git archive HEAD rtl flow benches/flow.py` under build/run/flow/clean3/; its RTL
 is that of commit 1630924, with the duty-cycle monitor), 2026-12-21, 05:23-05:37 UTC; the bench
 ran `flow/run.sh` as it does under the sign-off. Printed: `setup_slack_ns = 0.7866`,
@@ -167,6 +195,10 @@ reference reset at `u_sctl.meta[12]`, a few ps under the flow's repair margin of
 
 ## Area
 
+Run F (the routing settings of "Routing cost", the CI run's RTL): `area_um2` **39,833 µm²**,
+4,076 cells, die 287.69 × 287.69 µm (core 279.22 × 277.44 µm), the die of the CI run. The rest of
+this section is run D's analysis; the module shares do not depend on the routing settings.
+
 Placed standard cells with logic (`area_um2`: everything but taps, decaps and fillers; run D):
 **39,286 µm²**, 3,972 cells, on a die of 286.39 × 286.39 µm (core 277.84 × 274.72 µm at 45 %
 utilisation; taps, decaps and fillers take the other 37,042 µm² of the core). The flow's own yosys
@@ -200,18 +232,105 @@ toggles, the three reset synchronisers) are about 6,800 µm², a fifth; the 16-b
 snapshots (ck16cnt, fmon, band_search, lock_det, the copy in regs) hold most of the other flops.
 The ways down that doc/blocks/logic.md names (capture the control fields once on a synchronised
 update event instead of synchronising 53 bits continuously; 8-bit snapshots where the window fits;
-fewer status bits) act on exactly these. Placement could also run denser than 45 % (the router
-ended clean with room to spare; not tried), which shrinks the die but not the cells.
+fewer status bits) act on exactly these. Placement could also run denser than 45 % (not tried;
+it shrinks the die but not the cells, and with the padding of "Routing cost" the placer already
+sees 64 % of the core taken; the router's cost rises with the density).
 
 ## Time
 
-Run D: 13.3 minutes wall (`flow_minutes`, from the start of ORFS to the end of the area map),
-20.7 minutes of CPU, two threads, on a machine whose eight cores other simulations shared. ORFS's
-steps took 666 s: detailed routing 434 s (about 100 s of it pin access, then the router's
-iterations and a second round after antenna repair), global routing 127 s (102 s of pin access),
-placement 44 s, clock trees 19 s, synthesis 11 s, floorplan 7 s, fill, GDS and final report 24 s.
-Then KLayout DRC 75 s, the two timing sessions about 10 s, the area map about 10 s. Runs of the
-same flow took 11.5 to 15.0 minutes wall under that load: the bench's time-out is 30 minutes.
+CPU per step is read from the `Elapsed time ... CPU time: user U sys S` line that ORFS writes at
+the end of each step's log (`logs/sky130hd/friar_ctrl/base/*.log`; user + sys below). The timing
+sessions and the area map write no such line; they took about 10 s each in run D.
+
+| step | CI (before) | run F (after) |
+|---|---|---|
+| synthesis (1_*) | 11 s | 12 s |
+| floorplan (2_*) | 9 s | 10 s |
+| placement (3_*) | 80 s | 54 s |
+| clock trees (4_1) | 18 s | 20 s |
+| global routing (5_1), of which pin access | 254 s, 217 s | 67 s, 30 s |
+| detailed routing (5_2), of which pin access | 775 s, 187 s | 375 s, 34 s + 42 s |
+| fill, GDS, final report (5_3, 6_1, 6_report) | 25 s | 30 s |
+| KLayout DRC (6_drc) | 93 s | 99 s |
+| **ORFS in all** | **1,266 s (21.1 min)** | **668 s (11.1 min)** |
+| wall (`flow_minutes`) | 31.4 min, at a lower priority beside the other benches | 8.1 min, at normal priority, machine load about 8 |
+
+"CI" is the clean-clone CI run of f5e2ce6 (its logs, two threads, niced beside the loop bench);
+"run F" is `python3 benches/flow.py build/run/flow_s3/final` with the configuration of this note
+at commit b32482c's RTL (two threads, 10:41-10:50 UTC; see "Routing cost" for run F2). CPU seconds
+of the same pass vary by 20-60 % with the machine's load (the pin access of a0's database took
+143 s in a session of its own and 167 s in a0's global-route step): compare counts (access
+points, violations, passes) first.
+
+## Routing cost
+
+The CI run's flow took 21 minutes of CPU, four fifths of it in routing. What its logs show:
+
+- **Global routing was not congested.** FastRoute's first pass left two gcells one track over
+  (`congestion.rpt`), three of its thirty extra iterations removed that, and the final report has
+  no overflow on any layer (met1 36 %, met2 33 %, met3 7 %, met4 5 %, met5 0 % of the derated
+  tracks). The routing itself took 6 s; 217 of the step's 254 s were **pin access**, which ORFS
+  runs before global routing and which the detailed router runs again (187 s): 13,280 cell pins,
+  three access points searched for each on 150 unique instances (a profile of the search: most
+  of its time goes to building a DRC worker for each candidate).
+- **The detailed router's first pass left 1,645 violations, 80 % on met1** (825 shorts, 268
+  spacing), then 784, 646, 43, 0: four passes of 107-167 s. sky130hd's pins are on li1 and every
+  one lands on met1 through an mcon, between the met1 rails; the global router, which does not
+  see those landings, handed over routes that put 42 mm of the 89 mm of wire on met1. Abutting
+  cells put their landings side by side.
+- Placement density is not the lever: at `PLACE_DENSITY` 0.52 instead of 0.60 (the cells spread
+  over nearly the whole core) the first pass still left 1,556.
+
+Attempts (each a run folder under `build/run/flow_s3/`, made with `make -C $FLOW_HOME finish drc`
+on a copy of `flow/config.mk` with the change, one thread, except F and F2, which are
+`python3 benches/flow.py build/run/flow_s3/NAME` with two threads; CPU in seconds, user + sys;
+"passes" are the detailed router's violation counts after each pass):
+
+| run | change, against the run above | pin access, global / detailed route | passes | global route, detailed route | ORFS in all (with DRC) |
+|---|---|---|---|---|---|
+| a0 | none (the CI's configuration) | 167 / 153 s | 1,645 (161 s), ... | 191 s, stopped | stopped |
+| a1 | `PLACE_DENSITY` 0.52 | | 1,556 (153 s), 866 (126 s), ... | stopped | stopped |
+| b1 | a0 with met1 adjusted 0.6, met2 0.3 (global router's demand on met1 5,794 → 4,302, met3 817 → 2,245) | 185 s / | 1,059 (79 s), ... | stopped | stopped |
+| b2 | b1 with one access point a pin (`-min_access_points 1`) | 41 / 37 s | 1,051, 339, 266, 1, 0; then one antenna: second pin access (45 s) and passes 14, 0 | 64, 312 s | 539 s |
+| b3 | b2 with met1 adjusted 0.8 (met1 demand 2,353, met3 3,912) | 48 / 36 s | 928, 239, 172, 6, 3, 0 | 76, 202 s | 451 s |
+| b4 | b3 with a 20 % margin on the antenna ratio in the global-route repair | 41 / 53 s | 892, 240, 153, 6, 3, 0 | 72, 280 s (load 8-9) | 504 s |
+| b5 | b3 with one site of padding each side, `PLACE_DENSITY` 0.70 | 38 / 35 s | 705 (met1 shorts 113), 107, 91, 4, 4, ... | stopped | stopped |
+| F | b4 with b5's padding (two threads, through the bench) | 30 / 34 s | 722, 106, 83, 3, 3, 0 (the last a "stubborn tiles" pass, 81 s); then 3 antennas: second pin access (42 s), passes 4, 0 | 67, 375 s | 668 s |
+| F2 | F with the global-route repair by diodes only (not kept) | 35 / 36 s | 741, 94, 70, 3, 3, 0 (stubborn tiles 91 s); then 2 antennas: second pin access (37 s), passes 20, 1, 1, 0 | 70, 377 s | 665 s |
+
+What each change does:
+
+1. **One access point a pin** (`-min_access_points 1`: `DETAILED_ROUTE_ARGS` for the detailed
+   router; a `PRE_GLOBAL_ROUTE_TCL` hook for the global-route step's `pin_access`, which the stock
+   script calls with no way to add it) cuts pin access from about 150 s to about 40 s each time,
+   and the router's first pass from 79 s to 28 s (b1 → b2) with the same violations: the maze
+   search has fewer targets. Both calls take the same setting, so the global router steers to
+   the points the detailed router lands on. 6 pins of 13,280 have no access point either way
+   (`#stdCellPinNoAp = 6`, as before); the router ends clean.
+2. **met1 left to the pins.** `FASTROUTE_TCL` (the platform's own file sets 0.2 on every layer)
+   adjusts met1 by 0.8 and met2 by 0.3: the global router routes horizontal runs on met3 and the
+   first pass leaves 928 violations instead of 1,645. Clocks stay on met3-met5, signals on
+   met1-met5.
+3. **One empty site each side of every cell** (`CELL_PAD_IN_SITES_GLOBAL_PLACEMENT` and
+   `..._DETAIL_PLACEMENT` = 1): no two cells' pins abut; met1 shorts after the first pass 113
+   instead of 260, and the fourth pass takes 8 s instead of 49 s (b5 against b3). The placer counts the padding
+   (64 % of the core taken instead of 49 %), so `PLACE_DENSITY` goes from 0.60 to 0.70. The core
+   and die are those of the CI run (`CORE_UTILIZATION` 45, die 287.69 µm square).
+4. **Antennas before the detailed router.** A violation left after detailed routing costs a
+   second pin access and a second routing round (b2: about 65 s; F: about 95 s). The global-route
+   repair works with a 20 % margin on the ratio (b4: none left after detailed routing, b3 without
+   the margin none either, b2 one); F still had three. F2 tried diodes only (no jumpers, the
+   layer changes the detailed router need not keep) and still had two, at the same cost (665 s
+   against 668 s), with 7 µm² more of cells: not kept. The cause of those few is open.
+
+The target of about 6 minutes of CPU for the whole flow is not reached: run F took 668 s of CPU
+in ORFS (11.1 minutes, against 21.1 in the CI run; ORFS's steps alone, without the two timing
+sessions and the area map). What is left is mostly fixed: KLayout's DRC deck (75-99 s, every rule kept), two pin accesses (about 35 s
+each), the router's passes, placement and clock trees with their repairs at two corners.
+One thread instead of two was not run through the whole flow; the single-thread runs' pass times
+are those of F's two threads within the load's noise (pin access 35 s against 34 s, first pass
+40 s against 44 s, b5 against F), so it would save little CPU. Not tried: a smaller die, and the
+RTL's own cell count (4,076 cells, 750 flops), which sets the number of pins.
 
 ## Failures met (cause → fix)
 
@@ -238,8 +357,27 @@ same flow took 11.5 to 15.0 minutes wall under that load: the bench's time-out i
 6. **A run of `flow/run.sh` died with a syntax error when the script was edited while it ran**:
    bash reads a script as it executes it. The flow's scripts are not changed under a running flow.
 
+7. **The flow took 31 minutes wall and 21 of CPU in the CI run, and was taken for congestion.**
+   Cause: pin access, run twice with three access points a pin (about 150 s each), and met1 crowded
+   by the li1 pins' landings (1,645 violations after the router's first pass, 80 % on met1); the
+   global router itself had no overflow and took 6 s. Fix: one access point a pin, met1 and met2
+   adjusted for the global router, one site of padding each side of every cell ("Routing cost").
+8. **A violation of the antenna rule left after detailed routing cost a second routing round**
+   (b2: one, F: three). Cause: the global-route repair fixes a net to the exact ratio, or by a
+   jumper that the detailed router need not keep. Fix: 20 % margin on the ratio and diodes only
+   in that repair.
+9. **CPU seconds of a run are not repeatable to better than 20-60 %** under the machine's load
+   (the pin access of one database 143 s and 167 s; b4's passes took 30-60 % more than the
+   near-identical passes of b3). Fix: attempts are compared by counts (access points, violations, passes),
+   and each figure here names its run.
+
 ## Not run, open
 
+- The flow's CPU is 11 minutes (run F), not the 6 that were aimed at. Left in it: KLayout DRC
+  (75-99 s), two pin accesses (about 35 s each), the router's passes (about 180 s with two
+  threads), a "stubborn tiles" pass for the last three violations (81 s in F, 91 s in F2) and a
+  second routing round for the antenna violations the detailed routes leave (F: 3, F2: 2, after
+  a 20 % margin in the global-route repair, and in F2 with diodes only).
 - LVS: the flow's `make lvs` fails as installed; LVS of the logic goes through Magic and netgen and
   is not done. No gate-level simulation of the routed netlist; no IR-drop figure beyond ORFS's own
   report.
