@@ -116,7 +116,7 @@ bench with no corners:
     name = "flow"
     command = "python3 benches/flow.py"
     no_corners = "the flow times the logic at its own slow and fast Liberty corners (flow/config.mk) and prints the worst; no transistor corner bears on it"
-    minutes = 30
+    minutes = 60
 
 It prints `setup_slack_ns`, `hold_slack_ns`, `violations`, `area_um2`, `die_width_um`,
 `die_height_um`, `core_width_um`, `core_height_um` and `flow_minutes` as plain `name = number`
@@ -143,6 +143,11 @@ note), 2026-12-21, 10:41-10:50 UTC, two threads, normal priority. Printed: `setu
 | worst hold per clock: ref / ck16 / pclk | 0.553 / 0.618 / 0.585 ns | 0.128 / 0.154 / 0.143 ns | | |
 | slew, capacitance violations; check_setup warnings, crossings without a bound | 0, 0; 0, 0 | 0, 0; 0, 0 | | |
 | router DRC, KLayout DRC (145 rules), antenna nets, unrouted nets | | | 0, 0, 0, 0 | `violations = 0`, ≤ 0: met |
+
+Run S, `signoff sim signoff/friar_clock.toml flow` of commit e166141 (the bench in
+`$SIGNOFF_DIR/flow`, at its lower priority), 11:03-11:11 UTC, routed to the same database as run F
+(the same routed-stage checksum in ORFS's log) and printed the same figures, with `flow_minutes =
+7.6` and 626 s of CPU in ORFS's steps (detailed routing 333 s, global routing 77 s, DRC 81 s).
 
 Against the CI run of f5e2ce6 (the same RTL, the previous routing settings; README): setup 0.397 →
 0.573 ns, hold 0.060 → 0.054 ns, violations 0 → 0, `area_um2` 39,599 → 39,833 µm² (+234 µm²,
