@@ -1,16 +1,20 @@
 * friar-clock lock bench: the whole transistor loop (pll_core) alone, every block transistors, N = 32,
 * trim at its mid code (512), from a preset band with a 2 ns reference phase error (the specification's
 * row lock_typical; tt only). Sign-off deck: signoff adds the models, .temp and the vdd parameter.
-* The run, one transient from a supply ramp (the loop has no operating point ngspice finds):
-* 1. 0-20 ns supply ramp, en tied to the supply: bias start-up. The preset band (param band) is set
-*    from the start and vc is held at the preset vcpre, near the band's lock point, by a bench switch
-*    (100 Ohm) on vc: no band search. The PFD is held in reset and the pump is off; the sensing
-*    circuit runs and shares with the held vc, so Cx is at its steady state at the release.
-* 2. Release at about trel (0.80 us, as run B): the bias cell has started and its output filter's
-*    start-up bypass has opened (0.51 us at tt from a supply ramp, bias_tb t_start_vdd_us), and the
-*    sensing circuit's large mirror gates have settled to within about 1 % (they settle to 2 % by 0.7 us
-*    from a supply ramp). With the release at 0.50 us the sensing current was still settling during
-*    the lock and the phase still drifted in the last 16 periods (966 ppm, doc/failures.md). The release comes 4 ns before a feedback edge: the preset switch opens, the
+* The run, one transient from the operating point (the ring's first node held low there, a kick):
+* 1. The bias cell and its output filter start settled, as in a chip powered for milliseconds (the
+*    cell's own start-up from a supply ramp is its block bench's, doc/blocks/bias.md); en is tied to
+*    the supply. The preset band (param band) is set and vc is held at the preset vcpre, near the
+*    band's lock point, by a bench switch (100 Ohm) on vc: no band search. The PFD is held in reset
+*    and the pump is off; the sensing circuit runs and shares with the held vc, so Cx is at its
+*    steady state at the release (its mirror settles from the operating point with a 25 ns time
+*    constant). .nodeset guides the operating point away from the bias core's zero-current solution
+*    and .ic holds the sensing circuit's mirror sources at vdd - 0.1 V there (against the kit poly
+*    resistor's spurious solution); the deck checks both (sph_start_v, vn_start_v).
+* 2. Release at about trel (0.25 us). (From a supply ramp, as this deck ran before, the release had to
+*    wait until 0.80 us for the bias cell's start-up; at 0.50 us the sensing current was still
+*    settling during the lock and the phase still drifted in the last 16 periods, 966 ppm,
+*    doc/failures.md.) The release comes 4 ns before a feedback edge: the preset switch opens, the
 *    PFD leaves reset and the pump is enabled; the reference's first edge comes 2 ns before that
 *    feedback edge, so the first comparison sees the reference 2 ns ahead (start_offset_ns prints what
 *    it saw), as benches/loop.sp does.
@@ -24,13 +28,13 @@
 * last 16 periods, the buffer driving its 0.5 pF); vc_lock (mean vc over the last 16 periods).
 * Writes lock_wave.txt in the run folder (vc and the pump-on integral, for benches/plot_lock.py).
 * Each measure is checked: a failed one prints an error and no figure, and the run stops.
-* Cost at tt: about 28 CPU-min (2.1 us simulated; 2.3 us took 31 min on a lightly loaded machine; 40 ps largest step, KLU; 20-31 min wall, by the
-* machine's load); ss and ff 23-35 min wall (doc/blocks/run_b.md).
+* Cost at tt: about 13-14 CPU-min per simulated us (40 ps largest step, KLU): 1.55 us simulated;
+* from a supply ramp it ran 2.1 us (28 CPU-min).
 .include spice/pll_core.spice
 * band 12 is the band nearest 1.0 GHz at tt at vc 0.85 V (979 MHz; band 13 1075 MHz: the ring of
 * 5ae8c53, osc bench); vcpre is that band's 1.0 GHz point with the loop's loads (ring search of
 * benches/run_b_ring.sp at tt: 0.913 V), near the lock point
-.param band=12 vcpre=0.913 trel=0.80u tstop=2.1u
+.param band=12 vcpre=0.913 trel=0.25u tstop=1.55u
 .func bit(c,k) {floor(c/2**k) - 2*floor(c/2**(k+1))}
 
 * ---- bench driver: ideal source through 50 Ohm into two kit inverters (real impedance, real edges)
@@ -42,8 +46,8 @@ xp2 out b vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15
 xn2 out b vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
 .ends bdrv
 
-vdd vdd 0 pwl(0 0 20n {vdd})
-vddb vddb 0 pwl(0 0 20n {vdd})
+vdd vdd 0 {vdd}
+vddb vddb 0 {vdd}
 * reference: held low until the release, which the run sets
 vrefs refs 0 pulse(0 {vdd} 10 50p 50p 15.95n 32n)
 xdref refs ref_in vddb 0 bdrv
@@ -76,12 +80,17 @@ rptstop ptstop 0 1meg
 bpe 0 pe i = (v(up) - v(dn))/{vdd}
 cpe pe 0 1
 rpe pe 0 1e15
+.nodeset v(xpll.xbias.vn)=0.76 v(xpll.xbias.vp)=0.53
+.ic v(xpll.xssc.spd)={vdd-0.1} v(xpll.xssc.sph)={vdd-0.1} v(xpll.xssc.spc0)={vdd-0.1}
++ v(xpll.xssc.spc1)={vdd-0.1} v(xpll.xssc.spc2)={vdd-0.1} v(xpll.xssc.spc3)={vdd-0.1}
++ v(xpll.xssc.spc4)={vdd-0.1} v(xpll.xssc.spfa)={vdd-0.1}
+.ic v(xpll.xring.n0)=0
 .options klu
-.tran 40p {tstop} 0 40p uic
+.tran 40p {tstop} 0 40p
 .control
 set num_threads=1
-save v(fb) v(ref_in) v(vdd) i(vdd) v(xpll.vc) v(pe)
-let vd0 = @vdd[pwl][3]
+save v(fb) v(ref_in) v(vdd) i(vdd) v(xpll.vc) v(pe) v(xpll.xssc.sph) v(xpll.xbias.vn)
+let vd0 = @vdd[dc]
 set vd = "$&vd0"
 let vh0 = vd0/2
 set vh = "$&vh0"
@@ -91,6 +100,18 @@ let tstp = trel - 60n
 set tstp = "$&tstp"
 stop when time = $tstp
 run
+* ---- the operating point's two known traps: the sensing circuit's mirror source within 0.5 V under
+* ---- vdd, the bias core's vn away from zero current
+let sph0 = -1
+let vn0 = -1
+meas tran sph0 find v(xpll.xssc.sph) at=10n
+meas tran vn0 find v(xpll.xbias.vn) at=10n
+echo "sph_start_v = $&sph0"
+echo "vn_start_v = $&vn0"
+if (sph0 lt vd0 - 0.5) or (sph0 gt vd0) or (vn0 lt 0.3)
+  echo "ERROR lock: a spurious operating point (sph $&sph0 V, vn $&vn0 V)"
+  quit 1
+end
 * ---- release: the feedback period from two edges in the 80 ns before the stop, then the first
 * feedback edge after trel; the release 4 ns before it, the reference's first edge 2 ns before it
 let tfa = -1

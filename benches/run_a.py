@@ -29,7 +29,8 @@ Steps (each figure is printed under its own name):
         periods, which must have settled (the 8 periods before them within 20 ps + 1 %).
     A2, the stored calibration: the model's predicted code written, vc held at the fitted ring's
         1 GHz point, released with the reference at zero offset; the RTL monitor's +-8 LSB search
-        (d_cosim), the ripple on vc after trim, a 500 ps reference step.
+        (d_cosim), the ripple on vc after trim, a 500 ps reference step. A1 and A2 start from the
+        operating point (benches/run_a.sp).
 """
 import math
 import os
@@ -239,8 +240,12 @@ def _release(ring, t_park, f0=FTARGET):
     return c4r, tfb, tfb - 4e-9
 
 
-T_PARK = 0.8e-6        # the release: the bias cell's currents settled and its filter's start-up
-                       # bypass open (0.7 us tt, doc/blocks/bias.md), as the lock bench and run B
+T_PARK = 0.2e-6        # A1's release: from the operating point vc is parked within 0.03 mV of the
+                       # vcset tap from about 20 ns on (build/run/prof/op2, tt); the park is read
+                       # over 0.05 us .. the release
+T_LOAD = 0.11e-6       # A2: the stored code written just after the logic's reset (0.1 us)
+T_PARK_A2 = 0.25e-6    # A2's release: the written code's current settled (the sensing circuit's
+                       # mirror settles with a 25 ns time constant, doc/blocks/model.md)
 
 
 def timeline_a1(ring, t_park=T_PARK, t_lock=2.0e-6):
@@ -253,7 +258,7 @@ def timeline_a1(ring, t_park=T_PARK, t_lock=2.0e-6):
     return {"f0": f0, "trel": trel, "tfb_first": tfb, "tr0": tr0, "tstop": trel + t_lock}
 
 
-def timeline_a2(ring, t_park=T_PARK, t_load=0.2e-6, start_periods=2, search_max=172, after=18,
+def timeline_a2(ring, t_park=T_PARK_A2, t_load=T_LOAD, start_periods=2, search_max=172, after=18,
                 step_periods=26):
     """A2: the code written at t_load, vc held at the ring's 1 GHz point until the release at
     t_park (4 ns before a feedback edge, the reference's edge at the feedback's: zero offset), the
@@ -299,11 +304,11 @@ def write_deck(part, ring, tl, code, rundir, vvp=None, tmax=TMAX):
     if part == "A2":
         vals.update({"tload": tl["tload"], "tload2": tl["tload"] + 50e-12, "tstart": tl["tstart"],
                      "tstart2": tl["tstart"] + 50e-12, "vcpre": ring["v_lock"]})
-        lv = ["vlv%d lv%d 0 %s" % (b, b, "pwl(0 0 20n %.4g)" % vdd if (code >> b) & 1 else "0")
+        lv = ["vlv%d lv%d 0 %s" % (b, b, "%.4g" % vdd if (code >> b) & 1 else "0")
               for b in range(10)]
         text = text.replace("@lvsources@", "\n".join(lv)).replace("@vvp@", vvp)
     else:
-        bits = ["vt%d t%d 0 %s" % (b, b, "pwl(0 0 20n %.4g)" % vdd if (code >> b) & 1 else "0")
+        bits = ["vt%d t%d 0 %s" % (b, b, "%.4g" % vdd if (code >> b) & 1 else "0")
                 for b in range(10)]
         text = text.replace("@bitsources@", "\n".join(bits))
     for k, v in vals.items():
@@ -390,10 +395,10 @@ def analyse_a1(wave, tl, vdd):
     tend = t[-1]
     if tend < tl["tstop"] - 1e-9:
         raise RunAError("A1 ended at %.3f us, before its stop" % (tend * 1e6))
-    # park: vc against the vcset divider's own tap (0.4723 VDD), 32 ns means from 0.35 us on
+    # park: vc against the vcset divider's own tap (0.4723 VDD), 32 ns means from 0.05 us on
     tap = 0.4723 * vdd
     pulls = []
-    for a in np.arange(0.35e-6, tl["trel"] - 32e-9, 32e-9):
+    for a in np.arange(0.05e-6, tl["trel"] - 32e-9, 32e-9):
         sel = (t >= a) & (t < a + 32e-9)
         pulls.append(abs(np.trapezoid(w["v(vc)"][sel], t[sel]) / (t[sel][-1] - t[sel][0]) - tap))
     if not pulls:
@@ -569,14 +574,11 @@ def run(params, rundir):
     else:
         raise RunAError("no fitted parameters: no predicted trim code to write")
     tl1, tl2 = timeline_a1(ring), timeline_a2(ring)
-    import json
-    with open(os.path.join(rundir, "run_a_state.json"), "w") as f:
-        json.dump({"ring": {k: (list(v) if isinstance(v, np.ndarray) else v) for k, v in ring.items()
-                            if k != "points"}, "timeline_a1": tl1, "timeline_a2": tl2, "code": code},
-                  f, indent=1, default=float)
     vvp = compile_ctrl(rundir)
     decks = {"A1": write_deck("A1", ring, tl1, 512, rundir),
              "A2": write_deck("A2", ring, tl2, code, rundir, vvp)}
+    state = {"ring": {k: (list(v) if isinstance(v, np.ndarray) else v) for k, v in ring.items()
+                      if k != "points"}, "timeline_a1": tl1, "timeline_a2": tl2, "code": code}
     # A1 and A2 side by side, one ngspice thread each
     from concurrent.futures import ThreadPoolExecutor
 
@@ -584,12 +586,21 @@ def run(params, rundir):
         ta = time.time()
         name = "run_" + part.lower()
         # A2 is the loop bench's longest path; A1 (and run B beside them) yield the core to it
-        spicerun.run_deck(decks[part], rundir, name=name, need=["run_a_done"], timeout=4 * 3600,
-                          nice=5 if part == "A1" else 0)
+        figs = spicerun.run_deck(decks[part], rundir, name=name,
+                                 need=["run_a_done", "sph_start_v", "vn_start_v"], timeout=4 * 3600,
+                                 nice=5 if part == "A1" else 0)
+        # the operating point's two known traps (the deck's .nodeset and .ic lines): the sensing circuit's
+        # mirror source sph within 0.5 V under vdd, the bias core's vn away from zero current
+        if not (vdd - 0.5 <= figs["sph_start_v"] <= vdd and figs["vn_start_v"] > 0.3):
+            raise RunAError("%s started from a spurious operating point: sph %.4g V, vn %.4g V"
+                            % (part, figs["sph_start_v"], figs["vn_start_v"]))
         return part, (time.time() - ta) / 60
     t1 = time.time()
     with ThreadPoolExecutor(max_workers=2) as ex:
         mins = dict(ex.map(one, ["A1", "A2"]))
+    import json
+    with open(os.path.join(rundir, "run_a_state.json"), "w") as f:
+        json.dump(state, f, indent=1, default=float)
     fig["loop_deck_minutes"] = (time.time() - t1) / 60          # wall time, the two side by side
     for part in ("A1", "A2"):
         x = part.lower()

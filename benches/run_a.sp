@@ -4,15 +4,17 @@
 * N = 32; in A2 the RTL phase-error monitor (rtl/pemon.sv in benches/run_a_ctrl.sv) through d_cosim.
 * One template, two decks that run side by side: benches/run_a.py keeps the lines marked *A1* or
 * *A2* of the deck it writes, fills in every at-sign token and reads the waveform back (wrdata).
-* Each is one transient from a supply ramp (uic), with every event timed in advance:
+* Each is one transient from the operating point (the bias cell, its filter and vc's park settled
+* there, as after the milliseconds a chip has been powered; the bias cell's own start-up is its
+* block bench's, doc/blocks/bias.md), with every event timed in advance:
 * A1, the acquisition (no XSPICE device; the code's bits are sources at the reset code 512):
-*   0 - trel        bias start-up; vc parked by vcset with the sensing circuit's set input high,
-*                   PFD in reset, pump off; the ring runs at f0 (its phase is known)
+*   0 - trel        vc parked by vcset with the sensing circuit's set input high, PFD in reset,
+*                   pump off; the ring runs at f0 (its phase is known)
 *   trel            release 4 ns before a feedback edge; the reference's edges come 2 ns before the
 *                   feedback's at the PFD inputs (both through the same kit inverter pair)
 *   trel - tstop    lock at code 512 (the script checks that the before-trim error has settled)
 * A2, the stored calibration:
-*   0 - trel        bias start-up; the predicted code written at tload (load); vc held at the
+*   0 - trel        the logic's reset; the predicted code written at tload (load); vc held at the
 *                   fitted ring's 1 GHz point by a bench switch (100 Ohm, as run B), the sensing
 *                   circuit running (set low), PFD in reset, pump off
 *   trel            release 4 ns before a feedback edge, the reference at zero offset
@@ -22,7 +24,15 @@
 *                   low half); the run stops at the wrapper's fin, 26 periods later (stop when),
 *                   or at tstop, the longest search's end (then the script fails: no step)
 * Every clock into a transistor block comes through a kit inverter pair (F5): ref_in from an ideal
-* tanh-edged source, ck2, ck4 and fb from the behavioural dividers.
+* tanh-edged source (about 150 ps from 10 to 90 %, which the pair sharpens; 40 ps edges stopped the
+* transient at its first nanosecond from the operating point), ck2, ck4 and fb from the behavioural
+* dividers.
+* The operating point: a starting guess (.nodeset) keeps the bias cell's core away from its
+* zero-current solution; the sensing circuit's mirror sources are held at vdd - 0.1 V through it
+* (.ic; guessed only, A1 at ss found the kit poly resistor's spurious solution, sph at -6576 V) and
+* free from t = 0, when the mirror's gate line settles with a 25 ns time constant, well before the
+* release. The deck prints both nodes at 10 ns (sph_start_v, vn_start_v) and benches/run_a.py fails
+* the run when either is off.
 * Step control: KLU, largest step @tmax@ s; trtol 7 in both decks (A2: xtrtol, see below).
 * Cost: see doc/blocks/run_a.md (minutes of one core per simulated us, per corner).
 .include build/kit/tt_27C_1v80.spice
@@ -36,19 +46,19 @@
 .include build/netlists/vcmon.spice
 .include spice/behav/osc_runa.spice
 .include spice/behav/pll_core_runa.spice
-vdd vdd 0 pwl(0 0 20n {vdd})
+vdd vdd 0 {vdd}
 * the reference: 31.25 MHz, rising at tr0 + k Tref; in A2 advanced 500 ps when the logic's step_req
 * rises (at a falling reference edge: the phase slides by 500 ps within the 50 ps of the dac's edge)
-*A1* bref refs 0 v = v(vdd)/2*(1 + tanh(280*sin(2*pi*31.25e6*(time - @tr0@))))
-*A2* bref refs 0 v = v(vdd)/2*(1 + tanh(280*sin(2*pi*(31.25e6*(time - @tr0@)
+*A1* bref refs 0 v = v(vdd)/2*(1 + tanh(73*sin(2*pi*31.25e6*(time - @tr0@))))
+*A2* bref refs 0 v = v(vdd)/2*(1 + tanh(73*sin(2*pi*(31.25e6*(time - @tr0@)
 *A2* + + 500e-12*31.25e6*min(1, max(0, v(stepd)/v(vdd)))))))
 xrbuf refs ref_in vdd 0 osc_runa_buf
 * N = 32: r1 r0 = 10; en follows the supply; dsm 0
 * pump enable and PFD reset: released at trel
 vcpen cp_en 0 pwl(0 0 @trel@ 0 @trel2@ {vdd})
-vrst pfd_rst 0 pwl(0 0 20n {vdd} @trel@ {vdd} @trel2@ 0)
+vrst pfd_rst 0 pwl(0 {vdd} @trel@ {vdd} @trel2@ 0)
 * A1: vc parked by vcset (set high) until trel
-*A1* vset vc_set 0 pwl(0 0 20n {vdd} @trel@ {vdd} @trel2@ 0)
+*A1* vset vc_set 0 pwl(0 {vdd} @trel@ {vdd} @trel2@ 0)
 * A2: set low (the sensing circuit runs); vc held at vcpre by a bench switch until trel
 *A2* vset vc_set 0 0
 *A2* vpre vpre 0 @vcpre@
@@ -74,8 +84,12 @@ xcore ref_in t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 0 0 vdd vdd cp_en pfd_rst vc_set bb f
 *A2* + [d_c9 d_c8 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_busy d_step d_fin] runa_ctrl
 *A2* adac [d_c9 d_c8 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_busy d_step d_fin]
 *A2* + [t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 busy stepd find] runa_dac
+.nodeset v(xcore.xbias.vn)=0.76 v(xcore.xbias.vp)=0.53
+.ic v(xcore.xssc.spd)={vdd-0.1} v(xcore.xssc.sph)={vdd-0.1} v(xcore.xssc.spc0)={vdd-0.1}
++ v(xcore.xssc.spc1)={vdd-0.1} v(xcore.xssc.spc2)={vdd-0.1} v(xcore.xssc.spc3)={vdd-0.1}
++ v(xcore.xssc.spc4)={vdd-0.1} v(xcore.xssc.spfa)={vdd-0.1}
 .options klu
-.tran @tmax@ @tstop@ 0 @tmax@ uic
+.tran @tmax@ @tstop@ 0 @tmax@
 .control
 set num_threads=1
 * with XSPICE devices present ngspice lowers trtol from 7 to 1 for the whole circuit (A2); xtrtol
@@ -83,12 +97,18 @@ set num_threads=1
 *A2* set xtrtol=7
 set wr_singlescale
 set wr_vecnames
-*A1* save v(vc) v(ref_in) v(fb) v(t9) v(t8) v(t7) v(t6) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0) v(vdd)
-*A2* save v(vc) v(th) v(ref_in) v(fb) v(up) v(dn) v(busy) v(stepd) v(find) v(t9) v(t8) v(t7) v(t6) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0) v(vdd)
+*A1* save v(xcore.xssc.sph) v(xcore.xbias.vn) v(vc) v(ref_in) v(fb) v(t9) v(t8) v(t7) v(t6) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0) v(vdd)
+*A2* save v(xcore.xssc.sph) v(xcore.xbias.vn) v(vc) v(th) v(ref_in) v(fb) v(up) v(dn) v(busy) v(stepd) v(find) v(t9) v(t8) v(t7) v(t6) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0) v(vdd)
 *A2* stop when v(find) gt 0.8
 run
 *A1* wrdata @wave@ v(vc) v(ref_in) v(fb) v(t9) v(t8) v(t7) v(t6) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)
 *A2* wrdata @wave@ v(vc) v(th) v(ref_in) v(fb) v(up) v(dn) v(busy) v(stepd) v(find) v(t9) v(t8) v(t7) v(t6) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)
+let sph0 = -1
+let vn0 = -1
+meas tran sph0 find v(xcore.xssc.sph) at=10n
+meas tran vn0 find v(xcore.xbias.vn) at=10n
+echo "sph_start_v = $&sph0"
+echo "vn_start_v = $&vn0"
 echo "run_a_done = 1"
 .endc
 .end

@@ -5,17 +5,17 @@
 Steps, each a plain ngspice deck run through model/spicerun.py (the corner's models and the cells'
 netlists swapped in: $SIGNOFF_HEADER and $SIGNOFF_NETLIST under signoff, build/kit/CORNER.spice and
 build/netlists/ alone):
-  1. benches/run_b_ring.sp: the vc at which the transistor ring, loaded as in the loop (div4_tspc,
-     outbuf with its 0.5 pF), runs at 1.0 GHz in the chosen band, within 100 ppm (plan: 0.02 %).
+  1. benches/run_b_ring.sp, one transient a try: the vc at which the transistor ring, loaded as in
+     the loop (div4_tspc, outbuf with its 0.5 pF), runs at 1.0 GHz in the chosen band, within
+     100 ppm (plan: 0.02 %): two tries side by side from the fit's f(vc), then secant steps.
      The band is the caller's (run A's); without one, the parameter file's band nearest 1.0 GHz at
      0.85 V; without either, a binary search on the ring at 0.85 V and the neighbour across 1 GHz.
   2. benches/run_b_ssc.sp: the trim code at which the sensing circuit alone (fed by the bias cell,
      clocked at 1.0 GHz by div4_tspc from a real source) puts zero mean current into vc held there.
   3. benches/run_b_loop.sp: the whole transistor loop (pll_core with a 0 V ammeter between the pump
-     and vc) from a supply ramp, vc held at the preset while the trim is taken on the held loop
-     (step 2's code moved by the hold current over the LSB, twice; the bias cell's filter keeps
-     its start-up state, about 15 codes off the operating point's), released 4 ns before reference
-     edge 1 with the reference at zero offset, advanced 500 ps from edge 7.
+     and vc) from the operating point (the ring kicked), vc held at the preset while the trim is
+     taken on the held loop (step 2's code moved by the hold current over the LSB, twice), released
+     4 ns before reference edge 1 with the reference at zero offset, advanced 500 ps from edge 7.
   4. benches/run_b_mon.sp: the RTL frequency monitor (rtl/fmon.sv, wrapped by benches/run_b_mon.sv,
      compiled by Icarus into the run folder) counts that run's transistor ck16 through d_cosim, its
      ref_in and ck16 edges and the release (pfd_rst falling) replayed as PWL.
@@ -53,9 +53,11 @@ N = 32
 FREF = 31.25e6
 TREF = 1.0 / FREF
 DRIFT_MAX_PS = 20.0
-T_TRIM = 1.10e-6       # the loop deck's trim on the held loop ends here; the release follows it (see
-                       # benches/run_b_loop.sp: the bias cell's filter opens near 0.55 us at tt and the
-                       # sensing circuit's current settles to about 1 LSB by 1.0 us)
+T_TRIM = 0.35e-6       # the loop deck's trim on the held loop ends here; the release follows it (see
+                       # benches/run_b_loop.sp: from the operating point the sensing circuit's mirror
+                       # settles with a 25 ns time constant; the first window starts at 0.206 us)
+T_RING = T_TRIM + 0.08e-6   # the ring search reads 300 periods from here, where the loop's ten
+                            # reference periods start (the release near T_TRIM + 70 ns)
 W_MON = 6
 MON_RTL = ["benches/run_b_mon.sv", "rtl/fmon.sv", "rtl/ck16cnt.sv", "rtl/friar_sync.sv",
            "rtl/friar_rstsync.sv"]
@@ -143,21 +145,62 @@ def choose_band(p, rundir, out):
     return band
 
 
-def ring_vc(band, p, rundir):
-    vca, vcb = 0.80, 0.75
-    f0, kv = p.get("f085_%d" % band), p.get("kv_%d" % band)
-    if f0 and kv:
-        vca = min(1.3, max(0.3, 0.85 + (1e9 - f0) / kv))
-        vcb = vca - 0.02
-    figs = _run(_template("run_b_ring.sp"), rundir, "ring_vc",
-                params={"band": band, "vca": "%.5f" % vca, "vcb": "%.5f" % vcb, "tol_ppm": 100},
-                need=["vc_bisect_v", "ring_err_ppm", "ring_tries"])
-    return figs
+def ring_try(band, vc, rundir, name):
+    """One transient of benches/run_b_ring.sp at vc (tol_ppm huge: one try); the ring's frequency."""
+    figs = _run(_template("run_b_ring.sp"), rundir, name,
+                params={"band": band, "vca": "%.6f" % vc, "vcb": "%.6f" % (vc - 0.02), "tol_ppm": 1e9,
+                        "tm": "%.5gn" % (T_RING * 1e9), "tring": "%.5gn" % ((T_RING + 0.35e-6) * 1e9)},
+                need=["ring_f_hz"])
+    return figs["ring_f_hz"]
+
+
+def ring_vc(band, p, rundir, tol_ppm=100.0, max_tries=8):
+    """The vc that puts the ring at 1.0 GHz within tol_ppm: two tries side by side (the fit's
+    quadratic f(vc) of the band, and 12 mV below it), then secant steps one at a time, kept inside
+    the bracket (f rises with vc). Returns vc_bisect_v, ring_err_ppm and ring_tries."""
+    from concurrent.futures import ThreadPoolExecutor
+    ft = 1e9
+    va = 0.80
+    if p.get("f085_%d" % band) and p.get("kv_%d" % band):
+        import loop as mloop
+        va, _ = mloop.ring_vc(p, band, ft)
+    va = min(1.3, max(0.3, va))
+    vb = va - 0.012
+    with ThreadPoolExecutor(max_workers=2) as ex:
+        fa, fb = ex.map(lambda a: ring_try(band, a[0], rundir, a[1]), [(va, "ring_vc1"), (vb, "ring_vc2")])
+    pts = [(va, fa), (vb, fb)]
+    lo, hi = 0.0, spicerun.vdd()
+    for v, f in pts:
+        if f < ft:
+            lo = max(lo, v)
+        else:
+            hi = min(hi, v)
+    while True:
+        best = min(pts, key=lambda q: abs(q[1] / ft - 1))
+        if abs(best[1] / ft - 1) * 1e6 < tol_ppm:
+            return {"vc_bisect_v": best[0], "ring_err_ppm": abs(best[1] / ft - 1) * 1e6,
+                    "ring_tries": len(pts)}
+        if len(pts) >= max_tries:
+            raise RunBError("ring search: no vc within %.0f ppm of 1.0 GHz in %d tries (best %.0f ppm)"
+                            % (tol_ppm, len(pts), abs(best[1] / ft - 1) * 1e6))
+        (v1, f1), (v2, f2) = pts[-1], pts[-2]
+        vs = v1 + (ft - f1) * (v1 - v2) / (f1 - f2) if f1 != f2 else 0.5 * (lo + hi)
+        if not lo < vs < hi:
+            vs = 0.5 * (lo + hi)
+        f = ring_try(band, vs, rundir, "ring_vc%d" % (len(pts) + 1))
+        pts.append((vs, f))
+        if f < ft:
+            lo = max(lo, vs)
+        else:
+            hi = min(hi, vs)
 
 
 # ---- step 2: trim
-def ssc_trim(vc, rundir):
-    figs = _run(_template("run_b_ssc.sp"), rundir, "ssc_trim", params={"vcv": "%.6f" % vc},
+def ssc_trim(vc, rundir, start=None):
+    """The sensing circuit's own search, from the caller's code (the model's) when given."""
+    c0 = 512 if start is None else min(1023, max(0, int(start)))
+    figs = _run(_template("run_b_ssc.sp"), rundir, "ssc_trim",
+                params={"vcv": "%.6f" % vc, "cstart": c0},
                 need=["trim_code_run_b", "ssc_i_na", "ssc_lsb_na"])
     return figs
 
@@ -218,7 +261,12 @@ def loop_run(band, vc, code, lsb_na, rundir, vdd):
                         "lsb": "%.4gn" % lsb_na, "tstp": "%.5gn" % (T_TRIM * 1e9),
                         "tend": "%.5gn" % (tend * 1e9)},
                 need=["run_b_loop_done", "ref_edge1_s", "release_s", "trim_code_loop",
-                      "hold_i_na_0", "hold_i_na_1", "hold_i_na_final"], timeout=5400)
+                      "hold_i_na_0", "hold_i_na_1", "hold_i_na_final", "sph_start_v",
+                      "vn_start_v"], timeout=5400)
+    # the operating point's two known traps (the deck's .nodeset lines)
+    if not (vdd - 0.5 <= figs["sph_start_v"] <= vdd and figs["vn_start_v"] > 0.3):
+        raise RunBError("the loop started from a spurious operating point: sph %.4g V, vn %.4g V"
+                        % (figs["sph_start_v"], figs["vn_start_v"]))
     if not os.path.exists(wave):
         raise RunBError("run_b_loop wrote no waveforms")
     return figs, analyse(wave, figs, vdd, rundir, vvp)
@@ -347,7 +395,7 @@ def run(params, rundir, band=None, code=None):
     out["ring_tries"] = rf["ring_tries"]
     if rf["ring_err_ppm"] > 200:
         raise RunBError("ring search ended %.0f ppm off (0.02 %% allowed)" % rf["ring_err_ppm"])
-    sf = ssc_trim(vc, rundir)
+    sf = ssc_trim(vc, rundir, start=code)
     out["trim_code_run_b"] = int(sf["trim_code_run_b"])
     out["ssc_i_na"] = sf["ssc_i_na"]
     out["ssc_lsb_na"] = sf["ssc_lsb_na"]

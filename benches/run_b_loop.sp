@@ -4,17 +4,17 @@
 * Template, run by benches/run_b.py, which fills in the parameters, the pump ammeter (PLL_CORE: a
 * copy of spice/pll_core.spice with a 0 V source between the pump's output and vc) and the
 * waveform file (WAVE).
-* Start: the supply ramps up in 20 ns (the loop has no operating point that ngspice finds); vc is
-* held at the preset by a bench switch (100 Ohm) from the start and the PFD is in reset (no up or dn
-* pulse); the pump is enabled from the start, so that its sources have settled before the release
-* (enabled at the release, they put about 4 fC into vc over the first three periods and fb drifted
-* 17 ps a period at ss); the sensing circuit runs and shares. The bias cell's filter bypass opens
-* near 0.55 us (tt)
-* and keeps the output gates where they were then: from a ramp, the sensing circuit's current at a
-* code sits about 130 nA (15 codes) off its value from the operating point (benches/run_b_ssc.sp)
-* and settles to about 1 code by 1.0 us. So the trim is taken on this loop, while vc is held and the
-* PFD is in reset, when the current into the held vc is the sensing circuit's and the idle pump's
-* leakage: the hold switch's
+* Start: from the operating point, the ring's first node held low there (a kick, .ic), the bias
+* core guided away from its zero-current solution (.nodeset) and the sensing circuit's mirror
+* sources held at vdd - 0.1 V there (.ic, against the kit poly resistor's spurious solution); the
+* deck prints sph_start_v and vn_start_v at 10 ns and benches/run_b.py checks them: the bias cell and its filter start settled, as in a chip powered for milliseconds (the
+* cell's own start-up from a supply ramp is its block bench's, doc/blocks/bias.md). vc is held at the
+* preset by a bench switch (100 Ohm) and the PFD is in reset (no up or dn pulse); the pump is enabled
+* from the start, so that its sources have settled before the release (enabled at the release, they
+* put about 4 fC into vc over the first three periods and fb drifted 17 ps a period at ss); the
+* sensing circuit runs and shares (its mirror settles from the operating point with a 25 ns time
+* constant). The trim is taken on this loop, while vc is held and the PFD is in reset, when the
+* current into the held vc is the sensing circuit's and the idle pump's leakage: the hold switch's
 * current is averaged over 64 ns, the code moved by that current over the LSB (code and LSB from
 * benches/run_b_ssc.sp), twice (windows ending 80 ns before tstp and at tstp), and the residual read
 * over the 64 ns after tstp. The release follows.
@@ -46,7 +46,7 @@
 .include build/netlists/vcmon.spice
 .include build/netlists/outbuf.spice
 * @@PLL_CORE@@
-.param band=13 vcpre=0.7296 code=366 lsb=9n tstp=1.10u tend=1.54u
+.param band=13 vcpre=0.7296 code=366 lsb=9n tstp=0.35u tend=0.79u
 .func bit(c,k) {floor(c/2**k) - 2*floor(c/2**(k+1))}
 
 .subckt bdrv in out vdd vss
@@ -57,8 +57,8 @@ xp2 out b vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15
 xn2 out b vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
 .ends bdrv
 
-vdd vdd 0 pwl(0 0 20n {vdd})
-vddb vddb 0 pwl(0 0 20n {vdd})
+vdd vdd 0 {vdd}
+vddb vddb 0 {vdd}
 * reference: ra on time, rb 500 ps earlier; rb takes over at tsw (both set at the stop). Until
 * then the reference runs at a nominal phase so that the driver's delay can be measured.
 vra ra 0 pulse(0 {vdd} 1n 50p 50p 15.95n 32n)
@@ -67,7 +67,7 @@ vtsw tsw 0 1
 rtsw tsw 0 1meg
 bref refs 0 v = v(ra) + (v(rb) - v(ra))*u(time - v(tsw))
 xdref refs ref_in vddb 0 bdrv
-vcpen cpens 0 pwl(0 0 20n {vdd})
+vcpen cpens 0 {vdd}
 xdcpen cpens cp_en vddb 0 bdrv
 vrst pfdrsts 0 pwl(0 {vdd} 10 {vdd})
 xdrst pfdrsts pfd_rst vddb 0 bdrv
@@ -101,13 +101,18 @@ vplsb plsb 0 {lsb}
 rplsb plsb 0 1meg
 vpcode pcode 0 {code}
 rpcode pcode 0 1meg
+.nodeset v(xpll.xbias.vn)=0.76 v(xpll.xbias.vp)=0.53
+.ic v(xpll.xssc.spd)={vdd-0.1} v(xpll.xssc.sph)={vdd-0.1} v(xpll.xssc.spc0)={vdd-0.1}
++ v(xpll.xssc.spc1)={vdd-0.1} v(xpll.xssc.spc2)={vdd-0.1} v(xpll.xssc.spc3)={vdd-0.1}
++ v(xpll.xssc.spc4)={vdd-0.1} v(xpll.xssc.spfa)={vdd-0.1}
+.ic v(xpll.xring.n0)=0
 .options klu
-.tran 40p {tend} 0 40p uic
+.tran 40p {tend} 0 40p
 .control
 set num_threads=1
 save v(fb) v(ref_in) v(refs) v(xpll.ck) v(xpll.ck4) v(ck16) i(v.xpll.vmcp) i(vdd) v(xpll.vc) v(pfd_rst)
-+ i(vpre)
-let vd0 = @vdd[pwl][3]
++ i(vpre) v(xpll.xssc.sph) v(xpll.xbias.vn)
+let vd0 = @vdd[dc]
 set vd = "$&vd0"
 let vh = vd0/2
 let tstp = @vptstp[dc]
@@ -124,6 +129,12 @@ while k lt 2
   stop when time = $tks
   if k eq 0
     run
+    let sph0 = -1
+    let vn0 = -1
+    meas tran sph0 find v(xpll.xssc.sph) at=10n
+    meas tran vn0 find v(xpll.xbias.vn) at=10n
+    echo "sph_start_v = $&sph0"
+    echo "vn_start_v = $&vn0"
   else
     resume
   end

@@ -5,8 +5,9 @@
 * from an ideal source through 50 Ohm and two kit inverters (a real source impedance and real edges).
 * Each try starts from the operating point (clocks at rest, bias settled) and averages the current
 * into vc over 20 whole ck4 periods after 6 periods of start (Cx reaches its steady state in one).
-* Search: code 512 and 512 - 64, then secant steps on the code, then the two neighbours of the best
-* code so that the zero crossing lies between two measured codes; at most 8 tries.
+* Search: code cstart and cstart - 16 (cstart the caller's guess, 512 without one), then secant
+* steps on the code, then the two neighbours of the best code so that the zero crossing lies
+* between two measured codes; at most 8 tries.
 * Prints: ssc_try_code / ssc_try_na per try, trim_code_run_b (the code with the smallest |current|),
 * ssc_i_na (its current), ssc_lsb_na (current per code near it), ssc_tries. A failed measure prints
 * an error line and exits non-zero.
@@ -16,7 +17,7 @@
 .include build/netlists/bias.spice
 .include build/netlists/ssc.spice
 .include build/netlists/div4_tspc.spice
-.param vcv=0.7446 code=512 fclk=1e9
+.param vcv=0.7446 code=512 fclk=1e9 cstart=512
 .func bit(c,k) {floor(c/2**k) - 2*floor(c/2**(k+1))}
 
 .subckt bdrv in out vdd vss
@@ -52,6 +53,9 @@ xs ck4 ck2 vc issc 0 vdd t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 0 vdd 0 vdd 0 ssc
 * vc held by the bench: i(vvc) > 0 is current from the sensing circuit into vc
 vvc vc 0 {vcv}
 .options klu
+* the first code of the search (read as @vpcs[dc])
+vpcs pcs 0 {cstart}
+rpcs pcs 0 1meg
 .control
 set num_threads=1
 let vd0 = @vdd[dc]
@@ -59,11 +63,16 @@ let vh = vd0/2
 let ntry = 0
 let cbest = -1
 let ibest = 1
-let ca = 512
+let c0 = @vpcs[dc]
+let c1 = c0 - 16
+if c0 lt 16
+  let c1 = c0 + 16
+end
+let ca = c0
 let ia = 0
 let cb = 0
 let ib = 0
-let cnext = 512
+let cnext = c0
 * measured codes and currents (at most 8)
 let cm = vector(8)
 let im = vector(8)
@@ -105,11 +114,11 @@ while ntry lt 8
     let ibest = ik
     let cbest = cnext
   end
-  * next code: 448 after 512, then secant steps, then the neighbours of the best code
+  * next code: c1 after c0, then secant steps, then the neighbours of the best code
   if ntry eq 1
     let cb = cnext
     let ib = ik
-    let cnext = 448
+    let cnext = c1
   else
     let ca = cb
     let ia = ib

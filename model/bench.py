@@ -63,10 +63,12 @@ def rundir_of(mode):
     return d
 
 
-def do_fit(rd):
+def do_fit(rd, detect=True):
     t0 = time.time()
-    # two fit decks at a time: the bench is often alone on the machine (a fault's rerun)
-    p = fitmod.fit(os.path.join(rd, "fit"), jobs=int(os.environ.get("FIT_JOBS", "2")), log=note)
+    # the fit's five runs at once: in the sign-off run the machine is full anyway (CPU, not wall time,
+    # is the cost there), and in a fault's rerun the bench is nearly alone and its wall time counts
+    p = fitmod.fit(os.path.join(rd, "fit"), jobs=int(os.environ.get("FIT_JOBS", "5")), log=note,
+                   detect=detect)
     path = os.path.join(rd, "params.txt")
     fitmod.write_params(p, path)
     say("fit_s", time.time() - t0)
@@ -184,7 +186,9 @@ def model_bench():
 
 def loop_bench():
     rd = rundir_of("loop")
-    p, ppath = do_fit(rd)
+    # run A and run B use no figure of fit_detect_tb (the detectors' delays, the comparators'
+    # thresholds): the loop bench's fit leaves it out
+    p, ppath = do_fit(rd, detect=False)
     r32 = loopmod.solve(p, 32)
     say("band_model", r32["band"])
     say("trim_code_model", r32["trim_code"])

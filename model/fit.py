@@ -14,9 +14,10 @@ API (the model and loop benches, run A and run B import these; keep them stable)
     read_params(path) -> dict floats (the `corner` key stays text); a malformed line raises FitError
 
 Decks (benches/blocks/, cost of one core at tt on this machine, shared):
-    fit_ring_tb    ring + div4_tspc + outbuf on 0.5 pF, 16 bands x vc 0.75/0.85/0.95 V   40-95 s
-    fit_ssc_tb     ssc (bias-fed) on the divider's own ck4/ck2, vc forced at two levels,
-                   N = 24/28/32 x codes 0/512/1023: V_eq and G0                            85 s
+    fit_ring_tb    ring + div4_tspc + outbuf on 0.5 pF, 16 bands x vc 0.75/0.85/0.95 V,   40-95 s
+                   as two runs of 8 bands
+    fit_ssc_tb     ssc (bias-fed) on the divider's own ck4/ck2, vc forced at two levels that
+                   bracket V_eq, N = 24/28/32 x codes 0/256/512/768/1023: V_eq and G0     120 s
     fit_detect_tb  pfd on-time, bbpd offset (sliding fb), vcmon thresholds (vc ramps)        45 s
     fit_misc_tb    pump current per ratio from the bias cell and its mismatch, vcset's park
                    voltage, Cp, Issc per ratio and code (operating points)                   10 s
@@ -27,7 +28,8 @@ What each key is fitted from:
     icp_N, icp_mismatch   up current at vc 0.85 V; (dn - up) / up at N = 32
     cp                    1 uA for 10 ns into cp_mim: C = 10 fC / dV
     ssc_i_N               Issc at code 512 (charging state, x held at 0.85 V)
-    ssc_cx, ssc_vx0       least squares over the nine V_eq points: V_eq = Issc(N, code) 2 / f_N / cx + vx0
+    ssc_cx, ssc_vx0       least squares over the nine V_eq points of codes 0/512/1023:
+                          V_eq = Issc(N, code) 2 / f_N / cx + vx0
     ssc_lsb               (Issc(1023) - Issc(0)) / 1023 / Issc(512), mean over the ratios
     pfd_on_s              mean width of up and dn at zero offset
     bb_offset_s           fb delay at which bb turns from 0 (fb early) to 1 (fb late)
@@ -35,8 +37,9 @@ What each key is fitted from:
     vcmon_lo, vcmon_hi    vc where lo falls / hi rises on a slow ramp
 Extra keys (used by model/loop.py, ignored by the real-number models):
     ssc_veq_N_C, ssc_g0_N_C   V_eq (V) and the sharing conductance at a fixed frequency G0 = f4 Csh (S)
-                              for N = 24, 28, 32 and C = 0, 512, 1023 (V_eq(code) between the three
-                              codes by a quadratic: the linear Vx model misses it by tens of mV)
+                              for N = 24, 28, 32 and C = 0, 256, 512, 768, 1023 (V_eq(code) between
+                              them by a quadratic through the three nearest codes: the linear Vx
+                              model misses it by tens of mV)
     ssc_fit_rms_v             rms residual of the linear V_eq model
 CLI:  SIGNOFF_CORNER=ss_125C_1v71 python3 model/fit.py RUNDIR [PARAMS_OUT]
 """
@@ -53,6 +56,9 @@ import spicerun  # noqa: E402
 FREF = 31.25e6
 RATIOS = (24, 28, 32)
 CODES = (0, 512, 1023)
+# the codes of fit_ssc_tb's V_eq and G0 points (V_eq bends near the top codes at ss and G0 has a
+# hump near code 800: three codes missed them by tens of mV and about 10 %)
+SSC_CODES = {n: (0, 256, 512, 768, 1023) for n in RATIOS}
 NBANDS = 16
 
 
@@ -66,14 +72,15 @@ def _need(figs, deck, keys):
         raise FitError("%s printed no %s" % (deck, ", ".join(miss)))
 
 
-def _run(deck, rundir):
+def _run(deck, rundir, name=None, params=None):
     t0 = time.time()
+    name = name or deck
     try:
         figs = spicerun.run_deck(os.path.join("benches", "blocks", deck + ".sp"),
-                                 os.path.join(rundir, deck))
+                                 os.path.join(rundir, name), params=params)
     except spicerun.SpiceError as e:
         raise FitError(str(e))
-    return deck, figs, time.time() - t0
+    return name, figs, time.time() - t0
 
 
 def ring_params(f):
@@ -97,16 +104,21 @@ def ssc_params(fs, fm):
     p = {}
     rows = []
     for n in RATIOS:
-        for c in CODES:
+        for c in SSC_CODES[n]:
             _need(fs, "fit_ssc_tb", ["veq_%d_%d" % (n, c), "g0_%d_%d" % (n, c)])
-            _need(fm, "fit_misc_tb", ["issc_%d_%d" % (n, c)])
-            veq, g0, i = fs["veq_%d_%d" % (n, c)], fs["g0_%d_%d" % (n, c)], fm["issc_%d_%d" % (n, c)]
-            if not (0.0 < veq < 2.0 and g0 > 0 and i > 0):
-                raise FitError("sensing circuit N = %d code %d out of range: V_eq %.3g V, G0 %.3g S, Issc %.3g A"
-                               % (n, c, veq, g0, i))
+            veq, g0 = fs["veq_%d_%d" % (n, c)], fs["g0_%d_%d" % (n, c)]
+            if not (0.0 < veq < 2.0 and g0 > 0):
+                raise FitError("sensing circuit N = %d code %d out of range: V_eq %.3g V, G0 %.3g S"
+                               % (n, c, veq, g0))
             p["ssc_veq_%d_%d" % (n, c)] = veq
             p["ssc_g0_%d_%d" % (n, c)] = g0
-            rows.append((i * 2.0 / (n * FREF), veq))
+        # the straight-line Vx model (the real-number models): the three codes with Issc measured
+        for c in CODES:
+            _need(fm, "fit_misc_tb", ["issc_%d_%d" % (n, c)])
+            i = fm["issc_%d_%d" % (n, c)]
+            if not i > 0:
+                raise FitError("sensing circuit N = %d code %d: Issc %.3g A" % (n, c, i))
+            rows.append((i * 2.0 / (n * FREF), fs["veq_%d_%d" % (n, c)]))
         p["ssc_i_%d" % n] = fm["issc_%d_512" % n]
     a = np.array([[r[0], 1.0] for r in rows])
     b = np.array([r[1] for r in rows])
@@ -121,34 +133,43 @@ def ssc_params(fs, fm):
     return p
 
 
-def fit(rundir, jobs=None, log=None):
-    """Run the fit decks at the corner; return the parameter dict (see the module's text)."""
+def fit(rundir, jobs=None, log=None, detect=True):
+    """Run the fit decks at the corner; return the parameter dict (see the module's text).
+    detect=False leaves out fit_detect_tb and its keys (pfd_on_s, bb_offset_s, vcmon_lo, vcmon_hi):
+    the loop bench's runs use none of them, and such a parameter file is not for the real-number
+    models."""
     os.makedirs(rundir, exist_ok=True)
     jobs = int(jobs or os.environ.get("FIT_JOBS", "1"))
-    decks = ["fit_ring_tb", "fit_ssc_tb", "fit_detect_tb", "fit_misc_tb"]
+    # the ring's 16 bands as two runs of fit_ring_tb (bands 0-7 and 8-15), the longest deck first
+    runs = [("fit_ring_tb", "fit_ring_tb_a", {"kfirst": 0, "klast": 7}),
+            ("fit_ring_tb", "fit_ring_tb_b", {"kfirst": 8, "klast": 15}),
+            ("fit_ssc_tb", None, None), ("fit_misc_tb", None, None)]
+    if detect:
+        runs.insert(3, ("fit_detect_tb", None, None))
     out = {}
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as ex:
-        for deck, figs, dt in ex.map(lambda d: _run(d, rundir), decks):
-            out[deck] = figs
+        for name, figs, dt in ex.map(lambda r: _run(r[0], rundir, r[1], r[2]), runs):
+            out[name] = figs
             if log:
-                log("fit: %s done in %.0f s (%d figures)" % (deck, dt, len(figs)))
-    fm, fd = out["fit_misc_tb"], out["fit_detect_tb"]
+                log("fit: %s done in %.0f s (%d figures)" % (name, dt, len(figs)))
+    out["fit_ring_tb"] = dict(out.pop("fit_ring_tb_a"), **out.pop("fit_ring_tb_b"))
+    fm = out["fit_misc_tb"]
     p = {"corner": spicerun.corner(), "vdd": spicerun.vdd(), "fref": FREF}
     _need(fm, "fit_misc_tb", ["cp_f", "icp_24", "icp_28", "icp_32", "icp_mismatch", "vset_v"])
-    _need(fd, "fit_detect_tb", ["pfd_on_s", "bb_offset_s", "vcmon_lo", "vcmon_hi"])
     p["cp"] = fm["cp_f"]
     for n in RATIOS:
         p["icp_%d" % n] = fm["icp_%d" % n]
     p["icp_mismatch"] = fm["icp_mismatch"]
-    p["pfd_on_s"] = fd["pfd_on_s"]
     p.update(ring_params(out["fit_ring_tb"]))
     p.update(ssc_params(out["fit_ssc_tb"], fm))
-    p["bb_offset_s"] = fd["bb_offset_s"]
     p["vset_v"] = fm["vset_v"]
-    p["vcmon_lo"] = fd["vcmon_lo"]
-    p["vcmon_hi"] = fd["vcmon_hi"]
-    checks = [("cp", 0.1e-12, 10e-12), ("pfd_on_s", 50e-12, 2e-9), ("vset_v", 0.3, 1.5),
-              ("vcmon_lo", 0.2, 1.0), ("vcmon_hi", 0.8, 1.6), ("ssc_cx", 10e-15, 200e-15)]
+    checks = [("cp", 0.1e-12, 10e-12), ("vset_v", 0.3, 1.5), ("ssc_cx", 10e-15, 200e-15)]
+    if detect:
+        fd = out["fit_detect_tb"]
+        _need(fd, "fit_detect_tb", ["pfd_on_s", "bb_offset_s", "vcmon_lo", "vcmon_hi"])
+        for k in ("pfd_on_s", "bb_offset_s", "vcmon_lo", "vcmon_hi"):
+            p[k] = fd[k]
+        checks += [("pfd_on_s", 50e-12, 2e-9), ("vcmon_lo", 0.2, 1.0), ("vcmon_hi", 0.8, 1.6)]
     checks += [("icp_%d" % n, 1e-6, 50e-6) for n in RATIOS]
     for k, lo, hi in checks:
         if not (lo <= p[k] <= hi):

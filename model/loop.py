@@ -42,7 +42,7 @@ import numpy as np
 
 FREF = 31.25e6
 RATIOS = (24, 28, 32)
-CODES = (0, 512, 1023)
+MEASURED_CODES = (0, 256, 512, 768, 1023)   # those of fit_ssc_tb at any ratio
 RESET_CODE = 512
 V0 = 0.85
 
@@ -78,9 +78,16 @@ def ring_vc(p, band, f):
 
 
 def _quad(p, n, what, code):
-    """Quadratic through the three measured codes of ssc_<what>_n_C."""
-    ys = [_get(p, "ssc_%s_%d_%d" % (what, n, c)) for c in CODES]
-    co = np.polyfit(np.array(CODES, float), np.array(ys), 2)
+    """Quadratic through the three measured codes of ssc_<what>_n_C nearest the code (model/fit.py
+    SSC_CODES: five codes; a parameter file with three, as before them, works the same way)."""
+    cs = [c for c in MEASURED_CODES if "ssc_%s_%d_%d" % (what, n, c) in p]
+    if len(cs) < 3:
+        raise LoopError("ssc_%s_%d: fewer than three measured codes" % (what, n))
+    k = int(np.argmin([abs(code - c) for c in cs]))
+    k = min(max(k - 1, 0), len(cs) - 3)
+    cs = cs[k:k + 3]
+    ys = [_get(p, "ssc_%s_%d_%d" % (what, n, c)) for c in cs]
+    co = np.polyfit(np.array(cs, float), np.array(ys), 2)
     return float(np.polyval(co, code))
 
 

@@ -6,7 +6,8 @@
 * frequency at 200 ns, the periods from 25 ns on within 0.05 % of it), so rises 5-13, read before,
 * put 1 GHz 12-24 mV low in vc. Prints f_K_075, f_K_085, f_K_095 (Hz) for band K = 0..15;
 * a run that does not oscillate or whose vc is off prints an ERROR line and the deck exits 1.
-* Band bits, en and vc are static levels (no clock enters the deck).
+* Band bits, en and vc are static levels (no clock enters the deck). Bands kfirst..klast (model/fit.py
+* runs two halves side by side, 0-7 and 8-15).
 * Cost: 48 transients at a 20 ps largest step, each 30 ns plus 11 periods: 150 s of one core (tt,
 * run beside the former deck, which took 80 s; rises 5-13 were read then); 142-163 s inside
 * model/fit.py (ss, tt), whose whole fit took 276-283 s (build/run/run_a2/fit_CORNER).
@@ -14,7 +15,12 @@
 .include build/netlists/ring.spice
 .include build/netlists/div4_tspc.spice
 .include build/netlists/outbuf.spice
-.param vcv=0.85 c0=0 c1=0 c2=0 c3=0
+.param vcv=0.85 c0=0 c1=0 c2=0 c3=0 kfirst=0 klast=15
+* the bands to run, for the control section (read as @vkf[dc] and @vkl[dc])
+vkf pkf 0 {kfirst}
+rkf pkf 0 1meg
+vkl pkl 0 {klast}
+rkl pkl 0 1meg
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
 vc vc 0 {vcv}
@@ -33,8 +39,10 @@ xcl clk_out 0 sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 MF=1 m=1
 set num_threads=1
 set nfail = 0
 set tprev = 4e-9
-let k = 0
-while k lt 16
+let k0 = @vkf[dc]
+let kend = @vkl[dc]
+let k = k0
+while k le kend
   let c0v = k - 2*floor(k/2)
   let c1v = floor(k/2) - 2*floor(k/4)
   let c2v = floor(k/4) - 2*floor(k/8)
@@ -49,8 +57,8 @@ while k lt 16
     alterparam vcv = $&vct
     reset
     * 30 ns of settling after the kick, then 11 periods of the previous band at 0.75 V (the
-    * slowest point of this band is faster); band 0 first: 40 ns more
-    if k eq 0
+    * slowest point of this band is faster); the first band: 40 ns more
+    if k eq k0
       let tstop = 70e-9
     else
       let tstop = 30e-9 + 11*$tprev

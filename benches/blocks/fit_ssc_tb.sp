@@ -3,16 +3,18 @@
 * oscillator frequency N x 31.25 MHz drives a two-stage kit inverter chain (the ring's output
 * impedance, F5), which drives div4_tspc; ck4 also drives two kit inverters, the input stages of
 * div678 and div4_mon.
-* vc forced through 1 mOhm at vlo for 3 ck4 periods, then at vlo + 0.2 V for 3;
+* vc forced through 1 mOhm at vlo for 3 ck4 periods, then at vlo + 0.2 V for 3 (vlo 0.1 V under a
+*   guess of V_eq, so that the two levels bracket it);
 *   the mean current into vc over periods 2-3 and 5-6 (whole periods; the first period lets the
 *   divider start, the one after the step lets Phi2 clear Cx) gives i_lo and i_hi, hence
 *   V_eq (the zero crossing) and G0 = (i_lo - i_hi)/0.2 V, the sharing conductance at a fixed
-*   frequency (f4 Csh). Per ratio 24, 28, 32 at codes 0, 512, 1023.
-* Prints veq_N_C (V) and g0_N_C (S) for N = 24, 28, 32 and C = 0, 512, 1023 (Issc itself per ratio
-* and code comes from fit_misc_tb's operating points).
-* Cost: 9 transients of 6 ck4 periods at a 20 ps largest step: 66-89 s of one core with the machine's
-* other cores busy (signoff sim of the model bench, tt / ss / ff); not timed alone (the first version,
-* 8 periods a run, took 79 s at tt beside one other run).
+*   frequency (f4 Csh). Per ratio 24, 28, 32 at codes 0, 256, 512, 768, 1023 (G0 has a hump of
+*   about 10 % near code 800 that three codes missed).
+* Prints veq_N_C (V) and g0_N_C (S) for those ratios and codes (Issc itself per ratio and code comes
+* from fit_misc_tb's operating points, at codes 0, 512, 1023).
+* Cost: 15 transients of 6 ck4 periods at a 20 ps largest step, and one more where the guessed levels
+* missed V_eq or the operating point was spurious: about 2 min of one core (9 transients took
+* 67-85 s with four other runs on the machine, build/run/fitssc4).
 .include build/kit/tt_27C_1v80.spice
 .include build/netlists/bias.spice
 .include build/netlists/ssc.spice
@@ -52,11 +54,29 @@ xl2 ck4 vdd 0 ldinv
 xbt en icpt isst ibt vdd 0 bias
 xlt icpt icpt 0 0 sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1
 xst ck4 ck2 vc isst r0 r1 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 0 en 0 vdd 0 ssc
-* Operating-point values (.ic, held during the operating point, free from t = 0) for the degeneration nodes of the sensing circuit's PMOS mirror (as in ssc_tb):
-* from a poor guess the kit poly resistor's voltage coefficients can give a spurious first solution
-* (a source node kV away, a fraction of Issc); each run checks the fixed half's source node sph.
-.ic v(xst.spd)={vdd-0.1} v(xst.sph)={vdd-0.1} v(xst.spc0)={vdd-0.1} v(xst.spc1)={vdd-0.1}
+* Starting guesses (.nodeset: used by the operating point's first iterations, not held) for the
+* degeneration nodes of the sensing circuit's PMOS mirror: from a poor guess the kit poly
+* resistor's voltage coefficients can give a spurious first solution (a source node kV away, a
+* fraction of Issc, or above vdd); each run checks the source nodes sph and spd. A spurious
+* solution is run again with the nodes held at vdd - 0.1 V during the operating point (the
+* switches spin, on while pin = 1 at t = 0 only, off from 1 ps), which always finds the right one;
+* a held start leaves the mirror's gate line about 10 mV off its switching level, settling with a
+* 25 ns time constant (V_eq about 20 mV low at ss at codes 768 and 1023, doc/failures.md), so it is
+* the fallback, not the rule.
+.param pin=0
+.nodeset v(xst.spd)={vdd-0.1} v(xst.sph)={vdd-0.1} v(xst.spc0)={vdd-0.1} v(xst.spc1)={vdd-0.1}
 + v(xst.spc2)={vdd-0.1} v(xst.spc3)={vdd-0.1} v(xst.spc4)={vdd-0.1} v(xst.spfa)={vdd-0.1}
+vpinc pinc 0 pwl(0 {pin} 1p 0)
+vpinv pinv 0 {vdd-0.1}
+.model spin sw vt=0.5 vh=0 ron=1 roff=1e15
+spin0 xst.spd pinv pinc 0 spin
+spin1 xst.sph pinv pinc 0 spin
+spin2 xst.spc0 pinv pinc 0 spin
+spin3 xst.spc1 pinv pinc 0 spin
+spin4 xst.spc2 pinv pinc 0 spin
+spin5 xst.spc3 pinv pinc 0 spin
+spin6 xst.spc4 pinv pinc 0 spin
+spin7 xst.spfa pinv pinc 0 spin
 rvc vc vcf 1e-3
 vvc vcf 0 pwl(0 {vcf} {tstep} {vcf} {tstep+50p} {vcf+vcstep})
 * default tolerances: against reltol 1e-4, abstol 1e-13 the mean currents differ by 0.05 %, at a quarter of the cost
@@ -88,33 +108,40 @@ foreach nr 24 28 32
   let w4 = 6*t4
   alterparam fosc=$&fo
   alterparam tstep=$&tst
-  foreach cd 0 512 1023
-    if $cd eq 0
-      alterparam vcf=0.35
-    end
-    if $cd eq 512
-      alterparam vcf=0.75
-    end
-    if $cd eq 1023
-      alterparam vcf=1.05
-    end
+  * V_eq of the code before (code 0: 0.45 V), for the guess of the next code's levels
+  let vprev = 0.45
+  let cprev = 0
+  foreach cd 0 256 512 768 1023
     alterparam code=$cd
-    * a spurious first solution (sph far from vdd) is run again with vc's forced levels 10 mV up,
-    * at most three times; the figures come from a run whose sph is right
+    * the two forced levels are 0.1 V either side of a guess (the code before plus 0.7 V over the
+    * whole range: V_eq rises 0.64-0.82 V from code 0 to 1023 over the corners), so that V_eq is
+    * read between them, not extrapolated: i(vc) bends by tens of mV over 0.2 V near the top codes.
+    * A V_eq more than 30 mV outside the levels is measured again with the levels around it (once).
+    let vg = vprev + 0.7*($cd - cprev)/1023
+    let pass = 0
+    while pass lt 2
+    let vbase = vg - 0.1
+    alterparam vcf=$&vbase
+    * a spurious first solution (sph or spd far from vdd - 0.1 V) is run again with the mirror's
+    * source nodes held during the operating point; the figures come from a run whose nodes are right
     let tries = 0
-    while tries lt 3
+    let good = 0
+    while tries lt 2
+    alterparam pin=$&tries
     reset
     tran 10p $&tstop 0 $&tmax
     let sphv = -1e9
+    let spdv = -1e9
     meas tran sphv find v(xst.sph) at=$&w1
+    meas tran spdv find v(xst.spd) at=$&w1
     let sphmin = v(vdd)[0] - 0.5
+    let sphmax = v(vdd)[0]
+    let good = (sphv ge sphmin) and (sphv le sphmax) and (spdv ge sphmin) and (spdv le sphmax)
     let tries = tries + 1
-    if sphv ge sphmin
+    if good
       let tries = 9
     else
-      echo "fit_ssc_tb: N = $nr code $cd: the mirror's source node sph at $&sphv V, a spurious solution: run again"
-      let vcfx = $cd/1023*0.7 + 0.35 + 0.01*tries
-      alterparam vcf=$&vcfx
+      echo "fit_ssc_tb: N = $nr code $cd: the mirror's source nodes sph $&sphv V, spd $&spdv V: a spurious solution: run again with them held at the start"
       destroy all
     end
     end
@@ -129,17 +156,32 @@ foreach nr 24 28 32
     let c4 = -1
     meas tran c4 pp v(ck4) from=$&w1 to=$&w4
     let c4min = 0.8*v(vdd)[0]
-    if sphv lt sphmin
-      echo "fit_ssc_tb: ERROR N = $nr code $cd: the mirror's source node sph at $&sphv V: a spurious solution"
+    if good eq 0
+      echo "fit_ssc_tb: ERROR N = $nr code $cd: the mirror's source nodes sph $&sphv V, spd $&spdv V: a spurious solution"
     end
-    let ok = ((vhi - vlo) gt 0.15) and (ilo gt ihi) and (c4 gt c4min) and (sphv ge sphmin)
+    let ok = ((vhi - vlo) gt 0.15) and (ilo gt ihi) and (c4 gt c4min) and good
+    let inside = 0
     if ok
       let gg = (ilo - ihi)/(vhi - vlo)
       let veq = vlo + ilo/gg
+      let inside = (veq gt (vlo - 0.03)) and (veq lt (vhi + 0.03))
+    end
+    if ok and (inside eq 0) and (pass eq 0) and (veq gt 0.2) and (veq lt 1.6)
+      echo "fit_ssc_tb: N = $nr code $cd: V_eq $&veq V outside the levels $&vlo .. $&vhi V: measured again around it"
+      let vg = veq
+      destroy all
+      let pass = 1
+    else
+      let pass = 9
+    end
+    end
+    if ok and inside
       echo "veq_{$nr}_$cd = $&veq"
       echo "g0_{$nr}_$cd = $&gg"
+      let vprev = veq
+      let cprev = $cd
     else
-      echo "fit_ssc_tb: ERROR N = $nr code $cd: no slope (G) or ck4 not running"
+      echo "fit_ssc_tb: ERROR N = $nr code $cd: no slope (G), ck4 not running, or V_eq outside the forced levels"
       set nfail = 1
     end
     destroy all

@@ -51,6 +51,35 @@ note under doc/blocks/ and gathered here.
   and the sensing circuit's share differ from the offset point, which may leave the loop with no
   damping. Open: lock pending (signoff/pending), for the fitted model.
 
+- **A third of every loop deck was the wait for the bias cell's start-up** (clean-clone CI run of
+  f5e2ce6: run A's decks released at 0.80 us, run B held its whole transistor loop to 1.17 us of
+  1.54 us, the lock bench released at 0.80 us of 2.1 us; CI took 67 minutes). Cause: each deck
+  started from a supply ramp (uic), because the first transistor loop found no operating point
+  (the entry above); the bias cell's filtered outputs then keep their start-up state (doc/blocks/
+  bias.md) and the sensing circuit's current sat 15 codes off. Fix: the decks start from the
+  operating point, with the ring's first node held low there (a kick, .ic), the bias core guided
+  away from its zero-current solution (.nodeset) and the sensing circuit's mirror sources held at
+  vdd - 0.1 V through it (.ic: with only a starting guess, run A's A1 at ss found the poly
+  resistor's spurious solution, sph at -6576 V; each deck now prints sph and vn at 10 ns and the
+  scripts fail on either). The reference source's 40 ps tanh edges stopped run A's transient at
+  1.35 ns from the operating point ("timestep too small"); they are 150 ps now, and the kit
+  inverter pair sharpens them. Releases: A1 0.2 us, A2 0.25 us, run B 0.35 us (trim windows from
+  0.206 us), the lock bench 0.25 us; run B's loop deck 0.79 us, the lock bench 1.55 us. The ring
+  run alone from the operating point runs 0.26 % slower at a given vc than the ramped ring did at
+  1.17 us (tt, vc 0.9145 V: 0.99742 against 1.00001 GHz; build/run/ringop), so run B's preset vc
+  moved from 0.9145 to 0.9229 V at tt; the lock bench keeps its 0.913 V preset (2,600 ppm off, which
+  the loop pulls in). Runs of the new decks: doc/blocks/run_a.md, doc/blocks/run_b.md.
+
+- **Run A's search from the sensing circuit's own trim walked to its limit** (the loop bench at tt,
+  build/run/loop_s3/tt, from the operating point). Seen: A2 wrote 628, the code at which the
+  sensing circuit alone puts zero current into vc at run A's lock point (benches/run_b_ssc.sp),
+  and the monitor's search walked down to 607, its limit (8 + 4 + 2 + 1 + 6 codes, every decision
+  down): spe_run_a_ps 224.8, step_error_pct 26.2 against model_match's 20 %. From the model's 647
+  the same search (build/run/runa_s3) had walked down to 629 and stopped (spe 14.5 ps, step error
+  8.2 %). Cause: not found; the first decision comes two periods after the release (SETTLE_FIRST),
+  when the loop is still leaving its preset. Fix for now: A2 writes the model's code again, as
+  before; open in signoff/pending (search_start_tt).
+
 ## Gathered from the block notes
 
 Each is told in full, with the run that showed it, in `doc/blocks/CELL.md`.

@@ -17,7 +17,7 @@ corner spread is in their currents.
 | deck | circuit | keys |
 |---|---|---|
 | `fit_ring_tb` | ring; ck loaded by div4_tspc (running) and outbuf into 0.5 pF of kit MIM (F4); 16 bands × vc 0.75 / 0.85 / 0.95 V, mean period over rises 5-13 | `f085_k`, `kv_k` = (f095 − f075)/0.2, `kv2_k` = (f095 + f075 − 2 f085)/0.02 |
-| `fit_ssc_tb` | ssc fed by bias, clocked by div4_tspc's own ck4/ck2 (the div4_tspc driven at N·fref through the chain; two kit inverters on ck4 as the inputs of div678 and div4_mon); vc forced at vlo for 3 ck4 periods, then vlo + 0.2 V for 3; mean current into vc over whole periods | `ssc_veq_N_C` (zero crossing), `ssc_g0_N_C` = (i_lo − i_hi)/0.2 V, N = 24/28/32, C = 0/512/1023 |
+| `fit_ssc_tb` | ssc fed by bias, clocked by div4_tspc's own ck4/ck2 (the div4_tspc driven at N·fref through the chain; two kit inverters on ck4 as the inputs of div678 and div4_mon); vc forced at vlo for 3 ck4 periods, then vlo + 0.2 V for 3, the two levels 0.1 V either side of a guess of V_eq (the code before plus 0.7 V over the range; measured again around V_eq when it falls outside); mean current into vc over whole periods; the operating point from starting guesses of the mirror's source nodes (.nodeset), held only where the first solution is spurious | `ssc_veq_N_C` (zero crossing), `ssc_g0_N_C` = (i_lo − i_hi)/0.2 V, N = 24/28/32, C = 0/256/512/768/1023 |
 | `fit_misc_tb` | operating points: cp fed by bias with up (or dn) held on, vc at 0.85 V; ssc fed by bias in its charging state with x held at 0.85 V; vcset on cp_mim with set high; 1 µA for 10 ns into cp_mim | `icp_N`, `icp_mismatch` (N = 32), `ssc_i_N`, `ssc_lsb`, `vset_v`, `cp` |
 | `fit_detect_tb` | pfd with ref and fb aligned (pulse widths at VDD/2, periods 2-4); bbpd with fb sliding 4 ps a period from 40 ps early to 40 ps late (bb read 12 ns after each edge); two vcmon copies on vc ramps of 6 mV a period through each threshold | `pfd_on_s`, `bb_offset_s` (± 2 ps), `vcmon_lo`, `vcmon_hi` (± 3 mV) |
 
@@ -25,12 +25,26 @@ corner spread is in their currents.
 V_eq points (Issc from `fit_misc_tb`); its rms residual is `ssc_fit_rms_v` (16 mV tt, 20 mV ss).
 The line misses the measured V_eq(code) by tens of mV at the codes between, which is more than the
 ±8 LSB (≈ 6 mV) window that run A searches, so `model/loop.py` takes V_eq(code) and G0(code) as a
-quadratic through the three measured codes of each ratio (`ssc_veq_N_C`, `ssc_g0_N_C`) and uses the
-line only when those keys are absent. The real-number models read the README keys only.
+quadratic through the three measured codes nearest the code, of five per ratio (`ssc_veq_N_C`,
+`ssc_g0_N_C`), and uses the line only when those keys are absent. The real-number models read the
+README keys only.
+
+Two faults of the earlier V_eq points (three codes, fixed levels 0.35 / 0.75 / 1.05 V and 0.2 V
+above, the mirror's source nodes held at vdd − 0.1 V through the operating point) put the model's
+code at ss, N = 32, on 1023, the trim's end, where the transistor loops lock near 947: the held
+nodes left the mirror's gate line about 10 mV off its switching level, so the current crept for
+100 ns with a 25 ns time constant while the deck read periods 2-3 (V_eq about 20 mV low at codes
+768 and 1023 at ss); and the top code's zero crossing was extrapolated from 1.05-1.25 V. G0(code)
+also has a hump of about 10 % near code 800 (tt, N = 32: 12.96 µS at 512, 14.1 at 700, 14.4 at
+768-830, 13.4 at 1023; build/run/g0chk) that a quadratic through three codes missed. With five
+codes, bracketing levels and free starting nodes (build/run/fitssc5, each corner alone, 116-150 s)
+the model's code at N = 32 is 647 / 944 / 291 at tt / ss / ff, against 647 / 1023 / 276 before; the
+transistor loop's search in run A ended at 647 / 1002 (at its limit) / 293 and run B's held loop
+trimmed to 653 / 947 / 304 (the clean-clone CI run of f5e2ce6).
 
 Cost of each deck (one core, `signoff sim` of the model bench, other workers' runs on all 8 cores
 of the machine beside it): fit_ring_tb 115 s tt / 125 s ss (39 s alone on an idle machine),
-fit_ssc_tb 89 / 74 s, fit_detect_tb 85 / 86 s, fit_misc_tb 34 / 17 s: the whole fit 322 s at tt and
+fit_ssc_tb 89 / 74 s with three codes (116-150 s with five, build/run/fitssc5), fit_detect_tb 85 / 86 s, fit_misc_tb 34 / 17 s: the whole fit 322 s at tt and
 302 s at ss (`fit_s`). `FIT_JOBS=2` runs two decks at once (not used by the bench).
 
 ## The equations (`model/loop.py`)

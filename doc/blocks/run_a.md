@@ -99,6 +99,44 @@ cores while A1 and A2 run (one ngspice thread each), one during the ring fit.
 
 ## Results
 
+### From the operating point, and the stored code from the sensing circuit's own trim
+
+A1 and A2 now start from the operating point (doc/failures.md, Loop benches): the bias cell and its
+filter settled there, the sensing circuit's mirror sources held at vdd - 0.1 V through it and free
+from t = 0 (its gate line then settles with a 25 ns time constant), the reference source's edges
+150 ps. A1 parks vc from t = 0 (within 0.03 mV of the vcset tap from about 20 ns, tt) and releases
+at 0.2 us (0.8 us from the ramp); A2 writes its code at 0.11 us and releases at 0.25 us. A1 is 2.22
+us long (2.8 before).
+
+The model's code missed the transistor loop's by 12-21 codes (runs with the model's code written,
+`SIGNOFF_CORNER=C python3 benches/run_a.py build/run/runa_s3{,b}/C --params
+build/run/model_s3/C/model/params.txt`, schematic netlists with the bias cell of 780af72, the machine
+loaded):
+
+| figure | tt_27C_1v80 | ss_125C_1v71 | ff_m40C_1v89 |
+|---|---|---|---|
+| model's code written → search's end | 647 → 629 | 945 → 924 (its limit) | 291 → 279 |
+| trim_search_us | 4.42 | 5.51 | 3.33 |
+| A2 length (us) | 6.16 | 7.25 | 5.07 |
+| spe_run_a_ps | 14.5 | 81.7 | 14.1 |
+| ref_spur_dbc | −62.3 | −56.7 | −73.8 |
+| step_error_pct | 8.2 | 7.7 | 12.0 |
+| fn_run_a_mhz / zeta_run_a (model) | 1.155 / 0.579 (0.633) | 1.160 / 0.806 (0.663) | 1.190 / 0.463 (0.489) |
+| A1: freq_error_ppm, spe_before_trim_ps | 28.8, 3707 | 51.5, 11632 | 334.3, 7098 |
+| vc_park_pull_mv | 0.022 | 0.052 | 0.043 |
+
+Every walked code past the ±15 of the steps 8, 4, 2, 1 costs 16 reference periods (0.51 us) of A2.
+The model's V_eq reads 7-8 mV low (signoff/pending model_ssc_veq); the sensing circuit's own trim
+at run A's lock point (benches/run_b_ssc.sp, five tries from the model's code) gives 628 at tt, one
+code from the search's 629 (build/run/runa_s3c). Tried: A2 writing that code instead of the
+model's, as a calibration stored at test would hold the chip's own trim (the loop bench at tt,
+`SIGNOFF_CORNER=tt_27C_1v80 SIGNOFF_DIR=build/run/loop_s3/tt python3 model/bench.py loop`). The
+search from 628 walked down to its limit, 607: spe_run_a_ps 224.8, step_error_pct 26.2 (model_match
+≤ 20 failed), ref_spur_dbc −57.1, A2 7.25 us. From 647 the same search had stopped at 629
+(spe 14.5 ps). Its first decision comes two periods after the release, and from 628 every decision
+read down; why the votes differ by the start is not found (doc/failures.md). A2 writes the model's
+code again; the search's dependence on its start is in signoff/pending (search_start_tt).
+
 ### The split run (A1 and A2)
 
 Netlists of commit 9243a8f (`make netlists`: the low-noise bias cell, the lightly starved ring);

@@ -95,6 +95,12 @@ build/lock_CORNER.png (not committed). The cells changed between the two: ss ran
 ring before 5ae8c53 (its netlists copied at 23:24), ff with the ring of 5ae8c53 (copied at 23:47).
 The deck then had band 13 and vcpre 0.730 V; it now presets band 12 at 0.913 V.
 
+From the operating point (the deck as it is now, but with the sensing circuit's mirror sources
+guessed, .nodeset, where it now holds them, .ic): release at 0.26 us, end at 1.55 us;
+`signoff sim signoff/friar_clock.toml lock --corner tt_27C_1v80` on the schematic netlists with the
+bias cell of 780af72, the machine loaded: freq_error_ppm 445.5 (lock_typical ≤ 1000), start_offset_ns
+1.86, spe_before_trim_ps 3986, power_mw 7.58, vc_lock 0.9232 V.
+
 ## run B (`benches/run_b.py`)
 
 Steps, each an ngspice deck run through `model/spicerun.py` (the corner's models and the cells'
@@ -166,7 +172,41 @@ trim_code_run_b (run B always searches its own). CLI:
 prints `name = number` lines and exits 1 with no figure on any failure (a deck that ngspice cannot
 run, a failed measure, a monitor that did not finish, drift over 20 ps a period).
 
-### Figures
+### From the operating point
+
+The loop deck and the ring search now start from the operating point (the ring kicked by its first
+node held low there), not from a supply ramp: the bias cell and its filter start settled, the trim
+on the held loop reads from 0.206 us, the release comes near 0.42 us and the deck ends at 0.79 us
+(1.54 us before); each ring try runs 0.78 us and reads 300 periods from 0.43 us (1.52 us before),
+two tries side by side and then secant steps (doc/failures.md, Loop benches). Runs:
+`SIGNOFF_CORNER=C python3 benches/run_b.py build/run/runb_s3/C --band B --code M --params
+build/run/model_s3/C/model/params.txt`, the model's band and code of the fit with five codes a ratio
+(doc/blocks/model.md), schematic netlists with the bias cell of 780af72, the machine loaded (run A,
+the lock bench and the flow beside them). These runs had the sensing circuit's mirror sources only
+guessed (.nodeset) at the operating point; the deck now holds them there (.ic), after run A's A1 at
+ss found the spurious solution that way. With the held start, the loop bench at tt
+(`SIGNOFF_CORNER=tt_27C_1v80 SIGNOFF_DIR=build/run/loop_s3/tt python3 model/bench.py loop`): trim
+638 → 646 → 646 (hold currents −69.1, +2.0, −1.5 nA), spe_ps 31.4, drift 5.65 ps a period,
+correction_fc +4.76, 320 edges (error 0), fmon error 0, power 7.58 mW.
+
+| figure | tt_27C_1v80 (band 12) | ss_125C_1v71 (band 14) | ff_m40C_1v89 (band 9) | row |
+|---|---|---|---|---|
+| vc_bisect_v (ring tries) | 0.9229 (3) | 0.9697 (3) | 0.7881 (3) | |
+| ring_err_ppm | 50 | 10 | 1 | ≤ 200 |
+| trim code: model → sensing circuit alone → held loop | 647 → 638 → 646 | 945 → 940 → 957 | 291 → 288 → 293 | |
+| hold current at the three windows (nA) | −65.4, −11.4, +2.5 | −153.5, +25.1, +15.5 | −79.8, +34.1, −31.0 | |
+| spe_ps | 46.6 | 26.5 | 38.4 | static_phase_error ≤ 100 |
+| drift_ps_per_period | 7.0 | 1.8 | 2.0 | ≤ 20, else the run fails |
+| correction_fc | +4.67 | +4.68 | +4.88 | lock_correction ≥ 1 |
+| ring_edges, cycle_count_error | 320, 0 | 320, 0 | 319, 1 | lock_cycles_count ≤ 1 |
+| fmon_count_error | 0 | 0 | 0 | monitor_count ≤ 1 |
+| power_mw | 7.58 | 6.66 | 8.76 | power ≤ 20 (tt) |
+
+At ff the ten-period window holds the 500 ps step, 319.5 ring periods: the count reads 319 or 320 by
+where the window's ends fall against the ring's edges (it read 320 from the ramp). Wall time about
+14 min a corner with seven other runs on the machine.
+
+### Figures (from a supply ramp, before the start from the operating point)
 
 Runs: `SIGNOFF_CORNER=CORNER python3 benches/run_b.py build/run/runb4/CORNER --band B --params P`,
 with the fit's parameters P and bands of the clean-clone CI run of 3c51ac1 (12, 14, 9: the model's
