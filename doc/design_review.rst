@@ -144,7 +144,7 @@ none) and the test or run that covers it. Severity: *high* stops a row of the sp
      - medium
      - vc from a ring-only bisection (0.02 %), trim from the sensing circuit alone; drift limit
      - ``loop``: drift per period (fails over 20 ps), cycle_count_error
-     - built: run B's vc from a ring search with the loop's loads, its trim taken on the held loop (the sensing circuit and the idle pump, PFD in reset; the bias filter keeps its start-up state, doc/failures.md); drift per period checked: 10.6 / 7.6 / 7.3 ps at tt / ss / ff (runb4), after the clean-clone CI run of 3c51ac1 stopped on it (93.5 / 58.3 / 52.9 ps)
+     - built: run B's vc from a ring search with the loop's loads, its trim taken on the held loop (the sensing circuit and the idle pump, PFD in reset), the loop started from the operating point (doc/failures.md, Loop benches); drift per period checked: 7.0 / 1.8 / 2.0 ps at tt / ss / ff (build/run/runb_s3, doc/blocks/run_b.md), after the clean-clone CI run of 3c51ac1 stopped on it (93.5 / 58.3 / 52.9 ps)
    * - F9
      - a full trim search does not fit run A; trim_changes zero by construction
      - medium
