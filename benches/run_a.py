@@ -229,7 +229,6 @@ def fit_ring(band, f_park, rundir, vpark, kvf_guess=0.33):
 TREF = 1.0 / FREF
 SETTLE_PERIODS, VOTE_PERIODS, SEARCH_STEPS = 12, 16, 4     # rtl/pemon.sv defaults; k = 3 (8, 4, 2, 1)
 TMAX = 40e-12          # largest time step of both decks (doc/blocks/run_a.md, Cost: 100 ps under-resolves the 40 ps edges)
-TMAX_RETRY = 39e-12    # a deck that stopped is run once more with this one (run())
 
 
 def _release(ring, t_park, f0=FTARGET):
@@ -578,12 +577,6 @@ def run(params, rundir):
     vvp = compile_ctrl(rundir)
     decks = {"A1": write_deck("A1", ring, tl1, 512, rundir),
              "A2": write_deck("A2", ring, tl2, code, rundir, vvp)}
-    # once in a clean-clone CI run A2 at tt stopped 0.45 ns after the operating point ("timestep too
-    # small" on the behavioural divider's ck16 source); the same deck ran on alone here, so a deck
-    # that stops is run once more with a 39 ps largest step (a different path of steps) and the
-    # retry is printed (a1_retries, a2_retries); a second stop fails the run
-    redo = {"A1": write_deck("A1", ring, tl1, 512, rundir, tmax=TMAX_RETRY),
-            "A2": write_deck("A2", ring, tl2, code, rundir, vvp, tmax=TMAX_RETRY)}
     state = {"ring": {k: (list(v) if isinstance(v, np.ndarray) else v) for k, v in ring.items()
                       if k != "points"}, "timeline_a1": tl1, "timeline_a2": tl2, "code": code}
     # A1 and A2 side by side, one ngspice thread each
@@ -593,19 +586,12 @@ def run(params, rundir):
         ta = time.time()
         name = "run_" + part.lower()
         # A2 is the loop bench's longest path; A1 (and run B beside them) yield the core to it
-        def go(text):
-            figs = spicerun.run_deck(text, rundir, name=name,
-                                     need=["run_a_done", "sph_start_v", "vn_start_v"],
-                                     timeout=4 * 3600, nice=5 if part == "A1" else 0)
-            log = open(os.path.join(rundir, name + ".out"), errors="replace").read()
-            return figs, "Timestep too small" in log
-        figs, stopped = go(decks[part])
-        fig[part.lower() + "_retries"] = 0
-        if stopped:
-            fig[part.lower() + "_retries"] = 1
-            figs, stopped = go(redo[part])
-            if stopped:
-                raise RunAError("%s stopped twice with a time step too small (%s.out)" % (part, name))
+        figs = spicerun.run_deck(decks[part], rundir, name=name,
+                                 need=["run_a_done", "sph_start_v", "vn_start_v"], timeout=4 * 3600,
+                                 nice=5 if part == "A1" else 0)
+        # a transient that stops ("timestep too small") still runs the control section's last lines
+        if "Timestep too small" in open(os.path.join(rundir, name + ".out"), errors="replace").read():
+            raise RunAError("%s stopped: time step too small (%s.out)" % (part, name))
         # the operating point's two known traps (the deck's .nodeset and .ic lines): the sensing circuit's
         # mirror source sph within 0.5 V under vdd, the bias core's vn away from zero current
         if not (vdd - 0.5 <= figs["sph_start_v"] <= vdd and figs["vn_start_v"] > 0.3):

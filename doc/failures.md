@@ -80,6 +80,16 @@ note under doc/blocks/ and gathered here.
   when the loop is still leaving its preset. Fix for now: A2 writes the model's code again, as
   before; open in signoff/pending (search_start_tt).
 
+- **Run A's A2 stopped 0.45 ns after the operating point** (two clean-clone CI runs of 282eab1 and
+  5d26baf, tt: "timestep too small" on the behavioural divider's ck16 source, b.xcore.xosc.bq16).
+  Run alone the same deck ran on; it stopped only under the sign-off's own ngspice settings (its
+  .spiceinit through SPICE_USERINIT_DIR: ngbehavior=hsa, numdgt=10 and more), and there a 39 ps
+  largest step stopped the same way. Cause: the behavioural dividers' 40 ps tanh edges, too steep
+  for the first steps from the operating point (the reference source's had stopped A1 the same way,
+  entry above). Fix: every behavioural divider edge is about 150 ps from 10 to 90 % (ew = 3.85 in
+  spice/behav/osc_runa.spice), sharpened by the kit inverter pairs; under the sign-off's settings
+  the deck then ran on. A transient that stops so now fails run A loudly.
+
 ## Gathered from the block notes
 
 Each is told in full, with the run that showed it, in `doc/blocks/CELL.md`.
