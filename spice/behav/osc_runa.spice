@@ -6,7 +6,7 @@
 * the run can place the reference against known feedback edges).
 * The dividers are functions of theta: the ring's ck falls at whole cycles; ck2 rises dr2 and falls
 * df2 seconds after a ck fall (the transistor div4_tspc's delays, measured in the fit run); ck4 rises
-* dr4 and falls df4 after a ck2 fall; fb (/N) and ck16 are squares locked to ck4. Each output is a
+* dr4 and falls df4 after a ck2 fall; fb (/N) is a square locked to ck4. Each output is a
 * tanh-edged square (about 150 ps from 10 to 90 %, a = 9 x its period in cycles / ew) that drives a
 * kit inverter pair, which sharpens it: the sensing circuit, the PFD, the bang-bang flop and the
 * logic see real edges through a real source impedance. (With 40 ps edges, ew = 1, a run from the
@@ -14,7 +14,9 @@
 * at a 40 ps largest step the 150 ps edges also read fb's period 1.2 ps apart over 16 periods
 * against 10.9 ps, build/run/prof, doc/failures.md.) The pair adds its own delay to ck2 and ck4 alike, so the skew
 * between them stays the transistor divider's.
-* Ports: vc (in), ck2, ck4, fb, ck16 (out, buffered), th (theta in cycles, for the bench), vdd, vss.
+* Ports: vc (in), ck2, ck4, fb (out, buffered), ck16 (held low: run A has no frequency monitor, and
+* a buffered ck16 with no load on its output stopped A2 at tt, "timestep too small" on its source,
+* doc/failures.md), th (theta in cycles, for the bench), vdd, vss.
 .subckt osc_runa vc ck2 ck4 fb ck16 th vdd vss f0=1e9 vl=0.85 fl=1e9 k1=3e8 k2=0 k3=0
 + xlo=-0.1 xhi=0.1 kv=3e8 trel=1u dr2=280p df2=280p dr4=170p df4=170p n=32 ew=3.85
 * the ring's vc input: one lvt gate, about 35 fF (doc/blocks/ring.md)
@@ -33,11 +35,10 @@ bth th vss v = {f0}*time + v(ph,vss)
 bq2 q2 vss v = v(vdd,vss)/2*(1 + tanh({18/ew}*(cos(pi*(v(th,vss) - {c2r} - {d2})) - cos(pi*{d2}))))
 bq4 q4 vss v = v(vdd,vss)/2*(1 + tanh({36/ew}*(cos(pi/2*(v(th,vss) - {c4r} - 2*{d4})) - cos(pi*{d4}))))
 bqf qf vss v = v(vdd,vss)/2*(1 + tanh({9*n/ew}*sin(2*pi/{n}*(v(th,vss) - {c4r}))))
-bq16 q16 vss v = v(vdd,vss)/2*(1 + tanh({144/ew}*sin(pi/8*(v(th,vss) - {c4r}))))
 xb2 q2 ck2 vdd vss osc_runa_buf
 xb4 q4 ck4 vdd vss osc_runa_buf
 xbf qf fb vdd vss osc_runa_buf
-xb16 q16 ck16 vdd vss osc_runa_buf
+rck16 ck16 vss 1k
 * ck4 also fed div678 and div4_mon in the loop: their inputs, about 10 fF
 cw_ck4 ck4 vss 10f
 .ends osc_runa

@@ -88,7 +88,10 @@ note under doc/blocks/ and gathered here.
   for the first steps from the operating point (the reference source's had stopped A1 the same way,
   entry above). Fix: every behavioural divider edge is about 150 ps from 10 to 90 % (ew = 3.85 in
   spice/behav/osc_runa.spice), sharpened by the kit inverter pairs; under the sign-off's settings
-  the deck then ran on. A transient that stops so now fails run A loudly.
+  the deck then ran on past its start, but the next clean-clone CI run (3d03bdf) stopped A2 at tt
+  at 1.517 us on the same source. Its buffer drove nothing: run A has no frequency monitor, so ck16
+  was a node with only the buffer's own drains on it. Fix: run A's behavioural ck16 is held low
+  (1 kOhm to vss). A transient that stops so now fails run A loudly.
 
 ## Gathered from the block notes
 
