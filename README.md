@@ -93,7 +93,10 @@ Figures of the clean-clone CI run of commit f5e2ce6 (fresh clone, empty HOME, `.
 
 <!-- end of results table -->
 
-Other figures of the same run (each bench's log in the run folder, build/signoff/friar_clock/spec/):
+Other figures of the earlier clean-clone CI run of commit f5e2ce6, before the loop decks started from
+the operating point and before the fit's five codes (the table above is of the later run; the
+figures of this version's runs are in doc/blocks/run_a.md, doc/blocks/run_b.md and
+doc/blocks/model.md; each bench's log in the run folder, build/signoff/friar_clock/spec/):
 
 - **model**, per ratio 24 / 28 / 32: fn 0.92 / 1.03 / 1.08 MHz at tt, 0.86 / 0.96 / 0.97 at ss,
   0.97 / 1.06 / 1.16 at ff; zeta 0.63 / 0.56 / 0.59 at tt, 0.63 / 0.60 / 0.60 at ss, 0.58 / 0.57 /
@@ -163,18 +166,19 @@ datasheet from that run.
 
 Minutes of one ngspice thread per corner, measured on this machine (8 cores) with other runs
 beside them; the runs are named in each bench's note. `make test` runs the three corners of each
-sign-off bench side by side, and the planted faults after them. The whole transistor loop costs
-13-14 minutes of one core per simulated µs (lock bench), the settling run 3.3-4.9 minutes per µs
-(behavioural ring and dividers, run A).
+sign-off bench side by side, and the planted faults after them. The loop decks start from the
+operating point (doc/failures.md, Loop benches). The whole transistor loop costs 13-14 minutes of
+one core per simulated µs (lock bench), the settling run 4.5-5 minutes per µs alone (behavioural
+ring and dividers, run A).
 
 | bench | what it runs | cost per corner |
 |---|---|---|
 | `osc` (sign-off) | 16 bands × 3 control voltages with the ring's loads, 48 short transients, 20 ps step | 1.4-1.5 min |
-| `model` (sign-off) | fit (4 decks, two at a time: 4.6-4.7 min of one core), then side by side: lock time of the RTL around the models in Verilator (1.1 min), noise budget (5-6 min, tt and ss only), sensing phases (1 min) | about 8-10 min wall |
-| `loop` (sign-off) | the fit, then side by side run A (ring fit 1.3 min; A1 2.8 µs at a lower priority; A2 5.6 / 7.8 / 6.2 µs) and run B (ring search, trim search, 1.54 µs of the whole loop, at a lower priority) | clean-clone CI run of f5e2ce6: A1 33.4-37.9 min, A2 33.8 / 43.9 / 50.8 min, run A 35.2 / 45.2 / 52.2 min at tt / ss / ff; run B's loop deck about 30 min beside them |
-| `lock` (sign-off, tt) | the whole transistor loop alone, 2.1 µs, 40 ps largest step, KLU | about 28 min |
+| `model` (sign-off) | fit (five runs side by side: the ring's bands in two, the sensing circuit's five codes a ratio, the detectors, the operating points; 2.4-5 min wall), then side by side: lock time of the RTL around the models in Verilator (1.1 min), noise budget (5-6 min, tt and ss only), sensing phases (1 min) | about 8-10 min wall alone |
+| `loop` (sign-off) | the fit without the detectors, then side by side run A (ring fit 1.3 min; A1 2.2 µs at a lower priority; A2 from the model's code, 4.5-7.3 µs by its search) and run B (ring search, trim search, 0.79 µs of the whole loop, at a lower priority) | clean-clone CI run of 4eef39e: A2 6.2 / 7.3 µs in 36.7 / 38.8 min, run A 38.8 / 40.5 min at tt / ss; A2 at ff over 48 min of one core, not ended at the time of writing |
+| `lock` (sign-off, tt) | the whole transistor loop alone, 1.55 µs from the operating point, 40 ps largest step, KLU | about 21 min |
 | `logic` (sign-off, no corner) | 22 Verilator cases on the model (the duty case included) and the Icarus reset test | 35-60 s |
-| `flow` (sign-off, no corner) | the logic through OpenROAD-flow-scripts on sky130hd, timed at its slow and fast corners | 11.5-15 min wall alone, two threads (doc/blocks/flow.md); 31.4 min at a lower priority in the clean-clone CI run of f5e2ce6 |
+| `flow` (sign-off, no corner) | the logic through OpenROAD-flow-scripts on sky130hd, timed at its slow and fast corners | 7.6-8.1 min wall alone, two threads, 11 min of CPU (flow run F, doc/blocks/flow.md) |
 | `dcmon_tb` (block bench, not in the sign-off run) | the duty-cycle monitor on clk_out from outbuf, 40-60 % at 1.0 GHz and 750 MHz | 12.7-14.5 min |
 | `cpssc` (`signoff/cp_ssc.toml`, not in make test) | the drawn cell alone, extracted, after its own trim search | 6-16 min; the whole configuration about 48 min on two cores |
 | self-test report (`tools/selftest.py`) | one Verilator build, nine runs (3 corners x 3 ratios) | under 1 min |
@@ -185,15 +189,16 @@ sign-off bench side by side, and the planted faults after them. The whole transi
 | `make crossings` | each block's shortest bench at four crossings | about 46 min of one core |
 
 The clean-clone CI run of commit f5e2ce6 (`.ci/run` in a fresh clone with an empty HOME and a copy of
-the shared folder beside it, 8 cores, nothing else running) took 67 minutes: signoff's spec check
-3403 s (every row met), then the three planted faults, all three caught (its faults check: 603 s),
-then the self-test report (0 failed items) and the datasheet; 410 minutes of CPU in all. Its
-verdict: SIGNOFF PASS. That is over CI's 45-minute limit (signoff/pending, budget_ci_time). The loop
-bench at ff is the longest path: run A's A2 deck (6.2 µs, its search walking to its limit) took
-50.8 minutes and run B's loop deck (1.54 µs of the whole transistor loop) about 30 minutes beside
-it. A1, run B, the model bench and the flow run at a lower priority so that A2 keeps its core. An
-earlier clean-clone run (commit d03786a, other work on the machine) met every row but the flow's,
-whose bench a 30-minute time-out stopped in its final DRC; its time-out is now 60 minutes.
+the shared folder beside it, 8 cores, nothing else running) took 67 minutes, over CI's 45-minute limit
+(signoff/pending, budget_ci_time); the table above is of that run. The loop decks now start from the
+operating point. A clean-clone run of commit 4eef39e had, at 55 minutes, met every loop row at tt and ss
+(run A: freq_error_ppm 12 / 100, ref_spur_dbc −62.3 / −56.5, step_error_pct 5.0 / 7.9; run B: spe_ps
+32.2 / 32.7, correction_fc +4.86 / +4.53, cycle and monitor count errors ≤ 1, power 7.58 mW at tt),
+while run A's A2 at ff (48 minutes of one core) and run B's loop deck at ff were still running, its
+spec check not ended: it is over the limit again. Run A's A2 is the longest path: the model's trim code
+lies 13-21 codes from the transistor loop's, and the monitor's search walks them (at ss to its limit:
+A2 7.25 µs in 38.8 minutes). Two earlier clean-clone runs of this version (282eab1, 3d03bdf) were
+stopped when run A's A2 at tt stopped under the sign-off's ngspice settings (doc/failures.md).
 
 ## Files
 
