@@ -17,7 +17,7 @@ Decks (benches/blocks/, cost of one core at tt on this machine, shared):
     fit_ring_tb    ring + div4_tspc + outbuf on 0.5 pF, 16 bands x vc 0.75/0.85/0.95 V,   40-95 s
                    as two runs of 8 bands
     fit_ssc_tb     ssc (bias-fed) on the divider's own ck4/ck2, vc forced at two levels that
-                   bracket V_eq, N = 24/28/32 x codes 0/256/512/768/1023: V_eq and G0     120 s
+                   bracket V_eq, N = 24/28/32 x codes 0/256/512/768/1023: V_eq and G0 116-150 s
     fit_detect_tb  pfd on-time, bbpd offset (sliding fb), vcmon thresholds (vc ramps)        45 s
     fit_misc_tb    pump current per ratio from the bias cell and its mismatch, vcset's park
                    voltage, Cp, Issc per ratio and code (operating points)                   10 s

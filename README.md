@@ -168,15 +168,15 @@ Minutes of one ngspice thread per corner, measured on this machine (8 cores) wit
 beside them; the runs are named in each bench's note. `make test` runs the three corners of each
 sign-off bench side by side, and the planted faults after them. The loop decks start from the
 operating point (doc/failures.md, Loop benches). The whole transistor loop costs 13-14 minutes of
-one core per simulated µs (lock bench), the settling run 4.5-5 minutes per µs alone (behavioural
-ring and dividers, run A).
+one core per simulated µs (lock bench), the settling run 5.0-5.3 minutes per µs with other runs
+beside it (behavioural ring and dividers, run A; build/run/runa_s3).
 
 | bench | what it runs | cost per corner |
 |---|---|---|
 | `osc` (sign-off) | 16 bands × 3 control voltages with the ring's loads, 48 short transients, 20 ps step | 1.4-1.5 min |
-| `model` (sign-off) | fit (five runs side by side: the ring's bands in two, the sensing circuit's five codes a ratio, the detectors, the operating points; 2.4-5 min wall), then side by side: lock time of the RTL around the models in Verilator (1.1 min), noise budget (5-6 min, tt and ss only), sensing phases (1 min) | about 8-10 min wall alone |
+| `model` (sign-off) | fit (five runs side by side: the ring's bands in two, the sensing circuit's five codes a ratio, the detectors, the operating points; 3.7-8.6 min wall in the clean-clone CI run of 4eef39e, at a lower priority), then side by side: lock time of the RTL around the models in Verilator (1.1 min), noise budget (5-6 min, tt and ss only), sensing phases (1 min) | not timed alone in this version |
 | `loop` (sign-off) | the fit without the detectors, then side by side run A (ring fit 1.3 min; A1 2.2 µs at a lower priority; A2 from the model's code, 4.5-7.3 µs by its search) and run B (ring search, trim search, 0.79 µs of the whole loop, at a lower priority) | clean-clone CI run of 4eef39e: A2 6.2 / 7.3 µs in 36.7 / 38.8 min, run A 38.8 / 40.5 min at tt / ss; A2 at ff over 48 min of one core, not ended at the time of writing |
-| `lock` (sign-off, tt) | the whole transistor loop alone, 1.55 µs from the operating point, 40 ps largest step, KLU | about 21 min |
+| `lock` (sign-off, tt) | the whole transistor loop alone, 1.55 µs from the operating point, 40 ps largest step, KLU | about 21 min of one core by the 13-14 min a µs above (not timed in this version) |
 | `logic` (sign-off, no corner) | 22 Verilator cases on the model (the duty case included) and the Icarus reset test | 35-60 s |
 | `flow` (sign-off, no corner) | the logic through OpenROAD-flow-scripts on sky130hd, timed at its slow and fast corners | 7.6-8.1 min wall alone, two threads, 11 min of CPU (flow run F, doc/blocks/flow.md) |
 | `dcmon_tb` (block bench, not in the sign-off run) | the duty-cycle monitor on clk_out from outbuf, 40-60 % at 1.0 GHz and 750 MHz | 12.7-14.5 min |

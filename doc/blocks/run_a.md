@@ -105,7 +105,8 @@ A1 and A2 now start from the operating point (doc/failures.md, Loop benches): th
 filter settled there, the sensing circuit's mirror sources held at vdd - 0.1 V through it and free
 from t = 0 (its gate line then settles with a 25 ns time constant), the reference source's edges
 150 ps. A1 parks vc from t = 0 (within 0.03 mV of the vcset tap from about 20 ns, tt) and releases
-at 0.2 us (0.8 us from the ramp); A2 writes its code at 0.11 us and releases at 0.25 us. A1 is 2.22
+at 0.2 us (0.8 us from the ramp); vc_park_pull_mv is read over four 32 ns windows from 0.05 us,
+where it had 14 from 0.35 us: a shorter park, read over all of it; A2 writes its code at 0.11 us and releases at 0.25 us. A1 is 2.22
 us long (2.8 before).
 
 The model's code missed the transistor loop's by 12-21 codes (runs with the model's code written,
