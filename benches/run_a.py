@@ -569,10 +569,14 @@ def run(params, rundir):
     fig["kv_hz_per_v"] = ring["kv"]
     fig["v_lock_ring_v"] = ring["v_lock"]
     fig["ring_fit_minutes"] = (time.time() - t0) / 60
-    if sol:
-        code = int(sol["trim_code"])          # printed as trim_code_written
-    else:
+    if not sol:
         raise RunAError("no fitted parameters: no predicted trim code to write")
+    # The stored calibration: the model's code for the voltage at which this loop locks, the
+    # fitted ring's 1 GHz point (the model's V_eq(code) read at v_lock_ring_v). The model's own
+    # vc_lock (its ring fit, read 30-45 ns after a kick) lies 2.5 mV (tt) to 4.9 mV (ss) above run
+    # A's ring fit, 6-10 codes of V_eq, which the monitor's search would otherwise walk at 16
+    # periods a code (doc/blocks/run_a.md).
+    code = int(mloop.trim_code(params, N, ring["v_lock"])[0])   # printed as trim_code_written
     tl1, tl2 = timeline_a1(ring), timeline_a2(ring)
     vvp = compile_ctrl(rundir)
     decks = {"A1": write_deck("A1", ring, tl1, 512, rundir),

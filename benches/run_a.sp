@@ -88,7 +88,12 @@ xcore ref_in t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 0 0 vdd vdd cp_en pfd_rst vc_set bb f
 .ic v(xcore.xssc.spd)={vdd-0.1} v(xcore.xssc.sph)={vdd-0.1} v(xcore.xssc.spc0)={vdd-0.1}
 + v(xcore.xssc.spc1)={vdd-0.1} v(xcore.xssc.spc2)={vdd-0.1} v(xcore.xssc.spc3)={vdd-0.1}
 + v(xcore.xssc.spc4)={vdd-0.1} v(xcore.xssc.spfa)={vdd-0.1}
-.options klu
+* rshunt: 1 TOhm from every node to ground (at most 1.9 pA a node). At ff_m40C_1v89 the
+* operating point of A2 and of run B's loop deck failed every gmin and source step (a singular
+* matrix at the vc monitor's comparator tail, xvcmon.th, whose devices are all off at -40 C) and
+* fell back to ngspice's transient operating point, which had not ended after an hour; with rshunt
+* true gmin stepping converges (doc/failures.md, Loop benches)
+.options klu rshunt=1e12
 .tran @tmax@ @tstop@ 0 @tmax@
 .control
 set num_threads=1

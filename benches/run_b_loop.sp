@@ -106,7 +106,12 @@ rpcode pcode 0 1meg
 + v(xpll.xssc.spc1)={vdd-0.1} v(xpll.xssc.spc2)={vdd-0.1} v(xpll.xssc.spc3)={vdd-0.1}
 + v(xpll.xssc.spc4)={vdd-0.1} v(xpll.xssc.spfa)={vdd-0.1}
 .ic v(xpll.xring.n0)=0
-.options klu
+* rshunt: 1 TOhm from every node to ground (at most 1.9 pA a node). At ff_m40C_1v89 the
+* operating point of A2 and of run B's loop deck failed every gmin and source step (a singular
+* matrix at the vc monitor's comparator tail, xvcmon.th, whose devices are all off at -40 C) and
+* fell back to ngspice's transient operating point, which had not ended after an hour; with rshunt
+* true gmin stepping converges (doc/failures.md, Loop benches)
+.options klu rshunt=1e12
 .tran 40p {tend} 0 40p
 .control
 set num_threads=1

@@ -80,6 +80,25 @@ note under doc/blocks/ and gathered here.
   when the loop is still leaving its preset. Fix for now: A2 writes the model's code again, as
   before; open in signoff/pending (search_start_tt).
 
+- **At ff the loop bench did not end in 90 minutes** (the project's CI run of 6f213b5,
+  ff_m40C_1v89: no figure of run A or run B there, the spec check failed on the time-out; CI 100
+  minutes). Seen in the decks' .out files of the clean-clone run of 4eef39e, which ran the same
+  decks: the operating point of A2 and of run B's loop deck failed dynamic and true gmin stepping
+  and source stepping ("singular matrix: check node xvcmon.th"), and ngspice fell back to its
+  transient operating point, which had not ended after an hour; A1, whose vc the vcset divider
+  holds, converged by true gmin stepping. Reproduced alone from that run's ff loop deck, with and
+  without the sign-off's .spiceinit (scratch runs of 0.2 ns: still in the transient operating
+  point after 3 minutes). Cause: at -40 C on fast devices the vc monitor's comparator tail node
+  and its latch sit between devices that are all off, so the matrix is nearly singular at the
+  operating point. Fix: `.options rshunt=1e12` in benches/run_a.sp and benches/run_b_loop.sp
+  (1 TOhm from every node to ground, under 1.9 pA a node against the sensing circuit's 7-14 nA
+  LSB): true gmin stepping converges at ff, and at 10 ns the bias core's vn (0.773 V) and the
+  sensing circuit's sph (1.802 V) sit where A1's did without it; the bang-bang flop's and the vc
+  monitor's latches start in other, equally valid, states. A1 at tt over 0.6 us with and without
+  it: 15,151 time points either way, 3.2 and 3.4 minutes. The loop bench at ff then ran to its
+  end in 39 minutes beside tt (`signoff sim signoff/friar_clock.toml loop --corner
+  tt_27C_1v80,ff_m40C_1v89`, build/signoff/friar_clock.sim.loop): every loop row met there.
+
 - **Run A's A2 stopped 0.45 ns after the operating point** (two clean-clone CI runs of 282eab1 and
   5d26baf, tt: "timestep too small" on the behavioural divider's ck16 source, b.xcore.xosc.bq16).
   Run alone the same deck ran on; it stopped only under the sign-off's own ngspice settings (its

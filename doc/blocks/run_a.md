@@ -47,17 +47,19 @@ the RTL through `d_cosim` (Icarus, `simulation="ivlng"`).
      them within 20 ps + 1 % of it (`spe_before_trim_settle_ps`), else the run fails. The one-deck
      runs settled to about 20 ps by 1.6-1.8 µs after the release (tt and ss, the phase error per
      period read again from build/run/run_a/tt and ss2), hence 2.0 µs. About 2.8 µs simulated.
-   - **A2, the stored calibration.** The model's predicted code (`trim_code_written`,
-     `model/loop.py` `solve(p, 32)["trim_code"]`) written into the monitor at 0.2 µs; vc held at
-     the fitted ring's 1 GHz point (`v_lock_ring_v`) by a 100 Ω bench switch (as run B), the
-     sensing circuit running (`set` low), PFD in reset, pump off, until the release at 0.8 µs, 4 ns
-     before a feedback edge with the reference at zero offset. Two periods later the monitor's
-     search around the written code: steps of 8, 4, 2 and 1 codes, each decision after its
-     settling and 16 votes of the transistor bang-bang flop, then one code at a time while its
-     decisions keep their direction (pemon, 87-172 periods: doc/blocks/logic.md); 18 periods
-     after the search's end the reference advances by 500 ps (its phase jumps between two of its
-     edges); 26 periods of response, and the deck stops (`stop when` the wrapper's fin). 5.1-7.8 µs
-     simulated, as the search goes.
+   - **A2, the stored calibration.** The model's code for this loop's lock point
+     (`trim_code_written`: `model/loop.py` `trim_code(p, 32, v_lock_ring_v)`, the code whose fitted
+     V_eq is the fitted ring's 1 GHz point; the model's code at its own vc_lock is the loop bench's
+     `trim_code_model`) written into the monitor at 0.11 µs; vc held at `v_lock_ring_v` by a 100 Ω
+     bench switch (as run B), the sensing circuit running (`set` low), PFD in reset, pump off,
+     until the release at 0.25 µs, 4 ns before a feedback edge with the reference at zero offset.
+     Two periods later the monitor's search around the written code: steps of 8, 4, 2 and 1
+     codes, each decision after its settling (16 periods after a step of 8, 8 after the smaller
+     ones) and 8 votes of the transistor bang-bang flop, then one code at a time while its
+     decisions keep their direction (pemon: doc/blocks/logic.md); 18 periods after the search's
+     end the reference advances by 500 ps (its phase jumps between two of its edges); 26 periods
+     of response, and the deck stops (`stop when` the wrapper's fin). 5.07 µs simulated when the
+     search ends after its first walked code (104 periods), 0.51 µs more for each further code.
 
 ## Figures (names printed by `run()` and the CLI)
 
@@ -98,6 +100,40 @@ decks get `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` through `model/spicerun.py`. 
 cores while A1 and A2 run (one ngspice thread each), one during the ring fit.
 
 ## Results
+
+### The stored code at run A's own lock point
+
+The model's vc_lock (fit_ring_tb, 8 periods read 30 ns after a kick) lies 2.5 mV (tt) to 4.9 mV
+(ss) above run A's fitted 1 GHz point (the ring-only run with the loop's loads, read after 50-300
+ns of settling): 6 (tt) to 10 (ss) codes of the model's V_eq. The model's code at its own vc_lock,
+written until now, left the search 12-21 codes to go, walked at 16 periods (0.51 µs) a code past
+the ±15 of its steps. A2 now writes the model's code at `v_lock_ring_v`. Runs: `SPICE_USERINIT_DIR=D
+SIGNOFF_CORNER=C python3 benches/run_a.py build/run/runa_s4/C --params P` (D a folder holding the
+sign-off's ngspice settings, P the loop bench's parameters of the clean-clone run of 4eef39e,
+netlists unchanged since), and the loop bench at ff under `signoff sim ... loop --corner
+tt_27C_1v80,ff_m40C_1v89` (build/signoff/friar_clock.sim.loop; its A2 at ff wrote the model's code
+at its vc_lock, 290, which is also the code at v_lock_ring_v there). About ten ngspice runs at
+once on the 8 cores.
+
+| figure | tt_27C_1v80 | ss_125C_1v71 | ff_m40C_1v89 |
+|---|---|---|---|
+| model's code at its vc_lock / at v_lock_ring_v (written) | 645 / 639 | 953 / 943 | 290 / 290 (290 written) |
+| search's end; trim_search_us | 627; 3.33 (was 4.42) | 927; 3.33 (was 5.51, at its limit) | 278; 3.33 |
+| A2 length, µs; minutes | 5.07 (was 6.16); 27.4 | 5.07 (was 7.25); 26.4 | 5.07; 35.4 |
+| spe_run_a_ps (drift) | 3.6 (3.0) | 77.0 (18.3) | 7.9 (28.9) |
+| ref_spur_dbc | −61.4 | −66.1 | −68.1 |
+| step_error_pct | 5.7 | 10.3 | 4.9 |
+| zeta_run_a (model) | 0.615 (0.630) | 0.525 (0.657) | 0.433 (0.489) |
+| A1: freq_error_ppm; spe_before_trim_ps | 11.5; 3626 | 85.8; 11579 | 199.8; 7201 |
+
+Every search now ends after its first walked code, the shortest the monitor makes (104 periods).
+The searches still end 12-16 codes below the written ones. Against run B's held loop (zero current
+into the held vc, PFD in reset) the model's code at run B's vc is 7 above, 4 below and 2 above it
+(651 / 963 / 295 against 644 / 967 / 293 at tt / ss / ff; the clean-clone run of 4eef39e and
+the ff run above): the rest is run A's own balance, where the bang-bang flop votes evenly with the
+pump and the PFD running, which the model does not hold; it now lies inside the steps' reach. At
+ss the search's end left 77 ps of static error in run A with an 18 ps drift over its 16 periods (the after-trim figure of the row static_phase_error is run B's).
+
 
 ### From the operating point, and the stored code from the sensing circuit's own trim
 
