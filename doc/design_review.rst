@@ -108,7 +108,7 @@ none) and the test or run that covers it. Severity: *high* stops a row of the sp
      - high
      - the specification's two runs at every corner; the whole loop alone at tt (<= 30 min)
      - README: minutes per corner; ``.ci/run`` time
-     - two runs at every corner, the lock bench alone at tt (377 ppm, 2.1 us); the clean-clone CI run is over its 45-minute aim (README)
+     - two runs at every corner, the lock bench alone at tt (313 ppm, 1.55 us from the operating point); the clean-clone CI run of d1a7a8a took 53 minutes, over the 45-minute limit (README; signoff/pending budget_ci_time)
    * - F3
      - ring L(1 MHz) near -78 dBc/Hz at ss, 1/f3 corner near 5 MHz: about 70 ps rms
      - high
@@ -150,7 +150,7 @@ none) and the test or run that covers it. Severity: *high* stops a row of the sp
      - medium
      - run A writes the model's code and searches +-8 LSB; full search and retrim on the model
      - ``loop``: run A's trim code; ``logic``: retrim cases
-     - built: run A writes the model's code and searches +-8 LSB; the full search and retrim on the model (logic bench)
+     - built: run A writes the model's code for its own lock point (the fitted ring's 1 GHz vc) and searches +-8 LSB, ending after its first walked code at tt, ss and ff (3.33 us: doc/blocks/run_a.md); the full search and retrim on the model (logic bench)
    * - F10
      - a separate spur bench would repeat the trim search
      - low

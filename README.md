@@ -61,73 +61,74 @@ bench ran and printed its figure at that corner. Which run makes each figure:
 
 <!-- results table: written by tools/results_table.py; do not edit by hand -->
 
-Figures of the clean-clone CI run of commit f5e2ce6 (fresh clone, empty HOME, `.ci/run`) (tools/results_table.py from its spec/values.csv). Each cell is the worst value the row's bench printed at that corner (lo..hi where the row has a range); a blank cell is a corner where the row is not judged; `—` a corner where it ran but printed no figure.
+Figures of the clean-clone CI run of commit d1a7a8a (fresh clone, empty HOME, `.ci/run`) (tools/results_table.py from its spec/values.csv). Each cell is the worst value the row's bench printed at that corner (lo..hi where the row has a range); a blank cell is a corner where the row is not judged; `—` a corner where it ran but printed no figure.
 
 | row | figure | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|---|
 | range_low | osc.fmin_mhz | ≤ 750 MHz | 438.1 | 332.1 | 598.5 | met |
 | range_high | osc.fmax_mhz | ≥ 1000 MHz | 1471 | 1200 | 1841 | met |
 | band_overlap | osc.overlap_pct | ≥ 10 % | 16.6 | 13.6 | 18.4 | met |
-| ref_spur | loop.ref_spur_dbc | ≤ -32 dBc | -61.9 | -39.5 | -66.4 | met |
-| sensing_phases | model.phi_width_ps | ≥ 300 ps | 627.2 | 518.3 | 695.5 | met |
-| peaking | model.peaking_db | ≤ 3 dB | 0.68 | 0.35 | 1.05 | met |
-| bandwidth | model.bw_mhz | 0.6 to 1.6 MHz | 1.02..1.25 | 0.96..1.11 | 1.14..1.45 | met |
-| lock_time | model.lock_us | ≤ 20 µs | 18 | 18.6 | 17.5 | met |
-| jitter | model.jitter_ps | ≤ 15 ps |  | 10.2 |  | met |
-| jitter_stretch | model.jitter_ps | ≤ 11 ps (stretch) |  | 10.2 |  | met |
-| lock | loop.freq_error_ppm | ≤ 1000 ppm | 36.9 | 86.2 | 304.0 | met |
-| lock_typical | lock.freq_error_ppm | ≤ 1000 ppm | 377.1 |  |  | met |
+| ref_spur | loop.ref_spur_dbc | ≤ -32 dBc | -61.4 | -66.1 | -68.1 | met |
+| sensing_phases | model.phi_width_ps | ≥ 300 ps | 627.0 | 518.3 | 695.6 | met |
+| peaking | model.peaking_db | ≤ 3 dB | 1.08 | 0.41 | 1.94 | met |
+| bandwidth | model.bw_mhz | 0.6 to 1.6 MHz | 1.1..1.29 | 1..1.09 | 1.29..1.48 | met |
+| lock_time | model.lock_us | ≤ 20 µs | 18 | 17.5 | 18.6 | met |
+| jitter | model.jitter_ps | ≤ 15 ps |  | 10 |  | met |
+| jitter_stretch | model.jitter_ps | ≤ 11 ps (stretch) |  | 10 |  | met |
+| lock | loop.freq_error_ppm | ≤ 1000 ppm | 11.5 | 85.8 | 199.8 | met |
+| lock_typical | lock.freq_error_ppm | ≤ 1000 ppm | 312.6 |  |  | met |
 | lock_cycles_count | loop.cycle_count_error | ≤ 1 counts | 0 | 0 | 0 | met |
-| lock_correction | loop.correction_fc | ≥ 1 fC | 4.54 | 4.67 | 4.47 | met |
-| static_phase_error | loop.spe_ps | ≤ 100 ps | 42.4 | 27.9 | 28.1 | met |
-| static_phase_error_before_trim | loop.spe_before_trim_ps | ≤ 100 ps (stretch) | 4259 | 11936 | 6666 | stretch, not met at tt, ss, ff (gates nothing) |
-| model_match | loop.step_error_pct | ≤ 20 % | 7.52 | 11.4 | 19.4 | met |
-| monitor_count | loop.fmon_count_error | ≤ 1 counts | 0 | 0 | 0 | met |
-| power | loop.power_mw | ≤ 20 mW | 7.57 |  |  | met |
+| lock_correction | loop.correction_fc | ≥ 1 fC | 4.85 | 4.56 | 4.65 | met |
+| static_phase_error | loop.spe_ps | ≤ 100 ps | 37 | 25.9 | 37.5 | met |
+| static_phase_error_before_trim | loop.spe_before_trim_ps | ≤ 100 ps (stretch) | 3626 | 11579 | 7201 | stretch, not met at tt, ss, ff (gates nothing) |
+| model_match | loop.step_error_pct | ≤ 20 % | 5.65 | 10.3 | 4.93 | met |
+| monitor_count | loop.fmon_count_error | ≤ 1 counts | 1 | 1 | 0 | met |
+| power | loop.power_mw | ≤ 20 mW | 7.58 |  |  | met |
 | logic_failures | logic.failures | ≤ 0 failures | 0 |  |  | met |
 | monitor_error | logic.fmon_error_pct | ≤ 0.1 % | 0.0061 |  |  | met |
-| flow_setup_slack | flow.setup_slack_ns | ≥ 0 ns | 0.4 |  |  | met |
-| flow_hold_slack | flow.hold_slack_ns | ≥ 0 ns | 0.06 |  |  | met |
+| flow_setup_slack | flow.setup_slack_ns | ≥ 0 ns | 0.57 |  |  | met |
+| flow_hold_slack | flow.hold_slack_ns | ≥ 0 ns | 0.054 |  |  | met |
 | flow_violations | flow.violations | ≤ 0 violations | 0 |  |  | met |
-| vc_park | loop.vc_park_pull_mv | ≤ 20 mV | 0.066 | 0.15 | 0.13 | met |
+| vc_park | loop.vc_park_pull_mv | ≤ 20 mV | 0.023 | 0.052 | 0.05 | met |
 
 <!-- end of results table -->
 
-Other figures of the earlier clean-clone CI run of commit f5e2ce6, before the loop decks started from
-the operating point and before the fit's five codes (the table above is of the later run; the
-figures of this version's runs are in doc/blocks/run_a.md, doc/blocks/run_b.md and
-doc/blocks/model.md; each bench's log in the run folder, build/signoff/friar_clock/spec/):
+Other figures of the same run (each bench's log in its run folder, build/signoff/friar_clock/spec/;
+the figures of the runs that led here are in doc/blocks/run_a.md, doc/blocks/run_b.md and
+doc/blocks/model.md):
 
-- **model**, per ratio 24 / 28 / 32: fn 0.92 / 1.03 / 1.08 MHz at tt, 0.86 / 0.96 / 0.97 at ss,
-  0.97 / 1.06 / 1.16 at ff; zeta 0.63 / 0.56 / 0.59 at tt, 0.63 / 0.60 / 0.60 at ss, 0.58 / 0.57 /
-  0.52 at ff; loop-gain factor x1.22-1.31 at tt, x1.03-1.14 at ss, x1.37-1.46 at ff (R5 allows
-  x0.65-1.5); the model's band and trim code for N = 32: 12 and 647 at tt, 14 and 1023 (the trim's
-  end) at ss, 9 and 276 at ff. fn at ss, N = 24, is 0.86 MHz, under the architecture's 0.9 MHz.
-- **model, noise budget** (an estimate, 1 GHz, N = 32): the free-running ring's L(1 MHz) −100.3
-  dBc/Hz at tt and −99.6 at ss, its 1/f3 corner 1.00 MHz at tt and 696 kHz at ss; jitter 10.2 ps at
-  ss and 10.7 ps at tt (`doc/plots/phase_noise_ss.png` is of an earlier run: ring 5.1 ps, sensing
-  circuit 7.1, bias 4.4, pump 3.1, reference 0.25 at ss). The kit's res_xhigh_po resistors make no
-  noise in ngspice's `.noise`, so the sensing circuit's degeneration resistors are not in it
-  (signoff/pending).
-- **loop, run A** (tt / ss / ff): freq_error_ppm 36.9 / 86.2 / 304; spe_before_trim_ps 4259 / 11936
-  / 6666 (trim at its reset code 512; a stretch row); the model's code written 647 / 1023 / 276,
-  after the +-8 LSB search 647 / 1002 / 293 (at ss and ff the search walked to its limit: the
-  model's code lies past its reach, signoff/pending model_ssc_veq); run A's own after-trim error
-  9.4 / 1673 / 1.7 ps; ref_spur_dbc −61.9 / −39.5 / −66.4 (Kv 317 / 287 / 311 MHz/V);
-  step_error_pct 7.5 / 11.4 / 19.4, fn and zeta from the transistor waveform 1.15 MHz, 0.59 / 1.09,
-  0.84 / 1.17, 0.36; vc_park_pull_mv 0.066 / 0.146 / 0.127. A2 simulated 5.6 / 7.8 / 6.2 µs in
-  33.8 / 43.9 / 50.8 minutes; run A took 35.2 / 45.2 / 52.2 minutes of wall time.
-- **loop, run B** (tt / ss / ff): vc from the ring search 0.9145 / 0.9579 / 0.7839 V; trim code from
-  the sensing circuit alone 624 / 926 / 283, on the held loop 653 / 947 / 304 (the bias cell's
-  filter keeps its start-up state: signoff/pending budget_bias_startup); spe_ps 42.4 / 27.9 / 28.1;
-  drift 5.8 / 3.1 / 6.6 ps a period (the run fails over 20); correction_fc +4.54 / +4.67 / +4.47;
-  ring edges 320 in ten periods at each; the RTL monitor's count 12 of 12; power 7.57 / 6.65 / 8.76
-  mW.
-- **flow**: setup slack 0.397 ns, hold slack 0.060 ns (worst of the slow and fast corners), 0 DRC,
-  antenna or unrouted; 39,599 µm² of placed logic cells; 31.4 minutes beside the other benches
+- **model**, per ratio 24 / 28 / 32: fn 0.92 / 1.03 / 1.08 MHz at tt, 0.87 / 0.96 / 0.97 at ss,
+  0.97 / 1.06 / 1.16 at ff; zeta 0.56 / 0.52 / 0.63 at tt, 0.59 / 0.61 / 0.66 at ss, 0.45 / 0.49 /
+  0.49 at ff (under the architecture's 0.5 at ff: signoff/pending budget_zeta_ff); loop-gain factor
+  x1.22-1.31 at tt, x1.03-1.14 at ss, x1.37-1.45 at ff (R5 allows x0.65-1.5); the model's band and
+  trim code for N = 32: 12 and 645 at tt, 14 and 953 at ss, 9 and 290 at ff. fn at ss, N = 24, is
+  0.87 MHz, under the architecture's 0.9 MHz.
+- **model, noise budget** (an estimate, 1 GHz, N = 32): the free-running ring's L(100 kHz) −74.0 /
+  −74.2 dBc/Hz, L(1 MHz) −100.3 / −99.6, L(10 MHz) −122.6 / −123.5 at tt / ss, its 1/f3 corner
+  1.00 MHz at tt and 696 kHz at ss; jitter 10.5 ps at tt and 10.0 ps at ss, by source at ss: ring
+  5.2, sensing circuit 6.8, bias 4.2, pump 3.0, reference 0.26 ps (`doc/plots/phase_noise_ss.png`
+  is of an earlier run). The kit's res_xhigh_po resistors make no noise in ngspice's `.noise`, so
+  the sensing circuit's degeneration resistors are not in it (signoff/pending).
+- **loop, run A** (tt / ss / ff): freq_error_ppm 11.5 / 85.8 / 200; spe_before_trim_ps 3626 / 11579
+  / 7201 (trim at its reset code 512; a stretch row); the model's code for run A's own lock point
+  written 639 / 943 / 290, after the +-8 LSB search 627 / 927 / 278 (the search ends after its
+  first walked code at each corner, 3.33 µs); run A's own after-trim error 3.6 / 77.0 / 7.9 ps;
+  ref_spur_dbc −61.4 / −66.1 / −68.1 (Kv 317 / 287 / 311 MHz/V); step_error_pct 5.7 / 10.3 / 4.9,
+  fn and zeta from the transistor waveform 1.16 MHz, 0.62 / 1.00, 0.53 / 1.13, 0.43 (the model's
+  zeta 0.63 / 0.66 / 0.49); vc_park_pull_mv 0.023 / 0.052 / 0.050. A1 2.22 µs in 26.0 / 24.8 / 29.8
+  minutes (at a lower priority), A2 5.07 µs in 31.0 / 26.8 / 38.7 minutes; run A took 32.8 / 28.3
+  / 40.5 minutes of wall time after the fit's 2.7-3.1.
+- **loop, run B** (tt / ss / ff): vc from the ring search 0.9227 / 0.9695 / 0.7883 V; trim code from
+  the sensing circuit alone 636 / 948 / 288, on the held loop 644 / 967 / 293; spe_ps 37.0 / 25.9 /
+  37.5; drift 2.6 / 5.1 / 3.5 ps a period (the run fails over 20); correction_fc +4.85 / +4.56 /
+  +4.65; ring edges 320 in ten periods at each; the RTL monitor's count error 1 / 1 / 0; power 7.58
+  / 6.66 / 8.77 mW.
+- **flow**: setup slack 0.573 ns, hold slack 0.054 ns (worst of the slow and fast corners), 0 DRC,
+  antenna or unrouted; 39,833 µm² of placed logic cells; 21 minutes beside the other benches
   (doc/blocks/flow.md).
-- **lock** (tt): freq_error_ppm 377 over the last 16 periods of the 2.1 µs run, spe_before_trim_ps
-  4258, power_mw 7.57 (the buffer into 0.5 pF), vc_lock 0.916 V; `doc/plots/lock_tt.png`.
+- **lock** (tt): freq_error_ppm 313 over the last 16 periods of the 1.55 µs run from the operating
+  point, spe_before_trim_ps 4005, power_mw 7.58 (the buffer into 0.5 pF), vc_lock 0.923 V;
+  `doc/plots/lock_tt.png` (benches/plot_lock.py from this run's lock_wave.txt).
 - **lock-corners** (`make lock-corners`, outside CI; the lock deck with the typical corner's preset,
   on the ring of commit 5ae8c53 and the earlier bias, before its 0.80 µs release): ss locked at 55 ppm
   with the reference 15.3 ns ahead (the preset band one too slow), ff did not lock (the preset band
@@ -168,15 +169,16 @@ Minutes of one ngspice thread per corner, measured on this machine (8 cores) wit
 beside them; the runs are named in each bench's note. `make test` runs the three corners of each
 sign-off bench side by side, and the planted faults after them. The loop decks start from the
 operating point (doc/failures.md, Loop benches). The whole transistor loop costs 13-14 minutes of
-one core per simulated µs (lock bench), the settling run 5.0-5.3 minutes per µs with other runs
-beside it (behavioural ring and dividers, run A; build/run/runa_s3).
+one core per simulated µs (lock bench: 1.55 µs in 21-22 minutes in the clean-clone CI run of d1a7a8a),
+the settling run 5.3-6.1 minutes per µs at tt and ss and 7.6 at ff with the other benches beside it
+(behavioural ring and dividers, run A's A2 in the same run).
 
 | bench | what it runs | cost per corner |
 |---|---|---|
 | `osc` (sign-off) | 16 bands × 3 control voltages with the ring's loads, 48 short transients, 20 ps step | 1.4-1.5 min |
-| `model` (sign-off) | fit (five runs side by side: the ring's bands in two, the sensing circuit's five codes a ratio, the detectors, the operating points; 3.7-8.6 min wall in the clean-clone CI run of 4eef39e, at a lower priority), then side by side: lock time of the RTL around the models in Verilator (1.1 min), noise budget (5-6 min, tt and ss only), sensing phases (1 min) | not timed alone in this version |
-| `loop` (sign-off) | the fit without the detectors, then side by side run A (ring fit 1.3 min; A1 2.2 µs at a lower priority; A2 from the model's code, 4.5-7.3 µs by its search) and run B (ring search, trim search, 0.79 µs of the whole loop, at a lower priority) | clean-clone CI run of 4eef39e: A2 6.2 / 7.3 µs in 36.7 / 38.8 min, run A 38.8 / 40.5 min at tt / ss; A2 at ff over 48 min of one core, not ended at the time of writing |
-| `lock` (sign-off, tt) | the whole transistor loop alone, 1.55 µs from the operating point, 40 ps largest step, KLU | about 21 min of one core by the 13-14 min a µs above (not timed in this version) |
+| `model` (sign-off) | fit (five runs side by side: the ring's bands in two, the sensing circuit's five codes a ratio, the detectors, the operating points), then side by side: lock time of the RTL around the models in Verilator, noise budget (tt and ss only), sensing phases; at a lower priority | clean-clone CI run of d1a7a8a (tt / ss / ff): fit 8.2 / 7.2 / 7.5 min, lock time 1.4 / 1.3 / 1.3, noise budget 11.3 / 9.9 / not run, phases 5.4 / 4.3 / 5.3 |
+| `loop` (sign-off) | the fit without the detectors, then side by side run A (ring fit; A1 2.22 µs at a lower priority; A2 from the model's code for run A's lock point, 5.07 µs when its search ends after one walked code, 0.51 µs more a further code) and run B (ring search, trim search, 0.79 µs of the whole loop, at a lower priority) | clean-clone CI run of d1a7a8a: fit 2.9 / 2.7 / 3.1 min, A2 31.0 / 26.8 / 38.7 min, run A 32.8 / 28.3 / 40.5 min at tt / ss / ff |
+| `lock` (sign-off, tt) | the whole transistor loop alone, 1.55 µs from the operating point, 40 ps largest step, KLU | clean-clone CI run of d1a7a8a: 21-22 min beside the other benches (from the run's process list, sampled once a minute) |
 | `logic` (sign-off, no corner) | 22 Verilator cases on the model (the duty case included) and the Icarus reset test | 35-60 s |
 | `flow` (sign-off, no corner) | the logic through OpenROAD-flow-scripts on sky130hd, timed at its slow and fast corners | 7.6-8.1 min wall alone, two threads, 11 min of CPU (flow run F, doc/blocks/flow.md) |
 | `dcmon_tb` (block bench, not in the sign-off run) | the duty-cycle monitor on clk_out from outbuf, 40-60 % at 1.0 GHz and 750 MHz | 12.7-14.5 min |
@@ -188,17 +190,15 @@ beside it (behavioural ring and dividers, run A; build/run/runa_s3).
 | `ssc_tb`, `ssc_phases_tb`, `ssc_fit_tb` | sensing circuit on div4_tspc's clocks: all codes, gaps, noise; phases; V_eq and G at 1 GHz | 18-25 min, 1 min, 1.3-1.7 min |
 | `make crossings` | each block's shortest bench at four crossings | about 46 min of one core |
 
-The clean-clone CI run of commit f5e2ce6 (`.ci/run` in a fresh clone with an empty HOME and a copy of
-the shared folder beside it, 8 cores, nothing else running) took 67 minutes, over CI's 45-minute limit
-(signoff/pending, budget_ci_time); the table above is of that run. The loop decks now start from the
-operating point. A clean-clone run of commit 4eef39e had, at 55 minutes, met every loop row at tt and ss
-(run A: freq_error_ppm 12 / 100, ref_spur_dbc −62.3 / −56.5, step_error_pct 5.0 / 7.9; run B: spe_ps
-32.2 / 32.7, correction_fc +4.86 / +4.53, cycle and monitor count errors ≤ 1, power 7.58 mW at tt),
-while run A's A2 at ff (48 minutes of one core) and run B's loop deck at ff were still running, its
-spec check not ended: it is over the limit again. Run A's A2 is the longest path: the model's trim code
-lies 13-21 codes from the transistor loop's, and the monitor's search walks them (at ss to its limit:
-A2 7.25 µs in 38.8 minutes). Two earlier clean-clone runs of this version (282eab1, 3d03bdf) were
-stopped when run A's A2 at tt stopped under the sign-off's ngspice settings (doc/failures.md).
+The clean-clone CI run of commit d1a7a8a (`.ci/run` in a fresh clone with an empty HOME and a copy of
+the shared folder beside it, 8 cores, nothing else running) took 53 minutes, over CI's 45-minute limit
+(signoff/pending, budget_ci_time), and ended SIGNOFF PASS; the table above is of that run. Its spec
+check took 43.6 minutes, the planted faults 9-10 more; 319 minutes of CPU in all (user and system
+time of the whole run), 40 minutes of the 8 cores if no core ever waited. The longest path was the
+loop bench at ff: the fit (3.1 minutes), run A's ring fit (1.8) and A2 (38.7 minutes for 5.07 µs,
+7.6 minutes a µs beside the other benches; 5.3-6.1 at tt and ss). The run before it, of 6f213b5,
+failed at 100 minutes: at ff the loop bench's A2 and run B's loop deck hung in ngspice's transient
+operating point until the 90-minute time-out (doc/failures.md, Loop benches).
 
 ## Files
 

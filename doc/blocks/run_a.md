@@ -127,6 +127,8 @@ once on the 8 cores.
 | A1: freq_error_ppm; spe_before_trim_ps | 11.5; 3626 | 85.8; 11579 | 199.8; 7201 |
 
 Every search now ends after its first walked code, the shortest the monitor makes (104 periods).
+The clean-clone CI run of d1a7a8a printed the same figures at all three corners (its loop logs), with
+A2 in 31.0 / 26.8 / 38.7 minutes beside the other benches (tt / ss / ff).
 The searches still end 12-16 codes below the written ones. Against run B's held loop (zero current
 into the held vc, PFD in reset) the model's code at run B's vc is 7 above, 4 below and 2 above it
 (651 / 963 / 295 against 644 / 967 / 293 at tt / ss / ff; the clean-clone run of 4eef39e and
