@@ -142,7 +142,6 @@ Every key of `signoff/pending`: rows (friar_clock:spec:ROW) not met yet, parts o
 | budget_fn | fn at ss, N = 24, is 0.86 MHz, under the 0.9-1.5 MHz that the architecture holds at every corner and ratio for the jitter (model bench at ss) |
 | budget_bias_startup | the bias cell's start-up replica (780af72) leaves the filter's bypass within 0.17 / 0.24 mV of the operating point at tt / ff, but at ss 2.3 mV off it (0.35 % of issc, about 10 codes of the sensing circuit), which … |
 | model_ssc_veq | run A's search ends 12-16 codes below the code that A2 writes, the model's code at run A's own lock point: 639 / 943 / 290 -> 627 / 927 / 278 at tt / ss / ff (the clean-clone CI run of d1a7a8a; doc/blocks/run_a.md) … |
-| search_start_tt | run A's search at tt from the sensing circuit's own trim (628) walked down to its limit, 607 (every decision down: spe_run_a 224.8 ps, step_error 26.2 %), where from the model's 647 it stopped at 629 (spe 14.5 ps): the … |
 | retrim_toggle | the retrim moves one code every 2048-period window (four retrims in four windows, toggling between two codes) at tt for every ratio, at ss for N = 28 and 32 and at ff for N = 24 and 28, the phase going +-14 to 24 ps … |
 | budget_ci_time | the clean-clone CI run of commit d1a7a8a took 53 minutes against architecture.md's 30-minute aim and 45-minute limit (spec check 43.6 min, planted faults 9-10, 319 min of CPU in all: 40 min of the 8 cores with no core … |
 | stretch_spe_before_trim | the stretch row static_phase_error_before_trim (at most 100 ps with the trim at its reset code) is missed: 3626 / 11579 / 7201 ps at tt / ss / ff (run A's A1 in the clean-clone CI run of d1a7a8a); a stretch row gates … |

@@ -78,7 +78,12 @@ note under doc/blocks/ and gathered here.
   the same search (build/run/runa_s3) had walked down to 629 and stopped (spe 14.5 ps, step error
   8.2 %). Cause: not found; the first decision comes two periods after the release (SETTLE_FIRST),
   when the loop is still leaving its preset. Fix for now: A2 writes the model's code again, as
-  before; open in signoff/pending (search_start_tt).
+  before; open in signoff/pending (search_start_tt). Not reproduced since: the same start, 628 at
+  tt with the same parameters, now ends at 627 after 2.79 us (build/run/runa_s4/tt_628: 628, 620,
+  624, 626, 627; spe 3.6 ps, step error 4.8 %). The run that walked (build/run/loop_s3/tt) had the
+  behavioural dividers' 40 ps edges, an unloaded ck16 buffer and no rshunt, all changed since
+  (entries below); which of them made the votes read down is not known. search_start_tt is off
+  the pending list.
 
 - **At ff the loop bench did not end in 90 minutes** (the project's CI run of 6f213b5,
   ff_m40C_1v89: no figure of run A or run B there, the spec check failed on the time-out; CI 100

@@ -126,7 +126,12 @@ once on the 8 cores.
 | zeta_run_a (model) | 0.615 (0.630) | 0.525 (0.657) | 0.433 (0.489) |
 | A1: freq_error_ppm; spe_before_trim_ps | 11.5; 3626 | 85.8; 11579 | 199.8; 7201 |
 
-Every search now ends after its first walked code, the shortest the monitor makes (104 periods).
+Every search now ends after one walked code (104 periods). A search whose halving steps end on the
+balance stops one decision sooner: run A at tt with 628 written (the same parameters, a scratch
+script that forces the written code; build/run/runa_s4/tt_628) went 628, 620, 624, 626, 627 and
+stopped there after 2.79 µs (A2 4.53 µs, 18.5 minutes; spe_run_a_ps 3.6, ref_spur_dbc −61.4,
+step_error_pct 4.8), where from 639 it went 631, 627, 625, 626, 627 (3.33 µs). 4.53 µs is A2's
+shortest with this monitor.
 The clean-clone CI run of d1a7a8a printed the same figures at all three corners (its loop logs), with
 A2 in 31.0 / 26.8 / 38.7 minutes beside the other benches (tt / ss / ff).
 The searches still end 12-16 codes below the written ones. Against run B's held loop (zero current
@@ -174,7 +179,9 @@ search from 628 walked down to its limit, 607: spe_run_a_ps 224.8, step_error_pc
 ≤ 20 failed), ref_spur_dbc −57.1, A2 7.25 us. From 647 the same search had stopped at 629
 (spe 14.5 ps). Its first decision comes two periods after the release, and from 628 every decision
 read down; why the votes differ by the start is not found (doc/failures.md). A2 writes the model's
-code again; the search's dependence on its start is in signoff/pending (search_start_tt).
+code again. Not reproduced since (the section above: from 628 the search now ends at 627), with
+the behavioural dividers' edges slowed, ck16 held low and rshunt in the deck; which change it was
+is not known (doc/failures.md).
 
 ### The split run (A1 and A2)
 
