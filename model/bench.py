@@ -19,10 +19,11 @@ else in build/run/model/CORNER (SIGNOFF_CORNER, default tt_27C_1v80). Prints `na
   loop:  run A's and run B's figures under their own names (a name both print gets run_a_/run_b_).
 Any failure prints a plain message and the bench exits 1 after printing what it did measure; a
 figure that could not be measured is never printed.
-Cost per corner (one core each, all 8 cores of the machine busy; ff run): fit 4.7 min, then side by
-side lock time 1.1 min (Verilator build included), noise budget 7.9 min (tt and ss only) and sensing
-phases 0.9 min;
-loop: the fit, then the longer of run A and run B (see their notes).
+Cost per corner, wall minutes in the clean-clone CI run of d1a7a8a (every bench at once on the 8
+cores; tt / ss / ff): model: fit 8.2 / 7.2 / 7.5 at its lower priority, then side by side lock time
+1.4 / 1.3 / 1.3 (Verilator build included), noise budget 11.3 / 9.9 / not run and sensing phases
+5.4 / 4.3 / 5.3; loop: the fit 2.9 / 2.7 / 3.1, then the longer of run A and run B (run A 32.8 /
+28.3 / 40.5: see their notes).
 """
 import math
 import os
