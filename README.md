@@ -198,7 +198,9 @@ time of the whole run), 40 minutes of the 8 cores if no core ever waited. The lo
 loop bench at ff: the fit (3.1 minutes), run A's ring fit (1.8) and A2 (38.7 minutes for 5.07 µs,
 7.6 minutes a µs beside the other benches; 5.3-6.1 at tt and ss). The run before it, of 6f213b5,
 failed at 100 minutes: at ff the loop bench's A2 and run B's loop deck hung in ngspice's transient
-operating point until the 90-minute time-out (doc/failures.md, Loop benches).
+operating point until the 90-minute time-out (doc/failures.md, Loop benches). A second clean-clone
+run, of b9a3b12 (documents and comments changed since d1a7a8a), took 53 minutes again with the same
+figures: spec check 44.1 minutes, faults 8.9, 341 minutes of CPU.
 
 ## Files
 
