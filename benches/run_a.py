@@ -573,9 +573,9 @@ def run(params, rundir):
         raise RunAError("no fitted parameters: no predicted trim code to write")
     # The stored calibration: the model's code for the voltage at which this loop locks, the
     # fitted ring's 1 GHz point (the model's V_eq(code) read at v_lock_ring_v). The model's own
-    # vc_lock (its ring fit, read 30-45 ns after a kick) lies 2.5 mV (tt) to 4.9 mV (ss) above run
-    # A's ring fit, 6-10 codes of V_eq, which the monitor's search would otherwise walk at 16
-    # periods a code (doc/blocks/run_a.md).
+    # vc_lock (its ring fit, read 30 ns after a kick) lies 0.4 mV (ff), 2.5 mV (tt) and 4.9 mV (ss)
+    # above run A's ring fit, 0, 6 and 10 codes of V_eq (clean-clone CI run of d1a7a8a), which the
+    # monitor's search would otherwise walk at 16 periods a code (doc/blocks/run_a.md).
     code = int(mloop.trim_code(params, N, ring["v_lock"])[0])   # printed as trim_code_written
     tl1, tl2 = timeline_a1(ring), timeline_a2(ring)
     vvp = compile_ctrl(rundir)

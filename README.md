@@ -103,8 +103,8 @@ doc/blocks/model.md):
   x1.22-1.31 at tt, x1.03-1.14 at ss, x1.37-1.45 at ff (R5 allows x0.65-1.5); the model's band and
   trim code for N = 32: 12 and 645 at tt, 14 and 953 at ss, 9 and 290 at ff. fn at ss, N = 24, is
   0.87 MHz, under the architecture's 0.9 MHz.
-- **model, noise budget** (an estimate, 1 GHz, N = 32): the free-running ring's L(100 kHz) −74.0 /
-  −74.2 dBc/Hz, L(1 MHz) −100.3 / −99.6, L(10 MHz) −122.6 / −123.5 at tt / ss, its 1/f3 corner
+- **model, noise budget** (an estimate, 1 GHz, N = 32): the free-running ring's L(100 kHz) −74.2 /
+  −74.0 dBc/Hz, L(1 MHz) −100.3 / −99.6, L(10 MHz) −123.5 / −122.6 at tt / ss, its 1/f3 corner
   1.00 MHz at tt and 696 kHz at ss; jitter 10.5 ps at tt and 10.0 ps at ss, by source at ss: ring
   5.2, sensing circuit 6.8, bias 4.2, pump 3.0, reference 0.26 ps (`doc/plots/phase_noise_ss.png`
   is of an earlier run). The kit's res_xhigh_po resistors make no noise in ngspice's `.noise`, so

@@ -100,9 +100,10 @@ note under doc/blocks/ and gathered here.
   LSB): true gmin stepping converges at ff, and at 10 ns the bias core's vn (0.773 V) and the
   sensing circuit's sph (1.802 V) sit where A1's did without it; the bang-bang flop's and the vc
   monitor's latches start in other, equally valid, states. A1 at tt over 0.6 us with and without
-  it: 15,151 time points either way, 3.2 and 3.4 minutes. The loop bench at ff then ran to its
+  it: 15,151 and 15,152 time points, 3.2 and 3.4 minutes. The loop bench at ff then ran to its
   end in 39 minutes beside tt (`signoff sim signoff/friar_clock.toml loop --corner
-  tt_27C_1v80,ff_m40C_1v89`, build/signoff/friar_clock.sim.loop): every loop row met there.
+  tt_27C_1v80,ff_m40C_1v89`, build/signoff/friar_clock.sim.loop): every loop row met there, the stretch row
+  static_phase_error_before_trim missed as at the other corners (7201 ps).
 
 - **Run A's A2 stopped 0.45 ns after the operating point** (two clean-clone CI runs of 282eab1 and
   5d26baf, tt: "timestep too small" on the behavioural divider's ck16 source, b.xcore.xosc.bq16).

@@ -103,9 +103,9 @@ cores while A1 and A2 run (one ngspice thread each), one during the ring fit.
 
 ### The stored code at run A's own lock point
 
-The model's vc_lock (fit_ring_tb, 8 periods read 30 ns after a kick) lies 2.5 mV (tt) to 4.9 mV
-(ss) above run A's fitted 1 GHz point (the ring-only run with the loop's loads, read after 50-300
-ns of settling): 6 (tt) to 10 (ss) codes of the model's V_eq. The model's code at its own vc_lock,
+The model's vc_lock (fit_ring_tb, 8 periods read 30 ns after a kick) lies 0.4 mV (ff), 2.5 mV (tt)
+and 4.9 mV (ss) above run A's fitted 1 GHz point (the ring-only run with the loop's loads, read
+after 50-300 ns of settling): 0, 6 and 10 codes of the model's V_eq. The model's code at its own vc_lock,
 written until now, left the search 12-21 codes to go, walked at 16 periods (0.51 µs) a code past
 the ±15 of its steps. A2 now writes the model's code at `v_lock_ring_v`. Runs: `SPICE_USERINIT_DIR=D
 SIGNOFF_CORNER=C python3 benches/run_a.py build/run/runa_s4/C --params P` (D a folder holding the
