@@ -1,7 +1,4 @@
-# friar-clock: build and sign-off entry points. Run from the project's root.
-#   make lock    the main job: the whole transistor loop at tt (lock bench), its figures and plot
-#   make test    the sign-off run of signoff/friar_clock.toml (every bench, every corner)
-# Both do their own set-up (Python packages, netlists, kit headers) on a fresh machine.
+# ---- Makefile  build, benches and sign-off entry points ------------------------------------------
 
 SHELL      := /bin/bash
 CONFIG     := signoff/friar_clock.toml
@@ -41,12 +38,12 @@ lock: netlists
 	set -o pipefail; signoff sim $(CONFIG) lock --corner tt_27C_1v80 | tee build/lock.txt
 	$(PYTHON) benches/plot_lock.py build/signoff/friar_clock.sim.lock/spec/lock/tt_27C_1v80/lock_wave.txt doc/plots/lock_tt.png
 
-# The same deck at the slow and fast corners (outside CI, 25-35 min each, one after the other):
-# figures in build/lock_CORNER.txt, plots in build/lock_CORNER.png; recorded in doc/blocks/run_b.md.
-lock-corners: netlists
+# The whole transistor loop at ss and ff, 3.1 us from the operating point at two fixed trim codes
+# either side of its balance (outside CI, about 20 minutes a corner with the two codes side by
+# side): build/lock_corners/CORNER/summary.json, recorded in doc/blocks/run_a.md.
+lock-corners: netlists kit
 	set -o pipefail; bad=0; for c in ss_125C_1v71 ff_m40C_1v89; do \
-	  signoff sim $(CONFIG) lock --corner $$c | tee build/lock_$$c.txt || { echo "lock-corners: $$c failed"; bad=1; continue; }; \
-	  $(PYTHON) benches/plot_lock.py build/signoff/friar_clock.sim.lock/spec/lock/$$c/lock_wave.txt build/lock_$$c.png $$c || bad=1; \
+	  $(PYTHON) benches/lock_corners.py $$c | tee build/lock_corners_$$c.txt || { echo "lock-corners: $$c failed"; bad=1; }; \
 	done; exit $$bad
 
 # The project's test: the whole sign-off run; its last line is the verdict.

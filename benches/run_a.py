@@ -1,37 +1,5 @@
 #!/usr/bin/env python3
-"""Run A of the loop bench, the settling run (architecture.md "Benches and CI"; review F7, F9, F10).
-
-Transistor pfd, cp, ssc, cp_mim, vcset, vcmon, bbpd and bias; the oscillator and the dividers
-behavioural (spice/behav/osc_runa.spice), the ring fitted here from a ring-only transistor run with
-the loop's loads; the phase-error monitor of the RTL through d_cosim (Icarus).
-
-API
-    run(params, rundir) -> {figure: float}
-        params: the fit's parameter dict (model/fit.py, keys of model/README.md), or None. Keys used
-        when present: f085_0..15 (band choice), icp_32, cp, ssc_i_32, ssc_cx, ssc_vx0, ssc_lsb (the
-        predicted trim code and the model's step response, through model/loop.py when it is there).
-        Raises RunAError when the run cannot give its figures (a deck that fails, a waveform
-        missing); a loop that does not lock is a figure (freq_error_ppm), not an exception.
-CLI
-    SIGNOFF_CORNER=tt_27C_1v80 python3 benches/run_a.py build/run/run_a/tt [--params FILE]
-    prints `name = number` lines; exits 1 on any failure.
-
-Steps (each figure is printed under its own name):
- 1. ring fit: band chosen (nearest 1 GHz at 0.85 V), then f(vc) of that band at points around the
-    lock point with the loop's loads, a cubic in (vc - v_lock); ring_fit_err_pct is the worst error
-    at the fit points and at check points between them; kv_hz_per_v at the lock point. The
-    divider delays (ck fall -> ck2, ck2 fall -> ck4) of the transistor div4_tspc are measured in
-    the same runs and set in the behavioural dividers.
- 2-5. the loop, as two decks from one template (benches/run_a.sp) run side by side, one ngspice
-    thread each:
-    A1, the acquisition: park, release with the reference 2 ns ahead, lock at the trim's reset code
-        (512, from sources: no XSPICE device); the lock and the before-trim error over its last
-        periods, which must have settled (the 8 periods before them within 20 ps + 1 %).
-    A2, the stored calibration: the model's predicted code written, vc held at the fitted ring's
-        1 GHz point, released with the reference at zero offset; the RTL monitor's +-8 LSB search
-        (d_cosim), the ripple on vc after trim, a 500 ps reference step. A1 and A2 start from the
-        operating point (benches/run_a.sp).
-"""
+# ---- run_a.py  settling run of the loop bench ----------------------------------------------------
 import math
 import os
 import re
@@ -224,10 +192,41 @@ def fit_ring(band, f_park, rundir, vpark, kvf_guess=0.33):
 
 
 # ---------------------------------------------------------------------------------------------
+# the behavioural ck4 as the sensing circuit sees it
+
+CAL_TRIM = 40e-12
+
+
+def calibrate_ck4(ring, code, veq_guess, rundir):
+    """The sensing circuit's V_eq on the transistor divider and on the behavioural one: the
+    behavioural ck4's fall moves by the time that makes them equal. The charge window follows ck4
+    through the circuit's skewed input inverter, so equal delays at VDD/2 with other edges left
+    V_eq 13 mV high at tt (build/run/veqcmp)."""
+    figs = spicerun.run_deck(
+        "benches/run_a_cal.sp", rundir, name="run_a_cal",
+        params={"code": int(code), "vlo": "%.4f" % (veq_guess - 0.1), "dr2": "%.5g" % ring["d_ck_ck2r"],
+                "df2": "%.5g" % ring["d_ck_ck2f"], "dr4": "%.5g" % ring["d_ck2_ck4r"],
+                "df4": "%.5g" % ring["d_ck2_ck4f"], "dtrim": "%.5g" % CAL_TRIM},
+        need=["veq_t", "veq_a", "veq_bb", "sph_min_v", "run_a_cal_done"])
+    if not figs["sph_min_v"] >= spicerun.vdd() - 0.5:
+        raise RunAError("run_a_cal: a spurious operating point (sph %.3f V)" % figs["sph_min_v"])
+    slope = (figs["veq_a"] - figs["veq_bb"]) / CAL_TRIM
+    if not slope > 0:
+        raise RunAError("run_a_cal: V_eq does not follow the ck4 fall (%.4g, %.4g V)"
+                        % (figs["veq_a"], figs["veq_bb"]))
+    trim = (figs["veq_a"] - figs["veq_t"]) / slope
+    if abs(trim) > 150e-12:
+        raise RunAError("run_a_cal: the behavioural ck4 would move %.0f ps" % (trim * 1e12))
+    return {"veq_t": figs["veq_t"], "veq_a": figs["veq_a"], "trim_s": trim}
+
+
+# ---------------------------------------------------------------------------------------------
 # steps 2-5: the loop deck
 
 TREF = 1.0 / FREF
 SETTLE_PERIODS, VOTE_PERIODS, SEARCH_STEPS = 12, 16, 4     # rtl/pemon.sv defaults; k = 3 (8, 4, 2, 1)
+SPE_WAIT, SPE_PERIODS = 40, 16     # settled window: periods after the last code change, length
+SPE_DRIFT_MAX = 0.3e-12            # s a period
 TMAX = 40e-12          # largest time step of both decks (doc/blocks/run_a.md, Cost: 100 ps under-resolves the 40 ps edges)
 
 
@@ -258,7 +257,7 @@ def timeline_a1(ring, t_park=T_PARK, t_lock=2.0e-6):
     return {"f0": f0, "trel": trel, "tfb_first": tfb, "tr0": tr0, "tstop": trel + t_lock}
 
 
-def timeline_a2(ring, t_park=T_PARK_A2, t_load=T_LOAD, start_periods=2, search_max=172, after=18,
+def timeline_a2(ring, t_park=T_PARK_A2, t_load=T_LOAD, start_periods=2, search_max=172, after=64,
                 step_periods=26):
     """A2: the code written at t_load, vc held at the ring's 1 GHz point until the release at
     t_park (4 ns before a feedback edge, the reference's edge at the feedback's: zero offset), the
@@ -460,18 +459,37 @@ def analyse_a2(wave, ring, tl, code_written, params, vdd):
     if code_at(w, vdd, tl["trel"]) != code_written:
         raise RunAError("the monitor did not take the written code %d" % code_written)
     fig["trim_code_run_a"] = code_at(w, vdd, tl["tspur"] + TREF / 2)
-    cs = [code_at(w, vdd, x) for x in np.arange(tl["tspur"] + TREF / 2, tl["tstep"], TREF / 2)]
-    if len(set(cs)) != 1:
-        raise RunAError("the trim code moved after the search: %s" % sorted(set(cs)))
-    # after trim: the phase error and the reference spur, over 16 whole periods
-    ta = t_ref[t_ref > tl["tspur"]][0]
-    tb = ta + 16 * TREF
-    if tb > tl["tstep"]:
-        raise RunAError("no 16 periods between the search's end and the step")
-    pe = edge_pairs(t_ref, t_fb, ta - 1e-12, tb - 1e-12)
-    fig["spe_run_a_signed_ps"] = float(np.mean(pe[:, 1])) * 1e12
-    fig["spe_run_a_ps"] = abs(fig["spe_run_a_signed_ps"])
-    fig["spe_run_a_drift_ps"] = float(np.ptp(pe[:, 1])) * 1e12
+    fig["trim_code_model_error"] = abs(fig["trim_code_run_a"] - code_written)
+    # last code change before the step
+    grid = np.arange(tl["tstart"], tl["tstep"], TREF / 4)
+    codes = np.array([code_at(w, vdd, x) for x in grid])
+    moved = np.nonzero(codes[1:] != codes[:-1])[0]
+    t_change = grid[moved[-1] + 1] if len(moved) else tl["tstart"]
+    if len(set(codes[grid > tl["tspur"]])) != 1:
+        raise RunAError("the trim code moved after the search: %s" % sorted(set(codes[grid > tl["tspur"]])))
+    # settled window: 16 periods from 40 after the last change, later while it drifts
+    pe_all = edge_pairs(t_ref, t_fb, t_change + SPE_WAIT * TREF, tl["tstep"] - 1e-12)
+    best = None
+    for k in range(len(pe_all) - SPE_PERIODS + 1):
+        win = pe_all[k:k + SPE_PERIODS]
+        slope = np.polyfit(np.arange(SPE_PERIODS), win[:, 1], 1)[0]
+        if best is None or abs(slope) < abs(best[1]):
+            best = (k, slope)
+        if abs(slope) <= SPE_DRIFT_MAX:
+            break
+    if best is None:
+        raise RunAError("no %d periods between %d after the last code change and the step"
+                        % (SPE_PERIODS, SPE_WAIT))
+    k, slope = best
+    pe = pe_all[k:k + SPE_PERIODS]
+    fig["spe_signed_ps"] = float(np.mean(pe[:, 1])) * 1e12
+    fig["spe_ps"] = abs(fig["spe_signed_ps"])
+    fig["spe_drift_ps"] = abs(slope) * 1e12
+    fig["spe_window_periods"] = float((pe[0, 0] - t_change) / TREF)
+    if abs(slope) > SPE_DRIFT_MAX:
+        raise RunAError("the phase still drifts %.2f ps a period in the last window before the step "
+                        "(at most %.1f)" % (abs(slope) * 1e12, SPE_DRIFT_MAX * 1e12))
+    ta, tb = pe[0, 0], pe[0, 0] + SPE_PERIODS * TREF
     npts = 16 * 1024
     ts = ta + np.arange(npts) * (16 * TREF / npts)
     v = np.interp(ts, t, w["v(vc)"])
@@ -571,12 +589,15 @@ def run(params, rundir):
     fig["ring_fit_minutes"] = (time.time() - t0) / 60
     if not sol:
         raise RunAError("no fitted parameters: no predicted trim code to write")
-    # The stored calibration: the model's code for the voltage at which this loop locks, the
-    # fitted ring's 1 GHz point (the model's V_eq(code) read at v_lock_ring_v). The model's own
-    # vc_lock (its ring fit, read 30 ns after a kick) lies 0.4 mV (ff), 2.5 mV (tt) and 4.9 mV (ss)
-    # above run A's ring fit, 0, 6 and 10 codes of V_eq (clean-clone CI run of d1a7a8a), which the
-    # monitor's search would otherwise walk at 16 periods a code (doc/blocks/run_a.md).
-    code = int(mloop.trim_code(params, N, ring["v_lock"])[0])   # printed as trim_code_written
+    # stored calibration: the model's balance code at the fitted ring's 1 GHz point
+    code = int(mloop.trim_code(params, N, ring["v_lock"])[0])
+    t1 = time.time()
+    cal = calibrate_ck4(ring, code, mloop.veq(params, N, code), rundir)
+    ring["d_ck2_ck4f"] -= cal["trim_s"]
+    fig["cal_veq_divider_v"] = cal["veq_t"]
+    fig["cal_veq_behavioural_v"] = cal["veq_a"]
+    fig["ck4_fall_trim_ps"] = cal["trim_s"] * 1e12
+    fig["cal_minutes"] = (time.time() - t1) / 60
     tl1, tl2 = timeline_a1(ring), timeline_a2(ring)
     vvp = compile_ctrl(rundir)
     decks = {"A1": write_deck("A1", ring, tl1, 512, rundir),

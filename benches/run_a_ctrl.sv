@@ -1,13 +1,4 @@
-// Run A's logic: the RTL phase-error monitor (rtl/pemon.sv) as d_cosim runs it in ngspice.
-// The bench writes the stored calibration (load_val, a rising edge on load) and starts the search
-// around it (a rising edge on start: base = load_val, first step 2^K_FIRST; pemon settles before
-// each decision and may walk on one code at a time, so the search's length varies). bb, up and dn
-// come from the transistor bang-bang flop and PFD through adc_bridges; as in friar_ctrl, they are
-// sampled at the reference's falling edge. code drives the sensing circuit's trim through
-// dac_bridges. When the search ends, the wrapper waits AFTER_PERIODS (the periods after trim that
-// give the spur and run A's own phase error), then raises step_req at a falling reference edge (the
-// bench advances the reference's phase by 500 ps then, in its low half), and fin STEP_PERIODS
-// later (the bench stops there).
+// ---- run_a_ctrl.sv  run A's phase-error monitor for d_cosim -----------------------------------
 // Port order is the d_cosim order: inputs, then outputs; vectors MSB first.
 `timescale 1ns / 1ps
 module run_a_ctrl (
@@ -24,33 +15,44 @@ module run_a_ctrl (
   output logic       step_req,
   output logic       fin
 );
-  localparam logic [3:0] K_FIRST  = 4'd3;   // +-8 LSB first step: 8, 4, 2, 1 (F9)
-  localparam int AFTER_PERIODS    = 18;
-  localparam int STEP_PERIODS     = 26;   // 0.83 us: the response is in its tail by 0.8 us (fn near 1.1 MHz, zeta near 0.6)
+  localparam logic [3:0] K_FIRST = 4'd3;     // +-8 codes around the stored one
+  // The settled window opens 40 periods after the last code change and is 16 periods long; the
+  // 8 periods after it let it open later while the phase still drifts.
+  localparam int HOLD_PERIODS = 64;
+  localparam int STEP_PERIODS = 26;          // the step response's tail, fn near 1.1 MHz
+
   logic bb_f, up_f, dn_f, load_q, start_q, load_p, start_p, started, ended;
   logic done, end_hi, end_lo, retrimmed, retrim_end;
-  logic [7:0] cnt;
+  logic [9:0] code_q;
+  logic [7:0] since_change, after_step;
 
+  // votes at the reference's falling edge, as friar_ctrl samples them
   always_ff @(negedge ref_clk or negedge rst_n)
     if (!rst_n) begin bb_f <= 1'b0; up_f <= 1'b0; dn_f <= 1'b0; end
     else begin bb_f <= bb; up_f <= up; dn_f <= dn; end
 
+  // bench strobes
   always_ff @(posedge ref_clk or negedge rst_n)
     if (!rst_n) begin load_q <= 1'b0; start_q <= 1'b0; end
     else begin load_q <= load; start_q <= start; end
   assign load_p  = load & ~load_q;
   assign start_p = start & ~start_q;
 
-  // after the search: count periods at the falling edge (the reference is low for half a period)
+  // hold, step and stop
   always_ff @(negedge ref_clk or negedge rst_n)
-    if (!rst_n) begin started <= 1'b0; ended <= 1'b0; cnt <= '0; step_req <= 1'b0; fin <= 1'b0; end
-    else begin
+    if (!rst_n) begin
+      started <= 1'b0; ended <= 1'b0; code_q <= '0; since_change <= '0; after_step <= '0;
+      step_req <= 1'b0; fin <= 1'b0;
+    end else begin
+      code_q <= code;
+      if (code != code_q) since_change <= '0;
+      else if (since_change != 8'hff) since_change <= since_change + 8'd1;
       if (busy) started <= 1'b1;
       if (started && !busy) ended <= 1'b1;
-      if (ended) begin
-        cnt <= cnt + 8'd1;
-        if (cnt == 8'(AFTER_PERIODS - 1)) step_req <= 1'b1;
-        if (cnt == 8'(AFTER_PERIODS + STEP_PERIODS - 1)) fin <= 1'b1;
+      if (ended && code == code_q && since_change >= 8'(HOLD_PERIODS)) step_req <= 1'b1;
+      if (step_req) begin
+        after_step <= after_step + 8'd1;
+        if (after_step == 8'(STEP_PERIODS - 1)) fin <= 1'b1;
       end
     end
 

@@ -1,42 +1,5 @@
 #!/usr/bin/env python3
-"""Run B: ten reference periods of the whole transistor loop, started in lock (architecture.md,
-"Benches and CI"; design review F6, F8).
-
-Steps, each a plain ngspice deck run through model/spicerun.py (the corner's models and the cells'
-netlists swapped in: $SIGNOFF_HEADER and $SIGNOFF_NETLIST under signoff, build/kit/CORNER.spice and
-build/netlists/ alone):
-  1. benches/run_b_ring.sp, one transient a try: the vc at which the transistor ring, loaded as in
-     the loop (div4_tspc, outbuf with its 0.5 pF), runs at 1.0 GHz in the chosen band, within
-     100 ppm (plan: 0.02 %): two tries side by side from the fit's f(vc), then secant steps.
-     The band is the caller's (run A's); without one, the parameter file's band nearest 1.0 GHz at
-     0.85 V; without either, a binary search on the ring at 0.85 V and the neighbour across 1 GHz.
-  2. benches/run_b_ssc.sp: the trim code at which the sensing circuit alone (fed by the bias cell,
-     clocked at 1.0 GHz by div4_tspc from a real source) puts zero mean current into vc held there.
-  3. benches/run_b_loop.sp: the whole transistor loop (pll_core with a 0 V ammeter between the pump
-     and vc) from the operating point (the ring kicked), vc held at the preset while the trim is
-     taken on the held loop (step 2's code moved by the hold current over the LSB, twice), released
-     4 ns before reference edge 1 with the reference at zero offset, advanced 500 ps from edge 7.
-  4. benches/run_b_mon.sp: the RTL frequency monitor (rtl/fmon.sv, wrapped by benches/run_b_mon.sv,
-     compiled by Icarus into the run folder) counts that run's transistor ck16 through d_cosim, its
-     ref_in and ck16 edges and the release (pfd_rst falling) replayed as PWL.
-Figures (computed here from the loop deck's waveforms, crossings interpolated linearly):
-  spe_ps              |mean(fb - ref)| at the detector inputs over reference edges 1..6
-  drift_ps_per_period slope of (fb - ref) over edges 1..6 (least squares); over 20 ps fails the run
-  correction_fc       pump charge into vc (integral of the pump's current, up minus down) from 1 ns
-                      before the advanced edge 7 over one reference period; positive is right
-  cycle_count_error   |ring rising edges between reference edges 1 and 11 - 10 x 32|
-  fmon_count_error    |RTL monitor count of the transistor ck16 over W = 6 periods - 32 x 6 / 16|
-  power_mw            all of pll_core's supply between reference edges 1 and 11 x VDD (buffer into
-                      its 0.5 pF); the bench's drivers are on their own supply
-and vc_bisect_v, ring_err_ppm, trim_code_run_b, band, the monitor's raw count and the step's own
-figures. Any failed step raises RunBError; the CLI then exits non-zero and prints no figure.
-
-API:  run(params, rundir, band=None, code=None) -> dict of figures
-      params: the fit's parameters (dict, or a parameter file's path), or None
-      band:   the band to use (run A's); code: a first guess for the trim search (run A's code)
-CLI:  SIGNOFF_CORNER=tt_27C_1v80 python3 benches/run_b.py RUNDIR [--band B] [--code C] [--params FILE]
-Cost per corner: see doc/blocks/run_b.md.
-"""
+# ---- run_b.py  ten periods of the transistor loop in lock ----------------------------------------
 import argparse
 import os
 import re
@@ -334,8 +297,8 @@ def analyse(wave, lf, vdd, rundir, vvp):
     out = {}
     k = np.arange(6)
     first = dfr[:6]
-    out["spe_ps"] = abs(first.mean()) * 1e12
-    out["spe_signed_ps"] = first.mean() * 1e12
+    out["spe_start_ps"] = abs(first.mean()) * 1e12
+    out["spe_start_signed_ps"] = first.mean() * 1e12
     slope = np.polyfit(k, first, 1)[0]
     out["drift_ps_per_period"] = abs(slope) * 1e12
     out["drift_signed_ps_per_period"] = slope * 1e12
@@ -416,7 +379,7 @@ def run(params, rundir, band=None, code=None):
 
 
 def main():
-    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap = argparse.ArgumentParser(description="run B of the loop bench")
     ap.add_argument("rundir")
     ap.add_argument("--band", type=int)
     ap.add_argument("--code", type=int)

@@ -46,7 +46,7 @@
 .include build/netlists/vcmon.spice
 .include build/netlists/outbuf.spice
 * @@PLL_CORE@@
-.param band=13 vcpre=0.7296 code=366 lsb=9n tstp=0.35u tend=0.79u
+.param band=13 vcpre=0.7296 code=366 lsb=9n tstp=0.35u tend=0.79u fixed=0 nostep=0
 .func bit(c,k) {floor(c/2**k) - 2*floor(c/2**(k+1))}
 
 .subckt bdrv in out vdd vss
@@ -101,6 +101,12 @@ vplsb plsb 0 {lsb}
 rplsb plsb 0 1meg
 vpcode pcode 0 {code}
 rpcode pcode 0 1meg
+* fixed = 1 keeps the code as given; nostep = 1 leaves out the 500 ps step (the long runs of
+* benches/lock_corners.py)
+vpfixed pfixed 0 {fixed}
+rpfixed pfixed 0 1meg
+vpnostep pnostep 0 {nostep}
+rpnostep pnostep 0 1meg
 .nodeset v(xpll.xbias.vn)=0.76 v(xpll.xbias.vp)=0.53
 .ic v(xpll.xssc.spd)={vdd-0.1} v(xpll.xssc.sph)={vdd-0.1} v(xpll.xssc.spc0)={vdd-0.1}
 + v(xpll.xssc.spc1)={vdd-0.1} v(xpll.xssc.spc2)={vdd-0.1} v(xpll.xssc.spc3)={vdd-0.1}
@@ -123,6 +129,8 @@ let vh = vd0/2
 let tstp = @vptstp[dc]
 let lsb = @vplsb[dc]
 let code = @vpcode[dc]
+let fixed = @vpfixed[dc]
+let nostep = @vpnostep[dc]
 let tm = 64n
 * ---- the trim on the loop itself: with vc held and the PFD in reset, the hold switch carries all
 * ---- the current into vc (the sensing circuit's, the idle pump's leakage); two corrections of the
@@ -154,6 +162,9 @@ while k lt 2
   echo "hold_i_na_$&k = $&ihna"
   echo "hold_code_$&k = $&code"
   let dcode = floor(-ih/lsb + 0.5)
+  if fixed gt 0.5
+    let dcode = 0
+  end
   let code = max(0, min(1023, code + dcode))
   let vb = vd0*(floor(code/1) - 2*floor(code/2))
   alter @vt0[dc] = $&vb
@@ -234,6 +245,9 @@ end
 let tda = tnext - ddrv
 let tdb = tda - 500p
 let tswv = tnext + 5*32n + 24n
+if nostep gt 0.5
+  let tswv = 1
+end
 let trl = tnext - 4n
 let trl2 = trl + 50p
 echo "ref_edge1_s = $&tnext"

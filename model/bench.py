@@ -1,30 +1,5 @@
 #!/usr/bin/env python3
-"""The `model` and `loop` command benches of signoff/friar_clock.toml (architecture.md, "Benches and CI").
-
-    python3 model/bench.py model     the fit (model/fit.py) at the corner, the loop equations
-                                     (model/loop.py) per ratio, the lock time of the RTL around the
-                                     real-number models (tb/lock_time.py), the noise budget at 1 GHz
-                                     (model/noise.py) and the sensing circuit's phases on the divider's
-                                     own clocks (benches/blocks/ssc_phases_tb.sp)
-    python3 model/bench.py loop      the fit again (benches share no results), then run A
-                                     (benches/run_a.py) and run B (benches/run_b.py) side by side
-
-Runs in $SIGNOFF_DIR under signoff (the corner from $SIGNOFF_CORNER, the cells from $SIGNOFF_NETLIST),
-else in build/run/model/CORNER (SIGNOFF_CORNER, default tt_27C_1v80). Prints `name = number`:
-  model: peaking_db and bw_mhz once per ratio (24, 28, 32, in that order, each on its own line),
-         lock_us per ratio, jitter_ps (1 GHz), phi_width_ps; informative: fn_mhz_N, zeta_N,
-         loop_gain_N, band_N, vc_lock_N, kvf_N, trim_code_N, veq_reset_N, spe_model_before_trim_ps_N,
-         g_us_N, the noise budget's other figures (noise_*), the sensing-phase figures (ssc_*), and the
-         cost of each part in seconds (fit_s, lock_time_s, noise_s, phases_s).
-  loop:  run A's and run B's figures under their own names (a name both print gets run_a_/run_b_).
-Any failure prints a plain message and the bench exits 1 after printing what it did measure; a
-figure that could not be measured is never printed.
-Cost per corner, wall minutes in the clean-clone CI run of d1a7a8a (every bench at once on the 8
-cores; tt / ss / ff): model: fit 8.2 / 7.2 / 7.5 at its lower priority, then side by side lock time
-1.4 / 1.3 / 1.3 (Verilator build included), noise budget 11.3 / 9.9 / not run and sensing phases
-5.4 / 4.3 / 5.3; loop: the fit 2.9 / 2.7 / 3.1, then the longer of run A and run B (run A 32.8 /
-28.3 / 40.5: see their notes).
-"""
+# ---- bench.py  model and loop command benches ----------------------------------------------------
 import math
 import os
 import sys
@@ -42,7 +17,7 @@ import loop as loopmod  # noqa: E402
 RATIOS = (24, 28, 32)
 # the loop bench's row figures and the run that makes each (the settling run A, the ten periods B)
 ROW_RUN = {"freq_error_ppm": "run_a", "spe_before_trim_ps": "run_a", "ref_spur_dbc": "run_a",
-           "step_error_pct": "run_a", "vc_park_pull_mv": "run_a", "spe_ps": "run_b",
+           "step_error_pct": "run_a", "vc_park_pull_mv": "run_a", "spe_ps": "run_a",
            "cycle_count_error": "run_b", "correction_fc": "run_b", "fmon_count_error": "run_b",
            "power_mw": "run_b"}
 
@@ -187,9 +162,7 @@ def model_bench():
 
 def loop_bench():
     rd = rundir_of("loop")
-    # run A and run B use no figure of fit_detect_tb (the detectors' delays, the comparators'
-    # thresholds): the loop bench's fit leaves it out
-    p, ppath = do_fit(rd, detect=False)
+    p, ppath = do_fit(rd)
     r32 = loopmod.solve(p, 32)
     say("band_model", r32["band"])
     say("trim_code_model", r32["trim_code"])
@@ -246,7 +219,7 @@ def loop_bench():
 
 def main(argv):
     if not argv or argv[0] not in ("model", "loop"):
-        print(__doc__)
+        print("usage: bench.py model|loop")
         return 2
     try:
         return model_bench() if argv[0] == "model" else loop_bench()

@@ -1,48 +1,5 @@
 #!/usr/bin/env python3
-"""The model's fit: short block benches at the corner, turned into the parameter file (model/README.md).
-
-API (the model and loop benches, run A and run B import these; keep them stable):
-
-    fit(rundir, jobs=None, log=None) -> dict
-        Runs the four fit decks below at the corner (through model/spicerun.py: $SIGNOFF_HEADER and
-        $SIGNOFF_NETLIST under signoff, build/kit/$SIGNOFF_CORNER.spice and build/netlists/ alone),
-        each in its own folder under rundir, and returns the parameters: the keys of model/README.md
-        plus the extra keys listed below. jobs: decks run at once (default $FIT_JOBS, else 1).
-        log: a function taking one line of progress text (default: none).
-        Any deck that fails, or a figure missing or out of range, raises FitError.
-    write_params(p, path)     one `key value` a line, SI units, the corner's name as text
-    read_params(path) -> dict floats (the `corner` key stays text); a malformed line raises FitError
-
-Decks (benches/blocks/, cost of one core at tt on this machine, shared):
-    fit_ring_tb    ring + div4_tspc + outbuf on 0.5 pF, 16 bands x vc 0.75/0.85/0.95 V,   40-95 s
-                   as two runs of 8 bands
-    fit_ssc_tb     ssc (bias-fed) on the divider's own ck4/ck2, vc forced at two levels that
-                   bracket V_eq, N = 24/28/32 x codes 0/256/512/768/1023: V_eq and G0 116-150 s
-    fit_detect_tb  pfd on-time, bbpd offset (sliding fb), vcmon thresholds (vc ramps)        45 s
-    fit_misc_tb    pump current per ratio from the bias cell and its mismatch, vcset's park
-                   voltage, Cp, Issc per ratio and code (operating points)                   10 s
-
-What each key is fitted from:
-    f085_k, kv_k, kv2_k   quadratic through f(0.75), f(0.85), f(0.95) of band k:
-                          kv = (f095 - f075) / 0.2, kv2 = (f095 + f075 - 2 f085) / 0.02
-    icp_N, icp_mismatch   up current at vc 0.85 V; (dn - up) / up at N = 32
-    cp                    1 uA for 10 ns into cp_mim: C = 10 fC / dV
-    ssc_i_N               Issc at code 512 (charging state, x held at 0.85 V)
-    ssc_cx, ssc_vx0       least squares over the nine V_eq points of codes 0/512/1023:
-                          V_eq = Issc(N, code) 2 / f_N / cx + vx0
-    ssc_lsb               (Issc(1023) - Issc(0)) / 1023 / Issc(512), mean over the ratios
-    pfd_on_s              mean width of up and dn at zero offset
-    bb_offset_s           fb delay at which bb turns from 0 (fb early) to 1 (fb late)
-    vset_v                vc parked by vcset (set high), DC
-    vcmon_lo, vcmon_hi    vc where lo falls / hi rises on a slow ramp
-Extra keys (used by model/loop.py, ignored by the real-number models):
-    ssc_veq_N_C, ssc_g0_N_C   V_eq (V) and the sharing conductance at a fixed frequency G0 = f4 Csh (S)
-                              for N = 24, 28, 32 and C = 0, 256, 512, 768, 1023 (V_eq(code) between
-                              them by a quadratic through the three nearest codes: the linear Vx
-                              model misses it by tens of mV)
-    ssc_fit_rms_v             rms residual of the linear V_eq model
-CLI:  SIGNOFF_CORNER=ss_125C_1v71 python3 model/fit.py RUNDIR [PARAMS_OUT]
-"""
+# ---- fit.py  model parameters from the block benches at a corner ------------------------------
 import os
 import sys
 import time
@@ -59,6 +16,7 @@ CODES = (0, 512, 1023)
 # the codes of fit_ssc_tb's V_eq and G0 points (V_eq bends near the top codes at ss and G0 has a
 # hump near code 800: three codes missed them by tens of mV and about 10 %)
 SSC_CODES = {n: (0, 256, 512, 768, 1023) for n in RATIOS}
+DAC_FILE = "dac_issc.txt"      # fit_dac_tb's code and Issc (A) a line
 NBANDS = 16
 
 
@@ -133,6 +91,42 @@ def ssc_params(fs, fm):
     return p
 
 
+def cp_params(fc):
+    """The pump's charge a reference period at zero phase error, with the PFD running."""
+    keys = ["q0_fc_0v65", "q0_fc_0v85", "q0_fc_1v05"]
+    _need(fc, "fit_cp_tb", keys)
+    p = {}
+    for k, v in zip(keys, (65, 85, 105)):
+        if not abs(fc[k]) < 20:
+            raise FitError("fit_cp_tb: %s = %.3g fC out of range" % (k, fc[k]))
+        p["cp_q0_%03d" % v] = fc[k] * 1e-15
+    return p
+
+
+def dac_params(fd, rundir):
+    """Issc of every trim code at N = 32, from the all-codes run's file."""
+    _need(fd, "fit_dac_tb", ["dac_points"])
+    path = os.path.join(rundir, DAC_FILE)
+    if not os.path.exists(path):
+        raise FitError("fit_dac_tb wrote no %s" % path)
+    rows = []
+    for line in open(path):
+        f = line.split()
+        if not f or f[0].startswith("#"):
+            continue
+        try:
+            rows.append((int(round(float(f[0]))), float(f[1])))
+        except (ValueError, IndexError):
+            raise FitError("%s: unreadable line %r" % (path, line.strip()))
+    codes = [c for c, _ in rows]
+    if codes != list(range(1024)):
+        raise FitError("%s: %d rows, not the codes 0..1023 in order" % (path, len(rows)))
+    i = np.array([v for _, v in rows])
+    if not (np.all(i > 0) and np.all(np.diff(i) > 0)):
+        raise FitError("%s: Issc not positive and rising with the code" % path)
+    return {"dac_issc_%d" % c: float(v) for c, v in rows}
+
+
 def fit(rundir, jobs=None, log=None, detect=True):
     """Run the fit decks at the corner; return the parameter dict (see the module's text).
     detect=False leaves out fit_detect_tb and its keys (pfd_on_s, bb_offset_s, vcmon_lo, vcmon_hi):
@@ -143,7 +137,8 @@ def fit(rundir, jobs=None, log=None, detect=True):
     # the ring's 16 bands as two runs of fit_ring_tb (bands 0-7 and 8-15), the longest deck first
     runs = [("fit_ring_tb", "fit_ring_tb_a", {"kfirst": 0, "klast": 7}),
             ("fit_ring_tb", "fit_ring_tb_b", {"kfirst": 8, "klast": 15}),
-            ("fit_ssc_tb", None, None), ("fit_misc_tb", None, None)]
+            ("fit_ssc_tb", None, None), ("fit_misc_tb", None, None), ("fit_cp_tb", None, None),
+            ("fit_dac_tb", None, None)]
     if detect:
         runs.insert(3, ("fit_detect_tb", None, None))
     out = {}
@@ -163,6 +158,8 @@ def fit(rundir, jobs=None, log=None, detect=True):
     p.update(ring_params(out["fit_ring_tb"]))
     p.update(ssc_params(out["fit_ssc_tb"], fm))
     p["vset_v"] = fm["vset_v"]
+    p.update(cp_params(out["fit_cp_tb"]))
+    p.update(dac_params(out["fit_dac_tb"], os.path.join(rundir, "fit_dac_tb")))
     checks = [("cp", 0.1e-12, 10e-12), ("vset_v", 0.3, 1.5), ("ssc_cx", 10e-15, 200e-15)]
     if detect:
         fd = out["fit_detect_tb"]
@@ -211,7 +208,7 @@ def read_params(path):
 
 def main(argv):
     if not argv:
-        print(__doc__)
+        print("usage: fit.py RUNDIR [PARAMS_OUT]")
         return 2
     rundir = argv[0]
     out = argv[1] if len(argv) > 1 else os.path.join(rundir, "params.txt")

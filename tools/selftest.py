@@ -269,7 +269,7 @@ def judge(corner, short, figs_by_n, p):
                 continue
             st, fl, sf, cnt = need("reg_status"), need("reg_flags"), need("reg_selftest"), need("reg_counts")
             b = bits(st, 7, 4)
-            eq = loopmod.solve(p, n)["band"]
+            eq = loopmod.nearest_band(p, n * loopmod.FREF)
             band.put(n, "%d (equations %d)" % (b, eq), bits(fl, 5, 5) == 0 and bits(sf, 3, 3) == 0)
             lk.put(n, "%.2f µs" % lus, lus <= LOCK_MAX_US)
             st2, fl2 = need("reg_status_after_fmon"), need("reg_flags_after_fmon")
