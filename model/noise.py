@@ -98,6 +98,17 @@ L_XTAL = -150.0                     # reference floor, dBc/Hz at 31.25 MHz
 F_LO, F_HI = 10e3, 15e6             # jitter band
 FGRID = 10 ** (3 + np.arange(21) / 4.0)   # .noise dec 4 1k 100meg
 
+# Kit resistors as ngspice's .noise sees them (tests/test_noise.py). high_po is plain
+# model resistors (head and body), so .noise counts it. xhigh_po's body depends on its own voltage,
+# so ngspice makes it a B source with no noise and only its heads are counted: its body's 4kT/R is
+# added by hand. A type not listed here stops the budget until it has been tested.
+KIT_RES = {
+    "sky130_fd_pr__res_high_po_0p35": "counted",
+    "sky130_fd_pr__res_high_po_0p69": "counted",
+    "sky130_fd_pr__res_xhigh_po_0p35": "silent body",
+}
+R_LIMITS = (10.0, 1e9)              # plausible body resistance at the operating point, ohm
+
 
 class NoiseError(RuntimeError):
     pass
@@ -144,6 +155,82 @@ def _check_nodes():
             raise NoiseError("ring netlist has no node %s (model/noise.py RING_NODES/BIAS_NODES)" % n)
 
 
+# ---------------------------------------------------------------- kit resistors
+def kit_resistors(cells, files=None):
+    """Every kit resistor instance of each cell: {cell: [(instance, type)]}, names in lower case."""
+    text = ""
+    for path in files or spicerun.netlists(cells):
+        with open(path) as f:
+            text += f.read() + "\n"
+    text = re.sub(r"\n\+", " ", text)
+    found = {}
+    for m in re.finditer(r"^\.subckt\s+(\S+).*?^\.ends", text, re.S | re.M | re.I):
+        cell = m.group(1).lower()
+        if cell not in cells:
+            continue
+        rows = []
+        for line in m.group(0).splitlines()[1:]:
+            tok = line.lower().split()
+            if not tok or not tok[0].startswith("x"):
+                continue
+            named = [k for k, w in enumerate(tok) if "=" in w]
+            model = tok[named[0] - 1] if named else tok[-1]
+            if not model.startswith("sky130_fd_pr__"):
+                raise NoiseError("%s: %s is an own subcircuit (%s); its resistors are not searched"
+                                 % (cell, tok[0], model))
+            if not model.startswith("sky130_fd_pr__res_"):
+                continue
+            if model not in KIT_RES:
+                raise NoiseError("%s: %s is a %s, whose .noise has not been tested (KIT_RES)"
+                                 % (cell, tok[0], model))
+            mult = [w for w in tok if re.match(r"(m|mult)=", w)]
+            if any(w.split("=")[1] not in ("1", "1.0") for w in mult):
+                raise NoiseError("%s: %s has %s; only single resistors are handled"
+                                 % (cell, tok[0], " ".join(mult)))
+            rows.append((tok[0], model))
+        found[cell] = rows
+    missing = [c for c in cells if c not in found]
+    if missing:
+        raise NoiseError("no .subckt %s in %s" % (", ".join(missing), ", ".join(files or spicerun.netlists(cells))))
+    return found
+
+
+def silent_body_noise(paths, start=0):
+    """Deck lines that add the thermal noise of each silent xhigh_po body (paths such as xssc.xrnin).
+
+    A plain resistor rktK, shorted by the 0 V source vktK, carries only its own noise current; fktK
+    copies that current across the body's nodes t1 and t2, so the circuit's small-signal stays the
+    kit's. After an op the control lines set rktK to the body's V/I there and print both, so that a
+    failed let or alter is seen. Returns (elements, control lines, {rktK: path})."""
+    elements, control, alias = [], [], {}
+    for k, path in enumerate(paths, start):
+        name = "rkt%d" % k
+        body = "%s.x0" % path
+        elements += ["vkt%d kt%d 0 0" % (k, k),
+                     "%s kt%d 0 1" % (name, k),
+                     "fkt%d %s.t1 %s.t2 vkt%d 1" % (k, body, body, k)]
+        control += ["let %s_v = (v(%s.t1) - v(%s.t2)) / @b.%s.brbody[i]" % (name, body, body, body),
+                    "alter %s = $&%s_v" % (name, name),
+                    "let %s_s = @%s[resistance]" % (name, name),
+                    'echo "%s_ohm = $&%s_v"' % (name, name),
+                    'echo "%s_set_ohm = $&%s_s"' % (name, name)]
+        alias[name] = path
+    return elements, control, alias
+
+
+def check_bodies(figs, alias, deck):
+    """The body resistances a deck printed: {path: ohm}; a missing or implausible one raises."""
+    out = {}
+    for name, path in alias.items():
+        r, s = figs.get(name + "_ohm"), figs.get(name + "_set_ohm")
+        if r is None or s is None:
+            raise NoiseError("%s printed no %s_ohm or %s_set_ohm (%s)" % (deck, name, name, path))
+        if not (R_LIMITS[0] < r < R_LIMITS[1]) or abs(s / r - 1) > 1e-4:
+            raise NoiseError("%s: body of %s at %.4g ohm, set to %.4g ohm" % (deck, path, r, s))
+        out[path] = r
+    return out
+
+
 # ---------------------------------------------------------------- readers
 def read_wrdata(path):
     """wrdata file: pairs of columns (scale, value); returns time and the values."""
@@ -159,33 +246,25 @@ def read_raw_ascii(path):
     """ngspice ascii raw file of one real plot: {name: array}."""
     if not os.path.exists(path):
         raise NoiseError("missing " + path)
-    names, vals, npts, nvar = [], [], 0, 0
-    with open(path) as f:
+    with open(path, errors="replace") as f:
         lines = f.read().split("\n")
-    i = 0
-    while i < len(lines):
-        s = lines[i]
-        if s.startswith("No. Variables:"):
-            nvar = int(s.split(":")[1])
-        elif s.startswith("No. Points:"):
-            npts = int(s.split(":")[1])
-        elif s.startswith("Variables:"):
-            for k in range(nvar):
-                names.append(lines[i + 1 + k].split()[1])
-            i += nvar
-        elif s.startswith("Values:"):
-            nums = " ".join(lines[i + 1:]).split()
-            # each point: index, then nvar values
-            arr = []
-            p = 0
-            for _ in range(npts):
-                p += 1
-                arr.append([float(x) for x in nums[p:p + nvar]])
-                p += nvar
-            vals = np.array(arr)
-            break
-        i += 1
-    if not names or len(vals) != npts or npts == 0:
+    names, vals, npts, nvar = [], None, 0, 0
+    try:
+        for i, s in enumerate(lines):
+            if s.startswith("No. Variables:"):
+                nvar = int(s.split(":")[1])
+            elif s.startswith("No. Points:"):
+                npts = int(s.split(":")[1])
+            elif s.startswith("Variables:"):
+                names = [lines[i + 1 + k].split()[1] for k in range(nvar)]
+            elif s.startswith("Values:"):
+                nums = " ".join(lines[i + 1:]).split()[:npts * (nvar + 1)]
+                # each point: its index, then nvar values
+                vals = np.array(nums, float).reshape(npts, nvar + 1)[:, 1:]
+                break
+    except (ValueError, IndexError):
+        vals = None
+    if vals is None or npts == 0 or len(names) != nvar or not np.all(np.isfinite(vals)):
         raise NoiseError("unreadable raw file " + path)
     return {n: vals[:, k] for k, n in enumerate(names)}
 
@@ -193,8 +272,10 @@ def read_raw_ascii(path):
 _COMP = re.compile(r"[._](id|igb|igd|igs|rbdb|rbpb|rbpd|rbps|rbsb|rd|rg|rs|thermal)$")
 
 
-def device_densities(raw):
-    """Per device instance: (total, 1/f) noise densities squared (unit^2/Hz), summed over its parts."""
+def device_densities(raw, alias=None):
+    """Per device instance: (total, 1/f) noise densities squared (unit^2/Hz), summed over its parts.
+    alias maps an added top-level element (rktK) to the instance whose noise it carries."""
+    alias = alias or {}
     tot, flk = {}, {}
     for name, v in raw.items():
         if not name.startswith("onoise") or name == "onoise_spectrum":
@@ -206,6 +287,10 @@ def device_densities(raw):
             is_f = True
         elif _COMP.search(s):
             continue
+        if s in alias:
+            d = flk if is_f else tot
+            d[alias[s]] = d.get(alias[s], 0.0) + np.asarray(v) ** 2
+            continue
         toks = s.split(".")
         if len(toks) < 2:
             continue
@@ -213,6 +298,9 @@ def device_densities(raw):
         key = ".".join(path[:2]) if path[0].startswith("x") and len(path) > 1 else path[0]
         d = flk if is_f else tot
         d[key] = d.get(key, 0.0) + np.asarray(v) ** 2
+    lost = [a for a in alias.values() if a not in tot]
+    if lost:
+        raise NoiseError("no noise of the added body source for %s" % ", ".join(lost))
     return tot, flk
 
 
@@ -372,13 +460,17 @@ def isf(rundir, band, vc, f0):
 # ---------------------------------------------------------------- step 3: .noise at bias points
 def ring_noise(rundir, band, vc, isfr):
     rd = os.path.abspath(rundir)
-    holds = []
+    kit = kit_resistors(["ring"])["ring"]
+    bodies, body_ctl, alias = silent_body_noise(["x1." + i for i, m in kit
+                                                 if KIT_RES[m] == "silent body"])
+    holds = list(bodies)
     for j, n in enumerate(RING_NODES):
         holds.append("vh%d x1.%s 0 %.4f" % (j, n, isfr["points"][0][j]))
         holds.append("ho%d o%d 0 vh%d 1" % (j, j, j))
     holds.append("bfm fm 0 v = " + " + ".join("(%.6e)*v(x1.%s)" % (k, n)
                                              for k, n in zip(isfr["kfv"], BIAS_NODES)))
-    ctl = []
+    # body resistances at the op of the first point (the V-to-I does not see the held nodes)
+    ctl = ["op"] + body_ctl + ["destroy all"]
     outs = ["o%d" % j for j in range(len(RING_NODES))] + ["fm"]
     files = {}
     for g, p in enumerate(isfr["points"]):
@@ -394,27 +486,34 @@ def ring_noise(rundir, band, vc, isfr):
     text = _deck("ring_noise_tb.sp")
     text = _replace_block(text, "holds", "\n".join(holds))
     text = _replace_block(text, "points", "\n".join(ctl))
-    spicerun.run_deck(text, rundir, params=dict(_band_params(band), vcv="%.5f" % vc),
-                      name="ring_noise", need=["ring_noise_done"])
+    figs = spicerun.run_deck(text, rundir, params=dict(_band_params(band), vcv="%.5f" % vc),
+                             name="ring_noise", need=["ring_noise_done"])
+    body_ohm = check_bodies(figs, alias, "ring_noise")
     res = {}
     for (g, o), f in files.items():
         raw = read_raw_ascii(f)
         if len(raw["frequency"]) != len(FGRID):
             raise NoiseError("unexpected frequency grid in " + f)
-        res[(g, o)] = device_densities(raw)
-    return res, outs
+        res[(g, o)] = device_densities(raw, alias)
+    return res, outs, {"x1." + i for i, _ in kit}, body_ohm
 
 
-def ring_phase_noise(isfr, res, outs):
-    """Per device group: S_phi (rad^2/Hz) split in its white and 1/f parts."""
+def ring_phase_noise(isfr, res, outs, resistors=()):
+    """Per device group: S_phi (rad^2/Hz) split in its white and 1/f parts; and the kit resistors'
+    S_phi (white and 1/f together)."""
     h = isfr["h"]
     npt = h.shape[1]
     w2 = (2 * math.pi * FGRID) ** 2
     groups = {}
 
-    def add(group, white, flick):
+    res_part = np.zeros_like(FGRID)
+
+    def add(group, white, flick, dev):
+        nonlocal res_part
         gw, gf = groups.get(group, (0.0, 0.0))
         groups[group] = (gw + white, gf + flick)
+        if dev in resistors:
+            res_part = res_part + white + flick
 
     devs = set()
     for (g, o), (tot, flk) in res.items():
@@ -434,13 +533,13 @@ def ring_phase_noise(isfr, res, outs):
                 W = np.clip(S - F, 0, None)
                 white = (h[j][:, None] ** 2 * W).mean(axis=0) / w2
                 flick = ((h[j][:, None] * np.sqrt(F)).mean(axis=0)) ** 2 / w2
-                add(grp, white, flick)
+                add(grp, white, flick, dev)
         else:
             S = np.array([res[(g, "fm")][0].get(dev, np.zeros_like(FGRID)) for g in range(npt)])
             F = np.array([res[(g, "fm")][1].get(dev, np.zeros_like(FGRID)) for g in range(npt)])
             add("ring bias and V-to-I", np.clip(S - F, 0, None).mean(axis=0) / FGRID ** 2,
-                F.mean(axis=0) / FGRID ** 2)
-    return groups
+                F.mean(axis=0) / FGRID ** 2, dev)
+    return groups, res_part
 
 
 # ---------------------------------------------------------------- step 5: loop sources
@@ -453,9 +552,17 @@ def loop_sources(rundir, icp_a, n, f0, t_on):
             os.remove(f)
     text = text.replace("write loop_noise_cp.raw", "write " + fcp)
     text = text.replace("write loop_noise_ssc.raw", "write " + fss)
+    prefix = {"bias": "xbias", "cp": "xcp", "ssc": "xssc"}
+    kit = kit_resistors(list(prefix))
+    resistors = {prefix[c] + "." + i for c in kit for i, _ in kit[c]}
+    bodies, body_ctl, alias = silent_body_noise(
+        [prefix[c] + "." + i for c in prefix for i, m in kit[c] if KIT_RES[m] == "silent body"])
+    text = _replace_block(text, "resnoise", "\n".join(bodies))
+    text = _replace_block(text, "resnoise-op", "\n".join(["op"] + body_ctl + ["destroy all"]))
     figs = spicerun.run_deck(text, rundir, name="loop_noise",
                              need=["noise_icp_a", "noise_issc_a", "noise_cp_1meg_a",
                                    "noise_ssc_1meg_a"])
+    body_ohm = check_bodies(figs, alias, "loop_noise")
     icp = icp_a if icp_a is not None else abs(figs["noise_icp_a"])
     if not 1e-6 < icp < 1e-4:
         raise NoiseError("pump current %.3g A out of range" % icp)
@@ -466,8 +573,9 @@ def loop_sources(rundir, icp_a, n, f0, t_on):
     d = t_on * FREF
     cs_cx = CP / (CX + CP)
     out = {"pump": 0.0, "ssc": 0.0, "bias": 0.0}
+    out_res = dict(out)
     for f, kind in ((fcp, "cp"), (fss, "ssc")):
-        tot, flk = device_densities(read_raw_ascii(f))
+        tot, flk = device_densities(read_raw_ascii(f), alias)
         for dev, S in tot.items():
             F = flk.get(dev, np.zeros_like(S))
             W = np.clip(S - F, 0, None)
@@ -480,13 +588,18 @@ def loop_sources(rundir, icp_a, n, f0, t_on):
             if top not in ("xbias", "xcp", "xssc"):
                 continue
             out[grp] = out[grp] + si
+            if dev in resistors:
+                out_res[grp] = out_res[grp] + si
     tk = TEMP.get(_corner_key(), 27.0) + 273.15
     f4 = f0 / 4
     out["ssc"] = out["ssc"] + 2 * f4 * 2 * KT_K * tk * CX * cs_cx   # kT/C of reset and share
     conv = (2 * math.pi / icp) ** 2
     sphi_in = {k: v * conv for k, v in out.items()}
     sphi_in["reference"] = np.full_like(FGRID, 2 * 10 ** (L_XTAL / 10))
-    return sphi_in, icp, figs
+    sphi_res = {k: v * conv + np.zeros_like(FGRID) for k, v in out_res.items()}
+    counts = {k: sum(1 for r in resistors if r.startswith(prefix[c] + "."))
+              for k, c in (("pump", "cp"), ("ssc", "ssc"), ("bias", "bias"))}
+    return sphi_in, icp, figs, {"res": sphi_res, "count": counts, "body_ohm": body_ohm}
 
 
 # ---------------------------------------------------------------- closed loop and jitter
@@ -523,8 +636,8 @@ def budget(rundir, fn_hz, zeta, icp_a=None, n=32, f0_hz=1e9, t_on_s=None):
     isfr = isf(rundir, sel["band"], sel["vc"], f0_hz)
     if abs(isfr["f_ref"] / f0_hz - 1) > 0.02:
         raise NoiseError("ISF run at %.1f MHz, not %.0f" % (isfr["f_ref"] / 1e6, f0_hz / 1e6))
-    res, outs = ring_noise(rundir, sel["band"], sel["vc"], isfr)
-    groups = ring_phase_noise(isfr, res, outs)
+    res, outs, ring_res, ring_body = ring_noise(rundir, sel["band"], sel["vc"], isfr)
+    groups, ring_res_part = ring_phase_noise(isfr, res, outs, ring_res)
     ring_w = sum(v[0] for v in groups.values())
     ring_f = sum(v[1] for v in groups.values())
     ring = ring_w + ring_f
@@ -539,12 +652,17 @@ def budget(rundir, fn_hz, zeta, icp_a=None, n=32, f0_hz=1e9, t_on_s=None):
             break
     if math.isnan(corner):
         corner = float(FGRID[0] if lr[0] < 0 else FGRID[-1])
-    sphi_in, icp, lfigs = loop_sources(rundir, icp_a, n, f0_hz, t_on)
+    sphi_in, icp, lfigs, lres = loop_sources(rundir, icp_a, n, f0_hz, t_on)
     hl, hh = transfers(FGRID, fn_hz, zeta)
     out = {"ring": ring * hh}
     for k, v in sphi_in.items():
         out[k] = v * n * n * hl
     jit = {k: integrate_L(FGRID, v, f0_hz) * 1e12 for k, v in out.items()}
+    out_res = {"ring": ring_res_part * hh}
+    for k, v in lres["res"].items():
+        out_res[k] = v * n * n * hl
+    jit_res = {k: integrate_L(FGRID, v, f0_hz) * 1e12 if np.any(v > 0) else 0.0
+               for k, v in out_res.items()}
     total = sum(out.values())
     res_d = {
         "L_100k_dbc": _at(FGRID, _db(ring), 1e5),
@@ -560,6 +678,14 @@ def budget(rundir, fn_hz, zeta, icp_a=None, n=32, f0_hz=1e9, t_on_s=None):
         "jitter_bias_ps": jit["bias"],
         "jitter_ref_ps": jit["reference"],
         "jitter_ps": math.sqrt(sum(v * v for v in jit.values())),
+        "jitter_ring_res_ps": jit_res["ring"],
+        "jitter_pump_res_ps": jit_res["pump"],
+        "jitter_ssc_res_ps": jit_res["ssc"],
+        "jitter_bias_res_ps": jit_res["bias"],
+        "res_count_ring": len(ring_res),
+        "res_count_pump": lres["count"]["pump"],
+        "res_count_ssc": lres["count"]["ssc"],
+        "res_count_bias": lres["count"]["bias"],
         "band": sel["band"],
         "vc_v": sel["vc"],
         "f_ring_hz": isfr["f_ref"],
@@ -583,12 +709,15 @@ def budget(rundir, fn_hz, zeta, icp_a=None, n=32, f0_hz=1e9, t_on_s=None):
     curves = {"f": FGRID, "ring_free": ring, "ring_groups": groups, "locked": out,
               "h": isfr["h"], "tau_raw": isfr["tau"], "h_raw": isfr["h_raw"]}
     res_d["curves"] = curves
+    bodies = dict(ring_body, **lres["body_ohm"])
     with open(os.path.join(rundir, "noise_budget.json"), "w") as f:
         json.dump({k: v for k, v in res_d.items() if k != "curves"} | {"corner": corner_name} |
                   {"f": FGRID.tolist(),
                    "ring_free_dbc": _db(ring).tolist(),
                    "ring_groups_dbc": {g: _db(w + fl).tolist() for g, (w, fl) in groups.items()},
                    "locked_dbc": {k: _db(v).tolist() for k, v in out.items()},
+                   "resistors_dbc": {k: _db(v).tolist() for k, v in out_res.items()},
+                   "body_ohm": bodies,
                    "isf_tau": [list(map(float, t)) for t in isfr["tau"]],
                    "isf_h_rad_per_c": [list(map(float, h)) for h in isfr["h_raw"]]}, f, indent=1)
     return res_d

@@ -5,6 +5,8 @@
 *   held at 0.85 V, trim at mid code; output oss = the noise current into x (1 V per A).
 * The per-device densities (ptspersum) are written to loop_noise_cp.raw and loop_noise_ssc.raw
 * (ascii); model/noise.py groups them into pump (xcp), sensing circuit (xssc) and bias (xbias).
+* The @resnoise blocks take the thermal noise of the kit resistors whose body .noise leaves silent
+* (res_xhigh_po): model/noise.py fills them. As committed they are empty and those bodies are silent.
 * No KLU (it breaks .noise). Cost: about 5 s of one core.
 .include build/kit/tt_27C_1v80.spice
 .include build/netlists/bias.spice
@@ -50,6 +52,8 @@ xssc ck4 ck2 vcs issc r0 r1 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 dsm en set vdd 0 ssc
 + v(xssc.spc2)={vdd-0.1} v(xssc.spc3)={vdd-0.1} v(xssc.spc4)={vdd-0.1} v(xssc.spfa)={vdd-0.1}
 vxh xssc.x 0 0.85
 hss oss 0 vxh 1
+* @resnoise-begin
+* @resnoise-end
 .control
 set num_threads=1
 set filetype=ascii
@@ -68,6 +72,8 @@ destroy all
 * both on: the state of the reset pulse
 alter vdn dc = $vdds
 alter vdnb dc = 0
+* @resnoise-op-begin
+* @resnoise-op-end
 noise v(ocp) vin dec 4 1k 100meg 1
 setplot noise1
 write loop_noise_cp.raw
