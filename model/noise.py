@@ -84,7 +84,15 @@ FREF = 31.25e6
 KT_K = 1.380649e-23
 RING_NODES = ("n0", "n1", "n2")
 BIAS_NODES = ("vn", "vp")          # the ring's bias nodes whose voltage sets the stage currents
-STAGE = re.compile(r"^x(mps|mns|mp|mn|msw)\d", re.I)   # ring stage devices (the rest is bias)
+# Ring devices by where their noise enters: the stage groups at the held ring nodes, the bias group
+# at vn and vp (read as frequency noise). A ring device in none of them stops the budget.
+RING_GROUPS = (
+    ("ring inverters", r"xm[pn]t?\d+", True),              # plain and starved inverters
+    ("ring starvers", r"xm[pn]s\d+", True),
+    ("ring band switches", r"xmsw\d+|xmb[pn]\d+", True),    # switches and their bit inverters
+    ("ring enable and ck buffer", r"xmen|xmoff\d*|xmbuf[pn]", True),
+    ("ring bias and V-to-I", r"xmvi|xrvi|xmve|xmpd|xmpm|xmnd|xmpu|xmnu|xmen[pn]", False),
+)
 NKICK = 16                          # kick positions per ring node
 SLOT = 3                            # periods per kick
 QKICK = 2e-15                       # charge per kick, C
@@ -498,6 +506,14 @@ def ring_noise(rundir, band, vc, isfr):
     return res, outs, {"x1." + i for i, _ in kit}, body_ohm
 
 
+def ring_group(inst):
+    """(group, read at the held nodes) of a ring device instance such as xmpt0."""
+    hits = [(g, stage) for g, pattern, stage in RING_GROUPS if re.fullmatch(pattern, inst.lower())]
+    if len(hits) != 1:
+        raise NoiseError("ring device %s is in %d groups (RING_GROUPS)" % (inst, len(hits)))
+    return hits[0]
+
+
 def ring_phase_noise(isfr, res, outs, resistors=()):
     """Per device group: S_phi (rad^2/Hz) split in its white and 1/f parts; and the kit resistors'
     S_phi (white and 1/f together)."""
@@ -521,11 +537,8 @@ def ring_phase_noise(isfr, res, outs, resistors=()):
     for dev in sorted(devs):
         if not dev.startswith("x1."):
             continue
-        inst = dev.split(".")[1]
-        stage = bool(STAGE.match(inst))
+        grp, stage = ring_group(dev.split(".")[1])
         if stage:
-            grp = "ring inverters" if re.match(r"^xm[pn]\d", inst) else \
-                  "ring starvers" if re.match(r"^xm(ps|ns)\d", inst) else "ring band switches"
             for j in range(len(RING_NODES)):
                 o = outs[j]
                 S = np.array([res[(g, o)][0].get(dev, np.zeros_like(FGRID)) for g in range(npt)])
@@ -537,7 +550,7 @@ def ring_phase_noise(isfr, res, outs, resistors=()):
         else:
             S = np.array([res[(g, "fm")][0].get(dev, np.zeros_like(FGRID)) for g in range(npt)])
             F = np.array([res[(g, "fm")][1].get(dev, np.zeros_like(FGRID)) for g in range(npt)])
-            add("ring bias and V-to-I", np.clip(S - F, 0, None).mean(axis=0) / FGRID ** 2,
+            add(grp, np.clip(S - F, 0, None).mean(axis=0) / FGRID ** 2,
                 F.mean(axis=0) / FGRID ** 2, dev)
     return groups, res_part
 

@@ -105,6 +105,24 @@ class KitResistorNoise(unittest.TestCase):
         self.assertTrue(0.97 < body / r < 1.0)
 
 
+# -- ring device groups --------------------------------------------------------------------------
+class RingGroups(unittest.TestCase):
+    def test_every_ring_device(self):
+        with open(os.path.join(ROOT, "build", "netlists", "ring.spice")) as f:
+            names = [line.split()[0] for line in f if line[:2].upper() in ("XM", "XR")]
+        self.assertGreater(len(names), 20)
+        for n in names:
+            noise.ring_group(n)
+        for n in ("xmpt0", "xmnt2", "xmen", "xmp1", "xmns0", "xmsw23", "xmoff"):
+            self.assertTrue(noise.ring_group(n)[1], n)
+        for n in ("xmvi", "xrvi", "xmpd", "xmnd", "xmenp"):
+            self.assertFalse(noise.ring_group(n)[1], n)
+
+    def test_unknown_device(self):
+        with self.assertRaises(noise.NoiseError):
+            noise.ring_group("xmx0")
+
+
 # -- missing and garbled inputs ------------------------------------------------------------------
 class BadInputs(unittest.TestCase):
     def setUp(self):
