@@ -77,6 +77,8 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import fit  # noqa: E402
+import loop  # noqa: E402
 import spicerun  # noqa: E402
 
 ROOT = spicerun.ROOT
@@ -616,11 +618,29 @@ def loop_sources(rundir, icp_a, n, f0, t_on):
 
 
 # ---------------------------------------------------------------- closed loop and jitter
-def transfers(f, fn, zeta):
+def transfers(f, fn, zeta, x):
+    """|H/N|^2 for noise at the detector and the ring's own transfer, both against f (Hz)."""
     s = 2j * math.pi * f
     wn = 2 * math.pi * fn
-    hn = wn ** 2 / (s ** 2 + 2 * zeta * wn * s + wn ** 2)
-    return np.abs(hn) ** 2, np.abs(1 - hn) ** 2
+    den = s ** 2 + 2 * zeta * wn * s + wn ** 2
+    # The sensing circuit also sees the ring's own frequency noise, so only 1/(1 + x) of the
+    # damping acts on it: s (s + 2 zeta wn / (1 + x)) / den, which is 1 - H/N at x = 0.
+    ring = s * (s + 2 * zeta * wn / (1 + x)) / den
+    return np.abs(wn ** 2 / den) ** 2, np.abs(ring) ** 2
+
+
+def sensing_x(p, r):
+    """x of G = G0 (1 + x) at lock, from the fit p and model/loop.py's solve() r at that ratio."""
+    try:
+        f4 = r["f_out"] / 4
+        cs = r["csh"] * r["cp"] / (r["csh"] + r["cp"])
+        x = r["g"] / (f4 * cs) - 1
+        x_kv = r["kv"] * (r["veq_trim"] - p["ssc_vx0"]) / r["f_out"]
+    except (KeyError, TypeError, ZeroDivisionError) as e:
+        raise NoiseError("no sensing gain x from the fit: %s" % e)
+    if not (0 < x < 2 and abs(x - x_kv) < 1e-6):
+        raise NoiseError("sensing gain x %.6g from G, %.6g from Kv (Vx - vx0) / f" % (x, x_kv))
+    return x
 
 
 def integrate_L(fgrid, sphi, f0, lo=F_LO, hi=F_HI):
@@ -639,7 +659,10 @@ def _at(f, arr, x):
     return float(np.interp(math.log(x), np.log(f), arr))
 
 
-def budget(rundir, fn_hz, zeta, icp_a=None, n=32, f0_hz=1e9, t_on_s=None):
+def budget(rundir, fn_hz, zeta, icp_a=None, n=32, f0_hz=1e9, t_on_s=None, x=None):
+    if x is None or not 0 <= x < 2:
+        raise NoiseError("no sensing gain x (G = G0 (1 + x)) given: %s" % x)
+    hl, hh = transfers(FGRID, fn_hz, zeta, x)
     os.makedirs(rundir, exist_ok=True)
     _check_nodes()
     t_on = t_on_s if t_on_s is not None else T_ON.get(_corner_key())
@@ -660,13 +683,12 @@ def budget(rundir, fn_hz, zeta, icp_a=None, n=32, f0_hz=1e9, t_on_s=None):
     corner = float("nan")
     for i in range(len(FGRID) - 1):
         if lr[i] >= 0 > lr[i + 1]:
-            x = lr[i] / (lr[i] - lr[i + 1])
-            corner = float(math.exp(math.log(FGRID[i]) + x * math.log(FGRID[i + 1] / FGRID[i])))
+            frac = lr[i] / (lr[i] - lr[i + 1])
+            corner = float(math.exp(math.log(FGRID[i]) + frac * math.log(FGRID[i + 1] / FGRID[i])))
             break
     if math.isnan(corner):
         corner = float(FGRID[0] if lr[0] < 0 else FGRID[-1])
     sphi_in, icp, lfigs, lres = loop_sources(rundir, icp_a, n, f0_hz, t_on)
-    hl, hh = transfers(FGRID, fn_hz, zeta)
     out = {"ring": ring * hh}
     for k, v in sphi_in.items():
         out[k] = v * n * n * hl
@@ -709,6 +731,7 @@ def budget(rundir, fn_hz, zeta, icp_a=None, n=32, f0_hz=1e9, t_on_s=None):
         "isf_points": NKICK,
         "fn_hz": fn_hz,
         "zeta": zeta,
+        "sensing_x": x,
     }
     corner_name = spicerun.corner()
     for j, n_ in enumerate(BIAS_NODES):
@@ -764,9 +787,12 @@ def plot(js, path, title):
 
 
 def main():
-    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    ap.add_argument("--fn", type=float, required=True, help="loop natural frequency, Hz")
-    ap.add_argument("--zeta", type=float, required=True, help="loop damping factor")
+    ap = argparse.ArgumentParser(description="jitter budget from device noise and ISF")
+    ap.add_argument("--params", help="fitted parameter file (model/fit.py): fn, zeta, x, Icp and "
+                    "the PFD's on-time at N = 32 as the model bench takes them")
+    ap.add_argument("--fn", type=float, help="loop natural frequency, Hz")
+    ap.add_argument("--zeta", type=float, help="loop damping factor")
+    ap.add_argument("--x", type=float, help="sensing gain x of G = G0 (1 + x)")
     ap.add_argument("--icp", type=float, default=None, help="pump current, A (default: measured)")
     ap.add_argument("--rundir", default=None)
     ap.add_argument("--plot", default=None, help="write the phase-noise-by-source PNG here")
@@ -779,19 +805,31 @@ def main():
         if not a.plot or not os.path.exists(jpath):
             print("noise: FAILED: --replot needs --plot and %s" % jpath)
             return 1
-        js = json.load(open(jpath))
+        with open(jpath) as f:
+            js = json.load(f)
         plot(js, a.plot, _title(js))
         return 0
+    loop_args = (a.fn, a.zeta, a.x)
+    if (a.params is None) == (None in loop_args):
+        print("noise: FAILED: give either --params or all of --fn, --zeta and --x")
+        return 1
     try:
-        r = budget(rundir, a.fn, a.zeta, icp_a=a.icp)
-    except (NoiseError, spicerun.SpiceError) as e:
+        kw = {"icp_a": a.icp}
+        if a.params:
+            p = fit.read_params(a.params)
+            r = loop.solve(p, 32)
+            loop_args = (r["fn"], r["zeta"], sensing_x(p, r))
+            kw = {"icp_a": p["icp_32"], "t_on_s": p["pfd_on_s"], "f0_hz": r["f_out"]}
+        res = budget(rundir, *loop_args, **kw)
+    except (NoiseError, spicerun.SpiceError, fit.FitError, loop.LoopError, OSError, KeyError) as e:
         print("noise: FAILED: %s" % e)
         return 1
-    for k, v in r.items():
+    for k, v in res.items():
         if k != "curves":
             print("%s = %.6g" % (k, v))
     if a.plot:
-        js = json.load(open(jpath))
+        with open(jpath) as f:
+            js = json.load(f)
         plot(js, a.plot, _title(js))
     return 0
 

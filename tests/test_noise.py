@@ -123,6 +123,42 @@ class RingGroups(unittest.TestCase):
             noise.ring_group("xmx0")
 
 
+# -- loop transfers --------------------------------------------------------------------------------
+class Transfers(unittest.TestCase):
+    FN, ZETA = 1.0e6, 0.66
+
+    def test_plain_loop_at_x_zero(self):
+        f = np.logspace(3, 8, 51)
+        hl, hh = noise.transfers(f, self.FN, self.ZETA, 0.0)
+        s, wn = 2j * np.pi * f, 2 * np.pi * self.FN
+        hn = wn ** 2 / (s * s + 2 * self.ZETA * wn * s + wn * wn)
+        np.testing.assert_allclose(hl, np.abs(hn) ** 2, rtol=1e-9)
+        np.testing.assert_allclose(hh, np.abs(1 - hn) ** 2, rtol=1e-9)
+
+    def test_sensing_lowers_ring_below_fn(self):
+        for x in (0.0, 0.25, 0.5):
+            _, hh = noise.transfers(np.array([1e3, 1e8]), self.FN, self.ZETA, x)
+            self.assertAlmostEqual(hh[0] / (2 * self.ZETA * 1e-3 / (1 + x)) ** 2, 1.0, delta=0.01)
+            self.assertAlmostEqual(hh[1], 1.0, delta=0.01)
+
+    def test_sensing_x(self):
+        p = {"ssc_vx0": 0.06}
+        f, kv, vx, csh, cp = 1e9, 2.8e8, 0.96, 54e-15, 2e-12
+        cs = csh * cp / (csh + cp)
+        x = kv * (vx - 0.06) / f
+        r = {"f_out": f, "kv": kv, "veq_trim": vx, "csh": csh, "cp": cp, "g": f / 4 * cs * (1 + x)}
+        self.assertAlmostEqual(noise.sensing_x(p, r), 0.252, delta=1e-9)
+        for bad in (dict(r, g=2 * r["g"]), {k: v for k, v in r.items() if k != "g"}):
+            with self.assertRaises(noise.NoiseError):
+                noise.sensing_x(p, bad)
+        with self.assertRaises(noise.NoiseError):
+            noise.sensing_x({}, r)
+
+    def test_budget_needs_x(self):
+        with self.assertRaises(noise.NoiseError):
+            noise.budget(tempfile.gettempdir(), self.FN, self.ZETA)
+
+
 # -- missing and garbled inputs ------------------------------------------------------------------
 class BadInputs(unittest.TestCase):
     def setUp(self):
