@@ -1,71 +1,4 @@
-"""friar-clock noise budget: the ring's phase noise from its impulse sensitivity and its devices'
-.noise, the loop's other sources, and the jitter through this loop's own (type 1) transfer.
-
-An estimate, not a sign-off measurement: linear time-varying theory (Hajimiri-Lee) on a ring
-simulated at one band and vc, with .noise at frozen bias points of its cycle.
-
-API (the `model` bench calls it; keep it stable):
-
-    budget(rundir, fn_hz, zeta, icp_a=None, n=32, f0_hz=1e9, t_on_s=None) -> dict
-        rundir   folder for the decks and their outputs (created)
-        fn_hz    the loop's natural frequency fn, Hz (from the fitted loop equations)
-        zeta     the loop's damping factor
-        icp_a    pump current, A; None: measured by benches/blocks/loop_noise_tb.sp at N = 32
-        n        division ratio (32: 1 GHz)
-        f0_hz    output frequency, Hz; the ring is set to it (band and vc found at the corner)
-        t_on_s   width of the up/dn pulses at lock (the PFD's reset), s; None: the pfd note's
-                 figure at the corner (doc/blocks/pfd.md: 386 ps tt, 496 ps ss, 301 ps ff)
-    returns, among others (all floats unless said):
-        L_100k_dbc, L_1M_dbc, L_10M_dbc   the free-running ring's L(f), dBc/Hz, at f0
-        corner_hz                          the ring's 1/f^3 corner (flicker part = white part)
-        Lout_100k_dbc, Lout_1M_dbc, Lout_10M_dbc   the locked output's L(f), all sources
-        jitter_ring_ps, jitter_pump_ps, jitter_ssc_ps, jitter_bias_ps, jitter_ref_ps
-                                           each source's rms jitter, 10 kHz - 15 MHz, at f0
-        jitter_ps                          their rss
-        band, vc_v, f_ring_hz, kvf_per_v    the ring's setting for f0 and its Kv/f there
-        icp_a, isf_kicks (count), isf_points (count)
-        'curves' (dict of numpy arrays: freq and L of each source, free-running and locked)
-    Every deck runs through model/spicerun.py, so under signoff it uses $SIGNOFF_HEADER and
-    $SIGNOFF_NETLIST (the bench's cell list must hold ring, div4_tspc, outbuf, bias, cp, ssc);
-    alone it uses build/kit/$SIGNOFF_CORNER.spice (default tt_27C_1v80) and build/netlists/.
-    A deck that fails, a figure missing or a measurement out of range raises NoiseError.
-
-CLI:  python3 model/noise.py --fn 1.0e6 --zeta 0.6 [--rundir DIR] [--plot PNG]
-      prints `name = number` lines (L_100k_dbc ... jitter_ps) at SIGNOFF_CORNER (default tt).
-
-Method
-  1. ring_1g_tb: bands 6-15 at vc 0.85 V, the band nearest f0 kept (the loop's band search keeps
-     the nearer), then four vc around the estimate: vc of f0 by a quadratic fit. All with the
-     loop's loads on ck (div4_tspc with its ck4/ck2 gate loads, outbuf on 0.5 pF).
-  2. ring_isf_tb: 48 kicks of 2 fC (20 ps triangles), 16 positions in the cycle on each ring node,
-     one every 3 periods; ck's rising crossings against a kick-free run give h_j(tau) = dphi/dq
-     (rad/C). Then a 0.5 uA step into each bias node gives df and the nodes' dv: k_j = df/dv_j.
-  3. ring_noise_tb: 16 bias points of the cycle (the reference run's node voltages), the ring nodes
-     held; per device, the noise current into each held node (1/f part and the rest) and the
-     frequency noise of the bias devices at fm = sum k_j v_j (bias nodes free).
-  4. Ring phase noise, per device d and node j, one-sided S_phi (rad^2/Hz) at offset f:
-         S_phi = sum_j [ mean_tau(h_j^2 W_dj) + (mean_tau(h_j sqrt(F_dj)))^2 ] / (2 pi f)^2
-     W the white part, F the 1/f part of the device's current density at the held node (the
-     white part folds from every harmonic, the flicker only through the ISF's mean); bias devices:
-     S_phi = S_fm / f^2. L(f) = S_phi / 2. corner_hz where the 1/f part equals the white part.
-  5. Loop sources (loop_noise_tb, N = 32): pump with up and dn both on (on for t_on per reference
-     period: white x d, 1/f x d^2, d = t_on fref); the sensing source Issc into Cx (its current
-     reaches Cp as (Cs/Cx) x (white/2 + 1/f part/4), from the two-period charge window every four
-     periods) plus the kT/C of Cx's reset and share (2 kT Cs per ck4 period); the bias cell's
-     devices through both; the reference crystal's floor -150 dBc/Hz. Each as a phase at the PFD:
-     S_phi,in = S_i (2 pi / Icp)^2, and at the output N^2 |H/N|^2 S_phi,in.
-  6. Closed loop (architecture.md, type 1): H/N = wn^2 / (s^2 + 2 zeta wn s + wn^2); the ring's
-     noise passes as |1 - H/N|^2 (below fn about (2 zeta f/fn)^2: its 1/f^3 comes through as 1/f),
-     never a type-2 transfer. Jitter: sqrt(2 int L df) / (2 pi f0) over 10 kHz - 15 MHz.
-
-Not in the budget: the dividers' and the output buffer's noise (budget 3 ps), supply noise,
-mismatch, extraction; correlation between devices feeding two held nodes, and between the bias
-noise of the pump and of the sensing circuit (summed as power).
-
-Cost (one core, CPU, on a loaded machine): 4.9 min at ss, 5.5 min at tt, 6.3 min at ff (the
-1 GHz search about 1 min, the ISF's two transients about 2-3 min, 64 .noise runs about 1 min, the
-loop's sources 5 s); doc/blocks/ring.md has each corner's.
-"""
+# ---- noise.py  jitter budget from device noise and ISF -------------------------------------------
 import argparse
 import json
 import math
@@ -81,43 +14,41 @@ import fit  # noqa: E402
 import loop  # noqa: E402
 import spicerun  # noqa: E402
 
-ROOT = spicerun.ROOT
-FREF = 31.25e6
-KT_K = 1.380649e-23
-RING_NODES = ("n0", "n1", "n2")
-BIAS_NODES = ("vn", "vp")          # the ring's bias nodes whose voltage sets the stage currents
-# Ring devices by where their noise enters: the stage groups at the held ring nodes, the bias group
-# at vn and vp (read as frequency noise). A ring device in none of them stops the budget.
-RING_GROUPS = (
-    ("ring inverters", r"xm[pn]t?\d+", True),              # plain and starved inverters
-    ("ring starvers", r"xm[pn]s\d+", True),
-    ("ring band switches", r"xmsw\d+|xmb[pn]\d+", True),    # switches and their bit inverters
-    ("ring enable and ck buffer", r"xmen|xmoff\d*|xmbuf[pn]", True),
-    ("ring bias and V-to-I", r"xmvi|xrvi|xmve|xmpd|xmpm|xmnd|xmpu|xmnu|xmen[pn]", False),
-)
-NKICK = 16                          # kick positions per ring node
-SLOT = 3                            # periods per kick
-QKICK = 2e-15                       # charge per kick, C
-WKICK = 20e-12                      # kick width, s
-ISTEP = 0.5e-6                      # current step into a bias node, A
-STEP_SETTLE, STEP_MEAS = 20, 10     # periods
-T_ON = {"tt": 386e-12, "ss": 496e-12, "ff": 301e-12}   # doc/blocks/pfd.md, reset pulse
-CX, CP = 54e-15, 2.0e-12            # architecture.md: Cx about 54 fF, Cp 2.0 pF
-TEMP = {"tt": 27.0, "ss": 125.0, "ff": -40.0}
-L_XTAL = -150.0                     # reference floor, dBc/Hz at 31.25 MHz
-F_LO, F_HI = 10e3, 15e6             # jitter band
-FGRID = 10 ** (3 + np.arange(21) / 4.0)   # .noise dec 4 1k 100meg
+ROOT        = spicerun.ROOT
+FREF        = 31.25e6
+KT_K        = 1.380649e-23
+RING_NODES  = ("n0", "n1", "n2")
+BIAS_NODES  = ("vn", "vp")                     # set the stage currents
+NKICK       = 16                               # kick positions per ring node
+SLOT        = 3                                # periods per kick
+QKICK       = 2e-15                            # C
+WKICK       = 20e-12                           # s
+ISTEP       = 0.5e-6                           # A into a bias node
+STEP_SETTLE, STEP_MEAS = 20, 10                # periods
+T_ON        = {"tt": 386e-12, "ss": 496e-12, "ff": 301e-12}   # PFD reset pulse
+CX, CP      = 54e-15, 2.0e-12
+TEMP        = {"tt": 27.0, "ss": 125.0, "ff": -40.0}
+L_XTAL      = -150.0                           # reference floor, dBc/Hz
+F_LO, F_HI  = 10e3, 15e6                       # jitter band
+FGRID       = 10 ** (3 + np.arange(21) / 4.0)  # .noise dec 4 1k 100meg
+R_LIMITS    = (10.0, 1e9)                      # plausible body resistance, ohm
 
-# Kit resistors as ngspice's .noise sees them (tests/test_noise.py). high_po is plain
-# model resistors (head and body), so .noise counts it. xhigh_po's body depends on its own voltage,
-# so ngspice makes it a B source with no noise and only its heads are counted: its body's 4kT/R is
-# added by hand. A type not listed here stops the budget until it has been tested.
+# ring devices by where their noise enters: held ring nodes (True) or vn and vp
+RING_GROUPS = (
+    ("ring inverters",            r"xm[pn]t?\d+",                                      True),
+    ("ring starvers",             r"xm[pn]s\d+",                                       True),
+    ("ring band switches",        r"xmsw\d+|xmb[pn]\d+",                               True),
+    ("ring enable and ck buffer", r"xmen|xmoff\d*|xmbuf[pn]",                          True),
+    ("ring bias and V-to-I",      r"xmvi|xrvi|xmve|xmpd|xmpm|xmnd|xmpu|xmnu|xmen[pn]", False),
+)
+
+# xhigh_po's body depends on its own voltage, so ngspice makes it a B source, which .noise leaves
+# silent: its 4kT/R is added by hand. A type not listed here stops the budget until it is tested.
 KIT_RES = {
-    "sky130_fd_pr__res_high_po_0p35": "counted",
-    "sky130_fd_pr__res_high_po_0p69": "counted",
+    "sky130_fd_pr__res_high_po_0p35":  "counted",
+    "sky130_fd_pr__res_high_po_0p69":  "counted",
     "sky130_fd_pr__res_xhigh_po_0p35": "silent body",
 }
-R_LIMITS = (10.0, 1e9)              # plausible body resistance at the operating point, ohm
 
 
 class NoiseError(RuntimeError):
@@ -127,7 +58,6 @@ class NoiseError(RuntimeError):
 def _corner_key():
     c = spicerun.corner()
     if os.environ.get("SIGNOFF_HEADER"):
-        # signoff's header names its corner in the environment too
         c = os.environ.get("SIGNOFF_CORNER", c)
     return c[:2]
 
@@ -148,7 +78,6 @@ def _band_params(b):
 
 
 def _ring_subckt():
-    """The ring's .subckt text from the netlist in use (checks the node names this file relies on)."""
     files = spicerun.netlists(["ring"])
     for f in files:
         txt = open(f).read()
@@ -165,9 +94,9 @@ def _check_nodes():
             raise NoiseError("ring netlist has no node %s (model/noise.py RING_NODES/BIAS_NODES)" % n)
 
 
-# ---------------------------------------------------------------- kit resistors
+# -- kit resistors ---------------------------------------------------------------------------------
 def kit_resistors(cells, files=None):
-    """Every kit resistor instance of each cell: {cell: [(instance, type)]}, names in lower case."""
+    """{cell: [(instance, type)]} of every kit resistor, in lower case."""
     text = ""
     for path in files or spicerun.netlists(cells):
         with open(path) as f:
@@ -206,12 +135,10 @@ def kit_resistors(cells, files=None):
 
 
 def silent_body_noise(paths, start=0):
-    """Deck lines that add the thermal noise of each silent xhigh_po body (paths such as xssc.xrnin).
-
-    A plain resistor rktK, shorted by the 0 V source vktK, carries only its own noise current; fktK
-    copies that current across the body's nodes t1 and t2, so the circuit's small-signal stays the
-    kit's. After an op the control lines set rktK to the body's V/I there and print both, so that a
-    failed let or alter is seen. Returns (elements, control lines, {rktK: path})."""
+    """(elements, control lines, {rktK: path}) for silent bodies such as xssc.xrnin."""
+    # A plain resistor rktK shorted by vktK carries only its noise current, which fktK copies across
+    # the body, so the kit's small-signal stays as it is. rktK is set to the body's V/I after an op,
+    # and both values are printed because a failed let or alter leaves no other trace.
     elements, control, alias = [], [], {}
     for k, path in enumerate(paths, start):
         name = "rkt%d" % k
@@ -229,7 +156,7 @@ def silent_body_noise(paths, start=0):
 
 
 def check_bodies(figs, alias, deck):
-    """The body resistances a deck printed: {path: ohm}; a missing or implausible one raises."""
+    """{path: ohm} of the bodies a deck printed."""
     out = {}
     for name, path in alias.items():
         r, s = figs.get(name + "_ohm"), figs.get(name + "_set_ohm")
@@ -241,9 +168,9 @@ def check_bodies(figs, alias, deck):
     return out
 
 
-# ---------------------------------------------------------------- readers
+# -- readers ---------------------------------------------------------------------------------------
 def read_wrdata(path):
-    """wrdata file: pairs of columns (scale, value); returns time and the values."""
+    """wrdata pairs of columns: time and the values."""
     if not os.path.exists(path):
         raise NoiseError("missing " + path)
     a = np.loadtxt(path)
@@ -253,7 +180,7 @@ def read_wrdata(path):
 
 
 def read_raw_ascii(path):
-    """ngspice ascii raw file of one real plot: {name: array}."""
+    """{name: array} of an ascii raw file of one real plot."""
     if not os.path.exists(path):
         raise NoiseError("missing " + path)
     with open(path, errors="replace") as f:
@@ -269,7 +196,7 @@ def read_raw_ascii(path):
                 names = [lines[i + 1 + k].split()[1] for k in range(nvar)]
             elif s.startswith("Values:"):
                 nums = " ".join(lines[i + 1:]).split()[:npts * (nvar + 1)]
-                # each point: its index, then nvar values
+                # index, then nvar values
                 vals = np.array(nums, float).reshape(npts, nvar + 1)[:, 1:]
                 break
     except (ValueError, IndexError):
@@ -283,8 +210,7 @@ _COMP = re.compile(r"[._](id|igb|igd|igs|rbdb|rbpb|rbpd|rbps|rbsb|rd|rg|rs|therm
 
 
 def device_densities(raw, alias=None):
-    """Per device instance: (total, 1/f) noise densities squared (unit^2/Hz), summed over its parts.
-    alias maps an added top-level element (rktK) to the instance whose noise it carries."""
+    """(total, 1/f) squared densities per device instance; alias names rktK's instance."""
     alias = alias or {}
     tot, flk = {}, {}
     for name, v in raw.items():
@@ -314,13 +240,13 @@ def device_densities(raw, alias=None):
     return tot, flk
 
 
-# ---------------------------------------------------------------- crossings
+# -- crossings -------------------------------------------------------------------------------------
 def rises(t, v, th):
     i = np.nonzero((v[:-1] < th) & (v[1:] >= th))[0]
     return t[i] + (th - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
 
 
-# ---------------------------------------------------------------- step 1: band and vc of f0
+# -- ring at f0 ------------------------------------------------------------------------------------
 def find_f0(rundir, f0):
     text = _deck("ring_1g_tb.sp")
     pts = "compose bands values " + " ".join(str(b) for b in range(6, 16)) + "\n" + \
@@ -332,8 +258,7 @@ def find_f0(rundir, f0):
     hi = [b for b in f085 if f085[b] >= f0]
     if not lo or not hi:
         raise NoiseError("f0 %.0f MHz not between two bands at 0.85 V: %s" % (f0 / 1e6, f085))
-    # the nearest band first (the loop's band search keeps the nearer); its neighbour if the
-    # nearest cannot reach f0 within the window 0.45-1.25 V
+    # nearest band, then its neighbour
     order = sorted(f085, key=lambda b: abs(f085[b] - f0))[:2]
     tried = []
     for band in order:
@@ -341,8 +266,8 @@ def find_f0(rundir, f0):
         vcs = [est - 0.06, est - 0.02, est + 0.02, est + 0.06]
         pts = "compose bands values " + " ".join([str(band)] * 4) + "\n" + \
               "compose vcs values " + " ".join("%.4f" % v for v in vcs) + "\n"
-        # these four run 62 ns and read rises 42..50: the ring's frequency settles over about 50 ns
-        # after the start (1.5-2 % at ss), and the noise runs read it settled
+        # Read rises 42..50 of a 62 ns run, because the ring's frequency settles over about 50 ns
+        # (1.5-2 % at ss) and the noise runs see it settled.
         late = text.replace("tran 10p 32n 0 10p", "tran 10p 62n 0 10p")
         late = late.replace("rise=8\n", "rise=42\n").replace("rise=14\n", "rise=50\n")
         late = late.replace("6e-6/(tb - ta)", "8e-6/(tb - ta)")
@@ -364,16 +289,16 @@ def find_f0(rundir, f0):
     return {"band": band, "vc": vc, "kvf": kv / f0, "f085": f085}
 
 
-# ---------------------------------------------------------------- step 2: ISF
+# -- ring ISF --------------------------------------------------------------------------------------
 def isf(rundir, band, vc, f0):
     T = 1.0 / f0
     t_start = 35e-9
-    kicks = []     # (time, node index)
+    kicks = []                                 # (time, node index)
     for j in range(len(RING_NODES)):
         for k in range(NKICK):
             s = j * NKICK + k
-            # positions by the golden ratio: they cover the cycle evenly even while the ring's
-            # frequency still drifts by a percent (the true position is read back from ck)
+            # Golden-ratio positions cover the cycle evenly while the frequency still drifts by a
+            # percent. The true position is read back from ck.
             kicks.append((t_start + s * SLOT * T + ((s + 1) * 0.6180339887 % 1.0) * T, j))
     t_kend = t_start + len(kicks) * SLOT * T
     steps = []
@@ -413,7 +338,7 @@ def isf(rundir, band, vc, f0):
         return spicerun.run_deck(_replace_block(text, "save", "wrdata %s %s" % (path, vecs)), rundir,
                                  params=dict(params, qs=qs), name=name, need=["isf_f_mhz"])
 
-    # the reference and the kicked run side by side, one ngspice process each
+    # reference and kicked runs side by side
     with ThreadPoolExecutor(max_workers=2) as ex:
         runs = [ex.submit(one, 0, ref, "ring_isf_ref"), ex.submit(one, 1, kck, "ring_isf_kick")]
         for fu in runs:
@@ -437,7 +362,7 @@ def isf(rundir, band, vc, f0):
         dt = d[ia[-1]] - d[ib[-1]]
         h[j].append(-2 * math.pi * dt / Tm / QKICK)
         tau[j].append(((t + WKICK / 2 - cr[ib[-1]]) / Tm) % 1.0)
-    # frequency sensitivity to each bias node
+    # frequency sensitivity of each bias node
     dv = np.zeros((len(steps), len(BIAS_NODES)))
     df = np.zeros(len(steps))
     for r, (ton, toff, j) in enumerate(steps):
@@ -454,7 +379,7 @@ def isf(rundir, band, vc, f0):
         for i in range(len(BIAS_NODES)):
             dv[r, i] = vk[mk, 1 + len(RING_NODES) + i].mean() - vr[mr, 1 + len(RING_NODES) + i].mean()
     kfv = np.linalg.solve(dv, df)        # Hz/V per bias node
-    # bias points: the reference cycle just before the first kick, from ck's rising crossing
+    # bias points of the cycle before the first kick
     i0 = np.nonzero(cr < t_start - T)[0][-1]
     tg = cr[i0] + (np.arange(NKICK) / NKICK) * Tm
     pts = np.array([[np.interp(x, tr, vr[:, 1 + j]) for j in range(len(RING_NODES))] for x in tg])
@@ -467,7 +392,7 @@ def isf(rundir, band, vc, f0):
             "dv": dv, "df": df, "f_ref": 1.0 / Tm}
 
 
-# ---------------------------------------------------------------- step 3: .noise at bias points
+# -- ring .noise at bias points --------------------------------------------------------------------
 def ring_noise(rundir, band, vc, isfr):
     rd = os.path.abspath(rundir)
     kit = kit_resistors(["ring"])["ring"]
@@ -479,7 +404,7 @@ def ring_noise(rundir, band, vc, isfr):
         holds.append("ho%d o%d 0 vh%d 1" % (j, j, j))
     holds.append("bfm fm 0 v = " + " + ".join("(%.6e)*v(x1.%s)" % (k, n)
                                              for k, n in zip(isfr["kfv"], BIAS_NODES)))
-    # body resistances at the op of the first point (the V-to-I does not see the held nodes)
+    # body values at the first point's op
     ctl = ["op"] + body_ctl + ["destroy all"]
     outs = ["o%d" % j for j in range(len(RING_NODES))] + ["fm"]
     files = {}
@@ -509,7 +434,7 @@ def ring_noise(rundir, band, vc, isfr):
 
 
 def ring_group(inst):
-    """(group, read at the held nodes) of a ring device instance such as xmpt0."""
+    """(group, read at the held nodes) of a ring device such as xmpt0."""
     hits = [(g, stage) for g, pattern, stage in RING_GROUPS if re.fullmatch(pattern, inst.lower())]
     if len(hits) != 1:
         raise NoiseError("ring device %s is in %d groups (RING_GROUPS)" % (inst, len(hits)))
@@ -517,8 +442,7 @@ def ring_group(inst):
 
 
 def ring_phase_noise(isfr, res, outs, resistors=()):
-    """Per device group: S_phi (rad^2/Hz) split in its white and 1/f parts; and the kit resistors'
-    S_phi (white and 1/f together)."""
+    """{group: (white, 1/f)} of S_phi (rad^2/Hz), and the kit resistors' S_phi."""
     h = isfr["h"]
     npt = h.shape[1]
     w2 = (2 * math.pi * FGRID) ** 2
@@ -557,7 +481,7 @@ def ring_phase_noise(isfr, res, outs, resistors=()):
     return groups, res_part
 
 
-# ---------------------------------------------------------------- step 5: loop sources
+# -- loop sources ----------------------------------------------------------------------------------
 def loop_sources(rundir, icp_a, n, f0, t_on):
     rd = os.path.abspath(rundir)
     text = _deck("loop_noise_tb.sp")
@@ -581,7 +505,7 @@ def loop_sources(rundir, icp_a, n, f0, t_on):
     icp = icp_a if icp_a is not None else abs(figs["noise_icp_a"])
     if not 1e-6 < icp < 1e-4:
         raise NoiseError("pump current %.3g A out of range" % icp)
-    # Issc at N = 32, mid code, is about 22 uA; a spurious operating point gives a fraction of it
+    # A spurious op of the kit poly resistor gives a fraction of the 22 uA of Issc at mid code.
     if not 10e-6 < abs(figs["noise_issc_a"]) < 45e-6:
         raise NoiseError("sensing current %.3g A out of range (a spurious operating point?)"
                          % figs["noise_issc_a"])
@@ -617,20 +541,20 @@ def loop_sources(rundir, icp_a, n, f0, t_on):
     return sphi_in, icp, figs, {"res": sphi_res, "count": counts, "body_ohm": body_ohm}
 
 
-# ---------------------------------------------------------------- closed loop and jitter
+# -- closed loop and jitter ------------------------------------------------------------------------
 def transfers(f, fn, zeta, x):
-    """|H/N|^2 for noise at the detector and the ring's own transfer, both against f (Hz)."""
+    """|H/N|^2 of noise at the detector, and the ring's own transfer."""
     s = 2j * math.pi * f
     wn = 2 * math.pi * fn
     den = s ** 2 + 2 * zeta * wn * s + wn ** 2
-    # The sensing circuit also sees the ring's own frequency noise, so only 1/(1 + x) of the
-    # damping acts on it: s (s + 2 zeta wn / (1 + x)) / den, which is 1 - H/N at x = 0.
+    # The sensing circuit also senses the ring's own frequency noise, which leaves only 1/(1 + x)
+    # of the damping on it (1 - H/N at x = 0).
     ring = s * (s + 2 * zeta * wn / (1 + x)) / den
     return np.abs(wn ** 2 / den) ** 2, np.abs(ring) ** 2
 
 
 def sensing_x(p, r):
-    """x of G = G0 (1 + x) at lock, from the fit p and model/loop.py's solve() r at that ratio."""
+    """x of G = G0 (1 + x) at lock, from the fit p and loop.solve()'s r."""
     try:
         f4 = r["f_out"] / 4
         cs = r["csh"] * r["cp"] / (r["csh"] + r["cp"])
@@ -644,7 +568,7 @@ def sensing_x(p, r):
 
 
 def integrate_L(fgrid, sphi, f0, lo=F_LO, hi=F_HI):
-    """rms jitter (s) of a one-sided S_phi given on fgrid, log-log interpolated, lo..hi."""
+    """rms jitter (s) of a one-sided S_phi, log-log interpolated over lo..hi."""
     ff = np.logspace(math.log10(lo), math.log10(hi), 2000)
     sp = np.exp(np.interp(np.log(ff), np.log(fgrid), np.log(np.maximum(sphi, 1e-300))))
     var = float(np.sum(0.5 * (sp[1:] + sp[:-1]) * np.diff(ff)))
@@ -677,7 +601,7 @@ def budget(rundir, fn_hz, zeta, icp_a=None, n=32, f0_hz=1e9, t_on_s=None, x=None
     ring_w = sum(v[0] for v in groups.values())
     ring_f = sum(v[1] for v in groups.values())
     ring = ring_w + ring_f
-    # 1/f^3 corner: where the 1/f part equals the white part (ratio ~ fc / f)
+    # 1/f^3 corner
     r = ring_f / np.maximum(ring_w, 1e-300)
     lr = np.log(r)
     corner = float("nan")
@@ -760,7 +684,7 @@ def budget(rundir, fn_hz, zeta, icp_a=None, n=32, f0_hz=1e9, t_on_s=None, x=None
 
 
 def plot(js, path, title):
-    """Phase noise by source from a run's noise_budget.json (dBc/Hz curves)."""
+    """Phase noise by source from a run's noise_budget.json."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt

@@ -135,6 +135,151 @@ G0 = 14.93 µS and ζ = 0.625 at N = 32. The earlier ss run that settled with a 
 sensing circuit's fine-DAC feeder at 19.12 µm) was not refitted. Whether the transistor loop now
 settles at ss with ζ near 0.6 is for the loop bench (run A's step response against this model).
 
+## Noise budget (`model/noise.py`)
+
+The budget estimates the output's random jitter at 1 GHz (N = 32) over 10 kHz to 15 MHz from
+simulated sensitivities and device noise. It is an estimate, because ngspice has no periodic noise
+analysis and its devices are silent in transient. The model bench runs it at tt and ss with the
+loop of its own fit, and the jitter row is judged at ss.
+
+### 1. Method
+
+The ring is first set to 1 GHz with the loop's loads on ck (div4_tspc with its clock loads, outbuf
+into 0.5 pF). Bands 6-15 are read at vc 0.85 V, then four vc in the nearest band (or its
+neighbour) on rises 42-50 of a 62 ns run, and vc of 1 GHz is taken from a quadratic
+(`ring_1g_tb`). The impulse sensitivity h_j comes from 48 kicks of 2 fC, 16 positions on each ring
+node, and the frequency sensitivity of the bias nodes vn and vp from 0.5 µA steps (`ring_isf_tb`,
+kicked and reference runs side by side). `.noise` then runs at 16 bias points of the cycle with the
+ring nodes held (`ring_noise_tb`). A device whose noise enters at held node j adds
+S_φ = mean(h_j²·W) + (mean(h_j·√F))² over (2πf)², with W and F the white and 1/f parts of its
+current there, and a device of the bias chain adds its frequency noise at vn and vp over f².
+
+The ring's devices are read as the following table gives. A ring device in no group stops the
+budget.
+
+| group | devices | read at |
+|---|---|---|
+| ring inverters | MP, MN (plain), MPT, MNT (starved) | held ring nodes |
+| ring starvers | MPS, MNS | held ring nodes |
+| ring band switches | MSW, the bit inverters MBP, MBN | held ring nodes |
+| ring enable and ck buffer | MEN, MOFF0, MOFF, MBUFP, MBUFN | held ring nodes |
+| ring bias and V-to-I | MVI, RVI, MVE, MPD, MPM, MND, MPU, MNU, MENP, MENN | vn and vp |
+
+The loop's current sources come from `loop_noise_tb` at N = 32. The pump runs with up and dn both
+on, and its noise counts for the PFD's on-time t_on of each reference period (white × d, 1/f × d²,
+d = t_on·fref). The sensing current charges Cx for two of every four oscillator periods, so its noise
+reaches Cp as (Cs/Cx)²·(W/2 + F/4), and the kT/C of Cx's reset and share adds 2kT·Cs per ck4
+period. The bias cell's noise reaches both. The reference adds a −150 dBc/Hz floor. Each current
+enters as a phase at the detector, S_i·(2π/Icp)².
+
+### 2. Kit resistors
+
+ngspice's `.noise` counts res_high_po, whose head and body are plain model resistors, but not the
+body of res_xhigh_po: its value depends on its own voltage, ngspice makes it a B source, and only
+its two heads are noisy. The budget therefore adds each xhigh_po body's 4kT/R at the deck's
+operating point. A plain resistor of the body's V/I, shorted by a 0 V source, carries its own noise
+current, and a current-controlled current source copies that current across the body, so the
+circuit's small-signal stays the kit's. The high_po resistors are left to ngspice, so each resistor
+is counted once. A kit resistor type that has not been tested stops the budget.
+
+The kit resistors in the blocks of the budget are listed in the following table.
+
+| block | kit resistors | thermal noise from |
+|---|---|---|
+| ring | RVI (xhigh_po 0p35) | heads by `.noise`, body added |
+| sensing circuit | 15 xhigh_po 0p35 (RNIN, RNR0, RNR1, RNR6, RNCB, RPD, RPH, RPC0-RPC4, RPFA, RPFB, RPCB) | heads by `.noise`, bodies added |
+| bias | 6 high_po 0p35, 1 high_po 0p69 | `.noise` |
+| pump | none | |
+
+`tests/test_noise.py` holds the known answers at ss: a plain 100 kΩ, a high_po 0p35 and 0p69 and an
+xhigh_po 0p35, each under 10 µA, must show 4kT·V/I within 2 %, the bare xhigh_po under 5 % of it.
+It also feeds missing and garbled raw files, an untested resistor type and a missing body figure,
+which must fail, and checks the ring groups and the transfers below.
+`python3 -m unittest tests/test_noise.py` runs in about 1 s after `make kit`.
+
+### 3. Transfers
+
+Noise at the detector reaches the output as N²·|H/N|², with H/N = ωn²/D and
+D = s² + 2ζωn·s + ωn². The sensing circuit also senses the ring's own frequency noise. With
+G = G0·(1 + x) and x = Kv·(Vx − vx0)/f, a ring phase φn adds −G0·(Vx − vx0)/f·(s/2π)·φn to the
+charge balance of Cp beside −G·δvc, and the ring's noise reaches the output as
+s·(s + 2ζωn/(1 + x))/D. This is 1 − H/N at x = 0, and below fn it passes as (2ζf/fn/(1 + x))².
+The fit gives x = G/(f4·Cs) − 1, with G from `loop.solve()` and Cs = Csh·Cp/(Csh + Cp),
+Csh = G0(code)/f4 from `ssc_g0_32_*`. `sensing_x(p, r)` returns it and checks it against
+Kv·(Vx − vx0)/f. The jitter is √(2∫L df)/(2π·f0) over 10 kHz to 15 MHz.
+
+### 4. Results
+
+The runs call `noise.budget` exactly as the model bench does, with fn, ζ, Icp and t_on of N = 32
+from a parameter file of `model/fit.py` at the corner (`FIT_JOBS=2`, the cells of commit 24db053),
+and from commit db5e1b9 on with x. The loop is fn 0.973 MHz, ζ 0.663, x 0.255 at ss and fn
+1.080 MHz, ζ 0.634, x 0.267 at tt. Each column is the budget of one commit at one corner, in ps rms
+at 1 GHz; a resistor part is the kit resistors' share of its source.
+
+| source | ss 24db053 | ss f7261cd | ss 4242762 | ss db5e1b9 | tt 24db053 | tt f7261cd | tt 4242762 | tt db5e1b9 |
+|---|---|---|---|---|---|---|---|---|
+| ring | 5.19 | 5.31 | 5.33 | 4.50 | 4.48 | 4.59 | 4.60 | 3.87 |
+| ring, resistors | | 1.15 | 1.15 | 1.01 | | 1.00 | 1.00 | 0.87 |
+| sensing circuit | 6.79 | 12.10 | 12.10 | 12.10 | 7.12 | 13.13 | 13.13 | 13.13 |
+| sensing circuit, resistors | | 10.04 | 10.04 | 10.04 | | 11.07 | 11.07 | 11.07 |
+| bias | 4.22 | 4.22 | 4.22 | 4.22 | 5.54 | 5.54 | 5.54 | 5.54 |
+| bias, resistors | | 3.70 | 3.70 | 3.70 | | 4.44 | 4.44 | 4.44 |
+| pump | 3.00 | 3.00 | 3.00 | 3.00 | 2.81 | 2.81 | 2.81 | 2.81 |
+| reference | 0.24 | 0.24 | 0.24 | 0.24 | 0.26 | 0.26 | 0.26 | 0.26 |
+| total (jitter_ps) | 10.00 | 14.19 | 14.20 | 13.91 | 10.46 | 15.23 | 15.24 | 15.03 |
+| free ring L(1 MHz), dBc/Hz | −99.6 | −99.3 | −99.3 | −99.3 | −100.3 | −100.0 | −100.0 | −100.0 |
+| free ring 1/f³ corner, kHz | 704 | 609 | 601 | 601 | 991 | 844 | 837 | 837 |
+
+The commits are 24db053 (before), f7261cd (kit resistors), 4242762 (ring groups) and db5e1b9 (the
+ring's transfer with x). The bias cell holds only high_po, so its figure does not move. The ring
+groups move the starved inverters, MEN, MOFF, the ck buffer and the band-bit inverters from vn and
+vp, where their noise does not show, to the held nodes, which adds only 0.02 ps, because the
+starved inverters sit behind the starvers' output resistance. The pump's resistor part is
+0.001 ps, the sensing circuit's resistors seen at the pump's output through the shared bias.
+
+At ss the ring (4.50 ps) and the pump (3.00 ps) are within their budgets of 5 and 3 ps, the bias
+cell (4.22 ps) is over its 4 ps, and the sensing circuit (12.10 ps) is twice its 6 ps, most of it
+from its degeneration resistors. The total at ss, 13.9 ps, meets the 15 ps row by 1.1 ps and misses
+the 11 ps stretch. At tt it is 15.0 ps.
+
+### 5. Not in the budget
+
+The dividers' and the output buffer's noise (2 ps in the budget), supply noise, mismatch and
+extraction are not included. Correlation between one device's noise at two held nodes, and between
+the bias cell's noise in the pump and in the sensing circuit, is left out (each is summed as power).
+
+### 6. Cost and interface
+
+One budget costs 66-82 s of CPU (the process and its ngspice runs, GNU time) and 51-58 s of wall
+time at ss and tt on this machine beside other work, two ngspice processes at most: the 1 GHz
+search, the two ISF transients side by side, 64 `.noise` runs and the loop's sources.
+
+The module's entry points are listed in the following table.
+
+| call | use |
+|---|---|
+| `budget(rundir, fn_hz, zeta, icp_a=None, n=32, f0_hz=1e9, t_on_s=None, x=None) -> dict` | the budget; x must be given, else NoiseError |
+| `sensing_x(p, r) -> float` | x from a fit p and `loop.solve(p, 32)` |
+| `python3 model/noise.py --params PARAMS` | the bench's call from a parameter file, at SIGNOFF_CORNER |
+| `python3 model/noise.py --fn HZ --zeta Z --x X [--icp A]` | the same with a given loop |
+| `--plot PNG`, `--replot` | phase noise by source, from the run's `noise_budget.json` |
+
+The budget's figures, which the model bench prints with a `noise_` prefix except jitter_ps, are
+listed in the following table.
+
+| key | meaning |
+|---|---|
+| jitter_ps | rss of the sources |
+| jitter_ring_ps, jitter_pump_ps, jitter_ssc_ps, jitter_bias_ps, jitter_ref_ps | each source |
+| jitter_ring_res_ps, jitter_pump_res_ps, jitter_ssc_res_ps, jitter_bias_res_ps | the kit resistors' part of that source |
+| res_count_ring, res_count_pump, res_count_ssc, res_count_bias | kit resistors in the block |
+| L_100k_dbc, L_1M_dbc, L_10M_dbc, corner_hz | free ring at 1 GHz, and its 1/f³ corner |
+| Lout_100k_dbc, Lout_1M_dbc, Lout_10M_dbc | locked output, all sources |
+| L_1M_GROUP_dbc | each ring group at 1 MHz |
+| fn_hz, zeta, sensing_x, icp_a, t_on_s | the loop as given |
+| band, vc_v, f_ring_hz, kvf_per_v | the ring's setting for 1 GHz |
+| isf_*, kf_*, isf_kicks, isf_points | the impulse and bias sensitivities |
+
 ## Failures met while building the fit
 
 - **Every sensing-circuit point read as failed** (fit_ssc_tb, tt). `if ... and (c4 gt (0.8*v(vdd)[0]))`:
