@@ -710,7 +710,7 @@ def plot(js, path, title):
     fig.savefig(path)
 
 
-def main():
+def main(argv=None):
     ap = argparse.ArgumentParser(description="jitter budget from device noise and ISF")
     ap.add_argument("--params", help="fitted parameter file (model/fit.py): fn, zeta, x, Icp and "
                     "the PFD's on-time at N = 32 as the model bench takes them")
@@ -722,7 +722,7 @@ def main():
     ap.add_argument("--plot", default=None, help="write the phase-noise-by-source PNG here")
     ap.add_argument("--replot", action="store_true",
                     help="only redraw --plot from RUNDIR/noise_budget.json of an earlier run")
-    a = ap.parse_args()
+    a = ap.parse_args(argv)
     rundir = a.rundir or os.path.join(ROOT, "build", "run", "noise", spicerun.corner())
     jpath = os.path.join(rundir, "noise_budget.json")
     if a.replot:
@@ -733,18 +733,18 @@ def main():
             js = json.load(f)
         plot(js, a.plot, _title(js))
         return 0
-    loop_args = (a.fn, a.zeta, a.x)
-    if (a.params is None) == (None in loop_args):
+    given = [v is not None for v in (a.fn, a.zeta, a.x)]
+    if (a.params and any(given)) or not (a.params or all(given)):
         print("noise: FAILED: give either --params or all of --fn, --zeta and --x")
         return 1
     try:
-        kw = {"icp_a": a.icp}
         if a.params:
             p = fit.read_params(a.params)
             r = loop.solve(p, 32)
-            loop_args = (r["fn"], r["zeta"], sensing_x(p, r))
-            kw = {"icp_a": p["icp_32"], "t_on_s": p["pfd_on_s"], "f0_hz": r["f_out"]}
-        res = budget(rundir, *loop_args, **kw)
+            res = budget(rundir, r["fn"], r["zeta"], icp_a=p["icp_32"], n=32, f0_hz=r["f_out"],
+                         t_on_s=p["pfd_on_s"], x=sensing_x(p, r))
+        else:
+            res = budget(rundir, a.fn, a.zeta, icp_a=a.icp, x=a.x)
     except (NoiseError, spicerun.SpiceError, fit.FitError, loop.LoopError, OSError, KeyError) as e:
         print("noise: FAILED: %s" % e)
         return 1

@@ -154,6 +154,27 @@ class Transfers(unittest.TestCase):
         with self.assertRaises(noise.NoiseError):
             noise.sensing_x({}, r)
 
+    def test_command_line(self):
+        seen = []
+        real = noise.budget
+        noise.budget = lambda rundir, fn, zeta, **kw: seen.append((fn, zeta, kw)) or {}
+        try:
+            self.assertEqual(noise.main(["--fn", "1e6", "--zeta", "0.6", "--x", "0.25",
+                                         "--rundir", tempfile.gettempdir()]), 0)
+            params = os.path.join(ROOT, "tests", "cases", "params_ss.txt")
+            self.assertEqual(noise.main(["--params", params, "--rundir", tempfile.gettempdir()]), 0)
+            for bad in (["--fn", "1e6", "--zeta", "0.6"], ["--params", params, "--x", "0.2"],
+                        ["--params", os.path.join(ROOT, "tests", "cases", "none.txt")]):
+                self.assertEqual(noise.main(bad + ["--rundir", tempfile.gettempdir()]), 1)
+        finally:
+            noise.budget = real
+        self.assertEqual(seen[0], (1e6, 0.6, {"icp_a": None, "x": 0.25}))
+        fn, zeta, kw = seen[1]
+        p = noise.fit.read_params(params)
+        r = noise.loop.solve(p, 32)
+        self.assertEqual((fn, zeta, kw["x"], kw["icp_a"], kw["t_on_s"]),
+                         (r["fn"], r["zeta"], noise.sensing_x(p, r), p["icp_32"], p["pfd_on_s"]))
+
     def test_budget_needs_x(self):
         with self.assertRaises(noise.NoiseError):
             noise.budget(tempfile.gettempdir(), self.FN, self.ZETA)
