@@ -759,9 +759,10 @@ def main(argv=None):
 
 
 def _title(js):
-    return ("model/noise.py at %s: ring %.0f MHz (band %d, vc %.3f V)\nloop fn %.2f MHz, zeta %.2f; "
-            "jitter %.1f ps" % (js.get("corner", "?"), js["f_ring_hz"] / 1e6, js["band"], js["vc_v"],
-                                js["fn_hz"] / 1e6, js["zeta"], js["jitter_ps"]))
+    return ("model/noise.py at %s: ring %.0f MHz (band %d, vc %.3f V)\nloop fn %.2f MHz, zeta %.2f, "
+            "x %.3f; jitter %.1f ps" % (js.get("corner", "?"), js["f_ring_hz"] / 1e6, js["band"],
+                                        js["vc_v"], js["fn_hz"] / 1e6, js["zeta"],
+                                        js.get("sensing_x", float("nan")), js["jitter_ps"]))
 
 
 if __name__ == "__main__":

@@ -231,7 +231,8 @@ at 1 GHz; a resistor part is the kit resistors' share of its source.
 | free ring 1/f³ corner, kHz | 704 | 609 | 601 | 601 | 991 | 844 | 837 | 837 |
 
 The commits are 24db053 (before), f7261cd (kit resistors), 4242762 (ring groups) and db5e1b9 (the
-ring's transfer with x). The bias cell holds only high_po, so its figure does not move. The ring
+ring's transfer with x). `python3 model/noise.py --params PARAMS` at commit 5b750b8 gives the
+figures of db5e1b9 at both corners. The bias cell holds only high_po, so its figure does not move. The ring
 groups move the starved inverters, MEN, MOFF, the ck buffer and the band-bit inverters from vn and
 vp, where their noise does not show, to the held nodes, which adds only 0.02 ps, because the
 starved inverters sit behind the starvers' output resistance. The pump's resistor part is
@@ -250,9 +251,10 @@ the bias cell's noise in the pump and in the sensing circuit, is left out (each 
 
 ### 6. Cost and interface
 
-One budget costs 66-82 s of CPU (the process and its ngspice runs, GNU time) and 51-58 s of wall
-time at ss and tt on this machine beside other work, two ngspice processes at most: the 1 GHz
-search, the two ISF transients side by side, 64 `.noise` runs and the loop's sources.
+One budget costs 70 s of CPU at ss and 80 s at tt (user and system time of the process and its
+ngspice runs, GNU time, the command-line runs of 5b750b8), 50 s and 62 s of wall time beside other
+work on this machine. It runs two ngspice processes at most: the 1 GHz search, the two ISF
+transients side by side, 64 `.noise` runs and the loop's sources.
 
 The module's entry points are listed in the following table.
 
