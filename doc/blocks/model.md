@@ -175,8 +175,8 @@ enters as a phase at the detector, S_i·(2π/Icp)².
 ### 2. Kit resistors
 
 ngspice's `.noise` counts res_high_po, whose head and body are plain model resistors, but not the
-body of res_xhigh_po: its value depends on its own voltage, ngspice makes it a B source, and only
-its two heads are noisy. The budget therefore adds each xhigh_po body's 4kT/R at the deck's
+body of res_xhigh_po. That body's value depends on its own voltage, so ngspice makes it a B source
+and only the two heads are noisy. The budget therefore adds each xhigh_po body's 4kT/R at the deck's
 operating point. A plain resistor of the body's V/I, shorted by a 0 V source, carries its own noise
 current, and a current-controlled current source copies that current across the body, so the
 circuit's small-signal stays the kit's. The high_po resistors are left to ngspice, so each resistor
@@ -195,7 +195,7 @@ The kit resistors in the blocks of the budget are listed in the following table.
 xhigh_po 0p35, each under 10 µA, must show 4kT·V/I within 2 %, the bare xhigh_po under 5 % of it.
 It also feeds missing and garbled raw files, an untested resistor type and a missing body figure,
 which must fail, and checks the ring groups and the transfers below.
-`python3 -m unittest tests/test_noise.py` runs in about 1 s after `make kit`.
+`python3 -m unittest tests/test_noise.py` runs in about 1 s after `make netlists kit`.
 
 ### 3. Transfers
 
@@ -214,7 +214,7 @@ The runs call `noise.budget` exactly as the model bench does, with fn, ζ, Icp a
 from a parameter file of `model/fit.py` at the corner (`FIT_JOBS=2`, the cells of commit 24db053),
 and from commit db5e1b9 on with x. The loop is fn 0.973 MHz, ζ 0.663, x 0.255 at ss and fn
 1.080 MHz, ζ 0.634, x 0.267 at tt. Each column is the budget of one commit at one corner, in ps rms
-at 1 GHz; a resistor part is the kit resistors' share of its source.
+at 1 GHz, and a resistor part is the kit resistors' share of its source.
 
 | source | ss 24db053 | ss f7261cd | ss 4242762 | ss db5e1b9 | tt 24db053 | tt f7261cd | tt 4242762 | tt db5e1b9 |
 |---|---|---|---|---|---|---|---|---|
@@ -234,8 +234,8 @@ The commits are 24db053 (before), f7261cd (kit resistors), 4242762 (ring groups)
 ring's transfer with x). `python3 model/noise.py --params PARAMS` at commit 5b750b8 gives the
 figures of db5e1b9 at both corners. The bias cell holds only high_po, so its figure does not move. The ring
 groups move the starved inverters, MEN, MOFF, the ck buffer and the band-bit inverters from vn and
-vp, where their noise does not show, to the held nodes, which adds only 0.02 ps, because the
-starved inverters sit behind the starvers' output resistance. The pump's resistor part is
+vp, where their noise does not show, to the held nodes. This adds only 0.02 ps, because their
+noise currents at the held nodes are 7 to 100 times below the plain inverters' (1 MHz, ss). The pump's resistor part is
 0.001 ps, the sensing circuit's resistors seen at the pump's output through the shared bias.
 
 At ss the ring (4.50 ps) and the pump (3.00 ps) are within their budgets of 5 and 3 ps, the bias
@@ -246,7 +246,8 @@ the 11 ps stretch. At tt it is 15.0 ps.
 ### 5. Not in the budget
 
 The dividers' and the output buffer's noise (2 ps in the budget), supply noise, mismatch and
-extraction are not included. Correlation between one device's noise at two held nodes, and between
+extraction are not included. The kit's poly resistor models carry no 1/f noise, so only their
+thermal noise is counted. Correlation between one device's noise at two held nodes, and between
 the bias cell's noise in the pump and in the sensing circuit, is left out (each is summed as power).
 
 ### 6. Cost and interface
