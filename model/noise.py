@@ -130,7 +130,8 @@ def kit_resistors(cells, files=None):
         found[cell] = rows
     missing = [c for c in cells if c not in found]
     if missing:
-        raise NoiseError("no .subckt %s in %s" % (", ".join(missing), ", ".join(files or spicerun.netlists(cells))))
+        raise NoiseError("no .subckt %s in %s"
+                         % (", ".join(missing), ", ".join(files or spicerun.netlists(cells))))
     return found
 
 
