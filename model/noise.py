@@ -760,10 +760,11 @@ def main(argv=None):
 
 
 def _title(js):
-    return ("model/noise.py at %s: ring %.0f MHz (band %d, vc %.3f V)\nloop fn %.2f MHz, zeta %.2f, "
-            "x %.3f; jitter %.1f ps" % (js.get("corner", "?"), js["f_ring_hz"] / 1e6, js["band"],
-                                        js["vc_v"], js["fn_hz"] / 1e6, js["zeta"],
-                                        js.get("sensing_x", float("nan")), js["jitter_ps"]))
+    head = "model/noise.py at %s: ring %.0f MHz (band %d, vc %.3f V)" % (
+        js.get("corner", "?"), js["f_ring_hz"] / 1e6, js["band"], js["vc_v"])
+    loop_line = "loop fn %.2f MHz, zeta %.2f, x %.3f; jitter %.1f ps" % (
+        js["fn_hz"] / 1e6, js["zeta"], js.get("sensing_x", float("nan")), js["jitter_ps"])
+    return head + "\n" + loop_line
 
 
 if __name__ == "__main__":

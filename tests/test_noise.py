@@ -1,4 +1,4 @@
-# ---- test_noise.py  known answers for the noise budget's parts ------------------------------------
+# ---- test_noise.py  known answers for the noise budget's parts -----------------------------------
 import math
 import os
 import shutil
@@ -213,7 +213,8 @@ class BadInputs(unittest.TestCase):
 
     def test_raw_truncated(self):
         with self.assertRaises(noise.NoiseError):
-            noise.read_raw_ascii(self.write("cut.raw", self.raw("0\t1e3\n\t2e-8\n\t2e-8\n1\t1e4\n")))
+            cut = self.raw("0\t1e3\n\t2e-8\n\t2e-8\n1\t1e4\n")
+            noise.read_raw_ascii(self.write("cut.raw", cut))
 
     def test_raw_garbled(self):
         with self.assertRaises(noise.NoiseError):
@@ -238,7 +239,8 @@ class BadInputs(unittest.TestCase):
     def test_netlist(self):
         unknown = self.write("u.spice", CELL.replace("res_high_po_0p69", "res_generic_po"))
         own = self.write("o.spice", CELL.replace("RD d vss 100k", "XD d vss rsub"))
-        for path, cell in ((unknown, "rtest"), (own, "rtest"), (self.write("c.spice", CELL), "rmissing")):
+        cases = ((unknown, "rtest"), (own, "rtest"), (self.write("c.spice", CELL), "rmissing"))
+        for path, cell in cases:
             with self.assertRaises(noise.NoiseError):
                 noise.kit_resistors([cell], files=[path])
 
