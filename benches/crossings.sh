@@ -78,7 +78,7 @@ def checks(block, vdd):
         "vcmon": [("vcmon_th_hi_up_v", 1.12, 1.18, "1.15 V +- 30 mV"), ("vcmon_th_hi_down_v", 1.12, 1.18, ""),
                   ("vcmon_th_lo_up_v", 0.52, 0.58, "0.55 V +- 30 mV"), ("vcmon_th_lo_down_v", 0.52, 0.58, ""),
                   ("vcmon_meas_ok", 1, None, "outputs at their levels"),
-                  ("vcmon_kick_pp_max_mv", None, 1, "kick <= 1 mV")],
+                  ("kick_mv", None, 0.1, "step on vc <= 0.1 mV")],
         "div4_tspc": [("div4_ok_f0250", 1, None, "divides 250 MHz"), ("div4_ok_f0250s", 1, None, "slow edges"),
                       ("div4_ok_f2600", 1, None, "divides 2.6 GHz"),
                       ("div4_duty_pct_f1000", 47, 53, "duty 50 +- 3 %"),
