@@ -7,6 +7,7 @@ E {}
 T {vcmon: control-voltage monitor of friar-clock. On each rising edge of ck (31.25 MHz reference)} -400 -560 0 0 0.3 0.3 {}
 T {hi := vc > 1.15 V (n-input StrongARM) and lo := vc < 0.55 V (p-input StrongARM); buffered SR latches hold} -400 -530 0 0 0.3 0.3 {}
 T {the result for the whole period. Thresholds from a poly divider of vdd (13:12:11), about 4.5 uA.} -400 -500 0 0 0.3 0.3 {}
+T {vc and the taps reach the latches through always-on cascoded preamps, so no clocked gate sits on vc.} -400 -470 0 0 0.3 0.3 {}
 C {iopin.sym} -360 -300 0 0 {name=p1 lab=vc}
 C {ipin.sym} -360 -270 0 0 {name=p2 lab=ck}
 C {opin.sym} -360 -240 0 0 {name=p3 lab=hi}
@@ -34,14 +35,14 @@ C {lab_pin.sym} 1380 -230 0 0 {name=l_MCH_0 lab=vss}
 C {lab_pin.sym} 1380 -170 0 0 {name=l_MCH_1 lab=vss}
 C {lab_pin.sym} 1340 -200 0 0 {name=l_MCH_2 lab=vth_hi}
 C {lab_pin.sym} 1380 -200 0 0 {name=l_MCH_3 lab=vss}
-T {decoupling of vth_hi, about 0.13 pF (inverted n gate):} 1300 -130 0 0 0.2 0.2 {}
-T {absorbs the comparator kick on the 92 kOhm node} 1300 -112 0 0 0.2 0.2 {}
+T {decoupling of vth_hi, about 0.49 pF (inverted n gate):} 1300 -130 0 0 0.2 0.2 {}
+T {absorbs the latch kick on the 92 kOhm node} 1300 -112 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 60 0 0 {name=MCL W=8 L=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 30 0 0 {name=l_MCL_0 lab=vdd}
 C {lab_pin.sym} 120 90 0 0 {name=l_MCL_1 lab=vdd}
 C {lab_pin.sym} 80 60 0 0 {name=l_MCL_2 lab=vth_lo}
 C {lab_pin.sym} 120 60 0 0 {name=l_MCL_3 lab=vdd}
-T {decoupling of vth_lo, about 0.13 pF (inverted p gate} 40 130 0 0 0.2 0.2 {}
+T {decoupling of vth_lo, about 0.43 pF (inverted p gate} 40 130 0 0 0.2 0.2 {}
 T {at 0.55 V, n gate would be near threshold)} 40 148 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 60 0 0 {name=MHT W=2.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 540 30 0 0 {name=l_MHT_0 lab=th}
@@ -52,16 +53,15 @@ T {hi tail: switch, 2 um for a fast decision} 460 130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 940 60 0 0 {name=MH1 W=1.0 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 960 30 0 0 {name=l_MH1_0 lab=xh1}
 C {lab_pin.sym} 960 90 0 0 {name=l_MH1_1 lab=th}
-C {lab_pin.sym} 920 60 0 0 {name=l_MH1_2 lab=vc}
+C {lab_pin.sym} 920 60 0 0 {name=l_MH1_2 lab=ahp}
 C {lab_pin.sym} 960 60 0 0 {name=l_MH1_3 lab=vss}
-T {hi input on vc: L = 2x min for matching, W = 1 um} 880 130 0 0 0.2 0.2 {}
-T {keeps the kick on vc small} 880 148 0 0 0.2 0.2 {}
+T {hi latch input on ahp: L = 2x min for matching, W = 1 um} 880 130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1360 60 0 0 {name=MH2 W=1.0 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1380 30 0 0 {name=l_MH2_0 lab=xh2}
 C {lab_pin.sym} 1380 90 0 0 {name=l_MH2_1 lab=th}
-C {lab_pin.sym} 1340 60 0 0 {name=l_MH2_2 lab=vth_hi}
+C {lab_pin.sym} 1340 60 0 0 {name=l_MH2_2 lab=ahn}
 C {lab_pin.sym} 1380 60 0 0 {name=l_MH2_3 lab=vss}
-T {hi input on the 1.15 V tap, equal to MH1} 1300 130 0 0 0.2 0.2 {}
+T {hi latch input on ahn, equal to MH1} 1300 130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 320 0 0 {name=MH3 W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 290 0 0 {name=l_MH3_0 lab=oh1}
 C {lab_pin.sym} 120 350 0 0 {name=l_MH3_1 lab=xh1}
@@ -229,16 +229,15 @@ T {lo tail: switch, 2x the n tail for equal speed} 880 1950 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1360 1880 0 0 {name=ML1 W=1.0 L=0.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1380 1850 0 0 {name=l_ML1_0 lab=tl}
 C {lab_pin.sym} 1380 1910 0 0 {name=l_ML1_1 lab=yl1}
-C {lab_pin.sym} 1340 1880 0 0 {name=l_ML1_2 lab=vc}
+C {lab_pin.sym} 1340 1880 0 0 {name=l_ML1_2 lab=alp}
 C {lab_pin.sym} 1380 1880 0 0 {name=l_ML1_3 lab=vdd}
-T {lo input on vc: p, 2 um x 0.3 um; kicks vc up} 1300 1950 0 0 0.2 0.2 {}
-T {while the n comparator kicks it down} 1300 1968 0 0 0.2 0.2 {}
+T {lo latch input on alp: p, 1/0.3 um like the n inputs} 1300 1950 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 2140 0 0 {name=ML2 W=1.0 L=0.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 2110 0 0 {name=l_ML2_0 lab=tl}
 C {lab_pin.sym} 120 2170 0 0 {name=l_ML2_1 lab=yl2}
-C {lab_pin.sym} 80 2140 0 0 {name=l_ML2_2 lab=vth_lo}
+C {lab_pin.sym} 80 2140 0 0 {name=l_ML2_2 lab=aln}
 C {lab_pin.sym} 120 2140 0 0 {name=l_ML2_3 lab=vdd}
-T {lo input on the 0.55 V tap, equal to ML1} 40 2210 0 0 0.2 0.2 {}
+T {lo latch input on aln, equal to ML1} 40 2210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 520 2140 0 0 {name=ML3 W=2.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 540 2110 0 0 {name=l_ML3_0 lab=yl1}
 C {lab_pin.sym} 540 2170 0 0 {name=l_ML3_1 lab=ol1}
@@ -428,3 +427,106 @@ C {capa.sym} 1360 4220 0 0 {name=cw_vth_lo value=2f m=1}
 C {lab_pin.sym} 1360 4190 0 0 {name=l_cw_vth_lo_0 lab=vth_lo}
 C {lab_pin.sym} 1360 4250 0 0 {name=l_cw_vth_lo_1 lab=vss}
 T {wire load, fan-out 1} 1300 4290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 4480 0 0 {name=MHA1 W=2 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120 4450 0 0 {name=l_MHA1_0 lab=chn}
+C {lab_pin.sym} 120 4510 0 0 {name=l_MHA1_1 lab=tha}
+C {lab_pin.sym} 80 4480 0 0 {name=l_MHA1_2 lab=vc}
+C {lab_pin.sym} 120 4480 0 0 {name=l_MHA1_3 lab=vss}
+T {hi preamp on vc: never switched, so vc} 40 4550 0 0 0.2 0.2 {}
+T {sees no clocked gate; 2/0.5 for gm and match} 40 4568 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 4480 0 0 {name=MHA2 W=2 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 540 4450 0 0 {name=l_MHA2_0 lab=chp}
+C {lab_pin.sym} 540 4510 0 0 {name=l_MHA2_1 lab=tha}
+C {lab_pin.sym} 500 4480 0 0 {name=l_MHA2_2 lab=vth_hi}
+C {lab_pin.sym} 540 4480 0 0 {name=l_MHA2_3 lab=vss}
+T {hi preamp on the 1.15 V tap, equal to MHA1} 460 4550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 940 4480 0 0 {name=MHC1 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 960 4450 0 0 {name=l_MHC1_0 lab=ahn}
+C {lab_pin.sym} 960 4510 0 0 {name=l_MHC1_1 lab=chn}
+C {lab_pin.sym} 920 4480 0 0 {name=l_MHC1_2 lab=vdd}
+C {lab_pin.sym} 960 4480 0 0 {name=l_MHC1_3 lab=vss}
+T {cascode, gate on vdd: keeps the latch kick} 880 4550 0 0 0.2 0.2 {}
+T {on ahn off the drain of MHA1; minimum L} 880 4568 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1360 4480 0 0 {name=MHC2 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1380 4450 0 0 {name=l_MHC2_0 lab=ahp}
+C {lab_pin.sym} 1380 4510 0 0 {name=l_MHC2_1 lab=chp}
+C {lab_pin.sym} 1340 4480 0 0 {name=l_MHC2_2 lab=vdd}
+C {lab_pin.sym} 1380 4480 0 0 {name=l_MHC2_3 lab=vss}
+T {cascode, equal to MHC1} 1300 4550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 4740 0 0 {name=MHAT W=0.42 L=10 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120 4710 0 0 {name=l_MHAT_0 lab=tha}
+C {lab_pin.sym} 120 4770 0 0 {name=l_MHAT_1 lab=vss}
+C {lab_pin.sym} 80 4740 0 0 {name=l_MHAT_2 lab=vth_hi}
+C {lab_pin.sym} 120 4740 0 0 {name=l_MHAT_3 lab=vss}
+T {hi preamp tail, biased by the tap (no bias pin):} 40 4810 0 0 0.2 0.2 {}
+T {L = 10 for 1.4 uA at tt (0.8-2.4 uA)} 40 4828 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 520 4740 0 0 {name=RHL1 L=40 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 520 4710 0 0 {name=l_RHL1_0 lab=vdd}
+C {lab_pin.sym} 520 4770 0 0 {name=l_RHL1_1 lab=ahn}
+C {lab_pin.sym} 500 4740 0 0 {name=l_RHL1_2 lab=vss}
+T {hi preamp load, about 260 kOhm: gain 3-7,} 460 4810 0 0 0.2 0.2 {}
+T {outputs near 1.6 V for a fast n latch} 460 4828 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 940 4740 0 0 {name=RHL2 L=40 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 940 4710 0 0 {name=l_RHL2_0 lab=vdd}
+C {lab_pin.sym} 940 4770 0 0 {name=l_RHL2_1 lab=ahp}
+C {lab_pin.sym} 920 4740 0 0 {name=l_RHL2_2 lab=vss}
+T {hi preamp load, equal to RHL1} 880 4810 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1360 4740 0 0 {name=MLAT W=0.42 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1380 4710 0 0 {name=l_MLAT_0 lab=vdd}
+C {lab_pin.sym} 1380 4770 0 0 {name=l_MLAT_1 lab=tpa}
+C {lab_pin.sym} 1340 4740 0 0 {name=l_MLAT_2 lab=vth_lo}
+C {lab_pin.sym} 1380 4740 0 0 {name=l_MLAT_3 lab=vdd}
+T {lo preamp tail, biased by the 0.55 V tap:} 1300 4810 0 0 0.2 0.2 {}
+T {L = 1 for 1.4 uA at every corner} 1300 4828 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 100 5000 0 0 {name=MLA1 W=2 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120 4970 0 0 {name=l_MLA1_0 lab=tpa}
+C {lab_pin.sym} 120 5030 0 0 {name=l_MLA1_1 lab=cln}
+C {lab_pin.sym} 80 5000 0 0 {name=l_MLA1_2 lab=vc}
+C {lab_pin.sym} 120 5000 0 0 {name=l_MLA1_3 lab=vdd}
+T {lo preamp on vc: never switched; 2/0.5 as MHA1} 40 5070 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 520 5000 0 0 {name=MLA2 W=2 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 540 4970 0 0 {name=l_MLA2_0 lab=tpa}
+C {lab_pin.sym} 540 5030 0 0 {name=l_MLA2_1 lab=clp}
+C {lab_pin.sym} 500 5000 0 0 {name=l_MLA2_2 lab=vth_lo}
+C {lab_pin.sym} 540 5000 0 0 {name=l_MLA2_3 lab=vdd}
+T {lo preamp on the 0.55 V tap, equal to MLA1} 460 5070 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 940 5000 0 0 {name=MLC1 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 960 4970 0 0 {name=l_MLC1_0 lab=cln}
+C {lab_pin.sym} 960 5030 0 0 {name=l_MLC1_1 lab=aln}
+C {lab_pin.sym} 920 5000 0 0 {name=l_MLC1_2 lab=vss}
+C {lab_pin.sym} 960 5000 0 0 {name=l_MLC1_3 lab=vdd}
+T {cascode, gate on vss: keeps the latch kick} 880 5070 0 0 0.2 0.2 {}
+T {on aln off the drain of MLA1; minimum L} 880 5088 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1360 5000 0 0 {name=MLC2 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1380 4970 0 0 {name=l_MLC2_0 lab=clp}
+C {lab_pin.sym} 1380 5030 0 0 {name=l_MLC2_1 lab=alp}
+C {lab_pin.sym} 1340 5000 0 0 {name=l_MLC2_2 lab=vss}
+C {lab_pin.sym} 1380 5000 0 0 {name=l_MLC2_3 lab=vdd}
+T {cascode, equal to MLC1} 1300 5070 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 100 5260 0 0 {name=RLL1 L=40 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 100 5230 0 0 {name=l_RLL1_0 lab=aln}
+C {lab_pin.sym} 100 5290 0 0 {name=l_RLL1_1 lab=vss}
+C {lab_pin.sym} 80 5260 0 0 {name=l_RLL1_2 lab=vss}
+T {lo preamp load, about 260 kOhm: gain 3-4,} 40 5330 0 0 0.2 0.2 {}
+T {outputs near 0.2 V for a fast p latch} 40 5348 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 520 5260 0 0 {name=RLL2 L=40 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 520 5230 0 0 {name=l_RLL2_0 lab=alp}
+C {lab_pin.sym} 520 5290 0 0 {name=l_RLL2_1 lab=vss}
+C {lab_pin.sym} 500 5260 0 0 {name=l_RLL2_2 lab=vss}
+T {lo preamp load, equal to RLL1} 460 5330 0 0 0.2 0.2 {}
+C {capa.sym} 940 5260 0 0 {name=cw_ahp value=2f m=1}
+C {lab_pin.sym} 940 5230 0 0 {name=l_cw_ahp_0 lab=ahp}
+C {lab_pin.sym} 940 5290 0 0 {name=l_cw_ahp_1 lab=vss}
+T {wire load, fan-out 1} 880 5330 0 0 0.2 0.2 {}
+C {capa.sym} 1360 5260 0 0 {name=cw_ahn value=2f m=1}
+C {lab_pin.sym} 1360 5230 0 0 {name=l_cw_ahn_0 lab=ahn}
+C {lab_pin.sym} 1360 5290 0 0 {name=l_cw_ahn_1 lab=vss}
+T {wire load, fan-out 1} 1300 5330 0 0 0.2 0.2 {}
+C {capa.sym} 100 5520 0 0 {name=cw_alp value=2f m=1}
+C {lab_pin.sym} 100 5490 0 0 {name=l_cw_alp_0 lab=alp}
+C {lab_pin.sym} 100 5550 0 0 {name=l_cw_alp_1 lab=vss}
+T {wire load, fan-out 1} 40 5590 0 0 0.2 0.2 {}
+C {capa.sym} 520 5520 0 0 {name=cw_aln value=2f m=1}
+C {lab_pin.sym} 520 5490 0 0 {name=l_cw_aln_0 lab=aln}
+C {lab_pin.sym} 520 5550 0 0 {name=l_cw_aln_1 lab=vss}
+T {wire load, fan-out 1} 460 5590 0 0 0.2 0.2 {}
