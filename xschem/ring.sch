@@ -39,7 +39,7 @@ C {sky130_fd_pr/res_xhigh_po_0p35.sym} 520 -300 0 0 {name=RVI L=0.9 model=res_xh
 C {lab_pin.sym} 520 -330 0 0 {name=l13 sig_type=std_logic lab=xs}
 C {lab_pin.sym} 520 -270 0 0 {name=l14 sig_type=std_logic lab=xr}
 C {lab_pin.sym} 500 -300 0 0 {name=l15 sig_type=std_logic lab=vss}
-T {degeneration (xhigh_po, L=0.9 um, ~11 kOhm): sets I_vc and so Kv/f (~0.3 /V); a resistor has no flicker} 580 -320 0 0 0.18 0.18 {}
+T {degeneration (xhigh_po, L=0.9 um, 6.4 kOhm at tt, 5.5-7.3 kOhm ff-ss): sets I_vc and so Kv/f (~0.3 /V); a resistor has no flicker} 580 -320 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 -200 0 0 {name=MVE W=6 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 -230 0 0 {name=l16 sig_type=std_logic lab=xr}
 C {lab_pin.sym} 520 -170 0 0 {name=l17 sig_type=std_logic lab=vss}
@@ -90,7 +90,7 @@ C {lab_pin.sym} 20 330 0 0 {name=l44 sig_type=std_logic lab=n0}
 C {lab_pin.sym} 20 270 0 0 {name=l45 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 300 0 0 {name=l46 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 20 300 0 0 {name=l47 sig_type=std_logic lab=vdd}
-T {main inverter PMOS, unstarved: most of the stage current at full overdrive (low relative flicker, no bias noise); L=0.3 (2x min); 2 x NMOS W; width sets the white floor (~1/power)} 60 280 0 0 0.18 0.18 {}
+T {main inverter PMOS, unstarved: most of the stage current at full overdrive (low relative flicker, no bias noise); L=0.3 (2x min); W 34 against the NMOS 25.5 at L 0.45, 2 x its W/L; width sets the white floor (~1/power)} 60 280 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 450 0 0 {name=MN0 W=25.5 L=0.45 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 420 0 0 {name=l48 sig_type=std_logic lab=n0}
 C {lab_pin.sym} 20 480 0 0 {name=l49 sig_type=std_logic lab=se}
@@ -108,7 +108,7 @@ C {lab_pin.sym} 420 480 0 0 {name=l56 sig_type=std_logic lab=n0}
 C {lab_pin.sym} 420 420 0 0 {name=l57 sig_type=std_logic lab=sp0}
 C {lab_pin.sym} 380 450 0 0 {name=l58 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 420 450 0 0 {name=l59 sig_type=std_logic lab=vdd}
-T {starved inverter PMOS: lvt (L min 0.35) so the starved path keeps headroom at ss; 2 x its NMOS} 460 430 0 0 0.18 0.18 {}
+T {starved inverter PMOS: lvt (L min 0.35) so the starved path keeps headroom at ss; W 25 against the NMOS 12.6 at L 0.3, 1.7 x its W/L} 460 430 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 600 0 0 {name=MNT0 W=12.6 L=0.3 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 570 0 0 {name=l60 sig_type=std_logic lab=n0}
 C {lab_pin.sym} 420 630 0 0 {name=l61 sig_type=std_logic lab=sn0}
@@ -171,7 +171,7 @@ C {lab_pin.sym} 20 1330 0 0 {name=l94 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 20 1270 0 0 {name=l95 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 1300 0 0 {name=l96 sig_type=std_logic lab=n0}
 C {lab_pin.sym} 20 1300 0 0 {name=l97 sig_type=std_logic lab=vdd}
-T {main inverter PMOS, unstarved: most of the stage current at full overdrive (low relative flicker, no bias noise); L=0.3 (2x min); 2 x NMOS W; width sets the white floor (~1/power)} 60 1280 0 0 0.18 0.18 {}
+T {main inverter PMOS, unstarved: most of the stage current at full overdrive (low relative flicker, no bias noise); L=0.3 (2x min); W 34 against the NMOS 25.5 at L 0.45, 2 x its W/L; width sets the white floor (~1/power)} 60 1280 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1450 0 0 {name=MN1 W=25.5 L=0.45 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1420 0 0 {name=l98 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 20 1480 0 0 {name=l99 sig_type=std_logic lab=vss}
@@ -189,7 +189,7 @@ C {lab_pin.sym} 420 1480 0 0 {name=l106 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 420 1420 0 0 {name=l107 sig_type=std_logic lab=sp1}
 C {lab_pin.sym} 380 1450 0 0 {name=l108 sig_type=std_logic lab=n0}
 C {lab_pin.sym} 420 1450 0 0 {name=l109 sig_type=std_logic lab=vdd}
-T {starved inverter PMOS: lvt (L min 0.35) so the starved path keeps headroom at ss; 2 x its NMOS} 460 1430 0 0 0.18 0.18 {}
+T {starved inverter PMOS: lvt (L min 0.35) so the starved path keeps headroom at ss; W 25 against the NMOS 12.6 at L 0.3, 1.7 x its W/L} 460 1430 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 1600 0 0 {name=MNT1 W=12.6 L=0.3 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 1570 0 0 {name=l110 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 420 1630 0 0 {name=l111 sig_type=std_logic lab=sn1}
@@ -252,7 +252,7 @@ C {lab_pin.sym} 20 2330 0 0 {name=l144 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 20 2270 0 0 {name=l145 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 2300 0 0 {name=l146 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 20 2300 0 0 {name=l147 sig_type=std_logic lab=vdd}
-T {main inverter PMOS, unstarved: most of the stage current at full overdrive (low relative flicker, no bias noise); L=0.3 (2x min); 2 x NMOS W; width sets the white floor (~1/power)} 60 2280 0 0 0.18 0.18 {}
+T {main inverter PMOS, unstarved: most of the stage current at full overdrive (low relative flicker, no bias noise); L=0.3 (2x min); W 34 against the NMOS 25.5 at L 0.45, 2 x its W/L; width sets the white floor (~1/power)} 60 2280 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 2450 0 0 {name=MN2 W=25.5 L=0.45 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 2420 0 0 {name=l148 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 20 2480 0 0 {name=l149 sig_type=std_logic lab=vss}
@@ -270,7 +270,7 @@ C {lab_pin.sym} 420 2480 0 0 {name=l156 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 420 2420 0 0 {name=l157 sig_type=std_logic lab=sp2}
 C {lab_pin.sym} 380 2450 0 0 {name=l158 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 420 2450 0 0 {name=l159 sig_type=std_logic lab=vdd}
-T {starved inverter PMOS: lvt (L min 0.35) so the starved path keeps headroom at ss; 2 x its NMOS} 460 2430 0 0 0.18 0.18 {}
+T {starved inverter PMOS: lvt (L min 0.35) so the starved path keeps headroom at ss; W 25 against the NMOS 12.6 at L 0.3, 1.7 x its W/L} 460 2430 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 2600 0 0 {name=MNT2 W=12.6 L=0.3 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 2570 0 0 {name=l160 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 420 2630 0 0 {name=l161 sig_type=std_logic lab=sn2}
