@@ -464,7 +464,7 @@ C {sky130_fd_pr/res_xhigh_po_0p35.sym} 520 4740 0 0 {name=RHL1 L=40 model=res_xh
 C {lab_pin.sym} 520 4710 0 0 {name=l_RHL1_0 lab=vdd}
 C {lab_pin.sym} 520 4770 0 0 {name=l_RHL1_1 lab=ahn}
 C {lab_pin.sym} 500 4740 0 0 {name=l_RHL1_2 lab=vss}
-T {hi preamp load, about 260 kOhm: gain 3-7,} 460 4810 0 0 0.2 0.2 {}
+T {hi preamp load, about 300 kOhm: gain 2.6-7.0,} 460 4810 0 0 0.2 0.2 {}
 T {outputs near 1.6 V for a fast n latch} 460 4828 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 940 4740 0 0 {name=RHL2 L=40 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 940 4710 0 0 {name=l_RHL2_0 lab=vdd}
@@ -507,7 +507,7 @@ C {sky130_fd_pr/res_xhigh_po_0p35.sym} 100 5260 0 0 {name=RLL1 L=40 model=res_xh
 C {lab_pin.sym} 100 5230 0 0 {name=l_RLL1_0 lab=aln}
 C {lab_pin.sym} 100 5290 0 0 {name=l_RLL1_1 lab=vss}
 C {lab_pin.sym} 80 5260 0 0 {name=l_RLL1_2 lab=vss}
-T {lo preamp load, about 260 kOhm: gain 3-4,} 40 5330 0 0 0.2 0.2 {}
+T {lo preamp load, about 300 kOhm: gain 3.4-3.9,} 40 5330 0 0 0.2 0.2 {}
 T {outputs near 0.2 V for a fast p latch} 40 5348 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 520 5260 0 0 {name=RLL2 L=40 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 520 5230 0 0 {name=l_RLL2_0 lab=alp}

@@ -1,32 +1,29 @@
-* vcmon bench: thresholds from a ramp of vc from 0.4 V to 1.3 V and back, slow (78 mV/us, 2.5 mV per
-* ck period) through 0.47-0.63 V and 1.04-1.26 V (the thresholds at all three corners), fast elsewhere;
-* outputs checked at both ends; power.
-* ck is the 31.25 MHz reference. Real driver (design review F5): ref_in from two kit inverters
-* (0.42/0.84 um, then 0.84/1.68 um) fed by an ideal pulse with 200 ps edges, on the ref_in net's
-* 6 fF of wire and the PFD's and BBPD's input gates (1.6 fF each). The kick on vc is in vcmon_kick_tb.sp.
-* vc is the analog input, forced by an ideal source (the thresholds are read against it).
-* Max step 0.1 ns: with 1-2 ns the StrongARM decisions near threshold come out wrong (Failures).
-* Run from /work/main: ngspice -b benches/blocks/vcmon_tb.sp
-* Cost, one thread, per corner: about 1.5-2 min (see doc/blocks/vcmon.md, Benches and their cost).
+* ---- vcmon_tb.sp  vcmon thresholds, delay and power -----------------------------------------------
 .include build/kit/tt_27C_1v80.spice
 .include build/netlists/vcmon.spice
-* kit inverter with the diffusions xschem's kit symbols give (nf = 1)
+
+* -- reference driver ------------------------------------------------------------------------------
 .subckt tb_inv a y vdd vss wn=0.42 wp=0.84
 xn y a vss vss sky130_fd_pr__nfet_01v8 L=0.15 W={wn} nf=1 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)} nrd={0.29/wn} nrs={0.29/wn} sa=0 sb=0 sd=0 mult=1 m=1
 xp y a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W={wp} nf=1 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)} nrd={0.29/wp} nrs={0.29/wp} sa=0 sb=0 sd=0 mult=1 m=1
 .ends
-* two inverters: a small logic buffer (0.42/0.84 um, then 0.84/1.68 um), also the size of div678's
-* output stage, which stands for the reference buffer that drives ref_in
+
+* div678's output stage stands for the buffer that drives ref_in
 .subckt tb_drv a y vdd vss
 x1 a m vdd vss tb_inv wn=0.42 wp=0.84
 x2 m y vdd vss tb_inv wn=0.84 wp=1.68
 .ends
+
 Vdd vdd 0 {vdd}
 Vck cks 0 pulse(0 {vdd} 10n 200p 200p {16n-200p} 32n)
 Xdck cks ck vdd 0 tb_drv
+* ref_in's wire and the PFD and BBPD gates
 cw_ref ck 0 9.2f
 
-* thresholds: vc forced by a source
+* -- vc ramp ---------------------------------------------------------------------------------------
+* vc is the analog input and is forced, so the thresholds are read against it. The ramp is slow
+* (2.5 mV per ck period) through 0.47-0.63 V and 1.04-1.26 V, where the thresholds of all three
+* corners lie, and fast elsewhere.
 Vvc vc 0 pwl(0 0.4 0.3u 0.4 0.4u 0.47 2.45u 0.63 2.65u 1.04 5.45u 1.26 5.6u 1.3 5.8u 1.3
 + 5.95u 1.26 8.75u 1.04 8.95u 0.63 11.0u 0.47 11.1u 0.4 11.3u 0.4)
 Vdda vdda 0 {vdd}
@@ -34,6 +31,9 @@ X1 vc ck hi lo vdda 0 vcmon
 
 .control
 set num_threads=1
+
+* Largest step 0.1 ns: with 1-2 ns the integrator steps over the start of the latch's regeneration
+* and the decisions near a threshold come out wrong.
 tran 1n 11.3u 0 0.1n
 set ms = ( tck0 t_hi t_lo th_hi_up th_hi_dn th_lo_up th_lo_dn th_hi_up_l th_lo_up_l vdd_v pavg hi_at_lo lo_at_lo hi_at_hi lo_at_hi hi_end lo_end )
 foreach m $ms
