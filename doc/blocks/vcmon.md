@@ -1,141 +1,156 @@
 # vcmon: control-voltage monitor
 
-Schematic `xschem/vcmon.sch` (symbol `xschem/vcmon.sym`), benches `benches/blocks/vcmon_tb.sp` (thresholds,
-delay, power) and `benches/blocks/vcmon_kick_tb.sp` (kick on vc). First cut, schematic only (no layout, no
-extraction).
+## 1. Design
 
-## Ports (subcircuit order)
+vcmon compares the loop's control voltage vc with two thresholds, 0.55 V and 1.15 V, at each
+rising edge of the reference and holds the result for the period. Its outputs tell the logic that
+vc is near an edge of the control window (0.45-1.25 V), so that it can report or relock. The cell is
+an xschem schematic (`xschem/vcmon.sch`, symbol `xschem/vcmon.sym`) with estimated wire loads. It
+has not been laid out or extracted.
 
-`vc ck hi lo vdd vss`
+The thresholds are taps of a `res_xhigh_po_0p35` divider of vdd (RA, RB and RC, 13:12:11, about
+400 kΩ and 4.5 µA). Each tap is decoupled by an 8 × 8 µm MOS capacitor (0.49 pF on vth_hi and
+0.43 pF on vth_lo at tt). The upper comparator is an n-input StrongARM and the lower one a p-input StrongARM
+clocked by the inverted reference. Each decision is buffered by two equal inverters, so the
+StrongARM sees the same load in either state, and is held in an SR latch (NOR for hi, NAND for lo)
+until the next edge.
 
-| port | dir | meaning and levels |
+vc never reaches a clocked gate. It drives one input of an always-on differential preamplifier in
+front of each StrongARM (an NMOS pair for hi, a PMOS pair for lo), and the matching tap drives the
+other input. The preamplifiers are cascoded (gates on vdd and vss), have poly resistor loads of
+about 300 kΩ, and take their tail currents from the taps themselves because the cell has no bias
+pin. The gate charge of the preamplifier inputs does not follow the clock, and the latch's kick on
+the preamplifier outputs decays within a few nanoseconds through the loads. The cascodes keep that
+kick off the input drains and so off vc. The preamplifiers also give the latches inputs with ample
+overdrive (about 1.6 V for the n latch and 0.2-0.27 V for the p latch).
+
+Device count 68 MOS and 7 resistors (220 µm of 0.35 µm poly); sum of W x L 146 µm², 128 µm² of it
+the two decoupling capacitors.
+
+## 2. Ports
+
+The subcircuit order is `vc ck hi lo vdd vss`, and `spice/pll_core.spice` instantiates it as
+`xvcmon vc ref_in vc_hi vc_lo vdd vss vcmon`.
+
+| port | dir | function |
 |---|---|---|
-| vc | inout | control voltage (on Cp); only gates of the two comparators' input devices. |
-| ck | in | the 31.25 MHz reference, full swing. Both comparators decide on its rising edge and reset while ck = 0. |
-| hi | out | 1 while vc > 1.15 V at the last rising edge of ck; full swing, held for the whole period. |
-| lo | out | 1 while vc < 0.55 V at the last rising edge of ck; full swing, held for the whole period. |
-| vdd, vss | inout | supply, 1.8 V +-5 %. |
+| vc | inout | control voltage on Cp, gates of the two preamplifier inputs only (about 4.5 fF at 0.85 V) |
+| ck | in | 31.25 MHz reference (ref_in), full swing, decisions on its rising edge |
+| hi | out | 1 when vc was above 1.15 V at the last rising edge of ck |
+| lo | out | 1 when vc was below 0.55 V at the last rising edge of ck |
+| vdd, vss | supply | 1.8 V ± 5 % |
 
-Near the thresholds hi and lo change 0.3-1.6 ns after the ck edge (table below) and hold until the next edge; they are
-stable for a flip-flop in the ref domain on the following edge. Their state after power-up is not
-defined until the first rising edge of ck; with ck stopped they hold their last value.
+## 3. Operation
 
-## Circuit
+Near a threshold hi and lo change 0.3-1.5 ns after the rising edge of ck and then hold for the whole
+period, so a flip-flop in the reference domain can take them on the next edge. Their state after
+power-up is not defined until the first rising edge of ck, and they keep their last value while ck
+is stopped. The divider and both preamplifiers draw current at all times (10.5 µA at tt).
 
-- Thresholds: `res_xhigh_po_0p35` divider vdd - RA (L = 21.67 um) - vth_hi - RB (20.23 um) - vth_lo -
-  RC (18.40 um) - vss, about 400 kOhm in all, 4.5 uA; ratios 0.65 : 0.60 : 0.55 of 1.8 V, tuned so the
-  measured thresholds at tt sit on 0.55 / 1.15 V. Each tap has a MOS decoupling capacitor of
-  8 x 8 um (about 0.5 pF): an nfet gate on vth_hi, a pfet gate on vth_lo (an nfet gate at 0.55 V
-  would sit near its threshold).
-- hi comparator: n-input StrongARM (input common mode 1.15 V). Tail 2/0.15 um (gate ck), inputs
-  1/0.3 um (vc and vth_hi), cross-coupled inverters 1/0.15 um, four precharge pfets 0.5/0.15 um on
-  the outputs and the input drains (no memory from one decision to the next).
-- lo comparator: p-input StrongARM (input common mode 0.55 V, where an n pair would have no
-  headroom at ss): the mirror image, evaluating while ckb = 0 (ckb from a small inverter), inputs
-  1/0.3 um pfets, tail 4/0.15 um.
-- Each comparator output pair drives two equal inverters and then an SR latch (NOR for hi, NAND for
-  lo), so each StrongARM output sees the same load whatever the latch holds. hi and lo come from an
-  output inverter on one side of the latch, with a dummy inverter on the other side.
-- Wire loads: cw_ckb 10 fF (fan-out 5), 2 fF on each of oh1, oh2, ol1, ol2, sh, rh, sl, rl,
-  vth_hi, vth_lo.
+## 4. Results
 
-The n comparator kicks vc down when it fires and the p comparator kicks it up, so their kicks
-partly cancel. Device count 58 MOS, 3 resistors (60 um of 0.35 um poly); sum of W x L 136 um2,
-128 um2 of it the two decoupling capacitors.
+All figures are of the schematic with its wire loads. "Before" is the cell of commit 24db053 and
+"after" the cell of commit eee7aa5 (later commits changed only the schematic's texts). Both were run
+with the benches of this note, one ngspice thread each, the tt deck as written and copies with the
+ss_125C_1v71 and ff_m40C_1v89 kit headers, in `build/run/vcmon/before` and `build/run/vcmon/after`.
 
-## Budgets against measured figures
+### 4.1 Kick on vc
 
-Runs: `ngspice -b benches/blocks/vcmon_tb.sp` and `ngspice -b benches/blocks/vcmon_kick_tb.sp` at tt_27C_1v80;
-copies with the ss_125C_1v71 and ff_m40C_1v89 headers made and run by
-`benches/blocks/misc_corners.sh vcmon vcmon_kick` (in `build/run/misc/`).
+`vcmon_kick_tb.sp` holds vc at 0.55, 0.85 and 1.15 V on Cp (`cp_mim`) and 20 fF of wire, fed
+through 10 MΩ, with ck from a kit inverter pair. The step at an edge is the mean of vc 8-13 ns
+after it less its mean 0.3-3 ns before it, taken at four rising and four falling edges from 0.2 µs.
+The peak is the largest excursion from the level before the edge within 13 ns of it. The budget is
+0.1 mV on kick_mv at every corner. The following table gives the worst magnitudes in mV.
 
-vcmon_tb: vc from a source ramps 0.4 -> 1.3 -> 0.4 V, at 78 mV/us (2.5 mV per ck period) through
-0.47-0.63 V and 1.04-1.26 V and fast elsewhere; a threshold is vc when the output crosses vdd/2. The
-outputs are also checked at 0.4 V and 1.3 V. Resolution is one ck period, 2.5 mV.
+| figure | before tt | before ss | before ff | after tt | after ss | after ff |
+|---|---|---|---|---|---|---|
+| kick_mv (worst step) | 0.695 | 0.601 | 0.806 | 0.0002 | 0.0004 | 0.0003 |
+| kick_at_0v55_mv | 0.245 | 0.143 | 0.358 | < 0.0001 | < 0.0001 | < 0.0001 |
+| kick_at_0v85_mv | 0.279 | 0.226 | 0.315 | 0.0002 | 0.0004 | 0.0003 |
+| kick_at_1v15_mv | 0.695 | 0.601 | 0.806 | < 0.0001 | < 0.0001 | < 0.0001 |
+| kick_peak_mv | 0.706 | 0.618 | 0.821 | 0.005 | 0.004 | 0.007 |
+| kick_pass | 0 | 0 | 0 | 1 | 1 | 1 |
 
-| budget | limit | tt_27C_1v80 | ss_125C_1v71 | ff_m40C_1v89 | figure |
-|---|---|---|---|---|---|
-| hi threshold, vc rising / falling | 1.15 V +- 30 mV | 1.1545 / 1.1509 V | 1.0966 / 1.0930 V | 1.2123 / 1.2087 V | vcmon_th_hi_up_v, _down_v |
-| hi threshold, mean, error | +- 30 mV | +2.7 mV | **-55.2 mV** | **+60.5 mV** | vcmon_th_hi_err_mv |
-| lo threshold, vc rising / falling | 0.55 V +- 30 mV | 0.5521 / 0.5484 V | 0.5246 / 0.5209 V | 0.5795 / 0.5759 V | vcmon_th_lo_up_v, _down_v |
-| lo threshold, mean, error | +- 30 mV | +0.2 mV | -27.2 mV | +27.7 mV | vcmon_th_lo_err_mv |
-| chatter (first vs last output change on the rising ramp) | (printed) | 0 / 0 mV | 0 / 0 mV | 0 / 0 mV | vcmon_chatter_*_mv |
-| ck edge to hi rising / lo rising | (printed) | 0.50 / 1.43 ns | 0.65 / 1.60 ns | 0.32 / 1.10 ns | vcmon_*_delay_ps |
-| power (divider and comparators) | < 50 uW with vcset | 13.3 uW | 11.5 uW | 15.9 uW | vcmon_power_uw |
+The earlier cell stepped vc at each rising edge and stepped it back at each falling edge (at
+0.85 V and tt by −0.279 and +0.278 mV), because the StrongARM input gates on vc held a different
+channel charge in reset and in evaluation.
 
-`vcmon_pass` is 1 at tt and 0 at ss and ff.
+### 4.2 Thresholds, delay and power
 
-vcmon_kick_tb: vc on `cp_mim` + 20 fF, fed through 10 MOhm from 0.55, 0.85 or 1.15 V; the kick is the
-peak-to-peak ripple of vc over four ck periods after 0.2 us. The ripple is a step while ck = 1 that
-is taken back while ck = 0 (the charge returns at reset); the mean shift of vc over one period is also
-printed.
+`vcmon_tb.sp` ramps vc from 0.4 to 1.3 V and back with 2.5 mV per ck period through both threshold
+regions and reads each threshold where its output crosses vdd/2. The delay is from the ck pin's edge
+to the output at the first decision past a threshold. The following table compares the two cells.
 
-| budget | limit | tt_27C_1v80 | ss_125C_1v71 | ff_m40C_1v89 | figure |
-|---|---|---|---|---|---|
-| kick on vc at 0.55 / 0.85 / 1.15 V, peak to peak | <= 1 mV | 0.59 / 0.60 / 0.74 mV | 0.55 / 0.52 / 0.65 mV | 0.68 / 0.71 / 0.85 mV | vcmon_kick_pp_at_*_mv |
-| mean shift of vc over one period | (printed) | +0.13 / -0.16 / -0.38 mV | +0.09 / -0.14 / -0.34 mV | +0.18 / -0.17 / -0.42 mV | vcmon_kick_mean_at_*_mv |
+| figure | budget | before tt | before ss | before ff | after tt | after ss | after ff |
+|---|---|---|---|---|---|---|---|
+| hi threshold, rising / falling vc (V) | 1.15 ± 0.03 | 1.1545 / 1.1509 | **1.0967 / 1.0930** | **1.2123 / 1.2087** | 1.1545 / 1.1509 | **1.0966 / 1.0930** | **1.2123 / 1.2087** |
+| lo threshold, rising / falling vc (V) | 0.55 ± 0.03 | 0.5521 / 0.5484 | 0.5246 / 0.5209 | 0.5795 / 0.5759 | 0.5496 / 0.5484 | 0.5221 / 0.5209 | 0.5795 / 0.5759 |
+| chatter, hi and lo (mV) | | 0 | 0 | 0 | 0 | 0 | 0 |
+| ck to hi rising (ps) | | 443 | 673 | 307 | 393 | 572 | 329 |
+| ck to lo rising (ps) | | 1428 | 1597 | 1173 | 1102 | 1457 | 769 |
+| power (µW) | | 13.3 | 11.5 | 15.9 | 18.9 | 16.0 | 23.8 |
+| supply current (µA) | | 7.4 | 6.7 | 8.4 | 10.5 | 9.4 | 12.6 |
+| vcmon_pass | | 1 | 0 | 0 | 1 | 0 | 0 |
 
-`vcmon_kick_pass` is 1 at all three corners.
+The thresholds are unchanged within 2.5 mV. The hi threshold misses its ±30 mV at ss and ff in
+both cells (section 6).
 
-**Budget missed: the hi threshold at ss and ff (-55 / +60 mV against +-30 mV).** The taps are a
-fixed fraction of vdd, so vdd +-5 % moves 1.15 V by +-57 mV and 0.55 V by +-27.5 mV; the lo threshold
-stays inside +-30 mV in both ramp directions, with 0.5 mV to spare at worst (ff, vc rising), the hi
-threshold cannot. A divider of vdd cannot give an
-absolute threshold across the supply range. Fix, not done in this cut: take the taps from a
-supply-independent reference (a bandgap, or a reference voltage from `bias` if it provides one), or
-specify the upper threshold relative to vdd: the pump's upper headroom limit itself moves with vdd,
-and at 1.71 V the measured 1.093 V still leaves 0.16 V to the 1.25 V window edge.
+### 4.3 Preamplifiers
 
-Random offset of the comparators (input pairs 1/0.3 um) was not run (no Monte Carlo); it adds to the
-errors above.
+The following operating-point figures come from an ngspice DC sweep of vc over 0.45-1.3 V on the
+present netlist with ck low (`build/run/vcmon/dc`). Gain is d(out+ − out−)/d(vc) where the outputs
+cross.
 
-## Benches and their cost
+| figure | tt | ss | ff |
+|---|---|---|---|
+| hi tail current (µA) | 1.39 | 0.84 | 2.35 |
+| lo tail current (µA) | 1.40 | 1.48 | 1.47 |
+| hi gain, output common mode (V) | 4.45, 1.59 | 2.60, 1.56 | 7.04, 1.59 |
+| lo gain, output common mode (V) | 3.53, 0.23 | 3.38, 0.27 | 3.86, 0.20 |
+| load resistance (kΩ) | 295 | 339 | 251-263 |
 
-`benches/blocks/vcmon_tb.sp`. ck (ref_in) comes from two kit inverters (0.42/0.84 um, then 0.84/1.68
-um) on the ref_in net's 6 fF of wire and the PFD's and BBPD's input gates (9.2 fF in all); vc stays
-an ideal source, the analog input the thresholds are read against (design review F5). The output
-delays are now counted from the ck pin's edge. `benches/blocks/vcmon_kick_tb.sp` has one such driver
-per copy.
+An operating point of vcmon alone at ff_m40C_1v89 without `rshunt` converges, mostly by dynamic
+gmin stepping, with ck low and high and vc at 0.45, 0.79, 1.15 and 1.25 V through 10 MΩ, before and
+after the change (`build/run/vcmon/op`). In those operating points the SR latches rest at intermediate
+levels (lo at 1.12-1.24 V) until the first clock edge.
 
-Cost, one thread, per corner: 75 s at tt_27C_1v80, 130 s at ss_125C_1v71, 137 s at ff_m40C_1v89,
-118-123 s at the four crossings.
+## 5. Benches and their cost
 
-Figures that moved at tt when the ideal sources gave way to the drivers (old: ideal source, new:
-driven):
+Costs are CPU seconds of one core, measured with two runs side by side on the shared machine.
 
-| figure | ideal source | driven |
-|---|---|---|
-| vcmon_hi_delay_ps (from the ck pin's edge) | 498 ps | 443 ps |
-| vcmon_kick_pp_at_0v85_mv / _1v15_mv, _max_mv | 0.599 / 0.736 mV | 0.611 / 0.747 mV |
+| bench | prints | before tt / ss / ff | after tt / ss / ff |
+|---|---|---|---|
+| `benches/blocks/vcmon_kick_tb.sp` | kick_mv, kick_at_*_mv, kick_peak_mv, kick_pass, kick_meas_ok | 6 / 6 / 6 s | 8 / 8 / 9 s |
+| `benches/blocks/vcmon_tb.sp` | thresholds, chatter, delays, power, vcmon_pass, vcmon_meas_ok | 28 / 28 / 31 s | 41 / 41 / 43 s |
 
-Unchanged: every threshold (1.1544 / 1.1509 / 0.5521 / 0.5484 V), no chatter, lo delay 1428 ps,
-power 13.3 uW, vcmon_pass 1, vcmon_kick_pass 1. vcmon_kick_tb costs 15 s at tt and 22-26 s at the
-crossings.
+Each runs with `ngspice -b` from the project's root at tt, and `benches/blocks/misc_corners.sh
+vcmon vcmon_kick` makes and runs the ss and ff copies (the runs above used the same header
+substitution in their own folders). The kick bench ends with an error when any measurement fails.
 
-Driven at ss_125C_1v71 / ff_m40C_1v89 (`CORNERS="ss_125C_1v71 ff_m40C_1v89"
-benches/blocks/misc_corners.sh vcmon`): thresholds as with the ideal source (hi 1.0967 / 1.2123 V
-rising, out of budget as above; lo 0.5246 / 0.5795 V), hi delay 673 / 307 ps, lo delay 1597 / 1173
-ps, kick at most 0.64 / 0.87 mV.
+## 6. Open items
 
-Runs: `ngspice -b benches/blocks/vcmon_tb.sp` at tt_27C_1v80, the deck of commit 43f51fe (drivers)
-against the same deck at commit d675334 (ideal sources), the same netlists; costs are seconds of one
-core on the shared machine with two runs side by side; the crossings' costs are those of
-`benches/crossings.sh` (doc/crossings.md), the ss and ff costs of `benches/blocks/misc_corners.sh`.
+- The hi threshold is 1.093-1.097 V at ss and 1.209-1.212 V at ff against 1.15 V ± 30 mV, because
+  the taps are fixed fractions of vdd and ±5 % of supply moves 1.15 V by ±57 mV. The lo threshold
+  stays inside its ±30 mV with 0.5 mV to spare at ff (rising vc). A supply-independent reference
+  would mend both. The miss is listed in signoff/pending as budget_vcmon_hi.
+- Offset from device mismatch was not simulated.
+- The loop benches (run A, run B, lock) and the crossings were not run on the new cell. It puts
+  about 4.5 fF of gate capacitance on vc and adds 12 MOS, 4 resistors and 3 µA at tt to the loop.
+- An operating point of the whole loop at ff without `rshunt` was not tried.
 
-## Failures
+## 7. Failures
 
-- Thresholds wrong and chattering in the first threshold runs (vcmon_tb at tt with a 1-2 ns largest
-  step): hi showed 42 mV of hysteresis and lo toggled on alternate ck periods over +-23 mV around its
-  threshold. Cause: the integrator stepped over the start of the StrongARM's regeneration. A run with
-  vc held fixed near the threshold gave the same decisions at 0.02 ns and 0.1 ns largest step and
-  wrong or alternating ones at 0.5-2 ns. Fix: largest step 0.1 ns in both vcmon benches (cost from
-  about 30 s to about 100 s).
-- Hysteresis of 27 mV on hi at ss (vcmon_tb copy at ss_125C_1v71, earlier ramp). Cause: the bench
-  ramped slowly only through 1.10-1.20 V, and the ss threshold (1.09 V) lay in a fast segment. Fix:
-  slow segments widened to 0.47-0.63 V and 1.04-1.26 V, covering all three corners.
-- Kick 1.02 mV peak to peak at 0.55 V with 2/0.3 um p inputs (vcmon_tb, first version with the kick
-  copies, tt), over the 1 mV budget. Cause: the gate charge of the p pair, twice the area of the n
-  pair, is only partly cancelled by the n comparator's opposite kick. Fix: p inputs 1/0.3 um like the
-  n inputs: 0.59 mV at 0.55 V, 0.74 mV worst at tt.
-- A threshold check in vcmon_tb passed at ss and ff although the thresholds were out of range.
-  Cause: ngspice read `$m-1.15` as a variable named `m-1.15`. Fix: `$m - 1.15` with spaces.
+- Thresholds came out wrong and chattered with a 1-2 ns largest step, because the integrator stepped
+  over the start of the StrongARM's regeneration. Both benches use 0.1 ns.
+- A threshold check passed at ss and ff with the thresholds out of range, because ngspice read
+  `$m-1.15` as a variable name. The check now writes `$m - 1.15`.
+- Preamplifiers with MOS diode loads left vc stepping by 0.15 mV at tt (0.55 and 0.85 V). The side
+  whose input device is off has no current in its diode, so its output floats, and the latch's kick
+  on it (ahn reached 2.25 V) stayed until the next edge and reached vc through the input's
+  gate-drain capacitance. A bleed current in both loads removed the step but slowed lo to 4.1 ns at
+  tt, because the diodes set the p latch's inputs near 0.76 V.
+- Resistor loads alone met the step budget but left a spike of 0.13-0.24 mV within a few
+  nanoseconds of each edge. Cascodes on vdd and vss took it to 0.004-0.007 mV.
+- The kit's nfet_01v8 and pfet_01v8 at W 0.42 µm and L 20 µm fail ngspice's BSIM4 parameter check at
+  ss_125C_1v71 ("Pclm ... is not positive"), and so does pfet_01v8_lvt at W 0.55 µm, L 20 µm at
+  ff_m40C_1v89. The cell uses no length above 10 µm.
