@@ -53,6 +53,7 @@ tran 10p 342n 0 0.05n
 
 * -- edge times at the pin ------------------------------------------------------------------------
 let ok = 1
+let tend = time[length(time) - 1]
 let tck0 = -1e30
 meas tran tck0 when v(ck1)=0.9 rise=1
 if tck0 lt 0
@@ -78,6 +79,11 @@ while j lt 20
   let b1 = te - 0.3e-9
   let a0 = te + 8e-9
   let a1 = te + 13e-9
+
+* An avg window past the end of the run returns 0 instead of failing.
+  if a1 gt tend
+    let ok = 0
+  end
   let n = 1
   while n lt 4
     let pre = -1e30
@@ -136,21 +142,23 @@ if nedge ne 24
 end
 
 * -- budget ---------------------------------------------------------------------------------------
+* A failed measurement prints no figure, so a partial worst is never read as a pass.
+echo kick_meas_ok = $&ok
+if ok eq 0
+  echo vcmon_kick_tb: ERROR a measurement failed
+  quit 1
+end
+
 * at most 0.1 mV of step on vc at any edge
-let pass = ok
+let pass = 1
 if kick gt 0.1
   let pass = 0
 end
-echo kick_meas_ok = $&ok
 echo kick_pass = $&pass
 echo kick_mv = $&kick
 echo kick_at_0v55_mv = $&kick1
 echo kick_at_0v85_mv = $&kick2
 echo kick_at_1v15_mv = $&kick3
 echo kick_peak_mv = $&peak
-if ok eq 0
-  echo vcmon_kick_tb: ERROR a measurement failed
-  quit 1
-end
 .endc
 .end

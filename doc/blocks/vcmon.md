@@ -122,10 +122,18 @@ Costs are CPU seconds of one core, measured with two runs side by side on the sh
 |---|---|---|---|
 | `benches/blocks/vcmon_kick_tb.sp` | kick_mv, kick_at_*_mv, kick_peak_mv, kick_pass, kick_meas_ok | 6 / 6 / 6 s | 8 / 8 / 9 s |
 | `benches/blocks/vcmon_tb.sp` | thresholds, chatter, delays, power, vcmon_pass, vcmon_meas_ok | 28 / 28 / 31 s | 41 / 41 / 43 s |
+| `benches/blocks/vcmon_kick_check.sh` | PASS or FAILED | | 1.2 s (tt only) |
 
 Each runs with `ngspice -b` from the project's root at tt, and `benches/blocks/misc_corners.sh
 vcmon vcmon_kick` makes and runs the ss and ff copies (the runs above used the same header
-substitution in their own folders). The kick bench ends with an error when any measurement fails.
+substitution in their own folders). The kick bench ends with an error and prints no kick figure
+when any measurement fails or an averaging window runs past the end of the transient.
+
+`vcmon_kick_check.sh` tests the kick measurement itself. It replaces each vcmon by a capacitor from
+its ck to its vc (0.5, 1 and 2 fF, then in the reverse order), which steps vc by a known
+vdd · C / (Cp + 20 fF + C), and requires every printed step within 3 % of that and the worst on the
+right copy. A third deck with no reference edge must fail and print no kick_mv. The run of commit
+of this note passed (1.781 mV against 1.7807 mV expected).
 
 ## 6. Open items
 
