@@ -132,8 +132,9 @@ when any measurement fails or an averaging window runs past the end of the trans
 `vcmon_kick_check.sh` tests the kick measurement itself. It replaces each vcmon by a capacitor from
 its ck to its vc (0.5, 1 and 2 fF, then in the reverse order), which steps vc by a known
 vdd · C / (Cp + 20 fF + C), and requires every printed step within 3 % of that and the worst on the
-right copy. A third deck with no reference edge must fail and print no kick_mv. The run of commit
-of this note passed (1.781 mV against 1.7807 mV expected).
+right copy. A third deck with no reference edge must fail and print no kick_mv. It passes at commit fe4db93
+(1.781 mV against 1.7807 mV expected, in `build/run/vcmon_kick_check`). The kick figures of
+section 4.1 are unchanged on the bench of that commit (`build/run/vcmon/final`).
 
 ## 6. Open items
 
