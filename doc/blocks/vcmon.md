@@ -10,10 +10,10 @@ has not been laid out or extracted.
 
 The thresholds are taps of a `res_xhigh_po_0p35` divider of vdd (RA, RB and RC, 13:12:11, about
 400 kΩ and 4.5 µA). Each tap is decoupled by an 8 × 8 µm MOS capacitor (0.49 pF on vth_hi and
-0.43 pF on vth_lo at tt). The upper comparator is an n-input StrongARM and the lower one a p-input StrongARM
-clocked by the inverted reference. Each decision is buffered by two equal inverters, so the
-StrongARM sees the same load in either state, and is held in an SR latch (NOR for hi, NAND for lo)
-until the next edge.
+0.43 pF on vth_lo at tt). The upper comparator is an n-input StrongARM and the lower one a p-input
+StrongARM clocked by the inverted reference. Each decision is buffered by two equal inverters, so
+the StrongARM sees the same load in either state, and is held in an SR latch (NOR for hi, NAND for
+lo) until the next edge.
 
 vc never reaches a clocked gate. It drives one input of an always-on differential preamplifier in
 front of each StrongARM (an NMOS pair for hi, a PMOS pair for lo), and the matching tap drives the
@@ -111,8 +111,8 @@ cross.
 
 An operating point of vcmon alone at ff_m40C_1v89 without `rshunt` converges, mostly by dynamic
 gmin stepping, with ck low and high and vc at 0.45, 0.79, 1.15 and 1.25 V through 10 MΩ, before and
-after the change (`build/run/vcmon/op`). In those operating points the SR latches rest at intermediate
-levels (lo at 1.12-1.24 V) until the first clock edge.
+after the change (`build/run/vcmon/op`). In those operating points the SR latches rest at
+intermediate levels (lo at 1.12-1.24 V) until the first clock edge.
 
 ## 5. Benches and their cost
 
@@ -132,8 +132,8 @@ when any measurement fails or an averaging window runs past the end of the trans
 `vcmon_kick_check.sh` tests the kick measurement itself. It replaces each vcmon by a capacitor from
 its ck to its vc (0.5, 1 and 2 fF, then in the reverse order), which steps vc by a known
 vdd · C / (Cp + 20 fF + C), and requires every printed step within 3 % of that and the worst on the
-right copy. A third deck with no reference edge must fail and print no kick_mv. It passes at commit fe4db93
-(1.781 mV against 1.7807 mV expected, in `build/run/vcmon_kick_check`). The kick figures of
+right copy. A third deck with no reference edge must fail and print no kick_mv. It passes at commit
+fe4db93 (1.781 mV against 1.7807 mV expected, in `build/run/vcmon_kick_check`). The kick figures of
 section 4.1 are unchanged on the bench of that commit (`build/run/vcmon/final`).
 
 ## 6. Open items
