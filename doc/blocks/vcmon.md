@@ -42,10 +42,10 @@ The subcircuit order is `vc ck hi lo vdd vss`, and `spice/pll_core.spice` instan
 
 ## 3. Operation
 
-Near a threshold hi and lo change 0.3-1.5 ns after the rising edge of ck and then hold for the whole
-period, so a flip-flop in the reference domain can take them on the next edge. Their state after
-power-up is not defined until the first rising edge of ck, and they keep their last value while ck
-is stopped. The divider and both preamplifiers draw current at all times (10.5 µA at tt).
+Near a threshold hi and lo change 0.3-1.5 ns after the rising edge of ck (2.0 ns for lo at
+ss_m40C_1v71) and then hold for the whole period, so a flip-flop in the reference domain can take
+them on the next edge. Their state after power-up is not defined until the first rising edge of ck,
+and they keep their last value while ck is stopped. The divider and both preamplifiers draw current at all times (10.5 µA at tt).
 
 ## 4. Results
 
@@ -114,6 +114,22 @@ gmin stepping, with ck low and high and vc at 0.45, 0.79, 1.15 and 1.25 V throug
 after the change (`build/run/vcmon/op`). In those operating points the SR latches rest at
 intermediate levels (lo at 1.12-1.24 V) until the first clock edge.
 
+### 4.4 Crossings
+
+Both benches were run once on the present cell at the four crossings of `tools/kit_header.sh`
+(`build/run/vcmon/cross`). The following table gives their figures. The thresholds follow vdd as at
+the three corners. The earlier cell, run at ss_m40C_1v71 with the same deck, gave 778 ps for hi and
+4070 ps for lo.
+
+| figure | ss_m40C_1v71 | ff_125C_1v71 | ss_125C_1v71_rclo | ff_m40C_1v89_rchi |
+|---|---|---|---|---|
+| kick_mv | 0.0001 | 0.001 | 0.0004 | 0.0004 |
+| kick_peak_mv | 0.004 | 0.009 | 0.005 | 0.006 |
+| hi threshold, rising / falling vc (V) | **1.0967 / 1.0930** | **1.0966 / 1.0931** | **1.0966 / 1.0930** | **1.2123 / 1.2087** |
+| lo threshold, rising / falling vc (V) | 0.5246 / 0.5209 | 0.5221 / 0.5210 | 0.5221 / 0.5209 | 0.5795 / 0.5759 |
+| ck to hi / lo rising (ps) | 668 / 2030 | 403 / 956 | 572 / 1367 | 302 / 868 |
+| power (µW) | 13.9 | 21.8 | 18.1 | 21.2 |
+
 ## 5. Benches and their cost
 
 Costs are CPU seconds of one core, measured with two runs side by side on the shared machine.
@@ -143,7 +159,7 @@ section 4.1 are unchanged on the bench of that commit (`build/run/vcmon/final`).
   stays inside its ±30 mV with 0.5 mV to spare at ff (rising vc). A supply-independent reference
   would mend both. The miss is listed in signoff/pending as budget_vcmon_hi.
 - Offset from device mismatch was not simulated.
-- The loop benches (run A, run B, lock) and the crossings were not run on the new cell. It puts
+- The loop benches (run A, run B, lock) and `benches/crossings.sh` were not run on the new cell. It puts
   about 4.5 fF of gate capacitance on vc and adds 12 MOS, 4 resistors and 3 µA at tt to the loop.
 - An operating point of the whole loop at ff without `rshunt` was not tried.
 
