@@ -45,7 +45,8 @@ The subcircuit order is `vc ck hi lo vdd vss`, and `spice/pll_core.spice` instan
 Near a threshold hi and lo change 0.3-1.5 ns after the rising edge of ck (2.0 ns for lo at
 ss_m40C_1v71) and then hold for the whole period, so a flip-flop in the reference domain can take
 them on the next edge. Their state after power-up is not defined until the first rising edge of ck,
-and they keep their last value while ck is stopped. The divider and both preamplifiers draw current at all times (10.5 µA at tt).
+and they keep their last value while ck is stopped. The divider and both preamplifiers draw current
+at all times (10.5 µA at tt).
 
 ## 4. Results
 
@@ -159,8 +160,10 @@ section 4.1 are unchanged on the bench of that commit (`build/run/vcmon/final`).
   stays inside its ±30 mV with 0.5 mV to spare at ff (rising vc). A supply-independent reference
   would mend both. The miss is listed in signoff/pending as budget_vcmon_hi.
 - Offset from device mismatch was not simulated.
-- The loop benches (run A, run B, lock) and `benches/crossings.sh` were not run on the new cell. It puts
-  about 4.5 fF of gate capacitance on vc and adds 12 MOS, 4 resistors and 3 µA at tt to the loop.
+- The loop benches (run A, run B, lock) were not run on the new cell. It puts about 4.5 fF of gate
+  capacitance on vc and adds 12 MOS, 4 resistors and 3 µA at tt to the loop.
+- doc/crossings.md still holds the earlier cell's vcmon rows, from its run of `benches/crossings.sh`.
+  Section 4.4 has the present cell's figures at the same crossings.
 - An operating point of the whole loop at ff without `rshunt` was not tried.
 
 ## 7. Failures
