@@ -1,71 +1,4 @@
-"""friar-clock noise budget: the ring's phase noise from its impulse sensitivity and its devices'
-.noise, the loop's other sources, and the jitter through this loop's own (type 1) transfer.
-
-An estimate, not a sign-off measurement: linear time-varying theory (Hajimiri-Lee) on a ring
-simulated at one band and vc, with .noise at frozen bias points of its cycle.
-
-API (the `model` bench calls it; keep it stable):
-
-    budget(rundir, fn_hz, zeta, icp_a=None, n=32, f0_hz=1e9, t_on_s=None) -> dict
-        rundir   folder for the decks and their outputs (created)
-        fn_hz    the loop's natural frequency fn, Hz (from the fitted loop equations)
-        zeta     the loop's damping factor
-        icp_a    pump current, A; None: measured by benches/blocks/loop_noise_tb.sp at N = 32
-        n        division ratio (32: 1 GHz)
-        f0_hz    output frequency, Hz; the ring is set to it (band and vc found at the corner)
-        t_on_s   width of the up/dn pulses at lock (the PFD's reset), s; None: the pfd note's
-                 figure at the corner (doc/blocks/pfd.md: 386 ps tt, 496 ps ss, 301 ps ff)
-    returns, among others (all floats unless said):
-        L_100k_dbc, L_1M_dbc, L_10M_dbc   the free-running ring's L(f), dBc/Hz, at f0
-        corner_hz                          the ring's 1/f^3 corner (flicker part = white part)
-        Lout_100k_dbc, Lout_1M_dbc, Lout_10M_dbc   the locked output's L(f), all sources
-        jitter_ring_ps, jitter_pump_ps, jitter_ssc_ps, jitter_bias_ps, jitter_ref_ps
-                                           each source's rms jitter, 10 kHz - 15 MHz, at f0
-        jitter_ps                          their rss
-        band, vc_v, f_ring_hz, kvf_per_v    the ring's setting for f0 and its Kv/f there
-        icp_a, isf_kicks (count), isf_points (count)
-        'curves' (dict of numpy arrays: freq and L of each source, free-running and locked)
-    Every deck runs through model/spicerun.py, so under signoff it uses $SIGNOFF_HEADER and
-    $SIGNOFF_NETLIST (the bench's cell list must hold ring, div4_tspc, outbuf, bias, cp, ssc);
-    alone it uses build/kit/$SIGNOFF_CORNER.spice (default tt_27C_1v80) and build/netlists/.
-    A deck that fails, a figure missing or a measurement out of range raises NoiseError.
-
-CLI:  python3 model/noise.py --fn 1.0e6 --zeta 0.6 [--rundir DIR] [--plot PNG]
-      prints `name = number` lines (L_100k_dbc ... jitter_ps) at SIGNOFF_CORNER (default tt).
-
-Method
-  1. ring_1g_tb: bands 6-15 at vc 0.85 V, the band nearest f0 kept (the loop's band search keeps
-     the nearer), then four vc around the estimate: vc of f0 by a quadratic fit. All with the
-     loop's loads on ck (div4_tspc with its ck4/ck2 gate loads, outbuf on 0.5 pF).
-  2. ring_isf_tb: 48 kicks of 2 fC (20 ps triangles), 16 positions in the cycle on each ring node,
-     one every 3 periods; ck's rising crossings against a kick-free run give h_j(tau) = dphi/dq
-     (rad/C). Then a 0.5 uA step into each bias node gives df and the nodes' dv: k_j = df/dv_j.
-  3. ring_noise_tb: 16 bias points of the cycle (the reference run's node voltages), the ring nodes
-     held; per device, the noise current into each held node (1/f part and the rest) and the
-     frequency noise of the bias devices at fm = sum k_j v_j (bias nodes free).
-  4. Ring phase noise, per device d and node j, one-sided S_phi (rad^2/Hz) at offset f:
-         S_phi = sum_j [ mean_tau(h_j^2 W_dj) + (mean_tau(h_j sqrt(F_dj)))^2 ] / (2 pi f)^2
-     W the white part, F the 1/f part of the device's current density at the held node (the
-     white part folds from every harmonic, the flicker only through the ISF's mean); bias devices:
-     S_phi = S_fm / f^2. L(f) = S_phi / 2. corner_hz where the 1/f part equals the white part.
-  5. Loop sources (loop_noise_tb, N = 32): pump with up and dn both on (on for t_on per reference
-     period: white x d, 1/f x d^2, d = t_on fref); the sensing source Issc into Cx (its current
-     reaches Cp as (Cs/Cx) x (white/2 + 1/f part/4), from the two-period charge window every four
-     periods) plus the kT/C of Cx's reset and share (2 kT Cs per ck4 period); the bias cell's
-     devices through both; the reference crystal's floor -150 dBc/Hz. Each as a phase at the PFD:
-     S_phi,in = S_i (2 pi / Icp)^2, and at the output N^2 |H/N|^2 S_phi,in.
-  6. Closed loop (architecture.md, type 1): H/N = wn^2 / (s^2 + 2 zeta wn s + wn^2); the ring's
-     noise passes as |1 - H/N|^2 (below fn about (2 zeta f/fn)^2: its 1/f^3 comes through as 1/f),
-     never a type-2 transfer. Jitter: sqrt(2 int L df) / (2 pi f0) over 10 kHz - 15 MHz.
-
-Not in the budget: the dividers' and the output buffer's noise (budget 3 ps), supply noise,
-mismatch, extraction; correlation between devices feeding two held nodes, and between the bias
-noise of the pump and of the sensing circuit (summed as power).
-
-Cost (one core, CPU, on a loaded machine): 4.9 min at ss, 5.5 min at tt, 6.3 min at ff (the
-1 GHz search about 1 min, the ISF's two transients about 2-3 min, 64 .noise runs about 1 min, the
-loop's sources 5 s); doc/blocks/ring.md has each corner's.
-"""
+# ---- noise.py  jitter budget from device noise and ISF -------------------------------------------
 import argparse
 import json
 import math
@@ -77,26 +10,45 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import fit  # noqa: E402
+import loop  # noqa: E402
 import spicerun  # noqa: E402
 
-ROOT = spicerun.ROOT
-FREF = 31.25e6
-KT_K = 1.380649e-23
-RING_NODES = ("n0", "n1", "n2")
-BIAS_NODES = ("vn", "vp")          # the ring's bias nodes whose voltage sets the stage currents
-STAGE = re.compile(r"^x(mps|mns|mp|mn|msw)\d", re.I)   # ring stage devices (the rest is bias)
-NKICK = 16                          # kick positions per ring node
-SLOT = 3                            # periods per kick
-QKICK = 2e-15                       # charge per kick, C
-WKICK = 20e-12                      # kick width, s
-ISTEP = 0.5e-6                      # current step into a bias node, A
-STEP_SETTLE, STEP_MEAS = 20, 10     # periods
-T_ON = {"tt": 386e-12, "ss": 496e-12, "ff": 301e-12}   # doc/blocks/pfd.md, reset pulse
-CX, CP = 54e-15, 2.0e-12            # architecture.md: Cx about 54 fF, Cp 2.0 pF
-TEMP = {"tt": 27.0, "ss": 125.0, "ff": -40.0}
-L_XTAL = -150.0                     # reference floor, dBc/Hz at 31.25 MHz
-F_LO, F_HI = 10e3, 15e6             # jitter band
-FGRID = 10 ** (3 + np.arange(21) / 4.0)   # .noise dec 4 1k 100meg
+ROOT        = spicerun.ROOT
+FREF        = 31.25e6
+KT_K        = 1.380649e-23
+RING_NODES  = ("n0", "n1", "n2")
+BIAS_NODES  = ("vn", "vp")                     # set the stage currents
+NKICK       = 16                               # kick positions per ring node
+SLOT        = 3                                # periods per kick
+QKICK       = 2e-15                            # C
+WKICK       = 20e-12                           # s
+ISTEP       = 0.5e-6                           # A into a bias node
+STEP_SETTLE, STEP_MEAS = 20, 10                # periods
+T_ON        = {"tt": 386e-12, "ss": 496e-12, "ff": 301e-12}   # PFD reset pulse
+CX, CP      = 54e-15, 2.0e-12
+TEMP        = {"tt": 27.0, "ss": 125.0, "ff": -40.0}
+L_XTAL      = -150.0                           # reference floor, dBc/Hz
+F_LO, F_HI  = 10e3, 15e6                       # jitter band
+FGRID       = 10 ** (3 + np.arange(21) / 4.0)  # .noise dec 4 1k 100meg
+R_LIMITS    = (10.0, 1e9)                      # plausible body resistance, ohm
+
+# ring devices by where their noise enters: held ring nodes (True) or vn and vp
+RING_GROUPS = (
+    ("ring inverters",            r"xm[pn]t?\d+",                                      True),
+    ("ring starvers",             r"xm[pn]s\d+",                                       True),
+    ("ring band switches",        r"xmsw\d+|xmb[pn]\d+",                               True),
+    ("ring enable and ck buffer", r"xmen|xmoff\d*|xmbuf[pn]",                          True),
+    ("ring bias and V-to-I",      r"xmvi|xrvi|xmve|xmpd|xmpm|xmnd|xmpu|xmnu|xmen[pn]", False),
+)
+
+# xhigh_po's body depends on its own voltage, so ngspice makes it a B source, which .noise leaves
+# silent: its 4kT/R is added by hand. A type not listed here stops the budget until it is tested.
+KIT_RES = {
+    "sky130_fd_pr__res_high_po_0p35":  "counted",
+    "sky130_fd_pr__res_high_po_0p69":  "counted",
+    "sky130_fd_pr__res_xhigh_po_0p35": "silent body",
+}
 
 
 class NoiseError(RuntimeError):
@@ -106,7 +58,6 @@ class NoiseError(RuntimeError):
 def _corner_key():
     c = spicerun.corner()
     if os.environ.get("SIGNOFF_HEADER"):
-        # signoff's header names its corner in the environment too
         c = os.environ.get("SIGNOFF_CORNER", c)
     return c[:2]
 
@@ -127,7 +78,6 @@ def _band_params(b):
 
 
 def _ring_subckt():
-    """The ring's .subckt text from the netlist in use (checks the node names this file relies on)."""
     files = spicerun.netlists(["ring"])
     for f in files:
         txt = open(f).read()
@@ -144,9 +94,84 @@ def _check_nodes():
             raise NoiseError("ring netlist has no node %s (model/noise.py RING_NODES/BIAS_NODES)" % n)
 
 
-# ---------------------------------------------------------------- readers
+# -- kit resistors ---------------------------------------------------------------------------------
+def kit_resistors(cells, files=None):
+    """{cell: [(instance, type)]} of every kit resistor, in lower case."""
+    text = ""
+    for path in files or spicerun.netlists(cells):
+        with open(path) as f:
+            text += f.read() + "\n"
+    text = re.sub(r"\n\+", " ", text)
+    found = {}
+    for m in re.finditer(r"^\.subckt\s+(\S+).*?^\.ends", text, re.S | re.M | re.I):
+        cell = m.group(1).lower()
+        if cell not in cells:
+            continue
+        rows = []
+        for line in m.group(0).splitlines()[1:]:
+            tok = line.lower().split()
+            if not tok or not tok[0].startswith("x"):
+                continue
+            named = [k for k, w in enumerate(tok) if "=" in w]
+            model = tok[named[0] - 1] if named else tok[-1]
+            if not model.startswith("sky130_fd_pr__"):
+                raise NoiseError("%s: %s is an own subcircuit (%s); its resistors are not searched"
+                                 % (cell, tok[0], model))
+            if not model.startswith("sky130_fd_pr__res_"):
+                continue
+            if model not in KIT_RES:
+                raise NoiseError("%s: %s is a %s, whose .noise has not been tested (KIT_RES)"
+                                 % (cell, tok[0], model))
+            mult = [w for w in tok if re.match(r"(m|mult)=", w)]
+            if any(w.split("=")[1] not in ("1", "1.0") for w in mult):
+                raise NoiseError("%s: %s has %s; only single resistors are handled"
+                                 % (cell, tok[0], " ".join(mult)))
+            rows.append((tok[0], model))
+        found[cell] = rows
+    missing = [c for c in cells if c not in found]
+    if missing:
+        raise NoiseError("no .subckt %s in %s"
+                         % (", ".join(missing), ", ".join(files or spicerun.netlists(cells))))
+    return found
+
+
+def silent_body_noise(paths, start=0):
+    """(elements, control lines, {rktK: path}) for silent bodies such as xssc.xrnin."""
+    # A plain resistor rktK shorted by vktK carries only its noise current, which fktK copies across
+    # the body, so the kit's small-signal stays as it is. rktK is set to the body's V/I after an op,
+    # and both values are printed because a failed let or alter leaves no other trace.
+    elements, control, alias = [], [], {}
+    for k, path in enumerate(paths, start):
+        name = "rkt%d" % k
+        body = "%s.x0" % path
+        elements += ["vkt%d kt%d 0 0" % (k, k),
+                     "%s kt%d 0 1" % (name, k),
+                     "fkt%d %s.t1 %s.t2 vkt%d 1" % (k, body, body, k)]
+        control += ["let %s_v = (v(%s.t1) - v(%s.t2)) / @b.%s.brbody[i]" % (name, body, body, body),
+                    "alter %s = $&%s_v" % (name, name),
+                    "let %s_s = @%s[resistance]" % (name, name),
+                    'echo "%s_ohm = $&%s_v"' % (name, name),
+                    'echo "%s_set_ohm = $&%s_s"' % (name, name)]
+        alias[name] = path
+    return elements, control, alias
+
+
+def check_bodies(figs, alias, deck):
+    """{path: ohm} of the bodies a deck printed."""
+    out = {}
+    for name, path in alias.items():
+        r, s = figs.get(name + "_ohm"), figs.get(name + "_set_ohm")
+        if r is None or s is None:
+            raise NoiseError("%s printed no %s_ohm or %s_set_ohm (%s)" % (deck, name, name, path))
+        if not (R_LIMITS[0] < r < R_LIMITS[1]) or abs(s / r - 1) > 1e-4:
+            raise NoiseError("%s: body of %s at %.4g ohm, set to %.4g ohm" % (deck, path, r, s))
+        out[path] = r
+    return out
+
+
+# -- readers ---------------------------------------------------------------------------------------
 def read_wrdata(path):
-    """wrdata file: pairs of columns (scale, value); returns time and the values."""
+    """wrdata pairs of columns: time and the values."""
     if not os.path.exists(path):
         raise NoiseError("missing " + path)
     a = np.loadtxt(path)
@@ -156,36 +181,28 @@ def read_wrdata(path):
 
 
 def read_raw_ascii(path):
-    """ngspice ascii raw file of one real plot: {name: array}."""
+    """{name: array} of an ascii raw file of one real plot."""
     if not os.path.exists(path):
         raise NoiseError("missing " + path)
-    names, vals, npts, nvar = [], [], 0, 0
-    with open(path) as f:
+    with open(path, errors="replace") as f:
         lines = f.read().split("\n")
-    i = 0
-    while i < len(lines):
-        s = lines[i]
-        if s.startswith("No. Variables:"):
-            nvar = int(s.split(":")[1])
-        elif s.startswith("No. Points:"):
-            npts = int(s.split(":")[1])
-        elif s.startswith("Variables:"):
-            for k in range(nvar):
-                names.append(lines[i + 1 + k].split()[1])
-            i += nvar
-        elif s.startswith("Values:"):
-            nums = " ".join(lines[i + 1:]).split()
-            # each point: index, then nvar values
-            arr = []
-            p = 0
-            for _ in range(npts):
-                p += 1
-                arr.append([float(x) for x in nums[p:p + nvar]])
-                p += nvar
-            vals = np.array(arr)
-            break
-        i += 1
-    if not names or len(vals) != npts or npts == 0:
+    names, vals, npts, nvar = [], None, 0, 0
+    try:
+        for i, s in enumerate(lines):
+            if s.startswith("No. Variables:"):
+                nvar = int(s.split(":")[1])
+            elif s.startswith("No. Points:"):
+                npts = int(s.split(":")[1])
+            elif s.startswith("Variables:"):
+                names = [lines[i + 1 + k].split()[1] for k in range(nvar)]
+            elif s.startswith("Values:"):
+                nums = " ".join(lines[i + 1:]).split()[:npts * (nvar + 1)]
+                # index, then nvar values
+                vals = np.array(nums, float).reshape(npts, nvar + 1)[:, 1:]
+                break
+    except (ValueError, IndexError):
+        vals = None
+    if vals is None or npts == 0 or len(names) != nvar or not np.all(np.isfinite(vals)):
         raise NoiseError("unreadable raw file " + path)
     return {n: vals[:, k] for k, n in enumerate(names)}
 
@@ -193,8 +210,9 @@ def read_raw_ascii(path):
 _COMP = re.compile(r"[._](id|igb|igd|igs|rbdb|rbpb|rbpd|rbps|rbsb|rd|rg|rs|thermal)$")
 
 
-def device_densities(raw):
-    """Per device instance: (total, 1/f) noise densities squared (unit^2/Hz), summed over its parts."""
+def device_densities(raw, alias=None):
+    """(total, 1/f) squared densities per device instance; alias names rktK's instance."""
+    alias = alias or {}
     tot, flk = {}, {}
     for name, v in raw.items():
         if not name.startswith("onoise") or name == "onoise_spectrum":
@@ -206,6 +224,10 @@ def device_densities(raw):
             is_f = True
         elif _COMP.search(s):
             continue
+        if s in alias:
+            d = flk if is_f else tot
+            d[alias[s]] = d.get(alias[s], 0.0) + np.asarray(v) ** 2
+            continue
         toks = s.split(".")
         if len(toks) < 2:
             continue
@@ -213,16 +235,19 @@ def device_densities(raw):
         key = ".".join(path[:2]) if path[0].startswith("x") and len(path) > 1 else path[0]
         d = flk if is_f else tot
         d[key] = d.get(key, 0.0) + np.asarray(v) ** 2
+    lost = [a for a in alias.values() if a not in tot]
+    if lost:
+        raise NoiseError("no noise of the added body source for %s" % ", ".join(lost))
     return tot, flk
 
 
-# ---------------------------------------------------------------- crossings
+# -- crossings -------------------------------------------------------------------------------------
 def rises(t, v, th):
     i = np.nonzero((v[:-1] < th) & (v[1:] >= th))[0]
     return t[i] + (th - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
 
 
-# ---------------------------------------------------------------- step 1: band and vc of f0
+# -- ring at f0 ------------------------------------------------------------------------------------
 def find_f0(rundir, f0):
     text = _deck("ring_1g_tb.sp")
     pts = "compose bands values " + " ".join(str(b) for b in range(6, 16)) + "\n" + \
@@ -234,8 +259,7 @@ def find_f0(rundir, f0):
     hi = [b for b in f085 if f085[b] >= f0]
     if not lo or not hi:
         raise NoiseError("f0 %.0f MHz not between two bands at 0.85 V: %s" % (f0 / 1e6, f085))
-    # the nearest band first (the loop's band search keeps the nearer); its neighbour if the
-    # nearest cannot reach f0 within the window 0.45-1.25 V
+    # nearest band, then its neighbour
     order = sorted(f085, key=lambda b: abs(f085[b] - f0))[:2]
     tried = []
     for band in order:
@@ -243,8 +267,8 @@ def find_f0(rundir, f0):
         vcs = [est - 0.06, est - 0.02, est + 0.02, est + 0.06]
         pts = "compose bands values " + " ".join([str(band)] * 4) + "\n" + \
               "compose vcs values " + " ".join("%.4f" % v for v in vcs) + "\n"
-        # these four run 62 ns and read rises 42..50: the ring's frequency settles over about 50 ns
-        # after the start (1.5-2 % at ss), and the noise runs read it settled
+        # Read rises 42..50 of a 62 ns run, because the ring's frequency settles over about 50 ns
+        # (1.5-2 % at ss) and the noise runs see it settled.
         late = text.replace("tran 10p 32n 0 10p", "tran 10p 62n 0 10p")
         late = late.replace("rise=8\n", "rise=42\n").replace("rise=14\n", "rise=50\n")
         late = late.replace("6e-6/(tb - ta)", "8e-6/(tb - ta)")
@@ -266,16 +290,16 @@ def find_f0(rundir, f0):
     return {"band": band, "vc": vc, "kvf": kv / f0, "f085": f085}
 
 
-# ---------------------------------------------------------------- step 2: ISF
+# -- ring ISF --------------------------------------------------------------------------------------
 def isf(rundir, band, vc, f0):
     T = 1.0 / f0
     t_start = 35e-9
-    kicks = []     # (time, node index)
+    kicks = []                                 # (time, node index)
     for j in range(len(RING_NODES)):
         for k in range(NKICK):
             s = j * NKICK + k
-            # positions by the golden ratio: they cover the cycle evenly even while the ring's
-            # frequency still drifts by a percent (the true position is read back from ck)
+            # Golden-ratio positions cover the cycle evenly while the frequency still drifts by a
+            # percent. The true position is read back from ck.
             kicks.append((t_start + s * SLOT * T + ((s + 1) * 0.6180339887 % 1.0) * T, j))
     t_kend = t_start + len(kicks) * SLOT * T
     steps = []
@@ -315,7 +339,7 @@ def isf(rundir, band, vc, f0):
         return spicerun.run_deck(_replace_block(text, "save", "wrdata %s %s" % (path, vecs)), rundir,
                                  params=dict(params, qs=qs), name=name, need=["isf_f_mhz"])
 
-    # the reference and the kicked run side by side, one ngspice process each
+    # reference and kicked runs side by side
     with ThreadPoolExecutor(max_workers=2) as ex:
         runs = [ex.submit(one, 0, ref, "ring_isf_ref"), ex.submit(one, 1, kck, "ring_isf_kick")]
         for fu in runs:
@@ -339,7 +363,7 @@ def isf(rundir, band, vc, f0):
         dt = d[ia[-1]] - d[ib[-1]]
         h[j].append(-2 * math.pi * dt / Tm / QKICK)
         tau[j].append(((t + WKICK / 2 - cr[ib[-1]]) / Tm) % 1.0)
-    # frequency sensitivity to each bias node
+    # frequency sensitivity of each bias node
     dv = np.zeros((len(steps), len(BIAS_NODES)))
     df = np.zeros(len(steps))
     for r, (ton, toff, j) in enumerate(steps):
@@ -356,7 +380,7 @@ def isf(rundir, band, vc, f0):
         for i in range(len(BIAS_NODES)):
             dv[r, i] = vk[mk, 1 + len(RING_NODES) + i].mean() - vr[mr, 1 + len(RING_NODES) + i].mean()
     kfv = np.linalg.solve(dv, df)        # Hz/V per bias node
-    # bias points: the reference cycle just before the first kick, from ck's rising crossing
+    # bias points of the cycle before the first kick
     i0 = np.nonzero(cr < t_start - T)[0][-1]
     tg = cr[i0] + (np.arange(NKICK) / NKICK) * Tm
     pts = np.array([[np.interp(x, tr, vr[:, 1 + j]) for j in range(len(RING_NODES))] for x in tg])
@@ -369,16 +393,20 @@ def isf(rundir, band, vc, f0):
             "dv": dv, "df": df, "f_ref": 1.0 / Tm}
 
 
-# ---------------------------------------------------------------- step 3: .noise at bias points
+# -- ring .noise at bias points --------------------------------------------------------------------
 def ring_noise(rundir, band, vc, isfr):
     rd = os.path.abspath(rundir)
-    holds = []
+    kit = kit_resistors(["ring"])["ring"]
+    bodies, body_ctl, alias = silent_body_noise(["x1." + i for i, m in kit
+                                                 if KIT_RES[m] == "silent body"])
+    holds = list(bodies)
     for j, n in enumerate(RING_NODES):
         holds.append("vh%d x1.%s 0 %.4f" % (j, n, isfr["points"][0][j]))
         holds.append("ho%d o%d 0 vh%d 1" % (j, j, j))
     holds.append("bfm fm 0 v = " + " + ".join("(%.6e)*v(x1.%s)" % (k, n)
                                              for k, n in zip(isfr["kfv"], BIAS_NODES)))
-    ctl = []
+    # body values at the first point's op
+    ctl = ["op"] + body_ctl + ["destroy all"]
     outs = ["o%d" % j for j in range(len(RING_NODES))] + ["fm"]
     files = {}
     for g, p in enumerate(isfr["points"]):
@@ -394,27 +422,41 @@ def ring_noise(rundir, band, vc, isfr):
     text = _deck("ring_noise_tb.sp")
     text = _replace_block(text, "holds", "\n".join(holds))
     text = _replace_block(text, "points", "\n".join(ctl))
-    spicerun.run_deck(text, rundir, params=dict(_band_params(band), vcv="%.5f" % vc),
-                      name="ring_noise", need=["ring_noise_done"])
+    figs = spicerun.run_deck(text, rundir, params=dict(_band_params(band), vcv="%.5f" % vc),
+                             name="ring_noise", need=["ring_noise_done"])
+    body_ohm = check_bodies(figs, alias, "ring_noise")
     res = {}
     for (g, o), f in files.items():
         raw = read_raw_ascii(f)
         if len(raw["frequency"]) != len(FGRID):
             raise NoiseError("unexpected frequency grid in " + f)
-        res[(g, o)] = device_densities(raw)
-    return res, outs
+        res[(g, o)] = device_densities(raw, alias)
+    return res, outs, {"x1." + i for i, _ in kit}, body_ohm
 
 
-def ring_phase_noise(isfr, res, outs):
-    """Per device group: S_phi (rad^2/Hz) split in its white and 1/f parts."""
+def ring_group(inst):
+    """(group, read at the held nodes) of a ring device such as xmpt0."""
+    hits = [(g, stage) for g, pattern, stage in RING_GROUPS if re.fullmatch(pattern, inst.lower())]
+    if len(hits) != 1:
+        raise NoiseError("ring device %s is in %d groups (RING_GROUPS)" % (inst, len(hits)))
+    return hits[0]
+
+
+def ring_phase_noise(isfr, res, outs, resistors=()):
+    """{group: (white, 1/f)} of S_phi (rad^2/Hz), and the kit resistors' S_phi."""
     h = isfr["h"]
     npt = h.shape[1]
     w2 = (2 * math.pi * FGRID) ** 2
     groups = {}
 
-    def add(group, white, flick):
+    res_part = np.zeros_like(FGRID)
+
+    def add(group, white, flick, dev):
+        nonlocal res_part
         gw, gf = groups.get(group, (0.0, 0.0))
         groups[group] = (gw + white, gf + flick)
+        if dev in resistors:
+            res_part = res_part + white + flick
 
     devs = set()
     for (g, o), (tot, flk) in res.items():
@@ -422,11 +464,8 @@ def ring_phase_noise(isfr, res, outs):
     for dev in sorted(devs):
         if not dev.startswith("x1."):
             continue
-        inst = dev.split(".")[1]
-        stage = bool(STAGE.match(inst))
+        grp, stage = ring_group(dev.split(".")[1])
         if stage:
-            grp = "ring inverters" if re.match(r"^xm[pn]\d", inst) else \
-                  "ring starvers" if re.match(r"^xm(ps|ns)\d", inst) else "ring band switches"
             for j in range(len(RING_NODES)):
                 o = outs[j]
                 S = np.array([res[(g, o)][0].get(dev, np.zeros_like(FGRID)) for g in range(npt)])
@@ -434,16 +473,16 @@ def ring_phase_noise(isfr, res, outs):
                 W = np.clip(S - F, 0, None)
                 white = (h[j][:, None] ** 2 * W).mean(axis=0) / w2
                 flick = ((h[j][:, None] * np.sqrt(F)).mean(axis=0)) ** 2 / w2
-                add(grp, white, flick)
+                add(grp, white, flick, dev)
         else:
             S = np.array([res[(g, "fm")][0].get(dev, np.zeros_like(FGRID)) for g in range(npt)])
             F = np.array([res[(g, "fm")][1].get(dev, np.zeros_like(FGRID)) for g in range(npt)])
-            add("ring bias and V-to-I", np.clip(S - F, 0, None).mean(axis=0) / FGRID ** 2,
-                F.mean(axis=0) / FGRID ** 2)
-    return groups
+            add(grp, np.clip(S - F, 0, None).mean(axis=0) / FGRID ** 2,
+                F.mean(axis=0) / FGRID ** 2, dev)
+    return groups, res_part
 
 
-# ---------------------------------------------------------------- step 5: loop sources
+# -- loop sources ----------------------------------------------------------------------------------
 def loop_sources(rundir, icp_a, n, f0, t_on):
     rd = os.path.abspath(rundir)
     text = _deck("loop_noise_tb.sp")
@@ -453,21 +492,30 @@ def loop_sources(rundir, icp_a, n, f0, t_on):
             os.remove(f)
     text = text.replace("write loop_noise_cp.raw", "write " + fcp)
     text = text.replace("write loop_noise_ssc.raw", "write " + fss)
+    prefix = {"bias": "xbias", "cp": "xcp", "ssc": "xssc"}
+    kit = kit_resistors(list(prefix))
+    resistors = {prefix[c] + "." + i for c in kit for i, _ in kit[c]}
+    bodies, body_ctl, alias = silent_body_noise(
+        [prefix[c] + "." + i for c in prefix for i, m in kit[c] if KIT_RES[m] == "silent body"])
+    text = _replace_block(text, "resnoise", "\n".join(bodies))
+    text = _replace_block(text, "resnoise-op", "\n".join(["op"] + body_ctl + ["destroy all"]))
     figs = spicerun.run_deck(text, rundir, name="loop_noise",
                              need=["noise_icp_a", "noise_issc_a", "noise_cp_1meg_a",
                                    "noise_ssc_1meg_a"])
+    body_ohm = check_bodies(figs, alias, "loop_noise")
     icp = icp_a if icp_a is not None else abs(figs["noise_icp_a"])
     if not 1e-6 < icp < 1e-4:
         raise NoiseError("pump current %.3g A out of range" % icp)
-    # Issc at N = 32, mid code, is about 22 uA; a spurious operating point gives a fraction of it
+    # A spurious op of the kit poly resistor gives a fraction of the 22 uA of Issc at mid code.
     if not 10e-6 < abs(figs["noise_issc_a"]) < 45e-6:
         raise NoiseError("sensing current %.3g A out of range (a spurious operating point?)"
                          % figs["noise_issc_a"])
     d = t_on * FREF
     cs_cx = CP / (CX + CP)
     out = {"pump": 0.0, "ssc": 0.0, "bias": 0.0}
+    out_res = dict(out)
     for f, kind in ((fcp, "cp"), (fss, "ssc")):
-        tot, flk = device_densities(read_raw_ascii(f))
+        tot, flk = device_densities(read_raw_ascii(f), alias)
         for dev, S in tot.items():
             F = flk.get(dev, np.zeros_like(S))
             W = np.clip(S - F, 0, None)
@@ -480,25 +528,48 @@ def loop_sources(rundir, icp_a, n, f0, t_on):
             if top not in ("xbias", "xcp", "xssc"):
                 continue
             out[grp] = out[grp] + si
+            if dev in resistors:
+                out_res[grp] = out_res[grp] + si
     tk = TEMP.get(_corner_key(), 27.0) + 273.15
     f4 = f0 / 4
     out["ssc"] = out["ssc"] + 2 * f4 * 2 * KT_K * tk * CX * cs_cx   # kT/C of reset and share
     conv = (2 * math.pi / icp) ** 2
     sphi_in = {k: v * conv for k, v in out.items()}
     sphi_in["reference"] = np.full_like(FGRID, 2 * 10 ** (L_XTAL / 10))
-    return sphi_in, icp, figs
+    sphi_res = {k: v * conv + np.zeros_like(FGRID) for k, v in out_res.items()}
+    counts = {k: sum(1 for r in resistors if r.startswith(prefix[c] + "."))
+              for k, c in (("pump", "cp"), ("ssc", "ssc"), ("bias", "bias"))}
+    return sphi_in, icp, figs, {"res": sphi_res, "count": counts, "body_ohm": body_ohm}
 
 
-# ---------------------------------------------------------------- closed loop and jitter
-def transfers(f, fn, zeta):
+# -- closed loop and jitter ------------------------------------------------------------------------
+def transfers(f, fn, zeta, x):
+    """|H/N|^2 of noise at the detector, and the ring's own transfer."""
     s = 2j * math.pi * f
     wn = 2 * math.pi * fn
-    hn = wn ** 2 / (s ** 2 + 2 * zeta * wn * s + wn ** 2)
-    return np.abs(hn) ** 2, np.abs(1 - hn) ** 2
+    den = s ** 2 + 2 * zeta * wn * s + wn ** 2
+    # The sensing circuit also senses the ring's own frequency noise, which leaves only 1/(1 + x)
+    # of the damping on it (1 - H/N at x = 0).
+    ring = s * (s + 2 * zeta * wn / (1 + x)) / den
+    return np.abs(wn ** 2 / den) ** 2, np.abs(ring) ** 2
+
+
+def sensing_x(p, r):
+    """x of G = G0 (1 + x) at lock, from the fit p and loop.solve()'s r."""
+    try:
+        f4 = r["f_out"] / 4
+        cs = r["csh"] * r["cp"] / (r["csh"] + r["cp"])
+        x = r["g"] / (f4 * cs) - 1
+        x_kv = r["kv"] * (r["veq_trim"] - p["ssc_vx0"]) / r["f_out"]
+    except (KeyError, TypeError, ZeroDivisionError) as e:
+        raise NoiseError("no sensing gain x from the fit: %s" % e)
+    if not (0 < x < 2 and abs(x - x_kv) < 1e-6):
+        raise NoiseError("sensing gain x %.6g from G, %.6g from Kv (Vx - vx0) / f" % (x, x_kv))
+    return x
 
 
 def integrate_L(fgrid, sphi, f0, lo=F_LO, hi=F_HI):
-    """rms jitter (s) of a one-sided S_phi given on fgrid, log-log interpolated, lo..hi."""
+    """rms jitter (s) of a one-sided S_phi, log-log interpolated over lo..hi."""
     ff = np.logspace(math.log10(lo), math.log10(hi), 2000)
     sp = np.exp(np.interp(np.log(ff), np.log(fgrid), np.log(np.maximum(sphi, 1e-300))))
     var = float(np.sum(0.5 * (sp[1:] + sp[:-1]) * np.diff(ff)))
@@ -513,7 +584,10 @@ def _at(f, arr, x):
     return float(np.interp(math.log(x), np.log(f), arr))
 
 
-def budget(rundir, fn_hz, zeta, icp_a=None, n=32, f0_hz=1e9, t_on_s=None):
+def budget(rundir, fn_hz, zeta, icp_a=None, n=32, f0_hz=1e9, t_on_s=None, x=None):
+    if x is None or not 0 <= x < 2:
+        raise NoiseError("no sensing gain x (G = G0 (1 + x)) given: %s" % x)
+    hl, hh = transfers(FGRID, fn_hz, zeta, x)
     os.makedirs(rundir, exist_ok=True)
     _check_nodes()
     t_on = t_on_s if t_on_s is not None else T_ON.get(_corner_key())
@@ -523,28 +597,32 @@ def budget(rundir, fn_hz, zeta, icp_a=None, n=32, f0_hz=1e9, t_on_s=None):
     isfr = isf(rundir, sel["band"], sel["vc"], f0_hz)
     if abs(isfr["f_ref"] / f0_hz - 1) > 0.02:
         raise NoiseError("ISF run at %.1f MHz, not %.0f" % (isfr["f_ref"] / 1e6, f0_hz / 1e6))
-    res, outs = ring_noise(rundir, sel["band"], sel["vc"], isfr)
-    groups = ring_phase_noise(isfr, res, outs)
+    res, outs, ring_res, ring_body = ring_noise(rundir, sel["band"], sel["vc"], isfr)
+    groups, ring_res_part = ring_phase_noise(isfr, res, outs, ring_res)
     ring_w = sum(v[0] for v in groups.values())
     ring_f = sum(v[1] for v in groups.values())
     ring = ring_w + ring_f
-    # 1/f^3 corner: where the 1/f part equals the white part (ratio ~ fc / f)
+    # 1/f^3 corner
     r = ring_f / np.maximum(ring_w, 1e-300)
     lr = np.log(r)
     corner = float("nan")
     for i in range(len(FGRID) - 1):
         if lr[i] >= 0 > lr[i + 1]:
-            x = lr[i] / (lr[i] - lr[i + 1])
-            corner = float(math.exp(math.log(FGRID[i]) + x * math.log(FGRID[i + 1] / FGRID[i])))
+            frac = lr[i] / (lr[i] - lr[i + 1])
+            corner = float(math.exp(math.log(FGRID[i]) + frac * math.log(FGRID[i + 1] / FGRID[i])))
             break
     if math.isnan(corner):
         corner = float(FGRID[0] if lr[0] < 0 else FGRID[-1])
-    sphi_in, icp, lfigs = loop_sources(rundir, icp_a, n, f0_hz, t_on)
-    hl, hh = transfers(FGRID, fn_hz, zeta)
+    sphi_in, icp, lfigs, lres = loop_sources(rundir, icp_a, n, f0_hz, t_on)
     out = {"ring": ring * hh}
     for k, v in sphi_in.items():
         out[k] = v * n * n * hl
     jit = {k: integrate_L(FGRID, v, f0_hz) * 1e12 for k, v in out.items()}
+    out_res = {"ring": ring_res_part * hh}
+    for k, v in lres["res"].items():
+        out_res[k] = v * n * n * hl
+    jit_res = {k: integrate_L(FGRID, v, f0_hz) * 1e12 if np.any(v > 0) else 0.0
+               for k, v in out_res.items()}
     total = sum(out.values())
     res_d = {
         "L_100k_dbc": _at(FGRID, _db(ring), 1e5),
@@ -560,6 +638,14 @@ def budget(rundir, fn_hz, zeta, icp_a=None, n=32, f0_hz=1e9, t_on_s=None):
         "jitter_bias_ps": jit["bias"],
         "jitter_ref_ps": jit["reference"],
         "jitter_ps": math.sqrt(sum(v * v for v in jit.values())),
+        "jitter_ring_res_ps": jit_res["ring"],
+        "jitter_pump_res_ps": jit_res["pump"],
+        "jitter_ssc_res_ps": jit_res["ssc"],
+        "jitter_bias_res_ps": jit_res["bias"],
+        "res_count_ring": len(ring_res),
+        "res_count_pump": lres["count"]["pump"],
+        "res_count_ssc": lres["count"]["ssc"],
+        "res_count_bias": lres["count"]["bias"],
         "band": sel["band"],
         "vc_v": sel["vc"],
         "f_ring_hz": isfr["f_ref"],
@@ -570,6 +656,7 @@ def budget(rundir, fn_hz, zeta, icp_a=None, n=32, f0_hz=1e9, t_on_s=None):
         "isf_points": NKICK,
         "fn_hz": fn_hz,
         "zeta": zeta,
+        "sensing_x": x,
     }
     corner_name = spicerun.corner()
     for j, n_ in enumerate(BIAS_NODES):
@@ -583,19 +670,22 @@ def budget(rundir, fn_hz, zeta, icp_a=None, n=32, f0_hz=1e9, t_on_s=None):
     curves = {"f": FGRID, "ring_free": ring, "ring_groups": groups, "locked": out,
               "h": isfr["h"], "tau_raw": isfr["tau"], "h_raw": isfr["h_raw"]}
     res_d["curves"] = curves
+    bodies = dict(ring_body, **lres["body_ohm"])
     with open(os.path.join(rundir, "noise_budget.json"), "w") as f:
         json.dump({k: v for k, v in res_d.items() if k != "curves"} | {"corner": corner_name} |
                   {"f": FGRID.tolist(),
                    "ring_free_dbc": _db(ring).tolist(),
                    "ring_groups_dbc": {g: _db(w + fl).tolist() for g, (w, fl) in groups.items()},
                    "locked_dbc": {k: _db(v).tolist() for k, v in out.items()},
+                   "resistors_dbc": {k: _db(v).tolist() for k, v in out_res.items()},
+                   "body_ohm": bodies,
                    "isf_tau": [list(map(float, t)) for t in isfr["tau"]],
                    "isf_h_rad_per_c": [list(map(float, h)) for h in isfr["h_raw"]]}, f, indent=1)
     return res_d
 
 
 def plot(js, path, title):
-    """Phase noise by source from a run's noise_budget.json (dBc/Hz curves)."""
+    """Phase noise by source from a run's noise_budget.json."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -621,43 +711,60 @@ def plot(js, path, title):
     fig.savefig(path)
 
 
-def main():
-    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    ap.add_argument("--fn", type=float, required=True, help="loop natural frequency, Hz")
-    ap.add_argument("--zeta", type=float, required=True, help="loop damping factor")
+def main(argv=None):
+    ap = argparse.ArgumentParser(description="jitter budget from device noise and ISF")
+    ap.add_argument("--params", help="fitted parameter file (model/fit.py): fn, zeta, x, Icp and "
+                    "the PFD's on-time at N = 32 as the model bench takes them")
+    ap.add_argument("--fn", type=float, help="loop natural frequency, Hz")
+    ap.add_argument("--zeta", type=float, help="loop damping factor")
+    ap.add_argument("--x", type=float, help="sensing gain x of G = G0 (1 + x)")
     ap.add_argument("--icp", type=float, default=None, help="pump current, A (default: measured)")
     ap.add_argument("--rundir", default=None)
     ap.add_argument("--plot", default=None, help="write the phase-noise-by-source PNG here")
     ap.add_argument("--replot", action="store_true",
                     help="only redraw --plot from RUNDIR/noise_budget.json of an earlier run")
-    a = ap.parse_args()
+    a = ap.parse_args(argv)
     rundir = a.rundir or os.path.join(ROOT, "build", "run", "noise", spicerun.corner())
     jpath = os.path.join(rundir, "noise_budget.json")
     if a.replot:
         if not a.plot or not os.path.exists(jpath):
             print("noise: FAILED: --replot needs --plot and %s" % jpath)
             return 1
-        js = json.load(open(jpath))
+        with open(jpath) as f:
+            js = json.load(f)
         plot(js, a.plot, _title(js))
         return 0
+    given = [v is not None for v in (a.fn, a.zeta, a.x)]
+    if (a.params and any(given)) or not (a.params or all(given)):
+        print("noise: FAILED: give either --params or all of --fn, --zeta and --x")
+        return 1
     try:
-        r = budget(rundir, a.fn, a.zeta, icp_a=a.icp)
-    except (NoiseError, spicerun.SpiceError) as e:
+        if a.params:
+            p = fit.read_params(a.params)
+            r = loop.solve(p, 32)
+            res = budget(rundir, r["fn"], r["zeta"], icp_a=p["icp_32"], n=32, f0_hz=r["f_out"],
+                         t_on_s=p["pfd_on_s"], x=sensing_x(p, r))
+        else:
+            res = budget(rundir, a.fn, a.zeta, icp_a=a.icp, x=a.x)
+    except (NoiseError, spicerun.SpiceError, fit.FitError, loop.LoopError, OSError, KeyError) as e:
         print("noise: FAILED: %s" % e)
         return 1
-    for k, v in r.items():
+    for k, v in res.items():
         if k != "curves":
             print("%s = %.6g" % (k, v))
     if a.plot:
-        js = json.load(open(jpath))
+        with open(jpath) as f:
+            js = json.load(f)
         plot(js, a.plot, _title(js))
     return 0
 
 
 def _title(js):
-    return ("model/noise.py at %s: ring %.0f MHz (band %d, vc %.3f V)\nloop fn %.2f MHz, zeta %.2f; "
-            "jitter %.1f ps" % (js.get("corner", "?"), js["f_ring_hz"] / 1e6, js["band"], js["vc_v"],
-                                js["fn_hz"] / 1e6, js["zeta"], js["jitter_ps"]))
+    head = "model/noise.py at %s: ring %.0f MHz (band %d, vc %.3f V)" % (
+        js.get("corner", "?"), js["f_ring_hz"] / 1e6, js["band"], js["vc_v"])
+    loop_line = "loop fn %.2f MHz, zeta %.2f, x %.3f; jitter %.1f ps" % (
+        js["fn_hz"] / 1e6, js["zeta"], js.get("sensing_x", float("nan")), js["jitter_ps"])
+    return head + "\n" + loop_line
 
 
 if __name__ == "__main__":
