@@ -11,51 +11,51 @@ C {opin.sym} -500 -160 0 0 {name=p3 lab=bb}
 C {iopin.sym} -500 -140 0 0 {name=p4 lab=vdd}
 C {iopin.sym} -500 -120 0 0 {name=p5 lab=vss}
 T {ir: rn = not ref} -40 0 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 100 0 0 {name=Mirp W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 100 0 0 {name=Mirp W=2.52 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 130 0 1 {name=l1 lab=rn}
 C {lab_pin.sym} -20 100 0 0 {name=l2 lab=ref}
 C {lab_pin.sym} 20 70 0 1 {name=l3 lab=vdd}
 C {lab_pin.sym} 20 100 0 1 {name=l4 lab=vdd}
-T {input inverter, same on ref and fb: equal load} 90 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 260 0 0 {name=Mirn W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {input inverter at 3x the unit: its mismatch sets the decision point; same on ref and fb} 90 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 260 0 0 {name=Mirn W=1.26 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 230 0 1 {name=l5 lab=rn}
 C {lab_pin.sym} -20 260 0 0 {name=l6 lab=ref}
 C {lab_pin.sym} 20 290 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 20 260 0 1 {name=l8 lab=vss}
-T {input inverter, same on ref and fb: equal load} 90 240 0 0 0.2 0.2 {}
+T {input inverter at 3x the unit: its mismatch sets the decision point; same on ref and fb} 90 240 0 0 0.2 0.2 {}
 T {if: fn = not fb} -40 400 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 500 0 0 {name=Mifp W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 500 0 0 {name=Mifp W=2.52 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 530 0 1 {name=l9 lab=fn}
 C {lab_pin.sym} -20 500 0 0 {name=l10 lab=fb}
 C {lab_pin.sym} 20 470 0 1 {name=l11 lab=vdd}
 C {lab_pin.sym} 20 500 0 1 {name=l12 lab=vdd}
-T {input inverter, same on ref and fb: equal load} 90 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 660 0 0 {name=Mifn W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {input inverter at 3x the unit: its mismatch sets the decision point; same on ref and fb} 90 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 660 0 0 {name=Mifn W=1.26 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 630 0 1 {name=l13 lab=fn}
 C {lab_pin.sym} -20 660 0 0 {name=l14 lab=fb}
 C {lab_pin.sym} 20 690 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 20 660 0 1 {name=l16 lab=vss}
-T {input inverter, same on ref and fb: equal load} 90 640 0 0 0.2 0.2 {}
+T {input inverter at 3x the unit: its mismatch sets the decision point; same on ref and fb} 90 640 0 0 0.2 0.2 {}
 T {xn1: x1 = nand(ua, rn)} 580 0 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 620 100 0 0 {name=Mxn1p0 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 620 100 0 0 {name=Mxn1p0 W=2.52 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 640 130 0 1 {name=l17 lab=x1}
 C {lab_pin.sym} 600 100 0 0 {name=l18 lab=ua}
 C {lab_pin.sym} 640 70 0 1 {name=l19 lab=vdd}
 C {lab_pin.sym} 640 100 0 1 {name=l20 lab=vdd}
-T {ref edge gate: 2x stack n, p 1x; feedback input on top} 710 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 620 260 0 0 {name=Mxn1p1 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {ref edge gate in the decision path, 3x for matching; feedback input on top} 710 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 620 260 0 0 {name=Mxn1p1 W=2.52 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 640 290 0 1 {name=l21 lab=x1}
 C {lab_pin.sym} 600 260 0 0 {name=l22 lab=rn}
 C {lab_pin.sym} 640 230 0 1 {name=l23 lab=vdd}
 C {lab_pin.sym} 640 260 0 1 {name=l24 lab=vdd}
 T {parallel pull-up, as above} 710 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 620 420 0 0 {name=Mxn1n0 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 620 420 0 0 {name=Mxn1n0 W=2.52 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 640 390 0 1 {name=l25 lab=x1}
 C {lab_pin.sym} 600 420 0 0 {name=l26 lab=ua}
 C {lab_pin.sym} 640 450 0 1 {name=l27 lab=xn1_s0}
 C {lab_pin.sym} 640 420 0 1 {name=l28 lab=vss}
-T {ref edge gate: 2x stack n, p 1x; feedback input on top} 710 400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 620 580 0 0 {name=Mxn1n1 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {ref edge gate in the decision path, 3x for matching; feedback input on top} 710 400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 620 580 0 0 {name=Mxn1n1 W=2.52 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 640 550 0 1 {name=l29 lab=xn1_s0}
 C {lab_pin.sym} 600 580 0 0 {name=l30 lab=rn}
 C {lab_pin.sym} 640 610 0 1 {name=l31 lab=vss}
@@ -112,62 +112,62 @@ C {lab_pin.sym} 1260 610 0 1 {name=l63 lab=vss}
 C {lab_pin.sym} 1260 580 0 1 {name=l64 lab=vss}
 T {series pull-down, same width} 1330 560 0 0 0.2 0.2 {}
 T {xn4: ua = nand(rs, x1, x2)} 1820 0 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1860 100 0 0 {name=Mxn4p0 W=1.26 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1860 100 0 0 {name=Mxn4p0 W=3.78 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1880 130 0 1 {name=l65 lab=ua}
 C {lab_pin.sym} 1840 100 0 0 {name=l66 lab=rs}
 C {lab_pin.sym} 1880 70 0 1 {name=l67 lab=vdd}
 C {lab_pin.sym} 1880 100 0 1 {name=l68 lab=vdd}
-T {ref output NAND3: n 2.52 (3-high) so it settles before the reset; rs on top} 1950 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1860 260 0 0 {name=Mxn4p1 W=1.26 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {ref output NAND3, 3x for matching; n twice p (3-high); rs on top} 1950 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1860 260 0 0 {name=Mxn4p1 W=3.78 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1880 290 0 1 {name=l69 lab=ua}
 C {lab_pin.sym} 1840 260 0 0 {name=l70 lab=x1}
 C {lab_pin.sym} 1880 230 0 1 {name=l71 lab=vdd}
 C {lab_pin.sym} 1880 260 0 1 {name=l72 lab=vdd}
 T {parallel pull-up, as above} 1950 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1860 420 0 0 {name=Mxn4p2 W=1.26 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1860 420 0 0 {name=Mxn4p2 W=3.78 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1880 450 0 1 {name=l73 lab=ua}
 C {lab_pin.sym} 1840 420 0 0 {name=l74 lab=x2}
 C {lab_pin.sym} 1880 390 0 1 {name=l75 lab=vdd}
 C {lab_pin.sym} 1880 420 0 1 {name=l76 lab=vdd}
 T {parallel pull-up, as above} 1950 400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1860 580 0 0 {name=Mxn4n0 W=2.52 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1860 580 0 0 {name=Mxn4n0 W=7.56 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1880 550 0 1 {name=l77 lab=ua}
 C {lab_pin.sym} 1840 580 0 0 {name=l78 lab=rs}
 C {lab_pin.sym} 1880 610 0 1 {name=l79 lab=xn4_s0}
 C {lab_pin.sym} 1880 580 0 1 {name=l80 lab=vss}
-T {ref output NAND3: n 2.52 (3-high) so it settles before the reset; rs on top} 1950 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1860 740 0 0 {name=Mxn4n1 W=2.52 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {ref output NAND3, 3x for matching; n twice p (3-high); rs on top} 1950 560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1860 740 0 0 {name=Mxn4n1 W=7.56 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1880 710 0 1 {name=l81 lab=xn4_s0}
 C {lab_pin.sym} 1840 740 0 0 {name=l82 lab=x1}
 C {lab_pin.sym} 1880 770 0 1 {name=l83 lab=xn4_s1}
 C {lab_pin.sym} 1880 740 0 1 {name=l84 lab=vss}
 T {series pull-down, same width} 1950 720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1860 900 0 0 {name=Mxn4n2 W=2.52 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1860 900 0 0 {name=Mxn4n2 W=7.56 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1880 870 0 1 {name=l85 lab=xn4_s1}
 C {lab_pin.sym} 1840 900 0 0 {name=l86 lab=x2}
 C {lab_pin.sym} 1880 930 0 1 {name=l87 lab=vss}
 C {lab_pin.sym} 1880 900 0 1 {name=l88 lab=vss}
 T {series pull-down, same width} 1950 880 0 0 0.2 0.2 {}
 T {yn1: y1 = nand(da, fn)} 2440 0 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2480 100 0 0 {name=Myn1p0 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2480 100 0 0 {name=Myn1p0 W=2.52 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2500 130 0 1 {name=l89 lab=y1}
 C {lab_pin.sym} 2460 100 0 0 {name=l90 lab=da}
 C {lab_pin.sym} 2500 70 0 1 {name=l91 lab=vdd}
 C {lab_pin.sym} 2500 100 0 1 {name=l92 lab=vdd}
-T {fb edge gate: 2x stack n, p 1x; feedback input on top} 2570 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2480 260 0 0 {name=Myn1p1 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {fb edge gate in the decision path, 3x for matching; feedback input on top} 2570 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2480 260 0 0 {name=Myn1p1 W=2.52 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2500 290 0 1 {name=l93 lab=y1}
 C {lab_pin.sym} 2460 260 0 0 {name=l94 lab=fn}
 C {lab_pin.sym} 2500 230 0 1 {name=l95 lab=vdd}
 C {lab_pin.sym} 2500 260 0 1 {name=l96 lab=vdd}
 T {parallel pull-up, as above} 2570 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2480 420 0 0 {name=Myn1n0 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2480 420 0 0 {name=Myn1n0 W=2.52 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2500 390 0 1 {name=l97 lab=y1}
 C {lab_pin.sym} 2460 420 0 0 {name=l98 lab=da}
 C {lab_pin.sym} 2500 450 0 1 {name=l99 lab=yn1_s0}
 C {lab_pin.sym} 2500 420 0 1 {name=l100 lab=vss}
-T {fb edge gate: 2x stack n, p 1x; feedback input on top} 2570 400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2480 580 0 0 {name=Myn1n1 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {fb edge gate in the decision path, 3x for matching; feedback input on top} 2570 400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2480 580 0 0 {name=Myn1n1 W=2.52 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2500 550 0 1 {name=l101 lab=yn1_s0}
 C {lab_pin.sym} 2460 580 0 0 {name=l102 lab=fn}
 C {lab_pin.sym} 2500 610 0 1 {name=l103 lab=vss}
@@ -224,37 +224,37 @@ C {lab_pin.sym} 3120 610 0 1 {name=l135 lab=vss}
 C {lab_pin.sym} 3120 580 0 1 {name=l136 lab=vss}
 T {series pull-down, same width} 3190 560 0 0 0.2 0.2 {}
 T {yn4: da = nand(rs, y1, y2)} 3680 0 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3720 100 0 0 {name=Myn4p0 W=1.26 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3720 100 0 0 {name=Myn4p0 W=3.78 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3740 130 0 1 {name=l137 lab=da}
 C {lab_pin.sym} 3700 100 0 0 {name=l138 lab=rs}
 C {lab_pin.sym} 3740 70 0 1 {name=l139 lab=vdd}
 C {lab_pin.sym} 3740 100 0 1 {name=l140 lab=vdd}
-T {fb output NAND3: n 2.52 (3-high) so it settles before the reset; rs on top} 3810 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3720 260 0 0 {name=Myn4p1 W=1.26 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {fb output NAND3, 3x for matching; n twice p (3-high); rs on top} 3810 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3720 260 0 0 {name=Myn4p1 W=3.78 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3740 290 0 1 {name=l141 lab=da}
 C {lab_pin.sym} 3700 260 0 0 {name=l142 lab=y1}
 C {lab_pin.sym} 3740 230 0 1 {name=l143 lab=vdd}
 C {lab_pin.sym} 3740 260 0 1 {name=l144 lab=vdd}
 T {parallel pull-up, as above} 3810 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3720 420 0 0 {name=Myn4p2 W=1.26 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3720 420 0 0 {name=Myn4p2 W=3.78 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3740 450 0 1 {name=l145 lab=da}
 C {lab_pin.sym} 3700 420 0 0 {name=l146 lab=y2}
 C {lab_pin.sym} 3740 390 0 1 {name=l147 lab=vdd}
 C {lab_pin.sym} 3740 420 0 1 {name=l148 lab=vdd}
 T {parallel pull-up, as above} 3810 400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3720 580 0 0 {name=Myn4n0 W=2.52 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3720 580 0 0 {name=Myn4n0 W=7.56 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3740 550 0 1 {name=l149 lab=da}
 C {lab_pin.sym} 3700 580 0 0 {name=l150 lab=rs}
 C {lab_pin.sym} 3740 610 0 1 {name=l151 lab=yn4_s0}
 C {lab_pin.sym} 3740 580 0 1 {name=l152 lab=vss}
-T {fb output NAND3: n 2.52 (3-high) so it settles before the reset; rs on top} 3810 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3720 740 0 0 {name=Myn4n1 W=2.52 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {fb output NAND3, 3x for matching; n twice p (3-high); rs on top} 3810 560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3720 740 0 0 {name=Myn4n1 W=7.56 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3740 710 0 1 {name=l153 lab=yn4_s0}
 C {lab_pin.sym} 3700 740 0 0 {name=l154 lab=y1}
 C {lab_pin.sym} 3740 770 0 1 {name=l155 lab=yn4_s1}
 C {lab_pin.sym} 3740 740 0 1 {name=l156 lab=vss}
 T {series pull-down, same width} 3810 720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3720 900 0 0 {name=Myn4n2 W=2.52 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3720 900 0 0 {name=Myn4n2 W=7.56 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3740 870 0 1 {name=l157 lab=yn4_s1}
 C {lab_pin.sym} 3700 900 0 0 {name=l158 lab=y2}
 C {lab_pin.sym} 3740 930 0 1 {name=l159 lab=vss}
@@ -386,76 +386,76 @@ C {lab_pin.sym} 5600 290 0 1 {name=l239 lab=vss}
 C {lab_pin.sym} 5600 260 0 1 {name=l240 lab=vss}
 T {drives 4 gates of rs: 2x unit} 5670 240 0 0 0.2 0.2 {}
 T {qa: ra = not ua} 5540 400 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 5580 500 0 0 {name=Mqap W=1.68 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 5580 500 0 0 {name=Mqap W=5.04 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 5600 530 0 1 {name=l241 lab=ra}
 C {lab_pin.sym} 5560 500 0 0 {name=l242 lab=ua}
 C {lab_pin.sym} 5600 470 0 1 {name=l243 lab=vdd}
 C {lab_pin.sym} 5600 500 0 1 {name=l244 lab=vdd}
-T {request ref: 2x unit, equal on both sides} 5670 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 5580 660 0 0 {name=Mqan W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {request ref, 3x for matching; equal on both sides} 5670 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5580 660 0 0 {name=Mqan W=2.52 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 5600 630 0 1 {name=l245 lab=ra}
 C {lab_pin.sym} 5560 660 0 0 {name=l246 lab=ua}
 C {lab_pin.sym} 5600 690 0 1 {name=l247 lab=vss}
 C {lab_pin.sym} 5600 660 0 1 {name=l248 lab=vss}
-T {request ref: 2x unit, equal on both sides} 5670 640 0 0 0.2 0.2 {}
+T {request ref, 3x for matching; equal on both sides} 5670 640 0 0 0.2 0.2 {}
 T {qb: rb = not da} 5540 800 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 5580 900 0 0 {name=Mqbp W=1.68 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 5580 900 0 0 {name=Mqbp W=5.04 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 5600 930 0 1 {name=l249 lab=rb}
 C {lab_pin.sym} 5560 900 0 0 {name=l250 lab=da}
 C {lab_pin.sym} 5600 870 0 1 {name=l251 lab=vdd}
 C {lab_pin.sym} 5600 900 0 1 {name=l252 lab=vdd}
-T {request fb: 2x unit, equal on both sides} 5670 880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 5580 1060 0 0 {name=Mqbn W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {request fb, 3x for matching; equal on both sides} 5670 880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5580 1060 0 0 {name=Mqbn W=2.52 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 5600 1030 0 1 {name=l253 lab=rb}
 C {lab_pin.sym} 5560 1060 0 0 {name=l254 lab=da}
 C {lab_pin.sym} 5600 1090 0 1 {name=l255 lab=vss}
 C {lab_pin.sym} 5600 1060 0 1 {name=l256 lab=vss}
-T {request fb: 2x unit, equal on both sides} 5670 1040 0 0 0.2 0.2 {}
+T {request fb, 3x for matching; equal on both sides} 5670 1040 0 0 0.2 0.2 {}
 T {ma: oa = nand(ob, ra)} 6160 0 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 6200 100 0 0 {name=Mmap0 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 6200 100 0 0 {name=Mmap0 W=2.52 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 6220 130 0 1 {name=l257 lab=oa}
 C {lab_pin.sym} 6180 100 0 0 {name=l258 lab=ob}
 C {lab_pin.sym} 6220 70 0 1 {name=l259 lab=vdd}
 C {lab_pin.sym} 6220 100 0 1 {name=l260 lab=vdd}
-T {mutex half: 2x stack n; mirror of mb} 6290 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 6200 260 0 0 {name=Mmap1 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {mutex half, 3x for matching; mirror of mb} 6290 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 6200 260 0 0 {name=Mmap1 W=2.52 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 6220 290 0 1 {name=l261 lab=oa}
 C {lab_pin.sym} 6180 260 0 0 {name=l262 lab=ra}
 C {lab_pin.sym} 6220 230 0 1 {name=l263 lab=vdd}
 C {lab_pin.sym} 6220 260 0 1 {name=l264 lab=vdd}
 T {parallel pull-up, as above} 6290 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 6200 420 0 0 {name=Mman0 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 6200 420 0 0 {name=Mman0 W=2.52 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 6220 390 0 1 {name=l265 lab=oa}
 C {lab_pin.sym} 6180 420 0 0 {name=l266 lab=ob}
 C {lab_pin.sym} 6220 450 0 1 {name=l267 lab=ma_s0}
 C {lab_pin.sym} 6220 420 0 1 {name=l268 lab=vss}
-T {mutex half: 2x stack n; mirror of mb} 6290 400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 6200 580 0 0 {name=Mman1 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {mutex half, 3x for matching; mirror of mb} 6290 400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 6200 580 0 0 {name=Mman1 W=2.52 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 6220 550 0 1 {name=l269 lab=ma_s0}
 C {lab_pin.sym} 6180 580 0 0 {name=l270 lab=ra}
 C {lab_pin.sym} 6220 610 0 1 {name=l271 lab=vss}
 C {lab_pin.sym} 6220 580 0 1 {name=l272 lab=vss}
 T {series pull-down, same width} 6290 560 0 0 0.2 0.2 {}
 T {mb: ob = nand(oa, rb)} 6160 720 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 6200 820 0 0 {name=Mmbp0 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 6200 820 0 0 {name=Mmbp0 W=2.52 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 6220 850 0 1 {name=l273 lab=ob}
 C {lab_pin.sym} 6180 820 0 0 {name=l274 lab=oa}
 C {lab_pin.sym} 6220 790 0 1 {name=l275 lab=vdd}
 C {lab_pin.sym} 6220 820 0 1 {name=l276 lab=vdd}
-T {mutex half: mirror of ma} 6290 800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 6200 980 0 0 {name=Mmbp1 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {mutex half, 3x for matching; mirror of ma} 6290 800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 6200 980 0 0 {name=Mmbp1 W=2.52 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 6220 1010 0 1 {name=l277 lab=ob}
 C {lab_pin.sym} 6180 980 0 0 {name=l278 lab=rb}
 C {lab_pin.sym} 6220 950 0 1 {name=l279 lab=vdd}
 C {lab_pin.sym} 6220 980 0 1 {name=l280 lab=vdd}
 T {parallel pull-up, as above} 6290 960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 6200 1140 0 0 {name=Mmbn0 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 6200 1140 0 0 {name=Mmbn0 W=2.52 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 6220 1110 0 1 {name=l281 lab=ob}
 C {lab_pin.sym} 6180 1140 0 0 {name=l282 lab=oa}
 C {lab_pin.sym} 6220 1170 0 1 {name=l283 lab=mb_s0}
 C {lab_pin.sym} 6220 1140 0 1 {name=l284 lab=vss}
-T {mutex half: mirror of ma} 6290 1120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 6200 1300 0 0 {name=Mmbn1 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {mutex half, 3x for matching; mirror of ma} 6290 1120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 6200 1300 0 0 {name=Mmbn1 W=2.52 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 6220 1270 0 1 {name=l285 lab=mb_s0}
 C {lab_pin.sym} 6180 1300 0 0 {name=l286 lab=rb}
 C {lab_pin.sym} 6220 1330 0 1 {name=l287 lab=vss}
