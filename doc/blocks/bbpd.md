@@ -1,121 +1,121 @@
-# bbpd: bang-bang phase detector (symmetric arbiter)
+# bbpd: bang-bang phase detector
 
-Schematic `xschem/bbpd.sch` (symbol `xschem/bbpd.sym`), bench `benches/blocks/bbpd_tb.sp`. First cut,
-schematic only (no layout, no extraction).
+The bang-bang flop decides, once a reference period, whether fb rose before or after ref at the
+PFD's inputs. The phase-error monitor trims the sensing current until these votes are even, so the
+flop's decision point is where the loop settles. Schematic `xschem/bbpd.sch` (symbol
+`xschem/bbpd.sym`), block bench `benches/blocks/bbpd_tb.sp`, sign-off bench `benches/detect.sp`
+(row detector_offset). Schematic only, with estimated wire loads.
 
-## Ports (subcircuit order)
+## 1. Ports
 
-`ref fb bb vdd vss`
+The subcircuit order is `ref fb bb vdd vss`.
 
-| port | dir | meaning and levels |
+| port | dir | function |
 |---|---|---|
-| ref | in | reference, 31.25 MHz, full swing; the same net as the PFD's ref. Rising edge used. One unit inverter (0.42/0.84 um) is the whole load, as on the PFD. |
-| fb | in | divided oscillator, the same net as the PFD's fb. Same single inverter as ref: equal load. |
-| bb | out | 1 when fb rose after ref (fb late), 0 when fb rose first. Set 0.46-1.02 ns after the later of the two rising edges (bench figures below) and held until the next decision. Full swing, drives one logic input. |
-| vdd, vss | inout | supply, 1.8 V +-5 %. |
+| ref | in | reference, 31.25 MHz, full swing, the PFD's ref net. Acts on its rising edge. |
+| fb | in | feedback from div678, the PFD's fb net. Same input inverter as ref, so the load is equal (8.6 fC a rising edge at tt). |
+| bb | out | 1 when fb rose after ref (fb late), 0 when fb rose first. Set 0.31-0.77 ns after the later rising edge and held until the next decision. Drives one logic input. |
+| vdd, vss | inout | supply, 1.8 V ± 5 %. No bias current. |
 
-## Circuit
+## 2. Circuit
 
-- Edge front end: the same nine-NAND structure as the PFD (input inverters, edge gates, re-arm
-  latches, NAND3 outputs ua, da, active low "arrived"). Its reset is a NAND of x1, x2, y1, y2 built
-  as two mirrored four-high stacks (ref's inputs on top in one, fb's in the other), followed by
-  four inverters (three with L = 0.5 um), so the requests stay up long enough for the arbiter to
-  resolve before they drop together.
-- Requests ra = not ua, rb = not da go to a mutual-exclusion element: two cross-coupled NAND2
-  (oa = nand(ob, ra), ob = nand(oa, rb)), the request at the bottom of each stack, mirror images.
-  The first request pulls its side low and locks the other side high.
-- Metastability filter: ga is driven by a pMOS with gate oa and source ob (and an nMOS pull-down
-  with gate oa), so ga rises only when ob - oa exceeds a pMOS threshold; gb the mirror. While the
-  pair is balanced neither grant rises.
-- Hold latch: two cross-coupled NOR2 (q = nor(qn, gb), qn = nor(q, ga)); ga (ref first) sets
-  q = 1. bb = not qn; a dummy inverter on q gives q the same load as qn.
-- Why a front end: a mutual-exclusion element fed directly by ref and fb would grant the second
-  input as soon as the first input falls, and the fb divider's duty is not 50 % at every ratio.
-  Here both requests are cleared by one common reset, so the loser is never granted.
-- 88 transistors, sum of W x L 14.7 um2, L = 0.15 um except the delay inverters. Estimated wire
-  loads cw_* (2 fF per fan-out, 84 fF in all) on the 23 internal nets.
-- Supply: CMOS logic only, no bias current (power_uw below).
+The front end has the nine-NAND structure of the PFD: per side an input inverter, an edge gate, a
+re-arm latch and an output NAND3 that goes low when its edge has arrived. A common reset clears
+both sides once both have arrived. It is a NAND of x1, x2, y1 and y2 built as two mirrored
+four-high stacks and followed by four inverters (three with L = 0.5 µm), so the requests stay up
+long enough for the arbiter to resolve before they drop together. Because both requests are
+cleared by the one reset, the loser is never granted when the winner's input falls, whatever the
+divider's duty.
 
-## Budgets against measured figures
+The requests drive a mutual-exclusion element of two cross-coupled NAND2, mirror images with the
+request at the bottom of each stack. A metastability filter follows: each grant is driven by a
+pMOS whose source is the other NAND's output, so a grant rises only once the pair has split by a
+pMOS threshold. A NOR latch holds the decision, bb is its buffered output, and a dummy inverter
+gives both latch nodes the same load.
 
-Runs: `ngspice -b benches/blocks/bbpd_tb.sp` at tt_27C_1v80; the same deck with the header of
-ss_125C_1v71 or ff_m40C_1v89 (copies in `build/run/pfd/`). Ideal 31.25 MHz ref and fb with
-100 ps edges; bb loaded by 2 fF plus a 2 fF wire. For every offset, one period at 2 ns of the
-opposite sign first sets bb to the wrong level (checked: preset_failures), then two periods at the
-offset under test must each set bb (read 10 ns after the edges, the second after the falling
-edges of the first). Offsets: +-1, 2, 5, 10, 15, 20, 30, 40, 100, 2000 ps and 0.
+The decision path (input inverters, edge gates, output NAND3s, request inverters and the mutex) is
+drawn at three times the unit width at L = 0.15 µm: input inverters 2.52/1.26 µm, edge gates
+2.52 µm, NAND3s 3.78 µm p and 7.56 µm n, request inverters 5.04/2.52 µm, mutex 2.52 µm. Its
+mismatch sets the flop's offset (section 4). The cell has 88 transistors, 27.9 µm² of W × L, and
+84 fF of estimated wire load (2 fF a fan-out) on its 23 internal nets.
 
-| quantity | budget | tt_27C_1v80 | ss_125C_1v71 | ff_m40C_1v89 | figure |
-|---|---|---|---|---|---|
-| offset (where bb changes) | <= 30 ps | 0 ps (between -1 and +1) | 0 ps (between -1 and +1) | 0 ps (between -1 and +1) | bbpd_offset_ps, bbpd_offset_abs_ps, bbpd_window_ps |
-| wrong decisions over all offsets, both periods | 0 | 0 | 0 | 0 | wrong_decisions |
-| bb at +100 ps / +2 ns (fb late) | 1 | 1.80 / 1.80 V | 1.71 / 1.71 V | 1.89 / 1.89 V | bb_v_off_p100, bb_v_off_p2000 |
-| bb at -100 ps / -2 ns (fb early) | 0 | 0.5 / 0.5 uV | 12 / 12 uV | 0.1 / 0.05 uV | bb_v_off_m100, bb_v_off_m2000 |
-| later edge to bb rising / falling (+-100 ps) | - | 623 / 744 ps | 859 / 1021 ps | 458 / 552 ps | bb_rise_delay_ps, bb_fall_delay_ps |
-| charge drawn by ref / fb on a rising edge (zero offset) | equal | 2.864 / 2.864 fC | 2.726 / 2.729 fC | 3.028 / 3.026 fC | ref_edge_charge_fc, fb_edge_charge_fc |
-| supply power (zero offset) | part of 0.5 mW | 26.5 uW | 24.8 uW | 28.7 uW | power_uw |
-| preset periods that failed / measurements unresolved | 0 | 0 / 0 | 0 / 0 | 0 / 0 | preset_failures, meas_failures |
+## 3. Block bench
 
-At zero offset the schematic is exactly symmetric and the arbiter stays balanced; the filter
-then keeps both grants low and bb holds its previous level (0 after the preset:
-bb_decision_off_p0 = 0). A copy of the ss deck with offsets of +-0.1 and +-0.01 ps
-(`build/run/pfd/bbpd_ss_fine.sp`) decided every sign correctly.
+`benches/blocks/bbpd_tb.sp` drives ref and fb each through two kit inverters sized as div678's
+output stage, with 12 fF on each input, so the flop's own symmetry is measured. For every offset
+(±1, 2, 5, 10, 15, 20, 30, 40, 100 and 2000 ps, and 0) a period at 2 ns of the opposite sign first
+sets bb to the wrong level, then two periods at the offset must each set bb to its sign. The
+figures below are from the netlist of commit 180d5c9, run with ngspice at each corner's kit header
+in `build/run/detect/`, 8.5-9.8 s of one core a corner.
 
-What was not run: device mismatch (the kit headers set the mismatch switch off). In silicon the
-offset is set by mismatch of the input inverters, the front end and the arbiter, not by the
-topology; the 0 ps above is the systematic part only. A Monte Carlo run with the kit's mismatch
-models is the open check for the 30 ps row. Unequal edge rates on ref and fb (the reference
-buffer against the divider) also shift the decision point and were not run.
+| quantity | budget | tt_27C_1v80 | ss_125C_1v71 | ff_m40C_1v89 |
+|---|---|---|---|---|
+| offset (bbpd_offset_ps) | ≤ 30 ps | 0 (between −1 and +1) | 0 (between −1 and +1) | 0 (between −1 and +1) |
+| wrong decisions, failed presets, failed measures | 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
+| bb at +100 ps / −100 ps | 1 / 0 | 1.80 V / 0.5 µV | 1.71 V / 12 µV | 1.89 V / 0.03 µV |
+| later edge to bb rising / falling | — | 441 / 562 ps | 615 / 773 ps | 314 / 407 ps |
+| charge on ref / fb, one rising edge | equal | 8.57 / 8.60 fC | 8.25 / 8.26 fC | 9.13 / 9.12 fC |
+| supply power at zero offset | part of 0.5 mW | 44.5 µW | 42.0 µW | 47.9 µW |
 
-## Benches and their cost
+At an exactly zero offset the schematic is symmetric, the filter keeps both grants low, and bb
+holds its previous level (0 after the preset). The model's fit bench (`benches/blocks/fit_detect_tb.sp`,
+tt) reads bb_offset_s = −2 ps at its 4 ps resolution, as on the first cut.
 
-`benches/blocks/bbpd_tb.sp`. ref and fb come each from two kit inverters sized as div678's output
-stage (0.42/0.84 um, then 0.84/1.68 um), with 12 fF on each input (design review F5); the input
-charges are read at the pins. 21 transients of 82 ns.
+## 4. Decision point in the loop (detect)
 
-Cost, one thread, per corner: 46 s at tt_27C_1v80, 73 s at ss_125C_1v71, 92 s at ff_m40C_1v89, 57-82 s at the
-four crossings.
+`benches/detect.sp` places the flop as `spice/pll_core.spice` does. The PFD and the flop share
+ref_in and fb, the pump with its 2 fF wires loads the PFD's outputs, the bias cell feeds the pump,
+vcset holds vc on Cp, and ref_in also carries the vcmon clock input and 6 fF of wire, fb 8 fF.
+A gate of the logic's size loads bb. ref_in comes from an ideal source through 50 Ω and the two
+kit inverters of the loop benches, fb through a replica of div678's output stage (its last flop
+gate with the loads on q3, then its fbb and fb inverters). The two paths differ, so the edges
+reach the pins with unequal slopes, as in the loop.
 
-Figures that moved at tt when the ideal sources gave way to the drivers (old: ideal source, new:
-driven):
+Each step is an 18.5 ns transient: a common clearing pulse on both inputs, a preset period with
+fb 2 ns early (bb must read low), then the test edges. The first step, at zero offset at the
+sources, gives the drivers' skew (199-307 ps). Ten more halve a bracket of ±100 ps at the pins by
+moving fb's source edge, and every step reads the fb − ref delay at the VDD/2 crossings of ref_in
+and fb. The decision point is the mean of the pin delays of the last step that read 0 and the
+last that read 1, which lie 0.15-0.41 ps apart. Every measure is checked, bb must sit within 10 % of
+a rail 3.5 ns after the test edges, and the preset's pin skew must repeat to 10 fs at every step,
+which shows that the mismatch sample holds across the steps. With trtol = 1 and a 20 ps largest
+step the result stays within 0.2 ps of the same deck at a 2 ps largest step (tt sample 12 and ss).
 
-| figure | ideal source | driven |
-|---|---|---|
-| bb_rise_delay_ps | 622.8 ps | 636.4 ps |
-| bb_fall_delay_ps | 744.2 ps | 758.6 ps |
-| ref_edge_charge_fc / fb_edge_charge_fc | 2.864 / 2.864 fC | 2.894 / 2.887 fC |
+The offset_ps figures of the two sizings, from `signoff sim signoff/friar_clock.toml detect`, are
+given in the table below: `--corner NAME --samples 0` for the columns without mismatch, and
+`--samples 20` at tt for the statistic that the row judges (seeds 1 to 20, three sigma about the
+mean, both ends within ±30 ps).
 
-Unchanged: offset 0 ps (between -1 and +1 ps), window 2 ps, no wrong decision, no failed preset, bb
-levels, power 26.5 uW. New figure: ref_fb_pin_skew_ps, 0.0 ps at tt (identical drivers carry the
-source offsets to the pins). The unequal-edge case (reference buffer against divider) is still not
-run.
+| sizing (commit) | tt | ss | ff | mean, 20 seeds | sigma | mean − 3σ, mean + 3σ | detector_offset |
+|---|---|---|---|---|---|---|---|
+| first cut, unit widths (a6dc643) | 4.63 ps | 6.00 ps | 3.32 ps | 8.73 ps | 8.48 ps | −16.72, 34.18 ps | missed |
+| decision path at 3 × (180d5c9, deck 75ee0e3) | 3.02 ps | 3.61 ps | 2.12 ps | 4.17 ps | 2.42 ps | −3.09, 11.42 ps | met |
 
-Driven at ss_125C_1v71 / ff_m40C_1v89 (`CORNERS="ss_125C_1v71 ff_m40C_1v89"
-benches/blocks/misc_corners.sh bbpd`): offset 0 ps (between -1 and +1), no wrong decision, no failed
-preset, bb delays 884 / 1043 ps and 467 / 560 ps (rise / fall): every budget row holds.
+The offsets of the 20 seeds in the two sizings correlate at 0.98, and sigma fell by 3.5 where the
+device areas alone give √3. The path's internal edges are also faster against its fixed wire loads
+(bb comes 30 % sooner), which most likely turns each threshold mismatch into less time. The mean without mismatch, 2-4 ps of fb late, comes from the
+unequal drivers and loads of ref_in and fb. The first cut's ss and ff figures are from the deck
+just before a6dc643, which fed the drivers from a supply of their own; that change moved the tt
+figure by 0.1 ps.
 
-Runs: `ngspice -b benches/blocks/bbpd_tb.sp` at tt_27C_1v80, the deck of commit 43f51fe (drivers)
-against the same deck at commit d675334 (ideal sources), the same netlists; costs are seconds of one
-core on the shared machine with two runs side by side; the crossings' costs are those of
-`benches/crossings.sh` (doc/crossings.md), the ss and ff costs of `benches/blocks/misc_corners.sh`.
+Cost, one core, two runs side by side on the shared machine: 20.0 s a mismatch sample at tt
+(6 min 41 s for the row's 20), and 21 s, 16 s and 25 s a corner without mismatch at tt, ss and ff.
 
-## Integration notes
+## 5. Integration notes
 
-- Polarity: bb = 1 means fb late (ref rose first).
-- bb changes 0.46-1.02 ns after the later rising edge; it is stable for the rest of the period, so
-  the logic can sample it on the next ref edge.
-- Power-up: the operating point can leave one side of the front end armed, so the first decision
-  after the supply comes up may be wrong; the bench clears it with a common pulse on both inputs
-  at 0.2 ns. The logic's majority vote should skip the first period after start.
-- At an exactly zero offset bb holds its previous value (no decision), never a runt.
+- bb = 1 means fb late (ref rose first). bb settles within 0.8 ns of the later edge and is
+  stable for the rest of the period, so the logic samples it on the next ref edge.
+- The operating point can leave one side of the front end armed, so the first decision after the
+  supply comes up may be wrong. The benches clear it with a common pulse on both inputs, and the
+  logic's majority vote skips the first period after start.
+- The tripled input inverter adds about 3 fF to ref_in and to fb. The loop and model benches were
+  not run again after the resizing. The fit bench's bb_offset_s is unchanged.
 
-## Failures
+## 6. Failures
 
-1. First decision after power-up wrong (preset failures 10 of 20 in the first bench). Cause: the
-   DC operating point settled with the ref side of the front end already "arrived", so the first
-   fb edge completed a pair that ref had "won". Fix in the bench: a common clearing pulse on both
-   inputs before the preset period; note for the logic above.
-
-Bench faults met while writing the bench (not design failures): in ngspice's control language
-`let d = a > b` is an output redirection (it wrote a file named after the right-hand side and gave
-a wrong value); comparisons now use gt, lt, eq, ne, and, or.
+1. First decision after power-up wrong (10 of 20 presets in the first block bench). The operating
+   point settled with the ref side of the front end already arrived. Fixed in the benches by a
+   common clearing pulse, noted for the logic in section 5.
+2. The first cut missed detector_offset: mean + 3σ was 34.18 ps over 20 seeds at tt (a6dc643).
+   Minimum-width devices in the decision path carried the kit's largest mismatch. Fixed by the
+   decision path at three times the width (180d5c9): 11.42 ps.
