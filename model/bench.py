@@ -111,7 +111,8 @@ def model_bench():
         import noise  # noqa: E402
         r32 = sol[32]
         nb = noise.budget(os.path.join(rd, "noise"), r32["fn"], r32["zeta"], icp_a=p["icp_32"],
-                          n=32, f0_hz=32 * fitmod.FREF, t_on_s=p["pfd_on_s"])
+                          n=32, f0_hz=32 * fitmod.FREF, t_on_s=p["pfd_on_s"],
+                          x=noise.sensing_x(p, r32))
         out = []
         for k, v in nb.items():
             if k == "jitter_ps" or isinstance(v, dict) or isinstance(v, (list, tuple)):

@@ -19,7 +19,7 @@
 .include build/netlists/bias.spice
 .include build/netlists/ssc.spice
 .include build/netlists/div4_tspc.spice
-.param fosc=1e9 code=512 r0v=0 r1v=1 vcf=0.75 vcstep=0.2 tstep=16n
+.param fosc=1e9 code=512 r0v=0 r1v=1 vcf=0.75 vcstep=0.06 tstep=40n
 .func bit(c,k) {floor(c/2**k) - 2*floor(c/2**(k+1))}
 .subckt srcbuf in out vdd vss
 xp1 m in vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1
@@ -98,93 +98,91 @@ foreach nr 24 28 32
     alterparam r1v=1
   end
   let fo = 31.25e6*$nr
-  let t4 = 4/fo
-  let tst = 3*t4
-  let tstop = 6*t4
-  let tmax = 0.02/fo
-  let w1 = 1*t4
-  let w2 = 3*t4
-  let w3 = 4*t4
-  let w4 = 6*t4
   alterparam fosc=$&fo
-  alterparam tstep=$&tst
-  * V_eq of the code before (code 0: 0.45 V), for the guess of the next code's levels
   let vprev = 0.45
   let cprev = 0
   foreach cd 0 256 512 768 1023
     alterparam code=$cd
-    * the two forced levels are 0.1 V either side of a guess (the code before plus 0.7 V over the
-    * whole range: V_eq rises 0.64-0.82 V from code 0 to 1023 over the corners), so that V_eq is
-    * read between them, not extrapolated: i(vc) bends by tens of mV over 0.2 V near the top codes.
-    * A V_eq more than 30 mV outside the levels is measured again with the levels around it (once).
+    * guess: the code before plus 0.7 V over the range; V_eq more than 30 mV outside the two
+    * levels is measured again around its first reading
     let vg = vprev + 0.7*($cd - cprev)/1023
     let pass = 0
+    let done = 0
     while pass lt 2
-    let vbase = vg - 0.1
-    alterparam vcf=$&vbase
-    * a spurious first solution (sph or spd far from vdd - 0.1 V) is run again with the mirror's
-    * source nodes held during the operating point; the figures come from a run whose nodes are right
-    let tries = 0
-    let good = 0
-    while tries lt 2
-    alterparam pin=$&tries
-    reset
-    tran 10p $&tstop 0 $&tmax
-    let sphv = -1e9
-    let spdv = -1e9
-    meas tran sphv find v(xst.sph) at=$&w1
-    meas tran spdv find v(xst.spd) at=$&w1
-    let sphmin = v(vdd)[0] - 0.5
-    let sphmax = v(vdd)[0]
-    let good = (sphv ge sphmin) and (sphv le sphmax) and (spdv ge sphmin) and (spdv le sphmax)
-    let tries = tries + 1
-    if good
-      let tries = 9
-    else
-      echo "fit_ssc_tb: N = $nr code $cd: the mirror's source nodes sph $&sphv V, spd $&spdv V: a spurious solution: run again with them held at the start"
-      destroy all
-    end
-    end
-    let ilo = 0
-    let ihi = 0
-    let vlo = -1
-    let vhi = -1
-    meas tran ilo avg i(vvc) from=$&w1 to=$&w2
-    meas tran ihi avg i(vvc) from=$&w3 to=$&w4
-    meas tran vlo avg v(vc) from=$&w1 to=$&w2
-    meas tran vhi avg v(vc) from=$&w3 to=$&w4
-    let c4 = -1
-    meas tran c4 pp v(ck4) from=$&w1 to=$&w4
-    let c4min = 0.8*v(vdd)[0]
-    if good eq 0
-      echo "fit_ssc_tb: ERROR N = $nr code $cd: the mirror's source nodes sph $&sphv V, spd $&spdv V: a spurious solution"
-    end
-    let ok = ((vhi - vlo) gt 0.15) and (ilo gt ihi) and (c4 gt c4min) and good
-    let inside = 0
-    if ok
-      let gg = (ilo - ihi)/(vhi - vlo)
-      let veq = vlo + ilo/gg
-      let inside = (veq gt (vlo - 0.03)) and (veq lt (vhi + 0.03))
-    end
-    if ok and (inside eq 0) and (pass eq 0) and (veq gt 0.2) and (veq lt 1.6)
-      echo "fit_ssc_tb: N = $nr code $cd: V_eq $&veq V outside the levels $&vlo .. $&vhi V: measured again around it"
-      let vg = veq
-      destroy all
-      let pass = 1
-    else
+      let vbase = vg - 0.03
+      alterparam vcf=$&vbase
+      * -- spurious operating point: once more with the source nodes held at the start, which
+      * -- leaves the mirror settling with a 25 ns time constant: the first level is then held longer
+      let tries = 0
+      let good = 0
+      while tries lt 2
+        let t4 = 4/fo
+        let na = 10 + 20*tries
+        let tst = na*t4
+        let tstop = (na + 6)*t4
+        let tmax = 0.02/fo
+        let wa = (na - 6)*t4
+        let wb = (na + 2)*t4
+        let w1 = 1*t4
+        alterparam pin=$&tries
+        alterparam tstep=$&tst
+        reset
+        tran 10p $&tstop 0 $&tmax
+        let sphv = -1e9
+        let spdv = -1e9
+        meas tran sphv find v(xst.sph) at=$&w1
+        meas tran spdv find v(xst.spd) at=$&w1
+        let sphmin = v(vdd)[0] - 0.5
+        let sphmax = v(vdd)[0]
+        let good = (sphv ge sphmin) and (sphv le sphmax) and (spdv ge sphmin) and (spdv le sphmax)
+        let tries = tries + 1
+        if good
+          let tries = 9
+        else
+          echo "fit_ssc_tb: N = $nr code $cd: sph $&sphv V, spd $&spdv V: a spurious solution: run again with them held at the start"
+          destroy all
+        end
+      end
+      * -- mean currents over whole periods, six before the step and four after it
+      let ilo = 0
+      let ihi = 0
+      let vlo = -1
+      let vhi = -1
+      let c4 = -1
+      meas tran ilo avg i(vvc) from=$&wa to=$&tst
+      meas tran ihi avg i(vvc) from=$&wb to=$&tstop
+      meas tran vlo avg v(vc) from=$&wa to=$&tst
+      meas tran vhi avg v(vc) from=$&wb to=$&tstop
+      meas tran c4 pp v(ck4) from=$&wa to=$&tstop
+      let c4min = 0.8*v(vdd)[0]
+      let ok = ((vhi - vlo) gt 0.05) and (ilo gt ihi) and (c4 gt c4min) and good
       let pass = 9
+      if ok
+        let gg = (ilo - ihi)/(vhi - vlo)
+        let veq = vlo + ilo/gg
+        let inside = (veq gt (vlo - 0.03)) and (veq lt (vhi + 0.03))
+        if inside
+          let done = 1
+        else
+          if (veq gt 0.2) and (veq lt 1.6)
+            echo "fit_ssc_tb: N = $nr code $cd: V_eq $&veq V outside the levels $&vlo .. $&vhi V: measured again around it"
+            let vg = veq
+            let pass = 1
+          end
+        end
+      end
+      if done
+        echo "veq_{$nr}_$cd = $&veq"
+        echo "g0_{$nr}_$cd = $&gg"
+        let vprev = veq
+        let cprev = $cd
+      end
+      destroy all
     end
-    end
-    if ok and inside
-      echo "veq_{$nr}_$cd = $&veq"
-      echo "g0_{$nr}_$cd = $&gg"
-      let vprev = veq
-      let cprev = $cd
-    else
-      echo "fit_ssc_tb: ERROR N = $nr code $cd: no slope (G), ck4 not running, or V_eq outside the forced levels"
+    if done eq 0
+      echo "fit_ssc_tb: ERROR N = $nr code $cd: no slope (G), ck4 not running, a spurious start, or V_eq outside the forced levels"
       set nfail = 1
     end
-    destroy all
   end
 end
 if $nfail eq 1
