@@ -63,7 +63,7 @@ def checks(block, vdd):
                ("spread_up_pct_n32_1v71", None, 10, "within 10 % over the window at 1.71 V"),
                ("spread_dn_pct_n32_1v71", None, 10, ""),
                ("q_edge_max_fc", None, 5, "<= 5 fC per edge"),
-               ("iup_n32_0v85", None, None, "Icp N = 32 (uA)"), ("q_cycle_fc_0v85", None, None, "")],
+               ("iup_n32_0v85", None, None, "Icp N = 32 (uA)"), ("q0_max_fc", None, None, "charge a period at zero offset (fC)")],
         "bias": [("t_start_vdd_us", None, 1, "starts <= 1 us from VDD"),
                  ("t_start_en_us", None, 1, "starts <= 1 us from en"),
                  ("icp_err_pct", None, None, "spread printed"), ("issc_err_pct", None, None, ""),

@@ -173,12 +173,12 @@ C {lab_pin.sym} 2280 1140 0 0 {name=l102 lab=icp}
 C {lab_pin.sym} 2320 1170 0 1 {name=l103 lab=nce}
 C {lab_pin.sym} 2320 1140 0 1 {name=l104 lab=vss}
 T {MNCT: its top} 2240 1190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 1400 0 0 {name=MPCG W=0.42 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1400 0 0 {name=MPCG W=0.42 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 1370 0 1 {name=l105 lab=vdd}
 C {lab_pin.sym} 180 1400 0 0 {name=l106 lab=vcp}
 C {lab_pin.sym} 220 1430 0 1 {name=l107 lab=vcp}
 C {lab_pin.sym} 220 1400 0 1 {name=l108 lab=vdd}
-T {MPCG: cascode gate diode: W/L 0.1 (1/20 of a unit) puts vcp ~0.3 V below what the cascode needs, so the source keeps 0.3-0.5 V} 140 1450 0 0 0.2 0.2 {}
+T {MPCG: cascode gate diode, W/L 0.21: the sources keep 0.24-0.34 V and the cascodes stay saturated up to ps ~1.2 V at ss (at L 4 um the UP pulse lost charge above vc 0.95 V)} 140 1450 0 0 0.2 0.2 {}
 T {UP sources: 6 + 1 (r0) + 2 (r1) units, each source + cascode + series enable switch, steered to vc or dump} 140 1570 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 1660 0 0 {name=MPS6 W=4 L=2 nf=1 mult=6 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 1630 0 1 {name=l109 lab=vdd}
@@ -236,16 +236,16 @@ C {lab_pin.sym} 1060 1920 0 1 {name=l144 lab=vdd}
 T {MPC2: cascode, 4/0.5 um per unit: UP stays within 1 % up to ~0.4 V below vdd (ss)} 980 1970 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1460 1920 0 0 {name=MPU W=1 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1480 1890 0 1 {name=l145 lab=ps}
-C {lab_pin.sym} 1440 1920 0 0 {name=l146 lab=upb}
+C {lab_pin.sym} 1440 1920 0 0 {name=l146 lab=gu}
 C {lab_pin.sym} 1480 1950 0 1 {name=l147 lab=vc}
 C {lab_pin.sym} 1480 1920 0 1 {name=l148 lab=vdd}
-T {MPU: steers UP to vc when upb = 0; lvt (L 0.35 um, the kit minimum) so ps is ~0.82 V at vc 0.45 V; small for little charge} 1400 1970 0 0 0.2 0.2 {}
+T {MPU: steers UP to vc when gu = 0 (up = 1); lvt (L 0.35 um, the kit minimum) so ps is ~0.82 V at vc 0.45 V; small for little charge} 1400 1970 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1880 1920 0 0 {name=MPUD W=1 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1900 1890 0 1 {name=l149 lab=ps}
-C {lab_pin.sym} 1860 1920 0 0 {name=l150 lab=up}
+C {lab_pin.sym} 1860 1920 0 0 {name=l150 lab=gud}
 C {lab_pin.sym} 1900 1950 0 1 {name=l151 lab=dump}
 C {lab_pin.sym} 1900 1920 0 1 {name=l152 lab=vdd}
-T {MPUD: steers UP to dump when up = 0; equal to MPU so ps does not move} 1820 1970 0 0 0.2 0.2 {}
+T {MPUD: steers UP to dump when gud = 0 (up = 0); equal to MPU so ps does not move} 1820 1970 0 0 0.2 0.2 {}
 T {DN sinks: 6 + 1 (r0) + 2 (r1) self-cascode units with series enable switches, steered to vc or dump} 140 2090 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 2180 0 0 {name=MNS6B W=1 L=2 nf=1 mult=6 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 2150 0 1 {name=l153 lab=na6}
@@ -303,16 +303,16 @@ C {lab_pin.sym} 1060 2440 0 1 {name=l188 lab=vss}
 T {MNS2T: top, lvt, as the reference: flat from ~0.3 V up} 980 2490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1460 2440 0 0 {name=MND W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1480 2410 0 1 {name=l189 lab=vc}
-C {lab_pin.sym} 1440 2440 0 0 {name=l190 lab=dn}
+C {lab_pin.sym} 1440 2440 0 0 {name=l190 lab=gd}
 C {lab_pin.sym} 1480 2470 0 1 {name=l191 lab=ns}
 C {lab_pin.sym} 1480 2440 0 1 {name=l192 lab=vss}
-T {MND: steers DN to vc when dn = 1; small for little charge} 1400 2490 0 0 0.2 0.2 {}
+T {MND: steers DN to vc when gd = 1 (dn = 1); small for little charge} 1400 2490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1880 2440 0 0 {name=MNDD W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1900 2410 0 1 {name=l193 lab=dump}
-C {lab_pin.sym} 1860 2440 0 0 {name=l194 lab=dnb}
+C {lab_pin.sym} 1860 2440 0 0 {name=l194 lab=gdd}
 C {lab_pin.sym} 1900 2470 0 1 {name=l195 lab=ns}
 C {lab_pin.sym} 1900 2440 0 1 {name=l196 lab=vss}
-T {MNDD: steers DN to dump when dnb = 1; equal to MND} 1820 2490 0 0 0.2 0.2 {}
+T {MNDD: steers DN to dump when gdd = 1 (dn = 0); equal to MND} 1820 2490 0 0 0.2 0.2 {}
 T {Dump buffer: NMOS-input and PMOS-input 5T OTAs in parallel, unity gain, each tail ~12 uA > Icp (N = 32)} 140 2610 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 2700 0 0 {name=MOTN W=1 L=2 nf=1 mult=10 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 2670 0 1 {name=l197 lab=otn}
@@ -431,3 +431,70 @@ T {cp: cascoded current-steering charge pump, Icp = (6 + r0 + 2 r1) x I(icp); I(
 T {UP: PMOS wide-swing cascode units steered between vc and dump; DN: NMOS self-cascode units (nfet below, lvt above).} -400 -480 0 0 0.3 0.3 {}
 T {dump is held at vc by two parallel 5-transistor OTAs in unity gain (NMOS-lvt and PMOS-lvt inputs: 0.45-1.25 V).} -400 -450 0 0 0.3 0.3 {}
 T {en = 0 opens every unit's enable switch (inside its cascode): no current, vc left floating. Ratio r1r0: 00 -> 6, 01 -> 7, 10 -> 8 units.} -400 -420 0 0 0.3 0.3 {}
+T {Switch gate drivers: each steering gate is redriven by its own minimum inverter (up -> gu, upb -> gud, dnb -> gd, dn -> gdd).} 140 3620 0 0 0.3 0.3 {}
+T {The NMOS pair steers only in the top ~0.4 V of its gates' swing, which the PFD's outputs cross slowly: both were off together at each edge and ns sagged.} 140 3650 0 0 0.3 0.3 {}
+T {Driven straight from the PFD the pump left up to 0.64 fC a period at zero phase error (vc 0.65-1.05 V, tt, ss, ff); redriven, at most 0.08 fC (cp_tb).} 140 3680 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 3740 0 0 {name=MPGU W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 3710 0 1 {name=l263 lab=vdd}
+C {lab_pin.sym} 180 3740 0 0 {name=l264 lab=up}
+C {lab_pin.sym} 220 3770 0 1 {name=l265 lab=gu}
+C {lab_pin.sym} 220 3740 0 1 {name=l266 lab=vdd}
+T {MPGU: gu = !up, minimum inverter: MPU's gate reaches the rail without the PFD output's overshoot and tail} 140 3790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 620 3740 0 0 {name=MNGU W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 640 3710 0 1 {name=l267 lab=gu}
+C {lab_pin.sym} 600 3740 0 0 {name=l268 lab=up}
+C {lab_pin.sym} 640 3770 0 1 {name=l269 lab=vss}
+C {lab_pin.sym} 640 3740 0 1 {name=l270 lab=vss}
+T {MNGU: its pull-down, minimum} 560 3790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 3740 0 0 {name=MPGUD W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 3710 0 1 {name=l271 lab=vdd}
+C {lab_pin.sym} 1020 3740 0 0 {name=l272 lab=upb}
+C {lab_pin.sym} 1060 3770 0 1 {name=l273 lab=gud}
+C {lab_pin.sym} 1060 3740 0 1 {name=l274 lab=vdd}
+T {MPGUD: gud = !upb, the same inverter as for MPU, so the pair's edges mirror} 980 3790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 3740 0 0 {name=MNGUD W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1480 3710 0 1 {name=l275 lab=gud}
+C {lab_pin.sym} 1440 3740 0 0 {name=l276 lab=upb}
+C {lab_pin.sym} 1480 3770 0 1 {name=l277 lab=vss}
+C {lab_pin.sym} 1480 3740 0 1 {name=l278 lab=vss}
+T {MNGUD: its pull-down, minimum} 1400 3790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 4000 0 0 {name=MPGD W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 3970 0 1 {name=l279 lab=vdd}
+C {lab_pin.sym} 180 4000 0 0 {name=l280 lab=dnb}
+C {lab_pin.sym} 220 4030 0 1 {name=l281 lab=gd}
+C {lab_pin.sym} 220 4000 0 1 {name=l282 lab=vdd}
+T {MPGD: gd = !dnb, minimum inverter: MND's gate reaches the rail without the PFD output's overshoot and tail} 140 4050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 620 4000 0 0 {name=MNGD W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 640 3970 0 1 {name=l283 lab=gd}
+C {lab_pin.sym} 600 4000 0 0 {name=l284 lab=dnb}
+C {lab_pin.sym} 640 4030 0 1 {name=l285 lab=vss}
+C {lab_pin.sym} 640 4000 0 1 {name=l286 lab=vss}
+T {MNGD: its pull-down, minimum} 560 4050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 4000 0 0 {name=MPGDD W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 3970 0 1 {name=l287 lab=vdd}
+C {lab_pin.sym} 1020 4000 0 0 {name=l288 lab=dn}
+C {lab_pin.sym} 1060 4030 0 1 {name=l289 lab=gdd}
+C {lab_pin.sym} 1060 4000 0 1 {name=l290 lab=vdd}
+T {MPGDD: gdd = !dn, the same inverter as for MND, so the pair's edges mirror} 980 4050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 4000 0 0 {name=MNGDD W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1480 3970 0 1 {name=l291 lab=gdd}
+C {lab_pin.sym} 1440 4000 0 0 {name=l292 lab=dn}
+C {lab_pin.sym} 1480 4030 0 1 {name=l293 lab=vss}
+C {lab_pin.sym} 1480 4000 0 1 {name=l294 lab=vss}
+T {MNGDD: its pull-down, minimum} 1400 4050 0 0 0.2 0.2 {}
+C {capa.sym} 200 4260 0 0 {name=cw_gu m=1 value=2f lvs_ignore=open}
+C {lab_pin.sym} 200 4230 0 1 {name=l295 lab=gu}
+C {lab_pin.sym} 200 4290 0 1 {name=l296 lab=vss}
+T {cw_gu: estimated wire load} 140 4310 0 0 0.2 0.2 {}
+C {capa.sym} 620 4260 0 0 {name=cw_gud m=1 value=2f lvs_ignore=open}
+C {lab_pin.sym} 620 4230 0 1 {name=l297 lab=gud}
+C {lab_pin.sym} 620 4290 0 1 {name=l298 lab=vss}
+T {cw_gud: estimated wire load} 560 4310 0 0 0.2 0.2 {}
+C {capa.sym} 1040 4260 0 0 {name=cw_gd m=1 value=2f lvs_ignore=open}
+C {lab_pin.sym} 1040 4230 0 1 {name=l299 lab=gd}
+C {lab_pin.sym} 1040 4290 0 1 {name=l300 lab=vss}
+T {cw_gd: estimated wire load} 980 4310 0 0 0.2 0.2 {}
+C {capa.sym} 1460 4260 0 0 {name=cw_gdd m=1 value=2f lvs_ignore=open}
+C {lab_pin.sym} 1460 4230 0 1 {name=l301 lab=gdd}
+C {lab_pin.sym} 1460 4290 0 1 {name=l302 lab=vss}
+T {cw_gdd: estimated wire load} 1400 4310 0 0 0.2 0.2 {}
