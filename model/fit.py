@@ -33,9 +33,11 @@ def _need(figs, deck, keys):
 def _run(deck, rundir, name=None, params=None):
     t0 = time.time()
     name = name or deck
+    folder = os.path.abspath(os.path.join(rundir, name))
+    text = open(os.path.join(spicerun.ROOT, "benches", "blocks", deck + ".sp")).read()
     try:
-        figs = spicerun.run_deck(os.path.join("benches", "blocks", deck + ".sp"),
-                                 os.path.join(rundir, name), params=params)
+        figs = spicerun.run_deck(text.replace("@@RUNDIR@@", folder), folder, params=params,
+                                 name=deck)
     except spicerun.SpiceError as e:
         raise FitError(str(e))
     return name, figs, time.time() - t0
