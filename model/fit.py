@@ -16,7 +16,7 @@ CODES = (0, 512, 1023)
 # the codes of fit_ssc_tb's V_eq and G0 points (V_eq bends near the top codes at ss and G0 has a
 # hump near code 800: three codes missed them by tens of mV and about 10 %)
 SSC_CODES = {n: (0, 256, 512, 768, 1023) for n in RATIOS}
-DAC_FILE = "dac_issc.txt"      # fit_dac_tb's code and Issc (A) a line
+DAC_FILE = "fit_dac_32.txt"      # fit_dac_tb: code and Issc at N = 32 (A), a line each
 NBANDS = 16
 
 
