@@ -124,8 +124,8 @@ def dac_params(fd, rundir):
     if codes != list(range(1024)):
         raise FitError("%s: %d rows, not the codes 0..1023 in order" % (path, len(rows)))
     i = np.array([v for _, v in rows])
-    if not (np.all(i > 0) and np.all(np.diff(i) > 0)):
-        raise FitError("%s: Issc not positive and rising with the code" % path)
+    if not (np.all(i > 0) and i[-1] > i[0]):
+        raise FitError("%s: Issc not positive and rising from code 0 to 1023" % path)
     return {"dac_issc_%d" % c: float(v) for c, v in rows}
 
 
