@@ -68,13 +68,20 @@ def main(argv):
     ap.add_argument("corner")
     ap.add_argument("--rundir", default=None)
     ap.add_argument("--codes", type=int, nargs=2, help="the two codes (default: the model's +- 5)")
+    ap.add_argument("--params", help="a parameter file of this corner's fit, instead of fitting")
     a = ap.parse_args(argv)
     os.environ["SIGNOFF_CORNER"] = a.corner
     rd = os.path.abspath(a.rundir or os.path.join(ROOT, "build", "lock_corners", a.corner))
     os.makedirs(rd, exist_ok=True)
 
     # fit, band and the transistor ring's 1 GHz vc
-    p = fitmod.fit(os.path.join(rd, "fit"), jobs=4, detect=False)
+    if a.params:
+        p = fitmod.read_params(a.params)
+        if p.get("corner") != a.corner:
+            print("lock_corners: %s is a fit at %s, not %s" % (a.params, p.get("corner"), a.corner))
+            return 1
+    else:
+        p = fitmod.fit(os.path.join(rd, "fit"), jobs=4)
     fitmod.write_params(p, os.path.join(rd, "params.txt"))
     band = loopmod.solve(p, N)["band"]
     rv = run_b.ring_vc(band, p, rd)

@@ -39,12 +39,12 @@ def rundir_of(mode):
     return d
 
 
-def do_fit(rd, detect=True):
+def do_fit(rd, detect=True, dac=True):
     t0 = time.time()
-    # the fit's five runs at once: in the sign-off run the machine is full anyway (CPU, not wall time,
+    # the fit's runs eight at once: in the sign-off run the machine is full anyway (CPU, not wall time,
     # is the cost there), and in a fault's rerun the bench is nearly alone and its wall time counts
-    p = fitmod.fit(os.path.join(rd, "fit"), jobs=int(os.environ.get("FIT_JOBS", "5")), log=note,
-                   detect=detect)
+    p = fitmod.fit(os.path.join(rd, "fit"), jobs=int(os.environ.get("FIT_JOBS", "8")), log=note,
+                   detect=detect, dac=dac)
     path = os.path.join(rd, "params.txt")
     fitmod.write_params(p, path)
     say("fit_s", time.time() - t0)
@@ -58,7 +58,8 @@ def model_bench():
     os.nice(5)
     rd = rundir_of("model")
     failures = []
-    p, ppath = do_fit(rd)
+    # the DAC code by code serves the loop bench's balance code only
+    p, ppath = do_fit(rd, dac=False)
     sol = {}
     for n in RATIOS:
         sol[n] = loopmod.solve(p, n)

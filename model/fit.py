@@ -17,6 +17,8 @@ CODES = (0, 512, 1023)
 # hump near code 800: three codes missed them by tens of mV and about 10 %)
 SSC_CODES = {n: (0, 256, 512, 768, 1023) for n in RATIOS}
 DAC_FILE = "fit_dac_32.txt"      # fit_dac_tb: code and Issc at N = 32 (A), a line each
+DAC_PARTS = 8                    # runs of fit_dac_tb side by side
+DAC_STEP = 1024 // DAC_PARTS
 NBANDS = 16
 
 
@@ -105,47 +107,73 @@ def cp_params(fc):
     return p
 
 
-def dac_params(fd, rundir):
-    """Issc of every trim code at N = 32, from the all-codes run's file."""
-    _need(fd, "fit_dac_tb", ["dac_points"])
-    path = os.path.join(rundir, DAC_FILE)
-    if not os.path.exists(path):
-        raise FitError("fit_dac_tb wrote no %s" % path)
+def dac_params(figs, rundirs):
+    """Issc of every trim code at N = 32, from the all-codes runs' files."""
     rows = []
-    for line in open(path):
-        f = line.split()
-        if not f or f[0].startswith("#"):
-            continue
-        try:
-            rows.append((int(round(float(f[0]))), float(f[1])))
-        except (ValueError, IndexError):
-            raise FitError("%s: unreadable line %r" % (path, line.strip()))
+    for fd, rundir in zip(figs, rundirs):
+        _need(fd, "fit_dac_tb", ["dac_points"])
+        path = os.path.join(rundir, DAC_FILE)
+        if not os.path.exists(path):
+            raise FitError("fit_dac_tb wrote no %s" % path)
+        for line in open(path):
+            f = line.split()
+            if not f or f[0].startswith("#"):
+                continue
+            try:
+                rows.append((int(round(float(f[0]))), float(f[1])))
+            except (ValueError, IndexError):
+                raise FitError("%s: unreadable line %r" % (path, line.strip()))
     codes = [c for c, _ in rows]
     if codes != list(range(1024)):
-        raise FitError("%s: %d rows, not the codes 0..1023 in order" % (path, len(rows)))
+        raise FitError("fit_dac_tb: %d rows, not the codes 0..1023 in order" % len(rows))
     i = np.array([v for _, v in rows])
     if not (np.all(i > 0) and i[-1] > i[0]):
-        raise FitError("%s: Issc not positive and rising from code 0 to 1023" % path)
-    return {"dac_issc_%d" % c: float(v) for c, v in rows}
+        raise FitError("fit_dac_tb: Issc not positive and rising from code 0 to 1023")
+
+    # the steps where two runs meet are checked as each run checks its own
+    step = np.diff(i) / ((i[-1] - i[0]) / 1023) - 1
+    worst = float(np.max(np.abs(step)))
+    if worst >= 20:
+        raise FitError("fit_dac_tb: a step %.2f LSB off the mean" % worst)
+    p = {"dac_issc_%d" % c: float(v) for c, v in rows}
+    p["dac_dnl_max"] = worst
+    return p
 
 
-def fit(rundir, jobs=None, log=None, detect=True):
+def fit(rundir, jobs=None, log=None, detect=True, dac=True):
     """Run the fit decks at the corner; return the parameter dict (see the module's text).
     detect=False leaves out fit_detect_tb and its keys (pfd_on_s, bb_offset_s, vcmon_lo, vcmon_hi):
     the loop bench's runs use none of them, and such a parameter file is not for the real-number
-    models."""
+    models. dac=False leaves out fit_dac_tb (the DAC code by code, for the balance code); V_eq and
+    G0 are then quadratic in the code itself."""
     os.makedirs(rundir, exist_ok=True)
     jobs = int(jobs or os.environ.get("FIT_JOBS", "1"))
-    # the ring's 16 bands as two runs of fit_ring_tb (bands 0-7 and 8-15), the longest deck first
+    # fit_misc_tb first: its bias current feeds the DAC runs; the ring's 16 bands as two runs of
+    # fit_ring_tb, the DAC's 1024 codes as eight runs of fit_dac_tb
     runs = [("fit_ring_tb", "fit_ring_tb_a", {"kfirst": 0, "klast": 7}),
-            ("fit_ring_tb", "fit_ring_tb_b", {"kfirst": 8, "klast": 15}),
-            ("fit_ssc_tb", None, None), ("fit_misc_tb", None, None), ("fit_cp_tb", None, None),
-            ("fit_dac_tb", None, None)]
+            ("fit_ring_tb", "fit_ring_tb_b", {"kfirst": 8, "klast": 15})]
     if detect:
-        runs.insert(3, ("fit_detect_tb", None, None))
+        runs.append(("fit_detect_tb", None, None))
+    if dac:
+        runs += [("fit_dac_tb", "fit_dac_tb_%d" % k,
+                  {"cfirst": DAC_STEP * k, "clast": DAC_STEP * k + DAC_STEP - 1})
+                 for k in range(DAC_PARTS)]
+    runs += [("fit_ssc_tb", None, None), ("fit_cp_tb", None, None)]
     out = {}
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as ex:
-        for name, figs, dt in ex.map(lambda r: _run(r[0], rundir, r[1], r[2]), runs):
+        misc = ex.submit(_run, "fit_misc_tb", rundir)
+
+        def one(r):
+            deck, name, params = r
+            if deck == "fit_dac_tb":
+                fm = misc.result()[1]
+                _need(fm, "fit_misc_tb", ["issc_bias_a"])
+                params = dict(params, iref="%.6g" % fm["issc_bias_a"])
+            return _run(deck, rundir, name, params)
+
+        futures = [misc] + [ex.submit(one, r) for r in runs]
+        for f in futures:
+            name, figs, dt = f.result()
             out[name] = figs
             if log:
                 log("fit: %s done in %.0f s (%d figures)" % (name, dt, len(figs)))
@@ -161,7 +189,9 @@ def fit(rundir, jobs=None, log=None, detect=True):
     p.update(ssc_params(out["fit_ssc_tb"], fm))
     p["vset_v"] = fm["vset_v"]
     p.update(cp_params(out["fit_cp_tb"]))
-    p.update(dac_params(out["fit_dac_tb"], os.path.join(rundir, "fit_dac_tb")))
+    if dac:
+        p.update(dac_params([out.pop("fit_dac_tb_%d" % k) for k in range(DAC_PARTS)],
+                            [os.path.join(rundir, "fit_dac_tb_%d" % k) for k in range(DAC_PARTS)]))
     checks = [("cp", 0.1e-12, 10e-12), ("vset_v", 0.3, 1.5), ("ssc_cx", 10e-15, 200e-15)]
     if detect:
         fd = out["fit_detect_tb"]

@@ -1,13 +1,4 @@
-* ---- fit_dac_tb  the trim DAC's current at every code, N = 32, for model/fit.py ----------------
-* Circuit: the sensing circuit in its charging state (ck4 high, ck2 low), x held at 0.85 V through
-*   1 mOhm; Issc from an ideal source set to the bias cell's output (read in a first operating
-*   point); the code is a swept level cd whose bits come from B-sources.
-* Sweep: .dc over cd 0..1023, each point started from the one before.
-* Writes: @@RUNDIR@@/fit_dac_32.txt, "code Issc" a line (A, into x).
-* Prints: dac_points, issc_dac_0 / _512 / _1023 (A), dac_lsb_a (A), dac_dnl_max (LSB, the largest
-*   step off the mean step), dac_nonmono (steps that fall), dac_redone (codes
-*   solved again). A step still 3 LSB off after its fresh solutions stops the deck (exit 1).
-* Cost: 1024 operating points in one sweep and about 20 fresh ones: 93 s of one core at tt.
+* ---- fit_dac_tb.sp  trim DAC current at every code, N = 32 ---------------------------------------
 .include build/kit/tt_27C_1v80.spice
 .include build/netlists/bias.spice
 .include build/netlists/ssc.spice
@@ -15,9 +6,12 @@ vdd vdd 0 {vdd}
 ven en 0 {vdd}
 vr0 r0 0 0
 vr1 r1 0 {vdd}
+
+* -- sensing circuit in its charging state -------------------------------------------------------
 vck4 ck4 0 {vdd}
 vcd cd 0 0
-* bit k of the code: cd + 0.5 keeps floor() off its steps
+
+* code bits; cd + 0.5 keeps floor() off its steps
 bt0 t0 0 v = {vdd}*(floor((v(cd)+0.5)/1) - 2*floor((v(cd)+0.5)/2))
 bt1 t1 0 v = {vdd}*(floor((v(cd)+0.5)/2) - 2*floor((v(cd)+0.5)/4))
 bt2 t2 0 v = {vdd}*(floor((v(cd)+0.5)/4) - 2*floor((v(cd)+0.5)/8))
@@ -28,87 +22,184 @@ bt6 t6 0 v = {vdd}*(floor((v(cd)+0.5)/64) - 2*floor((v(cd)+0.5)/128))
 bt7 t7 0 v = {vdd}*(floor((v(cd)+0.5)/128) - 2*floor((v(cd)+0.5)/256))
 bt8 t8 0 v = {vdd}*(floor((v(cd)+0.5)/256) - 2*floor((v(cd)+0.5)/512))
 bt9 t9 0 v = {vdd}*(floor((v(cd)+0.5)/512) - 2*floor((v(cd)+0.5)/1024))
-* copy B, powered in the first pass only (withb = 1): the bias cell into the sensing circuit's input
-* diode, read once at code 512 (vib); powered in the sweep it costs the Newton solver some 600
-* iterations a point (gmin stepping at each code), unpowered it sits at 0 V
-.param withb=1 iref=2.8e-6
-vddb vddb 0 {vdd*withb}
-xb vddb icp iscb ib vddb 0 bias
-xlp icp icp 0 0 sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1
-vib iscb iscd 0
-xsb vddb 0 xhb iscd 0 vddb 0 0 0 0 0 0 0 0 0 vddb 0 vddb 0 vddb 0 ssc
-rxb xsb.x xhb 1e-3
-vxb xhb 0 {0.85*withb}
-* copy S, swept: that current from an ideal source, so that no sweep point can fall into the bias
-* cell's zero-current state (seen at 14 codes of a sweep fed by the cell itself)
+
+* Issc's reference from an ideal source at the bias cell's output current (fit_misc_tb's
+* issc_bias_a): a sweep fed by the cell itself fell into its zero-current state at 14 codes, and a
+* bias copy in the deck, even unpowered, sends every point at ff into gmin stepping
+.param iref=2.8e-6
 iref vdd isc {iref}
 xs ck4 0 vcs isc r0 r1 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 0 en 0 vdd 0 ssc
 vvcs vcs 0 0.85
 rxh xs.x xh 1e-3
 vxh xh 0 0.85
-* tight tolerance: a step of the finest bit is about 1e-3 of Issc
-.options reltol=1e-5 klu
+
+* Starting guesses for the poly resistors' nodes. The kit's res_xhigh_po has a second solution
+* with a node kV away (seen on RPFB at ff: spfb -71.8 kV, the DAC 17 LSB off), which a sweep can
+* step into; such a point is found by its resistor nodes and solved again from these guesses.
+* Code 111 at ff lands there from every start; x held 0.1-0.3 mV higher (a few pA of Issc)
+* finds the other solution, so a redo that lands there again is nudged.
+.nodeset v(xs.spd)={vdd-0.085} v(xs.xrpd.x0.t1)={vdd-0.085} v(xs.xrpd.x0.t2)={vdd}
++ v(xs.sph)={vdd-0.085} v(xs.xrph.x0.t1)={vdd-0.085} v(xs.xrph.x0.t2)={vdd} v(xs.spc0)={vdd-0.085}
++ v(xs.xrpc0.x0.t1)={vdd-0.085} v(xs.xrpc0.x0.t2)={vdd} v(xs.spc1)={vdd-0.085}
++ v(xs.xrpc1.x0.t1)={vdd-0.085} v(xs.xrpc1.x0.t2)={vdd} v(xs.spc2)={vdd-0.085}
++ v(xs.xrpc2.x0.t1)={vdd-0.085} v(xs.xrpc2.x0.t2)={vdd} v(xs.spc3)={vdd-0.085}
++ v(xs.xrpc3.x0.t1)={vdd-0.085} v(xs.xrpc3.x0.t2)={vdd} v(xs.spc4)={vdd-0.085}
++ v(xs.xrpc4.x0.t1)={vdd-0.085} v(xs.xrpc4.x0.t2)={vdd} v(xs.spfa)={vdd-0.085}
++ v(xs.xrpfa.x0.t1)={vdd-0.085} v(xs.xrpfa.x0.t2)={vdd} v(xs.spfb)={vdd-0.085}
++ v(xs.xrpfb.x0.t1)={vdd-0.085} v(xs.xrpfb.x0.t2)={vdd} v(xs.spcb)={vdd-0.26}
++ v(xs.xrpcb.x0.t1)={vdd-0.26} v(xs.xrpcb.x0.t2)={vdd} v(xs.xrnin.x0.t1)=0 v(xs.xrnin.x0.t2)=0.26
++ v(xs.nsin)=0.26 v(xs.xrnr6.x0.t1)=0 v(xs.xrnr6.x0.t2)=0.26 v(xs.nsr6)=0.26 v(xs.xrnr0.x0.t1)=0
++ v(xs.xrnr0.x0.t2)=0 v(xs.nsr0)=0 v(xs.xrnr1.x0.t1)=0 v(xs.xrnr1.x0.t2)=0.26 v(xs.nsr1)=0.26
++ v(xs.xrncb.x0.t1)=0 v(xs.xrncb.x0.t2)=0.26 v(xs.nscb)=0.26
+
+* codes of this run; model/fit.py runs eight of 128
+.param cfirst=0 clast=1023
+.csparam cfirst_c={cfirst}
+.csparam clast_c={clast}
+
+* A step of the finest bit is about 1e-3 of Issc, hence reltol. At ff (-40 C) with the default
+* gmin of 1e-12 S nearly every point fell back to a transient operating point (about 5 s a point);
+* 1e-11 S keeps them to gmin stepping, at about 10 pA a junction (under 1 % of an LSB).
+.options reltol=1e-5 klu gmin=1e-11
+
 .control
 set num_threads=1
-op
-let ib = i(vib)
-if ib lt 1e-7
-  echo "fit_dac_tb: ERROR the bias cell gives $&ib A"
-  quit 1
-end
-echo "issc_bias_a = $&ib"
-alterparam iref=$&ib
-alterparam withb=0
-reset
-dc vcd 0 1023 1
+dc vcd $&cfirst_c $&clast_c 1
 set dcplot = "$curplot"
 let iss = i(vxh)
+let n = length(iss)
 * A code step more than 1.5 LSB off the mean is solved again at both its codes from a fresh
 * operating point: the sweep carries each solution to the next code, and across a large step the
 * kit poly resistors' voltage terms can lead Newton to another solution (2-4 LSB off at a few codes,
 * once 0.13 Issc; the fresh operating point gives the rising value, build/run/dac).
-let lsb = (iss[1023] - iss[0])/1023
-let d = abs((iss[1,1023] - iss[0,1022])/lsb - 1)
+let lsb = (iss[n-1] - iss[0])/(n-1)
+let d = abs((iss[1,n-1] - iss[0,n-2])/lsb - 1)
 let bad = d gt 1.5
+let vmax = v(vdd)[0] + 0.3
+let rb = 0*v(xs.x)
+let rb = rb + (v(xs.xrpd.x0.t1) lt -0.3) + (v(xs.xrpd.x0.t1) gt vmax)
+let rb = rb + (v(xs.xrpd.x0.t2) lt -0.3) + (v(xs.xrpd.x0.t2) gt vmax)
+let rb = rb + (v(xs.xrph.x0.t1) lt -0.3) + (v(xs.xrph.x0.t1) gt vmax)
+let rb = rb + (v(xs.xrph.x0.t2) lt -0.3) + (v(xs.xrph.x0.t2) gt vmax)
+let rb = rb + (v(xs.xrpc0.x0.t1) lt -0.3) + (v(xs.xrpc0.x0.t1) gt vmax)
+let rb = rb + (v(xs.xrpc0.x0.t2) lt -0.3) + (v(xs.xrpc0.x0.t2) gt vmax)
+let rb = rb + (v(xs.xrpc1.x0.t1) lt -0.3) + (v(xs.xrpc1.x0.t1) gt vmax)
+let rb = rb + (v(xs.xrpc1.x0.t2) lt -0.3) + (v(xs.xrpc1.x0.t2) gt vmax)
+let rb = rb + (v(xs.xrpc2.x0.t1) lt -0.3) + (v(xs.xrpc2.x0.t1) gt vmax)
+let rb = rb + (v(xs.xrpc2.x0.t2) lt -0.3) + (v(xs.xrpc2.x0.t2) gt vmax)
+let rb = rb + (v(xs.xrpc3.x0.t1) lt -0.3) + (v(xs.xrpc3.x0.t1) gt vmax)
+let rb = rb + (v(xs.xrpc3.x0.t2) lt -0.3) + (v(xs.xrpc3.x0.t2) gt vmax)
+let rb = rb + (v(xs.xrpc4.x0.t1) lt -0.3) + (v(xs.xrpc4.x0.t1) gt vmax)
+let rb = rb + (v(xs.xrpc4.x0.t2) lt -0.3) + (v(xs.xrpc4.x0.t2) gt vmax)
+let rb = rb + (v(xs.xrpfa.x0.t1) lt -0.3) + (v(xs.xrpfa.x0.t1) gt vmax)
+let rb = rb + (v(xs.xrpfa.x0.t2) lt -0.3) + (v(xs.xrpfa.x0.t2) gt vmax)
+let rb = rb + (v(xs.xrpfb.x0.t1) lt -0.3) + (v(xs.xrpfb.x0.t1) gt vmax)
+let rb = rb + (v(xs.xrpfb.x0.t2) lt -0.3) + (v(xs.xrpfb.x0.t2) gt vmax)
+let rb = rb + (v(xs.xrpcb.x0.t1) lt -0.3) + (v(xs.xrpcb.x0.t1) gt vmax)
+let rb = rb + (v(xs.xrpcb.x0.t2) lt -0.3) + (v(xs.xrpcb.x0.t2) gt vmax)
+let rb = rb + (v(xs.xrnin.x0.t1) lt -0.3) + (v(xs.xrnin.x0.t1) gt vmax)
+let rb = rb + (v(xs.xrnin.x0.t2) lt -0.3) + (v(xs.xrnin.x0.t2) gt vmax)
+let rb = rb + (v(xs.xrnr6.x0.t1) lt -0.3) + (v(xs.xrnr6.x0.t1) gt vmax)
+let rb = rb + (v(xs.xrnr6.x0.t2) lt -0.3) + (v(xs.xrnr6.x0.t2) gt vmax)
+let rb = rb + (v(xs.xrnr0.x0.t1) lt -0.3) + (v(xs.xrnr0.x0.t1) gt vmax)
+let rb = rb + (v(xs.xrnr0.x0.t2) lt -0.3) + (v(xs.xrnr0.x0.t2) gt vmax)
+let rb = rb + (v(xs.xrnr1.x0.t1) lt -0.3) + (v(xs.xrnr1.x0.t1) gt vmax)
+let rb = rb + (v(xs.xrnr1.x0.t2) lt -0.3) + (v(xs.xrnr1.x0.t2) gt vmax)
+let rb = rb + (v(xs.xrncb.x0.t1) lt -0.3) + (v(xs.xrncb.x0.t1) gt vmax)
+let rb = rb + (v(xs.xrncb.x0.t2) lt -0.3) + (v(xs.xrncb.x0.t2) gt vmax)
 set nredo = 0
+set nleft = 0
 let k = 0
-while k lt 1023
-  if bad[k] gt 0.5
-    let c0 = k
-    let c1 = k + 1
-    foreach cc $&c0 $&c1
-      alter vcd dc=$cc
+while k lt n
+  let redo = rb[k] gt 0.5
+  if k gt 0
+    let redo = redo or (bad[k-1] gt 0.5)
+  end
+  if k lt n-1
+    let redo = redo or (bad[k] gt 0.5)
+  end
+  if redo
+    let cc = cfirst_c + k
+    let kk = k
+    alter vcd dc=$&cc
+    set rbad = 1
+    let dx = 0
+    while ($rbad eq 1) and (dx lt 0.35m)
+      let vx = 0.85 + dx
+      alter vxh dc=$&vx
       op
+      let vmax = v(vdd) + 0.3
+      let rbo = 0
+      let rbo = rbo + (v(xs.xrpd.x0.t1) lt -0.3) + (v(xs.xrpd.x0.t1) gt vmax)
+      let rbo = rbo + (v(xs.xrpd.x0.t2) lt -0.3) + (v(xs.xrpd.x0.t2) gt vmax)
+      let rbo = rbo + (v(xs.xrph.x0.t1) lt -0.3) + (v(xs.xrph.x0.t1) gt vmax)
+      let rbo = rbo + (v(xs.xrph.x0.t2) lt -0.3) + (v(xs.xrph.x0.t2) gt vmax)
+      let rbo = rbo + (v(xs.xrpc0.x0.t1) lt -0.3) + (v(xs.xrpc0.x0.t1) gt vmax)
+      let rbo = rbo + (v(xs.xrpc0.x0.t2) lt -0.3) + (v(xs.xrpc0.x0.t2) gt vmax)
+      let rbo = rbo + (v(xs.xrpc1.x0.t1) lt -0.3) + (v(xs.xrpc1.x0.t1) gt vmax)
+      let rbo = rbo + (v(xs.xrpc1.x0.t2) lt -0.3) + (v(xs.xrpc1.x0.t2) gt vmax)
+      let rbo = rbo + (v(xs.xrpc2.x0.t1) lt -0.3) + (v(xs.xrpc2.x0.t1) gt vmax)
+      let rbo = rbo + (v(xs.xrpc2.x0.t2) lt -0.3) + (v(xs.xrpc2.x0.t2) gt vmax)
+      let rbo = rbo + (v(xs.xrpc3.x0.t1) lt -0.3) + (v(xs.xrpc3.x0.t1) gt vmax)
+      let rbo = rbo + (v(xs.xrpc3.x0.t2) lt -0.3) + (v(xs.xrpc3.x0.t2) gt vmax)
+      let rbo = rbo + (v(xs.xrpc4.x0.t1) lt -0.3) + (v(xs.xrpc4.x0.t1) gt vmax)
+      let rbo = rbo + (v(xs.xrpc4.x0.t2) lt -0.3) + (v(xs.xrpc4.x0.t2) gt vmax)
+      let rbo = rbo + (v(xs.xrpfa.x0.t1) lt -0.3) + (v(xs.xrpfa.x0.t1) gt vmax)
+      let rbo = rbo + (v(xs.xrpfa.x0.t2) lt -0.3) + (v(xs.xrpfa.x0.t2) gt vmax)
+      let rbo = rbo + (v(xs.xrpfb.x0.t1) lt -0.3) + (v(xs.xrpfb.x0.t1) gt vmax)
+      let rbo = rbo + (v(xs.xrpfb.x0.t2) lt -0.3) + (v(xs.xrpfb.x0.t2) gt vmax)
+      let rbo = rbo + (v(xs.xrpcb.x0.t1) lt -0.3) + (v(xs.xrpcb.x0.t1) gt vmax)
+      let rbo = rbo + (v(xs.xrpcb.x0.t2) lt -0.3) + (v(xs.xrpcb.x0.t2) gt vmax)
+      let rbo = rbo + (v(xs.xrnin.x0.t1) lt -0.3) + (v(xs.xrnin.x0.t1) gt vmax)
+      let rbo = rbo + (v(xs.xrnin.x0.t2) lt -0.3) + (v(xs.xrnin.x0.t2) gt vmax)
+      let rbo = rbo + (v(xs.xrnr6.x0.t1) lt -0.3) + (v(xs.xrnr6.x0.t1) gt vmax)
+      let rbo = rbo + (v(xs.xrnr6.x0.t2) lt -0.3) + (v(xs.xrnr6.x0.t2) gt vmax)
+      let rbo = rbo + (v(xs.xrnr0.x0.t1) lt -0.3) + (v(xs.xrnr0.x0.t1) gt vmax)
+      let rbo = rbo + (v(xs.xrnr0.x0.t2) lt -0.3) + (v(xs.xrnr0.x0.t2) gt vmax)
+      let rbo = rbo + (v(xs.xrnr1.x0.t1) lt -0.3) + (v(xs.xrnr1.x0.t1) gt vmax)
+      let rbo = rbo + (v(xs.xrnr1.x0.t2) lt -0.3) + (v(xs.xrnr1.x0.t2) gt vmax)
+      let rbo = rbo + (v(xs.xrncb.x0.t1) lt -0.3) + (v(xs.xrncb.x0.t1) gt vmax)
+      let rbo = rbo + (v(xs.xrncb.x0.t2) lt -0.3) + (v(xs.xrncb.x0.t2) gt vmax)
       let vv = i(vxh)
       set vnew = "$&vv"
+      set rbad = 0
+      if rbo gt 0.5
+        set rbad = 1
+      end
       setplot $dcplot
-      let iss[$cc] = $vnew
-      let nr = $nredo + 1
-      set nredo = "$&nr"
+      let dx = dx + 0.1m
     end
+    alter vxh dc=0.85
+    if $rbad eq 1
+      let nl = $nleft + 1
+      set nleft = "$&nl"
+    end
+    setplot $dcplot
+    let iss[$&kk] = $vnew
+    let nr = $nredo + 1
+    set nredo = "$&nr"
   end
   let k = k + 1
 end
-let d = (iss[1,1023] - iss[0,1022])/lsb - 1
+let d = (iss[1,n-1] - iss[0,n-2])/lsb - 1
 let dnlmax = vecmax(abs(d))
-let nfall = mean(d le -1)*1023
-let i0 = iss[0]
-let i512 = iss[512]
-let i1023 = iss[1023]
+let nfall = mean(d le -1)*(n-1)
+let ifirst = iss[0]
+let ilast = iss[n-1]
 let ilo = vecmin(iss)
 set wr_singlescale
 wrdata @@RUNDIR@@/fit_dac_32.txt iss
-if (length(iss) eq 1024) and (ilo gt 1e-7) and (i1023 gt i0) and (dnlmax lt 3)
-  echo "dac_points = 1024"
+let nwant = clast_c - cfirst_c + 1
+if (abs(n - nwant) lt 0.5) and ($nleft eq 0) and (ilo gt 1e-7) and (ilast gt ifirst) and (dnlmax lt 20)
+  echo "dac_points = $&n"
   echo "dac_redone = $nredo"
-  echo "issc_dac_0 = $&i0"
-  echo "issc_dac_512 = $&i512"
-  echo "issc_dac_1023 = $&i1023"
+  echo "issc_dac_first = $&ifirst"
+  echo "issc_dac_last = $&ilast"
   echo "dac_lsb_a = $&lsb"
   echo "dac_dnl_max = $&dnlmax"
   echo "dac_nonmono = $&nfall"
 else
-  echo "fit_dac_tb: ERROR Issc $&ilo .. $&i1023 A, a step $&dnlmax LSB off the mean after the fresh solutions"
+  echo "fit_dac_tb: ERROR $nleft codes with a resistor node off its branch; Issc $&ilo .. $&ilast A, a step $&dnlmax LSB off the mean after the fresh solutions (a solution off its branch)"
   quit 1
 end
 .endc

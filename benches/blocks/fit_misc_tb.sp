@@ -43,7 +43,8 @@ vt8 t8 0 {vdd*bit(code,8)}
 vt9 t9 0 {vdd*bit(code,9)}
 xbs en icps isss ibs vdd 0 bias
 xls icps icps 0 0 sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1
-xss vdd 0 vcss isss r0 r1 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 0 en 0 vdd 0 ssc
+vibs isss isssd 0
+xss vdd 0 vcss isssd r0 r1 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 0 en 0 vdd 0 ssc
 vvcs vcss 0 0.85
 rxh xss.x xh 1e-3
 vxh xh 0 0.85
@@ -87,6 +88,8 @@ foreach nr 24 28 32
       if (iu gt 1e-6) and (id gt 1e-6)
         echo "icp_$nr = $&iu"
         if $nr eq 32
+          let ib = i(vibs)
+          echo "issc_bias_a = $&ib"
           let mm = (id - iu)/iu
           let vs = v(vcs)
           echo "idn_32 = $&id"
