@@ -2,18 +2,19 @@
 * Run from the project's root: ngspice -b benches/blocks/ssc_phases_tb.sp (tt), or at any corner
 *   SIGNOFF_CORNER=ss_125C_1v71 python3 -c 'from model import spicerun as s; print(s.run_deck(
 *   "benches/blocks/ssc_phases_tb.sp", "build/run/ssc/phases_ss"))'
-* Cost, one thread: 56-64 s per corner measured on a shared machine (load about 10 on 8 cores; one 21 ns
-* transient of ssc, div4_tspc, div678,
-* div4_mon and bias, and about 12 s reading the kit models).
+* Cost, one thread: 33-45 s per corner measured on a shared machine (one 21 ns transient of ssc,
+* div4_tspc, div678, div4_mon and bias, and about 12 s reading the kit models).
 * Chain: 1 GHz pulse -> two kit inverters (sky130_fd_sc_hd__inv_2 and inv_4 sizes, kit fets) -> ck
 * (15 fF of the ring's clock wire, 4 fF of the output buffer's gate) -> div4_tspc -> ck4, ck2 -> ssc,
 * with div678 and div4_mon on ck4 as in pll_core. issc from the bias cell itself, settled by the
 * operating point (no ideal current source). N = 32, trim at mid code, vc on 2 pF at 0.85 V.
+* The phase generator's nets carry their drawn capacitance (below).
 * Prints "name = number":
 *   phi1_width_ps, phi2_width_ps   time the Phi1 and Phi2 switch gates (p1, p2) spend above 90 % of VDD,
 *                                  the narrower of two successive ck4 periods
 *   phi1_high_v, phi2_high_v       their highest level in the same two periods
 *   phi_width_ps                   the narrower of phi1_width_ps and phi2_width_ps (row sensing_phases)
+*   phi_gap_ps                     the smallest of the three gaps below
 *   gap_charge_phi1_ps             charge gate off (chgb rising) -> Phi1 on (p1 rising, p1b falling)
 *   gap_phi1_phi2_ps               Phi1 off (p1 falling, p1b rising) -> Phi2 on (p2 rising)
 *   gap_phi2_charge_ps             Phi2 off (p2 falling) -> charge gate on (chgb falling)
@@ -21,7 +22,7 @@
 *   ck4_delay_ps                   ck2 falling -> ck4 rising at the sensing circuit's pins (the divider's d)
 *   phi1b_width_ps                 time the Phi1 p-gate drive (p1b) spends below 10 % of VDD
 *   idd_ssc_ua                     the sensing circuit's supply current over the two periods (Issc included)
-*   cin_ck4_ff, cin_ck2_ff         charge the sensing circuit's clock pins draw on a rising edge / VDD
+*   cin_ck4_ff, cin_ck2_ff         charge the sensing circuit's clock pins draw on a rising edge / VDD, drawn pin wiring included
 * Gaps and the charge window are 50 % crossings, the narrower (smaller) of the two periods.
 * A Phi gate that never reaches 90 % of VDD has width 0 (a runt), read from its measured peak; any other
 * measurement that fails stops the deck with exit code 1 and no figure printed under its name.
@@ -68,6 +69,39 @@ vdds vdds 0 {vdd}
 cp vc 0 2p
 rvc vc vcs 1e6
 vvcs vcs 0 0.85
+
+* ---- drawn wiring of the phase generator -----------------------------------------------------
+* Capacitance of each net as drawn by layout/cp_ssc.tcl (commit 340a043): Magic 8.3.629, the cell
+* flattened, nets labelled on their channel tracks, extract with ext2spice cthresh 0 (run
+* build/run/ssc2/ext, cp_flat.spice), every capacitor of the net to ground and to other nets
+* summed. Each value below is that total less the schematic's own cw_* on the same net, so the
+* net carries its drawn load. ck4 and ck2 carry the cell's own wiring of the pins.
+cd_ck4     ck4i       0  3.38f
+cd_ck2     ck2i       0 11.95f
+cd_chgb    x1.chgb    0 19.48f
+cd_c2      x1.c2      0  3.36f
+cd_c3      x1.c3      0 10.74f
+cd_c4      x1.c4      0  7.32f
+cd_dmpb    x1.dmpb    0 16.57f
+cd_ndmp_s  x1.ndmp_s  0  3.83f
+cd_ck2b    x1.ck2b    0  8.73f
+cd_setb    x1.setb    0  5.47f
+cd_okb     x1.okb     0  8.18f
+cd_nok_s   x1.nok_s   0  3.97f
+cd_q       x1.q       0  8.99f
+cd_qb      x1.qb      0 15.20f
+cd_rq_s0   x1.rq_s0   0  2.86f
+cd_rqb_s0  x1.rqb_s0  0  3.03f
+cd_rqb_s1  x1.rqb_s1  0  2.95f
+cd_p1b     x1.p1b     0 19.49f
+cd_np1_s0  x1.np1_s0  0  4.95f
+cd_np1_s1  x1.np1_s1  0  4.80f
+cd_p1      x1.p1      0 12.00f
+cd_p1x     x1.p1x     0  5.91f
+cd_p2b     x1.p2b     0  7.85f
+cd_np2_s0  x1.np2_s0  0  4.73f
+cd_np2_s1  x1.np2_s1  0  4.55f
+cd_p2      x1.p2      0 17.23f
 
 .options reltol=1e-4 abstol=1e-13 chgtol=1e-17
 
@@ -129,6 +163,23 @@ if p2hi gt v90
     let w2 = wd
   end
 end
+* widths first: a runt Phi2 has no 50 % edge, and the gaps below then stop the deck
+if bad gt 0
+  echo "ERROR: a width measurement failed (edge missing in the window); no figure printed"
+  quit 1
+end
+let ps = 1e12
+let phi1w = w1*ps
+let phi2w = w2*ps
+let phiw = phi1w
+if phi2w lt phiw
+  let phiw = phi2w
+end
+echo "phi1_width_ps = $&phi1w"
+echo "phi2_width_ps = $&phi2w"
+echo "phi1_high_v = $&p1hi"
+echo "phi2_high_v = $&p2hi"
+echo "phi_width_ps = $&phiw"
 let w3 = 0
 if p1blo lt v10
   let we = -1
@@ -146,6 +197,12 @@ if p1blo lt v10
     let w3 = wf
   end
 end
+if bad gt 0
+  echo "ERROR: the Phi1 p-gate width measurement failed (p1b low at the start of the window)"
+  quit 1
+end
+let phi1bw = w3*ps
+echo "phi1b_width_ps = $&phi1bw"
 * 50 % edges, k = 1, 2: charge gate off (chgb rises), Phi1 on (p1 rises, p1b falls) and off, Phi2
 * on and off, next charge on (chgb falls after t0 + 2 ns)
 let ga = vector(2)
@@ -252,28 +309,15 @@ if abs(q2) ge 1
   let bad = 1
 end
 if bad gt 0
-  echo "ERROR: a phase measurement failed (edge missing in the window); no figure printed"
+  echo "ERROR: a gap measurement failed (edge missing in the window); no gap printed"
   quit 1
 end
-let ps = 1e12
-let phi1w = w1*ps
-let phi2w = w2*ps
-let phiw = phi1w
-if phi2w lt phiw
-  let phiw = phi2w
-end
-let phi1bw = w3*ps
 let g1 = vecmin(ga)*ps
 let g2 = vecmin(gb)*ps
 let g3 = vecmin(gc)*ps
 let tch = vecmin(tc)*ps
 let tchx = vecmax(tc)*ps
 let dkp = dk*ps
-echo "phi1_width_ps = $&phi1w"
-echo "phi2_width_ps = $&phi2w"
-echo "phi1_high_v = $&p1hi"
-echo "phi2_high_v = $&p2hi"
-echo "phi1b_width_ps = $&phi1bw"
 echo "gap_charge_phi1_ps = $&g1"
 echo "gap_phi1_phi2_ps = $&g2"
 echo "gap_phi2_charge_ps = $&g3"
@@ -286,7 +330,14 @@ let c4f = q4/vd*1e15
 let c2f = q2/vd*1e15
 echo "cin_ck4_ff = $&c4f"
 echo "cin_ck2_ff = $&c2f"
-echo "phi_width_ps = $&phiw"
+let phig = g1
+if g2 lt phig
+  let phig = g2
+end
+if g3 lt phig
+  let phig = g3
+end
+echo "phi_gap_ps = $&phig"
 quit 0
 .endc
 .end

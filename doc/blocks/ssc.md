@@ -2,8 +2,9 @@
 
 Schematic `xschem/ssc.sch`, symbol `xschem/ssc.sym`; benches `benches/blocks/ssc_tb.sp` (the block),
 `benches/blocks/ssc_phases_tb.sp` (its phases on the divider's own clocks, row sensing_phases) and
-`benches/blocks/ssc_fit_tb.sp` (V_eq and G for the model's fit). Transistor circuit, schematic
-only (not drawn, not extracted); its phase generator was rebuilt for the slow corner (review F1).
+`benches/blocks/ssc_fit_tb.sp` (V_eq and G for the model's fit). Transistor circuit, drawn
+inside the pump-and-sensing cell (`layout/cp_ssc.tcl`); its phase generator was rebuilt for the
+slow corner (review F1) and carries the drawn wire loads in the phases deck (G4).
 
 Once every oscillator/4 period the cell charges Cx with Issc for two oscillator periods
 (the half period where ck4 is high), shares Cx with Cp on vc (Φ1) and empties Cx (Φ2). A rising
@@ -91,6 +92,72 @@ Devices carry their reason in the schematic text beside them: 147 devices and 32
 Corners: tt = tt_27C_1v80, ss = ss_125C_1v71, ff = ff_m40C_1v89 (build/kit headers). Schematic
 netlist with its `cw_*` wire loads, no extraction. Every figure below was printed by the named deck,
 run through `model/spicerun.py` (`SIGNOFF_CORNER=CORNER`), one ngspice thread.
+
+### Phases on the drawn wiring (G4; `benches/blocks/ssc_phases_tb.sp`)
+
+The phases deck carries the drawn capacitance of every phase-generator net as bench-level
+capacitors on the cell's internal nodes. The values come from a Magic 8.3.629 extraction of the
+cell that `layout/cp_ssc.tcl` draws (commit 340a043): the cell flattened, its nets labelled on
+their channel tracks, `ext2spice cthresh 0`, every capacitor of a net to ground and to other nets
+summed (run folder build/run/ssc2/ext). Each bench capacitor is that total less the schematic's
+own `cw_*` on the net. The drawn totals are listed below, in fF.
+
+| net | chgb | p1b | p2 | qb | dmpb | c3 | p1 | ck2 | q | ck2b | okb | p2b | c4 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| drawn, fF | 27.5 | 23.5 | 21.2 | 19.2 | 18.6 | 16.7 | 16.0 | 12.0 | 11.0 | 10.7 | 10.2 | 9.9 | 9.3 |
+| `cw_*`, fF | 8 | 4 | 4 | 4 | 2 | 6 | 4 | — | 2 | 2 | 2 | 2 | 2 |
+
+The smaller nets (p1x 7.9, setb 7.5, c2 5.4, ck4 3.4 fF) and the stack nodes (2.9-5.0 fF) are
+loaded the same way. The switch nodes x (14.0 fF drawn against 4 fF) and s (11.2 against 2 fF)
+are left at their `cw_*` values, since they move V_eq and not the phases.
+
+The generator of commit 340a043 fails on the drawn wiring at every corner. The table gives the
+deck's figures for it.
+
+| figure (name in the deck's output) | budget | tt | ss | ff |
+|---|---|---|---|---|
+| Φ1 width, ps (`phi1_width_ps`) | ≥ 300 | 564 | 227 ¹ | 638 |
+| Φ2 width, ps (`phi2_width_ps`) | ≥ 300 | 104 | 0 ² | 280 |
+| the narrower, ps (`phi_width_ps`) | ≥ 300 | 104 | 0 | 280 |
+| Φ2 gate peak, V (`phi2_high_v`) | full swing | 1.695 | 0.101 | 1.904 |
+| gap charge → Φ1, ps (`gap_charge_phi1_ps`) | — | 328 | — | 252 |
+| gap Φ1 → Φ2, ps (`gap_phi1_phi2_ps`) | — | 355 | — | 286 |
+| gap Φ2 → charge, ps (`gap_phi2_charge_ps`) | — | 39 | — | 9 |
+| smallest gap, ps (`phi_gap_ps`) | ≥ 60 | 39 | — ³ | 9 |
+
+¹ A second Φ1 opens 0.57 ns into the charge window, while the charge gate is on.
+² Φ2 never rises above 0.10 V, so the gaps cannot be measured and the deck stops after the widths.
+³ No gap exists without a Φ2.
+
+### Switch charge on x (G6; `benches/blocks/ssc_qx_tb.sp`)
+
+The deck runs the clocks, bias cell and load of the phases deck (N = 32, code 512, schematic
+wire loads) and prints the charge each phase edge puts on Cx. Each figure is Cx of the corner times
+the step of x between two quiet points (10 % into the next gate's swing). A first transient reads x
+just before Φ1 opens, and a second one starts vc at that level, so Φ1 shares almost nothing.
+Φ1's opening joins x to vc, so its figure adds the charge that entered Cp. Φ2's opening empties x,
+so its figure is the charge still on Cx at the end of Φ2. The charge gate's edges are read
+against the Issc ramp, extrapolated to the 50 % crossing of chgb by a parabola through three
+points 0.25 ns apart. A straight line through the same ramp gives figures up to 0.5 fC different
+at ss (charge on −2.48 against −3.01 fC), so those two figures carry about that uncertainty. The
+results for commit 340a043 are listed below.
+
+| figure (name in the deck's output) | budget | tt | ss | ff |
+|---|---|---|---|---|
+| Cx of the corner, fF (`cx_ff`) | — | 38.54 | 44.86 | 32.84 |
+| x before Φ1 opens, V (`x_before_phi1_v`) | — | 0.810 | 0.698 | 0.947 |
+| Φ1 on, into x and Cp, fC (`qx_phi1_on_fc`) | ≤ 0.3 | 1.648 | 1.694 | 0.747 |
+| Φ1 off, fC (`qx_phi1_off_fc`) | ≤ 0.3 | −1.199 | −1.109 | −1.223 |
+| Φ2 on, left at its end, fC (`qx_phi2_on_fc`) | ≤ 0.3 | −0.184 | −0.184 | −0.179 |
+| Φ2 off, fC (`qx_phi2_off_fc`) | ≤ 0.3 | −1.026 | −1.032 | −1.000 |
+| charge gate on, fC (`qx_charge_on_fc`) | ≤ 0.3 | −1.732 | −3.007 | −1.031 |
+| charge gate off, fC (`qx_charge_off_fc`) | ≤ 0.3 | −0.314 | −0.482 | 0.206 |
+| Φ1 off, share left on Cp, fC (`qvc_phi1_off_fc`) | — | −0.156 | −0.313 | 0.783 |
+| largest magnitude, fC (`qx_max_fc`) | ≤ 0.3 | 1.732 | 3.007 | 1.223 |
+
+Note that only the charge of Φ1's opening and the Cp share of its closing reach vc directly. The
+steps of the charge gate and of Φ2's closing move x before it is shared, and Φ1's closing step on
+x is emptied by Φ2.
 
 ### Phases on the divider's own clocks (F1; `benches/blocks/ssc_phases_tb.sp`)
 
@@ -201,7 +268,7 @@ three ratios, the LSB as Issc gives it); it was not run again for lack of time.
 
 ## Bench
 
-Three decks, each prints `name = number` and stops with a non-zero exit code when a measurement it
+Four decks, each prints `name = number` and stops with a non-zero exit code when a measurement it
 needs fails (a failed ngspice `meas` keeps its old value, so every one is preset to a value it
 cannot take and checked).
 
@@ -209,7 +276,11 @@ cannot take and checked).
   above): Φ1/Φ2 widths above 90 % of VDD and peaks, the three gaps, the charge window, the
   divider's d at the pins, the supply current and the clock pins' input charge. A gate that never
   reaches 90 % prints width 0 (a runt), read from its measured peak. This is the figure of the row
-  sensing_phases (model.phi_width_ps). Cost: 56-64 s per corner, one thread, measured on this shared machine (load about 10 on 8 cores); about 12 s of it is reading the kit models.
+  sensing_phases (model.phi_width_ps). The phase-generator nets carry their drawn capacitance,
+  and `phi_gap_ps` is the smallest of the three gaps. Cost: 33-45 s per corner, one thread, on
+  this shared machine; about 12 s of it is reading the kit models.
+- `benches/blocks/ssc_qx_tb.sp` — the charge each phase edge puts on Cx (table above), two
+  transients of 18 ns. Cost: 55-74 s per corner, one thread, same machine.
 - `benches/blocks/ssc_fit_tb.sp` — V_eq and G at N = 24, 28, 32 and codes 0, 512, 1023, and
   `lsb_mv`, for the model's fit; a second pass centred on the first V_eq where the guess was more
   than 40 mV off. Cost: 76 s (tt) and 104 s (ss), one thread, same machine.
