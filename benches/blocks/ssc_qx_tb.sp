@@ -3,8 +3,8 @@
 * ssc_qx_tb.sp          sensing circuit, charge on Cx per phase edge
 * ---------------------------------------------------------------------------------------------------
 * Run from the project's root: ngspice -b benches/blocks/ssc_qx_tb.sp (tt), or at any corner through
-* model/spicerun.py (SIGNOFF_CORNER=ss_125C_1v71 ...). Cost, one thread: two transients of 18 ns,
-* 55-72 s a corner measured on a shared machine.
+* model/spicerun.py (SIGNOFF_CORNER=ss_125C_1v71 ...). Cost, one thread: three transients of 18 ns,
+* 114-161 s a corner measured on a shared machine.
 *
 * The clocks, the bias cell and the load are those of ssc_phases_tb.sp (N = 32, code 512). The first
 * transient reads x just before Phi1 opens. The second starts vc on Cp at that level, so Phi1 shares
@@ -12,9 +12,11 @@
 *
 * Each figure is Cx of the corner times the step of x across one edge, between points where no gate
 * moves (10 % into the next gate's swing). The charge gate's edges are read against the Issc ramp
-* extrapolated to the 50 % crossing of chgb. Phi1's opening joins x to vc, so its figure adds the
-* charge that entered Cp (read by integral). Phi2's opening empties x, so its figure is the charge
-* left on Cx at the end of Phi2. qvc_phi1_off_fc is the share of Phi1's closing that stays on Cp.
+* extrapolated to the 50 % crossing of chgb, and a third transient at code 0 splits the opening
+* step into the gate's own charge and a late start (t_charge_on_shift_ps). Phi1's opening joins x
+* to vc, so its figure adds the charge that entered Cp (read by integral). Phi2's opening empties x,
+* so its figure is the charge left on Cx at the end of Phi2. qvc_phi1_off_fc is the share of Phi1's
+* closing that stays on Cp.
 .include build/kit/tt_27C_1v80.spice
 .include build/netlists/ssc.spice
 .include build/netlists/div4_tspc.spice
@@ -22,7 +24,7 @@
 .include build/netlists/div4_mon.spice
 .include build/netlists/bias.spice
 .csparam vdd_c={vdd}
-.param fosc=1e9 vcs0=0.85
+.param fosc=1e9 vcs0=0.85 t9v=1
 * Cx as drawn in xschem/ssc.sch: cap_mim_m3_1 W = L = 4.24 um (keep equal to the schematic)
 .param cxval={sw_cap_mim_ca*(4.24+sw_cap_mim_dw*1e6)**2}
 
@@ -52,8 +54,9 @@ vicp icp 0 0.7
 vib ibias 0 0.7
 cw_issc issc 0 2f
 
-* ---- sensing circuit: N = 32, code 512, run; vc on 2 pF, 0 V source in series to read its charge
-x1 ck4 ck2 vc issc 0 vdds 0 0 0 0 0 0 0 0 0 vdds 0 vdds 0 vdds 0 ssc
+* ---- sensing circuit: N = 32, code 512 (0 in the third transient), run; vc on 2 pF, 0 V source in series to read its charge
+x1 ck4 ck2 vc issc 0 vdds 0 0 0 0 0 0 0 0 0 t9n 0 vdds 0 vdds 0 ssc
+vt9 t9n 0 {t9v*vdd}
 vdds vdds 0 {vdd}
 cp vcp 0 2p
 vmcp vc vcp 0
@@ -73,10 +76,24 @@ setplot const
 let xpre = 0
 let cxf = 0
 let pass = 1
+let qon = vector(2)
+let qoff = vector(2)
+let son = vector(2)
+let soff = vector(2)
+let q_p1on = 0
+let q_p1off = 0
+let q_p2on = 0
+let q_p2off = 0
+let qv_p1off = 0
+let xg1v = 0
 
-while const.pass le 2
+while const.pass le 3
   if const.pass eq 2
     alterparam vcs0=$&const.xpre
+    reset
+  end
+  if const.pass eq 3
+    alterparam t9v=0
     reset
   end
   tran 5p 18n 0 10p
@@ -184,6 +201,7 @@ while const.pass le 2
   meas tran xb find v(x1.x) at=$&tb
   meas tran xc find v(x1.x) at=$&tc
   let xroff = xa - 3*xb + 3*xc
+  let sroff = (3*xa - 8*xb + 5*xc)/(2*h)
   let xd = 0
   let xe = 0
   let xf = 0
@@ -194,23 +212,50 @@ while const.pass le 2
   meas tran xe find v(x1.x) at=$&te1
   meas tran xf find v(x1.x) at=$&tf1
   let xron = 3*xd - 3*xe + xf
+  let sron = (-5*xd + 8*xe - 3*xf)/(2*h)
 
 * ---- charge into Cp across Phi1's edges
   let qcp_on = 0
   let qcp_off = 0
   meas tran qcp_on integ i(vmcp) from=$&g1 to=$&g2
   meas tran qcp_off integ i(vmcp) from=$&g2 to=$&g3
+  if const.pass eq 2
+    let const.q_p1on = cxf*(xg2 - xg1) + qcp_on
+    let const.q_p1off = cxf*(xg3 - xg2)
+    let const.q_p2on = cxf*xg4
+    let const.q_p2off = cxf*(xg5 - xg4)
+    let const.qv_p1off = qcp_off
+    let const.xg1v = xg1
+  end
+  if const.pass eq 2
+    let const.qon[0] = cxf*(xron - xg5)
+    let const.qoff[0] = cxf*(xg1 - xroff)
+    let const.son[0] = cxf*sron
+    let const.soff[0] = cxf*sroff
+  end
+  if const.pass eq 3
+    let const.qon[1] = cxf*(xron - xg5)
+    let const.qoff[1] = cxf*(xg1 - xroff)
+    let const.son[1] = cxf*sron
+    let const.soff[1] = cxf*sroff
+  end
   let const.pass = const.pass + 1
 end
 
+* ---- charge gate on: the step at code 512 and at code 0 is q + I*t, the gate's own charge q and a
+* late start t that scales with Issc (I = Cx times the ramp's slope). At the closing edge x differs
+* by a factor of two between the codes, so that edge is read at code 512 alone.
+setplot const
 let fc = 1e15
-let q_coff = cxf*(xg1 - xroff)*fc
-let q_p1on = (cxf*(xg2 - xg1) + qcp_on)*fc
-let q_p1off = cxf*(xg3 - xg2)*fc
-let q_p2on = cxf*xg4*fc
-let q_p2off = cxf*(xg5 - xg4)*fc
-let q_con = cxf*(xron - xg5)*fc
-let qv_p1off = qcp_off*fc
+let q_con = (qon[0]*son[1] - qon[1]*son[0])/(son[1] - son[0])*fc
+let t_con = (qon[1] - qon[0])/(son[0] - son[1])*1e12
+let q_coff = qoff[0]*fc
+let q_p1on = q_p1on*fc
+let q_p1off = q_p1off*fc
+let q_p2on = q_p2on*fc
+let q_p2off = q_p2off*fc
+let qv_p1off = qv_p1off*fc
+let xg1 = xg1v
 let qs = vector(6)
 let qs[0] = abs(q_p1on)
 let qs[1] = abs(q_p1off)
@@ -229,6 +274,7 @@ echo "qx_phi2_off_fc = $&q_p2off"
 echo "qx_charge_on_fc = $&q_con"
 echo "qx_charge_off_fc = $&q_coff"
 echo "qvc_phi1_off_fc = $&qv_p1off"
+echo "t_charge_on_shift_ps = $&t_con"
 echo "qx_max_fc = $&qmax"
 quit 0
 .endc

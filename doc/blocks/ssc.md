@@ -82,7 +82,8 @@ period.
     while Φ2, charge and dump keep running.
   - Why the widths hold at ss: Φ1 opens four stages after chgb (the old generator needed five
     minimum inverters and a five-high NAND after ck4 fell, longer than the 766 ps slot at ss: a
-    0.89 V runt). Widths above 90 % of VDD: Φ1 556 ps and Φ2 518 ps at ss (table below).
+    0.89 V runt). With the first sizes and the schematic's wire loads, Φ1 was 556 ps and Φ2
+    518 ps wide above 90 % of VDD at ss (commit 340a043, table below).
 - **Wire loads**: 32 `cw_*` capacitors, 2 fF per gate fan-out on every internal net, 4 fF on x.
 
 Devices carry their reason in the schematic text beside them: 147 devices and 32 wire loads.
@@ -136,24 +137,30 @@ wire loads) and prints the charge each phase edge puts on Cx. Each figure is Cx 
 the step of x between two quiet points (10 % into the next gate's swing). A first transient reads x
 just before Φ1 opens, and a second one starts vc at that level, so Φ1 shares almost nothing.
 Φ1's opening joins x to vc, so its figure adds the charge that entered Cp. Φ2's opening empties x,
-so its figure is the charge still on Cx at the end of Φ2. The charge gate's edges are read
-against the Issc ramp, extrapolated to the 50 % crossing of chgb by a parabola through three
-points 0.25 ns apart. A straight line through the same ramp gives figures up to 0.5 fC different
-at ss (charge on −2.48 against −3.01 fC), so those two figures carry about that uncertainty. The
-results for commit 340a043 are listed below.
+so its figure is the charge still on Cx at the end of Φ2.
+
+The charge gate's edges are read against the Issc ramp, extrapolated to the 50 % crossing of chgb
+by a parabola through three points 0.25 ns apart. At the opening this step is mostly a late start
+of the current, not charge: it was −1.73 / −3.01 / −1.03 fC at code 512 (tt / ss / ff). A third
+transient at code 0, where Issc is half, splits it into a part that scales with Issc (the late
+start, `t_charge_on_shift_ps`) and the gate's own charge (`qx_charge_on_fc`). At the closing edge
+x stands at 0.4 V at code 0 against 0.8 V at code 512, so the split does not hold there, and that
+figure is the step at code 512 with any late stop included. The results for commit 340a043 are
+listed below.
 
 | figure (name in the deck's output) | budget | tt | ss | ff |
 |---|---|---|---|---|
 | Cx of the corner, fF (`cx_ff`) | — | 38.54 | 44.86 | 32.84 |
 | x before Φ1 opens, V (`x_before_phi1_v`) | — | 0.810 | 0.698 | 0.947 |
-| Φ1 on, into x and Cp, fC (`qx_phi1_on_fc`) | ≤ 0.3 | 1.648 | 1.694 | 0.747 |
-| Φ1 off, fC (`qx_phi1_off_fc`) | ≤ 0.3 | −1.199 | −1.109 | −1.223 |
-| Φ2 on, left at its end, fC (`qx_phi2_on_fc`) | ≤ 0.3 | −0.184 | −0.184 | −0.179 |
-| Φ2 off, fC (`qx_phi2_off_fc`) | ≤ 0.3 | −1.026 | −1.032 | −1.000 |
-| charge gate on, fC (`qx_charge_on_fc`) | ≤ 0.3 | −1.732 | −3.007 | −1.031 |
-| charge gate off, fC (`qx_charge_off_fc`) | ≤ 0.3 | −0.314 | −0.482 | 0.206 |
+| Φ1 on, into x and Cp, fC (`qx_phi1_on_fc`) | ≤ 0.3 | 1.649 | 1.694 | 0.747 |
+| Φ1 off, fC (`qx_phi1_off_fc`) | ≤ 0.3 | −1.200 | −1.110 | −1.223 |
+| Φ2 on, left at its end, fC (`qx_phi2_on_fc`) | ≤ 0.3 | −0.185 | −0.184 | −0.179 |
+| Φ2 off, fC (`qx_phi2_off_fc`) | ≤ 0.3 | −1.026 | −1.032 | −0.999 |
+| charge gate on, fC (`qx_charge_on_fc`) | ≤ 0.3 | −0.526 | −0.706 | −0.321 |
+| charge gate off, code 512, fC (`qx_charge_off_fc`) | ≤ 0.3 | −0.313 | −0.482 | 0.206 |
+| largest magnitude, fC (`qx_max_fc`) | ≤ 0.3 | 1.649 | 1.694 | 1.223 |
+| late start of the charge current, ps (`t_charge_on_shift_ps`) | — | 60 | 99 | 38 |
 | Φ1 off, share left on Cp, fC (`qvc_phi1_off_fc`) | — | −0.156 | −0.313 | 0.783 |
-| largest magnitude, fC (`qx_max_fc`) | ≤ 0.3 | 1.732 | 3.007 | 1.223 |
 
 Note that only the charge of Φ1's opening and the Cp share of its closing reach vc directly. The
 steps of the charge gate and of Φ2's closing move x before it is shared, and Φ1's closing step on
@@ -164,7 +171,8 @@ x is emptied by Φ2.
 1.0 GHz pulse → two kit inverters → div4_tspc → ck4, ck2 (div678 and div4_mon on ck4) → ssc; issc
 from the bias cell, settled by the operating point; N = 32, code 512. Widths are the time a switch
 gate spends above 90 % of VDD (p1b: below 10 %), the narrower of two ck4 periods; gaps are 50 %
-crossings of the gate drives.
+crossings of the gate drives. The table below was run on the first generator sizes with the
+schematic's `cw_*` wire loads only, before the deck carried the drawn loads (commit 340a043).
 
 | figure (name in the deck's output) | budget | tt | ss | ff |
 |---|---|---|---|---|
