@@ -84,6 +84,10 @@ period.
     minimum inverters and a five-high NAND after ck4 fell, longer than the 766 ps slot at ss: a
     0.89 V runt). With the first sizes and the schematic's wire loads, Φ1 was 556 ps and Φ2
     518 ps wide above 90 % of VDD at ss (commit 340a043, table below).
+  - The chain from ck2 to p2 (ck2b, both NAND3s, the p1, p1x and p2 inverters, the latch) is at
+    twice its first sizes, because the drawn nets carry 8-28 fF against the 2-4 fF of the `cw_*`
+    estimates. On the drawn loads Φ1 is 421 ps and Φ2 343 ps wide at ss, and the smallest gap is
+    80 ps (Φ2 → charge at ff).
 - **Wire loads**: 32 `cw_*` capacitors, 2 fF per gate fan-out on every internal net, 4 fF on x.
 
 Devices carry their reason in the schematic text beside them: 147 devices and 32 wire loads.
@@ -130,6 +134,38 @@ deck's figures for it.
 ² Φ2 never rises above 0.10 V, so the gaps cannot be measured and the deck stops after the widths.
 ³ No gap exists without a Φ2.
 
+The chain from ck2 to p2 was then drawn at twice its width: the ck2b inverter, both NAND3s, the
+p1, p1x and p2 inverters and the latch (q and qb). The same deck, with the same drawn loads, gives
+the figures below for that generator.
+
+| figure (name in the deck's output) | budget | tt | ss | ff |
+|---|---|---|---|---|
+| Φ1 width, ps (`phi1_width_ps`) | ≥ 300 | 546 | 421 | 628 |
+| Φ2 width, ps (`phi2_width_ps`) | ≥ 300 | 467 | 343 | 563 |
+| the narrower, ps (`phi_width_ps`) | ≥ 300 | 467 | 343 | 563 |
+| Φ1 gate peak, V (`phi1_high_v`) | full swing | 1.829 | 1.736 | 1.919 |
+| Φ2 gate peak, V (`phi2_high_v`) | full swing | 1.836 | 1.738 | 1.927 |
+| Φ1 p gate below 10 %, ps (`phi1b_width_ps`) | — | 497 | 332 | 596 |
+| gap charge → Φ1, ps (`gap_charge_phi1_ps`) | — | 301 | 391 | 234 |
+| gap Φ1 → Φ2, ps (`gap_phi1_phi2_ps`) | — | 224 | 285 | 176 |
+| gap Φ2 → charge, ps (`gap_phi2_charge_ps`) | — | 114 | 165 | 80 |
+| smallest gap, ps (`phi_gap_ps`) | ≥ 60 | 114 | 165 | 80 |
+| charge window, ps (`t_charge_ps`) | 2/f = 2000 | 1997 | 1969 | 2024 |
+| divider's d at the pins, ps (`ck4_delay_ps`) | — | 113 | 139 | 94 |
+| supply current, Issc included, µA (`idd_ssc_ua`) | — | 217 | 211 | 226 |
+| ck4 pin charge / VDD, fF (`cin_ck4_ff`) | — | 5.8 | 5.8 | 5.9 |
+| ck2 pin charge / VDD, fF (`cin_ck2_ff`) | — | 18.6 | 17.9 | 18.7 |
+
+The supply current with the drawn loads was 179 µA at tt before the chain was widened, and 108 µA
+on the schematic loads alone. The ck2 pin charge includes 12 fF of drawn wire in the cell.
+
+With the wider chain, `benches/blocks/fit_ssc_tb.sp` at ss gives V_eq 0.363 / 0.709 / 1.000 V at
+N = 32, codes 0 / 512 / 1023, against 0.366 / 0.716 / 1.006 V for commit 340a043 (the same deck
+and machine), so V_eq is about 6 mV lower at every code and ratio, about 10 trim codes.
+`benches/blocks/fit_dac_tb.sp` passes at tt (largest step 1.20 LSB off the mean) and ss
+(2.27 LSB). At ff it stops on both netlists, the old generator's and the new one, with single codes
+7-10 LSB off the mean (codes 238 and 395 respectively), which its fresh operating points do not clear.
+
 ### Switch charge on x (G6; `benches/blocks/ssc_qx_tb.sp`)
 
 The deck runs the clocks, bias cell and load of the phases deck (N = 32, code 512, schematic
@@ -161,6 +197,21 @@ listed below.
 | largest magnitude, fC (`qx_max_fc`) | ≤ 0.3 | 1.649 | 1.694 | 1.223 |
 | late start of the charge current, ps (`t_charge_on_shift_ps`) | — | 60 | 99 | 38 |
 | Φ1 off, share left on Cp, fC (`qvc_phi1_off_fc`) | — | −0.156 | −0.313 | 0.783 |
+
+The same deck on the wider chain (the adopted generator) gives the figures below, in fC. The
+faster p2 edge adds about 0.1 fC to Φ2's closing.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| x before Φ1 opens, V | 0.804 | 0.693 | 0.942 |
+| Φ1 on (`qx_phi1_on_fc`) | 1.695 | 1.742 | 0.777 |
+| Φ1 off (`qx_phi1_off_fc`) | −1.196 | −1.095 | −1.205 |
+| Φ2 on (`qx_phi2_on_fc`) | −0.209 | −0.204 | −0.205 |
+| Φ2 off (`qx_phi2_off_fc`) | −1.125 | −1.132 | −1.101 |
+| charge gate on (`qx_charge_on_fc`) | −0.582 | −0.743 | −0.360 |
+| charge gate off (`qx_charge_off_fc`) | −0.430 | −0.612 | 0.108 |
+| largest magnitude (`qx_max_fc`) | 1.695 | 1.742 | 1.205 |
+| late start, ps (`t_charge_on_shift_ps`) | 65 | 107 | 39 |
 
 Note that only the charge of Φ1's opening and the Cp share of its closing reach vc directly. The
 steps of the charge gate and of Φ2's closing move x before it is shared, and Φ1's closing step on
@@ -412,9 +463,33 @@ cannot take and checked).
 - Off-state leakage of the lvt Φ1 gate at 125 °C adds a small current into vc (not separated from
   the injection terms in these runs; it is inside the measured V_eq).
 
+- **The drawing still has the first sizes.** `layout/cp_ssc.tcl` lists its devices with their
+  widths, so the chain from ck2 to p2 must be widened there too before the cell's LVS matches the
+  schematic again; its extraction may then differ a little from the loads above.
+- **Switch charge is above 0.3 fC an edge** (G6, `ssc_qx_tb.sp` table). A trial on the doubled
+  generator, not adopted, added a Φ2 dummy on x (nfet 0.7/0.15, gate p2 inverted once more, so it
+  moves after Φ2 has shut), a Φ1 dummy on x (lvt nfet 1.2/0.15, gate p1x) and widened Φ1's p side
+  to 8/0.35 µm. The same deck then gave the figures below, in fC.
+
+  | edge | tt | ss | ff |
+  |---|---|---|---|
+  | Φ1 on | 0.12 | 0.06 | −0.82 |
+  | Φ1 off | −0.04 | 0.10 | −0.26 |
+  | Φ2 on | −0.19 | −0.19 | −0.19 |
+  | Φ2 off | −0.02 | −0.06 | 0.01 |
+  | charge gate on | −0.46 | −0.63 | −0.23 |
+  | charge gate off | −0.56 | −0.67 | −0.22 |
+
+  Φ1's opening is 1.69 fC at ss but 0.75 fC at ff without dummies, because the lvt n and p
+  channels move apart over the corners, so one fixed dummy that cancels it at ss overshoots at ff. A dummy on x cannot bring both edges of
+  the charge gate to zero either, because it draws at one edge what it returns at the other. Those
+  two edges are set by the charge gate itself (lvt pfet 2/0.35), whose size holds the top of the
+  trim range at ss.
+
 ## Not run
 
-No mismatch (Monte Carlo switches off), no layout or extraction, no transient noise; the bias
+No mismatch (Monte Carlo switches off), the drawn capacitance in the phases deck only (the other
+decks run the schematic's `cw_*` loads), no transient noise; the bias
 cell's spread and noise are in the phases and fit decks only as its corner value (no noise); the
 skew between ck4 and ck2 is the divider's own at each corner, not swept; the fit deck was not run at
 ff; the flicker corner comes from `.noise` with ck4 held high (charging state), not from a
