@@ -2,8 +2,9 @@
 
 Schematic `xschem/ssc.sch`, symbol `xschem/ssc.sym`; benches `benches/blocks/ssc_tb.sp` (the block),
 `benches/blocks/ssc_phases_tb.sp` (its phases on the divider's own clocks, row sensing_phases) and
-`benches/blocks/ssc_fit_tb.sp` (V_eq and G for the model's fit). Transistor circuit, schematic
-only (not drawn, not extracted); its phase generator was rebuilt for the slow corner (review F1).
+`benches/blocks/ssc_fit_tb.sp` (V_eq and G for the model's fit). Transistor circuit, drawn
+inside the pump-and-sensing cell (`layout/cp_ssc.tcl`); its phase generator was rebuilt for the
+slow corner (review F1) and carries the drawn wire loads in the phases deck (G4).
 
 Once every oscillator/4 period the cell charges Cx with Issc for two oscillator periods
 (the half period where ck4 is high), shares Cx with Cp on vc (Φ1) and empties Cx (Φ2). A rising
@@ -81,7 +82,12 @@ period.
     while Φ2, charge and dump keep running.
   - Why the widths hold at ss: Φ1 opens four stages after chgb (the old generator needed five
     minimum inverters and a five-high NAND after ck4 fell, longer than the 766 ps slot at ss: a
-    0.89 V runt). Widths above 90 % of VDD: Φ1 556 ps and Φ2 518 ps at ss (table below).
+    0.89 V runt). With the first sizes and the schematic's wire loads, Φ1 was 556 ps and Φ2
+    518 ps wide above 90 % of VDD at ss (commit 340a043, table below).
+  - The chain from ck2 to p2 (ck2b, both NAND3s, the p1, p1x and p2 inverters, the latch) is at
+    twice its first sizes, because the drawn nets carry 8-28 fF against the 2-4 fF of the `cw_*`
+    estimates. On the drawn loads Φ1 is 421 ps and Φ2 343 ps wide at ss, and the smallest gap is
+    80 ps (Φ2 → charge at ff).
 - **Wire loads**: 32 `cw_*` capacitors, 2 fF per gate fan-out on every internal net, 4 fF on x.
 
 Devices carry their reason in the schematic text beside them: 147 devices and 32 wire loads.
@@ -92,12 +98,132 @@ Corners: tt = tt_27C_1v80, ss = ss_125C_1v71, ff = ff_m40C_1v89 (build/kit heade
 netlist with its `cw_*` wire loads, no extraction. Every figure below was printed by the named deck,
 run through `model/spicerun.py` (`SIGNOFF_CORNER=CORNER`), one ngspice thread.
 
+### Phases on the drawn wiring (G4; `benches/blocks/ssc_phases_tb.sp`)
+
+The phases deck carries the drawn capacitance of every phase-generator net as bench-level
+capacitors on the cell's internal nodes. The values come from a Magic 8.3.629 extraction of the
+cell that `layout/cp_ssc.tcl` draws (commit 340a043): the cell flattened, its nets labelled on
+their channel tracks, `ext2spice cthresh 0`, every capacitor of a net to ground and to other nets
+summed (run folder build/run/ssc2/ext). Each bench capacitor is that total less the schematic's
+own `cw_*` on the net. The drawn totals are listed below, in fF.
+
+| net | chgb | p1b | p2 | qb | dmpb | c3 | p1 | ck2 | q | ck2b | okb | p2b | c4 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| drawn, fF | 27.5 | 23.5 | 21.2 | 19.2 | 18.6 | 16.7 | 16.0 | 12.0 | 11.0 | 10.7 | 10.2 | 9.9 | 9.3 |
+| `cw_*`, fF | 8 | 4 | 4 | 4 | 2 | 6 | 4 | — | 2 | 2 | 2 | 2 | 2 |
+
+The smaller nets (p1x 7.9, setb 7.5, c2 5.4, ck4 3.4 fF) and the stack nodes (2.9-5.0 fF) are
+loaded the same way. The switch nodes x (14.0 fF drawn against 4 fF) and s (11.2 against 2 fF)
+are left at their `cw_*` values, since they move V_eq and not the phases.
+
+The generator of commit 340a043 fails on the drawn wiring at every corner. The table gives the
+deck's figures for it.
+
+| figure (name in the deck's output) | budget | tt | ss | ff |
+|---|---|---|---|---|
+| Φ1 width, ps (`phi1_width_ps`) | ≥ 300 | 564 | 227 ¹ | 638 |
+| Φ2 width, ps (`phi2_width_ps`) | ≥ 300 | 104 | 0 ² | 280 |
+| the narrower, ps (`phi_width_ps`) | ≥ 300 | 104 | 0 | 280 |
+| Φ2 gate peak, V (`phi2_high_v`) | full swing | 1.695 | 0.101 | 1.904 |
+| gap charge → Φ1, ps (`gap_charge_phi1_ps`) | — | 328 | — | 252 |
+| gap Φ1 → Φ2, ps (`gap_phi1_phi2_ps`) | — | 355 | — | 286 |
+| gap Φ2 → charge, ps (`gap_phi2_charge_ps`) | — | 39 | — | 9 |
+| smallest gap, ps (`phi_gap_ps`) | ≥ 60 | 39 | — ³ | 9 |
+
+¹ A second Φ1 opens 0.57 ns into the charge window, while the charge gate is on.
+² Φ2 never rises above 0.10 V, so the gaps cannot be measured and the deck stops after the widths.
+³ No gap exists without a Φ2.
+
+The chain from ck2 to p2 was then drawn at twice its width: the ck2b inverter, both NAND3s, the
+p1, p1x and p2 inverters and the latch (q and qb). The same deck, with the same drawn loads, gives
+the figures below for that generator.
+
+| figure (name in the deck's output) | budget | tt | ss | ff |
+|---|---|---|---|---|
+| Φ1 width, ps (`phi1_width_ps`) | ≥ 300 | 546 | 421 | 628 |
+| Φ2 width, ps (`phi2_width_ps`) | ≥ 300 | 467 | 343 | 563 |
+| the narrower, ps (`phi_width_ps`) | ≥ 300 | 467 | 343 | 563 |
+| Φ1 gate peak, V (`phi1_high_v`) | full swing | 1.829 | 1.736 | 1.919 |
+| Φ2 gate peak, V (`phi2_high_v`) | full swing | 1.836 | 1.738 | 1.927 |
+| Φ1 p gate below 10 %, ps (`phi1b_width_ps`) | — | 497 | 332 | 596 |
+| gap charge → Φ1, ps (`gap_charge_phi1_ps`) | — | 301 | 391 | 234 |
+| gap Φ1 → Φ2, ps (`gap_phi1_phi2_ps`) | — | 224 | 285 | 176 |
+| gap Φ2 → charge, ps (`gap_phi2_charge_ps`) | — | 114 | 165 | 80 |
+| smallest gap, ps (`phi_gap_ps`) | ≥ 60 | 114 | 165 | 80 |
+| charge window, ps (`t_charge_ps`) | 2/f = 2000 | 1997 | 1969 | 2024 |
+| divider's d at the pins, ps (`ck4_delay_ps`) | — | 113 | 139 | 94 |
+| supply current, Issc included, µA (`idd_ssc_ua`) | — | 217 | 211 | 226 |
+| ck4 pin charge / VDD, fF (`cin_ck4_ff`) | — | 5.8 | 5.8 | 5.9 |
+| ck2 pin charge / VDD, fF (`cin_ck2_ff`) | — | 18.6 | 17.9 | 18.7 |
+
+The supply current with the drawn loads was 179 µA at tt before the chain was widened, and 108 µA
+on the schematic loads alone. The ck2 pin charge includes 12 fF of drawn wire in the cell.
+
+With the wider chain, `benches/blocks/fit_ssc_tb.sp` at ss gives V_eq 0.363 / 0.709 / 1.000 V at
+N = 32, codes 0 / 512 / 1023, against 0.366 / 0.716 / 1.006 V for commit 340a043 (the same deck
+and machine), so V_eq is about 6 mV lower at every code and ratio, about 10 trim codes.
+`benches/blocks/fit_dac_tb.sp` passes at tt (largest step 1.20 LSB off the mean) and ss
+(2.27 LSB). At ff it stops on both netlists, the old generator's and the new one, with single codes
+7-10 LSB off the mean (codes 238 and 395 respectively), which its fresh operating points do not clear.
+
+### Switch charge on x (G6; `benches/blocks/ssc_qx_tb.sp`)
+
+The deck runs the clocks, bias cell and load of the phases deck (N = 32, code 512, schematic
+wire loads) and prints the charge each phase edge puts on Cx. Each figure is Cx of the corner times
+the step of x between two quiet points (10 % into the next gate's swing). A first transient reads x
+just before Φ1 opens, and a second one starts vc at that level, so Φ1 shares almost nothing.
+Φ1's opening joins x to vc, so its figure adds the charge that entered Cp. Φ2's opening empties x,
+so its figure is the charge still on Cx at the end of Φ2.
+
+The charge gate's edges are read against the Issc ramp, extrapolated to the 50 % crossing of chgb
+by a parabola through three points 0.25 ns apart. At the opening this step is mostly a late start
+of the current, not charge: it was −1.73 / −3.01 / −1.03 fC at code 512 (tt / ss / ff). A third
+transient at code 0, where Issc is half, splits it into a part that scales with Issc (the late
+start, `t_charge_on_shift_ps`) and the gate's own charge (`qx_charge_on_fc`). At the closing edge
+x stands at 0.4 V at code 0 against 0.8 V at code 512, so the split does not hold there, and that
+figure is the step at code 512 with any late stop included. The results for commit 340a043 are
+listed below.
+
+| figure (name in the deck's output) | budget | tt | ss | ff |
+|---|---|---|---|---|
+| Cx of the corner, fF (`cx_ff`) | — | 38.54 | 44.86 | 32.84 |
+| x before Φ1 opens, V (`x_before_phi1_v`) | — | 0.810 | 0.698 | 0.947 |
+| Φ1 on, into x and Cp, fC (`qx_phi1_on_fc`) | ≤ 0.3 | 1.649 | 1.694 | 0.747 |
+| Φ1 off, fC (`qx_phi1_off_fc`) | ≤ 0.3 | −1.200 | −1.110 | −1.223 |
+| Φ2 on, left at its end, fC (`qx_phi2_on_fc`) | ≤ 0.3 | −0.185 | −0.184 | −0.179 |
+| Φ2 off, fC (`qx_phi2_off_fc`) | ≤ 0.3 | −1.026 | −1.032 | −0.999 |
+| charge gate on, fC (`qx_charge_on_fc`) | ≤ 0.3 | −0.526 | −0.706 | −0.321 |
+| charge gate off, code 512, fC (`qx_charge_off_fc`) | ≤ 0.3 | −0.313 | −0.482 | 0.206 |
+| largest magnitude, fC (`qx_max_fc`) | ≤ 0.3 | 1.649 | 1.694 | 1.223 |
+| late start of the charge current, ps (`t_charge_on_shift_ps`) | — | 60 | 99 | 38 |
+| Φ1 off, share left on Cp, fC (`qvc_phi1_off_fc`) | — | −0.156 | −0.313 | 0.783 |
+
+The same deck on the wider chain (the adopted generator) gives the figures below, in fC. The
+faster p2 edge adds about 0.1 fC to Φ2's closing.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| x before Φ1 opens, V | 0.804 | 0.693 | 0.942 |
+| Φ1 on (`qx_phi1_on_fc`) | 1.695 | 1.742 | 0.777 |
+| Φ1 off (`qx_phi1_off_fc`) | −1.196 | −1.095 | −1.205 |
+| Φ2 on (`qx_phi2_on_fc`) | −0.209 | −0.204 | −0.205 |
+| Φ2 off (`qx_phi2_off_fc`) | −1.125 | −1.132 | −1.101 |
+| charge gate on (`qx_charge_on_fc`) | −0.582 | −0.743 | −0.360 |
+| charge gate off (`qx_charge_off_fc`) | −0.430 | −0.612 | 0.108 |
+| largest magnitude (`qx_max_fc`) | 1.695 | 1.742 | 1.205 |
+| late start, ps (`t_charge_on_shift_ps`) | 65 | 107 | 39 |
+
+Note that only the charge of Φ1's opening and the Cp share of its closing reach vc directly. The
+steps of the charge gate and of Φ2's closing move x before it is shared, and Φ1's closing step on
+x is emptied by Φ2.
+
 ### Phases on the divider's own clocks (F1; `benches/blocks/ssc_phases_tb.sp`)
 
 1.0 GHz pulse → two kit inverters → div4_tspc → ck4, ck2 (div678 and div4_mon on ck4) → ssc; issc
 from the bias cell, settled by the operating point; N = 32, code 512. Widths are the time a switch
 gate spends above 90 % of VDD (p1b: below 10 %), the narrower of two ck4 periods; gaps are 50 %
-crossings of the gate drives.
+crossings of the gate drives. The table below was run on the first generator sizes with the
+schematic's `cw_*` wire loads only, before the deck carried the drawn loads (commit 340a043).
 
 | figure (name in the deck's output) | budget | tt | ss | ff |
 |---|---|---|---|---|
@@ -201,7 +327,7 @@ three ratios, the LSB as Issc gives it); it was not run again for lack of time.
 
 ## Bench
 
-Three decks, each prints `name = number` and stops with a non-zero exit code when a measurement it
+Four decks, each prints `name = number` and stops with a non-zero exit code when a measurement it
 needs fails (a failed ngspice `meas` keeps its old value, so every one is preset to a value it
 cannot take and checked).
 
@@ -209,7 +335,11 @@ cannot take and checked).
   above): Φ1/Φ2 widths above 90 % of VDD and peaks, the three gaps, the charge window, the
   divider's d at the pins, the supply current and the clock pins' input charge. A gate that never
   reaches 90 % prints width 0 (a runt), read from its measured peak. This is the figure of the row
-  sensing_phases (model.phi_width_ps). Cost: 56-64 s per corner, one thread, measured on this shared machine (load about 10 on 8 cores); about 12 s of it is reading the kit models.
+  sensing_phases (model.phi_width_ps). The phase-generator nets carry their drawn capacitance,
+  and `phi_gap_ps` is the smallest of the three gaps. Cost: 33-45 s per corner, one thread, on
+  this shared machine; about 12 s of it is reading the kit models.
+- `benches/blocks/ssc_qx_tb.sp` — the charge each phase edge puts on Cx (table above), two
+  transients of 18 ns. Cost: 55-74 s per corner, one thread, same machine.
 - `benches/blocks/ssc_fit_tb.sp` — V_eq and G at N = 24, 28, 32 and codes 0, 512, 1023, and
   `lsb_mv`, for the model's fit; a second pass centred on the first V_eq where the guess was more
   than 40 mV off. Cost: 76 s (tt) and 104 s (ss), one thread, same machine.
@@ -333,9 +463,33 @@ cannot take and checked).
 - Off-state leakage of the lvt Φ1 gate at 125 °C adds a small current into vc (not separated from
   the injection terms in these runs; it is inside the measured V_eq).
 
+- **The drawing still has the first sizes.** `layout/cp_ssc.tcl` lists its devices with their
+  widths, so the chain from ck2 to p2 must be widened there too before the cell's LVS matches the
+  schematic again; its extraction may then differ a little from the loads above.
+- **Switch charge is above 0.3 fC an edge** (G6, `ssc_qx_tb.sp` table). A trial on the doubled
+  generator, not adopted, added a Φ2 dummy on x (nfet 0.7/0.15, gate p2 inverted once more, so it
+  moves after Φ2 has shut), a Φ1 dummy on x (lvt nfet 1.2/0.15, gate p1x) and widened Φ1's p side
+  to 8/0.35 µm. The same deck then gave the figures below, in fC.
+
+  | edge | tt | ss | ff |
+  |---|---|---|---|
+  | Φ1 on | 0.12 | 0.06 | −0.82 |
+  | Φ1 off | −0.04 | 0.10 | −0.26 |
+  | Φ2 on | −0.19 | −0.19 | −0.19 |
+  | Φ2 off | −0.02 | −0.06 | 0.01 |
+  | charge gate on | −0.46 | −0.63 | −0.23 |
+  | charge gate off | −0.56 | −0.67 | −0.22 |
+
+  Φ1's opening is 1.69 fC at ss but 0.75 fC at ff without dummies, because the lvt n and p
+  channels move apart over the corners, so one fixed dummy that cancels it at ss overshoots at ff. A dummy on x cannot bring both edges of
+  the charge gate to zero either, because it draws at one edge what it returns at the other. Those
+  two edges are set by the charge gate itself (lvt pfet 2/0.35), whose size holds the top of the
+  trim range at ss.
+
 ## Not run
 
-No mismatch (Monte Carlo switches off), no layout or extraction, no transient noise; the bias
+No mismatch (Monte Carlo switches off), the drawn capacitance in the phases deck only (the other
+decks run the schematic's `cw_*` loads), no transient noise; the bias
 cell's spread and noise are in the phases and fit decks only as its corner value (no noise); the
 skew between ck4 and ck2 is the divider's own at each corner, not swept; the fit deck was not run at
 ff; the flicker corner comes from `.noise` with ck4 held high (charging state), not from a
