@@ -527,3 +527,35 @@ doc/blocks/bias.md.
   780af72): vpf within 0.17 / 2.32 / 0.24 mV of its operating point from the opening to 3 us after
   a VDD ramp (tt / ss / ff), 0.14 / 2.32 / 0.18 mV after en; before it 3.26 / 3.96 / 1.68 and
   3.36 / 3.57 / 2.43 mV.
+
+## Evidence and margins
+
+- **Run A's after-trim window read a loop that was still settling** (loop bench at ss). The window
+  opened at the search's last decision and read 77.0 ps with 18.3 ps of spread, 1.1 ps a period,
+  while one code moves the phase 27 ps. Fix: the window opens 40 periods after the last code change
+  and must drift at most 0.3 ps a period (benches/run_a.py), else it opens later or the run fails.
+- **Run B's static phase error was the bench's own placement.** Run on to 3.35 us at ss, the
+  loop walked from -27.5 ps to -290 ps. Fix: spe_ps comes from run A's settled window, run B
+  prints spe_start_ps only, and `make lock-corners` records the whole transistor loop at two fixed
+  codes (doc/blocks/run_a.md, section 5).
+- **The behavioural ck4 gave the sensing circuit a V_eq 5-13 mV high** (run A at tt against the
+  sensing circuit on div4_tspc). Equal delays at VDD/2 are not equal charge windows, because the
+  circuit's skewed input inverter switches away from VDD/2 and the edge shapes differ. Fix:
+  benches/run_a_cal.sp moves the behavioural ck4's fall until both V_eq agree.
+- **fit_ssc_tb's 0.2 V secant read V_eq 4.4 mV under the zero crossing** (tt, code 643), where
+  the current into vc bends. Fix: two levels 60 mV apart about the guess, read after the mirror
+  has settled.
+- **A DAC sweep fed by the bias cell fell into the cell's zero-current state** at 14 of 1024
+  codes and cost about 600 Newton iterations a point (benches/blocks/fit_dac_tb.sp, tt). A copy of
+  the cell left in the deck unpowered still sent every point at ff into gmin stepping. Fix: the
+  swept copy is fed by an ideal source at the bias cell's output current, which fit_misc_tb
+  prints (issc_bias_a).
+- **The DAC sweep stepped onto the poly resistors' second solution.** The kit's res_xhigh_po has
+  a solution with an internal node kV away. At ff, code 111 put RPFB's node spfb at -71.8 kV and
+  Issc 17 LSB high, from every start, fresh or swept from either side. Fix: starting guesses on
+  every resistor node, each code whose resistor nodes leave the rails solved again, and one that
+  lands there again solved with x held 0.1-0.3 mV higher (a few pA of Issc).
+- **At ff (-40 C) nearly every DAC point fell back to a transient operating point** (about 5 s a
+  point, a 0.1 mV step of x at a fixed code included; a node shunt of 1e8-1e12 Ohm did not help).
+  Fix: gmin 1e-11 S in that deck (about 10 pA a junction, under 1 % of an LSB), and the 1024
+  codes as eight runs of 128 side by side, 29-35 s each at ff.
