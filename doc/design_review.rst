@@ -1,9 +1,10 @@
 Design review table
 ===================
 
-The findings of the plan's review (R1-R10), the project's own cases (C1-C3) and the review of the
-first transistor loop (F1-F10): each with its failing case, its severity, the fix (or the reason for
-none) and the test or run that covers it. Severity: *high* stops a row of the specification,
+The findings of the plan's review (R1-R10), the project's own cases (C1-C3), the review of the
+first transistor loop (F1-F10) and the review of the corners, the model and the drawn cell
+(G1-G16), each with its failing case, its severity, the fix (or the reason for none) and the test
+or run that covers it. Severity: *high* stops a row of the specification,
 *medium* eats its margin or hides a failure from the benches, *low* costs time or clarity.
 "Status" says what was run; a run is named by its bench and corner (``loop``, ``model``, ``osc``,
 ``lock``, ``logic``: the benches of ``signoff/friar_clock.toml``; block benches under
@@ -138,7 +139,7 @@ none) and the test or run that covers it. Severity: *high* stops a row of the sp
      - medium
      - spe_ps from run B; run A's ring fitted to 0.05 % around the band
      - ``loop``: spe_ps (run B) beside run A's own figure and both trim codes
-     - built: spe_ps from run B, 40 / 40 / 51 ps at tt / ss / ff (runb4, doc/blocks/run_b.md); run A prints spe_run_a_ps and its ring fit error (ring_fit_err_pct 0.004-0.006 %)
+     - built: spe_ps from run B, 40 / 40 / 51 ps at tt / ss / ff (runb4, doc/blocks/run_b.md); run A prints spe_run_a_ps and its ring fit error (ring_fit_err_pct 0.004-0.006 %); this fix was wrong and is replaced by G1's (spe_ps from run A's settled window)
    * - F8
      - run B not started in lock: a 0.5 % fast ring gives 1.6 extra edges
      - medium
@@ -157,3 +158,99 @@ none) and the test or run that covers it. Severity: *high* stops a row of the sp
      - the spur from run A's periods after trim, with the transistor ring's Kv
      - ``loop``: ref_spur_dbc and the ripple per harmonic
      - built: ref_spur_dbc from run A's ripple after trim and the transistor ring's Kv
+   * - G1
+     - run B's static phase error was where the bench placed the reference: at ss the loop walks to -290 ps over 3.35 us
+     - high
+     - spe_ps from run A's settled window after its own trim search; run B prints spe_start_ps only; the whole transistor loop at two fixed codes recorded
+     - ``loop``: spe_ps, spe_drift_ps (run A); ``make lock-corners``
+     - built: spe_ps 62.6 / 0.4 / 43.5 ps at tt / ss / ff from run A's settled window, drift at most 0.157 ps a period (the clean-clone CI run of 23ce2bf, doc/blocks/run_a.md); make lock-corners at ss (6a42c55): the whole transistor loop balances at code 943.3, 23.7 ps a code
+   * - G2
+     - the jitter budget left out the kit resistors' thermal noise (ngspice's .noise gives res_xhigh_po none)
+     - high
+     - model/noise.py adds 4kT/R of every kit resistor at its operating-point value and prints each source's share
+     - ``model``: jitter_ps and the shares by source (ss)
+     - built: the noise budget counts 4kT/R of 23 kit resistors; jitter at ss 13.9 ps (limit 15 met, stretch 11 missed), by source ring 4.5, sensing circuit 12.1 (10.1 of it from its 15 resistors), bias 4.2, pump 3.0 ps (the clean-clone CI run of 23ce2bf); the sensing circuit's share is not cut to 6 ps (signoff/pending, budget_ssc_noise)
+   * - G3
+     - the dead-band retrim toggles between two codes, a 15-25 ps phase square wave
+     - high
+     - retrim in the delta-sigma fraction with hysteresis; row retrim_wander
+     - ``logic``: retrim_wander_ps
+     - not built yet (signoff/pending, friar_clock:spec:retrim_wander and retrim_toggle)
+   * - G4
+     - once drawn, the sensing circuit's phase generator fails at every corner
+     - high
+     - the chain ck2 -> p2 sized for its drawn wiring; rows cell_phases and cell_phase_gap on the drawn cell
+     - ``benches/blocks/ssc_phases_tb.sp`` with the extraction's wire loads; cp_ssc: cpssc.phi_width_ps, cpssc.phi_gap_ps
+     - built on the schematic: the chain at twice its width, ssc_phases_tb with the drawn loads of the extraction of layout/cp_ssc.tcl (Magic, 9.3-27.5 fF a net): phi_width_ps 467 / 343 / 563 and phi_gap_ps 114 / 165 / 80 at tt / ss / ff, against 104 / 0 / 280 and 39 / none / 9 before (doc/blocks/ssc.md); the cell is not drawn again, so cpssc.phi_width_ps and cpssc.phi_gap_ps are not printed (signoff/pending, cp_ssc:spec:cell_phases, cell_phase_gap)
+   * - G5
+     - the layout script is a placer and router, and 78 % of the cell is empty
+     - medium
+     - a compact hand floorplan, explicit wires, cell_area at most 4,000 um2
+     - cp_ssc: cell_area, drc, lvs, antennacheck
+     - not built yet (signoff/pending, cp_ssc_cell and cp_ssc:spec:cell_area_max)
+   * - G6
+     - switch charge larger than the signal it serves: about 1.3 fC on Cx at Phi1's opening; the pump left 0.26 fC a period at zero phase error
+     - high
+     - the pump's steering gates redriven by local inverters; dummies or matched gates on x
+     - ``benches/blocks/cp_tb.sp``: q0_max_fc; the sensing circuit's bench: the step on x at each phase edge
+     - pump built: q0_max_fc 0.052 / 0.080 / 0.037 fC a period at tt / ss / ff (cp_tb, doc/blocks/cp.md), the 0.1 fC budget met; sensing circuit measured, not met: up to 1.70 / 1.74 / 1.21 fC a phase edge (benches/blocks/ssc_qx_tb.sp), dummies tried and not adopted (signoff/pending, budget_ssc_switch_charge)
+   * - G7
+     - the model's trim code missed the transistors' balance by 12-16 codes
+     - medium
+     - the fit takes the pump's charge at zero offset (fit_cp_tb), the flop's decision point and the DAC code by code (fit_dac_tb)
+     - ``loop``: trim_code_model_error (run A)
+     - built: the model's code within 3 / 0 / 2 codes of run A's end at tt / ss / ff (the clean-clone CI run of 23ce2bf); against the whole transistor loop at ss the model's code is about 10 codes high (make lock-corners, doc/blocks/run_a.md)
+   * - G8
+     - lock is raised before any window at the final trim code
+     - medium
+     - lock after one good window at the final code; a shorter trim search
+     - ``model`` and ``logic``: lock_us per ratio
+     - not built yet
+   * - G9
+     - the logic is eight times its area target, and a status read can be torn
+     - medium
+     - one synchronised control update, a status snapshot, shared counters
+     - ``flow``: area; ``logic``: a status read during a change
+     - not built yet (signoff/pending, budget_logic_area)
+   * - G10
+     - documents and plots contradict the results
+     - medium
+     - every plot from a make target and the run its caption names; the datasheet in the usual sections
+     - read from a fresh clone
+     - not built yet
+   * - G11
+     - the plan's CI time was wrong
+     - low
+     - CI aims at 30 minutes and stays under 75 on a clean clone; each bench names its cost
+     - ``.ci/run`` time in the README
+     - the clean-clone CI run of 23ce2bf took 62 minutes, under the 75-minute ceiling and over the 30-minute aim (signoff/pending, budget_ci_time); each bench's cost per corner in the README
+   * - G12
+     - a retrim of 1/16 code is too slow for the drift it must follow
+     - medium
+     - two retrim speeds; a logic case for the bias's relaxation after calibration
+     - ``logic``: drift_slow and bias_relax cases
+     - not built yet
+   * - G13
+     - the phase walks after the search, and the DAC's steps defeat a fine retrim
+     - medium
+     - a fine search of the fraction after lock; the model's DAC fitted code by code
+     - ``logic``: retrim_wander_ps on the fitted DAC; ``model``: the DAC from fit_dac_tb
+     - the model's DAC is fitted code by code from fit_dac_tb (DNL 1.24 / 2.29 / 1.14 LSB at tt / ss / ff, the clean-clone CI run of 23ce2bf); the fine search and retrim_wander are not built yet
+   * - G14
+     - the lock-time sum does not close
+     - medium
+     - the trim search budgeted in periods, at most 190
+     - ``model`` and ``logic``: lock_us per ratio and each phase's periods
+     - not built yet
+   * - G15
+     - run A's after-trim window could not tell settled from settling, and no figure held the flop's mismatch
+     - high
+     - the window 40 periods after the last code change, drift at most 0.3 ps a period; the detect bench and row detector_offset
+     - ``loop``: spe_ps, spe_drift_ps; ``detect``: offset_ps (20 seeds at tt)
+     - built: detector_offset met, mean 4.17 ps, sigma 2.42 ps, -3.09 to 11.42 ps about the mean (signoff sim of detect, 20 seeds at tt, doc/blocks/bbpd.md); run A's window opens 40.9-41.9 periods after the last code change with drift at most 0.157 ps a period (the clean-clone CI run of 23ce2bf)
+   * - G16
+     - the CI ceiling had no cost figure for the extracted loop
+     - medium
+     - measure A2 at ff on the extraction before adopting it
+     - README: each bench's cost per corner
+     - not built yet (the loop does not run on the extracted cell)

@@ -1,12 +1,4 @@
-* fit_misc_tb: operating points for the model's fit (model/fit.py): the pump's current per ratio
-* from the bias cell (the loop's own reference), its up/dn mismatch at vc = 0.85 V, the park voltage
-* of vcset on Cp, Cp itself at the corner, and the sensing current per ratio and trim code (the
-* sensing circuit fed by the bias cell, held in its charging state with x held at 0.85 V).
-* Prints: icp_24, icp_28, icp_32 (A, up at vc 0.85 V), idn_32 (A), icp_mismatch ((dn - up)/up at
-* N = 32), vset_v (V), cp_f (F), issc_N_C (A) for N = 24, 28, 32 and codes C = 0, 512, 1023.
-* Every input is a static level (no clock enters this deck).
-* Cost: nine operating points and one 20 ns transient: 13-34 s of one core with the machine's other
-* cores busy (signoff sim of the model bench).
+* ---- fit_misc_tb.sp  operating points for the model fit ------------------------------------
 .include build/kit/tt_27C_1v80.spice
 .include build/netlists/bias.spice
 .include build/netlists/cp.spice

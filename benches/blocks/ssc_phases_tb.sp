@@ -1,31 +1,4 @@
-* ssc_phases_tb: the sensing circuit's phases on the divider's own ck4 and ck2 at 1.0 GHz (F1).
-* Run from the project's root: ngspice -b benches/blocks/ssc_phases_tb.sp (tt), or at any corner
-*   SIGNOFF_CORNER=ss_125C_1v71 python3 -c 'from model import spicerun as s; print(s.run_deck(
-*   "benches/blocks/ssc_phases_tb.sp", "build/run/ssc/phases_ss"))'
-* Cost, one thread: 33-45 s per corner measured on a shared machine (one 21 ns transient of ssc,
-* div4_tspc, div678, div4_mon and bias, and about 12 s reading the kit models).
-* Chain: 1 GHz pulse -> two kit inverters (sky130_fd_sc_hd__inv_2 and inv_4 sizes, kit fets) -> ck
-* (15 fF of the ring's clock wire, 4 fF of the output buffer's gate) -> div4_tspc -> ck4, ck2 -> ssc,
-* with div678 and div4_mon on ck4 as in pll_core. issc from the bias cell itself, settled by the
-* operating point (no ideal current source). N = 32, trim at mid code, vc on 2 pF at 0.85 V.
-* The phase generator's nets carry their drawn capacitance (below).
-* Prints "name = number":
-*   phi1_width_ps, phi2_width_ps   time the Phi1 and Phi2 switch gates (p1, p2) spend above 90 % of VDD,
-*                                  the narrower of two successive ck4 periods
-*   phi1_high_v, phi2_high_v       their highest level in the same two periods
-*   phi_width_ps                   the narrower of phi1_width_ps and phi2_width_ps (row sensing_phases)
-*   phi_gap_ps                     the smallest of the three gaps below
-*   gap_charge_phi1_ps             charge gate off (chgb rising) -> Phi1 on (p1 rising, p1b falling)
-*   gap_phi1_phi2_ps               Phi1 off (p1 falling, p1b rising) -> Phi2 on (p2 rising)
-*   gap_phi2_charge_ps             Phi2 off (p2 falling) -> charge gate on (chgb falling)
-*   t_charge_ps                    charge window (chgb low), 2/f = 2000 ps
-*   ck4_delay_ps                   ck2 falling -> ck4 rising at the sensing circuit's pins (the divider's d)
-*   phi1b_width_ps                 time the Phi1 p-gate drive (p1b) spends below 10 % of VDD
-*   idd_ssc_ua                     the sensing circuit's supply current over the two periods (Issc included)
-*   cin_ck4_ff, cin_ck2_ff         charge the sensing circuit's clock pins draw on a rising edge / VDD, drawn pin wiring included
-* Gaps and the charge window are 50 % crossings, the narrower (smaller) of the two periods.
-* A Phi gate that never reaches 90 % of VDD has width 0 (a runt), read from its measured peak; any other
-* measurement that fails stops the deck with exit code 1 and no figure printed under its name.
+* ---- ssc_phases_tb.sp  sensing circuit phases on the drawn loads ---------------------------
 .include build/kit/tt_27C_1v80.spice
 .include build/netlists/ssc.spice
 .include build/netlists/div4_tspc.spice

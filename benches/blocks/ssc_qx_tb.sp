@@ -1,22 +1,4 @@
-* ssc_qx_tb
-* ---------------------------------------------------------------------------------------------------
-* ssc_qx_tb.sp          sensing circuit, charge on Cx per phase edge
-* ---------------------------------------------------------------------------------------------------
-* Run from the project's root: ngspice -b benches/blocks/ssc_qx_tb.sp (tt), or at any corner through
-* model/spicerun.py (SIGNOFF_CORNER=ss_125C_1v71 ...). Cost, one thread: three transients of 18 ns,
-* 114-161 s a corner measured on a shared machine.
-*
-* The clocks, the bias cell and the load are those of ssc_phases_tb.sp (N = 32, code 512). The first
-* transient reads x just before Phi1 opens. The second starts vc on Cp at that level, so Phi1 shares
-* almost nothing and the steps it leaves are its own switch charge.
-*
-* Each figure is Cx of the corner times the step of x across one edge, between points where no gate
-* moves (10 % into the next gate's swing). The charge gate's edges are read against the Issc ramp
-* extrapolated to the 50 % crossing of chgb, and a third transient at code 0 splits the opening
-* step into the gate's own charge and a late start (t_charge_on_shift_ps). Phi1's opening joins x
-* to vc, so its figure adds the charge that entered Cp (read by integral). Phi2's opening empties x,
-* so its figure is the charge left on Cx at the end of Phi2. qvc_phi1_off_fc is the share of Phi1's
-* closing that stays on Cp.
+* ---- ssc_qx_tb.sp  sensing circuit, charge on Cx per phase edge ---------------------------
 .include build/kit/tt_27C_1v80.spice
 .include build/netlists/ssc.spice
 .include build/netlists/div4_tspc.spice

@@ -61,35 +61,37 @@ bench ran and printed its figure at that corner. Which run makes each figure:
 
 <!-- results table: written by tools/results_table.py; do not edit by hand -->
 
-Figures of the clean-clone CI run of commit d1a7a8a (fresh clone, empty HOME, `.ci/run`) (tools/results_table.py from its spec/values.csv). Each cell is the worst value the row's bench printed at that corner (lo..hi where the row has a range); a blank cell is a corner where the row is not judged; `—` a corner where it ran but printed no figure.
+Figures of the clean-clone CI run of commit 23ce2bf (fresh clone, empty HOME, `.ci/run`) (tools/results_table.py from its spec/values.csv). Each cell is the worst value the row's bench printed at that corner (lo..hi where the row has a range); a blank cell is a corner where the row is not judged; `—` a corner where it ran but printed no figure.
 
 | row | figure | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|---|
 | range_low | osc.fmin_mhz | ≤ 750 MHz | 438.1 | 332.1 | 598.5 | met |
 | range_high | osc.fmax_mhz | ≥ 1000 MHz | 1471 | 1200 | 1841 | met |
 | band_overlap | osc.overlap_pct | ≥ 10 % | 16.6 | 13.6 | 18.4 | met |
-| ref_spur | loop.ref_spur_dbc | ≤ -32 dBc | -61.4 | -66.1 | -68.1 | met |
-| sensing_phases | model.phi_width_ps | ≥ 300 ps | 627.0 | 518.3 | 695.6 | met |
-| peaking | model.peaking_db | ≤ 3 dB | 1.08 | 0.41 | 1.94 | met |
-| bandwidth | model.bw_mhz | 0.6 to 1.6 MHz | 1.1..1.29 | 1..1.09 | 1.29..1.48 | met |
-| lock_time | model.lock_us | ≤ 20 µs | 18 | 17.5 | 18.6 | met |
-| jitter | model.jitter_ps | ≤ 15 ps |  | 10 |  | met |
-| jitter_stretch | model.jitter_ps | ≤ 11 ps (stretch) |  | 10 |  | met |
-| lock | loop.freq_error_ppm | ≤ 1000 ppm | 11.5 | 85.8 | 199.8 | met |
-| lock_typical | lock.freq_error_ppm | ≤ 1000 ppm | 312.6 |  |  | met |
+| ref_spur | loop.ref_spur_dbc | ≤ -32 dBc | -68.3 | -82.7 | -68.4 | met |
+| sensing_phases | model.phi_width_ps | ≥ 300 ps | 467.1 | 342.8 | 563.6 | met |
+| peaking | model.peaking_db | ≤ 3 dB | 1.2 | 0.39 | 1.83 | met |
+| bandwidth | model.bw_mhz | 0.6 to 1.6 MHz | 1.09..1.3 | 1..1.08 | 1.28..1.46 | met |
+| lock_time | model.lock_us | ≤ 20 µs | 17.5 | 18 | 18 | met |
+| jitter | model.jitter_ps | ≤ 15 ps |  | 13.9 |  | met |
+| jitter_stretch | model.jitter_ps | ≤ 11 ps (stretch) |  | 13.9 |  | stretch, not met at ss (gates nothing) |
+| lock | loop.freq_error_ppm | ≤ 1000 ppm | 3.49 | 101.3 | 143.3 | met |
+| lock_typical | lock.freq_error_ppm | ≤ 1000 ppm | 369.3 |  |  | met |
 | lock_cycles_count | loop.cycle_count_error | ≤ 1 counts | 0 | 0 | 0 | met |
-| lock_correction | loop.correction_fc | ≥ 1 fC | 4.85 | 4.56 | 4.65 | met |
-| static_phase_error | loop.spe_ps | ≤ 100 ps | 37 | 25.9 | 37.5 | met |
-| static_phase_error_before_trim | loop.spe_before_trim_ps | ≤ 100 ps (stretch) | 3626 | 11579 | 7201 | stretch, not met at tt, ss, ff (gates nothing) |
-| model_match | loop.step_error_pct | ≤ 20 % | 5.65 | 10.3 | 4.93 | met |
-| monitor_count | loop.fmon_count_error | ≤ 1 counts | 1 | 1 | 0 | met |
-| power | loop.power_mw | ≤ 20 mW | 7.58 |  |  | met |
+| lock_correction | loop.correction_fc | ≥ 1 fC | 4.23 | 4.52 | 3.8 | met |
+| static_phase_error | loop.spe_ps | ≤ 100 ps | 62.6 | 0.4 | 43.5 | met |
+| detector_offset | detect.offset_ps | -30 to 30 ps | -2.54..12 |  |  | met |
+| static_phase_error_before_trim | loop.spe_before_trim_ps | ≤ 100 ps (stretch) | 4278 | 12174 | 6592 | stretch, not met at tt, ss, ff (gates nothing) |
+| model_match | loop.step_error_pct | ≤ 20 % | 13.8 | 12.5 | 9.82 | met |
+| monitor_count | loop.fmon_count_error | ≤ 1 counts | 1 | 0 | 0 | met |
+| power | loop.power_mw | ≤ 20 mW | 7.67 |  |  | met |
 | logic_failures | logic.failures | ≤ 0 failures | 0 |  |  | met |
+| retrim_wander | logic.retrim_wander_ps | ≤ 5 ps | — |  |  | not measured: pending (signoff/pending) |
 | monitor_error | logic.fmon_error_pct | ≤ 0.1 % | 0.0061 |  |  | met |
 | flow_setup_slack | flow.setup_slack_ns | ≥ 0 ns | 0.57 |  |  | met |
 | flow_hold_slack | flow.hold_slack_ns | ≥ 0 ns | 0.054 |  |  | met |
 | flow_violations | flow.violations | ≤ 0 violations | 0 |  |  | met |
-| vc_park | loop.vc_park_pull_mv | ≤ 20 mV | 0.023 | 0.052 | 0.05 | met |
+| vc_park | loop.vc_park_pull_mv | ≤ 20 mV | 0.022 | 0.052 | 0.048 | met |
 
 <!-- end of results table -->
 
@@ -98,41 +100,37 @@ the figures of the runs that led here are in doc/blocks/run_a.md, doc/blocks/run
 doc/blocks/model.md):
 
 - **model**, per ratio 24 / 28 / 32: fn 0.92 / 1.03 / 1.08 MHz at tt, 0.87 / 0.96 / 0.97 at ss,
-  0.97 / 1.06 / 1.16 at ff; zeta 0.56 / 0.52 / 0.63 at tt, 0.59 / 0.61 / 0.66 at ss, 0.45 / 0.49 /
-  0.49 at ff (under the architecture's 0.5 at ff: signoff/pending budget_zeta_ff); loop-gain factor
+  0.97 / 1.06 / 1.16 at ff; zeta 0.57 / 0.50 / 0.65 at tt, 0.59 / 0.61 / 0.66 at ss, 0.46 / 0.49 /
+  0.51 at ff (under the architecture's 0.5 at ff: signoff/pending budget_zeta_ff); loop-gain factor
   x1.22-1.31 at tt, x1.03-1.14 at ss, x1.37-1.45 at ff (R5 allows x0.65-1.5); the model's band and
-  trim code for N = 32: 12 and 645 at tt, 14 and 953 at ss, 9 and 290 at ff. fn at ss, N = 24, is
+  trim code for N = 32: 12 and 652 at tt, 14 and 963 at ss, 9 and 298 at ff. fn at ss, N = 24, is
   0.87 MHz, under the architecture's 0.9 MHz.
-- **model, noise budget** (an estimate, 1 GHz, N = 32): the free-running ring's L(100 kHz) −74.2 /
-  −74.0 dBc/Hz, L(1 MHz) −100.3 / −99.6, L(10 MHz) −123.5 / −122.6 at tt / ss, its 1/f3 corner
-  1.00 MHz at tt and 696 kHz at ss; jitter 10.5 ps at tt and 10.0 ps at ss, by source at ss: ring
-  5.2, sensing circuit 6.8, bias 4.2, pump 3.0, reference 0.26 ps (`doc/plots/phase_noise_ss.png`
-  is of an earlier run). The kit's res_xhigh_po resistors make no noise in ngspice's `.noise`, so
-  the sensing circuit's degeneration resistors are not in it (signoff/pending).
-- **loop, run A** (tt / ss / ff): freq_error_ppm 11.5 / 85.8 / 200; spe_before_trim_ps 3626 / 11579
-  / 7201 (trim at its reset code 512; a stretch row); the model's code for run A's own lock point
-  written 639 / 943 / 290, after the +-8 LSB search 627 / 927 / 278 (the search ends after its
-  first walked code at each corner, 3.33 µs); run A's own after-trim error 3.6 / 77.0 / 7.9 ps;
-  ref_spur_dbc −61.4 / −66.1 / −68.1 (Kv 317 / 287 / 311 MHz/V); step_error_pct 5.7 / 10.3 / 4.9,
-  fn and zeta from the transistor waveform 1.16 MHz, 0.62 / 1.00, 0.53 / 1.13, 0.43 (the model's
-  zeta 0.63 / 0.66 / 0.49); vc_park_pull_mv 0.023 / 0.052 / 0.050. A1 2.22 µs in 26.0 / 24.8 / 29.8
-  minutes (at a lower priority), A2 5.07 µs in 31.0 / 26.8 / 38.7 minutes; run A took 32.8 / 28.3
-  / 40.5 minutes of wall time after the fit's 2.7-3.1.
-- **loop, run B** (tt / ss / ff): vc from the ring search 0.9227 / 0.9695 / 0.7883 V; trim code from
-  the sensing circuit alone 636 / 948 / 288, on the held loop 644 / 967 / 293; spe_ps 37.0 / 25.9 /
-  37.5; drift 2.6 / 5.1 / 3.5 ps a period (the run fails over 20); correction_fc +4.85 / +4.56 /
-  +4.65; ring edges 320 in ten periods at each; the RTL monitor's count error 1 / 1 / 0; power 7.58
-  / 6.66 / 8.77 mW.
+- **model, noise budget** (an estimate, 1 GHz, N = 32, with 4kT/R of every kit resistor): the
+  free-running ring's L(100 kHz) −74.1 / −73.9 dBc/Hz, L(1 MHz) −100.0 / −99.3, L(10 MHz) −123.1 /
+  −122.1 at tt / ss, its 1/f3 corner 846 kHz at tt and 593 kHz at ss; jitter 14.9 ps at tt and
+  13.9 ps at ss (the row is judged at ss), by source at ss: ring 4.5, sensing circuit 12.1 (10.1 of
+  it from its 15 xhigh_po resistors), bias 4.2, pump 3.0, reference 0.24 ps.
+- **loop, run A** (tt / ss / ff): freq_error_ppm 3.5 / 101 / 143; spe_before_trim_ps 4278 / 12174
+  / 6592 (trim at its reset code 512; a stretch row); the model's code for run A's own lock point
+  written 648 / 953 / 297, the search's end 651 / 953 / 299 (within 3 codes); spe_ps from the
+  settled window 62.6 / 0.4 / 43.5 ps, drift 0.045 / 0.010 / 0.157 ps a period; ref_spur_dbc
+  −68.3 / −82.7 / −68.4; step_error_pct 13.8 / 12.5 / 9.8, fn and zeta from the transistor
+  waveform 1.31 MHz, 0.62 / 1.02, 0.52 / 1.23, 0.46; vc_park_pull_mv 0.022 / 0.052 / 0.048. A2
+  7.67 / 6.03 / 7.12 µs in 30.0 / 21.7 / 37.4 minutes; run A 32.8 / 24.8 / 40.2 minutes of wall
+  time after the fit's 8.8 / 9.3 / 10.8.
+- **loop, run B** (tt / ss / ff): vc from the ring search 0.9227 / 0.9695 / 0.7883 V; trim code
+  from the sensing circuit alone 647 / 960 / 297, on the held loop 657 / 979 / 304; spe_start_ps
+  −25.7 / −29.5 / −47.8 (where the bench placed the reference); drift 2.8 / 2.6 / 8.6 ps a period
+  (the run fails over 20); correction_fc +4.23 / +4.52 / +3.80; ring edges 320 in ten periods at
+  each; the RTL monitor's count error 1 / 0 / 0; power 7.67 / 6.74 / 8.86 mW.
 - **flow**: setup slack 0.573 ns, hold slack 0.054 ns (worst of the slow and fast corners), 0 DRC,
-  antenna or unrouted; 39,833 µm² of placed logic cells; 21 minutes beside the other benches
-  (doc/blocks/flow.md).
-- **lock** (tt): freq_error_ppm 313 over the last 16 periods of the 1.55 µs run from the operating
-  point, spe_before_trim_ps 4005, power_mw 7.58 (the buffer into 0.5 pF), vc_lock 0.923 V;
-  `doc/plots/lock_tt.png` (benches/plot_lock.py from this run's lock_wave.txt).
-- **lock-corners** (`make lock-corners`, outside CI; the lock deck with the typical corner's preset,
-  on the ring of commit 5ae8c53 and the earlier bias, before its 0.80 µs release): ss locked at 55 ppm
-  with the reference 15.3 ns ahead (the preset band one too slow), ff did not lock (the preset band
-  30 % fast, vc pulled to 0.38 V). Not run again on the present cells.
+  antenna or unrouted; 39,833 µm² of placed logic cells (doc/blocks/flow.md).
+- **lock** (tt): freq_error_ppm 369 over the last 16 periods of the 1.55 µs run from the operating
+  point, spe_before_trim_ps 4400, power_mw 7.67 (the buffer into 0.5 pF), vc_lock 0.923 V.
+- **lock-corners** (`make lock-corners`, outside CI; the whole transistor loop at two fixed codes
+  for 3.1 µs, at ss on 6a42c55): the loop balances at code 943.3 with 23.7 ps a code, about 10
+  codes under the model's code at the loop's settled vc (doc/blocks/run_a.md, section 5). ff was
+  not run.
 
 Budget misses of the architecture that no row judges are listed in `signoff/pending` under keys with
 no colon, each with its figure; each block's figures against its budget, per corner, are in
@@ -169,16 +167,17 @@ Minutes of one ngspice thread per corner, measured on this machine (8 cores) wit
 beside them; the runs are named in each bench's note. `make test` runs the three corners of each
 sign-off bench side by side, and the planted faults after them. The loop decks start from the
 operating point (doc/failures.md, Loop benches). The whole transistor loop costs 13-14 minutes of
-one core per simulated µs (lock bench: 1.55 µs in 21-22 minutes in the clean-clone CI run of d1a7a8a),
-the settling run 5.3-6.1 minutes per µs at tt and ss and 7.6 at ff with the other benches beside it
-(behavioural ring and dividers, run A's A2 in the same run).
+one core per simulated µs (lock bench: 1.55 µs in 18.8 minutes in the clean-clone CI run of
+23ce2bf), the settling run 3.6-3.9 minutes per µs at tt and ss and 5.3 at ff with the other benches
+beside it (behavioural ring and dividers, run A's A2 in the same run).
 
 | bench | what it runs | cost per corner |
 |---|---|---|
-| `osc` (sign-off) | 16 bands × 3 control voltages with the ring's loads, 48 short transients, 20 ps step | 1.4-1.5 min |
-| `model` (sign-off) | fit (five runs side by side: the ring's bands in two, the sensing circuit's five codes a ratio, the detectors, the operating points), then side by side: lock time of the RTL around the models in Verilator, noise budget (tt and ss only), sensing phases; at a lower priority | clean-clone CI run of d1a7a8a (tt / ss / ff): fit 8.2 / 7.2 / 7.5 min, lock time 1.4 / 1.3 / 1.3, noise budget 11.3 / 9.9 / not run, phases 5.4 / 4.3 / 5.3 |
-| `loop` (sign-off) | the fit without the detectors, then side by side run A (ring fit; A1 2.22 µs at a lower priority; A2 from the model's code for run A's lock point, 5.07 µs when its search ends after one walked code, 0.51 µs more a further code) and run B (ring search, trim search, 0.79 µs of the whole loop, at a lower priority) | clean-clone CI run of d1a7a8a: fit 2.9 / 2.7 / 3.1 min, A2 31.0 / 26.8 / 38.7 min, run A 32.8 / 28.3 / 40.5 min at tt / ss / ff |
-| `lock` (sign-off, tt) | the whole transistor loop alone, 1.55 µs from the operating point, 40 ps largest step, KLU | clean-clone CI run of d1a7a8a: 21-22 min beside the other benches (from the run's process list, sampled once a minute) |
+| `osc` (sign-off) | 16 bands × 3 control voltages with the ring's loads, 48 short transients, 20 ps step | 3.3-3.7 min beside the other benches (clean-clone CI run of 23ce2bf) |
+| `model` (sign-off) | fit (six runs side by side: the ring's bands in two, the sensing circuit's five codes a ratio, the detectors, the pump's charge at zero offset, the operating points), then side by side: lock time of the RTL around the models in Verilator, noise budget (tt and ss only), sensing phases on the drawn wire loads; at a lower priority | clean-clone CI run of 23ce2bf (tt / ss / ff): fit 16.3 / 18.5 / 19.7 min, lock time 1.3 / 1.1 / 1.2, noise budget 9.1 / 7.6 / not run, phases 3.5 / 3.3 / 3.7; the bench 25.3 / 26.1 / 23.5 min |
+| `loop` (sign-off) | the fit with the DAC code by code (fit_dac_tb in eight runs of 128 codes), then side by side run A (ring fit, calibration of the behavioural ck4, A1 2.22 µs at a lower priority, A2 from the model's code for run A's lock point until 26 periods after the step) and run B (ring search, trim search, 0.79 µs of the whole loop, at a lower priority) | clean-clone CI run of 23ce2bf: fit 8.8 / 9.3 / 10.8 min, A2 30.0 / 21.7 / 37.4 min, run A 32.8 / 24.8 / 40.2 min, the bench 41.7 / 34.1 / 51.0 min at tt / ss / ff |
+| `lock` (sign-off, tt) | the whole transistor loop alone, 1.55 µs from the operating point, 40 ps largest step, KLU | clean-clone CI run of 23ce2bf: 18.8 min beside the other benches |
+| `detect` (sign-off, tt) | the bang-bang flop and the PFD with their loads, eleven short transients a sample, 20 fixed mismatch seeds | 20 s a sample alone (doc/blocks/bbpd.md); 1.6-3.9 min a sample in the clean-clone CI run of 23ce2bf |
 | `logic` (sign-off, no corner) | 22 Verilator cases on the model (the duty case included) and the Icarus reset test | 35-60 s |
 | `flow` (sign-off, no corner) | the logic through OpenROAD-flow-scripts on sky130hd, timed at its slow and fast corners | 7.6-8.1 min wall alone, two threads, 11 min of CPU (flow run F, doc/blocks/flow.md) |
 | `dcmon_tb` (block bench, not in the sign-off run) | the duty-cycle monitor on clk_out from outbuf, 40-60 % at 1.0 GHz and 750 MHz | 12.7-14.5 min |
@@ -187,20 +186,18 @@ the settling run 5.3-6.1 minutes per µs at tt and ss and 7.6 at ff with the oth
 | `ring_tb`, `bias_tb`, `div4_mon_tb`, `vcset_tb`, `outbuf_tb`, `cp_mim_tb` | quick looks, start-up, park, edges | under 10 s each |
 | `div4_tspc_tb`, `div678_tb`, `pfd_tb`, `bbpd_tb` | dividers over the ring's range, offset sweeps, reset pulse | 13-25 s, 26-61 s, 38-73 s, 46-92 s |
 | `cp_tb`, `vcmon_tb`, `vcmon_kick_tb` | pump on the real PFD, thresholds, kick | 96-243 s, 75-137 s, 15-35 s |
-| `ssc_tb`, `ssc_phases_tb`, `ssc_fit_tb` | sensing circuit on div4_tspc's clocks: all codes, gaps, noise; phases; V_eq and G at 1 GHz | 18-25 min, 1 min, 1.3-1.7 min |
+| `ssc_tb`, `ssc_phases_tb`, `ssc_qx_tb`, `ssc_fit_tb` | sensing circuit on div4_tspc's clocks: all codes, gaps, noise; phases on the drawn loads; charge on Cx per phase edge; V_eq and G at 1 GHz | 18-25 min, 33-45 s, 100-161 s, 1.3-1.7 min |
+| `fit_cp_tb`, `fit_dac_tb`, `fit_ssc_tb` | the fit's pump charge at zero offset, the DAC at every code (a run of 128 codes), V_eq and G0 at five codes a ratio | about 15 s, 20-35 s alone, 2-4 min |
 | `make crossings` | each block's shortest bench at four crossings | about 46 min of one core |
 
-The clean-clone CI run of commit d1a7a8a (`.ci/run` in a fresh clone with an empty HOME and a copy of
-the shared folder beside it, 8 cores, nothing else running) took 53 minutes, over CI's 45-minute limit
-(signoff/pending, budget_ci_time), and ended SIGNOFF PASS; the table above is of that run. Its spec
-check took 43.6 minutes, the planted faults 9-10 more; 319 minutes of CPU in all (user and system
-time of the whole run), 40 minutes of the 8 cores if no core ever waited. The longest path was the
-loop bench at ff: the fit (3.1 minutes), run A's ring fit (1.8) and A2 (38.7 minutes for 5.07 µs,
-7.6 minutes a µs beside the other benches; 5.3-6.1 at tt and ss). The run before it, of 6f213b5,
-failed at 100 minutes: at ff the loop bench's A2 and run B's loop deck hung in ngspice's transient
-operating point until the 90-minute time-out (doc/failures.md, Loop benches). A second clean-clone
-run, of b9a3b12 (documents and comments changed since d1a7a8a), took 53 minutes again with the same
-figures: spec check 44.1 minutes, faults 8.9, 341 minutes of CPU.
+The clean-clone CI run of commit 23ce2bf (`.ci/run` in a fresh clone with an empty HOME and a copy of
+the shared folder beside it, 8 cores, nothing else running) took 62 minutes, under CI's 75-minute
+ceiling and over its 30-minute aim (signoff/pending, budget_ci_time), and ended SIGNOFF OPEN: every
+row met except retrim_wander, which no bench prints yet (signoff/pending). The table above is of
+that run. Its spec check took 51.0 minutes and the planted faults 10.9 more, 349 minutes of CPU in
+all (user and system time of the whole run). The longest path was the loop bench at ff (51.0
+minutes): the fit with the DAC code by code (10.8), run A's ring fit and calibration (2.5) and A2
+(37.4 minutes for 7.12 µs, 5.3 minutes a µs beside the other benches).
 
 ## Files
 

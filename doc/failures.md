@@ -559,3 +559,15 @@ doc/blocks/bias.md.
   point, a 0.1 mV step of x at a fixed code included; a node shunt of 1e8-1e12 Ohm did not help).
   Fix: gmin 1e-11 S in that deck (about 10 pA a junction, under 1 % of an LSB), and the 1024
   codes as eight runs of 128 side by side, 29-35 s each at ff.
+- **On the drawn wire loads the phase generator failed at every corner** (ssc_phases_tb with the
+  extraction's 9-28 fF a net). Phi widths were 104 / 0 / 280 ps at tt / ss / ff, and at ss a
+  second Phi1 opened inside the charge window. Fix: the chain from ck2 to p2 at twice its width,
+  467 / 343 / 563 ps with gaps of at least 80 ps.
+- **Dummy switches did not bring the charge on Cx under 0.3 fC at every corner.** Half-size
+  dummies on p2 and p1x with Phi1's p side widened cut the Phi edges to 0.11 fC at tt and ss, but
+  Phi1's opening read -0.82 fC at ff because the n and p channels track differently, and the
+  charge gate's edges stayed at -0.23 to -0.67 fC. Not adopted (signoff/pending,
+  budget_ssc_switch_charge).
+- **Run B's held-loop trim is not the whole loop's balance.** At ss it trims to 967 with the PFD
+  in reset, while the whole transistor loop at fixed codes balances at 943 (make lock-corners).
+  Not fixed: run B no longer gives the static phase error.

@@ -19,7 +19,7 @@ corner spread is in their currents.
 |---|---|---|
 | `fit_ring_tb` | ring; ck loaded by div4_tspc (running) and outbuf into 0.5 pF of kit MIM (F4); 16 bands × vc 0.75 / 0.85 / 0.95 V, mean period over rises 5-13 | `f085_k`, `kv_k` = (f095 − f075)/0.2, `kv2_k` = (f095 + f075 − 2 f085)/0.02 |
 | `fit_ssc_tb` | ssc fed by bias, clocked by div4_tspc's own ck4/ck2 (the div4_tspc driven at N·fref through the chain; two kit inverters on ck4 as the inputs of div678 and div4_mon); vc forced at two levels 60 mV apart about a guess of V_eq (the code before plus 0.7 V over the range; measured again around V_eq when it falls outside), each read over whole ck4 periods after the mirror has settled; mean current into vc over whole periods; the operating point from starting guesses of the mirror's source nodes (.nodeset), held only where the first solution is spurious | `ssc_veq_N_C` (zero crossing), `ssc_g0_N_C` = (i_lo − i_hi)/ΔV, N = 24/28/32, C = 0/256/512/768/1023 |
-| `fit_misc_tb` | operating points: cp fed by bias with up (or dn) held on, vc at 0.85 V; ssc fed by bias in its charging state with x held at 0.85 V; vcset on cp_mim with set high; 1 µA for 10 ns into cp_mim | `icp_N`, `icp_mismatch` (N = 32), `ssc_i_N`, `ssc_lsb`, `vset_v`, `cp` |
+| `fit_misc_tb` | operating points: cp fed by bias with up (or dn) held on, vc at 0.85 V; ssc fed by bias in its charging state with x held at 0.85 V; vcset on cp_mim with set high; 1 µA for 10 ns into cp_mim | `icp_N`, `icp_mismatch` (N = 32), `ssc_i_N`, `ssc_lsb`, `vset_v`, `cp`, and `issc_bias_a` (the bias cell's output into the sensing circuit, fit_dac_tb's reference) |
 | `fit_cp_tb` | pfd and cp (reference current from a source), ref and fb aligned through kit inverters, vc on Cp from 0.65 / 0.85 / 1.05 V; the integral of the pump's current over whole reference periods | `cp_q0_065`, `cp_q0_085`, `cp_q0_105` (C a period at zero phase error) |
 | `fit_dac_tb` | ssc in its charging state, x held at 0.85 V, Issc from a source set to the bias cell's output; a DC sweep of all 1024 codes at N = 32 in four decks of 256 | `dac_issc_C` for C = 0..1023, `dac_dnl_max` |
 | `fit_detect_tb` | pfd with ref and fb aligned (pulse widths at VDD/2, periods 2-4); bbpd with fb sliding 4 ps a period from 40 ps early to 40 ps late (bb read 12 ns after each edge); two vcmon copies on vc ramps of 6 mV a period through each threshold | `pfd_on_s`, `bb_offset_s` (± 2 ps), `vcmon_lo`, `vcmon_hi` (± 3 mV) |
@@ -49,6 +49,11 @@ Cost of each deck (one core, `signoff sim` of the model bench, other workers' ru
 of the machine beside it): fit_ring_tb 115 s tt / 125 s ss (39 s alone on an idle machine),
 fit_ssc_tb 89 / 74 s with three codes (116-150 s with five, build/run/fitssc5), fit_detect_tb 85 / 86 s, fit_misc_tb 34 / 17 s: the whole fit 322 s at tt and
 302 s at ss (`fit_s`). `FIT_JOBS=2` runs two decks at once (not used by the bench).
+
+In the clean-clone CI run of 23ce2bf the loop bench's fit, eight decks at once with the DAC in
+eight runs of fit_dac_tb (1.4-2.6 minutes each beside the other benches, 20-35 s alone), took
+8.8 / 9.3 / 10.8 minutes at tt / ss / ff. The model bench's fit leaves the DAC out (its rows do not
+use the balance code) and took 16.3 / 18.5 / 19.7 minutes at its lower priority.
 
 ### The balance code
 

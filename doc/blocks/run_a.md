@@ -62,12 +62,69 @@ names (`model/bench.py`).
 
 ## 4. Results
 
-RESULTS_TABLE
+The figures below are from the loop bench in the clean-clone CI run of 23ce2bf (`.ci/run` in a
+fresh clone with an empty HOME), schematic netlists with their `cw_*` wire loads. The DAC's DNL in
+that run's fit is 1.24 / 2.29 / 1.14 LSB at tt / ss / ff.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| `trim_code_written` (model) | 648 | 953 | 297 |
+| `trim_code_run_a` (search's end) | 651 | 953 | 299 |
+| `trim_code_model_error` (at most 4) | 3 | 0 | 2 |
+| `spe_ps` (row limit 100 ps) | 62.6 | 0.4 | 43.5 |
+| `spe_signed_ps` | −62.6 | +0.4 | −43.5 |
+| `spe_drift_ps` a period (at most 0.3) | 0.045 | 0.010 | 0.157 |
+| `spe_window_periods` | 41.9 | 40.9 | 40.9 |
+| `ck4_fall_trim_ps` | 15.8 | 11.6 | 18.4 |
+| `cal_veq_divider_v`, `cal_veq_behavioural_v` | 0.9138, 0.9202 | 0.9624, 0.9673 | 0.7821, 0.7887 |
+| `freq_error_ppm` (row limit 1000) | 3.5 | 101.3 | 143.3 |
+| `spe_before_trim_ps` (stretch, at most 100) | 4278 | 12174 | 6592 |
+| `ref_spur_dbc` (row limit −32) | −68.3 | −82.7 | −68.4 |
+| `step_error_pct` (row limit 20) | 13.8 | 12.5 | 9.8 |
+| `fn_run_a_mhz`, `zeta_run_a` | 1.310, 0.624 | 1.017, 0.517 | 1.229, 0.459 |
+| model fn (MHz), ζ | 1.080, 0.647 | 0.973, 0.661 | 1.156, 0.509 |
+| search after the release | 4.97 µs | 3.33 µs | 4.42 µs |
+
+The search ends within three codes of the written code at every corner, so the model's balance
+(the pump's charge at zero offset, the flop's decision point and the DAC code by code) holds run
+A's loop. The settled offset lies within about two codes' worth of phase of the flop's centre
+(27 ps a code at ss), because the search stops at the first reversal of the flop's decisions.
 
 ## 5. The whole transistor loop at two codes
 
-LOCK_CORNERS
+`make lock-corners` (`benches/lock_corners.py`) runs the whole transistor loop of
+`benches/run_b_loop.sp` from the operating point at two fixed codes for 3.1 µs after the release,
+with the reference at zero offset and no step, and reads the mean fb − ref over the last 16
+periods. It was run at ss only, on 6a42c55 (the phase generator before its widening), from the fit
+of a loop bench run at ss on the same commit. In that run run A wrote code 940 and its search
+ended there (spe_ps 54.4 ps on its behavioural ring's vc, 0.9601 V), and run B's held loop
+trimmed to 967.
+
+| run | codes | settled offset | drift a period | loop's vc |
+|---|---|---|---|---|
+| the model's code ±5 | 954, 964 | −263.0, −539.5 ps | +0.19, −0.16 ps | 0.9666, 0.9668 V |
+| either side of the first pair's balance | 940, 949 | +78.1, −135.1 ps | −2.20, −1.06 ps | 0.9667, 0.9667 V |
+
+The first pair gives 27.6 ps a code and a balance at code 944.5 (extrapolated). The second pair
+brackets it, with 23.7 ps a code and the balance at code 943.3. Both runs still drift by 1-2 ps a
+period at the end of their 3.1 µs, so that balance is good to about a code. The model's code is 959
+at the ring search's vc (0.9698 V) and 953 at the vc where the whole loop settles (0.9667 V).
+Against the whole transistor loop the model therefore sits about 10 codes high at ss, while it
+holds run A's loop to 0 codes. The held-loop trim, taken with the PFD in reset, is 24 codes above
+the balance. Each pair took 27-30 minutes of wall time, its two runs side by side with other runs.
 
 ## 6. Cost
 
-COST
+Run A's cost at each corner in the same CI run (one core a deck, beside the other benches) is given
+in the table below. A1 and A2 run side by side after the ring fit and the calibration.
+
+| step | tt | ss | ff |
+|---|---|---|---|
+| ring fit | 1.4 min | 1.2 min | 1.2 min |
+| calibration (`run_a_cal.sp`) | 1.2 min | 1.1 min | 1.3 min |
+| A1, 2.22 µs | 23.3 min | 22.3 min | 23.6 min |
+| A2 | 30.0 min for 7.67 µs | 21.7 min for 6.03 µs | 37.4 min for 7.12 µs |
+| run A in all | 32.8 min | 24.8 min | 40.2 min |
+
+A2's length is the search plus 64 periods of hold, the settled window and 26 periods after the
+step.

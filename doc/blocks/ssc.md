@@ -338,8 +338,17 @@ cannot take and checked).
   sensing_phases (model.phi_width_ps). The phase-generator nets carry their drawn capacitance,
   and `phi_gap_ps` is the smallest of the three gaps. Cost: 33-45 s per corner, one thread, on
   this shared machine; about 12 s of it is reading the kit models.
-- `benches/blocks/ssc_qx_tb.sp` — the charge each phase edge puts on Cx (table above), two
-  transients of 18 ns. Cost: 55-74 s per corner, one thread, same machine.
+- `benches/blocks/ssc_qx_tb.sp` — the charge each phase edge puts on Cx (table above), three
+  transients of 18 ns on the clocks, bias cell and load of ssc_phases_tb (N = 32, code 512). The
+  first reads x just before Φ1 opens, and the second starts vc on Cp at that level, so Φ1 shares
+  almost nothing and the steps it leaves are its own switch charge. Each figure is Cx times the
+  step of x across one edge, read where no gate moves (10 % into the next gate's swing). The
+  charge gate's edges are read against the Issc ramp extrapolated to chgb's 50 % crossing, and a
+  third transient at code 0 splits the opening step into the gate's own charge and a late start
+  (`t_charge_on_shift_ps`). Φ1's opening joins x to vc, so its figure adds the charge that entered
+  Cp (by integral). Φ2's opening empties x, so its figure is the charge left on Cx at the end of
+  Φ2. `qvc_phi1_off_fc` is the share of Φ1's closing that stays on Cp. Cost: 100-161 s per corner,
+  one thread, same machine.
 - `benches/blocks/ssc_fit_tb.sp` — V_eq and G at N = 24, 28, 32 and codes 0, 512, 1023, and
   `lsb_mv`, for the model's fit; a second pass centred on the first V_eq where the guess was more
   than 40 mV off. Cost: 76 s (tt) and 104 s (ss), one thread, same machine.
