@@ -127,13 +127,13 @@ def dac_params(figs, rundirs):
     if codes != list(range(1024)):
         raise FitError("fit_dac_tb: %d rows, not the codes 0..1023 in order" % len(rows))
     i = np.array([v for _, v in rows])
-    if not (np.all(i > 0) and i[-1] > i[0]):
-        raise FitError("fit_dac_tb: Issc not positive and rising from code 0 to 1023")
+    if not (np.all(i > 0) and np.all(np.diff(i) > 0)):
+        raise FitError("fit_dac_tb: Issc not positive and rising with the code")
 
     # the steps where two runs meet are checked as each run checks its own
     step = np.diff(i) / ((i[-1] - i[0]) / 1023) - 1
     worst = float(np.max(np.abs(step)))
-    if worst >= 20:
+    if worst >= 3:
         raise FitError("fit_dac_tb: a step %.2f LSB off the mean" % worst)
     p = {"dac_issc_%d" % c: float(v) for c, v in rows}
     p["dac_dnl_max"] = worst

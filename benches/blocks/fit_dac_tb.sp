@@ -190,7 +190,7 @@ let ilo = vecmin(iss)
 set wr_singlescale
 wrdata @@RUNDIR@@/fit_dac_32.txt iss
 let nwant = clast_c - cfirst_c + 1
-if (abs(n - nwant) lt 0.5) and ($nleft eq 0) and (ilo gt 1e-7) and (ilast gt ifirst) and (dnlmax lt 20)
+if (abs(n - nwant) lt 0.5) and ($nleft eq 0) and (ilo gt 1e-7) and (ilast gt ifirst) and (dnlmax lt 3)
   echo "dac_points = $&n"
   echo "dac_redone = $nredo"
   echo "issc_dac_first = $&ifirst"

@@ -187,7 +187,7 @@ beside it (behavioural ring and dividers, run A's A2 in the same run).
 | `div4_tspc_tb`, `div678_tb`, `pfd_tb`, `bbpd_tb` | dividers over the ring's range, offset sweeps, reset pulse | 13-25 s, 26-61 s, 38-73 s, 46-92 s |
 | `cp_tb`, `vcmon_tb`, `vcmon_kick_tb` | pump on the real PFD, thresholds, kick | 96-243 s, 75-137 s, 15-35 s |
 | `ssc_tb`, `ssc_phases_tb`, `ssc_qx_tb`, `ssc_fit_tb` | sensing circuit on div4_tspc's clocks: all codes, gaps, noise; phases on the drawn loads; charge on Cx per phase edge; V_eq and G at 1 GHz | 18-25 min, 33-45 s, 100-161 s, 1.3-1.7 min |
-| `fit_cp_tb`, `fit_dac_tb`, `fit_ssc_tb` | the fit's pump charge at zero offset, the DAC at every code (a run of 128 codes), V_eq and G0 at five codes a ratio | about 15 s, 20-35 s alone, 2-4 min |
+| `fit_cp_tb`, `fit_dac_tb`, `fit_ssc_tb` | the fit's pump charge at zero offset, the DAC at every code (a run of 128 codes), V_eq and G0 at five codes a ratio | 3.2-4.4 min, 1.4-2.6 min a run, 6.0-7.5 min beside the other benches (the loop bench's fit in the clean-clone CI run of 23ce2bf) |
 | `make crossings` | each block's shortest bench at four crossings | about 46 min of one core |
 
 The clean-clone CI run of commit 23ce2bf (`.ci/run` in a fresh clone with an empty HOME and a copy of

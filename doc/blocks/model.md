@@ -51,7 +51,7 @@ fit_ssc_tb 89 / 74 s with three codes (116-150 s with five, build/run/fitssc5), 
 302 s at ss (`fit_s`). `FIT_JOBS=2` runs two decks at once (not used by the bench).
 
 In the clean-clone CI run of 23ce2bf the loop bench's fit, eight decks at once with the DAC in
-eight runs of fit_dac_tb (1.4-2.6 minutes each beside the other benches, 20-35 s alone), took
+eight runs of fit_dac_tb (1.4-2.6 minutes each beside the other benches, 20-35 s with three other runs on the machine), took
 8.8 / 9.3 / 10.8 minutes at tt / ss / ff. The model bench's fit leaves the DAC out (its rows do not
 use the balance code) and took 16.3 / 18.5 / 19.7 minutes at its lower priority.
 

@@ -87,8 +87,9 @@ that run's fit is 1.24 / 2.29 / 1.14 LSB at tt / ss / ff.
 
 The search ends within three codes of the written code at every corner, so the model's balance
 (the pump's charge at zero offset, the flop's decision point and the DAC code by code) holds run
-A's loop. The settled offset lies within about two codes' worth of phase of the flop's centre
-(27 ps a code at ss), because the search stops at the first reversal of the flop's decisions.
+A's loop. The settled offset is at most 62.6 ps, about two codes at the 23.7-27.6 ps a code that
+the whole loop showed at ss. The search stops at the first reversal of the flop's decisions; why it
+stops two codes from the flop's centre at tt was not examined.
 
 ## 5. The whole transistor loop at two codes
 
