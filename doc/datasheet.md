@@ -145,11 +145,12 @@ Every key of `signoff/pending`: rows (friar_clock:spec:ROW) not met yet, parts o
 | budget_ssc_switch_charge | the sensing circuit's switches put up to 1.70 / 1.74 / 1.21 fC on Cx at a phase edge at tt / ss / ff (Phi1's opening the largest; Phi1 closing -1.2, Phi2 closing -1.0 fC; benches/blocks/ssc_qx_tb.sp on the present … |
 | budget_ssc_noise | the sensing circuit's share of the jitter at ss is 12.1 ps (10.1 ps of it the thermal noise of its 15 xhigh_po resistors) against the 6 ps of architecture.md's split; total jitter 13.9 ps at ss (model bench at ss in the … |
 | stretch_jitter | the stretch row jitter_stretch (at most 11 ps at ss) is missed: 13.9 ps (model bench at ss in the clean-clone CI run of 23ce2bf), the sensing circuit's resistors the largest share (budget_ssc_noise); a stretch row gates … |
-| budget_ssc_range | sensing-circuit top code reaches V_eq 1.005 V at ss, N = 32, 1 GHz (budget +-50 % about 0.85 V, 1.275 V; fit_ssc_tb with five codes, build/run/fitssc5): the transistor loop at ss trims to 967 on its held loop (run B in … |
-| budget_ssc_power | sensing circuit 0.19 mW, over a third of the 0.5 mW that PFD, pump, SSC, BBPD, bias and comparators share (doc/blocks/ssc.md) |
+| budget_bias_noise | the bias cell's share of the jitter at ss is 4.2 ps against the 4 ps of architecture.md's split (3.7 ps of it the thermal noise of its 7 xhigh_po resistors; 5.5 ps at tt), model bench at ss and tt in the clean-clone CI … |
+| budget_ssc_range | sensing-circuit top code reaches V_eq 0.994 V at ss, N = 32, 1 GHz (budget +-50 % about 0.85 V, 1.275 V; fit_ssc_tb in the loop bench's fit of the clean-clone CI run of 23ce2bf): the transistor loop at ss trims to 979 … |
+| budget_ssc_power | sensing circuit 217 / 211 / 226 uA from VDD at tt / ss / ff with Issc (about 0.39 mW at tt) on the drawn wire loads since its phase generator was widened (ssc_phases_tb, doc/blocks/ssc.md; 108 uA, 0.19 mW, on the … |
 | budget_cp_mim_spread | Cp moves +12.2 / -11.5 % at the cap corners and crossings (budget +-11 %) (doc/crossings.md) |
 | budget_bias_spread | the bias currents follow the poly resistor: -34 to +55 % at the crossings ss_m40C_1v71, ff_125C_1v71, ss_125C_1v71_rclo, ff_m40C_1v89_rchi; by arithmetic the pump alone moves Icp Kv / Cp by x0.69-1.69 against x0.65-1.5 … |
-| budget_logic_area | the OpenROAD flow places 39,833 um2 of logic cells (the flow bench in the clean-clone CI run of d1a7a8a, as in flow run F of doc/blocks/flow.md; 39,286 um2 in flow run D of doc/blocks/flow.md before pemon's longer … |
+| budget_logic_area | the OpenROAD flow places 39,833 um2 of logic cells (the flow bench in the clean-clone CI run of 23ce2bf, as in flow run F of doc/blocks/flow.md; 39,286 um2 in flow run D of doc/blocks/flow.md before pemon's longer … |
 | budget_zeta_ff | zeta at ff is 0.455 / 0.492 / 0.509 at N = 24 / 28 / 32 (model bench at ff in the clean-clone CI run of 23ce2bf), under the 0.5 that the architecture holds at every corner and ratio; run A's step response at ff gives … |
 | budget_fn | fn at ss, N = 24, is 0.865 MHz, under the 0.9-1.5 MHz that the architecture holds at every corner and ratio for the jitter (model bench at ss in the clean-clone CI run of 23ce2bf) |
 | budget_bias_startup | the bias cell's start-up replica (780af72) leaves the filter's bypass within 0.17 / 0.24 mV of the operating point at tt / ff, but at ss 2.3 mV off it (0.35 % of issc, about 10 codes of the sensing circuit), which … |
