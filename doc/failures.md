@@ -571,3 +571,16 @@ doc/blocks/bias.md.
 - **Run B's held-loop trim is not the whole loop's balance.** At ss it trims to 967 with the PFD
   in reset, while the whole transistor loop at fixed codes balances at 943 (make lock-corners).
   Not fixed: run B no longer gives the static phase error.
+
+## The drawn cell's bench
+
+- **The cell bench's trim search read -9.5 uA at some codes.** At code 512 at tt the mirror's
+  source node sph solved at -7.4 kV (the kit xhigh_po resistor's second solution), the mirror then
+  fed almost nothing to Cx, and Phi1 drew about Cx times vc from vc each period. Other codes and
+  nodes did the same at ss (spc4 at code 660), and a .nodeset or a 0.2 mV nudge of vhold found
+  another false point at the next code. Fix: benches/cpssc.sp holds the nine source nodes at t = 0
+  at their values from one checked operating point at the corner's start code, and fails if any
+  falls below 1 V. The same codes then give the currents of a clean start within 2 nA.
+- **The trim search needed 7 or 8 tries.** A secant step that landed on a bracket's end fell back to
+  halving. Fix: the search starts from a bracket 48 codes wide about the corner's code and a step on
+  a bracket's end moves one code inside it, so every corner ends in 4 tries of 40 ns.
