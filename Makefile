@@ -7,11 +7,12 @@ CELLS      := ring div4_tspc div678 div4_mon pfd bbpd cp bias ssc cp_mim vcset v
 NETLISTS   := $(CELLS:%=build/netlists/%.spice)
 KIT        := $(CORNERS:%=build/kit/%.spice)
 XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON     ?= python3
 OSCRUN     := build/signoff/friar_clock.sim.osc/spec/osc/tt_27C_1v80
 BLOCK_BENCHES := $(wildcard benches/blocks/*_tb.sp)
 
-.PHONY: all setup netlists kit lock lock-corners test plots blocks equations behavioural model logic crossings flow layout selftest datasheet clean
+.PHONY: all setup netlists kit lock lock-corners test plots blocks equations behavioural model logic crossings flow layout layout-plot selftest datasheet clean
 
 all: lock
 
@@ -46,9 +47,14 @@ lock-corners: netlists kit
 	  $(PYTHON) benches/lock_corners.py $$c | tee build/lock_corners_$$c.txt || { echo "lock-corners: $$c failed"; bad=1; }; \
 	done; exit $$bad
 
-# The project's test: the whole sign-off run; its last line is the verdict.
-test: netlists
-	signoff run $(CONFIG)
+# The project's test: the sign-off runs of the loop and of the drawn cell, side by side on the
+# 8 cores; each output ends in its verdict (build/test-friar_clock.txt, build/test-cp_ssc.txt).
+test: netlists layout
+	@signoff run signoff/cp_ssc.toml -j 2 > build/test-cp_ssc.txt 2>&1 & cell=$$!; \
+	signoff run $(CONFIG) -j 6 > build/test-friar_clock.txt 2>&1; loop=$$?; \
+	wait $$cell; cellst=$$?; \
+	cat build/test-cp_ssc.txt; echo; cat build/test-friar_clock.txt; \
+	test $$loop -eq 0 -a $$cellst -eq 0
 
 # The self-test report: the health registers on the RTL around the real-number models, each corner
 # and ratio (build/selftest/report.md, doc/selftest.md). Exit 2: a run could not run; 1: an item failed.
@@ -61,15 +67,27 @@ datasheet: setup
 	$(PYTHON) tools/datasheet.py --from $(RUN)
 
 # The drawn pump-and-sensing cell: its schematic netlist for LVS (the cells' wire-load estimates
-# left out: lvs_ignore), its GDS from the Magic script (about 5 s), then
-# `signoff run signoff/cp_ssc.toml` (DRC, LVS, extraction and the cpssc bench: about 48 min on two
-# cores; not in the sign-off run of make test, see signoff/pending).
+# left out: lvs_ignore), its GDS from the Magic script (about 10 s), and Magic's antenna check on
+# its extraction, which fails the layout on any violation.
 build/netlists/cp_ssc.spice: xschem/cp_ssc.sch xschem/cp_ssc.sym xschem/cp.sch xschem/ssc.sch xschem/cp_mim.sch
 	@mkdir -p build/netlists "$${HOME:-/tmp}/.xschem"
 	xschem --rcfile $(XSCHEMRC) -n -s -q -x -o build/netlists --tcl 'set undo_type memory; set top_is_subckt 1; set lvs_ignore 1' $<
 build/layout/cp_ssc.gds: layout/cp_ssc.tcl
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/cp_ssc.tcl
-layout: netlists build/netlists/cp_ssc.spice build/layout/cp_ssc.gds
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/cp_ssc.tcl > build/layout/draw.log 2>&1 || { tail -20 build/layout/draw.log; exit 1; }
+build/layout/antenna.log: build/layout/cp_ssc.gds
+	@mkdir -p build/layout/antenna
+	printf 'gds read ../cp_ssc.gds\nload cp_ssc\nextract do local\nextract all\nantennacheck\nquit -noprompt\n' > build/layout/antenna/run.tcl
+	cd build/layout/antenna && magic -dnull -noconsole -rcfile $(MAGICRC) run.tcl > ../antenna.tmp 2>&1
+	@grep -q 'antennacheck finished' build/layout/antenna.tmp || { echo "layout: the antenna check did not finish (build/layout/antenna.tmp)"; exit 1; }
+	@if grep -q 'Antenna violation' build/layout/antenna.tmp; then grep 'Antenna violation' build/layout/antenna.tmp | head; echo "layout: antenna violations"; exit 1; fi
+	mv build/layout/antenna.tmp $@
+	@echo "layout: antenna check clean"
+layout: netlists build/netlists/cp_ssc.spice build/layout/antenna.log
+
+# The layout plot, from the GDS of this build.
+layout-plot: layout
+	$(PYTHON) tools/plot_layout.py build/layout/cp_ssc.gds doc/plots/cp_ssc_layout.png
 
 # The logic through the OpenROAD flow on sky130hd (12-15 min wall, two threads) and its figures.
 flow:

@@ -96,17 +96,17 @@ let v50 = 0.5*vd
 let ps = 1e12
 
 * ---- 1. trim search, vc held
-* The search starts from a bracket 48 codes wide about the corner's code in the run of record
+* The search starts from a bracket 48 codes wide about the corner's code on the extracted cell
 * (doc/blocks/cp_ssc.md); the corner is told by its supply. One try is 8 ns of settling and one
 * reference period averaged. Secant steps widen a bracket that misses, then close it to one code.
 * Where the start code's own operating point is false, it is found again with vhold 0.2 mV higher,
 * which moves only the first iterations.
-let c0 = 441
+let c0 = 721
 if vd lt 1.75
-  let c0 = 628
+  let c0 = 927
 end
 if vd gt 1.85
-  let c0 = 275
+  let c0 = 529
 end
 * one operating point at the start code, its source nodes kept for the held starts
 alterparam code = $&c0
@@ -152,6 +152,7 @@ alterparam vhold = 0.85
 alterparam hold = 1
 setplot const
 
+let notrim = 0
 let lo = -1
 let ilo = 0
 let hi = 2000
@@ -218,8 +219,9 @@ while ntry lt 8
       let cnext = cs
     else
       if ik eq ia
-        echo "ERROR cpssc: two codes gave the same current"
-        quit 1
+        echo "cpssc: two codes gave the same current, so the code does not reach vc"
+        let notrim = 1
+        break
       end
       let cs = floor(cprev - ik*(cprev - ca)/(ik - ia) + 0.5)
       let cs = max(0, min(1023, cs))
@@ -236,9 +238,20 @@ while ntry lt 8
   let ca = cprev
   let ia = ik
 end
-if lo lt 0 or hi gt 1023
-  echo "ERROR cpssc: the trim search found no code on one side of zero current (lo $&lo, hi $&hi)"
-  quit 1
+if notrim eq 0 and (lo lt 0 or hi gt 1023)
+  if (lo lt 0 and hi eq 0) or (hi gt 1023 and lo eq 1023)
+    echo "cpssc: no code up to the end of the range brings the current through zero (lo $&lo, hi $&hi)"
+    let notrim = 1
+  else
+    echo "ERROR cpssc: the trim search found no code on one side of zero current (lo $&lo, hi $&hi)"
+    quit 1
+  end
+end
+* A cell that no code can trim cannot hold the loop locked: its spur is written as 0 dBc, the
+* carrier's own level, and the bench stops there.
+if notrim gt 0
+  echo "ref_spur_dbc = 0"
+  quit 0
 end
 if hi - lo gt 1
   echo "ERROR cpssc: the trim search ended with zero current between codes $&lo and $&hi"

@@ -181,13 +181,13 @@ or run that covers it. Severity: *high* stops a row of the specification,
      - high
      - the chain ck2 -> p2 sized for its drawn wiring; rows cell_phases and cell_phase_gap on the drawn cell
      - ``benches/blocks/ssc_phases_tb.sp`` with the extraction's wire loads; cp_ssc: cpssc.phi_width_ps, cpssc.phi_gap_ps
-     - built on the schematic: the chain at twice its width, ssc_phases_tb with the drawn loads of the extraction of layout/cp_ssc.tcl (Magic, 9.3-27.5 fF a net): phi_width_ps 467 / 343 / 563 and phi_gap_ps 114 / 165 / 80 at tt / ss / ff, against 104 / 0 / 280 and 39 / none / 9 before (doc/blocks/ssc.md); the cell is not drawn again, so cpssc.phi_width_ps and cpssc.phi_gap_ps are not printed (signoff/pending, cp_ssc:spec:cell_phases, cell_phase_gap)
+     - built: on the extracted drawn cell (signoff run of signoff/cp_ssc.toml, doc/blocks/cp_ssc.md) phi_width_ps 647 / 542 / 717 and phi_gap_ps 96 / 131 / 70 at tt / ss / ff, rows cell_phases and cell_phase_gap met at every corner
    * - G5
      - the layout script is a placer and router, and 78 % of the cell is empty
      - medium
      - a compact hand floorplan, explicit wires, cell_area at most 4,000 um2
      - cp_ssc: cell_area, drc, lvs, antennacheck
-     - not built yet (signoff/pending, cp_ssc_cell and cp_ssc:spec:cell_area_max)
+     - built: layout/cp_ssc.tcl draws five parts with explicit wires; drc, lvs and pex pass, antennacheck clean (make layout), the planted fault caught; cell_area 4,681 um2 against 4,000 (signoff/pending, cp_ssc:spec:cell_area_max)
    * - G6
      - switch charge larger than the signal it serves: about 1.3 fC on Cx at Phi1's opening; the pump left 0.26 fC a period at zero phase error
      - high

@@ -1,905 +1,1373 @@
-# cp_ssc: the pump-and-sensing cell of friar-clock (xschem/cp_ssc.sch) drawn in Magic.
-# Run from the project's root:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/cp_ssc.tcl
-# Writes build/layout/cp_ssc.gds (and the .mag cells in build/layout/mag/).
-#
-# Plan. Every device comes from the kit's generators (sky130::sky130_fd_pr__*_draw), each in its own
-# guard ring (the ring is its body tap). Devices stand in rows of one well kind, their rings
-# bottom-aligned on a local-interconnect bar that carries the body to vss or vdd. Above each row is
-# its channel: one horizontal metal-1 track per net of the row; each source/drain column and each
-# gate goes up to its track on its own metal-2 stub. A net that is in more than one channel, a port,
-# and the nets of the MIM plates run on a vertical metal-2 line in the spine at the left; the ports
-# are labelled on those lines at the top. Metal 3 and metal 4 are left to the MIM capacitors, which
-# sit over the rows: Cp's bottom plate (metal 3) is vss and screens vc's top plate (metal 4) from
-# every wire below it.
-#
-# Circuit-minded choices:
-# - Pump: the UP and DN units (6 + 1 + 2: N = 24 / 28 / 32) stand one finger each in the order
-#   6 2 6 6 1 6 6 2 6 (common centroid), with a dummy at each end; source, enable and cascode rows in
-#   the same order, so the steering pairs see one centroid.
-# - The sensing circuit's binary mirror (fixed half, coarse bits, feeders, diode) is one array of
-#   1.5/1 um PMOS fingers, the array closed by dummies at both ends.
-# - vc runs on the lowest track of its channels (next to the devices) and its spine line lies
-#   between two vss lines; ck4, ck2 and the phase lines stay in the sensing circuit's logic rows,
-#   away from the pump's channels.
-# - Cx's switches (charge gate, dump, share and empty), the sensing cascode and the pump's steering
-#   pairs stand in one NMOS row and the PMOS row over it, sharing one channel (x, vc, s on one track
-#   each), with Cx over them; the phase generator's two rows just below, the UP cascodes below
-#   those and the DN cascodes above.
-
+# ---- cp_ssc.tcl  pump, sensing circuit and Cp in Magic ----
 set ROOT [pwd]
-# every cell is drawn afresh: no cell of an earlier run may be read back
 file delete -force $ROOT/build/layout/mag
 file mkdir $ROOT/build/layout/mag
 cd $ROOT/build/layout/mag
+
+# ---- drawing helpers (um) ----------------------------------------------------------------------
+
 snap internal
 drc off
 
-# ---------------------------------------------------------------- geometry helpers (um)
 proc um {x} { return [expr {int(round($x * 200.0))}] }
-proc B {x0 y0 x1 y1} { box values [um $x0] [um $y0] [um $x1] [um $y1] }
-proc P {layer x0 y0 x1 y1} { B [expr {min($x0,$x1)}] [expr {min($y0,$y1)}] [expr {max($x0,$x1)}] [expr {max($y0,$y1)}]; paint $layer }
-proc bb {l} { return [lmap v $l {expr {$v / 200.0}}] }
-
-# via1 centred at (x, y): 0.26 cut box, metal 1 and metal 2 lengthened north and south.
+proc B {x0 y0 x1 y1} { box values [um [expr {min($x0,$x1)}]] [um [expr {min($y0,$y1)}]] [um [expr {max($x0,$x1)}]] [um [expr {max($y0,$y1)}]] }
+# P layer x0 y0 x1 y1: paint a rectangle
+proc P {layer x0 y0 x1 y1} { B $x0 $y0 $x1 $y1; paint $layer }
+# W layer w x0 y0 x1 y1: a wire of width w from (x0,y0) to (x1,y1), horizontal or vertical
+proc W {layer w x0 y0 x1 y1} {
+    set h [expr {$w / 2.0}]
+    if {$y0 == $y1} { P $layer [expr {min($x0,$x1)-$h}] [expr {$y0-$h}] [expr {max($x0,$x1)+$h}] [expr {$y0+$h}]
+    } else { P $layer [expr {$x0-$h}] [expr {min($y0,$y1)-$h}] [expr {$x0+$h}] [expr {max($y0,$y1)+$h}] }
+}
+# L layer x0 y0 x1 y1 ...: a path of 0.14 (li 0.17) wide segments through the points, corners filled
+proc L {layer args} {
+    set w [expr {$layer eq "locali" ? 0.17 : ($layer eq "metal3" ? 0.3 : 0.14)}]
+    foreach {x0 y0} [lrange $args 0 1] break
+    foreach {x1 y1} [lrange $args 2 end] { W $layer $w $x0 $y0 $x1 $y1; set x0 $x1; set y0 $y1 }
+}
+# mc: li to metal1 contact at (x,y);  v1: metal1 to metal2;  v2: metal2 to metal3 (with pads)
+proc mc {x y} {
+    P locali [expr {$x-0.085}] [expr {$y-0.085}] [expr {$x+0.085}] [expr {$y+0.085}]
+    P metal1 [expr {$x-0.13}] [expr {$y-0.145}] [expr {$x+0.13}] [expr {$y+0.145}]
+    P mcon   [expr {$x-0.085}] [expr {$y-0.085}] [expr {$x+0.085}] [expr {$y+0.085}]
+}
 proc v1 {x y} {
     P metal1 [expr {$x-0.13}] [expr {$y-0.18}] [expr {$x+0.13}] [expr {$y+0.18}]
     P metal2 [expr {$x-0.13}] [expr {$y-0.18}] [expr {$x+0.13}] [expr {$y+0.18}]
     P via1   [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
 }
-# via2 and via3 with the kit's own enclosures.
 proc v2 {x y} {
     P metal3 [expr {$x-0.25}] [expr {$y-0.25}] [expr {$x+0.25}] [expr {$y+0.25}]
     B [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}]; sky130::via2_draw
 }
-proc v3 {x y} { B [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]; sky130::via3_draw }
-# mcon from local interconnect to metal 1, centred at (x, y).
-proc mc {x y} {
-    P metal1 [expr {$x-0.13}] [expr {$y-0.145}] [expr {$x+0.13}] [expr {$y+0.145}]
-    P mcon   [expr {$x-0.085}] [expr {$y-0.085}] [expr {$x+0.085}] [expr {$y+0.085}]
+# poly contact (gate pad) at (x,y): poly, licon and li; mc on top for metal1
+proc pc {x y} {
+    P poly [expr {$x-0.165}] [expr {$y-0.165}] [expr {$x+0.165}] [expr {$y+0.165}]
+    P polycont [expr {$x-0.085}] [expr {$y-0.085}] [expr {$x+0.085}] [expr {$y+0.085}]
+    P locali [expr {$x-0.085}] [expr {$y-0.165}] [expr {$x+0.085}] [expr {$y+0.165}]
+}
+# tap strip: kind p (p+ tap to the substrate, vss) or n (n+ tap in an n-well, vdd); li over it,
+# mcon to metal1 every 0.5 um along its length. At least 0.34 wide.
+proc tap {kind x0 y0 x1 y1} {
+    set d [expr {$kind eq "p" ? "psd" : "nsd"}]
+    set c [expr {$kind eq "p" ? "psc" : "nsc"}]
+    P $d $x0 $y0 $x1 $y1
+    if {$x1 - $x0 >= $y1 - $y0} {
+        set ym [expr {($y0+$y1)/2.0}]
+        P $c [expr {$x0+0.15}] [expr {$ym-0.085}] [expr {$x1-0.15}] [expr {$ym+0.085}]
+        P locali [expr {$x0+0.02}] [expr {$ym-0.085}] [expr {$x1-0.02}] [expr {$ym+0.085}]
+    } else {
+        set xm [expr {($x0+$x1)/2.0}]
+        P $c [expr {$xm-0.085}] [expr {$y0+0.15}] [expr {$xm+0.085}] [expr {$y1-0.15}]
+        P locali [expr {$xm-0.085}] [expr {$y0+0.02}] [expr {$xm+0.085}] [expr {$y1-0.02}]
+    }
+}
+# guard ring of tap strips 0.34 wide, outer edge x0 y0 x1 y1: the sides stop short of the top and
+# bottom strips, whose contacts would otherwise overlap theirs, and li joins the corners
+proc ring {kind x0 y0 x1 y1} {
+    tap $kind $x0 $y0 $x1 [expr {$y0+0.34}]
+    tap $kind $x0 [expr {$y1-0.34}] $x1 $y1
+    foreach x [list $x0 [expr {$x1-0.34}]] {
+        tap $kind $x [expr {$y0+0.34}] [expr {$x+0.34}] [expr {$y1-0.34}]
+        P locali [expr {$x+0.085}] [expr {$y0+0.085}] [expr {$x+0.255}] [expr {$y1-0.085}]
+    }
 }
 
-# Place CELL with its origin at (x, y) um. getcell puts the cell's fixed box (FIXED_BBOX, which the
-# generators set), not its drawn extent, at the box corner.
-array set FIXED {}
-proc place {cell x y} {
-    global FIXED
-    set ll [list [expr {[um $x] + [lindex $FIXED($cell) 0]}] [expr {[um $y] + [lindex $FIXED($cell) 1]}]]
-    box values {*}$ll {*}$ll
-    getcell $cell
-}
-proc fixed {cell} {
-    global FIXED
-    set fb {}
-    catch {set fb [property FIXED_BBOX]}
-    if {[llength $fb] != 4} { select top cell; set fb [box values] }
-    set FIXED($cell) $fb
-}
-
-# ---------------------------------------------------------------- device cells from the generators
-# Each distinct device is one cell; what the routing needs is measured on it: the cell's box, the
-# metal-1 box (source/drain columns and gate pads) and the ring's local-interconnect box.
-array set CELL {}
-proc mkmos {model w l nf {down 0}} {
-    global CELL
-    set name [string map {. p} "${model}_w${w}_l${l}_f${nf}[expr {$down ? {_d} : {}}]"]
-    if {[info exists CELL($name)]} { return $name }
-    load $name
-    box values 0 0 0 0
-    set p [dict merge [sky130::sky130_fd_pr__${model}_defaults] \
-               [list w $w l $l nf $nf m 1 guard 1 topc [expr {!$down}] botc $down full_metal 1]]
-    sky130::sky130_fd_pr__${model}_draw $p
-    select top cell
-    set cb [box values]
-    box values {*}$cb
-    select clear; select area metal1; set m1 [select bbox]
-    select clear; select area locali; set li [select bbox]
-    select clear
-    fixed $name
-    save $name
-    set CELL($name) [list mos [bb $cb] [bb $m1] [bb $li] $nf]
-    return $name
-}
-# Resistor: a snake with an even number of legs (both ends at the bottom); Magic counts each bend,
-# so the legs are shortened to give the schematic's length (1.21 um + 0.13 um a bend, measured by
-# extraction on this generator). Under 2.4 um one straight leg, its ends at the bottom and top.
-proc mkres {l} {
-    global CELL
-    set nx [expr {$l < 2.4 ? 1 : 2 * int(ceil($l / 20.0))}]
-    set extra [expr {$nx == 1 ? 0.0 : 1.21 + 0.13 * ($nx - 1)}]
-    set seg [expr {round(($l - $extra) / $nx * 100.0) / 100.0}]
-    set name [string map {. p} "res_xhigh_l${l}"]
-    if {[info exists CELL($name)]} { return $name }
-    load $name
-    box values 0 0 0 0
-    set p [dict merge [sky130::sky130_fd_pr__res_xhigh_po_0p35_defaults] \
-               [list l $seg nx $nx snake [expr {$nx > 1}] guard 1 full_metal 1]]
-    sky130::sky130_fd_pr__res_xhigh_po_0p35_draw $p
-    select top cell
-    set cb [box values]
-    box values {*}$cb
-    select clear; select area locali; set li [select bbox]
-    # the ends: the generator puts the outer legs' contact pads (0.35 um wide) 0.48 um inside the
-    # ring's local interconnect (0.17 um wide)
-    set r [bb $li]
-    set t [list [expr {[lindex $r 0] + 0.65}] [expr {[lindex $r 1] + 0.65}] [expr {[lindex $r 2] - 0.65}] [expr {[lindex $r 3] - 0.65}] $nx]
-    select clear
-    fixed $name
-    save $name
-    set CELL($name) [list res [bb $cb] $t $r 1]
-    return $name
-}
-proc mkmim {w} {
-    global CELL
-    set name [string map {. p} "mim_w${w}"]
-    if {[info exists CELL($name)]} { return $name }
-    load $name
-    box values 0 0 0 0
-    set p [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [list w $w l $w bconnect 0]]
-    sky130::sky130_fd_pr__cap_mim_m3_1_draw $p
-    select top cell
-    set cb [box values]
-    box values {*}$cb
-    select clear; select area metal4; set m4 [select bbox]
-    select clear; select area metal3; set m3 [select bbox]
-    select clear
-    fixed $name
-    save $name
-    set CELL($name) [list mim [bb $cb] [bb $m4] [bb $m3] 1]
-    return $name
-}
-
-# ---------------------------------------------------------------- the circuit, row by row
-# Each row group: well (n, p, or pd: a PMOS row standing over the NMOS row before it, the two
-# sharing one channel, as CMOS gates are drawn), then devices: NAME MODEL W L FINGERS DRAIN GATE SOURCE
-# (a resistor: NAME res L END1 END2). Multi-finger devices share their diffusion; a row that is
-# full goes on in a new row of the same group. Dummies (DUM*) have every terminal on the rail.
-set GROUPS {
-  {n "sensing: fine DAC diode and sinks (cascoded)" {
-    ssc_MNFD  nfet_01v8 0.42 4 32 s_nfdd s_nfd vss
-    ssc_MNF4  nfet_01v8 0.42 4 16 s_dg4 s_nfd vss
-    ssc_MNF3  nfet_01v8 0.42 4 8 s_dg3 s_nfd vss
-    ssc_MNF2  nfet_01v8 0.42 4 4 s_dg2 s_nfd vss
-    ssc_MNF1  nfet_01v8 0.42 4 2 s_dg1 s_nfd vss
-    ssc_MNF0  nfet_01v8 0.42 4 1 s_dg0 s_nfd vss
-    ssc_MNFS  nfet_01v8 0.42 4 1 s_dgs s_nfd vss
-    ssc_MNFDC nfet_01v8 0.42 1 32 s_nfd issc s_nfdd
-    ssc_MNF4C nfet_01v8 0.42 1 16 s_df4 issc s_dg4
-    ssc_MNF3C nfet_01v8 0.42 1 8 s_df3 issc s_dg3
-    ssc_MNF2C nfet_01v8 0.42 1 4 s_df2 issc s_dg2
-    ssc_MNF1C nfet_01v8 0.42 1 2 s_df1 issc s_dg1
-    ssc_MNF0C nfet_01v8 0.42 1 1 s_df0 issc s_dg0
-    ssc_MNFSC nfet_01v8 0.42 1 1 s_dfs issc s_dgs
-  }}
-  {n "sensing: fine DAC steering switches" {
-    ssc_MSF0A nfet_01v8 0.42 0.15 1 s_m s_t0b s_df0
-    ssc_MSF0B nfet_01v8 0.42 0.15 1 vdd t0 s_df0
-    ssc_MSF1A nfet_01v8 0.42 0.15 1 s_m s_t1b s_df1
-    ssc_MSF1B nfet_01v8 0.42 0.15 1 vdd t1 s_df1
-    ssc_MSF2A nfet_01v8 0.42 0.15 1 s_m s_t2b s_df2
-    ssc_MSF2B nfet_01v8 0.42 0.15 1 vdd t2 s_df2
-    ssc_MSF3A nfet_01v8 0.42 0.15 1 s_m s_t3b s_df3
-    ssc_MSF3B nfet_01v8 0.42 0.15 1 vdd t3 s_df3
-    ssc_MSF4A nfet_01v8 0.42 0.15 1 s_m s_t4b s_df4
-    ssc_MSF4B nfet_01v8 0.42 0.15 1 vdd t4 s_df4
-    ssc_MSFSA nfet_01v8 0.42 0.15 1 s_m s_dsmb s_dfs
-    ssc_MSFSB nfet_01v8 0.42 0.15 1 vdd dsm s_dfs
-  }}
-  {n "sensing: trim-bit inverters, NMOS" {
-    ssc_MNIT0 nfet_01v8 0.42 0.15 1 s_t0b t0 vss
-    ssc_MNIT1 nfet_01v8 0.42 0.15 1 s_t1b t1 vss
-    ssc_MNIT2 nfet_01v8 0.42 0.15 1 s_t2b t2 vss
-    ssc_MNIT3 nfet_01v8 0.42 0.15 1 s_t3b t3 vss
-    ssc_MNIT4 nfet_01v8 0.42 0.15 1 s_t4b t4 vss
-    ssc_MNIT5 nfet_01v8 0.42 0.15 1 s_t5b t5 vss
-    ssc_MNIT6 nfet_01v8 0.42 0.15 1 s_t6b t6 vss
-    ssc_MNIT7 nfet_01v8 0.42 0.15 1 s_t7b t7 vss
-    ssc_MNIT8 nfet_01v8 0.42 0.15 1 s_t8b t8 vss
-    ssc_MNIT9 nfet_01v8 0.42 0.15 1 s_t9b t9 vss
-    ssc_MNIDSM nfet_01v8 0.42 0.15 1 s_dsmb dsm vss
-  }}
-  {pd "sensing: trim-bit inverters, PMOS" {
-    ssc_MPIT0 pfet_01v8 0.84 0.15 1 s_t0b t0 vdd
-    ssc_MPIT1 pfet_01v8 0.84 0.15 1 s_t1b t1 vdd
-    ssc_MPIT2 pfet_01v8 0.84 0.15 1 s_t2b t2 vdd
-    ssc_MPIT3 pfet_01v8 0.84 0.15 1 s_t3b t3 vdd
-    ssc_MPIT4 pfet_01v8 0.84 0.15 1 s_t4b t4 vdd
-    ssc_MPIT5 pfet_01v8 0.84 0.15 1 s_t5b t5 vdd
-    ssc_MPIT6 pfet_01v8 0.84 0.15 1 s_t6b t6 vdd
-    ssc_MPIT7 pfet_01v8 0.84 0.15 1 s_t7b t7 vdd
-    ssc_MPIT8 pfet_01v8 0.84 0.15 1 s_t8b t8 vdd
-    ssc_MPIT9 pfet_01v8 0.84 0.15 1 s_t9b t9 vdd
-    ssc_MPIDSM pfet_01v8 0.84 0.15 1 s_dsmb dsm vdd
-  }}
-  {n "sensing: degeneration resistors" {
-    ssc_RNIN res 14.35 vss s_nsin
-    ssc_RNR6 res 9.58 vss s_nsr6
-    ssc_RNR0 res 57.31 vss s_nsr0
-    ssc_RNR1 res 28.67 vss s_nsr1
-    ssc_RNCB res 57.31 vss s_nscb
-    ssc_RPCB res 57.31 s_spcb vdd
-    ssc_RPD  res 2.42 s_spd vdd
-    ssc_RPH  res 1.22 s_sph vdd
-    ssc_RPC0 res 19.12 s_spc0 vdd
-    ssc_RPC1 res 9.58 s_spc1 vdd
-    ssc_RPC2 res 4.8 s_spc2 vdd
-    ssc_RPC3 res 2.42 s_spc3 vdd
-    ssc_RPC4 res 1.22 s_spc4 vdd
-    ssc_RPFA res 19.12 s_spfa vdd
-    ssc_RPFB res 19.7 s_spfb vdd
-  }}
-  {n "sensing: reference and ratio mirror" {
-    ssc_MNIN nfet_01v8 4 4 4 issc issc s_nsin
-    ssc_MNR6 nfet_01v8 4 4 6 s_vpg issc s_nsr6
-    ssc_MNR0 nfet_01v8 4 4 1 s_nr0 issc s_nsr0
-    ssc_MSR0 nfet_01v8 0.42 0.15 1 s_vpg r0 s_nr0
-    ssc_MNR1 nfet_01v8 4 4 2 s_nr1 issc s_nsr1
-    ssc_MSR1 nfet_01v8 0.42 0.15 1 s_vpg r1 s_nr1
-    ssc_MNCB nfet_01v8 4 4 1 s_vcas issc s_nscb
-    ssc_MCVC nfet_01v8 5 5 1 vss s_vcas vss
-  }}
-  {p "sensing: binary PMOS mirror array, dummies at both ends" {
-    DUMI     pfet_01v8 1.5 1 2 vdd vdd vdd
-    ssc_MPC0 pfet_01v8 1.5 1 2 s_dc0 s_vpg s_spc0
-    ssc_MPC1 pfet_01v8 1.5 1 4 s_dc1 s_vpg s_spc1
-    ssc_MPC2 pfet_01v8 1.5 1 8 s_dc2 s_vpg s_spc2
-    ssc_MPFA pfet_01v8 1.5 1 2 s_m s_vpg s_spfa
-    ssc_MPFB pfet_01v8 1.5 1 2 s_fbc s_vpg s_spfb
-    ssc_MPC3 pfet_01v8 1.5 1 16 s_dc3 s_vpg s_spc3
-    ssc_MPD  pfet_01v8 1.5 1 16 s_vpg s_vpg s_spd
-    ssc_MPC4 pfet_01v8 1.5 1 32 s_dc4 s_vpg s_spc4
-    ssc_MPH  pfet_01v8 1.5 1 32 s_m s_vpg s_sph
-    DUMJ     pfet_01v8 1.5 1 2 vdd vdd vdd
-  }}
-  {p "sensing: coarse steering switches and the cascode bias" {
-    ssc_MSC0A pfet_01v8 0.42 0.15 1 s_m s_t5b s_dc0
-    ssc_MSC0B pfet_01v8 0.42 0.15 1 vss t5 s_dc0
-    ssc_MSC1A pfet_01v8 0.42 0.15 1 s_m s_t6b s_dc1
-    ssc_MSC1B pfet_01v8 0.42 0.15 1 vss t6 s_dc1
-    ssc_MSC2A pfet_01v8 0.42 0.15 1 s_m s_t7b s_dc2
-    ssc_MSC2B pfet_01v8 0.42 0.15 1 vss t7 s_dc2
-    ssc_MSC3A pfet_01v8 0.84 0.15 1 s_m s_t8b s_dc3
-    ssc_MSC3B pfet_01v8 0.84 0.15 1 vss t8 s_dc3
-    ssc_MSC4A pfet_01v8 1.68 0.15 1 s_m s_t9b s_dc4
-    ssc_MSC4B pfet_01v8 1.68 0.15 1 vss t9 s_dc4
-    ssc_MPFBC pfet_01v8_lvt 0.5 0.5 1 s_nfd s_vcas s_fbc
-    ssc_MPCB  pfet_01v8_lvt 0.42 1 1 s_vcas s_vcas s_spcb
-  }}
-  {p "UP sources, common centroid 6 2 6 6 1 6 6 2 6" {
-    DUMA    pfet_01v8 4 2 1 vdd vdd vdd
-    cp_MPS6a pfet_01v8 4 2 1 c_pa6 c_vbp vdd
-    cp_MPS2a pfet_01v8 4 2 1 c_pa2 c_vbp vdd
-    cp_MPS6b pfet_01v8 4 2 1 c_pa6 c_vbp vdd
-    cp_MPS6c pfet_01v8 4 2 1 c_pa6 c_vbp vdd
-    cp_MPS1  pfet_01v8 4 2 1 c_pa1 c_vbp vdd
-    cp_MPS6d pfet_01v8 4 2 1 c_pa6 c_vbp vdd
-    cp_MPS6e pfet_01v8 4 2 1 c_pa6 c_vbp vdd
-    cp_MPS2b pfet_01v8 4 2 1 c_pa2 c_vbp vdd
-    cp_MPS6f pfet_01v8 4 2 1 c_pa6 c_vbp vdd
-    DUMB    pfet_01v8 4 2 1 vdd vdd vdd
-  }}
-  {p "UP enable switches, same order" {
-    DUMC    pfet_01v8 1 0.5 1 vdd vdd vdd
-    cp_MPE6a pfet_01v8 1 0.5 1 c_pe6 c_enb c_pa6
-    cp_MPE2a pfet_01v8 1 0.5 1 c_pe2 c_e1b c_pa2
-    cp_MPE6b pfet_01v8 1 0.5 1 c_pe6 c_enb c_pa6
-    cp_MPE6c pfet_01v8 1 0.5 1 c_pe6 c_enb c_pa6
-    cp_MPE1  pfet_01v8 1 0.5 1 c_pe1 c_e0b c_pa1
-    cp_MPE6d pfet_01v8 1 0.5 1 c_pe6 c_enb c_pa6
-    cp_MPE6e pfet_01v8 1 0.5 1 c_pe6 c_enb c_pa6
-    cp_MPE2b pfet_01v8 1 0.5 1 c_pe2 c_e1b c_pa2
-    cp_MPE6f pfet_01v8 1 0.5 1 c_pe6 c_enb c_pa6
-    DUMD    pfet_01v8 1 0.5 1 vdd vdd vdd
-  }}
-  {p "UP cascodes, same order" {
-    cp_MPC6a pfet_01v8 4 0.5 1 c_ps c_vcp c_pe6
-    cp_MPC2a pfet_01v8 4 0.5 1 c_ps c_vcp c_pe2
-    cp_MPC6b pfet_01v8 4 0.5 1 c_ps c_vcp c_pe6
-    cp_MPC6c pfet_01v8 4 0.5 1 c_ps c_vcp c_pe6
-    cp_MPC1  pfet_01v8 4 0.5 1 c_ps c_vcp c_pe1
-    cp_MPC6d pfet_01v8 4 0.5 1 c_ps c_vcp c_pe6
-    cp_MPC6e pfet_01v8 4 0.5 1 c_ps c_vcp c_pe6
-    cp_MPC2b pfet_01v8 4 0.5 1 c_ps c_vcp c_pe2
-    cp_MPC6f pfet_01v8 4 0.5 1 c_ps c_vcp c_pe6
-  }}
-  {n "sensing: phase generator, NMOS" {
-    ssc_MNGC1 nfet_01v8 0.6 0.15 1 s_chgb ck4 vss
-    ssc_MNGC2 nfet_01v8 0.84 0.15 1 s_c2 s_chgb vss
-    ssc_MNGC3 nfet_01v8 1.26 0.15 1 s_c3 s_c2 vss
-    ssc_MNGC4 nfet_01v8 0.42 0.15 1 s_c4 s_c3 vss
-    ssc_MNNDMP_0 nfet_01v8 0.84 0.15 1 s_dmpb s_chgb s_ndmp_s
-    ssc_MNNDMP_1 nfet_01v8 0.84 0.15 1 s_ndmp_s s_c3 vss
-    ssc_MNGK2 nfet_01v8 0.42 0.15 1 s_ck2b ck2 vss
-    ssc_MNGSET nfet_01v8 0.42 0.15 1 s_setb set vss
-    ssc_MNNOK_0 nfet_01v8 0.42 0.15 1 s_okb en s_nok_s
-    ssc_MNNOK_1 nfet_01v8 0.42 0.15 1 s_nok_s s_setb vss
-    ssc_MNRQ_0 nfet_01v8 0.42 0.15 1 s_q s_c4 vss
-    ssc_MNRQ_1 nfet_01v8 0.42 0.15 1 s_q s_qb vss
-    ssc_MNRQB_0 nfet_01v8 0.42 0.15 1 s_qb s_p2 vss
-    ssc_MNRQB_1 nfet_01v8 0.42 0.15 1 s_qb s_q vss
-    ssc_MNRQB_2 nfet_01v8 0.42 0.15 1 s_qb s_okb vss
-    ssc_MNNP1_0 nfet_01v8 1.68 0.15 1 s_p1b s_c3 s_np1_s0
-    ssc_MNNP1_1 nfet_01v8 1.68 0.15 1 s_np1_s0 s_ck2b s_np1_s1
-    ssc_MNNP1_2 nfet_01v8 1.68 0.15 1 s_np1_s1 s_qb vss
-    ssc_MNGB1 nfet_01v8 0.84 0.15 1 s_p1 s_p1b vss
-    ssc_MNGX1 nfet_01v8 0.84 0.15 1 s_p1x s_p1 vss
-    ssc_MNNP2_0 nfet_01v8 1.26 0.15 1 s_p2b ck2 s_np2_s0
-    ssc_MNNP2_1 nfet_01v8 1.26 0.15 1 s_np2_s0 s_chgb s_np2_s1
-    ssc_MNNP2_2 nfet_01v8 1.26 0.15 1 s_np2_s1 s_p1x vss
-    ssc_MNGB2 nfet_01v8 0.84 0.15 1 s_p2 s_p2b vss
-  }}
-  {pd "sensing: phase generator, PMOS" {
-    ssc_MPGC1 pfet_01v8 1.4 0.15 1 s_chgb ck4 vdd
-    ssc_MPGC2 pfet_01v8 1.68 0.15 1 s_c2 s_chgb vdd
-    ssc_MPGC3 pfet_01v8 2.52 0.15 1 s_c3 s_c2 vdd
-    ssc_MPGC4 pfet_01v8 0.84 0.15 1 s_c4 s_c3 vdd
-    ssc_MPNDMP_0 pfet_01v8 0.84 0.15 1 s_dmpb s_chgb vdd
-    ssc_MPNDMP_1 pfet_01v8 0.84 0.15 1 s_dmpb s_c3 vdd
-    ssc_MPGK2 pfet_01v8 0.84 0.15 1 s_ck2b ck2 vdd
-    ssc_MPGSET pfet_01v8 0.84 0.15 1 s_setb set vdd
-    ssc_MPNOK_0 pfet_01v8 0.42 0.15 1 s_okb en vdd
-    ssc_MPNOK_1 pfet_01v8 0.42 0.15 1 s_okb s_setb vdd
-    ssc_MPRQ_0 pfet_01v8 0.84 0.15 1 s_rq_s0 s_c4 vdd
-    ssc_MPRQ_1 pfet_01v8 0.84 0.15 1 s_q s_qb s_rq_s0
-    ssc_MPRQB_0 pfet_01v8 1.26 0.15 1 s_rqb_s0 s_p2 vdd
-    ssc_MPRQB_1 pfet_01v8 1.26 0.15 1 s_rqb_s1 s_q s_rqb_s0
-    ssc_MPRQB_2 pfet_01v8 1.26 0.15 1 s_qb s_okb s_rqb_s1
-    ssc_MPNP1_0 pfet_01v8 1.26 0.15 1 s_p1b s_c3 vdd
-    ssc_MPNP1_1 pfet_01v8 1.26 0.15 1 s_p1b s_ck2b vdd
-    ssc_MPNP1_2 pfet_01v8 1.26 0.15 1 s_p1b s_qb vdd
-    ssc_MPGB1 pfet_01v8 1.68 0.15 1 s_p1 s_p1b vdd
-    ssc_MPGX1 pfet_01v8 1.68 0.15 1 s_p1x s_p1 vdd
-    ssc_MPNP2_0 pfet_01v8 0.84 0.15 1 s_p2b ck2 vdd
-    ssc_MPNP2_1 pfet_01v8 0.84 0.15 1 s_p2b s_chgb vdd
-    ssc_MPNP2_2 pfet_01v8 0.84 0.15 1 s_p2b s_p1x vdd
-    ssc_MPGB2 pfet_01v8 1.68 0.15 1 s_p2 s_p2b vdd
-  }}
-  {n "steering switches, NMOS: Cx's share (phi1) and empty (phi2) NMOS, the DN pair" {
-    ssc_MT1N nfet_01v8_lvt 2 0.15 1 vc s_p1 s_x
-    ssc_MT2N nfet_01v8 2 0.15 1 vss s_p2 s_x
-    cp_MND    nfet_01v8 0.5 0.15 1 vc dn c_ns
-    cp_MNDD   nfet_01v8 0.5 0.15 1 c_dump dnb c_ns
-  }}
-  {pd "steering switches, PMOS: Cx's share, charge and dump PMOS, the cascode, the UP pair (Cx above)" {
-    ssc_MT1P pfet_01v8_lvt 4 0.35 1 vc s_p1b s_x
-    ssc_MTCP pfet_01v8_lvt 2 0.35 1 s_x s_chgb s_s
-    ssc_MDMP pfet_01v8_lvt 2 0.35 1 vss s_dmpb s_s
-    ssc_MPCAS pfet_01v8_lvt 3 1 8 s_s s_vcas s_m
-    cp_MPU   pfet_01v8_lvt 1 0.35 1 vc upb c_ps
-    cp_MPUD  pfet_01v8_lvt 1 0.35 1 c_dump up c_ps
-  }}
-  {n "DN cascodes, same order" {
-    cp_MNS6Ta nfet_01v8_lvt 2 0.5 1 c_ns icp c_ne6
-    cp_MNS2Ta nfet_01v8_lvt 2 0.5 1 c_ns icp c_ne2
-    cp_MNS6Tb nfet_01v8_lvt 2 0.5 1 c_ns icp c_ne6
-    cp_MNS6Tc nfet_01v8_lvt 2 0.5 1 c_ns icp c_ne6
-    cp_MNS1T  nfet_01v8_lvt 2 0.5 1 c_ns icp c_ne1
-    cp_MNS6Td nfet_01v8_lvt 2 0.5 1 c_ns icp c_ne6
-    cp_MNS6Te nfet_01v8_lvt 2 0.5 1 c_ns icp c_ne6
-    cp_MNS2Tb nfet_01v8_lvt 2 0.5 1 c_ns icp c_ne2
-    cp_MNS6Tf nfet_01v8_lvt 2 0.5 1 c_ns icp c_ne6
-  }}
-  {n "DN enable switches" {
-    DUME    nfet_01v8 1 0.15 1 vss vss vss
-    cp_MNE6a nfet_01v8 1 0.15 1 c_ne6 cp_en c_na6
-    cp_MNE2a nfet_01v8 1 0.15 1 c_ne2 c_e1 c_na2
-    cp_MNE6b nfet_01v8 1 0.15 1 c_ne6 cp_en c_na6
-    cp_MNE6c nfet_01v8 1 0.15 1 c_ne6 cp_en c_na6
-    cp_MNE1  nfet_01v8 1 0.15 1 c_ne1 c_e0 c_na1
-    cp_MNE6d nfet_01v8 1 0.15 1 c_ne6 cp_en c_na6
-    cp_MNE6e nfet_01v8 1 0.15 1 c_ne6 cp_en c_na6
-    cp_MNE2b nfet_01v8 1 0.15 1 c_ne2 c_e1 c_na2
-    cp_MNE6f nfet_01v8 1 0.15 1 c_ne6 cp_en c_na6
-    DUMF    nfet_01v8 1 0.15 1 vss vss vss
-  }}
-  {n "DN sources" {
-    DUMG    nfet_01v8 1 2 1 vss vss vss
-    cp_MNS6Ba nfet_01v8 1 2 1 c_na6 icp vss
-    cp_MNS2Ba nfet_01v8 1 2 1 c_na2 icp vss
-    cp_MNS6Bb nfet_01v8 1 2 1 c_na6 icp vss
-    cp_MNS6Bc nfet_01v8 1 2 1 c_na6 icp vss
-    cp_MNS1B  nfet_01v8 1 2 1 c_na1 icp vss
-    cp_MNS6Bd nfet_01v8 1 2 1 c_na6 icp vss
-    cp_MNS6Be nfet_01v8 1 2 1 c_na6 icp vss
-    cp_MNS2Bb nfet_01v8 1 2 1 c_na2 icp vss
-    cp_MNS6Bf nfet_01v8 1 2 1 c_na6 icp vss
-    DUMH    nfet_01v8 1 2 1 vss vss vss
-  }}
-  {n "dump buffer, NMOS" {
-    cp_MOTN  nfet_01v8 1 2 10 c_otn icp vss
-    cp_MON1  nfet_01v8_lvt 4 1 1 c_oan vc c_otn
-    cp_MON2  nfet_01v8_lvt 4 1 1 c_dump c_dump c_otn
-    cp_MOLP1 nfet_01v8 2 1 1 c_oap c_oap vss
-    cp_MOLP2 nfet_01v8 2 1 1 c_dump c_oap vss
-  }}
-  {p "dump buffer, PMOS" {
-    cp_MOTP  pfet_01v8 4 2 10 c_otp c_vbp vdd
-    cp_MOP1  pfet_01v8_lvt 8 1 1 c_oap vc c_otp
-    cp_MOP2  pfet_01v8_lvt 8 1 1 c_dump c_dump c_otp
-    cp_MOLN1 pfet_01v8_lvt 2 1 1 c_oan c_oan vdd
-    cp_MOLN2 pfet_01v8_lvt 2 1 1 c_dump c_oan vdd
-  }}
-  {n "pump bias, NMOS references" {
-    cp_MNRB nfet_01v8 1 2 1 c_nrb icp vss
-    cp_MNRE nfet_01v8 1 0.15 1 c_nre vdd c_nrb
-    cp_MNRT nfet_01v8_lvt 2 0.5 1 icp icp c_nre
-    cp_MNPB nfet_01v8 1 2 1 c_npb icp vss
-    cp_MNPE nfet_01v8 1 0.15 1 c_npe vdd c_npb
-    cp_MNPT nfet_01v8_lvt 2 0.5 1 c_vbp icp c_npe
-    cp_MNCB nfet_01v8 1 2 1 c_ncb icp vss
-    cp_MNCE nfet_01v8 1 0.15 1 c_nce vdd c_ncb
-    cp_MNCT nfet_01v8_lvt 2 0.5 1 c_vcp icp c_nce
-  }}
-  {p "pump bias, PMOS reference" {
-    cp_MPRS pfet_01v8 4 2 1 c_prm c_vbp vdd
-    cp_MPRE pfet_01v8 1 0.5 1 c_pre vss c_prm
-    cp_MPRC pfet_01v8 4 0.5 1 c_vbp c_vcp c_pre
-    cp_MPCG pfet_01v8 0.42 4 1 c_vcp c_vcp vdd
-  }}
-  {n "pump logic" {
-    cp_MNI0 nfet_01v8 0.42 0.15 1 c_enb cp_en vss
-    cp_MNJ0 nfet_01v8 0.42 0.15 1 c_e0 c_e0b vss
-    cp_MNB0 nfet_01v8 0.84 0.15 1 c_x0 r0 vss
-    cp_MNA0 nfet_01v8 0.84 0.15 1 c_e0b cp_en c_x0
-    cp_MNA1 nfet_01v8 0.84 0.15 1 c_e1b cp_en c_x1
-    cp_MNB1 nfet_01v8 0.84 0.15 1 c_x1 r1 vss
-    cp_MNJ1 nfet_01v8 0.42 0.15 1 c_e1 c_e1b vss
-  }}
-  {pd "pump logic" {
-    cp_MPI0 pfet_01v8 0.84 0.15 1 c_enb cp_en vdd
-    cp_MPJ0 pfet_01v8 0.84 0.15 1 c_e0 c_e0b vdd
-    cp_MPB0 pfet_01v8 0.84 0.15 1 c_e0b r0 vdd
-    cp_MPA0 pfet_01v8 0.84 0.15 1 c_e0b cp_en vdd
-    cp_MPA1 pfet_01v8 0.84 0.15 1 c_e1b cp_en vdd
-    cp_MPB1 pfet_01v8 0.84 0.15 1 c_e1b r1 vdd
-    cp_MPJ1 pfet_01v8 0.84 0.15 1 c_e1 c_e1b vdd
-  }}
-}
-# The MIM capacitors: NAME W TOP BOTTOM ROW (the kit model: C = 2 fF/um2 (W + 0.15)^2 at tt), each
-# over the rows from the first row of the group named (by the start of its title) upwards.
-set MIMS {
-  cp_mim_CP 31.47 vc     vss {sensing: fine DAC diode}
-  ssc_CX    4.24  s_x    vss {steering switches, NMOS}
-  cp_CD     8     c_dump vss {dump buffer, NMOS}
-}
-set PORTS {up upb dn dnb cp_en ck4 ck2 r0 r1 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 dsm en set vc icp issc vdd vss}
-
-# ---------------------------------------------------------------- layout constants (um)
-set ROWW  62.0   ;# the longest row, ring to ring
-set GAP   0.27   ;# between guard rings (tap to tap)
-set TP    0.52   ;# track pitch in a channel (via pads 0.36 tall, 0.14 apart)
-set SP    0.52   ;# line pitch in the spine
-set TW    0.2    ;# track width
-
-# ---------------------------------------------------------------- place the rows
-# Expand the groups into rows of placed devices: {well {inst ...}} with inst = name cell x y nets
-# (x, y the cell origin). Long multi-finger devices are cut into parallel pieces that fit a row;
-# fingers under 0.26 um of length are not shared (the generator would interleave their contacts).
-proc pieces {model l nf} {
-    global ROWW
-    if {$model eq "res"} { return [list 1] }
-    if {$l < 0.26} { return [lrepeat $nf 1] }
-    set most [expr {max(1, int(($ROWW - 3.0) / ($l + 0.29)))}]
-    set out {}
-    while {$nf > 0} { set k [expr {min($nf, $most)}]; lappend out $k; incr nf -$k }
-    return $out
-}
-set ROWS {}
-foreach g $GROUPS {
-    lassign $g well what devs
-    set row {}
-    set width 0.0
-    set n 0
-    while {$n < [llength $devs]} {
-        set name [lindex $devs $n]
-        if {[lindex $devs [expr {$n+1}]] eq "res"} {
-            lassign [lrange $devs [expr {$n+1}] [expr {$n+4}]] model l a b
-            set parts [list [list [mkres $l] [list $a $b]]]
-            incr n 5
-        } else {
-            lassign [lrange $devs [expr {$n+1}] [expr {$n+7}]] model w l nf d gate s
-            set parts {}
-            foreach k [pieces $model $l $nf] { lappend parts [list [mkmos $model $w $l $k [expr {$well eq "pd"}]] [list $d $gate $s]] }
-            incr n 8
+# dev INST MODEL W L NF X Y ?key value ...?: a kit generator device (guard 0, full_metal, gate
+# contact on top by default) placed as a subcell with its origin at (X,Y). Extra keys go to the
+# generator (topc 0 botc 1, nx, snake, ...). Returns its contacts in absolute um, sorted by x:
+# a list of {kind x0 y0 x1 y1}, kind g (gate pad), d (source/drain column), r (resistor head),
+# t (top plate of a MIM, metal4), b (its bottom plate, metal3).
+array set DEVCELL {}
+proc dev {inst model w l nf x y args} {
+    global DEVCELL PART
+    set key [string map {. p - m} "${model}_w${w}_l${l}_f${nf}_[join $args _]"]
+    set cell "d_$key"
+    if {![info exists DEVCELL($cell)]} {
+        load $cell
+        box values 0 0 0 0
+        set p [dict merge [sky130::sky130_fd_pr__${model}_defaults] \
+            [expr {[string match res_* $model] ? [list w $w l $l m 1 guard 0] : [list w $w l $l nf $nf m 1 guard 0 full_metal 1]}] \
+            [expr {[string match *fet* $model] ? [list topc 1 botc 0] : {}}] $args]
+        if {[string match cap_* $model]} { dict set p bconnect 0 }
+        if {[string match res_* $model]} { dict set p guard 0 }
+        sky130::sky130_fd_pr__${model}_draw $p
+        save $cell
+        # read the pins back from the saved cell
+        set pins {}
+        set f [open $cell.mag]; set layer ""; set scale 100.0
+        while {[gets $f line] >= 0} {
+            if {[regexp {^magscale 1 2} $line]} { set scale 200.0 }
+            if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+            if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} {
+                if {[catch {dict get {polycont g ndiffc d pdiffc d xpolycontact r mimcap b mimcapcontact t} $layer} k]} continue
+                lappend pins [list $k [expr {$a/$scale}] [expr {$b/$scale}] [expr {$c/$scale}] [expr {$d/$scale}]]
+            }
         }
-        foreach part $parts {
-            lassign $part cell nets
-            set li [lindex $CELL($cell) 3]
-            set cw [expr {[lindex $li 2] - [lindex $li 0]}]
-            if {$width > 0 && $width + $cw > $ROWW} { lappend ROWS [list $well $what $row]; set row {}; set width 0.0 }
-            lappend row [list $name $cell $nets]
-            set width [expr {$width + $cw + $GAP}]
+        close $f
+        set DEVCELL($cell) $pins
+        load $PART
+    }
+    box values [um $x] [um $y] [um $x] [um $y]
+    getcell $cell child 0 0
+    identify $inst
+    # resistors go flat into the part: from a subcell, Magic writes no urpm marker to the GDS
+    if {[string match res_* $model]} { flatten -doinplace $inst }
+    set out {}
+    foreach p $DEVCELL($cell) {
+        lassign $p k a b c d
+        lappend out [list $k [expr {$a+$x}] [expr {$b+$y}] [expr {$c+$x}] [expr {$d+$y}]]
+    }
+    return [lsort -real -index 1 $out]
+}
+# label a pin: metal layer, box, net name (port)
+proc pin {layer x0 y0 x1 y1 net} {
+    dict set ::PINS $::PART $net [list $x0 $y0 $x1 $y1]
+    B $x0 $y0 $x1 $y1
+    label $net FreeSans 0.2um 0 0 0 c $layer
+    port make
+}
+
+set PARTS {dacn dacp sw pump amp}
+set PINS {}
+set HEIGHT {}
+set GAP 0.6
+proc done {part} {
+    load cp_ssc_$part
+    select top cell
+    dict set ::HEIGHT $part [expr {[lindex [box values] 3] / 200.0}]
+    save cp_ssc_$part
+}
+
+# ---- dacn: reference mirror, NMOS DAC and trim inverters -------------------------------
+set PART cp_ssc_dacn
+load $PART
+set H 22.2
+
+# supply straps
+P metal1 0 0 60 0.8
+P metal1 0 [expr {$H-0.8}] 60 $H
+pin metal1 1.0 0.1 2.0 0.7 vss
+pin metal1 1.0 [expr {$H-0.7}] 2.0 [expr {$H-0.1}] vdd
+
+# DAC array: 8 rows of sink (L=4) over cascode (L=1) stacks
+# row: left unit (own drain), pairs P0 (f4) P1 P2 (nfd), right unit (f3)
+set XL 13.96
+proc yc {r} { expr {1.635 + 0.97*$r} }
+proc yb {k} { expr {1.15 + 0.97*$k} }
+proc unit {name x4 x1 r} {
+    set y [yc $r]
+    if {$r % 2 == 0} {
+        dev ${name}s nfet_01v8 0.42 4 1 $x4 [expr {$y+0.155}]
+        dev ${name}c nfet_01v8 0.42 1 1 $x1 [expr {$y-0.155}] topc 0 botc 1
+    } else {
+        dev ${name}s nfet_01v8 0.42 4 1 $x4 [expr {$y-0.155}] topc 0 botc 1
+        dev ${name}c nfet_01v8 0.42 1 1 $x1 [expr {$y+0.155}]
+    }
+}
+set hb {f2 f2 f2 f2 f1 f1 f0 fs}
+for {set r 0} {$r < 8} {incr r} {
+    unit h${r}_[lindex $hb $r] [expr {$XL+3.435}] [expr {$XL+0.645}] $r
+    foreach p {0 1 2} {
+        set xv [expr {$XL+5.58+11.16*$p}]
+        unit p${p}a$r [expr {$xv+2.145}] [expr {$xv+4.935}] $r
+        unit p${p}b$r [expr {$xv+9.015}] [expr {$xv+6.225}] $r
+    }
+    unit h2_$r [expr {$XL+41.205}] [expr {$XL+43.995}] $r
+}
+ring p 13.175 0.25 59.385 9.81
+foreach x {14 20 25 30 35 40 45 50 55 59.2} { mc $x 0.42 }
+
+# gate rails: issc on even boundaries, nfd on odd ones
+for {set k 0} {$k <= 8} {incr k} { W metal1 0.23 [expr {$XL+0.165}] [yb $k] 58.44 [yb $k] }
+# f3 strip joins the right drains
+W metal1 0.23 59.1 [yc 0] 59.1 10.65
+for {set r 0} {$r < 8} {incr r} { W metal1 0.23 58.6 [yc $r] 59.1 [yc $r] }
+
+# vss lines on the shared source columns, up to the ring
+foreach x {19.54 30.7 41.86 53.02} {
+    W metal2 0.26 $x [yc 0] $x 9.64
+    for {set r 0} {$r < 8} {incr r} { v1 $x [yc $r] }
+    v1 $x 9.64
+    mc $x 9.64
+}
+# drain lines up to the channel: f4 (P0), nfd (P1, P2)
+foreach x {25.12 36.28 47.44} {
+    W metal2 0.2 $x [yc 0] $x 10.15
+    for {set r 0} {$r < 8} {incr r} { v1 $x [yc $r] }
+}
+# sink drains: dg4 (P0) and nfdd (P1, P2) joined below the array
+foreach {x y} {23.83 1.05 26.41 1.05 34.99 0.5 37.57 0.5 46.15 0.5 48.73 0.5} {
+    W metal2 0.2 $x $y $x [yc 7]
+    for {set r 0} {$r < 8} {incr r} { v1 $x [yc $r] }
+}
+W metal2 0.2 23.83 1.05 26.41 1.05
+W metal2 0.2 34.99 0.5 48.73 0.5
+# edge units: dg2, dg1 on the left, dg3 on the right
+W metal2 0.2 15.25 [yc 0] 15.25 [yc 3]
+W metal2 0.2 15.25 [yc 4] 15.25 [yc 5]
+W metal2 0.2 57.31 [yc 0] 57.31 [yc 7]
+for {set r 0} {$r < 8} {incr r} { v1 57.31 [yc $r]; if {$r < 6} { v1 15.25 [yc $r] } }
+# gate trunks: nfd over P1, issc over P2 (up to the mirror rail)
+W metal2 0.2 32.8 [yb 1] 32.8 10.15
+for {set k 1} {$k <= 7} {incr k 2} { v1 32.8 [yb $k] }
+W metal2 0.2 44.26 [yb 0] 44.26 16.185
+for {set k 0} {$k <= 8} {incr k 2} { v1 44.26 [yb $k] }
+# left drains leave to the switch columns
+set trk {f2 9.6 f1 9.1 f0 8.6 fs 8.1 f3 7.6 f4 7.1}
+for {set r 0} {$r < 8} {incr r} {
+    set x [dict get $trk [lindex $hb $r]]
+    W metal1 0.23 $XL [yc $r] $x [yc $r]
+    v1 $x [yc $r]
+}
+
+# trim inverters and steering switches, one row per bit
+set bits {t2 f2 t1 f1 t0 f0 dsm fs t3 f3 t4 f4}
+P nwell 0 0.85 2.7 9.95
+tap n 0.2 1.1 0.54 9.7
+P metal1 0 0.95 0.6 $H
+tap p 4.1 0.45 4.44 9.8
+mc 4.27 0.6
+proc ysw {k} { expr {1.55 + 1.5*$k} }
+set k 0
+foreach {tn fn} $bits {
+    set ys [ysw $k]
+    set xk [dict get $trk $fn]
+    # odd rows shift the pfet so the gate ends clear the pad below
+    set xp [expr {1.6 + 0.5*($k % 2)}]
+    dev ip$k pfet_01v8 0.84 0.15 1 $xp [expr {$ys+0.18}]
+    dev in$k nfet_01v8 0.42 0.15 1 3.45 [expr {$ys+0.155}]
+    dev sw$k nfet_01v8 0.42 0.15 2 5.35 $ys
+    mc 0.37 $ys
+    # supplies
+    W locali 0.17 0.37 $ys [expr {$xp-0.22}] $ys
+    W locali 0.17 3.67 $ys 4.27 $ys
+    W metal1 0.23 5.83 $ys 6.45 $ys
+    # input: pin, both inverter gates, switch to vdd
+    pin metal2 0 [expr {$ys+0.5}] 0.3 [expr {$ys+0.8}] $tn
+    P metal2 0 [expr {$ys+0.5}] 0.9 [expr {$ys+0.8}]
+    v1 0.9 [expr {$ys+0.65}]
+    L metal1 0.9 [expr {$ys+0.65}] 5.59 [expr {$ys+0.65}]
+    # output to the switch toward m
+    W locali 0.17 [expr {$xp+0.22}] $ys 3.23 $ys
+    L metal1 3.23 $ys 3.23 [expr {$ys-0.485}]
+    L metal1 3.23 [expr {$ys-0.485}] 5.11 [expr {$ys-0.485}]
+    # m column and drain track
+    v1 4.87 $ys
+    v1 5.35 $ys
+    W metal2 0.2 5.35 $ys $xk $ys
+    v1 $xk $ys
+    incr k
+}
+W metal1 0.23 6.45 [ysw 0] 6.45 10.2
+W metal1 0.23 0.3 10.2 6.45 10.2
+W metal2 0.2 4.87 [ysw 0] 4.87 11.15
+W metal2 0.2 9.6 [ysw 0] 9.6 [yc 3]
+W metal2 0.2 9.1 [ysw 1] 9.1 [yc 5]
+W metal2 0.2 8.6 [ysw 2] 8.6 [yc 6]
+W metal2 0.2 8.1 [ysw 3] 8.1 [yc 7]
+W metal2 0.2 7.6 [ysw 4] 7.6 10.65
+W metal2 0.2 7.1 [ysw 5] 7.1 10.15
+
+# channel: f4 and nfd, f3, m
+W metal1 0.23 7.1 10.15 25.12 10.15
+W metal1 0.23 32.8 10.15 47.44 10.15
+W metal1 0.23 7.6 10.65 59.1 10.65
+W metal1 0.23 4.87 11.15 45.0 11.15
+foreach {x y} {7.1 10.15 25.12 10.15 32.8 10.15 36.28 10.15 47.44 10.15 41.1 10.15 7.6 10.65 4.87 11.15 45.0 11.1} { v1 $x $y }
+
+# mirror: L=4 W=4 devices in two rows sharing the issc gate rail
+ring p 0.8 11.1 33.68 21.29
+dev mnr0 nfet_01v8 4 4 1 3.73 13.895
+dev mnr6 nfet_01v8 4 4 6 19.385 13.895
+dev mnin nfet_01v8 4 4 4 10.165 18.525 topc 0 botc 1
+dev mnr1 nfet_01v8 4 4 2 23.675 18.525 topc 0 botc 1
+dev mncb nfet_01v8 4 4 1 30.75 18.525 topc 0 botc 1
+# the two rows keep their pad rows 0.22 apart (0.19 reads back from GDS as too close); one
+# poly strip and one rail join them
+P poly 1.44 15.85 33.04 16.54
+P metal1 1.44 15.9 33.04 16.47
+W metal1 0.23 33.04 16.185 44.26 16.185
+v1 44.26 16.185
+foreach x {5.875 14.455} { P metal1 [expr {$x-0.3}] 15.9 [expr {$x+0.3}] 16.8 }
+# issc pin
+v1 2.4 16.185
+P metal2 0 16.035 2.4 16.335
+pin metal2 0 16.035 0.3 16.335 issc
+# nsr6 sources join below the bottom row and reach the first resistor
+W metal1 0.18 6.515 11.51 34.4 11.51
+foreach x {6.515 15.095 23.675 32.255} { P metal1 [expr {$x-0.115}] 11.5 [expr {$x+0.115}] 11.9 }
+# row bars in metal2: y, columns, end x
+foreach {y cols x1} {12.6 {1.585} 36.205  14.0 {5.875} 40.6  14.8 {10.805 19.385 27.965} 40.6
+                     16.95 {23.675} 40.6  17.6 {28.605} 40.6  18.3 {32.895} 40.6
+                     19.0 {1.585 10.165 18.745} 35.6  19.7 {19.385 27.965} 37.4} {
+    W metal2 0.2 [lindex $cols 0] $y $x1 $y
+    foreach x $cols { v1 $x $y }
+    v1 $x1 $y
+}
+# tracks over the resistor bodies: nr0, vpg, nr1, vcas, nscb
+W metal1 0.2 40.6 14.0 54.93 14.0
+W metal1 0.2 40.6 14.8 56.37 14.8
+W metal1 0.2 40.6 16.95 55.93 16.95
+W metal1 0.2 40.6 17.6 43.7 17.6
+W metal1 0.2 40.6 18.3 47.885 18.3
+
+# degeneration resistors: snakes with both heads at the bottom (y 11.4), the left head on the
+# source, the other down to the DAC ring on li (RNR1 the other way round, clear of the issc
+# trunk); legs set so the extracted length is the schematic's
+foreach {nm n leg xc side} {rnr6 2 4.12 34.94 1  rnr0 8 6.90 39.11 1  rnin 2 6.56 43.28 1  rnr1 4 6.79 45.79 0  rncb 8 6.90 50.79 1} {
+    set r [dev $nm res_xhigh_po_0p35 0.35 $leg 1 $xc [expr {11.4 + round(($leg + 2.69)*100)/200.0}] nx $n snake 1]
+    set xr [expr {([lindex $r $side 1] + [lindex $r $side 3])/2.0}]
+    W locali 0.17 $xr 9.6 $xr 11.8
+}
+# sources to the left heads: nsr6 on metal1, nsr0 on its bar, the top row's three from above
+W metal1 0.18 34.4 11.51 34.525 11.51
+mc 34.525 11.6
+v1 36.205 12.6; mc 36.205 12.5
+foreach {y x0 x} {19.0 35.6 42.865  19.7 37.4 47.035  18.3 47.885 47.885} {
+    W metal1 0.2 $x0 $y $x $y
+    v1 $x $y; v1 $x 12.5; mc $x 12.5
+    W metal2 0.26 $x 12.5 $x $y
+}
+
+# r0 and r1 switches to vpg
+dev msr0 nfet_01v8 0.42 0.15 1 55.15 13.845 topc 0 botc 1
+dev msr1 nfet_01v8 0.42 0.15 1 56.15 17.105
+W metal1 0.23 55.37 14.8 55.37 14.0
+W metal1 0.23 56.37 14.8 56.37 16.95
+tap p 56.95 11.5 57.29 16.0
+W locali 0.17 57.12 9.6 57.12 11.6
+foreach {net y} {r0 13.36 r1 17.435} {
+    W metal1 0.23 [expr {$net eq "r0" ? 55.15 : 56.15}] $y 57.2 $y
+    v1 57.2 $y
+    P metal2 57.07 [expr {$y-0.15}] 60 [expr {$y+0.15}]
+    pin metal2 59.7 [expr {$y-0.15}] 60 [expr {$y+0.15}] $net
+}
+
+# top pins
+P metal2 40.95 10.15 41.25 $H
+v1 42.4 14.8
+P metal2 42.25 14.8 42.55 $H
+v1 43.7 17.6
+P metal2 43.55 17.6 43.85 $H
+P metal2 44.85 10.95 45.15 $H
+foreach {x net} {41.1 nfd 42.4 vpg 43.7 vcas 45.0 m} { pin metal2 [expr {$x-0.15}] [expr {$H-0.3}] [expr {$x+0.15}] $H $net }
+
+done dacn
+
+# ---- dacp: binary PMOS mirror and coarse switches --------------------------------------
+set PART cp_ssc_dacp
+load $PART
+set YR0 5.45
+set H [expr {$YR0+9.1}]
+# outline straps
+P metal1 0 0 60 0.8
+P metal1 0 [expr {$H-0.8}] 60 $H
+pin metal1 0 0 0.6 0.8 vss
+pin metal1 0 [expr {$H-0.8}] 0.6 $H vdd
+
+# mirror ring: the ring of common.tcl overlaps its contacts at the corners, so the side strips stop short
+set XR1 53.32
+tap n 0.3 $YR0 $XR1 [expr {$YR0+0.34}]
+tap n 0.3 [expr {$H-0.54}] $XR1 [expr {$H-0.2}]
+tap n 0.3 [expr {$YR0+0.34}] 0.64 [expr {$H-0.54}]
+tap n [expr {$XR1-0.34}] [expr {$YR0+0.34}] $XR1 [expr {$H-0.54}]
+foreach x [list 0.47 [expr {$XR1-0.17}]] { W locali 0.17 $x [expr {$YR0+0.17}] $x [expr {$H-0.37}] }
+for {set x 0.8} {$x < $XR1} {set x [expr {$x+1.0}]} { mc $x [expr {$H-0.37}] }
+P nwell 0.12 [expr {$YR0-0.18}] [expr {$XR1+0.18}] [expr {$H-0.02}]
+
+# mirror rows, pairs face to face
+set y1 [expr {$YR0+1.54}]
+set ROWS [list $y1 [expr {$y1+1.78}] [expr {$y1+3.91}] [expr {$y1+5.69}]]
+# free metal2 levels across the array
+set YB [expr {$y1+0.89}]
+set YC [expr {$y1+2.845}]
+
+# slices: diff edge, fingers, source wire, drain wire, rows
+set SL {
+    3.09  8 2.79  14.0  {MPC4 MPC4 MPC4 MPC4}
+    14.70 4 14.4  20.45 {MPC3 MPC3 MPC3 MPC3}
+    21.15 2 24.32 20.85 {MPC2 MPC2 MPC2 MPC2}
+    25.02 1 24.72 26.9  {MPC1 MPC1 MPC1 MPC1}
+    28.40 2 {27.3 27.7 28.1} {31.57 31.97 32.37} {MPC0 MPFA MPFB {}}
+    33.07 4 32.77 38.82 {MPD MPD MPD MPD}
+    39.52 8 39.22 50.83 {MPH MPH MPH MPH}
+}
+foreach {xl nf ws wd insts} $SL {
+    set xo [expr {$xl + (1.29*$nf+0.29)/2.0}]
+    for {set r 0} {$r < 4} {incr r} {
+        set inst [lindex $insts $r]
+        if {$inst eq ""} continue
+        set y [lindex $ROWS $r]
+        set s [expr {$r % 2 ? 1 : -1}]
+        if {$s > 0} { set c [dev ${inst}_$r pfet_01v8 1.5 1 $nf $xo $y topc 0 botc 1]
+        } else { set c [dev ${inst}_$r pfet_01v8 1.5 1 $nf $xo $y] }
+        set xs [lindex $ws [expr {[llength $ws] > 1 ? $r : 0}]]
+        set xd [lindex $wd [expr {[llength $wd] > 1 ? $r : 0}]]
+        # source track outside, drain track by the pads
+        set ys [expr {$y + 0.55*$s}]
+        set yd [expr {$y - 0.25*$s}]
+        set cols [lmap p $c {if {[lindex $p 0] ne "d"} continue; expr {([lindex $p 1]+[lindex $p 3])/2.0}}]
+        set i 0
+        foreach x $cols { if {$i % 2 == 0} { v1 $x $ys } else { v1 $x $yd }; incr i }
+        W metal2 0.2 [expr {min($xs,[lindex $cols 0])}] $ys [expr {max($xs,[lindex $cols end])}] $ys
+        W metal2 0.2 [expr {min($xd,[lindex $cols 1])}] $yd [expr {max($xd,[lindex $cols end-1])}] $yd
+        v1 $xs $ys
+        v1 $xd $yd
+        foreach {x yy} [list $xs $ys $xd $yd] {
+            if {![info exists WTOP($x)] || $WTOP($x) < $yy} { set WTOP($x) $yy }
+            if {![info exists WMIN($x)] || $WMIN($x) > $yy} { set WMIN($x) $yy }
         }
     }
-    if {[llength $row]} { lappend ROWS [list $well $what $row] }
 }
-foreach {name w top bot at} $MIMS { set cell [mkmim $w] }
+# poly joined between the pairs
+foreach {xl nf} {3.09 8 14.70 4 21.15 2 25.02 1 28.40 2 33.07 4 39.52 8} {
+    for {set i 0} {$i < $nf} {incr i} {
+        set xg [expr {$xl+0.29+1.29*$i}]
+        P poly $xg [expr {$y1+2.8}] [expr {$xg+1.0}] [expr {$y1+2.9}]
+    }
+}
+# gate bars and the diode
+foreach r {0 2} {
+    set yg [expr {[lindex $ROWS $r]+0.89}]
+    W locali 0.17 3.46 $yg 49.76 $yg
+    mc 38.82 $yg
+}
+# dummies, all terminals on the ring
+foreach {xo xr} [list 1.7 0.47 51.92 [expr {$XR1-0.17}]] {
+    for {set r 0} {$r < 4} {incr r} {
+        set y [lindex $ROWS $r]
+        set s [expr {$r % 2 ? 1 : -1}]
+        set nm DUM[expr {$xo < 10 ? "L" : "R"}]_$r
+        if {$s > 0} { dev $nm pfet_01v8 1.5 1 1 $xo $y topc 0 botc 1 } else { dev $nm pfet_01v8 1.5 1 1 $xo $y }
+        L locali $xr [expr {$y+0.2*$s}] [expr {$xo+($xr < $xo ? 0.645 : -0.645)}] [expr {$y+0.2*$s}]
+        if {$s < 0} { L locali $xr [expr {$y+0.89}] $xo [expr {$y+0.89}] }
+    }
+    P poly [expr {$xo-0.5}] [expr {$y1+2.8}] [expr {$xo+0.5}] [expr {$y1+2.9}]
+}
+# street wires
+set YT0 [expr {$H-1.32}]
+array set WBOT [list 2.79 $YB 14.0 4.9 14.4 $YC 20.45 5.32 20.85 5.74 24.32 2.195 24.72 4.435 26.9 1.15 \
+    27.3 3.875 27.7 3.315 28.1 2.755 31.57 4.9 31.97 3.4 32.37 2.95 32.77 2.195 38.82 2.95 39.22 4.435 50.83 3.4]
+set WTOP(50.43) $YT0
+set WBOT(50.43) 2.05
+set WMIN(50.43) $YT0
+foreach x [lsort -real [array names WTOP]] { W metal1 0.2 $x [expr {min($WBOT($x),$WMIN($x))}] $x $WTOP($x) }
 
-load cp_ssc
-box values 0 0 0 0
+# top pins over the vdd strap
+v1 50.43 $YT0
+L metal2 50.43 $YT0 50.43 [expr {$H-0.85}] 43.7 [expr {$H-0.85}]
+P metal2 43.55 [expr {$H-0.95}] 43.85 $H
+pin metal2 43.55 [expr {$H-0.3}] 43.85 $H vcas
+L metal2 50.83 [expr {$H-2.12}] 50.83 [expr {$H-0.45}] 45.0 [expr {$H-0.45}]
+P metal2 44.85 [expr {$H-0.55}] 45.15 $H
+pin metal2 44.85 [expr {$H-0.3}] 45.15 $H m
 
-# ---- pass 1: where everything goes. Per row: the devices' origins, their terminals {net x y}
-# (x from the rows' left end X0, which the spine fixes later), the channel's track of each net.
-set NINST 0
-set y 1.0
-set PLAN {}
+# trim bits: inverter IN IP, switches SA SB
+set T 4.12
+tap p 1.3 0.2 18.7 0.54
+for {set x 1.6} {$x < 18.5} {set x [expr {$x+0.6}]} { mc $x 0.37 }
+P nwell 1.3 2.16 22.4 $YR0
+foreach k {0 1 2 3 4} t {t9 t8 t7 t6 t5} w {1.68 0.84 0.42 0.42 0.42} yc {4.9 5.32 5.74 1.15 4.9} xc {14.0 20.45 20.85 26.9 31.57} yt {1.15 1.6 2.05 2.5 2.95} {
+    set bx [expr {1.5 + 3.5*$k}]
+    set xa [expr {$bx+0.485}]; set xb [expr {$xa+1.0}]; set xp [expr {$xb+1.12}]
+    dev SA$k pfet_01v8 $w 0.15 1 $xa [expr {$T+0.18-$w/2.0}]
+    dev SB$k pfet_01v8 $w 0.15 1 $xb [expr {$T+0.18-$w/2.0}]
+    dev IP$k pfet_01v8 0.84 0.15 1 $xp [expr {$T-0.24}]
+    dev IN$k nfet_01v8 0.42 0.15 1 $xp 1.45 topc 0 botc 1
+    # m and dc
+    P metal1 [expr {$xa-0.485}] 3.22 [expr {$xa-0.105}] $T
+    v1 [expr {$xa-0.385}] 3.4
+    P metal1 [expr {$xa+0.105}] [expr {$T-$w}] [expr {$xb-0.105}] $T
+    W metal1 0.2 [expr {$xa+0.385}] [expr {$T-0.1}] [expr {$xa+0.385}] $yc
+    v1 [expr {$xa+0.385}] $yc
+    W metal2 0.2 [expr {$xa+0.385}] $yc $xc $yc
+    v1 $xc $yc
+    # vss
+    W metal1 0.23 [expr {$xb+0.22}] 0.7 [expr {$xb+0.22}] [expr {$T-0.1}]
+    L locali [expr {$xp-0.22}] 1.6 [expr {$xp-0.6}] 1.6 [expr {$xp-0.6}] 0.37
+    # vdd to the ring
+    L locali [expr {$xp-0.22}] 3.3 [expr {$xp-0.22}] 3.02 [expr {$xp-0.56}] 3.02 [expr {$xp-0.56}] [expr {$YR0+0.17}]
+    # t and tb
+    W metal1 0.2 [expr {$xp+0.61}] 1.12 [expr {$xp+0.61}] [expr {$T+0.32}]
+    P metal1 [expr {$xp-0.145}] 1.005 [expr {$xp+0.71}] 1.235
+    P metal1 [expr {$xb-0.145}] [expr {$T+0.205}] [expr {$xp+0.71}] [expr {$T+0.435}]
+    W metal1 0.23 [expr {$xp+0.22}] 1.7 [expr {$xp+0.22}] 3.3
+    v1 $xa [expr {$T+0.32}]
+    v1 [expr {$xp+0.22}] [expr {$T-0.18}]
+    L metal2 $xa [expr {$T+0.32}] [expr {$xp+0.22}] [expr {$T+0.32}] [expr {$xp+0.22}] [expr {$T-0.18}]
+    # input pin
+    v1 [expr {$xp+0.61}] $yt
+    W metal2 0.2 1.2 $yt [expr {$xp+0.61}] $yt
+    P metal2 0 [expr {$yt-0.15}] 1.2 [expr {$yt+0.15}]
+    pin metal2 0 [expr {$yt-0.15}] 0.3 [expr {$yt+0.15}] $t
+}
+
+# cascode bias MPCB MPFBC
+dev MPCB pfet_01v8_lvt 0.42 1 1 19.89 [expr {$T-0.03}]
+dev MPFBC pfet_01v8_lvt 0.5 0.5 1 21.5 [expr {$T-0.07}]
+P metal1 19.41 [expr {$T+0.205}] 21.7 [expr {$T+0.435}]
+v1 20.9 [expr {$T+0.32}]
+v1 20.535 [expr {$T-0.2}]
+L metal2 20.9 [expr {$T+0.32}] 20.535 [expr {$T+0.32}] 20.535 [expr {$T-0.2}]
+foreach x {19.245 20.535 21.105 21.895} y {1.6 2.05 2.95 2.5} {
+    W metal1 0.23 $x $y $x [expr {$T-0.2}]
+    v1 $x $y
+}
+
+# band tracks: spcb vcas nfd fbc vpg m
+W metal2 0.2 19.245 1.6 53.0 1.6
+W metal2 0.2 20.535 2.05 55.5 2.05
+W metal2 0.2 21.895 2.5 41.1 2.5
+W metal2 0.2 21.105 2.95 32.37 2.95
+W metal2 0.2 38.82 2.95 42.4 2.95
+W metal2 0.2 1.6 3.4 50.83 3.4
+foreach {x y} {50.43 2.05 32.37 2.95 38.82 2.95 31.97 3.4 50.83 3.4} { v1 $x $y }
+# bottom pins
+foreach x {41.1 42.4 43.7 45.0} y {2.5 2.95 2.05 3.4} net {nfd vpg vcas m} {
+    P metal2 [expr {$x-0.15}] 0 [expr {$x+0.15}] 1.23
+    pin metal2 [expr {$x-0.15}] 0 [expr {$x+0.15}] 0.3 $net
+    v1 $x 1.13
+    W metal1 0.26 $x 1.13 $x $y
+    v1 $x $y
+}
+
+# source resistors
+proc res {x0 y l} {
+    set x1 [expr {$x0+2.16}]; set x2 [expr {$x1+$l-0.16}]
+    P xpolycontact $x0 $y $x1 [expr {$y+0.35}]
+    P xpolyres $x1 $y $x2 [expr {$y+0.35}]
+    P xpolycontact $x2 $y [expr {$x2+2.16}] [expr {$y+0.35}]
+}
+foreach {x0 k l xs xv} {22.9 2 4.8 24.32 30.2  39.0 6 1.22 39.22 42.8  24.5 6 9.58 24.72 36.5
+        26.9 5 19.12 27.3 48.5  27.5 4 19.12 27.7 49.2  27.9 3 19.7 28.1 51.4  32.5 2 2.42 32.77 37.3} {
+    set y [expr {0.9+0.56*$k}]
+    res $x0 $y $l
+    mc $xs [expr {$y+0.175}]
+    mc $xv [expr {$y+0.175}]
+    W metal1 0.2 $xv [expr {$y+0.175}] $xv [expr {$YR0+0.17}]
+    mc $xv [expr {$YR0+0.17}]
+    v1 $xv [expr {$YR0+0.17}]
+}
+# the fifth row's left head runs on under the sixth row's first resistor: a lone row of
+# resistor marker is narrower than 1.27 (urpm.1a)
+P xpolycontact 24.5 [expr {0.9+0.56*5}] 26.9 [expr {0.9+0.56*5+0.35}]
+# RPCB, two legs
+set LB 28.295
+P xpolyres 22.59 0.9 22.94 1.81
+foreach y {0.9 1.46} {
+    P xpolyres 22.94 $y [expr {22.94+$LB}] [expr {$y+0.35}]
+    P xpolycontact [expr {22.94+$LB}] $y [expr {25.1+$LB}] [expr {$y+0.35}]
+}
+mc 53.0 1.12
+W metal1 0.26 53.0 1.12 53.0 1.6
+v1 53.0 1.6
+mc 52.4 1.635
+W metal1 0.2 52.4 1.635 52.4 [expr {$YR0+0.17}]
+mc 52.4 [expr {$YR0+0.17}]
+v1 52.4 [expr {$YR0+0.17}]
+# resistor vdd bus over the ring, up to the strap outside it
+W metal2 0.2 30.2 [expr {$YR0+0.17}] 53.65 [expr {$YR0+0.17}]
+v1 53.65 [expr {$YR0+0.17}]
+W metal1 0.2 53.65 [expr {$YR0+0.17}] 53.65 [expr {$H-0.5}]
+
+# decoupling MCVC
+dev MCVC nfet_01v8 5 5 1 57.18 3.49
+tap p 54.2 0.2 59.8 0.54
+for {set x 54.5} {$x < 59.6} {set x [expr {$x+0.6}]} { mc $x 0.37 }
+foreach x {54.535 59.825} { W metal1 0.23 $x 0.7 $x 1.2 }
+W metal2 0.2 55.5 2.05 55.5 6.11
+v1 55.5 6.11
+
+# RPC4 and RPC3, fed over the array
+v1 2.79 $YB
+W metal2 0.2 2.79 $YB 57.3 $YB
+v1 57.3 $YB
+L metal1 57.3 $YB 58.0 $YB 58.0 [expr {$H-5.57}]
+P xpolycontact 57.825 [expr {$H-5.77}] 58.175 [expr {$H-3.61}]
+P xpolyres 57.825 [expr {$H-3.61}] 58.175 [expr {$H-2.55}]
+P xpolycontact 57.825 [expr {$H-2.55}] 58.175 [expr {$H-0.39}]
+mc 58.0 [expr {$H-5.57}]
+mc 58.0 [expr {$H-0.55}]
+v1 14.4 $YC
+W metal2 0.2 14.4 $YC 57.3 $YC
+v1 57.3 $YC
+L metal1 57.3 $YC 58.6 $YC
+P xpolycontact 58.425 [expr {$H-6.78}] 58.775 [expr {$H-4.62}]
+P xpolyres 58.425 [expr {$H-4.62}] 58.775 [expr {$H-2.36}]
+P xpolycontact 58.425 [expr {$H-2.36}] 58.775 [expr {$H-0.2}]
+mc 58.6 $YC
+mc 58.6 [expr {$H-0.4}]
+
+done dacp
+
+# inner nets the cpssc bench probes, for a drawing that no longer matches (a planted fault)
+set PROBE [list dacp {spd 32.77 2.195  sph 39.22 4.435  spfa 27.7 3.315  spc0 27.3 3.875
+    spc1 24.72 4.435  spc2 24.32 2.755  spfb 28.1 2.755} ]
+lappend PROBE dacp [list spc4 58.0 [expr {$H-5.57}]  spc3 58.6 $YC]
+
+# ---- sw: Cx's switches, cascode and phase generator ------------------------------------
+set PART cp_ssc_sw
+load $PART
+set H  14.5
+set Yn 4.75
+set Yp 9.5
+
+# rails
+P metal1 0 0 60 0.8
+P metal1 0 [expr {$H-0.8}] 60 $H
+tap p 1.5 0.23 45.5 0.57
+P nwell 1.3 [expr {$Yp-0.1}] 45.7 $H
+tap n 1.5 [expr {$H-0.57}] 45.5 [expr {$H-0.23}]
+for {set x 2.0} {$x < 45.2} {set x [expr {$x+1.0}]} { mc $x 0.4; mc $x [expr {$H-0.4}] }
+pin metal1 57 0 57.5 0.8 vss
+pin metal1 57 [expr {$H-0.8}] 57.5 $H vdd
+
+# channel tracks, bottom to top, 0.55 apart; each holds nets with disjoint spans
+proc ty {k} { return [expr {$::Yn + 0.45 + 0.55 * $k}] }
+set TRACK {
+  set 0  c2 0  q 0  ck2b 0  p1 0  s 0
+  en 1  c4 1  qb 1  p1x 1  vc 1  m 1
+  ck4 2  c3 2  p2b 2  x 2
+  ck2 3  vss 3  vcas 3
+  setb 4  dmpb 4
+  okb 5  p1b 5
+  chgb 6
+  p2 7
+}
 array set SPAN {}
-proc span {net yy} {
+proc reach {net x} {
     global SPAN
-    if {![info exists SPAN($net)]} { set SPAN($net) [list $yy $yy] }
-    lassign $SPAN($net) y0 y1
-    set SPAN($net) [list [expr {min($y0, $yy)}] [expr {max($y1, $yy)}]]
+    if {![info exists SPAN($net)]} { set SPAN($net) [list $x $x]; return }
+    lassign $SPAN($net) a b
+    set SPAN($net) [list [expr {min($a,$x)}] [expr {max($b,$x)}]]
 }
-array set ROWBASE {}
-# A row's devices: origins and terminals. dir 1: stubs go up (gate pads on top); -1: down.
-proc rowdevs {insts x0 base dir} {
-    global CELL GAP
-    set x $x0
-    set terms {}
-    set placed {}
-    set top $base
-    foreach inst $insts {
-        lassign $inst name cell nets
-        lassign $CELL($cell) kind cb a li nf
-        set ox [expr {$x - [lindex $li 0]}]
-        set oy [expr {$base - [lindex $li 1]}]
-        lappend placed [list $name $cell $ox $oy]
-        set top [expr {max($top, $oy + [lindex $li 3])}]
-        if {$kind eq "mos"} {
-            lassign $a mx0 my0 mx1 my1
-            lassign $nets d gate s
-            set pitch [expr {($mx1 - $mx0 - 0.23) / $nf}]
-            set cy [expr {$dir > 0 ? $oy + $my0 + 0.18 : $oy + $my1 - 0.18}]
-            for {set k 0} {$k <= $nf} {incr k} {
-                lappend terms [list [expr {$k % 2 ? $d : $s}] [expr {$ox + $mx0 + 0.115 + $k * $pitch}] $cy col]
-            }
-            if {$dir > 0} {
-                lappend terms [list $gate [expr {$ox + $mx0 + 0.115 - 0.5}] [expr {$oy + $my1 - 0.115}] gate [expr {$ox + $mx1 - 0.115}] [expr {$oy + $my1}]]
-            } else {
-                lappend terms [list $gate [expr {$ox + $mx0 + 0.115 - 0.5}] [expr {$oy + $my0 + 0.115}] gate [expr {$ox + $mx1 - 0.115}] [expr {$oy + $my0 + 0.23}]]
-            }
+
+# one column to its net: rail, bridge (+) to the next column, taken by a bridge (.), or a metal2
+# stub to the net's track
+proc column {row box net next} {
+    global H TRACK
+    lassign $box k x0 y0 x1 y1
+    set xc [expr {($x0+$x1)/2.0}]
+    switch -- [expr {$net in {vss vdd} && ($row eq "n") != ($net eq "vdd") ? "rail$net" : $net}] {
+        railvss { P metal1 [expr {$xc-0.115}] 0.4 [expr {$xc+0.115}] $y1 }
+        railvdd { P metal1 [expr {$xc-0.115}] $y0 [expr {$xc+0.115}] [expr {$H-0.4}] }
+        .   {}
+        +   {
+            lassign $next k a0 b0 a1 b1
+            set lo [expr {max($y0,$b0)}]; set hi [expr {min($y1,$b1)}]
+            P metal1 $xc [expr {($lo+$hi)/2-0.115}] [expr {($a0+$a1)/2.0}] [expr {($lo+$hi)/2+0.115}]
+        }
+        default {
+            set yt [ty [dict get $TRACK $net]]
+            set yv [expr {$row eq "n" ? $y1-0.18 : $y0+0.18}]
+            v1 $xc $yv; v1 $xc $yt
+            P metal2 [expr {$xc-0.13}] [expr {min($yv,$yt)}] [expr {$xc+0.13}] [expr {max($yv,$yt)}]
+            reach $net $xc
+        }
+    }
+}
+# a gate pad to its track on li
+proc gate {row box net} {
+    global TRACK
+    lassign $box k x0 y0 x1 y1
+    set xc [expr {($x0+$x1)/2.0}]
+    set yt [ty [dict get $TRACK $net]]
+    set yp [expr {$row eq "n" ? $y0 : $y1}]
+    P locali [expr {$xc-0.085}] [expr {min($yp,$yt)}] [expr {$xc+0.085}] [expr {max($yp,$yt)}]
+    P metal1 [expr {min($x0-0.2,$xc-0.3)}] [expr {$y0-0.03}] [expr {max($x1+0.2,$xc+0.3)}] [expr {$y1+0.03}]
+    mc $xc $yt
+    reach $net $xc
+}
+
+# devices: x, name, model, W (a finger), L, fingers, column nets left to right, gate net
+set NROW {
+  2    GSET    nfet_01v8     0.42 0.15 1 {vss setb}        set
+  3    NOK_0   nfet_01v8     0.42 0.15 1 {okb +}           en
+  4    NOK_1   nfet_01v8     0.42 0.15 1 {. vss}           setb
+  5    GC1     nfet_01v8     0.6  0.15 1 {vss chgb}        ck4
+  6    GC2     nfet_01v8     0.84 0.15 1 {vss c2}          chgb
+  7    GC3     nfet_01v8     1.26 0.15 1 {vss c3}          c2
+  8    GC4     nfet_01v8     0.42 0.15 1 {vss c4}          c3
+  9    NDMP_0  nfet_01v8     0.84 0.15 1 {dmpb +}          chgb
+  10   NDMP_1  nfet_01v8     0.84 0.15 1 {. vss}           c3
+  11   RQ_0    nfet_01v8     0.84 0.15 1 {vss q}           c4
+  12   RQ_1    nfet_01v8     0.84 0.15 1 {q vss}           qb
+  13   RQB_0   nfet_01v8     0.84 0.15 1 {vss qb}          p2
+  14   RQB_1   nfet_01v8     0.84 0.15 1 {qb vss}          q
+  15   RQB_2   nfet_01v8     0.84 0.15 1 {vss qb}          okb
+  16   GK2     nfet_01v8     0.84 0.15 1 {vss ck2b}        ck2
+  17   NP1_0   nfet_01v8     3.36 0.15 1 {p1b +}           c3
+  18   NP1_1   nfet_01v8     3.36 0.15 1 {. +}             ck2b
+  19   NP1_2   nfet_01v8     3.36 0.15 1 {. vss}           qb
+  20   GB1     nfet_01v8     1.68 0.15 1 {vss p1}          p1b
+  21   GX1     nfet_01v8     1.68 0.15 1 {vss p1x}         p1
+  22   NP2_0   nfet_01v8     2.52 0.15 1 {p2b +}           ck2
+  23   NP2_1   nfet_01v8     2.52 0.15 1 {. +}             chgb
+  24   NP2_2   nfet_01v8     2.52 0.15 1 {. vss}           p1x
+  25   GB2     nfet_01v8     1.68 0.15 1 {vss p2}          p2b
+  26.5 T1N     nfet_01v8_lvt 2    0.15 1 {x vc}            p1
+  28.7 T2N     nfet_01v8     2    0.15 1 {x vss}           p2
+}
+set PROW {
+  2    GSET    pfet_01v8     0.84 0.15 1 {vdd setb}        set
+  3    NOK_0   pfet_01v8     0.42 0.15 1 {okb vdd}         en
+  4    NOK_1   pfet_01v8     0.42 0.15 1 {vdd okb}         setb
+  5    GC1     pfet_01v8     1.4  0.15 1 {vdd chgb}        ck4
+  6    GC2     pfet_01v8     1.68 0.15 1 {vdd c2}          chgb
+  7    GC3     pfet_01v8     2.52 0.15 1 {vdd c3}          c2
+  8    GC4     pfet_01v8     0.84 0.15 1 {vdd c4}          c3
+  9    NDMP_0  pfet_01v8     0.84 0.15 1 {dmpb vdd}        chgb
+  10   NDMP_1  pfet_01v8     0.84 0.15 1 {vdd dmpb}        c3
+  11   RQ_0    pfet_01v8     1.68 0.15 1 {vdd +}           c4
+  12   RQ_1    pfet_01v8     1.68 0.15 1 {. q}             qb
+  13   RQB_0   pfet_01v8     2.52 0.15 1 {vdd +}           p2
+  14   RQB_1   pfet_01v8     2.52 0.15 1 {. +}             q
+  15   RQB_2   pfet_01v8     2.52 0.15 1 {. qb}            okb
+  16   GK2     pfet_01v8     1.68 0.15 1 {vdd ck2b}        ck2
+  17   NP1_0   pfet_01v8     2.52 0.15 1 {p1b vdd}         c3
+  18   NP1_1   pfet_01v8     2.52 0.15 1 {vdd p1b}         ck2b
+  19   NP1_2   pfet_01v8     2.52 0.15 1 {p1b vdd}         qb
+  20   GB1     pfet_01v8     3.36 0.15 1 {vdd p1}          p1b
+  21   GX1     pfet_01v8     3.36 0.15 1 {vdd p1x}         p1
+  22   NP2_0   pfet_01v8     1.68 0.15 1 {p2b vdd}         ck2
+  23   NP2_1   pfet_01v8     1.68 0.15 1 {vdd p2b}         chgb
+  24   NP2_2   pfet_01v8     1.68 0.15 1 {p2b vdd}         p1x
+  25   GB2     pfet_01v8     3.36 0.15 1 {vdd p2}          p2b
+  27.4 T1P     pfet_01v8_lvt 2    0.35 2 {vc x vc}         p1b
+  31.0 TCP     pfet_01v8_lvt 2    0.35 1 {x s}             chgb
+  32.3 DMP     pfet_01v8_lvt 2    0.35 1 {s vss}           dmpb
+  39.0 PCAS    pfet_01v8_lvt 3    1    8 {s m s m s m s m s} vcas
+}
+
+# both rows; the p row's vss column (DMP) goes to its track like a signal
+foreach row {n p} table [list $NROW $PROW] {
+    set cols {}
+    foreach {x name model w l nf nets g} $table {
+        if {$row eq "n"} {
+            set pins [dev n$name $model $w $l $nf $x [expr {$Yn - $w/2.0 - 0.205}]]
         } else {
-            lassign $a tx0 ty0 tx1 ty1 nx
-            lassign $nets e1 e2
-            if {$nx > 1} {
-                set ey [expr {$oy + $ty0 + 0.2}]
-                lappend terms [list $e1 [expr {$ox + $tx0 + 0.175}] [expr {$ey + 0.47}] resup $ey]
-                lappend terms [list $e2 [expr {$ox + $tx1 - 0.175}] [expr {$ey + 0.47}] resup $ey]
-            } else {
-                set ex [expr {$ox + ($tx0 + $tx1) / 2.0}]
-                lappend terms [list $e1 [expr {$ex - 0.75}] [expr {$oy + $ty0 + 0.2}] resleft $ex]
-                set ey [expr {$oy + $ty1 - 0.2}]
-                lappend terms [list $e2 $ex [expr {$ey + 0.47}] resup2 $ey]
-            }
+            set pins [dev p$name $model $w $l $nf $x [expr {$Yp + $w/2.0 + 0.225}] topc 0 botc 1]
         }
-        set x [expr {$x + [lindex $li 2] - [lindex $li 0] + $GAP}]
+        set d [lsearch -all -inline -index 0 $pins d]
+        set gs [lsearch -all -inline -index 0 $pins g]
+        foreach c $d n $nets { lappend cols [list $c $n] }
+        # fingers' gates joined on li at the pads
+        if {[llength $gs] > 1} {
+            set a [lindex $gs 0]; set b [lindex $gs end]
+            P locali [lindex $a 1] [lindex $a 2] [lindex $b 3] [lindex $a 4]
+            P metal1 [expr {[lindex $a 1]-0.06}] [expr {[lindex $a 2]-0.06}] [expr {[lindex $b 3]+0.06}] [expr {[lindex $a 4]+0.06}]
+        }
+        gate $row [lindex $gs [expr {[llength $gs]/2}]] $g
     }
-    set out {}
-    foreach t $terms { lappend out [list {*}[lrange [concat $t {{} {}}] 0 5] [expr {$dir > 0 ? "up" : "down"}]] }
-    return [list $placed $out $top [expr {$x - $GAP}]]
+    for {set i 0} {$i < [llength $cols]} {incr i} {
+        lassign [lindex $cols $i] c n
+        column $row $c $n [lindex [lindex $cols [expr {$i+1}]] 0]
+    }
 }
-# Track order of a channel: vc first (next to the devices), vss, the rest, vdd last; where an
-# upward stub and a downward stub share an x, the upward one's track must lie lower.
-proc trackorder {terms} {
-    set nets {}
-    foreach t $terms { lappend nets [lindex $t 0] }
-    set nets [lsort -unique $nets]
-    array set before {}
-    foreach n $nets { set before($n) {} }
-    foreach u $terms {
-        if {[lindex $u 6] eq "down"} continue
-        foreach d $terms {
-            if {[lindex $d 6] ne "down"} continue
-            if {[lindex $u 0] ne [lindex $d 0] && abs([lindex $u 1] - [lindex $d 1]) < 0.45} {
-                lappend before([lindex $d 0]) [lindex $u 0]
-            }
-        }
-    }
-    set pref {}
-    foreach first {vc vss} { if {$first in $nets} { lappend pref $first } }
-    foreach n $nets { if {$n ni $pref && $n ne "vdd"} { lappend pref $n } }
-    if {"vdd" in $nets} { lappend pref vdd }
-    set order {}
-    while {[llength $order] < [llength $nets]} {
-        set took 0
-        foreach n $pref {
-            if {$n in $order} continue
-            set ok 1
-            foreach m [lsort -unique $before($n)] { if {$m ni $order} { set ok 0; break } }
-            if {$ok} { lappend order $n; set took 1; break }
-        }
-        if {!$took} { error "channel with crossing stubs that no track order separates: $pref" }
-    }
-    return $order
+
+# the vss track to the strap
+v1 33.2 [ty 3]
+P metal2 33.07 0.4 33.33 [ty 3]
+v1 33.2 0.4
+reach vss 33.2
+
+# ports: set, en, ck4, ck2 on the left; vc up; vcas and m down
+foreach net {set en ck4 ck2} {
+    set y [ty [dict get $TRACK $net]]
+    P metal2 0 [expr {$y-0.15}] 1.45 [expr {$y+0.15}]
+    v1 1.45 $y
+    reach $net 1.45
+    pin metal2 0 [expr {$y-0.15}] 0.3 [expr {$y+0.15}] $net
 }
-set i 0
-while {$i < [llength $ROWS]} {
-    lassign [lindex $ROWS $i] well what insts
-    set rail [expr {$well eq "p" ? "vdd" : "vss"}]
-    set base $y
-    if {![info exists ROWBASE($what)]} { set ROWBASE($what) $base }
-    lassign [rowdevs $insts 0.8 $base 1] placed terms top xend
-    lappend terms [list $rail 0.0 [expr {$base + 0.67}] tap $base $xend up]
-    set pplaced {}
-    if {$well eq "p"} { set pplaced $placed }
-    set pair [expr {$i + 1 < [llength $ROWS] && [lindex $ROWS [expr {$i + 1}] 0] eq "pd"}]
-    if {$pair} {
-        # the PMOS row of the same gates stands over this channel, its stubs going down into it
-        lassign [lindex $ROWS [expr {$i + 1}]] pwell pwhat pinsts
-        if {![info exists ROWBASE($pwhat)]} { set ROWBASE($pwhat) $base }
-        lassign [rowdevs $pinsts 0.8 0.0 -1] pp pt ptop pxend
-        # channel height first: tracks for every net of both rows
-        set allnets {}
-        foreach t [concat $terms $pt] { lappend allnets [lindex $t 0] }
-        lappend allnets vdd
-        set ntr [llength [lsort -unique $allnets]]
-        set pbase [expr {$top + 0.9 + $TP * $ntr + 0.7}]
-        lassign [rowdevs $pinsts 0.8 $pbase -1] pp pt ptop pxend
-        set terms [concat $terms $pt]
-        lappend terms [list vdd 0.0 [expr {$pbase - 0.6}] tapd $pbase $pxend down]
-        set placed [concat $placed $pp]
-        set pplaced $pp
-        incr i 2
+v1 29.6 [ty 1]
+P metal2 29.45 [ty 1] 29.75 $H
+reach vc 29.6
+pin metal2 29.45 [expr {$H-0.3}] 29.75 $H vc
+foreach {net x} {vcas 43.7 m 45.0} {
+    v1 $x [ty [dict get $TRACK $net]]
+    P metal2 [expr {$x-0.15}] 0 [expr {$x+0.15}] [ty [dict get $TRACK $net]]
+    reach $net $x
+    pin metal2 [expr {$x-0.15}] 0 [expr {$x+0.15}] 0.3 $net
+}
+
+# Cx beside Cp and 1.34 from the x via (capm.11), so x stays short: the top plate (metal4) on x,
+# the bottom plate to vss between two of the cascode's stubs
+set cx 40.4; set cy 7.3
+dev CX cap_mim_m3_1 4.24 4.24 1 $cx $cy
+v1 35.9 [ty 2]; v2 35.9 [ty 2]
+B 35.74 [expr {[ty 2]-0.16}] 36.06 [expr {[ty 2]+0.16}]; sky130::via3_draw
+P metal4 35.7 [expr {[ty 2]-0.2}] [expr {$cx-2.2}] [expr {[ty 2]+0.2}]
+reach x 35.9
+set xd [expr {$cx+1.825}]
+v2 $xd $cy
+P metal2 [expr {$xd-0.15}] 0.4 [expr {$xd+0.15}] $cy
+v1 $xd 0.4
+
+# tracks over the spans
+foreach {net k} $TRACK {
+    lassign $SPAN($net) a b
+    set y [ty $k]
+    P metal1 [expr {$a-0.15}] [expr {$y-0.13}] [expr {$b+0.15}] [expr {$y+0.13}]
+}
+
+done sw
+
+foreach net {p1 p1b p2 chgb} { lappend PROBE sw [list $net [lindex $SPAN($net) 0] [ty [dict get $TRACK $net]]] }
+
+# ---- pump: charge pump -----------------------------------------------------------------
+set PART cp_ssc_pump
+load $PART
+set H 15.7
+# rails
+P metal1 0 0 60 0.8
+P metal1 0 [expr {$H-0.8}] 60 $H
+pin metal1 0.2 0.2 0.6 0.6 vss
+pin metal1 0.2 [expr {$H-0.6}] 0.6 [expr {$H-0.2}] vdd
+
+# DN array: units B (L2) + E (L0.15) abutted, T (lvt) above; slots Rr Rp Rc A C A A B A A C A
+set pd 3.29
+set bx0 18.72
+set y1 2.97
+set yE 2.815
+set yT 4.71
+set dnl {vdd vdd vdd en e1 en en e0 en en e1 en}
+set ey {en 1.99 e1 1.60 e0 1.18}
+ring p 13.71 0.2 59.45 6.48
+for {set x 14.2} {$x < 59.2} {set x [expr {$x+1.0}]} { mc $x 0.37 }
+for {set k 0} {$k < 12} {incr k} {
+    set bx [expr {$bx0 + $k*$pd}]
+    set ex [expr {$bx + 1.365}]
+    set tx [expr {$bx + 1.98}]
+    dev MNB$k nfet_01v8 1 2 1 $bx $y1
+    dev MNE$k nfet_01v8 1 0.15 1 $ex $yE topc 0 botc 0
+    pc $ex 1.81
+    P poly [expr {$ex-0.075}] 1.9 [expr {$ex+0.075}] 2.2
+    dev MNT$k nfet_01v8_lvt 2 0.5 1 $tx $yT topc 0 botc 1
+    set g [lindex $dnl $k]
+    # source to vss, E drain up to T source
+    P metal1 [expr {$bx-1.26}] 0.8 [expr {$bx-1.03}] 2.4
+    v1 [expr {$bx+1.585}] 3.1
+    v1 [expr {$bx+1.585}] 4.03
+    P metal2 [expr {$bx+1.455}] 3.1 [expr {$bx+1.715}] 4.03
+    # group nodes: na6 and ne6 for the A units, na2 and ne2 for the C units
+    if {$g eq "en"} {
+        v1 [expr {$bx+1.145}] 2.5
+        v1 [expr {$bx+1.585}] 4.84
+    } elseif {$g eq "e1"} {
+        v1 [expr {$bx+1.145}] 3.1
+        P metal2 [expr {$bx+1.075}] 3.1 [expr {$bx+1.215}] 4.42
+        v1 [expr {$bx+1.585}] 5.26
+    }
+    # icp gates: T pad joined to the next B pad
+    if {$k < 11} {
+        P poly [expr {$bx+2.2}] 3.425 [expr {$bx+2.32}] 3.755
+        P locali [expr {$bx+2.1}] 3.505 [expr {$bx+2.4}] 3.675
+    }
+    # enable gate
+    if {$g ne "vdd"} {
+        set yy [dict get $ey $g]
+        mc $ex 1.81
+        P metal1 [expr {$ex-0.13}] [expr {min($yy,1.81)-0.18}] [expr {$ex+0.13}] [expr {max($yy,1.81)+0.145}]
+        v1 $ex $yy
+    }
+    # T drain: ns, or the bias outputs
+    set dx [expr {$bx+2.375}]
+    switch $k {
+        0 { P metal1 [expr {$tx-0.23}] 3.475 [expr {$tx+0.51}] 3.705
+            P metal1 [expr {$tx+0.28}] 3.475 [expr {$tx+0.51}] 3.9 }
+        1 { v1 $dx 5.03 }
+        2 { v1 $dx 4.61 }
+        default { v1 $dx 5.68 }
+    }
+}
+set bx11 [expr {$bx0 + 11*$pd}]
+foreach {y k0 k1 dx} {2.5 3 11 1.145  4.84 3 11 1.585  4.42 4 10 1.145  5.26 4 10 1.585} {
+    W metal2 0.14 [expr {$bx0+$k0*$pd+$dx}] $y [expr {$bx0+$k1*$pd+$dx}] $y
+}
+# icp gate line
+P metal1 [expr {$bx0-0.98}] 3.475 [expr {$bx11+2.21}] 3.705
+v1 $bx0 3.59
+# replica E gates to vdd
+P locali 17.095 1.725 [expr {$bx0+2*$pd+1.45}] 1.895
+mc 17.18 1.81
+P metal1 17.11 1.7 17.25 7.0
+mc 17.18 6.9
+# DN dummies: gate poly on field tied to vss (no channel, so netgen sees no extra device)
+set bxL [expr {$bx0-3.08}]
+P poly [expr {$bxL-1.0}] [expr {$y1-0.785}] [expr {$bxL+1.0}] [expr {$y1+0.785}]
+pc $bxL [expr {$y1+0.62}]
+mc $bxL [expr {$y1+0.62}]
+P metal1 [expr {$bxL-1.26}] 0.8 [expr {$bxL+1.26}] 3.75
+set xd [expr {$bx11+2.52}]
+pc $xd 1.81
+P poly [expr {$xd-0.075}] 1.9 [expr {$xd+0.075}] 3.445
+mc $xd 1.81
+set xd [expr {$bx11+3.36}]
+P poly [expr {$xd-0.25}] 3.425 [expr {$xd+0.25}] 5.995
+pc $xd 3.59
+mc $xd 3.59
+P metal1 [expr {$bx11+2.1}] 0.8 [expr {$bx11+2.95}] 3.33
+P metal1 [expr {$bx11+2.65}] 3.0 [expr {$bx11+3.95}] 5.9
+
+# UP array: mirrored pairs of units S (L2) + E (L0.5) + C (L0.5); slots A C A A B A A C A R
+set yS 11.59
+set yEu 8.46
+set upl {enb e1b enb enb e0b enb enb e1b enb vss}
+set eyu {e0b 7.80 enb 7.38 e1b 6.96}
+ring n 14.06 6.79 59.45 15.39
+P nwell 13.88 6.61 59.63 15.57
+for {set x 14.6} {$x < 59.0} {set x [expr {$x+1.0}]} { mc $x 15.22 }
+for {set k 0} {$k < 10} {incr k} {
+    set o [expr {$k % 2 ? 1 : -1}]
+    set sx [expr {18.95 + ($k/2)*8.33 + ($k % 2)*2.29}]
+    set ex [expr {$sx + $o*1.54}]
+    set cx [expr {$sx + $o*2.33}]
+    dev MPS$k pfet_01v8 4 2 1 $sx $yS
+    dev MPE$k pfet_01v8 1 0.5 1 $ex $yEu topc 0 botc 1
+    dev MPC$k pfet_01v8 4 0.5 1 $cx $yS
+    foreach xa [list [expr {$sx+$o*1.145}] [expr {$sx+$o*1.935}]] {
+        P metal1 [expr {$xa-0.115}] 9.1 [expr {$xa+0.115}] 9.45
+    }
+    v1 [expr {$sx-$o*1.145}] 12.19
+    # gates: vbp on S, vcp on C
+    P metal1 [expr {$sx-0.13}] 13.7 [expr {$sx+0.13}] 14.2
+    v1 $sx 14.17
+    v1 [expr {$cx-0.03}] 13.75
+    set g [lindex $upl $k]
+    if {$g eq "vss"} {
+        P metal1 [expr {$ex-0.13}] 6.17 [expr {$ex+0.13}] 7.9
+        mc $ex 6.31
+        # replica drain to vbp
+        set dx [expr {$sx+2.725}]
+        v1 $dx 13.1
+        P metal2 [expr {$dx-0.07}] 13.1 [expr {$dx+0.07}] 14.17
     } else {
-        incr i
+        set yy [dict get $eyu $g]
+        P metal1 [expr {$ex-0.13}] [expr {$yy-0.18}] [expr {$ex+0.13}] 7.9
+        v1 $ex $yy
+        v1 [expr {$sx+$o*2.725}] 12.8
     }
-    set order [trackorder $terms]
-    set ty [expr {$top + 0.9}]
-    set tracks {}
-    foreach net $order { lappend tracks $net $ty; span $net $ty; set ty [expr {$ty + $TP}] }
-    if {$pair} {
-        lappend PLAN [list pair $base $ptop $xend $placed $terms $tracks $pplaced]
-        set y [expr {$ptop + 1.6}]
+    if {$g eq "enb"} {
+        v1 [expr {$sx+$o*1.145}] 9.9
+        v1 [expr {$sx+$o*1.935}] 10.32
+    } elseif {$g eq "e1b"} {
+        v1 [expr {$sx+$o*1.145}] 10.74
+        v1 [expr {$sx+$o*1.935}] 11.16
+    }
+}
+foreach {y xa xb} {9.9 17.805 51.125  10.32 17.015 50.335  10.74 22.385 47.375  11.16 23.175 48.165} {
+    W metal2 0.14 $xa $y $xb $y
+}
+# UP dummies: gate poly on field tied to vdd through the ring
+foreach {x xt} {15.24 14.23 58.27 59.28} {
+    P poly [expr {$x-0.25}] 9.28 [expr {$x+0.25}] 13.895
+    pc $x 13.73
+    mc $x 13.73
+    P metal1 [expr {$x-0.51}] 9.41 [expr {$x+0.51}] 13.9
+    P metal1 [expr {min($x,$xt)}] 12.0 [expr {max($x,$xt)}] 12.4
+    mc $xt 12.2
+}
+P metal2 14.47 12.12 53.5 12.26
+v1 14.6 12.19
+
+# logic stack: NAND and buffer rows, gates joined on metal1 (li where track x 1.62 crosses)
+# rails on tap strips: kind, x, tap from y0 to y1, metal1 from m0 to m1
+foreach {k x y0 y1 m0 m1} [list p 0.02 0.9 10.8 0 10.8  n 2.9 1.52 14.11 1.52 $H  p 5.78 0.9 14.3 0 14.3] {
+    tap $k $x $y0 [expr {$x+0.34}] $y1
+    P metal1 $x $m0 [expr {$x+0.34}] $m1
+    for {set y [expr {$y0+0.3}]} {$y < $y1-0.2} {set y [expr {$y+1.0}]} { mc [expr {$x+0.17}] $y }
+}
+P nwell 1.705 1.34 4.435 14.29
+foreach {nm y top wn tovss onli} {J1 1.2 0 0.42 1 0  B1 2.865 0 0.84 1 1  A1 5.655 1 0.84 0 0  B0 6.195 0 0.84 1 0  A0 8.985 1 0.84 0 1  J0 10.65 1 0.42 1 0} {
+    set s [expr {$top ? 1 : -1}]
+    set on [expr {$y - $s*($wn == 0.42 ? 0.33 : 0.54)}]
+    set op [expr {$y - $s*0.56}]
+    set ym [expr {$y - $s*0.51}]
+    dev MN$nm nfet_01v8 $wn 0.15 1 1.0 $on topc $top botc [expr {1-$top}]
+    dev MP$nm pfet_01v8 0.84 0.15 1 2.25 $op topc $top botc [expr {1-$top}]
+    if {$onli} {
+        # band shifted off the columns by 0.02; input on the pfet pad
+        set yb [expr {$y + $s*0.02}]
+        P locali 0.835 [expr {$yb-0.085}] 2.415 [expr {$yb+0.085}]
+        P metal1 0.855 [expr {min($y+$s*0.115,$y+$s*0.2)}] 1.145 [expr {max($y-$s*0.115,$y+$s*0.2)}]
+        P metal1 2.105 [expr {min($y+$s*0.115,$y+$s*0.2)}] 2.395 [expr {max($y-$s*0.115,$y+$s*0.2)}]
+        v1 2.25 [expr {$y + $s*0.05}]
     } else {
-        lappend PLAN [list $well $base $top $xend $placed $terms $tracks $pplaced]
-        set y [expr {$ty + 1.2}]
+        P metal1 0.855 [expr {$y-0.115}] 2.395 [expr {$y+0.115}]
+        if {![string match J* $nm]} { v1 1.98 $y }
     }
+    P metal1 2.355 [expr {$ym-0.11}] 3.24 [expr {$ym+0.11}]
+    if {$tovss} { P metal1 0.02 [expr {$ym-0.11}] 0.895 [expr {$ym+0.11}] }
+    # output: li under the track for the buffers, metal1 for the NANDs
+    if {[string match J* $nm]} { P locali 1.135 [expr {$ym-0.085}] 2.085 [expr {$ym+0.085}] }
+    if {[string match A* $nm]} { P metal1 1.105 [expr {$ym-0.11}] 2.145 [expr {$ym+0.11}] }
+    if {[string match J* $nm] || [string match A* $nm]} { v1 2.03 $ym }
 }
-set YTOP $y
+# NAND series node and parallel drains
+foreach {yb ya} {2.865 5.655 6.195 8.985} {
+    set yj [expr {($yb+$ya)/2.0}]
+    P metal1 0.665 [expr {$yj-0.07}] 1.335 [expr {$yj+0.07}]
+    P metal1 0.665 [expr {$yj-0.07}] 0.895 [expr {$ya-1.0}]
+    P metal1 1.105 [expr {$yb+1.0}] 1.335 [expr {$yj+0.07}]
+    P metal1 1.915 [expr {$yb+1.0}] 2.145 [expr {$ya-1.0}]
+}
+# NAND outputs to the buffer gates
+P metal1 1.55 1.2 1.69 5.145
+P metal1 1.55 8.475 1.69 10.65
 
-# MIM places (y) and the spans of their nets' spine lines
-set MIMAT {}
-set ynext 0
-foreach {name w top bot at} $MIMS {
-    set cell [mkmim $w]
-    lassign $CELL($cell) kind cb m4 m3
-    set yb 3.0
-    foreach k [array names ROWBASE] { if {[string match "${at}*" $k]} { set yb $ROWBASE($k) } }
-    set yb [expr {max($yb, $ynext)}]
-    set oy [expr {$yb - [lindex $m3 1]}]
-    set by [expr {$yb + 0.5}]
-    set ty [expr {$oy + ([lindex $m4 1] + [lindex $m4 3]) / 2.0}]
-    span $bot $by; span $top $ty
-    lappend MIMAT [list $name $cell $oy $by $ty $top $bot]
-    set ynext [expr {$oy + [lindex $m3 3] + 1.6}]
-}
-
-# ---- the spine, at the left: vc between two vss lines, vss and vdd (full height), and the MIM
-# nets x and dump (their plates' bars end there).
-set SPINE {vss_sh0 vc vss_sh1 vss vdd}
-foreach {name w top bot at} $MIMS { foreach net [list $top $bot] { if {$net ni $SPINE} { lappend SPINE $net } } }
-array set SPX {}
-set i 0
-foreach net $SPINE { set SPX($net) [expr {0.5 + $SP * $i}]; incr i }
-set X0 [expr {0.5 + $SP * [llength $SPINE] + 1.5}]   ;# the rows' left end (the body taps)
-
-# ---- every other net that spans rows, and every port, gets a metal-3 line over the rows, near the
-# middle of its terminals, dropping to its track in each channel by via2 and via1. A line keeps
-# 0.45 um from every stub of the channels it drops into, 0.8 um from other lines, and 1.4 um off
-# the MIM plates and their bars.
-array set NROWS {}
-array set TX {}
-set r 0
-foreach plan $PLAN {
-    set seen {}
-    foreach t [lindex $plan 5] {
-        set net [lindex $t 0]
-        lappend TX($net) [lindex $t 1]
-        if {$net ni $seen} { lappend seen $net; incr NROWS($net) }
-    }
-    incr r
-}
-set need {}
-foreach net $PORTS { if {$net ni $SPINE} { lappend need $net } }
-foreach net [array names NROWS] { if {$NROWS($net) > 1 && $net ni $SPINE} { lappend need $net } }
-set need [lsort -unique $need]
-# keep-outs for metal 3 (x relative to X0): the MIM plates and their bars, with 1.4 um of margin
-# (capm.2b: 1.2 um from a bottom plate to other metal 3)
-set KEEP {}
-foreach mim $MIMAT {
-    lassign $mim name cell oy by ty top bot
-    lassign $CELL($cell) kind cb m4 m3
-    set h [expr {[lindex $m3 3] - [lindex $m3 1]}]
-    set w3 [expr {[lindex $m3 2] - [lindex $m3 0]}]
-    set yb [expr {$oy + [lindex $m3 1]}]
-    lappend KEEP [list -100 [expr {$yb - 1.4}] [expr {3.0 + $w3 + 1.4}] [expr {$yb + $h + 1.4}]]
-}
-# stubs per channel: for each track y, the x of every terminal of that row
-array set STUBS {}
-foreach plan $PLAN {
-    set xs {}
-    foreach t [lindex $plan 5] { lappend xs [lindex $t 1] }
-    foreach {net ty} [lindex $plan 6] { set STUBS($ty) $xs }
-}
-proc freex {net want y0 y1 tys} {
-    global LINES KEEP STUBS ROWW
-    set best {}
-    for {set k 0} {$k < 200} {incr k} {
-        foreach sgn {1 -1} {
-            set x [expr {round(($want + $sgn * $k * 0.4) / 0.4) * 0.4}]
-            if {$x < 0.4 || $x > $ROWW + 30.0} continue
-            set ok 1
-            foreach ln $LINES {
-                lassign $ln lx ly0 ly1
-                if {abs($lx - $x) < 0.8 && $ly0 < $y1 + 0.8 && $ly1 > $y0 - 0.8} { set ok 0; break }
-            }
-            if {!$ok} continue
-            foreach kp $KEEP {
-                lassign $kp kx0 ky0 kx1 ky1
-                if {$x > $kx0 - 0.4 && $x < $kx1 + 0.4 && $y1 > $ky0 && $y0 < $ky1} { set ok 0; break }
-            }
-            if {!$ok} continue
-            foreach ty $tys {
-                foreach sx $STUBS($ty) { if {abs($sx - $x) < 0.45} { set ok 0; break } }
-                if {!$ok} break
-            }
-            if {$ok} { return $x }
-        }
-    }
-    error "no room for the metal-3 line of $net"
-}
-set LINES {}
-array set LX {}
-# the longest lines first
-set order {}
-foreach net $need {
-    set tys {}
-    foreach plan $PLAN { foreach {n ty} [lindex $plan 6] { if {$n eq $net} { lappend tys $ty } } }
-    lassign $SPAN($net) y0 y1
-    lappend order [list $net [expr {$y1 - $y0}] $tys]
-}
-foreach item [lsort -real -decreasing -index 1 $order] {
-    lassign $item net len tys
-    lassign $SPAN($net) y0 y1
-    set xs [lsort -real $TX($net)]
-    set want [lindex $xs [expr {[llength $xs] / 2}]]
-    set x [freex $net $want $y0 $y1 $tys]
-    lappend LINES [list $x $y0 $y1]
-    set LX($net) $x
+# gate inverter stack: dn, dnb, en, upb, up
+foreach {nm y} {DNB 4.2 DN 7.6 EN 11.1 UPB 12.765 UP 14.43} {
+    dev MNI$nm nfet_01v8 0.42 0.15 1 5.14 [expr {$y-0.33}]
+    dev MPI$nm pfet_01v8 0.84 0.15 1 3.89 [expr {$y-0.56}]
+    P metal1 3.745 [expr {$y-0.115}] 5.285 [expr {$y+0.115}]
+    P metal1 3.995 [expr {$y-0.62}] 5.035 [expr {$y-0.40}]
+    P metal1 2.9 [expr {$y-0.62}] 3.785 [expr {$y-0.40}]
+    P metal1 5.245 [expr {$y-0.62}] 6.12 [expr {$y-0.40}]
+    v1 4.515 $y
+    v1 4.515 [expr {$y-0.51}]
 }
 
-# ---- pass 2: draw
-foreach plan $PLAN {
-    lassign $plan well base top xend placed terms tracks pplaced
-    foreach pl $placed {
-        lassign $pl name cell ox oy
-        place $cell [expr {$X0 + $ox}] $oy
-        identify ${name}_[incr NINST]
-    }
-    array set TY $tracks
-    foreach t $terms {
-        lassign $t net tx tyy kind e1 e2
-        set tx [expr {$X0 + $tx}]
-        switch $kind {
-            col { v1 $tx $tyy }
-            gate {
-                # one metal-1 strap over the finger pads, out to the left of the first column
-                P metal1 [expr {$tx - 0.13}] [expr {$e2 - 0.23}] [expr {$X0 + $e1}] $e2
-                v1 $tx $tyy
-            }
-            resup {
-                mc $tx $e1
-                P metal1 [expr {$tx - 0.13}] [expr {$e1 - 0.145}] [expr {$tx + 0.13}] [expr {$e1 + 0.65}]
-                v1 $tx $tyy
-            }
-            resleft {
-                # a straight leg: the generator already puts mcons and metal 1 on both ends
-                P metal1 [expr {$tx - 0.13}] [expr {$tyy - 0.145}] [expr {$X0 + $e1 + 0.13}] [expr {$tyy + 0.145}]
-                v1 $tx $tyy
-            }
-            resup2 {
-                P metal1 [expr {$tx - 0.13}] [expr {$e1 - 0.145}] [expr {$tx + 0.13}] [expr {$e1 + 0.65}]
-                v1 $tx $tyy
-            }
-            tap {
-                # the body: a local-interconnect bar along the ring bottoms, tapped at the left end
-                P locali [expr {$tx - 0.2}] $e1 [expr {$X0 + $e2}] [expr {$e1 + 0.17}]
-                mc $tx [expr {$e1 + 0.085}]
-                P metal1 [expr {$tx - 0.13}] [expr {$e1 - 0.06}] [expr {$tx + 0.13}] [expr {$e1 + 0.85}]
-                v1 $tx $tyy
-            }
-            tapd {
-                P locali [expr {$tx - 0.2}] $e1 [expr {$X0 + $e2}] [expr {$e1 + 0.17}]
-                mc $tx [expr {$e1 + 0.085}]
-                P metal1 [expr {$tx - 0.13}] [expr {$e1 - 0.78}] [expr {$tx + 0.13}] [expr {$e1 + 0.23}]
-                v1 $tx $tyy
-            }
-        }
-        # the terminal's stub up to its track
-        P metal2 [expr {$tx - 0.07}] $tyy [expr {$tx + 0.07}] $TY($net)
-        v1 $tx $TY($net)
-    }
-    # one n-well over a PMOS row
-    if {[llength $pplaced]} {
-        set nx0 1e9; set ny0 1e9; set nx1 -1e9
-        foreach pl $pplaced {
-            lassign $pl name cell ox oy
-            set cb [lindex $CELL($cell) 1]
-            set nx0 [expr {min($nx0, $X0 + $ox + [lindex $cb 0])}]
-            set ny0 [expr {min($ny0, $oy + [lindex $cb 1])}]
-            set nx1 [expr {max($nx1, $X0 + $ox + [lindex $cb 2])}]
-        }
-        P nwell $nx0 $ny0 $nx1 [expr {$top + 0.4}]
-    }
-    # the tracks, from their leftmost terminal (or their spine line) to the rightmost
-    foreach {net ty} $tracks {
-        set xs {}
-        foreach t $terms { if {[lindex $t 0] eq $net} { lappend xs [expr {$X0 + [lindex $t 1]}] } }
-        if {[info exists SPX($net)]} { lappend xs $SPX($net); v1 $SPX($net) $ty }
-        if {[info exists LX($net)]} {
-            set lx [expr {$X0 + $LX($net)}]
-            lappend xs $lx
-            v2 $lx $ty
-            v1 $lx $ty
-        }
-        set xs [lsort -real $xs]
-        P metal1 [expr {[lindex $xs 0] - 0.13}] [expr {$ty - $TW / 2}] [expr {[lindex $xs end] + 0.13}] [expr {$ty + $TW / 2}]
-    }
-    array unset TY
+# steering switches: MND MNDD share ns, MPU MPUD share ps; vc and dump tracks on their drains
+dev MND nfet_01v8 0.5 0.15 1 6.82 6.565 topc 0 botc 0
+dev MNDD nfet_01v8 0.5 0.15 1 7.26 6.565 topc 0 botc 0
+pc 6.82 5.8
+P poly 6.745 5.8 6.895 6.2
+mc 6.82 5.8
+pc 7.26 7.34
+P poly 7.185 6.93 7.335 7.34
+mc 7.26 7.34
+dev MPU pfet_01v8_lvt 1 0.35 1 6.92 13.255
+dev MPUD pfet_01v8_lvt 1 0.35 1 7.56 12.895 topc 0 botc 1
+P nwell 6.3 12.0 8.48 14.72
+tap n 6.5 14.2 8.3 14.54
+mc 7.6 14.37
+P metal1 7.53 14.37 7.67 $H
+P metal1 6.39 1.12 6.53 14.58
+P metal1 7.95 5.95 8.09 14.65
+P metal1 7.365 5.95 7.595 6.4
+P metal1 7.365 5.95 8.09 6.09
+P metal1 6.75 3.69 6.89 5.8
+foreach {x y} {7.04 6.6  6.82 3.69  7.26 7.3  7.56 12.255  6.92 13.92  7.24 12.8} { v1 $x $y }
+# vcp diode
+dev MPCG pfet_01v8 0.42 2 1 12.4 13.58 topc 0 botc 1
+P nwell 10.7 13.0 13.9 15.57
+P metal1 10.78 13.115 11.45 13.75
+v1 11.255 13.75
+P metal1 13.43 13.65 14.36 13.95
+mc 14.23 13.8
+
+# vertical tracks: x, then the y of each via (first and last are the ends)
+foreach {x ys} {8.6 {5.145 6.96} 9.05 {2.3 3.59 14.19} 9.5 {1.99 5.655 9.035 11.1} 9.95 {5.03 14.17}
+                10.4 {7.38 10.59} 10.85 {4.61 13.75} 11.3 {1.12 6.195} 11.75 {1.12 2.815} 12.2 {1.18 10.14}} {
+    P metal1 [expr {$x-0.07}] [lindex $ys 0] [expr {$x+0.07}] [lindex $ys end]
+    foreach y $ys { v1 $x $y }
+}
+foreach {x y} {6.46 1.12  6.46 14.58  33.6 14.58} { v1 $x $y }
+P metal1 7.95 14.51 33.6 14.65
+
+# horizontal wires (metal2)
+foreach {y x0 x1} {
+    4.2 0.1 4.515  7.6 0.1 4.515  11.1 0.1 9.5  12.765 0.1 4.515  14.43 0.1 4.515  2.3 0.1 9.05
+    3.69 4.515 6.82  7.09 4.515 7.26  10.59 4.515 10.4  12.255 4.515 7.56  13.92 4.515 6.92
+    1.71 2.03 6.2  1.60 6.2 52.985  5.145 2.03 8.6  5.655 1.98 9.5  2.815 2.25 11.75
+    6.195 1.98 11.3  9.035 2.25 9.5  8.475 2.03 9.27  7.80 9.27 34.07  10.14 2.03 12.2
+    1.18 12.2 43.115  1.99 9.5 56.275  3.59 9.05 18.72  4.61 10.85 27.67  5.03 9.95 24.385
+    5.68 14.25 57.285  6.56 7.04 10.0  6.6 10.0 14.25  6.96 8.6 47.77  7.38 10.4 50.73  12.8 7.24 49.545
+    13.75 10.85 56.86  14.17 9.95 57.355  0.51 11.3 57.3  0.79 11.75 57.6
+    15.55 6.46 29.6  15.19 9.05 31.0} {
+    W metal2 0.14 $x0 $y $x1 $y
+}
+foreach {x y0 y1} {6.2 1.60 1.71  14.25 5.68 6.6  6.46 0.07 1.12
+                   6.46 14.58 15.55  9.05 14.19 15.19  9.27 7.80 8.475} {
+    W metal2 0.14 $x $y0 $x $y1
+}
+P metal2 6.39 0 29.75 0.14
+P metal2 11.17 0.44 11.43 1.12
+P metal2 11.62 0.72 11.88 1.12
+
+# pins
+foreach {nm y} {dnb 4.2 dn 7.6 en 11.1 upb 12.765 up 14.43 icp 2.3} {
+    P metal2 0 [expr {$y-0.15}] 1.5 [expr {$y+0.15}]
+    pin metal2 0 [expr {$y-0.15}] 0.3 [expr {$y+0.15}] $nm
+}
+P metal2 29.45 0 29.75 0.3
+pin metal2 29.45 0 29.75 0.3 vc
+P metal2 57.1 0.28 60 0.58
+pin metal2 59.7 0.28 60 0.58 r0
+P metal2 57.4 0.72 60 1.02
+pin metal2 59.7 0.72 60 1.02 r1
+foreach {nm x y0} {vc 29.6 15.4 icp 31.0 15.12 vbp 32.3 14.1 dump 33.6 14.4} {
+    P metal2 [expr {$x-0.15}] $y0 [expr {$x+0.15}] $H
+    pin metal2 [expr {$x-0.15}] [expr {$H-0.3}] [expr {$x+0.15}] $H $nm
 }
 
-# ---- the MIM capacitors over the rows: each bottom plate (metal 3) to the vss line on a metal-3
-# bar, each top plate (metal 4) to its net's line on a metal-4 bar.
-foreach mim $MIMAT {
-    lassign $mim name cell oy by ty top bot
-    lassign $CELL($cell) kind cb m4 m3
-    set ox [expr {$X0 + 3.0 - [lindex $m3 0]}]
-    place $cell $ox $oy
-    identify $name
-    P metal3 [expr {$SPX($bot) - 0.25}] [expr {$by - 0.3}] [expr {$ox + [lindex $m3 0] + 0.5}] [expr {$by + 0.3}]
-    v2 $SPX($bot) $by
-    P metal4 [expr {$SPX($top) - 0.3}] [expr {$ty - 0.5}] [expr {$ox + [lindex $m4 0] + 1.0}] [expr {$ty + 0.5}]
-    v3 $SPX($top) $ty
-    v2 $SPX($top) $ty
+done pump
+
+# ---- amp: pump's replica amplifier -----------------------------------------------------
+set PART cp_ssc_amp
+load $PART
+# device turned a quarter
+proc turned {inst model w l nf x y args} {
+    dev $inst $model $w $l $nf $x $y {*}$args
+    select cell $inst
+    lassign [lmap v [box values] {expr {$v/200.0}}] x0 y0 x1 y1
+    rotate 90
+    select cell $inst
+    move e [um [expr {$y0 - $y - $x0 + $x}]]
+    move n [um [expr {$y - $y0 + $x - $x1}]]
+}
+# via1 with flat pads
+proc v1flat {x y} {
+    P metal1 [expr {$x-0.18}] [expr {$y-0.13}] [expr {$x+0.18}] [expr {$y+0.13}]
+    P metal2 [expr {$x-0.18}] [expr {$y-0.13}] [expr {$x+0.18}] [expr {$y+0.13}]
+    P via1   [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
 }
 
-# ---- the spine lines; the two vss lines beside vc tied to vss at the bottom and the top
-set ybot 0.3
-foreach net $SPINE {
-    if {$net in {vss_sh0 vss_sh1 vss vdd}} {
-        set ys [list $ybot $YTOP]
+# device origins
+set H 8.4
+set Xt 12.5; set Yt 3.25
+set Xp 28.7; set Ya 2.4
+set c1 34.55; set Ym 2.12
+set Xn 44.03; set Yna 1.595; set Ynb 2.835
+set m1 50.96; set Ymo 3.095
+set p1 54.71; set Ymp 2.095
+
+# rails and well
+P metal1 0 0 60 0.8
+P metal1 0 [expr {$H-0.8}] 60 $H
+pin metal1 2 0.2 4 0.6 vss
+pin metal1 2 7.8 4 8.2 vdd
+P nwell 0.02 0.02 37.42 8.38
+
+# guard rings
+ring n 0.2 0.2 33.49 8.2
+ring n 33.15 0.2 37.24 8.2
+ring p 37.55 0.2 53.65 8.2
+ring p 53.31 0.2 57.4 8.2
+foreach x {1 4 7 10 13 16 19 22 25 28 31 34 37} { mc $x 8.03 }
+foreach x {38 41 44 47 50 53 56 57} { mc $x 0.37 }
+
+# tail MOTP, gates on vbp
+dev MOTP pfet_01v8 4 2 10 $Xt $Yt topc 0 botc 1
+for {set k 0} {$k <= 10} {incr k} {
+    set x [expr {$Xt - 11.45 + 2.29*$k}]
+    if {$k % 2 == 0} { P metal1 [expr {$x-0.115}] 5.3 [expr {$x+0.115}] 7.7 } else { v1 $x 3.045 }
+}
+P metal1 1.215 0.995 32.48 1.225
+v1flat 32.3 1.11
+P metal2 32.15 0 32.45 1.11
+
+# pair MOP, turned and stacked
+turned MOP1 pfet_01v8_lvt 8 1 1 $Xp $Ya topc 0 botc 1
+turned MOP2 pfet_01v8_lvt 8 1 1 $Xp [expr {$Ya+1.29}] topc 0 botc 1
+W metal2 0.2 3.34 3.045 25.5 3.045
+v1flat 25.5 3.045
+P metal1 24.445 4.0 25.2 4.45
+
+# loads MOLN, shared vdd column
+dev MOLN1 pfet_01v8_lvt 2 1 1 $c1 $Ym
+dev MOLN2 pfet_01v8_lvt 2 1 1 [expr {$c1+1.29}] $Ym
+P metal1 34.07 3.145 36.32 3.375
+P metal1 33.79 2.8 34.3 3.375
+v1 35.195 1.5
+v1 35.195 7.9
+W metal2 0.2 35.195 1.5 35.195 7.9
+
+# tail MOTN, two rows
+# The upper row is flipped, so both rows land on the same gate pads.
+dev MOTNA nfet_01v8 1 2 5 $Xn $Yna
+dev MOTNB nfet_01v8 1 2 5 $Xn $Ynb topc 0 botc 1
+# vss tap above
+tap p 37.89 3.76 49.9 4.1
+P locali 37.7 3.845 38.1 4.015
+P metal1 38.47 2.1 49.59 2.33
+for {set k 0} {$k <= 5} {incr k} {
+    set x [expr {$Xn - 5.725 + 2.29*$k}]
+    if {$k % 2 == 0} {
+        P locali [expr {$x-0.085}] 0.4 [expr {$x+0.085}] 1.05
+        P locali [expr {$x-0.085}] 3.4 [expr {$x+0.085}] 3.9
     } else {
-        set ys $SPAN($net)
+        v1 $x 1.44
+        v1 $x 2.99
+        W metal2 0.2 $x 1.44 $x 2.99
     }
-    P metal2 [expr {$SPX($net) - 0.07}] [expr {[lindex $ys 0] - 0.18}] [expr {$SPX($net) + 0.07}] [expr {[lindex $ys end] + 0.18}]
 }
-foreach yy [list $ybot $YTOP] {
-    P metal1 [expr {$SPX(vss_sh0) - 0.13}] [expr {$yy - 0.1}] [expr {$SPX(vss) + 0.13}] [expr {$yy + 0.1}]
-    foreach net {vss_sh0 vss_sh1 vss} { v1 $SPX($net) $yy }
+W metal2 0.2 40.595 1.44 51.605 1.44
+v1 51.605 1.44
+
+# pair MON, shared otn column
+dev MON1 nfet_01v8_lvt 4 1 1 $m1 $Ymo
+dev MON2 nfet_01v8_lvt 4 1 1 [expr {$m1+1.29}] $Ymo
+P metal1 52.6 4.85 53.01 5.33
+
+# loads MOLP, shared vss column
+dev MOLP1 nfet_01v8 2 1 1 $p1 $Ymp
+dev MOLP2 nfet_01v8 2 1 1 [expr {$p1+1.29}] $Ymp
+P metal1 54.23 3.085 56.48 3.345
+P metal1 53.95 2.8 54.4 3.33
+P locali 55.27 0.4 55.44 1.05
+
+# capacitor CD, bottom plate
+dev CD cap_mim_m3_1 8 8 1 52.07 4.2
+v2 55.9 0.4
+v1 55.9 0.4
+
+# vc to both pairs
+P metal2 29.45 0 29.75 5.62
+W metal2 0.2 24.56 2.4 29.6 2.4
+v1 24.56 2.4
+v1 29.6 5.62
+W metal1 0.2 29.6 5.62 51.0 5.62
+P metal1 50.9 5.2 51.1 5.72
+
+# icp to MOTN gates
+P metal2 30.85 0 31.15 5.0
+v1 31.0 5.0
+W metal1 0.2 31.0 5.0 39.45 5.0
+v1 39.45 5.0
+W metal2 0.2 39.45 2.215 39.45 5.0
+v1flat 39.45 2.215
+
+# dump and CD top plate
+P metal2 33.45 0 33.75 6.1
+P metal1 32.8 4.22 33.78 4.45
+v1flat 33.6 4.335
+v1 33.6 6.1
+W metal1 0.2 33.6 6.1 56.645 6.1
+foreach {x y} {36.485 1.5 56.645 2.0} {
+    v1 $x $y
+    W metal2 0.2 $x $y $x 6.1
+    v1 $x 6.1
 }
-# ---- the metal-3 lines
-foreach net [array names LX] {
-    lassign $SPAN($net) y0 y1
-    set x [expr {$X0 + $LX($net)}]
-    P metal3 [expr {$x - 0.15}] [expr {$y0 - 0.25}] [expr {$x + 0.15}] [expr {$y1 + 0.25}]
+P metal1 52.15 5.2 52.35 6.2
+v1 44.8 6.1
+W metal2 0.2 44.8 6.1 45.25 6.1
+v2 45.25 6.1
+P metal3 45.0 5.8 45.93 6.4
+P via3 45.52 5.94 45.84 6.26
+P metal4 45.43 5.85 47.7 6.35
+
+# oap to MOLP gates
+v1flat 32.3 1.755
+W metal2 0.2 32.3 1.755 32.3 6.55
+v1 32.3 6.55
+W metal1 0.2 32.3 6.55 54.71 6.55
+v1 54.71 6.55
+W metal2 0.2 54.71 3.215 54.71 6.55
+v1flat 54.71 3.215
+
+# oan to MOLN gates
+W metal1 0.2 35.8 4.55 50.3 4.55
+W metal1 0.2 35.8 3.3 35.8 4.55
+
+# pins
+foreach {x net} {29.6 vc 31.0 icp 32.3 vbp 33.6 dump} {
+    pin metal2 [expr {$x-0.15}] 0 [expr {$x+0.15}] 0.3 $net
 }
-# ports: labels on metal, at each port's lowest point (metal 2 in the spine, metal 3 on a line)
-foreach net $PORTS {
-    if {[info exists SPX($net)]} {
-        set y0 [expr {$net in {vss vdd} ? $ybot + 0.4 : [lindex $SPAN($net) 0] - 0.18}]
-        B [expr {$SPX($net) - 0.07}] $y0 [expr {$SPX($net) + 0.07}] [expr {$y0 + 0.14}]
-        label $net n metal2
-    } else {
-        set x [expr {$X0 + $LX($net)}]
-        set y0 [expr {[lindex $SPAN($net) 0] - 0.25}]
-        B [expr {$x - 0.15}] $y0 [expr {$x + 0.15}] [expr {$y0 + 0.3}]
-        label $net n metal3
+
+done amp
+
+# ---- the cell: parts stacked, rails, Cp and ports ----------------------------------------
+set PART cp_ssc
+load cp_ssc
+
+# stack, bottom to top
+set y 0.0
+foreach part $PARTS {
+    dict set Y $part $y
+    box values [um 0] [um $y] [um 0] [um $y]
+    getcell cp_ssc_$part child 0 0
+    identify x$part
+    set y [expr {$y + [dict get $HEIGHT $part] + $GAP}]
+}
+set TOP [expr {$y - $GAP}]
+proc top {part} { return [expr {[dict get $::Y $part] + [dict get $::HEIGHT $part]}] }
+proc bot {part} { return [dict get $::Y $part] }
+
+# rails on metal3: vss left, vdd right; each part's straps join them
+P metal3 0.2 0 1.2 $TOP
+P metal3 58.85 0 59.85 $TOP
+foreach part $PARTS {
+    set yv [expr {[bot $part] + 0.4}]
+    v1 0.7 $yv; v2 0.7 $yv
+    set yd [expr {[top $part] - 0.4}]
+    v1 59.35 $yd; v2 59.35 $yd
+}
+pin metal3 0.2 [expr {$TOP-1}] 1.2 $TOP vss
+pin metal3 58.85 [expr {$TOP-1}] 59.85 $TOP vdd
+
+# nets between neighbours, on metal2 across the gaps
+foreach {lower upper nets} {
+    dacn dacp {41.1 42.4 43.7 45.0}
+    dacp sw   {43.7 45.0}
+    sw   pump {29.6}
+    pump amp  {29.6 31.0 32.3 33.6}
+} {
+    foreach x $nets { P metal2 [expr {$x-0.15}] [top $lower] [expr {$x+0.15}] [bot $upper] }
+}
+
+# a part's label position, in the cell's coordinates
+proc where {part net} {
+    if {![dict exists $::PINS cp_ssc_$part $net]} { return {} }
+    lassign [dict get $::PINS cp_ssc_$part $net] x0 y0 x1 y1
+    set d [dict get $::Y $part]
+    return [list $x0 [expr {$y0+$d}] $x1 [expr {$y1+$d}]]
+}
+
+# r0 and r1: metal3 lines at the right edge from the DAC's pins to the pump's; the pump's two pins
+# are 0.44 apart, so r0 drops into the gap below it and r1 rises 0.45 before their vias
+foreach {net x dy} {r0 57.4 -0.73 r1 58.1 0.43} {
+    set a [where dacn $net]
+    set ya [expr {([lindex $a 1]+[lindex $a 3])/2}]
+    v2 $x $ya
+    set b [where pump $net]
+    set yb [expr {([lindex $b 1]+[lindex $b 3])/2}]
+    set yv [expr {$yb + $dy}]
+    P metal2 [expr {$x-0.15}] [expr {min($yb,$yv)}] [expr {$x+0.15}] [expr {max($yb,$yv)}]
+    v2 $x $yv
+    P metal3 [expr {$x-0.15}] $ya [expr {$x+0.15}] $yv
+    pin metal3 [expr {$x-0.15}] [expr {$ya-0.15}] [expr {$x+0.15}] [expr {$ya+0.15}] $net
+}
+
+# n-wells of the pump's top and the amplifier's bottom joined over the gap
+P nwell 10.7 [expr {[top pump]-0.2}] 37.42 [expr {[bot amp]+0.1}]
+
+# ports of the cell on the parts' left-edge pins
+foreach {part nets} {
+    dacn {issc t0 t1 t2 t3 t4 dsm}
+    dacp {t5 t6 t7 t8 t9}
+    sw   {ck4 ck2 en set}
+    pump {up upb dn dnb en:cp_en icp}
+} {
+    foreach item $nets {
+        lassign [split $item :] net name
+        if {$name eq ""} { set name $net }
+        set b [where $part $net]
+        if {$b ne ""} { pin metal2 {*}$b $name }
     }
 }
 
-# ---------------------------------------------------------------- write
-select top cell
-puts "cp_ssc: [llength $ROWS] rows, [llength $SPINE] spine lines, [llength $LINES] metal-3 lines, box [bb [box values]] um"
+# the probed inner nets labelled in the top cell as the extraction names them
+foreach {part list} $PROBE {
+    foreach {net x y} $list {
+        set y [expr {$y + [bot $part]}]
+        P metal1 [expr {$x-0.05}] [expr {$y-0.05}] [expr {$x+0.05}] [expr {$y+0.05}]
+        label xssc_$net FreeSans 0.1um 0 0 0 c metal1
+    }
+}
+
+# Cp under the sw-pump gap: the bottom plate (metal3) on the vss rail, vc onto the top plate
+set yg [expr {[top sw] + $GAP/2}]
+set cy [expr {$yg - 1.65 - 15.735}]
+dev CP cap_mim_m3_1 31.47 31.47 1 18.5 $cy
+P metal3 1.0 [expr {$cy-15.935}] 2.0 [expr {$cy+15.935}]
+P metal2 29.45 [expr {$yg-0.2}] 29.75 [expr {$yg+0.2}]
+v2 29.6 $yg
+B 29.44 [expr {$yg-0.16}] 29.76 [expr {$yg+0.16}]; sky130::via3_draw
+P metal4 29.3 [expr {$cy+15.0}] 29.9 [expr {$yg+0.3}]
+pin metal2 29.45 [expr {$yg-0.15}] 29.75 [expr {$yg+0.15}] vc
+
 save cp_ssc
 gds write $ROOT/build/layout/cp_ssc.gds
 quit -noprompt

@@ -1,44 +1,101 @@
 #!/usr/bin/env python3
-"""Draw a GDS cell as a small PNG with KLayout's own renderer (all levels, sky130 layers).
-
-usage: $PYTHON_EXE tools/plot_layout.py GDS PNG [x0 y0 x1 y1]   (an optional window in um)
-"""
+# ---- plot_layout.py  the drawn cell as a PNG with legend and scale ----
+import argparse
+import os
+import subprocess
 import sys
 
 import klayout.db as db
-import klayout.lay as lay
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+from matplotlib.collections import PolyCollection
+from matplotlib.patches import Patch, Rectangle
 
-# sky130 GDS layer/datatype and a colour for each, lowest first
-LAYERS = [("64/20", "nwell", 0xc8c8ff), ("65/20", "diff", 0x3cb043), ("65/44", "tap", 0x2e8b57),
-          ("66/20", "poly", 0xd62728), ("67/20", "li", 0x8c564b), ("68/20", "met1", 0x1f77b4),
-          ("69/20", "met2", 0xe377c2), ("70/20", "met3", 0xbcbd22), ("89/44", "capm", 0x17becf),
-          ("71/20", "met4", 0x9467bd)]
+# sky130 GDS layers, lowest first
+LAYERS = [
+    ((64, 20), "n-well",     "#c8c8ff", 0.35),
+    ((65, 20), "diffusion",  "#3cb043", 0.6),
+    ((66, 20), "poly",       "#d62728", 0.6),
+    ((67, 20), "li",         "#8c564b", 0.45),
+    ((68, 20), "metal1",     "#1f77b4", 0.35),
+    ((69, 20), "metal2",     "#e377c2", 0.35),
+    ((70, 20), "metal3",     "#bcbd22", 0.25),
+    ((89, 44), "MIM",        "#17becf", 0.25),
+    ((71, 20), "metal4",     "#9467bd", 0.2),
+]
+
+# parts of the cell and their names on the plot
+BLOCKS = {
+    "cp_ssc_dacn": "reference mirror, NMOS DAC",
+    "cp_ssc_dacp": "PMOS DAC",
+    "cp_ssc_sw":   "switches, phase generator, Cx",
+    "cp_ssc_pump": "charge pump",
+    "cp_ssc_amp":  "replica amplifier",
+}
+
+
+def run_name(gds):
+    rev = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True, text=True)
+    if rev.returncode != 0:
+        sys.exit("plot_layout: not in a git checkout, so the run cannot be named")
+    return f"{os.path.relpath(gds)} of commit {rev.stdout.strip()}"
 
 
 def main():
-    gds, png = sys.argv[1:3]
-    view = lay.LayoutView()
-    view.load_layout(gds, True)
-    view.clear_layers()
-    for source, name, colour in LAYERS:
-        props = lay.LayerPropertiesNode()
-        props.source = source
-        props.name = name
-        props.fill_color = colour
-        props.frame_color = colour
-        props.dither_pattern = 5
-        view.insert_layer(view.end_layers(), props)
-    view.max_hier()
-    view.set_config("background-color", "#ffffff")
-    if len(sys.argv) >= 7:
-        x0, y0, x1, y1 = (float(v) for v in sys.argv[3:7])
-        view.zoom_box(db.DBox(x0, y0, x1, y1))
-        size = (1200, int(1200 * (y1 - y0) / (x1 - x0)))
-    else:
-        view.zoom_fit()
-        box = view.active_cellview().cell.dbbox()
-        size = (400, int(400 * box.height() / box.width()))
-    view.save_image(png, *size)
+    ap = argparse.ArgumentParser()
+    ap.add_argument("gds")
+    ap.add_argument("png")
+    ap.add_argument("--cell", default="cp_ssc")
+    args = ap.parse_args()
+
+    layout = db.Layout()
+    layout.read(args.gds)
+    top = layout.cell(args.cell)
+    if top is None:
+        sys.exit(f"plot_layout: no cell {args.cell} in {args.gds}")
+    dbu = layout.dbu
+    box = top.dbbox()
+
+    fig, ax = plt.subplots(figsize=(6.4, 6.4 * box.height() / box.width() + 0.9), dpi=110)
+    legend = []
+    for (layer, datatype), name, colour, alpha in LAYERS:
+        index = layout.find_layer(layer, datatype)
+        if index is None:
+            continue
+        region = db.Region(top.begin_shapes_rec(index)).merged()
+        polys = []
+        for poly in region.each():
+            pts = [(p.x * dbu, p.y * dbu) for p in poly.to_simple_polygon().each_point()]
+            polys.append(pts)
+        if not polys:
+            continue
+        ax.add_collection(PolyCollection(polys, facecolors=colour, edgecolors="none", alpha=alpha))
+        legend.append(Patch(facecolor=colour, alpha=min(1.0, alpha + 0.3), label=name))
+
+    # the parts' outlines and names
+    for inst in top.each_inst():
+        name = inst.cell.name
+        if name not in BLOCKS:
+            continue
+        b = inst.dbbox()
+        ax.add_patch(Rectangle((b.left, b.bottom), b.width(), b.height(), fill=False, lw=0.8, ls="--", ec="k"))
+        ax.text(b.left + 1.5, b.top - 0.6, BLOCKS[name], fontsize=7, va="top",
+                bbox=dict(facecolor="white", alpha=0.75, lw=0, pad=1))
+
+    # 10 um scale bar under the cell
+    ax.plot([box.left, box.left + 10], [box.bottom - 2.5] * 2, "k-", lw=2)
+    ax.text(box.left + 5, box.bottom - 3.2, "10 um", ha="center", va="top", fontsize=7)
+
+    ax.set_xlim(box.left - 1, box.right + 1)
+    ax.set_ylim(box.bottom - 6, box.top + 1)
+    ax.set_aspect("equal")
+    ax.axis("off")
+    ax.legend(handles=legend, loc="upper left", bbox_to_anchor=(1.0, 1.0), fontsize=7, frameon=False)
+    ax.set_title(f"{args.cell}: {box.width():.1f} x {box.height():.1f} um = {box.width() * box.height():,.0f} um2",
+                 fontsize=9)
+    fig.text(0.01, 0.005, f"from {run_name(args.gds)}", fontsize=6, color="0.3")
+    fig.savefig(args.png, bbox_inches="tight")
 
 
 if __name__ == "__main__":

@@ -13,7 +13,8 @@ load, a bang-bang flop for the phase-error monitor and two comparators watching 
 The control logic (SystemVerilog, `rtl/`) starts the loop, searches the band, detects lock and its
 loss, trims the sensing current from the bang-bang flop, watches the reference and the frequency,
 and reports its health over APB. Real-number models fitted to the transistor blocks at each corner
-close the loop around that logic (`model/`). The analog blocks are xschem schematics, not drawn yet.
+close the loop around that logic (`model/`). The analog blocks are xschem schematics; one cell, the
+pump and the sensing circuit with Cx and Cp (`cp_ssc`), is also drawn (`layout/cp_ssc.tcl`).
 
 ## Block diagram
 
@@ -132,6 +133,17 @@ doc/blocks/model.md):
   codes under the model's code at the loop's settled vc (doc/blocks/run_a.md, section 5). ff was
   not run.
 
+The drawn cell's rows (`signoff run signoff/cp_ssc.toml -j 2` on the drawing of doc/blocks/cp_ssc.md,
+SIGNOFF OPEN), on its extraction, beside the same bench on the schematic:
+
+| row | limit | extracted tt / ss / ff | schematic tt / ss / ff | status |
+|---|---|---|---|---|
+| cell_ref_spur | ≤ -32 dBc | -70.0 / -70.2 / -69.8 | -80.3 / -80.2 / -79.4 | met |
+| cell_phases | ≥ 300 ps | 647 / 542 / 717 | 730 / 643 / 784 | met |
+| cell_phase_gap | ≥ 60 ps | 96 / 131 / 70 | 108 / 141 / 84 | met |
+| cell_area_max | ≤ 4,000 µm² | 4,681 | | missed (signoff/pending) |
+| trim code (no row) | | 721 / 927 / 529 | 446 / 635 / 278 | x node wiring, signoff/pending budget_ssc_range |
+
 Budget misses of the architecture that no row judges are listed in `signoff/pending` under keys with
 no colon, each with its figure; each block's figures against its budget, per corner, are in
 `doc/blocks/CELL.md`, and the crossings of process, temperature, supply and passives in
@@ -143,12 +155,14 @@ Two commands do everything on a fresh machine of this kind (they install the Pyt
 import and build the netlists and kit headers first):
 
     make lock    # the main job: the whole transistor loop at tt, its figures, doc/plots/lock_tt.png
-    make test    # the tests: signoff run signoff/friar_clock.toml, every bench at every corner
+    make test    # the tests: signoff run of signoff/friar_clock.toml and signoff/cp_ssc.toml
 
-`make test` is the project's sign-off. It needs the machine's `signoff` command (with ngspice,
-xschem, Verilator, Icarus Verilog, Yosys and the SKY130 kit under `$PDK_ROOT`), a tool the project
-does not ship. Its last line is the verdict, and only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN`
-means that everything that failed is on the pending list (`signoff/pending`), which CI prints.
+`make test` is the project's sign-off: the loop's configuration on six cores and the drawn cell's
+on two, side by side. It needs the machine's `signoff` command (with ngspice, xschem, Magic,
+Netgen, KLayout, Verilator, Icarus Verilog, Yosys and the SKY130 kit under `$PDK_ROOT`), a tool the
+project does not ship. Each configuration's output ends in its verdict (`build/test-friar_clock.txt`,
+`build/test-cp_ssc.txt`), and only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that
+everything that failed is on the pending list (`signoff/pending`), which CI prints.
 Other targets: `make netlists`, `make model CORNER=...` (the model bench at one corner), `make logic`
 (the logic bench), `make blocks` (each block on its own bench at tt), `make crossings` (each block's
 shortest bench at the crossings of process, temperature, supply and passives; doc/crossings.md),
@@ -157,8 +171,8 @@ loop as the architecture's equations), `make behavioural` (the clocked behaviour
 `make flow` (the logic through the OpenROAD flow on sky130hd, doc/blocks/flow.md), `make selftest`
 (the IP's health checks over APB on the RTL around the models at each corner and ratio:
 doc/selftest.md), `make datasheet` (doc/datasheet.md from a sign-off run's table), `make layout`
-(the drawn pump-and-sensing cell's GDS and LVS netlist; then `signoff run signoff/cp_ssc.toml`,
-doc/blocks/cp_ssc.md). CI (`.ci/run`) runs `make test`, then the self-test report and the
+(the drawn pump-and-sensing cell's GDS, LVS netlist and antenna check, doc/blocks/cp_ssc.md),
+`make layout-plot` (doc/plots/cp_ssc_layout.png from that GDS). CI (`.ci/run`) runs `make test`, then the self-test report and the
 datasheet from that run.
 
 ## Benches and their cost
@@ -181,7 +195,7 @@ beside it (behavioural ring and dividers, run A's A2 in the same run).
 | `logic` (sign-off, no corner) | 22 Verilator cases on the model (the duty case included) and the Icarus reset test | 35-60 s |
 | `flow` (sign-off, no corner) | the logic through OpenROAD-flow-scripts on sky130hd, timed at its slow and fast corners | 7.6-8.1 min wall alone, two threads, 11 min of CPU (flow run F, doc/blocks/flow.md) |
 | `dcmon_tb` (block bench, not in the sign-off run) | the duty-cycle monitor on clk_out from outbuf, 40-60 % at 1.0 GHz and 750 MHz | 12.7-14.5 min |
-| `cpssc` (`signoff/cp_ssc.toml`, not in make test) | the drawn cell alone, extracted, after its own trim search | 6-16 min; the whole configuration about 48 min on two cores |
+| `cpssc` (`signoff/cp_ssc.toml`) | the drawn cell alone, extracted, after its own trim search (4-5 tries of 40 ns, then 96 ns) | 4-7 min; the whole configuration with its planted fault 13.9 min on two cores (doc/blocks/cp_ssc.md) |
 | self-test report (`tools/selftest.py`) | one Verilator build, nine runs (3 corners x 3 ratios) | under 1 min |
 | `ring_tb`, `bias_tb`, `div4_mon_tb`, `vcset_tb`, `outbuf_tb`, `cp_mim_tb` | quick looks, start-up, park, edges | under 10 s each |
 | `div4_tspc_tb`, `div678_tb`, `pfd_tb`, `bbpd_tb` | dividers over the ring's range, offset sweeps, reset pulse | 13-25 s, 26-61 s, 38-73 s, 46-92 s |

@@ -584,3 +584,32 @@ doc/blocks/bias.md.
 - **The trim search needed 7 or 8 tries.** A secant step that landed on a bracket's end fell back to
   halving. Fix: the search starts from a bracket 48 codes wide about the corner's code and a step on
   a bracket's end moves one code inside it, so every corner ends in 4 tries of 40 ns.
+
+## The drawn cell, second drawing
+
+Met while drawing `layout/cp_ssc.tcl` again in five parts; each was seen in the part's own Magic
+DRC and netgen run or in `signoff run signoff/cp_ssc.toml --only drc,lvs,pex`.
+
+- **The part check lost every straight xhigh_po resistor.** Once Magic had loaded its DRC style,
+  extraction treated the resistor bodies as plain nodes. Fix: the check extracts before it runs DRC.
+- **A snake from the generator came out as one leg.** The resistor generator reads nf, so passing it
+  drew one straight leg. Fix: resistors get no nf.
+- **Contacts read back at half their place.** A generator cell saved without `magscale 1 2` is in
+  0.01 um units, and the reader assumed 0.005 um. Fix: the reader takes the cell's own scale.
+- **The NMOS DAC's resistors extracted as res_generic_po in sign-off.** Magic writes no urpm marker
+  for a resistor that sits in a generator subcell, so the GDS held bare poly. Separate legs at
+  0.6 um also broke poly.9 (0.48 um to another resistor). Fix: each resistor is one snake, flattened
+  into its part, legs set so that the extracted length is the schematic's within 0.4 %.
+- **mcon.2 on the reference mirror's gate strip.** The two rows' gate contacts stood 0.19 um apart,
+  which reads back from the GDS as too close. Fix: 0.22 um.
+- **urpm.1a under the PMOS DAC's resistors.** A lone resistor row's marker is narrower than 1.27 um.
+  Fix: the row below runs its head on under it.
+- **vc shorted to vss.** The pump's vc wire ran along its vss strap, under the rail's via stack.
+  Fix: vc leaves the pump only at its top and bottom crossings.
+- **N-well spacing across the gap between the pump and the amplifier.** Fix: one n-well joins them.
+- **The extracted cell trimmed 305 codes higher than the schematic** (751 against 446 at tt, 957
+  against 635 at ss). The x node carried 12.4 fF of wiring from a track 20 um long to Cx. Fix: Cx
+  moved beside Cp, the x track halved; 10.7 fF and 275 codes remain (doc/blocks/cp_ssc.md).
+- **The planted fault was not counted.** With Cx never emptied, the bench stopped with an error
+  (two codes gave the same current), which is no failed row. Fix: a cell that no code can trim
+  writes its spur as 0 dBc, the carrier's level, and the row fails.
