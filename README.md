@@ -62,7 +62,7 @@ bench ran and printed its figure at that corner. Which run makes each figure:
 
 <!-- results table: written by tools/results_table.py; do not edit by hand -->
 
-Figures of the clean-clone CI run of commit 23ce2bf (fresh clone, empty HOME, `.ci/run`) (tools/results_table.py from its spec/values.csv). Each cell is the worst value the row's bench printed at that corner (lo..hi where the row has a range); a blank cell is a corner where the row is not judged; `—` a corner where it ran but printed no figure.
+Figures of the clean-clone CI run of commit 831d650 (fresh clone, empty HOME, `.ci/run`) (tools/results_table.py from its spec/values.csv). Each cell is the worst value the row's bench printed at that corner (lo..hi where the row has a range); a blank cell is a corner where the row is not judged; `—` a corner where it ran but printed no figure.
 
 | row | figure | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|---|
@@ -96,7 +96,7 @@ Figures of the clean-clone CI run of commit 23ce2bf (fresh clone, empty HOME, `.
 
 <!-- end of results table -->
 
-Other figures of the same run (each bench's log in its run folder, build/signoff/friar_clock/spec/;
+Other figures of the clean-clone CI run of commit 23ce2bf (each bench's log in its run folder, build/signoff/friar_clock/spec/;
 the figures of the runs that led here are in doc/blocks/run_a.md, doc/blocks/run_b.md and
 doc/blocks/model.md):
 
@@ -195,7 +195,7 @@ beside it (behavioural ring and dividers, run A's A2 in the same run).
 | `logic` (sign-off, no corner) | 22 Verilator cases on the model (the duty case included) and the Icarus reset test | 35-60 s |
 | `flow` (sign-off, no corner) | the logic through OpenROAD-flow-scripts on sky130hd, timed at its slow and fast corners | 7.6-8.1 min wall alone, two threads, 11 min of CPU (flow run F, doc/blocks/flow.md) |
 | `dcmon_tb` (block bench, not in the sign-off run) | the duty-cycle monitor on clk_out from outbuf, 40-60 % at 1.0 GHz and 750 MHz | 12.7-14.5 min |
-| `cpssc` (`signoff/cp_ssc.toml`) | the drawn cell alone, extracted, after its own trim search (4-5 tries of 40 ns, then 96 ns) | 4-7 min; the whole configuration with its planted fault 13.9 min on two cores (doc/blocks/cp_ssc.md) |
+| `cpssc` (`signoff/cp_ssc.toml`) | the drawn cell alone, extracted, after its own trim search (4-5 tries of 40 ns, then 96 ns) | 4-7 min; the whole configuration with its planted fault 13.9 min on two cores alone (doc/blocks/cp_ssc.md), 19.2 min beside the loop's in the clean-clone CI run of 831d650 |
 | self-test report (`tools/selftest.py`) | one Verilator build, nine runs (3 corners x 3 ratios) | under 1 min |
 | `ring_tb`, `bias_tb`, `div4_mon_tb`, `vcset_tb`, `outbuf_tb`, `cp_mim_tb` | quick looks, start-up, park, edges | under 10 s each |
 | `div4_tspc_tb`, `div678_tb`, `pfd_tb`, `bbpd_tb` | dividers over the ring's range, offset sweeps, reset pulse | 13-25 s, 26-61 s, 38-73 s, 46-92 s |
@@ -204,14 +204,16 @@ beside it (behavioural ring and dividers, run A's A2 in the same run).
 | `fit_cp_tb`, `fit_dac_tb`, `fit_ssc_tb` | the fit's pump charge at zero offset, the DAC at every code (a run of 128 codes), V_eq and G0 at five codes a ratio | 3.2-4.4 min, 1.4-2.6 min a run, 6.0-7.5 min beside the other benches (the loop bench's fit in the clean-clone CI run of 23ce2bf) |
 | `make crossings` | each block's shortest bench at four crossings | about 46 min of one core |
 
-The clean-clone CI run of commit 23ce2bf (`.ci/run` in a fresh clone with an empty HOME and a copy of
-the shared folder beside it, 8 cores, nothing else running) took 62 minutes, under CI's 75-minute
-ceiling and over its 30-minute aim (signoff/pending, budget_ci_time), and ended SIGNOFF OPEN: every
-row met except retrim_wander, which no bench prints yet (signoff/pending). The table above is of
-that run. Its spec check took 51.0 minutes and the planted faults 10.9 more, 349 minutes of CPU in
-all (user and system time of the whole run). The longest path was the loop bench at ff (51.0
-minutes): the fit with the DAC code by code (10.8), run A's ring fit and calibration (2.5) and A2
-(37.4 minutes for 7.12 µs, 5.3 minutes a µs beside the other benches).
+The clean-clone CI run of commit 831d650 (`.ci/run` in a fresh clone with an empty HOME and a copy
+of the shared folder beside it, 8 cores, nothing else running) took 56 minutes, under CI's
+75-minute ceiling and over its 30-minute aim (signoff/pending, budget_ci_time). Both configurations
+ended SIGNOFF OPEN. The loop's (six cores) took 45.2 minutes for its spec check and 11.2 for its
+planted faults, and every row was met except retrim_wander, which no bench prints yet. The drawn
+cell's (two cores, beside it) took 15.1 minutes for its spec check and 4.1 for its planted fault,
+with cell_area_max open. The loop's costs in the table above are those of the clean-clone CI run of
+23ce2bf (62 minutes, eight cores for the loop alone), whose longest path was the loop bench at ff
+(51.0 minutes): the fit with the DAC code by code (10.8), run A's ring fit and calibration (2.5) and
+A2 (37.4 minutes for 7.12 µs, 5.3 minutes a µs beside the other benches).
 
 ## Files
 
