@@ -181,7 +181,7 @@ or run that covers it. Severity: *high* stops a row of the specification,
      - high
      - the chain ck2 -> p2 sized for its drawn wiring; rows cell_phases and cell_phase_gap on the drawn cell
      - ``benches/blocks/ssc_phases_tb.sp`` with the extraction's wire loads; cp_ssc: cpssc.phi_width_ps, cpssc.phi_gap_ps
-     - built: on the extracted drawn cell (signoff run of signoff/cp_ssc.toml, doc/blocks/cp_ssc.md) phi_width_ps 647 / 542 / 717 and phi_gap_ps 96 / 131 / 70 at tt / ss / ff, rows cell_phases and cell_phase_gap met at every corner
+     - built: on the extracted drawn cell (signoff/cp_ssc.toml in the clean-clone CI run of 831d650, doc/blocks/cp_ssc.md) phi_width_ps 647 / 542 / 717 and phi_gap_ps 96 / 131 / 70 at tt / ss / ff, rows cell_phases and cell_phase_gap met at every corner
    * - G5
      - the layout script is a placer and router, and 78 % of the cell is empty
      - medium

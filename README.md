@@ -133,16 +133,17 @@ doc/blocks/model.md):
   codes under the model's code at the loop's settled vc (doc/blocks/run_a.md, section 5). ff was
   not run.
 
-The drawn cell's rows (`signoff run signoff/cp_ssc.toml -j 2` on the drawing of doc/blocks/cp_ssc.md,
-SIGNOFF OPEN), on its extraction, beside the same bench on the schematic:
+The drawn cell's rows (`signoff run signoff/cp_ssc.toml -j 2` in the clean-clone CI run of commit
+831d650, SIGNOFF OPEN), on its extraction, beside the same bench on the schematic (signoff sim with
+--schematic on commit 61bcb40, doc/blocks/cp_ssc.md):
 
 | row | limit | extracted tt / ss / ff | schematic tt / ss / ff | status |
 |---|---|---|---|---|
-| cell_ref_spur | ≤ -32 dBc | -70.0 / -70.2 / -69.8 | -80.3 / -80.2 / -79.4 | met |
+| cell_ref_spur | ≤ -32 dBc | -70.0 / -70.2 / -69.9 | -80.3 / -80.2 / -79.4 | met |
 | cell_phases | ≥ 300 ps | 647 / 542 / 717 | 730 / 643 / 784 | met |
 | cell_phase_gap | ≥ 60 ps | 96 / 131 / 70 | 108 / 141 / 84 | met |
 | cell_area_max | ≤ 4,000 µm² | 4,681 | | missed (signoff/pending) |
-| trim code (no row) | | 721 / 927 / 529 | 446 / 635 / 278 | x node wiring, signoff/pending budget_ssc_range |
+| trim code (no row) | | 721 / 927 / 530 | 446 / 635 / 278 | x node wiring, signoff/pending budget_ssc_range |
 
 Budget misses of the architecture that no row judges are listed in `signoff/pending` under keys with
 no colon, each with its figure; each block's figures against its budget, per corner, are in

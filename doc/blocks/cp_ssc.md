@@ -38,8 +38,11 @@ lines) carry labels in the top cell, so that a drawing that no longer matches ca
 
 ## 3. Checks and figures
 
-Run of record: `signoff run signoff/cp_ssc.toml -j 2` on the drawing of this note, 13.9 minutes on
-two cores, 21.6 minutes of CPU, verdict SIGNOFF OPEN (cell_area_max is on the pending list).
+Run of record: the clean-clone CI run of commit 831d650, where `make test` ran
+`signoff run signoff/cp_ssc.toml -j 2` beside the loop's configuration: 15.1 minutes for the spec
+check and 4.1 for the planted fault, verdict SIGNOFF OPEN (cell_area_max is on the pending list).
+The same configuration alone on two cores took 13.9 minutes (21.6 minutes of CPU) on the drawing
+of aa02d52 with the bench's earlier start codes.
 
 | item | result |
 |---|---|
@@ -51,22 +54,22 @@ two cores, 21.6 minutes of CPU, verdict SIGNOFF OPEN (cell_area_max is on the pe
 | cell_area (stretch, at most 1,500 um2) | missed |
 | fault cp_ssc_phi2_open | caught by cell_ref_spur |
 
-The bench rows on the extracted cell, in the same run:
+The bench rows on the extracted cell, in the run of record:
 
 | corner | trim code | tries | LSB | phi1 / phi2 width | smallest gap | worst spur (k = 8) | k = 1 |
 |---|---|---|---|---|---|---|---|
 | tt_27C_1v80 | 721 | 4 | 8.3 nA | 649 / 647 ps | 96 ps | -70.0 dBc | -89.7 dBc |
-| ss_125C_1v71 | 927 | 5 | 17.1 nA | 542 / 554 ps | 131 ps | -70.2 dBc | -95.3 dBc |
-| ff_m40C_1v89 | 529 | 4 | 8.4 nA | 719 / 717 ps | 70 ps | -69.8 dBc | -78.2 dBc |
+| ss_125C_1v71 | 927 | 4 | 16.9 nA | 542 / 554 ps | 131 ps | -70.2 dBc | -95.3 dBc |
+| ff_m40C_1v89 | 530 | 4 | 8.4 nA | 719 / 717 ps | 70 ps | -69.9 dBc | -78.2 dBc |
 
-The same bench on the schematic (runs with `--schematic` at the bench's earlier start codes) gave
+The same bench on the schematic (runs with `--schematic` on commit 61bcb40, its earlier start codes) gave
 trim codes 446 / 635 / 278, widths 730 / 643 / 784 ps and gaps 108 / 141 / 84 ps. The limits are
 300 ps for the width and 60 ps for the gap, so the drawn phase generator keeps 81 % and 16 % of
 margin at its worst corners. The bench costs 4 to 7 minutes a corner on the extracted cell.
 
 ## 4. Wiring
 
-Wiring capacitance of the extraction in the run of record, typical rules:
+Wiring capacitance of the extraction (the standalone run on aa02d52, the same drawing), typical rules:
 
 | net | wiring | to vss | coupling from the phase lines |
 |---|---|---|---|
