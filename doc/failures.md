@@ -599,7 +599,7 @@ DRC and netgen run or in `signoff run signoff/cp_ssc.toml --only drc,lvs,pex`.
 - **The NMOS DAC's resistors extracted as res_generic_po in sign-off.** Magic writes no urpm marker
   for a resistor that sits in a generator subcell, so the GDS held bare poly. Separate legs at
   0.6 um also broke poly.9 (0.48 um to another resistor). Fix: each resistor is one snake, flattened
-  into its part, legs set so that the extracted length is the schematic's within 0.4 %.
+  into its part, legs set so that the extracted length is the schematic's within 0.7 % (RNIN 14.45 um against 14.35 in the part's extraction).
 - **mcon.2 on the reference mirror's gate strip.** The two rows' gate contacts stood 0.19 um apart,
   which reads back from the GDS as too close. Fix: 0.22 um.
 - **urpm.1a under the PMOS DAC's resistors.** A lone resistor row's marker is narrower than 1.27 um.

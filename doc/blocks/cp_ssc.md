@@ -20,7 +20,7 @@ extraction, which fails the build on any violation. `make layout-plot` draws
 | dacn | reference and ratio mirror (L = 4 um, one ring), its five xhigh_po resistors as snakes, the fine NMOS DAC (8 x 8 sink and cascode stacks in one ring), trim inverters t0-t4 and dsm with their switches | 22.2 um |
 | dacp | binary PMOS mirror (114 fingers of 1.5/1 um in one ring, dummies at both ends), its source resistors, coarse switches and inverters t5-t9, cascode bias, MCVC | 14.55 um |
 | sw | Cx and its switches, the cascode MPCAS, the phase generator as a CMOS row pair sharing one channel of eight tracks | 14.5 um |
-| pump | DN units and bias copies in one ring, UP units in one ring (common centroid, dummy gates at both ends), enable logic, gate inverters, steering switches | 15.7 um |
+| pump | DN units and bias copies in one ring in common centroid, UP units and the bias copy in one ring (near common centroid: the copy stands at one end), dummy gates at both ends of each array, enable logic, gate inverters, steering switches | 15.7 um |
 | amp | the pump's replica amplifier, each pair with its tail in a ring, CD over it | 8.4 um |
 
 Each device's contacts are read back from its generator cell. Resistors are flattened into their
