@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-The findings of the plan's review (R1-R10), the project's own cases (C1-C3), the review of the
+The findings of the plan's review (R1-R10), the project's own cases (C1-C4), the review of the
 first transistor loop (F1-F10) and the review of the corners, the model and the drawn cell
 (G1-G16), each with its failing case, its severity, the fix (or the reason for none) and the test
 or run that covers it. Severity: *high* stops a row of the specification,
@@ -98,6 +98,12 @@ or run that covers it. Severity: *high* stops a row of the specification,
      - ``ssc`` input ``set`` holds its share switch open while vc_set is high
      - ``loop``: vc_park_pull_mv (the project's row vc_park, <= 20 mV), every corner
      - fixed: ssc input set; loop (run A): vc_park_pull_mv 0.066 mV at tt, 0.146 mV at ss, 0.127 mV at ff (clean-clone CI run of 3c51ac1; run A is unchanged since)
+   * - C4
+     - en held high through a slow supply ramp: the bias currents were seen not to start
+     - medium
+     - none in the circuit; CTRL.en is set only once VDD is within 1.71-1.89 V
+     - doc/blocks/bias.md, doc/blocks/logic.md, the datasheet's ports
+     - stated; no bench ramps the supply slowly
    * - F1
      - ss: Phi1 a runt (1.1 V, 150 ps) on the divider's own clocks; the loop oscillates
      - high

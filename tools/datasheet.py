@@ -52,6 +52,11 @@ MODEL_SOURCE = {
 }
 RUN_TEXT = {"run_a": "run A (settling run: behavioural ring and dividers, the rest transistors)",
             "run_b": "run B (whole transistor loop started in lock, ten periods)"}
+POWER_UP = ("Power-up order: CTRL.en is set only after VDD is within 1.71-1.89 V, and the bias then needs "
+            "its start-up time (0.7 µs after en, inside the sequencer's bias wait of 32 reference periods, "
+            "1.02 µs) before the loop closes. With en held high through a slow supply ramp the bias currents "
+            "were seen not to start. rst_n held low through the ramp keeps en low, so a power-on reset that "
+            "covers the ramp meets this order; a supply switched on after CTRL.en was written does not.")
 NETLIST_TEXT = {"schematic": "schematic netlist", "configured": "no netlist"}
 
 
@@ -483,7 +488,7 @@ def main(argv):
          "watches the reference@DUTY@ and the frequency, and reports its health over APB. The analog cells are "
          "schematics (no layout extracted yet): every figure below is from schematic netlists or from models."
          .replace("@DUTY@", ", the output's duty cycle (rtl/dcmon.sv)" if (ROOT / "rtl" / "dcmon.sv").is_file() else ""), "",
-         "## Ports", ""] + ports + ["", "## Registers (APB, byte addresses)", "", "From `rtl/regs.sv`.", ""] + regs + [
+         "## Ports", ""] + ports + ["", POWER_UP, "", "## Registers (APB, byte addresses)", "", "From `rtl/regs.sv`.", ""] + regs + [
          "", "## The specification's rows", "",
          "Each figure is the worst value the row's bench printed at that corner in the run (lo..hi where the row "
          "has a range); a blank cell is a corner where the row is not judged; \"not measured\" is a corner where "

@@ -220,8 +220,10 @@ set by the ring.
 - Each consumer must present a diode-connected NMOS (or equivalent) at 0.5-0.8 V; an open output
   pulls its node to vdd and carries no current.
 - en: active high; with en = 0 all outputs are off, so the pump (and its dump buffer) and the
-  sensing circuit carry no current either. Allow 0.7 us after en rises (or VDD is up) before
-  relying on the currents (the sequencer's bias wait of 32 reference periods is 1.02 us). The
+  sensing circuit carry no current either. en must rise only after VDD is within its range
+  (1.71-1.89 V), because with en held high through a slow supply ramp the currents were seen not
+  to start. Allow 0.7 us after en rises before relying on the currents (the sequencer's bias wait
+  of 32 reference periods is 1.02 us). The
   filter is bypassed for the first 0.52-0.98 us after the supply ramp (0.56-1.05 us after en; its
   noise is then the first cut's); the loop locks later than that. When it opens, vpf is within
   0.24 mV of its operating point at tt and ff (issc within 0.05 %): a bench need not wait for a

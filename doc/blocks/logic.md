@@ -57,7 +57,7 @@ any reserved bit set) returns pslverr, changes nothing and sets FLAGS.illegal.
 
 | addr | name | access | fields (reset) |
 |---|---|---|---|
-| 0x00 | CTRL | RW | [0] en (0); [1] stored: first lock from BAND/TRIM, no band search (0); [2] around: trim search ±2^k around the present code instead of a full search (0); [6:3] k (3); [7] policy: 1 relock when vc nears an edge, 0 report only (0); [8] retrim_en (1); [9] relock: write 1 to relock from band search (reads 0) |
+| 0x00 | CTRL | RW | [0] en (0): set only once VDD is within 1.71-1.89 V, after which the bias needs its start-up time (the 32-period bias wait); [1] stored: first lock from BAND/TRIM, no band search (0); [2] around: trim search ±2^k around the present code instead of a full search (0); [6:3] k (3); [7] policy: 1 relock when vc nears an edge, 0 report only (0); [8] retrim_en (1); [9] relock: write 1 to relock from band search (reads 0) |
 | 0x04 | RATIO | RW | [1:0] 00 N = 24, 01 N = 28, 10 N = 32 (10); 11 refused; a write relocks from band search |
 | 0x08 | BAND | RW | [3:0] stored band (8), used with CTRL.stored |
 | 0x0C | TRIM | RW | [9:0] stored trim (512); [19:16] delta-sigma fraction on dsm (0) |
