@@ -18,7 +18,8 @@ case $corner in
   ff_125C_1v71)      fet=ff; rc=low;  rcp=low;  temp=125; vdd=1.71; rescap=res_low__cap_low ;;
   ss_125C_1v71_rclo) fet=ss; rc=low;  rcp=low;  temp=125; vdd=1.71; rescap=res_low__cap_low ;;
   ff_m40C_1v89_rchi) fet=ff; rc=high; rcp=high; temp=-40; vdd=1.89; rescap=res_high__cap_high ;;
-  *) echo "kit_header.sh: unknown corner '$corner' (tt_27C_1v80, ss_125C_1v71, ff_m40C_1v89; crossings ss_m40C_1v71, ff_125C_1v71, ss_125C_1v71_rclo, ff_m40C_1v89_rchi)" >&2; exit 2 ;;
+  ff_125C_1v89)      fet=ff; rc=low;  rcp=low;  temp=125; vdd=1.89; rescap=res_low__cap_low ;;
+  *) echo "kit_header.sh: unknown corner '$corner' (tt_27C_1v80, ss_125C_1v71, ff_m40C_1v89; crossings ss_m40C_1v71, ff_125C_1v71, ss_125C_1v71_rclo, ff_m40C_1v89_rchi, ff_125C_1v89)" >&2; exit 2 ;;
 esac
 [ -d "$k" ] || { echo "kit_header.sh: no kit models at $k" >&2; exit 2; }
 mkdir -p "$out"
