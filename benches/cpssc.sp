@@ -32,7 +32,7 @@ xdfb refs fb vdd 0 bdrv
 xpfd ref fb 0 up upb dn dnb vdd 0 pfd
 
 * ---- bias
-xb vdd icp issc ibias vdd 0 bias
+xb vdd icp issc ibias t5 t6 t7 t8 t9 vdd 0 bias
 xl3 ibias ibias 0 0 sky130_fd_pr__nfet_01v8 w=8 l=2
 * The bias core has a zero-current state, and the kit's xhigh_po resistor gives the mirror's source
 * nodes false solutions kilovolts away (sph at -7.4 kV at code 512, tt). The core is steered off its

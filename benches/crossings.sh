@@ -5,6 +5,9 @@
 #   ff_125C_1v71        fast and hot at low supply: ff devices, 125 C, 1.71 V, resistors and capacitors low
 #   ss_125C_1v71_rclo   passives against transistors: ss devices (125 C, 1.71 V), resistors and capacitors low
 #   ff_m40C_1v89_rchi   passives against transistors: ff devices (-40 C, 1.89 V), resistors and capacitors high
+#   ff_125C_1v89        fast and hot at high supply: ff devices, 125 C, 1.89 V, resistors and capacitors low
+# The loop is the model bench (model/bench.py model: the fit at the crossing, the loop equations, the
+# lock time, the noise budget where the corner is not ff), judged against the specification's rows.
 # Kit headers: tools/kit_header.sh NAME (build/kit/NAME.spice). Each deck runs through
 # model/spicerun.py (SIGNOFF_CORNER=NAME), one ngspice thread, two decks at a time, in
 # build/run/crossings/NAME/. Each block's key figures are judged against its budget
@@ -16,12 +19,12 @@
 #   benches/crossings.sh                 every block at every crossing
 #   benches/crossings.sh pfd cp          some blocks
 #   CROSSINGS="ss_m40C_1v71" benches/crossings.sh vcmon
-# Cost: 11-13 minutes of one core per crossing (the sum of the benches' costs, doc/crossings.md);
-# the whole sweep about 25 minutes on two cores.
+# Cost: 11-13 minutes of one core per crossing for the blocks (the sum of the benches' costs,
+# doc/crossings.md), and the model bench's 15-30 minutes of one core (three fit decks at a time).
 set -euo pipefail
 cd "$(dirname "$0")/.."
 : "${PDK_ROOT:?PDK_ROOT must name the kit folder}"
-CROSSINGS=${CROSSINGS:-"ss_m40C_1v71 ff_125C_1v71 ss_125C_1v71_rclo ff_m40C_1v89_rchi"}
+CROSSINGS=${CROSSINGS:-"ss_m40C_1v71 ff_125C_1v71 ss_125C_1v71_rclo ff_m40C_1v89_rchi ff_125C_1v89"}
 for c in $CROSSINGS; do tools/kit_header.sh "$c" build/kit; done
 for n in pfd bbpd cp bias cp_mim vcset vcmon div4_tspc div678 div4_mon outbuf ring ssc; do
   [ -s "build/netlists/$n.spice" ] || { echo "crossings: no netlist build/netlists/$n.spice (make netlists)" >&2; exit 1; }
@@ -40,7 +43,10 @@ BENCHES = {
     "cp_mim": ["cp_mim_tb"], "vcset": ["vcset_tb"], "vcmon": ["vcmon_tb", "vcmon_kick_tb"],
     "div4_tspc": ["div4_tspc_tb"], "div678": ["div678_tb"], "div4_mon": ["div4_mon_tb"],
     "outbuf": ["outbuf_tb"], "ring": ["ring_tb", "osc"], "ssc": ["ssc_phases_tb"],
+    "loop": ["model"],
 }
+# the model bench prints these once per ratio, in the order N = 24, 28, 32
+PER_RATIO = ("peaking_db", "bw_mhz", "lock_us")
 
 # (figure, lowest, highest, budget text); None = no bound on that side. vdd-relative bounds are
 # lambdas of the crossing's supply.
@@ -101,6 +107,17 @@ def checks(block, vdd):
                  ("power_b12_085_mw", None, 6, "<= 6 mW"),
                  ("ck_swing_b00_vc0_pct", 90, None, "slowest setting oscillates, full swing"),
                  ("ck_max_off_v", None, 0.1 * vdd, "stops low with en = 0")],
+        "loop": [("peaking_db_24", None, 3, "peaking <= 3 dB (the specification's row)"),
+                 ("peaking_db_28", None, 3, ""), ("peaking_db_32", None, 3, ""),
+                 ("bw_mhz_24", 0.6, 1.6, "bandwidth 0.6-1.6 MHz (the specification's row)"),
+                 ("bw_mhz_28", 0.6, 1.6, ""), ("bw_mhz_32", 0.6, 1.6, ""),
+                 ("lock_us_24", None, 20, "lock <= 20 us (the specification's row)"),
+                 ("lock_us_28", None, 20, ""), ("lock_us_32", None, 20, ""),
+                 ("zeta_24", None, None, "zeta (printed)"), ("zeta_28", None, None, ""), ("zeta_32", None, None, ""),
+                 ("icp_ua_24", None, None, "Icp after trim (uA, printed)"), ("icp_ua_28", None, None, ""),
+                 ("icp_ua_32", None, None, ""),
+                 ("trim_code_24", None, None, "trim code (printed)"), ("trim_code_28", None, None, ""),
+                 ("trim_code_32", None, None, "")],
         "ssc": [("phi_width_ps", 300, None, "phases >= 300 ps wide on the divider's clocks"),
                 ("phi1_high_v", 0.9 * vdd, None, "full swing"), ("phi2_high_v", 0.9 * vdd, None, ""),
                 ("gap_charge_phi1_ps", 80, None, "gaps >= 80 ps"), ("gap_phi1_phi2_ps", 80, None, ""),
@@ -123,6 +140,31 @@ def main(argv):
         # spicerun reads the corner from the environment: run each deck in a child process
         import subprocess
         rundir = os.path.join(root, c)
+        if d == "model":
+            env = dict(os.environ, SIGNOFF_CORNER=c, SIGNOFF_DIR=os.path.join(rundir, "loop"),
+                       FIT_JOBS=os.environ.get("FIT_JOBS", "3"))
+            for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+                env.pop(k, None)
+            os.makedirs(rundir, exist_ok=True)
+            log = os.path.join(rundir, "model_bench.out")
+            with open(log, "w") as lf:
+                rc = subprocess.run([sys.executable, "model/bench.py", "model"], env=env, stdout=lf,
+                                    stderr=subprocess.STDOUT, timeout=7200).returncode
+            figs, seen = {}, {}
+            for l in open(log, errors="replace"):
+                m = spicerun.FIGURE.match(l)
+                if not m:
+                    continue
+                k, v = m.group(1), float(m.group(2))
+                if k in PER_RATIO:
+                    i = seen.get(k, 0)
+                    seen[k] = i + 1
+                    k = "%s_%d" % (k, (24, 28, 32)[i]) if i < 3 else k + "_extra"
+                figs[k] = v
+            if rc != 0:
+                figs = {"__error__": "model bench exited %d (%s)" % (rc, log), "__partial__": figs}
+            figs["__seconds__"] = time.time() - t0
+            return job, figs
         if d in SIGNOFF_DECKS:
             deck, cells = SIGNOFF_DECKS[d]
             call = "s.run_deck(%r, %r, timeout=3600, extra_includes=[s.header()] + s.netlists(%r))" % (deck, rundir, cells)

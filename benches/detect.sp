@@ -55,7 +55,7 @@ xpfd ref_in fb pfd_rst up upb dn dnb vdd 0 pfd
 xbbpd ref_in fb bb vdd 0 bbpd
 xvcmon vc ref_in vc_hi vc_lo vdd 0 vcmon
 xcp up upb dn dnb vc icp r0 r1 en vdd 0 cp
-xbias en icp issc ibias vdd 0 bias
+xbias en icp issc ibias 0 0 0 0 vdd vdd 0 bias
 xcpmim vc 0 cp_mim
 xvcset vc vc_set vdd 0 vcset
 cw_ref ref_in 0 6f

@@ -514,13 +514,12 @@ def analyse_a2(wave, ring, tl, code_written, params, vdd):
     tk = after[:, 0] - after[0, 0]
     resp = after[:, 1] - e0
     step = 500e-12
-    icp = params.get("icp_32") if params else None
     cp = params.get("cp") if params else None
-    g = None
+    icp = g = None
     try:
         from model import loop as mloop
         sol = mloop.solve(params, N) if params else None
-        g = sol["g"] if sol else None
+        icp, g = (sol["icp"], sol["g"]) if sol else (None, None)
     except Exception:
         sol = None
     if not params:

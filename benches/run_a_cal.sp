@@ -44,7 +44,7 @@ xsb os ck vdd 0 calbuf
 xd4 ck vdd ck4t ck2t vdd 0 div4_tspc
 xl1 ck4t vdd 0 calload
 xl2 ck4t vdd 0 calload
-xbt en icpt isst ibt vdd 0 bias
+xbt en icpt isst ibt t5 t6 t7 t8 t9 vdd 0 bias
 xlt icpt icpt 0 0 sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1
 xst ck4t ck2t vct isst 0 r1 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 0 en 0 vdd 0 ssc
 vvct vct 0 pwl(0 {vlo} 40n {vlo} 41n {vlo+vstep})
@@ -52,13 +52,13 @@ vvct vct 0 pwl(0 {vlo} 40n {vlo} 41n {vlo+vstep})
 * -- behavioural dividers at the fitted delays, and with the fall of ck4 dtrim earlier --------
 xoa vcb ck2a ck4a fba ck16a tha vdd 0 osc_runa f0=1e9 vl=0.85 fl=1e9 k1=0 kv=0 trel=1
 + dr2={dr2} df2={df2} dr4={dr4} df4={df4}
-xba en icpa issa iba vdd 0 bias
+xba en icpa issa iba t5 t6 t7 t8 t9 vdd 0 bias
 xla icpa icpa 0 0 sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1
 xsa ck4a ck2a vca issa 0 r1 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 0 en 0 vdd 0 ssc
 vvca vca 0 pwl(0 {vlo} 40n {vlo} 41n {vlo+vstep})
 xob vcb ck2b ck4b fbb ck16b thb vdd 0 osc_runa f0=1e9 vl=0.85 fl=1e9 k1=0 kv=0 trel=1
 + dr2={dr2} df2={df2} dr4={dr4} df4={df4-dtrim}
-xbb en icpb issb ibb vdd 0 bias
+xbb en icpb issb ibb t5 t6 t7 t8 t9 vdd 0 bias
 xlb icpb icpb 0 0 sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1
 xsb2 ck4b ck2b vcbb issb 0 r1 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 0 en 0 vdd 0 ssc
 vvcbb vcbb 0 pwl(0 {vlo} 40n {vlo} 41n {vlo+vstep})

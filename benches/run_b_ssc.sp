@@ -32,7 +32,7 @@ vdd vdd 0 {vdd}
 vclk clks 0 pulse(0 {vdd} 0.2n 50p 50p {0.5/fclk-50p} {1/fclk})
 xdclk clks ck vdd 0 bdrv
 xd ck vdd ck4 ck2 vdd 0 div4_tspc
-xb vdd icp issc ibias vdd 0 bias
+xb vdd icp issc ibias t5 t6 t7 t8 t9 vdd 0 bias
 * the beta multiplier has a second, zero-current operating point: guide `op` to the started one
 * (tt values; each try checks the sensing input's pin voltage)
 .nodeset v(xb.vn)=0.76 v(xb.vp)=0.53

@@ -35,7 +35,7 @@ def core(stage):
               "eck16 ck16 vss ck16i vss 1"]
     L += ["xpfd ref_in fb pfd_rst up upb dn dnb vdd vss " + ("pfd" if stage >= 1 else "pfd_beh")]
     if stage >= 2:
-        L += ["xbias en icp issc ibias vdd vss bias", "xcp up upb dn dnb vc icp r0 r1 cp_en vdd vss cp"]
+        L += ["xbias en icp issc ibias t5 t6 t7 t8 t9 vdd vss bias", "xcp up upb dn dnb vc icp r0 r1 cp_en vdd vss cp"]
     else:
         L += ["xcp up upb dn dnb vc 0 r0 r1 cp_en vdd vss cp_beh"]
     if stage >= 3:

@@ -81,6 +81,7 @@ def model_bench():
         say("veq_reset_%d" % n, r["veq_reset"])
         say("spe_model_before_trim_ps_%d" % n, r["spe_before_trim_s"] * 1e12)
         say("g_us_%d" % n, r["g"] * 1e6)
+        say("icp_ua_%d" % n, r["icp"] * 1e6)
         if r["zeta"] < 0.5:
             note("zeta at N = %d is %.3f, under the architecture's 0.5" % (n, r["zeta"]))
         if not 0.65 <= r["loop_gain"] <= 1.5:
@@ -111,9 +112,9 @@ def model_bench():
             return []
         import noise  # noqa: E402
         r32 = sol[32]
-        nb = noise.budget(os.path.join(rd, "noise"), r32["fn"], r32["zeta"], icp_a=p["icp_32"],
+        nb = noise.budget(os.path.join(rd, "noise"), r32["fn"], r32["zeta"], icp_a=r32["icp"],
                           n=32, f0_hz=32 * fitmod.FREF, t_on_s=p["pfd_on_s"],
-                          x=noise.sensing_x(p, r32))
+                          x=noise.sensing_x(p, r32), code=r32["trim_code"])
         out = []
         for k, v in nb.items():
             if k == "jitter_ps" or isinstance(v, dict) or isinstance(v, (list, tuple)):

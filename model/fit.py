@@ -180,10 +180,15 @@ def fit(rundir, jobs=None, log=None, detect=True, dac=True):
     out["fit_ring_tb"] = dict(out.pop("fit_ring_tb_a"), **out.pop("fit_ring_tb_b"))
     fm = out["fit_misc_tb"]
     p = {"corner": spicerun.corner(), "vdd": spicerun.vdd(), "fref": FREF}
-    _need(fm, "fit_misc_tb", ["cp_f", "icp_24", "icp_28", "icp_32", "icp_mismatch", "vset_v"])
+    _need(fm, "fit_misc_tb", ["cp_f", "icp_mismatch", "vset_v"]
+          + ["icp_%d%s" % (n, k) for n in RATIOS for k in ("_0", "", "_1023")])
     p["cp"] = fm["cp_f"]
+    # the pump current at the trim codes 0, 512 and 1023 (the bias cell's DAC on t9..t5)
     for n in RATIOS:
-        p["icp_%d" % n] = fm["icp_%d" % n]
+        for k in ("_0", "", "_1023"):
+            p["icp_%d%s" % (n, k)] = fm["icp_%d%s" % (n, k)]
+        if not p["icp_%d_0" % n] < p["icp_%d" % n] < p["icp_%d_1023" % n]:
+            raise FitError("the pump current at N = %d does not rise with the trim code" % n)
     p["icp_mismatch"] = fm["icp_mismatch"]
     p.update(ring_params(out["fit_ring_tb"]))
     p.update(ssc_params(out["fit_ssc_tb"], fm))
@@ -199,7 +204,7 @@ def fit(rundir, jobs=None, log=None, detect=True, dac=True):
         for k in ("pfd_on_s", "bb_offset_s", "vcmon_lo", "vcmon_hi"):
             p[k] = fd[k]
         checks += [("pfd_on_s", 50e-12, 2e-9), ("vcmon_lo", 0.2, 1.0), ("vcmon_hi", 0.8, 1.6)]
-    checks += [("icp_%d" % n, 1e-6, 50e-6) for n in RATIOS]
+    checks += [("icp_%d%s" % (n, k), 1e-6, 50e-6) for n in RATIOS for k in ("_0", "", "_1023")]
     for k, lo, hi in checks:
         if not (lo <= p[k] <= hi):
             raise FitError("%s = %.4g out of its plausible range %.3g..%.3g" % (k, p[k], lo, hi))

@@ -99,6 +99,23 @@ def g0(p, n, code):
     return n * FREF / 4 * _get(p, "ssc_cx")
 
 
+# -- pump -----------------------------------------------------------------------------------
+
+DAC_SHIFT = 5                                 # the bias cell's pump DAC takes t9..t5
+ICP_POINTS = ((0, "_0"), (16, ""), (31, "_1023"))   # coarse code and its fit_misc_tb key
+
+
+def icp_at(p, n, code):
+    """Icp at N and a trim code: the pump current follows the code's top five bits (t9..t5), a
+    quadratic in that coarse code through fit_misc_tb's codes 0, 512 and 1023."""
+    c = int(round(code))
+    if not 0 <= c < DAC_CODES:
+        raise LoopError("trim code %s outside 0..1023" % code)
+    xs = [x for x, _ in ICP_POINTS]
+    ys = [_get(p, "icp_%d%s" % (n, k)) for _, k in ICP_POINTS]
+    return float(np.polyval(np.polyfit(xs, ys, 2), c >> DAC_SHIFT))
+
+
 # -- balance --------------------------------------------------------------------------------
 
 def pump_q0(p, vc):
@@ -113,7 +130,7 @@ def balance_target(p, n, vc, code):
     """V_eq that the loop needs at vc with this code's G0: where the bang-bang flop votes evenly the
     phase error is its decision point t_bb, and the pump's mean current fref (Icp t_bb + q0)
     must cancel the sensing circuit's G0 (V_eq - vc)."""
-    i_pump = FREF * (_get(p, "icp_%d" % n) * _get(p, "bb_offset_s") + pump_q0(p, vc))
+    i_pump = FREF * (icp_at(p, n, code) * _get(p, "bb_offset_s") + pump_q0(p, vc))
     return vc - i_pump / g0(p, n, code)
 
 
@@ -161,9 +178,9 @@ def solve(p, n):
     vc, kv = ring_vc(p, band, f)
     if kv <= 0:
         raise LoopError("band %d: no positive Kv at vc %.3f V" % (band, vc))
-    icp = _get(p, "icp_%d" % n)
     cp = _get(p, "cp")
     code, clipped, target = balance_code(p, n, vc)
+    icp = icp_at(p, n, code)
     f4 = f / 4
 
     # G with the frequency sensing: Vx = Issc 2 / f / Cx + vx0 falls as f rises
@@ -179,7 +196,7 @@ def solve(p, n):
     # before trim: the reset code's V_eq against the balance at vc
     v_reset = veq(p, n, RESET_CODE)
     g0_r = g0(p, n, RESET_CODE)
-    spe = (g0_r * (vc - v_reset) - FREF * pump_q0(p, vc)) / (FREF * icp)
+    spe = (g0_r * (vc - v_reset) - FREF * pump_q0(p, vc)) / (FREF * icp_at(p, n, RESET_CODE))
     nominal = (n * 0.29e-6) * (0.25 * n * FREF) / 2e-12
     return {
         "band": band, "f_out": f, "vc_lock": vc, "kv": kv, "kvf": kv / f,

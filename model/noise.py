@@ -483,7 +483,7 @@ def ring_phase_noise(isfr, res, outs, resistors=()):
 
 
 # -- loop sources ----------------------------------------------------------------------------------
-def loop_sources(rundir, icp_a, n, f0, t_on):
+def loop_sources(rundir, icp_a, n, f0, t_on, code=512):
     rd = os.path.abspath(rundir)
     text = _deck("loop_noise_tb.sp")
     fcp, fss = os.path.join(rd, "loop_noise_cp.raw"), os.path.join(rd, "loop_noise_ssc.raw")
@@ -499,7 +499,7 @@ def loop_sources(rundir, icp_a, n, f0, t_on):
         [prefix[c] + "." + i for c in prefix for i, m in kit[c] if KIT_RES[m] == "silent body"])
     text = _replace_block(text, "resnoise", "\n".join(bodies))
     text = _replace_block(text, "resnoise-op", "\n".join(["op"] + body_ctl + ["destroy all"]))
-    figs = spicerun.run_deck(text, rundir, name="loop_noise",
+    figs = spicerun.run_deck(text, rundir, name="loop_noise", params={"code": int(code)},
                              need=["noise_icp_a", "noise_issc_a", "noise_cp_1meg_a",
                                    "noise_ssc_1meg_a"])
     body_ohm = check_bodies(figs, alias, "loop_noise")
@@ -584,7 +584,7 @@ def _at(f, arr, x):
     return float(np.interp(math.log(x), np.log(f), arr))
 
 
-def budget(rundir, fn_hz, zeta, icp_a=None, n=32, f0_hz=1e9, t_on_s=None, x=None):
+def budget(rundir, fn_hz, zeta, icp_a=None, n=32, f0_hz=1e9, t_on_s=None, x=None, code=512):
     if x is None or not 0 <= x < 2:
         raise NoiseError("no sensing gain x (G = G0 (1 + x)) given: %s" % x)
     hl, hh = transfers(FGRID, fn_hz, zeta, x)
@@ -613,7 +613,7 @@ def budget(rundir, fn_hz, zeta, icp_a=None, n=32, f0_hz=1e9, t_on_s=None, x=None
             break
     if math.isnan(corner):
         corner = float(FGRID[0] if lr[0] < 0 else FGRID[-1])
-    sphi_in, icp, lfigs, lres = loop_sources(rundir, icp_a, n, f0_hz, t_on)
+    sphi_in, icp, lfigs, lres = loop_sources(rundir, icp_a, n, f0_hz, t_on, code)
     out = {"ring": ring * hh}
     for k, v in sphi_in.items():
         out[k] = v * n * n * hl
@@ -742,8 +742,8 @@ def main(argv=None):
         if a.params:
             p = fit.read_params(a.params)
             r = loop.solve(p, 32)
-            res = budget(rundir, r["fn"], r["zeta"], icp_a=p["icp_32"], n=32, f0_hz=r["f_out"],
-                         t_on_s=p["pfd_on_s"], x=sensing_x(p, r))
+            res = budget(rundir, r["fn"], r["zeta"], icp_a=r["icp"], n=32, f0_hz=r["f_out"],
+                         t_on_s=p["pfd_on_s"], x=sensing_x(p, r), code=r["trim_code"])
         else:
             res = budget(rundir, a.fn, a.zeta, icp_a=a.icp, x=a.x)
     except (NoiseError, spicerun.SpiceError, fit.FitError, loop.LoopError, OSError, KeyError) as e:

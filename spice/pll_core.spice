@@ -20,7 +20,7 @@
 * sensing nets between cells; the ring's nodes and its 15 fF clock load are inside the ring cell.
 .subckt pll_core ref_in clk_out band0 band1 band2 band3 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 dsm r0 r1
 + en cp_en pfd_rst vc_set bb fb ck16 vc_hi vc_lo up dn vdd vss
-xbias  en icp issc ibias vdd vss bias
+xbias  en icp issc ibias t5 t6 t7 t8 t9 vdd vss bias
 xpfd   ref_in fb pfd_rst up upb dn dnb vdd vss pfd
 xbbpd  ref_in fb bb vdd vss bbpd
 xcp    up upb dn dnb vc icp r0 r1 cp_en vdd vss cp

@@ -85,7 +85,7 @@ module tb_loop;
   rnm_div678  u_divn  (.en(en), .ck4(ck4), .ratio({r1, r0}), .fb(fb));
   rnm_div4mon u_divm  (.en(en), .ck4(ck4), .ck16(ck16));
   rnm_pfd     u_pfd   (.refc(refc), .fb(fb), .rst(pfd_rst), .up(up), .dn(dn));
-  rnm_pump    u_pump  (.up(up), .dn(dn), .en(cp_en), .ratio({r1, r0}), .bias_k(bias_k),
+  rnm_pump    u_pump  (.up(up), .dn(dn), .en(cp_en), .ratio({r1, r0}), .trim(trim), .bias_k(bias_k),
                        .i_pump(i_pump));
   rnm_ssc     u_ssc   (.ck4(ck4), .en(en), .set(vc_set), .ratio({r1, r0}), .trim(trim), .dsm(dsm),
                        .bias_k(bias_k), .issc_k(issc_k), .trim_k(trim_k), .share(share), .vx(vx),

@@ -80,7 +80,7 @@ module tb_selftest;
   rnm_div678  m_divn  (.en(en), .ck4(ck4), .ratio({r1, r0}), .fb(fb));
   rnm_div4mon m_divm  (.en(en), .ck4(ck4), .ck16(ck16));
   rnm_pfd     m_pfd   (.refc(refc), .fb(fb), .rst(pfd_rst), .up(up), .dn(dn));
-  rnm_pump    m_pump  (.up(up), .dn(dn), .en(cp_en), .ratio({r1, r0}), .bias_k(k_one),
+  rnm_pump    m_pump  (.up(up), .dn(dn), .en(cp_en), .ratio({r1, r0}), .trim(trim), .bias_k(k_one),
                        .i_pump(i_pump));
   rnm_ssc     m_ssc   (.ck4(ck4), .en(en), .set(vc_set), .ratio({r1, r0}), .trim(trim), .dsm(dsm),
                        .bias_k(k_one), .issc_k(k_one), .trim_k(k_one), .share(share), .vx(vx),

@@ -40,8 +40,8 @@ from bench import ROW_RUN  # noqa: E402  (which run of the loop bench makes each
 sys.path.insert(0, str(ROOT / "tools"))
 from results_table import fmt, limit_text  # noqa: E402  (the README table's limit and number forms)
 
-CORNERS = ("tt_27C_1v80", "ss_125C_1v71", "ff_m40C_1v89")
-SHORT = {"tt_27C_1v80": "tt", "ss_125C_1v71": "ss", "ff_m40C_1v89": "ff"}
+CORNERS = ("tt_27C_1v80", "ss_125C_1v71", "ff_m40C_1v89", "ff_125C_1v71")
+SHORT = {"tt_27C_1v80": "tt", "ss_125C_1v71": "ss", "ff_m40C_1v89": "ff", "ff_125C_1v71": "ffh"}
 TABLE_HEAD = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 MODEL_SOURCE = {
     "phi_width_ps": "model bench: transistor sensing circuit on the divider's own clocks",
@@ -53,7 +53,7 @@ MODEL_SOURCE = {
 RUN_TEXT = {"run_a": "run A (settling run: behavioural ring and dividers, the rest transistors)",
             "run_b": "run B (whole transistor loop started in lock, ten periods)"}
 POWER_UP = ("Power-up order: CTRL.en is set only after VDD is within 1.71-1.89 V, and the bias then needs "
-            "its start-up time (0.7 µs after en, inside the sequencer's bias wait of 32 reference periods, "
+            "its start-up time (0.8 µs after en, inside the sequencer's bias wait of 32 reference periods, "
             "1.02 µs) before the loop closes. With en held high through a slow supply ramp the bias currents "
             "were seen not to start. rst_n held low through the ramp keeps en low, so a power-on reset that "
             "covers the ramp meets this order; a supply switched on after CTRL.en was written does not.")
@@ -170,7 +170,8 @@ def spec_section(rows, table, vals, why):
     by_key = {}
     for t in table:
         by_key.setdefault(t["Row"], []).append(t)
-    out = ["| row | limit | tt | ss | ff | source | signoff's status |", "|---|---|---|---|---|---|---|"]
+    out = ["| row | limit | %s | source | signoff's status |" % " | ".join(SHORT[c] for c in CORNERS),
+           "|---|---|" + "---|" * len(CORNERS) + "---|---|"]
     notes = []
     for r in rows:
         key = r.get("about") or r["name"]
@@ -493,7 +494,7 @@ def main(argv):
          "Each figure is the worst value the row's bench printed at that corner in the run (lo..hi where the row "
          "has a range); a blank cell is a corner where the row is not judged; \"not measured\" is a corner where "
          "it is judged and the run has no figure (reasons below). Only signoff's verdict signs off. Corners: "
-         "tt = tt_27C_1v80, ss = ss_125C_1v71, ff = ff_m40C_1v89.", ""] + spec_lines + [""]
+         "tt = tt_27C_1v80, ss = ss_125C_1v71, ff = ff_m40C_1v89, ffh = ff_125C_1v71.", ""] + spec_lines + [""]
     if notes:
         L += ["Rows not measured, with their reasons from %s (shortened):" % PENDING_NAME, ""] + notes + [""]
     L += ["## Health self-test", "",

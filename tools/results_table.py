@@ -16,7 +16,8 @@ import sys
 import tomllib
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-CORNERS = ("tt_27C_1v80", "ss_125C_1v71", "ff_m40C_1v89")
+CORNERS = ("tt_27C_1v80", "ss_125C_1v71", "ff_m40C_1v89", "ff_125C_1v71")
+SHORT = {"tt_27C_1v80": "tt", "ss_125C_1v71": "ss", "ff_m40C_1v89": "ff", "ff_125C_1v71": "ffh"}
 BEGIN = "<!-- results table: written by tools/results_table.py; do not edit by hand -->"
 END = "<!-- end of results table -->"
 
@@ -80,8 +81,10 @@ def main(argv):
     lines = [BEGIN, "",
              "Figures of %s (tools/results_table.py from its spec/values.csv). Each cell is the worst value "
              "the row's bench printed at that corner (lo..hi where the row has a range); a blank cell is a "
-             "corner where the row is not judged; `—` a corner where it ran but printed no figure." % name, "",
-             "| row | figure | limit | tt | ss | ff | status |", "|---|---|---|---|---|---|---|"]
+             "corner where the row is not judged; `—` a corner where it ran but printed no figure. ffh is "
+             "ff_125C_1v71, fast and hot at low supply." % name, "",
+             "| row | figure | limit | %s | status |" % " | ".join(SHORT[c] for c in CORNERS),
+             "|---|---|---|" + "---|" * len(CORNERS) + "---|"]
     for r in rows():
         corners = r.get("corners")
         if corners is None:
@@ -105,7 +108,7 @@ def main(argv):
                 cells.append(fmt(lo) if r.get("min") is not None else fmt(hi))
             fail = (r.get("max") is not None and hi > r["max"]) or (r.get("min") is not None and lo < r["min"])
             if fail:
-                bad.append(c.split("_")[0])
+                bad.append(SHORT[c])
         if measured == 0:
             status = "not measured" + (": pending (signoff/pending)" if r["name"] in why else "")
         elif bad and r.get("stretch"):

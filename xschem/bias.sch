@@ -8,8 +8,13 @@ C {ipin.sym} -360 -220 0 0 {name=p1 lab=en}
 C {opin.sym} -360 -190 0 0 {name=p2 lab=icp}
 C {opin.sym} -360 -160 0 0 {name=p3 lab=issc}
 C {opin.sym} -360 -130 0 0 {name=p4 lab=ibias}
-C {iopin.sym} -360 -100 0 0 {name=p5 lab=vdd}
-C {iopin.sym} -360 -70 0 0 {name=p6 lab=vss}
+C {ipin.sym} -360 -40 0 0 {name=p7 lab=t5}
+C {ipin.sym} -360 -10 0 0 {name=p8 lab=t6}
+C {ipin.sym} -360 20 0 0 {name=p9 lab=t7}
+C {ipin.sym} -360 50 0 0 {name=p10 lab=t8}
+C {ipin.sym} -360 80 0 0 {name=p11 lab=t9}
+C {iopin.sym} -360 120 0 0 {name=p5 lab=vdd}
+C {iopin.sym} -360 150 0 0 {name=p6 lab=vss}
 T {Enable inverter} 140 10 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 100 0 0 {name=MNI W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 70 0 1 {name=l1 lab=enb}
@@ -99,7 +104,7 @@ T {MNSD: en = 0: vn to vss, NMOS pair off} 140 930 0 0 0.2 0.2 {}
 T {bias: beta-multiplier reference (NMOS pair K = 4, poly resistor) with start-up and enable, and a low-noise output stage.} -400 -420 0 0 0.3 0.3 {}
 T {Core branches ~5 uA each. MN3 copies 10 uA into a degenerated lvt diode (vpd); a pseudo-resistor and CF filter its gate (vpf, corner 0.4-1.5 kHz),} -400 -390 0 0 0.3 0.3 {}
 T {so the core noise does not reach the outputs; a timer bypasses the filter for the first 0.5-1 us, a start-up replica (k = 2) settles vpd and CF. Outputs: degenerated lvt PMOS on vpf:} -400 -360 0 0 0.3 0.3 {}
-T {icp 1.17 uA, issc 2.84 uA, ibias 10 uA, into a diode-connected NMOS of the consumer (0.5-0.8 V). en = 0: vp, vpd, vpf to vdd, vn to vss: no output current.} -400 -330 0 0 0.3 0.3 {}
+T {icp 31.1 nA x (16 + t9..t5) (0.995 uA at code 512), issc 2.84 uA, ibias 10 uA, into a diode-connected NMOS of the consumer (0.5-0.8 V). en = 0: vp, vpd, vpf to vdd, vn to vss: no output current.} -400 -330 0 0 0.3 0.3 {}
 T {About 35 uA from vdd in all (62 uW at tt).} -400 -300 0 0 0.3 0.3 {}
 T {Filtered gate line: a degenerated lvt PMOS diode copies the core current; an MOS pseudo-resistor and CF low-pass its gate (vpd -> vpf)} 140 1050 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 1140 0 0 {name=MN3 W=2 L=2 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
@@ -211,17 +216,17 @@ C {lab_pin.sym} 2320 1720 0 1 {name=l138 lab=vdd}
 C {lab_pin.sym} 2320 1750 0 1 {name=l139 lab=vdd}
 T {MTP: inverter t -> tb0, 2x N} 2240 1800 0 0 0.2 0.2 {}
 T {Outputs: lvt PMOS on vpf with source resistors at the diode drop (0.45 V at tt), each in its own well; W and R set by the tt run of bias_tb} 140 2010 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 2100 0 0 {name=MOI W=1.893 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 220 2130 0 1 {name=l140 lab=icp}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 2100 0 0 {name=MOI W=1.546 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 220 2130 0 1 {name=l140 lab=ir}
 C {lab_pin.sym} 180 2100 0 0 {name=l141 lab=vpf}
 C {lab_pin.sym} 220 2070 0 1 {name=l142 lab=si}
 C {lab_pin.sym} 220 2100 0 1 {name=l143 lab=si}
-T {MOI: icp 1.17 uA: W 1.893 um (MPD unit x 0.118)} 140 2150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 620 2100 0 0 {name=RSI L=388.3 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {MOI: 0.995 uA into the pump DAC's diode MNR: W 1.546 um (MPD unit x 0.097, set by the tt run of bias_tb)} 140 2150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 620 2100 0 0 {name=RSI L=475.5 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 620 2070 0 1 {name=l144 lab=vdd}
 C {lab_pin.sym} 620 2130 0 1 {name=l145 lab=si}
 C {lab_pin.sym} 600 2100 0 0 {name=l146 lab=vss}
-T {RSI: 0.35 x 388.3 um (~0.38 MOhm): same drop as RD} 560 2150 0 0 0.2 0.2 {}
+T {RSI: 0.35 x 475.5 um (~0.46 MOhm): same drop as RD} 560 2150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 2100 0 0 {name=MOS W=4.674 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1060 2130 0 1 {name=l147 lab=issc}
 C {lab_pin.sym} 1020 2100 0 0 {name=l148 lab=vpf}
@@ -405,3 +410,129 @@ C {capa.sym} 2300 3940 0 0 {name=cw_gr m=1 value=4f}
 C {lab_pin.sym} 2300 3910 0 1 {name=l256 lab=gr}
 C {lab_pin.sym} 2300 3970 0 1 {name=l257 lab=vss}
 T {cw_gr: estimated wire load} 2240 3990 0 0 0.2 0.2 {}
+T {Pump current DAC: icp follows the trim coarse bits t9..t5 as the sensing current does, icp = 31.1 nA x (16 + t9..t5): after trim Icp/Cp tracks Cx/Cp, not R1} 140 4210 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 4300 0 0 {name=MNR W=0.5 L=4 nf=1 mult=16 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 4270 0 1 {name=l301 lab=ir}
+C {lab_pin.sym} 180 4300 0 0 {name=l302 lab=ir}
+C {lab_pin.sym} 220 4330 0 1 {name=l303 lab=vss}
+C {lab_pin.sym} 220 4300 0 1 {name=l304 lab=vss}
+T {MNR: diode, 16 units of 0.5/4 um at 62 nA each; L 4 um: the units sit 0.3-0.4 V above it on gp, and at L 2 um DIBL put icp 9 % high and doubled its supply sensitivity} 140 4350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 620 4300 0 0 {name=MNF W=0.5 L=4 nf=1 mult=16 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 640 4270 0 1 {name=l305 lab=gp}
+C {lab_pin.sym} 600 4300 0 0 {name=l306 lab=ir}
+C {lab_pin.sym} 640 4330 0 1 {name=l307 lab=vss}
+C {lab_pin.sym} 640 4300 0 1 {name=l308 lab=vss}
+T {MNF: the fixed half, 16 units: icp at code 0 is half of code 1023} 560 4350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 4300 0 0 {name=MSDN W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 4270 0 1 {name=l309 lab=ir}
+C {lab_pin.sym} 1020 4300 0 0 {name=l310 lab=enb}
+C {lab_pin.sym} 1060 4330 0 1 {name=l311 lab=vss}
+C {lab_pin.sym} 1060 4300 0 1 {name=l312 lab=vss}
+T {MSDN: en = 0 pulls ir low, every DAC unit off} 980 4350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1460 4300 0 0 {name=MPS W=2 L=8 nf=1 mult=2 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1480 4270 0 1 {name=l313 lab=vdd}
+C {lab_pin.sym} 1440 4300 0 0 {name=l314 lab=gp}
+C {lab_pin.sym} 1480 4330 0 1 {name=l315 lab=gp}
+C {lab_pin.sym} 1480 4300 0 1 {name=l316 lab=vdd}
+T {MPS: lvt diode, 2 x 2/8 um: takes the DAC sum; L 8 um (the longest bin) because MPO copies it at about 0.3 V more Vsd} 1400 4350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1880 4300 0 0 {name=MPO W=2 L=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1900 4270 0 1 {name=l317 lab=vdd}
+C {lab_pin.sym} 1860 4300 0 0 {name=l318 lab=gp}
+C {lab_pin.sym} 1900 4330 0 1 {name=l319 lab=icp}
+C {lab_pin.sym} 1900 4300 0 1 {name=l320 lab=vdd}
+T {MPO: icp = half the sum, sourced into the pump diode (0.5-0.8 V)} 1820 4350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 4300 0 0 {name=MSDP W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2320 4270 0 1 {name=l321 lab=vdd}
+C {lab_pin.sym} 2280 4300 0 0 {name=l322 lab=en}
+C {lab_pin.sym} 2320 4330 0 1 {name=l323 lab=gp}
+C {lab_pin.sym} 2320 4300 0 1 {name=l324 lab=vdd}
+T {MSDP: en = 0 pulls gp to vdd, MPO off} 2240 4350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 4660 0 0 {name=MNB5 W=0.5 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 4630 0 1 {name=l325 lab=d5}
+C {lab_pin.sym} 180 4660 0 0 {name=l326 lab=ir}
+C {lab_pin.sym} 220 4690 0 1 {name=l327 lab=vss}
+C {lab_pin.sym} 220 4660 0 1 {name=l328 lab=vss}
+T {MNB5: 1 unit of the DAC, bit t5} 140 4710 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 620 4660 0 0 {name=MNB6 W=0.5 L=4 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 640 4630 0 1 {name=l329 lab=d6}
+C {lab_pin.sym} 600 4660 0 0 {name=l330 lab=ir}
+C {lab_pin.sym} 640 4690 0 1 {name=l331 lab=vss}
+C {lab_pin.sym} 640 4660 0 1 {name=l332 lab=vss}
+T {MNB6: 2 units of the DAC, bit t6} 560 4710 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 4660 0 0 {name=MNB7 W=0.5 L=4 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 4630 0 1 {name=l333 lab=d7}
+C {lab_pin.sym} 1020 4660 0 0 {name=l334 lab=ir}
+C {lab_pin.sym} 1060 4690 0 1 {name=l335 lab=vss}
+C {lab_pin.sym} 1060 4660 0 1 {name=l336 lab=vss}
+T {MNB7: 4 units of the DAC, bit t7} 980 4710 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 4660 0 0 {name=MNB8 W=0.5 L=4 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1480 4630 0 1 {name=l337 lab=d8}
+C {lab_pin.sym} 1440 4660 0 0 {name=l338 lab=ir}
+C {lab_pin.sym} 1480 4690 0 1 {name=l339 lab=vss}
+C {lab_pin.sym} 1480 4660 0 1 {name=l340 lab=vss}
+T {MNB8: 8 units of the DAC, bit t8} 1400 4710 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1880 4660 0 0 {name=MNB9 W=0.5 L=4 nf=1 mult=16 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1900 4630 0 1 {name=l341 lab=d9}
+C {lab_pin.sym} 1860 4660 0 0 {name=l342 lab=ir}
+C {lab_pin.sym} 1900 4690 0 1 {name=l343 lab=vss}
+C {lab_pin.sym} 1900 4660 0 1 {name=l344 lab=vss}
+T {MNB9: 16 units of the DAC, bit t9} 1820 4710 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 5020 0 0 {name=MSW5 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 4990 0 1 {name=l345 lab=gp}
+C {lab_pin.sym} 180 5020 0 0 {name=l346 lab=t5}
+C {lab_pin.sym} 220 5050 0 1 {name=l347 lab=d5}
+C {lab_pin.sym} 220 5020 0 1 {name=l348 lab=vss}
+T {MSW5: t5 = 1 joins its units to gp; off, they carry nothing (the code is static)} 140 5070 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 620 5020 0 0 {name=MSW6 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 640 4990 0 1 {name=l349 lab=gp}
+C {lab_pin.sym} 600 5020 0 0 {name=l350 lab=t6}
+C {lab_pin.sym} 640 5050 0 1 {name=l351 lab=d6}
+C {lab_pin.sym} 640 5020 0 1 {name=l352 lab=vss}
+T {MSW6: t6 = 1 joins its units to gp; off, they carry nothing (the code is static)} 560 5070 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 5020 0 0 {name=MSW7 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 4990 0 1 {name=l353 lab=gp}
+C {lab_pin.sym} 1020 5020 0 0 {name=l354 lab=t7}
+C {lab_pin.sym} 1060 5050 0 1 {name=l355 lab=d7}
+C {lab_pin.sym} 1060 5020 0 1 {name=l356 lab=vss}
+T {MSW7: t7 = 1 joins its units to gp; off, they carry nothing (the code is static)} 980 5070 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 5020 0 0 {name=MSW8 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1480 4990 0 1 {name=l357 lab=gp}
+C {lab_pin.sym} 1440 5020 0 0 {name=l358 lab=t8}
+C {lab_pin.sym} 1480 5050 0 1 {name=l359 lab=d8}
+C {lab_pin.sym} 1480 5020 0 1 {name=l360 lab=vss}
+T {MSW8: t8 = 1 joins its units to gp; off, they carry nothing (the code is static)} 1400 5070 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1880 5020 0 0 {name=MSW9 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1900 4990 0 1 {name=l361 lab=gp}
+C {lab_pin.sym} 1860 5020 0 0 {name=l362 lab=t9}
+C {lab_pin.sym} 1900 5050 0 1 {name=l363 lab=d9}
+C {lab_pin.sym} 1900 5020 0 1 {name=l364 lab=vss}
+T {MSW9: t9 = 1 joins its units to gp; off, they carry nothing (the code is static)} 1820 5070 0 0 0.2 0.2 {}
+T {Estimated wire loads of the DAC nets (2 fF per fan-out)} 140 5290 0 0 0.3 0.3 {}
+C {capa.sym} 200 5380 0 0 {name=cw_ir m=1 value=16f}
+C {lab_pin.sym} 200 5350 0 1 {name=l365 lab=ir}
+C {lab_pin.sym} 200 5410 0 1 {name=l366 lab=vss}
+T {cw_ir: estimated wire load (eight gates)} 140 5430 0 0 0.2 0.2 {}
+C {capa.sym} 620 5380 0 0 {name=cw_gp m=1 value=16f}
+C {lab_pin.sym} 620 5350 0 1 {name=l367 lab=gp}
+C {lab_pin.sym} 620 5410 0 1 {name=l368 lab=vss}
+T {cw_gp: estimated wire load (seven drains, two gates)} 560 5430 0 0 0.2 0.2 {}
+C {capa.sym} 1040 5380 0 0 {name=cw_d5 m=1 value=2f}
+C {lab_pin.sym} 1040 5350 0 1 {name=l369 lab=d5}
+C {lab_pin.sym} 1040 5410 0 1 {name=l370 lab=vss}
+T {cw_d5: estimated wire load} 980 5430 0 0 0.2 0.2 {}
+C {capa.sym} 1460 5380 0 0 {name=cw_d6 m=1 value=2f}
+C {lab_pin.sym} 1460 5350 0 1 {name=l371 lab=d6}
+C {lab_pin.sym} 1460 5410 0 1 {name=l372 lab=vss}
+T {cw_d6: estimated wire load} 1400 5430 0 0 0.2 0.2 {}
+C {capa.sym} 1880 5380 0 0 {name=cw_d7 m=1 value=2f}
+C {lab_pin.sym} 1880 5350 0 1 {name=l373 lab=d7}
+C {lab_pin.sym} 1880 5410 0 1 {name=l374 lab=vss}
+T {cw_d7: estimated wire load} 1820 5430 0 0 0.2 0.2 {}
+C {capa.sym} 2300 5380 0 0 {name=cw_d8 m=1 value=2f}
+C {lab_pin.sym} 2300 5350 0 1 {name=l375 lab=d8}
+C {lab_pin.sym} 2300 5410 0 1 {name=l376 lab=vss}
+T {cw_d8: estimated wire load} 2240 5430 0 0 0.2 0.2 {}
+C {capa.sym} 200 5620 0 0 {name=cw_d9 m=1 value=2f}
+C {lab_pin.sym} 200 5590 0 1 {name=l377 lab=d9}
+C {lab_pin.sym} 200 5650 0 1 {name=l378 lab=vss}
+T {cw_d9: estimated wire load} 140 5670 0 0 0.2 0.2 {}

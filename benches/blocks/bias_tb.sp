@@ -6,14 +6,18 @@
 *     2 us with VDD up; time until all three outputs are within 2 % of their final values; the
 *     filter bypass's opening (tb falls through vdd/2) and vpf's distance from its operating-point
 *     value at the opening and at worst from the opening to 3 us after the start;
-* (5) compliance: a copy with its three ports forced to 0.5 V, then 0.8 V (the consumer range).
+* (5) compliance: a copy with its three ports forced to 0.5 V, then 0.8 V (the consumer range);
+* (6) the pump current DAC: icp at the coarse codes t9..t5 = 0, 31 and each bit alone.
 * Prints: icp_ua, issc_ua, ibias_ua, icp_err_pct, issc_err_pct, ibias_err_pct, v_icp, v_issc, v_ibias,
 * power_uw, icp_vdd_pct (icp change from 1.71 to 1.89 V), ioff_na (largest output with en = 0),
 * idd_off_na, t_start_vdd_us, t_start_en_us, comp_pct (largest output change, port 0.5 -> 0.8 V),
 * t_bypass_vdd_us, t_bypass_en_us (bypass opening after the ramp's or the en edge's start),
 * vpf_err_open_vdd_mv, vpf_err_open_en_mv (|vpf - op| at the opening), vpf_err_max_vdd_mv,
 * vpf_err_max_en_mv (largest |vpf - op| from the opening to 3 us), issc_err_max_vdd_pct,
-* issc_err_max_en_pct (largest |issc/op - 1| over the same window), vpf_err_3us_vdd_mv, vpf_err_3us_en_mv.
+* issc_err_max_en_pct (largest |issc/op - 1| over the same window), vpf_err_3us_vdd_mv, vpf_err_3us_en_mv,
+* icp_c00_ua, icp_c31_ua (icp at t9..t5 = 0 and 31), icp_dac_ratio (their ratio, 47/16 by design),
+* icp_bit_err_pct (largest error of a bit's weight against 2^k units of code 0's sixteenth).
+* Trim bits: code 512 (t9 high) everywhere but in section 6.
 * A measurement that fails leaves its preset: start-up 1e6 us, compliance 100 %, never a pass.
 * Real driver (design review F5): en comes from a small logic buffer, two kit inverters (0.42/0.84 um,
 * then 0.84/1.68 um) fed by an ideal level or step, on its own supply (power_uw is the cell's alone);
@@ -32,12 +36,17 @@ x1 a m vdd vss tb_inv wn=0.42 wp=0.84
 x2 m y vdd vss tb_inv wn=0.84 wp=1.68
 .ends
 
-.param vsup={vdd} ben=1
+.param vsup={vdd} ben=1 b5=0 b6=0 b7=0 b8=0 b9=1
 vdd vdd 0 {vsup}
 vddd vddd 0 {vsup}
 ven ens 0 {ben*vsup}
 xden ens en vddd 0 tb_drv
-xb en icp issc ibias vdd 0 bias
+vt5 tb5 0 {b5*vsup}
+vt6 tb6 0 {b6*vsup}
+vt7 tb7 0 {b7*vsup}
+vt8 tb8 0 {b8*vsup}
+vt9 tb9 0 {b9*vsup}
+xb en icp issc ibias tb5 tb6 tb7 tb8 tb9 vdd 0 bias
 * consumers: diode-connected NMOS, current read through 0 V sources
 vm1 icp c1 0
 xl1 c1 c1 0 0 sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1
@@ -49,7 +58,7 @@ xl3 c3 c3 0 0 sky130_fd_pr__nfet_01v8 W=8 L=2 nf=1
 * start-up copies: s1 has VDD ramping 0 -> vdd in 20 ns from 0.1 us, en tied to its VDD;
 * s2 has VDD up and en rising at 2 us (50 ps edge)
 vdds1 vdds1 0 pwl(0 0 100n 0 120n {vsup})
-xs1 vdds1 s1i s1s s1b vdds1 0 bias
+xs1 vdds1 s1i s1s s1b 0 0 0 0 vdds1 vdds1 0 bias
 vs1i s1i s1ic 0
 xs1l1 s1ic s1ic 0 0 sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1
 vs1s s1s s1sc 0
@@ -59,7 +68,7 @@ xs1l3 s1bc s1bc 0 0 sky130_fd_pr__nfet_01v8 W=8 L=2 nf=1
 vdds2 vdds2 0 {vsup}
 vens2 ens2s 0 pwl(0 0 2u 0 2.00005u {vsup})
 xdens2 ens2s ens2 vdds2 0 tb_drv
-xs2 ens2 s2i s2s s2b vdds2 0 bias
+xs2 ens2 s2i s2s s2b 0 0 0 0 vdds2 vdds2 0 bias
 vs2i s2i s2ic 0
 xs2l1 s2ic s2ic 0 0 sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1
 vs2s s2s s2sc 0
@@ -69,7 +78,7 @@ xs2l3 s2bc s2bc 0 0 sky130_fd_pr__nfet_01v8 W=8 L=2 nf=1
 * compliance copy, on its own supply: ports forced by sources (0.5 V, then 0.8 V)
 .param vport=0.5
 vddc vddc 0 {vsup}
-xc en ci cs cb vddc 0 bias
+xc en ci cs cb 0 0 0 0 vddc vddc 0 bias
 vci ci 0 {vport}
 vcs cs 0 {vport}
 vcb cb 0 {vport}
@@ -81,7 +90,7 @@ op
 let a_icp = i(vm1)*1e6
 let a_issc = i(vm2)*1e6
 let a_ibias = i(vm3)*1e6
-let eicp = (a_icp/1.17-1)*100
+let eicp = (a_icp/0.995-1)*100
 let eissc = (a_issc/2.84-1)*100
 let eibias = (a_ibias/10-1)*100
 let vicp = v(c1)
@@ -158,6 +167,77 @@ if d3 gt cpct
 end
 echo "comp_pct = $&cpct"
 alterparam vport=0.5
+reset
+* ---------- (6) pump current DAC ----------
+alterparam b9=0
+reset
+op
+let ic0 = i(vm1)
+set ic0s = "$&ic0"
+set berrs = 0
+alterparam b5=1
+reset
+op
+let w = abs((i(vm1) - $ic0s)/($ic0s/16) - 1)*100
+let m = $berrs
+if w gt m
+  set berrs = "$&w"
+end
+alterparam b5=0
+alterparam b6=1
+reset
+op
+let w = abs((i(vm1) - $ic0s)/($ic0s/16)/2 - 1)*100
+let m = $berrs
+if w gt m
+  set berrs = "$&w"
+end
+alterparam b6=0
+alterparam b7=1
+reset
+op
+let w = abs((i(vm1) - $ic0s)/($ic0s/16)/4 - 1)*100
+let m = $berrs
+if w gt m
+  set berrs = "$&w"
+end
+alterparam b7=0
+alterparam b8=1
+reset
+op
+let w = abs((i(vm1) - $ic0s)/($ic0s/16)/8 - 1)*100
+let m = $berrs
+if w gt m
+  set berrs = "$&w"
+end
+alterparam b8=0
+alterparam b9=1
+reset
+op
+let w = abs((i(vm1) - $ic0s)/($ic0s/16)/16 - 1)*100
+let m = $berrs
+if w gt m
+  set berrs = "$&w"
+end
+alterparam b5=1
+alterparam b6=1
+alterparam b7=1
+alterparam b8=1
+reset
+op
+let ic31 = i(vm1)
+let ic0u = $ic0s*1e6
+let ic31u = ic31*1e6
+let dr = ic31/$ic0s
+let berr = $berrs
+echo "icp_c00_ua = $&ic0u"
+echo "icp_c31_ua = $&ic31u"
+echo "icp_dac_ratio = $&dr"
+echo "icp_bit_err_pct = $&berr"
+alterparam b5=0
+alterparam b6=0
+alterparam b7=0
+alterparam b8=0
 reset
 * ---------- (4) start-up ----------
 * gear integration: trapezoidal rings in the currents of the 0 V sources at the 5 ns steps

@@ -11,14 +11,15 @@ vdd vdd 0 {vdd}
 ven en 0 {vdd}
 vr0 r0 0 {br0*vdd}
 vr1 r1 0 {br1*vdd}
-* copy U: up held on, vc forced at 0.85 V; the pump current is I(vvu) (into the source's + node)
-xbu en icpu isscu ibu vdd 0 bias
+* copy U: up held on, vc forced at 0.85 V; the pump current is I(vvu) (into the source's + node);
+* the bias cell's pump DAC takes the trim's t9..t5, so the pump current is read at every code
+xbu en icpu isscu ibu t5 t6 t7 t8 t9 vdd 0 bias
 xcu vdd 0 0 vdd vcu icpu r0 r1 en vdd 0 cp
 vvu vcu 0 0.85
 * the sensing circuit's diode stand-in for the bias cell's issc output (2.84 uA into about 0.97 V)
 xlu isscu isscu 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1
 * copy D: dn held on
-xbd en icpd isscd ibd vdd 0 bias
+xbd en icpd isscd ibd t5 t6 t7 t8 t9 vdd 0 bias
 xcd 0 vdd vdd 0 vcd icpd r0 r1 en vdd 0 cp
 vvd vcd 0 0.85
 xld isscd isscd 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1
@@ -33,7 +34,7 @@ vt6 t6 0 {vdd*bit(code,6)}
 vt7 t7 0 {vdd*bit(code,7)}
 vt8 t8 0 {vdd*bit(code,8)}
 vt9 t9 0 {vdd*bit(code,9)}
-xbs en icps isss ibs vdd 0 bias
+xbs en icps isss ibs t5 t6 t7 t8 t9 vdd 0 bias
 xls icps icps 0 0 sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1
 vibs isss isssd 0
 xss vdd 0 vcss isssd r0 r1 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 0 en 0 vdd 0 ssc
@@ -73,6 +74,15 @@ foreach nr 24 28 32
     else
       echo "fit_misc_tb: ERROR no sensing current at N = $nr, code $cd"
       set nfail = 1
+    end
+    let iu = i(vvu)
+    if $cd ne 512
+      if iu gt 1e-7
+        echo "icp_{$nr}_$cd = $&iu"
+      else
+        echo "fit_misc_tb: ERROR the pump carries no current at N = $nr, code $cd"
+        set nfail = 1
+      end
     end
     if $cd eq 512
       let iu = i(vvu)

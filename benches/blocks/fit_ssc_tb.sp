@@ -51,7 +51,7 @@ xsb os ck vdd 0 srcbuf
 xd4 ck vdd ck4 ck2 vdd 0 div4_tspc
 xl1 ck4 vdd 0 ldinv
 xl2 ck4 vdd 0 ldinv
-xbt en icpt isst ibt vdd 0 bias
+xbt en icpt isst ibt t5 t6 t7 t8 t9 vdd 0 bias
 xlt icpt icpt 0 0 sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1
 xst ck4 ck2 vc isst r0 r1 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 0 en 0 vdd 0 ssc
 * Starting guesses (.nodeset: used by the operating point's first iterations, not held) for the

@@ -2,7 +2,8 @@
 * - pump: bias + cp with up and dn both on (the state of the reset pulse at lock), vc held at 0.85 V;
 *   output ocp = the noise current into vc (1 V per A). Icp (up alone) is printed first.
 * - sensing source: bias + ssc in DC mode (ck4 high, ck2 low: the charge window), Cx's top plate x
-*   held at 0.85 V, trim at mid code; output oss = the noise current into x (1 V per A).
+*   held at 0.85 V; output oss = the noise current into x (1 V per A).
+* Both at the trim code `code` (model/noise.py sets the loop's own; the pump's DAC takes t9..t5).
 * The per-device densities (ptspersum) are written to loop_noise_cp.raw and loop_noise_ssc.raw
 * (ascii); model/noise.py groups them into pump (xcp), sensing circuit (xssc) and bias (xbias).
 * The @resnoise blocks take the thermal noise of the kit resistors whose body .noise leaves silent
@@ -12,6 +13,8 @@
 .include build/netlists/bias.spice
 .include build/netlists/cp.spice
 .include build/netlists/ssc.spice
+.param code=512
+.func bit(c,k) {floor(c/2**k) - 2*floor(c/2**(k+1))}
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
 vr0 r0 0 0
@@ -22,25 +25,25 @@ vdn dn 0 {vdd}
 vdnb dnb 0 0
 vin nin 0 dc 0 ac 1
 rin nin 0 1k
-xbias en icp issc ibias vdd 0 bias
+xbias en icp issc ibias t5 t6 t7 t8 t9 vdd 0 bias
 * ibias feeds a comparator diode in the loop; here a source at a diode's voltage takes it
 vib ibias 0 0.6
 xcp up upb dn dnb vcp icp r0 r1 en vdd 0 cp
 vvc vcp 0 0.85
 hcp ocp 0 vvc 1
-* sensing circuit: DC mode (charge window), mid code 512, N = 32
+* sensing circuit: DC mode (charge window), N = 32
 vck4 ck4 0 {vdd}
 vck2 ck2 0 0
-vt0 t0 0 0
-vt1 t1 0 0
-vt2 t2 0 0
-vt3 t3 0 0
-vt4 t4 0 0
-vt5 t5 0 0
-vt6 t6 0 0
-vt7 t7 0 0
-vt8 t8 0 0
-vt9 t9 0 {vdd}
+vt0 t0 0 {vdd*bit(code,0)}
+vt1 t1 0 {vdd*bit(code,1)}
+vt2 t2 0 {vdd*bit(code,2)}
+vt3 t3 0 {vdd*bit(code,3)}
+vt4 t4 0 {vdd*bit(code,4)}
+vt5 t5 0 {vdd*bit(code,5)}
+vt6 t6 0 {vdd*bit(code,6)}
+vt7 t7 0 {vdd*bit(code,7)}
+vt8 t8 0 {vdd*bit(code,8)}
+vt9 t9 0 {vdd*bit(code,9)}
 vdsm dsm 0 0
 vset set 0 0
 vvs vcs 0 0.85

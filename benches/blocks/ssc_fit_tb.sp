@@ -47,7 +47,7 @@ vrst rstb 0 pwl(0 0 1n 0 1.05n {vdd})
 xdiv4 ck rstb ck4 ck2 vdd 0 div4_tspc
 c_divn ck4 0 3.1f
 c_divm ck4 0 3.1f
-xbias vdd icp issc ibias vdd 0 bias
+xbias vdd icp issc ibias t5 t6 t7 t8 t9 vdd 0 bias
 vicp icp 0 0.7
 vib ibias 0 0.7
 cw_issc issc 0 2f

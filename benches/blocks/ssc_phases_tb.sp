@@ -28,7 +28,7 @@ xdivm ck4 rstb ck16 vdd 0 div4_mon
 cw_fb fb 0 8f
 cw_ck16 ck16 0 2f
 * bias cell: issc into the sensing circuit, the other outputs into 0.7 V (a pump and a comparator diode)
-xbias vdd icp issc ibias vdd 0 bias
+xbias vdd icp issc ibias 0 0 0 0 vdds vdd 0 bias
 vicp icp 0 0.7
 vib ibias 0 0.7
 cw_issc issc 0 2f

@@ -31,7 +31,7 @@ cw_fb fb 0 8f
 cw_ck16 ck16 0 2f
 
 * ---- bias cell
-xbias vdd icp issc ibias vdd 0 bias
+xbias vdd icp issc ibias 0 0 0 0 t9n vdd 0 bias
 vicp icp 0 0.7
 vib ibias 0 0.7
 cw_issc issc 0 2f

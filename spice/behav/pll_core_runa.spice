@@ -7,7 +7,7 @@
 + en cp_en pfd_rst vc_set bb fb ck16 vc_hi vc_lo up dn th vc vdd vss
 + f0=1e9 vl=0.85 fl=1e9 k1=3e8 k2=0 k3=0 xlo=-0.1 xhi=0.1 kv=3e8 trel=1u
 + dr2=280p df2=280p dr4=170p df4=170p
-xbias  en icp issc ibias vdd vss bias
+xbias  en icp issc ibias t5 t6 t7 t8 t9 vdd vss bias
 xpfd   ref_in fb pfd_rst up upb dn dnb vdd vss pfd
 xbbpd  ref_in fb bb vdd vss bbpd
 xcp    up upb dn dnb vc icp r0 r1 cp_en vdd vss cp
