@@ -172,8 +172,10 @@ class Transfers(unittest.TestCase):
         fn, zeta, kw = seen[1]
         p = noise.fit.read_params(params)
         r = noise.loop.solve(p, 32)
-        self.assertEqual((fn, zeta, kw["x"], kw["icp_a"], kw["t_on_s"]),
-                         (r["fn"], r["zeta"], noise.sensing_x(p, r), p["icp_32"], p["pfd_on_s"]))
+        self.assertEqual((fn, zeta, kw["x"], kw["icp_a"], kw["t_on_s"], kw["code"]),
+                         (r["fn"], r["zeta"], noise.sensing_x(p, r), r["icp"], p["pfd_on_s"],
+                          r["trim_code"]))
+        self.assertNotEqual(r["icp"], p["icp_32"])      # the pump current at the loop's own code
 
     def test_budget_needs_x(self):
         with self.assertRaises(noise.NoiseError):

@@ -5,12 +5,13 @@ Schematic `xschem/bias.sch` (symbol `xschem/bias.sym`), bench `benches/blocks/bi
 
 ## Ports (subcircuit order)
 
-`en icp issc ibias vdd vss`
+`en icp issc ibias t5 t6 t7 t8 t9 vdd vss`
 
 | port | dir | meaning and levels |
 |---|---|---|
 | en | in | 1 runs the reference; 0 shuts it down (every output carries no current: 0.03 nA at tt, 0.9 nA at ss). Full-swing logic. |
-| icp | out | 1.17 uA sourced into the charge pump's diode (one pump unit; the pump makes 6 + ratio units). |
+| icp | out | 31.1 nA × (16 + c) sourced into the charge pump's diode, c = t9..t5 (0.995 uA at code 512, 0.51-1.45 uA over the codes at tt); one pump unit, the pump makes 6 + ratio units. |
+| t5..t9 | in | the trim code's top five bits, the same nets as the sensing circuit's coarse DAC. Static full-swing logic. |
 | issc | out | 2.84 uA sourced into the sensing circuit's diode (one unit at mid trim). |
 | ibias | out | 10 uA sourced into a comparator diode. |
 | vdd, vss | inout | supply, 1.8 V +-5 %. |
@@ -61,19 +62,32 @@ characterised).
   (no current) and none touches vpf; its only trace at the operating point is the junction
   leakage of MBY2 on ra1 (see the budget table).
 - Outputs: lvt PMOS on vpf, each with its own source resistor at the diode's 0.45 V drop (same
-  current density as MPD, each in its own well): icp MOI 1.893/4 um with RSI 388.3 um (0.38 MOhm);
-  issc MOS 4.674/4 um with RSS 156.5 um (0.16 MOhm); ibias MOB 8 x 2.052/4 um with RSB 44.7 um.
+  current density as MPD, each in its own well): MOI 1.546/4 um with RSI 475.5 um (0.46 MOhm),
+  0.995 uA into the pump DAC; issc MOS 4.674/4 um with RSS 156.5 um (0.16 MOhm); ibias MOB
+  8 x 2.052/4 um with RSB 44.7 um.
   Widths and lengths were set from the tt run so the currents land on their nominal values (the
   ratio is also trimmed for Ix, which MNX returns into vpd: 1 % of the diode current).
+- Pump DAC: MOI's current enters MNR, a diode of 16 NMOS units (0.5/4 um, 62 nA each). Sixteen
+  units (MNF) and the binary groups MNB5..MNB9 (1, 2, 4, 8 and 16 units, each behind a minimum
+  switch MSW5..MSW9 on its trim bit) sink into gp, an lvt PMOS diode MPS (2 x 2/8 um), and MPO
+  (one 2/8 um unit) sources half of that into icp: icp = 31.1 nA x (16 + t9..t5). The law is the
+  sensing circuit's coarse DAC (half fixed, t9..t5 binary), so Icp/Issc holds within one coarse
+  step of 32 codes. en = 0 pulls ir low (MSDN) and gp to vdd (MSDP). The units sit at L = 4 um and
+  the PMOS pair at L = 8 um: with 2 and 4 um, DIBL put icp 9 % above its diode's copy and its
+  supply sensitivity at 7.3 % (doc/failures.md, "Loop gain at ff, 125 C").
 - Start-up and shut-down of the core as before (weak pull-up MSP1/MSP2, sense MSN, kick MS,
   MPSD/MNSD with en = 0). en = 0 also pulls vpd to vdd (MPDSD) and, through MBYP, vpf.
-- Estimated wire loads (cw_*) on vp, vn, st, enb, vpd, vpf, t, tb, and on the start-up nets dra,
-  tbh, tb0, t2, gr.
+- Estimated wire loads (cw_*) on vp, vn, st, enb, vpd, vpf, t, tb, on the start-up nets dra,
+  tbh, tb0, t2, gr, and on the DAC's ir, gp and d5..d9.
 
-Total supply current about 35 uA at tt (the core 10 uA, the diode branch 10 uA, the 14 uA of
-outputs, start-up pull-up and Ix; the start-up replica carries current only until tbh falls).
-Area: sum of W x L of the devices 997 um2 (MOS 445 um2, poly resistors 280 um2, the gate
-capacitors CF and CT 272 um2); the start-up replica and its switches add 192 um2 of it (MPDR
+Total supply current about 37 uA at tt (the core 10 uA, the diode branch 10 uA, the 13.8 uA of
+outputs, the DAC's 3 uA at code 512 (MOI's 1 uA into MNR and the 2 uA sum into gp), start-up
+pull-up and Ix; the start-up replica carries
+current only until tbh falls).
+Area: sum of W x L of the devices 1,200 um2 (MOS and gate capacitors 890 um2, poly resistors
+310 um2); the pump DAC adds 203 um2 of it (the NMOS units 126 um2, MPS and MPO 48 um2, RSI's
+longer body 30 um2), the gate capacitors CF and CT are 272 um2, the start-up replica and its
+switches 192 um2 (MPDR
 128 um2, RDR0/RDR1 32 um2, MN3R 16 um2, MPXC0/MPXC1 13.4 um2, the rest under 3 um2); before it the
 cell was 805 um2, the first cut about 210 um2. Drawn, with the resistors' serpentines and the
 replica's own well, expect about twice that. No layout yet.
@@ -88,36 +102,53 @@ the output device's own noise, which the source resistor divides by (1 + gm RS)^
 (MOS: gm 18 uS at tt, RSS 0.16 MOhm), and RS's own thermal noise, about 4kT/RS: with 0.45 V on
 RSS that is near the floor for 2.84 uA with 0.9 V of headroom at 1.71 V.
 
+Why icp follows the trim: the beta multiplier's current goes as 1/R1² and rises with temperature,
+so every output moves +49.6 % at ff_125C_1v71 and -33.6 % at ss_m40C_1v71 (icp_err_pct, bias_tb
+at bca08c2). With the pump on such a current the loop gain Icp·Kv/Cp was 1.8-2.2 times its tt
+value fast and hot, where the sensing circuit's damping, set by capacitors, stays put. Every
+resistor of the kit moves low at the low corner, so no mix of resistors in R1 brings the fast,
+hot and low case under the slow, hot and high one, which the jitter row needs to keep its pump
+current. The trim measures this spread already: it sets Issc = (V_eq - vx0)·f·Cx/2, whatever
+R1 is. icp takes the trim's top bits with the sensing circuit's own law, so after trim Icp follows
+Cx·f and its ratio to Cp is a ratio of MIM capacitors. Before the trim (code 512) icp is the
+beta multiplier's, as before.
+
 ## Budgets against measured figures
 
 Runs: `benches/blocks/bias_tb.sp` through `model/spicerun.py` with `SIGNOFF_CORNER` set to each
-corner, on `make netlists` of `xschem/bias.sch` at commit 780af72 (the start-up replica):
+corner, on `make netlists` of `xschem/bias.sch` at commit bca08c2 (the pump DAC):
 `SIGNOFF_CORNER=C python3 -c "import sys; sys.path.insert(0,'model'); import spicerun;
-print(spicerun.run_deck('benches/blocks/bias_tb.sp','build/run/bias_s3/C'))"`. Each output
+print(spicerun.run_deck('benches/blocks/bias_tb.sp','build/run/biasdac/C'))"`. Each output
 sources into a diode-connected nfet (icp 1/2 um, issc 2/2 um, ibias 8/2 um); comp_pct from a copy
-whose ports are forced to 0.5 V, then 0.8 V.
+whose ports are forced to 0.5 V, then 0.8 V. The trim bits are at code 512 but in the DAC rows.
 
 | quantity | budget | tt_27C_1v80 | ss_125C_1v71 | ff_m40C_1v89 | figure |
 |---|---|---|---|---|---|
-| icp | 1.17 uA nominal | 1.170 uA (+0.02 %) | 1.194 uA (+2.1 %) | 1.207 uA (+3.1 %) | icp_ua, icp_err_pct |
+| icp at code 512 | 0.995 uA nominal | 0.9975 uA (+0.25 %) | 1.008 uA (+1.3 %) | 1.045 uA (+5.0 %) | icp_ua, icp_err_pct |
 | issc | 2.84 uA nominal | 2.841 uA (+0.02 %) | 2.919 uA (+2.8 %) | 2.910 uA (+2.4 %) | issc_ua, issc_err_pct |
 | ibias | 10 uA nominal | 10.01 uA (+0.05 %) | 10.23 uA (+2.3 %) | 10.30 uA (+3.0 %) | ibias_ua, ibias_err_pct |
-| consumer port voltage icp / issc / ibias | 0.5-0.8 V | 0.70 / 0.71 / 0.69 V | 0.68 / 0.69 / 0.66 V | 0.72 / 0.73 / 0.71 V | v_icp, v_issc, v_ibias |
-| output change, port 0.5 -> 0.8 V (largest of three) | (printed) | 0.28 % | 1.08 % | 0.21 % | comp_pct |
-| start-up from VDD ramp (0 -> vdd in 20 ns, en tied to VDD), to within 2 % of final | <= 1 us | 0.33 us | 0.25 us | 0.30 us | t_start_vdd_us |
-| start-up from en rising, VDD up | <= 1 us | 0.31 us | 0.22 us | 0.27 us | t_start_en_us |
-| bypass opens, from the VDD ramp's start / from the en edge | (printed) | 0.68 / 0.72 us | 0.98 / 1.05 us | 0.52 / 0.56 us | t_bypass_vdd_us, t_bypass_en_us |
-| vpf - operating point at the opening, from VDD / from en | (printed) | 0.10 / 0.07 mV | 2.33 / 2.34 mV | 0.15 / 0.09 mV | vpf_err_open_vdd_mv, vpf_err_open_en_mv |
+| icp at t9..t5 = 0 and 31 | (printed) | 0.507 / 1.453 uA | 0.513 / 1.469 uA | 0.531 / 1.522 uA | icp_c00_ua, icp_c31_ua |
+| their ratio | 47/16 = 2.94 by design | 2.864 | 2.863 | 2.864 | icp_dac_ratio |
+| a bit's weight against 2^k sixteenths of code 0, worst | (printed) | 3.4 % | 3.5 % | 3.4 % | icp_bit_err_pct |
+| consumer port voltage icp / issc / ibias | 0.5-0.8 V | 0.69 / 0.71 / 0.69 V | 0.66 / 0.69 / 0.66 V | 0.71 / 0.73 / 0.71 V | v_icp, v_issc, v_ibias |
+| output change, port 0.5 -> 0.8 V (largest of three) | (printed) | 0.29 % | 1.08 % | 0.31 % | comp_pct |
+| start-up from VDD ramp (0 -> vdd in 20 ns, en tied to VDD), to within 2 % of final | <= 1 us | 0.51 us | 0.61 us | 0.44 us | t_start_vdd_us |
+| start-up from en rising, VDD up | <= 1 us | 0.51 us | 0.60 us | 0.44 us | t_start_en_us |
+| bypass opens, from the VDD ramp's start / from the en edge | (printed) | 0.68 / 0.72 us | 0.99 / 1.05 us | 0.52 / 0.56 us | t_bypass_vdd_us, t_bypass_en_us |
+| vpf - operating point at the opening, from VDD / from en | (printed) | 0.10 / 0.08 mV | 2.33 / 2.33 mV | 0.15 / 0.09 mV | vpf_err_open_vdd_mv, vpf_err_open_en_mv |
 | largest vpf - operating point, opening to 3 us, from VDD / from en | (printed) | 0.17 / 0.14 mV | 2.32 / 2.32 mV | 0.24 / 0.18 mV | vpf_err_max_vdd_mv, vpf_err_max_en_mv |
-| largest issc error over the same time, from VDD / from en | (printed) | 0.027 / 0.029 % | 0.35 / 0.35 % | 0.045 / 0.033 % | issc_err_max_vdd_pct, issc_err_max_en_pct |
-| power, whole cell including outputs | < 100 uW | 62.4 uW | 60.4 uW | 67.8 uW | power_uw |
-| icp change from vdd 1.71 to 1.89 V | (printed) | 3.5 % | 3.4 % | 3.9 % | icp_vdd_pct |
+| largest issc error over the same time, from VDD / from en | (printed) | 0.027 / 0.030 % | 0.35 / 0.35 % | 0.045 / 0.033 % | issc_err_max_vdd_pct, issc_err_max_en_pct |
+| power, whole cell including outputs | < 100 uW | 67.4 uW | 65.1 uW | 73.3 uW | power_uw |
+| icp change from vdd 1.71 to 1.89 V | (printed) | 5.4 % | 4.8 % | 6.1 % | icp_vdd_pct |
 | largest output current with en = 0 | none | 0.031 nA | 0.88 nA | 0.014 nA | ioff_na |
-| supply current with en = 0 | (printed) | 0.35 nA | 6.9 nA | 0.12 nA | idd_off_na |
+| supply current with en = 0 | (printed) | 0.41 nA | 7.3 nA | 0.18 nA | idd_off_na |
 
 Every row with a budget is met at the three corners. The start-up time counts from the start of
 the VDD ramp (or of the en edge) to the last moment any output is more than 2 % from its value at
-1.95 us after it. The bypass opens after that.
+1.95 us after it; icp is now the last to settle (0.33 / 0.25 / 0.30 us before the DAC, whose 63
+gates on ir MOI charges). The bypass opens after that. The DAC compresses its top codes by 2.5 %
+against the ideal 47/16 (gp falls as its current grows); the fit reads icp at codes 0, 512 and
+1023 and the model takes a quadratic through them.
 
 ### Start-up: vpf when the bypass opens
 
@@ -164,10 +195,14 @@ icp and ibias within 2 points of it, as in the first cut (doc/crossings.md, entr
 follow R1's corner); t_start_vdd_us 0.55 / 0.50 / 0.50 / 0.34, t_start_en_us 0.51 / 0.42 / 0.43 /
 0.30; comp_pct 0.27 / 4.58 / 3.54 / 0.22 % (at +50 % current the 0.8 V port leaves the output
 device little Vsd); ioff_na 0.01 / 21.0 / 0.88 / 0.01 nA (the lvt outputs leak at ff 125 C with
-en = 0); power 40 / 89 / 94 / 44 uW.
+en = 0); power 40 / 89 / 94 / 44 uW. Those figures are of commit 780af72. With the pump DAC
+(bca08c2), at ss_m40C_1v71 and ff_125C_1v71: icp at code 512 -33.6 / +49.6 %, t_start_vdd_us
+0.76 / 0.43, t_start_en_us 0.77 / 0.43, icp_vdd_pct 6.8 / 5.3 %, comp_pct 0.40 / 4.57 %; the other
+two crossings were not run again.
 
-icp's supply sensitivity rose from about 2 % to 3.5 %: the source resistors make the outputs
-follow vdd - vpf, where the first cut's long-L devices followed only their Vsd.
+icp's supply sensitivity rose from about 2 % to 3.5 % with the source resistors, which make the
+outputs follow vdd - vpf where the first cut's long-L devices followed only their Vsd, and to
+4.8-6.1 % with the DAC, whose MPO sees the supply's change on its Vsd.
 
 ### Noise (the jitter row)
 
@@ -222,7 +257,7 @@ set by the ring.
 - en: active high; with en = 0 all outputs are off, so the pump (and its dump buffer) and the
   sensing circuit carry no current either. en must rise only after VDD is within its range
   (1.71-1.89 V), because with en held high through a slow supply ramp the currents were seen not
-  to start. Allow 0.7 us after en rises before relying on the currents (the sequencer's bias wait
+  to start. Allow 0.8 us after en rises before relying on the currents (the sequencer's bias wait
   of 32 reference periods is 1.02 us). The
   filter is bypassed for the first 0.52-0.98 us after the supply ramp (0.56-1.05 us after en; its
   noise is then the first cut's); the loop locks later than that. When it opens, vpf is within
@@ -230,8 +265,9 @@ set by the ring.
   start-up offset to trim away. At ss vpf keeps the operating point's own leakage offset, 2.3 mV
   (issc 0.35 % under its operating-point value for about 0.4 ms; see "Start-up: vpf when the
   bypass opens").
-- The currents track each other (one vpf line); their absolute value moves +3.1 % at most over
-  the three corners in these runs.
+- The currents track each other (one vpf line); their absolute value moves +5.0 % at most over
+  the three corners in these runs. icp also follows t9..t5: drive them from the same trim nets as
+  the sensing circuit, and expect the pump current to change with the code (0.51-1.45 uA at tt).
 - Do not load vpd, vpf or x (internal): the pseudo-resistor is tens of MOhm.
 
 ## Failures met in the low-noise redesign
