@@ -427,7 +427,7 @@ C {capa.sym} 2300 3480 0 0 {name=cw_e1b m=1 value=4f lvs_ignore=open}
 C {lab_pin.sym} 2300 3450 0 1 {name=l261 lab=e1b}
 C {lab_pin.sym} 2300 3510 0 1 {name=l262 lab=vss}
 T {cw_e1b: estimated wire load} 2240 3530 0 0 0.2 0.2 {}
-T {cp: cascoded current-steering charge pump, Icp = (6 + r0 + 2 r1) x I(icp); I(icp) = 1.17 uA from bias.} -400 -510 0 0 0.3 0.3 {}
+T {cp: cascoded current-steering charge pump, Icp = (6 + r0 + 2 r1) x I(icp); I(icp) from the bias cell's pump DAC, 0.5-1.5 uA (1.17 uA on the pump's benches).} -400 -510 0 0 0.3 0.3 {}
 T {UP: PMOS wide-swing cascode units steered between vc and dump; DN: NMOS self-cascode units (nfet below, lvt above).} -400 -480 0 0 0.3 0.3 {}
 T {dump is held at vc by two parallel 5-transistor OTAs in unity gain (NMOS-lvt and PMOS-lvt inputs: 0.45-1.25 V).} -400 -450 0 0 0.3 0.3 {}
 T {en = 0 opens every unit's enable switch (inside its cascode): no current, vc left floating. Ratio r1r0: 00 -> 6, 01 -> 7, 10 -> 8 units.} -400 -420 0 0 0.3 0.3 {}
