@@ -95,6 +95,50 @@ def ssc_params(fs, fm):
     return p
 
 
+# A V_eq point that leaves both the quadratic through its ratio's other four codes and the other
+# two ratios at its code by more than this is measured again at reltol 1e-4 (fit_ssc_tb runs at
+# 1e-3 for its cost; at tt, N = 32, code 512 that read 22 mV high where 1e-4 and every neighbour
+# agree: doc/failures.md, "Loop gain at ff, 125 C")
+VEQ_OUTLIER_V = 0.010
+
+
+def veq_outliers(fs):
+    """(N, code) of fit_ssc_tb's interior V_eq points that look like a numerical outlier."""
+    out = []
+    codes = SSC_CODES[RATIOS[0]]
+    for n in RATIOS:
+        for i, c in enumerate(codes[1:-1], 1):
+            keys = ["veq_%d_%d" % (n, k) for k in codes]
+            _need(fs, "fit_ssc_tb", keys + ["veq_%d_%d" % (m, c) for m in RATIOS])
+            xs = [k for j, k in enumerate(codes) if j != i]
+            ys = [fs["veq_%d_%d" % (n, k)] for k in xs]
+            loo = fs["veq_%d_%d" % (n, c)] - float(np.polyval(np.polyfit(xs, ys, 2), c))
+            others = [fs["veq_%d_%d" % (m, c)] for m in RATIOS if m != n]
+            cross = fs["veq_%d_%d" % (n, c)] - sum(others) / len(others)
+            if abs(loo) > VEQ_OUTLIER_V and abs(cross) > VEQ_OUTLIER_V and loo * cross > 0:
+                out.append((n, c))
+    return out
+
+
+def remeasure_veq(rundir, n, c):
+    """fit_ssc_tb at one ratio and code, reltol 1e-4: (V_eq, G0)."""
+    text = open(os.path.join(spicerun.ROOT, "benches", "blocks", "fit_ssc_tb.sp")).read()
+    reps = [("foreach nr 24 28 32", "foreach nr %d" % n),
+            ("foreach cd 0 256 512 768 1023", "foreach cd %d" % c),
+            (".options reltol=1e-3", ".options reltol=1e-4")]
+    for a, b in reps:
+        if text.count(a) != 1:
+            raise FitError("fit_ssc_tb: no single line %r to set for the second reading" % a)
+        text = text.replace(a, b)
+    folder = os.path.abspath(os.path.join(rundir, "fit_ssc_tb_%d_%d" % (n, c)))
+    try:
+        figs = spicerun.run_deck(text, folder, name="fit_ssc_tb",
+                                 need=("veq_%d_%d" % (n, c), "g0_%d_%d" % (n, c)))
+    except spicerun.SpiceError as e:
+        raise FitError(str(e))
+    return figs["veq_%d_%d" % (n, c)], figs["g0_%d_%d" % (n, c)]
+
+
 def cp_params(fc):
     """The pump's charge a reference period at zero phase error, with the PFD running."""
     keys = ["q0_fc_0v65", "q0_fc_0v85", "q0_fc_1v05"]
@@ -190,6 +234,14 @@ def fit(rundir, jobs=None, log=None, detect=True, dac=True):
         if not p["icp_%d_0" % n] < p["icp_%d" % n] < p["icp_%d_1023" % n]:
             raise FitError("the pump current at N = %d does not rise with the trim code" % n)
     p["icp_mismatch"] = fm["icp_mismatch"]
+    for n, c in veq_outliers(out["fit_ssc_tb"]):
+        k = "veq_%d_%d" % (n, c)
+        first = out["fit_ssc_tb"][k]
+        out["fit_ssc_tb"][k], out["fit_ssc_tb"]["g0_%d_%d" % (n, c)] = remeasure_veq(rundir, n, c)
+        p["ssc_veq_first_%d_%d" % (n, c)] = first
+        if log:
+            log("fit: V_eq at N = %d, code %d read %.4f V, off its neighbours; at reltol 1e-4 %.4f V"
+                % (n, c, first, out["fit_ssc_tb"][k]))
     p.update(ring_params(out["fit_ring_tb"]))
     p.update(ssc_params(out["fit_ssc_tb"], fm))
     p["vset_v"] = fm["vset_v"]

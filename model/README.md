@@ -21,7 +21,8 @@ needs and does not find is an error, never a default.
 | `vdd` | V | supply |
 | `fref` | Hz | reference, 31.25e6 |
 | `cp` | F | Cp, the filter capacitor, as the kit gives it at the corner |
-| `icp_24`, `icp_28`, `icp_32` | A | pump current (up) at vc = 0.85 V for each ratio |
+| `icp_24`, `icp_28`, `icp_32` | A | pump current (up) at vc = 0.85 V for each ratio, trim code 512 |
+| `icp_N_0`, `icp_N_1023` | A | the same at the trim codes 0 and 1023: the bias cell's pump DAC follows t9..t5, and the models take a quadratic in t9..t5 through the three |
 | `icp_mismatch` | - | (dn - up) / up at 0.85 V, N = 32 |
 | `pfd_on_s` | s | width of the up and dn pulses at zero phase error (reset delay) |
 | `f085_0` ... `f085_15` | Hz | ring frequency of each band at vc = 0.85 V, with the loop's loads |
