@@ -104,11 +104,11 @@ def model_bench():
         return out
 
     def part_noise():
-        # noise budget at 1 GHz with the loop of N = 32. The row jitter is judged at the slow corner,
-        # and the budget's figures are wanted at ss and tt; at ff the budget is not run.
-        if spicerun.corner().startswith("ff"):
-            note("noise budget not run at %s: the row jitter is judged at ss_125C_1v71, and the "
-                 "budget's figures are printed at ss and tt" % spicerun.corner())
+        # noise budget at 1 GHz with the loop of N = 32, at the slow corners only: the row jitter is
+        # judged at ss, and four model benches share the machine with three loop benches
+        if not spicerun.corner().startswith("ss"):
+            note("noise budget not run at %s: the row jitter is judged at ss_125C_1v71 (its "
+                 "figures at another corner: model/noise.py --params)" % spicerun.corner())
             return []
         import noise  # noqa: E402
         r32 = sol[32]

@@ -104,7 +104,7 @@ T {MNSD: en = 0: vn to vss, NMOS pair off} 140 930 0 0 0.2 0.2 {}
 T {bias: beta-multiplier reference (NMOS pair K = 4, poly resistor) with start-up and enable, and a low-noise output stage.} -400 -420 0 0 0.3 0.3 {}
 T {Core branches ~5 uA each. MN3 copies 10 uA into a degenerated lvt diode (vpd); a pseudo-resistor and CF filter its gate (vpf, corner 0.4-1.5 kHz),} -400 -390 0 0 0.3 0.3 {}
 T {so the core noise does not reach the outputs; a timer bypasses the filter for the first 0.5-1 us, a start-up replica (k = 2) settles vpd and CF. Outputs: degenerated lvt PMOS on vpf:} -400 -360 0 0 0.3 0.3 {}
-T {icp 52.9 nA x (6 + t9..t5) (1.16 uA at code 512), issc 2.84 uA, ibias 10 uA, into a diode-connected NMOS of the consumer (0.5-0.8 V). en = 0: vp, vpd, vpf to vdd, vn to vss: no output current.} -400 -330 0 0 0.3 0.3 {}
+T {icp 31.1 nA x (16 + t9..t5) (0.995 uA at code 512), issc 2.84 uA, ibias 10 uA, into a diode-connected NMOS of the consumer (0.5-0.8 V). en = 0: vp, vpd, vpf to vdd, vn to vss: no output current.} -400 -330 0 0 0.3 0.3 {}
 T {About 35 uA from vdd in all (62 uW at tt).} -400 -300 0 0 0.3 0.3 {}
 T {Filtered gate line: a degenerated lvt PMOS diode copies the core current; an MOS pseudo-resistor and CF low-pass its gate (vpd -> vpf)} 140 1050 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 1140 0 0 {name=MN3 W=2 L=2 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
@@ -216,17 +216,17 @@ C {lab_pin.sym} 2320 1720 0 1 {name=l138 lab=vdd}
 C {lab_pin.sym} 2320 1750 0 1 {name=l139 lab=vdd}
 T {MTP: inverter t -> tb0, 2x N} 2240 1800 0 0 0.2 0.2 {}
 T {Outputs: lvt PMOS on vpf with source resistors at the diode drop (0.45 V at tt), each in its own well; W and R set by the tt run of bias_tb} 140 2010 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 2100 0 0 {name=MOI W=1.523 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 2100 0 0 {name=MOI W=1.546 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 2130 0 1 {name=l140 lab=ir}
 C {lab_pin.sym} 180 2100 0 0 {name=l141 lab=vpf}
 C {lab_pin.sym} 220 2070 0 1 {name=l142 lab=si}
 C {lab_pin.sym} 220 2100 0 1 {name=l143 lab=si}
-T {MOI: 0.98 uA into the pump DAC's diode MNR: W 1.523 um (MPD unit x 0.095, set by the tt run of bias_tb)} 140 2150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 620 2100 0 0 {name=RSI L=482.7 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {MOI: 0.995 uA into the pump DAC's diode MNR: W 1.546 um (MPD unit x 0.097, set by the tt run of bias_tb)} 140 2150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 620 2100 0 0 {name=RSI L=475.5 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 620 2070 0 1 {name=l144 lab=vdd}
 C {lab_pin.sym} 620 2130 0 1 {name=l145 lab=si}
 C {lab_pin.sym} 600 2100 0 0 {name=l146 lab=vss}
-T {RSI: 0.35 x 482.7 um (~0.46 MOhm): same drop as RD} 560 2150 0 0 0.2 0.2 {}
+T {RSI: 0.35 x 475.5 um (~0.46 MOhm): same drop as RD} 560 2150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 2100 0 0 {name=MOS W=4.674 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1060 2130 0 1 {name=l147 lab=issc}
 C {lab_pin.sym} 1020 2100 0 0 {name=l148 lab=vpf}
@@ -410,19 +410,19 @@ C {capa.sym} 2300 3940 0 0 {name=cw_gr m=1 value=4f}
 C {lab_pin.sym} 2300 3910 0 1 {name=l256 lab=gr}
 C {lab_pin.sym} 2300 3970 0 1 {name=l257 lab=vss}
 T {cw_gr: estimated wire load} 2240 3990 0 0 0.2 0.2 {}
-T {Pump current DAC: icp follows the trim coarse bits t9..t5, icp = 52.9 nA x (6 + t9..t5): after trim Icp/Cp follows Cx/Cp, not R1, and leans on the trim harder than Issc does} 140 4210 0 0 0.3 0.3 {}
+T {Pump current DAC: icp follows the trim coarse bits t9..t5 as the sensing current does, icp = 31.1 nA x (16 + t9..t5): after trim Icp/Cp tracks Cx/Cp, not R1} 140 4210 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 4300 0 0 {name=MNR W=0.5 L=4 nf=1 mult=16 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 4270 0 1 {name=l301 lab=ir}
 C {lab_pin.sym} 180 4300 0 0 {name=l302 lab=ir}
 C {lab_pin.sym} 220 4330 0 1 {name=l303 lab=vss}
 C {lab_pin.sym} 220 4300 0 1 {name=l304 lab=vss}
-T {MNR: diode, 16 units of 0.5/4 um at 61 nA each; L 4 um: the units sit 0.3-0.4 V above it on gp, and at L 2 um DIBL put icp 9 % high and doubled its supply sensitivity} 140 4350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 620 4300 0 0 {name=MNF W=0.5 L=4 nf=1 mult=6 model=nfet_01v8 spiceprefix=X}
+T {MNR: diode, 16 units of 0.5/4 um at 62 nA each; L 4 um: the units sit 0.3-0.4 V above it on gp, and at L 2 um DIBL put icp 9 % high and doubled its supply sensitivity} 140 4350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 620 4300 0 0 {name=MNF W=0.5 L=4 nf=1 mult=16 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 640 4270 0 1 {name=l305 lab=gp}
 C {lab_pin.sym} 600 4300 0 0 {name=l306 lab=ir}
 C {lab_pin.sym} 640 4330 0 1 {name=l307 lab=vss}
 C {lab_pin.sym} 640 4300 0 1 {name=l308 lab=vss}
-T {MNF: the fixed part, 6 units (the sensing circuit's is 16): the slow corner's high codes get a third more pump current, for its jitter, and the fast hot corner's low codes keep its bandwidth} 560 4350 0 0 0.2 0.2 {}
+T {MNF: the fixed half, 16 units: icp at code 0 is half of code 1023} 560 4350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 4300 0 0 {name=MSDN W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1060 4270 0 1 {name=l309 lab=ir}
 C {lab_pin.sym} 1020 4300 0 0 {name=l310 lab=enb}
@@ -435,12 +435,12 @@ C {lab_pin.sym} 1440 4300 0 0 {name=l314 lab=gp}
 C {lab_pin.sym} 1480 4330 0 1 {name=l315 lab=gp}
 C {lab_pin.sym} 1480 4300 0 1 {name=l316 lab=vdd}
 T {MPS: lvt diode, 2 x 2/8 um: takes the DAC sum; L 8 um (the longest bin) because MPO copies it at about 0.3 V more Vsd} 1400 4350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1880 4300 0 0 {name=MPO W=1.7 L=8 nf=1 mult=2 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1880 4300 0 0 {name=MPO W=2 L=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1900 4270 0 1 {name=l317 lab=vdd}
 C {lab_pin.sym} 1860 4300 0 0 {name=l318 lab=gp}
 C {lab_pin.sym} 1900 4330 0 1 {name=l319 lab=icp}
 C {lab_pin.sym} 1900 4300 0 1 {name=l320 lab=vdd}
-T {MPO: 2 x 1.7/8 um: icp = 0.85 of the sum, sourced into the pump diode (0.5-0.8 V)} 1820 4350 0 0 0.2 0.2 {}
+T {MPO: icp = half the sum, sourced into the pump diode (0.5-0.8 V)} 1820 4350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2300 4300 0 0 {name=MSDP W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2320 4270 0 1 {name=l321 lab=vdd}
 C {lab_pin.sym} 2280 4300 0 0 {name=l322 lab=en}

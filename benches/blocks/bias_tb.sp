@@ -15,9 +15,8 @@
 * vpf_err_open_vdd_mv, vpf_err_open_en_mv (|vpf - op| at the opening), vpf_err_max_vdd_mv,
 * vpf_err_max_en_mv (largest |vpf - op| from the opening to 3 us), issc_err_max_vdd_pct,
 * issc_err_max_en_pct (largest |issc/op - 1| over the same window), vpf_err_3us_vdd_mv, vpf_err_3us_en_mv,
-* icp_c00_ua, icp_c31_ua (icp at t9..t5 = 0 and 31), icp_dac_ratio (their ratio, 37/6 by design),
-* icp_bit_err_pct (largest error of a bit's weight against 2^k units, a unit being code 0's sixth:
-* the pump DAC's fixed part is 6 units).
+* icp_c00_ua, icp_c31_ua (icp at t9..t5 = 0 and 31), icp_dac_ratio (their ratio, 47/16 by design),
+* icp_bit_err_pct (largest error of a bit's weight against 2^k units of code 0's sixteenth).
 * Trim bits: code 512 (t9 high) everywhere but in section 6.
 * A measurement that fails leaves its preset: start-up 1e6 us, compliance 100 %, never a pass.
 * Real driver (design review F5): en comes from a small logic buffer, two kit inverters (0.42/0.84 um,
@@ -91,7 +90,7 @@ op
 let a_icp = i(vm1)*1e6
 let a_issc = i(vm2)*1e6
 let a_ibias = i(vm3)*1e6
-let eicp = (a_icp/1.163-1)*100
+let eicp = (a_icp/0.995-1)*100
 let eissc = (a_issc/2.84-1)*100
 let eibias = (a_ibias/10-1)*100
 let vicp = v(c1)
@@ -179,7 +178,7 @@ set berrs = 0
 alterparam b5=1
 reset
 op
-let w = abs((i(vm1) - $ic0s)/($ic0s/6) - 1)*100
+let w = abs((i(vm1) - $ic0s)/($ic0s/16) - 1)*100
 let m = $berrs
 if w gt m
   set berrs = "$&w"
@@ -188,7 +187,7 @@ alterparam b5=0
 alterparam b6=1
 reset
 op
-let w = abs((i(vm1) - $ic0s)/($ic0s/6)/2 - 1)*100
+let w = abs((i(vm1) - $ic0s)/($ic0s/16)/2 - 1)*100
 let m = $berrs
 if w gt m
   set berrs = "$&w"
@@ -197,7 +196,7 @@ alterparam b6=0
 alterparam b7=1
 reset
 op
-let w = abs((i(vm1) - $ic0s)/($ic0s/6)/4 - 1)*100
+let w = abs((i(vm1) - $ic0s)/($ic0s/16)/4 - 1)*100
 let m = $berrs
 if w gt m
   set berrs = "$&w"
@@ -206,7 +205,7 @@ alterparam b7=0
 alterparam b8=1
 reset
 op
-let w = abs((i(vm1) - $ic0s)/($ic0s/6)/8 - 1)*100
+let w = abs((i(vm1) - $ic0s)/($ic0s/16)/8 - 1)*100
 let m = $berrs
 if w gt m
   set berrs = "$&w"
@@ -215,7 +214,7 @@ alterparam b8=0
 alterparam b9=1
 reset
 op
-let w = abs((i(vm1) - $ic0s)/($ic0s/6)/16 - 1)*100
+let w = abs((i(vm1) - $ic0s)/($ic0s/16)/16 - 1)*100
 let m = $berrs
 if w gt m
   set berrs = "$&w"
