@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-The findings of the plan's review (R1-R10), the project's own cases (C1-C4), the review of the
+The findings of the plan's review (R1-R10), the project's own cases (C1-C5), the review of the
 first transistor loop (F1-F10) and the review of the corners, the model and the drawn cell
 (G1-G16), each with its failing case, its severity, the fix (or the reason for none) and the test
 or run that covers it. Severity: *high* stops a row of the specification,
@@ -104,6 +104,12 @@ or run that covers it. Severity: *high* stops a row of the specification,
      - none in the circuit; CTRL.en is set only once VDD is within 1.71-1.89 V
      - doc/blocks/bias.md, doc/blocks/logic.md, the datasheet's ports
      - stated; no bench ramps the supply slowly
+   * - C5
+     - ff_125C_1v71: pump current follows R1 (x1.48), damping does not; 3.4 dB, 2.0 MHz
+     - high
+     - icp takes the trim's coarse bits
+     - ``model`` at ff_125C_1v71; crossings ``loop``
+     - met by the fit; jitter, counted at the trim code, pending
    * - F1
      - ss: Phi1 a runt (1.1 V, 150 ps) on the divider's own clocks; the loop oscillates
      - high

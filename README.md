@@ -8,8 +8,10 @@ small capacitor Cx with a current for two oscillator periods and shares it with 
 rising frequency pulls the control voltage back (*An Ultra Small Size Phase Locked Loop with a Signal
 Sensing Circuit*, section 2.3). Every other block is plain: a tri-state NAND phase-frequency
 detector, a cascoded current-steering pump, a three-stage lightly starved ring with a 4-bit band, TSPC
-and static dividers, a beta-multiplier bias with filtered outputs, an output buffer into a clock-tree
-load, a bang-bang flop for the phase-error monitor and two comparators watching the control voltage.
+and static dividers, a beta-multiplier bias with filtered outputs (the pump's current scaled by the
+trim's top five bits, so that after trim it follows Cx and the crystal), an output buffer into a
+clock-tree load, a bang-bang flop for the phase-error monitor and two comparators watching the
+control voltage.
 The control logic (SystemVerilog, `rtl/`) starts the loop, searches the band, detects lock and its
 loss, trims the sensing current from the bang-bang flop, watches the reference and the frequency,
 and reports its health over APB. Real-number models fitted to the transistor blocks at each corner
@@ -31,7 +33,7 @@ pump and the sensing circuit with Cx and Cp (`cp_ssc`), is also drawn (`layout/c
          |          +--------+    +-------------+--> ck4, ck2 --> ssc phases
          |              |                 +--------> div4_mon --> ck16 (frequency monitor)
          +--> bbpd (ref vs fb, at the pfd inputs) --> bb (phase-error monitor)
- bias (beta multiplier, start-up, filtered outputs) -> icp (pump), issc (sensing circuit), ibias
+ bias (beta multiplier, start-up, filtered outputs) -> icp (pump, x trim[9:5]), issc (sensing circuit), ibias
  friar_ctrl (rtl/): seq, band_search, lock_det, refmon, fmon, pemon, health, regs (APB)
    in: ref_in, ck16, bb, up/dn, vc_hi/vc_lo   out: en, band, ratio, trim + dsm, cp_en, pfd_rst, vc_set
 ```

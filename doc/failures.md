@@ -613,3 +613,54 @@ DRC and netgen run or in `signoff run signoff/cp_ssc.toml --only drc,lvs,pex`.
 - **The planted fault was not counted.** With Cx never emptied, the bench stopped with an error
   (two codes gave the same current), which is no failed row. Fix: a cell that no code can trim
   writes its spur as 0 dBc, the carrier's level, and the row fails.
+
+## Loop gain at ff, 125 C
+
+- **Peaking 3.42 dB and bandwidth 1.91-2.04 MHz at ff_125C_1v71** (the model bench there, signoff
+  sim on 617602e). The pump current was 1.48 times its tt value (10.4 / 12.2 / 13.9 uA), because
+  the beta multiplier's current goes as 1/R1² and rises with temperature, while the ring's Kv/f
+  was 0.38-0.39 /V and Cp at its low corner. The loop gain Icp·Kv/Cp reached 2.56-2.67 of the
+  nominal, and the sensing circuit's damping, set by capacitors, did not follow: zeta 0.36-0.45. At
+  ff_m40C_1v89 the low resistor and the cold cancel (icp +3 %), which is why the three corners
+  passed.
+- **A bias that does not follow R1 was worked through by arithmetic on the fitted loops, not
+  built.** At 125 C the fast, low-resistor case has to carry at most 0.84 of tt's pump current
+  for 1.5 MHz, and the slow, high-resistor case at least its present current for the jitter row.
+  A current that goes as 1/R² splits those two by 1.45, as 1/R by 1.08, so no mix of kit resistors
+  (all of them move low together at the low corner) closes it. A switched-capacitor reference
+  (I = fref·C·V) would track Cp, but it has no DC operating point: the loop benches start from
+  one, and run B's ten periods would open with a pump current still settling.
+- **The first pump DAC put icp 9 % high and doubled its supply sensitivity** (bias_tb at tt,
+  units of 0.5/2 um, PMOS pair 1/4 um: icp 1.083 uA against 0.995, 7.3 % from 1.71 to 1.89 V
+  against 3.5 %). The units sit on gp, 0.3-0.4 V above their diode, and DIBL at L = 2 um gave them
+  more current than the diode's copy; MPO sees the supply on its Vsd. Fix: units at 0.5/4 um, the
+  PMOS pair at 2/8 um (icp 0.9975 uA at tt, 5.4 %), MOI scaled to 0.995 uA.
+- **The fix: icp follows the trim's top five bits** (bca08c2) with the sensing circuit's own
+  coarse law, so after trim Icp/Cp follows Cx/Cp and the crystal. With the fit at bca08c2 the
+  model gives 1.32 / 1.44 / 1.49 MHz and 1.47 / 1.00 / 0.68 dB at ff_125C_1v71, 1.18 / 1.23 /
+  1.35 MHz at ff_125C_1v89, 1.04-1.12 MHz at tt, 1.10-1.20 at ss, 1.03-1.14 at ff_m40C_1v89 and
+  0.95-1.01 MHz at ss_m40C_1v71, where the trim ends at 1023 for N = 28 and 32 (model/fit.py at
+  each corner, model/loop.py on its parameters).
+- **The noise budget counted the sensing circuit at code 512, not at the loop's own code.** Once
+  the pump current followed the code, the budget had to take both at one code. At ss, N = 32, the
+  loop sits at code 955, where the sensing circuit carries 1.43 times its mid-code current: its
+  share is 15.0 ps and the jitter 16.8 ps with the pump DAC (model/noise.py on the fit at bca08c2),
+  against 13.9 ps for the budget at code 512 before it. With the loop from before the DAC (fn
+  0.97 MHz, zeta 0.66, Icp 9.55 uA) the same spectra give 18.3 ps (rescaled, not run). Not fixed:
+  the row jitter stands in signoff/pending (see budget_ssc_noise).
+- **A six-unit fixed part for the pump DAC met that jitter but broke the trim search** (32fd2cc).
+  The sensing circuit's share falls only as about Icp^-0.75, because the bandwidth grows with Icp,
+  so the slow corner's pump current had to rise 1.33 times while the fast, hot corner's stayed:
+  icp = 52.9 nA x (6 + t9..t5). The noise budget then read 14.6 ps at ss (the fit at 32fd2cc),
+  with 1.49 MHz at ss and ff_125C_1v71, N = 32. But the real-number loop at ss, N = 32, now
+  started the full search from code 512 15.6 ns from balance, just under half a reference period,
+  and ended at code 513 with the phase there (tools/selftest.py on that fit; 15.1 ns and code 943
+  before the DAC). Reverted to the half-fixed law (fdb2684).
+- **fit_ssc_tb read V_eq 22 mV high at one point** (tt, N = 32, code 512, on the bias of
+  32fd2cc: 0.8455 V where N = 24 and 28 read 0.831 and 0.828). The same point at reltol 1e-4, or at
+  1e-3 with a 0 V probe added on issc, read 0.8236; trtol 1, half the largest step and gear kept
+  0.845, so the reading follows the Newton tolerance. The model then put the tt trim code at 625
+  instead of 653, 29 codes outside run A's search about it. Fix: model/fit.py reads a point that
+  leaves both its ratio's curve and the other ratios by 10 mV again at reltol 1e-4 (35 s) and keeps
+  the first reading as ssc_veq_first_N_C; of the fits in build/run (six corners, three versions of
+  the bias) only that point was flagged.

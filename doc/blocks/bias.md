@@ -111,7 +111,9 @@ hot and low case under the slow, hot and high one, which the jitter row needs to
 current. The trim measures this spread already: it sets Issc = (V_eq - vx0)·f·Cx/2, whatever
 R1 is. icp takes the trim's top bits with the sensing circuit's own law, so after trim Icp follows
 Cx·f and its ratio to Cp is a ratio of MIM capacitors. Before the trim (code 512) icp is the
-beta multiplier's, as before.
+beta multiplier's, as before. A smaller fixed part (six units) would give the slow corner's high
+codes more pump current for its jitter, but it moved the model's trim search at ss, N = 32, to
+within half a reference period of its start, where the search fails (doc/failures.md).
 
 ## Budgets against measured figures
 

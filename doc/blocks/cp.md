@@ -1,7 +1,9 @@
 # cp: cascoded current-steering charge pump
 
-The pump sources or sinks Icp = (6 + r0 + 2 r1) × I(icp) into the control node vc, about N × 0.29 µA
-(7.0, 8.2 and 9.4 µA at N = 24, 28 and 32). Each current is
+The pump sources or sinks Icp = (6 + r0 + 2 r1) × I(icp) into the control node vc. I(icp) comes
+from the bias cell's pump DAC, 31.1 nA × (16 + t9..t5), so Icp follows the trim's coarse bits: at
+tt, N × 0.249 µA at code 512 and N × 0.28-0.37 µA at the loop's own codes (6.9, 6.1 and 9.0 µA at
+N = 24, 28 and 32 in the fit at bca08c2). Each current is
 steered either into vc or into a dump node that a unity-gain buffer holds at vc, so the sources
 never stop and vc sees only the steering switches. Schematic `xschem/cp.sch` (symbol
 `xschem/cp.sym`), benches `benches/blocks/cp_tb.sp` and `benches/blocks/fit_cp_tb.sp`. The drawn
@@ -43,7 +45,7 @@ The subcircuit order is `up upb dn dnb vc icp r0 r1 en vdd vss`.
 | up, upb | in | UP pulse and its complement, full swing. up = 1 sources Icp into vc. Each drives one minimum inverter. |
 | dn, dnb | in | DN pulse and its complement, full swing. dn = 1 sinks Icp from vc. Each drives one minimum inverter. |
 | vc | inout | control voltage, window 0.45-1.25 V. Its wire load belongs to the level above. |
-| icp | inout | reference current, 1.17 µA into the port from `bias`. The port is a diode at about 0.7 V. |
+| icp | inout | reference current into the port from `bias`, 0.51-1.45 µA over the trim codes at tt (1.17 µA on the pump's own benches). The port is a diode at about 0.7 V. |
 | r0, r1 | in | ratio: r1 r0 = 00, 01, 10 give 6, 7, 8 units (N = 24, 28, 32). 11 gives 9 units, not a defined ratio. |
 | en | in | 1 pumps. 0 opens every unit's enable switch and leaves vc floating. |
 | vdd, vss | inout | 1.8 V ± 5 %. |
@@ -65,8 +67,9 @@ folder `build/run/cp/final`), with an ideal 1.17 µA into icp. Charges are at N 
 | en = 0: leakage into vc, 0.45-1.25 V | high impedance | 26 pA | 0.62 nA | 24 pA | leak_en0_pa |
 | supply current at rest, en = 1, N = 32 | part of 0.5 mW | 35.9 µA | 36.1 µA | 35.9 µA | idd_ua |
 
-With the `bias` cell driving icp (`fit_misc_tb` at e319eb9, run folders `build/run/cp/misc_*`), Icp
-is 7.02 / 8.19 / 9.35 µA at tt, 7.17 / 8.36 / 9.55 µA at ss and 7.23 / 8.44 / 9.64 µA at ff, and
+With the `bias` cell of e319eb9 driving icp (`fit_misc_tb` at e319eb9, run folders
+`build/run/cp/misc_*`), before its pump DAC, Icp was 7.02 / 8.19 / 9.35 µA at tt, 7.17 / 8.36 /
+9.55 µA at ss and 7.23 / 8.44 / 9.64 µA at ff, and
 (dn − up)/up at N = 32 is 0.12 %, −0.07 % and 0.13 %. The four inverters add no static current and
 about 2 µW of switching at 31.25 MHz (estimate from their loads, not simulated).
 

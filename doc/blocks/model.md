@@ -19,7 +19,7 @@ corner spread is in their currents.
 |---|---|---|
 | `fit_ring_tb` | ring; ck loaded by div4_tspc (running) and outbuf into 0.5 pF of kit MIM (F4); 16 bands × vc 0.75 / 0.85 / 0.95 V, mean period over rises 5-13 | `f085_k`, `kv_k` = (f095 − f075)/0.2, `kv2_k` = (f095 + f075 − 2 f085)/0.02 |
 | `fit_ssc_tb` | ssc fed by bias, clocked by div4_tspc's own ck4/ck2 (the div4_tspc driven at N·fref through the chain; two kit inverters on ck4 as the inputs of div678 and div4_mon); vc forced at two levels 60 mV apart about a guess of V_eq (the code before plus 0.7 V over the range; measured again around V_eq when it falls outside), each read over whole ck4 periods after the mirror has settled; mean current into vc over whole periods; the operating point from starting guesses of the mirror's source nodes (.nodeset), held only where the first solution is spurious | `ssc_veq_N_C` (zero crossing), `ssc_g0_N_C` = (i_lo − i_hi)/ΔV, N = 24/28/32, C = 0/256/512/768/1023 |
-| `fit_misc_tb` | operating points: cp fed by bias with up (or dn) held on, vc at 0.85 V; ssc fed by bias in its charging state with x held at 0.85 V; vcset on cp_mim with set high; 1 µA for 10 ns into cp_mim | `icp_N`, `icp_mismatch` (N = 32), `ssc_i_N`, `ssc_lsb`, `vset_v`, `cp`, and `issc_bias_a` (the bias cell's output into the sensing circuit, fit_dac_tb's reference) |
+| `fit_misc_tb` | operating points: cp fed by bias with up (or dn) held on, vc at 0.85 V; ssc fed by bias in its charging state with x held at 0.85 V; vcset on cp_mim with set high; 1 µA for 10 ns into cp_mim | `icp_N` at codes 0, 512 and 1023 (`icp_N_0`, `icp_N`, `icp_N_1023`: the bias cell's pump DAC on t9..t5), `icp_mismatch` (N = 32), `ssc_i_N`, `ssc_lsb`, `vset_v`, `cp`, and `issc_bias_a` (the bias cell's output into the sensing circuit, fit_dac_tb's reference) |
 | `fit_cp_tb` | pfd and cp (reference current from a source), ref and fb aligned through kit inverters, vc on Cp from 0.65 / 0.85 / 1.05 V; the integral of the pump's current over whole reference periods | `cp_q0_065`, `cp_q0_085`, `cp_q0_105` (C a period at zero phase error) |
 | `fit_dac_tb` | ssc in its charging state, x held at 0.85 V, Issc from a source set to the bias cell's output; a DC sweep of all 1024 codes at N = 32 in four decks of 256 | `dac_issc_C` for C = 0..1023, `dac_dnl_max` |
 | `fit_detect_tb` | pfd with ref and fb aligned (pulse widths at VDD/2, periods 2-4); bbpd with fb sliding 4 ps a period from 40 ps early to 40 ps late (bb read 12 ns after each edge); two vcmon copies on vc ramps of 6 mV a period through each threshold | `pfd_on_s`, `bb_offset_s` (± 2 ps), `vcmon_lo`, `vcmon_hi` (± 3 mV) |
@@ -76,6 +76,8 @@ architecture.md's "Loop equations", per ratio N, after trim:
 - G = f4·Cs·(1 + Kv·(Vx − vx0)/f), Cs = Csh·Cp/(Csh + Cp), Csh = G0/f4, Vx = V_eq at the code
   (= vc_lock after trim). G0 is measured with vc forced at a fixed clock: it is the sharing alone;
   the second factor is the frequency sensing (Vx = Issc·2/f/Cx + vx0 falls as f rises).
+- Icp at the balance code: a quadratic in the code's top five bits through `icp_N_0`, `icp_N`,
+  `icp_N_1023` (`loop.icp_at`).
 - ωn² = Icp·Kv/(N·Cp), 2ζωn = G/Cp; H(s)/N = ωn²/(s² + 2ζωn s + ωn²); its −3 dB bandwidth
   ωn·√(1 − 2ζ² + √((1 − 2ζ²)² + 1)) and peaking −20 log(2ζ√(1 − ζ²)) for ζ < 1/√2 (0 dB above).
   `python3 model/loop.py --check` compares both closed forms with H evaluated on a grid (equal to
@@ -227,7 +229,7 @@ Kv·(Vx − vx0)/f. The jitter is √(2∫L df)/(2π·f0) over 10 kHz to 15 MHz.
 
 ### 4. Results
 
-The runs call `noise.budget` exactly as the model bench does, with fn, ζ, Icp and t_on of N = 32
+The runs call `noise.budget` as the model bench did before the pump DAC, with fn, ζ, Icp (at code 512) and t_on of N = 32
 from a parameter file of `model/fit.py` at the corner (`FIT_JOBS=2`, the cells of commit 24db053),
 and from commit db5e1b9 on with x. The loop is fn 0.973 MHz, ζ 0.663, x 0.255 at ss and fn
 1.080 MHz, ζ 0.634, x 0.267 at tt. Each column is the budget of one commit at one corner, in ps rms
@@ -278,7 +280,7 @@ The module's entry points are listed in the following table.
 
 | call | use |
 |---|---|
-| `budget(rundir, fn_hz, zeta, icp_a=None, n=32, f0_hz=1e9, t_on_s=None, x=None) -> dict` | the budget; x must be given, else NoiseError |
+| `budget(rundir, fn_hz, zeta, icp_a=None, n=32, f0_hz=1e9, t_on_s=None, x=None, code=512) -> dict` | the budget, the loop's current sources at the trim code `code`; x must be given, else NoiseError |
 | `sensing_x(p, r) -> float` | x from a fit p and `loop.solve(p, 32)` |
 | `python3 model/noise.py --params PARAMS` | the bench's call from a parameter file, at SIGNOFF_CORNER |
 | `python3 model/noise.py --fn HZ --zeta Z --x X [--icp A]` | the same with a given loop |
