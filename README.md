@@ -43,15 +43,17 @@ pump and the sensing circuit with Cx and Cp (`cp_ssc`), is also drawn (`layout/c
 ## Results
 
 Every row of the specification's table and the project's own row vc_park, at each corner where it
-is judged (tt = tt_27C_1v80, ss = ss_125C_1v71, ff = ff_m40C_1v89). Schematic netlists with the
+is judged (tt = tt_27C_1v80, ss = ss_125C_1v71, ff = ff_m40C_1v89, ffh = ff_125C_1v71, where the
+oscillator and model benches judge their rows). Schematic netlists with the
 `cw_*` wire loads, no extraction. Only `signoff run` signs off: a row stands as met only where its
 bench ran and printed its figure at that corner. Which run makes each figure:
 
 - **osc**: the transistor ring with its loads (div4_tspc, outbuf into 0.5 pF), 16 bands × 3 vc.
 - **model**: the fit of the block benches at the corner (`model/fit.py`), the loop equations
   (`model/loop.py`: peaking, bandwidth per ratio after trim), the real-number models around the RTL
-  in Verilator (`tb/lock_time.py`: lock_us per ratio), the noise budget (`model/noise.py`: jitter at
-  1 GHz, an estimate) and the sensing circuit's phases on the divider's own clocks.
+  in Verilator (`tb/lock_time.py`: lock_us per ratio), the noise budget at ss (`model/noise.py`:
+  jitter at 1 GHz, an estimate, with the loop's current sources at its own trim code) and the
+  sensing circuit's phases on the divider's own clocks.
 - **loop**: the same fit, then run A (the settling run: behavioural ring and dividers fitted to the
   transistor ring with its loads, every other block transistors, the RTL's phase-error monitor through
   d_cosim: freq_error_ppm, spe_before_trim_ps, ref_spur_dbc, step_error_pct, vc_park_pull_mv) and
@@ -191,7 +193,7 @@ beside it (behavioural ring and dividers, run A's A2 in the same run).
 | bench | what it runs | cost per corner |
 |---|---|---|
 | `osc` (sign-off) | 16 bands × 3 control voltages with the ring's loads, 48 short transients, 20 ps step | 3.3-3.7 min beside the other benches (clean-clone CI run of 23ce2bf) |
-| `model` (sign-off) | fit (six runs side by side: the ring's bands in two, the sensing circuit's five codes a ratio, the detectors, the pump's charge at zero offset, the operating points), then side by side: lock time of the RTL around the models in Verilator, noise budget (tt and ss only), sensing phases on the drawn wire loads; at a lower priority | clean-clone CI run of 23ce2bf (tt / ss / ff): fit 16.3 / 18.5 / 19.7 min, lock time 1.3 / 1.1 / 1.2, noise budget 9.1 / 7.6 / not run, phases 3.5 / 3.3 / 3.7; the bench 25.3 / 26.1 / 23.5 min |
+| `model` (sign-off) | fit (six runs side by side: the ring's bands in two, the sensing circuit's five codes a ratio, the detectors, the pump's charge at zero offset, the operating points), then side by side: lock time of the RTL around the models in Verilator, noise budget (ss only), sensing phases on the drawn wire loads; at a lower priority | clean-clone CI run of 23ce2bf (tt / ss / ff): fit 16.3 / 18.5 / 19.7 min, lock time 1.3 / 1.1 / 1.2, noise budget 9.1 / 7.6 / not run, phases 3.5 / 3.3 / 3.7; the bench 25.3 / 26.1 / 23.5 min |
 | `loop` (sign-off) | the fit with the DAC code by code (fit_dac_tb in eight runs of 128 codes), then side by side run A (ring fit, calibration of the behavioural ck4, A1 2.22 µs at a lower priority, A2 from the model's code for run A's lock point until 26 periods after the step) and run B (ring search, trim search, 0.79 µs of the whole loop, at a lower priority) | clean-clone CI run of 23ce2bf: fit 8.8 / 9.3 / 10.8 min, A2 30.0 / 21.7 / 37.4 min, run A 32.8 / 24.8 / 40.2 min, the bench 41.7 / 34.1 / 51.0 min at tt / ss / ff |
 | `lock` (sign-off, tt) | the whole transistor loop alone, 1.55 µs from the operating point, 40 ps largest step, KLU | clean-clone CI run of 23ce2bf: 18.8 min beside the other benches |
 | `detect` (sign-off, tt) | the bang-bang flop and the PFD with their loads, eleven short transients a sample, 20 fixed mismatch seeds | 20 s a sample alone (doc/blocks/bbpd.md); 1.6-3.9 min a sample in the clean-clone CI run of 23ce2bf |

@@ -10,6 +10,7 @@ there. The crossings take the pairs apart. Each block's shortest bench runs once
 | `ff_125C_1v71` (fast and hot at low supply) | ff | 125 C | 1.71 V | low |
 | `ss_125C_1v71_rclo` (passives against transistors) | ss | 125 C | 1.71 V | low |
 | `ff_m40C_1v89_rchi` (passives against transistors) | ff | -40 C | 1.89 V | high |
+| `ff_125C_1v89` (fast and hot at high supply) | ff | 125 C | 1.89 V | low |
 
 The kit headers come from `tools/kit_header.sh NAME` (build/kit/NAME.spice), in the same form as
 the three corners'. Command: `make crossings`, which runs `benches/crossings.sh` (every block at
@@ -23,7 +24,11 @@ Benches: `pfd_tb`, `bbpd_tb`, `cp_tb`, `bias_tb`, `cp_mim_tb`, `vcset_tb`, `vcmo
 `vcmon_kick_tb`, `div4_tspc_tb`, `div678_tb`, `div4_mon_tb`, `outbuf_tb` (benches/blocks/, with
 the real input drivers of design review F5), `ring_tb` and the sign-off band-plan deck
 `benches/osc.sp` for the ring (its cells ring, div4_tspc, outbuf included by the script), and
-`ssc_phases_tb` for the sensing circuit (its phases on the divider's own clocks).
+`ssc_phases_tb` for the sensing circuit (its phases on the divider's own clocks). The loop is the
+model bench (`model/bench.py model`: the fit at the crossing, the loop equations, the real-number
+loop's lock time, and the noise budget at the slow crossings), judged against the specification's
+rows peaking, bandwidth and lock_time. The fast, hot, low-supply case `ff_125C_1v71` has since
+become a corner of the sign-off run, where the oscillator and model benches judge their rows.
 
 ## Results
 
@@ -112,6 +117,33 @@ failed at `ss_m40C_1v71`, entry 6 below); the ring's run exited 0.
 | ssc | gap_phi1_phi2_ps |  | 211.2 ok | 153.2 ok | 211.5 ok | 128.6 ok |
 | ssc | gap_phi2_charge_ps |  | 141.2 ok | 120.2 ok | 161.4 ok | 93.43 ok |
 
+### The loop and the bias with the pump DAC
+
+Run: `CROSSINGS="ff_125C_1v89 ss_m40C_1v71" FIT_JOBS=4 benches/crossings.sh bias loop` on the
+netlists of commit fdb2684 (the bias cell's pump DAC on the trim's coarse bits), which exited 1: at
+`ss_m40C_1v71` the model bench stopped because the real-number loop at N = 28 never locked.
+
+| block | figure | budget | ff_125C_1v89 | ss_m40C_1v71 |
+|---|---|---|---|---|
+| bias | t_start_vdd_us / t_start_en_us | starts <= 1 us | 0.38 / 0.38 ok | 0.76 / 0.77 ok |
+| bias | icp_err_pct at code 512 (issc) | spread printed | +57.5 (+55.7) | -33.6 (-32.1) |
+| loop | peaking_db N = 24 / 28 / 32 | <= 3 dB | 1.29 / 0.85 / 0.65 ok | 0.59 / 0.32 / 0.18 (bench stopped) |
+| loop | bw_mhz N = 24 / 28 / 32 | 0.6-1.6 MHz | 1.18 / 1.23 / 1.35 ok | 0.95 / 0.98 / 1.01 (bench stopped) |
+| loop | lock_us N = 24 / 28 / 32 | <= 20 us | 17.5 / 18.0 / 17.5 ok | N = 28 never locked **FAIL** |
+| loop | zeta N = 24 / 28 / 32 | (printed) | 0.50 / 0.54 / 0.56 | 0.57 / 0.61 / 0.63 |
+| loop | Icp after trim, uA | (printed) | 5.96 / 6.62 / 8.34 | 5.64 / 6.72 / 7.68 |
+| loop | trim code | (printed) | 128 / 126 / 165 | 968 / 1023 / 1023 |
+
+At `ff_125C_1v89`, where the pump followed the bias cell before, the same equations gave 3.33 /
+2.94 / 2.21 dB and 1.77 / 1.92 / 2.01 MHz (model/loop.py on the fit of 1277e17). At `ss_m40C_1v71`
+the sensing current is 32 % under nominal and Cx at its high corner, so the trim needs more than
+its +50 %: it ends at 1023 at N = 28 and 32, and the real-number loop at N = 28 does not lock
+(signoff/pending, crossing_ss_m40_lock). Before the pump DAC (1277e17, its own fit) the same
+loop did not lock at N = 32. The noise budget there reads 20.0 ps (sensing circuit 17.3 ps); the
+row jitter is judged at ss_125C_1v71 only. Cost of the run: the model bench 14.4 and 12.8 minutes
+of wall time (ff_125C_1v89 and ss_m40C_1v71, side by side, four fit decks each at a time), bias_tb
+51 and 42 s.
+
 ## Cost
 
 Seconds of one core per bench and crossing (same runs; two ngspice side by side on a machine
@@ -141,7 +173,9 @@ shared with other runs, so the figures carry some load): 11-13 minutes of one co
 Budget misses of the runs above, with the figure and the crossing, and what the block would have
 to change (the schematics are not changed by these runs).
 
-1. **bias: the currents follow the resistor, not the corner.** icp, issc and ibias move together
+1. **bias: the currents follow the resistor, not the corner** (the entry as first written; the pump
+   now takes its current from the trim's coarse bits, see "The loop and the bias with the pump
+   DAC"). icp, issc and ibias move together
    (one gate line): -30.7 % (`ss_m40C_1v71`), +52.5 % (`ff_125C_1v71`), +69.1 %
    (`ss_125C_1v71_rclo`) and -33.6 % (`ff_m40C_1v89_rchi`) from nominal (icp_err_pct; issc and
    ibias within 4 points of it), against +0.2 to +2.9 % at the three corners, where the high
