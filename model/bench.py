@@ -41,10 +41,10 @@ def rundir_of(mode):
 
 def do_fit(rd, detect=True, dac=True):
     t0 = time.time()
-    # the fit's runs eight at once: in the sign-off run the machine is full anyway (CPU, not wall time,
-    # is the cost there), and in a fault's rerun the bench is nearly alone and its wall time counts
-    p = fitmod.fit(os.path.join(rd, "fit"), jobs=int(os.environ.get("FIT_JOBS", "8")), log=note,
-                   detect=detect, dac=dac)
+    # the fit's runs four at once: at the start of a sign-off run four such fits (one a corner, shared
+    # with the loop bench: fit.share_dir) run beside the loop benches' DAC runs and the osc bench
+    p = fitmod.fit(os.path.join(rd, "fit"), jobs=int(os.environ.get("FIT_JOBS", "4")), log=note,
+                   detect=detect, dac=dac, share=fitmod.share_dir())
     path = os.path.join(rd, "params.txt")
     fitmod.write_params(p, path)
     say("fit_s", time.time() - t0)
@@ -53,13 +53,14 @@ def do_fit(rd, detect=True, dac=True):
 
 
 def model_bench():
-    # off the longest path of a sign-off run (the loop bench's run A): its simulations yield the
-    # cores to the loop bench's (every child process inherits this)
-    os.nice(5)
     rd = rundir_of("model")
     failures = []
-    # the DAC code by code serves the loop bench's balance code only
+    # the DAC code by code serves the loop bench's balance code only; the rest of the fit is the
+    # loop bench's too at its corners (fit.share_dir), so it runs at the loop bench's priority
     p, ppath = do_fit(rd, dac=False)
+    # the rest is off the longest path of a sign-off run (the loop bench's run A): its simulations
+    # yield the cores to the loop bench's (every child process inherits this)
+    os.nice(5)
     sol = {}
     for n in RATIOS:
         sol[n] = loopmod.solve(p, n)

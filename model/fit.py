@@ -1,5 +1,7 @@
 #!/usr/bin/env python3
 # ---- fit.py  model parameters from the block benches at a corner ------------------------------
+import hashlib
+import json
 import os
 import sys
 import time
@@ -32,11 +34,12 @@ def _need(figs, deck, keys):
         raise FitError("%s printed no %s" % (deck, ", ".join(miss)))
 
 
-def _run(deck, rundir, name=None, params=None):
+def _run(deck, rundir, name=None, params=None, text=None):
     t0 = time.time()
     name = name or deck
     folder = os.path.abspath(os.path.join(rundir, name))
-    text = open(os.path.join(spicerun.ROOT, "benches", "blocks", deck + ".sp")).read()
+    if text is None:
+        text = open(os.path.join(spicerun.ROOT, "benches", "blocks", deck + ".sp")).read()
     try:
         figs = spicerun.run_deck(text.replace("@@RUNDIR@@", folder), folder, params=params,
                                  name=deck)
@@ -120,19 +123,28 @@ def veq_outliers(fs):
     return out
 
 
-def remeasure_veq(rundir, n, c):
-    """fit_ssc_tb at one ratio and code, reltol 1e-4: (V_eq, G0)."""
+def ssc_text(n=None, c=None, reltol=None):
+    """fit_ssc_tb's text for one ratio (n), one code (c) or a finer reltol; None keeps the deck's."""
     text = open(os.path.join(spicerun.ROOT, "benches", "blocks", "fit_ssc_tb.sp")).read()
-    reps = [("foreach nr 24 28 32", "foreach nr %d" % n),
-            ("foreach cd 0 256 512 768 1023", "foreach cd %d" % c),
-            (".options reltol=1e-3", ".options reltol=1e-4")]
+    reps = []
+    if n is not None:
+        reps.append(("foreach nr 24 28 32", "foreach nr %d" % n))
+    if c is not None:
+        reps.append(("foreach cd 0 256 512 768 1023", "foreach cd %d" % c))
+    if reltol is not None:
+        reps.append((".options reltol=1e-3", ".options reltol=%g" % reltol))
     for a, b in reps:
         if text.count(a) != 1:
-            raise FitError("fit_ssc_tb: no single line %r to set for the second reading" % a)
+            raise FitError("fit_ssc_tb: no single line %r to set" % a)
         text = text.replace(a, b)
+    return text
+
+
+def remeasure_veq(rundir, n, c):
+    """fit_ssc_tb at one ratio and code, reltol 1e-4: (V_eq, G0)."""
     folder = os.path.abspath(os.path.join(rundir, "fit_ssc_tb_%d_%d" % (n, c)))
     try:
-        figs = spicerun.run_deck(text, folder, name="fit_ssc_tb",
+        figs = spicerun.run_deck(ssc_text(n, c, 1e-4), folder, name="fit_ssc_tb",
                                  need=("veq_%d_%d" % (n, c), "g0_%d_%d" % (n, c)))
     except spicerun.SpiceError as e:
         raise FitError(str(e))
@@ -184,44 +196,173 @@ def dac_params(figs, rundirs):
     return p
 
 
-def fit(rundir, jobs=None, log=None, detect=True, dac=True):
+# The model bench and the loop bench of a sign-off run both fit the same corner; every deck but
+# the DAC's gives both the same figures. The first of the two to start claims a share folder beside
+# the run's bench folders and runs those decks; the other reads their figures from it (and runs
+# the DAC's itself). The folder's name holds a hash of the corner's models, the cells' netlist
+# (its comment lines left out: signoff names the bench in the first) and the fit's decks, so a
+# bench whose inputs differ runs its own. If the claiming bench ends without the figures, the
+# other runs the decks itself; a deck that failed there fails here.
+SHARE_POLL_S = 5
+
+
+def share_dir():
+    """This sign-off run's share folder for the corner, or None outside a sign-off run."""
+    sd = os.environ.get("SIGNOFF_DIR")
+    if not sd or not os.environ.get("SIGNOFF_NETLIST"):
+        return None
+    h = hashlib.sha256()
+    decks = [os.path.join(spicerun.ROOT, "benches", "blocks", d + ".sp")
+             for d in ("fit_misc_tb", "fit_ring_tb", "fit_detect_tb", "fit_ssc_tb", "fit_cp_tb")]
+    for path in [spicerun.header()] + spicerun.netlists([]) + decks + [os.path.abspath(__file__)]:
+        for line in open(path, errors="replace"):
+            if not line.startswith("*"):
+                h.update(line.encode())
+    run = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(sd))))
+    return os.path.join(run, "fit_share", "%s_%s" % (spicerun.corner(), h.hexdigest()[:16]))
+
+
+def _claim(share, rundir):
+    os.makedirs(os.path.dirname(share), exist_ok=True)
+    try:
+        os.mkdir(share)
+    except FileExistsError:
+        return False
+    _publish(share, "owner", {"pid": os.getpid(), "rundir": os.path.abspath(rundir)})
+    return True
+
+
+def _publish(share, name, obj):
+    tmp = os.path.join(share, name + ".json.tmp")
+    with open(tmp, "w") as f:
+        json.dump(obj, f)
+    os.replace(tmp, os.path.join(share, name + ".json"))
+
+
+def _read(share, name):
+    path = os.path.join(share, name + ".json")
+    return json.load(open(path)) if os.path.exists(path) else None
+
+
+def _wait(share, name):
+    """The figures the claiming bench left under name; None once it has ended without them."""
+    while True:
+        got = _read(share, name)
+        if got is not None:
+            return got
+        failed = _read(share, "failed")
+        if failed is not None:
+            raise FitError("the fit decks at this corner failed in %s: %s"
+                           % (failed["rundir"], failed["error"]))
+        owner = _read(share, "owner")
+        if owner is not None:
+            try:
+                os.kill(owner["pid"], 0)
+            except ProcessLookupError:
+                if _read(share, name) is None:
+                    return None
+        time.sleep(SHARE_POLL_S)
+
+
+def _second_readings(rundir, out, log):
+    """V_eq points that look like a numerical outlier, read again at reltol 1e-4: the first
+    readings (parameter keys) and the second (figure names)."""
+    first, again = {}, {}
+    for n, c in veq_outliers(out["fit_ssc_tb"]):
+        k = "veq_%d_%d" % (n, c)
+        first["ssc_veq_first_%d_%d" % (n, c)] = out["fit_ssc_tb"][k]
+        again[k], again["g0_%d_%d" % (n, c)] = remeasure_veq(rundir, n, c)
+        log("fit: V_eq at N = %d, code %d read %.4f V, off its neighbours; at reltol 1e-4 %.4f V"
+            % (n, c, out["fit_ssc_tb"][k], again[k]))
+    return first, again
+
+
+def fit(rundir, jobs=None, log=None, detect=True, dac=True, share=None):
     """Run the fit decks at the corner; return the parameter dict (see the module's text).
     detect=False leaves out fit_detect_tb and its keys (pfd_on_s, bb_offset_s, vcmon_lo, vcmon_hi):
     the loop bench's runs use none of them, and such a parameter file is not for the real-number
     models. dac=False leaves out fit_dac_tb (the DAC code by code, for the balance code); V_eq and
-    G0 are then quadratic in the code itself."""
+    G0 are then quadratic in the code itself. share: a folder from share_dir() (with detect)."""
+    log = log or (lambda s: None)
     os.makedirs(rundir, exist_ok=True)
     jobs = int(jobs or os.environ.get("FIT_JOBS", "1"))
+    share = share if detect else None
     # fit_misc_tb first: its bias current feeds the DAC runs; the ring's 16 bands as two runs of
-    # fit_ring_tb, the DAC's 1024 codes as eight runs of fit_dac_tb
-    runs = [("fit_ring_tb", "fit_ring_tb_a", {"kfirst": 0, "klast": 7}),
-            ("fit_ring_tb", "fit_ring_tb_b", {"kfirst": 8, "klast": 15})]
+    # fit_ring_tb, the sensing circuit's points as a run of fit_ssc_tb a ratio, the DAC's 1024
+    # codes as eight runs of fit_dac_tb
+    common = [("fit_ring_tb", "fit_ring_tb_a", {"kfirst": 0, "klast": 7}, None),
+              ("fit_ring_tb", "fit_ring_tb_b", {"kfirst": 8, "klast": 15}, None)]
     if detect:
-        runs.append(("fit_detect_tb", None, None))
-    if dac:
-        runs += [("fit_dac_tb", "fit_dac_tb_%d" % k,
-                  {"cfirst": DAC_STEP * k, "clast": DAC_STEP * k + DAC_STEP - 1})
-                 for k in range(DAC_PARTS)]
-    runs += [("fit_ssc_tb", None, None), ("fit_cp_tb", None, None)]
-    out = {}
-    with ThreadPoolExecutor(max_workers=max(1, jobs)) as ex:
-        misc = ex.submit(_run, "fit_misc_tb", rundir)
+        common.append(("fit_detect_tb", None, None, None))
+    common += [("fit_ssc_tb", "fit_ssc_tb_%d" % n, None, ssc_text(n)) for n in RATIOS]
+    common.append(("fit_cp_tb", None, None, None))
+    dacs = [("fit_dac_tb", "fit_dac_tb_%d" % k,
+             {"cfirst": DAC_STEP * k, "clast": DAC_STEP * k + DAC_STEP - 1}, None)
+            for k in range(DAC_PARTS)] if dac else []
+    owner = share is None or _claim(share, rundir)
+    out, first = {}, {}
+    # two more threads than runs at once: the waits for the share folder hold one each
+    with ThreadPoolExecutor(max_workers=max(1, jobs) + 2) as ex:
+        def misc_run():
+            return _run("fit_misc_tb", rundir)
+
+        def misc_shared():
+            fm = _wait(share, "fit_misc_tb")
+            return misc_run() if fm is None else ("fit_misc_tb", fm, 0.0)
+
+        misc = ex.submit(misc_run if owner else misc_shared)
 
         def one(r):
-            deck, name, params = r
+            deck, name, params, text = r
             if deck == "fit_dac_tb":
                 fm = misc.result()[1]
                 _need(fm, "fit_misc_tb", ["issc_bias_a"])
                 params = dict(params, iref="%.6g" % fm["issc_bias_a"])
-            return _run(deck, rundir, name, params)
+            return _run(deck, rundir, name, params, text)
 
-        futures = [misc] + [ex.submit(one, r) for r in runs]
-        for f in futures:
+        def run_common(futs):
+            for f in futs:
+                name, figs, dt = f.result()
+                out[name] = figs
+                log("fit: %s done in %.0f s (%d figures)" % (name, dt, len(figs)))
+                if name == "fit_misc_tb" and share and owner:
+                    _publish(share, "fit_misc_tb", figs)
+            f1, again = _second_readings(rundir, _joined(out), log)
+            first.update(f1)
+            # the second readings stand over the first in the joined figures (_joined)
+            out["fit_ssc_tb"] = again
+
+        if owner:
+            futs = [misc] + [ex.submit(one, r) for r in common]
+            dac_futs = [ex.submit(one, r) for r in dacs]
+            try:
+                run_common(futs)
+            except Exception as e:
+                if share:
+                    _publish(share, "failed", {"rundir": os.path.abspath(rundir), "error": str(e)})
+                raise
+            if share:
+                _publish(share, "common", {"out": out, "first": first,
+                                           "rundir": os.path.abspath(rundir)})
+        else:
+            dac_futs = [ex.submit(one, r) for r in dacs]
+            got = _wait(share, "common")
+            if got is None:
+                log("fit: the bench that claimed %s ended without its figures; this bench runs "
+                    "the decks" % share)
+                if not misc.done():
+                    misc.result()
+                run_common([misc] + [ex.submit(one, r) for r in common])
+            else:
+                out.update(got["out"])
+                first.update(got["first"])
+                log("fit: every deck but the DAC's from %s (the other bench of this run at this "
+                    "corner), through %s" % (got["rundir"], share))
+        for f in dac_futs:
             name, figs, dt = f.result()
             out[name] = figs
-            if log:
-                log("fit: %s done in %.0f s (%d figures)" % (name, dt, len(figs)))
-    out["fit_ring_tb"] = dict(out.pop("fit_ring_tb_a"), **out.pop("fit_ring_tb_b"))
+            log("fit: %s done in %.0f s (%d figures)" % (name, dt, len(figs)))
+    out = _joined(out)
     fm = out["fit_misc_tb"]
     p = {"corner": spicerun.corner(), "vdd": spicerun.vdd(), "fref": FREF}
     _need(fm, "fit_misc_tb", ["cp_f", "icp_mismatch", "vset_v"]
@@ -234,20 +375,13 @@ def fit(rundir, jobs=None, log=None, detect=True, dac=True):
         if not p["icp_%d_0" % n] < p["icp_%d" % n] < p["icp_%d_1023" % n]:
             raise FitError("the pump current at N = %d does not rise with the trim code" % n)
     p["icp_mismatch"] = fm["icp_mismatch"]
-    for n, c in veq_outliers(out["fit_ssc_tb"]):
-        k = "veq_%d_%d" % (n, c)
-        first = out["fit_ssc_tb"][k]
-        out["fit_ssc_tb"][k], out["fit_ssc_tb"]["g0_%d_%d" % (n, c)] = remeasure_veq(rundir, n, c)
-        p["ssc_veq_first_%d_%d" % (n, c)] = first
-        if log:
-            log("fit: V_eq at N = %d, code %d read %.4f V, off its neighbours; at reltol 1e-4 %.4f V"
-                % (n, c, first, out["fit_ssc_tb"][k]))
+    p.update(first)
     p.update(ring_params(out["fit_ring_tb"]))
     p.update(ssc_params(out["fit_ssc_tb"], fm))
     p["vset_v"] = fm["vset_v"]
     p.update(cp_params(out["fit_cp_tb"]))
     if dac:
-        p.update(dac_params([out.pop("fit_dac_tb_%d" % k) for k in range(DAC_PARTS)],
+        p.update(dac_params([out["fit_dac_tb_%d" % k] for k in range(DAC_PARTS)],
                             [os.path.join(rundir, "fit_dac_tb_%d" % k) for k in range(DAC_PARTS)]))
     checks = [("cp", 0.1e-12, 10e-12), ("vset_v", 0.3, 1.5), ("ssc_cx", 10e-15, 200e-15)]
     if detect:
@@ -261,6 +395,21 @@ def fit(rundir, jobs=None, log=None, detect=True, dac=True):
         if not (lo <= p[k] <= hi):
             raise FitError("%s = %.4g out of its plausible range %.3g..%.3g" % (k, p[k], lo, hi))
     return p
+
+
+def _joined(out):
+    """The runs' figures joined under one name a deck (the ring's two runs, the ratios' three);
+    a part run's figures stay in out under its own name too."""
+    j = dict(out)
+    if "fit_ring_tb_a" in out and "fit_ring_tb_b" in out:
+        j["fit_ring_tb"] = dict(out["fit_ring_tb_a"], **out["fit_ring_tb_b"])
+    parts = ["fit_ssc_tb_%d" % n for n in RATIOS]
+    if all(k in out for k in parts):
+        ssc = {}
+        for k in parts:
+            ssc.update(out[k])
+        j["fit_ssc_tb"] = dict(ssc, **out.get("fit_ssc_tb", {}))
+    return j
 
 
 def write_params(p, path):

@@ -14,9 +14,11 @@ is never read as a zero.
 """
 import hashlib
 import os
+import random
 import re
 import shutil
 import subprocess
+import time
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
@@ -107,9 +109,42 @@ def prepare(text, params=None, extra_includes=()):
     return text
 
 
+# A run off a bench's longest path (nice > 0, or a bench process that lowered its own priority)
+# starts only while fewer ngspice processes than the machine has cores are running. With three or
+# four times as many runs as cores, the loop's big decks took about twice the CPU time a simulated
+# us (run A's A2 at ss: 7.7 minutes a us in a sign-off run with about 30 at once, 3.6 in one with
+# about 14). A process waits at most WAIT_MAX_S in all, then starts its runs regardless, so that a
+# bench cannot be held past its time-out by the others.
+WAIT_MAX_S = 600
+_waited = [0.0]
+
+
+def _ngspice_running():
+    n = 0
+    for pid in os.listdir("/proc"):
+        if pid.isdigit():
+            try:
+                with open("/proc/%s/comm" % pid) as f:
+                    n += f.read().strip() == "ngspice"
+            except OSError:
+                pass
+    return n
+
+
+def _wait_for_core(nice):
+    if nice <= 0 and os.getpriority(os.PRIO_PROCESS, 0) <= 0:
+        return
+    limit = int(os.environ.get("FRIAR_SPICE_MAX", os.cpu_count() or 8))
+    while _waited[0] < WAIT_MAX_S and _ngspice_running() >= limit:
+        dt = random.uniform(3.0, 8.0)
+        time.sleep(dt)
+        _waited[0] += dt
+
+
 def run_deck(deck, rundir, params=None, name=None, timeout=3600, extra_includes=(), need=(), nice=0):
     """Run one deck (a path, or its text) in rundir; returns {figure: float}. nice > 0 lowers the
-    ngspice process's scheduling priority (a run off a bench's longest path yields the core to it)."""
+    ngspice process's scheduling priority (a run off a bench's longest path yields the core to it)
+    and holds its start while the machine is full (_wait_for_core)."""
     text = open(os.path.join(ROOT, deck)).read() if "\n" not in deck else deck
     name = name or (os.path.splitext(os.path.basename(deck))[0] if "\n" not in deck else "deck")
     os.makedirs(rundir, exist_ok=True)
@@ -117,6 +152,7 @@ def run_deck(deck, rundir, params=None, name=None, timeout=3600, extra_includes=
     with open(path, "w") as f:
         f.write(prepare(text, params, extra_includes))
     log = os.path.join(rundir, name + ".out")
+    _wait_for_core(nice)
     with open(log, "w") as lf:
         rc = subprocess.run(["ngspice", "-b", path], cwd=ROOT, stdout=lf, stderr=subprocess.STDOUT,
                             timeout=timeout,

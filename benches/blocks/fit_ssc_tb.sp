@@ -12,9 +12,10 @@
 *   about 10 % near code 800 that three codes missed).
 * Prints veq_N_C (V) and g0_N_C (S) for those ratios and codes (Issc itself per ratio and code comes
 * from fit_misc_tb's operating points, at codes 0, 512, 1023).
-* Cost: 15 transients of 6 ck4 periods at a 20 ps largest step, and one more where the guessed levels
-* missed V_eq or the operating point was spurious: about 2 min of one core (9 transients took
-* 67-85 s with four other runs on the machine, build/run/fitssc4).
+* Cost: 15 transients of 16 ck4 periods at a 20 ps largest step, and one more where the guessed
+* levels missed V_eq or the operating point was spurious: 30.3 s of one core for one point alone (tt,
+* N = 32, code 512), 32.7 s with eight at once; model/fit.py runs the deck once a ratio (83-123 s
+* each at tt, four fit decks at once, signoff sim of the model bench).
 .include build/kit/tt_27C_1v80.spice
 .include build/netlists/bias.spice
 .include build/netlists/ssc.spice

@@ -162,8 +162,8 @@ import and build the netlists and kit headers first):
     make lock    # the main job: the whole transistor loop at tt, its figures, doc/plots/lock_tt.png
     make test    # the tests: signoff run of signoff/friar_clock.toml and signoff/cp_ssc.toml
 
-`make test` is the project's sign-off: the loop's configuration on six cores and the drawn cell's
-on two, side by side. It needs the machine's `signoff` command (with ngspice, xschem, Magic,
+`make test` is the project's sign-off: the loop's configuration with eight benches at once and the
+drawn cell's with two, side by side. It needs the machine's `signoff` command (with ngspice, xschem, Magic,
 Netgen, KLayout, Verilator, Icarus Verilog, Yosys and the SKY130 kit under `$PDK_ROOT`), a tool the
 project does not ship. Each configuration's output ends in its verdict (`build/test-friar_clock.txt`,
 `build/test-cp_ssc.txt`), and only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that
@@ -193,10 +193,10 @@ beside it (behavioural ring and dividers, run A's A2 in the same run).
 | bench | what it runs | cost per corner |
 |---|---|---|
 | `osc` (sign-off) | 16 bands × 3 control voltages with the ring's loads, 48 short transients, 20 ps step | 3.3-3.7 min beside the other benches (clean-clone CI run of 23ce2bf) |
-| `model` (sign-off) | fit (six runs side by side: the ring's bands in two, the sensing circuit's five codes a ratio, the detectors, the pump's charge at zero offset, the operating points), then side by side: lock time of the RTL around the models in Verilator, noise budget (ss only), sensing phases on the drawn wire loads; at a lower priority | clean-clone CI run of 23ce2bf (tt / ss / ff): fit 16.3 / 18.5 / 19.7 min, lock time 1.3 / 1.1 / 1.2, noise budget 9.1 / 7.6 / not run, phases 3.5 / 3.3 / 3.7; the bench 25.3 / 26.1 / 23.5 min |
-| `loop` (sign-off) | the fit with the DAC code by code (fit_dac_tb in eight runs of 128 codes), then side by side run A (ring fit, calibration of the behavioural ck4, A1 2.22 µs at a lower priority, A2 from the model's code for run A's lock point until 26 periods after the step) and run B (ring search, trim search, 0.79 µs of the whole loop, at a lower priority) | clean-clone CI run of 23ce2bf: fit 8.8 / 9.3 / 10.8 min, A2 30.0 / 21.7 / 37.4 min, run A 32.8 / 24.8 / 40.2 min, the bench 41.7 / 34.1 / 51.0 min at tt / ss / ff |
+| `model` (sign-off) | fit (four runs at once of eight: the operating points, the ring's bands in two, the detectors, the sensing circuit's five codes in one run a ratio, the pump's charge at zero offset; at the loop bench's three corners one of the two benches runs them and the other reads their figures, model/fit.py share_dir), then side by side: lock time of the RTL around the models in Verilator, noise budget (ss only), sensing phases on the drawn wire loads; at a lower priority | clean-clone CI run of 23ce2bf (tt / ss / ff): fit 16.3 / 18.5 / 19.7 min, lock time 1.3 / 1.1 / 1.2, noise budget 9.1 / 7.6 / not run, phases 3.5 / 3.3 / 3.7; the bench 25.3 / 26.1 / 23.5 min |
+| `loop` (sign-off) | the fit with the DAC code by code (fit_dac_tb in eight runs of 128 codes; the other decks shared with the model bench at its corner), then side by side run A (ring fit, calibration of the behavioural ck4, A1 2.22 µs at a lower priority, A2 from the model's code for run A's lock point until 26 periods after the step) and run B (ring search, trim search, 0.79 µs of the whole loop, at a lower priority) | clean-clone CI run of 23ce2bf: fit 8.8 / 9.3 / 10.8 min, A2 30.0 / 21.7 / 37.4 min, run A 32.8 / 24.8 / 40.2 min, the bench 41.7 / 34.1 / 51.0 min at tt / ss / ff |
 | `lock` (sign-off, tt) | the whole transistor loop alone, 1.55 µs from the operating point, 40 ps largest step, KLU | clean-clone CI run of 23ce2bf: 18.8 min beside the other benches |
-| `detect` (sign-off, tt) | the bang-bang flop and the PFD with their loads, eleven short transients a sample, 20 fixed mismatch seeds | 20 s a sample alone (doc/blocks/bbpd.md); 1.6-3.9 min a sample in the clean-clone CI run of 23ce2bf |
+| `detect` (sign-off, tt) | the bang-bang flop and the PFD with their loads (the pump, bias, vcmon, vcset and Cp on vc), eleven short transients a sample, 20 fixed mismatch seeds | 168 s without mismatch at tt, two runs side by side (doc/blocks/bbpd.md); 1.6-3.9 min a sample in the clean-clone CI run of 23ce2bf |
 | `logic` (sign-off, no corner) | 22 Verilator cases on the model (the duty case included) and the Icarus reset test | 35-60 s |
 | `flow` (sign-off, no corner) | the logic through OpenROAD-flow-scripts on sky130hd, timed at its slow and fast corners | 7.6-8.1 min wall alone, two threads, 11 min of CPU (flow run F, doc/blocks/flow.md) |
 | `dcmon_tb` (block bench, not in the sign-off run) | the duty-cycle monitor on clk_out from outbuf, 40-60 % at 1.0 GHz and 750 MHz | 12.7-14.5 min |

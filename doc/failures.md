@@ -664,3 +664,23 @@ DRC and netgen run or in `signoff run signoff/cp_ssc.toml --only drc,lvs,pex`.
   leaves both its ratio's curve and the other ratios by 10 mV again at reltol 1e-4 (35 s) and keeps
   the first reading as ssc_veq_first_N_C; of the fits in build/run (six corners, three versions of
   the bias) only that point was flagged.
+
+## CI past its time-out
+
+- **The CI run of 1351759 did not end within CI's 7200 s.** A clean-clone run of 5ee4c03 (the same
+  benches, stopped at 81 minutes) showed why. The sign-off ran six benches at once (`-j 6`), and
+  the loop benches, the model benches and their fits held all six slots for 45 minutes: the lock
+  bench started at minute 50, and the detect bench's 20 samples then ran one at a time, 2.6-3.7
+  minutes each, because a sample is one slot. The sampled CPU time (ps every 20 s from minute 10)
+  was 575 minutes by minute 81, and the load average stayed 12-31 on 8 cores. Crowded runs also
+  cost more per simulated µs: A2 at ss took 7.7 minutes a µs (3.6 in the run of 23ce2bf, which
+  had about half as many runs at once), and fit_ssc_tb took 9.7-14.4 CPU minutes a corner. On an
+  idle machine one point of fit_ssc_tb costs 30.3 s with one run and 32.7 s with eight at once,
+  36.6 s with sixteen. The fourth corner of the model rows (ff_125C_1v71) added a model bench to
+  the sign-off and one more to the planted fault cp_ref_half.
+- **Fix:** the model bench and the loop bench at one corner share the fit decks that give both the
+  same figures (model/fit.py, share_dir: the first bench to start runs them). fit_ssc_tb runs as
+  one deck a ratio. Each fit runs four decks at once, not eight. The model bench's fit runs at the
+  loop bench's priority, since the loop bench waits on it. A run at a lowered priority waits to
+  start while the machine already has 8 ngspice processes, for at most 10 minutes in all for each
+  bench process (model/spicerun.py). The sign-off runs eight benches at once.

@@ -98,8 +98,11 @@ unequal drivers and loads of ref_in and fb. The first cut's ss and ff figures ar
 just before a6dc643, which fed the drivers from a supply of their own; that change moved the tt
 figure by 0.1 ps.
 
-Cost, one core, two runs side by side on the shared machine: 20.0 s a mismatch sample at tt
-(6 min 41 s for the row's 20), and 21 s, 16 s and 25 s a corner without mismatch at tt, ss and ff.
+Cost, one core: the detect bench with the loads of vc (pump, bias, vcmon, vcset, Cp) takes 168 s
+at tt without mismatch (signoff sim, two runs side by side; 157 s on the cells before the pump DAC,
+617602e), and 2.6-3.7 minutes a mismatch sample beside the other benches in a clean-clone CI run
+of 5ee4c03 that was stopped at 81 minutes. The 20.0 s a sample recorded here earlier is not what
+the present deck costs.
 
 ## 5. Integration notes
 
