@@ -51,7 +51,7 @@ lock-corners: netlists kit
 # 8 cores; each output ends in its verdict (build/test-friar_clock.txt, build/test-cp_ssc.txt).
 test: netlists layout
 	@signoff run signoff/cp_ssc.toml -j 2 > build/test-cp_ssc.txt 2>&1 & cell=$$!; \
-	signoff run $(CONFIG) -j 8 > build/test-friar_clock.txt 2>&1; loop=$$?; \
+	signoff run $(CONFIG) -j 6 > build/test-friar_clock.txt 2>&1; loop=$$?; \
 	wait $$cell; cellst=$$?; \
 	cat build/test-cp_ssc.txt; echo; cat build/test-friar_clock.txt; \
 	test $$loop -eq 0 -a $$cellst -eq 0

@@ -162,7 +162,7 @@ import and build the netlists and kit headers first):
     make lock    # the main job: the whole transistor loop at tt, its figures, doc/plots/lock_tt.png
     make test    # the tests: signoff run of signoff/friar_clock.toml and signoff/cp_ssc.toml
 
-`make test` is the project's sign-off: the loop's configuration with eight benches at once and the
+`make test` is the project's sign-off: the loop's configuration with six benches at once and the
 drawn cell's with two, side by side. It needs the machine's `signoff` command (with ngspice, xschem, Magic,
 Netgen, KLayout, Verilator, Icarus Verilog, Yosys and the SKY130 kit under `$PDK_ROOT`), a tool the
 project does not ship. Each configuration's output ends in its verdict (`build/test-friar_clock.txt`,
@@ -209,16 +209,14 @@ beside it (behavioural ring and dividers, run A's A2 in the same run).
 | `fit_cp_tb`, `fit_dac_tb`, `fit_ssc_tb` | the fit's pump charge at zero offset, the DAC at every code (a run of 128 codes), V_eq and G0 at five codes a ratio | 3.2-4.4 min, 1.4-2.6 min a run, 6.0-7.5 min beside the other benches (the loop bench's fit in the clean-clone CI run of 23ce2bf) |
 | `make crossings` | each block's shortest bench at four crossings | about 46 min of one core |
 
-The clean-clone CI run of commit 831d650 (`.ci/run` in a fresh clone with an empty HOME and a copy
-of the shared folder beside it, 8 cores, nothing else running) took 56 minutes, under CI's
-75-minute ceiling and over its 30-minute aim (signoff/pending, budget_ci_time). Both configurations
-ended SIGNOFF OPEN. The loop's (six cores) took 45.2 minutes for its spec check and 11.2 for its
-planted faults, and every row was met except retrim_wander, which no bench prints yet. The drawn
-cell's (two cores, beside it) took 15.1 minutes for its spec check and 4.1 for its planted fault,
-with cell_area_max open. The loop's costs in the table above are those of the clean-clone CI run of
-23ce2bf (62 minutes, eight cores for the loop alone), whose longest path was the loop bench at ff
-(51.0 minutes): the fit with the DAC code by code (10.8), run A's ring fit and calibration (2.5) and
-A2 (37.4 minutes for 7.12 µs, 5.3 minutes a µs beside the other benches).
+The clean-clone CI run of commit 370eaf9 (`.ci/run` in a fresh clone with an empty HOME and a copy
+of the shared folder beside it, 8 cores, nothing else running, eight benches at once) did not meet
+CI's 75-minute ceiling (signoff/pending, budget_ci_time): the loop bench at ff reached its 90-minute
+time-out in run A's A2, which took 8.0-8.1 minutes a simulated µs at ss and tt there (48.7 minutes
+for 6.03 µs at ss, 61.7 for 7.67 µs at tt), against 3.6-5.3 in the run of 23ce2bf. The fits shared
+by the model and loop benches took 10.6-16.6 minutes. The loop bench's time-out is now 120 minutes
+and the sign-off runs six benches at once; that setting has not yet run in a clean clone. The cost
+cells above that name the run of 23ce2bf are from before the pump DAC.
 
 ## Files
 

@@ -683,4 +683,11 @@ DRC and netgen run or in `signoff run signoff/cp_ssc.toml --only drc,lvs,pex`.
   one deck a ratio. Each fit runs four decks at once, not eight. The model bench's fit runs at the
   loop bench's priority, since the loop bench waits on it. A run at a lowered priority waits to
   start while the machine already has 8 ngspice processes, for at most 10 minutes in all for each
-  bench process (model/spicerun.py). The sign-off runs eight benches at once.
+  bench process (model/spicerun.py). In the clean-clone CI run of 370eaf9 (eight benches at once)
+  the shared fits took 10.6-16.6 minutes and the detect samples ran side by side (18:40-19:10),
+  but run A's A2 took 8.0-8.1 minutes a simulated µs with the load at 2-14 (48.7 minutes for 6.03 µs
+  at ss, 61.7 for 7.67 µs at tt; 3.6-5.3 in the run of 23ce2bf, before the pump DAC), and the loop
+  bench at ff ran past its 90-minute time-out, as did three detect samples past their 5 minutes. The
+  time-outs are now 120 and 12 minutes, and the sign-off
+  runs six benches at once again, so that the loop benches' fits start beside three osc runs, not
+  beside four model fits. Why A2 costs twice as much a µs has not been traced (budget_ci_time).
