@@ -110,11 +110,11 @@ def prepare(text, params=None, extra_includes=()):
 
 
 # A run off a bench's longest path (nice > 0, or a bench process that lowered its own priority)
-# starts only while fewer ngspice processes than the machine has cores are running. With three or
-# four times as many runs as cores, the loop's big decks took about twice the CPU time a simulated
-# us (run A's A2 at ss: 7.7 minutes a us in a sign-off run with about 30 at once, 3.6 in one with
-# about 14). A process waits at most WAIT_MAX_S in all, then starts its runs regardless, so that a
-# bench cannot be held past its time-out by the others.
+# starts only while fewer ngspice processes than the machine has cores are running, so that the
+# runs on the longest path keep a core: one point of fit_ssc_tb took 30.3 s of CPU alone, 32.7 s
+# with eight at once and 36.6 s with sixteen (idle machine, 8 cores). A process waits at most
+# WAIT_MAX_S in all, then starts its runs regardless, so that a bench cannot be held past its
+# time-out by the others.
 WAIT_MAX_S = 600
 _waited = [0.0]
 

@@ -1,4 +1,9 @@
-* fit_ssc_tb: the sensing circuit for the model's fit (model/fit.py), fed by the bias cell (the
+* ---- fit_ssc_tb.sp  sensing circuit V_eq and G0 for the model's fit ------------------------------
+.include build/kit/tt_27C_1v80.spice
+.include build/netlists/bias.spice
+.include build/netlists/ssc.spice
+.include build/netlists/div4_tspc.spice
+* The sensing circuit for the model's fit (model/fit.py), fed by the bias cell (the
 * loop's own Issc reference) and clocked by the divider's own ck4 and ck2: an ideal source at the
 * oscillator frequency N x 31.25 MHz drives a two-stage kit inverter chain (the ring's output
 * impedance, F5), which drives div4_tspc; ck4 also drives two kit inverters, the input stages of
@@ -15,11 +20,7 @@
 * Cost: 15 transients of 16 ck4 periods at a 20 ps largest step, and one more where the guessed
 * levels missed V_eq or the operating point was spurious: 30.3 s of one core for one point alone (tt,
 * N = 32, code 512), 32.7 s with eight at once; model/fit.py runs the deck once a ratio (83-123 s
-* each at tt, four fit decks at once, signoff sim of the model bench).
-.include build/kit/tt_27C_1v80.spice
-.include build/netlists/bias.spice
-.include build/netlists/ssc.spice
-.include build/netlists/div4_tspc.spice
+* each at tt, four fit decks at once, signoff sim of the model bench on 370eaf9).
 .param fosc=1e9 code=512 r0v=0 r1v=1 vcf=0.75 vcstep=0.06 tstep=40n
 .func bit(c,k) {floor(c/2**k) - 2*floor(c/2**(k+1))}
 .subckt srcbuf in out vdd vss

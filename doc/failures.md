@@ -672,11 +672,11 @@ DRC and netgen run or in `signoff run signoff/cp_ssc.toml --only drc,lvs,pex`.
   the loop benches, the model benches and their fits held all six slots for 45 minutes: the lock
   bench started at minute 50, and the detect bench's 20 samples then ran one at a time, 2.6-3.7
   minutes each, because a sample is one slot. The sampled CPU time (ps every 20 s from minute 10)
-  was 575 minutes by minute 81, and the load average stayed 12-31 on 8 cores. Crowded runs also
-  cost more per simulated µs: A2 at ss took 7.7 minutes a µs (3.6 in the run of 23ce2bf, which
-  had about half as many runs at once), and fit_ssc_tb took 9.7-14.4 CPU minutes a corner. On an
-  idle machine one point of fit_ssc_tb costs 30.3 s with one run and 32.7 s with eight at once,
-  36.6 s with sixteen. The fourth corner of the model rows (ff_125C_1v71) added a model bench to
+  was 575 minutes by minute 81, and the load average stayed 12-31 on 8 cores. A2 at ss took 7.7
+  minutes a µs (3.6 in the run of 23ce2bf), and fit_ssc_tb 9.7-14.4 CPU minutes a corner. On an
+  idle machine one point of fit_ssc_tb costs 30.3 s of CPU with one run, 32.7 s with eight at once
+  and 36.6 s with sixteen: crowding costs some CPU, but not A2's factor of two (the run of 370eaf9
+  below gave 8.0-8.1 minutes a µs with far fewer runs at once). The fourth corner of the model rows (ff_125C_1v71) added a model bench to
   the sign-off and one more to the planted fault cp_ref_half.
 - **Fix:** the model bench and the loop bench at one corner share the fit decks that give both the
   same figures (model/fit.py, share_dir: the first bench to start runs them). fit_ssc_tb runs as
