@@ -480,14 +480,17 @@ def main(argv):
           "netlists (the run's copy, else `build/netlists/`); do not edit by hand." % (name, PENDING_NAME)), "",
          "## The IP", "",
          "friar-clock is an integer-N clock generator for a system-on-chip in SKY130: a 31.25 MHz reference in, "
-         "750, 875 or 1000 MHz out (N = 24, 28, 32), on 1.8 V ± 5 % from −40 to 125 °C. Its loop filter is one "
+         "750, 875 or 1000 MHz out (N = 24, 28, 32), on 1.8 V ± 5 % from −40 to 125 °C, except with slow devices "
+         "and high resistors and capacitors at −40 °C and 1.71 V, where the trim runs out at N = 28 and 32 and the "
+         "real-number loop at N = 28 did not lock (open item crossing_ss_m40_lock). Its loop filter is one "
          "2 pF MIM capacitor with no resistor; a signal sensing circuit (an inner switched-capacitor loop clocked "
          "by the oscillator divided by four) damps the loop. A tri-state PFD, a cascoded pump, a three-stage "
          "starved ring with a 4-bit band, TSPC and static dividers, a beta-multiplier bias, a bang-bang flop and "
          "two comparators on the control voltage make the analog core; the SystemVerilog logic starts the loop, "
          "searches the band, detects lock and its loss, trims the sensing current from the bang-bang flop, "
-         "watches the reference@DUTY@ and the frequency, and reports its health over APB. The analog cells are "
-         "schematics (no layout extracted yet): every figure below is from schematic netlists or from models."
+         "watches the reference@DUTY@ and the frequency, and reports its health over APB. The loop's analog cells "
+         "are schematics: every figure below is from schematic netlists or from models (the drawn pump-and-sensing "
+         "cell, `layout/cp_ssc.tcl`, is judged on its extraction by its own configuration, `signoff/cp_ssc.toml`)."
          .replace("@DUTY@", ", the output's duty cycle (rtl/dcmon.sv)" if (ROOT / "rtl" / "dcmon.sv").is_file() else ""), "",
          "## Ports", ""] + ports + ["", POWER_UP, "", "## Registers (APB, byte addresses)", "", "From `rtl/regs.sv`.", ""] + regs + [
          "", "## The specification's rows", "",

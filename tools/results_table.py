@@ -81,22 +81,25 @@ def main(argv):
     lines = [BEGIN, "",
              "Figures of %s (tools/results_table.py from its spec/values.csv). Each cell is the worst value "
              "the row's bench printed at that corner (lo..hi where the row has a range); a blank cell is a "
-             "corner where the row is not judged; `—` a corner where it ran but printed no figure. ffh is "
-             "ff_125C_1v71, fast and hot at low supply." % name, "",
+             "corner where the row is not judged; \"not measured\" a corner where it is judged and the run printed "
+             "no figure for it (a bench that failed or timed out there). ffh is ff_125C_1v71, fast and hot at "
+             "low supply." % name, "",
              "| row | figure | limit | %s | status |" % " | ".join(SHORT[c] for c in CORNERS),
              "|---|---|---|" + "---|" * len(CORNERS) + "---|"]
     for r in rows():
         corners = r.get("corners")
         if corners is None:
             corners = list(CORNERS)
-        cells, bad, measured = [], [], 0
+        cells, bad, missing, measured = [], [], [], 0
         for c in CORNERS:
             # rows with no corner (logic, flow) are filed under the run's single place
             v = vals.get((r["name"], c))
             if v is None and c == "tt_27C_1v80":
                 v = next((vv for (rn, w), vv in vals.items() if rn == r["name"] and w not in CORNERS), None)
             if v is None:
-                cells.append("—" if c in corners else "")
+                cells.append("not measured" if c in corners else "")
+                if c in corners:
+                    missing.append(SHORT[c])
                 continue
             measured += 1
             lo, hi = min(v), max(v)
@@ -109,14 +112,20 @@ def main(argv):
             fail = (r.get("max") is not None and hi > r["max"]) or (r.get("min") is not None and lo < r["min"])
             if fail:
                 bad.append(SHORT[c])
+        listed = ": pending (signoff/pending)" if r["name"] in why else ""
         if measured == 0:
-            status = "not measured" + (": pending (signoff/pending)" if r["name"] in why else "")
+            status = "not measured" + listed
         elif bad and r.get("stretch"):
             status = "stretch, not met at %s (gates nothing)" % ", ".join(bad)
         elif bad:
-            status = "not met at %s" % ", ".join(bad) + (": pending (signoff/pending)" if r["name"] in why else "")
+            status = "not met at %s" % ", ".join(bad) + listed
+        elif missing:
+            status = "met at %s; not measured at %s" % (
+                ", ".join(SHORT[c] for c in CORNERS if c in corners and SHORT[c] not in missing), ", ".join(missing))
         else:
             status = "met"
+        if measured and bad and missing:
+            status += "; not measured at %s" % ", ".join(missing)
         lines.append("| %s | %s | %s | %s | %s |" % (r["name"], r["figure"], limit_text(r), " | ".join(cells), status))
     lines += ["", END]
     readme = os.path.join(ROOT, "README.md")

@@ -1,17 +1,19 @@
 # friar-clock
 
 friar-clock is an integer-N clock generator IP for a system-on-chip, in SKY130: a 31.25 MHz crystal
-reference in, 750, 875 or 1000 MHz out (N = 24, 28, 32), on 1.8 V ± 5 % from −40 to 125 °C. Its
-loop filter is a single 2 pF MIM capacitor with no resistor; the loop is damped by a signal sensing
-circuit, an inner switched-capacitor loop clocked by the oscillator divided by four, which charges a
-small capacitor Cx with a current for two oscillator periods and shares it with the filter, so that a
-rising frequency pulls the control voltage back (*An Ultra Small Size Phase Locked Loop with a Signal
-Sensing Circuit*, section 2.3). Every other block is plain: a tri-state NAND phase-frequency
-detector, a cascoded current-steering pump, a three-stage lightly starved ring with a 4-bit band, TSPC
-and static dividers, a beta-multiplier bias with filtered outputs (the pump's current scaled by the
-trim's top five bits, so that after trim it follows Cx and the crystal), an output buffer into a
-clock-tree load, a bang-bang flop for the phase-error monitor and two comparators watching the
-control voltage.
+reference in, 750, 875 or 1000 MHz out (N = 24, 28, 32), on 1.8 V ± 5 % from −40 to 125 °C, except
+with slow devices and high resistors and capacitors at −40 °C and 1.71 V, where the trim runs out at
+N = 28 and 32 and the real-number loop at N = 28 did not lock (`signoff/pending`,
+crossing_ss_m40_lock). Its loop filter is a single 2 pF MIM capacitor with no resistor; the loop is
+damped by a signal sensing circuit, an inner switched-capacitor loop clocked by the oscillator
+divided by four, which charges a small capacitor Cx with a current for two oscillator periods and
+shares it with the filter, so that a rising frequency pulls the control voltage back (*An Ultra
+Small Size Phase Locked Loop with a Signal Sensing Circuit*, section 2.3). Every other block is
+plain: a tri-state NAND phase-frequency detector, a cascoded current-steering pump, a three-stage
+lightly starved ring with a 4-bit band, TSPC and static dividers, a beta-multiplier bias with
+filtered outputs (the pump's current scaled by the trim's top five bits, so that after trim it
+follows Cx and the crystal), an output buffer into a clock-tree load, a bang-bang flop for the
+phase-error monitor and two comparators watching the control voltage.
 The control logic (SystemVerilog, `rtl/`) starts the loop, searches the band, detects lock and its
 loss, trims the sensing current from the bang-bang flop, watches the reference and the frequency,
 and reports its health over APB. Real-number models fitted to the transistor blocks at each corner
