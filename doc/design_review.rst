@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-The findings of the plan's review (R1-R10), the project's own cases (C1-C5), the review of the
+The findings of the plan's review (R1-R10), the project's own cases (C1-C6), the review of the
 first transistor loop (F1-F10) and the review of the corners, the model and the drawn cell
 (G1-G16), each with its failing case, its severity, the fix (or the reason for none) and the test
 or run that covers it. Severity: *high* stops a row of the specification,
@@ -110,6 +110,12 @@ or run that covers it. Severity: *high* stops a row of the specification,
      - icp takes the trim's coarse bits
      - ``model`` at ff_125C_1v71; crossings ``loop``
      - met by the fit; jitter, counted at the trim code, pending
+   * - C6
+     - README and datasheet tables from a run before the pump DAC: jitter shown met
+     - medium
+     - both made again from the latest run; the range's cold, slow exception stated
+     - ``tools/results_table.py``, ``tools/datasheet.py``
+     - 16.87 ps at ss, missed (clean-clone CI run of a62e646)
    * - F1
      - ss: Phi1 a runt (1.1 V, 150 ps) on the divider's own clocks; the loop oscillates
      - high

@@ -48,6 +48,8 @@ def fmt(v):
         return "%.0f" % v
     if a >= 100:
         return "%.1f" % v
+    if a >= 10:
+        return "%.4g" % v
     if a >= 1:
         return "%.3g" % v
     if a == 0:
@@ -116,9 +118,9 @@ def main(argv):
         if measured == 0:
             status = "not measured" + listed
         elif bad and r.get("stretch"):
-            status = "stretch, not met at %s (gates nothing)" % ", ".join(bad)
+            status = "stretch, missed at %s (gates nothing)" % ", ".join(bad)
         elif bad:
-            status = "not met at %s" % ", ".join(bad) + listed
+            status = "missed at %s" % ", ".join(bad) + listed
         elif missing:
             status = "met at %s; not measured at %s" % (
                 ", ".join(SHORT[c] for c in CORNERS if c in corners and SHORT[c] not in missing), ", ".join(missing))

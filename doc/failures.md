@@ -691,3 +691,6 @@ DRC and netgen run or in `signoff run signoff/cp_ssc.toml --only drc,lvs,pex`.
   time-outs are now 120 and 12 minutes, and the sign-off
   runs six benches at once again, so that the loop benches' fits start beside three osc runs, not
   beside four model fits. Why A2 costs twice as much a µs has not been traced (budget_ci_time).
+- **Still open:** the clean-clone CI run of a62e646 (those settings) passed, but in 130.8 minutes,
+  over CI's 7200 s: the loop bench at ff took 107.6 minutes, its A2 90.0 minutes for 7.12 µs (12.6
+  a µs; 9.7-9.8 at tt and ss), and the planted faults 18.0 minutes after the spec check.

@@ -259,8 +259,11 @@ noise currents at the held nodes are 7 to 100 times below the plain inverters' (
 
 At ss the ring (4.50 ps) and the pump (3.00 ps) are within their budgets of 5 and 3 ps, the bias
 cell (4.22 ps) is over its 4 ps, and the sensing circuit (12.10 ps) is twice its 6 ps, most of it
-from its degeneration resistors. The total at ss, 13.9 ps, meets the 15 ps row by 1.1 ps and misses
-the 11 ps stretch. At tt it is 15.0 ps.
+from its degeneration resistors. The total at ss, 13.9 ps at code 512, was 1.1 ps inside the 15 ps
+row; at tt it is 15.0 ps. With the loop's current sources at its own trim code (963 at ss) the model
+bench prints 16.87 ps at ss (the clean-clone CI run of a62e646: sensing circuit 15.1, bias 5.5, ring
+4.1, pump 2.9, reference 0.26 ps), so the row and its 11 ps stretch are missed (signoff/pending,
+jitter).
 
 ### 5. Not in the budget
 
