@@ -693,4 +693,11 @@ DRC and netgen run or in `signoff run signoff/cp_ssc.toml --only drc,lvs,pex`.
   beside four model fits. Why A2 costs twice as much a µs has not been traced (budget_ci_time).
 - **Still open:** the clean-clone CI run of a62e646 (those settings) passed, but in 130.8 minutes,
   over CI's 7200 s: the loop bench at ff took 107.6 minutes, its A2 90.0 minutes for 7.12 µs (12.6
-  a µs; 9.7-9.8 at tt and ss), and the planted faults 18.0 minutes after the spec check.
+  a µs; 9.7-9.8 at tt and ss), and the planted faults 18.0 minutes after the spec check. That
+  run's A2 deck at ff, run again by `ngspice -b` with nothing else but a copy of itself beside it,
+  took 49.9 minutes, and 48.3 with the bias cell before the pump DAC (1277e17's bias.sch in the same
+  deck): 8.3 and 8.0 minutes a µs, so the DAC adds about 3 % and is not the cause of A2's higher
+  cost. Both reruns stopped at 6.03 µs, where the CI run's A2 went on to 7.12 µs after convergence
+  failures ("Too many iterations without convergence") and read a slightly different sensing
+  phase at 10 ns (1.8054 against 1.8057 V): the same deck does not repeat exactly, not traced. The
+  same first 0.3 µs cost 7.3 and 9.8 minutes a µs in two reruns an hour apart.
