@@ -12,7 +12,7 @@ PYTHON     ?= python3
 OSCRUN     := build/signoff/friar_clock.sim.osc/spec/osc/tt_27C_1v80
 BLOCK_BENCHES := $(wildcard benches/blocks/*_tb.sp)
 
-.PHONY: all setup netlists kit lock lock-corners test plots blocks equations behavioural model logic crossings flow layout layout-plot selftest datasheet clean
+.PHONY: all setup netlists kit lock lock-corners test plots blocks equations behavioural model logic crossings flow layout layout-plot selftest datasheet model-plots dcmon-plot clean
 
 all: lock
 
@@ -88,6 +88,31 @@ layout: netlists build/netlists/cp_ssc.spice build/layout/antenna.log
 # The layout plot, from the GDS of this build.
 layout-plot: layout
 	$(PYTHON) tools/plot_layout.py build/layout/cp_ssc.gds doc/plots/cp_ssc_layout.png
+
+# The model's plots from a sign-off run (RUN, named by RUNNAME): the jitter transfer at ss and ff
+# from each model bench's fitted parameters, and the phase noise by source from the ss model bench's
+# noise budget. A missing file stops the target before any plot is written.
+RUNNAME ?= $(RUN)
+MODELRUN = $(RUN)/spec/model
+model-plots: setup
+	@for f in $(MODELRUN)/ss_125C_1v71/model/params.txt $(MODELRUN)/ff_m40C_1v89/model/params.txt \
+	  $(MODELRUN)/ss_125C_1v71/model/noise/noise_budget.json; do \
+	  test -s $$f || { echo "model-plots: $$f is missing; the committed plots are left as they are"; exit 1; }; done
+	$(PYTHON) model/loop.py $(MODELRUN)/ss_125C_1v71/model/params.txt --plot doc/plots/model_transfer_ss.png --run "$(RUNNAME)" > /dev/null
+	$(PYTHON) model/loop.py $(MODELRUN)/ff_m40C_1v89/model/params.txt --plot doc/plots/model_transfer_ff.png --run "$(RUNNAME)" > /dev/null
+	$(PYTHON) model/noise.py --replot --rundir $(MODELRUN)/ss_125C_1v71/model/noise --plot doc/plots/phase_noise_ss.png --run "$(RUNNAME)"
+
+# The duty-cycle monitor's bench at the three corners (13-15 min each, side by side, one thread each)
+# and its plot, doc/plots/dcmon_error.png (RUNNAME names the run on the plot's caption in dcmon.md).
+DCMONRUN := build/run/dcmon
+dcmon-plot: netlists kit
+	@mkdir -p $(DCMONRUN)
+	@set -e; for c in $(CORNERS); do \
+	  sed 's#^\.include build/kit/tt_27C_1v80\.spice#.include build/kit/'$$c'.spice#' benches/blocks/dcmon_tb.sp > $(DCMONRUN)/dcmon_tb_$$c.sp; \
+	  grep -q "build/kit/$$c.spice" $(DCMONRUN)/dcmon_tb_$$c.sp || { echo "dcmon-plot: no kit include to set in dcmon_tb.sp"; exit 1; }; done
+	@pids=""; for c in $(CORNERS); do ngspice -b $(DCMONRUN)/dcmon_tb_$$c.sp > $(DCMONRUN)/$$c.log 2>&1 & pids="$$pids $$!"; done; \
+	  st=0; for p in $$pids; do wait $$p || st=1; done; test $$st -eq 0 || { echo "dcmon-plot: a run failed ($(DCMONRUN)/*.log)"; exit 1; }
+	$(PYTHON) benches/plot_dcmon.py doc/plots/dcmon_error.png $(DCMONRUN)/tt_27C_1v80.log:tt $(DCMONRUN)/ss_125C_1v71.log:ss $(DCMONRUN)/ff_m40C_1v89.log:ff
 
 # The logic through the OpenROAD flow on sky130hd (12-15 min wall, two threads) and its figures.
 flow:

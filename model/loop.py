@@ -282,14 +282,15 @@ def main(argv):
             print("check zeta %.3f: bw %.4f / %.4f MHz, peaking %.3f / %.3f dB" % (zz, bw / 1e6, bwn / 1e6, pk, pkn))
         return 0
     if not argv:
-        print("usage: loop.py PARAMS [--plot PNG] | --check")
+        print("usage: loop.py PARAMS [--plot PNG [--run NAME]] | --check")
         return 2
     import os
     sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
     from fit import read_params
     p = read_params(argv[0])
     if len(argv) >= 3 and argv[1] == "--plot":
-        plot_transfer(p, argv[2])
+        run = argv[4] if len(argv) >= 5 and argv[3] == "--run" else ""
+        plot_transfer(p, argv[2], run)
     for n in RATIOS:
         r = solve(p, n)
         for k in ("band", "vc_lock", "kvf", "veq_reset", "spe_before_trim_s", "trim_code", "g",

@@ -721,6 +721,7 @@ def main(argv=None):
     ap.add_argument("--icp", type=float, default=None, help="pump current, A (default: measured)")
     ap.add_argument("--rundir", default=None)
     ap.add_argument("--plot", default=None, help="write the phase-noise-by-source PNG here")
+    ap.add_argument("--run", default="", help="the words that name the run on the plot's title")
     ap.add_argument("--replot", action="store_true",
                     help="only redraw --plot from RUNDIR/noise_budget.json of an earlier run")
     a = ap.parse_args(argv)
@@ -732,7 +733,7 @@ def main(argv=None):
             return 1
         with open(jpath) as f:
             js = json.load(f)
-        plot(js, a.plot, _title(js))
+        plot(js, a.plot, _title(js) + (" (%s)" % a.run if a.run else ""))
         return 0
     given = [v is not None for v in (a.fn, a.zeta, a.x)]
     if (a.params and any(given)) or not (a.params or all(given)):
@@ -755,7 +756,7 @@ def main(argv=None):
     if a.plot:
         with open(jpath) as f:
             js = json.load(f)
-        plot(js, a.plot, _title(js))
+        plot(js, a.plot, _title(js) + (" (%s)" % a.run if a.run else ""))
     return 0
 
 

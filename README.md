@@ -182,7 +182,10 @@ loop as the architecture's equations), `make behavioural` (the clocked behaviour
 (the IP's health checks over APB on the RTL around the models at each corner and ratio:
 doc/selftest.md), `make datasheet` (doc/datasheet.md from a sign-off run's table), `make layout`
 (the drawn pump-and-sensing cell's GDS, LVS netlist and antenna check, doc/blocks/cp_ssc.md),
-`make layout-plot` (doc/plots/cp_ssc_layout.png from that GDS). CI (`.ci/run`) runs `make test`, then the self-test report and the
+`make layout-plot` (doc/plots/cp_ssc_layout.png from that GDS), `make model-plots RUN=... RUNNAME=...`
+(the model's jitter transfers at ss and ff and the phase noise by source at ss, from a sign-off
+run's model benches), `make dcmon-plot` (the duty-cycle monitor's bench at three corners and
+doc/plots/dcmon_error.png). CI (`.ci/run`) runs `make test`, then the self-test report and the
 datasheet from that run.
 
 ## Benches and their cost
@@ -191,7 +194,7 @@ Minutes of one ngspice thread per corner, measured on this machine (8 cores) wit
 beside them; the runs are named in each bench's note. `make test` runs the three corners of each
 sign-off bench side by side, and the planted faults after them. The loop decks start from the
 operating point (doc/failures.md, Loop benches). In the clean-clone CI run of a62e646 the whole
-transistor loop cost 22.5 minutes of one core per simulated µs (lock bench: 1.55 µs in 34.9
+transistor loop cost 22.5 minutes of wall time per simulated µs (lock bench: 1.55 µs in 34.9
 minutes beside the other benches), and the settling run (behavioural ring and dividers) 9.7-9.8
 minutes per µs at tt and ss and 12.6 at ff in A2, 26.8-29.4 in A1 beside it.
 
@@ -211,7 +214,7 @@ minutes per µs at tt and ss and 12.6 at ff in A2, 26.8-29.4 in A1 beside it.
 | `div4_tspc_tb`, `div678_tb`, `pfd_tb`, `bbpd_tb` | dividers over the ring's range, offset sweeps, reset pulse | 13-25 s, 26-61 s, 38-73 s, 46-92 s |
 | `cp_tb`, `vcmon_tb`, `vcmon_kick_tb` | pump on the real PFD, thresholds, kick | 96-243 s, 75-137 s, 15-35 s |
 | `ssc_tb`, `ssc_phases_tb`, `ssc_qx_tb`, `ssc_fit_tb` | sensing circuit on div4_tspc's clocks: all codes, gaps, noise; phases on the drawn loads; charge on Cx per phase edge; V_eq and G at 1 GHz | 18-25 min, 33-45 s, 100-161 s, 1.3-1.7 min |
-| `fit_cp_tb`, `fit_dac_tb`, `fit_ssc_tb` | the fit's pump charge at zero offset, the DAC at every code (a run of 128 codes), V_eq and G0 at five codes a ratio | 4.4-8.7 min, 1.1-3.0 min a run, 4.8-10.0 min a ratio beside the other benches (the shared fits of the clean-clone CI run of a62e646) |
+| `fit_cp_tb`, `fit_dac_tb`, `fit_ssc_tb` | the fit's pump charge at zero offset, the DAC at every code (a run of 128 codes), V_eq and G0 at five codes a ratio | 4.4-8.7 min, 1.1-3.0 min a run, 4.8-10.0 min a ratio beside the other benches (the fits of the clean-clone CI run of a62e646, wall time) |
 | `make crossings` | each block's shortest bench at four crossings | about 46 min of one core |
 
 The clean-clone CI run of commit a62e646 (`.ci/run` in a fresh clone with an empty HOME and a copy

@@ -161,9 +161,7 @@ times (0.68 / 0.70, 1.00 / 1.02, 0.53 / 0.54 us) but vpf froze 2.80 / 2.97 mV (t
 (ss) and 1.15 / 2.11 mV (ff) off, 3.26 / 3.36, 3.96 / 3.57 and 1.68 / 2.43 mV at worst by 3 us
 (issc 0.53-0.55 % off at tt, 0.48-0.54 % at ss, 0.31-0.45 % at ff), and it comes back only with the
 filter's time constant (0.1-0.4 ms). Now vpf is within 0.24 mV at tt and ff, and issc within
-0.05 %. `doc/plots/bias_bypass.png`: vpf minus its operating point over the first 3 us at the three
-corners, both cases, before (dotted) and after (solid) (the same bench deck with its transient
-written out, `build/run/bias_s3/plot_*`; the plot is not a bench figure).
+0.05 %.
 
 In operation the replica is off: the three output currents moved +0.003 % at tt and ff and
 +0.07 % at ss against the netlist without it (the same runs; at ss the junction leakage of MBY2's

@@ -135,8 +135,9 @@ through the filter; the divider's end units put every tap 0.2 % of vdd (3.4-3.8 
 | 27 (61 %) | +1.0 mV | +1.1 mV | -0.8 mV |
 | largest magnitude (dcmon_th_offset_max_mv) | 1.7 mV | 1.1 mV | 0.8 mV |
 
-Plot: `doc/plots/dcmon_error.png`, made by `python3 benches/plot_dcmon.py doc/plots/dcmon_error.png
-LOG_tt:tt LOG_ss:ss LOG_ff:ff` from the three logs of these runs.
+Plot: `doc/plots/dcmon_error.png`, made by `make dcmon-plot` (the bench at the three corners side by
+side, then `benches/plot_dcmon.py`). Run again on the cells of d7782cb (18-20 minutes a corner, three
+at once), it printed the same worst errors, 0.45 / 0.53 / 0.46 points, and drew the same file.
 
 Reading the tables: the averaging itself (vd against the true duty) stays within -0.16 to +0.08
 point at every corner; the rest is the 1 % step (+-0.5 point) and what is left of the

@@ -125,7 +125,8 @@ included), noise budget 472 s, sensing phases 54 s. The bench's `minutes = 25` i
 signoff/friar_clock.toml leaves margin for it.
 
 Plots: `doc/plots/model_transfer_ss.png` and `doc/plots/model_transfer_ff.png`, |H/N| per ratio
-(`python3 model/loop.py PARAMS --plot PNG` on the parameter files of the ss and ff runs above).
+after trim, drawn by `make model-plots` from the model benches' parameter files at ss_125C_1v71
+and ff_m40C_1v89 in the clean-clone CI run of a62e646 (with the pump DAC), not from the runs above.
 
 Against the rows and the architecture:
 

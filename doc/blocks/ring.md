@@ -79,7 +79,8 @@ the budget.
 The ss noise run set the ring to 1 GHz in band 14 at vc 0.963 V (Kv/f 0.28 /V there);
 the tt run in band 12 at 0.917 V, the ff run in band 9 at 0.782 V. Shares at 1 MHz, ss: bias chain and V-to-I −102.8, main
 and starved inverters −103.0, starvers −111.5 dBc/Hz. The phase noise by source at ss is
-`doc/plots/phase_noise_ss.png` (written by `model/noise.py --plot`).
+`doc/plots/phase_noise_ss.png`, drawn by `make model-plots` from the ss model bench's noise budget
+in the clean-clone CI run of a62e646 (jitter 16.87 ps there, with the pump DAC).
 
 Per band, f at 0.45 / 0.85 / 1.25 V (MHz) and Kv/f at 0.85 V (1/V), from the three osc runs above:
 
