@@ -139,7 +139,7 @@ Every key of `signoff/pending`: rows (friar_clock:spec:ROW) not met yet, parts o
 | review_C1 | the logic takes the trim direction from the PFD while the phase error is over T_ref/2, not T_ref/4 as the rule says: the reference's falling edge is the finest point it samples (doc/blocks/logic.md) |
 | review_F4 | the osc bench's frequency against the loop's locked vc within 0.5 % is not compared by a bench; the loads move f by under 0.3 % (doc/blocks/ring.md) |
 | budget_ring_step | ring band step near 1 GHz is 8.5-10.1 % at tt (budget 6 %): the binary band of the lightly starved ring (doc/blocks/ring.md, osc bench) |
-| budget_ring_noise | ring 1/f3 corner 593 kHz at ss (budget 500 kHz) after four recorded attempts; L(1 MHz) -99.3 dBc/Hz at ss meets its -98 (model bench at ss in the clean-clone CI run of 23ce2bf; doc/failures.md) |
+| budget_ring_noise | ring 1/f3 corner 593 kHz at ss (budget 500 kHz) after four recorded attempts; L(1 MHz) -99.3 dBc/Hz at ss meets its -98 (model bench at ss in the clean-clone CI runs of 23ce2bf and a62e646; doc/failures.md) |
 | budget_vcmon_hi | vcmon upper threshold 1.095 V at ss and 1.211 V at ff (budget 1.15 V +- 30 mV): the thresholds are taps of VDD (doc/blocks/vcmon.md) |
 | budget_vcset_power | vcset draws 90-110 uW while set is high (budget 50 uW with vcmon); its hold error is 22.0 mV at 2 uA at the crossing ss_m40C_1v71 (20 mV) (doc/blocks/vcset.md, doc/crossings.md) |
 | budget_bbpd_mismatch | the PFD's up/dn skew is shown only on the symmetric schematic (0.0 ps at tt, ss and ff, doc/blocks/pfd.md): no mismatch sample of the PFD is run against its 20 ps budget; the flop's own offset is the row detector_offset … |
@@ -148,16 +148,16 @@ Every key of `signoff/pending`: rows (friar_clock:spec:ROW) not met yet, parts o
 | budget_ssc_noise | the sensing circuit's share of the jitter at ss is 15.1 ps at the loop's own code 963 against the 6 ps of architecture.md's split; 12.7 ps of it is the thermal noise of its xhigh_po resistors, which grows with the … |
 | stretch_jitter | the stretch row jitter_stretch (at most 11 ps at ss) is missed: 16.87 ps (the model bench of the clean-clone CI run of a62e646, the loop's own trim code), the sensing circuit's resistors the largest share … |
 | budget_bias_noise | the bias cell's share of the jitter at ss is 5.5 ps against the 4 ps of architecture.md's split (4.7 ps of it the thermal noise of its resistors), through the sensing circuit at the loop's own code 963 (the model bench … |
-| budget_ssc_range | sensing-circuit top code reaches V_eq 0.994 V at ss, N = 32, 1 GHz (budget +-50 % about 0.85 V, 1.275 V; fit_ssc_tb in the loop bench's fit of the clean-clone CI run of 23ce2bf): the transistor loop at ss trims to 979 … |
+| budget_ssc_range | sensing-circuit top code reaches V_eq 0.994 V at ss, N = 32, 1 GHz (budget +-50 % about 0.85 V, 1.275 V; fit_ssc_tb in the loop bench's fit of the clean-clone CI runs of 23ce2bf and a62e646): the transistor loop at ss … |
 | budget_ssc_power | sensing circuit 217 / 211 / 226 uA from VDD at tt / ss / ff with Issc (about 0.39 mW at tt) on the drawn wire loads since its phase generator was widened (ssc_phases_tb, doc/blocks/ssc.md; 108 uA, 0.19 mW, on the … |
 | budget_cp_mim_spread | Cp moves +12.2 / -11.5 % at the cap corners and crossings (budget +-11 %) (doc/crossings.md) |
 | crossing_ss_m40_lock | at the crossing ss_m40C_1v71 (slow and cold, resistors and capacitors high) the trim ends at 1023 for N = 28 and 32 and the real-number loop at N = 28 never locks (benches/crossings.sh loop on fdb2684 … |
 | budget_bias_spread | the bias currents follow the poly resistor and temperature: -34 to +50 % at the crossings ss_m40C_1v71 and ff_125C_1v71 (bias_tb at bca08c2; -34 to +55 % at all four crossings at 780af72); after trim the pump current … |
-| budget_logic_area | the OpenROAD flow places 39,833 um2 of logic cells (the flow bench in the clean-clone CI run of 23ce2bf, as in flow run F of doc/blocks/flow.md; 39,286 um2 in flow run D of doc/blocks/flow.md before pemon's longer … |
+| budget_logic_area | the OpenROAD flow places 39,833 um2 of logic cells (the flow bench in the clean-clone CI runs of 23ce2bf and a62e646, as in flow run F of doc/blocks/flow.md; 39,286 um2 in flow run D of doc/blocks/flow.md before pemon's … |
 | budget_zeta_ff | zeta is 0.48 at ff_125C_1v71, N = 24 (0.52 / 0.55 at N = 28 / 32), under the 0.5 that the architecture holds at every corner and ratio; at ff_m40C_1v89 0.53-0.62, tt 0.58-0.66, ss 0.55-0.60 (the model bench of the … |
 | budget_fn | fn is 0.83 MHz at ff_m40C_1v89, N = 24, and 0.89 MHz at tt, N = 28, under the 0.9-1.5 MHz that the architecture holds at every corner and ratio for the jitter (0.83-1.24 MHz over the four corners in the model bench of … |
-| budget_loop_gain_ffh | the loop-gain factor at ff_125C_1v71 is x1.52 / 1.66 / 1.67 at N = 24 / 28 / 32, over the x0.65-1.5 of R5 (the model bench of the clean-clone CI run of a62e646; x0.98-1.28 at tt, ss and ff_m40C_1v89): the pump DAC makes … |
+| budget_loop_gain_ffh | the loop-gain factor at ff_125C_1v71 is x1.52 / 1.66 / 1.67 at N = 24 / 28 / 32, over the x0.65-1.5 of R5 (the model bench of the clean-clone CI run of a62e646; x0.98-1.28 at tt, ss and ff_m40C_1v89): Kv/f there is … |
 | budget_bias_startup | the bias cell's start-up replica (780af72) leaves the filter's bypass within 0.17 / 0.24 mV of the operating point at tt / ff, but at ss 2.3 mV off it (0.35 % of issc, about 10 codes of the sensing circuit), which … |
 | retrim_toggle | the retrim moves one code every 2048-period window (four retrims in four windows, toggling between two codes) at tt for every ratio and at ff for N = 24 and 28, the phase going +-16 to 31 ps (the self-test report of the … |
 | budget_ci_time | the clean-clone CI run of a62e646 (six benches at once, 8 cores, nothing else running) took 130.8 minutes, over architecture.md's 30-minute aim, CI's 75-minute ceiling and CI's 7200 s time-out (the CI run of ab1b1de … |
-| stretch_spe_before_trim | the stretch row static_phase_error_before_trim (at most 100 ps with the trim at its reset code) is missed: 4278 / 12174 / 6592 ps at tt / ss / ff (run A's A1 in the clean-clone CI run of 23ce2bf); a stretch row gates … |
+| stretch_spe_before_trim | the stretch row static_phase_error_before_trim (at most 100 ps with the trim at its reset code) is missed: 5074 / 14412 / 7664 ps at tt / ss / ff (run A's A1 in the clean-clone CI run of a62e646); a stretch row gates … |
